@@ -1,0 +1,92 @@
+"""Run ngspice decks for the benches and read what they write."""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+FAILURES = re.compile(r"(?im)^.*\b(abort|aborted|fatal|timestep too small|singular matrix|"
+                      r"no such vector|could not find|unknown (?:subckt|model|parameter)|"
+                      r"simulation\(s\) aborted|error)\b.*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff gives through the environment."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise SimulationError("SIGNOFF_CORNER is not set; run the bench through signoff sim or signoff run")
+    return name
+
+
+def header():
+    """The include lines that put the corner's models and parameters in a deck."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not os.path.isfile(path):
+        raise SimulationError("SIGNOFF_HEADER is not set or missing")
+    return f".include {path}\n"
+
+
+def cells():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not os.path.isfile(path):
+        raise SimulationError("SIGNOFF_NETLIST is not set or missing")
+    return f".include {path}\n"
+
+
+def levels(*names):
+    """Include lines for the hand-written levels, as netlisted with their wire loads."""
+    lines = []
+    for name in names:
+        path = ROOT / "build" / "lane" / f"{name}.sp"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing; run make netlist")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def workdir(name):
+    """A run folder of its own under the bench's signoff folder."""
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    return folder
+
+
+def run(deck, folder, name="deck", timeout=None):
+    """Run one deck in batch mode and return its log; any sign of failure raises."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in FAILURES.findall(text) if "warning" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
+    return text
+
+
+def measures(text):
+    """The 'name = value' lines of a log, as floats; a measure that failed is left out."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def wrdata(path, columns):
+    """Columns written by wrdata, which interleaves a scale before every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: {data.shape[1]} columns where {2 * columns} were expected")
+    return data[:, 0], data[:, 1::2]
