@@ -70,7 +70,7 @@ def run(deck, folder, name="deck", timeout=None):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in FAILURES.findall(text) if "warning" not in line.lower()]
+    bad = [match.group(0).strip() for match in FAILURES.finditer(text) if "warning" not in match.group(0).lower()]
     if result.returncode != 0 or bad:
         raise SimulationError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
     return text
