@@ -3,7 +3,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff clean
+.PHONY: all netlist lane test pytest signoff plots clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -34,6 +34,9 @@ signoff: netlist
 	signoff run signoff/lane.toml
 
 test: pytest signoff
+
+plots: netlist
+	$(PYTHON) benches/channel.py --plot
 
 clean:
 	rm -rf build

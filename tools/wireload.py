@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Add the estimated wire load {wire_c} to every internal net of each subcircuit."""
+"""Add the estimated wire load {wire_c} to every internal net of each subcircuit, and junction areas to every fin device."""
 import re
 import sys
+
+FIN_PITCH = 27e-9
+DIFFUSION_LENGTH = 34e-9
 
 GROUND = {"0", "gnd", "vss", "vdd"}
 NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "e": 4, "g": 4, "f": 2, "h": 2, "n": 4, "m": 4, "s": 4}
@@ -32,6 +35,17 @@ def element_nodes(line):
     raise ValueError(f"element kind not known to the wire-load pass: {line}")
 
 
+def junction_areas(line):
+    """Source and drain junctions of one finger, nfin fin pitches wide and one gate spacing long."""
+    found = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+    if not found or re.search(r"(?i)\b(asej|adej)\s*=", line):
+        return line
+    width = float(found.group(1)) * FIN_PITCH
+    area = width * DIFFUSION_LENGTH
+    perimeter = 2 * (width + DIFFUSION_LENGTH)
+    return f"{line} asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+
+
 def add_wire_load(text):
     out = []
     ports, nets = None, []
@@ -52,6 +66,8 @@ def add_wire_load(text):
                 key = net.lower()
                 if key not in ports and key not in GROUND and net not in nets:
                     nets.append(net)
+            if stripped[0] in "nN":
+                line = junction_areas(line)
         out.append(line)
     if ports is not None:
         raise ValueError(".subckt without .ends")

@@ -1,0 +1,621 @@
+"""Equaliser boost, combiner and gain stage figures, tap weights and data-path offset."""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from benches import ngspice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TRIMS = ROOT / "lane" / "trims.toml"
+
+TAPS = 4
+CODES = tuple(range(-15, 16))
+FLATTEST = (15, 0, 0, 0)
+STRONGEST = (15, -12, 0, 0)
+OFFSET_CODES = (12, -8, 0, 0)
+
+# x0 stands in for the input buffer's output, near 0.6 V common mode
+X_COMMON_MODE = 0.60
+SOURCE_OHMS = 1000
+
+BOOST_FREQUENCY = 8e9
+REFERENCE_FREQUENCY = 100e6
+AC_SWEEP = "dec 40 1e7 1e11"
+# 100 MHz steps from 100 MHz put both boost frequencies on the sweep itself
+BOOST_SWEEP = "lin 80 100e6 8e9"
+
+# gate replicas: two modulus comparators and four isolation stages on y, four slicers and two
+# modulus comparators on s
+Y_REPLICA_FINS = 64
+S_REPLICA_FINS = 192
+
+# small-signal transconductance is taken at 1 Hz, far below every pole and above no zero
+DC_FREQUENCY = 1.0
+
+SEEDS = tuple(range(1, 11))
+SIGMA_ONE_FIN = 0.020
+
+# the offset loop's output stage; removing its tail from a copy opens the loop
+LOOP_TAIL = re.compile(r"(?im)^(Nat\s+aux\s+)vbn(\s+vss\s+vss\s+nmos_lvt\b)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# running
+
+# the same failure words as ngspice.run, matched on whole lines: ngspice.run's findall returns only
+# the captured word, so its test for 'warning' never sees the line, and the singular start that
+# idle pairs give before gmin stepping (reported as a warning) would fail every deck
+FAILURE_LINE = re.compile(r"(?im)^.*\b(?:abort|aborted|fatal|timestep too small|singular matrix|"
+                          r"no such vector|could not find|unknown (?:subckt|model|parameter)|"
+                          r"simulation\(s\) aborted|error)\b.*$")
+
+
+def failures(log):
+    return [line.strip() for line in FAILURE_LINE.findall(log) if "warning" not in line.lower()]
+
+
+def simulate(deck, folder, name):
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = failures(text)
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
+    return text
+
+
+# measurements
+
+def _response(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or response.shape != frequency.shape or frequency.size < 2:
+        raise BenchError("a response needs matching frequency and value vectors of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise BenchError("a response holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("frequencies must be positive and strictly increasing")
+    return frequency, response
+
+
+def magnitude_at(frequency, response, at):
+    """|H| at one frequency of the sweep, or interpolated linearly in log frequency between two."""
+    frequency, response = _response(frequency, response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:.3g} Hz lies outside the sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    exact = np.flatnonzero(np.isclose(frequency, at, rtol=1e-9, atol=0))
+    if exact.size:
+        return float(np.abs(response[exact[0]]))
+    return float(np.interp(math.log(at), np.log(frequency), np.abs(response)))
+
+
+def boost_db(frequency, response, high=BOOST_FREQUENCY, low=REFERENCE_FREQUENCY):
+    """|H(high)| over |H(low)| in dB."""
+    reference = magnitude_at(frequency, response, low)
+    if reference <= 0:
+        raise BenchError(f"no response at {low:.3g} Hz")
+    peak = magnitude_at(frequency, response, high)
+    if peak <= 0:
+        raise BenchError(f"no response at {high:.3g} Hz")
+    return 20 * math.log10(peak / reference)
+
+
+def bandwidth_hz(frequency, response, reference=REFERENCE_FREQUENCY):
+    """First frequency above the reference where |H| falls to 1/sqrt(2) of |H(reference)|."""
+    frequency, response = _response(frequency, response)
+    level = magnitude_at(frequency, response, reference) / math.sqrt(2)
+    if level <= 0:
+        raise BenchError(f"no response at {reference:.3g} Hz")
+    magnitude = np.abs(response)
+    for index in range(1, frequency.size):
+        if frequency[index] <= reference or magnitude[index] >= level:
+            continue
+        if magnitude[index - 1] < level:
+            raise BenchError("the response is already below its 3 dB level at the reference")
+        x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+        y0, y1 = magnitude[index - 1], magnitude[index]
+        return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+    raise BenchError("the response never falls 3 dB within the sweep")
+
+
+def three_sigma(values):
+    """Three times the rms about zero: an offset's mean is zero by symmetry, so with few seeds the
+    rms is the better estimate, and a systematic offset counts against it."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("three sigma needs two finite values or more")
+    return 3 * float(np.sqrt(np.mean(values ** 2)))
+
+
+def _table(values):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(CODES),) or not np.all(np.isfinite(values)):
+        raise BenchError(f"a tap table needs {len(CODES)} finite values, codes -15 to +15")
+    return values
+
+
+def lsb(values):
+    """One code step of a tap, from the straight line through its two end codes."""
+    values = _table(values)
+    step = (values[-1] - values[0]) / (len(CODES) - 1)
+    if step <= 0:
+        raise BenchError("a tap's weight must rise from code -15 to +15")
+    return float(step)
+
+
+def inl_lsb(values):
+    """Largest distance of a tap's weight from the line through -15 and +15, in steps."""
+    values = _table(values)
+    step = lsb(values)
+    line = values[0] + step * np.arange(len(CODES))
+    return float(np.max(np.abs(values - line)) / step)
+
+
+def worst_inl_lsb(tables):
+    tables = list(tables)
+    if not tables:
+        raise BenchError("no tap tables")
+    return max(inl_lsb(table) for table in tables)
+
+
+def nonmonotonic_steps(values):
+    """Code steps where the weight does not rise."""
+    return int(np.sum(np.diff(_table(values)) <= 0))
+
+
+# decks
+
+def read_vdd(header_path=None):
+    path = header_path or os.environ.get("SIGNOFF_HEADER")
+    if not path or not os.path.isfile(path):
+        raise BenchError("SIGNOFF_HEADER is not set or missing")
+    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", pathlib.Path(path).read_text())
+    if not match:
+        raise BenchError(f"{path} sets no vdd")
+    return float(match.group(1))
+
+
+def bits(code):
+    """Magnitude bits 0 to 3 and the sign bit of a tap code."""
+    if not -15 <= code <= 15 or int(code) != code:
+        raise BenchError(f"tap code {code} is outside -15 to +15")
+    magnitude = abs(int(code))
+    return [(magnitude >> index) & 1 for index in range(4)] + [1 if code < 0 else 0]
+
+
+def tap_sources(codes):
+    lines = []
+    for tap, code in enumerate(codes):
+        for index, bit in enumerate(bits(code)):
+            lines.append(f"Vtap{tap}_{index} tap{tap}_{index} 0 {'{vdd}' if bit else '0'}")
+    return "\n".join(lines) + "\n"
+
+
+def tap_alters(codes, vdd):
+    lines = []
+    for tap, code in enumerate(codes):
+        for index, bit in enumerate(bits(code)):
+            lines.append(f"alter vtap{tap}_{index} dc = {vdd if bit else 0}")
+    return "\n".join(lines) + "\n"
+
+
+def tap_pins():
+    return " ".join(f"tap{tap}_{index}" for tap in range(TAPS) for index in range(5))
+
+
+BIAS = """Vsupply vdd 0 {vdd}
+Iref 0 ibias 50u
+Ribias ibias 0 1meg
+Cibias ibias 0 1p
+xbias ibias vbn vcm_in vdd 0 bias
+"""
+
+
+def sources(drive_taps, common_mode=X_COMMON_MODE):
+    """x0 to x3 (or only x0) from ideal sources through SOURCE_OHMS a side."""
+    lines = []
+    for tap in drive_taps:
+        lines += [f"Vx{tap}p sx{tap}p 0 dc {common_mode} ac 0.5",
+                  f"Vx{tap}n sx{tap}n 0 dc {common_mode} ac -0.5",
+                  f"Rx{tap}p sx{tap}p x{tap}p {SOURCE_OHMS}",
+                  f"Rx{tap}n sx{tap}n x{tap}n {SOURCE_OHMS}"]
+    return "\n".join(lines) + "\n"
+
+
+def loads(with_gain=True):
+    """Wire loads on y and s (ports of their cells) and the gate replicas of the stages beyond."""
+    # a replica with drain and source both at ground leaves ngspice a singular start, so its
+    # drain sits 1 mV up on a source of its own
+    lines = ["Cwire_yp yp 0 {wire_c}", "Cwire_yn yn 0 {wire_c}", "Vreplica replica 0 1m",
+             f"Nrep_yp replica yp 0 0 nmos_lvt l=20n nfin={Y_REPLICA_FINS}",
+             f"Nrep_yn replica yn 0 0 nmos_lvt l=20n nfin={Y_REPLICA_FINS}"]
+    if with_gain:
+        lines += ["Vsupply_gain vdd_gain 0 {vdd}",
+                  "xgain yp yn sp sn vbn vdd_gain 0 gain",
+                  "Cwire_sp sp 0 {wire_c}", "Cwire_sn sn 0 {wire_c}",
+                  f"Nrep_sp replica sp 0 0 nmos_lvt l=20n nfin={S_REPLICA_FINS}",
+                  f"Nrep_sn replica sn 0 0 nmos_lvt l=20n nfin={S_REPLICA_FINS}"]
+    return "\n".join(lines) + "\n"
+
+
+def combiner_instance():
+    return ("Vsupply_comb vdd_comb 0 {vdd}\n"
+            f"xcomb x0p x0n x1p x1n x2p x2n x3p x3n {tap_pins()} yp yn vbn vdd_comb 0 combiner\n")
+
+
+def ac_block(label, codes, vdd, sweep=AC_SWEEP):
+    return (tap_alters(codes, vdd) +
+            "op\n"
+            "print v(yp) v(yn) v(sp) v(sn) i(vsupply_comb) i(vsupply_gain)\n"
+            f"ac {sweep}\n"
+            "let hy = (v(yp) - v(yn)) / (v(x0p) - v(x0n))\n"
+            "let hs = (v(sp) - v(sn)) / (v(yp) - v(yn))\n"
+            f"wrdata {label}.txt real(hy) imag(hy) real(hs) imag(hs)\n")
+
+
+def read_ac(path):
+    """The y and s responses that an ac_block wrote."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        frequency, columns = ngspice.wrdata(path, 4)
+    except (ValueError, ngspice.SimulationError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    frequency, hy = _response(frequency, columns[:, 0] + 1j * columns[:, 1])
+    _, hs = _response(frequency, columns[:, 2] + 1j * columns[:, 3])
+    return frequency, hy, hs
+
+
+def printed(log, names):
+    """Values that ngspice printed as 'name = value', each of which must be there."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+        if not match:
+            raise BenchError(f"{name} was not printed")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError as error:
+            raise BenchError(f"{name} printed as {match.group(1)}") from error
+    return found
+
+
+OP_NAMES = ("v(yp)", "v(yn)", "v(sp)", "v(sn)", "i(vsupply_comb)", "i(vsupply_gain)")
+
+
+def split_ops(log, count):
+    """The operating-point prints of each ac_block, in order."""
+    blocks = re.split(r"(?im)^(?=v\(yp\)\s*=)", log)[1:]
+    if len(blocks) != count:
+        raise BenchError(f"{len(blocks)} operating points printed where {count} were expected")
+    return [printed(block, OP_NAMES) for block in blocks]
+
+
+# the combiner with its own sources, and the gain stage
+
+def combiner_figures(folder=None):
+    vdd = read_vdd()
+    folder = folder or ngspice.workdir("combiner_ac")
+    runs = (("flat", FLATTEST), ("strong", STRONGEST))
+    deck = ["* combiner and gain stage, ideal sources on x0 to x3\n", ngspice.header(), ngspice.cells(),
+            ngspice.levels("combiner"), BIAS, sources(range(TAPS)), tap_sources(FLATTEST),
+            combiner_instance(), loads(), ".control\n"]
+    for tap in range(1, TAPS):
+        deck.append(f"alter vx{tap}p ac = 0\nalter vx{tap}n ac = 0\n")
+    for label, codes in runs:
+        deck.append(ac_block(label, codes, vdd))
+    deck.append(".endc\n.end\n")
+    log = simulate("".join(deck), folder, "combiner")
+    ops = dict(zip((label for label, _ in runs), split_ops(log, len(runs))))
+    figures = {}
+    frequency, hy, hs = read_ac(folder / "flat.txt")
+    figures["comb_gain"] = magnitude_at(frequency, hy, REFERENCE_FREQUENCY)
+    figures["comb_bw_ghz"] = bandwidth_hz(frequency, hy) / 1e9
+    figures["gain_gain"] = magnitude_at(frequency, hs, REFERENCE_FREQUENCY)
+    figures["gain_bw_ghz"] = bandwidth_hz(frequency, hs) / 1e9
+    strong_frequency, strong_hy, _ = read_ac(folder / "strong.txt")
+    figures["comb_gain_strongest"] = magnitude_at(strong_frequency, strong_hy, REFERENCE_FREQUENCY)
+    figures["comb_ma"] = -1e3 * ops["flat"]["i(vsupply_comb)"]
+    figures["comb_ma_strongest"] = -1e3 * ops["strong"]["i(vsupply_comb)"]
+    figures["gain_ma"] = -1e3 * ops["flat"]["i(vsupply_gain)"]
+    figures["y_cm_v"] = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
+    figures["s_cm_v"] = (ops["flat"]["v(sp)"] + ops["flat"]["v(sn)"]) / 2
+    return figures
+
+
+# tap weights
+
+def y_common_mode(codes, common_mode, folder):
+    """The regulated y common mode with the gain stage in place."""
+    deck = ["* y common mode\n", ngspice.header(), ngspice.cells(), ngspice.levels("combiner"), BIAS,
+            sources(range(TAPS), common_mode), tap_sources(codes), combiner_instance(), loads(),
+            ".control\nop\nprint v(yp) v(yn)\n.endc\n.end\n"]
+    found = printed(simulate("".join(deck), folder, "y_common_mode"), ("v(yp)", "v(yn)"))
+    return (found["v(yp)"] + found["v(yn)"]) / 2
+
+
+def tap_transconductance(codes=(0, 0, 0, 0), common_mode=X_COMMON_MODE, folder=None):
+    """DC transconductance of each tap at every code, in siemens, with the other taps at codes and
+    y held at the common mode that the load regulates. Row k is tap k, column c + 15 is code c;
+    a positive code gives a positive value, adding x in phase to y."""
+    if len(codes) != TAPS:
+        raise BenchError(f"{TAPS} tap codes are needed")
+    for code in codes:
+        bits(code)
+    vdd = read_vdd()
+    folder = folder or ngspice.workdir("tap_gm")
+    held = y_common_mode(codes, common_mode, folder)
+
+    # the taps alone into held y, so the load's servos stay out of the sweep
+    taps = "".join(f"xtap{tap} x{tap}p x{tap}n " + " ".join(f"tap{tap}_{index}" for index in range(5))
+                   + " yp yn vbn vdd 0 comb_tap\n" for tap in range(TAPS))
+    deck = ["* tap transconductance, y held\n", ngspice.header(), ngspice.cells(), BIAS,
+            sources(range(TAPS), common_mode), tap_sources(codes), taps,
+            f"Vyp yp 0 {held:.6f}\nVyn yn 0 {held:.6f}\n",
+            # every operating point here starts with floating idle-pair sources, so go to gmin
+            # stepping at once rather than fail a plain Newton start first
+            ".option noopiter\n.control\n"]
+    for tap in range(TAPS):
+        for other in range(TAPS):
+            magnitude = 0.5 if other == tap else 0
+            deck.append(f"alter vx{other}p ac = {magnitude}\nalter vx{other}n ac = {-magnitude}\n")
+        for code in CODES:
+            setting = list(codes)
+            setting[tap] = code
+            label = f"g{tap}_{code + 15}"
+            deck.append(tap_alters(setting, vdd) +
+                        f"ac lin 1 {DC_FREQUENCY} {DC_FREQUENCY}\n"
+                        f"let {label} = real(i(vyp) - i(vyn))\nprint {label}\n")
+    deck.append(".endc\n.end\n")
+    log = simulate("".join(deck), folder, "tap_gm")
+    table = np.zeros((TAPS, len(CODES)))
+    for tap in range(TAPS):
+        for column in range(len(CODES)):
+            label = f"g{tap}_{column}"
+            # a source's current is positive into its + node; a tap adding x in phase draws more
+            # current out of yn, so i(vyp) - i(vyn) rises with x
+            table[tap, column] = printed(log, (label,))[label]
+    return table
+
+
+# data-path offset over mismatch seeds
+
+def subckts(text):
+    """Every subcircuit of a netlist: name -> (ports, element lines), continuation lines joined."""
+    found, current = {}, None
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise BenchError(f"subckt {current[0]} has no .ends")
+            current = (words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None and not head.startswith("."):
+            current[2].append(line)
+    if current is not None:
+        raise BenchError(f"subckt {current[0]} has no .ends")
+    return found
+
+
+NODE_COUNTS = {"n": 4, "r": 2, "c": 2}
+
+
+def flatten(library, name, nodes, prefix):
+    """The element lines of one instance, with nets and names made unique by the prefix."""
+    if name not in library:
+        raise BenchError(f"subckt {name} is not in the netlist")
+    ports, body = library[name]
+    if len(ports) != len(nodes):
+        raise BenchError(f"{prefix}: {len(nodes)} nodes for the {len(ports)} ports of {name}")
+    mapping = dict(zip(ports, nodes))
+
+    def net(node):
+        node = node.lower()
+        return "0" if node == "0" else mapping.get(node, f"{prefix}_{node}")
+
+    out = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            pins = [word for word in words[1:] if "=" not in word]
+            out += flatten(library, pins[-1].lower(), [net(pin) for pin in pins[:-1]], f"{prefix}_{words[0]}")
+        elif kind in NODE_COUNTS:
+            count = NODE_COUNTS[kind]
+            nodes = [net(node) for node in words[1:1 + count]]
+            out.append(" ".join([f"{words[0][0]}{prefix}_{words[0][1:]}"] + nodes + words[1 + count:]))
+        else:
+            raise BenchError(f"element kind not known to the flattener: {line}")
+    return out
+
+
+def with_mismatch(lines, seed, sigma_one_fin=SIGMA_ONE_FIN):
+    """delvtrand on every transistor, sigma scaled by 1/sqrt(fins), in the order of the lines."""
+    rng = np.random.default_rng(seed)
+    out = []
+    for line in lines:
+        if line[0] in "nN":
+            match = re.search(r"\bnfin=(\d+)\b", line)
+            if not match or int(match.group(1)) < 1:
+                raise BenchError(f"transistor without a fin count: {line}")
+            if "delvtrand" in line.lower():
+                raise BenchError(f"transistor already carries a mismatch: {line}")
+            offset = rng.normal(0.0, sigma_one_fin / math.sqrt(int(match.group(1))))
+            line = f"{line} delvtrand={offset:.6e}"
+        out.append(line)
+    return out
+
+
+def open_loop(text):
+    """A copy of the netlist whose gain stage has no offset-loop output current."""
+    patched, count = LOOP_TAIL.subn(r"\1vss\2", text)
+    if count != 1:
+        raise BenchError(f"the offset loop's tail was found {count} times in the gain stage")
+    return patched
+
+
+def offset_spread(codes=OFFSET_CODES, seeds=SEEDS, loop=True, common_mode=X_COMMON_MODE, folder=None):
+    """sp - sn at the operating point of bias, combiner and gain with mismatch, one value per seed."""
+    folder = folder or ngspice.workdir("offset_loop" if loop else "offset_open")
+    cells_path = os.environ.get("SIGNOFF_NETLIST")
+    if not cells_path or not os.path.isfile(cells_path):
+        raise BenchError("SIGNOFF_NETLIST is not set or missing")
+    combiner_path = ROOT / "build" / "lane" / "combiner.sp"
+    if not combiner_path.is_file():
+        raise BenchError(f"{combiner_path} is missing; run make netlist")
+    text = pathlib.Path(cells_path).read_text() + "\n" + combiner_path.read_text()
+    if not loop:
+        text = open_loop(text)
+    library = subckts(text)
+    pins = ["x0p", "x0n", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n"] + tap_pins().split() + \
+        ["yp", "yn", "vbn", "vdd_comb", "0"]
+    flat = (flatten(library, "bias", ["ibias", "vbn", "vcm_in", "vdd", "0"], "xbias")
+            + flatten(library, "combiner", pins, "xcomb")
+            + flatten(library, "gain", ["yp", "yn", "sp", "sn", "vbn", "vdd_gain", "0"], "xgain"))
+    offsets = []
+    for seed in seeds:
+        deck = [f"* data-path offset, seed {seed}\n", ngspice.header(), "Vsupply vdd 0 {vdd}\n",
+                "Iref 0 ibias 50u\nRibias ibias 0 1meg\nCibias ibias 0 1p\n",
+                "Vsupply_comb vdd_comb 0 {vdd}\nVsupply_gain vdd_gain 0 {vdd}\n",
+                sources(range(TAPS), common_mode), tap_sources(codes),
+                "\n".join(with_mismatch(flat, seed)) + "\n",
+                ".control\nop\nprint v(sp) v(sn)\n.endc\n.end\n"]
+        found = printed(simulate("".join(deck), folder, f"seed{seed}"), ("v(sp)", "v(sn)"))
+        offsets.append(found["v(sp)"] - found["v(sn)"])
+    return offsets
+
+
+# the delay line and combiner
+
+def trim_codes(corner):
+    """The committed trims of the three delay sections at a corner."""
+    if not TRIMS.is_file():
+        raise BenchError(f"{TRIMS} is missing")
+    try:
+        table = tomllib.loads(TRIMS.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{TRIMS}: {error}") from error
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise BenchError(f"{TRIMS} has no table for corner {corner}")
+    codes = []
+    for section in (1, 2, 3):
+        value = entry.get(f"trim{section}")
+        if not isinstance(value, int) or not 0 <= value <= 7:
+            raise BenchError(f"{TRIMS}: trim{section} at {corner} is not a code from 0 to 7")
+        codes.append(value)
+    return codes
+
+
+def trim_sources(trims):
+    lines = []
+    for section, code in zip((1, 2, 3), trims):
+        for index in range(3):
+            level = "{vdd}" if (code >> index) & 1 else "0"
+            lines.append(f"Vtrim{section}_{index} trim{section}_{index} 0 {level}")
+    return "\n".join(lines) + "\n"
+
+
+def trim_alters(trims, vdd):
+    lines = []
+    for section, code in zip((1, 2, 3), trims):
+        for index in range(3):
+            lines.append(f"alter vtrim{section}_{index} dc = {vdd if (code >> index) & 1 else 0}")
+    return "\n".join(lines) + "\n"
+
+
+def boost_figures(folder=None):
+    """Boost of the strongest and flattest codes through the trimmed delay line, and of the
+    strongest code with every trim one step each way."""
+    vdd = read_vdd()
+    folder = folder or ngspice.workdir("boost")
+    trims = trim_codes(ngspice.corner())
+    runs = [("strongest", STRONGEST, trims), ("flattest", FLATTEST, trims)]
+    for name, step in (("down", -1), ("up", 1)):
+        moved = [code + step for code in trims]
+        if all(0 <= code <= 7 for code in moved):
+            runs.append((f"strongest_trim_{name}", STRONGEST, moved))
+        else:
+            print(f"boost_trim_{name}_db is not measured: the trims {trims} have no step {name}",
+                  file=sys.stderr)
+    trim_pins = " ".join(f"trim{section}_{index}" for section in (1, 2, 3) for index in range(3))
+    deck = ["* delay line, combiner and gain stage\n", ngspice.header(), ngspice.cells(),
+            ngspice.levels("delay_line", "combiner"), BIAS, sources([0]), tap_sources(STRONGEST),
+            trim_sources(trims), "Vsupply_delay vdd_delay 0 {vdd}\n",
+            f"xdelay x0p x0n x1p x1n x2p x2n x3p x3n {trim_pins} vbn vdd_delay 0 delay_line\n",
+            combiner_instance(), loads(), ".control\n"]
+    for label, codes, setting in runs:
+        deck.append(trim_alters(setting, vdd) + ac_block(label, codes, vdd, BOOST_SWEEP))
+    deck.append(".endc\n.end\n")
+    log = simulate("".join(deck), folder, "boost")
+    split_ops(log, len(runs))
+    figures = {"trim1": trims[0], "trim2": trims[1], "trim3": trims[2]}
+    for label, _, _ in runs:
+        frequency, hy, _ = read_ac(folder / f"{label}.txt")
+        name = {"strongest": "boost_db", "flattest": "flat_boost_db"}.get(label, f"boost_{label[10:]}_db")
+        figures[name] = boost_db(frequency, hy)
+    return figures
+
+
+def main():
+    figures, errors = {}, []
+    steps = [("combiner", combiner_figures), ("boost", boost_figures)]
+    for name, step in steps:
+        try:
+            figures.update(step())
+        except (BenchError, ngspice.SimulationError, OSError) as error:
+            errors.append(f"{name}: {error}")
+    try:
+        table = tap_transconductance()
+        figures["tap_gm15_ms"] = 1e3 * float(np.min(table[:, -1]))
+        figures["tap_inl_lsb"] = worst_inl_lsb(table)
+        figures["tap_nonmonotonic_steps"] = sum(nonmonotonic_steps(row) for row in table)
+    except (BenchError, ngspice.SimulationError, OSError) as error:
+        errors.append(f"tap weights: {error}")
+    try:
+        closed = offset_spread(loop=True)
+        opened = offset_spread(loop=False)
+        figures["offset_seeds"] = len(closed)
+        figures["offset_3sigma_mv"] = 1e3 * three_sigma(closed)
+        figures["offset_open_3sigma_mv"] = 1e3 * three_sigma(opened)
+        figures["offset_worst_mv"] = 1e3 * max(abs(value) for value in closed)
+    except (BenchError, ngspice.SimulationError, OSError) as error:
+        errors.append(f"offset: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for error in errors:
+        print(error, file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {the offset loop senses the output and pulls current from the inputs, which are the combiner's load, so it corrects the combiner and this stage together} -460 -560 0 0 0.25 0.25 {}
+T {the loop's corner is near 50 kHz, below the 0.32 MHz coupling corner, and the operating point settles it} -460 -530 0 0 0.25 0.25 {}
+T {950 ohm into about 12 fF of slicer and own load gives 14 GHz} -360 -460 0 0 0.2 0.2 {}
+T {48 fins at 3.7 uA a fin give gm/id near 15, for a gain of 2.5 from a 0.17 V drop} -400 -255 0 0 0.2 0.2 {}
+T {matches Nip} -160 -255 0 0 0.2 0.2 {}
+T {standard tail, 36 fins, 0.36 mA} -280 -115 0 0 0.2 0.2 {}
+T {2 Mohm and 16 pF, a 5 kHz pole before a loop gain near 9} 220 -460 0 0 0.2 0.2 {}
+T {20 kohm at 10 uA puts the preamp outputs near 0.5 V, gain near 7} 580 -460 0 0 0.2 0.2 {}
+T {192 fins a side, whose 2 mV sigma of offset is what the loop leaves at the output} 540 -255 0 0 0.2 0.2 {}
+T {matches Npp} 780 -255 0 0 0.2 0.2 {}
+T {20 uA tail} 660 -115 0 0 0.2 0.2 {}
+T {aux pair, 48 fins at 3.3 uA a fin} 1020 -255 0 0 0.2 0.2 {}
+T {matches Nap} 1260 -255 0 0 0.2 0.2 {}
+T {standard tail, 32 fins, 0.32 mA drawn from y} 1140 -115 0 0 0.2 0.2 {}
+C {ipin.sym} -700 -400 0 0 {name=p1 lab=inp}
+C {ipin.sym} -700 -360 0 0 {name=p2 lab=inn}
+C {opin.sym} -700 -320 0 0 {name=p3 lab=outp}
+C {opin.sym} -700 -280 0 0 {name=p4 lab=outn}
+C {ipin.sym} -700 -240 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -700 -200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
+C {res.sym} -380 -450 0 0 {name=Rlp m=1 value="\{950*rfac\}"}
+C {lab_pin.sym} -380 -480 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -380 -420 0 0 {name=l2 lab=outp}
+C {res.sym} -260 -450 0 0 {name=Rln m=1 value="\{950*rfac\}"}
+C {lab_pin.sym} -260 -480 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} -260 -420 0 0 {name=l4 lab=outn}
+C {nfet.sym} -380 -300 0 0 {name=Nip model=nmos_slvt nfin=48}
+C {lab_pin.sym} -360 -330 0 1 {name=l5 lab=outn}
+C {lab_pin.sym} -400 -300 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} -360 -270 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} -360 -300 0 1 {name=l8 lab=vss}
+C {nfet.sym} -140 -300 0 0 {name=Nin model=nmos_slvt nfin=48}
+C {lab_pin.sym} -120 -330 0 1 {name=l9 lab=outp}
+C {lab_pin.sym} -160 -300 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} -120 -270 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} -120 -300 0 1 {name=l12 lab=vss}
+C {nfet.sym} -260 -160 0 0 {name=Ntail model=nmos_lvt nfin=36}
+C {lab_pin.sym} -240 -190 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} -280 -160 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} -240 -130 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} -240 -160 0 1 {name=l16 lab=vss}
+C {res.sym} 200 -450 0 0 {name=Rfp m=1 value="\{2meg*rfac\}"}
+C {lab_pin.sym} 200 -480 0 0 {name=l17 lab=outp}
+C {lab_pin.sym} 200 -420 0 0 {name=l18 lab=fp}
+C {res.sym} 320 -450 0 0 {name=Rfn m=1 value="\{2meg*rfac\}"}
+C {lab_pin.sym} 320 -480 0 0 {name=l19 lab=outn}
+C {lab_pin.sym} 320 -420 0 0 {name=l20 lab=fn}
+C {capa.sym} 200 -350 0 0 {name=Cfp m=1 value="\{16p*cfac\}"}
+C {lab_pin.sym} 200 -380 0 0 {name=l21 lab=fp}
+C {lab_pin.sym} 200 -320 0 0 {name=l22 lab=vss}
+C {capa.sym} 320 -350 0 0 {name=Cfn m=1 value="\{16p*cfac\}"}
+C {lab_pin.sym} 320 -380 0 0 {name=l23 lab=fn}
+C {lab_pin.sym} 320 -320 0 0 {name=l24 lab=vss}
+C {res.sym} 560 -450 0 0 {name=Rap m=1 value="\{20k*rfac\}"}
+C {lab_pin.sym} 560 -480 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 560 -420 0 0 {name=l26 lab=ap}
+C {res.sym} 680 -450 0 0 {name=Ran m=1 value="\{20k*rfac\}"}
+C {lab_pin.sym} 680 -480 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 680 -420 0 0 {name=l28 lab=an}
+C {nfet.sym} 560 -300 0 0 {name=Npp model=nmos_lvt nfin=192}
+C {lab_pin.sym} 580 -330 0 1 {name=l29 lab=an}
+C {lab_pin.sym} 540 -300 0 0 {name=l30 lab=fp}
+C {lab_pin.sym} 580 -270 0 1 {name=l31 lab=pre}
+C {lab_pin.sym} 580 -300 0 1 {name=l32 lab=vss}
+C {nfet.sym} 800 -300 0 0 {name=Npn model=nmos_lvt nfin=192}
+C {lab_pin.sym} 820 -330 0 1 {name=l33 lab=ap}
+C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=fn}
+C {lab_pin.sym} 820 -270 0 1 {name=l35 lab=pre}
+C {lab_pin.sym} 820 -300 0 1 {name=l36 lab=vss}
+C {nfet.sym} 680 -160 0 0 {name=Npt model=nmos_lvt nfin=2}
+C {lab_pin.sym} 700 -190 0 1 {name=l37 lab=pre}
+C {lab_pin.sym} 660 -160 0 0 {name=l38 lab=vbn}
+C {lab_pin.sym} 700 -130 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 700 -160 0 1 {name=l40 lab=vss}
+C {nfet.sym} 1040 -300 0 0 {name=Nap model=nmos_lvt nfin=48}
+C {lab_pin.sym} 1060 -330 0 1 {name=l41 lab=inp}
+C {lab_pin.sym} 1020 -300 0 0 {name=l42 lab=ap}
+C {lab_pin.sym} 1060 -270 0 1 {name=l43 lab=aux}
+C {lab_pin.sym} 1060 -300 0 1 {name=l44 lab=vss}
+C {nfet.sym} 1280 -300 0 0 {name=Nan model=nmos_lvt nfin=48}
+C {lab_pin.sym} 1300 -330 0 1 {name=l45 lab=inn}
+C {lab_pin.sym} 1260 -300 0 0 {name=l46 lab=an}
+C {lab_pin.sym} 1300 -270 0 1 {name=l47 lab=aux}
+C {lab_pin.sym} 1300 -300 0 1 {name=l48 lab=vss}
+C {nfet.sym} 1160 -160 0 0 {name=Nat model=nmos_lvt nfin=32}
+C {lab_pin.sym} 1180 -190 0 1 {name=l49 lab=aux}
+C {lab_pin.sym} 1140 -160 0 0 {name=l50 lab=vbn}
+C {lab_pin.sym} 1180 -130 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1180 -160 0 1 {name=l52 lab=vss}

@@ -1,0 +1,306 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import ffe  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FREQUENCY = np.union1d(np.logspace(7, 11, 161), [100e6, 8e9])
+
+
+def single_pole(gain, pole):
+    return gain / (1 + 1j * FREQUENCY / pole)
+
+
+def equaliser(main, post, delay):
+    """main + post * exp(-j w delay): a one-tap FIR with a flat main path."""
+    return main + post * np.exp(-2j * math.pi * FREQUENCY * delay)
+
+
+# boost
+
+def test_boost_known_answer():
+    # 15 - 12 z^-1 with a 62.5 ps delay is 27 at 8 GHz and near 3 at 100 MHz
+    response = equaliser(15, -12, 62.5e-12)
+    low = abs(15 - 12 * np.exp(-2j * math.pi * 100e6 * 62.5e-12))
+    assert ffe.boost_db(FREQUENCY, response) == pytest.approx(20 * math.log10(27 / low), abs=1e-6)
+
+
+def test_boost_flat_response_is_zero():
+    assert ffe.boost_db(FREQUENCY, np.full(FREQUENCY.size, 3.0 + 0j)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_boost_catches_a_factor_of_two():
+    base = ffe.boost_db(FREQUENCY, equaliser(15, -12, 62.5e-12))
+    doubled = ffe.boost_db(FREQUENCY, equaliser(15, -12, 62.5e-12) * np.where(FREQUENCY > 1e9, 2, 1))
+    assert doubled - base == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_boost_sign_of_the_post_tap():
+    # a post tap of the same sign as the main one cuts the top instead of boosting it
+    assert ffe.boost_db(FREQUENCY, equaliser(15, -12, 62.5e-12)) > 15
+    assert ffe.boost_db(FREQUENCY, equaliser(15, 12, 62.5e-12)) < -15
+
+
+def test_boost_of_a_low_pass_is_negative():
+    assert ffe.boost_db(FREQUENCY, single_pole(3, 8e9)) == pytest.approx(-3.01, abs=0.01)
+
+
+def test_boost_swapped_frequencies_flip_the_sign():
+    response = equaliser(15, -12, 62.5e-12)
+    assert ffe.boost_db(FREQUENCY, response, high=100e6, low=8e9) == pytest.approx(
+        -ffe.boost_db(FREQUENCY, response), abs=1e-9)
+
+
+def test_boost_between_sweep_points_is_interpolated():
+    coarse = np.array([50e6, 200e6, 4e9, 16e9])
+    response = np.array([1.0, 1.0, 2.0, 4.0])
+    # 8 GHz lies halfway between 4 and 16 GHz in log frequency
+    assert ffe.boost_db(coarse, response) == pytest.approx(20 * math.log10(3.0), abs=1e-9)
+
+
+def test_boost_needs_the_frequencies_in_the_sweep():
+    narrow = FREQUENCY[FREQUENCY <= 5e9]
+    with pytest.raises(ffe.BenchError):
+        ffe.boost_db(narrow, np.ones(narrow.size))
+
+
+@pytest.mark.parametrize("frequency, response", [
+    ([], []),
+    (FREQUENCY, np.ones(FREQUENCY.size - 1)),
+    (FREQUENCY[::-1], np.ones(FREQUENCY.size)),
+    (FREQUENCY, np.where(FREQUENCY > 1e9, np.nan, 1.0)),
+    (FREQUENCY, np.zeros(FREQUENCY.size)),
+])
+def test_boost_rejects_missing_or_garbled_input(frequency, response):
+    with pytest.raises(ffe.BenchError):
+        ffe.boost_db(frequency, response)
+
+
+# bandwidth
+
+def test_bandwidth_of_a_single_pole():
+    assert ffe.bandwidth_hz(FREQUENCY, single_pole(3, 20e9)) == pytest.approx(20e9, rel=0.01)
+
+
+def test_bandwidth_catches_a_factor_of_two():
+    assert ffe.bandwidth_hz(FREQUENCY, single_pole(3, 10e9)) == pytest.approx(10e9, rel=0.01)
+
+
+def test_bandwidth_ignores_the_gain():
+    assert ffe.bandwidth_hz(FREQUENCY, single_pole(-7, 20e9)) == pytest.approx(20e9, rel=0.01)
+
+
+def test_bandwidth_of_a_flat_response_fails():
+    with pytest.raises(ffe.BenchError):
+        ffe.bandwidth_hz(FREQUENCY, np.ones(FREQUENCY.size))
+
+
+def test_bandwidth_rejects_a_garbled_response():
+    with pytest.raises(ffe.BenchError):
+        ffe.bandwidth_hz(FREQUENCY, np.where(FREQUENCY > 1e10, np.inf, 1.0))
+
+
+# offset spread
+
+def test_three_sigma_known_answer():
+    assert ffe.three_sigma([0.003, -0.004]) == pytest.approx(3 * math.sqrt(12.5e-6), rel=1e-9)
+
+
+def test_three_sigma_counts_a_systematic_offset():
+    assert ffe.three_sigma([0.002, 0.002, 0.002]) == pytest.approx(0.006, rel=1e-9)
+
+
+def test_three_sigma_catches_a_factor_of_two():
+    assert ffe.three_sigma([0.006, -0.008]) == pytest.approx(2 * ffe.three_sigma([0.003, -0.004]))
+
+
+@pytest.mark.parametrize("values", [[], [0.001], [0.001, float("nan")], [[0.001, 0.002]]])
+def test_three_sigma_rejects_missing_or_garbled_input(values):
+    with pytest.raises(ffe.BenchError):
+        ffe.three_sigma(values)
+
+
+# tap linearity
+
+LINE = np.arange(-15, 16) * 1e-3
+
+
+def test_inl_of_a_straight_tap_is_zero():
+    assert ffe.inl_lsb(LINE) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_inl_known_bow():
+    bowed = LINE.copy()
+    bowed[15] += 0.5e-3
+    assert ffe.inl_lsb(bowed) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_inl_catches_a_factor_of_two():
+    bowed = LINE.copy()
+    bowed[15] += 1e-3
+    assert ffe.inl_lsb(bowed) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_inl_of_an_inverted_tap_fails():
+    with pytest.raises(ffe.BenchError):
+        ffe.inl_lsb(-LINE)
+
+
+def test_worst_inl_in_both_orders():
+    small, large = LINE.copy(), LINE.copy()
+    small[10] += 0.2e-3
+    large[20] -= 0.7e-3
+    assert ffe.worst_inl_lsb([small, large]) == pytest.approx(0.7, rel=1e-9)
+    assert ffe.worst_inl_lsb([large, small]) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_nonmonotonic_steps_counts_each_fall():
+    bent = LINE.copy()
+    bent[16] = bent[15]
+    bent[25] = bent[23]
+    assert ffe.nonmonotonic_steps(LINE) == 0
+    assert ffe.nonmonotonic_steps(bent) == 2
+
+
+@pytest.mark.parametrize("values", [LINE[:-1], np.where(LINE > 0, np.nan, LINE), []])
+def test_tap_tables_reject_garbled_input(values):
+    with pytest.raises(ffe.BenchError):
+        ffe.inl_lsb(values)
+    with pytest.raises(ffe.BenchError):
+        ffe.worst_inl_lsb([LINE, values])
+
+
+# reading what ngspice wrote
+
+def test_read_ac_four_points():
+    frequency, hy, hs = ffe.read_ac(CASES / "ffe_ac_four_points.txt")
+    assert list(frequency) == [1e8, 1e9, 8e9, 2e10]
+    assert hy[2] == pytest.approx(1.5 - 1.5j)
+    assert hs[3] == pytest.approx(0.5 - 1.0j)
+
+
+@pytest.mark.parametrize("name", ["ffe_ac_short_row.txt", "ffe_ac_nan.txt", "ffe_ac_reversed.txt",
+                                  "ffe_ac_three_vectors.txt", "ffe_ac_text.txt", "ffe_ac_empty.txt",
+                                  "ffe_ac_not_there.txt"])
+def test_read_ac_rejects_garbled_files(name):
+    with pytest.raises(ffe.BenchError):
+        ffe.read_ac(CASES / name)
+
+
+def test_printed_values_must_all_be_there():
+    log = "v(sp) = 5.379780e-01\nv(sn) = 5.372e-01\n"
+    found = ffe.printed(log, ("v(sp)", "v(sn)"))
+    assert found["v(sp)"] - found["v(sn)"] == pytest.approx(0.778e-3, rel=1e-6)
+    with pytest.raises(ffe.BenchError):
+        ffe.printed(log, ("v(sp)", "v(yp)"))
+    with pytest.raises(ffe.BenchError):
+        ffe.printed("v(sp) = 5.3.7\n", ("v(sp)",))
+
+
+def test_failures_skip_warnings_only():
+    log = ("Warning: singular matrix:  check node n.xtap0.nan0#t\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert ffe.failures(log) == []
+    assert ffe.failures(log + "Error: singular matrix in op\n")
+    assert ffe.failures("doAnalyses: TRAN:  Timestep too small\n")
+
+
+# codes and trims
+
+def test_bits_sign_and_magnitude():
+    assert ffe.bits(-12) == [0, 0, 1, 1, 1]
+    assert ffe.bits(15) == [1, 1, 1, 1, 0]
+    assert ffe.bits(0) == [0, 0, 0, 0, 0]
+    for code in (16, -16, 1.5):
+        with pytest.raises(ffe.BenchError):
+            ffe.bits(code)
+
+
+def test_tap_sources_follow_the_bits():
+    lines = ffe.tap_sources((1, -2, 0, 0)).splitlines()
+    assert "Vtap0_0 tap0_0 0 {vdd}" in lines
+    assert "Vtap1_1 tap1_1 0 {vdd}" in lines
+    assert "Vtap1_4 tap1_4 0 {vdd}" in lines
+    assert "Vtap1_0 tap1_0 0 0" in lines
+    assert len(lines) == 20
+
+
+def test_trim_codes(monkeypatch):
+    monkeypatch.setattr(ffe, "TRIMS", CASES / "ffe_trims.toml")
+    assert ffe.trim_codes("tt") == [3, 4, 2]
+    with pytest.raises(ffe.BenchError):
+        ffe.trim_codes("ss")
+
+
+@pytest.mark.parametrize("name", ["ffe_trims_out_of_range.toml", "ffe_trims_missing.toml",
+                                  "ffe_trims_garbled.toml", "ffe_trims_not_there.toml"])
+def test_trim_codes_reject_bad_tables(monkeypatch, name):
+    monkeypatch.setattr(ffe, "TRIMS", CASES / name)
+    with pytest.raises(ffe.BenchError):
+        ffe.trim_codes("tt")
+
+
+# flattening and mismatch
+
+LIBRARY = """.subckt pair inp inn outp outn tail vss
+N1 outn inp tail vss nmos_lvt l=20n nfin=4
+N2 outp inn tail vss nmos_lvt l=20n nfin=16
+Cwire_x x 0 {wire_c}
+.ends
+.subckt stage a b c d vbn vss
+xpair a b c d t vss pair
+Nt t vbn vss vss nmos_lvt l=20n nfin=2
+Rl c d {1k*rfac} m=1
+.ends
+"""
+
+
+def test_flatten_maps_ports_and_prefixes_internal_nets():
+    lines = ffe.flatten(ffe.subckts(LIBRARY), "stage", ["ip", "in", "op", "on", "vbn", "0"], "xs")
+    assert "Nxs_xpair_1 on ip xs_t 0 nmos_lvt l=20n nfin=4" in lines
+    assert "Nxs_t xs_t vbn 0 0 nmos_lvt l=20n nfin=2" in lines
+    assert "Cxs_xpair_wire_x xs_xpair_x 0 {wire_c}" in lines
+    assert "Rxs_l op on {1k*rfac} m=1" in lines
+    assert len(lines) == 5
+
+
+def test_flatten_rejects_a_wrong_node_count_or_unknown_cell():
+    library = ffe.subckts(LIBRARY)
+    with pytest.raises(ffe.BenchError):
+        ffe.flatten(library, "stage", ["ip", "in", "op", "on", "vbn"], "xs")
+    with pytest.raises(ffe.BenchError):
+        ffe.flatten(library, "latch", ["a"], "xl")
+    with pytest.raises(ffe.BenchError):
+        ffe.subckts(".subckt pair a b\nN1 a b 0 0 nmos_lvt l=20n nfin=1\n")
+
+
+def test_mismatch_scales_with_fins_and_repeats_per_seed():
+    lines = [f"N{index} d g s 0 nmos_lvt l=20n nfin={4 if index % 2 else 16}" for index in range(4000)]
+    drawn = ffe.with_mismatch(lines, seed=7)
+    values = np.array([float(line.split("delvtrand=")[1]) for line in drawn])
+    assert np.std(values[1::2]) == pytest.approx(0.010, rel=0.05)
+    assert np.std(values[0::2]) == pytest.approx(0.005, rel=0.05)
+    assert drawn == ffe.with_mismatch(lines, seed=7)
+    assert drawn != ffe.with_mismatch(lines, seed=8)
+
+
+def test_mismatch_rejects_a_transistor_without_fins_or_twice_drawn():
+    with pytest.raises(ffe.BenchError):
+        ffe.with_mismatch(["N1 d g s 0 nmos_lvt l=20n"], seed=1)
+    with pytest.raises(ffe.BenchError):
+        ffe.with_mismatch(["N1 d g s 0 nmos_lvt l=20n nfin=2 delvtrand=0.01"], seed=1)
+
+
+def test_open_loop_patches_the_loop_tail_once():
+    text = "Nat aux vbn vss vss nmos_lvt l=20n nfin=32\nNtail tail vbn vss vss nmos_lvt l=20n nfin=36\n"
+    patched = ffe.open_loop(text)
+    assert "Nat aux vss vss vss nmos_lvt" in patched
+    assert "Ntail tail vbn vss" in patched
+    with pytest.raises(ffe.BenchError):
+        ffe.open_loop("Ntail tail vbn vss vss nmos_lvt l=20n nfin=36\n")
