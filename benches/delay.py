@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""Delay bench: the three trimmed sections with their servos, driven from a stand-in for the input buffer."""
+import pathlib
+import sys
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from benches import ngspice  # noqa: E402
+
+UI = 62.5e-12
+EDGE = 15e-12
+LONG_RUN = 0.060
+CM = 0.60
+SOURCE_OHMS = 1000
+LOAD_FINS = 32
+SETTLE = 0.5e-9
+STEP = 1e-12
+HOLD = 0.45e-9
+LEVELS_MV = (0, 5, -5, 10, -10, 20, -20, 40, -40, 60, -60, 80, -80, 100, -100,
+             130, -130, 160, -160, 200, -200, 250, -250)
+SMALL_MV = 10
+LARGE_MV = 60
+TRIMS = ngspice.ROOT / "lane" / "trims.toml"
+NODES = ("x0", "x1", "x2", "x3")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(name, values, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 3:
+        raise MeasureError(f"{name}: expected at least three points")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: holds a value that is not finite")
+    if length is not None and array.size != length:
+        raise MeasureError(f"{name}: {array.size} points where {length} were expected")
+    return array
+
+
+def _time(values):
+    array = _finite("time", values)
+    if np.any(np.diff(array) < 0):
+        raise MeasureError("time runs backwards")
+    return array
+
+
+# trim table
+
+def trims(corner, path=TRIMS):
+    """The three section trim codes of a corner, as committed."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if corner not in table:
+        raise MeasureError(f"{path}: no trims for corner {corner}")
+    codes = [table[corner].get(f"trim{k}") for k in (1, 2, 3)]
+    for code in codes:
+        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
+            raise MeasureError(f"{path}: corner {corner} needs trim1..trim3, each an integer 0 to 7")
+    return tuple(codes)
+
+
+# zero crossings
+
+def crossings(time, signal):
+    """Times of the zero crossings, linearly interpolated, with +1 for rising and -1 for falling."""
+    time = _time(time)
+    signal = _finite("signal", signal, time.size)
+    positive = signal > 0
+    index = np.nonzero(positive[1:] != positive[:-1])[0]
+    before, after = signal[index], signal[index + 1]
+    span = time[index + 1] - time[index]
+    when = time[index] + span * before / (before - after)
+    return when, np.where(after > before, 1, -1)
+
+
+def crossing_delay(time, vin, vout, start, stop, window=2 * UI, matched=0.4):
+    """Mean time from each crossing of vin in [start, stop] to the next crossing of vout in the same direction.
+
+    A short bit that no longer crosses zero at the output leaves its input crossings unmatched
+    within the window; they are left out, and at least the fraction matched of them must pair.
+    The output, shifted back by the delay, must follow the input, so an inverted output is refused.
+    """
+    time = _time(time)
+    t_in, d_in = crossings(time, vin)
+    t_out, d_out = crossings(time, vout)
+    keep = (t_in >= start) & (t_in <= stop)
+    t_in, d_in = t_in[keep], d_in[keep]
+    if t_in.size < 8:
+        raise MeasureError(f"only {t_in.size} input crossings between {start:g} s and {stop:g} s")
+    if stop + window > time[-1]:
+        raise MeasureError("the measurement window runs past the end of the waveform")
+    delays = []
+    for when, direction in zip(t_in, d_in):
+        match = (t_out > when) & (d_out == direction) & (t_out <= when + window)
+        if np.any(match):
+            delays.append(t_out[match][0] - when)
+    if len(delays) < matched * t_in.size:
+        raise MeasureError(f"only {len(delays)} of {t_in.size} input crossings found an output crossing")
+    delay = float(np.mean(delays))
+    grid = np.linspace(start, stop, 4000)
+    follow = np.corrcoef(np.interp(grid, time, vin), np.interp(grid + delay, time, vout))[0, 1]
+    if not follow > 0.5:
+        raise MeasureError(f"the output does not follow the input (correlation {follow:.2f}): inverted or unrelated")
+    return delay
+
+
+def worst(values, kind):
+    """The smallest or largest of the section figures."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError("no finite figure to pick from")
+    if kind == "min":
+        return float(np.min(array))
+    if kind == "max":
+        return float(np.max(array))
+    raise MeasureError(f"unknown pick {kind}")
+
+
+# quasi-static transfer
+
+def settled_levels(time, signal, holds, hold=HOLD, margin=20e-12):
+    """The value of signal at the end of each hold, the first hold ending at SETTLE + hold."""
+    time = _time(time)
+    signal = _finite("signal", signal, time.size)
+    ends = SETTLE + hold * (np.arange(holds) + 1) - margin
+    if ends[-1] > time[-1]:
+        raise MeasureError("the waveform ends before the last hold")
+    return np.interp(ends, time, signal)
+
+
+def _transfer(vin, vout):
+    vin = _finite("input levels", vin)
+    vout = _finite("output levels", vout, vin.size)
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("input levels must rise strictly")
+    return vin, vout
+
+
+def small_signal_gain(vin, vout, within=SMALL_MV * 1e-3):
+    """Slope of a straight line through the levels within +-within of zero input."""
+    vin, vout = _transfer(vin, vout)
+    near = np.abs(vin) <= within * 1.2
+    if np.count_nonzero(near) < 3:
+        raise MeasureError("fewer than three levels near zero input")
+    return float(np.polyfit(vin[near], vout[near], 1)[0])
+
+
+def secant_gain(vin, vout, amplitude):
+    """Output swing over input swing between -amplitude and +amplitude."""
+    vin, vout = _transfer(vin, vout)
+    if not (vin[0] <= -amplitude and amplitude <= vin[-1]):
+        raise MeasureError(f"the levels do not reach +-{amplitude * 1e3:g} mV")
+    return float((np.interp(amplitude, vin, vout) - np.interp(-amplitude, vin, vout)) / (2 * amplitude))
+
+
+def compress_1db(vin, vout):
+    """Input amplitude at which the secant gain falls 1 dB below the small-signal gain."""
+    vin, vout = _transfer(vin, vout)
+    gain = small_signal_gain(vin, vout)
+    limit = min(-vin[0], vin[-1])
+    amplitudes = np.linspace(2 * SMALL_MV * 1e-3, limit, 2000)
+    ratio = np.array([secant_gain(vin, vout, a) for a in amplitudes]) / gain
+    below = np.nonzero(ratio <= 10 ** (-1 / 20))[0]
+    if below.size == 0:
+        raise MeasureError(f"no 1 dB compression within +-{limit * 1e3:g} mV")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("compressed by 1 dB already at the smallest amplitude")
+    fraction = (ratio[k - 1] - 10 ** (-1 / 20)) / (ratio[k - 1] - ratio[k])
+    return float(amplitudes[k - 1] + fraction * (amplitudes[k] - amplitudes[k - 1]))
+
+
+# stimulus
+
+def prbs7(count=127, seed=0x7F):
+    state, bits = seed, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state >> 6 & 1)
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def pwl_bits(bits, amplitude, start=SETTLE):
+    """Differential PWL points: zero until start, then one bit a UI with EDGE-long ramps."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    level = 0.0
+    for k, bit in enumerate(bits):
+        target = amplitude if bit else -amplitude
+        t = start + k * UI
+        if target != level:
+            if t > points[-1][0]:
+                points.append((t, level))
+            points.append((t + EDGE, target))
+            level = target
+    return points
+
+
+def pwl_levels(levels, hold=HOLD):
+    points = [(0.0, 0.0), (SETTLE, 0.0)]
+    level = 0.0
+    for k, target in enumerate(levels):
+        t = SETTLE + k * hold
+        if t > points[-1][0]:
+            points.append((t, level))
+        points.append((t + EDGE, target))
+        level = target
+    return points
+
+
+def _pwl(points, sign):
+    return " ".join(f"{t:.6e} {CM + sign * v / 2:.6f}" for t, v in points)
+
+
+def deck(corner_trims, source, analysis, title="delay line bench"):
+    codes = []
+    for k, code in enumerate(corner_trims, start=1):
+        codes += [f"Vtrim{k}_{bit} trim{k}_{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3)]
+    loads = []
+    for node in NODES:
+        for side in "pn":
+            net = node + side
+            loads += [f"Nload_{net} vload {net} tail_{net} 0 nmos_lvt l=20n nfin={LOAD_FINS}",
+                      f"Ntail_{net} tail_{net} vbn 0 0 nmos_lvt l=20n nfin={LOAD_FINS}",
+                      f"Cwire_{net} {net} 0 {{wire_c}}"]
+    trim_ports = " ".join(f"trim{k}_{bit}" for k in (1, 2, 3) for bit in range(3))
+    return "\n".join([
+        f"* {title}",
+        ngspice.header().rstrip(),
+        ngspice.cells().rstrip(),
+        ngspice.levels("delay_line").rstrip(),
+        "Vdd vdd 0 {vdd}",
+        "Vline vline 0 {vdd}",
+        "Vload vload 0 {vdd}",
+        "Iref vdd ibias 50u",
+        "Rref vdd ibias 1meg",
+        "Cref vdd ibias 1p",
+        "xbias ibias vbn vcm_in vdd 0 bias",
+        source,
+        f"Rsrc_p src_p x0p {SOURCE_OHMS}",
+        f"Rsrc_n src_n x0n {SOURCE_OHMS}",
+        f"xline x0p x0n x1p x1n x2p x2n x3p x3n {trim_ports} vbn vline 0 delay_line",
+        *codes,
+        *loads,
+        analysis,
+        ".end",
+        "",
+    ])
+
+
+def pwl_source(points):
+    return (f"Vsrc_p src_p 0 pwl({_pwl(points, +1)})\n"
+            f"Vsrc_n src_n 0 pwl({_pwl(points, -1)})")
+
+
+def _differential(path, count):
+    time, columns = ngspice.wrdata(path, 2 * count)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], [columns[keep, 2 * k] - columns[keep, 2 * k + 1] for k in range(count)]
+
+
+def _vectors():
+    return " ".join(f"v({node}p) v({node}n)" for node in NODES)
+
+
+def run_prbs(corner_trims, name="prbs"):
+    """Section delays for PRBS7 with LONG_RUN long-run levels at x0."""
+    folder = ngspice.workdir(name)
+    bits = prbs7()
+    stop = SETTLE + len(bits) * UI + 4 * UI
+    analysis = "\n".join([
+        ".options method=gear",
+        f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
+    text = ngspice.run(deck(corner_trims, pwl_source(pwl_bits(bits, LONG_RUN)), analysis), folder, name)
+    time, (x0, x1, x2, x3) = _differential(folder / "wave.txt", 4)
+    start, end = SETTLE + 8 * UI, SETTLE + len(bits) * UI - 4 * UI
+    delays = [crossing_delay(time, a, b, start, end) for a, b in ((x0, x1), (x1, x2), (x2, x3))]
+    return delays, text
+
+
+def run_levels(corner_trims, name="levels"):
+    """Quasi-static transfer of each section, sorted by x0 level.
+
+    The levels alternate in sign, because a long one-sided sweep leaves a slow drift on vctl
+    (gate leakage of the triode devices) that skews one side of the curve.
+    """
+    folder = ngspice.workdir(name)
+    levels = [mv * 1e-3 for mv in LEVELS_MV]
+    stop = SETTLE + len(levels) * HOLD
+    analysis = "\n".join([
+        ".options method=gear",
+        f".tran {STEP:g} {stop:g} 0 {2 * STEP:g}",
+        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
+    ngspice.run(deck(corner_trims, pwl_source(pwl_levels(levels)), analysis), folder, name)
+    time, waves = _differential(folder / "wave.txt", 4)
+    settled = [settled_levels(time, wave, len(levels)) for wave in waves]
+    order = np.argsort(levels)
+    return [values[order] for values in settled]
+
+
+def run_noise(corner_trims, name="noise"):
+    """Integrated noise of the line itself at x1; the source resistors are made noiseless."""
+    folder = ngspice.workdir(name)
+    source = (f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}")
+    analysis = "\n".join([
+        ".options klu=0",
+        ".control",
+        "noise v(x1p,x1n) Vsrc_p dec 20 100k 100g",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc"])
+    text = deck(corner_trims, source, analysis)
+    text = text.replace(f"x0p {SOURCE_OHMS}", f"x0p {SOURCE_OHMS} noisy=0").replace(
+        f"x0n {SOURCE_OHMS}", f"x0n {SOURCE_OHMS} noisy=0")
+    log = ngspice.run(text, folder, name)
+    if "Using SPARSE" not in log:
+        raise MeasureError("the noise run did not use the sparse solver")
+    found = ngspice.measures(log)
+    if "onoise_total" not in found:
+        raise MeasureError("no integrated output noise in the noise log")
+    return found["onoise_total"]
+
+
+def run_supply(corner_trims, name="op"):
+    folder = ngspice.workdir(name)
+    source = f"Vsrc_p src_p 0 {CM}\nVsrc_n src_n 0 {CM}"
+    analysis = ".control\nop\nlet supply = -i(Vline)\nprint supply\n.endc"
+    found = ngspice.measures(ngspice.run(deck(corner_trims, source, analysis), folder, name))
+    if "supply" not in found:
+        raise MeasureError("no supply current in the operating point log")
+    return found["supply"]
+
+
+def sweep(corner_codes=range(8)):
+    """Delay of each section at every trim code, the same code on all three."""
+    for code in corner_codes:
+        delays, _ = run_prbs((code, code, code), name=f"sweep{code}")
+        print(f"code {code}: " + " ".join(f"{d * 1e12:.2f}" for d in delays), flush=True)
+
+
+def main(argv):
+    corner = ngspice.corner()
+    if argv[1:] == ["sweep"]:
+        sweep()
+        return 0
+    if argv[1:]:
+        raise SystemExit("usage: delay.py [sweep]")
+    codes = trims(corner)
+    figures = {}
+    delays, _ = run_prbs(codes)
+    for k, delay in enumerate(delays, start=1):
+        figures[f"section{k}_ps"] = delay * 1e12
+    figures["section_min_ps"] = worst([d * 1e12 for d in delays], "min")
+    figures["section_max_ps"] = worst([d * 1e12 for d in delays], "max")
+    levels = run_levels(codes)
+    ratios = []
+    for k in (1, 2, 3):
+        vin, vout = levels[k - 1], levels[k]
+        small = small_signal_gain(vin, vout)
+        large = secant_gain(vin, vout, LARGE_MV * 1e-3)
+        figures[f"section{k}_gain"] = small
+        figures[f"section{k}_gain_60mv"] = large
+        ratios.append(large / small)
+    figures["large_signal_ratio"] = worst(ratios, "min")
+    figures["compress_1db_mv"] = compress_1db(levels[0], levels[1]) * 1e3
+    figures["noise_x1_mv"] = run_noise(codes) * 1e3
+    figures["supply_ma"] = run_supply(codes) * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (ngspice.SimulationError, MeasureError, OSError, ValueError) as error:
+        print(f"delay bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

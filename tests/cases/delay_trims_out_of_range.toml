@@ -1,0 +1,4 @@
+[tt]
+trim1 = 3
+trim2 = 8
+trim3 = 1
