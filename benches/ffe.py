@@ -54,7 +54,7 @@ class BenchError(RuntimeError):
 
 # the same failure words as ngspice.run, matched on whole lines: ngspice.run's findall returns only
 # the captured word, so its test for 'warning' never sees the line, and the singular start that
-# idle pairs give before gmin stepping (reported as a warning) would fail every deck
+# the taps' select logic gives before gmin stepping (reported as a warning) would fail every deck
 FAILURE_LINE = re.compile(r"(?im)^.*\b(?:abort|aborted|fatal|timestep too small|singular matrix|"
                           r"no such vector|could not find|unknown (?:subckt|model|parameter)|"
                           r"simulation\(s\) aborted|error)\b.*$")
@@ -368,7 +368,7 @@ def tap_transconductance(codes=(0, 0, 0, 0), common_mode=X_COMMON_MODE, folder=N
     deck = ["* tap transconductance, y held\n", ngspice.header(), ngspice.cells(), BIAS,
             sources(range(TAPS), common_mode), tap_sources(codes), taps,
             f"Vyp yp 0 {held:.6f}\nVyn yn 0 {held:.6f}\n",
-            # every operating point here starts with floating idle-pair sources, so go to gmin
+            # every operating point here starts singular at the taps' select logic, so go to gmin
             # stepping at once rather than fail a plain Newton start first
             ".option noopiter\n.control\n"]
     for tap in range(TAPS):

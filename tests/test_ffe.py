@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import pathlib
 import sys
@@ -304,3 +305,13 @@ def test_open_loop_patches_the_loop_tail_once():
     assert "Ntail tail vbn vss" in patched
     with pytest.raises(ffe.BenchError):
         ffe.open_loop("Ntail tail vbn vss vss nmos_lvt l=20n nfin=36\n")
+
+
+# the tap schematic
+
+def test_comb_tap_schematic_is_what_its_generator_writes():
+    path = ROOT / "cells" / "comb_tap" / "generate.py"
+    spec = importlib.util.spec_from_file_location("comb_tap_generate", path)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (ROOT / "cells" / "comb_tap" / "comb_tap.sch").read_text() == generator.schematic()

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
-T {above about 22 code units in all (sum of |code|) the sink is empty and the booster holds y about 25 mV lower} -460 -590 0 0 0.25 0.25 {}
-T {at 6 kohm the common-mode sense adds little to the load, which is mostly the sources' output conductance} -360 -480 0 0 0.2 0.2 {}
-T {28.6 times the reference gives 1.8 mA, enough for 22 code units, the aux pair and some sink current} -120 -425 0 0 0.2 0.2 {}
+T {above about 20 code units in all (sum of |code|) the sink is empty and the booster holds y up to about 40 mV lower} -460 -590 0 0 0.25 0.25 {}
+T {5 kohm a side sets the gain to 3 together with the sources' output conductance} -360 -480 0 0 0.2 0.2 {}
+T {28.6 times the reference gives 1.8 mA, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
 T {matches Nlp} 120 -425 0 0 0.2 0.2 {}
 T {reference diode, 6 uA a fin} 360 -425 0 0 0.2 0.2 {}
 T {80 uA reference, standard tail density} 360 -285 0 0 0.2 0.2 {}
-T {ratios of vdd set y near 0.53 V and the booster 15 mV below it} 660 -510 0 0 0.2 0.2 {}
+T {ratios of vdd set y near 0.54 V and the booster 15 mV below it, so y holds 0.50 V at the strongest code} 660 -510 0 0 0.2 0.2 {}
 T {sink servo, a mirror-loaded pair and a pmos second stage with a gain near 100} -440 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} -400 -105 0 0 0.2 0.2 {}
 T {matches Ns1} -160 -105 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {same density as Ns3, so the first stage sits at zero systematic offset} 80 -2
 T {20 uA load} 80 -105 0 0 0.2 0.2 {}
 T {miller compensation, with Rz a 3-step code change settles in about 1.5 ns without ringing} 360 -230 0 0 0.2 0.2 {}
 T {above 1/gm of Ns5, so the miller zero moves into the left half plane} 480 -230 0 0 0.2 0.2 {}
-T {sink, 0.6 mA a side at the flattest code} 80 35 0 0 0.2 0.2 {}
+T {sink, about 0.35 mA a side at the flattest code and 1.5 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
 T {matches Nsp} 320 35 0 0 0.2 0.2 {}
 T {the booster servo engages only when y falls 15 mV below its target} 600 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} 620 -105 0 0 0.2 0.2 {}
@@ -33,15 +33,21 @@ T {20 uA tail} 620 35 0 0 0.2 0.2 {}
 T {dominant pole of the booster loop} 1140 -230 0 0 0.2 0.2 {}
 T {booster, about 0.8 mA a side at full drive} 860 35 0 0 0.2 0.2 {}
 T {matches Nbp} 1100 35 0 0 0.2 0.2 {}
+T {negative capacitance: a cross-coupled pair with a capacitor between its sources cancels part of the capacitance on y up to about gm/(2 Cnc) and adds negative conductance above it} 1400 -620 0 0 0.25 0.25 {}
+T {slvt, 24 fins at 5 uA a fin put gm/(2 Cnc) near 16 GHz} 1420 -425 0 0 0.2 0.2 {}
+T {matches Nxp} 1660 -425 0 0 0.2 0.2 {}
+T {sized with Nxp so the flattest code stays below 0 dB at 8 GHz, and larger values peak} 1540 -285 0 0 0.2 0.2 {}
+T {120 uA tail, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
+T {matches Nxtp} 1660 -145 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=yp}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=yn}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=vbn}
 C {iopin.sym} -700 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=vss}
-C {res.sym} -380 -470 0 0 {name=Rp m=1 value="\{6k*rfac\}"}
+C {res.sym} -380 -470 0 0 {name=Rp m=1 value="\{5k*rfac\}"}
 C {lab_pin.sym} -380 -500 0 0 {name=l1 lab=yp}
 C {lab_pin.sym} -380 -440 0 0 {name=l2 lab=ycm}
-C {res.sym} -380 -330 0 0 {name=Rn m=1 value="\{6k*rfac\}"}
+C {res.sym} -380 -330 0 0 {name=Rn m=1 value="\{5k*rfac\}"}
 C {lab_pin.sym} -380 -360 0 0 {name=l3 lab=yn}
 C {lab_pin.sym} -380 -300 0 0 {name=l4 lab=ycm}
 C {pfet.sym} -100 -470 0 0 {name=Nlp model=pmos_lvt nfin=372}
@@ -70,7 +76,7 @@ C {lab_pin.sym} 640 -470 0 0 {name=l22 lab=vref}
 C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{3k*rfac\}"}
 C {lab_pin.sym} 640 -450 0 0 {name=l23 lab=vref}
 C {lab_pin.sym} 640 -390 0 0 {name=l24 lab=vrefb}
-C {res.sym} 640 -340 0 0 {name=Rb m=1 value="\{103k*rfac\}"}
+C {res.sym} 640 -340 0 0 {name=Rb m=1 value="\{109k*rfac\}"}
 C {lab_pin.sym} 640 -370 0 0 {name=l25 lab=vrefb}
 C {lab_pin.sym} 640 -310 0 0 {name=l26 lab=vss}
 C {nfet.sym} -380 -150 0 0 {name=Ns1 model=nmos_lvt nfin=32}
@@ -162,3 +168,26 @@ C {lab_pin.sym} 1140 20 0 1 {name=l93 lab=yn}
 C {lab_pin.sym} 1100 -10 0 0 {name=l94 lab=vb}
 C {lab_pin.sym} 1140 -40 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1140 -10 0 1 {name=l96 lab=vdd}
+C {nfet.sym} 1440 -470 0 0 {name=Nxp model=nmos_slvt nfin=24}
+C {lab_pin.sym} 1460 -500 0 1 {name=l97 lab=yp}
+C {lab_pin.sym} 1420 -470 0 0 {name=l98 lab=yn}
+C {lab_pin.sym} 1460 -440 0 1 {name=l99 lab=xsp}
+C {lab_pin.sym} 1460 -470 0 1 {name=l100 lab=vss}
+C {nfet.sym} 1680 -470 0 0 {name=Nxn model=nmos_slvt nfin=24}
+C {lab_pin.sym} 1700 -500 0 1 {name=l101 lab=yn}
+C {lab_pin.sym} 1660 -470 0 0 {name=l102 lab=yp}
+C {lab_pin.sym} 1700 -440 0 1 {name=l103 lab=xsn}
+C {lab_pin.sym} 1700 -470 0 1 {name=l104 lab=vss}
+C {capa.sym} 1560 -330 0 0 {name=Cnc m=1 value="\{8f*cfac\}"}
+C {lab_pin.sym} 1560 -360 0 0 {name=l105 lab=xsp}
+C {lab_pin.sym} 1560 -300 0 0 {name=l106 lab=xsn}
+C {nfet.sym} 1440 -190 0 0 {name=Nxtp model=nmos_lvt nfin=12}
+C {lab_pin.sym} 1460 -220 0 1 {name=l107 lab=xsp}
+C {lab_pin.sym} 1420 -190 0 0 {name=l108 lab=vbn}
+C {lab_pin.sym} 1460 -160 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1460 -190 0 1 {name=l110 lab=vss}
+C {nfet.sym} 1680 -190 0 0 {name=Nxtn model=nmos_lvt nfin=12}
+C {lab_pin.sym} 1700 -220 0 1 {name=l111 lab=xsn}
+C {lab_pin.sym} 1660 -190 0 0 {name=l112 lab=vbn}
+C {lab_pin.sym} 1700 -160 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 1700 -190 0 1 {name=l114 lab=vss}
