@@ -1,0 +1,4 @@
+* tt
+.include models.pm
+.temp 25
+.param rfac=1.0
