@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 import sys
@@ -309,9 +308,30 @@ def test_open_loop_patches_the_loop_tail_once():
 
 # the tap schematic
 
-def test_comb_tap_schematic_is_what_its_generator_writes():
-    path = ROOT / "cells" / "comb_tap" / "generate.py"
-    spec = importlib.util.spec_from_file_location("comb_tap_generate", path)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert (ROOT / "cells" / "comb_tap" / "comb_tap.sch").read_text() == generator.schematic()
+def test_comb_tap_netlist_is_binary_weighted():
+    path = ROOT / "build" / "netlist" / "comb_tap.spice"
+    assert path.is_file(), f"{path} is missing; run make netlist"
+    ports, lines = ffe.subckts(path.read_text())["comb_tap"]
+    assert ports == ["inp", "inn", "b0", "b1", "b2", "b3", "sign", "outp", "outn", "vbn", "vdd", "vss"]
+
+    devices = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "nN":
+            fins = [int(word[5:]) for word in words if word.startswith("nfin=")]
+            assert len(fins) == 1 and "m=" not in line, line
+            devices.append((words[1:5], words[5], fins[0]))
+    assert len(devices) == 2 + 19 * 4
+
+    for bit in range(4):
+        unit = 2 ** bit
+        tails = [(model, fins) for nodes, model, fins in devices if nodes[:2] == [f"s{bit}", "vbn"]]
+        pairs = sorted((nodes[0], model, fins) for nodes, model, fins in devices if nodes[2] == f"s{bit}")
+        switches = sorted((*nodes[:3], model, fins) for nodes, model, fins in devices
+                          if nodes[0] in (f"gp{bit}", f"gn{bit}") and nodes[2] in ("inp", "inn"))
+        assert tails == [("nmos_lvt", 16 * unit)]
+        assert pairs == [("outn", "nmos_lvt", 12 * unit), ("outp", "nmos_lvt", 12 * unit)]
+        assert switches == sorted((drain, select, source, "pmos_slvt", 6 * unit) for drain, select, source in (
+            (f"gp{bit}", f"st{bit}", "inp"), (f"gn{bit}", f"st{bit}", "inn"),
+            (f"gp{bit}", f"cr{bit}", "inn"), (f"gn{bit}", f"cr{bit}", "inp")))
+    assert sum(fins == 1 for _, _, fins in devices) == 2 + 12 * 4
