@@ -14,7 +14,6 @@ EDGE = 15e-12
 LONG_RUN = 0.060
 CM = 0.60
 SOURCE_OHMS = 1000
-LOAD_FINS = 32
 SETTLE = 0.5e-9
 STEP = 1e-12
 HOLD = 0.45e-9
@@ -24,6 +23,15 @@ SMALL_MV = 10
 LARGE_MV = 60
 TRIMS = ngspice.ROOT / "lane" / "trims.toml"
 NODES = ("x0", "x1", "x2", "x3")
+
+# tap codes of the combiner that loads x0 to x3: the strongest code, and the codes that
+# adaptation reaches at tt
+CODE_SETS = {"strongest": (15, -12, 0, 0), "adapted": (7, -3, 3, -2)}
+
+# gate replicas beyond the combiner, as in the equaliser bench: comparators and isolation
+# stages on y, slicers and modulus comparators on s
+Y_REPLICA_FINS = 64
+S_REPLICA_FINS = 192
 
 
 class MeasureError(ValueError):
@@ -61,6 +69,14 @@ def trims(corner, path=TRIMS):
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
             raise MeasureError(f"{path}: corner {corner} needs trim1..trim3, each an integer 0 to 7")
     return tuple(codes)
+
+
+def tap_bits(code):
+    """Magnitude bits 0 to 3 and the sign bit (1 for negative) of a tap code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
+        raise MeasureError(f"tap code {code!r} is not an integer from -15 to +15")
+    magnitude = abs(int(code))
+    return [(magnitude >> bit) & 1 for bit in range(4)] + [int(code < 0)]
 
 
 # zero crossings
@@ -216,26 +232,26 @@ def _pwl(points, sign):
     return " ".join(f"{t:.6e} {CM + sign * v / 2:.6f}" for t, v in points)
 
 
-def deck(corner_trims, source, analysis, title="delay line bench"):
+def deck(corner_trims, taps, source, analysis, title="delay line bench"):
+    """The delay line driven at x0 and loaded by the combiner at the tap codes taps."""
     codes = []
     for k, code in enumerate(corner_trims, start=1):
         codes += [f"Vtrim{k}_{bit} trim{k}_{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3)]
-    loads = []
-    for node in NODES:
-        for side in "pn":
-            net = node + side
-            loads += [f"Nload_{net} vload {net} tail_{net} 0 nmos_lvt l=20n nfin={LOAD_FINS}",
-                      f"Ntail_{net} tail_{net} vbn 0 0 nmos_lvt l=20n nfin={LOAD_FINS}",
-                      f"Cwire_{net} {net} 0 {{wire_c}}"]
+    if len(taps) != 4:
+        raise MeasureError(f"four tap codes are needed, not {len(taps)}")
+    for k, code in enumerate(taps):
+        codes += [f"Vtap{k}_{bit} tap{k}_{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(tap_bits(code))]
     trim_ports = " ".join(f"trim{k}_{bit}" for k in (1, 2, 3) for bit in range(3))
+    tap_ports = " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(5))
+    wires = [f"Cwire_{node}{side} {node}{side} 0 {{wire_c}}" for node in (*NODES, "y", "s") for side in "pn"]
     return "\n".join([
         f"* {title}",
         ngspice.header().rstrip(),
         ngspice.cells().rstrip(),
-        ngspice.levels("delay_line").rstrip(),
+        ngspice.levels("delay_line", "combiner").rstrip(),
         "Vdd vdd 0 {vdd}",
         "Vline vline 0 {vdd}",
-        "Vload vload 0 {vdd}",
+        "Vcomb vcomb 0 {vdd}",
         "Iref vdd ibias 50u",
         "Rref vdd ibias 1meg",
         "Cref vdd ibias 1p",
@@ -244,8 +260,17 @@ def deck(corner_trims, source, analysis, title="delay line bench"):
         f"Rsrc_p src_p x0p {SOURCE_OHMS}",
         f"Rsrc_n src_n x0n {SOURCE_OHMS}",
         f"xline x0p x0n x1p x1n x2p x2n x3p x3n {trim_ports} vbn vline 0 delay_line",
+        f"xcomb x0p x0n x1p x1n x2p x2n x3p x3n {tap_ports} yp yn vbn vcomb 0 combiner",
+        "xgain yp yn sp sn vbn vcomb 0 gain",
+        # a replica with drain and source both at ground gives a singular start, so its drain
+        # sits 1 mV up
+        "Vreplica replica 0 1m",
+        f"Nrep_yp replica yp 0 0 nmos_lvt l=20n nfin={Y_REPLICA_FINS}",
+        f"Nrep_yn replica yn 0 0 nmos_lvt l=20n nfin={Y_REPLICA_FINS}",
+        f"Nrep_sp replica sp 0 0 nmos_lvt l=20n nfin={S_REPLICA_FINS}",
+        f"Nrep_sn replica sn 0 0 nmos_lvt l=20n nfin={S_REPLICA_FINS}",
+        *wires,
         *codes,
-        *loads,
         analysis,
         ".end",
         "",
@@ -267,7 +292,7 @@ def _vectors():
     return " ".join(f"v({node}p) v({node}n)" for node in NODES)
 
 
-def run_prbs(corner_trims, name="prbs"):
+def run_prbs(corner_trims, taps, name="prbs"):
     """Section delays for PRBS7 with LONG_RUN long-run levels at x0."""
     folder = ngspice.workdir(name)
     bits = prbs7()
@@ -276,14 +301,14 @@ def run_prbs(corner_trims, name="prbs"):
         ".options method=gear",
         f".tran {STEP:g} {stop:g} 0 {STEP:g}",
         ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
-    text = ngspice.run(deck(corner_trims, pwl_source(pwl_bits(bits, LONG_RUN)), analysis), folder, name)
+    text = ngspice.run(deck(corner_trims, taps, pwl_source(pwl_bits(bits, LONG_RUN)), analysis), folder, name)
     time, (x0, x1, x2, x3) = _differential(folder / "wave.txt", 4)
     start, end = SETTLE + 8 * UI, SETTLE + len(bits) * UI - 4 * UI
     delays = [crossing_delay(time, a, b, start, end) for a, b in ((x0, x1), (x1, x2), (x2, x3))]
     return delays, text
 
 
-def run_levels(corner_trims, name="levels"):
+def run_levels(corner_trims, taps, name="levels"):
     """Quasi-static transfer of each section, sorted by x0 level.
 
     The levels alternate in sign, because a long one-sided sweep leaves a slow drift on vctl
@@ -296,14 +321,14 @@ def run_levels(corner_trims, name="levels"):
         ".options method=gear",
         f".tran {STEP:g} {stop:g} 0 {2 * STEP:g}",
         ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
-    ngspice.run(deck(corner_trims, pwl_source(pwl_levels(levels)), analysis), folder, name)
+    ngspice.run(deck(corner_trims, taps, pwl_source(pwl_levels(levels)), analysis), folder, name)
     time, waves = _differential(folder / "wave.txt", 4)
     settled = [settled_levels(time, wave, len(levels)) for wave in waves]
     order = np.argsort(levels)
     return [values[order] for values in settled]
 
 
-def run_noise(corner_trims, name="noise"):
+def run_noise(corner_trims, taps, name="noise"):
     """Integrated noise of the line itself at x1; the source resistors are made noiseless."""
     folder = ngspice.workdir(name)
     source = (f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}")
@@ -314,7 +339,7 @@ def run_noise(corner_trims, name="noise"):
         "setplot noise2",
         "print onoise_total",
         ".endc"])
-    text = deck(corner_trims, source, analysis)
+    text = deck(corner_trims, taps, source, analysis)
     text = text.replace(f"x0p {SOURCE_OHMS}", f"x0p {SOURCE_OHMS} noisy=0").replace(
         f"x0n {SOURCE_OHMS}", f"x0n {SOURCE_OHMS} noisy=0")
     log = ngspice.run(text, folder, name)
@@ -326,21 +351,32 @@ def run_noise(corner_trims, name="noise"):
     return found["onoise_total"]
 
 
-def run_supply(corner_trims, name="op"):
+def run_supply(corner_trims, taps, name="op"):
     folder = ngspice.workdir(name)
     source = f"Vsrc_p src_p 0 {CM}\nVsrc_n src_n 0 {CM}"
     analysis = ".control\nop\nlet supply = -i(Vline)\nprint supply\n.endc"
-    found = ngspice.measures(ngspice.run(deck(corner_trims, source, analysis), folder, name))
+    found = ngspice.measures(ngspice.run(deck(corner_trims, taps, source, analysis), folder, name))
     if "supply" not in found:
         raise MeasureError("no supply current in the operating point log")
     return found["supply"]
 
 
-def sweep(corner_codes=range(8)):
-    """Delay of each section at every trim code, the same code on all three."""
-    for code in corner_codes:
-        delays, _ = run_prbs((code, code, code), name=f"sweep{code}")
-        print(f"code {code}: " + " ".join(f"{d * 1e12:.2f}" for d in delays), flush=True)
+def code_shift(first, second):
+    """Largest change of a section delay from one set of tap codes to the other."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size == 0:
+        raise MeasureError("the two sets of section delays do not pair up")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("a section delay is not finite")
+    return float(np.max(np.abs(second - first)))
+
+
+def sweep(trim_codes=range(8)):
+    """Delay of each section at every trim code, the same code on all three, at both tap code sets."""
+    for code in trim_codes:
+        for label, taps in CODE_SETS.items():
+            delays, _ = run_prbs((code, code, code), taps, name=f"sweep{code}_{label}")
+            print(f"trim {code} {label}: " + " ".join(f"{d * 1e12:.2f}" for d in delays), flush=True)
 
 
 def main(argv):
@@ -352,12 +388,21 @@ def main(argv):
         raise SystemExit("usage: delay.py [sweep]")
     codes = trims(corner)
     figures = {}
-    delays, _ = run_prbs(codes)
-    for k, delay in enumerate(delays, start=1):
-        figures[f"section{k}_ps"] = delay * 1e12
-    figures["section_min_ps"] = worst([d * 1e12 for d in delays], "min")
-    figures["section_max_ps"] = worst([d * 1e12 for d in delays], "max")
-    levels = run_levels(codes)
+
+    # delays at both tap code sets
+    delays = {}
+    for label, taps in CODE_SETS.items():
+        delays[label] = [d * 1e12 for d in run_prbs(codes, taps, name=f"prbs_{label}")[0]]
+        for k, delay in enumerate(delays[label], start=1):
+            figures[f"{label}_section{k}_ps"] = delay
+    every = [d for values in delays.values() for d in values]
+    figures["section_min_ps"] = worst(every, "min")
+    figures["section_max_ps"] = worst(every, "max")
+    figures["code_shift_ps"] = code_shift(delays["strongest"], delays["adapted"])
+
+    # transfer, supply and noise
+    strongest = CODE_SETS["strongest"]
+    levels = run_levels(codes, strongest)
     ratios = []
     for k in (1, 2, 3):
         vin, vout = levels[k - 1], levels[k]
@@ -368,8 +413,9 @@ def main(argv):
         ratios.append(large / small)
     figures["large_signal_ratio"] = worst(ratios, "min")
     figures["compress_1db_mv"] = compress_1db(levels[0], levels[1]) * 1e3
-    figures["noise_x1_mv"] = run_noise(codes) * 1e3
-    figures["supply_ma"] = run_supply(codes) * 1e3
+    noise = [run_noise(codes, taps, name=f"noise_{label}") for label, taps in CODE_SETS.items()]
+    figures["noise_x1_mv"] = worst(noise, "max") * 1e3
+    figures["supply_ma"] = run_supply(codes, strongest) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

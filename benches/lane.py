@@ -1,0 +1,731 @@
+"""Lane bench: block measurements, the model's codes, and the whole lane on transistors."""
+import argparse
+import os
+import pathlib
+import re
+import sys
+import time as clock
+import tomllib
+
+# one core a worker, numpy's matrix products included
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import ffe, measure, ngspice  # noqa: E402
+from benches import pi as interpolator  # noqa: E402
+from model import cdr, cma, picode, prbs  # noqa: E402
+from model.eye import eye as model_eye  # noqa: E402
+from model.pulse import Pulses, Weights, contributions, combine  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+BIT_RATE = 1 / UI
+GRID = UI / 125
+
+TX_SWING = 0.4
+TX_EDGE = 15e-12
+TX_PAD = 150e-15
+SOURCE = 50.0
+LAUNCH = 250e-12
+
+CLOCK_LOW = 0.35
+CLOCK_HIGH = 0.65
+CLOCK_EDGE = 20e-12
+QUADRATURE = PERIOD / 4
+JITTER = 300e-15
+JITTER_SEED = 20261220
+
+SETTLE_BITS = 64
+CHECKED_BITS = 256
+SPARE_BITS = 8
+PULSE_UI = 1152
+SPLICE_UI = 20
+OVERLAP_UI = 6
+SPLICE_TOLERANCE = 0.03
+TAIL_WINDOW = 2e9
+
+RESET_CODES = (12, 0, 0, 0)
+CMA_FRACTION = 6
+CMA_SAMPLES = 24576
+CMA_ROUNDS = 3
+SAMPLE_SPACING = 16
+SEARCH_WORDS = 2048
+MODULUS_FULL = 0.300
+MODULUS_STEPS = 31
+MODULUS_CODE = 14
+
+INVERTER = "INVx1_ASAP7_75t_R"
+INVERTER_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
+
+# blocks that still come from lane/behavioural; a block leaves this list when its
+# transistor version lands, and the lane bench fails while any is left
+STAND_INS = ()
+LEVELS = ("delay_line", "combiner", "clocking", "deser")
+CHANNEL = ROOT / "channel" / "channel.sp"
+PLOT = ROOT / "doc" / "plots" / "eye_tt.png"
+PLOT_LIMIT = 80_000
+
+TAPS = 4
+TAP_LINES = [f"tap{tap}_{bit}" for tap in range(TAPS) for bit in range(5)]
+TRIM_LINES = [f"trim{section}_{bit}" for section in range(1, 4) for bit in range(3)]
+PI_LINES = [f"{side}_{kind}{index}" for side in ("pid", "pie")
+            for kind, count in (("therm", 16), ("quad", 4)) for index in range(count)]
+OUTPUTS = [f"d{index}" for index in range(8)] + [f"e{index}" for index in range(8)] + ["clk2g"]
+WIRED = ["inp", "inn", "x0p", "x0n", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n",
+         "yp", "yn", "sp", "sn", "vbn", "vcm_in"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise BenchError("SIGNOFF_VDD is not set; run the bench through signoff")
+    return float(value)
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def transient(analysis, stop, folder, name):
+    """Run a deck whose analysis lines analysis(tran) completes, and return the stop time used.
+
+    The step limit is 2 ps, which at tt moved the tap-0 pulse by under 0.2 % of its peak and
+    takes a third less time than 1 ps. A run whose step vanishes anywhere is run once more at
+    1 ps, as BSIM-CMG now and then stalls a 2 ps step. ngspice can also fail with a vanishing
+    step right at a stop time on its step grid, so the stop is set off the picosecond grid."""
+    stop = (np.floor(stop * 1e12) + 0.3217) * 1e-12
+    for limit in (2e-12, 1e-12):
+        try:
+            ngspice.run(analysis(f"tran 0.5p {stop * 1e12:.4f}p 0 {limit * 1e12:g}p\n"), folder, name)
+            return stop
+        except ngspice.SimulationError as error:
+            if limit == 1e-12 or "timestep too small" not in str(error).lower():
+                raise
+            note(f"{name}: the step vanished at a 2 ps limit, run again at 1 ps")
+    raise BenchError(f"{name}: no run finished")
+
+
+# deck sources
+
+def library(blocks):
+    """Include lines for the named blocks: transistor cells and levels, or their stand-ins."""
+    lines = [ngspice.header(), ngspice.cells()]
+    levels = [name for name in LEVELS if name in blocks and name not in STAND_INS]
+    if levels:
+        lines.append(ngspice.levels(*levels))
+    for name in STAND_INS:
+        if name in blocks:
+            lines.append(f".include {ROOT / 'lane' / 'behavioural' / (name + '.sp')}\n")
+    if "channel" in blocks and "channel" not in STAND_INS:
+        if not CHANNEL.is_file():
+            raise BenchError(f"{CHANNEL} is missing")
+        lines.append(f".include {CHANNEL}\n")
+    if "rx_lane" in blocks:
+        lines.append(ngspice.levels("rx_lane"))
+    return "".join(lines)
+
+
+def inverter(folder):
+    """The kit's INVx1 with its parasitics, renamed for ngspice's OSDI devices."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    source = pathlib.Path(root) / INVERTER_LIBRARY
+    if not source.is_file():
+        raise BenchError(f"{source} is missing")
+    text = source.read_text().splitlines()
+    wanted = {INVERTER, f"PM_{INVERTER}%A", f"PM_{INVERTER}%Y"}
+    kept, inside = [], False
+    for line in text:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] in wanted:
+            inside = True
+            wanted.discard(words[1])
+        if inside:
+            if line[:1] in ("M", "m"):
+                line = "N" + line[1:]
+                line = " ".join(word for word in line.split() if not word.upper().startswith("W="))
+            kept.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    if wanted:
+        raise BenchError(f"{source} lacks {', '.join(sorted(wanted))}")
+    path = pathlib.Path(folder) / "inverter.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return f".include {path}\n"
+
+
+def pwl(name, plus, minus, points, extra=""):
+    pairs = [f"{t:.6e} {v:.6f}" for t, v in points]
+    rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"{name} {plus} {minus} pwl(\n+ " + "\n+ ".join(rows) + f"){extra}\n"
+
+
+def transmitter(levels, start):
+    """Points of one side's open-circuit voltage, per unit of TX_SWING, with 15 ps edges."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for index, value in enumerate(levels):
+        if value != level:
+            edge = start + index * UI
+            points += [(edge, level), (edge + TX_EDGE, value)]
+            level = value
+    return points
+
+
+def transmitter_deck(levels, start, ac=False):
+    points = transmitter(levels, start)
+    plus = [(t, TX_SWING * v) for t, v in points]
+    minus = [(t, -TX_SWING * v) for t, v in points]
+    return (pwl("vtxp", "txp", "0", plus, " ac 0.5" if ac else "")
+            + pwl("vtxn", "txn", "0", minus, " ac 0.5 180" if ac else "")
+            + f"rtxp txp padtp {SOURCE}\nrtxn txn padtn {SOURCE}\n"
+            + f"ctxp padtp 0 {TX_PAD}\nctxn padtn 0 {TX_PAD}\n"
+            + "xchannel padtp padtn padp padn channel\n")
+
+
+def clock_edges(stop, delay, jitter, generator):
+    """Crossing times of one 8 GHz pair, rising at delay + k * PERIOD, jittered."""
+    nominal = delay + PERIOD * np.arange(int(stop / PERIOD) + 2)
+    rising, falling = nominal.copy(), nominal + PERIOD / 2
+    if jitter:
+        rising = rising + generator.normal(0, jitter, rising.size)
+        falling = falling + generator.normal(0, jitter, falling.size)
+    return rising, falling
+
+
+def clock_points(rising, falling, initial):
+    """One side of a pair: a static level until the first whole edge, then the trapezoid."""
+    half = CLOCK_EDGE / 2
+    edges = sorted([(t, CLOCK_HIGH) for t in rising] + [(t, CLOCK_LOW) for t in falling])
+    points = [(0.0, initial)]
+    level = initial
+    for t, value in edges:
+        if t - half > 0 and value != level:
+            points += [(t - half, level), (t + half, value)]
+            level = value
+    return points
+
+
+def clocks_deck(stop, jitter):
+    """Bench clocks through 50 ohm a side, from their crossing level: cki crossing upwards at
+    k * PERIOD, ckq a quarter period later."""
+    generator = np.random.default_rng(JITTER_SEED)
+    text = ""
+    for name, delay in (("cki", 0.0), ("ckq", QUADRATURE)):
+        points = clock_points(*clock_edges(stop, delay, jitter, generator), (CLOCK_LOW + CLOCK_HIGH) / 2)
+        text += pwl(f"v{name}p", f"{name}_sp", "0", points)
+        text += pwl(f"v{name}n", f"{name}_sn", "0", [(t, CLOCK_LOW + CLOCK_HIGH - v) for t, v in points])
+        text += f"r{name}p {name}_sp {name}_p {SOURCE}\nr{name}n {name}_sn {name}_n {SOURCE}\n"
+    return text
+
+
+def clock_hold(prefix, vdd):
+    """Clock nets held complementary for the operating point and released at t = 0.
+
+    The clocking block's outputs both sit low at DC, and with both clock phases low ngspice
+    finds no operating point for the deserialiser's latches."""
+    levels = {"dck_p": vdd, "dck_n": 0.0, "eck_p": vdd, "eck_n": 0.0}
+    return ".ic " + " ".join(f"v({prefix}{name})={level}" for name, level in levels.items()) + "\n"
+
+
+def bias_deck():
+    return "ibias 0 ibias 50u\nrbias ibias 0 1meg\ncbias ibias 0 1p\n"
+
+
+def drivers(lines, vdd):
+    """Each control line from an INVx1 on the bench's own supply vddc, input from a source."""
+    text = f"vctl vddc 0 {vdd}\n"
+    for name, bit in lines.items():
+        text += f"vin_{name} in_{name} 0 dc {0.0 if bit else vdd}\n"
+        text += f"xdrv_{name} 0 vddc in_{name} {name} {INVERTER}\n"
+    return text
+
+
+def controls(lines, vdd):
+    """Static control lines straight from sources, for the block measurements."""
+    return "".join(f"vctl_{name} {name} 0 dc {vdd if bit else 0.0}\n" for name, bit in lines.items())
+
+
+def set_controls(lines, vdd):
+    return "".join(f"alter vctl_{name} dc = {vdd if bit else 0.0}\n" for name, bit in lines.items())
+
+
+def loads(names):
+    return "".join(f"xload_{name} 0 vddc {name} open_{name} {INVERTER}\n" for name in names)
+
+
+def wires(names):
+    return "".join(f"cwire_{name} {name} 0 {{wire_c}}\n" for name in names)
+
+
+# control lines
+
+def tap_lines(codes):
+    lines = {}
+    for tap, code in enumerate(codes):
+        if not -15 <= code <= 15:
+            raise BenchError(f"tap {tap} code {code} is outside -15 to +15")
+        for bit in range(4):
+            lines[f"tap{tap}_{bit}"] = (abs(code) >> bit) & 1
+        lines[f"tap{tap}_4"] = int(code < 0)
+    return lines
+
+
+def trim_lines(trims):
+    lines = {}
+    for section, code in enumerate(trims, start=1):
+        if not 0 <= code <= 7:
+            raise BenchError(f"trim {section} code {code} is outside 0 to 7")
+        for bit in range(3):
+            lines[f"trim{section}_{bit}"] = (code >> bit) & 1
+    return lines
+
+
+def interpolator_lines(data_code, edge_code):
+    lines = {}
+    for prefix, code in (("pid", data_code), ("pie", edge_code)):
+        therm, quad = picode.lines(int(code))
+        lines.update({f"{prefix}_therm{index}": int(bit) for index, bit in enumerate(therm)})
+        lines.update({f"{prefix}_quad{index}": int(bit) for index, bit in enumerate(quad)})
+    return lines
+
+
+def trims(corner, path=ROOT / "lane" / "trims.toml"):
+    """The corner's three section trim codes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        entry = tomllib.loads(path.read_text())[corner]
+        codes = [entry[f"trim{section}"] for section in range(1, 4)]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no three trim codes for corner {corner} ({error})") from error
+    if not all(isinstance(code, int) and 0 <= code <= 7 for code in codes):
+        raise BenchError(f"{path}: the trim codes of corner {corner} are not all 0 to 7")
+    return codes
+
+
+# block measurements
+
+def front_end(codes, trim_codes, vdd, ac=False, levels=(1, 0)):
+    """Transmitter, channel and the lane's data path up to four slicers."""
+    lines = {**tap_lines(codes), **trim_lines(trim_codes)}
+    return (transmitter_deck(levels, LAUNCH, ac) + bias_deck()
+            + f"vdd vdd 0 {vdd}\n" + controls(lines, vdd)
+            + "xterm padp padn inp inn vcm_in 0 rx_term\n"
+            + "xbias ibias vbn vcm_in vdd 0 bias\n"
+            + "xinbuf inp inn x0p x0n vbn vdd 0 inbuf\n"
+            + "xdelay x0p x0n x1p x1n x2p x2n x3p x3n " + " ".join(TRIM_LINES) + " vbn vdd 0 delay_line\n"
+            + "xcombiner x0p x0n x1p x1n x2p x2n x3p x3n " + " ".join(TAP_LINES) + " yp yn vbn vdd 0 combiner\n"
+            + "xgain yp yn sp sn vbn vdd 0 gain\n"
+            + "".join(f"xslicer{index} sp sn {'vdd' if index % 2 else '0'} slicer{index}p slicer{index}n vdd 0 slicer\n"
+                      for index in range(4))
+            + wires(WIRED))
+
+
+def single_tap(tap):
+    return [15 if index == tap else 0 for index in range(TAPS)]
+
+
+def measure_frequency_responses(trim_codes, vdd):
+    """AC responses from the transmitter's open-circuit differential voltage to y and s, with
+    each tap alone at full code."""
+    folder = ngspice.workdir("pulse_ac")
+    deck = ["* lane front end, frequency responses\n", library(
+        {"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"}),
+        front_end(single_tap(0), trim_codes, vdd, ac=True),
+        ".control\nop\nlet s_common = (v(sp) + v(sn)) / 2\nprint s_common\n"]
+    for tap in range(TAPS):
+        deck.append(set_controls(tap_lines(single_tap(tap)), vdd))
+        for name, sweep in (("low", "dec 40 100 100e6"), ("high", "lin 395 120e6 8e9")):
+            deck.append(f"ac {sweep}\nlet hy = v(yp) - v(yn)\nlet hs = v(sp) - v(sn)\n")
+            deck.append(f"wrdata ac_{tap}_{name}.txt real(hy) imag(hy) real(hs) imag(hs)\n")
+    deck.append(".endc\n.end\n")
+    found = ngspice.measures(ngspice.run("".join(deck), folder, "ac"))
+    if "s_common" not in found:
+        raise BenchError("the common mode of s was not printed")
+    responses = []
+    for tap in range(TAPS):
+        parts = []
+        for name in ("low", "high"):
+            frequency, columns = ngspice.wrdata(folder / f"ac_{tap}_{name}.txt", 4)
+            parts.append((frequency, columns[:, 0] + 1j * columns[:, 1], columns[:, 2] + 1j * columns[:, 3]))
+        responses.append(tuple(np.concatenate([part[index] for part in parts]) for index in range(3)))
+    return responses, found["s_common"]
+
+
+def measure_weights():
+    """w_k(c): each tap's DC transconductance at every code over its own at +15."""
+    table = np.asarray(ffe.tap_transconductance(), dtype=float)
+    if table.shape != (TAPS, 31) or not np.all(np.isfinite(table)):
+        raise BenchError("the tap transconductance table is malformed")
+    full = table[:, 30:31]
+    if np.any(full <= 0):
+        raise BenchError("a tap at +15 has no positive transconductance")
+    return Weights(table / full)
+
+
+def measure_pulses(trim_codes, vdd):
+    """Each tap's pulse at y and s: transient up to the splice, the AC response's tail after it."""
+    responses, common_mode = measure_frequency_responses(trim_codes, vdd)
+    grid = GRID * np.arange(int(round(PULSE_UI * UI / GRID)))
+    coarse = np.arange(0, PULSE_UI * UI, UI / 4)
+    tails = {"y": [], "s": []}
+    peaks = []
+    for frequency, to_y, to_s in responses:
+        pulses = measure.pulses_from_ac(frequency, [to_y, to_s], coarse, 2 * TX_SWING, UI, TX_EDGE, TAIL_WINDOW)
+        for node, pulse in zip(("y", "s"), pulses):
+            tails[node].append(np.interp(grid, coarse, pulse))
+        peaks.append(grid[np.argmax(np.abs(tails["y"][-1]))])
+    splice = max(peaks) + SPLICE_UI * UI
+    stop = LAUNCH + splice + OVERLAP_UI * UI
+
+    folder = ngspice.workdir("pulse_tran")
+    include = library({"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"})
+    for tap in range(TAPS):
+        # one process per tap, because a second tran in one ngspice session fails at its stop time
+        body = "* lane front end, one-bit pulse of one tap\n" + include + front_end(single_tap(tap), trim_codes, vdd)
+        transient(lambda tran: body + ".control\n" + tran + "let py = v(yp) - v(yn)\n"
+                  + f"let ps = v(sp) - v(sn)\nwrdata tran_{tap}.txt py ps\n.endc\n.end\n",
+                  stop, folder, f"tran_{tap}")
+
+    pulses = {"y": [], "s": []}
+    worst = 0.0
+    for tap in range(TAPS):
+        time, columns = ngspice.wrdata(folder / f"tran_{tap}.txt", 2)
+        if time[-1] < stop * 0.999:
+            raise BenchError(f"the pulse transient of tap {tap} stopped at {time[-1]:.3e} s")
+        for index, node in enumerate(("y", "s")):
+            # the offset at the operating point is not part of the pulse
+            moved = np.interp(grid, time - LAUNCH, columns[:, index] - columns[0, index], right=np.nan)
+            tail = tails[node][tap]
+            overlap = (grid > splice - OVERLAP_UI * UI) & (grid < splice + OVERLAP_UI * UI)
+            peak = np.nanmax(np.abs(moved))
+            worst = max(worst, float(np.nanmax(np.abs(moved[overlap] - tail[overlap])) / peak))
+            joined = np.where(grid < splice, moved, tail)
+            pulses[node].append(joined)
+    return ({node: Pulses(GRID, UI, np.array(pulses[node])) for node in pulses},
+            {"splice_ui": splice / UI, "splice_error": worst, "s_common": common_mode})
+
+
+def sampling_phases(sweep):
+    """Rising instants of dck_p, dck_n, eck_p and eck_n after each upward cki crossing, modulo
+    the period, with the data interpolator at each code and the edge one at code + 16.
+
+    The sweep gives dck_p after cki, dck_n after dck_p and eck_p after dck_p. The edge
+    interpolator at code e is taken to split its phases as the data one does at code e."""
+    rise = np.mod(np.asarray(sweep["phase"], dtype=float), PERIOD)
+    odd = np.asarray(sweep["odd_skew"], dtype=float)
+    edge_after = np.asarray(sweep["edge_minus_data"], dtype=float)
+    for name, values in (("phase", rise), ("odd_skew", odd), ("edge_minus_data", edge_after)):
+        if values.shape != (cdr.STEPS,) or not np.all(np.isfinite(values)):
+            raise BenchError(f"the interpolator sweep gave no {name} for every code")
+    edge_rise = np.zeros(cdr.STEPS)
+    edge_rise[(np.arange(cdr.STEPS) + cdr.EDGE_OFFSET) % cdr.STEPS] = np.mod(rise + edge_after, PERIOD)
+    return {"data_rise": rise, "data_fall": np.mod(rise + PERIOD / 2 + odd, PERIOD),
+            "edge_rise": edge_rise, "edge_fall": np.mod(edge_rise + PERIOD / 2 + odd, PERIOD)}
+
+
+def clock_offsets(phases, vdd, code=0):
+    """How much later each clock rises in the lane's own load than in the interpolator sweep.
+
+    The deck holds the clocking block loaded by the lane's deserialiser and driven as in the
+    lane deck, with the data interpolator at one code and the edge one at code + 16. The offsets
+    are taken as the same at every code."""
+    folder = ngspice.workdir("clock_load")
+    stop = 10 * PERIOD
+    lines = interpolator_lines(code, cdr.edge_code(code))
+    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *PI_LINES, "dck_p", "dck_n", "eck_p", "eck_n", "vbn", "vdd", "0"]
+    body = ("* clocking in the lane's load\n" + library({"clocking", "deser"}) + inverter(folder)
+            + clocks_deck(stop, 0.0) + clock_hold("", vdd) + bias_deck() + f"vdd vdd 0 {vdd}\n"
+            + drivers(lines, vdd)
+            + "xbias ibias vbn vcm_in vdd 0 bias\n"
+            + "vsp sp_source 0 dc 0.57\nvsn sn_source 0 dc 0.53\nrsp sp_source sp 300\nrsn sn_source sn 300\n"
+            + "xclocking " + " ".join(ports) + " clocking\n"
+            + "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(OUTPUTS) + " vdd 0 deser\n"
+            + loads(OUTPUTS) + wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n"]))
+    names = ["dck_p", "dck_n", "eck_p", "eck_n"]
+    transient(lambda tran: body + ".control\n" + tran + "wrdata clocks.txt " + " ".join(f"v({name})" for name in names)
+              + "\n.endc\n.end\n", stop, folder, "clocks")
+    time, columns = ngspice.wrdata(folder / "clocks.txt", len(names))
+    expected = {"dck_p": phases["data_rise"][code], "dck_n": phases["data_fall"][code],
+                "eck_p": phases["edge_rise"][cdr.edge_code(code)], "eck_n": phases["edge_fall"][cdr.edge_code(code)]}
+    offsets = {}
+    for index, name in enumerate(names):
+        edges = measure.rising_edges(time, columns[:, index], vdd / 2)
+        edges = edges[edges > 5 * PERIOD]
+        if edges.size < 3:
+            raise BenchError(f"{name}: too few edges in the clock load run")
+        measured = np.angle(np.mean(np.exp(2j * np.pi * edges / PERIOD))) / (2 * np.pi) * PERIOD
+        offsets[name] = (measured - expected[name] + PERIOD / 2) % PERIOD - PERIOD / 2
+    edges = measure.rising_edges(time, columns[:, 0], vdd / 2)
+    lead = 30e-12
+    window = (time >= edges[-2] - lead) & (time < edges[-2] - lead + PERIOD)
+    return offsets, (time[window] - edges[-2] + lead, columns[window, 0])
+
+
+def slicer_aperture(vdd, clock, common_mode, amplitude=0.12):
+    """Delay from the rising clock crossing to the instant a slicer samples its input.
+
+    A slicer clocked by the lane's recorded dck_p sees, in each period, its input step from
+    -amplitude to +amplitude at a later offset from the clock crossing; the aperture is the
+    offset where its decision stops seeing the step."""
+    folder = ngspice.workdir("slicer_aperture")
+    wave_time, wave = clock
+    crossing = measure.rising_edges(wave_time, wave, vdd / 2)
+    if crossing.size != 1:
+        raise BenchError("the recorded clock period holds no single rising crossing")
+    offsets = np.arange(-15e-12, 30.5e-12, 1e-12)
+    start = 2 * PERIOD
+    clock_points = [(0.0, float(wave[0]))]
+    input_points = [(0.0, -amplitude)]
+    for index, offset in enumerate(offsets):
+        base = start + index * PERIOD - crossing[0]
+        clock_points += [(base + t, float(v)) for t, v in zip(wave_time, wave) if base + t > clock_points[-1][0]]
+        step = base + crossing[0] + offset
+        input_points += [(step, -amplitude), (step + 5e-12, amplitude),
+                         (base + crossing[0] + 45e-12, amplitude), (base + crossing[0] + 50e-12, -amplitude)]
+    stop = start + offsets.size * PERIOD
+    body = ("* slicer aperture against the lane's clock edge\n" + ngspice.header() + ngspice.cells()
+            + f"vdd vdd 0 {vdd}\n" + pwl("vclk", "clk", "0", clock_points)
+            + pwl("vinp", "inp", "0", [(t, common_mode + v / 2) for t, v in input_points])
+            + pwl("vinn", "inn", "0", [(t, common_mode - v / 2) for t, v in input_points])
+            + "xslicer inp inn clk outp outn vdd 0 slicer\n")
+    transient(lambda tran: body + ".control\n" + tran + "wrdata slicer.txt v(outp) v(outn)\n.endc\n.end\n",
+              stop, folder, "slicer")
+    time, columns = ngspice.wrdata(folder / "slicer.txt", 2)
+    read = start + np.arange(offsets.size) * PERIOD + PERIOD - 10e-12
+    decisions = np.sign(np.interp(read, time, columns[:, 0] - columns[:, 1])).astype(int)
+    return measure.decision_flip(offsets, decisions)
+
+
+def shifted(phases, offsets):
+    keys = {"data_rise": "dck_p", "data_fall": "dck_n", "edge_rise": "eck_p", "edge_fall": "eck_n"}
+    return {key: np.mod(phases[key] + offsets[name], PERIOD) for key, name in keys.items()}
+
+
+# model
+
+def sampling_instants(phases, code, first_period, periods):
+    """Deck times of the samples in time order, data first, as (data, edge) pairs."""
+    edge = cdr.edge_code(code)
+    streams = [(phases["data_rise"][code], 0), (phases["edge_rise"][edge], 1),
+               (phases["data_fall"][code], 0), (phases["edge_fall"][edge], 1)]
+    base = PERIOD * np.arange(first_period, first_period + periods)
+    times = np.concatenate([phase + base for phase, _ in streams])
+    kinds = np.concatenate([np.full(periods, kind) for _, kind in streams])
+    order = np.argsort(times)
+    times, kinds = times[order], kinds[order]
+    start = int(kinds[0])
+    pairs = (times.size - start) // 2
+    times = times[start:start + 2 * pairs].reshape(pairs, 2)
+    kinds = kinds[start:start + 2 * pairs].reshape(pairs, 2)
+    if np.any(kinds[:, 0] != 0) or np.any(kinds[:, 1] != 1):
+        raise BenchError(f"interpolator code {code}: data and edge samples do not alternate")
+    return times[:, 0], times[:, 1]
+
+
+def vote_at(pulses, weights, codes, phases, bits, first_period):
+    """Mean Alexander vote of the slicers on the search traffic, per data code."""
+    traffic = prbs.symbols(bits)
+    periods = int((LAUNCH + bits.size * UI) // PERIOD) - first_period - 1
+
+    def vote(code):
+        data_times, edge_times = sampling_instants(phases, code, first_period, periods)
+        data = combine(contributions(pulses, traffic, data_times - LAUNCH), weights, codes)
+        edges = combine(contributions(pulses, traffic, edge_times - LAUNCH), weights, codes)
+        early_minus_late, transitions = cdr.alexander(data, edges)
+        if transitions == 0:
+            raise BenchError("no transitions in the search traffic")
+        return early_minus_late / transitions
+
+    return vote
+
+
+def choose_codes(pulses, weights, phases):
+    """The model's first cut of the logic: bang-bang code search, then sign-sign CMA, in rounds."""
+    first_period = int(np.ceil((pulses["s"].length + LAUNCH) / PERIOD)) + 1
+    search_bits = prbs.prbs31(SEARCH_WORDS * 32 + int(first_period * 2) + PULSE_UI)
+    codes = list(RESET_CODES)
+    modulus = MODULUS_CODE * MODULUS_FULL / MODULUS_STEPS
+    adaptation_bits = prbs.prbs31(CMA_SAMPLES * SAMPLE_SPACING + int(first_period * 2) + PULSE_UI + 64,
+                                  state=0x2A5A5A5A)
+    traffic = prbs.symbols(adaptation_bits)
+    code = 0
+    for _ in range(CMA_ROUNDS):
+        code, votes = cdr.search(vote_at(pulses["s"], weights, codes, phases, search_bits, first_period), code)
+        instants = (phases["data_rise"][code] + PERIOD * (first_period + np.arange(CMA_SAMPLES) * SAMPLE_SPACING // 2)
+                    - LAUNCH)
+        parts = contributions(pulses["s"], traffic, instants)
+        history = cma.adapt(parts, cma.sign(parts), weights, codes, modulus, CMA_FRACTION)
+        window = history[-2048:]
+        codes = [int(np.bincount(window[:, tap] + 15).argmax()) - 15 for tap in range(TAPS)]
+    code, votes = cdr.search(vote_at(pulses["s"], weights, codes, phases, search_bits, first_period), code)
+    return {"taps": codes, "data_code": code, "edge_code": cdr.edge_code(code),
+            "modulus_code": MODULUS_CODE, "vote": votes[code]}
+
+
+# lane deck
+
+def lane_bits():
+    return prbs.prbs7(SETTLE_BITS + CHECKED_BITS + SPARE_BITS)
+
+
+LANE_BLOCKS = {"channel", "inbuf", "delay_line", "combiner", "gain", "clocking", "deser", "rx_lane"}
+LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v({name})" for name in OUTPUTS],
+              "i(vlane)"]
+
+
+def lane_deck(chosen, trim_codes, vdd, bits, stop, folder):
+    """The whole lane with its bench, up to the analysis."""
+    lines = {**tap_lines(chosen["taps"]), **trim_lines(trim_codes),
+             **interpolator_lines(chosen["data_code"], chosen["edge_code"])}
+    ports = ["padp", "padn", "ibias", "cki_p", "cki_n", "ckq_p", "ckq_n", *TAP_LINES, *TRIM_LINES, *PI_LINES,
+             *OUTPUTS, "vdd", "0"]
+    return ("* receive lane, PRBS7 through pads and channel\n"
+            + library(LANE_BLOCKS) + inverter(folder)
+            + transmitter_deck(prbs.symbols(bits), LAUNCH) + clocks_deck(stop, JITTER)
+            + clock_hold("xlane.", vdd) + bias_deck()
+            + f"vlane vdd 0 {vdd}\n" + drivers(lines, vdd) + loads(OUTPUTS)
+            + "xlane " + " ".join(ports) + " rx_lane\n")
+
+
+def run_lane(chosen, trim_codes, vdd, latency):
+    bits = lane_bits()
+    stop = LAUNCH + (SETTLE_BITS + CHECKED_BITS) * UI + latency + 28 * UI
+    folder = ngspice.workdir("lane")
+    body = lane_deck(chosen, trim_codes, vdd, bits, stop, folder)
+    transient(lambda tran: body + ".control\nsave " + " ".join(LANE_SAVED) + "\n" + tran
+              + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane")
+    time, columns = ngspice.wrdata(folder / "lane.txt", len(LANE_SAVED))
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the lane transient stopped at {time[-1]:.3e} s")
+    return bits, time, columns
+
+
+def evaluate_lane(bits, time, columns, vdd):
+    named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current"], columns.T))
+    words = np.column_stack([named[f"d{index}"] for index in range(8)])
+    edges = np.column_stack([named[f"e{index}"] for index in range(8)])
+    data, captured = measure.serialise(time, named["clk2g"], words, vdd / 2)
+    edge_bits, _ = measure.serialise(time, named["clk2g"], edges, vdd / 2)
+    result = measure.align(data, bits, SETTLE_BITS, CHECKED_BITS)
+    start = SETTLE_BITS - result["offset"]
+    window = slice(start, start + CHECKED_BITS)
+    votes = measure.votes(data[window], edge_bits[window])
+    energy = measure.energy_per_bit(time, named["current"], vdd, captured[window][0] - 8 * UI,
+                                    captured[window][-1], BIT_RATE)
+    return result, votes, energy
+
+
+def plot_eye(path, time, wave, start, delay, count, title):
+    """Folded eye at y, two UI wide and centred on the middle of its open span."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.8, 3.2), dpi=100)
+    phase = np.linspace(-1.0, 1.0, 201)
+    for index in range(count):
+        centre = start + index * UI + delay
+        # plain lines of one colour keep the file small
+        axes.plot(phase, 1000 * np.interp(centre + phase * UI, time, wave), color="tab:blue", linewidth=0.5,
+                  antialiased=False)
+    axes.set_xlabel("time from the eye centre (UI)")
+    axes.set_ylabel("y (mV differential)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.text(0.01, 0.01, "python3 benches/lane.py lane --plot", fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    if pathlib.Path(path).stat().st_size > PLOT_LIMIT:
+        pathlib.Path(path).unlink()
+        raise BenchError(f"the eye plot came out larger than {PLOT_LIMIT} bytes")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=("model", "lane"))
+    parser.add_argument("--plot", action="store_true", help=f"also write {PLOT.relative_to(ROOT)}")
+    arguments = parser.parse_args()
+    started = clock.time()
+    corner = ngspice.corner()
+    vdd = supply()
+    trim_codes = trims(corner)
+
+    pulses, facts = measure_pulses(trim_codes, vdd)
+    weights = measure_weights()
+    if facts["splice_error"] > SPLICE_TOLERANCE:
+        raise BenchError(f"transient and AC pulses differ by {100 * facts['splice_error']:.1f}% of the peak "
+                         f"around {facts['splice_ui']:.0f} UI")
+    phases = sampling_phases(interpolator.sweep())
+    offsets, clock_wave = clock_offsets(phases, vdd)
+    aperture = slicer_aperture(vdd, clock_wave, facts["s_common"])
+    phases = shifted(phases, {name: offset + aperture for name, offset in offsets.items()})
+    note(f"blocks measured in {clock.time() - started:.0f} s")
+
+    chosen = choose_codes(pulses, weights, phases)
+    bits = lane_bits()
+    latency = pulses["y"].step * int(np.argmax(np.abs(pulses["y"].taps[0])))
+    earliest = max(latency - 8 * UI, 0.0)
+    latest = latency + 8 * UI
+    (model_result, _) = model_eye(pulses["y"], weights, chosen["taps"], bits, SETTLE_BITS, CHECKED_BITS,
+                                  earliest, latest)
+    note(f"model run in {clock.time() - started:.0f} s")
+
+    for tap, code in enumerate(chosen["taps"]):
+        print(f"tap{tap}_code = {code}")
+    print(f"data_code = {chosen['data_code']}")
+    print(f"edge_code = {chosen['edge_code']}")
+    print(f"modulus_code = {chosen['modulus_code']}")
+    print(f"model_vote_balance_pct = {100 * chosen['vote']:.2f}")
+    for name, offset in offsets.items():
+        print(f"{name}_load_offset_ps = {1e12 * offset:.2f}")
+    print(f"slicer_aperture_ps = {1e12 * aperture:.2f}")
+    print(f"pulse_splice_error_pct = {100 * facts['splice_error']:.2f}")
+    print(f"model_eye_height_mv = {1000 * model_result['height']:.2f}")
+    print(f"model_eye_width_ui = {model_result['width']:.4f}")
+    if arguments.mode == "model":
+        return 0
+
+    bits, time, columns = run_lane(chosen, trim_codes, vdd, latency)
+    result, votes, energy = evaluate_lane(bits, time, columns, vdd)
+    wave = columns[:, 0] - columns[:, 1]
+    checked = bits[SETTLE_BITS:SETTLE_BITS + CHECKED_BITS]
+    lane = measure.eye(time, wave, LAUNCH + SETTLE_BITS * UI, UI, checked, earliest, latest)
+    if lane["height"] <= 0:
+        raise BenchError("the eye at y is closed, so the model agreement cannot be measured")
+    print(f"bits = {result['bits']}")
+    print(f"errors = {result['errors']}")
+    print(f"eye_height_mv = {1000 * lane['height']:.2f}")
+    print(f"eye_width_ui = {lane['width']:.4f}")
+    print(f"energy_pj_bit = {1e12 * energy:.4f}")
+    print(f"eye_height_error_pct = {100 * abs(model_result['height'] - lane['height']) / lane['height']:.2f}")
+    print(f"vote_balance_pct = {100 * votes['balance']:.2f}")
+    if arguments.plot:
+        source = "transistor schematics" + (f", {', '.join(STAND_INS)} behavioural" if STAND_INS else "")
+        plot_eye(PLOT, time, wave, LAUNCH + SETTLE_BITS * UI, lane["centre"], CHECKED_BITS,
+                 f"y at {corner}, {CHECKED_BITS} PRBS7 bits, {source}")
+    note(f"lane bench done in {clock.time() - started:.0f} s")
+    if STAND_INS:
+        raise BenchError("behavioural stand-ins in the lane deck: " + ", ".join(STAND_INS))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ngspice.SimulationError, measure.MeasureError, ValueError, RuntimeError) as error:
+        note(f"lane bench failed: {error}")
+        sys.exit(1)

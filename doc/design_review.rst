@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked cases through it by reading and arithmetic, with small behavioural loops where a number needed one, and ran no circuit simulation. A second review of the plan, by reading alone, added cases S1 to S4. The first-cut design departs from the plan in the delay line, the input buffer and the combiner, so it was reviewed again (cases C1 to C7) by a reviewer who had no part in it, given the specification, the plan and a list of the changes, who read the netlists and ran short ngspice decks of its own against them. The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. A run marked pending is on the pending list of the sign-off configuration and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Lock judged on a code window of four steps over 256 words never declares lock at 100 ppm (the code ramps 26 steps) or near the wrap from 63 to 0.
+     - serious
+     - Lock is judged on the signed vote sum (below an eighth of the transitions over 256 words) and a steady frequency integrator, with code differences taken modulo 64.
+     - Pending: logic bench cases at −100, 0 and +100 ppm and one locking near code 63, and model.lock_us at every corner.
+   * - R2
+     - With no signal or a stuck line no votes are cast, the CDR reads as locked, the taps run to a rail on offset alone and lock is declared in about 5 µs.
+     - serious
+     - Lane lock also needs transitions in every word on average, modulus hits on 10% to 90% of samples and no tap at ±15, with cause codes for no signal and tap at a rail.
+     - Pending: logic bench cases with zero input, a stuck transmitter and noise alone, each ending failed with its cause code.
+   * - R3
+     - The trim sets gain as well as delay, and with fixed tails ten stages turn a 5% gain error into 0.60 per section at 110 °C.
+     - serious
+     - A servo per section holds its DC gain at one through a replica at the same trim code. The servo moves each stage's degeneration (see S3).
+     - The delay bench prints each section's DC gain and delay at every corner (rows section_gain_1 to section_gain_3 of the project's configuration).
+   * - R4
+     - Long runs of ±0.19 V at x0 compress ten unity-gain stages, so the long-run level with codes (15, −10) is 50% high and the superposed-pulse model misses it.
+     - serious
+     - The input buffer's DC gain is −16 dB, so long runs at x0 stay within ±60 mV, and each section compresses by 1 dB only above ±90 mV.
+     - The frontend bench prints the long-run level at x0 through the channel, and the delay bench a section's 1 dB compression input (row section_compression).
+   * - R5
+     - Stepping the interpolator from 15 to 16 flips the quadrant and 15 units at once, a half period shrinks to about 33 ps and the dividers can slip a word.
+     - serious
+     - Boundary-switched encoding in both interpolators, a separate edge encoder at code + 16, all control lines retimed in one flop bank, one step per update.
+     - The pi bench prints the phase and edge-minus-data delay at every code. Pending: the divider-edge count across quadrant boundaries with skewed control lines, and the flop bank in the logic.
+   * - R6
+     - A proportional step of one interpolator step with four words of latency dithers about 11 steps (0.35 UI) and leaves 0.10 UI of margin before duty-cycle skew.
+     - serious
+     - Fractional phase accumulator with a proportional step of 1/8, the same latency in RTL and model, and a duty and quadrature line in the timing budget.
+     - Pending: model.timing_margin_ui with the RTL CDR in the loop.
+   * - R7
+     - A 12 GHz combiner pole costs 1.6 dB at 8 GHz and takes the strongest code (15, −10) to about 10.9 dB of boost.
+     - serious
+     - Combiner bandwidth above 20 GHz with 4.8 mA, and the strongest code is (15, −12, 0, 0). The first cut reaches 16.3 GHz at tt after junction areas were added (see the design failures).
+     - The ffe bench prints the boost at the strongest code and at both ends of the delay trim (rows boost and boost_flat).
+   * - R8
+     - Modulus comparators strobed about 1 UI after the data slicer read y near the crossing, which drives every tap to +15.
+     - serious
+     - The modulus comparators are strobed from the data slicers' clock net through an enable retimed on the opposite phase, with a matching dummy gate in the slicer clock path, and each tap-sign comparator sits behind an isolation stage matched to the tap-to-y delay.
+     - The dummy gate is in both clock paths. Pending: the comparators, the strobe-to-slicer skew check and the model's strobe-lag sweep.
+   * - R9
+     - A 10 ns coupling time constant gives PRBS31 baseline wander of 0.34 to 0.45 of the settled level, which PRBS7 hides.
+     - serious
+     - 500 kΩ bias resistors (0.32 MHz corner), a wander line in both budgets, pulse responses with the coupling tail to at least 1100 UI and a statistical eye on the data's run lengths.
+     - The frontend bench prints the droop across 31 equal bits on transistors (row coupling_droop), and the model and lane benches take each pulse's tail from an AC run to 1152 UI. Pending: the statistical eye and the PRBS31 margins.
+   * - R10
+     - A snapshot of the interpolator code from a loop that rotates every 1.25 µs at 100 ppm makes the deck sample at an arbitrary phase.
+     - serious
+     - The deck's code comes from a 0 ppm model run with the deck's own stimulus timing.
+     - The lane bench prints the balance of the edge votes over the checked bits (row vote_balance).
+   * - R11
+     - With 16 fins a side a slicer has a 13% to 59% chance that one of 30 seeds sees more than 20 mV of offset.
+     - moderate
+     - Slicer input pairs of 32 fins a side.
+     - The slicer bench over 30 seeds at ss (rows slicer_resolve, slicer_wrong, slicer_seeds, slicer_sigma).
+   * - S1
+     - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
+     - serious
+     - An offset loop from the slicer input back to the combiner output, with two amplifier stages (loop gain about 27) and its corner at 63 kHz at tt, below the coupling corner.
+     - The ffe bench prints the 3σ offset at the slicer input over 10 seeds with and without the loop (row path_offset). Pending: data-path offset in the model and a lane run with mismatch seeds.
+   * - S2
+     - Delay-line noise is missing from the voltage budget and takes the timing margin below 0.15 UI.
+     - serious
+     - Delay stages with 56-fin pairs at about 4.5 µA a fin and five stages a section in place of ten, which puts 1.7 mV rms of noise on x1 at tt.
+     - The delay bench prints x1's integrated noise from a .noise run (row delay_noise). Pending: a noise line in the model's voltage and timing budgets.
+   * - S3
+     - Ten unity-gain CML stages compress long runs to about half, so tap 1 cannot cancel them.
+     - serious
+     - Degenerated delay pairs, with the servo moving the degeneration through a triode device in place of the tail current.
+     - The delay bench prints the section gain at ±60 mV against small signal (row section_large_signal).
+   * - S4
+     - No bench reads the transistor comparators that blind adaptation depends on, so a wrong retiming or a swapped tap sign would pass every row.
+     - serious
+     - The lane bench compares every valid comparator sample with the signs computed from y, R and the delayed tap waveforms at that strobe, and fails on a clear mismatch.
+     - Pending: the comparators (cmp_iso, cmp_mod, cmp_sign, mod_dac) are not built yet.
+   * - C1
+     - The delay-line gain servo senses about 10 mV per unit of stage-gain error, so an offset of 1 mV in its error amplifier sets a section's gain to 1.60 or 0.64, and one of 10 mV runs the control to a rail (gain 24 or 0.20).
+     - serious
+     - None yet. The gain sensing must cancel its own offsets (a reversed replica step, demodulated), with a full-scale replica and a fixed-seed mismatch run of the delay line.
+     - Pending: a delay-line mismatch run.
+   * - C2
+     - The delay bench loaded x0 to x3 with light gate replicas. Loaded by the combiner's taps, whose input capacitance depends on the code, the sections measured 73 to 79 ps at tt and 72 to 75 ps at ss on the fastest trim, against 68.75 ps.
+     - serious
+     - Open. The delay bench now drives the line into the real combiner and gain stage at the strongest code (15, −12, 0, 0) and at the codes adaptation reached at tt (7, −3, 3, −2). With the corner trims of the first cut the sections measure 71 to 79 ps at tt, 70 to 78 ps at ss and 63 to 73 ps at ff, and section 1 is the slowest everywhere, so the trim needs rework.
+     - Rows delay_short and delay_long, which stay on the pending list.
+   * - C3
+     - The combiner's common-mode and booster servos run out of range above about 20 code units, so y falls 38 mV at the adapted ss codes and to 0.18 V with every tap at 15, where raising the codes lowers the output and reverses the constant-modulus amplitude control.
+     - moderate
+     - None yet. Size the load for the largest code sum, or clamp the code sum in the adaptation logic.
+     - Pending: a combiner check at the largest code sum at ss.
+   * - C4
+     - Kickback through the tap gates and the code-dependent input load make the combined response differ from the sum of single-tap pulses by −16% to +16% across corners at (15, −12, 0, 0).
+     - moderate
+     - None yet. Buffer x0 to x3 towards the taps, or measure each tap's pulse around the operating codes.
+     - The lane bench's model agreement (row model_agreement) at every corner.
+   * - C5
+     - The section offset loop drives x1 to its own 4-fin amplifier's offset, about 15 mV σ, where the stage pairs alone would leave 8.5 mV, and at ss 3σ of it plus the 62 mV long run exceeds the section's 85 mV compression point.
+     - moderate
+     - None yet. A sense pair of 64 fins or more with resistor loads.
+     - Pending: a delay-line mismatch run.
+   * - C6
+     - The gain stage's offset loop has a 9.9 µs time constant at ss and section 1's coupling 5.3 µs, which take about 17 µs to settle where the lock-time budget allows 1 µs for bias and loops, so the budget becomes about 47 µs against 40.
+     - moderate
+     - None yet. A fast-settle mode at reset, or the settling carried in the lock-time budget and the model.
+     - Pending: model.lock_us.
+   * - C7
+     - The whole-lane transient costs about 5.4 CPU s a UI, so about 400 UI take about 37 minutes at one corner, twice the CI aim.
+     - moderate
+     - The lane transient runs with a 2 ps step limit, and at 1 ps only after an abort. At tt the whole lane bench took 22.5 minutes on one core, of which the 403-UI transient took about 16.6 minutes (2.5 CPU s a UI). The lane and model benches of every corner run beside the block benches, so a whole sign-off run stays near the CI aim.
+     - The lane bench writes its run time to its log.

@@ -1,0 +1,124 @@
+Design failures
+===============
+
+Each entry is a design that failed in simulation, with its cause and the fix taken.
+
+Channel
+-------
+
+Plain lumped RLGC ladder
+   The dispersion of lumped LC sections needed about 2000 sections on the 3 ns line to bring the pulse error to 2.5% (300 sections gave 34%, 1200 gave 5.7%), and a 2000-section coupled ladder took 254 s of ngspice for 20 ns. Lossless transmission-line segments now carry the inductance and high-frequency capacitance, and the losses are lumped between them.
+
+Notches from evenly spaced loss lumps
+   Each lump held the skin reactance and the extra dielectric capacitance, and evenly spaced lumps reflected in phase near multiples of 1/(2 × segment delay), which made a 1.5 dB notch at 7 GHz with 50 segments. Moving 1.1% of the line inductance into each lump matches it at 8 GHz, and 16 segments then keep the pulse within 0.9% of the continuous line.
+
+Lumping error above 8 GHz
+   The 16-segment ladder loses 0.12 dB more than the continuous line at 8 GHz, about 0.7 dB more at 12 GHz and 2 dB more at 20 GHz, with a ripple every 2.64 GHz. This is accepted because the loss row is read at 8 GHz and the pulse test holds within 2%; 24 segments would cut the error to 0.34 dB up to 12 GHz at 1.5 times the run time.
+
+Input buffer
+------------
+
+Long runs grew 21% at a 0.5 V input common mode
+   With vcm_in at 0.5 V a long run reached 78 mV at x0 against 65 mV for a linear stage, because the falling side's source followed its gate down and left its tail only 70 mV of drain voltage. vcm_in was raised to 0.63 V and the input pair moved to slvt devices, which brings the long run to 2% below linear.
+
+Peak at 19 GHz with resistor loads alone
+   The output pole sat above 100 GHz, so the degeneration zero peaked far above 8 GHz. 180 fF load capacitors and a retuned source capacitor put the peak at 10.3 GHz at tt.
+
+Front-end bench measurement windows
+   At ss the last bit of the 31-bit droop window caught the next edge, and ngspice wrote repeated time stamps at its default 9 digits. The window now ends at bit 30 and the transient decks set numdgt to 14.
+
+Combiner and gain stage
+-----------------------
+
+Load conductance moved with the codes
+   A PMOS load under common-mode feedback cut tap 0's gain from 3.49 to 2.26 when tap 1 went to −12, because the PMOS output conductance grows with its current. The PMOS now carries a fixed current and a servo-driven sink takes what the taps leave, with a booster beyond a code sum of about 22.
+
+Idle pairs shorted the outputs
+   With slvt pairs, x at 0.67 V and y at 0.51 V, the pairs of idle bits conducted between yp and yn through their floating sources and the gain fell from 3.3 to 0.7. The pairs are lvt, which holds the gain within 4% for x from 0.50 to 0.62 V.
+
+Switch drops starved the tails
+   Bit switches the size of the tails dropped 44 to 77 mV and left the tails at 0.12 V. The switches are four times wider than the tails.
+
+Common-mode servo too weak, then ringing
+   A single-stage servo let y move 9 mV with the codes, which moved tap gain by 4%. Its two-stage replacement rang, and a 3-step code change dipped y by 145 mV, until a 10 kΩ nulling resistor brought the dip to 15 mV with no ringing at every corner.
+
+Delay line
+----------
+
+Ten stages a section
+   Ten stages in the 12 mA budget leave about 4.6 fF a node, about 4 mV rms of noise at x1 and twice the compression of five stages. Each section has five degenerated stages, which keeps about 0.5 of its DC gain at 8 GHz.
+
+Single-stage servo amplifier
+   An error amplifier with a gain of about 8 left percent-level gain errors in every stage, which ten stages in a row multiply. The servo amplifier has three stages.
+
+Replica input level
+   The replica's input level came from a ladder with a plain tail and sat 20 mV low, and because the triode degeneration follows its source voltage the sections read a gain of 0.80 to 0.85 while the replica read 1.00. A dummy half stage that copies one side of a stage now sets the replica's level. The 400 kΩ averaging resistors also loaded the quarter-scale replica by about 2% a section and are 4 MΩ.
+
+Input common mode of the first section
+   x0 sits near 0.6 V and the line's own common mode near 0.557 V, and in an early run section 1's gain swung from 1.01 to 0.80 over an x0 common mode of 0.5 to 0.67 V. Section 1 is AC-coupled from x0 (2 pF, 2 MΩ) onto the replica's input level.
+
+Weakly inverted cross-coupled pairs
+   lvt cross-coupled pairs of 12 to 14 fins in weak inversion made the 20 to 40 mV replica step a large-signal copy of the stage. The pairs are slvt with 8 fins, in moderate inversion.
+
+Signal-dependent gate leakage on the servo node
+   Triode gate leakage modulated by the signal drifted the control voltage by about 1 mV/ns on 1 pF, which skewed one-sided gain sweeps (1.14 on one side, 0.95 on the other). The control node has 10 pF and the gain sweep alternates the sign of its levels.
+
+Cancel-pair stage
+   A variant with a second pair fed from the input moved its weakly inverted pair currents by about 13% for the 4 mV common-mode steps between stages, and section gain ran from 0.70 to 1.24 over the trim codes. It was dropped.
+
+Linearity at low trim codes
+   At low codes the servo opens the triode and the degeneration weakens, so trim code 2 at tt and code 0 at ss miss the ±60 mV gain ratio (0.938 and 0.940 against 0.95) and the 1 dB point (82.5 and 85.4 mV against 90). tt uses code 3. The slow corner stays open.
+
+Clocking
+--------
+
+Square-ish quadrature clocks
+   With 40 fF on the clock receiver outputs and no shaping at the interpolator output, four-code steps across the first quadrant were 7.5, 13.5, 6.3 and 4.6 ps against 7.8 nominal, because sharp I and Q edges interpolate unevenly. The receivers carry 120 fF a side and the interpolator output 60 fF, which round the clocks towards a sine.
+
+One shared pair per slot
+   A single pair per slot carried 0 to 1.6 mA, and its transfer curve changed with the current, so two-code steps ran from 2.4 to 6.0 ps. Each unit has its own pair for each slot.
+
+Start-up of the CML-to-CMOS coupling
+   Clocks held at their levels at t = 0 charged the coupling of the CML-to-CMOS stage wrongly, and the duty cycle started at 76% and drifted for 1.6 ns. The coupling is 20 kΩ with 20 fF, the bench clocks start at the crossing level, and the bench runs eight periods before it measures.
+
+Code change near the crossing
+   A code change 15 ps after the interpolator's upward crossing moved the nearest edge by 0.3 to 0.9 ps. The bench changes codes a quarter period after the crossing.
+
+Gate duty cycle
+   With the real slicer clock load, the gate's output stage moved the duty cycle by up to 1.4%. A 9-fin PMOS, a 12-fin NMOS stack and a 16/16 output inverter balance it at tt.
+
+Clocking deck convergence
+   KLU reported a singular matrix on the clocking deck, and sharp-edged decks aborted with a time step too small at 2 to 5 ps maximum steps. The bench uses the sparse solver and a 2 ps maximum step (within 0.2 ps of a 1 ps run), and reruns once at 1 ps after an abort.
+
+Combiner bandwidth with junction areas
+   Once the netlisting put junction areas on every fin device, the combiner's bandwidth at tt fell from 21.3 to 8.5 GHz and the boost from 15.5 to 13.6 dB. AC runs with the junctions of one group of devices removed at a time showed 83% of the 42 fF of junction capacitance on y in the drains of the tap pairs, because every bit had its own cross-quad and most of them sat idle. Each bit is now one pair with the sign switched at its gates by PMOS pass switches, and a negative-capacitance pair in the load cancels 8 fF, which brings the bandwidth to 16.3 GHz at tt. 20 GHz stays out of reach on this load: a pole at gain 3 and 20 GHz needs 377 µS/fF, and one tap alone on this load and its next stage reaches 18.1 GHz.
+
+Aux-gate coupling of the offset loop
+   The second stage of the offset loop left the auxiliary pair's gates on a light node, so its gate-drain capacitance fed y back into y and cost 1.2 GHz and 0.5 dB at 8 GHz. Each auxiliary gate carries 20 fF.
+
+Offset loop gain
+   With the negative-capacitance load the loop gain of 8.4 left 13.6 mV (3σ) at the slicer. A second loop stage raises it to 27 and brings the offset to 7.8 mV at tt.
+
+Flat code above 0 dB at ss
+   A 12 fF negative capacitance put the flattest code at +0.02 dB at 8 GHz at ss. It is 8 fF, which gives −0.30 dB at ss.
+
+Gate switches load x0
+   With the sign at the gates, x0 sees 31 fF a side at full code against 11.7 fF with the cross-quad, which moves the input buffer's 8 GHz gain from −7.8 to −8.3 dB and its peak from 10.0 to 9.45 GHz at tt.
+
+Slicers and deserialiser
+------------------------
+
+Held state loaded the SR latch inputs
+   In a NAND SR latch with setb and rstb on the top device of each stack, the load on those nodes depended on the held state, and at tt every evaluation decided the same way whatever the sign of the ±20 mV input. The inputs were moved to the bottom devices, and the latch was later replaced by a symmetric one.
+
+Input pair out of saturation
+   With a 40-fin tail under an lvt pair, at a 0.67 V input common mode the pair left saturation within about 3 ps, the cross pair's offset counted 1.4 times its own sigma, the total reached 11.5 mV and 3 of 30 seeds decided wrong at tt. An 8-fin tail under an rvt pair brings the offset to 6.0 mV.
+
+Slow second output
+   The current-limited tail with the NAND SR latch took about 46 ps at ss for 20 mV on nominal devices, because the second output waited for the losing node to recover. The symmetric SR latch and a 24-fin boost tail on a clock delayed by two inverters bring the worst seed to 39.0 ps.
+
+Dynamic latches without an operating point
+   ngspice found no DC operating point for dynamic latches in the dividers and word latches, with gmin and source stepping both failing. The latches are static, 10 devices each.
+
+Edge hold in the deserialiser
+   The dividers run about 27 ps behind the slicers at tt, and edge samples first caught one step later than data left 2 to 8 ps of hold. Edges are caught at the same step as data, which gives 53 ps of setup and 69 ps of hold at the cost of two latches.

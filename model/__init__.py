@@ -1,0 +1,1 @@
+"""Behavioural model of the laurel-blind receive lane, built on block simulations."""

@@ -1,0 +1,2 @@
+[tt
+trim1 = 3

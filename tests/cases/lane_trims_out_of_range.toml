@@ -1,0 +1,4 @@
+[tt]
+trim1 = 3
+trim2 = 9
+trim3 = 2

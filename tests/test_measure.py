@@ -1,0 +1,332 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import measure
+from benches.measure import MeasureError
+from model import prbs
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+UI = 62.5e-12
+
+
+def nrz(bits, amplitude, edge, start=0.0, step=UI / 250, tail=4, jitter=0.0):
+    """Differential NRZ with straight edges of the given length, the first bit launched at start.
+
+    Each edge is centred on its boundary, moved by +jitter at odd boundaries and -jitter at even."""
+    time = np.arange(-UI, start + (len(bits) + tail) * UI, step)
+    levels = amplitude * (2 * np.asarray(bits) - 1)
+    wave = np.full(time.size, levels[0], dtype=float)
+    for index in range(1, len(bits)):
+        boundary = start + index * UI + (jitter if index % 2 else -jitter)
+        ramp = np.clip((time - boundary + edge / 2) / edge, 0, 1)
+        wave += (levels[index] - levels[index - 1]) * ramp
+    return time, wave
+
+
+def clocked_words(words, vdd=0.7, period=8 * UI, delay=3 * UI):
+    """A clk2g waveform and parallel outputs that change half a period before each rising edge."""
+    step = UI / 20
+    time = np.arange(0, (len(words) + 2) * period, step)
+    clock = np.where(((time - delay) % period) < period / 2, vdd, 0.0)
+    clock[time < delay] = 0.0
+    outputs = np.zeros((time.size, len(words[0])))
+    for index, word in enumerate(words):
+        held = (time >= delay + index * period - period / 2) & (time < delay + (index + 1) * period - period / 2)
+        outputs[held] = vdd * np.asarray(word)
+    return time, clock, outputs
+
+
+# rising edges
+
+def test_rising_edges_of_a_sine_fall_on_its_upward_crossings():
+    time = np.linspace(0, 1e-9, 20001)
+    wave = np.sin(2 * np.pi * 4e9 * time)
+    edges = measure.rising_edges(time, wave, 0.0)
+    assert edges[:3] == pytest.approx([250e-12, 500e-12, 750e-12], abs=0.05e-12)
+
+
+def test_rising_edges_ignore_falling_ones():
+    time = np.linspace(0, 1e-9, 1001)
+    ramp_down = 1 - time / 1e-9
+    assert measure.rising_edges(time, ramp_down, 0.5).size == 0
+    assert measure.rising_edges(time, 1 - ramp_down, 0.5) == pytest.approx([0.5e-9], abs=1e-15)
+
+
+# serialising and aligning
+
+def test_serialise_reads_output_zero_first():
+    words = [[1, 0, 0, 0, 0, 0, 0, 0], [0, 1, 1, 0, 0, 0, 0, 1]]
+    time, clock, outputs = clocked_words(words)
+    bits, captured = measure.serialise(time, clock, outputs, 0.35)
+    assert bits[:16].tolist() == words[0] + words[1]
+    assert captured[:8] == pytest.approx([3 * UI] * 8, abs=UI / 10)
+    assert captured[8] - captured[0] == pytest.approx(8 * UI, abs=UI / 10)
+
+
+def test_serialise_fails_without_a_clock_edge():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.serialise(time, np.zeros(time.size), np.zeros((time.size, 8)), 0.35)
+
+
+def test_serialise_fails_on_a_nan_output():
+    time, clock, outputs = clocked_words([[1] * 8, [0] * 8])
+    outputs[5, 3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.serialise(time, clock, outputs, 0.35)
+
+
+def test_align_finds_the_offset_and_counts_errors():
+    sent = prbs.prbs7(400)
+    received = np.concatenate([[1, 0, 1], sent[20:380]])
+    received[3 + 70 - 20] ^= 1
+    received[3 + 300 - 20] ^= 1
+    result = measure.align(received, sent, 64, 256)
+    assert result == {"offset": 17, "bits": 256, "errors": 2}
+
+
+@pytest.mark.parametrize("flipped", [(64, 65, 66), (317, 318, 319)])
+def test_align_counts_errors_at_either_end_of_the_checked_bits(flipped):
+    sent = prbs.prbs7(400)
+    received = sent[10:390].copy()
+    for index in flipped:
+        received[index - 10] ^= 1
+    assert measure.align(received, sent, 64, 256)["errors"] == 3
+
+
+def test_align_reports_an_inverted_stream_as_errors():
+    sent = prbs.prbs7(400)
+    result = measure.align(1 - sent[10:390], sent, 64, 256)
+    assert result["errors"] > 100
+
+
+def test_align_fails_when_the_received_stream_is_too_short():
+    sent = prbs.prbs7(400)
+    with pytest.raises(MeasureError):
+        measure.align(sent[100:200], sent, 64, 256)
+
+
+def test_align_fails_on_a_bit_that_is_not_zero_or_one():
+    sent = prbs.prbs7(400)
+    received = sent.copy()
+    received[100] = 2
+    with pytest.raises(MeasureError):
+        measure.align(received, sent, 64, 256)
+
+
+# eye
+
+def test_eye_of_straight_edges_has_its_known_height_width_and_delay():
+    bits = prbs.prbs7(140)
+    time, wave = nrz(bits, 0.05, UI / 4, tail=14, jitter=UI / 8)
+    wave = np.interp(time, time + 10 * UI, wave)
+    result = measure.eye(time, wave, 4 * UI, UI, bits[4:130], 9.6 * UI, 11.4 * UI)
+    assert result["height"] == pytest.approx(0.100, abs=0.5e-3)
+    assert result["width"] == pytest.approx(0.75, abs=0.01)
+    assert result["delay"] == pytest.approx(10.5 * UI, abs=0.26 * UI)
+
+
+def test_eye_width_of_edges_without_jitter_is_one_ui():
+    bits = prbs.prbs7(140)
+    time, wave = nrz(bits, 0.05, UI / 4)
+    result = measure.eye(time, wave, 4 * UI, UI, bits[4:130], -0.4 * UI, 1.4 * UI)
+    assert result["width"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_eye_of_an_inverted_waveform_is_closed():
+    bits = prbs.prbs7(140)
+    time, wave = nrz(bits, 0.05, UI / 4)
+    result = measure.eye(time, -wave, 4 * UI, UI, bits[4:130], -0.4 * UI, 1.4 * UI)
+    assert result["height"] < 0
+    assert result["width"] == 0
+
+
+@pytest.mark.parametrize("where", [5, 120])
+def test_eye_height_is_set_by_the_lowest_one_wherever_it_sits(where):
+    bits = prbs.prbs7(140)
+    inside = [index for index in range(5, 129) if bits[index - 1] and bits[index] and bits[index + 1]]
+    dip = min(inside, key=lambda index: abs(index - where))
+    time, wave = nrz(bits, 0.05, UI / 4)
+    wave -= np.where((time > (dip - 0.5) * UI) & (time < (dip + 1.5) * UI), 0.02, 0.0)
+    result = measure.eye(time, wave, 4 * UI, UI, bits[4:130], -0.4 * UI, 1.4 * UI)
+    assert result["height"] == pytest.approx(0.080, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.03), (0.03, 0.05)])
+def test_eye_height_is_the_inner_opening_for_unequal_levels_in_either_order(order):
+    high, low = order
+    bits = prbs.prbs7(140)
+    time, upper = nrz(bits, high, UI / 4)
+    _, lower = nrz(bits, low, UI / 4)
+    wave = np.where(upper > 0, upper, lower)
+    result = measure.eye(time, wave, 4 * UI, UI, bits[4:130], -0.4 * UI, 1.4 * UI)
+    assert result["height"] == pytest.approx(high + low, abs=0.5e-3)
+
+
+def test_eye_fails_when_the_waveform_does_not_cover_the_bits():
+    bits = prbs.prbs7(140)
+    time, wave = nrz(bits, 0.05, UI / 4)
+    with pytest.raises(MeasureError):
+        measure.eye(time[:2000], wave[:2000], 4 * UI, UI, bits[4:130], -0.4 * UI, 1.4 * UI)
+
+
+def test_eye_fails_when_the_open_region_reaches_the_searched_edge():
+    bits = prbs.prbs7(140)
+    time, wave = nrz(bits, 0.05, UI / 4)
+    with pytest.raises(MeasureError):
+        measure.eye(time, wave, 4 * UI, UI, bits[4:130], 0.4 * UI, 0.6 * UI)
+
+
+def test_eye_fails_on_bits_of_one_level():
+    time, wave = nrz([1] * 40, 0.05, UI / 4)
+    with pytest.raises(MeasureError):
+        measure.eye(time, wave, 0.0, UI, [1] * 30, -0.4 * UI, 0.9 * UI)
+
+
+# energy
+
+def test_energy_of_a_steady_current():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.full(time.size, -10e-3)
+    energy = measure.energy_per_bit(time, current, 0.7, 2e-9, 18e-9, 16e9)
+    assert energy == pytest.approx(10e-3 * 0.7 / 16e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-10e-3, -30e-3), (-30e-3, -10e-3)])
+def test_energy_averages_a_step_in_either_order(first, second):
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where(time < 10e-9, first, second)
+    energy = measure.energy_per_bit(time, current, 0.7, 5e-9, 15e-9, 16e9)
+    assert energy == pytest.approx(20e-3 * 0.7 / 16e9, rel=1e-3)
+
+
+def test_energy_fails_when_the_supply_absorbs_current():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.full(time.size, 5e-3), 0.7, 2e-9, 18e-9, 16e9)
+
+
+def test_energy_fails_outside_the_waveform():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.full(time.size, -5e-3), 0.7, 2e-9, 25e-9, 16e9)
+
+
+def test_energy_fails_on_a_garbled_waveform():
+    data = np.loadtxt(CASES / "lane_current_garbled.txt", ndmin=2)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(data[:, 0], data[:, 1], 0.7, 1e-9, 2e-9, 16e9)
+
+
+def test_energy_fails_when_time_runs_backwards():
+    time = np.array([0.0, 1e-9, 0.5e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.full(4, -1e-3), 0.7, 0.1e-9, 1.9e-9, 16e9)
+
+
+# votes
+
+def test_votes_of_an_early_clock():
+    data = [0, 1, 1, 0, 1, 0]
+    edges = [0, 1, 1, 0, 1, 0]
+    assert measure.votes(data, edges) == {"early": 4, "late": 0, "balance": 1.0}
+
+
+def test_votes_of_a_late_clock():
+    data = [0, 1, 1, 0, 1, 0]
+    edges = [1, 1, 0, 1, 0, 0]
+    assert measure.votes(data, edges) == {"early": 0, "late": 4, "balance": -1.0}
+
+
+def test_votes_balance_in_either_order():
+    data = [0, 1, 0, 1, 0, 1, 0]
+    mostly_early = measure.votes(data, [0, 1, 0, 1, 0, 0, 0])
+    mostly_late = measure.votes(data, [0, 0, 1, 0, 1, 0, 0])
+    assert (mostly_early["early"], mostly_early["late"]) == (5, 1)
+    assert (mostly_late["early"], mostly_late["late"]) == (1, 5)
+    assert mostly_early["balance"] == pytest.approx(4 / 6)
+    assert mostly_late["balance"] == pytest.approx(-4 / 6)
+
+
+def test_votes_fail_without_transitions():
+    with pytest.raises(MeasureError):
+        measure.votes([1, 1, 1, 1], [1, 0, 1, 0])
+
+
+def test_votes_fail_on_unequal_streams():
+    with pytest.raises(MeasureError):
+        measure.votes([0, 1, 0], [0, 1])
+
+
+# pulses from AC responses
+
+def ac_grid():
+    return np.concatenate([np.logspace(2, 8, 241), np.arange(120e6, 8e9 + 1, 20e6)])
+
+
+def test_pulse_through_a_pure_delay_keeps_its_area_and_centre():
+    frequency = ac_grid()
+    response = np.exp(-2j * np.pi * frequency * 1e-9)
+    instants = np.arange(0, 3e-9, 0.25e-12)
+    pulse = measure.pulses_from_ac(frequency, [response], instants, 0.8, UI, 15e-12, 2e9)[0]
+    area = np.trapezoid(pulse, instants)
+    assert area == pytest.approx(0.8 * UI, rel=0.01)
+    assert np.trapezoid(pulse * instants, instants) / area == pytest.approx(1e-9 + (UI + 15e-12) / 2, abs=1e-12)
+    assert np.abs(pulse[instants > 1.6e-9]).max() < 1e-4 * pulse.max()
+
+
+def test_pulse_through_a_high_pass_has_its_exponential_tail():
+    frequency = ac_grid()
+    tau = 100e-9
+    response = 2j * np.pi * frequency * tau / (1 + 2j * np.pi * frequency * tau)
+    instants = np.array([20e-9, 60e-9])
+    centre = (UI + 15e-12) / 2
+    tail = measure.pulses_from_ac(frequency, [response], instants, 0.8, UI, 15e-12, 2e9)[0]
+    expected = -0.8 * UI / tau * np.exp(-(instants - centre) / tau)
+    assert tail == pytest.approx(expected, rel=0.01)
+
+
+def test_pulses_of_two_responses_scale_independently():
+    frequency = ac_grid()
+    response = np.exp(-2j * np.pi * frequency * 1e-9) / (1 + 1j * frequency / 5e9)
+    instants = np.arange(0.9e-9, 1.3e-9, 1e-12)
+    one, other = measure.pulses_from_ac(frequency, [response, -2 * response], instants, 0.8, UI, 15e-12, 2e9)
+    assert other == pytest.approx(-2 * one, abs=1e-9)
+
+
+def test_pulse_fails_on_a_nan_in_the_response():
+    frequency = ac_grid()
+    response = np.ones(frequency.size, dtype=complex)
+    response[300] = np.nan
+    with pytest.raises(MeasureError):
+        measure.pulses_from_ac(frequency, [response], np.array([1e-9]), 0.8, UI, 15e-12, 2e9)
+
+
+def test_pulse_fails_on_a_sweep_that_stops_short():
+    frequency = np.logspace(2, 9, 200)
+    with pytest.raises(MeasureError):
+        measure.pulses_from_ac(frequency, [np.ones(200, dtype=complex)], np.array([1e-9]), 0.8, UI, 15e-12, 2e9)
+
+
+def test_pulse_fails_on_a_frequency_column_out_of_order():
+    frequency = ac_grid()[::-1]
+    with pytest.raises(MeasureError):
+        measure.pulses_from_ac(frequency, [np.ones(frequency.size, dtype=complex)], np.array([1e-9]),
+                               0.8, UI, 15e-12, 2e9)
+
+
+# comparator aperture
+
+def test_decision_flip_lies_between_the_last_seen_and_the_first_missed_step():
+    offsets = np.arange(-5, 6) * 1e-12
+    decisions = np.where(offsets < 2.5e-12, 1, -1)
+    assert measure.decision_flip(offsets, decisions) == pytest.approx(2.5e-12)
+    assert measure.decision_flip(offsets + 4e-12, decisions) == pytest.approx(6.5e-12)
+
+
+@pytest.mark.parametrize("decisions", [[-1, -1, 1, 1], [1, -1, 1, -1], [1, 1, 1, 1], [1, 0, -1, -1]])
+def test_decision_flip_fails_unless_decisions_go_once_from_seen_to_missed(decisions):
+    with pytest.raises(MeasureError):
+        measure.decision_flip([0.0, 1e-12, 2e-12, 3e-12], decisions)

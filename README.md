@@ -1,0 +1,57 @@
+# laurel-blind
+
+laurel-blind is a 16 Gb/s NRZ receive lane for the host-facing electrical side of an optical module's retimer, designed on the ASAP7 predictive FinFET kit at 0.7 V ± 5% over a −10 to 110 °C junction range. A four-tap continuous-time feed-forward equaliser adapts its taps blindly by sign-sign constant modulus, so the host sends no training pattern. A bang-bang CDR steers a phase interpolator on half-rate 8 GHz quadrature clocks, and a latch deserialiser delivers 8 data and 8 edge bits at 2 GHz for logic that widens them to 32-bit words at 500 MHz. It is a pre-layout design: every figure below comes from schematic netlists with estimated wire loads and junction areas, or from the behavioural model, never from an extracted layout.
+
+```
+padp/padn -> rx_term -> inbuf -+------------------------------- x0 --+
+                               +-> dly -> x1 -> dly -> x2 -> dly -> x3 -+-> combiner -> y -> gain -> s -+-> data slicers (dck_p, dck_n) -+-> deser -> d[7:0]
+                                                                                                      +-> edge slicers (eck_p, eck_n) -+-> deser -> e[7:0], clk2g
+cki/ckq 8 GHz -> ckbuf -> pi (data) -> cml2cmos -> ckgate -> dck_p/dck_n
+                       -> pi (edge, data code + 16) -> cml2cmos -> ckgate -> eck_p/eck_n
+```
+
+## Results
+
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed by `signoff sim signoff/lane.toml BENCH --corner C` on 2026-12-20, BENCH being the bench named in the table. The tap and interpolator codes of the lane come from the model's first-cut loops in Python, because the logic is not built yet. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 111.9 | 116.7 | 111.5 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.807 | 0.748 | 0.823 | lane |
+| model eye height against the transistors (%) | 20 or less | 0.19 | 14.2 | 5.7 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.951 | 0.837 | 1.115 | lane |
+| boost at 8 GHz, strongest code (dB) | 12 or more | 15.0 | 14.4 | 14.5 | ffe |
+| boost at 8 GHz, flattest code (dB) | 0 or less | −0.68 | −0.30 | −1.28 | ffe |
+| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 71.0 to 79.3 | 70.0 to 78.3 | 63.4 to 72.8 | delay, not met |
+| data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | 30.5 | 39.0 | 24.9 | slicer |
+| interpolator INL (ps) | 4 or less, stretch | 1.69 | 2.47 | 2.33 | pi |
+| channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
+| lock time, timing margin | | not built | | | model |
+
+Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make lane` | runs the lane at the typical corner: block measurements, the model's blind adaptation and code search, then PRBS7 through the transmitter, channel and pads into the transistor lane |
+| `make test` | the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
+
+`.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. The machine needs ngspice 45 with OSDI, xschem, GNU make, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
+
+The model names cocotb, which is served by PyPI and installed, but the logic it will drive is not built yet. scikit-rf is not used: the channel is the project's own RLGC ladder, checked against an FFT of its S21 computed with numpy.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics, one a folder |
+| lane/ | hand-written SPICE levels (delay_line, combiner, clocking, deser, rx_lane), the per-corner trim table, and behavioural stand-ins that no transistor deck includes |
+| channel/ | the board channel: parameters, the ladder generator and the generated netlist |
+| benches/ | the benches of the sign-off configuration, with their measurement code |
+| model/ | the Python model: pulse superposition, constant-modulus adaptation, bang-bang code search, eye |
+| tools/ | the netlisting pass that adds wire loads and junction areas |
+| signoff/ | the sign-off configuration, the project's copy of the locked limits, and the open items |
+| doc/ | datasheet, design review, design failures, plots |
+| tests/ | pytest tests, with inputs written here in tests/cases |
