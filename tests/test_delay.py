@@ -204,3 +204,37 @@ def test_committed_trims_cover_typical():
 def test_bad_wave_files_fail(case):
     with pytest.raises((ngspice.SimulationError, ValueError, OSError)):
         delay._differential(CASES / case, 4)
+
+
+# tap codes of the loading combiner
+
+def test_tap_bits_of_a_negative_code():
+    assert delay.tap_bits(-5) == [1, 0, 1, 0, 1]
+
+
+def test_tap_bits_of_a_positive_code():
+    assert delay.tap_bits(12) == [0, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("code", [16, -16, True, 2.0, "3"])
+def test_tap_bits_fail_outside_the_code_range(code):
+    with pytest.raises(delay.MeasureError):
+        delay.tap_bits(code)
+
+
+# delay shift between tap code sets
+
+def test_code_shift_of_known_delays():
+    assert delay.code_shift([70e-12, 71e-12, 72e-12], [73e-12, 71e-12, 70e-12]) == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("first, second", [([1.0, 5.0], [2.0, 2.0]), ([2.0, 2.0], [1.0, 5.0])])
+def test_code_shift_picks_the_largest_change_in_either_order(first, second):
+    assert delay.code_shift(first, second) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("first, second", [([1.0, 2.0], [1.0]), ([], []), ([1.0, np.nan], [1.0, 2.0]),
+                                           ([[1.0, 2.0]], [[1.0, 2.0]])])
+def test_code_shift_fails_on_garbled_delays(first, second):
+    with pytest.raises(delay.MeasureError):
+        delay.code_shift(first, second)
