@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Long runs of ±0.19 V at x0 compress ten unity-gain stages, so the long-run level with codes (15, −10) is 50% high and the superposed-pulse model misses it.
      - serious
      - The input buffer's DC gain is −16 dB, so long runs at x0 stay within ±60 mV, and each section compresses by 1 dB only above ±90 mV.
-     - The frontend bench prints the long-run level at x0 through the channel, and the delay bench a section's 1 dB compression input (row section_compression).
+     - The frontend bench prints the long-run level at x0 through the channel (row long_run, open at ss), and the delay bench a section's 1 dB compression input (row section_compression, open at ss).
    * - R5
      - Stepping the interpolator from 15 to 16 flips the quadrant and 15 units at once, a half period shrinks to about 33 ps and the dividers can slip a word.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A snapshot of the interpolator code from a loop that rotates every 1.25 µs at 100 ppm makes the deck sample at an arbitrary phase.
      - serious
      - The deck's code comes from a 0 ppm model run with the deck's own stimulus timing.
-     - The lane bench prints the balance of the edge votes over the checked bits (row vote_balance).
+     - The lane bench prints the balance of the edge votes over the checked bits (row vote_balance, met at ff and open at tt and ss, see the design failures).
    * - R11
      - With 16 fins a side a slicer has a 13% to 59% chance that one of 30 seeds sees more than 20 mV of offset.
      - moderate
@@ -75,13 +75,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S2
      - Delay-line noise is missing from the voltage budget and takes the timing margin below 0.15 UI.
      - serious
-     - Delay stages with 56-fin pairs at about 4.5 µA a fin and five stages a section in place of ten, which puts 1.7 mV rms of noise on x1 at tt.
-     - The delay bench prints x1's integrated noise from a .noise run (row delay_noise). Pending: a noise line in the model's voltage and timing budgets.
+     - Delay stages with 56-fin pairs at about 4.5 µA a fin and five stages a section in place of ten, which puts 1.53 mV rms of noise on x1 at tt, 1.35 at ss and 1.68 at ff with the combiner as load.
+     - The delay bench prints x1's integrated noise from a .noise run (row delay_noise). Its limit of 1.85 mV rms is the share of the voltage budget's 34 mVppd spare at Q = 7.03, with a gain of about 1.3 from x1 to y. Pending: a noise line in the model's voltage and timing budgets.
    * - S3
      - Ten unity-gain CML stages compress long runs to about half, so tap 1 cannot cancel them.
      - serious
      - Degenerated delay pairs, with the servo moving the degeneration through a triode device in place of the tail current.
-     - The delay bench prints the section gain at ±60 mV against small signal (row section_large_signal).
+     - The delay bench prints the section gain at ±60 mV against small signal (row section_large_signal, met at tt and ff and open at ss).
    * - S4
      - No bench reads the transistor comparators that blind adaptation depends on, so a wrong retiming or a swapped tap sign would pass every row.
      - serious

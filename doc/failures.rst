@@ -69,6 +69,9 @@ Cancel-pair stage
 Linearity at low trim codes
    At low codes the servo opens the triode and the degeneration weakens, so trim code 2 at tt and code 0 at ss miss the ±60 mV gain ratio (0.938 and 0.940 against 0.95) and the 1 dB point (82.5 and 85.4 mV against 90). tt uses code 3. The slow corner stays open.
 
+Sections slow under the combiner's load
+   The first delay bench loaded x0 to x3 with light gate replicas. Driving the real combiner and gain stage, whose tap inputs load each node by an amount that depends on the code, the sections measure 71 to 79 ps at tt, 70 to 78 ps at ss and 63 to 73 ps at ff on the corners' trim codes, and section 1 is the slowest at every corner. The bench now keeps that load at two code sets. The trim is not reworked yet, so delay_long stays open.
+
 Clocking
 --------
 
@@ -122,3 +125,9 @@ Dynamic latches without an operating point
 
 Edge hold in the deserialiser
    The dividers run about 27 ps behind the slicers at tt, and edge samples first caught one step later than data left 2 to 8 ps of hold. Edges are caught at the same step as data, which gives 53 ps of setup and 69 ps of hold at the cost of two latches.
+
+Lane
+----
+
+Edge votes off balance with the model's interpolator code
+   The model's 0 ppm search picks the data interpolator code whose edge votes balance best, but over the 256 checked bits of the transistor lane the votes read −14.1% at tt (code 9), +35.9% at ss (code 60) and +4.7% at ff (code 50), where 10% is the aim. Recomputed on the lane's own PRBS7 bits, the model gives +9.3% at tt and +6.2% at ss for the same codes, so the pattern is not the cause. The lane's slicer input crosses zero within 0.5 ps of the model's at tt (mean of 119 crossings, 1.0 ps spread), and the clock offsets that the lane's load adds move by 0.5 ps at most between code 0 and the chosen codes. Timing the slicer aperture against the input's zero crossing in place of the start of its 5 ps step moves it 2 to 3 ps later and predicts −25% at tt, −22% at ss and −19% at ff, which brackets the lane at tt and ff but leaves ss 2 to 3 codes apart. The cause at ss is not found, so the row stays open and the aperture is measured as before.
