@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from benches import ngspice  # noqa: E402
+from benches import ffe, ngspice  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -75,8 +75,7 @@ def tap_bits(code):
     """Magnitude bits 0 to 3 and the sign bit (1 for negative) of a tap code."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
         raise MeasureError(f"tap code {code!r} is not an integer from -15 to +15")
-    magnitude = abs(int(code))
-    return [(magnitude >> bit) & 1 for bit in range(4)] + [int(code < 0)]
+    return ffe.bits(code)
 
 
 # zero crossings

@@ -275,9 +275,7 @@ def tap_lines(codes):
     for tap, code in enumerate(codes):
         if not -15 <= code <= 15:
             raise BenchError(f"tap {tap} code {code} is outside -15 to +15")
-        for bit in range(4):
-            lines[f"tap{tap}_{bit}"] = (abs(code) >> bit) & 1
-        lines[f"tap{tap}_4"] = int(code < 0)
+        lines.update({f"tap{tap}_{bit}": value for bit, value in enumerate(ffe.bits(code))})
     return lines
 
 

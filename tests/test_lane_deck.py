@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import lane
+from tools.wireload import logical_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -28,22 +29,12 @@ def included(text):
     return [pathlib.Path(path) for path in re.findall(r"(?im)^\.include\s+(\S+)", text)]
 
 
-def logical(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
 def definitions(paths):
     """Subcircuits defined in the files and the subcircuits each of them instantiates."""
     used = {}
     for path in paths:
         current = None
-        for line in logical(path.read_text()):
+        for line in logical_lines(path.read_text()):
             words = line.split()
             if not words:
                 continue
