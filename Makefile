@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean
+.PHONY: all netlist lane test pytest signoff plots clean crossed
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -27,6 +27,18 @@ build/lane/%.sp: lane/%.sp tools/wireload.py
 	@mkdir -p build/lane
 	$(PYTHON) tools/wireload.py $< $@
 
+RTL := $(wildcard rtl/*.sv)
+SYNTH := read_slang $(RTL) --top lane_logic; synth -top lane_logic; \
+	select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH* t:$$_SR_*; \
+	check -assert; tee -q -o build/rtl/stat.txt stat
+
+# synthesis of the logic, failing on any latch, with its cell count
+.PHONY: rtl
+rtl: $(RTL)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp TERM=dumb yosys -q -l build/rtl/synth.log -p '$(SYNTH)'
+	@awk '/ cells$$/ { print "lane_logic cells:", $$1; found = 1 } END { exit !found }' build/rtl/stat.txt
+
 lane: netlist
 	signoff sim signoff/lane.toml lane --corner tt
 
@@ -36,7 +48,10 @@ pytest: netlist
 signoff: netlist
 	signoff run signoff/lane.toml
 
-test: pytest signoff
+test: rtl pytest signoff
+
+crossed: netlist
+	$(PYTHON) tools/crossed.py
 
 plots: netlist
 	$(PYTHON) benches/channel.py --plot

@@ -149,30 +149,6 @@ def _table(values):
     return values
 
 
-def lsb(values):
-    """One code step of a tap, from the straight line through its two end codes."""
-    values = _table(values)
-    step = (values[-1] - values[0]) / (len(CODES) - 1)
-    if step <= 0:
-        raise BenchError("a tap's weight must rise from code -15 to +15")
-    return float(step)
-
-
-def inl_lsb(values):
-    """Largest distance of a tap's weight from the line through -15 and +15, in steps."""
-    values = _table(values)
-    step = lsb(values)
-    line = values[0] + step * np.arange(len(CODES))
-    return float(np.max(np.abs(values - line)) / step)
-
-
-def worst_inl_lsb(tables):
-    tables = list(tables)
-    if not tables:
-        raise BenchError("no tap tables")
-    return max(inl_lsb(table) for table in tables)
-
-
 def nonmonotonic_steps(values):
     """Code steps where the weight does not rise."""
     return int(np.sum(np.diff(_table(values)) <= 0))
@@ -597,7 +573,6 @@ def main():
     try:
         table = tap_transconductance()
         figures["tap_gm15_ms"] = 1e3 * float(np.min(table[:, -1]))
-        figures["tap_inl_lsb"] = worst_inl_lsb(table)
         figures["tap_nonmonotonic_steps"] = sum(nonmonotonic_steps(row) for row in table)
     except (BenchError, ngspice.SimulationError, OSError) as error:
         errors.append(f"tap weights: {error}")

@@ -512,6 +512,24 @@ def shifted(phases, offsets):
     return {key: np.mod(phases[key] + offsets[name], PERIOD) for key, name in keys.items()}
 
 
+
+def measure_blocks(corner, vdd):
+    """Everything the model takes from the corner: pulses at y and s, tap weights, and the
+    sampling instant of every slicer at every interpolator code in the lane's own load."""
+    trim_codes = trims(corner)
+    pulses, facts = measure_pulses(trim_codes, vdd)
+    weights = measure_weights()
+    if facts["splice_error"] > SPLICE_TOLERANCE:
+        raise BenchError(f"transient and AC pulses differ by {100 * facts['splice_error']:.1f}% of the peak "
+                         f"around {facts['splice_ui']:.0f} UI")
+    phases = sampling_phases(interpolator.sweep())
+    offsets, clock_wave = clock_offsets(phases, vdd)
+    aperture = slicer_aperture(vdd, clock_wave, facts["s_common"])
+    phases = shifted(phases, {name: offset + aperture for name, offset in offsets.items()})
+    return {"trims": trim_codes, "pulses": pulses, "weights": weights, "phases": phases, "facts": facts,
+            "offsets": offsets, "aperture": aperture}
+
+
 # model
 
 def sampling_instants(phases, code, first_period, periods):
@@ -660,17 +678,9 @@ def main():
     started = clock.time()
     corner = ngspice.corner()
     vdd = supply()
-    trim_codes = trims(corner)
-
-    pulses, facts = measure_pulses(trim_codes, vdd)
-    weights = measure_weights()
-    if facts["splice_error"] > SPLICE_TOLERANCE:
-        raise BenchError(f"transient and AC pulses differ by {100 * facts['splice_error']:.1f}% of the peak "
-                         f"around {facts['splice_ui']:.0f} UI")
-    phases = sampling_phases(interpolator.sweep())
-    offsets, clock_wave = clock_offsets(phases, vdd)
-    aperture = slicer_aperture(vdd, clock_wave, facts["s_common"])
-    phases = shifted(phases, {name: offset + aperture for name, offset in offsets.items()})
+    blocks = measure_blocks(corner, vdd)
+    trim_codes, pulses, weights, phases = blocks["trims"], blocks["pulses"], blocks["weights"], blocks["phases"]
+    facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
     note(f"blocks measured in {clock.time() - started:.0f} s")
 
     chosen = choose_codes(pulses, weights, phases)

@@ -99,13 +99,55 @@ def draw_offsets(found, sigma_one_fin, seed):
     return {device: float(rng.normal(0.0, sigma_one_fin / math.sqrt(fins))) for device, fins in found}
 
 
-def sigma_one_fin(found, draws):
-    """Sample sigma of the drawn offsets, each referred to one fin."""
-    fins = dict(found)
-    scaled = [offset * math.sqrt(fins[device]) for draw in draws for device, offset in draw.items()]
-    if len(scaled) < 2:
-        raise BenchError("too few offsets to estimate a sigma")
-    return float(np.std(scaled, ddof=1))
+def written_sigma(path, seeds=SEEDS):
+    """Sample sigma of the offsets written into a deck's seed copies, each referred to one fin."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+
+    scaled, counts, current = [], {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise BenchError(f"{path}: a subckt has no .ends before {line}")
+            match = re.fullmatch(r"slicer_m(\d+)", words[1].lower()) if len(words) > 1 else None
+            current = int(match.group(1)) if match else ""
+            if match:
+                if current in counts:
+                    raise BenchError(f"{path}: seed {current} is written twice")
+                counts[current] = 0
+        elif head == ".ends":
+            current = None
+        elif isinstance(current, int) and head[0] == "n":
+            fins = re.search(r"\bnfin=(\d+)(?:\s|$)", line)
+            offset = re.search(r"\bdelvtrand=(\S+)", line)
+            if not fins or not offset:
+                raise BenchError(f"{path}: transistor without a fin count or an offset: {line}")
+            try:
+                value = float(offset.group(1))
+            except ValueError as error:
+                raise BenchError(f"{path}: offset is not a number: {line}") from error
+            if not math.isfinite(value) or int(fins.group(1)) < 1:
+                raise BenchError(f"{path}: unusable offset or fin count: {line}")
+            scaled.append(value * math.sqrt(int(fins.group(1))))
+            counts[current] += 1
+    if current is not None:
+        raise BenchError(f"{path}: the last subckt has no .ends")
+    if sorted(counts) != sorted(seeds):
+        raise BenchError(f"{path}: seed copies {sorted(counts)} where {sorted(seeds)} were expected")
+    if min(counts.values()) < 1 or len(scaled) < 2:
+        raise BenchError(f"{path}: too few offsets to estimate a sigma")
+    return float(np.std(scaled, ddof=1)), len(scaled)
 
 
 # stimulus
@@ -188,7 +230,7 @@ def deck(netlist_text, vdd):
         vectors += [f"v(clk_{tag})", f"v(outp_{tag})", f"v(outn_{tag})"]
     text += [f".tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}", ".control", "run",
              "wrdata slicer.txt " + " ".join(vectors), ".endc", ".end"]
-    return "\n".join(text) + "\n", found, list(draws.values()), len(vectors)
+    return "\n".join(text) + "\n", len(vectors)
 
 
 # measurement
@@ -498,7 +540,7 @@ def deser_main(corner):
 def main():
     netlist = pathlib.Path(ngspice.cells().split(maxsplit=1)[1].strip()).read_text()
     vdd = supply_voltage(pathlib.Path(ngspice.header().split(maxsplit=1)[1].strip()).read_text())
-    text, found, draws, count = deck(netlist, vdd)
+    text, count = deck(netlist, vdd)
     folder = ngspice.workdir("seeds")
     ngspice.run(text, folder, "slicer")
     time, columns = distinct(*ngspice.wrdata(folder / "slicer.txt", count))
@@ -519,22 +561,22 @@ def main():
         per_common[modes[index]] += times
         seeds.add(seed)
 
-    sample = sigma_one_fin(found, draws)
+    # read back from the deck that ran, so the figure is the mismatch applied
+    sample, offsets = written_sigma(folder / "slicer.sp")
     if not 0.8 * SIGMA_ONE_FIN < sample < 1.25 * SIGMA_ONE_FIN:
-        raise BenchError(f"drawn offsets have a one-fin sigma of {sample * 1e3:.1f} mV")
+        raise BenchError(f"the deck's offsets have a one-fin sigma of {sample * 1e3:.1f} mV")
     start = int(np.searchsorted(time, FIRST_EDGE))
     mean_current = -float(np.trapezoid(current[start:], time[start:]) / (time[-1] - time[start]))
     for common, times in per_common.items():
         print(f"common mode {common:.3f} V: resolve {min(times) * 1e12:.1f} to {worst(times) * 1e12:.1f} ps",
               file=sys.stderr)
-    print(f"drawn one-fin sigma {sample * 1e3:.2f} mV over {len(found)} devices and {len(SEEDS)} seeds",
-          file=sys.stderr)
+    print(f"one-fin sigma {sample * 1e3:.2f} mV over {offsets} offsets in the deck", file=sys.stderr)
     print(f"supply current {mean_current / (len(tags())) * 1e6:.1f} uA per slicer at 8 GHz", file=sys.stderr)
 
     print(f"resolve_ps = {worst(resolve) * 1e12:.2f}")
     print(f"wrong_decisions = {wrong}")
     print(f"seeds = {len(seeds)}")
-    print(f"sigma_one_fin_mv = {SIGMA_ONE_FIN * 1e3:.1f}")
+    print(f"sigma_one_fin_mv = {sample * 1e3:.2f}")
 
 
 if __name__ == "__main__":

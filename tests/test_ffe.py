@@ -126,38 +126,9 @@ def test_three_sigma_rejects_missing_or_garbled_input(values):
         ffe.three_sigma(values)
 
 
-# tap linearity
+# tap monotonicity
 
 LINE = np.arange(-15, 16) * 1e-3
-
-
-def test_inl_of_a_straight_tap_is_zero():
-    assert ffe.inl_lsb(LINE) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_inl_known_bow():
-    bowed = LINE.copy()
-    bowed[15] += 0.5e-3
-    assert ffe.inl_lsb(bowed) == pytest.approx(0.5, rel=1e-9)
-
-
-def test_inl_catches_a_factor_of_two():
-    bowed = LINE.copy()
-    bowed[15] += 1e-3
-    assert ffe.inl_lsb(bowed) == pytest.approx(1.0, rel=1e-9)
-
-
-def test_inl_of_an_inverted_tap_fails():
-    with pytest.raises(ffe.BenchError):
-        ffe.inl_lsb(-LINE)
-
-
-def test_worst_inl_in_both_orders():
-    small, large = LINE.copy(), LINE.copy()
-    small[10] += 0.2e-3
-    large[20] -= 0.7e-3
-    assert ffe.worst_inl_lsb([small, large]) == pytest.approx(0.7, rel=1e-9)
-    assert ffe.worst_inl_lsb([large, small]) == pytest.approx(0.7, rel=1e-9)
 
 
 def test_nonmonotonic_steps_counts_each_fall():
@@ -171,9 +142,7 @@ def test_nonmonotonic_steps_counts_each_fall():
 @pytest.mark.parametrize("values", [LINE[:-1], np.where(LINE > 0, np.nan, LINE), []])
 def test_tap_tables_reject_garbled_input(values):
     with pytest.raises(ffe.BenchError):
-        ffe.inl_lsb(values)
-    with pytest.raises(ffe.BenchError):
-        ffe.worst_inl_lsb([LINE, values])
+        ffe.nonmonotonic_steps(values)
 
 
 # reading what ngspice wrote

@@ -244,7 +244,6 @@ def test_offset_sigma_scales_with_one_over_root_fins():
     sixteen = np.std([draws[f"M{index}"] for index in range(4000)])
     assert four == pytest.approx(0.010, rel=0.05)
     assert sixteen == pytest.approx(0.005, rel=0.05)
-    assert slicer.sigma_one_fin(found, [draws]) == pytest.approx(0.020, rel=0.05)
 
 
 def test_offsets_repeat_for_a_seed_and_differ_between_seeds():
@@ -253,10 +252,47 @@ def test_offsets_repeat_for_a_seed_and_differ_between_seeds():
     assert slicer.draw_offsets(found, 0.02, 5) != slicer.draw_offsets(found, 0.02, 6)
 
 
-def test_sample_sigma_of_known_offsets():
-    found = [("Na", 4), ("Nb", 4)]
-    assert slicer.sigma_one_fin(found, [{"Na": 0.01, "Nb": -0.01}]) == pytest.approx(0.02 * math.sqrt(2))
-    assert slicer.sigma_one_fin(found, [{"Na": 0.02, "Nb": -0.02}]) == pytest.approx(0.04 * math.sqrt(2))
+# offsets read back from a written deck
+
+def test_sigma_of_known_written_offsets():
+    sigma, count = slicer.written_sigma(CASES / "slicer_deck_known.spice", seeds=(1, 2))
+    assert count == 4
+    assert sigma == pytest.approx(0.020 * math.sqrt(4 / 3), rel=1e-9)
+
+
+def test_written_sigma_catches_doubled_offsets(tmp_path):
+    text = (CASES / "slicer_deck_known.spice").read_text()
+    doubled = re.sub(r"delvtrand=(\S+)", lambda match: f"delvtrand={2 * float(match.group(1)):.6e}", text)
+    (tmp_path / "doubled.spice").write_text(doubled)
+    sigma, _ = slicer.written_sigma(tmp_path / "doubled.spice", seeds=(1, 2))
+    assert sigma == pytest.approx(0.040 * math.sqrt(4 / 3), rel=1e-9)
+
+
+def test_written_sigma_is_what_the_bench_deck_carries(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "slicer_header_ss.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "slicer_netlist.spice"))
+    text, _ = slicer.deck((CASES / "slicer_netlist.spice").read_text(), 0.665)
+    (tmp_path / "slicer.sp").write_text(text)
+    found = [("Ntail", 8), ("Ninp", 32), ("Ninn", 32), ("Nlatp", 16)]
+    scaled = [offset * math.sqrt(dict(found)[device]) for seed in slicer.SEEDS
+              for device, offset in slicer.draw_offsets(found, slicer.SIGMA_ONE_FIN, seed).items()]
+    sigma, count = slicer.written_sigma(tmp_path / "slicer.sp")
+    assert count == len(slicer.SEEDS) * len(found)
+    assert sigma == pytest.approx(np.std(scaled, ddof=1), rel=1e-5)
+
+
+def test_missing_deck_fails():
+    with pytest.raises(slicer.BenchError, match="missing"):
+        slicer.written_sigma(CASES / "slicer_deck_absent.spice", seeds=(1, 2))
+
+
+@pytest.mark.parametrize("case, message", [("slicer_deck_no_offset.spice", "without a fin count or an offset"),
+                                           ("slicer_deck_garbled_offset.spice", "not a number"),
+                                           ("slicer_deck_missing_seed.spice", "seed copies"),
+                                           ("slicer_deck_unterminated.spice", "no .ends")])
+def test_garbled_decks_fail(case, message):
+    with pytest.raises(slicer.BenchError, match=message):
+        slicer.written_sigma(CASES / case, seeds=(1, 2))
 
 
 def test_replica_load_matches_the_deserialiser():

@@ -1,0 +1,374 @@
+Logic
+=====
+
+The logic of laurel-blind takes 8 data bits and 8 edge bits from the deserialiser on every cycle of the recovered 2 GHz clock (clk2g), assembles them into 32-bit words at 500 MHz (clk500), and closes the two loops of the lane on those words. An Alexander phase detector and a second-order bang-bang filter steer both interpolators, and a sign-sign constant-modulus update steers the four tap codes from the comparator samples. A PRBS generator and checker, a register block and a bring-up sequencer complete it. It is synthesisable SystemVerilog in rtl/, one module a file, and it runs in Icarus (``iverilog -g2012``) and in Yosys with read_slang.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Module
+     - Clock
+     - Function
+   * - gearbox
+     - clk2g
+     - byte assembly into words, clk500, comparator sample slots, reset release for both clocks
+   * - cdr
+     - clk500
+     - Alexander votes, loop filter, code register, both boundary-switched encoders
+   * - cma
+     - clk500
+     - four tap accumulators, saturation, freeze, load and override
+   * - prbs
+     - clk500
+     - PRBS7 and PRBS31 generator, self-synchronising checker, error count
+   * - regs
+     - clk500
+     - register block
+   * - seq
+     - clk500
+     - bring-up sequence, lock detection, time-outs and cause codes
+   * - lane_logic
+     - both
+     - top, with the output flop bank
+
+Clocks and reset
+----------------
+
+clk500 is bit 1 of a two-bit counter on clk2g, so it is a flop output, reset low, high for two clk2g cycles and low for two. rst_n asserts every flop asynchronously. Its release is synchronised by two flops on clk2g, and the release of the clk500 domain by two flops on clk500 that the clk2g reset clears. The clk500 domain leaves reset on the second rising edge of clk500, so the first register write that is taken is one held across the third edge. Every flop that drives an output has a reset, and with every input driven no output bit is X or Z on the first rising edge of clk2g after rst_n is released.
+
+The tap, trim, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, a modulus of 14, and the lines of data code 0 and edge code 16. locked, failed and cause come from flops of the sequencer, and reg_rdata is combinational on reg_addr.
+
+Gearbox
+-------
+
+The byte sampled on the clk2g edge at counter value 0 becomes bits 7:0 of the word, so bit 0 of rx_data is the earliest bit. The edge word is built the same way, with e[i] between d[i] and d[i+1]. The word is held in clk2g flops on the edge that ends counter value 3, which lies two clk2g cycles before and two after the clk500 rising edge that takes it, so the crossing needs no synchroniser. A word therefore reaches rx_data two clk2g cycles after its last byte is sampled.
+
+Each word carries up to two comparator samples, the first two that arrive with cma_valid during its four bytes, in the order they came. A third sample in one word is dropped. With one sample every other clk2g cycle, as the lane makes them, every word carries exactly two.
+
+CDR
+---
+
+The detector compares each edge bit with the data bits on both sides. The first edge of a word is the previous word's edge bit 31, between the previous word's data bit 31 and this word's data bit 0. On a transition, an edge equal to the earlier bit is an early vote (the code must rise) and an edge equal to the later bit is a late vote (the code must fall). The votes of a word are summed (early minus late, −32 to +32), and only the sign of the sum reaches the filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Filter quantity
+     - Value
+   * - phase accumulator
+     - 16 bits, 6 integer bits (the code) and 10 fraction bits, wrapping modulo 64 codes
+   * - proportional step
+     - 2\ :sup:`−P` code per word of non-zero votes, P in CDR_GAIN, 1/8 code at reset
+   * - frequency integrator
+     - 16 bits signed, LSB 2\ :sup:`−16` code per word, saturating at ±32767 (±0.49998 code per word, ±488 ppm)
+   * - integrator gain
+     - 2\ :sup:`G` LSB per word of non-zero votes, G in CDR_GAIN, 16 LSB at reset
+   * - integrator output
+     - the integrator shifted right by 6 (arithmetic), in phase LSBs, added to the phase every word
+   * - step bound
+     - the sum of both paths is held within ±1023 phase LSBs, so the code moves at most one step a word
+   * - LATENCY
+     - a parameter of lane_logic, 4 words by default, at least 3
+
+At ±100 ppm the code ramps by 0.1024 step a word, which the integrator carries at 6711 LSB, a fifth of its range, so the proportional path is left for the phase. With the reset gains the integrator needs at least 420 words of votes of one sign to reach that ramp.
+
+The code register holds the integer part of the phase. Its target is that integer, or the CODE_SET register while the interpolator override is set, and the register moves one step a word towards the target by the shorter way round 64 codes. During an override the phase is loaded with the code and a zero fraction and the integrator is held, so the loop resumes from the override code when it is released. The encoders follow the code register. In even quadrants the thermometer holds step ones from bit 0 up and in odd quadrants 16 − step, the quadrant is one-hot, and the edge encoder works on the code plus 16, modulo 64.
+
+The loop latency counts words on clk500. A word appears on rx_data after clk500 rising edge n, and the first change of pid_therm, pid_quad, pie_therm and pie_quad that its votes cause appears after rising edge n + LATENCY. Three words are the vote register, the phase and code registers and the output bank, and LATENCY − 3 flop stages delay the vote's sign. The delay from the slicers to rx_data (deserialiser and gearbox) is outside this count.
+
+Constant modulus
+----------------
+
+For each valid comparator sample the error sign is e = sgn(y)·sgn(\|y\| − R), where sgn(y) is cma_d and \|y\| > R when cma_hi or cma_lo is set. Each tap accumulator then moves one LSB by −e·sgn(x\ :sub:`k`), with sgn(x\ :sub:`k`) from cma_sx[k]. The two samples of a word are applied in order, each with its own saturation. An accumulator has FRACTION + 6 bits (FRACTION is a parameter of lane_logic, 6 by default), stays within −15·2\ :sup:`FRACTION` and 16·2\ :sup:`FRACTION` − 1, and its code is the accumulator shifted right by FRACTION (arithmetic), so codes run from −15 to +15. The tap lines carry the code in sign and magnitude, bit 4 set for a negative code, and a zero code is always 00000.
+
+The accumulators start at +12, 0, 0, 0 on reset and whenever the sequencer starts. They are frozen by the sequencer outside adaptation and by the tap freeze bit of CTRL. The tap override bit loads them every word with the values of TAP_SET01 and TAP_SET23, in the same sign and magnitude format, so adaptation resumes from those values when the bit is cleared.
+
+PRBS
+----
+
+The generator and the checker use x\ :sup:`7` + x\ :sup:`6` + 1 (PRBS7) or x\ :sup:`31` + x\ :sup:`28` + 1 (PRBS31), and both send bit 0 of a word first. The generator starts with ones, as many as the order of the polynomial, and restarts there on a clear and on a change of mode, so its first bits match the project's model of the sequences. The inject bit flips bit 0 of the next generated word, and the loopback bit makes the checker read the generator instead of rx_data.
+
+The checker predicts every received bit from the received bits 7 and 6 (or 31 and 28) before it and counts a mismatch as an error. It therefore needs no seed and takes any phase of the sequence. The first word after an enable, a clear or a change of mode only fills its history. A single flipped bit is counted three times, once as itself and once in each prediction that uses it. The count saturates at 65535, and it is cleared by the clear bit and when the lane locks, so a count of zero after lock means clean data since lock.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 30 50
+
+   * - State
+     - Name
+     - Taps
+     - Leaves
+   * - 0
+     - START
+     - loaded with +12, 0, 0, 0
+     - after one word, to ACQUIRE
+   * - 1
+     - ACQUIRE
+     - held
+     - to ADAPT at the end of a CDR window that is locked, to FAIL at the CDR time-out
+   * - 2
+     - ADAPT
+     - adapting
+     - to LOCK at the end of a CMA window whose rules hold, to FAIL at the CMA time-out
+   * - 3
+     - LOCK
+     - adapting
+     - only on reset or restart
+   * - 4
+     - FAIL
+     - frozen
+     - only on reset or restart
+
+The sequencer leaves reset in START and starts by itself with the register reset values. The restart bit of CTRL sends it back to START from any state and clears locked, failed and cause. The CDR runs in every state.
+
+CDR windows are 256 words long and follow one another from the start of ACQUIRE. At the end of each window the CDR counts as locked when all of these hold:
+
+- the absolute sum of early minus late votes over the window is below an eighth of the transitions (8·\|sum\| < transitions);
+- the frequency integrator at the last word of the window differs by at most 512 LSB (2\ :sup:`−7` code per word, 7.6 ppm) from its value at the last word of the previous window;
+- the frequency integrator is not at ±32767.
+
+The last rule refuses a loop whose integrator sits at a limit, because such a loop slips cycles and its votes can still balance. A loop far beyond the integrator's range can slip with its integrator off the limit, and these rules do not catch it (a behavioural lane at 1000 ppm passed them). The CDR lock flag keeps the result of the last complete window.
+
+CMA windows are 2048 comparator samples long and follow one another from the start of ADAPT. At the end of a window the lane is locked when all of these hold:
+
+- the CDR lock flag is set;
+- over the window, including the code at its start, each tap code stayed within a range of one step (largest minus smallest at most 1);
+- no tap code reached +15 or −15 in the window;
+- the transitions in the window's words add up to at least the number of words;
+- the modulus comparators fired (cma_hi or cma_lo) on 205 to 1843 of the 2048 samples.
+
+Each phase has a time-out in words from its own first word, CDR_TIMEOUT for ACQUIRE and CMA_TIMEOUT for ADAPT, and the phase fails on the word at which the count reaches the register value. A lock found on that same word wins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - Cause
+     - Name
+     - Set when
+   * - 0
+     - none
+     - not failed
+   * - 1
+     - no signal
+     - the CDR time-out falls while the last CDR window held fewer than 256 transitions, or the CMA time-out falls with no tap at ±15 and that same condition
+   * - 2
+     - CDR time-out
+     - the CDR time-out falls with at least 256 transitions in the last CDR window
+   * - 3
+     - CMA time-out
+     - the CMA time-out falls with no tap at ±15 and the last CDR window not short of transitions
+   * - 4
+     - tap at a rail
+     - the CMA time-out falls with a tap code at +15 or −15
+
+A lane without signal casts no votes, so 8·\|sum\| < transitions fails on zero transitions and the CDR never locks. Random transitions (noise alone) balance their votes and can pass the CDR rules, so it is the comparator rule that holds such a lane off lock: comparators that fire on fewer than 10% of samples block lane lock and drive the taps to a rail (cause 4). Noise that fired them on 10% to 90% of samples could not be told from data by these rules.
+
+Registers
+---------
+
+Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is high, and read combinationally from reg_addr. Fields not listed read 0, and so do unlisted addresses. Writes to read-only addresses are ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 10 8 50
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x00
+     - CTRL
+     - 0
+     - 0
+     - W1
+     - restart the sequencer (reads 0)
+   * -
+     -
+     - 1
+     - 0
+     - RW
+     - tap freeze
+   * -
+     -
+     - 2
+     - 0
+     - RW
+     - tap override from TAP_SET01 and TAP_SET23
+   * -
+     -
+     - 3
+     - 0
+     - RW
+     - interpolator override from CODE_SET
+   * - 0x01
+     - TRIM
+     - 8:0
+     - 0x0DB
+     - RW
+     - trim1 in 2:0, trim2 in 5:3, trim3 in 8:6, 3 each at reset
+   * - 0x02
+     - MOD
+     - 4:0
+     - 14
+     - RW
+     - modulus level
+   * - 0x03
+     - TAP_SET01
+     - 12:8, 4:0
+     - 0x000C
+     - RW
+     - tap 1 and tap 0 override, sign and magnitude
+   * - 0x04
+     - TAP_SET23
+     - 12:8, 4:0
+     - 0
+     - RW
+     - tap 3 and tap 2 override, sign and magnitude
+   * - 0x05
+     - CODE_SET
+     - 5:0
+     - 0
+     - RW
+     - data interpolator override code
+   * - 0x06
+     - CDR_GAIN
+     - 6:4, 2:0
+     - 0x43
+     - RW
+     - G in 6:4 (integrator gain 2\ :sup:`G` LSB), P in 2:0 (proportional step 2\ :sup:`−P` code)
+   * - 0x07
+     - CDR_TIMEOUT
+     - 15:0
+     - 4096
+     - RW
+     - ACQUIRE time-out in words
+   * - 0x08
+     - CMA_TIMEOUT
+     - 15:0
+     - 16384
+     - RW
+     - ADAPT time-out in words
+   * - 0x09
+     - PRBS_CTRL
+     - 0
+     - 1
+     - RW
+     - checker enable
+   * -
+     -
+     - 1
+     - 1
+     - RW
+     - mode, 1 for PRBS31 and 0 for PRBS7
+   * -
+     -
+     - 2
+     - 0
+     - W1
+     - clear the count and restart the generator (reads 0)
+   * -
+     -
+     - 3
+     - 0
+     - RW
+     - loopback, the checker reads the generator
+   * -
+     -
+     - 4
+     - 0
+     - W1
+     - flip bit 0 of the next generated word (reads 0)
+   * - 0x0A
+     - PRBS_ERRORS
+     - 15:0
+     - 0
+     - R
+     - checker error count, saturating
+   * - 0x10
+     - STATUS
+     - 0
+     - 0
+     - R
+     - locked
+   * -
+     -
+     - 1
+     - 0
+     - R
+     - failed
+   * -
+     -
+     - 4:2
+     - 0
+     - R
+     - cause
+   * -
+     -
+     - 5
+     - 0
+     - R
+     - CDR lock flag
+   * -
+     -
+     - 10:8
+     - 0
+     - R
+     - sequencer state
+   * - 0x11
+     - CODE
+     - 5:0
+     - 0
+     - R
+     - data code on the pid lines
+   * - 0x12
+     - TAPS01
+     - 12:8, 4:0
+     - 0x000C
+     - R
+     - tap 1 and tap 0 on the tap lines
+   * - 0x13
+     - TAPS23
+     - 12:8, 4:0
+     - 0
+     - R
+     - tap 3 and tap 2 on the tap lines
+   * - 0x14
+     - FREQUENCY
+     - 15:0
+     - 0
+     - R
+     - frequency integrator, two's complement, 2\ :sup:`−16` code per word
+
+Verification
+------------
+
+``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots, both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, each lock and time-out rule at its boundary, and the reset test.
+
+The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. The lane locked with no code jump, no tap move before ADAPT and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3) and with one they never reach (cause 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Behavioural lane case
+     - Lane lock at word
+     - Time at 2 ns a word
+   * - −100 ppm, 20 steps from the data phase
+     - 6138
+     - 12.3 µs
+   * - 0 ppm, locking across code 63 and 0
+     - 2298
+     - 4.6 µs
+   * - +100 ppm
+     - 3322
+     - 6.6 µs
+
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5336 generic Yosys cells, 772 of them flops, with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.

@@ -1,0 +1,219 @@
+module seq (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               restart,
+    input  logic signed [6:0]  votes,
+    input  logic [5:0]         transitions,
+    input  logic signed [15:0] frequency,
+    input  logic [19:0]        codes,
+    input  logic [7:0]         sample0,
+    input  logic [7:0]         sample1,
+    input  logic [15:0]        cdr_timeout,
+    input  logic [15:0]        cma_timeout,
+    output logic [2:0]         state,
+    output logic               cdr_locked,
+    output logic               locked,
+    output logic               failed,
+    output logic [2:0]         cause,
+    output logic               hold,
+    output logic               load
+);
+
+    localparam logic [2:0] START   = 3'd0;
+    localparam logic [2:0] ACQUIRE = 3'd1;
+    localparam logic [2:0] ADAPT   = 3'd2;
+    localparam logic [2:0] LOCK    = 3'd3;
+    localparam logic [2:0] FAIL    = 3'd4;
+
+    localparam logic [2:0] NONE        = 3'd0;
+    localparam logic [2:0] NO_SIGNAL   = 3'd1;
+    localparam logic [2:0] CDR_EXPIRED = 3'd2;
+    localparam logic [2:0] CMA_EXPIRED = 3'd3;
+    localparam logic [2:0] TAP_RAIL    = 3'd4;
+
+    // The frequency integrator may move 512 LSB (2^-7 step a word) over a window, and must
+    // be off its limits, because a loop that slips cycles at a rail balances its votes too.
+    localparam int FREQUENCY_WINDOW = 512;
+    localparam int SAMPLE_WINDOW    = 2048;
+    localparam int HITS_LOW         = 205;
+    localparam int HITS_HIGH        = 1843;
+
+    logic [7:0]         cdr_words;
+    logic signed [14:0] vote_total;
+    logic [13:0]        transition_total;
+    logic signed [15:0] frequency_start;
+    logic               quiet;
+    logic signed [14:0] vote_sum;
+    logic [14:0]        vote_size;
+    logic [13:0]        transition_sum;
+    logic signed [16:0] frequency_move;
+    logic               cdr_window_end;
+    logic               cdr_window_locked;
+    logic               quiet_now;
+
+    logic [11:0]        sample_count;
+    logic [11:0]        hit_count;
+    logic signed [21:0] excess;
+    logic [11:0]        sample_sum;
+    logic [11:0]        hit_sum;
+    logic signed [21:0] excess_sum;
+    logic [1:0]         samples_now;
+    logic [1:0]         hits_now;
+    logic               cma_window_end;
+    logic [3:0]         steady;
+    logic [3:0]         clear_of_rail;
+    logic [3:0]         at_rail;
+    logic               lane_ok;
+
+    logic [15:0]        phase_words;
+    logic [16:0]        elapsed;
+    logic               cdr_expired;
+    logic               cma_expired;
+    logic               entering;
+
+    // CDR windows of 256 words
+    assign vote_sum          = vote_total + 15'(votes);
+    assign vote_size         = vote_sum < 0 ? 15'(-vote_sum) : 15'(vote_sum);
+    assign transition_sum    = transition_total + 14'(transitions);
+    assign frequency_move    = 17'(frequency) - 17'(frequency_start);
+    assign cdr_window_end    = cdr_words == 8'd255;
+    assign cdr_window_locked = 17'(vote_size) * 8 < 17'(transition_sum)
+                            && frequency_move <= FREQUENCY_WINDOW && frequency_move >= -FREQUENCY_WINDOW
+                            && frequency != 16'sd32767 && frequency != -16'sd32767;
+    assign quiet_now         = cdr_window_end ? transition_sum < 14'd256 : quiet;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cdr_words        <= '0;
+            vote_total       <= '0;
+            transition_total <= '0;
+            frequency_start  <= '0;
+            cdr_locked       <= 1'b0;
+            quiet            <= 1'b1;
+        end else if (state == START) begin
+            cdr_words        <= '0;
+            vote_total       <= '0;
+            transition_total <= '0;
+            frequency_start  <= frequency;
+            cdr_locked       <= 1'b0;
+            quiet            <= 1'b1;
+        end else if (cdr_window_end) begin
+            cdr_words        <= '0;
+            vote_total       <= '0;
+            transition_total <= '0;
+            frequency_start  <= frequency;
+            cdr_locked       <= cdr_window_locked;
+            quiet            <= quiet_now;
+        end else begin
+            cdr_words        <= cdr_words + 8'd1;
+            vote_total       <= vote_sum;
+            transition_total <= transition_sum;
+        end
+
+    // CMA windows of 2048 comparator samples
+    assign samples_now    = 2'(sample0[7]) + 2'(sample1[7]);
+    assign hits_now       = 2'(sample0[7] && (sample0[5] || sample0[4]))
+                          + 2'(sample1[7] && (sample1[5] || sample1[4]));
+    assign sample_sum     = sample_count + 12'(samples_now);
+    assign hit_sum        = hit_count + 12'(hits_now);
+    assign excess_sum     = excess + 22'(transitions) - 22'sd1;
+    assign cma_window_end = sample_sum >= 12'(SAMPLE_WINDOW);
+    assign entering       = state == ACQUIRE && cdr_window_end && cdr_window_locked;
+
+    for (genvar k = 0; k < 4; k++) begin : range_loop
+        logic signed [4:0] code;
+        logic signed [4:0] highest;
+        logic signed [4:0] lowest;
+        logic signed [4:0] highest_now;
+        logic signed [4:0] lowest_now;
+
+        assign code        = codes[5*k +: 5];
+        assign highest_now = code > highest ? code : highest;
+        assign lowest_now  = code < lowest ? code : lowest;
+        assign steady[k]        = 6'(highest_now) - 6'(lowest_now) <= 6'sd1;
+        assign clear_of_rail[k] = highest_now != 5'sd15 && lowest_now != -5'sd15;
+        assign at_rail[k]       = code == 5'sd15 || code == -5'sd15;
+
+        always_ff @(posedge clk or negedge rst_n)
+            if (!rst_n) begin
+                highest <= '0;
+                lowest  <= '0;
+            end else if (entering || cma_window_end || state != ADAPT) begin
+                highest <= code;
+                lowest  <= code;
+            end else begin
+                highest <= highest_now;
+                lowest  <= lowest_now;
+            end
+    end
+
+    assign lane_ok = cdr_locked && &steady && &clear_of_rail && excess_sum >= 0
+                  && hit_sum >= 12'(HITS_LOW) && hit_sum <= 12'(HITS_HIGH);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sample_count <= '0;
+            hit_count    <= '0;
+            excess       <= '0;
+        end else if (state != ADAPT || cma_window_end) begin
+            sample_count <= '0;
+            hit_count    <= '0;
+            excess       <= '0;
+        end else begin
+            sample_count <= sample_sum;
+            hit_count    <= hit_sum;
+            excess       <= excess_sum;
+        end
+
+    // time-outs, counted in words from the start of each phase
+    assign elapsed     = 17'(phase_words) + 17'd1;
+    assign cdr_expired = elapsed >= 17'(cdr_timeout);
+    assign cma_expired = elapsed >= 17'(cma_timeout);
+
+    // bring-up sequence
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state       <= START;
+            phase_words <= '0;
+            locked      <= 1'b0;
+            failed      <= 1'b0;
+            cause       <= NONE;
+        end else if (restart) begin
+            state       <= START;
+            phase_words <= '0;
+            locked      <= 1'b0;
+            failed      <= 1'b0;
+            cause       <= NONE;
+        end else begin
+            phase_words <= phase_words == 16'hffff ? phase_words : phase_words + 16'd1;
+            case (state)
+                START: begin
+                    state       <= ACQUIRE;
+                    phase_words <= '0;
+                end
+                ACQUIRE:
+                    if (entering) begin
+                        state       <= ADAPT;
+                        phase_words <= '0;
+                    end else if (cdr_expired) begin
+                        state  <= FAIL;
+                        failed <= 1'b1;
+                        cause  <= quiet_now ? NO_SIGNAL : CDR_EXPIRED;
+                    end
+                ADAPT:
+                    if (cma_window_end && lane_ok) begin
+                        state  <= LOCK;
+                        locked <= 1'b1;
+                    end else if (cma_expired) begin
+                        state  <= FAIL;
+                        failed <= 1'b1;
+                        cause  <= |at_rail ? TAP_RAIL : quiet_now ? NO_SIGNAL : CMA_EXPIRED;
+                    end
+                default: ;
+            endcase
+        end
+
+    assign hold = state != ADAPT && state != LOCK;
+    assign load = state == START;
+
+endmodule

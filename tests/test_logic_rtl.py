@@ -1,0 +1,566 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import logic_rtl  # noqa: E402
+from benches.ngspice import SimulationError  # noqa: E402
+from model import cdr as cdr_model  # noqa: E402
+from model import cma as cma_model  # noqa: E402
+from model import picode, prbs  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic"
+FRACTION = 6
+CHECKER_ERRORS_PER_FLIP = 3
+
+
+def run(bench, folder, rtl=None, **options):
+    files = logic_rtl.sources() if rtl is None else [logic_rtl.RTL / name for name in rtl]
+    return logic_rtl.simulate([*files, CASES / bench], folder, pathlib.Path(bench).stem, **options)
+
+
+def rows(text, label):
+    return [line.split() for line in text.splitlines() if line.startswith(label + " ")]
+
+
+def write_words(path, words, digits):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{word:0{digits}x}\n" for word in words))
+    return path
+
+
+# interpolator lines
+
+CODE_OF_LINES = {}
+for _code in range(64):
+    _therm, _quad = picode.lines(_code)
+    CODE_OF_LINES[(tuple(_therm), tuple(_quad))] = _code
+
+
+def decode(therm_hex, quad_bits):
+    therm = int(therm_hex, 16)
+    quad = int(quad_bits, 2)
+    key = (tuple((therm >> unit) & 1 for unit in range(16)), tuple((quad >> bit) & 1 for bit in range(4)))
+    assert key in CODE_OF_LINES, f"lines {therm_hex} {quad_bits} are no interpolator code"
+    return CODE_OF_LINES[key]
+
+
+def test_interpolator_lines_follow_the_model_at_every_code(tmp_path):
+    text = run("codes.sv", tmp_path)
+    assert rows(text, "latency_parameter") == [["latency_parameter", "4"]]
+    codes = []
+    for _, data_therm, data_quad, edge_therm, edge_quad, _, register in rows(text, "lines"):
+        data = decode(data_therm, data_quad)
+        assert decode(edge_therm, edge_quad) == (data + 16) % 64
+        if register != "65535":
+            assert int(register) == data
+        codes.append(data)
+
+    assert set(codes) == set(range(64))
+    assert {(after - before) % 64 for before, after in zip(codes, codes[1:])} <= {0, 1, 63}
+    path = [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
+    assert path == list(range(64)) + list(range(30))
+
+
+# gearbox
+
+@pytest.mark.parametrize("pattern", [0b01010101, 0b11111111, 0b00000100, 0])
+def test_gearbox_words_and_comparator_samples(tmp_path, pattern):
+    text = run("gearbox_bytes.sv", tmp_path, rtl=["gearbox.sv"], plusargs=[f"+pattern={pattern}"])
+    words = [[int(value, 16) for value in row[1:]] for row in rows(text, "word")]
+    assert words[:2] == [[0, 0, 0, 0]] * 2
+    assert len(words) == 11
+    for data, edge, first, second in words[2:]:
+        counts = [(data >> (8 * k)) & 0xFF for k in range(4)]
+        assert counts == [(counts[0] + k) % 256 for k in range(4)]
+        assert edge == data ^ 0xFFFFFFFF
+        samples = [0x80 | (count & 0x7F) for count in counts if (pattern >> (count % 8)) & 1][:2]
+        assert [first, second] == samples + [0] * (2 - len(samples))
+
+
+# alexander votes and the loop filter
+
+EARLY = (0x55555555, 0x55555555)
+LATE = (0x55555555, 0xAAAAAAAA)
+
+
+def run_votes(tmp_path, words, proportional=3, integral=4):
+    path = write_words(tmp_path / "words.hex", [(data << 32) | edge for data, edge in words], 16)
+    text = run("votes.sv", tmp_path, rtl=["cdr.sv"],
+               plusargs=[f"+words={path}", f"+count={len(words)}",
+                         f"+proportional={proportional}", f"+integral={integral}"])
+    table = rows(text, "word")
+    assert len(table) == len(words) + 8
+    return [{key: int(value) for key, value in zip(row[2::2], row[3::2])} for row in table]
+
+
+def test_votes_of_hand_made_words(tmp_path):
+    words = [
+        (0x00000000, 0x00000000),   # no transition
+        (0x0000FFFF, 0x0000FFFF),   # rise from the last word and fall at bit 16, both edges early
+        (0x0000FFFF, 0x00007FFF),   # early rise from the last word, late fall
+        (0xFFFF0000, 0xFFFF8000),   # late rise, edge 31 high
+        (0x00000000, 0x00000000),   # fall from the last word, caught by its edge 31: early
+        EARLY,
+        LATE,
+    ]
+    result = run_votes(tmp_path, words)
+    assert [row["votes"] for row in result[:7]] == [0, 2, 0, -1, 1, 32, -30]
+    assert [row["transitions"] for row in result[:7]] == [0, 2, 2, 1, 1, 32, 32]
+
+
+def test_votes_of_random_words_match_the_model(tmp_path):
+    generator = np.random.default_rng(5)
+    words = [(int(data), int(edge)) for data, edge in generator.integers(0, 2 ** 32, size=(200, 2), dtype=np.uint64)]
+    result = run_votes(tmp_path, words)
+    last_data, last_edge = 0, 0
+    for (data, edge), row in zip(words, result):
+        data_bits = [last_data] + [(data >> i) & 1 for i in range(32)]
+        edge_bits = [last_edge] + [(edge >> i) & 1 for i in range(32)]
+        votes, transitions = cdr_model.alexander(data_bits, edge_bits)
+        assert (row["votes"], row["transitions"]) == (votes, transitions)
+        last_data, last_edge = data >> 31, edge >> 31
+
+
+def test_early_votes_raise_the_code_and_late_votes_lower_it(tmp_path):
+    early = run_votes(tmp_path / "early", [EARLY] * 24)
+    late = run_votes(tmp_path / "late", [LATE] * 24)
+    # 24 words and the edge into the all-ones tail vote alike, 16 LSB each into the integrator
+    assert early[-1]["frequency"] == 25 * 16
+    assert late[-1]["frequency"] == -25 * 16
+    assert 1 <= early[-1]["code"] <= 8
+    assert 56 <= late[-1]["code"] <= 63
+    for result in (early, late):
+        assert filter_reference(result, 3, 4) == [(row["code"], row["frequency"], row["phase"]) for row in result]
+
+
+def filter_reference(result, proportional, integral, latency=4):
+    """Code, frequency and phase a word, from the votes as the filter's numbers state them."""
+    phase, frequency, trace = 0, 0, []
+    for index in range(len(result)):
+        source = index - (latency - 2)
+        votes = result[source]["votes"] if source >= 0 else 0
+        sign = (votes > 0) - (votes < 0)
+        frequency = max(-32767, min(32767, frequency + sign * 2 ** integral))
+        increment = sign * (1024 >> proportional) + (frequency >> 6)
+        phase = (phase + max(-1023, min(1023, increment))) % 2 ** 16
+        trace.append((phase >> 10, frequency, phase))
+    return trace
+
+
+def test_code_moves_one_step_a_word_across_the_wrap_at_the_largest_gains(tmp_path):
+    result = run_votes(tmp_path, [LATE] * 40 + [EARLY] * 80, proportional=0, integral=7)
+    assert filter_reference(result, 0, 7) == [(row["code"], row["frequency"], row["phase"]) for row in result]
+    codes = [row["code"] for row in result]
+    steps = [(after - before) % 64 for before, after in zip(codes, codes[1:])]
+    assert set(steps) <= {0, 1, 63}
+    assert (0, 63) in zip(codes, codes[1:])
+    assert (63, 0) in zip(codes, codes[1:])
+    # the clamp is what holds the late run to one step a word
+    assert steps[2:38] == [63] * 36
+    assert min(row["frequency"] for row in result) == -40 * 2 ** 7
+
+
+@pytest.mark.parametrize("latency", [3, 4, 6])
+def test_latency_from_the_word_on_rx_data_to_the_lines(tmp_path, latency):
+    text = run("latency.sv", tmp_path, parameters={"LATENCY": latency})
+    assert rows(text, "latency_parameter") == [["latency_parameter", str(latency)]]
+    table = rows(text, "edge")
+    first = table[0][5:9]
+    assert decode(*first[:2]) == 0
+    seen = next(int(row[1]) for row in table if row[3] == "aaaaaaaa")
+    changed = next(row for row in table if row[5:9] != first)
+    assert int(changed[1]) - seen == latency
+    assert decode(changed[5], changed[6]) == 63
+    assert decode(changed[7], changed[8]) == 15
+
+
+# PRBS
+
+def prbs_bits(prbs31, count):
+    return prbs.prbs31(count) if prbs31 else prbs.prbs7(count)
+
+
+def pack(bits):
+    bits = np.asarray(bits, dtype=np.uint64).reshape(-1, 32)
+    return [int(sum(int(bit) << i for i, bit in enumerate(word))) for word in bits]
+
+
+def run_checker(tmp_path, prbs31, words):
+    path = write_words(tmp_path / "words.hex", words, 8)
+    text = run("prbs_words.sv", tmp_path, rtl=["prbs.sv"],
+               plusargs=[f"+prbs31={int(prbs31)}", f"+words={path}", f"+count={len(words)}"])
+    found = rows(text, "errors")
+    assert len(found) == 1
+    return int(found[0][1]), text
+
+
+@pytest.mark.parametrize("prbs31", [False, True])
+def test_generator_matches_the_model(tmp_path, prbs31):
+    _, text = run_checker(tmp_path, prbs31, [])
+    words = [int(row[2], 16) for row in rows(text, "generated")]
+    bits = [(word >> i) & 1 for word in words for i in range(32)]
+    assert bits[:200] == list(prbs_bits(prbs31, 200))
+
+
+@pytest.mark.parametrize("prbs31", [False, True])
+@pytest.mark.parametrize("offset", [0, 5, 77, 1234])
+def test_checker_counts_nothing_on_clean_data_from_any_phase(tmp_path, prbs31, offset):
+    bits = prbs_bits(prbs31, offset + 32 * 40)[offset:]
+    errors, _ = run_checker(tmp_path, prbs31, pack(bits))
+    assert errors == 0
+
+
+@pytest.mark.parametrize("prbs31", [False, True])
+@pytest.mark.parametrize("flips", [[32 * 6 + 3], [32 * 5 + 3, 32 * 12 + 31, 32 * 20 + 30]])
+def test_checker_counts_three_errors_for_each_flipped_bit(tmp_path, prbs31, flips):
+    bits = prbs_bits(prbs31, 32 * 30).copy()
+    bits[flips] ^= 1
+    errors, _ = run_checker(tmp_path, prbs31, pack(bits))
+    assert errors == CHECKER_ERRORS_PER_FLIP * len(flips)
+
+
+def test_checker_in_the_wrong_mode_counts_errors(tmp_path):
+    errors, _ = run_checker(tmp_path, True, pack(prbs.prbs7(32 * 30)))
+    assert errors > 200
+
+
+def test_checker_count_saturates(tmp_path):
+    generator = np.random.default_rng(9)
+    errors, _ = run_checker(tmp_path, True, [int(word) for word in generator.integers(0, 2 ** 32, size=4600)])
+    assert errors == 2 ** 16 - 1
+
+
+# constant-modulus taps
+
+def sample_byte(d, hi, lo, signs):
+    return 0x80 | (d << 6) | (hi << 5) | (lo << 4) | signs
+
+
+def sign_magnitude(code):
+    return 0x10 | -code if code < 0 else code
+
+
+def from_sign_magnitude(value):
+    return -(value & 0xF) if value & 0x10 else value & 0xF
+
+
+def record(samples=(), freeze=0, load=0, override=None):
+    word = sum(sample << (8 * slot) for slot, sample in enumerate(samples))
+    if override is not None:
+        taps = sum(value << (5 * k) for k, value in enumerate(override))
+        word |= (taps << 28) | (1 << 27)
+    return word | (load << 26) | (freeze << 25)
+
+
+def expected_codes(records):
+    accumulators = cma_model.Accumulators([12, 0, 0, 0], FRACTION)
+    history = []
+    for word in records:
+        if (word >> 27) & 1:
+            taps = [(word >> (28 + 5 * k)) & 0x1F for k in range(4)]
+            accumulators.values = [from_sign_magnitude(tap) << FRACTION for tap in taps]
+        elif (word >> 26) & 1:
+            accumulators = cma_model.Accumulators([12, 0, 0, 0], FRACTION)
+        elif not (word >> 25) & 1:
+            for slot in range(2):
+                sample = (word >> (8 * slot)) & 0xFF
+                if not sample & 0x80:
+                    continue
+                error = (1 if sample & 0x40 else -1) * (1 if sample & 0x30 else -1)
+                accumulators.step([-error * (1 if (sample >> k) & 1 else -1) for k in range(4)])
+        history.append(accumulators.current)
+    return history
+
+
+def run_cma(tmp_path, records):
+    path = write_words(tmp_path / "words.hex", records, 12)
+    text = run("cma_words.sv", tmp_path, rtl=["cma.sv"], plusargs=[f"+words={path}", f"+count={len(records)}"])
+    table = rows(text, "codes")
+    assert len(table) == len(records) + 1
+    codes = [[int(value) for value in row[1:5]] for row in table]
+    for row, code in zip(table, codes):
+        assert [int(value, 16) for value in row[6:10]] == [sign_magnitude(value) for value in code]
+    assert codes[0] == [12, 0, 0, 0]
+    return codes[1:]
+
+
+def test_taps_match_the_model_on_random_samples(tmp_path):
+    generator = np.random.default_rng(3)
+    records = []
+    for index in range(1500):
+        samples = [sample_byte(*generator.integers(0, 2, size=3), int(generator.integers(0, 16)))
+                   for _ in range(int(generator.integers(0, 3)))]
+        records.append(record(samples, freeze=int(index % 300 > 280)))
+    assert run_cma(tmp_path, records) == expected_codes(records)
+
+
+def test_taps_saturate_at_plus_and_minus_15_and_freeze(tmp_path):
+    # d low and neither comparator: e = +1, so each tap moves against sgn(x), two samples a word
+    outward = [sample_byte(0, 0, 0, 0b1010)] * 2
+    # d high, |y| below R: e = -1, so each tap moves with sgn(x), one sample a word
+    inward = [sample_byte(1, 0, 0, 0b1010)]
+    records = ([record(outward)] * 520 + [record(inward)] * 80 + [record(outward, freeze=1)] * 50
+               + [record(load=1)] + [record(override=[0x0F, 0x17, 0x10, 0x00])] + [record()] * 2)
+    codes = run_cma(tmp_path, records)
+    assert codes == expected_codes(records)
+
+    tap0 = [code[0] for code in codes]
+    tap1 = [code[1] for code in codes]
+    assert tap0.index(15) == 95
+    assert tap1.index(-15) == 448
+    assert max(tap0) == 15 and min(tap1) == -15
+    assert codes[519] == [15, -15, 15, -15]
+    # from the top of the accumulator, 1023, the code leaves 15 on the 64th LSB down
+    assert tap0[520:583] == [15] * 63 and tap0[583] == 14
+    assert len({tuple(code) for code in codes[600:650]}) == 1
+    assert codes[650] == [12, 0, 0, 0]
+    assert codes[651] == [15, -7, 0, 0]
+
+
+# sequencer
+
+HIT = 0x80 | 0x20
+MISS = 0x80
+
+
+def seq_line(votes=0, transitions=16, frequency=0, codes=(12, 0, 0, 0), samples=(), restart=0):
+    packed = sum((code & 0x1F) << (5 * k) for k, code in enumerate(codes))
+    first, second = (list(samples) + [0, 0])[:2]
+    return f"{restart} {votes} {transitions} {frequency} {packed:x} {first:x} {second:x}"
+
+
+def spread(total, count=256):
+    """Per-word votes of one sign that add up to total."""
+    sign = 1 if total >= 0 else -1
+    values = [2 * sign] * (abs(total) // 2) + [sign] * (abs(total) % 2)
+    return values + [0] * (count - len(values))
+
+
+def run_seq(tmp_path, lines, **timeouts):
+    path = tmp_path / "words.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    text = run("seq_words.sv", tmp_path, rtl=["seq.sv"],
+               plusargs=[f"+words={path}"] + [f"+{key}={value}" for key, value in timeouts.items()])
+    table = [dict(zip(row[2::2], map(int, row[3::2]))) for row in rows(text, "word")]
+    assert len(table) == len(lines)
+    return table
+
+
+def acquired(votes=None, frequency_end=0, transitions=16, codes=(12, 0, 0, 0)):
+    """The start word and one CDR window."""
+    votes = votes if votes is not None else [0] * 256
+    lines = [seq_line(frequency=1000, codes=codes)]
+    for index, value in enumerate(votes):
+        frequency = 1000 + frequency_end if index == 255 else 1000
+        lines.append(seq_line(votes=value, transitions=transitions, frequency=frequency, codes=codes))
+    return lines
+
+
+@pytest.mark.parametrize("votes, move, locks", [
+    (511, 0, True), (512, 0, False), (-511, 0, True), (-512, 0, False),
+    (0, 512, True), (0, 513, False), (0, -512, True), (0, -513, False),
+])
+def test_cdr_lock_needs_votes_below_an_eighth_of_transitions_and_a_steady_integrator(tmp_path, votes, move, locks):
+    table = run_seq(tmp_path, acquired(spread(votes), move))
+    assert table[0]["state"] == 1 and table[0]["hold"] == 1
+    assert table[255]["cdr_locked"] == 0
+    assert table[256]["cdr_locked"] == int(locks)
+    assert table[256]["state"] == (2 if locks else 1)
+
+
+def test_cdr_lock_refuses_an_integrator_at_its_limit(tmp_path):
+    lines = [seq_line(frequency=32767)] + [seq_line(frequency=32767)] * 256
+    assert run_seq(tmp_path, lines)[256]["cdr_locked"] == 0
+
+
+@pytest.mark.parametrize("transitions, cause", [(255, 1), (256, 2)])
+def test_cdr_time_out_reads_no_signal_below_one_transition_a_word(tmp_path, transitions, cause):
+    lines = [seq_line()] + [seq_line(votes=1, transitions=1)] * 255
+    lines.append(seq_line(votes=transitions - 255, transitions=transitions - 255))
+    table = run_seq(tmp_path, lines, cdr_timeout=256)
+    assert table[255]["failed"] == 0
+    assert (table[256]["state"], table[256]["failed"], table[256]["cause"]) == (4, 1, cause)
+    assert table[256]["hold"] == 1
+
+
+def adapting(hits=1024, codes=None, transitions=16, votes=0, extra=()):
+    """A CDR lock on word 256, then 1024 words of two comparator samples each."""
+    lines = acquired(codes=codes(0) if codes else (12, 0, 0, 0))
+    for index in range(1024):
+        samples = [HIT if 2 * index + slot < hits else MISS for slot in range(2)]
+        lines.append(seq_line(votes=votes if 512 <= index < 768 else 0, transitions=transitions,
+                              codes=codes(index) if codes else (12, 0, 0, 0), samples=samples))
+    return lines + list(extra)
+
+
+@pytest.mark.parametrize("settings, locks", [
+    ({}, True),
+    ({"hits": 205}, True), ({"hits": 204}, False), ({"hits": 1843}, True), ({"hits": 1844}, False),
+    ({"codes": lambda index: (12, -6, 3 + index % 2, 0)}, True),
+    ({"codes": lambda index: (12, -6, 3 + index % 2 + (index == 701), 0)}, False),
+    ({"codes": lambda index: (12, -15, 0, 0)}, False),
+    ({"codes": lambda index: (15, 0, 0, 0)}, False),
+    ({"transitions": 1}, True),
+    ({"votes": 8}, False),
+])
+def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
+    table = run_seq(tmp_path, adapting(**settings))
+    assert table[256]["state"] == 2 and table[257]["hold"] == 0
+    assert table[1279]["locked"] == 0
+    assert (table[1280]["state"], table[1280]["locked"]) == ((3, 1) if locks else (2, 0))
+
+
+def test_lane_lock_needs_a_transition_a_word(tmp_path):
+    lines = adapting(transitions=1)
+    lines[257 + 100] = seq_line(transitions=0, samples=[HIT, MISS])
+    assert run_seq(tmp_path, lines)[1280]["locked"] == 0
+
+
+@pytest.mark.parametrize("codes, transitions, cause", [
+    ((12, 0, 0, 0), 16, 3),
+    ((12, 0, -15, 0), 16, 4),
+    ((12, 0, 0, 0), 0, 1),
+])
+def test_cma_time_out_causes(tmp_path, codes, transitions, cause):
+    lines = acquired() + [seq_line(codes=codes, transitions=transitions, samples=[HIT, HIT])] * 1100
+    table = run_seq(tmp_path, lines, cma_timeout=1000)
+    assert table[1255]["failed"] == 0
+    assert (table[1256]["state"], table[1256]["failed"], table[1256]["cause"]) == (4, 1, cause)
+    assert table[1300]["state"] == 4 and table[1300]["hold"] == 1
+
+
+def test_restart_leaves_a_locked_lane(tmp_path):
+    lines = adapting(extra=[seq_line()] * 4 + [seq_line(restart=1)] + [seq_line()] * 3)
+    table = run_seq(tmp_path, lines)
+    assert table[1284]["locked"] == 1
+    assert (table[1285]["state"], table[1285]["locked"], table[1285]["load"]) == (0, 0, 1)
+    assert table[1286]["state"] == 1
+
+
+# registers and the reset test
+
+RESET_VALUES = {0x00: 0x0000, 0x01: 0x00DB, 0x02: 0x000E, 0x03: 0x000C, 0x04: 0x0000, 0x05: 0x0000,
+                0x06: 0x0043, 0x07: 0x1000, 0x08: 0x4000, 0x09: 0x0003, 0x0A: 0x0000, 0x11: 0x0000,
+                0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
+
+
+def test_registers_reset_values_and_writes(tmp_path):
+    text = run("registers.sv", tmp_path)
+    reset = {int(row[1], 16): int(row[2], 16) for row in rows(text, "reset") if row[1] != "taps"}
+    assert len(reset) == 64
+    for address, value in reset.items():
+        if address == 0x10:
+            assert value & 0x00FF == 0 and value >> 8 in (0, 1)
+        else:
+            assert value == RESET_VALUES.get(address, 0), f"address {address:#04x}"
+    lines = {row[0]: row[1:] for row in rows(text, "reset") + rows(text, "written") if row[1] == "taps"}
+    assert lines["reset"] == ["taps", "0c", "00", "00", "00", "trims", "3", "3", "3", "mod", "14"]
+    assert lines["written"] == ["taps", "0f", "1a", "00", "03", "trims", "2", "1", "7", "mod", "5"]
+    assert ["written", "12", "1a0f"] in rows(text, "written")
+    assert ["written", "13", "0300"] in rows(text, "written")
+    assert rows(text, "clean") == [["clean", "0a", "0000"]]
+    assert rows(text, "injected") == [["injected", "0a", f"{2 * CHECKER_ERRORS_PER_FLIP:04x}"]]
+
+
+def test_sources_are_listed_in_order():
+    names = [path.name for path in logic_rtl.sources()]
+    assert names[-1] == "lane_logic.sv"
+    assert sorted(names) == sorted(path.name for path in (ROOT / "rtl").glob("*.sv"))
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert logic_rtl.reset_unknown_outputs(tmp_path) == 0
+
+
+def planted(tmp_path, source, old, new, reason):
+    text = source.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / source.name
+    copy.write_text(f"// deliberate test bug: {reason}\n" + text.replace(old, new))
+    return copy
+
+
+def test_reset_counts_an_output_left_without_reset(tmp_path):
+    top = planted(tmp_path, logic_rtl.RTL / "lane_logic.sv", "            mod                      <= 5'd14;\n", "",
+                  "the modulus lines lose their reset value")
+    rtl = [path for path in logic_rtl.sources() if path.name != "lane_logic.sv"] + [top]
+    assert logic_rtl.reset_unknown_outputs(tmp_path / "run", rtl=rtl) == 5
+
+
+@pytest.mark.parametrize("old, new", [
+    ('$display("reset_unknown_outputs = %0d", unknown);', '$display("reset_unknown_outputs: %0d", unknown);'),
+    ('$display("reset_unknown_outputs = %0d", unknown);', '$display("reset_unknown_outputs = x%0d", unknown);'),
+    ('$display("reset_unknown_outputs = %0d", unknown);', ""),
+    ('$display("reset_unknown_outputs = %0d", unknown);',
+     '$display("reset_unknown_outputs = %0d", unknown); $display("reset_unknown_outputs = 0");'),
+])
+def test_reset_wrapper_fails_on_a_garbled_or_missing_line(tmp_path, old, new):
+    bench = planted(tmp_path, logic_rtl.RESET_BENCH, old, new, "the result line is garbled or missing")
+    with pytest.raises(SimulationError):
+        logic_rtl.reset_unknown_outputs(tmp_path / "run", bench=bench)
+
+
+def test_reset_wrapper_fails_on_a_compile_error(tmp_path):
+    top = planted(tmp_path, logic_rtl.RTL / "lane_logic.sv", "endmodule", "", "the module is not closed")
+    rtl = [path for path in logic_rtl.sources() if path.name != "lane_logic.sv"] + [top]
+    with pytest.raises(SimulationError):
+        logic_rtl.reset_unknown_outputs(tmp_path / "run", rtl=rtl)
+
+
+def test_reset_wrapper_fails_without_icarus(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        logic_rtl.reset_unknown_outputs(tmp_path / "run")
+
+
+def test_reset_line_parser():
+    assert logic_rtl.parse_reset("noise\nreset_unknown_outputs = 7\n") == 7
+    for text in ["", "reset_unknown_outputs = \n", "reset_unknown_outputs = 1.5\n",
+                 "reset_unknown_outputs = 1\nreset_unknown_outputs = 1\n"]:
+        with pytest.raises(SimulationError):
+            logic_rtl.parse_reset(text)
+
+
+def test_missing_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_rtl, "RTL", tmp_path)
+    with pytest.raises(SimulationError):
+        logic_rtl.sources()
+
+
+# loops closed around a behavioural lane
+
+def run_loop(tmp_path, **settings):
+    text = run("lane_loop.sv", tmp_path, plusargs=[f"+{key}={value}" for key, value in settings.items()])
+    found = rows(text, "result")
+    assert len(found) == 1
+    return dict(zip(found[0][1::2], found[0][2::2]))
+
+
+@pytest.mark.parametrize("ppm, start", [(-100, 20.0), (0, 63.5), (100, 0.0)])
+def test_lane_locks_on_prbs31_with_a_clean_count(tmp_path, ppm, start):
+    result = run_loop(tmp_path, ppm=ppm, start=start, words=9000, flipped_words=300)
+    assert result["locked"] == "1" and result["failed"] == "0" and result["cause"] == "0"
+    assert 1000 < int(result["lock_word"]) < 9000
+    assert result["jumps"] == "0"
+    assert result["held_moves"] == "0"
+    assert result["errors"] == "0"
+    taps = [from_sign_magnitude(int(result[f"tap{k}"], 16)) for k in range(4)]
+    assert abs(taps[0] - 12) <= 1 and abs(taps[1] + 6) <= 1 and abs(taps[2] - 3) <= 1
+
+
+@pytest.mark.parametrize("settings, cause", [
+    ({"quiet": 1, "cdr_timeout": 1024}, 1),
+    ({"edges_early": 1, "cdr_timeout": 1024}, 2),
+    ({"modulus": 0.05, "cma_timeout": 3000}, 3),
+    ({"modulus": 5.0, "cma_timeout": 3000}, 4),
+])
+def test_lane_that_cannot_lock_fails_with_its_cause(tmp_path, settings, cause):
+    result = run_loop(tmp_path, words=6000, **settings)
+    assert result["locked"] == "0" and result["failed"] == "1"
+    assert result["cause"] == str(cause)
