@@ -72,6 +72,9 @@ Linearity at low trim codes
 Sections slow under the combiner's load
    The first delay bench loaded x0 to x3 with light gate replicas. Driving the real combiner and gain stage, whose tap inputs load each node by an amount that depends on the code, the sections measure 71 to 79 ps at tt, 70 to 78 ps at ss and 63 to 73 ps at ff on the corners' trim codes, and section 1 is the slowest at every corner. The bench now keeps that load at two code sets. The trim is not reworked yet, so delay_long stays open.
 
+Floating select nodes in the combiner tap
+   Each tap bit selects its pass switches through two static NAND gates, and the middle node of each gate's series stack (stm, crm) had no DC path when both of its devices were off, which is so on one stack of every idle bit. Leakage alone set those nodes. At ss, −10 °C with the passives at +15%, the closed-loop offset deck of the ffe bench found no operating point on 5 of 30 mismatch seeds, reported as a vanishing step at node ibias. A start-up device in the bias cell did not help, and neither did 1 TΩ on the nodes. A 1 GΩ resistor (scaled by rfac) from every such node to vss, the level its lower device gives it when on, lets seeds 1 to 90 converge at that crossing, and the ffe and delay figures at tt, ss and ff moved by less than 1.3e-4 of their value.
+
 Clocking
 --------
 
@@ -125,6 +128,27 @@ Dynamic latches without an operating point
 
 Edge hold in the deserialiser
    The dividers run about 27 ps behind the slicers at tt, and edge samples first caught one step later than data left 2 to 8 ps of hold. Edges are caught at the same step as data, which gives 53 ps of setup and 69 ps of hold at the cost of two latches.
+
+Logic
+-----
+
+Outputs unknown after reset
+   The clk500 reset synchroniser was cleared by rst_n alone, so with rst_n low from time zero it never reset and the reset test counted 120 unknown output bits. It is cleared by the clk2g reset, and the count is 0.
+
+Lock never declared without noise
+   In a noise-free behavioural lane, taps 2 and 3 wandered by two steps within a window, so lane lock was never reached. With noise on y the taps settle within a step and the lane locks. The model adds noise at the slicer input in every case.
+
+False lock far outside the integrator's range
+   At 1000 ppm, in a behavioural testbench, the loop slipped cycles with its frequency integrator off its limits and still passed every CDR lock rule, with bit errors after lock. A rule that the integrator be off its limits catches an integrator held at a rail but not this case, which lies ten times beyond the ±100 ppm the lane is specified for. It is not mended.
+
+Benches
+-------
+
+Slicer offset sigma printed from a constant
+   slicer.sigma_one_fin_mv printed the bench's own 20 mV. It is read back from the delvtrand values of the deck that ran, scaled by the square root of each device's fins (20.46 mV at tt).
+
+Tap linearity without mismatch
+   ffe.tap_inl_lsb read about 7e-5 LSB because identical units with no mismatch are linear by construction. Measured over the offset seeds it would add about 20% to the ffe bench's run time, so the figure was dropped. No row used it.
 
 Lane
 ----

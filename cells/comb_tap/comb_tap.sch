@@ -249,3 +249,8 @@ C {lab_pin.sym} 2120 -50 0 1 {name=l165 lab=off3}
 C {lab_pin.sym} 2080 -20 0 0 {name=l166 lab=b3}
 C {lab_pin.sym} 2120 10 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 2120 -20 0 1 {name=l168 lab=vss}
+T {select stack bleed} -160 80 0 0 0.25 0.25 {}
+T {1 G to vss holds stm and crm when both devices of their stack are off. on leakage alone the cold ss operating point failed for some mismatch draws. 1 G bleeds under 1 nA, and 1 T is too weak} -160 110 0 0 0.2 0.2 {}
+C {res.sym} -140 200 0 0 {name=Rstm0,Rstm1,Rstm2,Rstm3,Rcrm0,Rcrm1,Rcrm2,Rcrm3 m=1 value="\{1g*rfac\}"}
+C {lab_pin.sym} -140 170 0 0 {name=l169 lab=stm0,stm1,stm2,stm3,crm0,crm1,crm2,crm3}
+C {lab_pin.sym} -140 230 0 0 {name=l170 lab=vss}
