@@ -16,9 +16,9 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import ffe, measure, ngspice  # noqa: E402
+from benches import ffe, logic, measure, ngspice  # noqa: E402
 from benches import pi as interpolator  # noqa: E402
-from model import cdr, cma, picode, prbs  # noqa: E402
+from model import cdr, picode, prbs  # noqa: E402
 from model.eye import eye as model_eye  # noqa: E402
 from model.pulse import Pulses, Weights, contributions, combine  # noqa: E402
 
@@ -49,15 +49,7 @@ OVERLAP_UI = 6
 SPLICE_TOLERANCE = 0.03
 TAIL_WINDOW = 2e9
 
-RESET_CODES = (12, 0, 0, 0)
-CMA_FRACTION = 6
-CMA_SAMPLES = 24576
-CMA_ROUNDS = 3
-SAMPLE_SPACING = 16
 SEARCH_WORDS = 2048
-MODULUS_FULL = 0.300
-MODULUS_STEPS = 31
-MODULUS_CODE = 14
 
 INVERTER = "INVx1_ASAP7_75t_R"
 INVERTER_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
@@ -568,27 +560,19 @@ def vote_at(pulses, weights, codes, phases, bits, first_period):
     return vote
 
 
-def choose_codes(pulses, weights, phases):
-    """The model's first cut of the logic: bang-bang code search, then sign-sign CMA, in rounds."""
-    first_period = int(np.ceil((pulses["s"].length + LAUNCH) / PERIOD)) + 1
-    search_bits = prbs.prbs31(SEARCH_WORDS * 32 + int(first_period * 2) + PULSE_UI)
-    codes = list(RESET_CODES)
-    modulus = MODULUS_CODE * MODULUS_FULL / MODULUS_STEPS
-    adaptation_bits = prbs.prbs31(CMA_SAMPLES * SAMPLE_SPACING + int(first_period * 2) + PULSE_UI + 64,
-                                  state=0x2A5A5A5A)
-    traffic = prbs.symbols(adaptation_bits)
-    code = 0
-    for _ in range(CMA_ROUNDS):
-        code, votes = cdr.search(vote_at(pulses["s"], weights, codes, phases, search_bits, first_period), code)
-        instants = (phases["data_rise"][code] + PERIOD * (first_period + np.arange(CMA_SAMPLES) * SAMPLE_SPACING // 2)
-                    - LAUNCH)
-        parts = contributions(pulses["s"], traffic, instants)
-        history = cma.adapt(parts, cma.sign(parts), weights, codes, modulus, CMA_FRACTION)
-        window = history[-2048:]
-        codes = [int(np.bincount(window[:, tap] + 15).argmax()) - 15 for tap in range(TAPS)]
-    code, votes = cdr.search(vote_at(pulses["s"], weights, codes, phases, search_bits, first_period), code)
-    return {"taps": codes, "data_code": code, "edge_code": cdr.edge_code(code),
-            "modulus_code": MODULUS_CODE, "vote": votes[code]}
+def logic_codes(result):
+    """The codes a run of the logic ended on, for the lane deck."""
+    if not result["passed"] or result["lock_us"] is None:
+        raise BenchError(f"the logic did not lock at 0 ppm on the model: {result['reason']}")
+    return {"taps": list(result["taps"]), "data_code": int(result["data_code"]),
+            "edge_code": int(result["edge_code"])}
+
+
+def model_vote(pulses, weights, phases, chosen):
+    """The model's mean edge vote at the chosen codes, on PRBS31."""
+    first_period = int(np.ceil((pulses.length + LAUNCH) / PERIOD)) + 1
+    bits = prbs.prbs31(SEARCH_WORDS * 32 + int(first_period * 2) + PULSE_UI)
+    return vote_at(pulses, weights, chosen["taps"], phases, bits, first_period)(chosen["data_code"])
 
 
 # lane deck
@@ -683,7 +667,17 @@ def main():
     facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
     note(f"blocks measured in {clock.time() - started:.0f} s")
 
-    chosen = choose_codes(pulses, weights, phases)
+    cases = logic.ppm_cases() if arguments.mode == "model" else [logic.zero_ppm_case()]
+    results = {result["name"]: result for result in logic.run_cases(blocks, cases, ngspice.workdir("logic"))}
+    note(f"logic run on the model in {clock.time() - started:.0f} s")
+    for name, result in results.items():
+        note(f"{name}: {result['assumptions'][0]}; expected {result['expected']}, ended {result['actual']}: "
+             f"{result['reason']}")
+    note("model: lock times run from reset release with the bias, offset loops and trims already settled")
+    for line in next(iter(results.values()))["assumptions"][1:]:
+        note(f"model: {line}")
+    chosen = logic_codes(results[logic.zero_ppm_case().name])
+    vote = model_vote(pulses["s"], weights, phases, chosen)
     bits = lane_bits()
     latency = pulses["y"].step * int(np.argmax(np.abs(pulses["y"].taps[0])))
     earliest = max(latency - 8 * UI, 0.0)
@@ -696,8 +690,17 @@ def main():
         print(f"tap{tap}_code = {code}")
     print(f"data_code = {chosen['data_code']}")
     print(f"edge_code = {chosen['edge_code']}")
-    print(f"modulus_code = {chosen['modulus_code']}")
-    print(f"model_vote_balance_pct = {100 * chosen['vote']:.2f}")
+    print(f"model_vote_balance_pct = {100 * vote:.2f}")
+    print(f"latency_words = {next(iter(results.values()))['latency']}")
+    for name, result in results.items():
+        if result["lock_us"] is not None:
+            print(f"{name}_lock_us = {result['lock_us']:.2f}")
+    if arguments.mode == "model":
+        locks = [result["lock_us"] for result in results.values()]
+        if all(result["passed"] for result in results.values()):
+            print(f"lock_us = {max(locks):.2f}")
+        else:
+            note("model: lock_us is not printed, because a ppm case did not lock as expected")
     for name, offset in offsets.items():
         print(f"{name}_load_offset_ps = {1e12 * offset:.2f}")
     print(f"slicer_aperture_ps = {1e12 * aperture:.2f}")

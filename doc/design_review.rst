@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Lock judged on a code window of four steps over 256 words never declares lock at 100 ppm (the code ramps 26 steps) or near the wrap from 63 to 0.
      - serious
      - Lock is judged on the signed vote sum (below an eighth of the transitions over 256 words) and a steady frequency integrator, with code differences taken modulo 64.
-     - Pending: logic bench cases at −100, 0 and +100 ppm and one locking near code 63, and model.lock_us at every corner.
+     - Logic bench cases prbs_m100ppm, prbs_0ppm, prbs_p100ppm and prbs_wrap (a launch that balances the votes between codes 63 and 0, passing only if the code steps across the wrap with the CDR locked), each printing its lock time (rows logic_bench and logic_cases), and model.lock_us from the three ppm cases at every corner (row lock_time). The CDR lock rule is tested on its own in the RTL tests (test_logic_rtl.py).
    * - R2
      - With no signal or a stuck line no votes are cast, the CDR reads as locked, the taps run to a rail on offset alone and lock is declared in about 5 µs.
      - serious
      - Lane lock also needs transitions in every word on average, modulus hits on 10% to 90% of samples and no tap at ±15, with cause codes for no signal and tap at a rail.
-     - Pending: logic bench cases with zero input, a stuck transmitter and noise alone, each ending failed with its cause code.
+     - Logic bench cases zero_input and stuck_line (cause 1, no signal) and noise_alone (cause 3, CMA time-out), each passing only if the lane fails with that cause, never locks and keeps its taps frozen after the failure, and modulus_zero (cause 3) and modulus_full (cause 4). The bench found two more faults of this kind, recorded in the design failures: a CDR window of two cancelling votes passed the lock rule, and noise on the line met every lock rule. A CDR window now needs a transition per word, and tap 0's sign must agree with the data decision on all but 64 of 2048 samples.
    * - R3
      - The trim sets gain as well as delay, and with fixed tails ten stages turn a 5% gain error into 0.60 per section at 110 °C.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Stepping the interpolator from 15 to 16 flips the quadrant and 15 units at once, a half period shrinks to about 33 ps and the dividers can slip a word.
      - serious
      - Boundary-switched encoding in both interpolators, a separate edge encoder at code + 16, all control lines retimed in one flop bank, one step per update.
-     - The pi bench prints the phase and edge-minus-data delay at every code. Pending: the divider-edge count across quadrant boundaries with skewed control lines, and the flop bank in the logic.
+     - The pi bench prints the phase and edge-minus-data delay at every code. The RTL tests compare both encoders with the model's at all 64 codes, with the edge code at data + 16, and check one step per update across the wrap from 63 to 0. Pending: the divider-edge count across quadrant boundaries with skewed control lines.
    * - R6
      - A proportional step of one interpolator step with four words of latency dithers about 11 steps (0.35 UI) and leaves 0.10 UI of margin before duty-cycle skew.
      - serious
      - Fractional phase accumulator with a proportional step of 1/8, the same latency in RTL and model, and a duty and quadrature line in the timing budget.
-     - Pending: model.timing_margin_ui with the RTL CDR in the loop.
+     - LATENCY is one parameter of lane_logic. The RTL tests measure the loop latency in simulation at LATENCY 3, 4 and 6, and the logic bench reads the parameter from the simulator and prints it (logic.latency_words, model.latency_words) and each locking case's code range over its last 256 words. Pending: model.timing_margin_ui with the RTL CDR in the loop.
    * - R7
      - A 12 GHz combiner pole costs 1.6 dB at 8 GHz and takes the strongest code (15, −10) to about 10.9 dB of boost.
      - serious

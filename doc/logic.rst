@@ -128,11 +128,12 @@ The sequencer leaves reset in START and starts by itself with the register reset
 
 CDR windows are 256 words long and follow one another from the start of ACQUIRE. At the end of each window the CDR counts as locked when all of these hold:
 
+- the window holds at least 256 transitions, one a word on average;
 - the absolute sum of early minus late votes over the window is below an eighth of the transitions (8·\|sum\| < transitions);
 - the frequency integrator at the last word of the window differs by at most 512 LSB (2\ :sup:`−7` code per word, 7.6 ppm) from its value at the last word of the previous window;
 - the frequency integrator is not at ±32767.
 
-The last rule refuses a loop whose integrator sits at a limit, because such a loop slips cycles and its votes can still balance. A loop far beyond the integrator's range can slip with its integrator off the limit, and these rules do not catch it (a behavioural lane at 1000 ppm passed them). The CDR lock flag keeps the result of the last complete window.
+The transition rule refuses a window in which a few stray transitions cancel their votes. A line stuck behind the coupling capacitors gives exactly that: one transition where the first word of ones meets the detector's reset bit of 0 and one where the step arrives, an early and a late vote. The last rule refuses a loop whose integrator sits at a limit, because such a loop slips cycles and its votes can still balance. A loop far beyond the integrator's range can slip with its integrator off the limit, and these rules do not catch it (a behavioural lane at 1000 ppm passed them). The CDR lock flag keeps the result of the last complete window.
 
 CMA windows are 2048 comparator samples long and follow one another from the start of ADAPT. At the end of a window the lane is locked when all of these hold:
 
@@ -140,7 +141,8 @@ CMA windows are 2048 comparator samples long and follow one another from the sta
 - over the window, including the code at its start, each tap code stayed within a range of one step (largest minus smallest at most 1);
 - no tap code reached +15 or −15 in the window;
 - the transitions in the window's words add up to at least the number of words;
-- the modulus comparators fired (cma_hi or cma_lo) on 205 to 1843 of the 2048 samples.
+- the modulus comparators fired (cma_hi or cma_lo) on 205 to 1843 of the 2048 samples;
+- tap 0's sign comparator (cma_sx[0]) differed from the data decision (cma_d) on at most 64 of the 2048 samples.
 
 Each phase has a time-out in words from its own first word, CDR_TIMEOUT for ACQUIRE and CMA_TIMEOUT for ADAPT, and the phase fails on the word at which the count reaches the register value. A lock found on that same word wins.
 
@@ -156,18 +158,22 @@ Each phase has a time-out in words from its own first word, CDR_TIMEOUT for ACQU
      - not failed
    * - 1
      - no signal
-     - the CDR time-out falls while the last CDR window held fewer than 256 transitions, or the CMA time-out falls with no tap at ±15 and that same condition
+     - either time-out falls while the last CDR window held fewer than 256 transitions, or the CMA time-out falls while the last CMA window held fewer transitions than words
    * - 2
      - CDR time-out
      - the CDR time-out falls with at least 256 transitions in the last CDR window
    * - 3
      - CMA time-out
-     - the CMA time-out falls with no tap at ±15 and the last CDR window not short of transitions
+     - the CMA time-out falls with no tap at ±15 and neither last window short of transitions
    * - 4
      - tap at a rail
-     - the CMA time-out falls with a tap code at +15 or −15
+     - the CMA time-out falls with a tap code at +15 or −15 and neither last window short of transitions
 
-A lane without signal casts no votes, so 8·\|sum\| < transitions fails on zero transitions and the CDR never locks. Random transitions (noise alone) balance their votes and can pass the CDR rules, so it is the comparator rule that holds such a lane off lock: comparators that fire on fewer than 10% of samples block lane lock and drive the taps to a rail (cause 4). Noise that fired them on 10% to 90% of samples could not be told from data by these rules.
+A window that ends on the word of the time-out counts as the last window. No signal outranks a tap at a rail, because on a dead line the constant error sign drives every tap to a rail.
+
+A lane without signal casts no votes and never has the transitions for CDR lock. A stuck line can still pass one CDR window while its decaying step crosses the slicer offset and noise toggles the slicers. Adaptation then runs on a dead line, and the CMA time-out finds the last windows without transitions (cause 1).
+
+Noise alone has the transitions and balanced votes of data, so the CDR locks, and the taps settle much as they do on data, with the modulus comparators firing on about half the samples. What tells data from noise is the distribution of the samples. Binary data keeps tap 0's own signal well clear of zero at the sampling instant, so its sign is the decision. A Gaussian signal has no such gap, and the decision follows the other taps whenever tap 0's part is small. This was measured in the model lane with the pulses and phases that the logic bench measured at tt on the schematic, the taps held at +9, −3, +3, −2 and the data code held at every fourth code for 350 words. On PRBS31, tap 0's sign never differed from the decision at data codes 0 to 20 and 32 to 48, which span the eye, and differed on 12% to 13% of samples near the crossing. With line noise the two differed on 7% of samples at every code. The limit of 64 in 2048 (3%) lies between the two.
 
 Registers
 ---------
@@ -350,7 +356,7 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
 Verification
 ------------
 
-``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots, both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, each lock and time-out rule at its boundary, and the reset test.
+``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots, both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, and tap 0's sign against the decision on 64 and 65 samples), the cause when either last window is short of transitions with a tap at a rail, and the reset test.
 
 The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. The lane locked with no code jump, no tap move before ADAPT and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3) and with one they never reach (cause 4).
 
@@ -371,4 +377,56 @@ The same tests close both loops around a behavioural lane written in the testben
      - 3322
      - 6.6 µs
 
-``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5336 generic Yosys cells, 772 of them flops, with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
+Logic bench
+~~~~~~~~~~~
+
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. The bench has no row in the project's configuration yet, and it was run directly with the environment of a tt run. That run gave these results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 16 28
+
+   * - Case
+     - Stimulus
+     - Expected
+     - Result
+   * - prbs_m100ppm
+     - PRBS31 at −100 ppm
+     - locked
+     - locked at 7.69 µs
+   * - prbs_0ppm
+     - PRBS31 at 0 ppm
+     - locked
+     - locked at 5.64 µs
+   * - prbs_p100ppm
+     - PRBS31 at +100 ppm
+     - locked
+     - locked at 7.17 µs
+   * - prbs_wrap
+     - PRBS31 at 0 ppm, launched so that the balanced code lies between 63 and 0
+     - locked across the wrap
+     - locked at 6.66 µs
+   * - zero_input
+     - no transmitter
+     - cause 1
+     - cause 1 at the CDR time-out
+   * - stuck_line
+     - transmitter stuck at −1
+     - cause 1
+     - cause 1 at the CMA time-out, taps at −15
+   * - noise_alone
+     - line noise
+     - cause 3
+     - cause 3 at the CMA time-out
+   * - modulus_zero
+     - PRBS31, modulus code 0
+     - cause 3
+     - cause 3
+   * - modulus_full
+     - PRBS31, modulus code 31
+     - cause 4
+     - cause 4
+
+The stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
+
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5399 generic Yosys cells, 785 of them flops, with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.

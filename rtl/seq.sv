@@ -33,10 +33,15 @@ module seq (
 
     // The frequency integrator may move 512 LSB (2^-7 step a word) over a window, and must
     // be off its limits, because a loop that slips cycles at a rail balances its votes too.
+    // A window also needs a transition a word, because two stray transitions can cancel.
     localparam int FREQUENCY_WINDOW = 512;
+    localparam int CDR_WINDOW       = 256;
     localparam int SAMPLE_WINDOW    = 2048;
     localparam int HITS_LOW         = 205;
     localparam int HITS_HIGH        = 1843;
+    // Binary data keeps tap 0's signal well clear of zero, so its sign follows the decision.
+    // Noise has no such gap, and the two disagree whenever tap 0's part is small.
+    localparam int MISMATCHES_HIGH  = 64;
 
     logic [7:0]         cdr_words;
     logic signed [14:0] vote_total;
@@ -53,13 +58,19 @@ module seq (
 
     logic [11:0]        sample_count;
     logic [11:0]        hit_count;
+    logic [11:0]        mismatch_count;
     logic signed [21:0] excess;
     logic [11:0]        sample_sum;
     logic [11:0]        hit_sum;
+    logic [11:0]        mismatch_sum;
     logic signed [21:0] excess_sum;
     logic [1:0]         samples_now;
     logic [1:0]         hits_now;
+    logic [1:0]         mismatches_now;
     logic               cma_window_end;
+    logic               sparse;
+    logic               sparse_now;
+    logic               short_of_transitions;
     logic [3:0]         steady;
     logic [3:0]         clear_of_rail;
     logic [3:0]         at_rail;
@@ -77,10 +88,11 @@ module seq (
     assign transition_sum    = transition_total + 14'(transitions);
     assign frequency_move    = 17'(frequency) - 17'(frequency_start);
     assign cdr_window_end    = cdr_words == 8'd255;
-    assign cdr_window_locked = 17'(vote_size) * 8 < 17'(transition_sum)
+    assign cdr_window_locked = transition_sum >= 14'(CDR_WINDOW)
+                            && 17'(vote_size) * 8 < 17'(transition_sum)
                             && frequency_move <= FREQUENCY_WINDOW && frequency_move >= -FREQUENCY_WINDOW
                             && frequency != 16'sd32767 && frequency != -16'sd32767;
-    assign quiet_now         = cdr_window_end ? transition_sum < 14'd256 : quiet;
+    assign quiet_now         = cdr_window_end ? transition_sum < 14'(CDR_WINDOW) : quiet;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -114,10 +126,14 @@ module seq (
     assign samples_now    = 2'(sample0[7]) + 2'(sample1[7]);
     assign hits_now       = 2'(sample0[7] && (sample0[5] || sample0[4]))
                           + 2'(sample1[7] && (sample1[5] || sample1[4]));
+    assign mismatches_now = 2'(sample0[7] && sample0[6] != sample0[0])
+                          + 2'(sample1[7] && sample1[6] != sample1[0]);
     assign sample_sum     = sample_count + 12'(samples_now);
     assign hit_sum        = hit_count + 12'(hits_now);
+    assign mismatch_sum   = mismatch_count + 12'(mismatches_now);
     assign excess_sum     = excess + 22'(transitions) - 22'sd1;
     assign cma_window_end = sample_sum >= 12'(SAMPLE_WINDOW);
+    assign sparse_now     = cma_window_end ? excess_sum < 0 : sparse;
     assign entering       = state == ACQUIRE && cdr_window_end && cdr_window_locked;
 
     for (genvar k = 0; k < 4; k++) begin : range_loop
@@ -148,22 +164,31 @@ module seq (
     end
 
     assign lane_ok = cdr_locked && &steady && &clear_of_rail && excess_sum >= 0
-                  && hit_sum >= 12'(HITS_LOW) && hit_sum <= 12'(HITS_HIGH);
+                  && hit_sum >= 12'(HITS_LOW) && hit_sum <= 12'(HITS_HIGH)
+                  && mismatch_sum <= 12'(MISMATCHES_HIGH);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sample_count <= '0;
-            hit_count    <= '0;
-            excess       <= '0;
+            sample_count   <= '0;
+            hit_count      <= '0;
+            mismatch_count <= '0;
+            excess         <= '0;
+            sparse         <= 1'b0;
         end else if (state != ADAPT || cma_window_end) begin
-            sample_count <= '0;
-            hit_count    <= '0;
-            excess       <= '0;
+            sample_count   <= '0;
+            hit_count      <= '0;
+            mismatch_count <= '0;
+            excess         <= '0;
+            sparse         <= state == ADAPT && sparse_now;
         end else begin
-            sample_count <= sample_sum;
-            hit_count    <= hit_sum;
-            excess       <= excess_sum;
+            sample_count   <= sample_sum;
+            hit_count      <= hit_sum;
+            mismatch_count <= mismatch_sum;
+            excess         <= excess_sum;
         end
+
+    // no signal outranks a tap at a rail, because a dead line drives every tap to a rail
+    assign short_of_transitions = quiet_now || sparse_now;
 
     // time-outs, counted in words from the start of each phase
     assign elapsed     = 17'(phase_words) + 17'd1;
@@ -207,7 +232,7 @@ module seq (
                     end else if (cma_expired) begin
                         state  <= FAIL;
                         failed <= 1'b1;
-                        cause  <= |at_rail ? TAP_RAIL : quiet_now ? NO_SIGNAL : CMA_EXPIRED;
+                        cause  <= short_of_transitions ? NO_SIGNAL : |at_rail ? TAP_RAIL : CMA_EXPIRED;
                     end
                 default: ;
             endcase

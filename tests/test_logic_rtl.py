@@ -379,6 +379,23 @@ def test_cdr_lock_refuses_an_integrator_at_its_limit(tmp_path):
     assert run_seq(tmp_path, lines)[256]["cdr_locked"] == 0
 
 
+@pytest.mark.parametrize("transitions, locks", [(255, False), (256, True)])
+def test_cdr_lock_needs_a_transition_a_word(tmp_path, transitions, locks):
+    votes = [1, -1] * (transitions // 2) + [0] * (transitions % 2)
+    lines = [seq_line()] + [seq_line(votes=vote, transitions=1) for vote in votes]
+    lines += [seq_line(transitions=0)] * (256 - len(votes))
+    table = run_seq(tmp_path, lines)
+    assert (table[256]["cdr_locked"], table[256]["state"]) == ((1, 2) if locks else (0, 1))
+
+
+def test_cdr_lock_refuses_two_transitions_whose_votes_cancel(tmp_path):
+    """A line stuck behind the coupling caps: one transition against the reset bit, one at the step."""
+    lines = [seq_line()] + [seq_line(votes=1, transitions=1)] + [seq_line(transitions=0)] * 99
+    lines += [seq_line(votes=-1, transitions=1)] + [seq_line(transitions=0)] * 155
+    table = run_seq(tmp_path, lines)
+    assert (table[256]["cdr_locked"], table[256]["state"]) == (0, 1)
+
+
 @pytest.mark.parametrize("transitions, cause", [(255, 1), (256, 2)])
 def test_cdr_time_out_reads_no_signal_below_one_transition_a_word(tmp_path, transitions, cause):
     lines = [seq_line()] + [seq_line(votes=1, transitions=1)] * 255
@@ -389,11 +406,18 @@ def test_cdr_time_out_reads_no_signal_below_one_transition_a_word(tmp_path, tran
     assert table[256]["hold"] == 1
 
 
-def adapting(hits=1024, codes=None, transitions=16, votes=0, extra=()):
-    """A CDR lock on word 256, then 1024 words of two comparator samples each."""
+def adapting(hits=1024, codes=None, transitions=16, votes=0, mismatches=0, signs=0, extra=()):
+    """A CDR lock on word 256, then 1024 words of two comparator samples each.
+
+    The last `mismatches` samples have tap 0's sign against the decision, alternately
+    with the decision set and with the sign set, and every sample carries `signs` in sx."""
     lines = acquired(codes=codes(0) if codes else (12, 0, 0, 0))
     for index in range(1024):
-        samples = [HIT if 2 * index + slot < hits else MISS for slot in range(2)]
+        samples = [(HIT if 2 * index + slot < hits else MISS) | signs for slot in range(2)]
+        for slot in range(2):
+            place = 2 * index + slot
+            if place >= 2048 - mismatches:
+                samples[slot] ^= 0x40 if place % 2 else 0x01
         lines.append(seq_line(votes=votes if 512 <= index < 768 else 0, transitions=transitions,
                               codes=codes(index) if codes else (12, 0, 0, 0), samples=samples))
     return lines + list(extra)
@@ -408,6 +432,8 @@ def adapting(hits=1024, codes=None, transitions=16, votes=0, extra=()):
     ({"codes": lambda index: (15, 0, 0, 0)}, False),
     ({"transitions": 1}, True),
     ({"votes": 8}, False),
+    ({"mismatches": 64}, True), ({"mismatches": 65}, False),
+    ({"signs": 0x0E}, True), ({"signs": 0x0E, "mismatches": 65}, False),
 ])
 def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
     table = run_seq(tmp_path, adapting(**settings))
@@ -426,6 +452,7 @@ def test_lane_lock_needs_a_transition_a_word(tmp_path):
     ((12, 0, 0, 0), 16, 3),
     ((12, 0, -15, 0), 16, 4),
     ((12, 0, 0, 0), 0, 1),
+    ((-15, -15, -15, -15), 0, 1),
 ])
 def test_cma_time_out_causes(tmp_path, codes, transitions, cause):
     lines = acquired() + [seq_line(codes=codes, transitions=transitions, samples=[HIT, HIT])] * 1100
@@ -433,6 +460,19 @@ def test_cma_time_out_causes(tmp_path, codes, transitions, cause):
     assert table[1255]["failed"] == 0
     assert (table[1256]["state"], table[1256]["failed"], table[1256]["cause"]) == (4, 1, cause)
     assert table[1300]["state"] == 4 and table[1300]["hold"] == 1
+
+
+@pytest.mark.parametrize("early, late, cause", [(0, 1, 1), (4, 0, 1), (2, 1, 4)])
+def test_no_signal_in_either_last_window_outranks_a_tap_at_a_rail(tmp_path, early, late, cause):
+    """The time-out falls on the word that ends both the first CMA window and a CDR window.
+    early transitions a word run up to that CDR window, late ones through it."""
+    lines = acquired()
+    for index in range(1100):
+        transitions = early if index < 768 else late
+        lines.append(seq_line(codes=(12, 0, -15, 0), transitions=transitions, samples=[HIT, HIT]))
+    table = run_seq(tmp_path, lines, cma_timeout=1024)
+    assert table[1279]["failed"] == 0
+    assert (table[1280]["state"], table[1280]["failed"], table[1280]["cause"]) == (4, 1, cause)
 
 
 def test_restart_leaves_a_locked_lane(tmp_path):

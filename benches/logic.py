@@ -1,0 +1,481 @@
+"""Logic bench: lane_logic in Icarus through cocotb as the controller of the model lane."""
+import json
+import os
+import pathlib
+import subprocess
+import sys
+import time as clock
+from dataclasses import dataclass, field
+
+# one core a worker, numpy's matrix products included
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import logic_rtl  # noqa: E402
+from model import cdr, link, picode  # noqa: E402
+from model.link import LAUNCH, PERIOD, STEPS, UI, WORD, Link, Stimulus  # noqa: E402
+
+WORD_US = WORD * UI * 1e6
+LOCK_TAIL = 1024
+FAIL_TAIL = 512
+CHECKED_WORDS = 512
+STATISTICS_WORDS = 256
+WORD_BOUND = 24576
+SWEEP_WORDS = 64
+SWEEP_SETTLE = 8
+WRAP_TARGET = STEPS - 0.5
+RESET_TAPS = (12, 0, 0, 0)
+RESET_MODULUS = 14
+TOP = "lane_logic"
+
+REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
+             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "STATUS": 0x10, "CODE": 0x11, "FREQUENCY": 0x14}
+RESTART = 0x0001
+PRBS31_CHECKING = 0x0003
+CAUSES = {0: "none", 1: "no signal", 2: "CDR time-out", 3: "CMA time-out", 4: "tap at a rail"}
+FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked": bool, "failed": bool,
+         "cause": int, "lock_word": (int, type(None)), "fail_word": (int, type(None)), "lock_lost": bool,
+         "checker_errors": (int, type(None)), "taps": list, "data_code": int, "edge_code": int,
+         "code_pp": int, "taps_frozen": bool, "wrap_crossings": int, "edge_mismatches": int,
+         "unknown_outputs": list, "bad_lines": int, "wrong_trims": int, "cdr_timeout": (int, type(None)),
+         "cma_timeout": (int, type(None)), "prbs_ctrl": (int, type(None)), "code_dither": float,
+         "model_word_ms": float, "seconds": float, "assumptions": list}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    expected: str
+    cause: int = 0
+    stimulus: dict = field(default_factory=dict)
+    modulus: int | None = None
+    words: int = WORD_BOUND
+    wrap: bool = False
+
+    @property
+    def expectation(self):
+        return "locked" if self.expected == "locked" else f"failed, cause {self.cause} ({CAUSES[self.cause]})"
+
+
+def ppm_cases():
+    return [Case(f"prbs_{'m' if ppm < 0 else 'p' if ppm > 0 else ''}{abs(ppm)}ppm", "locked",
+                 stimulus={"kind": "prbs31", "ppm": float(ppm)})
+            for ppm in (-100, 0, 100)]
+
+
+def zero_ppm_case():
+    """Scrambled traffic at 0 ppm with the lane deck's own launch time."""
+    return Case("prbs_0ppm", "locked", stimulus={"kind": "prbs31", "ppm": 0.0, "start": LAUNCH})
+
+
+def unwrapped_rise(phases):
+    rise = np.asarray(phases["data_rise"], dtype=float)
+    return rise[0] + np.concatenate([[0.0], np.cumsum(link.wrapped(np.diff(rise)))])
+
+
+def votes(blocks, taps, codes, start=LAUNCH):
+    """Mean Alexander vote, early minus late over transitions, at fixed codes on 0 ppm traffic."""
+    lane = Link(blocks["pulses"]["s"], blocks["weights"], blocks["phases"], Stimulus(start=start), SWEEP_WORDS)
+    result = {}
+    for code in codes:
+        lane.restart()
+        data, edges = [], []
+        for index in range(SWEEP_WORDS):
+            word = lane.word(taps, code, RESET_MODULUS)
+            if index >= SWEEP_SETTLE:
+                data.append(word.data)
+                edges.append(word.edges)
+        early_minus_late, transitions = cdr.alexander(np.concatenate(data), np.concatenate(edges))
+        if transitions == 0:
+            raise BenchError("no transitions in the code sweep")
+        result[code] = early_minus_late / transitions
+    return result
+
+
+def balanced_code(vote):
+    """Fractional codes where the vote falls through zero as the code rises."""
+    found = []
+    for code in range(STEPS):
+        following = (code + 1) % STEPS
+        if vote[code] > 0 >= vote[following]:
+            found.append(code + vote[code] / (vote[code] - vote[following]))
+    if not found:
+        raise BenchError("the code sweep has no balanced code")
+    return found
+
+
+def wrap_start(blocks, taps=RESET_TAPS):
+    """A launch time that puts the balanced code of the reset taps between 63 and 0."""
+    phase = unwrapped_rise(blocks["phases"])
+    steps = np.append(phase, phase[0] + PERIOD)
+    balanced = balanced_code(votes(blocks, taps, range(STEPS)))[0]
+    shift = np.mod(np.interp(WRAP_TARGET, np.arange(STEPS + 1), steps)
+                   - np.interp(balanced, np.arange(STEPS + 1), steps), UI)
+    start = LAUNCH + float(shift)
+    check = votes(blocks, taps, (STEPS - 2, 1), start)
+    if not check[STEPS - 2] > 0 > check[1]:
+        raise BenchError(f"a launch at {start * 1e12:.2f} ps does not balance the votes across 63 and 0")
+    return start
+
+
+def wrap_case(start):
+    return Case("prbs_wrap", "locked", stimulus={"kind": "prbs31", "ppm": 0.0, "start": start}, wrap=True)
+
+
+def failure_cases():
+    return [Case("zero_input", "failed", 1, {"kind": "zero"}),
+            Case("stuck_line", "failed", 1, {"kind": "stuck", "level": -1}),
+            # Noise alone casts balanced votes on plenty of transitions, so the CDR locks and the
+            # taps settle much as they do on data. The rule on tap 0's sign against the decision
+            # holds the lane off lock, and the CMA phase times out with no tap at a rail.
+            Case("noise_alone", "failed", 3, {"kind": "noise"}),
+            Case("modulus_zero", "failed", 3, {"kind": "prbs31"}, modulus=0),
+            Case("modulus_full", "failed", 4, {"kind": "prbs31"}, modulus=link.MODULUS_STEPS)]
+
+
+def all_cases(blocks):
+    return [*ppm_cases(), wrap_case(wrap_start(blocks)), *failure_cases()]
+
+
+# control lines
+
+LINES = {}
+for _code in range(STEPS):
+    _therm, _quad = picode.lines(_code)
+    LINES[(sum(bit << index for index, bit in enumerate(_therm)),
+           sum(bit << index for index, bit in enumerate(_quad)))] = _code
+
+
+def interpolator_code(therm, quad):
+    """The code of an interpolator's thermometer and quadrant lines, None for a pattern no code makes."""
+    return LINES.get((therm, quad))
+
+
+def tap_code(lines):
+    """A sign-magnitude tap code, None for a negative zero."""
+    magnitude = lines & 0xF
+    if lines & 0x10:
+        return -magnitude if magnitude else None
+    return magnitude
+
+
+def circular_mode(codes):
+    return int(np.bincount(np.asarray(codes, dtype=int) % STEPS, minlength=STEPS).argmax())
+
+
+def unwrapped_codes(codes):
+    """A code sequence with each step taken the short way round."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        return np.zeros(0)
+    steps = (np.diff(codes) + STEPS // 2) % STEPS - STEPS // 2
+    return np.concatenate([[0], np.cumsum(steps)])
+
+
+def circular_range(codes):
+    path = unwrapped_codes(codes)
+    return int(path.max() - path.min()) if path.size else 0
+
+
+def dither(codes):
+    """Peak-to-peak of the code about its straight-line ramp, the loop's own wander at a clock offset."""
+    path = unwrapped_codes(codes)
+    if path.size < 2:
+        return 0.0
+    index = np.arange(path.size)
+    residual = path - np.polyval(np.polyfit(index, path, 1), index)
+    return float(np.ptp(residual))
+
+
+class Trace:
+    """What the logic drove, word by word, and the facts a case is judged on."""
+
+    def __init__(self, words, trims):
+        self.trims = list(trims)
+        self.columns = {name: np.zeros(words, dtype=np.int16) for name in
+                        ("tap0", "tap1", "tap2", "tap3", "data_code", "edge_code", "locked", "failed", "cause",
+                         "mod", "state", "cdr_locked")}
+        self.count = 0
+        self.lock_word = None
+        self.fail_word = None
+        self.lock_lost = False
+        self.taps_at_failure = None
+        self.taps_frozen = True
+        self.wrap_crossings = 0
+        self.edge_mismatches = 0
+        self.unknown = []
+        self.bad_lines = 0
+        self.wrong_trims = 0
+        self.status = (0, 0)
+
+    def record(self, index, values, status=None):
+        """Decode one word's outputs; returns the codes for the model, or None where none can be had."""
+        unknown = sorted(name for name, value in values.items() if value is None and name != "reg_rdata")
+        if unknown:
+            self.unknown = unknown
+            return None
+        taps = [tap_code(values[f"tap{tap}"]) for tap in range(4)]
+        data_code = interpolator_code(values["pid_therm"], values["pid_quad"])
+        edge_code = interpolator_code(values["pie_therm"], values["pie_quad"])
+        if None in taps or data_code is None or edge_code is None:
+            self.bad_lines += 1
+            return None
+        if edge_code != cdr.edge_code(data_code):
+            self.edge_mismatches += 1
+        if [values["trim1"], values["trim2"], values["trim3"]] != self.trims:
+            self.wrong_trims += 1
+        if status is not None:
+            self.status = ((status >> 8) & 7, (status >> 5) & 1)
+        locked, failed = bool(values["locked"]), bool(values["failed"])
+
+        if locked and self.lock_word is None:
+            self.lock_word = index
+        if self.lock_word is not None and not locked:
+            self.lock_lost = True
+        if failed and self.fail_word is None:
+            self.fail_word = index
+            self.taps_at_failure = taps
+        if self.taps_at_failure is not None and taps != self.taps_at_failure:
+            self.taps_frozen = False
+        if index and {int(self.columns["data_code"][index - 1]), data_code} == {0, STEPS - 1} and self.status[1]:
+            self.wrap_crossings += 1
+
+        row = {"data_code": data_code, "edge_code": edge_code, "locked": locked, "failed": failed,
+               "cause": values["cause"], "mod": values["mod"], "state": self.status[0],
+               "cdr_locked": self.status[1], **{f"tap{tap}": code for tap, code in enumerate(taps)}}
+        for name, value in row.items():
+            self.columns[name][index] = value
+        self.count = index + 1
+        return {"taps": tuple(taps), "data_code": data_code, "mod": values["mod"]}
+
+    def terminal(self, index):
+        return self.lock_word is not None or self.fail_word is not None
+
+    def arrays(self):
+        return {name: column[:self.count] for name, column in self.columns.items()}
+
+    def facts(self, read_back):
+        last = slice(max(self.count - STATISTICS_WORDS, 0), self.count)
+        final = self.count - 1
+        columns = self.columns
+        taps = [int(np.bincount(columns[f"tap{tap}"][last] + 15, minlength=31).argmax()) - 15 for tap in range(4)]
+        return {"words": self.count,
+                "locked": bool(self.count and columns["locked"][final]),
+                "failed": bool(self.count and columns["failed"][final]),
+                "cause": int(columns["cause"][final]) if self.count else 0,
+                "lock_word": self.lock_word, "fail_word": self.fail_word, "lock_lost": self.lock_lost,
+                "checker_errors": read_back.get("PRBS_ERRORS"),
+                "taps": taps, "data_code": circular_mode(columns["data_code"][last]),
+                "edge_code": circular_mode(columns["edge_code"][last]),
+                "code_pp": circular_range(columns["data_code"][last]),
+                "code_dither": dither(columns["data_code"][last]),
+                "taps_frozen": self.taps_frozen, "wrap_crossings": self.wrap_crossings,
+                "edge_mismatches": self.edge_mismatches, "unknown_outputs": self.unknown,
+                "bad_lines": self.bad_lines, "wrong_trims": self.wrong_trims,
+                "cdr_timeout": read_back.get("CDR_TIMEOUT"), "cma_timeout": read_back.get("CMA_TIMEOUT"),
+                "prbs_ctrl": read_back.get("PRBS_CTRL")}
+
+
+# results
+
+def read_result(path):
+    """A case's facts as the cocotb test wrote them; a missing, garbled or short file raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        facts = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not JSON ({error})") from error
+    if not isinstance(facts, dict):
+        raise BenchError(f"{path} holds no result")
+    for name, kind in FACTS.items():
+        if name not in facts:
+            raise BenchError(f"{path} lacks {name}")
+        value = facts[name]
+        if isinstance(value, bool) and kind is int or not isinstance(value, kind):
+            raise BenchError(f"{path}: {name} = {value!r} is not of the kind expected")
+    if len(facts["taps"]) != 4 or not all(isinstance(tap, int) and -15 <= tap <= 15 for tap in facts["taps"]):
+        raise BenchError(f"{path}: the tap codes are garbled")
+    if not 0 <= facts["data_code"] < STEPS or not 0 <= facts["edge_code"] < STEPS:
+        raise BenchError(f"{path}: an interpolator code is out of range")
+    if facts["cause"] not in CAUSES:
+        raise BenchError(f"{path}: cause {facts['cause']} is not a cause code")
+    return facts
+
+
+def lock_us(facts):
+    return None if facts["lock_word"] is None else facts["lock_word"] * WORD_US
+
+
+def judge(case, facts):
+    """Whether a case ended as expected, and why not."""
+    if facts["unknown_outputs"]:
+        return False, "unknown outputs: " + ", ".join(facts["unknown_outputs"])
+    if facts["bad_lines"]:
+        return False, "a tap or interpolator output held a pattern that no code makes"
+    if facts["edge_mismatches"]:
+        return False, f"the edge code was not the data code + 16 in {facts['edge_mismatches']} words"
+    if facts["wrong_trims"]:
+        return False, "the trim outputs differ from the trims the blocks were measured with"
+
+    if case.expected == "locked":
+        if facts["failed"]:
+            return False, f"failed with cause {facts['cause']} ({CAUSES[facts['cause']]})"
+        if facts["lock_word"] is None:
+            return False, f"not locked within {facts['words']} words"
+        if facts["lock_lost"] or not facts["locked"]:
+            return False, "lost lock after locking"
+        checked = facts["words"] - 1 - facts["lock_word"]
+        if facts["prbs_ctrl"] is None or facts["prbs_ctrl"] & PRBS31_CHECKING != PRBS31_CHECKING:
+            return False, "the checker was not enabled for PRBS31"
+        if checked < CHECKED_WORDS or facts["checker_errors"] is None:
+            return False, f"the PRBS31 checker ran only {checked} words after lock"
+        if facts["checker_errors"]:
+            return False, f"{facts['checker_errors']} PRBS31 errors after lock"
+        if case.wrap and not facts["wrap_crossings"]:
+            return False, "the data code never stepped between 63 and 0 with the CDR locked"
+        return True, f"locked at {lock_us(facts):.2f} us, no PRBS31 error in {checked} words"
+
+    if facts["lock_word"] is not None:
+        return False, f"locked at {lock_us(facts):.2f} us where calibration can't succeed"
+    if not facts["failed"]:
+        return False, f"neither locked nor failed within {facts['words']} words"
+    if facts["cause"] != case.cause:
+        return False, (f"failed with cause {facts['cause']} ({CAUSES[facts['cause']]}), "
+                       f"not {case.cause} ({CAUSES[case.cause]})")
+    if not facts["taps_frozen"]:
+        return False, "the taps moved after the failure"
+    return True, f"failed with cause {case.cause} ({CAUSES[case.cause]}) and frozen taps"
+
+
+def summary(case, facts):
+    passed, reason = judge(case, facts)
+    actual = ("locked" if facts["locked"] else
+              f"failed, cause {facts['cause']} ({CAUSES[facts['cause']]})" if facts["failed"] else "neither")
+    return {**facts, "expected": case.expectation, "actual": actual, "lock_us": lock_us(facts),
+            "passed": passed, "reason": reason}
+
+
+# simulation
+
+def save_blocks(blocks, path):
+    pulses, weights, phases = blocks["pulses"]["s"], blocks["weights"], blocks["phases"]
+    np.savez(path, step=pulses.step, ui=pulses.ui, taps=pulses.taps, weights=weights.table,
+             trims=np.asarray(blocks["trims"], dtype=int), **{name: np.asarray(phases[name]) for name in
+                                                               ("data_rise", "data_fall", "edge_rise", "edge_fall")})
+
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=logic_rtl.sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
+                     timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"the RTL did not build: {error}; see {folder / 'build.log'}") from error
+    return runner
+
+
+def simulate(runner, case, blocks_path, folder):
+    """One case in Icarus; returns its facts, and raises where the simulation itself failed."""
+    from cocotb_tools.runner import get_results
+
+    run = folder / case.name
+    run.mkdir(parents=True, exist_ok=True)
+    for stale in ("result.json", "trace.npz", "results.xml"):
+        (run / stale).unlink(missing_ok=True)
+    description = {"name": case.name, "blocks": str(blocks_path), "stimulus": case.stimulus,
+                   "modulus": case.modulus, "words": case.words}
+    (run / "case.json").write_text(json.dumps(description, indent=1))
+    try:
+        xml = runner.test(test_module="benches.logic_cocotb", hdl_toplevel=TOP, build_dir=folder / "build",
+                          test_dir=run, results_xml=str(run / "results.xml"), log_file=run / "sim.log",
+                          extra_env={"LOGIC_CASE": str(run / "case.json"), "OPENBLAS_NUM_THREADS": "1",
+                                     "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"})
+        tests, failures = get_results(pathlib.Path(xml))
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"{case.name}: the simulation did not finish ({error}); see {run / 'sim.log'}") from error
+    if tests != 1 or failures:
+        raise BenchError(f"{case.name}: the cocotb test failed; see {run / 'sim.log'}")
+    return read_result(run / "result.json")
+
+
+def run_cases(blocks, cases, folder):
+    """Each case with the RTL in the loop; a list of judged results in the order given."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks_path = folder / "blocks.npz"
+    save_blocks(blocks, blocks_path)
+    runner = build(folder)
+    results = []
+    for case in cases:
+        started = clock.time()
+        facts = summary(case, simulate(runner, case, blocks_path, folder))
+        results.append(facts)
+        note(f"{case.name}: expected {facts['expected']}, ended {facts['actual']}; "
+             f"{'passed' if facts['passed'] else 'FAILED'}: {facts['reason']} "
+             f"({facts['words']} words, {clock.time() - started:.0f} s)")
+    (folder / "results.json").write_text(json.dumps(results, indent=1))
+    return results
+
+
+def main():
+    from benches import lane, ngspice
+
+    started = clock.time()
+    corner = ngspice.corner()
+    vdd = lane.supply()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "logic"
+    blocks = lane.measure_blocks(corner, vdd)
+    note(f"blocks measured at {corner} in {clock.time() - started:.0f} s")
+
+    cases = all_cases(blocks)
+    results = run_cases(blocks, cases, folder)
+    unknown = logic_rtl.reset_unknown_outputs(folder / "reset")
+
+    note(f"lane_logic has LATENCY {results[0]['latency']} words")
+    for line in results[0]["assumptions"][1:]:
+        note(f"model: {line}")
+    for result in results:
+        note(f"{result['name']}: {result['assumptions'][0]}")
+        note(f"{result['name']}: taps {result['taps']}, data code {result['data_code']}, edge code "
+             f"{result['edge_code']}, code range {result['code_pp']} steps over the last {STATISTICS_WORDS} "
+             f"words ({result['code_dither']:.1f} about its ramp)")
+        note(f"{result['name']}: {result['words']} words, model {result['model_word_ms']:.3f} ms a word, "
+             f"{result['seconds']:.0f} s in Icarus")
+    print(f"cases = {len(results)}")
+    print(f"failures = {sum(not result['passed'] for result in results)}")
+    for result in results:
+        if result["lock_us"] is not None and not result["failed"]:
+            print(f"{result['name']}_lock_us = {result['lock_us']:.2f}")
+        else:
+            print(f"{result['name']}_cause = {result['cause']}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"latency_words = {results[0]['latency']}")
+    note(f"logic bench done in {clock.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, RuntimeError, ValueError, OSError, subprocess.SubprocessError) as error:
+        note(f"logic bench failed: {error}")
+        sys.exit(1)

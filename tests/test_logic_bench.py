@@ -1,0 +1,242 @@
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import logic
+from model import picode
+from model.pulse import Pulses, Weights
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+TRIMS = [3, 3, 3]
+
+
+def good():
+    return logic.read_result(CASES / "logic_result_good.json")
+
+
+def failed(cause, **changes):
+    facts = {**good(), "locked": False, "failed": True, "cause": cause, "lock_word": None, "fail_word": 2100,
+             "checker_errors": None, **changes}
+    return facts
+
+
+# result files
+
+def test_good_result_reads():
+    facts = good()
+    assert facts["taps"] == [9, -3, 3, -2]
+    assert logic.lock_us(facts) == pytest.approx(2563 * 0.002)
+
+
+@pytest.mark.parametrize("name", ["logic_result_truncated.json", "logic_result_no_checker.json",
+                                  "logic_result_three_taps.json", "logic_result_cause_7.json",
+                                  "logic_result_locked_text.json", "logic_result_missing.json"])
+def test_garbled_or_missing_result_fails(name):
+    with pytest.raises(logic.BenchError):
+        logic.read_result(CASES / name)
+
+
+def test_result_that_is_not_an_object_fails(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps([1, 2, 3]))
+    with pytest.raises(logic.BenchError):
+        logic.read_result(path)
+
+
+# judgement
+
+def test_locked_case_passes_with_a_clean_checker():
+    passed, reason = logic.judge(logic.zero_ppm_case(), good())
+    assert passed, reason
+    assert "5.13 us" in reason
+
+
+@pytest.mark.parametrize("changes, words", [({"checker_errors": 3}, "3 PRBS31 errors"),
+                                            ({"checker_errors": None}, "checker"),
+                                            ({"words": 2563 + 100}, "only 99 words"),
+                                            ({"lock_lost": True}, "lost lock"),
+                                            ({"lock_word": None, "locked": False}, "not locked"),
+                                            ({"edge_mismatches": 2}, "edge code"),
+                                            ({"unknown_outputs": ["tap1"]}, "tap1"),
+                                            ({"wrong_trims": 1}, "trim"),
+                                            ({"prbs_ctrl": 1}, "PRBS31"),
+                                            ({"prbs_ctrl": None}, "PRBS31")])
+def test_locked_case_fails_on_each_fault(changes, words):
+    passed, reason = logic.judge(logic.zero_ppm_case(), {**good(), **changes})
+    assert not passed
+    assert words in reason
+
+
+def test_locked_case_that_failed_names_its_cause():
+    passed, reason = logic.judge(logic.zero_ppm_case(), failed(2))
+    assert not passed and "CDR time-out" in reason
+
+
+def test_wrap_case_needs_a_crossing():
+    case = logic.wrap_case(300e-12)
+    assert not logic.judge(case, good())[0]
+    assert logic.judge(case, {**good(), "wrap_crossings": 5})[0]
+
+
+@pytest.mark.parametrize("expected, actual", [(1, 1), (3, 3), (4, 4)])
+def test_failing_case_with_the_right_cause_passes(expected, actual):
+    case = logic.Case("probe", "failed", expected)
+    passed, reason = logic.judge(case, failed(actual))
+    assert passed, reason
+
+
+@pytest.mark.parametrize("expected, actual", [(1, 4), (4, 1), (3, 2)])
+def test_failing_case_with_a_wrong_cause_fails(expected, actual):
+    case = logic.Case("probe", "failed", expected)
+    passed, reason = logic.judge(case, failed(actual))
+    assert not passed
+    assert f"cause {actual}" in reason and f"not {expected}" in reason
+
+
+def test_failing_case_that_locked_or_moved_its_taps_fails():
+    case = logic.Case("probe", "failed", 1)
+    assert not logic.judge(case, good())[0]
+    assert not logic.judge(case, failed(1, taps_frozen=False))[0]
+    assert not logic.judge(case, failed(1, failed=False))[0]
+
+
+def test_summary_states_both_ends():
+    case = logic.Case("probe", "failed", 1)
+    result = logic.summary(case, failed(4))
+    assert result["expected"] == "failed, cause 1 (no signal)"
+    assert result["actual"] == "failed, cause 4 (tap at a rail)"
+    assert result["passed"] is False
+
+
+# control lines
+
+@pytest.mark.parametrize("code", range(64))
+def test_interpolator_lines_decode_to_their_code(code):
+    therm, quad = picode.lines(code)
+    assert logic.interpolator_code(sum(bit << index for index, bit in enumerate(therm)),
+                                   sum(bit << index for index, bit in enumerate(quad))) == code
+
+
+@pytest.mark.parametrize("therm, quad", [(0b101, 0b0001), (0xFFFF, 0b0001), (0x0000, 0b0010), (0x0003, 0b0011),
+                                         (0x0003, 0b0000)])
+def test_interpolator_lines_that_no_code_makes(therm, quad):
+    assert logic.interpolator_code(therm, quad) is None
+
+
+@pytest.mark.parametrize("lines, code", [(0b01100, 12), (0b11111, -15), (0b10001, -1), (0b00000, 0), (0b10000, None)])
+def test_tap_lines_are_sign_magnitude(lines, code):
+    assert logic.tap_code(lines) == code
+
+
+def test_dither_leaves_out_the_ramp_of_a_clock_offset():
+    ramp = [(60 + index // 10) % 64 for index in range(256)]
+    assert logic.circular_range(ramp) == 25
+    assert logic.dither(ramp) < 1.1
+    wobble = [(62 + index // 10 + (2 if index % 4 == 0 else 0)) % 64 for index in range(256)]
+    assert 2.5 < logic.dither(wobble) < 3.5
+
+
+def test_code_range_takes_the_short_way_round():
+    assert logic.circular_range([62, 63, 0, 1, 0, 63]) == 3
+    assert logic.circular_range([10, 11, 9]) == 2
+    assert logic.circular_mode([63, 0, 0, 63, 63]) == 63
+
+
+# trace
+
+def outputs(taps=(12, 0, 0, 0), code=10, locked=0, failed=0, cause=0, edge=None, trims=TRIMS):
+    lines = {f"tap{tap}": (0x10 | -value) if value < 0 else value for tap, value in enumerate(taps)}
+    data = picode.lines(code)
+    edges = picode.lines((code + 16) % 64 if edge is None else edge)
+    pack = lambda bits: sum(bit << index for index, bit in enumerate(bits))  # noqa: E731
+    return {**lines, "pid_therm": pack(data[0]), "pid_quad": pack(data[1]), "pie_therm": pack(edges[0]),
+            "pie_quad": pack(edges[1]), "mod": 14, "trim1": trims[0], "trim2": trims[1], "trim3": trims[2],
+            "locked": locked, "failed": failed, "cause": cause, "reg_rdata": 0}
+
+
+def test_trace_finds_the_lock_and_the_codes():
+    trace = logic.Trace(300, TRIMS)
+    for index in range(300):
+        state = trace.record(index, outputs(taps=(9, -3, 2, -1), code=(62 + index % 3) % 64,
+                                            locked=int(index >= 40)), status=0x0220)
+    assert state == {"taps": (9, -3, 2, -1), "data_code": (62 + 299 % 3) % 64, "mod": 14}
+    facts = trace.facts({"PRBS_ERRORS": 0})
+    assert facts["lock_word"] == 40 and facts["locked"] and not facts["lock_lost"]
+    assert facts["taps"] == [9, -3, 2, -1]
+    assert facts["code_pp"] == 2 and facts["wrap_crossings"] > 0
+    assert trace.arrays()["state"][-1] == 2
+
+
+def test_trace_sees_taps_move_after_a_failure():
+    trace = logic.Trace(20, TRIMS)
+    for index in range(20):
+        trace.record(index, outputs(taps=(12 - (index > 15), 0, 0, 0), failed=int(index >= 10), cause=1))
+    facts = trace.facts({})
+    assert facts["fail_word"] == 10 and facts["cause"] == 1
+    assert not facts["taps_frozen"]
+
+
+def test_trace_counts_a_stray_edge_code_and_wrong_trims():
+    trace = logic.Trace(4, TRIMS)
+    trace.record(0, outputs(edge=30))
+    trace.record(1, outputs(trims=[3, 4, 3]))
+    facts = trace.facts({})
+    assert facts["edge_mismatches"] == 1 and facts["wrong_trims"] == 1
+
+
+def test_trace_stops_on_unknown_or_impossible_outputs():
+    trace = logic.Trace(4, TRIMS)
+    assert trace.record(0, {**outputs(), "tap2": None}) is None
+    assert trace.facts({})["unknown_outputs"] == ["tap2"]
+    trace = logic.Trace(4, TRIMS)
+    assert trace.record(0, {**outputs(), "pid_therm": 0b101}) is None
+    assert trace.facts({})["bad_lines"] == 1
+
+
+# cases
+
+def test_balanced_code_falls_through_zero_across_the_wrap():
+    vote = {code: float(np.sin(2 * np.pi * (code - 63.4) / 32)) * -1 for code in range(64)}
+    found = logic.balanced_code(vote)
+    assert any(abs(code - 63.4) < 0.1 for code in found)
+    assert all(abs(code - 31.4) < 0.1 or abs(code - 63.4) < 0.1 for code in found)
+
+
+def test_balanced_code_missing_fails():
+    with pytest.raises(logic.BenchError):
+        logic.balanced_code({code: 1.0 for code in range(64)})
+
+
+def test_cases_are_named_once_and_expect_their_causes():
+    cases = [*logic.ppm_cases(), logic.wrap_case(300e-12), *logic.failure_cases()]
+    names = [case.name for case in cases]
+    assert len(set(names)) == len(names) >= 6
+    causes = {case.name: case.cause for case in cases if case.expected == "failed"}
+    assert causes == {"zero_input": 1, "stuck_line": 1, "noise_alone": 3, "modulus_zero": 3, "modulus_full": 4}
+    assert logic.zero_ppm_case().stimulus["start"] == logic.LAUNCH
+    assert [case.stimulus["ppm"] for case in logic.ppm_cases()] == [-100.0, 0.0, 100.0]
+
+
+def smooth_blocks(first=37e-12):
+    """Gaussian pulses a UI wide and ideal interpolator phases."""
+    step = logic.UI / 125
+    grid = step * np.arange(12 * 125)
+    taps = [height * np.exp(-0.5 * ((grid - (3 + tap) * logic.UI) / (0.4 * logic.UI)) ** 2)
+            for tap, height in enumerate((1.0, -0.3, 0.1, 0.0))]
+    codes = np.arange(64)
+    rise = np.mod(first + codes * logic.PERIOD / 64, logic.PERIOD)
+    edge_rise = np.zeros(64)
+    edge_rise[(codes + 16) % 64] = np.mod(rise + logic.UI / 2, logic.PERIOD)
+    phases = {"data_rise": rise, "data_fall": np.mod(rise + logic.UI, logic.PERIOD),
+              "edge_rise": edge_rise, "edge_fall": np.mod(edge_rise + logic.UI, logic.PERIOD)}
+    return {"pulses": {"s": Pulses(step, logic.UI, np.array(taps))}, "weights": Weights.linear(4), "phases": phases}
+
+
+def test_wrap_start_puts_the_balanced_code_across_the_wrap():
+    blocks = smooth_blocks()
+    start = logic.wrap_start(blocks)
+    assert logic.LAUNCH <= start < logic.LAUNCH + logic.UI
+    found = logic.balanced_code(logic.votes(blocks, logic.RESET_TAPS, range(64), start))
+    assert min(min(abs(code - 63.5), abs(code - 31.5)) for code in found) < 0.7
