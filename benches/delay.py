@@ -18,11 +18,20 @@ SETTLE = 0.5e-9
 STEP = 1e-12
 HOLD = 0.45e-9
 LEVELS_MV = (0, 5, -5, 10, -10, 20, -20, 40, -40, 60, -60, 80, -80, 100, -100,
-             130, -130, 160, -160, 200, -200, 250, -250)
+             130, -130, 160, -160, 200, -200, 250, -250, 400, -400)
 SMALL_MV = 10
 LARGE_MV = 60
 TRIMS = ngspice.ROOT / "lane" / "trims.toml"
 NODES = ("x0", "x1", "x2", "x3")
+
+# code sweep: 40 bits of PRBS7 from bit 20, past the opening run of seven ones, then a latch
+# probe that holds x0 at +PROBE_MV, zero, -PROBE_MV and zero
+SWEEP_OFFSET = 20
+SWEEP_BITS = 40
+PROBE_MV = 60
+PROBE_HOLD = 0.6e-9
+LATCH_MV = 30
+FOLLOW = (0.5, 2.0)
 
 # tap codes of the combiner that loads x0 to x3: the strongest code, and the codes that
 # adaptation reaches at tt
@@ -370,6 +379,121 @@ def code_shift(first, second):
     return float(np.max(np.abs(second - first)))
 
 
+def hysteresis(time, signal, first, second):
+    """Signal at time first less signal at time second, both read with the input at zero."""
+    time = _time(time)
+    signal = _finite("signal", signal, time.size)
+    if not time[0] <= first <= time[-1] or not time[0] <= second <= time[-1]:
+        raise MeasureError("a latch probe time lies outside the waveform")
+    return float(np.interp(first, time, signal) - np.interp(second, time, signal))
+
+
+def latched(values, gains, limit=LATCH_MV * 1e-3, follow=FOLLOW):
+    """Indices of the sections that hold a sign (hysteresis above limit) or do not follow the probe.
+
+    A gain of nan stands for a section whose input did not move, which only a latch upstream causes.
+    """
+    array = np.asarray(values, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)) or gains.shape != array.shape:
+        raise MeasureError("no finite hysteresis and probe gain for each section")
+    lost = ~np.isfinite(gains) | (np.nan_to_num(gains, nan=0.0) < follow[0]) | (np.nan_to_num(gains) > follow[1])
+    return [int(k) for k in np.nonzero((np.abs(array) > limit) | lost)[0]]
+
+
+def _code_table(delays):
+    table = np.asarray(delays, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] == 0:
+        raise MeasureError("section delays need a row for each of at least two codes")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("a section delay is not finite")
+    return table
+
+
+def code_steps(delays):
+    """Largest step between adjacent codes, and the smallest span from the first code to the last.
+
+    delays holds one row a code, in code order, and one column a section.
+    """
+    table = _code_table(delays)
+    return float(np.max(np.abs(np.diff(table, axis=0)))), float(np.min(table[-1] - table[0]))
+
+
+def window_step(delays, low=0.9 * UI, high=1.1 * UI):
+    """Largest step between adjacent codes of a section where either code lies within [low, high]."""
+    table = _code_table(delays)
+    inside = (table >= low) & (table <= high)
+    near = inside[:-1] | inside[1:]
+    if not np.any(near):
+        raise MeasureError("no code puts a section within the window")
+    return float(np.max(np.abs(np.diff(table, axis=0))[near]))
+
+
+def nearest_code(delays, target=UI):
+    """For each section, the code whose delay lies nearest target, and that delay."""
+    table = _code_table(delays)
+    codes = np.argmin(np.abs(table - target), axis=0)
+    return [(int(code), float(table[code, k])) for k, code in enumerate(codes)]
+
+
+def probe_points(bits, amplitude, probe):
+    """PRBS bits, then +probe, zero, -probe and zero, each held PROBE_HOLD; also the end of each hold."""
+    points = pwl_bits(bits, amplitude)
+    start = SETTLE + len(bits) * UI
+    level = points[-1][1]
+    reads = []
+    for k, target in enumerate((probe, 0.0, -probe, 0.0)):
+        t = start + k * PROBE_HOLD
+        points.append((t, level))
+        points.append((t + EDGE, target))
+        level = target
+        reads.append(t + PROBE_HOLD - 20e-12)
+    return points, start + 4 * PROBE_HOLD, reads
+
+
+def probe_gain(time, vin, vout, high, low):
+    """Output swing over input swing between the ends of the +probe and -probe holds."""
+    swing = hysteresis(time, vin, high, low)
+    if abs(swing) < 1e-3:
+        raise MeasureError("the input hardly moves between the probe holds")
+    return hysteresis(time, vout, high, low) / swing
+
+
+def run_code(code, taps=CODE_SETS["strongest"], name=None):
+    """Section delays, latch hysteresis and probe gains with every section at one trim code."""
+    name = name or f"code{code}"
+    folder = ngspice.workdir(name)
+    bits = prbs7()[SWEEP_OFFSET:SWEEP_OFFSET + SWEEP_BITS]
+    points, stop, reads = probe_points(bits, LONG_RUN, PROBE_MV * 1e-3)
+    analysis = "\n".join([
+        ".options method=gear",
+        f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
+    ngspice.run(deck((code, code, code), taps, pwl_source(points), analysis), folder, name)
+    time, (x0, x1, x2, x3) = _differential(folder / "wave.txt", 4)
+    start, end = SETTLE + 8 * UI, SETTLE + len(bits) * UI - 4 * UI
+    delays = []
+    for a, b in ((x0, x1), (x1, x2), (x2, x3)):
+        try:
+            delays.append(crossing_delay(time, a, b, start, end))
+        except MeasureError as error:
+            if not any(words in str(error) for words in ("crossing", "does not follow")) or "past the end" in str(error):
+                raise
+            delays.append(float("nan"))
+    held = [hysteresis(time, wave, reads[1], reads[3]) for wave in (x1, x2, x3)]
+
+    # a section behind a latched one sees no input swing, so it has no gain to read
+    gains = []
+    for a, b in ((x0, x1), (x1, x2), (x2, x3)):
+        try:
+            gains.append(probe_gain(time, a, b, reads[0], reads[2]))
+        except MeasureError as error:
+            if "hardly moves" not in str(error):
+                raise
+            gains.append(float("nan"))
+    return delays, held, gains
+
+
 def sweep(trim_codes=range(8)):
     """Delay of each section at every trim code, the same code on all three, at both tap code sets."""
     for code in trim_codes:
@@ -386,18 +510,22 @@ def main(argv):
     if argv[1:]:
         raise SystemExit("usage: delay.py [sweep]")
     codes = trims(corner)
-    figures = {}
+    figures, failures = {}, []
 
-    # delays at both tap code sets
+    # delays at both tap code sets; a crossed corner can leave the committed codes too slow to
+    # time, and the code sweep below still runs
     delays = {}
-    for label, taps in CODE_SETS.items():
-        delays[label] = [d * 1e12 for d in run_prbs(codes, taps, name=f"prbs_{label}")[0]]
-        for k, delay in enumerate(delays[label], start=1):
-            figures[f"{label}_section{k}_ps"] = delay
-    every = [d for values in delays.values() for d in values]
-    figures["section_min_ps"] = worst(every, "min")
-    figures["section_max_ps"] = worst(every, "max")
-    figures["code_shift_ps"] = code_shift(delays["strongest"], delays["adapted"])
+    try:
+        for label, taps in CODE_SETS.items():
+            delays[label] = [d * 1e12 for d in run_prbs(codes, taps, name=f"prbs_{label}")[0]]
+            for k, delay in enumerate(delays[label], start=1):
+                figures[f"{label}_section{k}_ps"] = delay
+        every = [d for values in delays.values() for d in values]
+        figures["section_min_ps"] = worst(every, "min")
+        figures["section_max_ps"] = worst(every, "max")
+        figures["code_shift_ps"] = code_shift(delays["strongest"], delays["adapted"])
+    except MeasureError as error:
+        failures.append(f"the committed codes {codes} give no delay: {error}")
 
     # transfer, supply and noise
     strongest = CODE_SETS["strongest"]
@@ -415,9 +543,46 @@ def main(argv):
     noise = [run_noise(codes, taps, name=f"noise_{label}") for label, taps in CODE_SETS.items()]
     figures["noise_x1_mv"] = worst(noise, "max") * 1e3
     figures["supply_ma"] = run_supply(codes, strongest) * 1e3
+
+    # every code, with the latch probe
+    table, stuck, probe = [], [], []
+    for code in range(8):
+        delays, held, gains = run_code(code)
+        for k, (delay, value, gain) in enumerate(zip(delays, held, gains), start=1):
+            if np.isfinite(delay):
+                figures[f"code{code}_section{k}_ps"] = delay * 1e12
+            figures[f"code{code}_section{k}_hysteresis_mv"] = value * 1e3
+            figures[f"code{code}_section{k}_gain_60mv"] = gain
+        probe += gains
+        stuck += [f"section {k + 1} at code {code}" for k in latched(held, gains)]
+        table.append([delay * 1e12 for delay in delays])
+
+    # a long code can leave too few crossings on x2 or x3 to time, so the steps are read over
+    # the codes up to the first one that has no delay
+    measured = 0
+    while measured < len(table) and all(np.isfinite(table[measured])):
+        measured += 1
+    if stuck:
+        failures.append("a stage latches or stops following its input: " + ", ".join(stuck))
+    elif measured < 2:
+        failures.append("fewer than two codes have a delay for every section")
+    else:
+        figures["code_step_max_ps"], figures["code_span_ps"] = code_steps(table[:measured])
+        figures["codes_timed"] = measured
+        try:
+            figures["code_step_window_ps"] = window_step(table[:measured], 0.9 * UI * 1e12, 1.1 * UI * 1e12)
+        except MeasureError as error:
+            failures.append(str(error))
+    read = [gain for gain in probe if np.isfinite(gain)]
+    if read:
+        figures["code_gain_60mv_min"] = worst(read, "min")
+        figures["code_gain_60mv_max"] = worst(read, "max")
+    figures["latched_codes"] = len(stuck)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(f"delay bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -67,6 +67,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - Slicer input pairs of 32 fins a side.
      - The slicer bench over 30 seeds at ss (rows slicer_resolve, slicer_wrong, slicer_seeds, slicer_sigma).
+   * - R12
+     - Found by running the landed delay and ffe benches at crossed corners. With the passives at −15% (ss or ff transistors, 0.665 V, 110 °C) every trim code left the sections at 41 to 56 ps, and with the passives at +15% on ff transistors (0.735 V, −10 °C) code 1 jumped to 73 to 77 ps and from code 3 the cross-coupled trim pair latched the stages.
+     - serious
+     - The trim switches binary load capacitors, which draw no current and cannot latch a stage, and the servo holds the gain at one at every code. Loads of 600 Ω and 64-fin triode devices keep the servo in range at ss, 110 °C with the passives at −15%.
+     - The delay bench sweeps every code at the corner it runs and fails on a latched section. ``make crossed`` runs the delay and ffe benches at eight crossings, recorded in the crossed corners document (every crossing reaches 62.5 ps ±10% on some code, none latches, and ff with the passives at +15% reads a 60 mV section gain of 1.043 to 1.066, above 1.05).
    * - S1
      - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
      - serious
@@ -116,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The gain stage's offset loop has a 9.9 µs time constant at ss and section 1's coupling 5.3 µs, which take about 17 µs to settle where the lock-time budget allows 1 µs for bias and loops, so the budget becomes about 47 µs against 40.
      - moderate
      - None yet. A fast-settle mode at reset, or the settling carried in the lock-time budget and the model.
-     - Pending: model.lock_us.
+     - model.lock_us runs from reset release with the analog loops already settled, and says so in its output. Pending: a power-up run whose settling time the sequencer waits for or the model adds.
    * - C7
      - The whole-lane transient costs about 5.4 CPU s a UI, so about 400 UI take about 37 minutes at one corner, twice the CI aim.
      - moderate

@@ -70,7 +70,19 @@ Linearity at low trim codes
    At low codes the servo opens the triode and the degeneration weakens, so trim code 2 at tt and code 0 at ss miss the ±60 mV gain ratio (0.938 and 0.940 against 0.95) and the 1 dB point (82.5 and 85.4 mV against 90). tt uses code 3. The slow corner stays open.
 
 Sections slow under the combiner's load
-   The first delay bench loaded x0 to x3 with light gate replicas. Driving the real combiner and gain stage, whose tap inputs load each node by an amount that depends on the code, the sections measure 71 to 79 ps at tt, 70 to 78 ps at ss and 63 to 73 ps at ff on the corners' trim codes, and section 1 is the slowest at every corner. The bench now keeps that load at two code sets. The trim is not reworked yet, so delay_long stays open.
+   The first delay bench loaded x0 to x3 with light gate replicas. Driving the real combiner and gain stage, whose tap inputs load each node by an amount that depends on the code, the sections measured 71 to 79 ps at tt, 70 to 78 ps at ss and 63 to 73 ps at ff on the corners' trim codes, and section 1 was the slowest at every corner. The bench keeps that load at two code sets, and x2 and x3 carry 14 fF a side, about what tap 1 adds to x1, so the three sections share one range of codes.
+
+Trim that could not span the passives and latched
+   The cross-coupled trim pair moved the delay through a negative conductance. With the passives at −15% no code reached 56.25 ps, and with them at +15% on ff transistors the pair out-gained its load from code 3 and the stages latched. The trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side), which draw no current and cannot latch.
+
+No gain without the cross-coupled pair
+   Without the pair's negative conductance the sections reached a gain of 0.61 at ss, 110 °C with the passives at −15%, with the servo at its rail. Loads of 600 Ω and 64-fin triode devices bring the section gain at 60 mV to 0.95 there.
+
+Offset pair shifted the common mode
+   The offset loop's pair draws its current through the first stage's loads and put the second stage's input about 18 mV low, and with the triode in weak inversion section 1's gain read 1.13 at ff, −10 °C with the passives at +15%. Every stage now carries a matched cascoded bleed, and the replica a quarter-scale one. A shared-tail pair in every stage loaded the outputs through its drain conductance (gain 0.93 at tt over five stages) and was split.
+
+Gain sensitive to the replica load
+   A 2.5% change of the replica load moves the section gain by 13%, because the replica's sources sit about 6 mV above the stages' and the triode is in weak inversion. This is open, and it worsens case C1 of the design review under mismatch.
 
 Floating select nodes in the combiner tap
    Each tap bit selects its pass switches through two static NAND gates, and the middle node of each gate's series stack (stm, crm) had no DC path when both of its devices were off, which is so on one stack of every idle bit. Leakage alone set those nodes. At ss, −10 °C with the passives at +15%, the closed-loop offset deck of the ffe bench found no operating point on 5 of 30 mismatch seeds, reported as a vanishing step at node ibias. A start-up device in the bias cell did not help, and neither did 1 TΩ on the nodes. A 1 GΩ resistor (scaled by rfac) from every such node to vss, the level its lower device gives it when on, lets seeds 1 to 90 converge at that crossing, and the ffe and delay figures at tt, ss and ff moved by less than 1.3e-4 of their value.
@@ -137,6 +149,15 @@ Outputs unknown after reset
 
 Lock never declared without noise
    In a noise-free behavioural lane, taps 2 and 3 wandered by two steps within a window, so lane lock was never reached. With noise on y the taps settle within a step and the lane locks. The model adds noise at the slicer input in every case.
+
+Stuck line taken for a locked CDR
+   With the transmitter stuck at −1 behind the coupling capacitors, the CDR lock rule (eight times the vote sum below the transitions) passed its first window on two transitions whose votes cancelled, the lane started adapting on a dead line, every tap ran to −15, and at the CMA time-out "tap at a rail" outranked "no signal". A CDR window now counts only with at least one transition per word, and "no signal", from the last CDR or CMA window, ranks first.
+
+Noise alone met every lock rule
+   Gaussian noise on the line, sent through the same pulses as data, let the CDR lock, the taps settle and the modulus comparators fire on about half the samples, so the lane locked at 17.4 µs. No rule looked at the amplitude distribution. Binary data keeps x0 well away from zero at the sampling instant, so lane lock now also needs tap 0's sign to agree with the data decision on all but 64 of 2048 samples. In the model at tt, data gave no disagreement and noise about 7%. An earlier model of this case put the noise at s alone, with every tap signal at zero, which is not where noise on an idle line enters, and was replaced.
+
+Taps moved a word after the failure
+   The sequencer's hold stops the tap accumulators from the edge after it decides a failure, and the tap lines leave the output flop bank a word after the accumulators, while failed came straight from the sequencer. The last update therefore reached the tap lines one word after failed rose, which the logic bench saw as taps moving after the failure (case modulus_zero with the swapped-vote fault planted). The status outputs leave the same flop bank as the tap lines.
 
 False lock far outside the integrator's range
    At 1000 ppm, in a behavioural testbench, the loop slipped cycles with its frequency integrator off its limits and still passed every CDR lock rule, with bit errors after lock. A rule that the integrator be off its limits catches an integrator held at a rail but not this case, which lies ten times beyond the ±100 ppm the lane is specified for. It is not mended.

@@ -238,3 +238,231 @@ def test_code_shift_picks_the_largest_change_in_either_order(first, second):
 def test_code_shift_fails_on_garbled_delays(first, second):
     with pytest.raises(delay.MeasureError):
         delay.code_shift(first, second)
+
+
+# latch probe
+
+def probe_wave(memory):
+    """x0 through the probe holds, and an output that keeps memory times the sign of the last drive."""
+    points, stop, reads = delay.probe_points(BITS[:8], 0.06, 0.06)
+    time = np.linspace(0, stop, 20001)
+    times, values = zip(*points)
+    vin = np.interp(time, times, values)
+    last = np.zeros_like(vin)
+    sign = 0.0
+    for k, value in enumerate(vin):
+        if abs(value) > 0.03:
+            sign = np.sign(value)
+        last[k] = sign
+    return time, vin, vin + memory * last * (np.abs(vin) < 0.03), reads
+
+
+def test_linear_output_has_no_hysteresis():
+    time, _, vout, reads = probe_wave(0.0)
+    assert delay.hysteresis(time, vout, reads[1], reads[3]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_held_sign_is_measured_with_its_size_and_sign():
+    time, _, vout, reads = probe_wave(0.2)
+    assert delay.hysteresis(time, vout, reads[1], reads[3]) == pytest.approx(0.4, rel=1e-3)
+    assert delay.hysteresis(time, vout, reads[3], reads[1]) == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_probe_reads_fall_at_the_ends_of_the_holds():
+    points, stop, reads = delay.probe_points(BITS[:8], 0.06, 0.03)
+    times, values = zip(*points)
+    assert len(reads) == 4 and reads == sorted(reads) and reads[-1] < stop
+    assert [np.interp(read, times, values) for read in reads] == pytest.approx([0.03, 0.0, -0.03, 0.0])
+    assert max(values) == pytest.approx(0.06) and min(values) == pytest.approx(-0.06)
+
+
+@pytest.mark.parametrize("gain", [0.97, 1.04, -1.0])
+def test_probe_gain_of_a_known_stage(gain):
+    time, vin, _, reads = probe_wave(0.0)
+    assert delay.probe_gain(time, vin, gain * vin, reads[0], reads[2]) == pytest.approx(gain, rel=1e-6)
+
+
+def test_probe_gain_is_not_read_in_the_zero_holds():
+    time, vin, _, reads = probe_wave(0.0)
+    with pytest.raises(delay.MeasureError):
+        delay.probe_gain(time, vin, vin, reads[1], reads[3])
+
+
+@pytest.mark.parametrize("bad", ["nan", "outside", "short"])
+def test_garbled_probe_fails(bad):
+    time, _, vout, reads = probe_wave(0.0)
+    first, second = reads[1], reads[3]
+    if bad == "nan":
+        vout[len(vout) // 2] = np.nan
+    elif bad == "outside":
+        second = time[-1] + 1e-9
+    else:
+        vout = vout[:-5]
+    with pytest.raises(delay.MeasureError):
+        delay.hysteresis(time, vout, first, second)
+
+
+@pytest.mark.parametrize("values, expected", [([0.001, 0.25, -0.002], [1]), ([-0.25, 0.002, 0.001], [0]),
+                                              ([0.001, -0.002, 0.029], [])])
+def test_latched_sections_are_picked_in_either_sign(values, expected):
+    assert delay.latched(values, [1.0, 0.98, 1.02]) == expected
+
+
+@pytest.mark.parametrize("gains, expected", [([1.0, 0.1, np.nan], [1, 2]), ([3.0, 1.0, 1.0], [0]),
+                                             ([0.97, 1.03, 0.55], [])])
+def test_sections_that_do_not_follow_the_probe_are_latched(gains, expected):
+    assert delay.latched([0.0, 0.0, 0.0], gains) == expected
+
+
+@pytest.mark.parametrize("values, gains", [([], []), ([0.001, np.nan], [1.0, 1.0]), ([0.0, 0.0], [1.0])])
+def test_latch_judgement_of_nothing_fails(values, gains):
+    with pytest.raises(delay.MeasureError):
+        delay.latched(values, gains)
+
+
+# code sweep
+
+TABLE = [[50.0, 44.0, 45.0], [55.0, 49.0, 50.0], [61.0, 54.0, 56.0], [66.0, 58.0, 62.0]]
+
+
+def test_code_steps_of_known_delays():
+    step, span = delay.code_steps(TABLE)
+    assert step == pytest.approx(6.0)
+    assert span == pytest.approx(14.0)
+
+
+def test_code_steps_in_either_order():
+    reordered = [row[::-1] for row in TABLE]
+    assert delay.code_steps(reordered) == delay.code_steps(TABLE)
+    step, span = delay.code_steps(TABLE[::-1])
+    assert step == pytest.approx(6.0) and span == pytest.approx(-17.0)
+
+
+def test_nearest_code_per_section():
+    assert delay.nearest_code(np.array(TABLE) * 1e-12) == [
+        (2, pytest.approx(61e-12)), (3, pytest.approx(58e-12)), (3, pytest.approx(62e-12))]
+
+
+@pytest.mark.parametrize("table", [[[50.0, 44.0]], [[50.0, np.nan], [55.0, 49.0]], [50.0, 55.0], [[]]])
+def test_garbled_code_tables_fail(table):
+    with pytest.raises(delay.MeasureError):
+        delay.code_steps(table)
+    with pytest.raises(delay.MeasureError):
+        delay.nearest_code(table)
+
+
+# the bench fails on a latched stage
+
+def fake_runs(monkeypatch, held):
+    levels = np.array(sorted(delay.LEVELS_MV)) * 1e-3
+    curve = 0.3 * np.tanh(levels / 0.3)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(delay, "trims", lambda corner: (3, 3, 3))
+    monkeypatch.setattr(delay, "run_prbs", lambda codes, taps, name="": ([62e-12, 63e-12, 61e-12], ""))
+    monkeypatch.setattr(delay, "run_levels", lambda codes, taps, name="": [levels, curve, curve, curve])
+    monkeypatch.setattr(delay, "run_noise", lambda codes, taps, name="": 1.5e-3)
+    monkeypatch.setattr(delay, "run_supply", lambda codes, taps, name="": 9e-3)
+    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+        [(50 + 4 * code) * 1e-12] * 3, held(code), [0.99, 1.0 + code / 100, 0.98]))
+
+
+def test_bench_passes_without_a_latch(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.001, -0.001])
+    assert delay.main(["delay.py"]) == 0
+    out = capsys.readouterr().out
+    assert "latched_codes = 0" in out
+    assert "code_step_max_ps = 4" in out
+    assert "code_gain_60mv_min = 0.98" in out and "code_gain_60mv_max = 1.07" in out
+
+
+def test_bench_fails_on_a_latched_stage(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.3 if code == 5 else 0.0, 0.0])
+    assert delay.main(["delay.py"]) == 1
+    captured = capsys.readouterr()
+    assert "latched_codes = 1" in captured.out
+    assert "section 2 at code 5" in captured.err
+
+
+def test_bench_fails_on_a_stage_that_stops_following(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
+    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+        [62e-12, float("nan") if code == 6 else 62e-12, 62e-12], [0.0, 0.0, 0.0],
+        [1.0, 0.02 if code == 6 else 1.0, float("nan") if code == 6 else 1.0]))
+    assert delay.main(["delay.py"]) == 1
+    assert "section 2 at code 6, section 3 at code 6" in capsys.readouterr().err
+
+
+def test_long_codes_without_a_delay_are_not_a_latch(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
+    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+        [(50 + 4 * code) * 1e-12, (50 + 4 * code) * 1e-12, float("nan") if code >= 5 else (50 + 4 * code) * 1e-12],
+        [0.0, 0.0, 0.0], [0.99, 0.99, 0.99]))
+    assert delay.main(["delay.py"]) == 0
+    out = capsys.readouterr().out
+    assert "codes_timed = 5" in out and "code_span_ps = 16" in out and "code6_section3_ps" not in out
+
+
+def test_window_step_reads_only_codes_near_the_window():
+    table = [[50.0, 40.0], [55.0, 48.0], [60.0, 57.0], [64.0, 70.0], [90.0, 99.0]]
+    assert delay.window_step(table, 56.25, 68.75) == pytest.approx(26.0)
+    assert delay.window_step(table[:4], 56.25, 68.75) == pytest.approx(13.0)
+    assert delay.window_step([row[::-1] for row in table[:4]], 56.25, 68.75) == pytest.approx(13.0)
+
+
+def test_window_step_without_a_code_in_the_window_fails():
+    with pytest.raises(delay.MeasureError):
+        delay.window_step([[40.0, 41.0], [44.0, 45.0]], 56.25, 68.75)
+
+
+# crossed-corner summary
+
+def crossed_tree(tmp_path, monkeypatch, case):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+    import crossed
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    folder = tmp_path / "crossed_tt_passives_115_delay" / "spec" / "delay" / "tt_cfac_1.15_rfac_1.15"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text((CASES / case).read_text())
+    return crossed
+
+
+def test_crossed_summary_names_the_nearest_code(tmp_path, monkeypatch):
+    crossed = crossed_tree(tmp_path, monkeypatch, "delay_crossed_command.log")
+    missing = []
+    lines = crossed.summary_lines("tt_passives_115", {}, missing)
+    assert "section 1: code 3 nearest 62.5 ps at 63.90 ps, codes 0 to 7 run 52.50 to 79.90 ps" in lines
+    assert "section 3: code 3 nearest 62.5 ps at 63.50 ps, codes 0 to 7 run 50.50 to 82.00 ps" in lines
+    assert "largest step next to the window 9.10 ps, largest step 9.10 ps" in lines
+    assert "latch probe: largest hold 0.10 mV, gain at 60 mV 0.9900 to 0.9900, no latch" in lines
+    assert missing == ["tt_passives_115"]
+
+
+def test_crossed_summary_without_code_delays_is_missing(tmp_path, monkeypatch):
+    crossed = crossed_tree(tmp_path, monkeypatch, "delay_crossed_no_codes.log")
+    missing = []
+    lines = crossed.summary_lines("tt_passives_115", {}, missing)
+    assert any(line.startswith("delay figures not read") for line in lines)
+    assert missing == ["tt_passives_115", "tt_passives_115"]
+
+
+def test_bench_fails_when_no_code_reaches_the_window(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
+    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+        [(30 + code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
+    assert delay.main(["delay.py"]) == 1
+    captured = capsys.readouterr()
+    assert "code_span_ps = 7" in captured.out
+    assert "no code puts a section within the window" in captured.err
+
+
+def test_untimed_committed_codes_fail_after_the_sweep(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
+
+    def slow(codes, taps, name=""):
+        raise delay.MeasureError("only 3 of 40 input crossings found an output crossing")
+
+    monkeypatch.setattr(delay, "run_prbs", slow)
+    assert delay.main(["delay.py"]) == 1
+    captured = capsys.readouterr()
+    assert "section_max_ps" not in captured.out and "code7_section1_ps = 78" in captured.out
+    assert "the committed codes (3, 3, 3) give no delay" in captured.err

@@ -4,62 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -560 0 0 {name=p1 lab=trim0}
-C {ipin.sym} -600 -520 0 0 {name=p2 lab=trim1}
-C {ipin.sym} -600 -480 0 0 {name=p3 lab=trim2}
-C {iopin.sym} -600 -440 0 0 {name=p4 lab=sc}
-C {opin.sym} -600 -400 0 0 {name=p5 lab=vctl}
-C {opin.sym} -600 -360 0 0 {name=p6 lab=vcm}
-C {ipin.sym} -600 -320 0 0 {name=p7 lab=senp}
-C {ipin.sym} -600 -280 0 0 {name=p8 lab=senn}
-C {iopin.sym} -600 -240 0 0 {name=p9 lab=injp}
-C {iopin.sym} -600 -200 0 0 {name=p10 lab=injn}
-C {ipin.sym} -600 -160 0 0 {name=p11 lab=vbn}
-C {iopin.sym} -600 -120 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -600 -80 0 0 {name=p13 lab=vss}
-T {keeps the cross-coupled pairs on at code 0} -240 -160 0 0 0.2 0.2 {}
-C {nfet.sym} -300 -100 0 0 {name=Nbase model=nmos_lvt nfin=4}
-C {lab_pin.sym} -280 -130 0 1 {name=l1 lab=sc}
-C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} -280 -70 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} -280 -100 0 1 {name=l4 lab=vss}
-T {binary trim tails, 16, 32 and 64 fins at vbn} 460 -160 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -100 0 0 {name=Ntrim0 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=sc}
-C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=bit0}
-C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
-T {switches below the tails, twice their fins, so the tails keep their headroom} 1160 -160 0 0 0.2 0.2 {}
-C {nfet.sym} 1100 -100 0 0 {name=Nswitch0 model=nmos_lvt nfin=32}
-C {lab_pin.sym} 1120 -130 0 1 {name=l9 lab=bit0}
-C {lab_pin.sym} 1080 -100 0 0 {name=l10 lab=trim0}
-C {lab_pin.sym} 1120 -70 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1120 -100 0 1 {name=l12 lab=vss}
-C {nfet.sym} -300 120 0 0 {name=Ntrim1 model=nmos_lvt nfin=32}
-C {lab_pin.sym} -280 90 0 1 {name=l13 lab=sc}
-C {lab_pin.sym} -320 120 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} -280 150 0 1 {name=l15 lab=bit1}
-C {lab_pin.sym} -280 120 0 1 {name=l16 lab=vss}
-C {nfet.sym} 400 120 0 0 {name=Nswitch1 model=nmos_lvt nfin=64}
-C {lab_pin.sym} 420 90 0 1 {name=l17 lab=bit1}
-C {lab_pin.sym} 380 120 0 0 {name=l18 lab=trim1}
-C {lab_pin.sym} 420 150 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 420 120 0 1 {name=l20 lab=vss}
-C {nfet.sym} 1100 120 0 0 {name=Ntrim2 model=nmos_lvt nfin=64}
-C {lab_pin.sym} 1120 90 0 1 {name=l21 lab=sc}
-C {lab_pin.sym} 1080 120 0 0 {name=l22 lab=vbn}
-C {lab_pin.sym} 1120 150 0 1 {name=l23 lab=bit2}
-C {lab_pin.sym} 1120 120 0 1 {name=l24 lab=vss}
-C {nfet.sym} -300 340 0 0 {name=Nswitch2 model=nmos_lvt nfin=128}
-C {lab_pin.sym} -280 310 0 1 {name=l25 lab=bit2}
-C {lab_pin.sym} -320 340 0 0 {name=l26 lab=trim2}
-C {lab_pin.sym} -280 370 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} -280 340 0 1 {name=l28 lab=vss}
-T {quarter-scale half stage: same drop as a stage load, less half the reference step} 460 280 0 0 0.2 0.2 {}
-C {res.sym} 400 340 0 0 {name=Rdummy m=1 value="\{1.93k*rfac\}"}
+C {opin.sym} -600 -400 0 0 {name=p1 lab=vctl}
+C {opin.sym} -600 -360 0 0 {name=p2 lab=vcm}
+C {ipin.sym} -600 -320 0 0 {name=p3 lab=senp}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=senn}
+C {iopin.sym} -600 -240 0 0 {name=p5 lab=injp}
+C {iopin.sym} -600 -200 0 0 {name=p6 lab=injn}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -600 -120 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -600 -80 0 0 {name=p9 lab=vss}
+T {quarter-scale half stage: the drop of a stage load with its bleed, less half the reference step} 460 280 0 0 0.2 0.2 {}
+C {res.sym} 400 340 0 0 {name=Rdummy m=1 value="\{2.25k*rfac\}"}
 C {lab_pin.sym} 400 310 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 400 370 0 0 {name=l30 lab=rip}
-T {150 ohm twice at about 70 ua gives a 20 mv step, small enough to keep the replica near small signal} 1160 280 0 0 0.2 0.2 {}
+T {150 ohm twice at about 80 ua gives a 24 mv step, small enough to keep the replica near small signal} 1160 280 0 0 0.2 0.2 {}
 C {res.sym} 1100 340 0 0 {name=Rstep_p m=1 value="\{150*rfac\}"}
 C {lab_pin.sym} 1100 310 0 0 {name=l31 lab=rip}
 C {lab_pin.sym} 1100 370 0 0 {name=l32 lab=vcm}
@@ -77,13 +35,7 @@ C {lab_pin.sym} 1120 530 0 1 {name=l39 lab=dummy_s}
 C {lab_pin.sym} 1080 560 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 1120 590 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1120 560 0 1 {name=l42 lab=vss}
-T {carries the trim current that a stage load carries} -240 720 0 0 0.2 0.2 {}
-C {nfet.sym} -300 780 0 0 {name=Ndummy_cc model=nmos_slvt nfin=2}
-C {lab_pin.sym} -280 750 0 1 {name=l43 lab=rin}
-C {lab_pin.sym} -320 780 0 0 {name=l44 lab=vcm}
-C {lab_pin.sym} -280 810 0 1 {name=l45 lab=sc}
-C {lab_pin.sym} -280 780 0 1 {name=l46 lab=vss}
-T {replica: every fin count and conductance a quarter of dly_stage} 460 720 0 0 0.2 0.2 {}
+T {replica: every fin count and conductance a quarter of dly_stage, except the loads} 460 720 0 0 0.2 0.2 {}
 C {nfet.sym} 400 780 0 0 {name=Nrep_p model=nmos_lvt nfin=14}
 C {lab_pin.sym} 420 750 0 1 {name=l47 lab=ron}
 C {lab_pin.sym} 380 780 0 0 {name=l48 lab=rip}
@@ -107,27 +59,18 @@ C {lab_pin.sym} 420 1000 0 1 {name=l62 lab=vss}
 C {res.sym} 1100 1000 0 0 {name=Rrep_deg m=1 value="\{6.4k*rfac\}"}
 C {lab_pin.sym} 1100 970 0 0 {name=l63 lab=rep_s1}
 C {lab_pin.sym} 1100 1030 0 0 {name=l64 lab=rep_s2}
-C {nfet.sym} -300 1220 0 0 {name=Nrep_deg model=nmos_slvt nfin=8}
+C {nfet.sym} -300 1220 0 0 {name=Nrep_deg model=nmos_slvt nfin=16}
 C {lab_pin.sym} -280 1190 0 1 {name=l65 lab=rep_s1}
 C {lab_pin.sym} -320 1220 0 0 {name=l66 lab=vctl}
 C {lab_pin.sym} -280 1250 0 1 {name=l67 lab=rep_s2}
 C {lab_pin.sym} -280 1220 0 1 {name=l68 lab=vss}
-C {res.sym} 400 1220 0 0 {name=Rrep_loadp m=1 value="\{2.08k*rfac\}"}
+T {2.39k, a little under four stage loads, so the replica also covers the offset pair's output conductance on the first stage} 460 1160 0 0 0.2 0.2 {}
+C {res.sym} 400 1220 0 0 {name=Rrep_loadp m=1 value="\{2.39k*rfac\}"}
 C {lab_pin.sym} 400 1190 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 400 1250 0 0 {name=l70 lab=rop}
-C {res.sym} 1100 1220 0 0 {name=Rrep_loadn m=1 value="\{2.08k*rfac\}"}
+C {res.sym} 1100 1220 0 0 {name=Rrep_loadn m=1 value="\{2.39k*rfac\}"}
 C {lab_pin.sym} 1100 1190 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1100 1250 0 0 {name=l72 lab=ron}
-C {nfet.sym} -300 1440 0 0 {name=Nrep_ccp model=nmos_slvt nfin=2}
-C {lab_pin.sym} -280 1410 0 1 {name=l73 lab=rop}
-C {lab_pin.sym} -320 1440 0 0 {name=l74 lab=ron}
-C {lab_pin.sym} -280 1470 0 1 {name=l75 lab=sc}
-C {lab_pin.sym} -280 1440 0 1 {name=l76 lab=vss}
-C {nfet.sym} 400 1440 0 0 {name=Nrep_ccn model=nmos_slvt nfin=2}
-C {lab_pin.sym} 420 1410 0 1 {name=l77 lab=ron}
-C {lab_pin.sym} 380 1440 0 0 {name=l78 lab=rop}
-C {lab_pin.sym} 420 1470 0 1 {name=l79 lab=sc}
-C {lab_pin.sym} 420 1440 0 1 {name=l80 lab=vss}
 T {4 mohm loads the replica by under 0.1%} 1160 1380 0 0 0.2 0.2 {}
 C {res.sym} 1100 1440 0 0 {name=Rsense_a1 m=1 value="\{4meg*rfac\}"}
 C {lab_pin.sym} 1100 1410 0 0 {name=l81 lab=rop}
@@ -258,7 +201,7 @@ C {lab_pin.sym} 400 3450 0 0 {name=l174 lab=aux_gn}
 C {capa.sym} 1100 3420 0 0 {name=Cfilter m=1 value="\{5p*cfac\}"}
 C {lab_pin.sym} 1100 3390 0 0 {name=l175 lab=aux_gp}
 C {lab_pin.sym} 1100 3450 0 0 {name=l176 lab=aux_gn}
-T {auxiliary pair pulls on the first stage output, about 60 ua} -240 3580 0 0 0.2 0.2 {}
+T {offset pair on the first stage output, 80 ua, the same current as the bleed it stands in for} -240 3580 0 0 0.2 0.2 {}
 C {nfet.sym} -300 3640 0 0 {name=Naux_p model=nmos_slvt nfin=8}
 C {lab_pin.sym} -280 3610 0 1 {name=l177 lab=injp}
 C {lab_pin.sym} -320 3640 0 0 {name=l178 lab=aux_gp}
@@ -269,8 +212,19 @@ C {lab_pin.sym} 420 3610 0 1 {name=l181 lab=injn}
 C {lab_pin.sym} 380 3640 0 0 {name=l182 lab=aux_gn}
 C {lab_pin.sym} 420 3670 0 1 {name=l183 lab=aux_t}
 C {lab_pin.sym} 420 3640 0 1 {name=l184 lab=vss}
-C {nfet.sym} 1100 3640 0 0 {name=Naux_tail model=nmos_lvt nfin=6}
+C {nfet.sym} 1100 3640 0 0 {name=Naux_tail model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1120 3610 0 1 {name=l185 lab=aux_t}
 C {lab_pin.sym} 1080 3640 0 0 {name=l186 lab=vbn}
 C {lab_pin.sym} 1120 3670 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1120 3640 0 1 {name=l188 lab=vss}
+T {quarter-scale bleeds, one fin a side under a 2-fin cascode at vcm} -240 3800 0 0 0.2 0.2 {}
+C {nfet.sym} -300 3860 0 0 {name=Ndummy_bleed,Nrep_bleedp,Nrep_bleedn model=nmos_slvt nfin=2}
+C {lab_pin.sym} -280 3830 0 1 {name=l189 lab=rin,rop,ron}
+C {lab_pin.sym} -320 3860 0 0 {name=l190 lab=vcm}
+C {lab_pin.sym} -280 3890 0 1 {name=l191 lab=dummy_b,rep_bp,rep_bn}
+C {lab_pin.sym} -280 3860 0 1 {name=l192 lab=vss}
+C {nfet.sym} 400 3860 0 0 {name=Ndummy_bleed_tail,Nrep_bleed_tailp,Nrep_bleed_tailn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 420 3830 0 1 {name=l193 lab=dummy_b,rep_bp,rep_bn}
+C {lab_pin.sym} 380 3860 0 0 {name=l194 lab=vbn}
+C {lab_pin.sym} 420 3890 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 420 3860 0 1 {name=l196 lab=vss}
