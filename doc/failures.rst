@@ -153,6 +153,9 @@ Lock never declared without noise
 Stuck line taken for a locked CDR
    With the transmitter stuck at −1 behind the coupling capacitors, the CDR lock rule (eight times the vote sum below the transitions) passed its first window on two transitions whose votes cancelled, the lane started adapting on a dead line, every tap ran to −15, and at the CMA time-out "tap at a rail" outranked "no signal". A CDR window now counts only with at least one transition per word, and "no signal", from the last CDR or CMA window, ranks first.
 
+Modulus of zero read as no signal
+   With the modulus register at zero every comparator sample reads |y| above R, the sign-sign update drives the taps towards zero, the signal at the slicers falls below the offset and the transitions stop. With "no signal" ranked first on transitions alone, the case ended with cause 1 on one set of measured blocks and cause 3 on another. No signal now also needs the modulus comparators to have fired on fewer than 10% of the last window's samples, which a dead line gives and a collapsed adaptation does not.
+
 Noise alone met every lock rule
    Gaussian noise on the line, sent through the same pulses as data, let the CDR lock, the taps settle and the modulus comparators fire on about half the samples, so the lane locked at 17.4 µs. No rule looked at the amplitude distribution. Binary data keeps x0 well away from zero at the sampling instant, so lane lock now also needs tap 0's sign to agree with the data decision on all but 64 of 2048 samples. In the model at tt, data gave no disagreement and noise about 7%. An earlier model of this case put the noise at s alone, with every tap signal at zero, which is not where noise on an idle line enters, and was replaced.
 

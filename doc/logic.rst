@@ -37,7 +37,7 @@ Clocks and reset
 
 clk500 is bit 1 of a two-bit counter on clk2g, so it is a flop output, reset low, high for two clk2g cycles and low for two. rst_n asserts every flop asynchronously. Its release is synchronised by two flops on clk2g, and the release of the clk500 domain by two flops on clk500 that the clk2g reset clears. The clk500 domain leaves reset on the second rising edge of clk500, so the first register write that is taken is one held across the third edge. Every flop that drives an output has a reset, and with every input driven no output bit is X or Z on the first rising edge of clk2g after rst_n is released.
 
-The tap, trim, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, a modulus of 14, and the lines of data code 0 and edge code 16. locked, failed and cause come from flops of the sequencer, and reg_rdata is combinational on reg_addr.
+The tap, trim, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, a modulus of 14, and the lines of data code 0 and edge code 16. locked, failed and cause leave the same flop bank, so the tap update made on the edge that decides a failure reaches the tap lines together with failed. reg_rdata is combinational on reg_addr.
 
 Gearbox
 -------
@@ -158,18 +158,18 @@ Each phase has a time-out in words from its own first word, CDR_TIMEOUT for ACQU
      - not failed
    * - 1
      - no signal
-     - either time-out falls while the last CDR window held fewer than 256 transitions, or the CMA time-out falls while the last CMA window held fewer transitions than words
+     - the CDR time-out falls while the last CDR window held fewer than 256 transitions, or the CMA time-out falls while the last CDR window held fewer than 256 transitions or the last CMA window fewer transitions than words, and the modulus comparators fired on fewer than 205 samples of the last CMA window (or no CMA window has ended)
    * - 2
      - CDR time-out
      - the CDR time-out falls with at least 256 transitions in the last CDR window
    * - 3
      - CMA time-out
-     - the CMA time-out falls with no tap at ±15 and neither last window short of transitions
+     - the CMA time-out falls with no tap at ±15 and no cause 1
    * - 4
      - tap at a rail
-     - the CMA time-out falls with a tap code at +15 or −15 and neither last window short of transitions
+     - the CMA time-out falls with a tap code at +15 or −15 and no cause 1
 
-A window that ends on the word of the time-out counts as the last window. No signal outranks a tap at a rail, because on a dead line the constant error sign drives every tap to a rail.
+A window that ends on the word of the time-out counts as the last window. No signal outranks a tap at a rail, because on a dead line the constant error sign drives every tap to a rail. No signal also needs the modulus comparators quiet, because with a modulus of zero the taps adapt towards zero and starve the transitions while the signal is still there, and the comparators then fire on every sample (cause 3).
 
 A lane without signal casts no votes and never has the transitions for CDR lock. A stuck line can still pass one CDR window while its decaying step crosses the slicer offset and noise toggles the slicers. Adaptation then runs on a dead line, and the CMA time-out finds the last windows without transitions (cause 1).
 

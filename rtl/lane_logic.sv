@@ -74,6 +74,9 @@ module lane_logic #(
     logic               hold;
     logic               load;
     logic               locked_last;
+    logic               seq_locked;
+    logic               seq_failed;
+    logic [2:0]         seq_cause;
     logic [31:0]        generated;
     logic [15:0]        prbs_errors;
 
@@ -113,7 +116,7 @@ module lane_logic #(
         .clk(clk500), .rst_n(rst500_n),
         .restart, .votes, .transitions, .frequency, .codes, .sample0, .sample1,
         .cdr_timeout, .cma_timeout,
-        .state, .cdr_locked, .locked, .failed, .cause, .hold, .load
+        .state, .cdr_locked, .locked(seq_locked), .failed(seq_failed), .cause(seq_cause), .hold, .load
     );
 
     // the count restarts when the lane locks
@@ -129,7 +132,9 @@ module lane_logic #(
         .generated, .errors(prbs_errors)
     );
 
-    // control lines leave one flop bank, with a copy of the data code for reading
+    // control lines leave one flop bank, with a copy of the data code for reading. the status
+    // goes through it too, because the tap update on the edge that decides a failure would
+    // otherwise reach the tap lines a word after failed rises
     always_ff @(posedge clk500 or negedge rst500_n)
         if (!rst500_n) begin
             {tap3, tap2, tap1, tap0} <= {5'd0, 5'd0, 5'd0, 5'd12};
@@ -140,6 +145,7 @@ module lane_logic #(
             pie_therm                <= 16'hffff;
             pie_quad                 <= 4'b0010;
             line_code                <= '0;
+            {locked, failed, cause}  <= '0;
         end else begin
             {tap3, tap2, tap1, tap0} <= taps;
             {trim3, trim2, trim1}    <= trims;
@@ -149,6 +155,7 @@ module lane_logic #(
             pie_therm                <= edge_therm;
             pie_quad                 <= edge_quad;
             line_code                <= code;
+            {locked, failed, cause}  <= {seq_locked, seq_failed, seq_cause};
         end
 
 endmodule

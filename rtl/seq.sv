@@ -70,6 +70,8 @@ module seq (
     logic               cma_window_end;
     logic               sparse;
     logic               sparse_now;
+    logic               few_hits;
+    logic               few_hits_now;
     logic               short_of_transitions;
     logic [3:0]         steady;
     logic [3:0]         clear_of_rail;
@@ -134,6 +136,7 @@ module seq (
     assign excess_sum     = excess + 22'(transitions) - 22'sd1;
     assign cma_window_end = sample_sum >= 12'(SAMPLE_WINDOW);
     assign sparse_now     = cma_window_end ? excess_sum < 0 : sparse;
+    assign few_hits_now       = cma_window_end ? hit_sum < 12'(HITS_LOW) : few_hits;
     assign entering       = state == ACQUIRE && cdr_window_end && cdr_window_locked;
 
     for (genvar k = 0; k < 4; k++) begin : range_loop
@@ -174,12 +177,14 @@ module seq (
             mismatch_count <= '0;
             excess         <= '0;
             sparse         <= 1'b0;
+            few_hits       <= 1'b1;
         end else if (state != ADAPT || cma_window_end) begin
             sample_count   <= '0;
             hit_count      <= '0;
             mismatch_count <= '0;
             excess         <= '0;
             sparse         <= state == ADAPT && sparse_now;
+            few_hits       <= state != ADAPT || few_hits_now;
         end else begin
             sample_count   <= sample_sum;
             hit_count      <= hit_sum;
@@ -187,8 +192,11 @@ module seq (
             excess         <= excess_sum;
         end
 
-    // no signal outranks a tap at a rail, because a dead line drives every tap to a rail
-    assign short_of_transitions = quiet_now || sparse_now;
+    // no signal outranks a tap at a rail, because a dead line drives every tap to a rail. it
+    // needs the modulus comparators quiet too, because taps that adapt towards zero (a modulus
+    // of zero) also starve the transitions while the signal is there. until a window ends, no
+    // hit has been seen
+    assign short_of_transitions = (quiet_now || sparse_now) && few_hits_now;
 
     // time-outs, counted in words from the start of each phase
     assign elapsed     = 17'(phase_words) + 17'd1;

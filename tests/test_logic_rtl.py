@@ -448,28 +448,34 @@ def test_lane_lock_needs_a_transition_a_word(tmp_path):
     assert run_seq(tmp_path, lines)[1280]["locked"] == 0
 
 
-@pytest.mark.parametrize("codes, transitions, cause", [
-    ((12, 0, 0, 0), 16, 3),
-    ((12, 0, -15, 0), 16, 4),
-    ((12, 0, 0, 0), 0, 1),
-    ((-15, -15, -15, -15), 0, 1),
+@pytest.mark.parametrize("codes, transitions, sample, cause", [
+    ((12, 0, 0, 0), 16, HIT, 3),
+    ((12, 0, -15, 0), 16, HIT, 4),
+    ((12, 0, 0, 0), 0, MISS, 1),
+    ((-15, -15, -15, -15), 0, MISS, 1),
+    ((12, 0, 0, 0), 0, HIT, 3),
+    ((-15, -15, -15, -15), 0, HIT, 4),
+    ((12, 0, -15, 0), 16, MISS, 4),
 ])
-def test_cma_time_out_causes(tmp_path, codes, transitions, cause):
-    lines = acquired() + [seq_line(codes=codes, transitions=transitions, samples=[HIT, HIT])] * 1100
-    table = run_seq(tmp_path, lines, cma_timeout=1000)
-    assert table[1255]["failed"] == 0
-    assert (table[1256]["state"], table[1256]["failed"], table[1256]["cause"]) == (4, 1, cause)
-    assert table[1300]["state"] == 4 and table[1300]["hold"] == 1
+def test_cma_time_out_causes(tmp_path, codes, transitions, sample, cause):
+    """No signal needs both few transitions and few modulus hits; taps that adapt towards
+    zero starve the transitions while the comparators still fire."""
+    lines = acquired() + [seq_line(codes=codes, transitions=transitions, samples=[sample, sample])] * 2100
+    table = run_seq(tmp_path, lines, cma_timeout=2000)
+    assert table[2255]["failed"] == 0
+    assert (table[2256]["state"], table[2256]["failed"], table[2256]["cause"]) == (4, 1, cause)
+    assert table[2300]["state"] == 4 and table[2300]["hold"] == 1
 
 
-@pytest.mark.parametrize("early, late, cause", [(0, 1, 1), (4, 0, 1), (2, 1, 4)])
-def test_no_signal_in_either_last_window_outranks_a_tap_at_a_rail(tmp_path, early, late, cause):
+@pytest.mark.parametrize("early, late, sample, cause", [(0, 1, MISS, 1), (4, 0, MISS, 1), (2, 1, MISS, 4),
+                                                        (0, 1, HIT, 4), (4, 0, HIT, 4)])
+def test_no_signal_in_either_last_window_outranks_a_tap_at_a_rail(tmp_path, early, late, sample, cause):
     """The time-out falls on the word that ends both the first CMA window and a CDR window.
     early transitions a word run up to that CDR window, late ones through it."""
     lines = acquired()
     for index in range(1100):
         transitions = early if index < 768 else late
-        lines.append(seq_line(codes=(12, 0, -15, 0), transitions=transitions, samples=[HIT, HIT]))
+        lines.append(seq_line(codes=(12, 0, -15, 0), transitions=transitions, samples=[sample, sample]))
     table = run_seq(tmp_path, lines, cma_timeout=1024)
     assert table[1279]["failed"] == 0
     assert (table[1280]["state"], table[1280]["failed"], table[1280]["cause"]) == (4, 1, cause)

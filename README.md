@@ -35,12 +35,12 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the lane at the typical corner: block measurements, the model's blind adaptation and code search, then PRBS7 through the transmitter, channel and pads into the transistor lane |
-| `make test` | the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
+| `make lane` | runs the lane at the typical corner: block measurements, the logic in Icarus adapting the taps and locking the CDR on the model at 0 ppm, then PRBS7 through the transmitter, channel and pads into the transistor lane on the codes the logic found |
+| `make test` | synthesis of the logic (`make rtl`), the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
 
-`.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. The machine needs ngspice 45 with OSDI, xschem, GNU make, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
+`.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. The machine needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
 
-The model names cocotb, which is served by PyPI and installed, but the logic it will drive is not built yet. scikit-rf is not used: the channel is the project's own RLGC ladder, checked against an FFT of its S21 computed with numpy.
+cocotb, installed from PyPI, runs the logic in Icarus as the controller of the model. scikit-rf is not used: the channel is the project's own RLGC ladder, checked against an FFT of its S21 computed with numpy.
 
 ## Layout of the repository
 
@@ -49,9 +49,10 @@ The model names cocotb, which is served by PyPI and installed, but the logic it 
 | cells/ | leaf cells as xschem schematics, one a folder |
 | lane/ | hand-written SPICE levels (delay_line, combiner, clocking, deser, rx_lane), the per-corner trim table, and behavioural stand-ins that no transistor deck includes |
 | channel/ | the board channel: parameters, the ladder generator and the generated netlist |
-| benches/ | the benches of the sign-off configuration, with their measurement code |
-| model/ | the Python model: pulse superposition, constant-modulus adaptation, bang-bang code search, eye |
+| rtl/ | the logic in SystemVerilog: gearbox, cma, cdr, prbs, regs, seq and the top lane_logic |
+| benches/ | the benches of the sign-off configuration, with their measurement code, the cocotb test of the logic and its reset test |
+| model/ | the Python model: pulse superposition, the lane as the logic sees it word by word, the first-cut loops kept as references, eye |
 | tools/ | the netlisting pass that adds wire loads and junction areas |
 | signoff/ | the sign-off configuration, the project's copy of the locked limits, and the open items |
 | doc/ | datasheet, design review, design failures, plots |
-| tests/ | pytest tests, with inputs written here in tests/cases |
+| tests/ | pytest tests, with inputs written here in tests/cases and the planted faults in tests/faults |
