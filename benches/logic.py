@@ -36,6 +36,8 @@ TOP = "lane_logic"
 REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
              "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "STATUS": 0x10, "CODE": 0x11, "FREQUENCY": 0x14}
 RESTART = 0x0001
+# words from the last register write to the trim lines it sets
+TRIM_SETTLE = 2
 PRBS31_CHECKING = 0x0003
 CAUSES = {0: "none", 1: "no signal", 2: "CDR time-out", 3: "CMA time-out", 4: "tap at a rail"}
 FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked": bool, "failed": bool,
@@ -166,6 +168,13 @@ def interpolator_code(therm, quad):
     return LINES.get((therm, quad))
 
 
+def trim_register(trims):
+    """The TRIM register's value for three section codes."""
+    if len(trims) != 3 or not all(isinstance(code, int) and 0 <= code <= 7 for code in trims):
+        raise BenchError(f"trim codes {trims!r} are not three codes of 0 to 7")
+    return trims[0] | trims[1] << 3 | trims[2] << 6
+
+
 def tap_code(lines):
     """A sign-magnitude tap code, None for a negative zero."""
     magnitude = lines & 0xF
@@ -221,6 +230,7 @@ class Trace:
         self.unknown = []
         self.bad_lines = 0
         self.wrong_trims = 0
+        self.trims_from = 0
         self.status = (0, 0)
 
     def record(self, index, values, status=None):
@@ -237,7 +247,8 @@ class Trace:
             return None
         if edge_code != cdr.edge_code(data_code):
             self.edge_mismatches += 1
-        if [values["trim1"], values["trim2"], values["trim3"]] != self.trims:
+        checked = self.trims_from is not None and index >= self.trims_from
+        if checked and [values["trim1"], values["trim2"], values["trim3"]] != self.trims:
             self.wrong_trims += 1
         if status is not None:
             self.status = ((status >> 8) & 7, (status >> 5) & 1)
@@ -286,7 +297,8 @@ class Trace:
                 "code_dither": dither(columns["data_code"][last]),
                 "taps_frozen": self.taps_frozen, "wrap_crossings": self.wrap_crossings,
                 "edge_mismatches": self.edge_mismatches, "unknown_outputs": self.unknown,
-                "bad_lines": self.bad_lines, "wrong_trims": self.wrong_trims,
+                "bad_lines": self.bad_lines,
+                "wrong_trims": self.wrong_trims if self.trims_from is not None else self.count,
                 "cdr_timeout": read_back.get("CDR_TIMEOUT"), "cma_timeout": read_back.get("CMA_TIMEOUT"),
                 "prbs_ctrl": read_back.get("PRBS_CTRL")}
 

@@ -106,11 +106,13 @@ async def lane_case(dut):
         port.add(*Port.IDLE)
     for name in ("CDR_TIMEOUT", "CMA_TIMEOUT", "PRBS_CTRL"):
         port.add("read", logic.REGISTERS[name], key=name)
+    port.add("write", logic.REGISTERS["TRIM"], logic.trim_register(trims))
     if case["modulus"] is not None:
         port.add("write", logic.REGISTERS["MOD"], case["modulus"])
-        port.add("write", logic.REGISTERS["CTRL"], logic.RESTART)
+    port.add("write", logic.REGISTERS["CTRL"], logic.RESTART)
 
     trace = logic.Trace(bound, trims)
+    trace.trims_from = None
     model_seconds = 0.0
     started = time.perf_counter()
     ending = None
@@ -118,6 +120,8 @@ async def lane_case(dut):
     for index in range(bound):
         values = read(dut, CODE_OUTPUTS)
         status = port.start_word(values["reg_rdata"])
+        if trace.trims_from is None and not port.busy:
+            trace.trims_from = index + logic.TRIM_SETTLE
         state = trace.record(index, values, status)
         if state is None:
             break

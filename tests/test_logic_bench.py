@@ -186,6 +186,31 @@ def test_trace_counts_a_stray_edge_code_and_wrong_trims():
     assert facts["edge_mismatches"] == 1 and facts["wrong_trims"] == 1
 
 
+def test_trace_checks_the_trims_only_once_they_are_written():
+    trace = logic.Trace(6, [0, 0, 0])
+    trace.trims_from = 3
+    for index in range(6):
+        trace.record(index, outputs(trims=[3, 3, 3] if index < 3 or index == 5 else [0, 0, 0]))
+    assert trace.facts({})["wrong_trims"] == 1
+
+
+def test_trims_never_written_count_every_word():
+    trace = logic.Trace(4, TRIMS)
+    trace.trims_from = None
+    for index in range(4):
+        trace.record(index, outputs())
+    assert trace.facts({})["wrong_trims"] == 4
+
+
+def test_trim_register_packs_section_one_lowest():
+    assert logic.trim_register([3, 0, 7]) == 3 | 7 << 6
+    assert logic.trim_register([7, 0, 3]) == 7 | 3 << 6
+    assert logic.trim_register([0, 5, 0]) == 5 << 3
+    for garbled in ([3, 3], [3, 3, 8], [3, -1, 3], [3, 3.0, 3]):
+        with pytest.raises(logic.BenchError):
+            logic.trim_register(garbled)
+
+
 def test_trace_stops_on_unknown_or_impossible_outputs():
     trace = logic.Trace(4, TRIMS)
     assert trace.record(0, {**outputs(), "tap2": None}) is None
