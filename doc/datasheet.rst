@@ -1,9 +1,9 @@
 laurel-blind receive lane
 =========================
 
-laurel-blind receives 16 Gb/s NRZ on the host-facing side of an optical module's retimer. The line is terminated in 50 Ω a side and AC-coupled inside the lane. A degenerated input buffer feeds a four-tap continuous-time feed-forward equaliser, whose taps 1 to 3 come from a delay line of three one-UI sections. A gain stage drives StrongARM data and edge slicers, which two phase interpolators clock from the 8 GHz quadrature clocks. A latch deserialiser delivers 8 data and 8 edge bits at 2 GHz with a recovered 2 GHz clock. The taps are meant to adapt blindly by sign-sign constant modulus in the logic, which is not built yet.
+laurel-blind receives 16 Gb/s NRZ on the host-facing side of an optical module's retimer. The line is terminated in 50 Ω a side and AC-coupled inside the lane. A degenerated input buffer feeds a four-tap continuous-time feed-forward equaliser, whose taps 1 to 3 come from a delay line of three one-UI sections. A gain stage drives StrongARM data and edge slicers, which two phase interpolators clock from the 8 GHz quadrature clocks. A latch deserialiser delivers 8 data and 8 edge bits at 2 GHz with a recovered 2 GHz clock. The lane's logic widens them to 32-bit words at 500 MHz, adapts the tap codes blindly by sign-sign constant modulus, and steers the interpolators with a second-order bang-bang CDR.
 
-This is a pre-layout design. Every transistor figure comes from the schematics with estimated wire loads (0.15 fF a local net) and junction areas, and no figure comes from an extracted layout.
+This is a pre-layout design. Every transistor figure comes from the schematics with estimated wire loads (0.15 fF a local net) and junction areas, and no figure comes from an extracted layout. Figures marked model come from the Python model of the lane, whose pulse responses and interpolator phases are measured on the schematics at the same corner, with the logic's RTL running in Icarus as its controller.
 
 Operating conditions
 --------------------
@@ -74,12 +74,53 @@ Ports
      - out
      - recovered 2 GHz clock
 
-The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The comparator outputs of the adaptation (cma_hi, cma_lo, cma_sx, cma_d, cma_valid) and the modulus level input are not built yet.
+The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The comparator outputs of the adaptation (cma_hi, cma_lo, cma_sx, cma_d, cma_valid) and the modulus level input are not built on transistors yet.
+
+Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt, and a servo holds the section's DC gain at one through the degeneration at every code. The committed codes are 3 at tt, 0 at ss and 7 at ff for all three sections. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
+
+Logic
+-----
+
+The logic (module lane_logic) runs on the recovered clk2g and on clk500, its quarter. Its register map, lock rules and cause codes are in the logic reference (sections Registers and Sequencer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk2g, rst_n
+     - in
+     - recovered 2 GHz clock, reset (asserted low, released in step with clk2g)
+   * - d[7:0], e[7:0]
+     - in
+     - data and edge bits from the deserialiser, bit 0 earliest
+   * - cma_valid, cma_hi, cma_lo, cma_sx[3:0], cma_d
+     - in
+     - comparator samples, one each 16 UI
+   * - clk500
+     - out
+     - word clock, clk2g divided by 4
+   * - reg_addr[5:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
+     - in, out
+     - register port on clk500
+   * - rx_data[31:0]
+     - out
+     - recovered word, bit 0 earliest
+   * - tap0 to tap3, trim1 to trim3, pid_*, pie_*, mod
+     - out
+     - the lane's control lines, from one flop bank on clk500
+   * - locked, failed, cause[2:0]
+     - out
+     - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail
+
+After reset the sequencer loads the trims and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5372 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected: PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 7.19 to 13.85 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps (`signoff run signoff/lane.toml`, 2026-12-21).
+
 
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, finds the codes with the model's first-cut loops, and then runs the whole transistor lane on 64 settling bits and 256 checked PRBS7 bits. The codes below are those it found, and the figures those it printed (`signoff sim signoff/lane.toml lane --corner C`, 2026-12-20).
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane on 64 settling bits and 256 checked PRBS7 bits with the codes the logic ended on. The model bench runs the logic at −100, 0 and +100 ppm and prints the worst lock time. The codes below are those the logic found, and the figures those the benches printed in a whole `signoff run signoff/lane.toml` on 2026-12-21. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -88,30 +129,48 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - tt
      - ss
      - ff
-   * - tap codes (0 to 3)
+   * - tap codes (0 to 3), logic on the model
      - 9, −3, 3, −2
-     - 13, −6, 6, −4
+     - 14, −6, 6, −3
      - 9, −4, 4, −2
-   * - data interpolator code
+   * - data interpolator code, logic on the model
      - 9
      - 60
      - 50
-   * - model eye height at the combiner output (mVppd), model
-     - 112.1
-     - 100.2
-     - 117.8
-   * - model eye width (UI), model
-     - 0.821
-     - 0.758
-     - 0.835
-   * - edge vote balance in the lane (%)
-     - −14.1
-     - 35.9
-     - 4.7
+   * - PRBS7 bit errors / bits compared, transistors
+     - 0 / 256
+     - 0 / 256
+     - 0 / 256
+   * - eye height at the combiner output (mVppd), transistors
+     - 113.8
+     - 127.5
+     - 110.2
+   * - eye width (UI), transistors
+     - 0.871
+     - 0.829
+     - 0.862
+   * - eye height (mVppd), model
+     - 117.6
+     - 120.5
+     - 113.3
+   * - receiver energy (pJ/bit), transistors
+     - 0.937
+     - 0.850
+     - 1.040
+   * - worst lock time of the three ppm cases (µs), model
+     - 13.85
+     - 10.78
+     - 10.78
+   * - edge vote balance in the lane (%), transistors
+     - −42.2
+     - 25.0
+     - 0.0
 
-The error count, eye, energy and the block figures are in the results table of the README. The eye at tt is in doc/plots/eye_tt.png. With every wire load doubled the slow corner's eye reads 116.0 mVppd and 0.746 UI.
+With every wire load doubled (0.3 fF) the slow corner's eye reads 130.1 mVppd and 0.814 UI in the same run.
+
+The lock time runs from the release of reset with the bias, the offset loops and the trims already settled, and the model assumes a data-path offset of +15 mV and 3 mV rms of noise at the slicer input. The eye at tt in doc/plots/eye_tt.png comes from a lane run of 2026-12-20, before the delay trim was reworked, and has not been drawn again.
 
 Not yet available
 -----------------
 
-The logic (gearbox, adaptation, CDR filter, PRBS checker, registers and sequencer), the adaptation comparators and the model's statistical eye are not built. The lock time, the timing margin at an estimated 1e-12 and the jitter tolerance are therefore not stated. The delay sections miss their trim window when loaded by the combiner, and the open items are listed in signoff/pending.
+The adaptation comparators are not transistors yet, and the model's statistical eye is not built, so the timing margin at an estimated 1e-12 and the jitter tolerance are not stated. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance at tt and ss on the logic's interpolator code, and the open items are listed in signoff/pending.

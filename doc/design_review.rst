@@ -125,5 +125,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C7
      - The whole-lane transient costs about 5.4 CPU s a UI, so about 400 UI take about 37 minutes at one corner, twice the CI aim.
      - moderate
-     - The lane transient runs with a 2 ps step limit, and at 1 ps only after an abort. At tt the whole lane bench took 22.5 minutes on one core, of which the 403-UI transient took about 16.6 minutes (2.5 CPU s a UI). The lane and model benches of every corner run beside the block benches, so a whole sign-off run stays near the CI aim.
+     - The lane transient runs with a 2 ps step limit, and at 1 ps only after an abort. At tt the whole lane bench took 22.5 minutes on one core, of which the 403-UI transient took about 16.6 minutes (2.5 CPU s a UI). The lane and model benches of every corner run beside the block benches. With the logic bench, its planted fault and the delay bench's code sweep added, a whole .ci/run on a clean clone took 44 minutes on 8 cores (2026-12-21), above the 30-minute aim.
      - The lane bench writes its run time to its log.

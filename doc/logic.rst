@@ -380,7 +380,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. The bench has no row in the project's configuration yet, and it was run directly with the environment of a tt run. That run gave these results.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims the blocks were measured with into TRIM and restarts the sequencer, and the trim lines are checked against them from then on. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from the whole `signoff run signoff/lane.toml` of 2026-12-21, with the blocks measured at tt on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -393,19 +393,19 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
    * - prbs_m100ppm
      - PRBS31 at −100 ppm
      - locked
-     - locked at 7.69 µs
+     - locked at 8.22 µs
    * - prbs_0ppm
      - PRBS31 at 0 ppm
      - locked
-     - locked at 5.64 µs
+     - locked at 13.85 µs
    * - prbs_p100ppm
      - PRBS31 at +100 ppm
      - locked
-     - locked at 7.17 µs
+     - locked at 7.19 µs
    * - prbs_wrap
      - PRBS31 at 0 ppm, launched so that the balanced code lies between 63 and 0
      - locked across the wrap
-     - locked at 6.66 µs
+     - locked at 8.73 µs
    * - zero_input
      - no transmitter
      - cause 1
@@ -413,7 +413,7 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
    * - stuck_line
      - transmitter stuck at −1
      - cause 1
-     - cause 1 at the CMA time-out, taps at −15
+     - cause 1 at the CMA time-out
    * - noise_alone
      - line noise
      - cause 3
@@ -427,6 +427,6 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
      - cause 4
      - cause 4
 
-The stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
+In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
 
-``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5399 generic Yosys cells, 785 of them flops, with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5372 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.

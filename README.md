@@ -12,22 +12,25 @@ cki/ckq 8 GHz -> ckbuf -> pi (data) -> cml2cmos -> ckgate -> dck_p/dck_n
 
 ## Results
 
-Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed by `signoff sim signoff/lane.toml BENCH --corner C` on 2026-12-20, BENCH being the bench named in the table. The tap and interpolator codes of the lane come from the model's first-cut loops in Python, because the logic is not built yet. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `signoff run signoff/lane.toml` on 2026-12-21, by the bench named in the table. The tap and interpolator codes of the lane are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
-| eye height at the combiner output (mVppd) | 60 or more at ss | 111.9 | 116.7 | 111.5 | lane |
-| eye width at the combiner output (UI) | 0.40 or more at ss | 0.807 | 0.748 | 0.823 | lane |
-| model eye height against the transistors (%) | 20 or less | 0.19 | 14.2 | 5.7 | lane, model and transistors |
-| receiver energy (pJ/bit) | 1.8 or less at tt | 0.951 | 0.837 | 1.115 | lane |
-| boost at 8 GHz, strongest code (dB) | 12 or more | 15.0 | 14.4 | 14.5 | ffe |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 113.8 | 127.5 | 110.2 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.871 | 0.829 | 0.862 | lane |
+| model eye height against the transistors (%) | 20 or less | 3.30 | 5.48 | 2.79 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.937 | 0.850 | 1.040 | lane |
+| lock time from reset, worst of −100, 0 and +100 ppm (µs) | 40 or less | 13.85 | 10.78 | 10.78 | model, with the RTL in Icarus |
+| logic bench cases failed / run | 0 / 6 or more | 0 / 9 | | | logic, RTL on the model at tt |
+| output bits unknown after reset | 0 | 0 | | | logic, Icarus |
+| boost at 8 GHz, strongest code (dB) | 12 or more | 14.0 | 14.9 | 13.7 | ffe |
 | boost at 8 GHz, flattest code (dB) | 0 or less | −0.68 | −0.30 | −1.28 | ffe |
-| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 71.0 to 79.3 | 70.0 to 78.3 | 63.4 to 72.8 | delay, not met |
-| data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | 30.5 | 39.0 | 24.9 | slicer |
+| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.7 to 64.4 | 59.5 to 64.9 | 59.7 to 64.2 | delay |
+| data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
 | interpolator INL (ps) | 4 or less, stretch | 1.69 | 2.47 | 2.33 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
-| lock time, timing margin | | not built | | | model |
+| timing margin at an estimated 1e-12 | 0.15 UI or more | not built | | | model |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
 
