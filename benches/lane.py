@@ -504,7 +504,6 @@ def shifted(phases, offsets):
     return {key: np.mod(phases[key] + offsets[name], PERIOD) for key, name in keys.items()}
 
 
-
 def measure_blocks(corner, vdd):
     """Everything the model takes from the corner: pulses at y and s, tap weights, and the
     sampling instant of every slicer at every interpolator code in the lane's own load."""
