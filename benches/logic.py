@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from benches import logic_rtl  # noqa: E402
 from model import cdr, link, picode  # noqa: E402
 from model.link import LAUNCH, PERIOD, STEPS, UI, WORD, Link, Stimulus  # noqa: E402
+from model.pulse import Pulses, Weights  # noqa: E402
 
 WORD_US = WORD * UI * 1e6
 LOCK_TAIL = 1024
@@ -391,6 +392,15 @@ def save_blocks(blocks, path):
     np.savez(path, step=pulses.step, ui=pulses.ui, taps=pulses.taps, weights=weights.table,
              trims=np.asarray(blocks["trims"], dtype=int), **{name: np.asarray(phases[name]) for name in
                                                                ("data_rise", "data_fall", "edge_rise", "edge_fall")})
+
+
+def load_blocks(path):
+    with np.load(path) as stored:
+        pulses = Pulses(float(stored["step"]), float(stored["ui"]), stored["taps"])
+        weights = Weights(stored["weights"])
+        phases = {name: stored[name] for name in ("data_rise", "data_fall", "edge_rise", "edge_fall")}
+        trims = [int(value) for value in stored["trims"]]
+    return pulses, weights, phases, trims
 
 
 def build(folder):

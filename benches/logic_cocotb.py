@@ -11,22 +11,12 @@ from cocotb.triggers import FallingEdge
 
 from benches import logic
 from model.link import Link, Stimulus
-from model.pulse import Pulses, Weights
 
 CLOCK_PS = 500
 RESET_CYCLES = 8
 FIRST_ACCESS = 4
 CODE_OUTPUTS = ("tap0", "tap1", "tap2", "tap3", "pid_therm", "pid_quad", "pie_therm", "pie_quad", "mod",
                 "trim1", "trim2", "trim3", "locked", "failed", "cause", "reg_rdata")
-
-
-def load_blocks(path):
-    with np.load(path) as stored:
-        pulses = Pulses(float(stored["step"]), float(stored["ui"]), stored["taps"])
-        weights = Weights(stored["weights"])
-        phases = {name: stored[name] for name in ("data_rise", "data_fall", "edge_rise", "edge_fall")}
-        trims = [int(value) for value in stored["trims"]]
-    return pulses, weights, phases, trims
 
 
 def read(dut, names):
@@ -81,7 +71,7 @@ class Port:
 async def lane_case(dut):
     case = json.loads(pathlib.Path(os.environ["LOGIC_CASE"]).read_text())
     folder = pathlib.Path(os.environ["LOGIC_CASE"]).parent
-    pulses, weights, phases, trims = load_blocks(case["blocks"])
+    pulses, weights, phases, trims = logic.load_blocks(case["blocks"])
     stimulus = Stimulus(**case["stimulus"])
     bound = int(case["words"])
     lane = Link(pulses, weights, phases, stimulus, bound + 1)

@@ -18,6 +18,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 from scipy.signal import lfilter
 
 from model import prbs
+from model.cdr import EDGE_OFFSET, STEPS
 from model.pulse import Pulses, Weights
 
 UI = 62.5e-12
@@ -25,8 +26,6 @@ PERIOD = 2 * UI
 WORD = 32
 PERIODS_PER_WORD = WORD // 2
 LAUNCH = 250e-12
-STEPS = 64
-EDGE_OFFSET = 16
 TAPS = 4
 MODULUS_FULL = 0.300
 MODULUS_STEPS = 31

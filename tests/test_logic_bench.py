@@ -265,3 +265,20 @@ def test_wrap_start_puts_the_balanced_code_across_the_wrap():
     assert logic.LAUNCH <= start < logic.LAUNCH + logic.UI
     found = logic.balanced_code(logic.votes(blocks, logic.RESET_TAPS, range(64), start))
     assert min(min(abs(code - 63.5), abs(code - 31.5)) for code in found) < 0.7
+
+
+def test_blocks_file_round_trip(tmp_path):
+    taps = np.arange(4 * 300, dtype=float).reshape(4, 300) * 1e-4
+    phases = {name: np.linspace(0, 120e-12, 64) + shift * 1e-12
+              for shift, name in enumerate(("data_rise", "data_fall", "edge_rise", "edge_fall"))}
+    blocks = {"pulses": {"s": Pulses(0.5e-12, 62.5e-12, taps)},
+              "weights": Weights(np.tile(np.arange(-15, 16) / 15.0, (4, 1))), "phases": phases, "trims": [3, 0, 7]}
+    logic.save_blocks(blocks, tmp_path / "blocks.npz")
+    pulses, weights, read_phases, trims = logic.load_blocks(tmp_path / "blocks.npz")
+    assert pulses.step == 0.5e-12 and np.array_equal(pulses.taps, taps)
+    assert np.array_equal(weights.table, blocks["weights"].table)
+    assert all(np.array_equal(read_phases[name], phases[name]) for name in phases)
+    assert trims == [3, 0, 7]
+    np.savez(tmp_path / "short.npz", step=0.5e-12, ui=62.5e-12, taps=taps)
+    with pytest.raises(KeyError):
+        logic.load_blocks(tmp_path / "short.npz")
