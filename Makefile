@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed
+.PHONY: all netlist lane test pytest signoff plots clean crossed strobe
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -52,6 +52,11 @@ test: rtl pytest signoff
 
 crossed: netlist
 	$(PYTHON) tools/crossed.py
+
+# the model's sweep of comparator lags on the blocks of a model bench run at tt
+strobe: netlist
+	signoff sim signoff/lane.toml model --corner tt --out build/signoff/strobe
+	$(PYTHON) tools/strobe_lag.py
 
 plots: netlist
 	$(PYTHON) benches/channel.py --plot

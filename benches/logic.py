@@ -33,6 +33,7 @@ WRAP_TARGET = STEPS - 0.5
 RESET_TAPS = (12, 0, 0, 0)
 RESET_MODULUS = 14
 TOP = "lane_logic"
+LAGS = ("sign_lag", "strobe_lag")
 
 REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
              "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "STATUS": 0x10, "CODE": 0x11, "FREQUENCY": 0x14}
@@ -220,6 +221,7 @@ class Trace:
         self.columns = {name: np.zeros(words, dtype=np.int16) for name in
                         ("tap0", "tap1", "tap2", "tap3", "data_code", "edge_code", "locked", "failed", "cause",
                          "mod", "state", "cdr_locked")}
+        self.positions = np.full((words, 2), np.nan)
         self.count = 0
         self.lock_word = None
         self.fail_word = None
@@ -278,8 +280,13 @@ class Trace:
     def terminal(self, index):
         return self.lock_word is not None or self.fail_word is not None
 
+    def place(self, index, positions):
+        """Where in their bits the word's first even and odd data samples fell."""
+        self.positions[index] = positions
+
     def arrays(self):
-        return {name: column[:self.count] for name, column in self.columns.items()}
+        return {"positions": self.positions[:self.count],
+                **{name: column[:self.count] for name, column in self.columns.items()}}
 
     def facts(self, read_back):
         last = slice(max(self.count - STATISTICS_WORDS, 0), self.count)
@@ -330,6 +337,29 @@ def read_result(path):
     if facts["cause"] not in CAUSES:
         raise BenchError(f"{path}: cause {facts['cause']} is not a cause code")
     return facts
+
+
+def locked_positions(path, lock_word):
+    """Positions in their bits of the even and odd data samples from the lock word on, as two
+    rows. The last word that the logic drove is not stepped, so a trailing gap is dropped."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        with np.load(path) as stored:
+            positions = np.asarray(stored["positions"], dtype=float)
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"{path} holds no sampling positions ({error})") from error
+    if positions.ndim != 2 or positions.shape[1] != 2:
+        raise BenchError(f"{path}: the positions are not two columns")
+    if lock_word is None or not 0 <= lock_word < positions.shape[0]:
+        raise BenchError(f"{path}: lock word {lock_word} is not within the trace")
+    positions = positions[lock_word:]
+    stepped = np.all(np.isfinite(positions), axis=1)
+    last = int(np.flatnonzero(stepped)[-1]) + 1 if stepped.any() else 0
+    if last < 2 or not stepped[:last].all():
+        raise BenchError(f"{path}: positions are missing inside the locked span")
+    return positions[:last].T
 
 
 def lock_us(facts):
@@ -390,7 +420,9 @@ def summary(case, facts):
 def save_blocks(blocks, path):
     pulses, weights, phases = blocks["pulses"]["s"], blocks["weights"], blocks["phases"]
     np.savez(path, step=pulses.step, ui=pulses.ui, taps=pulses.taps, weights=weights.table,
-             trims=np.asarray(blocks["trims"], dtype=int), **{name: np.asarray(phases[name]) for name in
+             trims=np.asarray(blocks["trims"], dtype=int),
+             **{name: float(blocks.get("lags", {}).get(name, 0.0)) for name in LAGS},
+             **{name: np.asarray(phases[name]) for name in
                                                                ("data_rise", "data_fall", "edge_rise", "edge_fall")})
 
 
@@ -401,6 +433,12 @@ def load_blocks(path):
         phases = {name: stored[name] for name in ("data_rise", "data_fall", "edge_rise", "edge_fall")}
         trims = [int(value) for value in stored["trims"]]
     return pulses, weights, phases, trims
+
+
+def load_lags(path):
+    """The comparators' lags that the blocks were stored with, zero where none was stored."""
+    with np.load(path) as stored:
+        return {name: float(stored[name]) if name in stored else 0.0 for name in LAGS}
 
 
 def build(folder):
@@ -450,6 +488,7 @@ def run_cases(blocks, cases, folder):
     for case in cases:
         started = clock.time()
         facts = summary(case, simulate(runner, case, blocks_path, folder))
+        facts["trace"] = str(folder / case.name / "trace.npz")
         results.append(facts)
         note(f"{case.name}: expected {facts['expected']}, ended {facts['actual']}; "
              f"{'passed' if facts['passed'] else 'FAILED'}: {facts['reason']} "

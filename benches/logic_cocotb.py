@@ -74,7 +74,7 @@ async def lane_case(dut):
     pulses, weights, phases, trims = logic.load_blocks(case["blocks"])
     stimulus = Stimulus(**case["stimulus"])
     bound = int(case["words"])
-    lane = Link(pulses, weights, phases, stimulus, bound + 1)
+    lane = Link(pulses, weights, phases, stimulus, bound + 1, **logic.load_lags(case["blocks"]))
     for line in lane.describe():
         dut._log.info(line)
 
@@ -127,6 +127,7 @@ async def lane_case(dut):
         clock = time.perf_counter()
         word = lane.word(state["taps"], state["data_code"], state["mod"])
         model_seconds += time.perf_counter() - clock
+        trace.place(index, word.positions)
         for part in range(4):
             if part:
                 await falling

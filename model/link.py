@@ -5,7 +5,9 @@ the comparator samples at UIs 0 and 16. The slicer input is
 
     s(t) = sum_k w_k(c_k) * sum_n a_n * p_k(t - t_n) + offset + noise,   t_n = start + n * ui_tx
 
-with ui_tx = UI / (1 + ppm * 1e-6). Noise alone sends Gaussian amplitudes of unit variance
+with ui_tx = UI / (1 + ppm * 1e-6). Sinusoidal jitter moves every launch by
+j(t) = sj_uipp * ui_tx / 2 * sin(2 pi sj_hz (t - start)), taken at the sampling instant, which
+holds while its period is long against the pulse's main cursors. Noise alone sends Gaussian amplitudes of unit variance
 for the symbols a_n, so it reaches s through the same pulses and taps as data. Data sample i of word w is taken at m * PERIOD + phi, plus
 the data_fall offset for odd i, with m = 16 * w + i // 2. phi is the data interpolator's
 unwrapped phase: a code change from c to c' moves it by the measured phase difference wrapped
@@ -56,11 +58,13 @@ class Stimulus:
     offset: float = OFFSET
     noise: float = NOISE
     seed: int = NOISE_SEED
+    sj_uipp: float = 0.0
+    sj_hz: float = 10e6
 
     def __post_init__(self):
         if self.kind not in KINDS:
             raise LinkError(f"unknown stimulus {self.kind!r}; one of {', '.join(KINDS)}")
-        for name in ("ppm", "start", "offset", "noise"):
+        for name in ("ppm", "start", "offset", "noise", "sj_uipp", "sj_hz"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
                 raise LinkError(f"stimulus {name} must be a finite number, not {value!r}")
@@ -70,12 +74,21 @@ class Stimulus:
             raise LinkError("the transmitter must start at or after deck time 0")
         if self.noise < 0:
             raise LinkError("the rms noise must not be negative")
+        if self.sj_uipp < 0 or self.sj_hz <= 0:
+            raise LinkError("sinusoidal jitter needs an amplitude of zero or more and a positive frequency")
         if self.level not in (-1, 1):
             raise LinkError("a stuck transmitter sits at +1 or -1")
 
     @property
     def ui_tx(self):
         return UI / (1 + self.ppm * 1e-6)
+
+    def jitter(self, instants):
+        """How late the transmitter's launches are at the given deck times."""
+        if not self.sj_uipp:
+            return np.zeros(np.shape(instants))
+        phase = 2 * np.pi * self.sj_hz * (np.asarray(instants, dtype=float) - self.start)
+        return 0.5 * self.sj_uipp * self.ui_tx * np.sin(phase)
 
     def symbols(self, count):
         if self.kind == "prbs31":
@@ -91,14 +104,18 @@ class Stimulus:
                   "zero": "no transmitter",
                   "stuck": f"transmitter stuck at {self.level:+d} from its first bit",
                   "noise": f"Gaussian line noise of unit variance a UI from seed {self.seed}"}[self.kind]
-        return (f"{source}, {self.ppm:+g} ppm, first bit launched at {self.start * 1e12:.2f} ps; "
+        jitter = (f", {self.sj_uipp:g} UIpp of sinusoidal jitter at {self.sj_hz / 1e6:g} MHz" if self.sj_uipp
+                  else "")
+        return (f"{source}, {self.ppm:+g} ppm{jitter}, first bit launched at {self.start * 1e12:.2f} ps; "
                 f"at s a data-path offset of {self.offset * 1e3:+.1f} mV and {self.noise * 1e3:.1f} mV rms "
                 f"of Gaussian noise from seed {self.seed}")
 
 
 @dataclass
 class Word:
-    """One word's decisions, bit 0 earliest, and the comparator samples at UIs 0 and 16."""
+    """One word's decisions, bit 0 earliest, and the comparator samples at UIs 0 and 16.
+
+    positions holds where in its bit data samples 0 and 1 fell, from the bit's launch."""
     data: np.ndarray
     edges: np.ndarray
     hi: np.ndarray
@@ -108,6 +125,7 @@ class Word:
     data_times: np.ndarray = field(repr=False)
     edge_times: np.ndarray = field(repr=False)
     s_data: np.ndarray = field(repr=False)
+    positions: np.ndarray = field(default=None, repr=False)
 
 
 def wrapped(value, span=PERIOD):
@@ -194,7 +212,12 @@ class CursorTable:
 class Link:
     """The lane from the transmitter to the slicers, stepped one word at a time."""
 
-    def __init__(self, pulses, weights, phases, stimulus, words):
+    def __init__(self, pulses, weights, phases, stimulus, words, sign_lag=0.0, strobe_lag=0.0):
+        for name, value in (("sign_lag", sign_lag), ("strobe_lag", strobe_lag)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not abs(value) <= PERIOD:
+                raise LinkError(f"{name} must be a number of seconds within a clock period, not {value!r}")
+        self.sign_lag = float(sign_lag)
+        self.strobe_lag = float(strobe_lag)
         if not isinstance(weights, Weights) or weights.table.shape[0] != TAPS:
             raise LinkError(f"the weights must be a model.pulse.Weights of {TAPS} taps")
         if not isinstance(stimulus, Stimulus):
@@ -233,6 +256,9 @@ class Link:
                  f"s at UIs {SAMPLED_UIS[0]} and {SAMPLED_UIS[1]} of every word, at the data slicer's instant",
                  "a tap-sign comparator reads the sign of its tap's full-code part of s, and zero reads "
                  "as positive; a decision of s = 0 reads as 1"]
+        if self.sign_lag or self.strobe_lag:
+            lines.append(f"the tap-sign comparators read their taps {self.sign_lag * 1e12:+.2f} ps late and the "
+                         f"modulus comparators read s {self.strobe_lag * 1e12:+.2f} ps after the data slicer")
         extended = [f"{1 / (1 - pole):.0f}" for pole in self.table.poles if pole]
         if extended:
             lines.append("past the pulse's end one pole carries each tap's tail to a zero sum, time constants "
@@ -265,7 +291,7 @@ class Link:
     def _locate(self, instants):
         """Symbol windows and grid phases of the instants."""
         ui_tx = self.stimulus.ui_tx
-        elapsed = instants - self.stimulus.start
+        elapsed = instants - self.stimulus.start - self.stimulus.jitter(instants)
         newest = np.floor(elapsed / ui_tx).astype(np.int64)
         position = (elapsed - newest * ui_tx) / self.table.step
         row = np.minimum(np.floor(position).astype(np.int64), self.table.phases - 2)
@@ -288,6 +314,11 @@ class Link:
             pair = self.windows[window[chosen]] @ rows[phase:phase + 2].T
             values[chosen] = pair[:, 0] + fraction[chosen] * (pair[:, 1] - pair[:, 0])
         return values
+
+    def positions(self, instants):
+        """Time from the launch of the bit each instant falls in, in seconds."""
+        elapsed = np.asarray(instants, dtype=float) - self.stimulus.start - self.stimulus.jitter(instants)
+        return np.mod(elapsed, self.stimulus.ui_tx)
 
     def parts(self, instants):
         """Each tap's full-code part of s at the instants, one row per tap."""
@@ -319,15 +350,21 @@ class Link:
 
         sampled = np.array(SAMPLED_UIS)
         level = modulus * MODULUS_FULL / MODULUS_STEPS
+        # a slow isolation stage hands its comparator the tap as it was sign_lag earlier, and a
+        # late strobe reads s strobe_lag after the data slicer
+        value = s[sampled]
         if self.silent:
             sx = np.ones((len(SAMPLED_UIS), TAPS), dtype=np.uint8)
         else:
-            sx = (self.parts(data_times[sampled]).T >= 0).astype(np.uint8)
-        value = s[sampled]
+            sx = (self.parts(data_times[sampled] - self.sign_lag).T >= 0).astype(np.uint8)
+            if self.strobe_lag:
+                late = data_times[sampled] + self.strobe_lag
+                value = value - signal[:WORD][sampled] + self.parts(late).T @ gains
         self.index += 1
         return Word(data=data, edges=edges, hi=(value > level).astype(np.uint8),
                     lo=(value < -level).astype(np.uint8), sx=sx, cma_d=data[sampled].copy(),
-                    data_times=data_times, edge_times=edge_times, s_data=s[:WORD])
+                    data_times=data_times, edge_times=edge_times, s_data=s[:WORD],
+                    positions=self.positions(data_times[:2]))
 
 
 def check_taps(taps):

@@ -338,3 +338,63 @@ def test_running_past_the_word_count_fails():
 
 def test_constants_agree_with_the_lane_bench():
     assert (link.UI, link.PERIOD, link.LAUNCH) == (lane.UI, lane.PERIOD, lane.LAUNCH)
+
+
+# sinusoidal jitter and sampling positions
+
+def test_jitter_peaks_at_a_quarter_period_with_half_the_amplitude():
+    stimulus = Stimulus(sj_uipp=0.4, sj_hz=10e6, start=0.0, **QUIET)
+    assert stimulus.jitter([25e-9, 75e-9, 50e-9]) == pytest.approx([0.2 * UI, -0.2 * UI, 0.0], abs=1e-18)
+    assert np.all(Stimulus(**QUIET).jitter([1e-9, 3e-9]) == 0)
+
+
+def test_positions_are_taken_from_the_jittered_launch():
+    plain = make(rectangles([1.0, 0, 0, 0]), Stimulus(start=LAUNCH, **QUIET))
+    assert plain.positions([LAUNCH + 3 * UI + 20e-12]) == pytest.approx([20e-12])
+    moved = make(rectangles([1.0, 0, 0, 0]), Stimulus(start=LAUNCH, sj_uipp=0.2, sj_hz=10e6, **QUIET))
+    instant = LAUNCH + 25e-9
+    expected = np.mod(instant - LAUNCH - 0.1 * UI, UI)
+    assert moved.positions([instant]) == pytest.approx([expected])
+
+
+def test_word_reports_positions_of_its_first_two_samples():
+    model = make(rectangles([1.0, 0, 0, 0]))
+    word = model.word((15, 0, 0, 0), 5, 14)
+    assert word.positions == pytest.approx(model.positions(word.data_times[:2]))
+
+
+@pytest.mark.parametrize("values", [{"sj_uipp": -0.1}, {"sj_hz": 0.0}, {"sj_uipp": float("nan")}])
+def test_bad_jitter_fails(values):
+    with pytest.raises(LinkError):
+        Stimulus(**values)
+
+
+# comparator lags
+
+def test_late_isolation_stage_reads_the_previous_tap_sign():
+    # tap 0 alone on a rectangle: its part at the sample is this bit, one UI earlier the last bit
+    stimulus = Stimulus(**QUIET)
+    pulses = rectangles([1.0, 0, 0, 0])
+    plain = make(pulses, stimulus)
+    late = Link(pulses, Weights.linear(4), phases(), stimulus, 40, sign_lag=UI)
+    for _ in range(20):
+        word, lagged = plain.word((15, 0, 0, 0), 5, 14), late.word((15, 0, 0, 0), 5, 14)
+    earlier = plain.parts(word.data_times[[0, 16]] - UI)[0] >= 0
+    assert lagged.sx[:, 0].tolist() == earlier.astype(int).tolist()
+    assert word.sx[:, 0].tolist() == word.data[[0, 16]].tolist()
+
+
+def test_late_strobe_reads_s_later():
+    stimulus = Stimulus(**QUIET)
+    pulses = rectangles([0.2, 0, 0, 0])
+    late = Link(pulses, Weights.linear(4), phases(), stimulus, 40, strobe_lag=UI)
+    for _ in range(20):
+        word = late.word((15, 0, 0, 0), 5, 0)
+    following = late.parts(word.data_times[[0, 16]] + UI)[0] > 0
+    assert word.hi.tolist() == following.astype(int).tolist()
+
+
+@pytest.mark.parametrize("lag", [2.5 * UI, -2.5 * UI, float("nan"), True])
+def test_lag_outside_a_period_fails(lag):
+    with pytest.raises(LinkError):
+        Link(rectangles([1.0, 0, 0, 0]), Weights.linear(4), phases(), Stimulus(**QUIET), 4, sign_lag=lag)

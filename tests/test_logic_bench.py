@@ -279,6 +279,9 @@ def test_blocks_file_round_trip(tmp_path):
     assert np.array_equal(weights.table, blocks["weights"].table)
     assert all(np.array_equal(read_phases[name], phases[name]) for name in phases)
     assert trims == [3, 0, 7]
+    assert logic.load_lags(tmp_path / "blocks.npz") == {"sign_lag": 0.0, "strobe_lag": 0.0}
+    logic.save_blocks({**blocks, "lags": {"sign_lag": 61e-12, "strobe_lag": -2e-12}}, tmp_path / "lagged.npz")
+    assert logic.load_lags(tmp_path / "lagged.npz") == {"sign_lag": 61e-12, "strobe_lag": -2e-12}
     np.savez(tmp_path / "short.npz", step=0.5e-12, ui=62.5e-12, taps=taps)
     with pytest.raises(KeyError):
         logic.load_blocks(tmp_path / "short.npz")

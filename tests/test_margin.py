@@ -1,0 +1,123 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import logic, margin
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "margin"
+
+
+def result(trace, lock_word=2, passed=True, name="case"):
+    return {"name": name, "trace": str(CASES / trace), "lock_word": lock_word, "passed": passed,
+            "reason": "as given"}
+
+
+# locked span of a trace
+
+def test_locked_words_start_at_lock_and_drop_the_unstepped_word():
+    taps, positions = margin.locked_words(result("trace_good.npz", lock_word=2))
+    assert taps.shape == (9, 4)
+    assert taps[0].tolist() == [9, -3, 3, -2]
+    assert positions.shape == (2, 9)
+    assert positions[0, 0] == pytest.approx(32e-12)
+    assert positions[1, 0] == pytest.approx(31e-12)
+
+
+@pytest.mark.parametrize("trace", ["trace_gap.npz", "trace_no_positions.npz", "trace_one_column.npz",
+                                   "trace_garbled.npz", "trace_missing.npz"])
+def test_bad_traces_fail(trace):
+    with pytest.raises((logic.BenchError, margin.MarginError)):
+        margin.locked_words(result(trace))
+
+
+def test_lock_outside_the_trace_fails():
+    with pytest.raises(logic.BenchError):
+        margin.locked_words(result("trace_good.npz", lock_word=40))
+
+
+def test_case_that_never_locked_has_no_margin():
+    with pytest.raises(margin.MarginError):
+        margin.locked_words(result("trace_good.npz", lock_word=None))
+
+
+# worst of the cases
+
+def test_worst_takes_the_smallest_margin_in_either_order():
+    first, second = {"name": "a", "margin_ui": 0.31}, {"name": "b", "margin_ui": 0.27}
+    assert margin.worst([first, second])["name"] == "b"
+    assert margin.worst([second, first])["name"] == "b"
+    with pytest.raises(margin.MarginError):
+        margin.worst([])
+
+
+# jitter tolerance search
+
+def fake_runs(monkeypatch, limit, locks=True):
+    """Cases pass up to limit UIpp; above it the bathtub closes."""
+    ran = []
+
+    def run_cases(blocks, cases, folder):
+        amplitude = cases[0].stimulus["sj_uipp"]
+        ran.append(amplitude)
+        return [{"name": cases[0].name, "passed": locks, "reason": "fake", "amplitude": amplitude}]
+
+    def case_margin(blocks, found, budget, span_ui=None):
+        return {"margin_ui": 0.2 if found["amplitude"] <= limit + 1e-9 else 0.0}
+
+    monkeypatch.setattr(logic, "run_cases", run_cases)
+    monkeypatch.setattr(margin, "case_margin", case_margin)
+    return ran
+
+
+class Quiet:
+    noise = 0.003
+    offset = 0.015
+
+
+def test_tolerance_is_the_last_amplitude_before_the_first_failure(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, 0.4)
+    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.6, 0.2, 0.4, 0.1))
+    assert passed == pytest.approx(0.4)
+    assert ran == [0.1, 0.2, 0.4, 0.6]
+    assert [record["passed"] for record in records] == [True, True, True, False]
+
+
+def test_tolerance_is_zero_when_the_smallest_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 0.4, locks=False)
+    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.1, 0.2))
+    assert passed == 0.0
+    assert len(records) == 1
+
+
+def test_sj_case_carries_amplitude_frequency_and_budget():
+    case = margin.sj_case(0.3, 0.004, 0.012)
+    assert case.name == "sj_0300m"
+    assert case.stimulus["sj_uipp"] == 0.3
+    assert case.stimulus["sj_hz"] == 10e6
+    assert (case.stimulus["noise"], case.stimulus["offset"]) == (0.004, 0.012)
+    assert np.isclose(margin.WORD_NS, 2.0)
+
+
+# comparator lags and the assumed offset
+
+def test_sign_lag_is_the_isolated_path_less_the_path_to_s(monkeypatch):
+    from benches import cmp
+    monkeypatch.setattr(cmp, "latencies", lambda vdd: [(14e-12, 20e-12), (20e-12, 24e-12)])
+    assert margin.comparator_lags(0.7)["sign_lag"] == pytest.approx(5e-12)
+    monkeypatch.setattr(cmp, "latencies", lambda vdd: [(20e-12, 14e-12), (24e-12, 20e-12)])
+    assert margin.comparator_lags(0.7)["sign_lag"] == pytest.approx(-5e-12)
+
+
+def test_latency_run_with_one_step_fails(monkeypatch):
+    from benches import cmp
+    monkeypatch.setattr(cmp, "latencies", lambda vdd: [(14e-12, 20e-12)])
+    with pytest.raises(margin.MarginError):
+        margin.comparator_lags(0.7)
+
+
+def test_assumed_offset_is_three_sigma_of_both_in_quadrature():
+    assert margin.assumed_offset({"data_path": 3e-3, "slicer": 4e-3}) == pytest.approx(15e-3)
+    assert margin.assumed_offset({"data_path": 4e-3, "slicer": 3e-3}) == pytest.approx(15e-3)
+    with pytest.raises(KeyError):
+        margin.assumed_offset({"slicer": 4e-3})
