@@ -1,5 +1,6 @@
 """Lane bench: block measurements, the model's codes, and the whole lane on transistors."""
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -16,7 +17,8 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import ffe, logic, measure, ngspice  # noqa: E402
+from benches import ffe, logic, margin, measure, ngspice  # noqa: E402
+from benches import cmp as comparators  # noqa: E402
 from benches import pi as interpolator  # noqa: E402
 from model import cdr, picode, prbs  # noqa: E402
 from model.eye import eye as model_eye  # noqa: E402
@@ -50,6 +52,7 @@ SPLICE_TOLERANCE = 0.03
 TAIL_WINDOW = 2e9
 
 SEARCH_WORDS = 2048
+BUDGET_WORKERS = 3
 
 INVERTER = "INVx1_ASAP7_75t_R"
 INVERTER_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
@@ -57,9 +60,11 @@ INVERTER_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 # blocks that still come from lane/behavioural; a block leaves this list when its
 # transistor version lands, and the lane bench fails while any is left
 STAND_INS = ()
-LEVELS = ("delay_line", "combiner", "clocking", "deser")
+LEVELS = ("delay_line", "combiner", "clocking", "deser", "comparators")
 CHANNEL = ROOT / "channel" / "channel.sp"
 PLOT = ROOT / "doc" / "plots" / "eye_tt.png"
+BATHTUB_PLOT = ROOT / "doc" / "plots" / "bathtub_tt.png"
+TRAINING_PLOT = ROOT / "doc" / "plots" / "training_tt.png"
 PLOT_LIMIT = 80_000
 
 TAPS = 4
@@ -68,6 +73,8 @@ TRIM_LINES = [f"trim{section}_{bit}" for section in range(1, 4) for bit in range
 PI_LINES = [f"{side}_{kind}{index}" for side in ("pid", "pie")
             for kind, count in (("therm", 16), ("quad", 4)) for index in range(count)]
 OUTPUTS = [f"d{index}" for index in range(8)] + [f"e{index}" for index in range(8)] + ["clk2g"]
+MOD_LINES = [f"mod{bit}" for bit in range(5)]
+CMA_OUTPUTS = ["cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_d", "cma_valid"]
 WIRED = ["inp", "inn", "x0p", "x0n", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n",
          "yp", "yn", "sp", "sn", "vbn", "vcm_in"]
 
@@ -308,8 +315,10 @@ def trims(corner, path=ROOT / "lane" / "trims.toml"):
 # block measurements
 
 def front_end(codes, trim_codes, vdd, ac=False, levels=(1, 0)):
-    """Transmitter, channel and the lane's data path up to four slicers."""
-    lines = {**tap_lines(codes), **trim_lines(trim_codes)}
+    """Transmitter, channel and the lane's data path up to four slicers, with the comparators on x0 to
+    x3 and s (strobe held low, DAC at the reset modulus)."""
+    lines = {**tap_lines(codes), **trim_lines(trim_codes),
+             **{line: (logic.RESET_MODULUS >> bit) & 1 for bit, line in enumerate(MOD_LINES)}}
     return (transmitter_deck(levels, LAUNCH, ac) + bias_deck()
             + f"vdd vdd 0 {vdd}\n" + controls(lines, vdd)
             + "xterm padp padn inp inn vcm_in 0 rx_term\n"
@@ -320,7 +329,11 @@ def front_end(codes, trim_codes, vdd, ac=False, levels=(1, 0)):
             + "xgain yp yn sp sn vbn vdd 0 gain\n"
             + "".join(f"xslicer{index} sp sn {'vdd' if index % 2 else '0'} slicer{index}p slicer{index}n vdd 0 slicer\n"
                       for index in range(4))
-            + wires(WIRED))
+            + "xdac " + " ".join(MOD_LINES) + " refp refn vbn vdd 0 mod_dac\n"
+            + "xhi sp sn refp refn 0 hi hib vdd 0 cmp_mod\nxlo sn sp refp refn 0 lo lob vdd 0 cmp_mod\n"
+            + "".join(f"xiso{tap} x{tap}p x{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso\n"
+                      f"xsx{tap} i{tap}p i{tap}n 0 sx{tap} sx{tap}b vdd 0 cmp_sign\n" for tap in range(TAPS))
+            + wires(WIRED + ["refp", "refn"] + [f"i{tap}{side}" for tap in range(TAPS) for side in "pn"]))
 
 
 def single_tap(tap):
@@ -517,8 +530,9 @@ def measure_blocks(corner, vdd):
     offsets, clock_wave = clock_offsets(phases, vdd)
     aperture = slicer_aperture(vdd, clock_wave, facts["s_common"])
     phases = shifted(phases, {name: offset + aperture for name, offset in offsets.items()})
+    lags = margin.comparator_lags(vdd)
     return {"trims": trim_codes, "pulses": pulses, "weights": weights, "phases": phases, "facts": facts,
-            "offsets": offsets, "aperture": aperture}
+            "offsets": offsets, "aperture": aperture, "lags": lags}
 
 
 # model
@@ -580,22 +594,29 @@ def lane_bits():
     return prbs.prbs7(SETTLE_BITS + CHECKED_BITS + SPARE_BITS)
 
 
-LANE_BLOCKS = {"channel", "inbuf", "delay_line", "combiner", "gain", "clocking", "deser", "rx_lane"}
+LANE_BLOCKS = {"channel", "inbuf", "delay_line", "combiner", "gain", "clocking", "deser", "comparators", "rx_lane"}
 LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v({name})" for name in OUTPUTS],
-              "i(vlane)"]
+              "i(vlane)", "v(xlane.strobe)", *[f"v({name})" for name in CMA_OUTPUTS],
+              *[f"v(xlane.x{tap}{side})" for tap in range(TAPS) for side in "pn"],
+              *[f"v(xlane.xcomparators.i{tap}{side})" for tap in range(TAPS) for side in "pn"]]
 
 
 def lane_deck(chosen, trim_codes, vdd, bits, stop, folder):
     """The whole lane with its bench, up to the analysis."""
     lines = {**tap_lines(chosen["taps"]), **trim_lines(trim_codes),
-             **interpolator_lines(chosen["data_code"], chosen["edge_code"])}
+             **interpolator_lines(chosen["data_code"], chosen["edge_code"]),
+             **{line: (logic.RESET_MODULUS >> bit) & 1 for bit, line in enumerate(MOD_LINES)}}
+    # ngspice reads a node of an instance line past its hundredth as a parameter when it bears a
+    # parameter's name, so the lane's supply must not be called vdd there
     ports = ["padp", "padn", "ibias", "cki_p", "cki_n", "ckq_p", "ckq_n", *TAP_LINES, *TRIM_LINES, *PI_LINES,
-             *OUTPUTS, "vdd", "0"]
+             *MOD_LINES, *OUTPUTS, *CMA_OUTPUTS, "vdd_lane", "0"]
+    # the divider that times the comparator samples hangs on c and cb, and without a level on them
+    # ngspice finds no operating point
     return ("* receive lane, PRBS7 through pads and channel\n"
             + library(LANE_BLOCKS) + inverter(folder)
             + transmitter_deck(prbs.symbols(bits), LAUNCH) + clocks_deck(stop, JITTER)
-            + clock_hold("xlane.", vdd) + bias_deck()
-            + f"vlane vdd 0 {vdd}\n" + drivers(lines, vdd) + loads(OUTPUTS)
+            + clock_hold("xlane.", vdd) + f".ic v(xlane.c)={vdd} v(xlane.cb)=0\n" + bias_deck()
+            + f"vlane vdd_lane 0 {vdd}\n" + drivers(lines, vdd) + loads(OUTPUTS + CMA_OUTPUTS)
             + "xlane " + " ".join(ports) + " rx_lane\n")
 
 
@@ -612,8 +633,16 @@ def run_lane(chosen, trim_codes, vdd, latency):
     return bits, time, columns
 
 
-def evaluate_lane(bits, time, columns, vdd):
-    named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current"], columns.T))
+def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
+    """Bit errors, edge votes, energy, and the comparator samples against s and the taps.
+
+    The comparator check reads s at each strobe plus the slicer aperture, and each tap earlier by
+    its isolation stage's latency, which is the lag that best lines the isolated tap up with the
+    tap over the run."""
+    taps = [f"x{tap}{side}" for tap in range(TAPS) for side in "pn"]
+    isolated = [f"i{tap}{side}" for tap in range(TAPS) for side in "pn"]
+    named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS, *taps, *isolated],
+                     columns.T))
     words = np.column_stack([named[f"d{index}"] for index in range(8)])
     edges = np.column_stack([named[f"e{index}"] for index in range(8)])
     data, captured = measure.serialise(time, named["clk2g"], words, vdd / 2)
@@ -624,7 +653,18 @@ def evaluate_lane(bits, time, columns, vdd):
     votes = measure.votes(data[window], edge_bits[window])
     energy = measure.energy_per_bit(time, named["current"], vdd, captured[window][0] - 8 * UI,
                                     captured[window][-1], BIT_RATE)
-    return result, votes, energy
+
+    keep = np.append(np.diff(time) > 0, True)
+    instants, samples = comparators.read_samples(
+        time[keep], named["clk2g"][keep], named["cma_valid"][keep],
+        np.column_stack([named[name][keep] for name in comparators.CMA_NAMES]), named["strobe"][keep], vdd / 2)
+    tap_waves = np.column_stack([named[f"x{tap}p"][keep] - named[f"x{tap}n"][keep] for tap in range(TAPS)])
+    latencies = [comparators.lag(time[keep], tap_waves[:, tap], named[f"i{tap}p"][keep] - named[f"i{tap}n"][keep],
+                                 0.0, 60e-12) for tap in range(TAPS)]
+    level = comparators.modulus_level(logic.RESET_MODULUS)
+    counts = comparators.compare_samples(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
+                                         tap_waves, level, float(np.mean(latencies)), aperture)
+    return result, votes, energy, {"counts": counts, "latencies": latencies}
 
 
 def plot_eye(path, time, wave, start, delay, count, title):
@@ -656,23 +696,36 @@ def plot_eye(path, time, wave, start, delay, count, title):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("model", "lane"))
-    parser.add_argument("--plot", action="store_true", help=f"also write {PLOT.relative_to(ROOT)}")
+    parser.add_argument("--plot", action="store_true",
+                        help="also write the eye plot (lane) or the bathtub and training plots (model)")
     arguments = parser.parse_args()
     started = clock.time()
     corner = ngspice.corner()
     vdd = supply()
-    blocks = measure_blocks(corner, vdd)
+    # the model's noise, offset, power-up and clock runs go on beside the block measurements
+    with concurrent.futures.ProcessPoolExecutor(max_workers=BUDGET_WORKERS) as pool:
+        started_budget = margin.start_budget(trims(corner), vdd, pool) if arguments.mode == "model" else None
+        blocks = measure_blocks(corner, vdd)
+        budget = None if started_budget is None else margin.collect_budget(started_budget)
     trim_codes, pulses, weights, phases = blocks["trims"], blocks["pulses"], blocks["weights"], blocks["phases"]
     facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
     note(f"blocks measured in {clock.time() - started:.0f} s")
 
-    cases = logic.ppm_cases() if arguments.mode == "model" else [logic.zero_ppm_case()]
+    cases = [logic.zero_ppm_case()]
+    if arguments.mode == "model":
+        note(f"noise, offsets, power-up and clock path measured by {clock.time() - started:.0f} s")
+        cases = logic.ppm_cases()
+        for case in cases:
+            case.stimulus.update(budget["stimulus"])
     results = {result["name"]: result for result in logic.run_cases(blocks, cases, ngspice.workdir("logic"))}
     note(f"logic run on the model in {clock.time() - started:.0f} s")
     for name, result in results.items():
         note(f"{name}: {result['assumptions'][0]}; expected {result['expected']}, ended {result['actual']}: "
              f"{result['reason']}")
-    note("model: lock times run from reset release with the bias, offset loops and trims already settled")
+    note("model: the cases' lock times run from reset release with the bias, offset loops and trims already settled")
+    if budget is not None:
+        note(f"model: lock_us adds the power-up of the data path's loops, {1e6 * budget['powerup']['settling']:.3f} us "
+             f"with {budget['powerup']['last']} last, to the worst case's lock time")
     for line in next(iter(results.values()))["assumptions"][1:]:
         note(f"model: {line}")
     chosen = logic_codes(results[logic.zero_ppm_case().name])
@@ -697,20 +750,25 @@ def main():
     if arguments.mode == "model":
         locks = [result["lock_us"] for result in results.values()]
         if all(result["passed"] for result in results.values()):
-            print(f"lock_us = {max(locks):.2f}")
+            print(f"lock_us = {max(locks) + 1e6 * budget['powerup']['settling']:.2f}")
         else:
             note("model: lock_us is not printed, because a ppm case did not lock as expected")
     for name, offset in offsets.items():
         print(f"{name}_load_offset_ps = {1e12 * offset:.2f}")
     print(f"slicer_aperture_ps = {1e12 * aperture:.2f}")
+    print(f"sign_lag_ps = {1e12 * blocks['lags']['sign_lag']:.2f}")
     print(f"pulse_splice_error_pct = {100 * facts['splice_error']:.2f}")
     print(f"model_eye_height_mv = {1000 * model_result['height']:.2f}")
     print(f"model_eye_width_ui = {model_result['width']:.4f}")
     if arguments.mode == "model":
+        plots = {"corner": corner, "bathtub": BATHTUB_PLOT, "training": TRAINING_PLOT} if arguments.plot else None
+        margin.report(blocks, results, budget, vdd, ngspice.workdir("margin"), plots,
+                      f"python3 benches/lane.py model --plot, model at {corner}")
+        note(f"model bench done in {clock.time() - started:.0f} s")
         return 0
 
     bits, time, columns = run_lane(chosen, trim_codes, vdd, latency)
-    result, votes, energy = evaluate_lane(bits, time, columns, vdd)
+    result, votes, energy, sampled = evaluate_lane(bits, time, columns, vdd, aperture)
     wave = columns[:, 0] - columns[:, 1]
     checked = bits[SETTLE_BITS:SETTLE_BITS + CHECKED_BITS]
     lane = measure.eye(time, wave, LAUNCH + SETTLE_BITS * UI, UI, checked, earliest, latest)
@@ -723,6 +781,11 @@ def main():
     print(f"energy_pj_bit = {1e12 * energy:.4f}")
     print(f"eye_height_error_pct = {100 * abs(model_result['height'] - lane['height']) / lane['height']:.2f}")
     print(f"vote_balance_pct = {100 * votes['balance']:.2f}")
+    note("isolation latencies " + ", ".join(f"{1e12 * value:.1f}" for value in sampled["latencies"]) + " ps")
+    samples, near, mismatches = sampled["counts"]
+    print(f"cma_samples = {samples}")
+    print(f"cma_near_threshold = {near}")
+    print(f"cma_mismatches = {mismatches}")
     if arguments.plot:
         source = "transistor schematics" + (f", {', '.join(STAND_INS)} behavioural" if STAND_INS else "")
         plot_eye(PLOT, time, wave, LAUNCH + SETTLE_BITS * UI, lane["centre"], CHECKED_BITS,

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A proportional step of one interpolator step with four words of latency dithers about 11 steps (0.35 UI) and leaves 0.10 UI of margin before duty-cycle skew.
      - serious
      - Fractional phase accumulator with a proportional step of 1/8, the same latency in RTL and model, and a duty and quadrature line in the timing budget.
-     - LATENCY is one parameter of lane_logic. The RTL tests measure the loop latency in simulation at LATENCY 3, 4 and 6, and the logic bench reads the parameter from the simulator and prints it (logic.latency_words, model.latency_words) and each locking case's code range over its last 256 words. Pending: model.timing_margin_ui with the RTL CDR in the loop.
+     - LATENCY is one parameter of lane_logic. The RTL tests measure the loop latency in simulation at LATENCY 3, 4 and 6, and the logic bench reads the parameter from the simulator and prints it (logic.latency_words, model.latency_words) and each locking case's code range over its last 256 words. The model bench forms model.timing_margin_ui (row timing_margin) from the sampling positions of every word the RTL drove after lock at −100, 0 and +100 ppm, so the loop's dither, the interpolator's steps and the odd slicer's skew are in the bathtub, and prints the spread of those positions per case.
    * - R7
      - A 12 GHz combiner pole costs 1.6 dB at 8 GHz and takes the strongest code (15, −10) to about 10.9 dB of boost.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Modulus comparators strobed about 1 UI after the data slicer read y near the crossing, which drives every tap to +15.
      - serious
      - The modulus comparators are strobed from the data slicers' clock net through an enable retimed on the opposite phase, with a matching dummy gate in the slicer clock path, and each tap-sign comparator sits behind an isolation stage matched to the tap-to-y delay.
-     - The dummy gate is in both clock paths. Pending: the comparators, the strobe-to-slicer skew check and the model's strobe-lag sweep.
+     - The dummy gate is in both clock paths. The cmp bench prints the skew between the comparator strobe and dck_p in the lane's load at every corner (row strobe_skew) and the isolation stage's latency against the tap-to-s latency, which the model bench measures again and hands to the model's comparators. ``make strobe`` runs the logic on the model at 0 ppm with the strobe and with the tap-sign comparators late by 0 to 80 ps (tools/strobe_lag.py). The lane bench compares every transistor comparator sample with s and the taps at its strobe (row comparator_check).
    * - R9
      - A 10 ns coupling time constant gives PRBS31 baseline wander of 0.34 to 0.45 of the settled level, which PRBS7 hides.
      - serious
      - 500 kΩ bias resistors (0.32 MHz corner), a wander line in both budgets, pulse responses with the coupling tail to at least 1100 UI and a statistical eye on the data's run lengths.
-     - The frontend bench prints the droop across 31 equal bits on transistors (row coupling_droop), and the model and lane benches take each pulse's tail from an AC run to 1152 UI. Pending: the statistical eye and the PRBS31 margins.
+     - The frontend bench prints the droop across 31 equal bits on transistors (row coupling_droop), and the model and lane benches take each pulse's tail from an AC run to 1152 UI. The model bench's statistical eye carries the tails past 1152 UI as one pole each and prints the worst case's margin again with the pulse cut 64 UI after the sampled bit (model.timing_margin_short_pulse_ui, model.wander_margin_change_ui).
    * - R10
      - A snapshot of the interpolator code from a loop that rotates every 1.25 µs at 100 ppm makes the deck sample at an arbitrary phase.
      - serious

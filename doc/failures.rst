@@ -179,3 +179,42 @@ Lane
 
 Edge votes off balance with the model's interpolator code
    The model's 0 ppm search picks the data interpolator code whose edge votes balance best, but over the 256 checked bits of the transistor lane the votes read −14.1% at tt (code 9), +35.9% at ss (code 60) and +4.7% at ff (code 50), where 10% is the aim. Recomputed on the lane's own PRBS7 bits, the model gives +9.3% at tt and +6.2% at ss for the same codes, so the pattern is not the cause. The lane's slicer input crosses zero within 0.5 ps of the model's at tt (mean of 119 crossings, 1.0 ps spread), and the clock offsets that the lane's load adds move by 0.5 ps at most between code 0 and the chosen codes. Timing the slicer aperture against the input's zero crossing in place of the start of its 5 ps step moves it 2 to 3 ps later and predicts −25% at tt, −22% at ss and −19% at ff, which brackets the lane at tt and ff but leaves ss 2 to 3 codes apart. The cause at ss is not found, so the row stays open and the aperture is measured as before.
+
+Adaptation comparators
+----------------------
+
+Lane supply lost past the hundredth node
+   ngspice turns a node past the 100th on an instance line into a parameter reference when it bears a parameter's name. With 108 ports the lane's vdd became {vdd}, so the lane was unpowered and its operating point failed or made no sense. The lane deck's supply node is vdd_lane, and a test checks that no node past the 100th on the lane's instance line bears a parameter's name.
+
+No operating point with the strobe divider
+   The divider on c and cb that picks the strobe's byte left the deck with clocking, deserialiser and comparators without an operating point. The lane deck sets an initial condition on c and cb.
+
+Systematic offset from an ideal reference
+   In the offset bench cmp_mod showed +19 mV on every seed, because s went through 1 kΩ while the reference was ideal, so kickback landed unevenly, and the 31 copies sharing one reference resistor made it worse. Each copy's reference now has its own 1 kΩ source.
+
+Modulus DAC current reference 12% low
+   With a 4-fin lvt input pair the reference amplifier's output device fell into triode and the reference voltage missed its target by 12%. It has a 2-fin rvt pair and a 32-fin slvt follower.
+
+Modulus level kicked during sampling
+   The two modulus comparators moved the DAC level by about 15 mV inside the sampling window. 300 fF on each DAC output holds it within 1.3 mV.
+
+Model and power-up
+------------------
+
+Gain-stage offset loop open at power-up
+   The 16 pF filter capacitors of the gain stage's offset loop went from the filter nodes to ground, so the filter's common mode fell from the supply to about 0.54 V with an 80 µs time constant, and until it got there the loop's preamplifier sat in triode with the loop open. With the mismatch of seed 1 the loop at s settled within 1 mV in 88 µs at tt. The data now passes a 0.4 MHz filter ahead of the preamplifier, the main filter (4 MΩ, 8 pF) sits across the injection pair's gates with no capacitor to ground, and the loads were resized for loop gain at ss. The loop at s settles in 6.3 µs at tt and 18 µs at ss, with a closed-loop corner of 63 kHz at tt, 16 to 20 kHz at ss and 100 to 126 kHz at ff.
+
+Offset-loop preamplifier noise at the slicer
+   The same loop's preamplifier (192 fins, 20 kΩ loads) sat after its filter, so its own noise reached y unfiltered up to about 660 MHz and made 5.8 mV of the 7.3 mV rms at s at tt. With the filter moved after the preamplifier the gain stage's part is 1.6 mV and the total at the reset taps 3.7 mV.
+
+Delay sections' gain servos at a rail under mismatch
+   Each section's replica gain servo compared a 22 mV step through an error amplifier with 4-fin inputs, whose offset is comparable to the step. With the mismatch of ffe seed 1, vctl1 sat at 0.04 V and section 1's stages at a gain of 0.62 each, and across seeds 1 to 10 most seeds had a section at a rail (x3 reached −308 mV at seed 2). The section offset loops, whose amplifiers' mirror outputs went into triode, were left with loop gains of 0.17 to 9 and settled in 7 to 45 µs. The step is now 54 mV, the error amplifier's inputs 32 fins, the offset amplifier's mirror is replaced by 60 kΩ loads and the offset filter resistors are 500 kΩ, so the power-up settles in 11.9 µs at tt and 19.8 µs at ss (seed 1) and 14.4 µs at tt (seed 2), and the delay bench's rows still hold at tt and ss. The servo is still far from holding the section gain under mismatch: with a 54 mV step and about 10 mV of combined offset the error is roughly 35% a stage, the section gains over seeds 1 to 5 at tt span 0.065 to 19, and section 2's control sits at the rail with seed 1. Holding ±5% at 3 sigma needs about 0.1 mV of servo offset, which calls for an offset-cancelled error amplifier and replica, a replica of a whole section, or an open-loop control. The delay bench runs without mismatch, so its rows do not see it. It is not mended.
+
+Power-up against the lock time
+   Before the two fixes above, the data path's loops settled within 1 mV of their operating points 88 µs after the bias current's step at tt, which added to the worst lock time from reset release would have missed the 40 µs of the lock-time row. After them the power-up settles in 11.9 µs at tt, 19.8 µs at ss and 9.8 µs at ff (seed 1), and model.lock_us carries the sum.
+
+Per-device noise totals
+   ngspice 45 with OSDI devices writes per-device noise totals that are wrong (5.5 kV for one device of the gain pair), while the noise sources under each device are right. The noise budget sums the sources.
+
+Long power-up transients
+   A 150 µs transient of the front end lost its step around 30 ns at a 1 ns limit while the combiner load swung over during turn-on, and breakpoints every 50 ps or a pacing source failed at some tap codes. The run is split into a turn-on to 400 ns at a 50 ps limit and the rest from that state at 20 ns. The modulus comparators and their DAC on s made the early runs fail and are left out of the power-up deck, which loads s with their gates alone.

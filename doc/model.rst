@@ -66,22 +66,24 @@ Inputs and where they come from
    * - sampling phase per code
      - the interpolator sweep of every code, the clock offsets in the lane's load, and the slicer's aperture on the lane's own clock edge
    * - noise at s
-     - .noise of the front end at the codes (KLU off), split into the line, input buffer, delay line, combiner and gain, and the slicer's input pair seen through its integration window
+     - .noise of the front end at the codes, KLU off, integrated from 1 kHz to 100 GHz and split by instance into the line, input buffer, delay line, combiner and gain, and the slicer's own part: its input pair's input-referred density at the start of evaluation seen through a rectangular window as long as its integration time (17.6 ps at tt)
    * - offset at s
      - the data-path offset with its loop closed over the ffe bench's seeds, and the slicer's trip point over the slicer bench's seeds, summed in root-sum-square and taken at 3 sigma
    * - power-up
      - transient of the front end, delay line, combiner and gain from the bias current's step until every offset and servo loop is within 1 mV of its final value
    * - clock jitter
-     - the bench clocks' 300 fs rms
+     - the bench clocks' 300 fs rms, with the clock path's own in root-sum-square: each stage from the clock receiver to the gate that drives the slicers, its noise at its output from .noise at the crossing over its slew there
+   * - comparator lags
+     - the isolation stage's latency less the tap-to-s latency, from a step through both paths, averaged over a rising and a falling step
 
 The noise of the Link for the loops is the noise at s with the reset taps, and its offset the same 3-sigma offset, so the CDR's positions carry them.
 
 Power-up
 --------
 
-The sequencer does not wait for the analog loops. The model adds the power-up settling time to the logic's worst lock time of the three ppm cases, and model.lock_us is that sum.
+The power-up run steps the bench's bias current from zero with a 100 ps edge and follows every loop of the front end, delay line, combiner and gain (the data-path offset loop at s, its filter, the sections' delay servos and offset filters) until each stays within 1 mV of its operating point with the bias on. The deck carries the mismatch of the ffe bench's seed 1, because without mismatch the offset loops have nothing to correct. The sequencer does not wait for the analog loops. The model adds the power-up settling time to the logic's worst lock time of the three ppm cases from reset release, and model.lock_us is that sum.
 
 What the model leaves out
 -------------------------
 
-The clock path's own noise (clock buffers, interpolator and CMOS converter) is not added to the bench clocks' 300 fs. Noise in the decisions of the edge slicers and the comparators is the same Gaussian noise at s as in the data slicers. The comparators of the Link read s and the taps without offset or hysteresis, and the lane bench compares the transistor comparators' samples with the same rule. Duty-cycle and quadrature errors enter only through the measured phase per code. The channel's crosstalk, supply noise and the transmitter's own jitter are not modelled.
+The clock path's jitter is the root-sum-square of its stages, as if each passed its edge on unchanged, and its flicker part is counted as random although the CDR tracks it. Noise in the decisions of the edge slicers and the comparators is the same Gaussian noise at s as in the data slicers. The comparators of the Link read s and the taps without offset or hysteresis, although the cmp bench measures 3-sigma offsets of tens of millivolts on the untrimmed comparators, and the lane bench compares the transistor comparators' samples with the same rule. The power-up run uses one mismatch seed. Duty-cycle and quadrature errors enter only through the measured phase per code. The channel's crosstalk, supply noise and the transmitter's own jitter are not modelled.

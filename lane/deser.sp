@@ -1,6 +1,13 @@
 * slicers, dividers and 1:4 deserialisers
 .subckt deser sp sn dck_p dck_n eck_p eck_n d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7
 + clk2g vdd vss
+xphases sp sn dck_p dck_n eck_p eck_n d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7
++ clk2g ab c cb vdd vss deser_phases
+.ends deser
+
+* deserialiser with the divider phases that time the comparator samples
+.subckt deser_phases sp sn dck_p dck_n eck_p eck_n d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7
++ clk2g ab c cb vdd vss
 
 * slicers, even bits on dck_p and odd bits on dck_n, edges half a bit later on eck
 xsde sp sn dck_p de deb vdd vss slicer
@@ -62,4 +69,4 @@ xe5a eo dd ddb e5a vdd vss dlatch
 xe5b e5a cb c e5 vdd vss dlatch
 xe6a ee f fb e6 vdd vss dlatch
 xe7a eo cb c e7 vdd vss dlatch
-.ends deser
+.ends deser_phases

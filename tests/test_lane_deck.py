@@ -75,11 +75,19 @@ def test_every_leaf_of_the_lane_is_a_cell_of_the_configuration(deck):
 
 
 def test_lane_deck_drives_every_control_line_through_an_inverter(deck):
-    for name in lane.TAP_LINES + lane.TRIM_LINES + lane.PI_LINES:
+    for name in lane.TAP_LINES + lane.TRIM_LINES + lane.PI_LINES + lane.MOD_LINES:
         assert re.search(rf"(?m)^xdrv_{name} 0 vddc in_{name} {name} {lane.INVERTER}$", deck)
-    for name in lane.OUTPUTS:
+    for name in lane.OUTPUTS + lane.CMA_OUTPUTS:
         assert re.search(rf"(?m)^xload_{name} 0 vddc {name} ", deck)
-    assert re.search(r"(?m)^vlane vdd 0 ", deck) and re.search(r"(?m)^vctl vddc 0 ", deck)
+    assert re.search(r"(?m)^vlane vdd_lane 0 ", deck) and re.search(r"(?m)^vctl vddc 0 ", deck)
+
+
+def test_no_node_past_the_hundredth_of_the_lane_bears_a_parameter_name(deck):
+    header = (ROOT / "signoff" / "lane.limits.toml").read_text()
+    names = {"vdd", "temp"} | set(re.findall(r"(\w+)\s*=", re.search(r"params = \{([^}]*)\}", header).group(1)))
+    nodes = [line for line in deck.splitlines() if line.startswith("xlane ")][0].split()[1:-1]
+    assert len(nodes) > 100
+    assert not set(nodes[99:]) & names
 
 
 def test_inverter_copy_renames_its_devices_for_ngspice(tmp_path):

@@ -14,14 +14,14 @@ C {ipin.sym} -600 -160 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=vss}
 T {quarter-scale half stage: the drop of a stage load with its bleed, less half the reference step} 460 280 0 0 0.2 0.2 {}
-C {res.sym} 400 340 0 0 {name=Rdummy m=1 value="\{2.25k*rfac\}"}
+C {res.sym} 400 340 0 0 {name=Rdummy m=1 value="\{2.025k*rfac\}"}
 C {lab_pin.sym} 400 310 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 400 370 0 0 {name=l30 lab=rip}
-T {150 ohm twice at about 80 ua gives a 24 mv step, small enough to keep the replica near small signal} 1160 280 0 0 0.2 0.2 {}
-C {res.sym} 1100 340 0 0 {name=Rstep_p m=1 value="\{150*rfac\}"}
+T {375 ohm twice at about 72 ua gives a 54 mv step. A larger step would shrink the servo's offset error further, but the replica's compression at ss would then lift the line gain past its limit} 1160 280 0 0 0.2 0.2 {}
+C {res.sym} 1100 340 0 0 {name=Rstep_p m=1 value="\{375*rfac\}"}
 C {lab_pin.sym} 1100 310 0 0 {name=l31 lab=rip}
 C {lab_pin.sym} 1100 370 0 0 {name=l32 lab=vcm}
-C {res.sym} -300 560 0 0 {name=Rstep_n m=1 value="\{150*rfac\}"}
+C {res.sym} -300 560 0 0 {name=Rstep_n m=1 value="\{375*rfac\}"}
 C {lab_pin.sym} -300 530 0 0 {name=l33 lab=vcm}
 C {lab_pin.sym} -300 590 0 0 {name=l34 lab=rin}
 T {input device and tail at a quarter of a stage, so the level tracks the stage current} 460 500 0 0 0.2 0.2 {}
@@ -64,11 +64,11 @@ C {lab_pin.sym} -280 1190 0 1 {name=l65 lab=rep_s1}
 C {lab_pin.sym} -320 1220 0 0 {name=l66 lab=vctl}
 C {lab_pin.sym} -280 1250 0 1 {name=l67 lab=rep_s2}
 C {lab_pin.sym} -280 1220 0 1 {name=l68 lab=vss}
-T {2.39k, a little under four stage loads, so the replica also covers the offset pair's output conductance on the first stage} 460 1160 0 0 0.2 0.2 {}
-C {res.sym} 400 1220 0 0 {name=Rrep_loadp m=1 value="\{2.39k*rfac\}"}
+T {2.40k puts the line gain at one at tt and ss, with the offset pair's output conductance on the first stage and the replica's compression at the step both counted} 460 1160 0 0 0.2 0.2 {}
+C {res.sym} 400 1220 0 0 {name=Rrep_loadp m=1 value="\{2.40k*rfac\}"}
 C {lab_pin.sym} 400 1190 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 400 1250 0 0 {name=l70 lab=rop}
-C {res.sym} 1100 1220 0 0 {name=Rrep_loadn m=1 value="\{2.39k*rfac\}"}
+C {res.sym} 1100 1220 0 0 {name=Rrep_loadn m=1 value="\{2.40k*rfac\}"}
 C {lab_pin.sym} 1100 1190 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1100 1250 0 0 {name=l72 lab=ron}
 T {4 mohm loads the replica by under 0.1%} 1160 1380 0 0 0.2 0.2 {}
@@ -84,13 +84,13 @@ C {lab_pin.sym} 400 1690 0 0 {name=l86 lab=eb}
 C {res.sym} 1100 1660 0 0 {name=Rsense_b2 m=1 value="\{4meg*rfac\}"}
 C {lab_pin.sym} 1100 1630 0 0 {name=l87 lab=rip}
 C {lab_pin.sym} 1100 1690 0 0 {name=l88 lab=eb}
-T {three gains of about 8 in series: a 20 mv step needs near 500 to hold 0.5% a stage} -240 1820 0 0 0.2 0.2 {}
-C {nfet.sym} -300 1880 0 0 {name=Nerr1_p model=nmos_lvt nfin=4}
+T {three gains of about 8 in series, well over the 200 that the 54 mv step needs to hold 0.5% a stage} -240 1820 0 0 0.2 0.2 {}
+C {nfet.sym} -300 1880 0 0 {name=Nerr1_p model=nmos_lvt nfin=32}
 C {lab_pin.sym} -280 1850 0 1 {name=l89 lab=err1_d}
 C {lab_pin.sym} -320 1880 0 0 {name=l90 lab=eb}
 C {lab_pin.sym} -280 1910 0 1 {name=l91 lab=err1_t}
 C {lab_pin.sym} -280 1880 0 1 {name=l92 lab=vss}
-C {nfet.sym} 400 1880 0 0 {name=Nerr1_n model=nmos_lvt nfin=4}
+C {nfet.sym} 400 1880 0 0 {name=Nerr1_n model=nmos_lvt nfin=32}
 C {lab_pin.sym} 420 1850 0 1 {name=l93 lab=err1_o}
 C {lab_pin.sym} 380 1880 0 0 {name=l94 lab=ea}
 C {lab_pin.sym} 420 1910 0 1 {name=l95 lab=err1_t}
@@ -100,23 +100,24 @@ C {lab_pin.sym} 1120 1850 0 1 {name=l97 lab=err1_t}
 C {lab_pin.sym} 1080 1880 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 1120 1910 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1120 1880 0 1 {name=l100 lab=vss}
-C {pfet.sym} -300 2100 0 0 {name=Nerr1_diode model=pmos_lvt nfin=2}
+T {32-fin inputs and 8-fin loads bring the offset near 9 mv (1 sigma). Larger loads add a systematic gain error at ss, 1.4% a section with 16 fins} -240 2040 0 0 0.2 0.2 {}
+C {pfet.sym} -300 2100 0 0 {name=Nerr1_diode model=pmos_lvt nfin=8}
 C {lab_pin.sym} -280 2130 0 1 {name=l101 lab=err1_d}
 C {lab_pin.sym} -320 2100 0 0 {name=l102 lab=err1_d}
 C {lab_pin.sym} -280 2070 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} -280 2100 0 1 {name=l104 lab=vdd}
-C {pfet.sym} 400 2100 0 0 {name=Nerr1_mirror model=pmos_lvt nfin=2}
+C {pfet.sym} 400 2100 0 0 {name=Nerr1_mirror model=pmos_lvt nfin=8}
 C {lab_pin.sym} 420 2130 0 1 {name=l105 lab=err1_o}
 C {lab_pin.sym} 380 2100 0 0 {name=l106 lab=err1_d}
 C {lab_pin.sym} 420 2070 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 420 2100 0 1 {name=l108 lab=vdd}
-T {slvt inputs, because the first stage output sits near 0.4 v} 1160 2040 0 0 0.2 0.2 {}
-C {nfet.sym} 1100 2100 0 0 {name=Nerr2_p model=nmos_slvt nfin=4}
+T {slvt inputs, because the first stage output sits near 0.45 v. 8 fins halve this stage's share of the offset} 1160 2040 0 0 0.2 0.2 {}
+C {nfet.sym} 1100 2100 0 0 {name=Nerr2_p model=nmos_slvt nfin=8}
 C {lab_pin.sym} 1120 2070 0 1 {name=l109 lab=err2_d}
 C {lab_pin.sym} 1080 2100 0 0 {name=l110 lab=err1_o}
 C {lab_pin.sym} 1120 2130 0 1 {name=l111 lab=err2_t}
 C {lab_pin.sym} 1120 2100 0 1 {name=l112 lab=vss}
-C {nfet.sym} -300 2320 0 0 {name=Nerr2_n model=nmos_slvt nfin=4}
+C {nfet.sym} -300 2320 0 0 {name=Nerr2_n model=nmos_slvt nfin=8}
 C {lab_pin.sym} -280 2290 0 1 {name=l113 lab=err2_o}
 C {lab_pin.sym} -320 2320 0 0 {name=l114 lab=err1_d}
 C {lab_pin.sym} -280 2350 0 1 {name=l115 lab=err2_t}
@@ -181,21 +182,18 @@ C {lab_pin.sym} -280 3170 0 1 {name=l159 lab=off_t}
 C {lab_pin.sym} -320 3200 0 0 {name=l160 lab=vbn}
 C {lab_pin.sym} -280 3230 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} -280 3200 0 1 {name=l162 lab=vss}
-C {pfet.sym} 400 3200 0 0 {name=Noff_diode model=pmos_lvt nfin=2}
-C {lab_pin.sym} 420 3230 0 1 {name=l163 lab=off_d}
-C {lab_pin.sym} 380 3200 0 0 {name=l164 lab=off_d}
-C {lab_pin.sym} 420 3170 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 420 3200 0 1 {name=l166 lab=vdd}
-C {pfet.sym} 1100 3200 0 0 {name=Noff_mirror model=pmos_lvt nfin=2}
-C {lab_pin.sym} 1120 3230 0 1 {name=l167 lab=off_o}
-C {lab_pin.sym} 1080 3200 0 0 {name=l168 lab=off_d}
-C {lab_pin.sym} 1120 3170 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 1120 3200 0 1 {name=l170 lab=vdd}
-T {1 mohm twice with 5 pf puts the filter near 16 khz, about 75 khz closed loop} -240 3360 0 0 0.2 0.2 {}
-C {res.sym} -300 3420 0 0 {name=Rfilter_p m=1 value="\{1meg*rfac\}"}
+T {resistor loads, because a mirror output went into triode under mismatch. 60 kohm at 5 ua gives a gain near 3 and holds the output near 0.42 v, where the offset pair's tail stays in saturation at ss} 460 3140 0 0 0.2 0.2 {}
+C {res.sym} 400 3200 0 0 {name=Roff_load_p m=1 value="\{60k*rfac\}"}
+C {lab_pin.sym} 400 3170 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 400 3230 0 0 {name=l163 lab=off_d}
+C {res.sym} 1100 3200 0 0 {name=Roff_load_n m=1 value="\{60k*rfac\}"}
+C {lab_pin.sym} 1100 3170 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} 1100 3230 0 0 {name=l167 lab=off_o}
+T {500 kohm twice with 5 pf puts the filter near 32 khz, about 85 khz closed loop at tt, well under the line's 0.32 mhz coupling corner} -240 3360 0 0 0.2 0.2 {}
+C {res.sym} -300 3420 0 0 {name=Rfilter_p m=1 value="\{500k*rfac\}"}
 C {lab_pin.sym} -300 3390 0 0 {name=l171 lab=off_o}
 C {lab_pin.sym} -300 3450 0 0 {name=l172 lab=aux_gp}
-C {res.sym} 400 3420 0 0 {name=Rfilter_n m=1 value="\{1meg*rfac\}"}
+C {res.sym} 400 3420 0 0 {name=Rfilter_n m=1 value="\{500k*rfac\}"}
 C {lab_pin.sym} 400 3390 0 0 {name=l173 lab=off_d}
 C {lab_pin.sym} 400 3450 0 0 {name=l174 lab=aux_gn}
 C {capa.sym} 1100 3420 0 0 {name=Cfilter m=1 value="\{5p*cfac\}"}

@@ -5,25 +5,24 @@ V {}
 S {}
 E {}
 T {the offset loop senses the output and pulls current from the inputs, which are the combiner's load, so it corrects the combiner and this stage together} -460 -560 0 0 0.25 0.25 {}
-T {the loop's corner is near 60 kHz (130 kHz at ff), below the 0.32 MHz coupling corner, and the operating point settles it} -460 -530 0 0 0.25 0.25 {}
+T {the loop filter sits at the aux gates, so the preamp's own noise is filtered as well, and both filter caps are floating, so the common mode follows the bias at power-up} -460 -530 0 0 0.25 0.25 {}
 T {950 ohm into about 12 fF of slicer and own load gives 14 GHz} -360 -460 0 0 0.2 0.2 {}
 T {48 fins at 3.7 uA a fin give gm/id near 15, for a gain of 2.5 from a 0.17 V drop} -400 -255 0 0 0.2 0.2 {}
 T {matches Nip} -160 -255 0 0 0.2 0.2 {}
 T {standard tail, 36 fins, 0.36 mA} -280 -115 0 0 0.2 0.2 {}
-T {5 Mohm and 16 pF, a 2 kHz pole before a loop gain near 27} 220 -460 0 0 0.2 0.2 {}
-T {20 kohm at 10 uA puts the preamp outputs near 0.5 V, gain near 7} 580 -460 0 0 0.2 0.2 {}
+T {1 Mohm a side into 0.2 pF across, a 0.4 MHz pole that takes the data out ahead of the preamp and keeps it linear} 220 -460 0 0 0.2 0.2 {}
+T {12 kohm at 10 uA leaves the input pair saturated at ss, gain near 4} 580 -460 0 0 0.2 0.2 {}
 T {192 fins a side, whose 2 mV sigma of offset is what the loop leaves at the output} 540 -255 0 0 0.2 0.2 {}
 T {matches Npp} 780 -255 0 0 0.2 0.2 {}
 T {20 uA tail} 660 -115 0 0 0.2 0.2 {}
 T {aux pair, 48 fins at 3.3 uA a fin} 1020 -255 0 0 0.2 0.2 {}
 T {matches Nap} 1260 -255 0 0 0.2 0.2 {}
 T {standard tail, 32 fins, 0.32 mA drawn from y} 1140 -115 0 0 0.2 0.2 {}
-T {second stage, 12 kohm at 10 uA for a gain near 3, keeps the aux gates near 0.59 V} 580 -760 0 0 0.2 0.2 {}
+T {second stage, 16 kohm at 10 uA for a gain near 4.5, aux gates near 0.54 V} 580 -760 0 0 0.2 0.2 {}
 T {16 fins at 0.6 uA a fin, weak inversion} 540 -555 0 0 0.2 0.2 {}
 T {matches N2p} 780 -555 0 0 0.2 0.2 {}
 T {20 uA tail} 660 -415 0 0 0.2 0.2 {}
-T {holds the aux gates still at the data rate, where the aux pair's gate-drain capacitance would feed y back into y} 1000 -760 0 0 0.2 0.2 {}
-T {matches Cbp} 1240 -690 0 0 0.2 0.2 {}
+T {4 Mohm a side into 8 pF across, a 2.5 kHz pole before a loop gain near 25 (9 at ss), so the corner is near 65 kHz at tt and the cap holds the aux gates still at the data rate} 1000 -760 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -700 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} -700 -320 0 0 {name=p3 lab=outp}
@@ -52,32 +51,29 @@ C {lab_pin.sym} -240 -190 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -280 -160 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} -240 -130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -240 -160 0 1 {name=l16 lab=vss}
-C {res.sym} 200 -450 0 0 {name=Rfp m=1 value="\{5meg*rfac\}"}
+C {res.sym} 200 -450 0 0 {name=Rmp m=1 value="\{1meg*rfac\}"}
 C {lab_pin.sym} 200 -480 0 0 {name=l17 lab=outp}
-C {lab_pin.sym} 200 -420 0 0 {name=l18 lab=fp}
-C {res.sym} 320 -450 0 0 {name=Rfn m=1 value="\{5meg*rfac\}"}
+C {lab_pin.sym} 200 -420 0 0 {name=l18 lab=mp}
+C {res.sym} 320 -450 0 0 {name=Rmn m=1 value="\{1meg*rfac\}"}
 C {lab_pin.sym} 320 -480 0 0 {name=l19 lab=outn}
-C {lab_pin.sym} 320 -420 0 0 {name=l20 lab=fn}
-C {capa.sym} 200 -350 0 0 {name=Cfp m=1 value="\{16p*cfac\}"}
-C {lab_pin.sym} 200 -380 0 0 {name=l21 lab=fp}
-C {lab_pin.sym} 200 -320 0 0 {name=l22 lab=vss}
-C {capa.sym} 320 -350 0 0 {name=Cfn m=1 value="\{16p*cfac\}"}
-C {lab_pin.sym} 320 -380 0 0 {name=l23 lab=fn}
-C {lab_pin.sym} 320 -320 0 0 {name=l24 lab=vss}
-C {res.sym} 560 -450 0 0 {name=Rap m=1 value="\{20k*rfac\}"}
+C {lab_pin.sym} 320 -420 0 0 {name=l20 lab=mn}
+C {capa.sym} 260 -350 0 0 {name=Cm m=1 value="\{0.2p*cfac\}"}
+C {lab_pin.sym} 260 -380 0 0 {name=l21 lab=mp}
+C {lab_pin.sym} 260 -320 0 0 {name=l22 lab=mn}
+C {res.sym} 560 -450 0 0 {name=Rap m=1 value="\{12k*rfac\}"}
 C {lab_pin.sym} 560 -480 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 560 -420 0 0 {name=l26 lab=ap}
-C {res.sym} 680 -450 0 0 {name=Ran m=1 value="\{20k*rfac\}"}
+C {res.sym} 680 -450 0 0 {name=Ran m=1 value="\{12k*rfac\}"}
 C {lab_pin.sym} 680 -480 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 680 -420 0 0 {name=l28 lab=an}
 C {nfet.sym} 560 -300 0 0 {name=Npp model=nmos_lvt nfin=192}
 C {lab_pin.sym} 580 -330 0 1 {name=l29 lab=an}
-C {lab_pin.sym} 540 -300 0 0 {name=l30 lab=fp}
+C {lab_pin.sym} 540 -300 0 0 {name=l30 lab=mp}
 C {lab_pin.sym} 580 -270 0 1 {name=l31 lab=pre}
 C {lab_pin.sym} 580 -300 0 1 {name=l32 lab=vss}
 C {nfet.sym} 800 -300 0 0 {name=Npn model=nmos_lvt nfin=192}
 C {lab_pin.sym} 820 -330 0 1 {name=l33 lab=ap}
-C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=fn}
+C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=mn}
 C {lab_pin.sym} 820 -270 0 1 {name=l35 lab=pre}
 C {lab_pin.sym} 820 -300 0 1 {name=l36 lab=vss}
 C {nfet.sym} 680 -160 0 0 {name=Npt model=nmos_lvt nfin=2}
@@ -87,12 +83,12 @@ C {lab_pin.sym} 700 -130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 700 -160 0 1 {name=l40 lab=vss}
 C {nfet.sym} 1040 -300 0 0 {name=Nap model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1060 -330 0 1 {name=l41 lab=inp}
-C {lab_pin.sym} 1020 -300 0 0 {name=l42 lab=bp}
+C {lab_pin.sym} 1020 -300 0 0 {name=l42 lab=fp}
 C {lab_pin.sym} 1060 -270 0 1 {name=l43 lab=aux}
 C {lab_pin.sym} 1060 -300 0 1 {name=l44 lab=vss}
 C {nfet.sym} 1280 -300 0 0 {name=Nan model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1300 -330 0 1 {name=l45 lab=inn}
-C {lab_pin.sym} 1260 -300 0 0 {name=l46 lab=bn}
+C {lab_pin.sym} 1260 -300 0 0 {name=l46 lab=fn}
 C {lab_pin.sym} 1300 -270 0 1 {name=l47 lab=aux}
 C {lab_pin.sym} 1300 -300 0 1 {name=l48 lab=vss}
 C {nfet.sym} 1160 -160 0 0 {name=Nat model=nmos_lvt nfin=32}
@@ -100,10 +96,10 @@ C {lab_pin.sym} 1180 -190 0 1 {name=l49 lab=aux}
 C {lab_pin.sym} 1140 -160 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 1180 -130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1180 -160 0 1 {name=l52 lab=vss}
-C {res.sym} 560 -750 0 0 {name=R2p m=1 value="\{12k*rfac\}"}
+C {res.sym} 560 -750 0 0 {name=R2p m=1 value="\{16k*rfac\}"}
 C {lab_pin.sym} 560 -780 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 560 -720 0 0 {name=l54 lab=bp}
-C {res.sym} 680 -750 0 0 {name=R2n m=1 value="\{12k*rfac\}"}
+C {res.sym} 680 -750 0 0 {name=R2n m=1 value="\{16k*rfac\}"}
 C {lab_pin.sym} 680 -780 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 680 -720 0 0 {name=l56 lab=bn}
 C {nfet.sym} 560 -600 0 0 {name=N2p model=nmos_lvt nfin=16}
@@ -121,9 +117,12 @@ C {lab_pin.sym} 700 -490 0 1 {name=l65 lab=sec}
 C {lab_pin.sym} 660 -460 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 700 -430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 700 -460 0 1 {name=l68 lab=vss}
-C {capa.sym} 1040 -700 0 0 {name=Cbp m=1 value="\{20f*cfac\}"}
+C {res.sym} 1040 -700 0 0 {name=Rfp m=1 value="\{4meg*rfac\}"}
 C {lab_pin.sym} 1040 -730 0 0 {name=l69 lab=bp}
-C {lab_pin.sym} 1040 -670 0 0 {name=l70 lab=vss}
-C {capa.sym} 1280 -700 0 0 {name=Cbn m=1 value="\{20f*cfac\}"}
+C {lab_pin.sym} 1040 -670 0 0 {name=l70 lab=fp}
+C {res.sym} 1280 -700 0 0 {name=Rfn m=1 value="\{4meg*rfac\}"}
 C {lab_pin.sym} 1280 -730 0 0 {name=l71 lab=bn}
-C {lab_pin.sym} 1280 -670 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1280 -670 0 0 {name=l72 lab=fn}
+C {capa.sym} 1160 -600 0 0 {name=Cf m=1 value="\{8p*cfac\}"}
+C {lab_pin.sym} 1160 -630 0 0 {name=l73 lab=fp}
+C {lab_pin.sym} 1160 -570 0 0 {name=l74 lab=fn}

@@ -1,0 +1,606 @@
+"""Adaptation comparators: offsets over seeds, kickback onto a tap, strobe skew, modulus DAC and
+isolation latency."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import ngspice, slicer  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+SEEDS = tuple(range(1, 31))
+SIGMA_ONE_FIN = 0.020
+RESOLUTION = 0.020
+
+MODULUS_FULL = 0.300
+MODULUS_STEPS = 31
+MODULUS_CODE = 14
+MODULUS_BITS = 5
+
+CLOCK_OHMS = 50
+SOURCE_OHMS = 1000
+EDGE = 10e-12
+
+# s and the isolation outputs sit near these common modes at tt
+S_COMMON_BELOW_SUPPLY = 0.163
+ISOLATED_COMMON_BELOW_SUPPLY = 0.2
+X_COMMON_MODE = 0.52
+
+# offset ramp: one strobe every 250 ps, the input stepping 2 mV after each
+RAMP_PERIOD = 250e-12
+RAMP_HIGH = 62.5e-12
+RAMP_STEP = 0.002
+RAMP_SPAN = 0.060
+RAMP_START = 200e-12
+CONTROL_OFFSET = 0.040
+
+# tap net driven as a delay section drives it, 600 ohm a side
+TAP_OHMS = 600
+KICK_INPUTS = (0.0005, 0.003, 0.020)
+KICK_PERIOD = 1e-9
+KICK_STROBES = 6
+
+LATENCY_STEP = 0.020
+LATENCY_EDGE = 15e-12
+LATENCY_RISE = 300e-12
+LATENCY_FALL = 1300e-12
+LATENCY_STOP = 2300e-12
+
+SKEW_STOP = 9e-9
+SKEW_SETTLE = 1.5e-9
+SAMPLE_LATENCY_MIN = 300e-12
+SAMPLE_LATENCY_MAX = 900e-12
+
+CMA_NAMES = ("cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_d")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurement
+
+def _wave(name, values, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise BenchError(f"{name}: expected a waveform of at least two points")
+    if not np.all(np.isfinite(array)):
+        raise BenchError(f"{name}: holds a value that is not finite")
+    if length is not None and array.size != length:
+        raise BenchError(f"{name}: {array.size} points where {length} were expected")
+    return array
+
+
+def _time(values):
+    time = _wave("time", values)
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("time: not strictly increasing")
+    return time
+
+
+def rising(time, wave, level):
+    """Interpolated times at which a wave rises through the level."""
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def modulus_level(code):
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= MODULUS_STEPS:
+        raise BenchError(f"modulus code {code} is outside 0 to {MODULUS_STEPS}")
+    return code * MODULUS_FULL / MODULUS_STEPS
+
+
+def dac_error(levels):
+    """Worst deviation of the DAC's levels from code * 300 mV / 31, with its code."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (MODULUS_STEPS + 1,) or not np.all(np.isfinite(levels)):
+        raise BenchError(f"expected {MODULUS_STEPS + 1} finite DAC levels")
+    ideal = np.arange(MODULUS_STEPS + 1) * MODULUS_FULL / MODULUS_STEPS
+    errors = levels - ideal
+    worst = int(np.argmax(np.abs(errors)))
+    return float(errors[worst]), worst
+
+
+def ramp_offset(inputs, decisions, threshold):
+    """Input at which decisions on a rising ramp go from low to high, less the intended threshold.
+
+    The flip is taken midway between the two inputs around it; a ramp that never flips, flips
+    back or starts high fails."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions)
+    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
+        raise BenchError("ramp: inputs and decisions must be equal rows")
+    if not np.all(np.isfinite(inputs)) or np.any(np.diff(inputs) <= 0):
+        raise BenchError("ramp: inputs must rise")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise BenchError("ramp: decisions must be 0 or 1")
+    changes = np.nonzero(decisions[:-1] != decisions[1:])[0]
+    if changes.size != 1 or decisions[0] != 0:
+        raise BenchError("ramp: the decisions do not go once from low to high")
+    return float((inputs[changes[0]] + inputs[changes[0] + 1]) / 2 - threshold)
+
+
+def three_sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise BenchError("at least three finite offsets are needed for a spread")
+    return float(3 * np.std(values, ddof=1))
+
+
+def kickback(time, wave, start):
+    """Largest excursion of a tap net from its own median after start."""
+    time = _time(time)
+    wave = _wave("tap", wave, time.size)
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise BenchError("kickback: the waveform ends before the strobes start")
+    return float(np.max(np.abs(wave[window] - np.median(wave[window]))))
+
+
+def step_delay(time, source, response, at, span):
+    """Delay from the source's 50% crossing to the response's, for a step near at.
+
+    Each wave's 50% level lies midway between its values just before the step and at the end of
+    the span, and the response must cross it once in the span."""
+    time = _time(time)
+    source = _wave("source", source, time.size)
+    response = _wave("response", response, time.size)
+    if at - 20e-12 < time[0] or at + span > time[-1]:
+        raise BenchError("step: the waveform does not cover the step and its span")
+    crossings = []
+    for name, wave in (("source", source), ("response", response)):
+        before = float(np.interp(at - 20e-12, time, wave))
+        after = float(np.interp(at + span, time, wave))
+        if abs(after - before) < 1e-4:
+            raise BenchError(f"step: the {name} does not move")
+        half = (before + after) / 2
+        window = (time >= at - 20e-12) & (time <= at + span)
+        shifted = np.sign(after - before) * (wave[window] - half)
+        found = rising(time[window], shifted, 0.0)
+        if found.size != 1:
+            raise BenchError(f"step: the {name} crosses its 50% level {found.size} times")
+        crossings.append(found[0])
+    return float(crossings[1] - crossings[0])
+
+
+def strobe_skew(time, strobe, clock, level, period=PERIOD, every=8):
+    """Strobe minus slicer clock at each strobe's rising crossing, in order.
+
+    The strobe must rise once in every `every` clock periods and never between."""
+    time = _time(time)
+    strobe = _wave("strobe", strobe, time.size)
+    clock = _wave("clock", clock, time.size)
+    strobes = rising(time, strobe, level)
+    clocks = rising(time, clock, level)
+    if strobes.size < 2:
+        raise BenchError("fewer than two strobes")
+    gaps = np.diff(strobes)
+    if np.any(np.abs(gaps - every * period) > period / 4):
+        raise BenchError(f"the strobe does not come once every {every} clock periods")
+    skews = []
+    for edge in strobes:
+        nearest = clocks[np.argmin(np.abs(clocks - edge))] if clocks.size else math.inf
+        if abs(edge - nearest) > period / 4:
+            raise BenchError(f"no slicer clock edge near the strobe at {edge * 1e12:.1f} ps")
+        skews.append(edge - nearest)
+    return np.array(skews)
+
+
+def read_samples(time, clk2g, valid, outputs, strobe, level):
+    """Comparator samples that the logic takes: at every rising clk2g edge with cma_valid high,
+    the seven cma bits, and the strobe edge they belong to (the last one before the clk2g edge,
+    which must lie 300 to 900 ps before it).
+
+    outputs holds one column per name in CMA_NAMES."""
+    time = _time(time)
+    clk2g = _wave("clk2g", clk2g, time.size)
+    valid = _wave("cma_valid", valid, time.size)
+    strobe = _wave("strobe", strobe, time.size)
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 2 or outputs.shape != (time.size, len(CMA_NAMES)) or not np.all(np.isfinite(outputs)):
+        raise BenchError(f"cma outputs: expected {len(CMA_NAMES)} finite columns, one row per time point")
+    edges = rising(time, clk2g, level)
+    strobes = rising(time, strobe, level)
+    instants, bits = [], []
+    for edge in edges:
+        if np.interp(edge, time, valid) <= level:
+            continue
+        earlier = strobes[strobes < edge]
+        if earlier.size == 0:
+            continue
+        gap = edge - earlier[-1]
+        if not SAMPLE_LATENCY_MIN <= gap <= SAMPLE_LATENCY_MAX:
+            raise BenchError(f"a valid sample at {edge * 1e12:.0f} ps lies {gap * 1e12:.0f} ps after its strobe")
+        instants.append(earlier[-1])
+        bits.append([int(np.interp(edge, time, column) > level) for column in outputs.T])
+    if not instants:
+        raise BenchError("no valid comparator sample")
+    return np.array(instants), np.array(bits, dtype=int)
+
+
+def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0, resolution=RESOLUTION):
+    """Each sample's seven decisions against s and the taps at its strobe.
+
+    s is read at strobe + aperture and each tap at strobe + aperture - latency. The expected bits
+    are s > +level, s < -level, tap_k >= 0 and s >= 0. A decision whose input lies within
+    resolution of its threshold is counted apart and not compared. Returns (samples, near,
+    mismatches)."""
+    time = _time(time)
+    s = _wave("s", s, time.size)
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 2 or taps.shape != (time.size, 4) or not np.all(np.isfinite(taps)):
+        raise BenchError("taps: expected four finite columns, one row per time point")
+    instants = np.asarray(instants, dtype=float)
+    bits = np.asarray(bits)
+    if instants.ndim != 1 or bits.shape != (instants.size, len(CMA_NAMES)) or instants.size == 0:
+        raise BenchError("samples: expected one row of seven bits per strobe")
+    if not set(np.unique(bits)) <= {0, 1}:
+        raise BenchError("samples: bits must be 0 or 1")
+    if not 0 <= level <= MODULUS_FULL or not math.isfinite(latency) or latency < 0:
+        raise BenchError("unusable modulus level or latency")
+    if np.any(instants + aperture - latency < time[0]) or np.any(instants + aperture > time[-1]):
+        raise BenchError("a strobe lies outside the waveform")
+
+    near, mismatches = 0, 0
+    for instant, row in zip(instants, bits):
+        value = float(np.interp(instant + aperture, time, s))
+        tap_values = [float(np.interp(instant + aperture - latency, time, column)) for column in taps.T]
+        checks = [(value - level, row[0]), (-value - level, row[1])]
+        checks += [(tap, bit) for tap, bit in zip(tap_values, row[2:6])]
+        checks.append((value, row[6]))
+        for margin, bit in checks:
+            if abs(margin) < resolution:
+                near += 1
+            elif int(margin > 0) != bit:
+                mismatches += 1
+    return int(instants.size), near, mismatches
+
+
+def lag(time, source, delayed, shortest, longest, step=0.1e-12, spacing=1e-12):
+    """Delay of delayed behind source that best lines the two up (correlation after removing each
+    one's mean and scale), searched from shortest to longest in steps, on a grid of the given
+    spacing. A best delay on either end of the search fails."""
+    time = _time(time)
+    source = _wave("source", source, time.size)
+    delayed = _wave("delayed", delayed, time.size)
+    if longest <= shortest or time[-1] - time[0] <= 2 * longest:
+        raise BenchError("lag: the search span does not fit the waveform")
+    grid = np.arange(time[0] + longest, time[-1], spacing)
+    target = np.interp(grid, time, delayed)
+    target = target - target.mean()
+    delays = np.arange(shortest, longest + step / 2, step)
+    scores = []
+    for delay in delays:
+        moved = np.interp(grid - delay, time, source)
+        moved = moved - moved.mean()
+        norm = float(np.sqrt(np.dot(moved, moved) * np.dot(target, target)))
+        scores.append(float(np.dot(target, moved)) / norm if norm > 0 else -math.inf)
+    best = int(np.argmax(scores))
+    if not math.isfinite(scores[best]) or scores[best] <= 0:
+        raise BenchError("lag: the waves do not move together")
+    if best in (0, len(delays) - 1):
+        raise BenchError("lag: the best delay lies on the edge of the search span")
+    return float(delays[best])
+
+
+# decks
+
+def supply():
+    return slicer.supply_voltage(pathlib.Path(ngspice.header().split(maxsplit=1)[1].strip()).read_text())
+
+
+def netlist_text():
+    return pathlib.Path(ngspice.cells().split(maxsplit=1)[1].strip()).read_text()
+
+
+def mismatched(netlist, name, seeds):
+    lines = slicer.subckt_lines(netlist, name)
+    found = slicer.devices(lines)
+    copies = [slicer.with_offsets(lines, f"{name}_m{seed:02d}", slicer.draw_offsets(found, SIGMA_ONE_FIN, seed))
+              for seed in seeds]
+    control = {device: 0.0 for device, _ in found}
+    control["Ninp"], control["Ninn"] = CONTROL_OFFSET, -CONTROL_OFFSET
+    copies.append(slicer.with_offsets(lines, f"{name}_control", control))
+    return "".join(copies)
+
+
+def ramp_clock(count, high=RAMP_HIGH, period=RAMP_PERIOD, start=RAMP_START):
+    points = ["0 0"]
+    for index in range(count):
+        rise = start + index * period
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {{vdd}}", f"{rise + high:.5e} {{vdd}}",
+                   f"{rise + high + EDGE:.5e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def ramp_inputs():
+    return np.arange(-RAMP_SPAN, RAMP_SPAN + RAMP_STEP / 2, RAMP_STEP)
+
+
+def ramp_source(centre, common, side, inputs):
+    """One side of a staircase that moves just after each strobe falls."""
+    levels = [common + side * (centre + value) / 2 for value in inputs]
+    points = [f"0 {levels[0]:.6f}"]
+    for index in range(1, len(levels)):
+        change = RAMP_START + (index - 1) * RAMP_PERIOD + RAMP_HIGH + 2 * EDGE
+        points += [f"{change:.5e} {levels[index - 1]:.6f}", f"{change + EDGE:.5e} {levels[index]:.6f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def offset_deck(netlist, vdd):
+    inputs = ramp_inputs()
+    level = modulus_level(MODULUS_CODE)
+    s_common = vdd - S_COMMON_BELOW_SUPPLY
+    isolated = vdd - ISOLATED_COMMON_BELOW_SUPPLY
+    stop = RAMP_START + inputs.size * RAMP_PERIOD
+    lines = ["comparator offsets over fixed mismatch seeds", ngspice.header().strip(), ngspice.cells().strip(),
+             mismatched(netlist, "cmp_mod", SEEDS), mismatched(netlist, "cmp_sign", SEEDS),
+             "vsup vdds 0 {vdd}", f"vclk clks 0 {ramp_clock(inputs.size)}",
+             f"vmp mps 0 {ramp_source(level, s_common, 1, inputs)}",
+             f"vmn mns 0 {ramp_source(level, s_common, -1, inputs)}",
+             f"vrp refps 0 {s_common + level / 2:.6f}", f"vrn refns 0 {s_common - level / 2:.6f}",
+             f"vsp sps 0 {ramp_source(0.0, isolated, 1, inputs)}",
+             f"vsn sns 0 {ramp_source(0.0, isolated, -1, inputs)}"]
+    vectors = ["v(clks)"]
+    for kind, prefix in (("cmp_mod", "m"), ("cmp_sign", "s")):
+        for tag in [f"{seed:02d}" for seed in SEEDS] + ["control"]:
+            name = f"{kind}_m{tag}" if tag != "control" else f"{kind}_control"
+            node = f"{prefix}{tag}"
+            lines += [f"rclk_{node} clks clk_{node} {CLOCK_OHMS}",
+                      f"rinp_{node} {prefix}ps inp_{node} {SOURCE_OHMS}",
+                      f"rinn_{node} {prefix}ns inn_{node} {SOURCE_OHMS}"]
+            reference = ""
+            if kind == "cmp_mod":
+                # each reference sees its own source like the DAC's, as s does, because kickback
+                # into unequal impedances shifted the threshold by 19 mV
+                lines += [f"rrp_{node} refps refp_{node} {SOURCE_OHMS}", f"rrn_{node} refns refn_{node} {SOURCE_OHMS}"]
+                lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in ("refp", "refn")]
+                reference = f"refp_{node} refn_{node} "
+            lines.append(f"x_{node} inp_{node} inn_{node} {reference}clk_{node} outp_{node} outn_{node} vdds 0 {name}")
+            lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in ("inp", "inn", "clk", "outp", "outn")]
+            lines.append(f"Nld_{node} ld_{node} outp_{node} 0 0 nmos_lvt l=20n nfin=2")
+            lines.append(f"cwld_{node} ld_{node} 0 {{wire_c}}")
+            vectors += [f"v(outp_{node})", f"v(outn_{node})"]
+    lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata offsets.txt " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", inputs, vectors
+
+
+def offsets(netlist, vdd):
+    text, inputs, vectors = offset_deck(netlist, vdd)
+    folder = ngspice.workdir("offsets")
+    ngspice.run(text, folder, "offsets")
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "offsets.txt", len(vectors)))
+    reads = RAMP_START + np.arange(inputs.size) * RAMP_PERIOD + RAMP_PERIOD - 20e-12
+    found = {"cmp_mod": [], "cmp_sign": []}
+    for index, vector in enumerate(vectors[1::2]):
+        node = vector[7:-1]
+        outp, outn = columns[:, 1 + 2 * index], columns[:, 2 + 2 * index]
+        decisions = (np.interp(reads, time, outp) - np.interp(reads, time, outn) > vdd / 2).astype(int)
+        kind = "cmp_mod" if node.startswith("m") else "cmp_sign"
+        if node.endswith("control"):
+            if not np.all(decisions):
+                raise BenchError(f"the {kind} control ignored its pair offset, so delvtrand is not applied")
+            continue
+        found[kind].append(ramp_offset(inputs, decisions, 0.0))
+    return found
+
+
+def dac_deck(vdd):
+    lines = ["modulus DAC at every code", ngspice.header().strip(), ngspice.cells().strip(),
+             "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
+             "vclk clk 0 0"]
+    lines += [f"vmod{bit} mod{bit} 0 dc 0" for bit in range(MODULUS_BITS)]
+    lines.append("xdac mod0 mod1 mod2 mod3 mod4 refp refn vbn vdd 0 mod_dac")
+    lines += ["vsp sp 0 {vdd - 0.163}", "vsn sn 0 {vdd - 0.163}",
+              "xhi sp sn refp refn clk hi hib vdd 0 cmp_mod", "xlo sn sp refp refn clk lo lob vdd 0 cmp_mod"]
+    lines.append(".control")
+    for code in range(MODULUS_STEPS + 1):
+        lines += [f"alter vmod{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(MODULUS_BITS)]
+        lines += ["op", f"let dac_level_{code} = v(refp) - v(refn)", f"print dac_level_{code}",
+                  f"let dac_current_{code} = -i(vdd)", f"print dac_current_{code}",
+                  f"let dac_common_{code} = (v(refp) + v(refn)) / 2", f"print dac_common_{code}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_levels(vdd):
+    found = ngspice.measures(ngspice.run(dac_deck(vdd), ngspice.workdir("dac"), "dac"))
+    names = [f"dac_level_{code}" for code in range(MODULUS_STEPS + 1)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the DAC deck printed no {', '.join(missing[:3])}")
+    commons = [found.get(f"dac_common_{code}", math.nan) for code in range(MODULUS_STEPS + 1)]
+    print(f"DAC supply current {1e6 * found.get(f'dac_current_{MODULUS_CODE}', math.nan):.1f} uA "
+          f"at code {MODULUS_CODE}, bias cell included", file=sys.stderr)
+    return np.array([found[name] for name in names]), np.array(commons)
+
+
+def strobe_clock(count, start, period=KICK_PERIOD, high=UI):
+    return ramp_clock(count, high=high, period=period, start=start)
+
+
+def kick_deck(vdd):
+    start = 300e-12
+    stop = start + KICK_STROBES * KICK_PERIOD
+    lines = ["kickback onto a tap through its isolation stage", ngspice.header().strip(), ngspice.cells().strip(),
+             "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
+             f"vclk clks 0 {strobe_clock(KICK_STROBES, start)}"]
+    vectors = []
+    for index, value in enumerate(KICK_INPUTS):
+        tag = f"k{index}"
+        lines += [f"vxp_{tag} sxp_{tag} 0 {X_COMMON_MODE + value / 2:.6f}",
+                  f"vxn_{tag} sxn_{tag} 0 {X_COMMON_MODE - value / 2:.6f}",
+                  f"rxp_{tag} sxp_{tag} xp_{tag} {TAP_OHMS}", f"rxn_{tag} sxn_{tag} xn_{tag} {TAP_OHMS}",
+                  f"rclk_{tag} clks clk_{tag} {CLOCK_OHMS}",
+                  f"xiso_{tag} xp_{tag} xn_{tag} ip_{tag} in_{tag} vbn vdd 0 cmp_iso",
+                  f"xcmp_{tag} ip_{tag} in_{tag} clk_{tag} outp_{tag} outn_{tag} vdd 0 cmp_sign"]
+        lines += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}" for net in ("xp", "xn", "ip", "in", "clk", "outp", "outn")]
+        vectors += [f"v(xp_{tag})", f"v(xn_{tag})", f"v(outp_{tag})", f"v(outn_{tag})"]
+    lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata kick.txt " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors, start
+
+
+def kicks(vdd):
+    text, vectors, start = kick_deck(vdd)
+    folder = ngspice.workdir("kick")
+    ngspice.run(text, folder, "kick")
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "kick.txt", len(vectors)))
+    differential, common = [], []
+    reads = start + np.arange(KICK_STROBES) * KICK_PERIOD + KICK_PERIOD / 2
+    for index in range(len(KICK_INPUTS)):
+        plus, minus, outp, outn = (columns[:, 4 * index + offset] for offset in range(4))
+        # every input is positive, so a comparator that fired decides high after each strobe
+        if np.any(np.interp(reads, time, outp) - np.interp(reads, time, outn) < vdd / 2):
+            raise BenchError(f"the comparator at {1000 * KICK_INPUTS[index]:.1f} mV did not decide high at every strobe")
+        differential.append(kickback(time, plus - minus, start - 50e-12))
+        common.append(kickback(time, (plus + minus) / 2, start - 50e-12))
+    return differential, common
+
+
+def latency_deck(vdd):
+    from benches import lane
+    lines = ["isolation stage and tap-to-s latency", ngspice.header().strip(), ngspice.cells().strip(),
+             ngspice.levels("combiner").strip(),
+             "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
+             lane.controls(lane.tap_lines([15, 0, 0, 0]), vdd).strip()]
+    points = [(0.0, -LATENCY_STEP / 2), (LATENCY_RISE, -LATENCY_STEP / 2),
+              (LATENCY_RISE + LATENCY_EDGE, LATENCY_STEP / 2), (LATENCY_FALL, LATENCY_STEP / 2),
+              (LATENCY_FALL + LATENCY_EDGE, -LATENCY_STEP / 2)]
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{t:.5e} {X_COMMON_MODE + sign * v:.6f}" for t, v in points)
+        lines += [f"vx0{side} sx0{side} 0 pwl({text})", f"rx0{side} sx0{side} x0{side} {TAP_OHMS}"]
+    for tap in range(1, 4):
+        lines += [f"vx{tap}p x{tap}p 0 {X_COMMON_MODE}", f"vx{tap}n x{tap}n 0 {X_COMMON_MODE}"]
+    lines += ["xcomb x0p x0n x1p x1n x2p x2n x3p x3n " + " ".join(lane.TAP_LINES) + " yp yn vbn vdd 0 combiner",
+              "xgain yp yn sp sn vbn vdd 0 gain", "vref refp 0 {vdd - 0.163}", "vrefn refn 0 {vdd - 0.163}"]
+    lines += [f"xslicer{index} sp sn 0 slicer{index}p slicer{index}n vdd 0 slicer" for index in range(4)]
+    lines += ["xhi sp sn refp refn 0 hi hib vdd 0 cmp_mod", "xlo sn sp refp refn 0 lo lob vdd 0 cmp_mod",
+              "xiso x0p x0n ip in vbn vdd 0 cmp_iso", "xsign ip in 0 sx sxb vdd 0 cmp_sign"]
+    lines += [f"cw_{net} {net} 0 {{wire_c}}" for net in ("x0p", "x0n", "yp", "yn", "sp", "sn", "ip", "in")]
+    vectors = ["v(x0p)-v(x0n)", "v(sp)-v(sn)", "v(ip)-v(in)"]
+    lines += [f".tran 0.5p {LATENCY_STOP:.5e} 0 1p", ".control", "run", "wrdata latency.txt " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def latencies(vdd):
+    text, vectors = latency_deck(vdd)
+    folder = ngspice.workdir("latency")
+    ngspice.run(text, folder, "latency")
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "latency.txt", len(vectors)))
+    found = []
+    for at in (LATENCY_RISE, LATENCY_FALL):
+        span = LATENCY_FALL - LATENCY_RISE - 50e-12
+        to_s = step_delay(time, columns[:, 0], columns[:, 1], at, span)
+        to_isolated = step_delay(time, columns[:, 0], columns[:, 2], at, span)
+        found.append((to_s, to_isolated))
+    return found
+
+
+def skew_deck(vdd, folder):
+    from benches import lane
+    lines = lane.interpolator_lines(0, 16)
+    lines.update({f"mod{bit}": (MODULUS_CODE >> bit) & 1 for bit in range(MODULUS_BITS)})
+    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *lane.PI_LINES, "dck_p", "dck_n", "eck_p", "eck_n", "enable",
+             "strobe", "pid_p", "pid_n", "vbn", "vdd", "0"]
+    outputs = list(CMA_NAMES) + ["cma_valid"]
+    body = ("* strobe and slicer clock in the lane's load\n" + lane.library({"clocking", "deser"})
+            + ngspice.levels("comparators") + lane.inverter(folder)
+            + lane.clocks_deck(SKEW_STOP, 0.0) + lane.clock_hold("", vdd) + f".ic v(c)={vdd} v(cb)=0\n"
+            + lane.bias_deck() + f"vdd vdd 0 {vdd}\n" + lane.drivers(lines, vdd)
+            + "xbias ibias vbn vcm_in vdd 0 bias\n"
+            # s steps through levels on both sides of +R and -R, one level per strobe
+            + "vsd sd 0 pwl(0 0.2 2.3n 0.2 2.32n -0.2 3.3n -0.2 3.32n 0.1 4.3n 0.1 4.32n -0.1 5.3n -0.1"
+            + " 5.32n 0.03 6.3n 0.03 6.32n -0.03 7.3n -0.03 7.32n 0.25)\n"
+            + f"bsp sp_source 0 v={vdd - S_COMMON_BELOW_SUPPLY}+v(sd)/2\n"
+            + f"bsn sn_source 0 v={vdd - S_COMMON_BELOW_SUPPLY}-v(sd)/2\n"
+            + "rsp sp_source sp 950\nrsn sn_source sn 950\n"
+            + "".join(f"vx{tap}p x{tap}p 0 {X_COMMON_MODE + sign * 0.02}\nvx{tap}n x{tap}n 0 {X_COMMON_MODE - sign * 0.02}\n"
+                      for tap, sign in enumerate((1, -1, -1, 1)))
+            + "xclocking " + " ".join(ports) + " clocking_strobed\n"
+            + "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(lane.OUTPUTS) + " ab c cb vdd 0 deser_phases\n"
+            + "xcmp sp sn x0p x0n x1p x1n x2p x2n x3p x3n mod0 mod1 mod2 mod3 mod4 strobe ab c cb d0 enable "
+            + " ".join(outputs) + " vbn vdd 0 comparators\n"
+            + lane.loads(lane.OUTPUTS + outputs)
+            + lane.wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n", "strobe", "enable",
+                          "ab", "c", "cb"]))
+    names = ["dck_p", "strobe", "clk2g", "cma_valid", *CMA_NAMES, "v(sp)-v(sn)", "v(xcmp.refp)-v(xcmp.refn)"]
+    vectors = [name if name.startswith("v(") else f"v({name})" for name in names]
+    return body, vectors
+
+
+def skew_and_function(vdd):
+    from benches import lane
+    folder = ngspice.workdir("skew")
+    body, vectors = skew_deck(vdd, folder)
+    lane.transient(lambda tran: body + ".control\n" + tran + "wrdata skew.txt " + " ".join(vectors)
+                   + "\n.endc\n.end\n", SKEW_STOP, folder, "skew")
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "skew.txt", len(vectors)))
+    settled = time >= SKEW_SETTLE
+    time, columns = time[settled], columns[settled]
+    skews = strobe_skew(time, columns[:, 1], columns[:, 0], vdd / 2)
+    instants, bits = read_samples(time, columns[:, 2], columns[:, 3], columns[:, 4:11], columns[:, 1], vdd / 2)
+    taps = np.tile(np.array([0.04, -0.04, -0.04, 0.04]), (time.size, 1))
+    result = compare_samples(instants, bits, time, columns[:, 11], taps, modulus_level(MODULUS_CODE), 0.0)
+    level = columns[:, 12]
+    print(f"DAC level under the strobes {1000 * level.min():.2f} to {1000 * level.max():.2f} mV", file=sys.stderr)
+    return skews, result
+
+
+def main():
+    vdd = supply()
+    netlist = netlist_text()
+
+    levels, commons = dac_levels(vdd)
+    error, code = dac_error(levels)
+    for index, (value, common) in enumerate(zip(levels, commons)):
+        print(f"code {index:2d}: {1000 * value:7.2f} mV, common mode {1000 * common:.1f} mV", file=sys.stderr)
+
+    found = offsets(netlist, vdd)
+    for kind, values in found.items():
+        print(f"{kind}: mean offset {1000 * np.mean(values):+.2f} mV over {len(values)} seeds", file=sys.stderr)
+
+    differential, common = kicks(vdd)
+    for value, kick, shared in zip(KICK_INPUTS, differential, common):
+        print(f"kickback at {1000 * value:.1f} mV: {1000 * kick:.3f} mV differential, {1000 * shared:.3f} mV common",
+              file=sys.stderr)
+
+    steps = latencies(vdd)
+    for (to_s, to_isolated), name in zip(steps, ("rising", "falling")):
+        print(f"{name} step: x to s {1e12 * to_s:.2f} ps, x to isolated tap {1e12 * to_isolated:.2f} ps",
+              file=sys.stderr)
+    worst_latency = max((isolated - to_s for to_s, isolated in steps), key=abs)
+
+    skews, (samples, near, mismatches) = skew_and_function(vdd)
+    print(f"strobe minus dck_p: {', '.join(f'{1e12 * value:.2f}' for value in skews)} ps", file=sys.stderr)
+
+    print(f"mod_offset_3sigma_mv = {1000 * three_sigma(found['cmp_mod']):.2f}")
+    print(f"sign_offset_3sigma_mv = {1000 * three_sigma(found['cmp_sign']):.2f}")
+    print(f"seeds = {len(found['cmp_mod'])}")
+    print(f"kickback_mv = {1000 * max(differential):.3f}")
+    print(f"strobe_skew_ps = {1e12 * float(np.max(np.abs(skews))):.2f}")
+    print(f"dac_worst_error_mv = {1000 * error:.2f}")
+    print(f"dac_worst_code = {code}")
+    print(f"iso_latency_ps = {1e12 * float(np.mean([isolated for _, isolated in steps])):.2f}")
+    print(f"iso_latency_error_ps = {1e12 * worst_latency:.2f}")
+    print(f"function_samples = {samples}")
+    print(f"function_near_threshold = {near}")
+    print(f"function_mismatches = {mismatches}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, slicer.BenchError, ngspice.SimulationError, OSError, ValueError) as error:
+        print(f"cmp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,299 @@
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from benches import cmp, lane
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LEVEL = cmp.modulus_level(14)
+
+
+def load(name):
+    return np.loadtxt(CASES / name, ndmin=2)
+
+
+# modulus DAC
+
+def test_dac_worst_error_and_its_code():
+    error, code = cmp.dac_error(load("cmp_dac_levels.txt")[:, 1])
+    assert error == pytest.approx(-0.003, abs=1e-6) and code == 20
+
+
+def test_dac_worst_error_keeps_its_sign_in_the_other_order():
+    error, code = cmp.dac_error(load("cmp_dac_levels_swapped.txt")[:, 1])
+    assert error == pytest.approx(0.003, abs=1e-6) and code == 20
+
+
+def test_dac_at_twice_the_step_is_far_off():
+    error, code = cmp.dac_error(2 * load("cmp_dac_levels.txt")[:, 1])
+    assert error == pytest.approx(0.300, abs=0.005) and code == 31
+
+
+def test_dac_short_table_fails():
+    with pytest.raises(cmp.BenchError):
+        cmp.dac_error(load("cmp_dac_levels_short.txt")[:, 1])
+
+
+def test_dac_garbled_table_fails():
+    with pytest.raises(ValueError):
+        load("cmp_dac_levels_garbled.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.dac_error(np.append(load("cmp_dac_levels.txt")[:31, 1], np.nan))
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.5])
+def test_modulus_code_out_of_range_fails(code):
+    with pytest.raises(cmp.BenchError):
+        cmp.modulus_level(code)
+
+
+def test_modulus_level_of_code_31_is_300_mv():
+    assert cmp.modulus_level(31) == pytest.approx(0.300)
+    assert cmp.modulus_level(14) == pytest.approx(0.13548, abs=1e-5)
+
+
+# offsets
+
+def test_ramp_offset_is_midway_between_the_inputs_around_the_flip():
+    table = load("cmp_ramp.txt")
+    assert cmp.ramp_offset(table[:, 0], table[:, 1].astype(int), 0.0) == pytest.approx(0.005, abs=1e-9)
+    assert cmp.ramp_offset(table[:, 0], table[:, 1].astype(int), 0.002) == pytest.approx(0.003, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["cmp_ramp_flips_back.txt", "cmp_ramp_starts_high.txt"])
+def test_ramp_that_flips_back_or_starts_high_fails(name):
+    table = load(name)
+    with pytest.raises(cmp.BenchError):
+        cmp.ramp_offset(table[:, 0], table[:, 1].astype(int), 0.0)
+
+
+def test_ramp_with_inverted_decisions_fails():
+    table = load("cmp_ramp.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.ramp_offset(table[:, 0], 1 - table[:, 1].astype(int), 0.0)
+
+
+def test_ramp_with_missing_decisions_fails():
+    table = load("cmp_ramp.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.ramp_offset(table[:, 0], table[:-1, 1].astype(int), 0.0)
+
+
+def test_three_sigma_of_a_known_spread():
+    values = np.array([-0.01, 0.0, 0.01])
+    assert cmp.three_sigma(values) == pytest.approx(0.03)
+    assert cmp.three_sigma(2 * values) == pytest.approx(0.06)
+    with pytest.raises(cmp.BenchError):
+        cmp.three_sigma([0.01, np.nan, 0.0])
+
+
+# kickback
+
+@pytest.mark.parametrize("name", ["cmp_kick.txt", "cmp_kick_swapped.txt"])
+def test_kickback_takes_the_larger_excursion_of_either_sign(name):
+    table = load(name)
+    assert cmp.kickback(table[:, 0], table[:, 1], 100e-12) == pytest.approx(0.0015, abs=1e-7)
+
+
+def test_kickback_before_the_second_kick_sees_only_the_first():
+    table = load("cmp_kick.txt")
+    assert cmp.kickback(table[:, 0], table[:, 1], 1000e-12) == pytest.approx(0.0008, abs=1e-7)
+
+
+def test_kickback_of_a_short_or_garbled_wave_fails():
+    table = load("cmp_kick.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.kickback(table[:, 0], table[:-1, 1], 100e-12)
+    wave = table[:, 1].copy()
+    wave[10] = np.nan
+    with pytest.raises(cmp.BenchError):
+        cmp.kickback(table[:, 0], wave, 100e-12)
+
+
+# latency
+
+def test_step_delay_of_a_falling_response():
+    table = load("cmp_step.txt")
+    assert cmp.step_delay(table[:, 0], table[:, 1], table[:, 2], 100e-12, 200e-12) == pytest.approx(17e-12, abs=0.05e-12)
+
+
+def test_step_delay_runs_the_other_way_when_source_and_response_swap():
+    table = load("cmp_step.txt")
+    assert cmp.step_delay(table[:, 0], table[:, 2], table[:, 1], 100e-12, 200e-12) == pytest.approx(-17e-12, abs=0.05e-12)
+
+
+def test_step_delay_of_a_ringing_response_fails():
+    table = load("cmp_step_ringing.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.step_delay(table[:, 0], table[:, 1], table[:, 2], 100e-12, 200e-12)
+
+
+def test_step_delay_of_a_flat_or_short_response_fails():
+    table = load("cmp_step.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.step_delay(table[:, 0], table[:, 1], np.full(table.shape[0], 0.5), 100e-12, 200e-12)
+    with pytest.raises(cmp.BenchError):
+        cmp.step_delay(table[:, 0], table[:, 1], table[:, 2], 100e-12, 400e-12)
+
+
+def test_lag_of_a_tap_behind_its_isolation_stage():
+    table = load("cmp_lag.txt")
+    assert cmp.lag(table[:, 0], table[:, 1], table[:, 2], 0.0, 60e-12) == pytest.approx(17e-12, abs=0.3e-12)
+
+
+def test_lag_the_wrong_way_round_finds_no_delay_inside_the_span():
+    table = load("cmp_lag.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.lag(table[:, 0], table[:, 2], table[:, 1], 0.0, 60e-12)
+
+
+def test_lag_of_an_inverted_copy_fails():
+    table = load("cmp_lag.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.lag(table[:, 0], table[:, 1], 1.0 - table[:, 2], 0.0, 60e-12)
+
+
+# strobe skew
+
+def test_strobe_skew_of_a_late_strobe():
+    table = load("cmp_clocks.txt")
+    skews = cmp.strobe_skew(table[:, 0], table[:, 1], table[:, 2], 0.35)
+    assert skews.size == 4
+    assert skews == pytest.approx(np.full(4, 1.2e-12), abs=0.02e-12)
+
+
+def test_strobe_skew_of_an_early_strobe_is_negative():
+    table = load("cmp_clocks.txt")
+    shifted = np.interp(table[:, 0] + 2.4e-12, table[:, 0], table[:, 1])
+    skews = cmp.strobe_skew(table[:, 0], shifted, table[:, 2], 0.35)
+    assert skews == pytest.approx(np.full(4, -1.2e-12), abs=0.05e-12)
+
+
+def test_strobe_every_fourth_clock_fails():
+    table = load("cmp_clocks_every4.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.strobe_skew(table[:, 0], table[:, 1], table[:, 2], 0.35)
+
+
+def test_strobe_without_a_clock_fails():
+    table = load("cmp_clocks.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.strobe_skew(table[:, 0], table[:, 1], np.zeros(table.shape[0]), 0.35)
+
+
+# comparator samples
+
+def samples(name="cmp_samples.txt"):
+    table = load(name)
+    time = table[:, 0]
+    instants, bits = cmp.read_samples(time, table[:, 1], table[:, 2], table[:, 3:10], table[:, 10], 0.35)
+    return instants, bits, time, table[:, 11], table[:, 12:16]
+
+
+def test_samples_are_read_at_the_clk2g_edge_with_their_strobe():
+    instants, bits, *_ = samples()
+    assert instants == pytest.approx(200e-12 + 1e-9 * np.arange(4), abs=1e-12)
+    assert bits.tolist() == [[1, 0, 1, 0, 1, 1, 1], [0, 1, 1, 0, 1, 0, 0], [1, 0, 1, 0, 1, 1, 1],
+                             [0, 0, 1, 0, 1, 0, 1]]
+
+
+def test_samples_match_s_and_the_taps_taken_with_the_latency():
+    instants, bits, time, s, taps = samples()
+    assert cmp.compare_samples(instants, bits, time, s, taps, LEVEL, 17e-12) == (4, 6, 0)
+
+
+def test_swapped_hi_and_lo_mismatch():
+    instants, bits, time, s, taps = samples()
+    swapped = bits[:, [1, 0, 2, 3, 4, 5, 6]]
+    assert cmp.compare_samples(instants, swapped, time, s, taps, LEVEL, 17e-12) == (4, 6, 5)
+
+
+def test_s_of_the_wrong_sign_mismatches():
+    instants, bits, time, s, taps = samples()
+    assert cmp.compare_samples(instants, bits, time, -s, taps, LEVEL, 17e-12)[2] == 8
+
+
+def test_twice_the_modulus_level_mismatches():
+    instants, bits, time, s, taps = samples()
+    assert cmp.compare_samples(instants, bits, time, s, taps, 2 * LEVEL, 17e-12) == (4, 5, 3)
+
+
+def test_taps_read_without_the_latency_mismatch():
+    instants, bits, time, s, taps = samples()
+    assert cmp.compare_samples(instants, bits, time, s, taps, LEVEL, 0.0) == (4, 6, 4)
+
+
+def test_garbled_samples_fail():
+    with pytest.raises(cmp.BenchError):
+        samples("cmp_samples_garbled.txt")
+
+
+def test_a_strobe_too_close_to_its_clk2g_edge_fails():
+    with pytest.raises(cmp.BenchError, match="after its strobe"):
+        samples("cmp_samples_late_strobe.txt")
+
+
+def test_samples_with_a_missing_output_fail():
+    table = load("cmp_samples.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.read_samples(table[:, 0], table[:, 1], table[:, 2], table[:, 3:9], table[:, 10], 0.35)
+
+
+def test_samples_with_a_missing_tap_fail():
+    instants, bits, time, s, taps = samples()
+    with pytest.raises(cmp.BenchError):
+        cmp.compare_samples(instants, bits, time, s, taps[:, :3], LEVEL, 17e-12)
+
+
+def test_no_valid_sample_fails():
+    table = load("cmp_samples.txt")
+    with pytest.raises(cmp.BenchError, match="no valid"):
+        cmp.read_samples(table[:, 0], table[:, 1], np.zeros(table.shape[0]), table[:, 3:10], table[:, 10], 0.35)
+
+
+# decks
+
+def test_offset_deck_mismatches_every_device_of_every_copy(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist = (ROOT / "build" / "netlist" / "cmp_mod.spice")
+    sign = (ROOT / "build" / "netlist" / "cmp_sign.spice")
+    if not netlist.is_file() or not sign.is_file():
+        pytest.fail("run make netlist first")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist.read_text() + sign.read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    text, inputs, vectors = cmp.offset_deck(cells.read_text(), 0.7)
+    assert inputs[0] == pytest.approx(-cmp.RAMP_SPAN) and inputs[-1] == pytest.approx(cmp.RAMP_SPAN)
+    copies = re.findall(r"(?m)^\.subckt (cmp_(?:mod|sign)_\w+)", text)
+    assert len(copies) == 2 * (len(cmp.SEEDS) + 1)
+    devices = [line for line in text.splitlines() if line[:1] == "N" and "nfin=" in line and "l=20n" in line
+               and not line.startswith("Nld_")]
+    assert devices and all("delvtrand=" in line for line in devices)
+    # each reference pair sees its own source resistance, as the input pair does
+    assert re.search(rf"(?m)^rrp_m01 refps refp_m01 {cmp.SOURCE_OHMS}$", text)
+
+
+def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    deck = lane.lane_deck({"taps": [12, 0, 0, 0], "data_code": 0, "edge_code": 16}, [3, 3, 3], 0.7,
+                          lane.lane_bits(), 25e-9, tmp_path)
+    assert str(ROOT / "build" / "lane" / "comparators.sp") in deck
+    assert re.search(r"(?m)^\.ic v\(xlane\.c\)=0\.7 v\(xlane\.cb\)=0$", deck)
+    code = sum(1 << bit for bit in range(5) if re.search(rf"(?m)^vin_mod{bit} in_mod{bit} 0 dc 0\.0$", deck))
+    assert code == lane.logic.RESET_MODULUS
+    instance = [line for line in deck.splitlines() if line.startswith("xlane ")][0].split()
+    level = (ROOT / "lane" / "rx_lane.sp").read_text()
+    ports = " ".join(line[1:] if line.startswith("+") else line
+                     for line in level.split("\n\n")[0].splitlines()).split()[2:]
+    assert len(instance) - 2 == len(ports)
+    assert instance[1 + ports.index("mod0")] == "mod0" and instance[1 + ports.index("cma_valid")] == "cma_valid"
