@@ -67,6 +67,12 @@ Ports
    * - pie_therm0 to pie_therm15, pie_quad0 to pie_quad3
      - in
      - edge interpolator, at the data code plus 16 modulo 64
+   * - mod0 to mod4
+     - in
+     - modulus level R = code × 300 mV / 31, differential at s
+   * - cma_hi, cma_lo, cma_sx0 to cma_sx3, cma_d, cma_valid
+     - out
+     - comparator samples of UI 0 of every other byte, valid in the clk2g cycle of their own byte
    * - d0 to d7, e0 to e7
      - out
      - data and edge bits at 2 GHz, bit 0 earliest
@@ -74,7 +80,41 @@ Ports
      - out
      - recovered 2 GHz clock
 
-The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The comparator outputs of the adaptation (cma_hi, cma_lo, cma_sx, cma_d, cma_valid) and the modulus level input are not built on transistors yet.
+The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC (300 fF on each output), and each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (cmp bench, schematic)
+     - tt
+     - ss
+     - ff
+   * - cmp_mod offset, 3 sigma over 30 seeds (mV)
+     - 48.7
+     - 48.0
+     - 49.1
+   * - cmp_sign offset, 3 sigma over 30 seeds (mV)
+     - 28.0
+     - 28.0
+     - 28.0
+   * - kickback on a tap through the isolation stage (mV)
+     - 0.024
+     - 0.011
+     - 0.050
+   * - strobe against dck_p in the lane's load (ps)
+     - 0.25
+     - 0.53
+     - 0.20
+   * - worst modulus level against code × 300 mV / 31 (mV)
+     - +1.2
+     - −21.7
+     - +23.4
+   * - isolation stage's latency less the tap-to-s latency (ps)
+     - +3.5
+     - +5.3
+     - −14.5
+
+The figures come from ``signoff sim signoff/lane.toml cmp`` at each corner on 2026-12-21. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.8 ps rising and 28.0 ps falling delays at once.
 
 Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt, and a servo holds the section's DC gain at one through the degeneration at every code. The committed codes are 3 at tt, 0 at ss and 7 at ff for all three sections. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 
@@ -170,7 +210,58 @@ With every wire load doubled (0.3 fF) the slow corner's eye reads 130.1 mVppd an
 
 The lock time runs from the release of reset with the bias, the offset loops and the trims already settled, and the model assumes a data-path offset of +15 mV and 3 mV rms of noise at the slicer input. The eye at tt in doc/plots/eye_tt.png comes from a lane run of 2026-12-20, before the delay trim was reworked, and has not been drawn again.
 
+Timing margin and jitter (model)
+--------------------------------
+
+The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of ``signoff run signoff/lane.toml`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+   * - timing margin at an estimated 1e-12, worst ppm case (UI)
+     - 0.374
+     - 0.338
+     - 0.000
+   * - timing margin, 0 ppm case (UI)
+     - 0.374
+     - 0.370
+     - 0.323
+   * - statistical eye height at s at 1e-12, worst case (mVppd)
+     - 100.3
+     - 110.7
+     - 26.7
+   * - noise at s, rms (mV)
+     - 4.45
+     - 5.08
+     - 5.47
+   * - static offset assumed at s, 3 sigma (mV)
+     - 18.6
+     - 19.3
+     - 18.7
+   * - clock jitter assumed, rms (fs)
+     - 434
+     - 728
+     - 370
+   * - power-up of the data path's loops, mismatch seed 1 (µs)
+     - 11.9
+     - 19.8
+     - 9.8
+   * - lock time with the power-up, worst ppm case (µs)
+     - 21.1
+     - 30.6
+     - 20.6
+   * - sinusoidal jitter tolerated at 10 MHz (UIpp)
+     - 0.30
+     - 0.30
+     - 0.20
+
+The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 664 and 216 fs) in root-sum-square. The offset is the data path's (2.8, 3.3 and 2.8 mV sigma over 10 seeds) and the slicer's (5.5 to 5.6 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.006 UI at tt and 0.003 UI at ss. At ff the ±100 ppm cases close because the tap codes that the logic dithers through after lock include sets whose eye at s is nearly shut, and the rate is averaged over every set in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on 2026-12-21 with the same cells.
+
 Not yet available
 -----------------
 
-The adaptation comparators are not transistors yet, and the model's statistical eye is not built, so the timing margin at an estimated 1e-12 and the jitter tolerance are not stated. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance at tt and ss on the logic's interpolator code, and the open items are listed in signoff/pending.
+The timing margin is not met at ff, and the jitter tolerance reaches 0.3 UIpp at tt and ss only. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code. The model's comparators have no offset, while the untrimmed comparators on transistors have 3-sigma offsets of 28 and 49 mV. The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.

@@ -50,6 +50,41 @@ Jitter tolerance
 
 The logic is run from reset at 0 ppm with sinusoidal jitter of 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.0 UIpp at 10 MHz, in rising order. An amplitude is tolerated when the lane locks, the PRBS31 checker counts no error after lock, and the bathtub formed from that run's positions has a margin above zero. The tolerance printed is the largest amplitude below the first that is not tolerated.
 
+Comparator lags
+---------------
+
+``make strobe`` runs the logic on the model at 0 ppm with the modulus strobe, and then the tap-sign comparators, late by each of 0 to 80 ps (tools/strobe_lag.py). On the blocks of a model bench run at tt on 2026-12-21, made before the gain stage's offset loop was reworked, it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lag (ps)
+     - modulus strobe late
+     - tap-sign comparators late
+   * - 0
+     - locked, taps 9, −4, 4, −2
+     - locked, taps 9, −4, 4, −2
+   * - 10
+     - locked, taps 9, −1, 1, −1
+     - locked, taps 9, −3, 3, −2
+   * - 20
+     - locked, taps 11, 1, 0, −1
+     - locked, taps 9, −4, 3, −2
+   * - 30
+     - locked, taps 11, 1, 0, −1
+     - CMA time-out
+   * - 45
+     - locked with 87 PRBS31 errors after lock
+     - CMA time-out
+   * - 62.5
+     - locked with 226 PRBS31 errors after lock
+     - CMA time-out
+   * - 80
+     - locked, taps 10, −4, −2, −1
+     - CMA time-out
+
+A late strobe moves the taps from the first 10 ps and breaks the data from about 45 ps, and late tap signs stall the adaptation from about 30 ps. The strobe sits within 0.6 ps of dck_p and the isolation stages within 15 ps of the tap-to-s latency (datasheet, section Ports), and the model bench hands the measured isolation lag to the model's comparators.
+
 Inputs and where they come from
 -------------------------------
 
@@ -82,6 +117,11 @@ Power-up
 --------
 
 The power-up run steps the bench's bias current from zero with a 100 ps edge and follows every loop of the front end, delay line, combiner and gain (the data-path offset loop at s, its filter, the sections' delay servos and offset filters) until each stays within 1 mV of its operating point with the bias on. The deck carries the mismatch of the ffe bench's seed 1, because without mismatch the offset loops have nothing to correct. The sequencer does not wait for the analog loops. The model adds the power-up settling time to the logic's worst lock time of the three ppm cases from reset release, and model.lock_us is that sum.
+
+Figures
+-------
+
+The timing margin, eye height, noise, offset, jitter, power-up and lock time at each corner are in the datasheet (section Timing margin and jitter).
 
 What the model leaves out
 -------------------------

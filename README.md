@@ -8,6 +8,7 @@ padp/padn -> rx_term -> inbuf -+------------------------------- x0 --+
                                                                                                       +-> edge slicers (eck_p, eck_n) -+-> deser -> e[7:0], clk2g
 cki/ckq 8 GHz -> ckbuf -> pi (data) -> cml2cmos -> ckgate -> dck_p/dck_n
                        -> pi (edge, data code + 16) -> cml2cmos -> ckgate -> eck_p/eck_n
+x0..x3 -> cmp_iso -> cmp_sign, s -> cmp_mod against +R and -R from mod_dac, strobed from dck_p once in 16 UI -> cma_* at clk2g
 ```
 
 ## Results
@@ -21,7 +22,7 @@ Figures come from the transistor schematics with estimated wire loads and juncti
 | eye width at the combiner output (UI) | 0.40 or more at ss | 0.871 | 0.829 | 0.862 | lane |
 | model eye height against the transistors (%) | 20 or less | 3.30 | 5.48 | 2.79 | lane, model and transistors |
 | receiver energy (pJ/bit) | 1.8 or less at tt | 0.937 | 0.850 | 1.040 | lane |
-| lock time from reset, worst of −100, 0 and +100 ppm (µs) | 40 or less | 13.85 | 10.78 | 10.78 | model, with the RTL in Icarus |
+| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.1 | 30.6 | 20.6 | model, with the RTL in Icarus and the power-up on transistors |
 | logic bench cases failed / run | 0 / 6 or more | 0 / 9 | | | logic, RTL on the model at tt |
 | output bits unknown after reset | 0 | 0 | | | logic, Icarus |
 | boost at 8 GHz, strongest code (dB) | 12 or more | 14.0 | 14.9 | 13.7 | ffe |
@@ -30,7 +31,9 @@ Figures come from the transistor schematics with estimated wire loads and juncti
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
 | interpolator INL (ps) | 4 or less, stretch | 1.69 | 2.47 | 2.33 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
-| timing margin at an estimated 1e-12 | 0.15 UI or more | not built | | | model |
+| timing margin at an estimated 1e-12, worst ppm case (UI) | 0.15 or more | 0.374 | 0.338 | 0.000 | model, RTL positions and dither |
+| random clock jitter the margin assumes (fs rms) | 300 or more | 434 | 728 | 370 | model, bench clocks and clock path |
+| sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.30 | 0.30 | 0.20 | model |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
 
@@ -40,6 +43,7 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 |---|---|
 | `make lane` | runs the lane at the typical corner: block measurements, the logic in Icarus adapting the taps and locking the CDR on the model at 0 ppm, then PRBS7 through the transmitter, channel and pads into the transistor lane on the codes the logic found |
 | `make test` | synthesis of the logic (`make rtl`), the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
+| `make crossed`, `make strobe` | longer sweeps outside CI: the delay and equaliser benches at the crossed corners, and the model's adaptation with the comparators late by 0 to 80 ps |
 
 `.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. The machine needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
 
@@ -50,12 +54,12 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, one a folder |
-| lane/ | hand-written SPICE levels (delay_line, combiner, clocking, deser, rx_lane), the per-corner trim table, and behavioural stand-ins that no transistor deck includes |
+| lane/ | hand-written SPICE levels (delay_line, combiner, clocking, deser, comparators, rx_lane), the per-corner trim table, and behavioural stand-ins that no transistor deck includes |
 | channel/ | the board channel: parameters, the ladder generator and the generated netlist |
 | rtl/ | the logic in SystemVerilog: gearbox, cma, cdr, prbs, regs, seq and the top lane_logic |
 | benches/ | the benches of the sign-off configuration, with their measurement code, the cocotb test of the logic and its reset test |
-| model/ | the Python model: pulse superposition, the lane as the logic sees it word by word, the first-cut loops kept as references, eye |
-| tools/ | the netlisting pass that adds wire loads and junction areas |
+| model/ | the Python model: pulse superposition, the lane as the logic sees it word by word, the statistical eye and bathtub, the first-cut loops kept as references |
+| tools/ | the netlisting pass that adds wire loads and junction areas, and the scripts of the longer sweeps |
 | signoff/ | the sign-off configuration, the project's copy of the locked limits, and the open items |
-| doc/ | datasheet, design review, design failures, plots |
+| doc/ | datasheet, logic and model references, design review, design failures, crossed corners, plots |
 | tests/ | pytest tests, with inputs written here in tests/cases and the planted faults in tests/faults |
