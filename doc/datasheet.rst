@@ -160,7 +160,7 @@ After reset the sequencer loads the trims and the modulus level from the registe
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane on 64 settling bits and 256 checked PRBS7 bits with the codes the logic ended on. The model bench runs the logic at −100, 0 and +100 ppm and prints the worst lock time. The codes below are those the logic found, and the figures those the benches printed in a whole `signoff run signoff/lane.toml` on 2026-12-21. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the codes the logic ended on. The codes below are those the logic found, and the figures those the lane bench printed in ``signoff run signoff/lane.toml`` on 2026-12-21. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -170,45 +170,43 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - ss
      - ff
    * - tap codes (0 to 3), logic on the model
-     - 9, −3, 3, −2
-     - 14, −6, 6, −3
      - 9, −4, 4, −2
+     - 13, −6, 6, −4
+     - 9, −5, 4, −2
    * - data interpolator code, logic on the model
      - 9
-     - 60
-     - 50
+     - 59
+     - 49
    * - PRBS7 bit errors / bits compared, transistors
      - 0 / 256
      - 0 / 256
      - 0 / 256
    * - eye height at the combiner output (mVppd), transistors
-     - 113.8
-     - 127.5
-     - 110.2
+     - 104.2
+     - 119.2
+     - 113.6
    * - eye width (UI), transistors
-     - 0.871
-     - 0.829
-     - 0.862
-   * - eye height (mVppd), model
-     - 117.6
-     - 120.5
-     - 113.3
+     - 0.832
+     - 0.803
+     - 0.831
+   * - model eye height against the transistors (%)
+     - 7.91
+     - 6.66
+     - 7.56
    * - receiver energy (pJ/bit), transistors
-     - 0.937
-     - 0.850
-     - 1.040
-   * - worst lock time of the three ppm cases (µs), model
-     - 13.85
-     - 10.78
-     - 10.78
+     - 0.985
+     - 0.885
+     - 1.099
+   * - comparator decisions compared / near a threshold / wrong, transistors
+     - 112 / 63 / 4
+     - 117 / 51 / 7
+     - 110 / 58 / 0
    * - edge vote balance in the lane (%), transistors
-     - −42.2
-     - 25.0
-     - 0.0
+     - −59.4
+     - 29.7
+     - 3.1
 
-With every wire load doubled (0.3 fF) the slow corner's eye reads 130.1 mVppd and 0.814 UI in the same run.
-
-The lock time runs from the release of reset with the bias, the offset loops and the trims already settled, and the model assumes a data-path offset of +15 mV and 3 mV rms of noise at the slicer input. The eye at tt in doc/plots/eye_tt.png comes from a lane run of 2026-12-20, before the delay trim was reworked, and has not been drawn again.
+Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. The wrong decisions at tt and ss are all modulus comparators that stayed low with s 21 to 32 mV above R. The eye at tt in doc/plots/eye_tt.png comes from a lane run of 2026-12-20, before the delay trim was reworked and the comparators were added, and has not been drawn again.
 
 Timing margin and jitter (model)
 --------------------------------
@@ -264,4 +262,4 @@ The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 664
 Not yet available
 -----------------
 
-The timing margin is not met at ff, and the jitter tolerance reaches 0.3 UIpp at tt and ss only. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code. The model's comparators have no offset, while the untrimmed comparators on transistors have 3-sigma offsets of 28 and 49 mV. The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.
+The timing margin is not met at ff, and the jitter tolerance reaches 0.3 UIpp at tt and ss only. The modulus comparators decide about 30 mV above R in the lane at tt and ss. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code. The model's comparators have no offset, while the untrimmed comparators on transistors have 3-sigma offsets of 28 and 49 mV. The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.

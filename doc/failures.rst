@@ -198,6 +198,9 @@ Modulus DAC current reference 12% low
 Modulus level kicked during sampling
    The two modulus comparators moved the DAC level by about 15 mV inside the sampling window. 300 fF on each DAC output holds it within 1.3 mV.
 
+Modulus comparators decide above R in the lane
+   In the lane runs of the sign-off at tt and ss, the modulus comparators stayed low on 4 and 7 samples whose s lay 21 to 32 mV above R (135.5 mV at code 14), while the tap-sign comparators and the data bit agreed on every sample and ff had no wrong decision. The cmp bench steps s 65 mV or more past R and does not see it. The cause has not been traced between the two input pairs' gain at the lane's common modes, the DAC level under the lane's load and kickback from the data slicers. It is not mended, and comparator_check stands on the pending list.
+
 Model and power-up
 ------------------
 
@@ -218,3 +221,6 @@ Per-device noise totals
 
 Long power-up transients
    A 150 µs transient of the front end lost its step around 30 ns at a 1 ns limit while the combiner load swung over during turn-on, and breakpoints every 50 ps or a pacing source failed at some tap codes. The run is split into a turn-on to 400 ns at a 50 ps limit and the rest from that state at 20 ns. The modulus comparators and their DAC on s made the early runs fail and are left out of the power-up deck, which loads s with their gates alone.
+
+Timing margin closed at ff by the taps' dither
+   At ff the bathtub at 1e-12 closes in the −100 and +100 ppm cases (0.323 UI at 0 ppm), because the rate is averaged over every set of tap codes that the logic held after lock in proportion to its words, and at ff the sign-sign dither spreads over about eight sets, and in a model run at ff with the earlier delay servo some of those sets summed 85 mV of ISI against a main cursor of 118 mV at s. It is not mended.

@@ -18,16 +18,17 @@ Figures come from the transistor schematics with estimated wire loads and juncti
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
-| eye height at the combiner output (mVppd) | 60 or more at ss | 113.8 | 127.5 | 110.2 | lane |
-| eye width at the combiner output (UI) | 0.40 or more at ss | 0.871 | 0.829 | 0.862 | lane |
-| model eye height against the transistors (%) | 20 or less | 3.30 | 5.48 | 2.79 | lane, model and transistors |
-| receiver energy (pJ/bit) | 1.8 or less at tt | 0.937 | 0.850 | 1.040 | lane |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 104.2 | 119.2 | 113.6 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.832 | 0.803 | 0.831 | lane |
+| model eye height against the transistors (%) | 20 or less | 7.91 | 6.66 | 7.56 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.985 | 0.885 | 1.099 | lane |
+| comparator decisions wrong / compared | 0 | 4 / 112 | 7 / 117 | 0 / 110 | lane |
 | lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.1 | 30.6 | 20.6 | model, with the RTL in Icarus and the power-up on transistors |
 | logic bench cases failed / run | 0 / 6 or more | 0 / 9 | | | logic, RTL on the model at tt |
 | output bits unknown after reset | 0 | 0 | | | logic, Icarus |
-| boost at 8 GHz, strongest code (dB) | 12 or more | 14.0 | 14.9 | 13.7 | ffe |
-| boost at 8 GHz, flattest code (dB) | 0 or less | −0.68 | −0.30 | −1.28 | ffe |
-| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.7 to 64.4 | 59.5 to 64.9 | 59.7 to 64.2 | delay |
+| boost at 8 GHz, strongest code (dB) | 12 or more | 14.0 | 15.0 | 13.7 | ffe |
+| boost at 8 GHz, flattest code (dB) | 0 or less | −0.58 | −0.25 | −1.12 | ffe |
+| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.7 to 64.4 | 59.5 to 64.9 | 59.8 to 64.1 | delay |
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
 | interpolator INL (ps) | 4 or less, stretch | 1.69 | 2.47 | 2.33 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
