@@ -195,6 +195,9 @@ Systematic offset from an ideal reference
 Modulus DAC current reference 12% low
    With a 4-fin lvt input pair the reference amplifier's output device fell into triode and the reference voltage missed its target by 12%. It has a 2-fin rvt pair and a 32-fin slvt follower.
 
+Interpolator bench without the strobe's latch
+   The clocking level gained a dlatch for the strobe's enable, and the pi bench's cell list did not carry dlatch, so the bench stopped on an unknown subcircuit in the sign-off run. The list now holds it, and the bench reads 1.72 ps of INL at tt.
+
 Modulus level kicked during sampling
    The two modulus comparators moved the DAC level by about 15 mV inside the sampling window. 300 fF on each DAC output holds it within 1.3 mV.
 

@@ -30,7 +30,7 @@ Figures come from the transistor schematics with estimated wire loads and juncti
 | boost at 8 GHz, flattest code (dB) | 0 or less | −0.58 | −0.25 | −1.12 | ffe |
 | delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.7 to 64.4 | 59.5 to 64.9 | 59.8 to 64.1 | delay |
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
-| interpolator INL (ps) | 4 or less, stretch | 1.69 | 2.47 | 2.33 | pi |
+| interpolator INL (ps) | 4 or less, stretch | 1.72 | | | pi, `signoff sim` at tt only |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
 | timing margin at an estimated 1e-12, worst ppm case (UI) | 0.15 or more | 0.374 | 0.338 | 0.000 | model, RTL positions and dither |
 | random clock jitter the margin assumes (fs rms) | 300 or more | 434 | 728 | 370 | model, bench clocks and clock path |
