@@ -66,14 +66,10 @@ class BenchError(RuntimeError):
 # measurement
 
 def _wave(name, values, length=None):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < 2:
-        raise BenchError(f"{name}: expected a waveform of at least two points")
-    if not np.all(np.isfinite(array)):
-        raise BenchError(f"{name}: holds a value that is not finite")
-    if length is not None and array.size != length:
-        raise BenchError(f"{name}: {array.size} points where {length} were expected")
-    return array
+    try:
+        return slicer._series(name, values, length)
+    except slicer.BenchError as error:
+        raise BenchError(str(error)) from error
 
 
 def _time(values):
