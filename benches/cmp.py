@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice, slicer  # noqa: E402
+from benches import measure, ngspice, slicer  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -81,10 +81,10 @@ def _time(values):
 
 def rising(time, wave, level):
     """Interpolated times at which a wave rises through the level."""
-    below = wave < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return measure.rising_edges(time, wave, level)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
 
 
 def modulus_level(code):
