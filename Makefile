@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed strobe
+.PHONY: all netlist lane test pytest signoff plots clean crossed trims strobe
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -39,8 +39,9 @@ rtl: $(RTL)
 	TMPDIR=/tmp TERM=dumb yosys -q -l build/rtl/synth.log -p '$(SYNTH)'
 	@awk '/ cells$$/ { print "lane_logic cells:", $$1; found = 1 } END { exit !found }' build/rtl/stat.txt
 
+# the nominal wire load alone, where signoff sim would also run the doubled one
 lane: netlist
-	signoff sim signoff/lane.toml lane --corner tt
+	signoff sim signoff/lane.toml lane --corner tt --at wire_c=1.5e-16
 
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
@@ -52,6 +53,10 @@ test: rtl pytest signoff
 
 crossed: netlist
 	$(PYTHON) tools/crossed.py
+
+# every trim code of the delay bench at the locked corners, which CI leaves out
+trims: netlist
+	$(PYTHON) tools/crossed.py --locked
 
 # the model's sweep of comparator lags on the blocks of a model bench run at tt
 strobe: netlist

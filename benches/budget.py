@@ -848,7 +848,20 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
     return {"settling": value, "last": name, "loops": times}
 
 
+def powerup_bench():
+    """The power-up run alone, as the powerup bench, at the reset tap codes."""
+    corner = ngspice.corner()
+    result = powerup(lane.trims(corner), list(logic.RESET_TAPS), lane.supply())
+    for name, value in result["loops"].items():
+        print(f"{name} settles in {value * 1e6:.3f} us", file=sys.stderr)
+    print(f"settling_us = {result['settling'] * 1e6:.4f}")
+    print(f"last loop {result['last']}, mismatch seed {POWERUP_SEED}", file=sys.stderr)
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["powerup"]:
+        return powerup_bench()
     corner = ngspice.corner()
     vdd = lane.supply()
     trim_codes = lane.trims(corner)
@@ -885,6 +898,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report((sys.argv[1:2] or ["budget"])[0])
     try:
         sys.exit(main())
     except (BudgetError, ffe.BenchError, lane.BenchError, slicer.BenchError, ngspice.SimulationError,

@@ -135,4 +135,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("channel")
     sys.exit(main())

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Delay bench: the three trimmed sections with their servos, driven from a stand-in for the input buffer."""
+import os
 import pathlib
 import sys
 import tomllib
@@ -494,6 +495,17 @@ def run_code(code, taps=CODE_SETS["strongest"], name=None):
     return delays, held, gains
 
 
+def timed_codes(committed):
+    """Trim codes the latch probe runs: the committed ones and both ends, or all eight where
+    DELAY_CODES is every (the make target that records the whole table)."""
+    choice = os.environ.get("DELAY_CODES", "")
+    if choice == "every":
+        return list(range(8))
+    if choice:
+        raise ValueError(f"DELAY_CODES is {choice!r}, where only 'every' or nothing is known")
+    return sorted({0, 7, *committed})
+
+
 def sweep(trim_codes=range(8)):
     """Delay of each section at every trim code, the same code on all three, at both tap code sets."""
     for code in trim_codes:
@@ -510,6 +522,7 @@ def main(argv):
     if argv[1:]:
         raise SystemExit("usage: delay.py [sweep]")
     codes = trims(corner)
+    chosen = timed_codes(codes)
     figures, failures = {}, []
 
     # delays at both tap code sets; a crossed corner can leave the committed codes too slow to
@@ -544,9 +557,9 @@ def main(argv):
     figures["noise_x1_mv"] = worst(noise, "max") * 1e3
     figures["supply_ma"] = run_supply(codes, strongest) * 1e3
 
-    # every code, with the latch probe
+    # committed codes and both ends with the latch probe, or every code
     table, stuck, probe = [], [], []
-    for code in range(8):
+    for code in chosen:
         delays, held, gains = run_code(code)
         for k, (delay, value, gain) in enumerate(zip(delays, held, gains), start=1):
             if np.isfinite(delay):
@@ -556,23 +569,24 @@ def main(argv):
         probe += gains
         stuck += [f"section {k + 1} at code {code}" for k in latched(held, gains)]
         table.append([delay * 1e12 for delay in delays])
-
-    # a long code can leave too few crossings on x2 or x3 to time, so the steps are read over
-    # the codes up to the first one that has no delay
-    measured = 0
-    while measured < len(table) and all(np.isfinite(table[measured])):
-        measured += 1
     if stuck:
         failures.append("a stage latches or stops following its input: " + ", ".join(stuck))
-    elif measured < 2:
-        failures.append("fewer than two codes have a delay for every section")
-    else:
-        figures["code_step_max_ps"], figures["code_span_ps"] = code_steps(table[:measured])
-        figures["codes_timed"] = measured
-        try:
-            figures["code_step_window_ps"] = window_step(table[:measured], 0.9 * UI * 1e12, 1.1 * UI * 1e12)
-        except MeasureError as error:
-            failures.append(str(error))
+
+    # steps need the whole table; a long code can leave too few crossings on x2 or x3 to time,
+    # so they are read over the codes up to the first one that has no delay
+    if chosen == list(range(8)) and not stuck:
+        measured = 0
+        while measured < len(table) and all(np.isfinite(table[measured])):
+            measured += 1
+        if measured < 2:
+            failures.append("fewer than two codes have a delay for every section")
+        else:
+            figures["code_step_max_ps"], figures["code_span_ps"] = code_steps(table[:measured])
+            figures["codes_timed"] = measured
+            try:
+                figures["code_step_window_ps"] = window_step(table[:measured], 0.9 * UI * 1e12, 1.1 * UI * 1e12)
+            except MeasureError as error:
+                failures.append(str(error))
     read = [gain for gain in probe if np.isfinite(gain)]
     if read:
         figures["code_gain_60mv_min"] = worst(read, "min")
@@ -586,6 +600,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("delay")
     try:
         sys.exit(main(sys.argv))
     except (ngspice.SimulationError, MeasureError, OSError, ValueError) as error:

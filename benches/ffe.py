@@ -593,4 +593,6 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("ffe")
     sys.exit(main())

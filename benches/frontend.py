@@ -343,4 +343,6 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("frontend")
     sys.exit(main())

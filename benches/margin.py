@@ -12,6 +12,7 @@ SHORT_SPAN_UI = 64
 BATHTUB_SPAN = 0.75 * UI
 SJ_FREQUENCY = 10e6
 SJ_AMPLITUDES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
+SJ_START = 0.3
 WORD_NS = logic.WORD * UI * 1e9
 TAP_NAMES = ("tap0", "tap1", "tap2", "tap3")
 BENCH_JITTER = 300e-15
@@ -65,23 +66,37 @@ def sj_case(amplitude, noise, offset):
                                 "sj_hz": SJ_FREQUENCY, "noise": noise, "offset": offset})
 
 
-def sj_tolerance(blocks, budget, folder, amplitudes=SJ_AMPLITUDES):
-    """The largest amplitude of the list, in UIpp at 10 MHz, below which every amplitude ran
-    locked with no PRBS31 error and an open bathtub. Amplitudes are run in rising order until
-    the first one that fails."""
+def sj_tolerance(blocks, budget, folder, amplitudes=SJ_AMPLITUDES, start=SJ_START):
+    """The largest amplitude of the list, in UIpp at 10 MHz, that ran locked with no PRBS31 error
+    and an open bathtub. The search starts at the stretch row's amplitude and rises until the
+    first failure, or falls until the first pass, so it takes every amplitude below a passing one
+    to pass as well."""
+    ordered = sorted(amplitudes)
+    if start not in ordered:
+        raise MarginError(f"the starting amplitude {start} UIpp is not among {ordered}")
     records = []
-    passed = 0.0
-    for amplitude in sorted(amplitudes):
+
+    def attempt(amplitude):
         case = sj_case(amplitude, budget.noise, budget.offset)
         result = logic.run_cases(blocks, [case], pathlib.Path(folder))[0]
         found = case_margin(blocks, result, budget) if result["passed"] else None
         ok = tolerated(result, found)
         records.append({"amplitude": amplitude, "passed": ok, "reason": result["reason"],
                         "margin_ui": None if found is None else found["margin_ui"]})
-        if not ok:
-            break
-        passed = amplitude
-    return passed, records
+        return ok
+
+    index = ordered.index(start)
+    if attempt(start):
+        passed = start
+        for amplitude in ordered[index + 1:]:
+            if not attempt(amplitude):
+                break
+            passed = amplitude
+        return passed, records
+    for amplitude in reversed(ordered[:index]):
+        if attempt(amplitude):
+            return amplitude, records
+    return 0.0, records
 
 
 def plot_bathtub(path, found, corner, source):

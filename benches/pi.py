@@ -388,6 +388,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("pi")
     try:
         main()
     except (MeasurementError, ngspice.SimulationError, OSError) as error:

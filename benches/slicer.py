@@ -580,6 +580,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("slicer")
     try:
         if sys.argv[1:2] == ["deser"]:
             sys.exit(deser_main(sys.argv[2] if len(sys.argv) > 2 else "tt"))

@@ -353,10 +353,14 @@ def test_garbled_code_tables_fail(table):
 
 # the bench fails on a latched stage
 
-def fake_runs(monkeypatch, held):
+def fake_runs(monkeypatch, held, every=True):
     levels = np.array(sorted(delay.LEVELS_MV)) * 1e-3
     curve = 0.3 * np.tanh(levels / 0.3)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    if every:
+        monkeypatch.setenv("DELAY_CODES", "every")
+    else:
+        monkeypatch.delenv("DELAY_CODES", raising=False)
     monkeypatch.setattr(delay, "trims", lambda corner: (3, 3, 3))
     monkeypatch.setattr(delay, "run_prbs", lambda codes, taps, name="": ([62e-12, 63e-12, 61e-12], ""))
     monkeypatch.setattr(delay, "run_levels", lambda codes, taps, name="": [levels, curve, curve, curve])
@@ -373,6 +377,37 @@ def test_bench_passes_without_a_latch(monkeypatch, capsys):
     assert "latched_codes = 0" in out
     assert "code_step_max_ps = 4" in out
     assert "code_gain_60mv_min = 0.98" in out and "code_gain_60mv_max = 1.07" in out
+
+
+def test_ci_runs_the_committed_codes_and_both_ends(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.001, -0.001], every=False)
+    run = []
+    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+        run.append(code) or [(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
+    assert delay.main(["delay.py"]) == 0
+    out = capsys.readouterr().out
+    assert run == [0, 3, 7]
+    assert "code3_section1_ps = 62" in out and "code_step_max_ps" not in out and "codes_timed" not in out
+
+
+def test_ci_codes_catch_a_latch_at_an_end(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.3 if code == 7 else 0.0, 0.0], every=False)
+    assert delay.main(["delay.py"]) == 1
+    assert "section 2 at code 7" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("committed, chosen", [((3, 3, 3), [0, 3, 7]), ((0, 0, 0), [0, 7]), ((5, 2, 7), [0, 2, 5, 7])])
+def test_timed_codes(monkeypatch, committed, chosen):
+    monkeypatch.delenv("DELAY_CODES", raising=False)
+    assert delay.timed_codes(committed) == chosen
+    monkeypatch.setenv("DELAY_CODES", "every")
+    assert delay.timed_codes(committed) == list(range(8))
+
+
+def test_unknown_code_choice_fails(monkeypatch):
+    monkeypatch.setenv("DELAY_CODES", "some")
+    with pytest.raises(ValueError):
+        delay.timed_codes((3, 3, 3))
 
 
 def test_bench_fails_on_a_latched_stage(monkeypatch, capsys):

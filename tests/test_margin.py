@@ -75,19 +75,40 @@ class Quiet:
     offset = 0.015
 
 
-def test_tolerance_is_the_last_amplitude_before_the_first_failure(monkeypatch, tmp_path):
+def test_tolerance_rises_from_the_start_to_the_first_failure(monkeypatch, tmp_path):
     ran = fake_runs(monkeypatch, 0.4)
-    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.6, 0.2, 0.4, 0.1))
+    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.6, 0.2, 0.4, 0.1, 0.3))
     assert passed == pytest.approx(0.4)
-    assert ran == [0.1, 0.2, 0.4, 0.6]
-    assert [record["passed"] for record in records] == [True, True, True, False]
+    assert ran == [0.3, 0.4, 0.6]
+    assert [record["passed"] for record in records] == [True, True, False]
 
 
-def test_tolerance_is_zero_when_the_smallest_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, 0.4, locks=False)
-    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.1, 0.2))
+def test_tolerance_falls_from_the_start_to_the_first_pass(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, 0.1)
+    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.3, 0.1, 0.2, 0.4))
+    assert passed == pytest.approx(0.1)
+    assert ran == [0.3, 0.2, 0.1]
+    assert [record["passed"] for record in records] == [False, False, True]
+
+
+def test_tolerance_at_the_top_of_the_list(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, 1.0)
+    passed, _ = margin.sj_tolerance({}, Quiet, tmp_path, (0.1, 0.3, 0.5))
+    assert passed == pytest.approx(0.5)
+    assert ran == [0.3, 0.5]
+
+
+def test_tolerance_is_zero_when_every_amplitude_fails(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, 0.4, locks=False)
+    passed, records = margin.sj_tolerance({}, Quiet, tmp_path, (0.1, 0.2, 0.3))
     assert passed == 0.0
-    assert len(records) == 1
+    assert ran == [0.3, 0.2, 0.1] and len(records) == 3
+
+
+def test_tolerance_start_outside_the_list_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 0.4)
+    with pytest.raises(margin.MarginError):
+        margin.sj_tolerance({}, Quiet, tmp_path, (0.1, 0.2))
 
 
 def test_sj_case_carries_amplitude_frequency_and_budget():

@@ -28,6 +28,13 @@ CROSSINGS = {
     "ff_hot_passives_085": ("ff", 0.665, 110, 0.85),
 }
 
+# the locked corners themselves, for the whole trim table that CI leaves out
+LOCKED = {
+    "tt": ("tt", 0.70, 25, 1.0),
+    "ss": ("ss", 0.665, 110, 1.15),
+    "ff": ("ff", 0.735, -10, 0.85),
+}
+
 
 def folder(name, bench):
     return OUT / f"crossed_{name}_{bench}"
@@ -37,7 +44,9 @@ def run(name, bench):
     corner, vdd, temp, passives = CROSSINGS[name]
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={vdd}", "--at", f"temp={temp}",
                "--at", f"rfac={passives}", "--at", f"cfac={passives}", "--out", str(folder(name, bench))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # every trim code, where CI times only the committed ones and both ends
+    environment = {**os.environ, "DELAY_CODES": "every"}
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     return name, bench, result.returncode, result.stdout + result.stderr
 
 
@@ -98,13 +107,19 @@ def summary_lines(name, results, missing):
 
 
 def main(argv):
-    if argv[1:] not in ([], ["--summary"]):
-        raise SystemExit("usage: crossed.py [--summary]")
+    options = argv[1:]
+    if any(option not in ("--summary", "--locked") for option in options):
+        raise SystemExit("usage: crossed.py [--locked] [--summary]")
+    path = OUT / "crossed_summary.txt"
+    if "--locked" in options:
+        CROSSINGS.clear()
+        CROSSINGS.update(LOCKED)
+        path = OUT / "locked_summary.txt"
+
     # the long delay runs go first, so the short ones fill the gaps at the end
     jobs = [(name, bench) for bench in BENCHES for name in CROSSINGS]
     results = {}
-    path = OUT / "crossed_summary.txt"
-    if argv[1:] == ["--summary"]:
+    if "--summary" in options:
         results = {job: "not known" for job in jobs}
         if path.is_file():
             name = None
