@@ -51,6 +51,13 @@ OVERLAP_UI = 6
 SPLICE_TOLERANCE = 0.03
 TAIL_WINDOW = 2e9
 
+# step limits of the transients, each tried after the one before stalls. At tt a 4 ps limit moved
+# the tap-0 pulse at y by 0.74% of its peak against 2 ps, in about half the time, and the lane,
+# whose sources set no breakpoints, took half the Newton iterations of 2 ps with breakpoints
+STEPS = (2e-12, 1e-12)
+PULSE_STEPS = (4e-12, 2e-12)
+LANE_STEPS = (4e-12, 2e-12)
+
 SEARCH_WORDS = 2048
 BUDGET_WORKERS = 3
 
@@ -94,22 +101,22 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def transient(analysis, stop, folder, name):
+def transient(analysis, stop, folder, name, limits=STEPS):
     """Run a deck whose analysis lines analysis(tran) completes, and return the stop time used.
 
-    The step limit is 2 ps, which at tt moved the tap-0 pulse by under 0.2 % of its peak and
-    takes a third less time than 1 ps. A run whose step vanishes anywhere is run once more at
-    1 ps, as BSIM-CMG now and then stalls a 2 ps step. ngspice can also fail with a vanishing
-    step right at a stop time on its step grid, so the stop is set off the picosecond grid."""
+    A run whose step vanishes anywhere is run once more at the next limit, as BSIM-CMG now and
+    then stalls a step. ngspice can also fail with a
+    vanishing step right at a stop time on its step grid, so the stop is set off the picosecond
+    grid."""
     stop = (np.floor(stop * 1e12) + 0.3217) * 1e-12
-    for limit in (2e-12, 1e-12):
+    for index, limit in enumerate(limits):
         try:
             ngspice.run(analysis(f"tran 0.5p {stop * 1e12:.4f}p 0 {limit * 1e12:g}p\n"), folder, name)
             return stop
         except ngspice.SimulationError as error:
-            if limit == 1e-12 or "timestep too small" not in str(error).lower():
+            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
                 raise
-            note(f"{name}: the step vanished at a 2 ps limit, run again at 1 ps")
+            note(f"{name}: the step vanished at a {limit * 1e12:g} ps limit, run again at {limits[index + 1] * 1e12:g} ps")
     raise BenchError(f"{name}: no run finished")
 
 
@@ -163,7 +170,16 @@ def inverter(folder):
     return f".include {path}\n"
 
 
-def pwl(name, plus, minus, points, extra=""):
+def pwl(name, plus, minus, points, extra="", smooth=False):
+    """A piecewise-linear voltage source. With smooth, the same points drive a behavioural source,
+    which sets no breakpoints, because the clocks' corners every few picoseconds would each cut
+    the lane transient's step to a tenth and let it grow back."""
+    if smooth:
+        if extra:
+            raise BenchError(f"{name}: a behavioural source takes no {extra.strip()!r}")
+        pairs = [f"{t:.6e}, {v:.6f}" for t, v in points]
+        rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+        return f"b{name[1:]} {plus} {minus} v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")\n"
     pairs = [f"{t:.6e} {v:.6f}" for t, v in points]
     rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
     return f"{name} {plus} {minus} pwl(\n+ " + "\n+ ".join(rows) + f"){extra}\n"
@@ -181,12 +197,12 @@ def transmitter(levels, start):
     return points
 
 
-def transmitter_deck(levels, start, ac=False):
+def transmitter_deck(levels, start, ac=False, smooth=False):
     points = transmitter(levels, start)
     plus = [(t, TX_SWING * v) for t, v in points]
     minus = [(t, -TX_SWING * v) for t, v in points]
-    return (pwl("vtxp", "txp", "0", plus, " ac 0.5" if ac else "")
-            + pwl("vtxn", "txn", "0", minus, " ac 0.5 180" if ac else "")
+    return (pwl("vtxp", "txp", "0", plus, " ac 0.5" if ac else "", smooth)
+            + pwl("vtxn", "txn", "0", minus, " ac 0.5 180" if ac else "", smooth)
             + f"rtxp txp padtp {SOURCE}\nrtxn txn padtn {SOURCE}\n"
             + f"ctxp padtp 0 {TX_PAD}\nctxn padtn 0 {TX_PAD}\n"
             + "xchannel padtp padtn padp padn channel\n")
@@ -215,15 +231,16 @@ def clock_points(rising, falling, initial):
     return points
 
 
-def clocks_deck(stop, jitter):
+def clocks_deck(stop, jitter, smooth=False):
     """Bench clocks through 50 ohm a side, from their crossing level: cki crossing upwards at
     k * PERIOD, ckq a quarter period later."""
     generator = np.random.default_rng(JITTER_SEED)
     text = ""
     for name, delay in (("cki", 0.0), ("ckq", QUADRATURE)):
         points = clock_points(*clock_edges(stop, delay, jitter, generator), (CLOCK_LOW + CLOCK_HIGH) / 2)
-        text += pwl(f"v{name}p", f"{name}_sp", "0", points)
-        text += pwl(f"v{name}n", f"{name}_sn", "0", [(t, CLOCK_LOW + CLOCK_HIGH - v) for t, v in points])
+        text += pwl(f"v{name}p", f"{name}_sp", "0", points, smooth=smooth)
+        text += pwl(f"v{name}n", f"{name}_sn", "0", [(t, CLOCK_LOW + CLOCK_HIGH - v) for t, v in points],
+                    smooth=smooth)
         text += f"r{name}p {name}_sp {name}_p {SOURCE}\nr{name}n {name}_sn {name}_n {SOURCE}\n"
     return text
 
@@ -395,12 +412,16 @@ def measure_pulses(trim_codes, vdd):
 
     folder = ngspice.workdir("pulse_tran")
     include = library({"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"})
-    for tap in range(TAPS):
-        # one process per tap, because a second tran in one ngspice session fails at its stop time
+
+    # one process per tap, side by side, because a second tran in one ngspice session fails at its stop time
+    def one(tap):
         body = "* lane front end, one-bit pulse of one tap\n" + include + front_end(single_tap(tap), trim_codes, vdd)
         transient(lambda tran: body + ".control\n" + tran + "let py = v(yp) - v(yn)\n"
                   + f"let ps = v(sp) - v(sn)\nwrdata tran_{tap}.txt py ps\n.endc\n.end\n",
-                  stop, folder, f"tran_{tap}")
+                  stop, folder, f"tran_{tap}", PULSE_STEPS)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=TAPS) as pool:
+        list(pool.map(one, range(TAPS)))
 
     pulses = {"y": [], "s": []}
     worst = 0.0
@@ -443,14 +464,15 @@ def clock_offsets(phases, vdd, code=0):
     """How much later each clock rises in the lane's own load than in the interpolator sweep.
 
     The deck holds the clocking block loaded by the lane's deserialiser and driven as in the
-    lane deck, with the data interpolator at one code and the edge one at code + 16. The offsets
-    are taken as the same at every code."""
+    lane deck, from the same behavioural clock sources at the same step limit, with the data
+    interpolator at one code and the edge one at code + 16. The offsets are taken as the same at
+    every code."""
     folder = ngspice.workdir("clock_load")
     stop = 10 * PERIOD
     lines = interpolator_lines(code, cdr.edge_code(code))
     ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *PI_LINES, "dck_p", "dck_n", "eck_p", "eck_n", "vbn", "vdd", "0"]
     body = ("* clocking in the lane's load\n" + library({"clocking", "deser"}) + inverter(folder)
-            + clocks_deck(stop, 0.0) + clock_hold("", vdd) + bias_deck() + f"vdd vdd 0 {vdd}\n"
+            + clocks_deck(stop, 0.0, smooth=True) + clock_hold("", vdd) + bias_deck() + f"vdd vdd 0 {vdd}\n"
             + drivers(lines, vdd)
             + "xbias ibias vbn vcm_in vdd 0 bias\n"
             + "vsp sp_source 0 dc 0.57\nvsn sn_source 0 dc 0.53\nrsp sp_source sp 300\nrsn sn_source sn 300\n"
@@ -459,7 +481,7 @@ def clock_offsets(phases, vdd, code=0):
             + loads(OUTPUTS) + wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n"]))
     names = ["dck_p", "dck_n", "eck_p", "eck_n"]
     transient(lambda tran: body + ".control\n" + tran + "wrdata clocks.txt " + " ".join(f"v({name})" for name in names)
-              + "\n.endc\n.end\n", stop, folder, "clocks")
+              + "\n.endc\n.end\n", stop, folder, "clocks", LANE_STEPS)
     time, columns = ngspice.wrdata(folder / "clocks.txt", len(names))
     expected = {"dck_p": phases["data_rise"][code], "dck_n": phases["data_fall"][code],
                 "eck_p": phases["edge_rise"][cdr.edge_code(code)], "eck_n": phases["edge_fall"][cdr.edge_code(code)]}
@@ -521,16 +543,24 @@ def measure_blocks(corner, vdd):
     """Everything the model takes from the corner: pulses at y and s, tap weights, and the
     sampling instant of every slicer at every interpolator code in the lane's own load."""
     trim_codes = trims(corner)
-    pulses, facts = measure_pulses(trim_codes, vdd)
-    weights = measure_weights()
+
+    # the pulses, the tap weights, the clock chain and the comparator lags run side by side
+    def clock_chain():
+        phases = sampling_phases(interpolator.sweep())
+        return (phases, *clock_offsets(phases, vdd))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        started = {"pulses": pool.submit(measure_pulses, trim_codes, vdd), "weights": pool.submit(measure_weights),
+                   "clocks": pool.submit(clock_chain), "lags": pool.submit(margin.comparator_lags, vdd)}
+        done = {name: future.result() for name, future in started.items()}
+    pulses, facts = done["pulses"]
+    weights, lags = done["weights"], done["lags"]
+    phases, offsets, clock_wave = done["clocks"]
     if facts["splice_error"] > SPLICE_TOLERANCE:
         raise BenchError(f"transient and AC pulses differ by {100 * facts['splice_error']:.1f}% of the peak "
                          f"around {facts['splice_ui']:.0f} UI")
-    phases = sampling_phases(interpolator.sweep())
-    offsets, clock_wave = clock_offsets(phases, vdd)
     aperture = slicer_aperture(vdd, clock_wave, facts["s_common"])
     phases = shifted(phases, {name: offset + aperture for name, offset in offsets.items()})
-    lags = margin.comparator_lags(vdd)
     return {"trims": trim_codes, "pulses": pulses, "weights": weights, "phases": phases, "facts": facts,
             "offsets": offsets, "aperture": aperture, "lags": lags}
 
@@ -614,7 +644,7 @@ def lane_deck(chosen, trim_codes, vdd, bits, stop, folder):
     # ngspice finds no operating point
     return ("* receive lane, PRBS7 through pads and channel\n"
             + library(LANE_BLOCKS) + inverter(folder)
-            + transmitter_deck(prbs.symbols(bits), LAUNCH) + clocks_deck(stop, JITTER)
+            + transmitter_deck(prbs.symbols(bits), LAUNCH, smooth=True) + clocks_deck(stop, JITTER, smooth=True)
             + clock_hold("xlane.", vdd) + f".ic v(xlane.c)={vdd} v(xlane.cb)=0\n" + bias_deck()
             + f"vlane vdd_lane 0 {vdd}\n" + drivers(lines, vdd) + loads(OUTPUTS + CMA_OUTPUTS)
             + "xlane " + " ".join(ports) + " rx_lane\n")
@@ -626,7 +656,7 @@ def run_lane(chosen, trim_codes, vdd, latency):
     folder = ngspice.workdir("lane")
     body = lane_deck(chosen, trim_codes, vdd, bits, stop, folder)
     transient(lambda tran: body + ".control\nsave " + " ".join(LANE_SAVED) + "\n" + tran
-              + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane")
+              + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane", LANE_STEPS)
     time, columns = ngspice.wrdata(folder / "lane.txt", len(LANE_SAVED))
     if time[-1] < stop * 0.999:
         raise BenchError(f"the lane transient stopped at {time[-1]:.3e} s")
@@ -797,6 +827,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report((sys.argv[1:2] or ["lane"])[0])
     try:
         sys.exit(main())
     except (BenchError, ngspice.SimulationError, measure.MeasureError, ValueError, RuntimeError) as error:

@@ -1,4 +1,5 @@
 """Logic bench: lane_logic in Icarus through cocotb as the controller of the model lane."""
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -453,9 +454,10 @@ def build(folder):
     return runner
 
 
-def simulate(runner, case, blocks_path, folder):
-    """One case in Icarus; returns its facts, and raises where the simulation itself failed."""
-    from cocotb_tools.runner import get_results
+def simulate(case, blocks_path, folder):
+    """One case in Icarus on the built simulation; returns its facts, and raises where the
+    simulation itself failed. Each case has a runner of its own, so cases can run side by side."""
+    from cocotb_tools.runner import get_results, get_runner
 
     run = folder / case.name
     run.mkdir(parents=True, exist_ok=True)
@@ -465,10 +467,11 @@ def simulate(runner, case, blocks_path, folder):
                    "modulus": case.modulus, "words": case.words}
     (run / "case.json").write_text(json.dumps(description, indent=1))
     try:
-        xml = runner.test(test_module="benches.logic_cocotb", hdl_toplevel=TOP, build_dir=folder / "build",
-                          test_dir=run, results_xml=str(run / "results.xml"), log_file=run / "sim.log",
-                          extra_env={"LOGIC_CASE": str(run / "case.json"), "OPENBLAS_NUM_THREADS": "1",
-                                     "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"})
+        xml = get_runner("icarus").test(
+            test_module="benches.logic_cocotb", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+            build_dir=folder / "build", test_dir=run, results_xml=str(run / "results.xml"), log_file=run / "sim.log",
+            extra_env={"LOGIC_CASE": str(run / "case.json"), "OPENBLAS_NUM_THREADS": "1",
+                       "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"})
         tests, failures = get_results(pathlib.Path(xml))
     except (Exception, SystemExit) as error:
         raise BenchError(f"{case.name}: the simulation did not finish ({error}); see {run / 'sim.log'}") from error
@@ -477,22 +480,30 @@ def simulate(runner, case, blocks_path, folder):
     return read_result(run / "result.json")
 
 
+def workers(count):
+    """One Icarus case a core."""
+    return max(1, min(count, os.cpu_count() or 1))
+
+
 def run_cases(blocks, cases, folder):
-    """Each case with the RTL in the loop; a list of judged results in the order given."""
+    """Each case with the RTL in the loop, side by side; a list of judged results in the order given."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_path = folder / "blocks.npz"
     save_blocks(blocks, blocks_path)
-    runner = build(folder)
-    results = []
-    for case in cases:
+    build(folder)
+
+    def one(case):
         started = clock.time()
-        facts = summary(case, simulate(runner, case, blocks_path, folder))
+        facts = summary(case, simulate(case, blocks_path, folder))
         facts["trace"] = str(folder / case.name / "trace.npz")
-        results.append(facts)
         note(f"{case.name}: expected {facts['expected']}, ended {facts['actual']}; "
              f"{'passed' if facts['passed'] else 'FAILED'}: {facts['reason']} "
              f"({facts['words']} words, {clock.time() - started:.0f} s)")
+        return facts
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
+        results = list(pool.map(one, cases))
     (folder / "results.json").write_text(json.dumps(results, indent=1))
     return results
 
@@ -535,6 +546,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("logic")
     try:
         sys.exit(main())
     except (BenchError, RuntimeError, ValueError, OSError, subprocess.SubprocessError) as error:

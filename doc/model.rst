@@ -48,7 +48,7 @@ Rates are computed on a 1 ps grid and their logarithm is interpolated to the 0.1
 Jitter tolerance
 ----------------
 
-The logic is run from reset at 0 ppm with sinusoidal jitter of 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.0 UIpp at 10 MHz, in rising order. An amplitude is tolerated when the lane locks, the PRBS31 checker counts no error after lock, and the bathtub formed from that run's positions has a margin above zero. The tolerance printed is the largest amplitude below the first that is not tolerated.
+The logic is run from reset at 0 ppm with sinusoidal jitter at 10 MHz, on the amplitudes 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.0 UIpp. An amplitude is tolerated when the lane locks, the PRBS31 checker counts no error after lock, and the bathtub formed from that run's positions has a margin above zero. The search starts at the stretch row's 0.3 UIpp. From a tolerated start it rises until the first amplitude that is not tolerated and prints the last one below it, and from a start that is not tolerated it falls until the first tolerated amplitude and prints that one (0 if none is). Every amplitude below a tolerated one is taken to be tolerated as well, and is not run.
 
 Comparator lags
 ---------------

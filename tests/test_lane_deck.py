@@ -90,6 +90,36 @@ def test_no_node_past_the_hundredth_of_the_lane_bears_a_parameter_name(deck):
     assert not set(nodes[99:]) & names
 
 
+def source_points(deck, name):
+    """Time and value pairs of one source of the deck, from its logical line."""
+    line = [line for line in logical_lines(deck) if line.split()[0] == name][0]
+    numbers = [float(value) for value in re.findall(r"[-+]?\d+\.\d+e[-+]\d+|[-+]?\d+\.\d+", line.split("pwl(")[1])]
+    return np.array(numbers).reshape(-1, 2)
+
+
+def test_lane_deck_sources_set_no_breakpoints(deck):
+    for name in ("vtxp", "vtxn", "vckip", "vckin", "vckqp", "vckqn"):
+        assert not re.search(rf"(?m)^{name} ", deck)
+        assert re.search(rf"(?m)^b{name[1:]} \S+ 0 v = pwl\(time,", deck)
+
+
+def test_smooth_source_keeps_every_point_in_order():
+    points = [(0.0, 0.5), (52.2e-12, 0.5), (72.2e-12, 0.35), (115.1e-12, 0.35), (135.1e-12, 0.65),
+              (177.6e-12, 0.65), (197.6e-12, 0.35)]
+    text = lane.pwl("vckip", "cki_sp", "0", points, smooth=True)
+    assert text.startswith("bckip cki_sp 0 v = pwl(time,")
+    found = source_points(text, "bckip")
+    assert found.shape == (7, 2)
+    assert np.allclose(found[:, 0], [t for t, _ in points], rtol=1e-6)
+    assert np.allclose(found[:, 1], [v for _, v in points])
+    assert np.allclose(source_points(lane.pwl("vckip", "cki_sp", "0", points), "vckip"), found)
+
+
+def test_smooth_source_takes_no_ac_value():
+    with pytest.raises(lane.BenchError):
+        lane.pwl("vtxp", "txp", "0", [(0.0, 0.0), (1e-9, 0.4)], " ac 0.5", smooth=True)
+
+
 def test_inverter_copy_renames_its_devices_for_ngspice(tmp_path):
     lane.inverter(tmp_path)
     text = (tmp_path / "inverter.sp").read_text()
