@@ -14,6 +14,8 @@ from benches import ffe, lane, logic, ngspice, slicer  # noqa: E402
 NOISE_LOW = 1e3
 NOISE_HIGH = 100e9
 NOISE_SWEEP = "dec 20 1k 100g"
+# every other point of NOISE_SWEEP moved each clock stage's integrated noise by at most 0.12% at tt
+CLOCK_NOISE_SWEEP = "dec 10 1k 100g"
 PAIR_SWEEP = "dec 20 1k 2t"
 
 # instances of the front end, numbers dropped, and the part of the budget each belongs to; an
@@ -58,12 +60,16 @@ BIAS_EDGE = 100e-12
 SETTLE_TOLERANCE = 1e-3
 # the data-path offset loop's 80 us filter sets the length of the run
 POWERUP_STOP = 150e-6
-POWERUP_STEP = 20e-9
+# at tt a 50 ns limit moved every loop's settling time by at most 0.05 us against 20 ns, in a
+# quarter of the time
+POWERUP_STEP = 50e-9
 # the combiner's load swings over in a few ns while the bias comes up, and BSIM-CMG loses the step
 # there at a 1 ns limit. Breakpoints every 50 ps and a pacing sine each failed at some codes, so the
-# run is split: the turn-on at a 50 ps limit, then the rest from its last state at POWERUP_STEP.
+# run is split: the turn-on at a 100 ps limit, then the rest from its last state at POWERUP_STEP.
 TURN_ON = 400e-9
-TURN_ON_STEP = 50e-12
+# 100 ps left every node within 0.04 mV of a 50 ps run at tt, in half the time; 50 ps stays as
+# the fall-back where the step vanishes
+TURN_ON_STEPS = (100e-12, 50e-12)
 TURN_ON_SAMPLE = 1e-9
 # mismatch of the power-up deck, so that the offset loops have an offset to take out
 POWERUP_SEED = ffe.SEEDS[0]
@@ -528,7 +534,7 @@ def clock_jitter(vdd):
     for index, (name, nets, pattern, label) in enumerate(CLOCK_STAGES):
         output = ",".join(nets)
         deck = (f"* clock path noise at {name}\n" + body + ".options klu=0\n.control\n"
-                + f"noise v({output}) vcki_p {NOISE_SWEEP} 1\nsetplot noise1\nset filetype=ascii\n"
+                + f"noise v({output}) vcki_p {CLOCK_NOISE_SWEEP} 1\nsetplot noise1\nset filetype=ascii\n"
                 + f"write noise_{label}.raw\n.endc\n.end\n")
         ngspice.run(deck, folder, f"noise_{label}")
         names, data = read_raw(folder / f"noise_{label}.raw")
@@ -793,7 +799,7 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
 
     The deck is flattened with the mismatch of one seed, or none for seed None. The final value
     of each loop is its operating point with the bias on. The transient runs in two parts: the
-    turn-on to TURN_ON with steps of at most TURN_ON_STEP, and then, from every node's last
+    turn-on to TURN_ON with steps of at most TURN_ON_STEPS[0], and then, from every node's last
     value as initial conditions, the rest of the way to stop with steps of at most step. A loop
     still outside its band at the end fails the figure."""
     folder = ngspice.workdir("budget_powerup")
@@ -813,12 +819,18 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
     body = with_seed(without_modulus(idle_front_end(trim_codes, tap_codes, vdd, bias)), seed)
     nodes = deck_nodes(body)
     last = "".join(f"let {state_label(node)} = v({node})[length(time) - 1]\n" for node in nodes)
-    deck = ("* front end turn-on from the bias step\n" + ngspice.header() + body
-            + ".options method=gear interp\n.control\n"
-            + f"tran {TURN_ON_SAMPLE * 1e9:.3f}n {TURN_ON * 1e9:.3f}n 0 {TURN_ON_STEP * 1e12:.3f}p\n"
-            + lets + "wrdata turn_on.txt " + " ".join(labels) + "\n" + last
-            + "print " + " ".join(state_label(node) for node in nodes) + "\n.endc\n.end\n")
-    log = ngspice.run(deck, folder, "turn_on")
+    for index, limit in enumerate(TURN_ON_STEPS):
+        deck = ("* front end turn-on from the bias step\n" + ngspice.header() + body
+                + ".options method=gear interp\n.control\n"
+                + f"tran {TURN_ON_SAMPLE * 1e9:.3f}n {TURN_ON * 1e9:.3f}n 0 {limit * 1e12:.3f}p\n"
+                + lets + "wrdata turn_on.txt " + " ".join(labels) + "\n" + last
+                + "print " + " ".join(state_label(node) for node in nodes) + "\n.endc\n.end\n")
+        try:
+            log = ngspice.run(deck, folder, "turn_on")
+            break
+        except ngspice.SimulationError as error:
+            if index == len(TURN_ON_STEPS) - 1 or "timestep too small" not in str(error).lower():
+                raise
     state = last_values(log, nodes)
     first_time, first = slicer.distinct(*ngspice.wrdata(folder / "turn_on.txt", len(labels)))
     if first_time[-1] < TURN_ON * 0.999:
