@@ -22,7 +22,7 @@ from benches import cmp as comparators  # noqa: E402
 from benches import pi as interpolator  # noqa: E402
 from model import cdr, picode, prbs  # noqa: E402
 from model.eye import eye as model_eye  # noqa: E402
-from model.pulse import Pulses, Weights, contributions, combine  # noqa: E402
+from model.pulse import Pulses, Weights, combine, contributions, waveform  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -59,6 +59,9 @@ PULSE_STEPS = (4e-12, 2e-12)
 LANE_STEPS = (4e-12, 2e-12)
 
 SEARCH_WORDS = 2048
+EDGE_SEARCH_UI = 48
+LATE_UI = 64
+DELAYS = np.arange(-UI / 2, UI / 2, 0.05e-12)
 BUDGET_WORKERS = 3
 
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -603,12 +606,28 @@ def vote_at(pulses, weights, codes, phases, bits, first_period):
     return vote
 
 
-def logic_codes(result):
-    """The codes a run of the logic ended on, for the lane deck."""
+def logic_codes(result, blocks):
+    """The taps a run of the logic ended on and an interpolator code from its mean phase, for the lane deck.
+
+    The code is not the one the logic ended on, because the loop dithers by about three steps and
+    one step moves a noiseless vote balance by tens of points. The loop applies the top six bits
+    of its phase accumulator, so the code it applied on average lies half a step below the
+    accumulator's mean. Of the two codes either side of that average, the deck takes the one whose
+    noiseless edge votes on the model lie nearer balance, because the model lane's noise and
+    offset move the loop's balance away from that of a noiseless lane."""
     if not result["passed"] or result["lock_us"] is None:
         raise BenchError(f"the logic did not lock at 0 ppm on the model: {result['reason']}")
-    return {"taps": list(result["taps"]), "data_code": int(result["data_code"]),
-            "edge_code": int(result["edge_code"])}
+    if result["mean_phase"] is None:
+        raise BenchError(f"the CDR's phase has no mean over the last {result['phase_words']} words at 0 ppm")
+    applied = (result["mean_phase"] / logic.PHASE_STEP - 0.5) % cdr.STEPS
+    below = int(np.floor(applied)) % cdr.STEPS
+    votes = {}
+    for code in (below, (below + 1) % cdr.STEPS):
+        codes = {"taps": list(result["taps"]), "data_code": code, "edge_code": cdr.edge_code(code)}
+        votes[code] = model_vote(blocks["pulses"]["s"], blocks["weights"], blocks["phases"], codes)
+    code = min(votes, key=lambda candidate: abs(votes[candidate]))
+    return {"taps": list(result["taps"]), "data_code": code, "edge_code": cdr.edge_code(code),
+            "applied_code": applied, "votes": votes}
 
 
 def model_vote(pulses, weights, phases, chosen):
@@ -616,6 +635,27 @@ def model_vote(pulses, weights, phases, chosen):
     first_period = int(np.ceil((pulses.length + LAUNCH) / PERIOD)) + 1
     bits = prbs.prbs31(SEARCH_WORDS * 32 + int(first_period * 2) + PULSE_UI)
     return vote_at(pulses, weights, chosen["taps"], phases, bits, first_period)(chosen["data_code"])
+
+
+def model_edge_timing(pulses, weights, phases, chosen, bits):
+    """The model's noiseless decisions on the lane's bits at the chosen codes: the edge vote balance
+    over the checked bits, and each checked transition's zero crossing of s less its edge instant."""
+    duration = (bits.size + 2) * UI + pulses.length
+    offsets, wave = waveform(pulses, weights, chosen["taps"], prbs.symbols(bits), duration)
+    time = LAUNCH + offsets
+    # samples run on past the last launch by the path's latency, so the checked bits stay in range
+    periods = int((LAUNCH + (bits.size + LATE_UI) * UI) // PERIOD)
+    data_times, edge_times = sampling_instants(phases, chosen["data_code"], 1, periods)
+    data = (np.interp(data_times, time, wave) > 0).astype(int)
+    edges = (np.interp(edge_times, time, wave) > 0).astype(int)
+    aligned = measure.align(data, bits, SETTLE_BITS, CHECKED_BITS)
+    start = SETTLE_BITS - aligned["offset"]
+    window = slice(start, start + CHECKED_BITS)
+    votes = measure.votes(data[window], edges[window])
+    checked, instants = data[window], edge_times[window]
+    change = np.nonzero(checked[:-1] != checked[1:])[0]
+    errors = measure.phase_errors(time, wave, instants[change], np.where(checked[change + 1] == 1, 1, -1), UI / 2)
+    return {"errors": aligned["errors"], "balance": votes["balance"], "phase_errors": errors}
 
 
 # lane deck
@@ -628,7 +668,8 @@ LANE_BLOCKS = {"channel", "inbuf", "delay_line", "combiner", "gain", "clocking",
 LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v({name})" for name in OUTPUTS],
               "i(vlane)", "v(xlane.strobe)", *[f"v({name})" for name in CMA_OUTPUTS],
               *[f"v(xlane.x{tap}{side})" for tap in range(TAPS) for side in "pn"],
-              *[f"v(xlane.xcomparators.i{tap}{side})" for tap in range(TAPS) for side in "pn"]]
+              *[f"v(xlane.xcomparators.i{tap}{side})" for tap in range(TAPS) for side in "pn"],
+              "v(xlane.eck_p)", "v(xlane.eck_n)"]
 
 
 def lane_deck(chosen, trim_codes, vdd, bits, stop, folder):
@@ -671,8 +712,8 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
     tap over the run."""
     taps = [f"x{tap}{side}" for tap in range(TAPS) for side in "pn"]
     isolated = [f"i{tap}{side}" for tap in range(TAPS) for side in "pn"]
-    named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS, *taps, *isolated],
-                     columns.T))
+    named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS, *taps, *isolated,
+                      "eck_p", "eck_n"], columns.T))
     words = np.column_stack([named[f"d{index}"] for index in range(8)])
     edges = np.column_stack([named[f"e{index}"] for index in range(8)])
     data, captured = measure.serialise(time, named["clk2g"], words, vdd / 2)
@@ -681,10 +722,12 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
     start = SETTLE_BITS - result["offset"]
     window = slice(start, start + CHECKED_BITS)
     votes = measure.votes(data[window], edge_bits[window])
+    keep = np.append(np.diff(time) > 0, True)
+    votes["timing"] = edge_timing(time[keep], (named["sp"] - named["sn"])[keep], named["eck_p"][keep],
+                                  named["eck_n"][keep], data[window], edge_bits[window], captured[window], vdd)
     energy = measure.energy_per_bit(time, named["current"], vdd, captured[window][0] - 8 * UI,
                                     captured[window][-1], BIT_RATE)
 
-    keep = np.append(np.diff(time) > 0, True)
     instants, samples = comparators.read_samples(
         time[keep], named["clk2g"][keep], named["cma_valid"][keep],
         np.column_stack([named[name][keep] for name in comparators.CMA_NAMES]), named["strobe"][keep], vdd / 2)
@@ -695,6 +738,44 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
     counts = comparators.compare_samples(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
                                          tap_waves, level, float(np.mean(latencies)), aperture)
     return result, votes, energy, {"counts": counts, "latencies": latencies}
+
+
+def edge_timing(time, wave, eck_p, eck_n, data, edges, captured, vdd):
+    """The edge slicers' decision delay after eck's crossings, read from the checked bits, and
+    each checked transition's zero crossing of s less its decision instant.
+
+    An edge bit is taken at a rising crossing of eck_p or eck_n, in time order, and a bit sits on
+    one of the crossings up to EDGE_SEARCH_UI before the clk2g edge that captured it."""
+    if np.shape(data) != np.shape(edges) or np.shape(captured) != np.shape(edges):
+        raise BenchError("edge timing: the data, edge bits and capture times must be equal rows")
+    rising = {"eck_p": measure.rising_edges(time, eck_p, vdd / 2), "eck_n": measure.rising_edges(time, eck_n, vdd / 2)}
+    clocks = np.sort(np.concatenate(list(rising.values())))
+    before = np.searchsorted(clocks, captured) - 1 - np.arange(captured.size)
+    latest = int(before.min())
+    found = measure.decision_delay(time, wave, clocks, edges, range(latest - EDGE_SEARCH_UI, latest + 1),
+                                   DELAYS)
+    change = np.nonzero(data[:-1] != data[1:])[0]
+    instants = clocks[found["shift"] + change] + found["delay"]
+    errors = measure.phase_errors(time, wave, instants, np.where(data[change + 1] == 1, 1, -1), UI / 2)
+    first, last = clocks[found["shift"]], clocks[found["shift"] + edges.size - 1]
+    used = {name: times[(times >= first) & (times <= last)] for name, times in rising.items()}
+    decisions = clocks[found["shift"] + np.arange(edges.size)] + found["delay"]
+    return {**found, "errors": errors, "clocks": used, "decisions": decisions, "data": data}
+
+
+def neighbour_balances(time, wave, timing, phases, chosen, span=2):
+    """The edge vote balance that the sign of s gives with every edge decision moved as the model's
+    phase table moves the edge clock at each code near the chosen one."""
+    keep = np.append(np.diff(time) > 0, True)
+    time, wave = time[keep], wave[keep]
+    here = phases["edge_rise"][chosen["edge_code"]]
+    balances = {}
+    for other in range(chosen["data_code"] - span, chosen["data_code"] + span + 1):
+        code = other % cdr.STEPS
+        moved = measure.phase_offset([phases["edge_rise"][cdr.edge_code(code)]], here, PERIOD)
+        edges = (np.interp(timing["decisions"] + moved, time, wave) > 0).astype(int)
+        balances[code] = measure.votes(timing["data"], edges)["balance"]
+    return balances
 
 
 def plot_eye(path, time, wave, start, delay, count, title):
@@ -758,7 +839,7 @@ def main():
              f"with {budget['powerup']['last']} last, to the worst case's lock time")
     for line in next(iter(results.values()))["assumptions"][1:]:
         note(f"model: {line}")
-    chosen = logic_codes(results[logic.zero_ppm_case().name])
+    chosen = logic_codes(results[logic.zero_ppm_case().name], blocks)
     vote = model_vote(pulses["s"], weights, phases, chosen)
     bits = lane_bits()
     latency = pulses["y"].step * int(np.argmax(np.abs(pulses["y"].taps[0])))
@@ -773,6 +854,9 @@ def main():
     print(f"data_code = {chosen['data_code']}")
     print(f"edge_code = {chosen['edge_code']}")
     print(f"model_vote_balance_pct = {100 * vote:.2f}")
+    print(f"mean_applied_code = {chosen['applied_code']:.3f}")
+    note("model's noiseless edge votes on PRBS31 either side of the mean applied code: "
+         + ", ".join(f"code {code} {100 * value:+.1f}%" for code, value in chosen["votes"].items()))
     print(f"latency_words = {next(iter(results.values()))['latency']}")
     for name, result in results.items():
         if result["lock_us"] is not None:
@@ -811,6 +895,21 @@ def main():
     print(f"energy_pj_bit = {1e12 * energy:.4f}")
     print(f"eye_height_error_pct = {100 * abs(model_result['height'] - lane['height']) / lane['height']:.2f}")
     print(f"vote_balance_pct = {100 * votes['balance']:.2f}")
+    timing, model_timing = votes["timing"], model_edge_timing(pulses["s"], weights, phases, chosen, bits)
+    print(f"model_bits_vote_balance_pct = {100 * model_timing['balance']:.2f}")
+    print(f"edge_phase_error_ps = {1e12 * np.median(timing['errors']):.2f}")
+    print(f"model_edge_phase_error_ps = {1e12 * np.median(model_timing['phase_errors']):.2f}")
+    print(f"edge_decision_delay_ps = {1e12 * timing['delay']:.2f}")
+    for name, key in (("eck_p", "edge_rise"), ("eck_n", "edge_fall")):
+        expected = phases[key][chosen["edge_code"]] - aperture
+        print(f"{name}_table_error_ps = {1e12 * measure.phase_offset(timing['clocks'][name], expected, PERIOD):.2f}")
+    note("edge votes that the lane's own s gives at the neighbouring codes, moved by the model's phase steps: "
+         + ", ".join(f"code {code} {100 * balance:+.1f}%" for code, balance in
+                     neighbour_balances(time, columns[:, 2] - columns[:, 3], timing, phases, chosen).items()))
+    note(f"edge timing: the sign of s gives {100 * timing['agreement']:.1f}% of the checked edge bits "
+         f"({100 * timing['runner_up']:.1f}% a crossing away), decisions pinned within {1e12 * timing['spread']:.2f} ps, "
+         f"{timing['errors'].size} transitions in the lane and {model_timing['phase_errors'].size} in the model, "
+         f"{model_timing['errors']} model bit errors on the lane's bits")
     note("isolation latencies " + ", ".join(f"{1e12 * value:.1f}" for value in sampled["latencies"]) + " ps")
     samples, near, mismatches = sampled["counts"]
     print(f"cma_samples = {samples}")

@@ -27,6 +27,11 @@ LOCK_TAIL = 1024
 FAIL_TAIL = 512
 CHECKED_WORDS = 512
 STATISTICS_WORDS = 256
+MEAN_WORDS = 2048
+PHASE_SPAN = 1 << 16
+PHASE_STEP = PHASE_SPAN // STEPS
+# a mean resultant below this spreads the phase over more than about a quarter turn
+LEAST_RESULTANT = 0.7
 WORD_BOUND = 24576
 SWEEP_WORDS = 64
 SWEEP_SETTLE = 8
@@ -49,6 +54,7 @@ FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked":
          "code_pp": int, "taps_frozen": bool, "wrap_crossings": int, "edge_mismatches": int,
          "unknown_outputs": list, "bad_lines": int, "wrong_trims": int, "cdr_timeout": (int, type(None)),
          "cma_timeout": (int, type(None)), "prbs_ctrl": (int, type(None)), "code_dither": float,
+         "mean_phase": (float, type(None)), "phase_code": (int, type(None)), "phase_words": int,
          "model_word_ms": float, "seconds": float, "assumptions": list}
 
 
@@ -214,6 +220,29 @@ def dither(codes):
     return float(np.ptp(residual))
 
 
+def circular_mean(values, span):
+    """Mean of values on a circle of the given span, in 0 to span."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise BenchError("circular mean: no values")
+    if not np.all(np.isfinite(values)) or np.any(values < 0) or np.any(values >= span):
+        raise BenchError(f"circular mean: a value lies outside 0 to {span}")
+    resultant = np.mean(np.exp(2j * np.pi * values / span))
+    if abs(resultant) < LEAST_RESULTANT:
+        raise BenchError(f"circular mean: the values spread round the circle (resultant {abs(resultant):.2f})")
+    return float(np.mod(np.angle(resultant) * span / (2 * np.pi), span))
+
+
+def mean_phase_code(phases):
+    """The circular mean of the CDR's phase accumulator, and the code nearest it.
+
+    The code is the accumulator's top six bits, so code c holds the accumulator anywhere in
+    c * 1024 to c * 1024 + 1023 and stands for the middle of that span. The nearest code is the
+    one whose span holds the mean, half a step below the mean rounded."""
+    mean = circular_mean(phases, PHASE_SPAN)
+    return mean, int(mean // PHASE_STEP) % STEPS
+
+
 class Trace:
     """What the logic drove, word by word, and the facts a case is judged on."""
 
@@ -223,6 +252,7 @@ class Trace:
                         ("tap0", "tap1", "tap2", "tap3", "data_code", "edge_code", "locked", "failed", "cause",
                          "mod", "state", "cdr_locked")}
         self.positions = np.full((words, 2), np.nan)
+        self.phase = np.full(words, -1, dtype=np.int32)
         self.count = 0
         self.lock_word = None
         self.fail_word = None
@@ -237,8 +267,10 @@ class Trace:
         self.trims_from = 0
         self.status = (0, 0)
 
-    def record(self, index, values, status=None):
-        """Decode one word's outputs; returns the codes for the model, or None where none can be had."""
+    def record(self, index, values, status=None, phase=None):
+        """Decode one word's outputs; returns the codes for the model, or None where none can be had.
+
+        phase is the CDR's phase accumulator, -1 where it was not read or held X or Z."""
         unknown = sorted(name for name, value in values.items() if value is None and name != "reg_rdata")
         if unknown:
             self.unknown = unknown
@@ -275,6 +307,7 @@ class Trace:
                "cdr_locked": self.status[1], **{f"tap{tap}": code for tap, code in enumerate(taps)}}
         for name, value in row.items():
             self.columns[name][index] = value
+        self.phase[index] = -1 if phase is None else phase
         self.count = index + 1
         return {"taps": tuple(taps), "data_code": data_code, "mod": values["mod"]}
 
@@ -286,14 +319,27 @@ class Trace:
         self.positions[index] = positions
 
     def arrays(self):
-        return {"positions": self.positions[:self.count],
+        return {"positions": self.positions[:self.count], "phase": self.phase[:self.count],
                 **{name: column[:self.count] for name, column in self.columns.items()}}
+
+    def mean_phase(self):
+        """The mean phase and its code over the last MEAN_WORDS words, None for a case that did not
+        lock or whose phase has no mean."""
+        if self.lock_word is None:
+            return None, None, 0
+        window = self.phase[max(self.count - MEAN_WORDS, 0):self.count]
+        try:
+            mean, code = mean_phase_code(window)
+        except BenchError:
+            return None, None, int(window.size)
+        return mean, code, int(window.size)
 
     def facts(self, read_back):
         last = slice(max(self.count - STATISTICS_WORDS, 0), self.count)
         final = self.count - 1
         columns = self.columns
         taps = [int(np.bincount(columns[f"tap{tap}"][last] + 15, minlength=31).argmax()) - 15 for tap in range(4)]
+        mean, code, counted = self.mean_phase()
         return {"words": self.count,
                 "locked": bool(self.count and columns["locked"][final]),
                 "failed": bool(self.count and columns["failed"][final]),
@@ -304,6 +350,7 @@ class Trace:
                 "edge_code": circular_mode(columns["edge_code"][last]),
                 "code_pp": circular_range(columns["data_code"][last]),
                 "code_dither": dither(columns["data_code"][last]),
+                "mean_phase": mean, "phase_code": code, "phase_words": counted,
                 "taps_frozen": self.taps_frozen, "wrap_crossings": self.wrap_crossings,
                 "edge_mismatches": self.edge_mismatches, "unknown_outputs": self.unknown,
                 "bad_lines": self.bad_lines,

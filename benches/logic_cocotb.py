@@ -28,6 +28,12 @@ def read(dut, names):
     return values
 
 
+def accumulator(dut):
+    """The CDR's phase accumulator, None while it holds X or Z."""
+    value = dut.cdr.phase.value
+    return int(value) if value.is_resolvable else None
+
+
 def byte(bits, index):
     return int(np.packbits(bits[8 * index:8 * index + 8], bitorder="little")[0])
 
@@ -112,7 +118,7 @@ async def lane_case(dut):
         status = port.start_word(values["reg_rdata"])
         if trace.trims_from is None and not port.busy:
             trace.trims_from = index + logic.TRIM_SETTLE
-        state = trace.record(index, values, status)
+        state = trace.record(index, values, status, accumulator(dut))
         if state is None:
             break
         if ending is None and trace.terminal(index):

@@ -223,3 +223,105 @@ def decision_flip(offsets, decisions):
     if changes.size != 1 or decisions[0] != 1:
         raise MeasureError("decision flip: the decisions do not go once from +1 to -1")
     return float((offsets[changes[0]] + offsets[changes[0] + 1]) / 2)
+
+
+def phase_offset(times, expected, period):
+    """Circular mean of how much later than expected, modulo the period, the times fall, in
+    -period / 2 to +period / 2."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasureError("phase offset: no finite times")
+    if period <= 0 or not np.isfinite(expected):
+        raise MeasureError("phase offset: the period must be positive and the expected phase finite")
+    resultant = np.mean(np.exp(2j * np.pi * (times - expected) / period))
+    if abs(resultant) < 0.5:
+        raise MeasureError("phase offset: the times hold no common phase")
+    return float(np.angle(resultant) * period / (2 * np.pi))
+
+
+def zero_crossings(time, wave):
+    """Interpolated times at which a wave passes through zero, with +1 where it rises and -1
+    where it falls."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
+    above = wave > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = -wave[index] / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
+
+
+def decision_delay(time, wave, clocks, bits, shifts, delays, least=0.9):
+    """The clock crossing and delay after it at which the sign of a wave best predicts sampled bits.
+
+    Bit k is taken as decided at clocks[shift + k] + delay, and a bit of 1 as a positive wave.
+    Every shift and delay is tried. Of the best shift, the delay is the middle of the longest run
+    of delays that reach its best agreement. The measurement fails where the best agreement is
+    below least, where another shift comes within two points of it, or where the run reaches either
+    end of the delays, as it does when every transition falls on one side of the decision."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
+    clocks = _series("clocks", clocks)
+    if np.any(np.diff(clocks) <= 0):
+        raise MeasureError("clocks: not strictly increasing")
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not set(np.unique(bits)) <= {0, 1}:
+        raise MeasureError("decision delay: bits must be a non-empty row of 0 and 1")
+    delays = _series("delays", delays)
+    if np.any(np.diff(delays) <= 0):
+        raise MeasureError("delays: not strictly increasing")
+    tried = {}
+    for shift in shifts:
+        index = int(shift) + np.arange(bits.size)
+        if index[0] < 0 or index[-1] >= clocks.size:
+            continue
+        instants = clocks[index][:, None] + delays[None, :]
+        if instants.min() < time[0] or instants.max() > time[-1]:
+            continue
+        predicted = np.interp(instants, time, wave) > 0
+        tried[int(shift)] = np.mean(predicted == (bits[:, None] == 1), axis=0)
+    if not tried:
+        raise MeasureError("decision delay: no shift puts every bit on a clock crossing inside the wave")
+    ranked = sorted(tried, key=lambda shift: tried[shift].max(), reverse=True)
+    best = tried[ranked[0]]
+    agreement = float(best.max())
+    runner_up = float(tried[ranked[1]].max()) if len(ranked) > 1 else 0.0
+    if agreement < least:
+        raise MeasureError(f"decision delay: the wave predicts at most {100 * agreement:.1f}% of the bits")
+    if runner_up > agreement - 0.02:
+        raise MeasureError(f"decision delay: shifts {ranked[0]} and {ranked[1]} predict the bits alike")
+    top = np.concatenate([[False], best == agreement, [False]])
+    starts = np.nonzero(top[1:] & ~top[:-1])[0]
+    stops = np.nonzero(~top[1:] & top[:-1])[0] - 1
+    longest = int(np.argmax(stops - starts))
+    low, high = starts[longest], stops[longest]
+    if low == 0 or high == delays.size - 1:
+        raise MeasureError("decision delay: the best agreement reaches the end of the delays, so the "
+                           "transitions do not pin the decision")
+    return {"shift": ranked[0], "delay": float((delays[low] + delays[high]) / 2), "agreement": agreement,
+            "runner_up": runner_up, "spread": float(delays[high] - delays[low])}
+
+
+def phase_errors(time, wave, instants, directions, window):
+    """Each transition's zero crossing less its decision instant.
+
+    directions holds +1 for a transition to a 1 and -1 for one to a 0. The crossing taken is the
+    nearest one of that direction within the window either side of the instant, and a transition
+    without one fails the measurement."""
+    found, sense = zero_crossings(time, wave)
+    instants = np.asarray(instants, dtype=float)
+    directions = np.asarray(directions)
+    if instants.ndim != 1 or instants.size == 0 or directions.shape != instants.shape:
+        raise MeasureError("phase errors: one direction for each instant")
+    if not np.all(np.isfinite(instants)) or not set(np.unique(directions)) <= {-1, 1}:
+        raise MeasureError("phase errors: instants must be finite and directions +1 or -1")
+    if window <= 0:
+        raise MeasureError("phase errors: the window must be positive")
+    errors = np.empty(instants.size)
+    for index, (instant, direction) in enumerate(zip(instants, directions)):
+        offsets = found[sense == direction] - instant
+        near = offsets[np.abs(offsets) <= window]
+        if near.size == 0:
+            raise MeasureError(f"phase errors: no {'rising' if direction > 0 else 'falling'} crossing within "
+                               f"{window * 1e12:.1f} ps of the instant at {instant * 1e12:.1f} ps")
+        errors[index] = near[np.argmin(np.abs(near))]
+    return errors

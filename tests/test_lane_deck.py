@@ -184,3 +184,125 @@ def test_trims_of_a_corner_in_order():
 def test_trims_that_are_short_out_of_range_garbled_or_missing_fail(name, corner):
     with pytest.raises(lane.BenchError):
         lane.trims(corner, CASES / name)
+
+
+# codes and edge timing
+
+def locked_result(**changes):
+    return {"passed": True, "lock_us": 7.2, "reason": "locked", "taps": [9, -4, 4, -2], "data_code": 12,
+            "edge_code": 28, "mean_phase": 9.033 * 1024, "phase_code": 9, "phase_words": 2048, **changes}
+
+
+def voted(monkeypatch, votes):
+    asked = []
+
+    def vote(pulses, weights, phases, chosen):
+        asked.append(chosen["data_code"])
+        assert chosen["edge_code"] == (chosen["data_code"] + 16) % 64
+        return votes[chosen["data_code"]]
+
+    monkeypatch.setattr(lane, "model_vote", vote)
+    return asked
+
+
+BLOCKS = {"pulses": {"s": None}, "weights": None, "phases": None}
+
+
+@pytest.mark.parametrize("votes, code", [({8: 0.14, 9: -0.455}, 8), ({8: 0.5, 9: -0.1}, 9)])
+def test_deck_takes_the_code_nearer_balance_either_side_of_the_mean_applied_code(monkeypatch, votes, code):
+    asked = voted(monkeypatch, votes)
+    chosen = lane.logic_codes(locked_result(), BLOCKS)
+    assert sorted(asked) == [8, 9]
+    assert chosen["taps"] == [9, -4, 4, -2]
+    assert chosen["data_code"] == code and chosen["edge_code"] == code + 16
+    assert chosen["applied_code"] == pytest.approx(8.533)
+
+
+def test_deck_code_across_the_wrap(monkeypatch):
+    asked = voted(monkeypatch, {63: -0.3, 0: 0.2})
+    chosen = lane.logic_codes(locked_result(mean_phase=0.2 * 1024), BLOCKS)
+    assert sorted(asked) == [0, 63]
+    assert chosen["data_code"] == 0 and chosen["edge_code"] == 16
+    assert chosen["applied_code"] == pytest.approx(63.7)
+
+
+@pytest.mark.parametrize("changes", [{"mean_phase": None}, {"passed": False}, {"lock_us": None}])
+def test_deck_codes_fail_without_lock_or_a_mean_phase(monkeypatch, changes):
+    voted(monkeypatch, {})
+    with pytest.raises(lane.BenchError):
+        lane.logic_codes(locked_result(**changes), BLOCKS)
+
+
+def trapezoid_pulses(latency, edge=20e-12, length_ui=80):
+    """Tap 0 alone: one UI between the midpoints of straight edges, so a bit stream crosses zero
+    at latency + k * UI."""
+    grid = lane.GRID * np.arange(int(round(length_ui * lane.UI / lane.GRID)))
+    pulse = (np.clip((grid - latency + edge / 2) / edge, 0, 1)
+             - np.clip((grid - latency - lane.UI + edge / 2) / edge, 0, 1))
+    return lane.Pulses(lane.GRID, lane.UI, np.vstack([pulse, np.zeros((3, grid.size))]))
+
+
+@pytest.mark.parametrize("code, error, balance", [(20, 0.0, None), (21, -lane.PERIOD / 64, -1.0),
+                                                  (19, lane.PERIOD / 64, 1.0)])
+def test_model_edge_timing_of_an_ideal_interpolator(code, error, balance):
+    # edge instants fall at 10 ps + code * PERIOD / 64 + UI / 2 after each cki period, and the
+    # crossings at LAUNCH + latency, so code 20 samples the crossings exactly
+    latency = 8 * lane.UI + 10e-12 + 20 * lane.PERIOD / 64 + lane.UI / 2
+    phases = lane.sampling_phases(linear_sweep())
+    chosen = {"taps": [15, 0, 0, 0], "data_code": code, "edge_code": (code + 16) % 64}
+    found = lane.model_edge_timing(trapezoid_pulses(latency), lane.Weights.linear(4), phases, chosen,
+                                   lane.lane_bits())
+    assert found["errors"] == 0
+    assert found["phase_errors"].size > 100
+    assert np.median(found["phase_errors"]) == pytest.approx(error, abs=0.05e-12)
+    if balance is not None:
+        assert found["balance"] == balance
+
+
+def edge_run(delay=10.3e-12, vdd=0.7):
+    """s crossing zero at (k + 1) UI plus up to 2 ps after bit k, eck_p and eck_n rising 10 ps ahead of
+    alternate boundaries, four spare crossings ahead of the first edge bit, and each bit captured
+    three UI after its crossing."""
+    ui = lane.UI
+    generator = np.random.default_rng(3)
+    bits = lane.prbs.prbs7(160)
+    shifts = generator.uniform(-2e-12, 2e-12, bits.size)
+    time = np.arange(-6 * ui, (bits.size + 6) * ui, 0.25e-12)
+    levels = 2.0 * bits - 1
+    wave = np.full(time.size, levels[0])
+    for index in range(1, bits.size):
+        wave += (levels[index] - levels[index - 1]) * np.clip((time - index * ui - shifts[index - 1] + 10e-12) / 20e-12,
+                                                             0, 1)
+    first = -4 * ui - 10e-12
+    eck_p = vdd / 2 * (1 + np.sin(2 * np.pi * (time - first) / lane.PERIOD))
+    eck_n = vdd / 2 * (1 + np.sin(2 * np.pi * (time - first - ui) / lane.PERIOD))
+    clocks = first + ui * np.arange(bits.size + 6)
+    taken = clocks[5:5 + bits.size] + delay
+    edges = (np.interp(taken, time, wave) > 0).astype(int)
+    return time, wave, eck_p, eck_n, bits, edges, taken + 3 * ui, shifts
+
+
+def test_edge_timing_finds_the_decision_delay_and_each_transitions_error():
+    time, wave, eck_p, eck_n, bits, edges, captured, shifts = edge_run()
+    found = lane.edge_timing(time, wave, eck_p, eck_n, bits, edges, captured, 0.7)
+    assert found["delay"] == pytest.approx(10.3e-12, abs=0.15e-12)
+    change = np.nonzero(bits[:-1] != bits[1:])[0]
+    assert found["errors"] == pytest.approx(shifts[change] - (found["delay"] - 10e-12), abs=0.03e-12)
+    assert abs(found["clocks"]["eck_n"][0] - found["clocks"]["eck_p"][0]) == pytest.approx(lane.UI, abs=0.1e-12)
+
+
+def test_edge_timing_fails_with_the_edge_clocks_a_crossing_out():
+    time, wave, eck_p, eck_n, bits, edges, captured, _ = edge_run()
+    with pytest.raises(lane.measure.MeasureError):
+        lane.edge_timing(time, wave, eck_p, eck_n, bits, np.roll(edges, 1), captured, 0.7)
+
+
+def test_neighbour_balances_fall_as_the_edge_clock_moves_later():
+    time, wave, eck_p, eck_n, bits, edges, captured, _ = edge_run()
+    found = lane.edge_timing(time, wave, eck_p, eck_n, bits, edges, captured, 0.7)
+    chosen = {"taps": [15, 0, 0, 0], "data_code": 63, "edge_code": 15}
+    balances = lane.neighbour_balances(time, wave, found, lane.sampling_phases(linear_sweep()), chosen)
+    assert list(balances) == [61, 62, 63, 0, 1]
+    assert balances[63] == pytest.approx(lane.measure.votes(bits, edges)["balance"])
+    assert balances[61] == 1.0 and balances[1] == -1.0
+    assert all(np.diff(list(balances.values())) <= 0) and balances[62] > 0 > balances[0]

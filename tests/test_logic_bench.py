@@ -144,6 +144,31 @@ def test_code_range_takes_the_short_way_round():
     assert logic.circular_mode([63, 0, 0, 63, 63]) == 63
 
 
+def test_circular_mean_of_a_dither_about_a_code():
+    phases = 9 * 1024 + 300 + 700 * np.sin(np.arange(2048) * 0.7)
+    assert logic.circular_mean(phases, logic.PHASE_SPAN) == pytest.approx(9 * 1024 + 300, abs=5)
+
+
+@pytest.mark.parametrize("middle", [0.0, 30.0, 65500.0])
+def test_circular_mean_takes_the_short_way_round_the_wrap(middle):
+    phases = np.mod(middle + np.tile([-1500.0, -400.0, 400.0, 1500.0], 100), logic.PHASE_SPAN)
+    mean = logic.circular_mean(phases, logic.PHASE_SPAN)
+    assert min(abs(mean - middle), logic.PHASE_SPAN - abs(mean - middle)) < 1
+
+
+@pytest.mark.parametrize("phases", [[], [100.0, np.nan], [100.0, -1.0], [100.0, 65536.0],
+                                    np.linspace(0, 65535, 640)])
+def test_circular_mean_fails_on_garbled_or_spread_phases(phases):
+    with pytest.raises(logic.BenchError):
+        logic.circular_mean(phases, logic.PHASE_SPAN)
+
+
+@pytest.mark.parametrize("mean, code", [(9.03, 9), (8.97, 8), (63.6, 63), (0.2, 0)])
+def test_mean_phase_code_is_the_code_whose_span_holds_the_mean(mean, code):
+    phases = np.mod(mean * 1024 + np.tile([-900.0, 900.0], 64), logic.PHASE_SPAN)
+    assert logic.mean_phase_code(phases)[1] == code
+
+
 # trace
 
 def outputs(taps=(12, 0, 0, 0), code=10, locked=0, failed=0, cause=0, edge=None, trims=TRIMS):
@@ -167,6 +192,28 @@ def test_trace_finds_the_lock_and_the_codes():
     assert facts["taps"] == [9, -3, 2, -1]
     assert facts["code_pp"] == 2 and facts["wrap_crossings"] > 0
     assert trace.arrays()["state"][-1] == 2
+
+
+def test_trace_takes_the_mean_phase_over_its_last_words():
+    trace = logic.Trace(3000, TRIMS)
+    for index in range(3000):
+        # a far phase ahead of the window, which must not move the mean
+        phase = 40 * 1024 if index < 3000 - logic.MEAN_WORDS else (63 * 1024 + 900 + 400 * (-1) ** index) % 65536
+        trace.record(index, outputs(locked=int(index >= 2500)), status=0x0220, phase=phase)
+    facts = trace.facts({"PRBS_ERRORS": 0})
+    assert facts["phase_code"] == 63 and facts["phase_words"] == logic.MEAN_WORDS
+    assert facts["mean_phase"] == pytest.approx(63 * 1024 + 900, abs=1)
+    assert trace.arrays()["phase"][-1] == (63 * 1024 + 500)
+
+
+def test_trace_without_lock_or_with_an_unread_phase_has_no_mean():
+    unlocked = logic.Trace(100, TRIMS)
+    missing = logic.Trace(100, TRIMS)
+    for index in range(100):
+        unlocked.record(index, outputs(), phase=5000)
+        missing.record(index, outputs(locked=1), phase=None if index == 90 else 5000)
+    assert unlocked.facts({})["phase_code"] is None
+    assert missing.facts({})["mean_phase"] is None and missing.facts({})["phase_words"] == 100
 
 
 def test_trace_sees_taps_move_after_a_failure():

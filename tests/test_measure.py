@@ -330,3 +330,122 @@ def test_decision_flip_lies_between_the_last_seen_and_the_first_missed_step():
 def test_decision_flip_fails_unless_decisions_go_once_from_seen_to_missed(decisions):
     with pytest.raises(MeasureError):
         measure.decision_flip([0.0, 1e-12, 2e-12, 3e-12], decisions)
+
+
+# edge timing
+
+def crossing_wave(bits, shifts, edge=20e-12, step=0.25e-12):
+    """NRZ from bit 0 at t = 0 whose boundary after bit k crosses zero at (k + 1) * UI + shifts[k]."""
+    time = np.arange(-UI, (len(bits) + 2) * UI, step)
+    levels = 2.0 * np.asarray(bits) - 1
+    wave = np.full(time.size, levels[0])
+    for index in range(1, len(bits)):
+        boundary = index * UI + shifts[index - 1]
+        wave += (levels[index] - levels[index - 1]) * np.clip((time - boundary + edge / 2) / edge, 0, 1)
+    return time, wave
+
+
+def sampled(time, wave, instants):
+    return (np.interp(instants, time, wave) > 0).astype(int)
+
+
+@pytest.fixture
+def edge_case():
+    generator = np.random.default_rng(7)
+    bits = prbs.prbs7(200)
+    shifts = generator.uniform(-2e-12, 2e-12, bits.size)
+    time, wave = crossing_wave(bits, shifts)
+    # five spare clock crossings ahead of the first bit, each 10 ps ahead of its boundary
+    clocks = (np.arange(-4, bits.size) * UI) - 10e-12
+    decisions = clocks[5:5 + bits.size - 1] + 10.3e-12
+    return {"bits": bits, "shifts": shifts, "time": time, "wave": wave, "clocks": clocks,
+            "edges": sampled(time, wave, decisions)}
+
+
+DELAYS = np.arange(-UI / 2, UI / 2, 0.05e-12)
+
+
+def test_zero_crossings_of_a_sine_and_their_directions():
+    time = np.linspace(0, 1e-9, 20001)
+    found, sense = measure.zero_crossings(time, np.sin(2 * np.pi * 3e9 * time + 0.1))
+    expected = (np.arange(1, 7) * np.pi - 0.1) / (2 * np.pi * 3e9)
+    assert found == pytest.approx(expected, abs=1e-15)
+    assert list(sense) == [-1, 1, -1, 1, -1, 1]
+
+
+def test_decision_delay_finds_the_shift_and_delay_between_the_crossings(edge_case):
+    found = measure.decision_delay(edge_case["time"], edge_case["wave"], edge_case["clocks"], edge_case["edges"],
+                                   range(0, 11), DELAYS)
+    assert found["shift"] == 5
+    assert found["delay"] == pytest.approx(10.3e-12, abs=0.15e-12)
+    assert found["agreement"] == 1.0 and found["runner_up"] < 0.9
+
+
+def test_decision_delay_fails_on_an_inverted_wave(edge_case):
+    with pytest.raises(MeasureError):
+        measure.decision_delay(edge_case["time"], -edge_case["wave"], edge_case["clocks"], edge_case["edges"],
+                               range(0, 11), DELAYS)
+
+
+def test_decision_delay_fails_on_swapped_edge_bits(edge_case):
+    edges = edge_case["edges"].copy()
+    edges[:-1:2], edges[1::2] = edge_case["edges"][1::2], edge_case["edges"][:-1:2]
+    with pytest.raises(MeasureError):
+        measure.decision_delay(edge_case["time"], edge_case["wave"], edge_case["clocks"], edges, range(0, 11), DELAYS)
+
+
+def test_decision_delay_fails_where_every_transition_votes_one_way(edge_case):
+    edges = sampled(edge_case["time"], edge_case["wave"], edge_case["clocks"][5:5 + edge_case["bits"].size - 1] + 14e-12)
+    with pytest.raises(MeasureError, match="pin"):
+        measure.decision_delay(edge_case["time"], edge_case["wave"], edge_case["clocks"], edges, range(0, 11), DELAYS)
+
+
+@pytest.mark.parametrize("change", ["nan", "bits", "clocks", "empty"])
+def test_decision_delay_fails_on_garbled_input(edge_case, change):
+    wave, edges, clocks = edge_case["wave"].copy(), edge_case["edges"].copy(), edge_case["clocks"].copy()
+    if change == "nan":
+        wave[100] = np.nan
+    elif change == "bits":
+        edges[3] = 2
+    elif change == "clocks":
+        clocks = clocks[::-1]
+    else:
+        edges = edges[:0]
+    with pytest.raises(MeasureError):
+        measure.decision_delay(edge_case["time"], wave, clocks, edges, range(0, 11), DELAYS)
+
+
+def test_phase_errors_are_each_crossing_less_its_instant(edge_case):
+    bits, shifts = edge_case["bits"], edge_case["shifts"]
+    change = np.nonzero(bits[:-1] != bits[1:])[0]
+    instants = (change + 1) * UI + 0.3e-12
+    errors = measure.phase_errors(edge_case["time"], edge_case["wave"], instants,
+                                  np.where(bits[change + 1] == 1, 1, -1), UI / 2)
+    assert errors == pytest.approx(shifts[change] - 0.3e-12, abs=0.02e-12)
+
+
+def test_phase_errors_fail_on_a_swapped_direction(edge_case):
+    bits = edge_case["bits"]
+    change = np.nonzero(bits[:-1] != bits[1:])[0]
+    with pytest.raises(MeasureError, match="crossing"):
+        measure.phase_errors(edge_case["time"], edge_case["wave"], (change + 1) * UI,
+                             np.where(bits[change + 1] == 1, -1, 1), UI / 2)
+
+
+@pytest.mark.parametrize("instants, directions", [([], []), ([np.nan], [1]), ([1e-10], [0]), ([1e-10, 2e-10], [1])])
+def test_phase_errors_fail_on_garbled_instants(edge_case, instants, directions):
+    with pytest.raises(MeasureError):
+        measure.phase_errors(edge_case["time"], edge_case["wave"], instants, directions, UI / 2)
+
+
+@pytest.mark.parametrize("expected, offset", [(10e-12, 3e-12), (120e-12, 8e-12), (3e-12, -5e-12)])
+def test_phase_offset_wraps_round_the_period(expected, offset):
+    period = 125e-12
+    times = expected + offset + period * np.arange(20) + np.linspace(-0.2e-12, 0.2e-12, 20)
+    assert measure.phase_offset(times, expected, period) == pytest.approx(offset, abs=1e-15)
+
+
+@pytest.mark.parametrize("times", [[], [np.nan, 1e-12], np.linspace(0, 125e-12, 50, endpoint=False)])
+def test_phase_offset_fails_without_a_common_phase(times):
+    with pytest.raises(MeasureError):
+        measure.phase_offset(times, 0.0, 125e-12)
