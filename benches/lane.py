@@ -176,13 +176,17 @@ def inverter(folder):
 def pwl(name, plus, minus, points, extra="", smooth=False):
     """A piecewise-linear voltage source. With smooth, the same points drive a behavioural source,
     which sets no breakpoints, because the clocks' corners every few picoseconds would each cut
-    the lane transient's step to a tenth and let it grow back."""
+    the lane transient's step to a tenth and let it grow back. Its starting level comes from a DC
+    source in series, as the operating point of the lane at some codes was not found with the
+    behavioural source alone carrying it."""
     if smooth:
         if extra:
             raise BenchError(f"{name}: a behavioural source takes no {extra.strip()!r}")
+        start = points[0][1]
         pairs = [f"{t:.6e}, {v:.6f}" for t, v in points]
         rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-        return f"b{name[1:]} {plus} {minus} v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")\n"
+        return (f"{name} {plus} {name}_smooth dc {start:.6f}\n"
+                f"b{name[1:]} {name}_smooth {minus} v = {-start:.6f} + pwl(time,\n+ " + ",\n+ ".join(rows) + ")\n")
     pairs = [f"{t:.6e} {v:.6f}" for t, v in points]
     rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
     return f"{name} {plus} {minus} pwl(\n+ " + "\n+ ".join(rows) + f"){extra}\n"

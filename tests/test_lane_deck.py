@@ -99,20 +99,28 @@ def source_points(deck, name):
 
 def test_lane_deck_sources_set_no_breakpoints(deck):
     for name in ("vtxp", "vtxn", "vckip", "vckin", "vckqp", "vckqn"):
-        assert not re.search(rf"(?m)^{name} ", deck)
-        assert re.search(rf"(?m)^b{name[1:]} \S+ 0 v = pwl\(time,", deck)
+        assert re.search(rf"(?m)^{name} \S+ {name}_smooth dc [-0-9.]+$", deck)
+        assert re.search(rf"(?m)^b{name[1:]} {name}_smooth 0 v = [-0-9.]+ \+ pwl\(time,", deck)
 
 
 def test_smooth_source_keeps_every_point_in_order():
     points = [(0.0, 0.5), (52.2e-12, 0.5), (72.2e-12, 0.35), (115.1e-12, 0.35), (135.1e-12, 0.65),
               (177.6e-12, 0.65), (197.6e-12, 0.35)]
     text = lane.pwl("vckip", "cki_sp", "0", points, smooth=True)
-    assert text.startswith("bckip cki_sp 0 v = pwl(time,")
+    assert text.startswith("vckip cki_sp vckip_smooth dc 0.500000\nbckip vckip_smooth 0 v = -0.500000 + pwl(time,")
     found = source_points(text, "bckip")
     assert found.shape == (7, 2)
     assert np.allclose(found[:, 0], [t for t, _ in points], rtol=1e-6)
     assert np.allclose(found[:, 1], [v for _, v in points])
     assert np.allclose(source_points(lane.pwl("vckip", "cki_sp", "0", points), "vckip"), found)
+
+
+@pytest.mark.parametrize("start", [0.0, 0.5, -0.4])
+def test_smooth_source_and_its_dc_part_add_to_the_points(start):
+    text = lane.pwl("vtxn", "txn", "0", [(0.0, start), (1e-9, 0.4)], smooth=True)
+    level = float(re.search(r"(?m)^vtxn txn vtxn_smooth dc (\S+)$", text).group(1))
+    offset = float(re.search(r"(?m)^btxn vtxn_smooth 0 v = (\S+) \+ pwl", text).group(1))
+    assert level == pytest.approx(start) and level + offset == pytest.approx(0.0)
 
 
 def test_smooth_source_takes_no_ac_value():
