@@ -125,5 +125,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C7
      - The whole-lane transient costs about 5.4 CPU s a UI, so about 400 UI take about 37 minutes at one corner, twice the CI aim.
      - moderate
-     - The lane transient runs with a 2 ps step limit, and at 1 ps only after an abort. At tt the whole lane bench took 22.5 minutes on one core, of which the 403-UI transient took about 16.6 minutes (2.5 CPU s a UI). The lane and model benches of every corner run beside the block benches. With the logic bench, its planted fault and the delay bench's code sweep added, a whole .ci/run on a clean clone took 44 minutes on 8 cores (2026-12-21), above the 30-minute aim.
-     - The lane bench writes its run time to its log.
+     - The lane transient's sources are behavioural PWL sources, which set no breakpoints, at a 4 ps step limit (2 ps only after an abort), and the clock offsets of the model are simulated the same way. The block measurements, the Icarus cases and the power-up run side by side. The delay bench's every-code sweep moved to ``make trims``, the jitter-tolerance search starts at the stretch amplitude, and the power-up fault aims at the powerup bench instead of the model bench. At tt, with the machine shared with other runs, the lane bench took 23.5 minutes (29.5 CPU minutes) in place of 66 minutes, and its 403-UI transient about 17 CPU minutes (2.5 CPU s a UI, against about 1 a UI that the plan assumed).
+     - Every bench writes its wall and CPU time to its log, .ci/run prints its own at its end, and the README gives the table of a whole run.

@@ -174,6 +174,9 @@ Slicer offset sigma printed from a constant
 Tap linearity without mismatch
    ffe.tap_inl_lsb read about 7e-5 LSB because identical units with no mismatch are linear by construction. Measured over the offset seeds it would add about 20% to the ffe bench's run time, so the figure was dropped. No row used it.
 
+Lane operating point with behavioural sources
+   The lane transient was moved to behavioural PWL sources, which set no breakpoints, so that the clock corners every few picoseconds stop cutting its step (at tt the lane took 31,072 Newton iterations in place of about twice that, with the same 256 bits error-free and the eye at y 0.8% lower). With the logic's codes of a later run (data code 8, taps 9, −3, 3, −2) the transient's operating point was not found: dynamic and true gmin stepping and source stepping all failed, with nan on the pads. The same deck with PWL voltage sources converged, and so did the behavioural one with each source's starting level carried by a DC voltage source in series, which is what the lane deck now uses.
+
 Lane
 ----
 
