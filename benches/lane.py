@@ -782,7 +782,7 @@ def neighbour_balances(time, wave, timing, phases, chosen, span=2):
     return balances
 
 
-def plot_eye(path, time, wave, start, delay, count, title):
+def plot_eye(path, time, wave, start, delay, count, title, source="python3 benches/lane.py lane --plot"):
     """Folded eye at y, two UI wide and centred on the middle of its open span."""
     import matplotlib
     matplotlib.use("Agg")
@@ -799,7 +799,7 @@ def plot_eye(path, time, wave, start, delay, count, title):
     axes.set_ylabel("y (mV differential)")
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.01, "python3 benches/lane.py lane --plot", fontsize=6, color="0.4")
+    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
