@@ -658,8 +658,10 @@ def model_edge_timing(pulses, weights, phases, chosen, bits):
     votes = measure.votes(data[window], edges[window])
     checked, instants = data[window], edge_times[window]
     change = np.nonzero(checked[:-1] != checked[1:])[0]
-    errors = measure.phase_errors(time, wave, instants[change], np.where(checked[change + 1] == 1, 1, -1), UI / 2)
-    return {"errors": aligned["errors"], "balance": votes["balance"], "phase_errors": errors}
+    directions = np.where(checked[change + 1] == 1, 1, -1)
+    errors = measure.phase_errors(time, wave, instants[change], directions, UI / 2)
+    return {"errors": aligned["errors"], "balance": votes["balance"], "phase_errors": errors,
+            "crossings": instants[change] + errors, "directions": directions}
 
 
 # lane deck
@@ -904,6 +906,9 @@ def main():
     print(f"edge_phase_error_ps = {1e12 * np.median(timing['errors']):.2f}")
     print(f"model_edge_phase_error_ps = {1e12 * np.median(model_timing['phase_errors']):.2f}")
     print(f"edge_decision_delay_ps = {1e12 * timing['delay']:.2f}")
+    later = measure.phase_errors(time, columns[:, 2] - columns[:, 3], model_timing["crossings"],
+                                 model_timing["directions"], UI / 2)
+    print(f"s_crossing_offset_ps = {1e12 * np.median(later):.2f}")
     for name, key in (("eck_p", "edge_rise"), ("eck_n", "edge_fall")):
         expected = phases[key][chosen["edge_code"]] - aperture
         print(f"{name}_table_error_ps = {1e12 * measure.phase_offset(timing['clocks'][name], expected, PERIOD):.2f}")

@@ -263,6 +263,9 @@ def test_model_edge_timing_of_an_ideal_interpolator(code, error, balance):
     assert found["errors"] == 0
     assert found["phase_errors"].size > 100
     assert np.median(found["phase_errors"]) == pytest.approx(error, abs=0.05e-12)
+    late = (found["crossings"] - lane.LAUNCH - latency) / lane.UI
+    assert late == pytest.approx(np.round(late), abs=1e-3)
+    assert set(found["directions"]) == {-1, 1}
     if balance is not None:
         assert found["balance"] == balance
 
