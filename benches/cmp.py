@@ -58,6 +58,19 @@ SAMPLE_LATENCY_MAX = 900e-12
 
 CMA_NAMES = ("cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_d")
 
+# trip search: a strobe every 16 UI as in the lane, the first one setting the previous decision
+# 80 mV past the threshold, which the gain stage's compression at ss brings down to about 50
+TRIP_CODES = (8, 14, 20)
+TRIP_SPAN = 0.048
+TRIP_STEPS = 7
+TRIP_PERIOD = 16 * UI
+TRIP_START = 200e-12
+TRIP_HISTORY = 0.08
+TRIP_CHANGE = 600e-12
+HISTORIES = ("low", "high")
+# combiner output per volt at s, a first guess that the first run corrects
+TRIP_DRIVE = 0.4
+
 
 class BenchError(RuntimeError):
     pass
@@ -102,6 +115,48 @@ def dac_error(levels):
     errors = levels - ideal
     worst = int(np.argmax(np.abs(errors)))
     return float(errors[worst]), worst
+
+
+def trip_point(levels, decisions):
+    """Input midway between the highest level decided low and the lowest decided high.
+
+    Every level decided low must lie below every level decided high, and both kinds must occur."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or not np.all(np.isfinite(levels)):
+        raise BenchError("trip: levels and decisions must be equal rows of finite values")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise BenchError("trip: decisions must be 0 or 1")
+    low, high = levels[decisions == 0], levels[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        raise BenchError("trip: the comparator did not decide both ways inside the search span")
+    if low.max() >= high.min():
+        raise BenchError(f"trip: a level of {1000 * low.max():.2f} mV decided low above one of "
+                         f"{1000 * high.min():.2f} mV decided high")
+    return float((low.max() + high.min()) / 2)
+
+
+def signed_worst(errors):
+    """The error of largest magnitude, with its sign; the first of equal magnitudes."""
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise BenchError("no finite trip errors to take a worst from")
+    return float(errors[int(np.argmax(np.abs(errors)))])
+
+
+def trip_errors(found, codes=TRIP_CODES):
+    """Per code, the worst hi and lo trip errors over the histories, from found[(kind, code, history)].
+
+    A hi error is the trip point of s less R, a lo error that of -s less R, so a positive error
+    is a comparator that needs more than R to fire."""
+    errors = {"hi": [], "lo": []}
+    for kind in errors:
+        for code in codes:
+            values = [found.get((kind, code, history)) for history in HISTORIES]
+            if any(value is None for value in values):
+                raise BenchError(f"no {kind} trip point at code {code} after every history")
+            errors[kind].append(signed_worst(np.asarray(values) - modulus_level(code)))
+    return {kind: np.array(values) for kind, values in errors.items()}
 
 
 def ramp_offset(inputs, decisions, threshold):
@@ -419,6 +474,166 @@ def dac_levels(vdd):
     return np.array([found[name] for name in names]), np.array(commons)
 
 
+def lane_commons(vdd):
+    """Common modes at the front end's operating point with the reset codes: s, the DAC's outputs,
+    each tap and each isolated tap."""
+    from benches import lane, logic
+    names = {"y": ("yp", "yn"), "s": ("sp", "sn"), "ref": ("refp", "refn")}
+    names.update({f"x{tap}": (f"x{tap}p", f"x{tap}n") for tap in range(4)})
+    names.update({f"i{tap}": (f"i{tap}p", f"i{tap}n") for tap in range(4)})
+    deck = ("* common modes of the comparators' inputs\n"
+            + lane.library({"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"})
+            + lane.front_end(logic.RESET_TAPS, lane.trims(ngspice.corner()), vdd)
+            + ".control\nop\n"
+            + "".join(f"let common_{name} = (v({plus}) + v({minus})) / 2\nprint common_{name}\n"
+                      for name, (plus, minus) in names.items())
+            + ".endc\n.end\n")
+    found = ngspice.measures(ngspice.run(deck, ngspice.workdir("commons"), "commons"))
+    missing = [name for name in names if f"common_{name}" not in found]
+    if missing:
+        raise BenchError(f"the operating point printed no common mode of {', '.join(missing)}")
+    return {name: found[f"common_{name}"] for name in names}
+
+
+def trip_instances(codes=TRIP_CODES, taps=range(4)):
+    """Every comparator of the trip search with the input level it trips at on an ideal die."""
+    found = [(kind, code, history) for kind in ("hi", "lo") for code in codes for history in HISTORIES]
+    return found + [("sign", tap, history) for tap in taps for history in HISTORIES]
+
+
+def trip_name(instance):
+    kind, index, history = instance
+    return f"{kind}{index}{history[0]}"
+
+
+def step_source(plus, minus, common, points, scale=1.0):
+    """A differential source held at each (time, value) from its time on, 10 ps edges."""
+    text = {}
+    for node, sign in ((plus, 1), (minus, -1)):
+        level = [common + sign * scale * points[0][1] / 2]
+        pieces = [f"0 {level[0]:.6g}"]
+        for at, value in points[1:]:
+            pieces += [f"{at:.5e} {level[-1]:.6g}", f"{at + EDGE:.5e} {common + sign * scale * value / 2:.6g}"]
+            level.append(common + sign * scale * value / 2)
+        text[node] = " ".join(pieces)
+    return text
+
+
+def trip_deck(vdd, levels, commons, drive):
+    """One run of the search: each comparator sees a preset level at the first strobe and its test
+    level at the second.
+
+    s comes from the gain stage, whose inputs sit at the combiner's output common mode, so its
+    common mode and impedance are the lane's, and a data slicer on the same strobe loads and
+    kicks it. Each code's DAC carries a hi and a lo comparator and the slicer copy, as in the
+    lane. A tap reaches its isolation stage through the delay section's 600 ohm a side at the
+    lane's common mode."""
+    lines = ["comparator trip points", ngspice.header().strip(), ngspice.cells().strip(), "vdd vdd 0 {vdd}",
+             "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
+             f"vclk clks 0 {ramp_clock(2, period=TRIP_PERIOD, start=TRIP_START)}"]
+    vectors = []
+    dacs = sorted({(code, history) for kind, code, history in levels if kind != "sign"})
+    for code, history in dacs:
+        tag = f"{code}{history[0]}"
+        lines += [f"vmod{bit}_{tag} mod{bit}_{tag} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit in range(MODULUS_BITS)]
+        lines.append(f"xdac_{tag} " + " ".join(f"mod{bit}_{tag}" for bit in range(MODULUS_BITS))
+                     + f" refp_{tag} refn_{tag} vbn vdd 0 mod_dac")
+        lines += [f"rkick_{tag} clks kick_{tag} {CLOCK_OHMS}",
+                  f"xkick_{tag} refp_{tag} refn_{tag} kick_{tag} kickp_{tag} kickn_{tag} vdd 0 slicer"]
+        lines += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}" for net in ("refp", "refn", "kick", "kickp", "kickn")]
+    for instance, (preset, test) in levels.items():
+        kind, index, history = instance
+        node = trip_name(instance)
+        points = [(0.0, 0.0), (50e-12, preset), (TRIP_CHANGE, test)]
+        lines.append(f"rclk_{node} clks clk_{node} {CLOCK_OHMS}")
+        if kind == "sign":
+            common = commons[f"x{index}"]
+            text = step_source("p", "n", common, points)
+            lines += [f"vxp_{node} sxp_{node} 0 pwl({text['p']})", f"vxn_{node} sxn_{node} 0 pwl({text['n']})",
+                      f"rxp_{node} sxp_{node} xp_{node} {TAP_OHMS}", f"rxn_{node} sxn_{node} xn_{node} {TAP_OHMS}",
+                      f"xiso_{node} xp_{node} xn_{node} ip_{node} in_{node} vbn vdd 0 cmp_iso",
+                      f"x_{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdd 0 cmp_sign"]
+            nets = ("xp", "xn", "ip", "in", "clk", "outp", "outn")
+            vectors += [f"v(xp_{node})-v(xn_{node})"]
+        else:
+            tag = f"{index}{history[0]}"
+            sign = 1 if kind == "hi" else -1
+            text = step_source("p", "n", commons["y"], points, sign * drive[instance])
+            inputs = f"sp_{node} sn_{node}" if kind == "hi" else f"sn_{node} sp_{node}"
+            lines += [f"vyp_{node} yp_{node} 0 pwl({text['p']})", f"vyn_{node} yn_{node} 0 pwl({text['n']})",
+                      f"xgain_{node} yp_{node} yn_{node} sp_{node} sn_{node} vbn vdd 0 gain",
+                      f"rslice_{node} clks slice_{node} {CLOCK_OHMS}",
+                      f"xslice_{node} sp_{node} sn_{node} slice_{node} so_{node} sob_{node} vdd 0 slicer",
+                      f"x_{node} {inputs} refp_{tag} refn_{tag} clk_{node} outp_{node} outn_{node} vdd 0 cmp_mod"]
+            nets = ("yp", "yn", "sp", "sn", "slice", "so", "sob", "clk", "outp", "outn")
+            vectors += [f"v(sp_{node})-v(sn_{node})"]
+        lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in nets]
+        vectors += [f"v(outp_{node})", f"v(outn_{node})"]
+    stop = TRIP_START + TRIP_PERIOD + 250e-12
+    lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata trip.txt " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def trip_run(vdd, levels, commons, drive, folder, name):
+    """Each comparator's input level at its test strobe, and its preset and test decisions."""
+    text, vectors = trip_deck(vdd, levels, commons, drive)
+    ngspice.run(text, folder, name)
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "trip.txt", len(vectors)))
+    strobe = TRIP_START + TRIP_PERIOD
+    found = {}
+    for index, instance in enumerate(levels):
+        level, outp, outn = (columns[:, 3 * index + offset] for offset in range(3))
+        decided = [int(np.interp(at, time, outp) - np.interp(at, time, outn) > vdd / 2)
+                   for at in (TRIP_CHANGE - 20e-12, strobe + 230e-12)]
+        value = float(np.interp(strobe, time, level))
+        found[instance] = (value if instance[0] != "lo" else -value, decided[0], decided[1])
+    return found
+
+
+def trip_points(vdd, commons, taps=range(4)):
+    """Each comparator's trip point by bisection over a fixed number of runs, after a low and after
+    a high decision. Levels are s for hi, -s for lo and the tap for sign; the modulus levels are
+    read from the run, since the drive reaches s through the gain stage."""
+    instances = trip_instances(taps=taps)
+    targets = {instance: 0.0 if instance[0] == "sign" else modulus_level(instance[1]) for instance in instances}
+    drive = {instance: 1.0 if instance[0] == "sign" else TRIP_DRIVE for instance in instances}
+    folder = ngspice.workdir("trip")
+    records = {instance: [] for instance in instances}
+    bounds = {}
+
+    def run(name, tests, checked=True):
+        levels = {}
+        for instance, test in tests.items():
+            step = TRIP_HISTORY if instance[2] == "high" else -TRIP_HISTORY
+            levels[instance] = (targets[instance] + step, test)
+        found = trip_run(vdd, levels, commons, drive, folder, name)
+        for instance, (value, preset, decision) in found.items():
+            if checked and preset != int(instance[2] == "high"):
+                raise BenchError(f"{trip_name(instance)}: the first strobe did not decide {instance[2]}")
+            records[instance].append((value, decision))
+        return found
+
+    # the first run measures the drive's gain to s at the target, and its presets are not judged
+    # because the gain stage compresses differently at each corner
+    found = run("trip_0", {instance: targets[instance] for instance in instances}, checked=False)
+    for instance in instances:
+        if instance[0] != "sign":
+            gain = found[instance][0] / targets[instance]
+            if not 0.2 < gain < 5:
+                raise BenchError(f"{trip_name(instance)}: s came out {gain:.2f} times the intended level")
+            drive[instance] = TRIP_DRIVE / gain
+        bounds[instance] = [targets[instance] - TRIP_SPAN, targets[instance] + TRIP_SPAN]
+    records = {instance: [] for instance in instances}
+
+    for step in range(TRIP_STEPS):
+        tests = {instance: sum(bounds[instance]) / 2 for instance in instances}
+        found = run(f"trip_{step + 1}", tests)
+        for instance, (_, _, decision) in found.items():
+            bounds[instance][1 if decision else 0] = tests[instance]
+    return {instance: trip_point(*zip(*records[instance])) for instance in instances}
+
+
 def strobe_clock(count, start, period=KICK_PERIOD, high=UI):
     return ramp_clock(count, high=high, period=period, start=start)
 
@@ -579,6 +794,18 @@ def main():
     skews, (samples, near, mismatches) = skew_and_function(vdd)
     print(f"strobe minus dck_p: {', '.join(f'{1e12 * value:.2f}' for value in skews)} ps", file=sys.stderr)
 
+    commons = lane_commons(vdd)
+    print("common modes at the front end's operating point: "
+          + ", ".join(f"{name} {1000 * value:.1f} mV" for name, value in commons.items()), file=sys.stderr)
+    trips = trip_points(vdd, commons)
+    for (kind, index, history), value in trips.items():
+        target = 0.0 if kind == "sign" else modulus_level(index)
+        label = f"tap {index}" if kind == "sign" else f"code {index}"
+        print(f"{kind} {label} after a {history} decision: trips at {1000 * value:.2f} mV, "
+              f"{1000 * (value - target):+.2f} mV from its threshold", file=sys.stderr)
+    errors = trip_errors(trips)
+    sign_errors = [value for (kind, _, _), value in trips.items() if kind == "sign"]
+
     print(f"mod_offset_3sigma_mv = {1000 * three_sigma(found['cmp_mod']):.2f}")
     print(f"sign_offset_3sigma_mv = {1000 * three_sigma(found['cmp_sign']):.2f}")
     print(f"seeds = {len(found['cmp_mod'])}")
@@ -591,6 +818,8 @@ def main():
     print(f"function_samples = {samples}")
     print(f"function_near_threshold = {near}")
     print(f"function_mismatches = {mismatches}")
+    print(f"modulus_trip_error_mv = {1000 * signed_worst([errors['hi'], errors['lo']]):.2f}")
+    print(f"sign_trip_error_mv = {1000 * signed_worst(sign_errors):.2f}")
     return 0
 
 

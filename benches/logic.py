@@ -40,6 +40,7 @@ RESET_TAPS = (12, 0, 0, 0)
 RESET_MODULUS = 14
 TOP = "lane_logic"
 LAGS = ("sign_lag", "strobe_lag")
+TRIPS = ("trip_codes", "hi_error", "lo_error")
 
 REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
              "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "STATUS": 0x10, "CODE": 0x11, "FREQUENCY": 0x14}
@@ -470,6 +471,7 @@ def save_blocks(blocks, path):
     np.savez(path, step=pulses.step, ui=pulses.ui, taps=pulses.taps, weights=weights.table,
              trims=np.asarray(blocks["trims"], dtype=int),
              **{name: float(blocks.get("lags", {}).get(name, 0.0)) for name in LAGS},
+             **{name: np.asarray(blocks["lags"][name], dtype=float) for name in TRIPS if name in blocks.get("lags", {})},
              **{name: np.asarray(phases[name]) for name in
                                                                ("data_rise", "data_fall", "edge_rise", "edge_fall")})
 
@@ -484,9 +486,12 @@ def load_blocks(path):
 
 
 def load_lags(path):
-    """The comparators' lags that the blocks were stored with, zero where none was stored."""
+    """The comparators' lags that the blocks were stored with, zero where none was stored, and
+    the modulus comparators' trip errors where they were stored."""
     with np.load(path) as stored:
-        return {name: float(stored[name]) if name in stored else 0.0 for name in LAGS}
+        found = {name: float(stored[name]) if name in stored else 0.0 for name in LAGS}
+        found.update({name: tuple(float(value) for value in stored[name]) for name in TRIPS if name in stored})
+    return found
 
 
 def build(folder):

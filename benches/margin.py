@@ -158,13 +158,17 @@ def assumed_offset(offsets):
 
 def comparator_lags(vdd):
     """How much later the tap-sign comparators see a tap step than the modulus comparators see
-    it at s, averaged over a rising and a falling step."""
+    it at s, averaged over a rising and a falling step, and the modulus comparators' trip errors
+    at the cmp bench's codes, each the worst over the previous decision."""
     from benches import cmp
 
     found = cmp.latencies(vdd)
     if len(found) != 2:
         raise MarginError("the latency run did not give a rising and a falling step")
-    return {"sign_lag": float(np.mean([isolated - to_s for to_s, isolated in found])), "strobe_lag": 0.0}
+    errors = cmp.trip_errors(cmp.trip_points(vdd, cmp.lane_commons(vdd), taps=()))
+    return {"sign_lag": float(np.mean([isolated - to_s for to_s, isolated in found])), "strobe_lag": 0.0,
+            "trip_codes": list(cmp.TRIP_CODES), "hi_error": [float(value) for value in errors["hi"]],
+            "lo_error": [float(value) for value in errors["lo"]]}
 
 
 def start_budget(trims, vdd, pool):

@@ -205,7 +205,7 @@ Modulus level kicked during sampling
    The two modulus comparators moved the DAC level by about 15 mV inside the sampling window. 300 fF on each DAC output holds it within 1.3 mV.
 
 Modulus comparators decide above R in the lane
-   In the lane runs of the sign-off at tt and ss, the modulus comparators stayed low on 4 and 7 samples whose s lay 21 to 32 mV above R (135.5 mV at code 14), while the tap-sign comparators and the data bit agreed on every sample and ff had no wrong decision. The cmp bench steps s 65 mV or more past R and does not see it. The cause has not been traced between the two input pairs' gain at the lane's common modes, the DAC level under the lane's load and kickback from the data slicers. It is not mended, and comparator_check stands on the pending list.
+   In the lane runs of the sign-off at tt and ss, the modulus comparators stayed low on 4 and 7 samples whose s lay 21 to 32 mV above R (135.5 mV at code 14), while the tap-sign comparators and the data bit agreed on every sample. A lane run at tt on 2026-12-21 with the same comparators fired neither of them on any of its 25 samples, and the cmp bench's trip search, which drives s from the gain stage with a data slicer on the same strobe, could not make the hi comparator decide high even 80 mV above R. Three causes were traced on transistors at tt. Both input pairs shared one tail and ran in weak inversion, so at |s| = R each pair was fully steered and the decision rested on the currents of the two devices that were nearly off, which the pairs' common modes set exponentially: with the DAC's common mode 11 mV above that of s (548 against 537 mV) the trip point moved about 50 mV up in a bench with s through 950 ohm and no slicer. The data slicer on dck_p kicks s by about 27 mV in common mode and 20 mV differentially in the 20 ps after the strobe, while the comparators integrate, and the 300 fF on each DAC output kept the level from taking the same kick, which alone was worth more than 20 mV. At balance the comparator also alternated its decisions from strobe to strobe, a hysteresis of about 17 mV on a 250 ps ramp. Each of the four input devices now has its own 2 kohm to one strobed 24-fin switch, so both pairs stay linear out to R at code 20 and a common-mode shift of either pair moves its two devices alike, and the devices are slvt, which keeps the lower one on at ss. A copy of the data slicer sits on the DAC outputs, strobed with the comparators, and the 300 fF are gone, so the level takes the kick that s takes. In the trip search (hi comparators, codes 8, 14 and 20, worst of the two previous decisions) the trip point lies −1.1 to −0.6 mV from R at tt, −8.4 to −4.4 mV at ss and +4.1 to +12.6 mV at ff, where most of the error is the DAC's own level, which follows vdd. The memory is gone, the two previous decisions giving trip points within 0.7 mV.
 
 Model and power-up
 ------------------

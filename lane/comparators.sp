@@ -10,6 +10,11 @@ xdac mod0 mod1 mod2 mod3 mod4 refp refn vbn vdd vss mod_dac
 xhi sp sn refp refn strobe hi hib vdd vss cmp_mod
 xlo sn sp refp refn strobe lo lob vdd vss cmp_mod
 
+* A copy of the data slicer on the modulus level, strobed with the comparators. The data slicer on
+* dck_p kicks s down by about 20 mV while the comparators integrate, and the copy kicks the level
+* the same way, so the comparators still trip at R.
+xkick refp refn strobe kickp kickn vdd vss slicer
+
 * tap signs behind isolation stages
 xiso0 x0p x0n i0p i0n vbn vdd vss cmp_iso
 xiso1 x1p x1n i1p i1n vbn vdd vss cmp_iso

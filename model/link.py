@@ -32,6 +32,7 @@ TAPS = 4
 MODULUS_FULL = 0.300
 MODULUS_STEPS = 31
 SAMPLED_UIS = (0, 16)
+TRIP_CODES = (8, 14, 20)
 PHASE_NAMES = ("data_rise", "data_fall", "edge_rise", "edge_fall")
 
 # data-path offset at s at its 3-sigma budget, and the rms noise at s
@@ -166,6 +167,25 @@ def sampling_offsets(phases):
     return rise, offsets
 
 
+def comparator_levels(codes, hi_error, lo_error):
+    """The levels at which the modulus comparators fire at every modulus code: R plus the trip
+    error measured on transistors, interpolated between the measured codes and held beyond them.
+    hi fires for s above its level and lo for s below minus its level."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size == 0 or np.any(np.diff(codes) <= 0) or codes[0] < 0 \
+            or codes[-1] > MODULUS_STEPS:
+        raise LinkError(f"the trip codes must rise within 0 to {MODULUS_STEPS}")
+    every = np.arange(MODULUS_STEPS + 1)
+    ideal = every * MODULUS_FULL / MODULUS_STEPS
+    levels = []
+    for name, errors in (("hi_error", hi_error), ("lo_error", lo_error)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.shape != codes.shape or not np.all(np.isfinite(errors)) or np.any(np.abs(errors) >= 0.1):
+            raise LinkError(f"{name} must hold one finite error under 100 mV for each trip code")
+        levels.append(ideal + np.interp(every, codes, errors))
+    return tuple(levels)
+
+
 class CursorTable:
     """Each tap's cursors p_k(phase + i * ui_tx) on the pulse grid's phases, i = 0 .. L - 1.
 
@@ -212,12 +232,15 @@ class CursorTable:
 class Link:
     """The lane from the transmitter to the slicers, stepped one word at a time."""
 
-    def __init__(self, pulses, weights, phases, stimulus, words, sign_lag=0.0, strobe_lag=0.0):
+    def __init__(self, pulses, weights, phases, stimulus, words, sign_lag=0.0, strobe_lag=0.0,
+                 trip_codes=TRIP_CODES, hi_error=(0.0, 0.0, 0.0), lo_error=(0.0, 0.0, 0.0)):
         for name, value in (("sign_lag", sign_lag), ("strobe_lag", strobe_lag)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not abs(value) <= PERIOD:
                 raise LinkError(f"{name} must be a number of seconds within a clock period, not {value!r}")
         self.sign_lag = float(sign_lag)
         self.strobe_lag = float(strobe_lag)
+        self.trips = (tuple(trip_codes), tuple(hi_error), tuple(lo_error))
+        self.hi_levels, self.lo_levels = comparator_levels(trip_codes, hi_error, lo_error)
         if not isinstance(weights, Weights) or weights.table.shape[0] != TAPS:
             raise LinkError(f"the weights must be a model.pulse.Weights of {TAPS} taps")
         if not isinstance(stimulus, Stimulus):
@@ -256,6 +279,12 @@ class Link:
                  f"s at UIs {SAMPLED_UIS[0]} and {SAMPLED_UIS[1]} of every word, at the data slicer's instant",
                  "a tap-sign comparator reads the sign of its tap's full-code part of s, and zero reads "
                  "as positive; a decision of s = 0 reads as 1"]
+        codes, hi_error, lo_error = self.trips
+        if any(hi_error) or any(lo_error):
+            lines.append("the modulus comparators fire at R plus their trip errors on transistors, hi "
+                         + ", ".join(f"{1e3 * value:+.1f}" for value in hi_error) + " mV and lo "
+                         + ", ".join(f"{1e3 * value:+.1f}" for value in lo_error) + " mV at codes "
+                         + ", ".join(str(code) for code in codes) + ", interpolated between them")
         if self.sign_lag or self.strobe_lag:
             lines.append(f"the tap-sign comparators read their taps {self.sign_lag * 1e12:+.2f} ps late and the "
                          f"modulus comparators read s {self.strobe_lag * 1e12:+.2f} ps after the data slicer")
@@ -349,7 +378,6 @@ class Link:
         data, edges = decisions[:WORD], decisions[WORD:]
 
         sampled = np.array(SAMPLED_UIS)
-        level = modulus * MODULUS_FULL / MODULUS_STEPS
         # a slow isolation stage hands its comparator the tap as it was sign_lag earlier, and a
         # late strobe reads s strobe_lag after the data slicer
         value = s[sampled]
@@ -361,8 +389,8 @@ class Link:
                 late = data_times[sampled] + self.strobe_lag
                 value = value - signal[:WORD][sampled] + self.parts(late).T @ gains
         self.index += 1
-        return Word(data=data, edges=edges, hi=(value > level).astype(np.uint8),
-                    lo=(value < -level).astype(np.uint8), sx=sx, cma_d=data[sampled].copy(),
+        return Word(data=data, edges=edges, hi=(value > self.hi_levels[modulus]).astype(np.uint8),
+                    lo=(value < -self.lo_levels[modulus]).astype(np.uint8), sx=sx, cma_d=data[sampled].copy(),
                     data_times=data_times, edge_times=edge_times, s_data=s[:WORD],
                     positions=self.positions(data_times[:2]))
 

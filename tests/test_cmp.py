@@ -1,5 +1,7 @@
 import pathlib
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -13,6 +15,14 @@ LEVEL = cmp.modulus_level(14)
 
 def load(name):
     return np.loadtxt(CASES / name, ndmin=2)
+
+
+def test_cases_are_what_their_generator_writes(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_cmp_cases.py"), "--into", str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("cmp_*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
 # modulus DAC
@@ -53,6 +63,94 @@ def test_modulus_code_out_of_range_fails(code):
 def test_modulus_level_of_code_31_is_300_mv():
     assert cmp.modulus_level(31) == pytest.approx(0.300)
     assert cmp.modulus_level(14) == pytest.approx(0.13548, abs=1e-5)
+
+
+# trip points
+
+def test_trip_point_lies_midway_between_the_closest_levels_of_each_decision():
+    levels = [0.100, 0.150, 0.125, 0.1375, 0.14375]
+    decisions = [0, 1, 0, 0, 1]
+    assert cmp.trip_point(levels, decisions) == pytest.approx(0.140625)
+    assert cmp.trip_point(levels[::-1], decisions[::-1]) == pytest.approx(0.140625)
+
+
+def test_trip_point_of_inverted_or_one_sided_decisions_fails():
+    with pytest.raises(cmp.BenchError, match="decided low above"):
+        cmp.trip_point([0.100, 0.150, 0.125], [1, 0, 0])
+    with pytest.raises(cmp.BenchError, match="both ways"):
+        cmp.trip_point([0.100, 0.150, 0.125], [0, 0, 0])
+
+
+def test_trip_point_of_garbled_or_missing_runs_fails():
+    with pytest.raises(cmp.BenchError):
+        cmp.trip_point([0.100, np.nan, 0.125], [0, 1, 0])
+    with pytest.raises(cmp.BenchError):
+        cmp.trip_point([0.100, 0.150, 0.125], [0, 1])
+    with pytest.raises(cmp.BenchError):
+        cmp.trip_point([0.100, 0.150], [0, 2])
+
+
+def test_signed_worst_keeps_the_sign_in_either_order():
+    assert cmp.signed_worst([0.004, -0.009, 0.007]) == pytest.approx(-0.009)
+    assert cmp.signed_worst([0.007, -0.009, 0.004][::-1]) == pytest.approx(-0.009)
+    assert cmp.signed_worst([[0.002, 0.011], [-0.009, 0.0]]) == pytest.approx(0.011)
+    with pytest.raises(cmp.BenchError):
+        cmp.signed_worst([])
+    with pytest.raises(cmp.BenchError):
+        cmp.signed_worst([0.001, np.inf])
+
+
+def trips(offset_low=0.0, offset_high=0.0):
+    found = {}
+    for kind, sign in (("hi", 1), ("lo", -1)):
+        for code in cmp.TRIP_CODES:
+            found[(kind, code, "low")] = cmp.modulus_level(code) + sign * offset_low * code / 14
+            found[(kind, code, "high")] = cmp.modulus_level(code) + sign * offset_high * code / 14
+    return found
+
+
+def test_trip_errors_take_the_worse_history_at_each_code():
+    errors = cmp.trip_errors(trips(0.004, -0.006))
+    assert errors["hi"] == pytest.approx(np.array([-0.006 * 8 / 14, -0.006, -0.006 * 20 / 14]))
+    assert errors["lo"] == pytest.approx(np.array([0.006 * 8 / 14, 0.006, 0.006 * 20 / 14]))
+    swapped = cmp.trip_errors(trips(-0.006, 0.004))
+    assert swapped["hi"] == pytest.approx(errors["hi"]) and swapped["lo"] == pytest.approx(errors["lo"])
+
+
+def test_trip_errors_against_twice_r_are_r_off():
+    found = {key: 2 * value for key, value in trips().items()}
+    assert cmp.trip_errors(found)["hi"] == pytest.approx(np.array([cmp.modulus_level(code) for code in cmp.TRIP_CODES]))
+
+
+def test_trip_errors_with_a_missing_history_fail():
+    found = trips()
+    del found[("lo", 14, "high")]
+    with pytest.raises(cmp.BenchError, match="lo trip point at code 14"):
+        cmp.trip_errors(found)
+
+
+def test_trip_deck_gives_every_comparator_its_preset_and_test_level(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    instances = cmp.trip_instances()
+    assert len(instances) == 2 * 2 * len(cmp.TRIP_CODES) + 2 * 4
+    commons = {"y": 0.54, "x0": 0.60, "x1": 0.53, "x2": 0.53, "x3": 0.53}
+    levels = {instance: (0.01, 0.02) for instance in instances}
+    drive = {instance: 1.0 for instance in instances}
+    text, vectors = cmp.trip_deck(0.7, levels, commons, drive)
+    assert len(vectors) == 3 * len(instances)
+    assert len(re.findall(r"(?m)^xdac_\w+ ", text)) == 2 * len(cmp.TRIP_CODES)
+    assert re.search(r"(?m)^xkick_14h refp_14h refn_14h kick_14h ", text)
+    # hi sees s and lo sees -s against the same DAC
+    assert re.search(r"(?m)^x_hi14l sp_hi14l sn_hi14l refp_14l refn_14l ", text)
+    assert re.search(r"(?m)^x_lo14l sn_lo14l sp_lo14l refp_14l refn_14l ", text)
+    # tap 0 at its own common mode, 5 mV up at the preset and 10 mV at the test
+    source = re.search(r"(?m)^vxp_sign0l sxp_sign0l 0 pwl\((.*)\)$", text).group(1).split()
+    assert [float(value) for value in source[1::2]] == pytest.approx([0.60, 0.60, 0.605, 0.605, 0.61])
 
 
 # offsets

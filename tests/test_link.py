@@ -398,3 +398,40 @@ def test_late_strobe_reads_s_later():
 def test_lag_outside_a_period_fails(lag):
     with pytest.raises(LinkError):
         Link(rectangles([1.0, 0, 0, 0]), Weights.linear(4), phases(), Stimulus(**QUIET), 4, sign_lag=lag)
+
+
+# comparator trip errors
+
+def test_trip_errors_interpolate_between_codes_and_hold_beyond_them():
+    hi, lo = link.comparator_levels((8, 14, 20), (0.010, 0.020, 0.040), (-0.005, 0.0, 0.005))
+    step = link.MODULUS_FULL / link.MODULUS_STEPS
+    assert hi[11] == pytest.approx(11 * step + 0.015)
+    assert hi[17] == pytest.approx(17 * step + 0.030)
+    assert hi[2] == pytest.approx(2 * step + 0.010) and hi[31] == pytest.approx(31 * step + 0.040)
+    assert lo[14] == pytest.approx(14 * step) and lo[0] == pytest.approx(-0.005)
+
+
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_a_raised_trip_point_stops_only_its_own_comparator(side):
+    # |s| is 200 mV on every sample and R is 184 mV at code 19, so each sample fires hi or lo
+    pulses, stimulus = rectangles([0.2, 0, 0, 0]), Stimulus(**QUIET)
+    raised = {f"{side}_error": (0.02, 0.02, 0.02)}
+    plain, late = make(pulses, stimulus), Link(pulses, Weights.linear(4), phases(), stimulus, 40, **raised)
+    for _ in range(20):
+        word, moved = plain.word((15, 0, 0, 0), 5, 19), late.word((15, 0, 0, 0), 5, 19)
+    other = "lo" if side == "hi" else "hi"
+    assert getattr(word, side).sum() > 0 and getattr(moved, side).sum() == 0
+    assert getattr(moved, other).tolist() == getattr(word, other).tolist()
+    assert any("trip errors" in line for line in late.describe())
+
+
+@pytest.mark.parametrize("arguments", [
+    {"hi_error": (0.01, 0.02)},
+    {"lo_error": (0.01, float("nan"), 0.0)},
+    {"hi_error": (0.01, 0.2, 0.0)},
+    {"trip_codes": (14, 8, 20)},
+    {"trip_codes": (8, 14, 40)},
+])
+def test_garbled_trip_errors_fail(arguments):
+    with pytest.raises(LinkError):
+        Link(rectangles([1.0, 0, 0, 0]), Weights.linear(4), phases(), Stimulus(**QUIET), 4, **arguments)

@@ -122,12 +122,51 @@ def test_sj_case_carries_amplitude_frequency_and_budget():
 
 # comparator lags and the assumed offset
 
+def measured_trips(monkeypatch, hi=(0.0, 0.0, 0.0), lo=(0.0, 0.0, 0.0)):
+    from benches import cmp
+    found = {}
+    for kind, errors in (("hi", hi), ("lo", lo)):
+        for code, error in zip(cmp.TRIP_CODES, errors):
+            for history, extra in (("low", 0.0), ("high", 0.001 if error >= 0 else -0.001)):
+                found[(kind, code, history)] = cmp.modulus_level(code) + error - extra
+    monkeypatch.setattr(cmp, "lane_commons", lambda vdd: {})
+    monkeypatch.setattr(cmp, "trip_points", lambda vdd, commons, taps=range(4): found)
+
+
 def test_sign_lag_is_the_isolated_path_less_the_path_to_s(monkeypatch):
     from benches import cmp
+    measured_trips(monkeypatch)
     monkeypatch.setattr(cmp, "latencies", lambda vdd: [(14e-12, 20e-12), (20e-12, 24e-12)])
     assert margin.comparator_lags(0.7)["sign_lag"] == pytest.approx(5e-12)
     monkeypatch.setattr(cmp, "latencies", lambda vdd: [(20e-12, 14e-12), (24e-12, 20e-12)])
     assert margin.comparator_lags(0.7)["sign_lag"] == pytest.approx(-5e-12)
+
+
+def test_trip_errors_reach_the_model_with_their_codes(monkeypatch):
+    from benches import cmp
+    measured_trips(monkeypatch, hi=(0.004, 0.008, 0.012), lo=(-0.002, 0.003, 0.006))
+    monkeypatch.setattr(cmp, "latencies", lambda vdd: [(14e-12, 20e-12), (20e-12, 24e-12)])
+    lags = margin.comparator_lags(0.7)
+    assert lags["trip_codes"] == [8, 14, 20]
+    assert lags["hi_error"] == pytest.approx([0.004, 0.008, 0.012])
+    assert lags["lo_error"] == pytest.approx([-0.002, 0.003, 0.006])
+
+
+def test_trip_errors_survive_the_blocks_file(tmp_path):
+    from benches import logic
+    from model.pulse import Pulses, Weights
+    phases = {name: np.linspace(0, 120e-12, 64) + shift * 1e-12
+              for shift, name in enumerate(("data_rise", "data_fall", "edge_rise", "edge_fall"))}
+    blocks = {"pulses": {"s": Pulses(0.5e-12, 62.5e-12, np.zeros((4, 300)))},
+              "weights": Weights(np.tile(np.arange(-15, 16) / 15.0, (4, 1))), "phases": phases, "trims": [3, 0, 7],
+              "lags": {"sign_lag": 61e-12, "strobe_lag": 0.0, "trip_codes": [8, 14, 20],
+                       "hi_error": [0.004, 0.008, 0.012], "lo_error": [-0.002, 0.003, 0.006]}}
+    logic.save_blocks(blocks, tmp_path / "blocks.npz")
+    lags = logic.load_lags(tmp_path / "blocks.npz")
+    assert lags["trip_codes"] == (8.0, 14.0, 20.0)
+    assert lags["hi_error"] == pytest.approx((0.004, 0.008, 0.012))
+    assert lags["lo_error"] == pytest.approx((-0.002, 0.003, 0.006))
+    assert lags["sign_lag"] == pytest.approx(61e-12)
 
 
 def test_latency_run_with_one_step_fails(monkeypatch):

@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {one 6-fin tail for both pairs and 1-fin resets keep six comparators on one strobe gate near the load of a data slicer clock} -200 330 0 0 0.2 0.2 {}
-T {16 rvt fins a side on s, the slicers' device, so the pair stays in saturation at the same common mode} -200 210 0 0 0.2 0.2 {}
+T {one 24-fin switch under all four devices drops about 30 mV at tt, and with 1-fin resets the strobe gate still sees about the load of a data slicer clock} -200 330 0 0 0.2 0.2 {}
+T {16 slvt fins a side, about 5 mV of threshold sigma a device, and the low threshold keeps the lower device on at ss, where s sits at 0.48 V and R/2 below it} -200 210 0 0 0.2 0.2 {}
 T {reference pair crossed onto the opposite drains, so the decision is the sign of (inp - inn) - (refp - refn)} 240 210 0 0 0.2 0.2 {}
 T {matches Ninp and Ninn} 240 230 0 0 0.2 0.2 {}
-T {8-fin cross pair, which the tail resolves within the 62 ps strobe} -200 90 0 0 0.2 0.2 {}
+T {8-fin cross pair, which resolves within the 62 ps strobe} -200 90 0 0 0.2 0.2 {}
 T {4-fin loads} -200 -150 0 0 0.2 0.2 {}
 T {1-fin resets, since the comparator has 940 ps of reset between strobes} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
 T {1-fin keepers hold the decision for the 16 UI between strobes} 960 330 0 0 0.2 0.2 {}
+T {2 kohm under each device instead of a shared tail: both pairs stay linear past R at code 20, so the pair with the higher common mode no longer takes the current, and a common-mode kick on s moves both of its devices alike} 0 380 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=refp}
@@ -22,30 +23,30 @@ C {opin.sym} -400 0 0 0 {name=p4 lab=outp}
 C {opin.sym} -400 40 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 80 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p7 lab=vss}
-C {nfet.sym} 280 160 0 0 {name=Nrefp model=nmos_rvt nfin=16}
+C {nfet.sym} 280 160 0 0 {name=Nrefp model=nmos_slvt nfin=16}
 C {lab_pin.sym} 300 130 0 1 {name=l113 lab=dn}
 C {lab_pin.sym} 260 160 0 0 {name=l114 lab=refp}
-C {lab_pin.sym} 300 190 0 1 {name=l115 lab=tail}
+C {lab_pin.sym} 300 190 0 1 {name=l115 lab=sr1}
 C {lab_pin.sym} 300 160 0 1 {name=l116 lab=vss}
-C {nfet.sym} 480 160 0 0 {name=Nrefn model=nmos_rvt nfin=16}
+C {nfet.sym} 480 160 0 0 {name=Nrefn model=nmos_slvt nfin=16}
 C {lab_pin.sym} 500 130 0 1 {name=l117 lab=dp}
 C {lab_pin.sym} 460 160 0 0 {name=l118 lab=refn}
-C {lab_pin.sym} 500 190 0 1 {name=l119 lab=tail}
+C {lab_pin.sym} 500 190 0 1 {name=l119 lab=sr2}
 C {lab_pin.sym} 500 160 0 1 {name=l120 lab=vss}
-C {nfet.sym} -160 280 0 0 {name=Ntail model=nmos_lvt nfin=6}
-C {lab_pin.sym} -140 250 0 1 {name=l1 lab=tail}
+C {nfet.sym} -160 280 0 0 {name=Nsw model=nmos_lvt nfin=24}
+C {lab_pin.sym} -140 250 0 1 {name=l1 lab=ts}
 C {lab_pin.sym} -180 280 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -140 310 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -140 280 0 1 {name=l4 lab=vss}
-C {nfet.sym} -160 160 0 0 {name=Ninp model=nmos_rvt nfin=16}
+C {nfet.sym} -160 160 0 0 {name=Ninp model=nmos_slvt nfin=16}
 C {lab_pin.sym} -140 130 0 1 {name=l9 lab=dp}
 C {lab_pin.sym} -180 160 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} -140 190 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} -140 190 0 1 {name=l11 lab=ss1}
 C {lab_pin.sym} -140 160 0 1 {name=l12 lab=vss}
-C {nfet.sym} 40 160 0 0 {name=Ninn model=nmos_rvt nfin=16}
+C {nfet.sym} 40 160 0 0 {name=Ninn model=nmos_slvt nfin=16}
 C {lab_pin.sym} 60 130 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} 20 160 0 0 {name=l14 lab=inn}
-C {lab_pin.sym} 60 190 0 1 {name=l15 lab=tail}
+C {lab_pin.sym} 60 190 0 1 {name=l15 lab=ss2}
 C {lab_pin.sym} 60 160 0 1 {name=l16 lab=vss}
 C {nfet.sym} -160 40 0 0 {name=Nlatp model=nmos_lvt nfin=8}
 C {lab_pin.sym} -140 10 0 1 {name=l17 lab=setb}
@@ -147,3 +148,15 @@ C {lab_pin.sym} 1180 250 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 1140 280 0 0 {name=l110 lab=outp}
 C {lab_pin.sym} 1180 310 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1180 280 0 1 {name=l112 lab=vss}
+C {res.sym} 40 440 0 0 {name=Rsp m=1 value="\{2k*rfac\}"}
+C {lab_pin.sym} 40 410 0 0 {name=l121 lab=ss1}
+C {lab_pin.sym} 40 470 0 0 {name=l122 lab=ts}
+C {res.sym} 160 440 0 0 {name=Rsn m=1 value="\{2k*rfac\}"}
+C {lab_pin.sym} 160 410 0 0 {name=l123 lab=ss2}
+C {lab_pin.sym} 160 470 0 0 {name=l124 lab=ts}
+C {res.sym} 280 440 0 0 {name=Rrp m=1 value="\{2k*rfac\}"}
+C {lab_pin.sym} 280 410 0 0 {name=l125 lab=sr1}
+C {lab_pin.sym} 280 470 0 0 {name=l126 lab=ts}
+C {res.sym} 400 440 0 0 {name=Rrn m=1 value="\{2k*rfac\}"}
+C {lab_pin.sym} 400 410 0 0 {name=l127 lab=sr2}
+C {lab_pin.sym} 400 470 0 0 {name=l128 lab=ts}

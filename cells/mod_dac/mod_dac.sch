@@ -17,7 +17,7 @@ T {1026 ohm sets 9.68 mV a step and 300 mV at code 31, with units a little under
 T {switches match their sinks fin for fin, so every sink sees the same drain voltage} -660 -530 0 0 0.25 0.25 {}
 T {the fixed sink has a switch held on, so it sees the same drain voltage as the bit sinks} 700 -530 0 0 0.2 0.2 {}
 T {1-fin inverters make the low-side switch gates} -660 200 0 0 0.2 0.2 {}
-T {300 fF a side hold the level while both modulus comparators kick their reference pairs, which moved it by 15 mV inside the sampling window without them. They settle a code change in 0.3 ns} -180 -560 0 0 0.2 0.2 {}
+T {no capacitor on the outputs, so the level takes the comparators' and the slicer copy's kickback as s takes theirs at the sampling instant} -180 -560 0 0 0.2 0.2 {}
 C {ipin.sym} -900 -400 0 0 {name=p1 lab=mod0}
 C {ipin.sym} -900 -360 0 0 {name=p2 lab=mod1}
 C {ipin.sym} -900 -320 0 0 {name=p3 lab=mod2}
@@ -32,12 +32,6 @@ C {res.sym} -420 -460 0 0 {name=Rp m=1 value="\{1026*rfac\}"}
 C {lab_pin.sym} -420 -490 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -420 -430 0 0 {name=l2 lab=refp}
 C {res.sym} -300 -460 0 0 {name=Rn m=1 value="\{1026*rfac\}"}
-C {capa.sym} -180 -460 0 0 {name=Cp m=1 value="\{300f*cfac\}"}
-C {lab_pin.sym} -180 -490 0 0 {name=l165 lab=refp}
-C {lab_pin.sym} -180 -430 0 0 {name=l166 lab=vss}
-C {capa.sym} -60 -460 0 0 {name=Cn m=1 value="\{300f*cfac\}"}
-C {lab_pin.sym} -60 -490 0 0 {name=l167 lab=refn}
-C {lab_pin.sym} -60 -430 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} -300 -490 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -300 -430 0 0 {name=l4 lab=refn}
 C {res.sym} -1460 -420 0 0 {name=Rt m=1 value="\{112k*rfac\}"}
