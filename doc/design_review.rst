@@ -72,6 +72,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - The trim switches binary load capacitors, which draw no current and cannot latch a stage, and the servo holds the gain at one at every code. Loads of 600 Ω and 64-fin triode devices keep the servo in range at ss, 110 °C with the passives at −15%.
      - The delay bench sweeps every code at the corner it runs and fails on a latched section. ``make crossed`` runs the delay and ffe benches at eight crossings, recorded in the crossed corners document (every crossing reaches 62.5 ps ±10% on some code, none latches, and ff with the passives at +15% reads a 60 mV section gain of 1.043 to 1.066, above 1.05).
+   * - R17
+     - Found at the third review. The lane deck took the interpolator code that the logic ended on, a snapshot of a loop that dithers by about 2.9 steps peak to peak, while a noiseless vote balance is a staircase in phase (one step of 1.95 ps moves it by about 40 points at tt). The lane read −59.4% at tt, about 1.3 steps off, and the model −45.5% at that code on PRBS31.
+     - moderate
+     - The logic bench records the CDR's phase accumulator every word. The deck takes the two codes either side of the code the loop applied on average over the last 2048 words at 0 ppm (the accumulator's circular mean less half a step), and of those the one whose noiseless edge votes on the model lie nearer balance. The lane bench finds the edge slicers' decision delay after eck's crossings from its own waveforms and prints the median zero crossing of s less that instant over the checked transitions, beside the model's figure on the same bits, with the delay against the model's aperture, eck's crossings against the model's phase table and the crossings of s against the model's.
+     - The lane bench at every corner (row vote_balance, open with −14.06% at tt, +28.12% at ss and +37.50% at ff in schematic runs of one corner each, where the lane's own s leaves no code within 10% at tt and ff, see the design failures), with lane.edge_phase_error_ps, lane.model_edge_phase_error_ps, lane.model_bits_vote_balance_pct, lane.edge_decision_delay_ps, lane.s_crossing_offset_ps and lane.eck_p_table_error_ps beside it. The circular mean and the edge timing have known-answer tests.
    * - S1
      - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
      - serious

@@ -183,6 +183,45 @@ Lane
 Edge votes off balance with the model's interpolator code
    The model's 0 ppm search picks the data interpolator code whose edge votes balance best, but over the 256 checked bits of the transistor lane the votes read −14.1% at tt (code 9), +35.9% at ss (code 60) and +4.7% at ff (code 50), where 10% is the aim. Recomputed on the lane's own PRBS7 bits, the model gives +9.3% at tt and +6.2% at ss for the same codes, so the pattern is not the cause. The lane's slicer input crosses zero within 0.5 ps of the model's at tt (mean of 119 crossings, 1.0 ps spread), and the clock offsets that the lane's load adds move by 0.5 ps at most between code 0 and the chosen codes. Timing the slicer aperture against the input's zero crossing in place of the start of its 5 ps step moves it 2 to 3 ps later and predicts −25% at tt, −22% at ss and −19% at ff, which brackets the lane at tt and ff but leaves ss 2 to 3 codes apart. The cause at ss is not found, so the row stays open and the aperture is measured as before.
 
+Edge votes a staircase in phase at a fixed code
+   The transistor lane holds one interpolator code, its devices are silent in transient, and its 128 checked transitions cross zero within about 4 ps of each other, so its edge votes move by 30 to 80 points from one code to the next (1.95 ps). The row is met only where the lane's balance point lies within about 0.3 ps of a code. The deck's code has been chosen in three ways, each printed by the lane bench (``signoff sim signoff/lane.toml lane --at wire_c=1.5e-16``):
+
+   1. The model's 0 ppm search for the best-balanced code (the entry above): −14.1% at tt, +35.9% at ss and +4.7% at ff.
+   2. The most frequent data code over the last 256 words of the logic's 0 ppm case on the model: −59.4% at tt (code 9), +29.7% at ss and +3.1% at ff in the sign-off run of 2026-12-21, with the model at −45.5% at the tt code on PRBS31.
+   3. The code from the mean of the CDR's phase accumulator over the last 2048 words of that case. The code whose span holds the mean was code 9 again at tt (mean 9.03 steps), and the lane read −59.38% (commit e902570 with the change), the model −39.06% on the same PRBS7 bits. The loop applies the accumulator's top six bits, so the code it applied on average lay half a step below the mean, at 8.50. The deck now takes whichever of the two codes either side of that average has the model's noiseless edge votes nearer balance. With the later lane transient (commit ff2b9f3 at tt and ff, 6217da0 at ss) this read −14.06% at tt (code 8, average 8.37), +28.12% at ss (code 59, average 58.80) and +37.50% at ff (code 49, average 49.03).
+
+   The lane bench now prints, beside the balance, where the lane and the model put the edge decision and the crossings of s (lane figures from the schematic and model figures from the model, on the same 256 bits):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, code 8
+        - ss, code 59
+        - ff, code 49
+      * - edge vote balance, lane and model (%)
+        - −14.06, +21.88
+        - +28.12, −10.94
+        - +37.50, +6.25
+      * - median zero crossing of s less the edge decision, lane and model (ps)
+        - −0.30, +1.27
+        - +1.70, −0.30
+        - +0.82, +0.16
+      * - edge decision after eck's crossing, lane, and the model's slicer aperture (ps)
+        - 9.13, 6.50
+        - 12.38, 10.50
+        - 6.40, 4.50
+      * - lane's zero crossings of s less the model's (ps)
+        - +0.84
+        - +3.12
+        - +0.82
+      * - eck_p and eck_n against the model's phase table (ps)
+        - −0.17, −0.09
+        - −0.10, −0.20
+        - −1.23, −1.28
+
+   The crossings of s were compared offline from the runs' own waveforms with the bench's function, which was added after those runs. Read at its own edge decisions moved by the model's phase step to each neighbouring code, the lane's s gives +54.7% at code 7 and −12.5% at code 8 at tt, and +37.5% at code 49 and −29.7% at code 50 at ff, so no code meets the row at tt or ff. At ss it gives +32.8% at code 59 and +4.7% at code 60, so there the model's timing put the choice one code early. The model decides 1.9 to 2.6 ps earlier than the lane after the clock crossing, which is about the 2.5 ps that the aperture run leaves out by timing its 5 ps input step from the step's start and not from its zero crossing, and its s crosses 0.8 ps (tt and ff) and 3.1 ps (ss) earlier than the lane's. At ff the lane's eck also crosses 1.2 ps ahead of the model's phase table, which elsewhere holds within 0.3 ps. Of the 3.1 ps at ss, 2.1 ps remain when the deck of the pulse runs, with its slicers on static clocks, carries the lane's bits at the lane's codes (one transient run outside the benches), so they lie in the model's single-tap pulses and their sum (case C4 of the design review), and about 1 ps comes from the lane around the front end. These errors partly cancel. The row stays open: the code grid puts it out of reach at tt and ff, and at ss a choice that follows the lane needs the model's pulses and aperture to agree with the transistors within about 0.5 ps.
+
 Adaptation comparators
 ----------------------
 
