@@ -160,7 +160,7 @@ After reset the sequencer loads the trims and the modulus level from the registe
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the codes the logic ended on. The codes below are those the logic found, and the figures those the lane bench printed in ``signoff run signoff/lane.toml`` on 2026-12-21. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed in ``signoff run signoff/lane.toml`` on 2026-12-21. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ x0..x3 -> cmp_iso -> cmp_sign, s -> cmp_mod against +R and -R from mod_dac, stro
 
 ## Results
 
-Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `signoff run signoff/lane.toml` on 2026-12-21, by the bench named in the table. The tap and interpolator codes of the lane are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `signoff run signoff/lane.toml` on 2026-12-21, by the bench named in the table. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
