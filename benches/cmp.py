@@ -31,13 +31,14 @@ S_COMMON_BELOW_SUPPLY = 0.163
 ISOLATED_COMMON_BELOW_SUPPLY = 0.2
 X_COMMON_MODE = 0.52
 
-# offset ramp: one strobe every 250 ps, the input stepping 2 mV after each
+# offset ramp: one strobe every 250 ps, the input stepping 3 mV after each, so 61 strobes cover
+# the +-90 mV that the modulus comparator's offsets reach
 RAMP_PERIOD = 250e-12
 RAMP_HIGH = 62.5e-12
-RAMP_STEP = 0.002
-RAMP_SPAN = 0.060
+RAMP_STEP = 0.003
+RAMP_SPAN = 0.090
 RAMP_START = 200e-12
-CONTROL_OFFSET = 0.040
+CONTROL_OFFSET = 0.050
 
 # tap net driven as a delay section drives it, 600 ohm a side
 TAP_OHMS = 600

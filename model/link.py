@@ -284,7 +284,7 @@ class Link:
             lines.append("the modulus comparators fire at R plus their trip errors on transistors, hi "
                          + ", ".join(f"{1e3 * value:+.1f}" for value in hi_error) + " mV and lo "
                          + ", ".join(f"{1e3 * value:+.1f}" for value in lo_error) + " mV at codes "
-                         + ", ".join(str(code) for code in codes) + ", interpolated between them")
+                         + ", ".join(f"{code:.0f}" for code in codes) + ", interpolated between them")
         if self.sign_lag or self.strobe_lag:
             lines.append(f"the tap-sign comparators read their taps {self.sign_lag * 1e12:+.2f} ps late and the "
                          f"modulus comparators read s {self.strobe_lag * 1e12:+.2f} ps after the data slicer")
