@@ -592,7 +592,7 @@ def trip_run(vdd, levels, commons, drive, folder, name):
     return found
 
 
-def trip_points(vdd, commons, taps=range(4)):
+def trip_points(vdd, commons, taps=range(4), steps=TRIP_STEPS):
     """Each comparator's trip point by bisection over a fixed number of runs, after a low and after
     a high decision. Levels are s for hi, -s for lo and the tap for sign; the modulus levels are
     read from the run, since the drive reaches s through the gain stage."""
@@ -627,7 +627,7 @@ def trip_points(vdd, commons, taps=range(4)):
         bounds[instance] = [targets[instance] - TRIP_SPAN, targets[instance] + TRIP_SPAN]
     records = {instance: [] for instance in instances}
 
-    for step in range(TRIP_STEPS):
+    for step in range(steps):
         tests = {instance: sum(bounds[instance]) / 2 for instance in instances}
         found = run(f"trip_{step + 1}", tests)
         for instance, (_, _, decision) in found.items():

@@ -16,6 +16,9 @@ SJ_START = 0.3
 WORD_NS = logic.WORD * UI * 1e9
 TAP_NAMES = ("tap0", "tap1", "tap2", "tap3")
 BENCH_JITTER = 300e-15
+# bisection runs of the comparators' trip search for the model, which brackets each trip point to
+# 6 mV before the fit over every run's decisions, against 0.75 mV in the cmp bench's 7
+MODEL_TRIP_STEPS = 4
 
 
 class MarginError(RuntimeError):
@@ -165,7 +168,7 @@ def comparator_lags(vdd):
     found = cmp.latencies(vdd)
     if len(found) != 2:
         raise MarginError("the latency run did not give a rising and a falling step")
-    errors = cmp.trip_errors(cmp.trip_points(vdd, cmp.lane_commons(vdd), taps=()))
+    errors = cmp.trip_errors(cmp.trip_points(vdd, cmp.lane_commons(vdd), taps=(), steps=MODEL_TRIP_STEPS))
     return {"sign_lag": float(np.mean([isolated - to_s for to_s, isolated in found])), "strobe_lag": 0.0,
             "trip_codes": list(cmp.TRIP_CODES), "hi_error": [float(value) for value in errors["hi"]],
             "lo_error": [float(value) for value in errors["lo"]]}

@@ -395,3 +395,26 @@ def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, monkeyp
                      for line in level.split("\n\n")[0].splitlines()).split()[2:]
     assert len(instance) - 2 == len(ports)
     assert instance[1 + ports.index("mod0")] == "mod0" and instance[1 + ports.index("cma_valid")] == "cma_valid"
+
+
+def test_trip_search_brackets_a_known_trip_in_the_runs_asked(monkeypatch, tmp_path):
+    runs = []
+    trips = {}
+
+    def fake_run(vdd, levels, commons, drive, folder, name):
+        runs.append(name)
+        found = {}
+        for instance, (preset, test) in levels.items():
+            trip = trips.setdefault(instance, (cmp.modulus_level(instance[1]) if instance[0] != "sign" else 0.0)
+                                    + (0.0053 if instance[0] == "hi" else -0.0031))
+            found[instance] = (test, int(instance[2] == "high"), int(test > trip))
+        return found
+
+    monkeypatch.setattr(cmp, "trip_run", fake_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for steps, tolerance in ((4, 0.003), (cmp.TRIP_STEPS, 0.0004)):
+        runs.clear()
+        found = cmp.trip_points(0.7, {}, taps=(), steps=steps)
+        assert len(runs) == steps + 1
+        for instance, value in found.items():
+            assert abs(value - trips[instance]) <= tolerance

@@ -130,7 +130,10 @@ def measured_trips(monkeypatch, hi=(0.0, 0.0, 0.0), lo=(0.0, 0.0, 0.0)):
             for history, extra in (("low", 0.0), ("high", 0.001 if error >= 0 else -0.001)):
                 found[(kind, code, history)] = cmp.modulus_level(code) + error - extra
     monkeypatch.setattr(cmp, "lane_commons", lambda vdd: {})
-    monkeypatch.setattr(cmp, "trip_points", lambda vdd, commons, taps=range(4): found)
+    asked = []
+    monkeypatch.setattr(cmp, "trip_points", lambda vdd, commons, taps=range(4), steps=cmp.TRIP_STEPS:
+                        asked.append(steps) or found)
+    return asked
 
 
 def test_sign_lag_is_the_isolated_path_less_the_path_to_s(monkeypatch):
@@ -144,9 +147,10 @@ def test_sign_lag_is_the_isolated_path_less_the_path_to_s(monkeypatch):
 
 def test_trip_errors_reach_the_model_with_their_codes(monkeypatch):
     from benches import cmp
-    measured_trips(monkeypatch, hi=(0.004, 0.008, 0.012), lo=(-0.002, 0.003, 0.006))
+    asked = measured_trips(monkeypatch, hi=(0.004, 0.008, 0.012), lo=(-0.002, 0.003, 0.006))
     monkeypatch.setattr(cmp, "latencies", lambda vdd: [(14e-12, 20e-12), (20e-12, 24e-12)])
     lags = margin.comparator_lags(0.7)
+    assert asked == [margin.MODEL_TRIP_STEPS] and margin.MODEL_TRIP_STEPS < cmp.TRIP_STEPS
     assert lags["trip_codes"] == [8, 14, 20]
     assert lags["hi_error"] == pytest.approx([0.004, 0.008, 0.012])
     assert lags["lo_error"] == pytest.approx([-0.002, 0.003, 0.006])
