@@ -246,10 +246,10 @@ Modulus level kicked during sampling
 Modulus comparators decide above R in the lane
    In the lane runs of the sign-off at tt and ss, the modulus comparators stayed low on 4 and 7 samples whose s lay 21 to 32 mV above R (135.5 mV at code 14), while the tap-sign comparators and the data bit agreed on every sample. A lane run at tt on 2026-12-21 fired neither of them on any of its 25 samples, and the cmp bench's trip search, which drives s from the gain stage with a data slicer on the same strobe, could not make the hi comparator decide high 80 mV above R. Three causes were traced on transistors at tt. Both input pairs shared one tail and ran in weak inversion, so at |s| = R each pair was fully steered and the decision rested on its nearly-off devices, whose currents the pairs' common modes set exponentially: with the DAC's common mode 11 mV above that of s (548 against 537 mV), the trip point moved about 50 mV up with s through 950 ohm and no slicer. The data slicer on dck_p kicks s by about 27 mV in common mode and 20 mV differentially in the 20 ps after the strobe, while the comparators integrate, and the 300 fF on each DAC output kept the level from taking a like kick, which alone was worth more than 20 mV. At balance the comparator also alternated its decisions from strobe to strobe, about 17 mV of hysteresis on a 250 ps ramp.
 
-   Each of the four slvt input devices now has its own 2 kohm to one strobed switch, so both pairs stay linear out to R at code 20 and a common-mode shift of either input moves its two devices alike. A copy of the data slicer on the DAC outputs is strobed with the comparators, and the 300 fF are gone, so the level takes the kick that s takes. The cmp bench's trip search, run on its own for the hi comparators at codes 8, 14 and 20 (schematic, worse of the two previous decisions), then gave −1.1 to −0.6 mV from R at tt, −8.4 to −4.4 mV at ss and +4.1 to +12.6 mV at ff, where most of the error is the DAC's level, which follows vdd. The previous decision moves the trip point by 0.7 mV at most. In the lane at tt (``signoff sim`` lane at wire_c = 0.15 fF, 2026-12-21) comparator_check reads 0 of 25 samples with 64 decisions near a threshold, the comparators fired from 2.8 mV below R and stayed low from 9.3 mV below it, and the energy reads 0.986 pJ/bit.
+   Each of the four slvt input devices now has its own 2 kohm to one strobed switch, so both pairs stay linear out to R at code 20 and a common-mode shift of either input moves its two devices alike. A copy of the data slicer on the DAC outputs is strobed with the comparators, and the 300 fF are gone, so the level takes the kick that s takes. The cmp bench's trip search, run on its own for the hi comparators at codes 8, 14 and 20 (schematic, worse of the two previous decisions), then gave −1.1 to −0.6 mV from R at tt, −8.4 to −4.4 mV at ss and +4.1 to +12.6 mV at ff, where most of the error is the DAC's level, which follows vdd. The previous decision moves the trip point by 0.7 mV at most. In the lane (``signoff sim`` lane at wire_c = 0.15 fF, 2026-12-21, schematic) comparator_check reads 0 of 25 samples at tt, with 64 decisions near a threshold, and 0 of 24 at ss, with 52, and the energy reads 0.986 pJ/bit at tt. At tt the comparators fired from 2.8 mV below R and stayed low from 9.3 mV below it. The lane was not run at ff with this design.
 
 Modulus comparator offsets with a resistor under each device
-   With the 2 kohm source resistors the input stage's gain falls several times, so the latch's own offset counts for more at the input: over 30 seeds at tt the modulus comparator's offsets spread to 67 mV at 3 sigma (48.7 mV before), and one seed lay past the offset ramp's 60 mV, which failed the bench. The ramp now spans 90 mV in 3 mV steps with the same 61 strobes. A 1 kohm resistor with the latch's pair and loads doubled gave 35 mV at 3 sigma over seeds 1 to 10 (42 mV for the 2 kohm design on the same seeds) and trip points 2.8 to 4.1 mV below R at tt, but it has not been run at ss or ff nor in the lane. It is not mended, and the margin that design review R15 asks of this spread is not rechecked.
+   With the 2 kohm source resistors the input stage's gain falls several times, so the latch's own offset counts for more at the input: over 30 seeds at tt one seed lay past the offset ramp's 60 mV, which failed the bench. The ramp now spans 90 mV in 3 mV steps with the same 61 strobes, and on it the modulus comparator's offsets reach 75.2 mV at 3 sigma (48.7 mV before), the worst seed 67.5 mV (cmp bench at tt, 2026-12-21, read from its offset run because the bench ran past its 30 minutes). A 1 kohm resistor with the latch's pair and loads doubled gave 35 mV at 3 sigma over seeds 1 to 10 (42 mV for the 2 kohm design on the same seeds) and trip points 2.8 to 4.1 mV below R at tt, but it has not been run at ss or ff nor in the lane. It is not mended, and the margin that design review R15 asks of this spread is not rechecked.
 
 Model and power-up
 ------------------
