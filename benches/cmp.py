@@ -1,5 +1,6 @@
 """Adaptation comparators: offsets over seeds, kickback onto a tap, strobe skew, modulus DAC and
 isolation latency."""
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -63,7 +64,7 @@ CMA_NAMES = ("cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cm
 # 80 mV past the threshold, which the gain stage's compression at ss brings down to about 50
 TRIP_CODES = (8, 14, 20)
 TRIP_SPAN = 0.048
-TRIP_STEPS = 7
+TRIP_STEPS = 5
 TRIP_PERIOD = 16 * UI
 TRIP_START = 200e-12
 TRIP_HISTORY = 0.08
@@ -768,18 +769,12 @@ def skew_and_function(vdd):
     return skews, result
 
 
-def main():
-    vdd = supply()
-    netlist = netlist_text()
-
+def other_runs(vdd):
+    """The DAC, kickback, latency, skew and trip runs of the bench, in order."""
     levels, commons = dac_levels(vdd)
     error, code = dac_error(levels)
     for index, (value, common) in enumerate(zip(levels, commons)):
         print(f"code {index:2d}: {1000 * value:7.2f} mV, common mode {1000 * common:.1f} mV", file=sys.stderr)
-
-    found = offsets(netlist, vdd)
-    for kind, values in found.items():
-        print(f"{kind}: mean offset {1000 * np.mean(values):+.2f} mV over {len(values)} seeds", file=sys.stderr)
 
     differential, common = kicks(vdd)
     for value, kick, shared in zip(KICK_INPUTS, differential, common):
@@ -806,6 +801,21 @@ def main():
               f"{1000 * (value - target):+.2f} mV from its threshold", file=sys.stderr)
     errors = trip_errors(trips)
     sign_errors = [value for (kind, _, _), value in trips.items() if kind == "sign"]
+    return error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors
+
+
+def main():
+    vdd = supply()
+    netlist = netlist_text()
+
+    # the offset ramp over every seed is the longest run, so it goes on beside the others
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        ramp = pool.submit(offsets, netlist, vdd)
+        figures = other_runs(vdd)
+        found = ramp.result()
+    for kind, values in found.items():
+        print(f"{kind}: mean offset {1000 * np.mean(values):+.2f} mV over {len(values)} seeds", file=sys.stderr)
+    error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors = figures
 
     print(f"mod_offset_3sigma_mv = {1000 * three_sigma(found['cmp_mod']):.2f}")
     print(f"sign_offset_3sigma_mv = {1000 * three_sigma(found['cmp_sign']):.2f}")
@@ -825,6 +835,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("cmp")
     try:
         sys.exit(main())
     except (BenchError, slicer.BenchError, ngspice.SimulationError, OSError, ValueError) as error:

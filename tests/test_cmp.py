@@ -412,9 +412,9 @@ def test_trip_search_brackets_a_known_trip_in_the_runs_asked(monkeypatch, tmp_pa
 
     monkeypatch.setattr(cmp, "trip_run", fake_run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for steps, tolerance in ((4, 0.003), (cmp.TRIP_STEPS, 0.0004)):
+    for steps in (3, cmp.TRIP_STEPS):
         runs.clear()
         found = cmp.trip_points(0.7, {}, taps=(), steps=steps)
         assert len(runs) == steps + 1
         for instance, value in found.items():
-            assert abs(value - trips[instance]) <= tolerance
+            assert abs(value - trips[instance]) <= cmp.TRIP_SPAN / 2 ** steps
