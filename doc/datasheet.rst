@@ -80,7 +80,7 @@ Ports
      - out
      - recovered 2 GHz clock
 
-The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC (300 fF on each output), and each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
+The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four input devices has its own 2 kΩ source resistor into one strobed switch, so both pairs stay linear out to R at the highest codes, and a copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -90,21 +90,25 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - ss
      - ff
    * - cmp_mod offset, 3 sigma over 30 seeds (mV)
-     - 48.7
-     - 48.0
-     - 49.1
+     - 75.2
+     - 71.8
+     - 80.1
    * - cmp_sign offset, 3 sigma over 30 seeds (mV)
-     - 28.0
-     - 28.0
-     - 28.0
+     - 28.3
+     - 28.6
+     - 28.3
    * - kickback on a tap through the isolation stage (mV)
      - 0.024
      - 0.011
      - 0.050
    * - strobe against dck_p in the lane's load (ps)
-     - 0.25
-     - 0.53
-     - 0.20
+     - 2.31
+     - 3.23
+     - 2.00
+   * - modulus comparator's trip point against R, worst of codes 8, 14 and 20 (mV)
+     - −4.5
+     - −13.8
+     - +9.7
    * - worst modulus level against code × 300 mV / 31 (mV)
      - +1.2
      - −21.7
@@ -114,7 +118,7 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - +5.3
      - −14.5
 
-The figures come from ``signoff sim signoff/lane.toml cmp`` at each corner on 2026-12-21. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.8 ps rising and 28.0 ps falling delays at once.
+The figures come from the cmp bench in the sign-off run of commit b301adb on 2026-12-21. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.8 ps rising and 28.0 ps falling delays at once.
 
 Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt, and a servo holds the section's DC gain at one through the degeneration at every code. The committed codes are 3 at tt, 0 at ss and 7 at ff for all three sections. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 
@@ -206,7 +210,7 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - 29.7
      - 3.1
 
-Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. The wrong decisions at tt and ss are all modulus comparators that stayed low with s 21 to 32 mV above R. The eye at tt in doc/plots/eye_tt.png comes from a lane run of 2026-12-20, before the delay trim was reworked and the comparators were added, and has not been drawn again.
+Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the sign-off run of commit b301adb every compared decision agreed at tt and ss, where the modulus comparators had stayed low with s 21 to 32 mV above R before their input stage and the DAC's kick were mended (the design failures). The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of that sign-off.
 
 Timing margin and jitter (model)
 --------------------------------
@@ -262,4 +266,4 @@ The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 664
 Not yet available
 -----------------
 
-The timing margin is not met at ff, and the jitter tolerance reaches 0.3 UIpp at tt and ss only. The modulus comparators decide about 30 mV above R in the lane at tt and ss. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code. The model's comparators have no offset, while the untrimmed comparators on transistors have 3-sigma offsets of 28 and 49 mV. The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.
+The jitter tolerance reaches 0.3 UIpp at ss only (0.20 UIpp at tt and ff). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code. The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 75 mV (modulus, 30 seeds at tt). The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.
