@@ -54,7 +54,7 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives each bench run of the specification phase of the `.ci/run` on a clean clone of commit b301adb (this machine, 8 cores, 2026-12-21), as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane/spec` gathered it. The pytest tests and synthesis took about 3 minutes before it. The specification phase took about 62 minutes on the wall, above the 40-minute bound, for 481 CPU minutes, because the benches ran side by side on more threads than cores. The faults phase reruns the logic bench once (swapped votes) and the powerup bench at three corners (power-up fault), and had not finished when this section was written. The ff lane's transient lost its step at 4 ps once and ran again at 2 ps.
+The table gives each bench run of the specification phase of the `.ci/run` on a clean clone of commit b301adb (this machine, 8 cores, 2026-12-21), as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane/spec` gathered it. The pytest tests and synthesis took about 3 minutes before it. The specification phase took about 62 minutes on the wall, above the 40-minute bound, for 481 CPU minutes, because the benches ran side by side on more threads than cores. The faults phase reruns the logic bench once (swapped votes) and the powerup bench at three corners (power-up fault), and took 318 s. The whole `.ci/run` took 4192 s on the wall and 509 CPU minutes (user and system time of every process it waited for). The ff lane's transient lost its step at 4 ps once and ran again at 2 ps.
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
