@@ -108,9 +108,8 @@ def transient(analysis, stop, folder, name, limits=STEPS):
     """Run a deck whose analysis lines analysis(tran) completes, and return the stop time used.
 
     A run whose step vanishes anywhere is run once more at the next limit, as BSIM-CMG now and
-    then stalls a step. ngspice can also fail with a
-    vanishing step right at a stop time on its step grid, so the stop is set off the picosecond
-    grid."""
+    then stalls a step. ngspice can also fail with a vanishing step right at a stop time on its
+    step grid, so the stop is set off the picosecond grid."""
     stop = (np.floor(stop * 1e12) + 0.3217) * 1e-12
     for index, limit in enumerate(limits):
         try:
