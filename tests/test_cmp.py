@@ -129,13 +129,7 @@ def test_trip_errors_with_a_missing_history_fail():
         cmp.trip_errors(found)
 
 
-def test_trip_deck_gives_every_comparator_its_preset_and_test_level(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+def test_trip_deck_gives_every_comparator_its_preset_and_test_level(tmp_path, signoff_files):
     instances = cmp.trip_instances()
     assert len(instances) == 2 * 2 * len(cmp.TRIP_CODES) + 2 * 4
     commons = {"y": 0.54, "x0": 0.60, "x1": 0.53, "x2": 0.53, "x3": 0.53}
@@ -376,13 +370,7 @@ def test_offset_deck_mismatches_every_device_of_every_copy(tmp_path, monkeypatch
     assert re.search(rf"(?m)^rrp_m01 refps refp_m01 {cmp.SOURCE_OHMS}$", text)
 
 
-def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff_files):
     deck = lane.lane_deck({"taps": [12, 0, 0, 0], "data_code": 0, "edge_code": 16}, [3, 3, 3], 0.7,
                           lane.lane_bits(), 25e-9, tmp_path)
     assert str(ROOT / "build" / "lane" / "comparators.sp") in deck

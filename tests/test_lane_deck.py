@@ -14,13 +14,7 @@ CHOSEN = {"taps": [12, -5, 2, 0], "data_code": 40, "edge_code": 56}
 
 
 @pytest.fixture
-def deck(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+def deck(tmp_path, signoff_files):
     bits = lane.lane_bits()
     return lane.lane_deck(CHOSEN, [3, 3, 3], 0.7, bits, 25e-9, tmp_path)
 
