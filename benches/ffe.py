@@ -3,7 +3,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -52,31 +51,11 @@ class BenchError(RuntimeError):
 
 # running
 
-# the same failure words as ngspice.run, matched on whole lines: ngspice.run's findall returns only
-# the captured word, so its test for 'warning' never sees the line, and the singular start that
-# the taps' select logic gives before gmin stepping (reported as a warning) would fail every deck
-FAILURE_LINE = re.compile(r"(?im)^.*\b(?:abort|aborted|fatal|timestep too small|singular matrix|"
-                          r"no such vector|could not find|unknown (?:subckt|model|parameter)|"
-                          r"simulation\(s\) aborted|error)\b.*$")
-
-
-def failures(log):
-    return [line.strip() for line in FAILURE_LINE.findall(log) if "warning" not in line.lower()]
-
-
 def simulate(deck, folder, name):
-    folder = pathlib.Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = failures(text)
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
-    return text
+    try:
+        return ngspice.run(deck, folder, name)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 # measurements

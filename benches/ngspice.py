@@ -3,6 +3,8 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
+import time
 
 import numpy as np
 
@@ -60,20 +62,40 @@ def workdir(name):
     return folder
 
 
-def run(deck, folder, name="deck", timeout=None):
+def run(deck, folder, name="deck"):
     """Run one deck in batch mode and return its log; any sign of failure raises."""
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    started = time.time()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        returncode, usage = wait(process)
+    print(usage_line(f"{folder.name}/{name}", usage.ru_utime + usage.ru_stime, time.time() - started),
+          file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
-    bad = [match.group(0).strip() for match in FAILURES.finditer(text) if "warning" not in match.group(0).lower()]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
+    bad = failures(text)
+    if returncode != 0 or bad:
+        raise SimulationError(f"{path}: exit {returncode}; " + "; ".join(bad[:5]))
     return text
+
+
+def failures(text):
+    """Lines of a log that report a failure; a warning that names a failure word is not one."""
+    return [match.group(0).strip() for match in FAILURES.finditer(text) if "warning" not in match.group(0).lower()]
+
+
+def wait(process):
+    """Exit status and resource use of one child."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage
+
+
+def usage_line(name, cpu, wall):
+    return f"ngspice {name}: cpu {cpu:.1f} s, wall {wall:.1f} s"
 
 
 def measures(text):

@@ -172,16 +172,6 @@ def test_printed_values_must_all_be_there():
         ffe.printed("v(sp) = 5.3.7\n", ("v(sp)",))
 
 
-def test_failures_skip_warnings_only():
-    log = ("Warning: singular matrix:  check node n.xtap0.nan0#t\n"
-           "Note: Dynamic gmin stepping completed\n")
-    assert ffe.failures(log) == []
-    assert ffe.failures(log + "Error: singular matrix in op\n")
-    assert ffe.failures("doAnalyses: TRAN:  Timestep too small\n")
-
-
-# codes and trims
-
 def test_bits_sign_and_magnitude():
     assert ffe.bits(-12) == [0, 0, 1, 1, 1]
     assert ffe.bits(15) == [1, 1, 1, 1, 0]

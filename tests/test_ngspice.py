@@ -1,0 +1,37 @@
+import subprocess
+import sys
+
+import pytest
+
+from benches import ngspice
+
+
+def test_failures_skip_warnings_only():
+    log = ("Warning: singular matrix:  check node n.xtap0.nan0#t\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert ngspice.failures(log) == []
+    assert ngspice.failures(log + "Error: singular matrix in op\n") == ["Error: singular matrix in op"]
+    assert ngspice.failures("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_wait_gives_the_childs_own_cpu_time_and_exit_code():
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass\n"
+    process = subprocess.Popen([sys.executable, "-c", busy + "raise SystemExit(3)"])
+    code, usage = ngspice.wait(process)
+    assert code == 3
+    assert 0.25 < usage.ru_utime + usage.ru_stime < 1.5
+
+
+def test_wait_reports_a_killed_child_as_failed():
+    process = subprocess.Popen([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGKILL)"])
+    code, _ = ngspice.wait(process)
+    assert code != 0
+
+
+def test_usage_line_names_the_run():
+    assert ngspice.usage_line("trip/trip_1", 51.46, 51.9) == "ngspice trip/trip_1: cpu 51.5 s, wall 51.9 s"
+
+
+def test_run_fails_on_a_deck_that_ngspice_rejects(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("bad deck\nq1 a b c nomodel\n.tran 1n 10n\n.end\n", tmp_path, "bad")
