@@ -37,3 +37,18 @@ def test_a_folder_without_logs_fails(tmp_path):
     with pytest.raises(ValueError):
         ci_times.runs(tmp_path)
     assert ci_times.main(["ci_times.py", str(tmp_path)]) == 1
+
+
+def test_decks_sum_cpu_by_run_folder_largest_first(tmp_path):
+    folder = tree(tmp_path, {"spec/lane/tt": "ngspice trip/trip_0: cpu 40.0 s, wall 41.0 s\n"
+                                             "ngspice lane/lane: cpu 700.5 s, wall 702.0 s\n",
+                             "spec/model/ss": "ngspice trip/trip_1: cpu 60.0 s, wall 65.0 s\n"})
+    assert ci_times.decks(folder) == [("lane", 700.5, 1), ("trip", 100.0, 2)]
+    assert "| trip | 2 | 100 |" in ci_times.deck_table(ci_times.decks(folder))
+
+
+@pytest.mark.parametrize("text", ["errors = 0\n", "ngspice trip/trip_0: cpu many s, wall 1 s\n"])
+def test_decks_fail_without_a_readable_time_line(tmp_path, text):
+    folder = tree(tmp_path, {"spec/lane/tt": text})
+    with pytest.raises(ValueError):
+        ci_times.decks(folder)

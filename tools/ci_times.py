@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Wall and CPU time of every bench run of a signoff run, from the line each bench writes to its log."""
+"""Wall and CPU time of every bench run of a signoff run, from the line each bench writes to its log,
+or with --decks the CPU time of its ngspice runs summed by run folder."""
 import pathlib
 import re
 import sys
@@ -7,6 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "build" / "signoff" / "lane"
 LINE = re.compile(r"(?m)^(\w+) bench time: wall (\d+) s, cpu (\d+) s$")
+DECK = re.compile(r"(?m)^ngspice (\S+?)/\S+: cpu ([0-9.]+) s, wall ([0-9.]+) s$")
 
 
 def runs(folder):
@@ -25,6 +27,29 @@ def runs(folder):
     return found
 
 
+def decks(folder):
+    """CPU seconds and run count of every ngspice run folder name, summed over the bench runs."""
+    totals = {}
+    for log in sorted(pathlib.Path(folder).rglob("command.log")):
+        text = log.read_text(errors="replace")
+        lines = [line for line in text.splitlines() if line.startswith("ngspice ")]
+        found = DECK.findall(text)
+        if len(found) != len(lines):
+            raise ValueError(f"{log}: {len(lines) - len(found)} ngspice time lines could not be read")
+        for name, cpu, _ in found:
+            seconds, count = totals.get(name, (0.0, 0))
+            totals[name] = (seconds + float(cpu), count + 1)
+    if not totals:
+        raise ValueError(f"{folder}: no ngspice time line")
+    return sorted(((name, cpu, count) for name, (cpu, count) in totals.items()), key=lambda row: (-row[1], row[0]))
+
+
+def deck_table(found):
+    rows = ["| ngspice runs | Count | CPU (s) |", "|---|---|---|"]
+    rows += [f"| {name} | {count} | {cpu:.0f} |" for name, cpu, count in found]
+    return "\n".join(rows)
+
+
 def table(found):
     rows = ["| Run | Bench | Wall (s) | CPU (s) |", "|---|---|---|---|"]
     rows += [f"| {run} | {bench} | {wall} | {cpu} |" for run, bench, wall, cpu in found]
@@ -33,9 +58,10 @@ def table(found):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1]) if len(argv) > 1 else DEFAULT
+    arguments = [argument for argument in argv[1:] if argument != "--decks"]
+    folder = pathlib.Path(arguments[0]) if arguments else DEFAULT
     try:
-        print(table(runs(folder)))
+        print(deck_table(decks(folder)) if "--decks" in argv else table(runs(folder)))
     except ValueError as error:
         print(f"ci_times: {error}", file=sys.stderr)
         return 1
