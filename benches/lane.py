@@ -53,10 +53,11 @@ TAIL_WINDOW = 2e9
 
 # step limits of the transients, each tried after the one before stalls. At tt a 4 ps limit moved
 # the tap-0 pulse at y by 0.74% of its peak against 2 ps, in about half the time, and the lane,
-# whose sources set no breakpoints, took half the Newton iterations of 2 ps with breakpoints
+# whose sources set no breakpoints, took half the Newton iterations of 2 ps with breakpoints.
+# At ff the lane stalls at 4 ps and runs at 3 ps
 STEPS = (2e-12, 1e-12)
 PULSE_STEPS = (4e-12, 2e-12)
-LANE_STEPS = (4e-12, 2e-12)
+LANE_STEPS = (4e-12, 3e-12, 2e-12)
 
 SEARCH_WORDS = 2048
 EDGE_SEARCH_UI = 48

@@ -177,6 +177,9 @@ Tap linearity without mismatch
 Lane operating point with behavioural sources
    The lane transient was moved to behavioural PWL sources, which set no breakpoints, so that the clock corners every few picoseconds stop cutting its step (at tt the lane took 31,072 Newton iterations in place of about twice that, with the same 256 bits error-free and the eye at y 0.8% lower). With the logic's codes of a later run (data code 8, taps 9, −3, 3, −2) the transient's operating point was not found: dynamic and true gmin stepping and source stepping all failed, with nan on the pads. The same deck with PWL voltage sources converged, and so did the behavioural one with each source's starting level carried by a DC voltage source in series, which is what the lane deck now uses.
 
+Lane step lost at ff
+   At ff the lane transient lost its step at a 4 ps limit 3.07 ns into the run, with the channel's far end at padp named, whether the transmitter was a behavioural or a plain PWL source (the plain one failed earlier, at 1.41 ns). The bench then ran again at 2 ps, which took the ff lane to about 50 CPU minutes in the sign-off run of commit b301adb. A 3 ps limit is now tried before 2 ps. At ff it ran through, with the same 256 bits error-free, 115.72 mV of eye at y against 115.77 mV at 2 ps and the same comparator samples (one run outside the benches of the sign-off run's ff deck, 1163 CPU s on a loaded machine).
+
 Lane
 ----
 
