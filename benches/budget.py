@@ -46,10 +46,13 @@ SLICER_EDGE = 10e-12
 SLICER_FIRST = 100e-12
 PAIR_DEVICES = ("Ntail", "Nboost", "Ninp", "Ninn")
 
-# slicer offset servo: the input moves against every decision, by a step that shrinks
-SERVO_STEPS = ((12, 2e-3), (8, 0.5e-3), (24, 0.125e-3))
-SERVO_AVERAGED = 16
+# slicer offset servo: the input moves against every decision, by a step that shrinks. Against 44
+# cycles at a 1 ps limit, this schedule at 2 ps moved no trip point by more than 0.05 mV at tt and
+# 0.09 mV at ff, in under 40% of the CPU time; at 3 ps ff moved by 0.24 mV.
+SERVO_STEPS = ((8, 3e-3), (6, 0.75e-3), (14, 0.125e-3))
+SERVO_AVERAGED = 8
 SERVO_CAPACITANCE = 1e-12
+SERVO_LIMIT = 2e-12
 # the control copy carries +5 mV and -5 mV on its input pair, so its trip point lies 10 mV out
 CONTROL_PAIR = 0.005
 CONTROL_TOLERANCE = 0.0015
@@ -58,15 +61,18 @@ CONTROL_TOLERANCE = 0.0015
 BIAS_START = 10e-9
 BIAS_EDGE = 100e-12
 SETTLE_TOLERANCE = 1e-3
-# the data-path offset loop's 80 us filter sets the length of the run
+# the data-path offset loop's 80 us filter bounds the run, which ends with the first window over
+# which every loop stayed within a quarter of its band
 POWERUP_STOP = 150e-6
+POWERUP_WINDOW = 10e-6
+QUIET_TOLERANCE = SETTLE_TOLERANCE / 4
 # at tt a 50 ns limit moved every loop's settling time by at most 0.05 us against 20 ns, in a
 # quarter of the time
 POWERUP_STEP = 50e-9
 # the combiner's load swings over in a few ns while the bias comes up, and BSIM-CMG loses the step
 # there at a 1 ns limit. Breakpoints every 50 ps and a pacing sine each failed at some codes, so the
-# run is split: the turn-on at a 100 ps limit, then the rest from its last state at POWERUP_STEP.
-TURN_ON = 400e-9
+# run is split: the turn-on at a 100 ps limit, then windows from its last state at POWERUP_STEP.
+TURN_ON = 100e-9
 # 100 ps left every node within 0.04 mV of a 50 ps run at tt, in half the time; 50 ps stays as
 # the fall-back where the step vanishes
 TURN_ON_STEPS = (100e-12, 50e-12)
@@ -439,7 +445,9 @@ CLOCK_STAGES = (
     ("clock gate", ("xclocking.xstrobed.xgdp.gate_b",), r"\.xgdp\.n(?:pck|pen|nck|nen)$", "gate"),
     ("gate driver", ("dck_p",), r"\.xgdp\.nout[pn]$", "dck"),
 )
-CLOCK_PERIODS = 10
+# the slews are taken at dck_p's first rise in the last period; at tt the later stages' slews
+# had settled from its fourth rise on
+CLOCK_PERIODS = 6
 
 
 def clock_expression(nets):
@@ -506,23 +514,38 @@ def static_clocks():
                    f"r{name} {name}_s {name} {lane.SOURCE}\n" for name, level in levels.items())
 
 
+def node_sets(path):
+    """.nodeset lines for every circuit node of an operating point written as an ascii raw file.
+
+    Internal device nodes (those with #) and branch currents are left out."""
+    names, data = read_raw(path)
+    if data.shape[0] != 1:
+        raise BudgetError(f"{path}: {data.shape[0]} points where one operating point was expected")
+    lines = [f".nodeset {name}={value:.9e}\n" for name, value in zip(names, data[0])
+             if re.fullmatch(r"v\([\w.]+\)", name)]
+    if not lines:
+        raise BudgetError(f"{path}: no node voltages")
+    return "".join(lines)
+
+
 def clock_jitter(vdd):
     """Random jitter that the data clock path adds at dck_p's rising edge, in seconds rms.
 
     Each stage from the clock receiver to the gate that drives the slicers is taken alone: its
     own devices' noise at its own output, from .noise at the operating point where cki sits at
     its crossing and ckq is low, integrated from NOISE_LOW to NOISE_HIGH, over the slew of that
-    output at its crossing just ahead of dck_p's, from a transient with noiseless clocks. The
-    stages' jitters add in root-sum-square, as if each passed its edge on unchanged. The bench's
-    own clock sources are left out. In the noise runs each clock net drives one slicer in place
-    of the deserialiser, which is lighter, so the last stage's noise comes out high rather than
-    low."""
+    output at its crossing just ahead of dck_p's first rise in the last of CLOCK_PERIODS, from a
+    transient with noiseless clocks. The stages' jitters add in root-sum-square, as if each passed
+    its edge on unchanged. The bench's own clock sources are left out. In the noise runs each
+    clock net drives one slicer in place of the deserialiser, which is lighter, so the last
+    stage's noise comes out high rather than low."""
     folder = ngspice.workdir("budget_clock")
     body = clock_body(vdd, folder, static_clocks(), held=True)
     probes = "".join(f"let stage{index} = {clock_expression(nets)}\n"
                      for index, (_, nets, _, _) in enumerate(CLOCK_STAGES))
     deck = ("* clock path at the crossing\n" + body + ".control\nop\n" + probes
-            + "print " + " ".join(f"stage{index}" for index in range(len(CLOCK_STAGES))) + "\n.endc\n.end\n")
+            + "print " + " ".join(f"stage{index}" for index in range(len(CLOCK_STAGES))) + "\n"
+            + "set filetype=ascii\nwrite crossing.raw\n.endc\n.end\n")
     found = ngspice.measures(ngspice.run(deck, folder, "crossing"))
     levels = []
     for index, (name, nets, _, _) in enumerate(CLOCK_STAGES):
@@ -530,13 +553,17 @@ def clock_jitter(vdd):
             raise BudgetError(f"{name}: its output was not printed at the crossing")
         levels.append(found[f"stage{index}"])
 
+    # Each noise analysis finds its operating point afresh, through gmin stepping, so one run
+    # takes every stage from nodesets at the crossing's own solution.
+    analyses = ""
+    for index, (name, nets, _, label) in enumerate(CLOCK_STAGES):
+        analyses += (f"noise v({','.join(nets)}) vcki_p {CLOCK_NOISE_SWEEP} 1\n"
+                     f"setplot noise{2 * index + 1}\nwrite noise_{label}.raw\n")
+    deck = ("* clock path noise, stage by stage\n" + body + node_sets(folder / "crossing.raw")
+            + ".options klu=0\n.control\nset filetype=ascii\n" + analyses + ".endc\n.end\n")
+    ngspice.run(deck, folder, "noise")
     noises = {}
-    for index, (name, nets, pattern, label) in enumerate(CLOCK_STAGES):
-        output = ",".join(nets)
-        deck = (f"* clock path noise at {name}\n" + body + ".options klu=0\n.control\n"
-                + f"noise v({output}) vcki_p {CLOCK_NOISE_SWEEP} 1\nsetplot noise1\nset filetype=ascii\n"
-                + f"write noise_{label}.raw\n.endc\n.end\n")
-        ngspice.run(deck, folder, f"noise_{label}")
+    for name, _, pattern, label in CLOCK_STAGES:
         names, data = read_raw(folder / f"noise_{label}.raw")
         frequency, devices = noise_components(names, data)
         chosen = [columns for device, columns in devices.items() if re.search(pattern, device)]
@@ -547,17 +574,15 @@ def clock_jitter(vdd):
 
     stop = CLOCK_PERIODS * lane.PERIOD
     body = clock_body(vdd, folder, lane.clocks_deck(stop, 0.0)) + lane.clock_hold("", vdd)
-    probes = "".join(f"let stage{index} = {clock_expression(nets)}\n"
-                     for index, (_, nets, _, _) in enumerate(CLOCK_STAGES))
     used = lane.transient(lambda tran: body + ".control\n" + tran + probes + "wrdata clock.txt "
                           + " ".join(f"stage{index}" for index in range(len(CLOCK_STAGES))) + "\n.endc\n.end\n",
                           stop, folder, "clock")
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "clock.txt", len(CLOCK_STAGES)))
     if time[-1] < used * 0.999:
         raise BudgetError(f"the clock transient stopped at {time[-1]:.3e} s")
-    edges = slicer.crossings(time, columns[:, -1], vdd / 2, stop / 2, stop, +1)
+    edges = slicer.crossings(time, columns[:, -1], vdd / 2, stop - lane.PERIOD, stop, +1)
     if edges.size == 0:
-        raise BudgetError("dck_p does not rise in the second half of the clock transient")
+        raise BudgetError("dck_p does not rise in the last period of the clock transient")
     slews = {}
     for index, (name, _, _, _) in enumerate(CLOCK_STAGES):
         _, slews[name] = crossing_slew(time, columns[:, index], levels[index], edges[0] + 1e-15)
@@ -611,7 +636,7 @@ def servo_deck(lines, found, common_mode, vdd):
                  f"c_{tag} ofs_{tag} 0 {SERVO_CAPACITANCE}", f"r_{tag} ofs_{tag} 0 1e12"]
         text += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}" for net in ("clk", "outp", "outn")]
     stop = SLICER_FIRST + (cycles + 0.5) * SLICER_PERIOD
-    text += [".control", f"tran 0.5p {stop * 1e12:.3f}p 0 1p",
+    text += [".control", f"tran 0.5p {stop * 1e12:.3f}p 0 {SERVO_LIMIT * 1e12:g}p",
              "wrdata servo.txt v(clk_control) " + " ".join(f"v(ofs_{tag})" for tag in tags), ".endc", ".end"]
     return "\n".join(text) + "\n", tags, cycles
 
@@ -794,14 +819,37 @@ def last_values(log, nodes):
     return values
 
 
+def loudest(columns, finals):
+    """Largest deviation of any column from its final value."""
+    columns = np.asarray(columns, dtype=float)
+    finals = np.asarray(finals, dtype=float)
+    if columns.ndim != 2 or columns.shape[0] == 0 or finals.shape != (columns.shape[1],) or finals.size == 0:
+        raise BudgetError("loudest needs one column per final value and one row or more")
+    if not (np.all(np.isfinite(columns)) and np.all(np.isfinite(finals))):
+        raise BudgetError("a power-up wave holds a value that is not finite")
+    return float(np.max(np.abs(columns - finals)))
+
+
+def stepped_run(deck, limits, folder, name):
+    """Run deck(limit) at the first step limit whose step does not vanish."""
+    for index, limit in enumerate(limits):
+        try:
+            return ngspice.run(deck(limit), folder, name)
+        except ngspice.SimulationError as error:
+            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
+                raise
+    raise BudgetError(f"{name}: no step limit given")
+
+
 def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, step=POWERUP_STEP):
     """Time from the bias current's step to every loop of the data path settling within 1 mV.
 
     The deck is flattened with the mismatch of one seed, or none for seed None. The final value
-    of each loop is its operating point with the bias on. The transient runs in two parts: the
-    turn-on to TURN_ON with steps of at most TURN_ON_STEPS[0], and then, from every node's last
-    value as initial conditions, the rest of the way to stop with steps of at most step. A loop
-    still outside its band at the end fails the figure."""
+    of each loop is its operating point with the bias on. The transient runs in parts, each from
+    every node's last value in the part before as initial conditions: the turn-on to TURN_ON with
+    steps of at most TURN_ON_STEPS[0], and then windows of POWERUP_WINDOW with steps of at most
+    step, up to the first window over which every loop stayed within QUIET_TOLERANCE of its
+    final value, or up to stop. A loop still outside its band at the end fails the figure."""
     folder = ngspice.workdir("budget_powerup")
     labels = {f"loop{index}": name for index, name in enumerate(LOOPS)}
     lets = "".join(f"let {label} = {LOOPS[name]}\n" for label, name in labels.items())
@@ -813,51 +861,58 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
     missing = [label for label in labels if label not in found]
     if missing:
         raise BudgetError(f"the operating point did not print {', '.join(labels[label] for label in missing)}")
+    finals = np.array([found[label] for label in labels])
 
-    # turn-on, every node's last value printed for the second part
+    # turn-on
     bias = f"pwl(0 0 {BIAS_START:.4e} 0 {BIAS_START + BIAS_EDGE:.4e} 50u)"
     body = with_seed(without_modulus(idle_front_end(trim_codes, tap_codes, vdd, bias)), seed)
     nodes = deck_nodes(body)
-    last = "".join(f"let {state_label(node)} = v({node})[length(time) - 1]\n" for node in nodes)
-    for index, limit in enumerate(TURN_ON_STEPS):
-        deck = ("* front end turn-on from the bias step\n" + ngspice.header() + body
-                + ".options method=gear interp\n.control\n"
-                + f"tran {TURN_ON_SAMPLE * 1e9:.3f}n {TURN_ON * 1e9:.3f}n 0 {limit * 1e12:.3f}p\n"
-                + lets + "wrdata turn_on.txt " + " ".join(labels) + "\n" + last
-                + "print " + " ".join(state_label(node) for node in nodes) + "\n.endc\n.end\n")
-        try:
-            log = ngspice.run(deck, folder, "turn_on")
-            break
-        except ngspice.SimulationError as error:
-            if index == len(TURN_ON_STEPS) - 1 or "timestep too small" not in str(error).lower():
-                raise
+    last = ("".join(f"let {state_label(node)} = v({node})[length(time) - 1]\n" for node in nodes)
+            + "print " + " ".join(state_label(node) for node in nodes) + "\n")
+    log = stepped_run(lambda limit: (
+        "* front end turn-on from the bias step\n" + ngspice.header() + body
+        + ".options method=gear interp\n.control\n"
+        + f"tran {TURN_ON_SAMPLE * 1e9:.3f}n {TURN_ON * 1e9:.3f}n 0 {limit * 1e12:.3f}p\n"
+        + lets + "wrdata turn_on.txt " + " ".join(labels) + "\n" + last + ".endc\n.end\n"),
+        TURN_ON_STEPS, folder, "turn_on")
     state = last_values(log, nodes)
-    first_time, first = slicer.distinct(*ngspice.wrdata(folder / "turn_on.txt", len(labels)))
-    if first_time[-1] < TURN_ON * 0.999:
-        raise BudgetError(f"the turn-on stopped at {first_time[-1]:.3e} s")
+    part_time, part = slicer.distinct(*ngspice.wrdata(folder / "turn_on.txt", len(labels)))
+    if part_time[-1] < TURN_ON * 0.999:
+        raise BudgetError(f"the turn-on stopped at {part_time[-1]:.3e} s")
+    times, columns = [part_time], [part]
 
-    # the rest, from the turn-on's last state
-    initial = "".join(f".ic v({node})={value:.9e}\n" for node, value in state.items())
-    saved = sorted({node for expression in LOOPS.values() for node in re.findall(r"v\([^)]*\)", expression)})
-    deck = ("* front end after the turn-on\n" + ngspice.header() + on + initial
-            + ".options method=gear\n.control\nsave " + " ".join(saved) + "\n"
-            + f"tran 10p {(stop - TURN_ON) * 1e9:.3f}n 0 {step * 1e9:.3f}n\n" + lets
-            + "wrdata powerup.txt " + " ".join(labels) + "\n.endc\n.end\n")
-    ngspice.run(deck, folder, "powerup")
-    second_time, second = slicer.distinct(*ngspice.wrdata(folder / "powerup.txt", len(labels)))
-    if second_time[-1] < (stop - TURN_ON) * 0.999:
-        raise BudgetError(f"the power-up transient stopped at {TURN_ON + second_time[-1]:.3e} s")
-    time = np.concatenate([first_time, TURN_ON + second_time[1:]])
-    columns = np.concatenate([first, second[1:]])
+    # windows from the last state, until one is quiet
+    start = TURN_ON
+    windows = max(1, math.ceil((stop - TURN_ON) / POWERUP_WINDOW - 1e-9))
+    for count in range(1, windows + 1):
+        length = min(POWERUP_WINDOW, stop - start)
+        initial = "".join(f".ic v({node})={value:.9e}\n" for node, value in state.items())
+        log = stepped_run(lambda limit: (
+            f"* front end after the turn-on, window {count}\n" + ngspice.header() + on + initial
+            + ".options method=gear\n.control\nsave " + " ".join(f"v({node})" for node in nodes) + "\n"
+            + f"tran 10p {length * 1e9:.3f}n 0 {limit * 1e9:.3f}n\n" + lets
+            + f"wrdata window{count}.txt " + " ".join(labels) + "\n" + last + ".endc\n.end\n"),
+            (step, step / 5), folder, f"window{count}")
+        state = last_values(log, nodes)
+        part_time, part = slicer.distinct(*ngspice.wrdata(folder / f"window{count}.txt", len(labels)))
+        if part_time[-1] < length * 0.999:
+            raise BudgetError(f"window {count} of the power-up stopped at {start + part_time[-1]:.3e} s")
+        times.append(start + part_time[1:])
+        columns.append(part[1:])
+        start += length
+        if loudest(part, finals) <= QUIET_TOLERANCE:
+            break
+    time = np.concatenate(times)
+    columns = np.concatenate(columns)
 
-    times = {}
+    settled = {}
     for index, (label, name) in enumerate(labels.items()):
         try:
-            times[name] = settling_time(time, columns[:, index], found[label], SETTLE_TOLERANCE, BIAS_START)
+            settled[name] = settling_time(time, columns[:, index], found[label], SETTLE_TOLERANCE, BIAS_START)
         except BudgetError as error:
             raise BudgetError(f"{name}: {error}") from error
-    name, value = last_settled(times)
-    return {"settling": value, "last": name, "loops": times}
+    name, value = last_settled(settled)
+    return {"settling": value, "last": name, "loops": settled, "stop": float(time[-1]), "windows": count}
 
 
 def powerup_bench():
@@ -867,7 +922,8 @@ def powerup_bench():
     for name, value in result["loops"].items():
         print(f"{name} settles in {value * 1e6:.3f} us", file=sys.stderr)
     print(f"settling_us = {result['settling'] * 1e6:.4f}")
-    print(f"last loop {result['last']}, mismatch seed {POWERUP_SEED}", file=sys.stderr)
+    print(f"last loop {result['last']}, mismatch seed {POWERUP_SEED}, run to {result['stop'] * 1e6:.1f} us "
+          f"in {result['windows']} windows", file=sys.stderr)
     return 0
 
 

@@ -362,6 +362,18 @@ def test_crossing_slew_fails_without_a_crossing_or_on_bad_input():
         budget.crossing_slew(CLOCK_TIME[::-1], triangle(20e9, 10e9), 0.0, 400e-12)
 
 
+def test_node_sets_take_circuit_nodes_only():
+    text = budget.node_sets(CASES / "budget_op_good.raw")
+    assert text == ".nodeset v(xclocking.xstrobed.ip)=3.373809000e-01\n.nodeset v(dck_p)=7.000000000e-01\n"
+
+
+@pytest.mark.parametrize("name", ["budget_op_two_points.raw", "budget_op_currents.raw", "budget_missing.raw",
+                                  "budget_noise_truncated.raw"])
+def test_node_sets_fail_on_a_bad_operating_point(name):
+    with pytest.raises(budget.BudgetError):
+        budget.node_sets(CASES / name)
+
+
 def test_jitter_sum_divides_noise_by_slew():
     # 3 mV on 10 mV/ps and 4 mV on 10 mV/ps: 300 fs and 400 fs, 500 fs together
     total = budget.jitter_sum({"a": 3e-3, "b": 4e-3}, {"a": 10e9, "b": 10e9})
@@ -405,3 +417,46 @@ def test_last_values_reads_every_node():
 def test_last_values_fail_on_a_missing_or_bad_value(name, nodes):
     with pytest.raises(budget.BudgetError):
         budget.last_values((CASES / name).read_text(), nodes)
+
+
+# power-up windows
+
+def test_loudest_takes_the_largest_deviation_of_either_sign():
+    columns = np.array([[0.1003, 0.7], [0.1001, 0.6994]])
+    assert budget.loudest(columns, [0.1, 0.7]) == pytest.approx(0.6e-3)
+    assert budget.loudest(columns[:, ::-1], [0.7, 0.1]) == pytest.approx(0.6e-3)
+    # against the wrong finals it is far out
+    assert budget.loudest(columns, [0.7, 0.1]) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("columns, finals", [
+    (np.zeros((3, 2)), [0.0]),
+    (np.zeros((0, 2)), [0.0, 0.0]),
+    (np.array([[0.0, np.nan]]), [0.0, 0.0]),
+    (np.zeros(3), [0.0, 0.0, 0.0]),
+])
+def test_loudest_fails_on_bad_input(columns, finals):
+    with pytest.raises(budget.BudgetError):
+        budget.loudest(columns, finals)
+
+
+def test_stepped_run_falls_back_only_on_a_vanished_step(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, name):
+        tried.append(deck)
+        if deck == "limit 2":
+            raise budget.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5e-06")
+        if deck == "limit 3":
+            raise budget.ngspice.SimulationError("singular matrix")
+        return f"ran {deck}"
+
+    monkeypatch.setattr(budget.ngspice, "run", run)
+    assert budget.stepped_run(lambda limit: f"limit {limit}", (2, 1), tmp_path, "part") == "ran limit 1"
+    assert tried == ["limit 2", "limit 1"]
+    with pytest.raises(budget.ngspice.SimulationError):
+        budget.stepped_run(lambda limit: f"limit {limit}", (3, 1), tmp_path, "part")
+    with pytest.raises(budget.ngspice.SimulationError):
+        budget.stepped_run(lambda limit: f"limit {limit}", (2,), tmp_path, "part")
+    with pytest.raises(budget.BudgetError):
+        budget.stepped_run(lambda limit: f"limit {limit}", (), tmp_path, "part")
