@@ -305,10 +305,40 @@ def y_common_mode(codes, common_mode, folder):
     return (found["v(yp)"] + found["v(yn)"]) / 2
 
 
+def tap_gm_deck(codes, held, vdd, common_mode=X_COMMON_MODE):
+    """The four taps, each into its own pair of sources holding y, stepped through every code together."""
+    # the taps alone into held y, so the load's servos stay out of the sweep
+    taps = "".join(f"xtap{tap} x{tap}p x{tap}n " + " ".join(f"tap{tap}_{index}" for index in range(5))
+                   + f" yp{tap} yn{tap} vbn vdd 0 comb_tap\n" + f"Vyp{tap} yp{tap} 0 {held:.6f}\n"
+                   + f"Vyn{tap} yn{tap} 0 {held:.6f}\n" for tap in range(TAPS))
+    deck = ["* tap transconductance, y held\n", ngspice.header(), ngspice.cells(), BIAS,
+            sources(range(TAPS), common_mode), tap_sources(codes), taps,
+            # every operating point here starts singular at the taps' select logic, so go to gmin
+            # stepping at once rather than fail a plain Newton start first
+            ".option noopiter\n.control\n"]
+    for code in CODES:
+        deck.append(tap_alters([code] * TAPS, vdd) + f"ac lin 1 {DC_FREQUENCY} {DC_FREQUENCY}\n")
+        for tap in range(TAPS):
+            label = f"g{tap}_{code + 15}"
+            deck.append(f"let {label} = real(i(vyp{tap}) - i(vyn{tap}))\nprint {label}\n")
+    deck.append(".endc\n.end\n")
+    return "".join(deck)
+
+
+def tap_gm_table(log):
+    """Row k is tap k and column c + 15 is code c, from the values the tap_gm deck printed."""
+    table = np.zeros((TAPS, len(CODES)))
+    for tap in range(TAPS):
+        for column in range(len(CODES)):
+            label = f"g{tap}_{column}"
+            table[tap, column] = printed(log, (label,))[label]
+    return table
+
+
 def tap_transconductance(codes=(0, 0, 0, 0), common_mode=X_COMMON_MODE, folder=None):
-    """DC transconductance of each tap at every code, in siemens, with the other taps at codes and
-    y held at the common mode that the load regulates. Row k is tap k, column c + 15 is code c;
-    a positive code gives a positive value, adding x in phase to y."""
+    """DC transconductance of each tap at every code, in siemens, into y held at the common mode that
+    the load regulates with the taps at codes. Row k is tap k, column c + 15 is code c; a positive
+    code gives a positive value, adding x in phase to y."""
     if len(codes) != TAPS:
         raise BenchError(f"{TAPS} tap codes are needed")
     for code in codes:
@@ -317,36 +347,13 @@ def tap_transconductance(codes=(0, 0, 0, 0), common_mode=X_COMMON_MODE, folder=N
     folder = folder or ngspice.workdir("tap_gm")
     held = y_common_mode(codes, common_mode, folder)
 
-    # the taps alone into held y, so the load's servos stay out of the sweep
-    taps = "".join(f"xtap{tap} x{tap}p x{tap}n " + " ".join(f"tap{tap}_{index}" for index in range(5))
-                   + " yp yn vbn vdd 0 comb_tap\n" for tap in range(TAPS))
-    deck = ["* tap transconductance, y held\n", ngspice.header(), ngspice.cells(), BIAS,
-            sources(range(TAPS), common_mode), tap_sources(codes), taps,
-            f"Vyp yp 0 {held:.6f}\nVyn yn 0 {held:.6f}\n",
-            # every operating point here starts singular at the taps' select logic, so go to gmin
-            # stepping at once rather than fail a plain Newton start first
-            ".option noopiter\n.control\n"]
-    for tap in range(TAPS):
-        for other in range(TAPS):
-            magnitude = 0.5 if other == tap else 0
-            deck.append(f"alter vx{other}p ac = {magnitude}\nalter vx{other}n ac = {-magnitude}\n")
-        for code in CODES:
-            setting = list(codes)
-            setting[tap] = code
-            label = f"g{tap}_{code + 15}"
-            deck.append(tap_alters(setting, vdd) +
-                        f"ac lin 1 {DC_FREQUENCY} {DC_FREQUENCY}\n"
-                        f"let {label} = real(i(vyp) - i(vyn))\nprint {label}\n")
-    deck.append(".endc\n.end\n")
-    log = simulate("".join(deck), folder, "tap_gm")
-    table = np.zeros((TAPS, len(CODES)))
-    for tap in range(TAPS):
-        for column in range(len(CODES)):
-            label = f"g{tap}_{column}"
-            # a source's current is positive into its + node; a tap adding x in phase draws more
-            # current out of yn, so i(vyp) - i(vyn) rises with x
-            table[tap, column] = printed(log, (label,))[label]
-    return table
+    # with y held, a tap's current does not depend on the other taps' codes, so each tap gets its
+    # own held y and all four step together, a quarter of the operating points of one tap at a time
+    log = simulate(tap_gm_deck(codes, held, vdd, common_mode), folder, "tap_gm")
+
+    # a source's current is positive into its + node; a tap adding x in phase draws more current
+    # out of yn, so i(vyp) - i(vyn) rises with x
+    return tap_gm_table(log)
 
 
 # data-path offset over mismatch seeds

@@ -145,6 +145,42 @@ def test_tap_tables_reject_garbled_input(values):
         ffe.nonmonotonic_steps(values)
 
 
+# tap transconductance deck
+
+def gm_log(table):
+    return "".join(f"g{tap}_{column} = {table[tap][column]:.6e}\n"
+                   for column in range(len(ffe.CODES)) for tap in range(ffe.TAPS))
+
+
+def test_tap_gm_table_puts_each_value_in_its_row_and_column():
+    table = np.outer([1.0, 2.0, 3.0, 4.0], LINE)
+    assert ffe.tap_gm_table(gm_log(table)) == pytest.approx(table)
+    swapped = gm_log(table).replace("g0_", "gx_").replace("g1_", "g0_").replace("gx_", "g1_")
+    assert ffe.tap_gm_table(swapped)[0] == pytest.approx(table[1])
+
+
+def test_tap_gm_table_fails_on_a_missing_or_garbled_value():
+    log = gm_log(np.outer(np.ones(ffe.TAPS), LINE))
+    with pytest.raises(ffe.BenchError):
+        ffe.tap_gm_table(log.replace("g3_30 =", "g3_30 :"))
+    with pytest.raises(ffe.BenchError):
+        ffe.tap_gm_table(log.replace("g2_7 = ", "g2_7 = x"))
+
+
+def test_tap_gm_deck_holds_y_per_tap_and_steps_every_code(signoff_files):
+    deck = ffe.tap_gm_deck((0, 0, 0, 0), 0.5376, 0.7)
+    for tap in range(ffe.TAPS):
+        assert f" yp{tap} yn{tap} vbn vdd 0 comb_tap" in deck
+        assert f"Vyp{tap} yp{tap} 0 0.537600" in deck and f"Vyn{tap} yn{tap} 0 0.537600" in deck
+        assert f"Vx{tap}p sx{tap}p 0 dc 0.6 ac 0.5" in deck
+    assert deck.count("ac lin 1 1.0 1.0") == len(ffe.CODES)
+    blocks = deck.split("ac lin")
+    # code -12 is the fourth operating point: bits 2, 3 and the sign high on every tap
+    assert all(f"alter vtap{tap}_{index} dc = {level}" in blocks[3] for tap in range(ffe.TAPS)
+               for index, level in enumerate((0, 0, 0.7, 0.7, 0.7)))
+    assert "let g2_3 = real(i(vyp2) - i(vyn2))" in blocks[4]
+
+
 # reading what ngspice wrote
 
 def test_read_ac_four_points():
