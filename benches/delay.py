@@ -16,7 +16,6 @@ LONG_RUN = 0.060
 CM = 0.60
 SOURCE_OHMS = 1000
 SETTLE = 0.5e-9
-STEP = 1e-12
 HOLD = 0.45e-9
 LEVELS_MV = (0, 5, -5, 10, -10, 20, -20, 40, -40, 60, -60, 80, -80, 100, -100,
              130, -130, 160, -160, 200, -200, 250, -250, 400, -400)
@@ -24,6 +23,11 @@ SMALL_MV = 10
 LARGE_MV = 60
 TRIMS = ngspice.ROOT / "lane" / "trims.toml"
 NODES = ("x0", "x1", "x2", "x3")
+
+# step limits of the transients, each retried at the next where BSIM-CMG loses its step; at 4 ps
+# a short pulse at x3 stopped crossing zero and moved a mean delay by 0.5 ps
+EDGE_STEPS = (3e-12, 1e-12)
+LEVEL_STEPS = (5e-12, 2e-12)
 
 # code sweep: 40 bits of PRBS7 from bit 20, past the opening run of seven ones, then a latch
 # probe that holds x0 at +PROBE_MV, zero, -PROBE_MV and zero
@@ -301,20 +305,42 @@ def _vectors():
     return " ".join(f"v({node}p) v({node}n)" for node in NODES)
 
 
+def transient(corner_trims, taps, points, stop, name, limits=EDGE_STEPS):
+    """Time, x0 to x3 and the log of the line driven by the PWL points up to stop."""
+    folder = ngspice.workdir(name)
+    for index, limit in enumerate(limits):
+        (folder / "wave.txt").unlink(missing_ok=True)
+        analysis = "\n".join([
+            ".options method=gear klu",
+            f".tran {limit:g} {stop:g} 0 {limit:g}",
+            ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
+        try:
+            log = ngspice.run(deck(corner_trims, taps, pwl_source(points), analysis), folder, name)
+            break
+        except ngspice.SimulationError as error:
+            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: the step vanished at a {limit * 1e12:g} ps limit, run again at "
+                  f"{limits[index + 1] * 1e12:g} ps", file=sys.stderr, flush=True)
+    time, waves = _differential(folder / "wave.txt", 4)
+    if time[-1] < stop - 10e-12:
+        raise MeasureError(f"{name}: the transient ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return time, waves, log
+
+
+def prbs_delays(time, waves, count):
+    """Section delays over the crossings of count bits of PRBS7 from SETTLE, past their first eight."""
+    x0, x1, x2, x3 = waves
+    start, end = SETTLE + 8 * UI, SETTLE + count * UI - 4 * UI
+    return [crossing_delay(time, a, b, start, end) for a, b in ((x0, x1), (x1, x2), (x2, x3))]
+
+
 def run_prbs(corner_trims, taps, name="prbs"):
     """Section delays for PRBS7 with LONG_RUN long-run levels at x0."""
-    folder = ngspice.workdir(name)
     bits = prbs7()
     stop = SETTLE + len(bits) * UI + 4 * UI
-    analysis = "\n".join([
-        ".options method=gear",
-        f".tran {STEP:g} {stop:g} 0 {STEP:g}",
-        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
-    text = ngspice.run(deck(corner_trims, taps, pwl_source(pwl_bits(bits, LONG_RUN)), analysis), folder, name)
-    time, (x0, x1, x2, x3) = _differential(folder / "wave.txt", 4)
-    start, end = SETTLE + 8 * UI, SETTLE + len(bits) * UI - 4 * UI
-    delays = [crossing_delay(time, a, b, start, end) for a, b in ((x0, x1), (x1, x2), (x2, x3))]
-    return delays, text
+    time, waves, log = transient(corner_trims, taps, pwl_bits(bits, LONG_RUN), stop, name)
+    return prbs_delays(time, waves, len(bits)), log
 
 
 def run_levels(corner_trims, taps, name="levels"):
@@ -323,15 +349,9 @@ def run_levels(corner_trims, taps, name="levels"):
     The levels alternate in sign, because a long one-sided sweep leaves a slow drift on vctl
     (gate leakage of the triode devices) that skews one side of the curve.
     """
-    folder = ngspice.workdir(name)
     levels = [mv * 1e-3 for mv in LEVELS_MV]
     stop = SETTLE + len(levels) * HOLD
-    analysis = "\n".join([
-        ".options method=gear",
-        f".tran {STEP:g} {stop:g} 0 {2 * STEP:g}",
-        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
-    ngspice.run(deck(corner_trims, taps, pwl_source(pwl_levels(levels)), analysis), folder, name)
-    time, waves = _differential(folder / "wave.txt", 4)
+    time, waves, _ = transient(corner_trims, taps, pwl_levels(levels), stop, name, LEVEL_STEPS)
     settled = [settled_levels(time, wave, len(levels)) for wave in waves]
     order = np.argsort(levels)
     return [values[order] for values in settled]
@@ -460,19 +480,11 @@ def probe_gain(time, vin, vout, high, low):
     return hysteresis(time, vout, high, low) / swing
 
 
-def run_code(code, taps=CODE_SETS["strongest"], name=None):
-    """Section delays, latch hysteresis and probe gains with every section at one trim code."""
-    name = name or f"code{code}"
-    folder = ngspice.workdir(name)
-    bits = prbs7()[SWEEP_OFFSET:SWEEP_OFFSET + SWEEP_BITS]
-    points, stop, reads = probe_points(bits, LONG_RUN, PROBE_MV * 1e-3)
-    analysis = "\n".join([
-        ".options method=gear",
-        f".tran {STEP:g} {stop:g} 0 {STEP:g}",
-        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
-    ngspice.run(deck((code, code, code), taps, pwl_source(points), analysis), folder, name)
-    time, (x0, x1, x2, x3) = _differential(folder / "wave.txt", 4)
-    start, end = SETTLE + 8 * UI, SETTLE + len(bits) * UI - 4 * UI
+def code_figures(time, waves, first, reads):
+    """Section delays over the sweep's bits, which start at bit first of the stimulus, then the
+    latch hysteresis and probe gains; an untimed section's delay or gain is nan."""
+    x0, x1, x2, x3 = waves
+    start, end = SETTLE + (first + 8) * UI, SETTLE + (first + SWEEP_BITS - 4) * UI
     delays = []
     for a, b in ((x0, x1), (x1, x2), (x2, x3)):
         try:
@@ -493,6 +505,31 @@ def run_code(code, taps=CODE_SETS["strongest"], name=None):
                 raise
             gains.append(float("nan"))
     return delays, held, gains
+
+
+def run_code(code, taps=CODE_SETS["strongest"], name=None):
+    """Section delays, latch hysteresis and probe gains with every section at one trim code."""
+    name = name or f"code{code}"
+    bits = prbs7()[SWEEP_OFFSET:SWEEP_OFFSET + SWEEP_BITS]
+    points, stop, reads = probe_points(bits, LONG_RUN, PROBE_MV * 1e-3)
+    time, waves, _ = transient((code, code, code), taps, points, stop, name)
+    return code_figures(time, waves, 0, reads)
+
+
+def run_prbs_code(code, taps=CODE_SETS["strongest"], name=None):
+    """run_prbs and run_code of one trim code on every section in one transient, the whole PRBS7
+    followed by the latch probe. The code's delays are read over the bits that run_code sends,
+    which agreed with run_code's own transient within 0.02 ps at tt. A PRBS7 that cannot be timed
+    comes back as its MeasureError in place of the delays, so the code's figures are still read."""
+    name = name or f"prbs_code{code}"
+    bits = prbs7()
+    points, stop, reads = probe_points(bits, LONG_RUN, PROBE_MV * 1e-3)
+    time, waves, _ = transient((code, code, code), taps, points, stop, name)
+    try:
+        delays = prbs_delays(time, waves, len(bits))
+    except MeasureError as error:
+        delays = error
+    return delays, code_figures(time, waves, SWEEP_OFFSET, reads)
 
 
 def timed_codes(committed):
@@ -527,10 +564,17 @@ def main(argv):
 
     # delays at both tap code sets; a crossed corner can leave the committed codes too slow to
     # time, and the code sweep below still runs
-    delays = {}
+    delays, probed = {}, {}
+    shared = codes[0] if codes == (codes[0],) * 3 else None
     try:
         for label, taps in CODE_SETS.items():
-            delays[label] = [d * 1e12 for d in run_prbs(codes, taps, name=f"prbs_{label}")[0]]
+            if label == "strongest" and shared is not None:
+                found, probed[shared] = run_prbs_code(shared, taps, name=f"prbs_{label}")
+                if isinstance(found, MeasureError):
+                    raise found
+            else:
+                found = run_prbs(codes, taps, name=f"prbs_{label}")[0]
+            delays[label] = [d * 1e12 for d in found]
             for k, delay in enumerate(delays[label], start=1):
                 figures[f"{label}_section{k}_ps"] = delay
         every = [d for values in delays.values() for d in values]
@@ -557,10 +601,11 @@ def main(argv):
     figures["noise_x1_mv"] = worst(noise, "max") * 1e3
     figures["supply_ma"] = run_supply(codes, strongest) * 1e3
 
-    # committed codes and both ends with the latch probe, or every code
+    # committed codes and both ends with the latch probe, or every code; a code that every
+    # section shares at the corner came with the strongest code's PRBS run
     table, stuck, probe = [], [], []
     for code in chosen:
-        delays, held, gains = run_code(code)
+        delays, held, gains = probed[code] if code in probed else run_code(code)
         for k, (delay, value, gain) in enumerate(zip(delays, held, gains), start=1):
             if np.isfinite(delay):
                 figures[f"code{code}_section{k}_ps"] = delay * 1e12

@@ -368,6 +368,8 @@ def fake_runs(monkeypatch, held, every=True):
     monkeypatch.setattr(delay, "run_supply", lambda codes, taps, name="": 9e-3)
     monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
         [(50 + 4 * code) * 1e-12] * 3, held(code), [0.99, 1.0 + code / 100, 0.98]))
+    monkeypatch.setattr(delay, "run_prbs_code", lambda code, taps=None, name=None: (
+        [62e-12, 63e-12, 61e-12], delay.run_code(code)))
 
 
 def test_bench_passes_without_a_latch(monkeypatch, capsys):
@@ -381,13 +383,31 @@ def test_bench_passes_without_a_latch(monkeypatch, capsys):
 
 def test_ci_runs_the_committed_codes_and_both_ends(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.001, -0.001], every=False)
-    run = []
+    run, together = [], []
     monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
         run.append(code) or [(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
+    monkeypatch.setattr(delay, "run_prbs_code", lambda code, taps=None, name=None: (
+        together.append((code, taps)) or [62e-12, 63e-12, 61e-12],
+        ([(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0])))
     assert delay.main(["delay.py"]) == 0
     out = capsys.readouterr().out
-    assert run == [0, 3, 7]
+    assert run == [0, 7] and together == [(3, delay.CODE_SETS["strongest"])]
     assert "code3_section1_ps = 62" in out and "code_step_max_ps" not in out and "codes_timed" not in out
+    assert "strongest_section2_ps = 63" in out
+
+
+def test_unequal_committed_codes_each_get_their_own_run(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0], every=False)
+    monkeypatch.setattr(delay, "trims", lambda corner: (5, 2, 7))
+    run, prbs = [], []
+    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+        run.append(code) or [(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
+    monkeypatch.setattr(delay, "run_prbs", lambda codes, taps, name="": (
+        prbs.append((codes, taps)) or [62e-12, 63e-12, 61e-12], ""))
+    monkeypatch.setattr(delay, "run_prbs_code", None)
+    assert delay.main(["delay.py"]) == 0
+    assert run == [0, 2, 5, 7]
+    assert prbs == [((5, 2, 7), taps) for taps in delay.CODE_SETS.values()]
 
 
 def test_ci_codes_catch_a_latch_at_an_end(monkeypatch, capsys):
@@ -493,11 +513,94 @@ def test_bench_fails_when_no_code_reaches_the_window(monkeypatch, capsys):
 def test_untimed_committed_codes_fail_after_the_sweep(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
 
-    def slow(codes, taps, name=""):
-        raise delay.MeasureError("only 3 of 40 input crossings found an output crossing")
+    def slow(code, taps=None, name=None):
+        return delay.MeasureError("only 3 of 40 input crossings found an output crossing"), delay.run_code(code)
 
-    monkeypatch.setattr(delay, "run_prbs", slow)
+    monkeypatch.setattr(delay, "run_prbs_code", slow)
     assert delay.main(["delay.py"]) == 1
     captured = capsys.readouterr()
     assert "section_max_ps" not in captured.out and "code7_section1_ps = 78" in captured.out
+    assert "code3_section1_ps = 62" in captured.out
     assert "the committed codes (3, 3, 3) give no delay" in captured.err
+
+
+# one transient for the PRBS and the committed code
+
+def line_waves(points, stop, shifts, gain=1.0, step=0.5e-12):
+    """x0 from the PWL points and x1 to x3 each a copy of the one before, late by shifts[k] during
+    the sweep's bits of the whole PRBS7 and by 50 ps before and after them."""
+    time = np.arange(0, stop + step / 2, step)
+    times, values = zip(*points)
+    waves = [np.interp(time, times, values)]
+    sweep = (time > delay.SETTLE + (delay.SWEEP_OFFSET + 4) * UI) & (
+        time < delay.SETTLE + (delay.SWEEP_OFFSET + delay.SWEEP_BITS) * UI)
+    for shift in shifts:
+        late = np.interp(time - np.where(sweep, shift, 50e-12), time, waves[-1])
+        waves.append(gain * late)
+    return time, waves
+
+
+def test_code_figures_read_the_sweep_bits_of_the_whole_prbs():
+    points, stop, reads = delay.probe_points(BITS, delay.LONG_RUN, delay.PROBE_MV * 1e-3)
+    time, waves = line_waves(points, stop, (62.5e-12, 58e-12, 66e-12), gain=0.97)
+    delays, held, gains = delay.code_figures(time, waves, delay.SWEEP_OFFSET, reads)
+    assert delays == pytest.approx([62.5e-12, 58e-12, 66e-12], abs=0.2e-12)
+    assert held == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
+    assert gains == pytest.approx([0.97, 0.97, 0.97], rel=1e-3)
+    shifted, _, _ = delay.code_figures(time, waves, 0, reads)
+    assert abs(shifted[0] - 62.5e-12) > 2e-12
+
+
+def test_the_sweep_bits_are_the_ones_run_code_sends():
+    sent = delay.prbs7()[delay.SWEEP_OFFSET:delay.SWEEP_OFFSET + delay.SWEEP_BITS]
+    assert BITS[delay.SWEEP_OFFSET:delay.SWEEP_OFFSET + delay.SWEEP_BITS] == sent
+    assert len(sent) == delay.SWEEP_BITS
+
+
+def fake_transient(monkeypatch, tmp_path, outcomes):
+    """delay.transient against a stand-in ngspice that fails or writes a waveform per call."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(delay, "deck", lambda trims, taps, source, analysis, title="": analysis)
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, str):
+            raise ngspice.SimulationError(outcome)
+        time = np.linspace(0, outcome, 50)
+        columns = [time * 0 + level for level in (0.61, 0.59, 0.62, 0.58, 0.6, 0.6, 0.6, 0.6)]
+        np.savetxt(pathlib.Path(folder) / "wave.txt", np.column_stack([c for v in columns for c in (time, v)]))
+        return "log"
+
+    monkeypatch.setattr(delay.ngspice, "run", run)
+    return calls
+
+
+def test_transient_runs_again_at_the_smaller_step(monkeypatch, tmp_path, capsys):
+    calls = fake_transient(monkeypatch, tmp_path, ["exit 0; doAnalyses: TRAN:  Timestep too small", 2e-9])
+    time, waves, log = delay.transient((3, 3, 3), (15, -12, 0, 0), [(0, 0)], 2e-9, "code3")
+    assert [line for text in calls for line in text.splitlines() if line.startswith(".tran")] == [
+        ".tran 3e-12 2e-09 0 3e-12", ".tran 1e-12 2e-09 0 1e-12"]
+    assert waves[0] == pytest.approx(np.full(50, 0.02)) and waves[1] == pytest.approx(np.full(50, 0.04))
+    assert "run again at 1 ps" in capsys.readouterr().err
+
+
+def test_transient_does_not_retry_other_failures(monkeypatch, tmp_path):
+    calls = fake_transient(monkeypatch, tmp_path, ["exit 1; singular matrix", 2e-9])
+    with pytest.raises(ngspice.SimulationError):
+        delay.transient((3, 3, 3), (15, -12, 0, 0), [(0, 0)], 2e-9, "code3")
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("outcomes", [["timestep too small", "timestep too small"], [1.5e-9]])
+def test_transient_that_never_reaches_its_stop_fails(monkeypatch, tmp_path, outcomes):
+    fake_transient(monkeypatch, tmp_path, outcomes)
+    with pytest.raises((ngspice.SimulationError, delay.MeasureError)):
+        delay.transient((3, 3, 3), (15, -12, 0, 0), [(0, 0)], 2e-9, "code3")
+
+
+def test_levels_take_their_own_step_limits(monkeypatch, tmp_path):
+    calls = fake_transient(monkeypatch, tmp_path, ["timestep too small", 2e-9])
+    delay.transient((3, 3, 3), (15, -12, 0, 0), [(0, 0)], 2e-9, "levels", delay.LEVEL_STEPS)
+    assert ".tran 5e-12 2e-09 0 5e-12" in calls[0] and ".tran 2e-12 2e-09 0 2e-12" in calls[1]
