@@ -17,7 +17,7 @@ Running the crossings
 
 ``make crossed`` runs tools/crossed.py. It runs the delay and equaliser benches once at each crossing through ``signoff sim`` with ``--at`` setting vdd, temp, rfac and cfac, at most four runs at a time, each in its own folder (build/signoff/crossed_NAME_BENCH), and writes build/signoff/crossed_summary.txt. ``python3 tools/crossed.py --summary`` rewrites the summary from the folders without running anything.
 
-For the crossings the delay bench sweeps every code, with the same code on all three sections and the combiner at the strongest code (15, −12, 0, 0). In CI it runs the committed codes of the corner and both ends of the trim (0 and 7) in the same way, and ``make trims`` (``tools/crossed.py --locked``) runs every code at tt, ss and ff, with ``DELAY_CODES=every`` set for the bench. Each code runs 40 bits of PRBS7 with 60 mV long runs at x0 and then a latch probe, which holds x0 at +60 mV, zero, −60 mV and zero for 0.6 ns each. A section counts as latched when its output at the two zero holds differs by more than 30 mV, or when its output swing over the probe is less than half or more than twice its input swing. The bench prints the figures of every code and then fails on a latched section. On the slow crossings the long codes leave x2 and x3 with too few zero crossings in 40 bits to be timed, and those codes print no delay.
+For the crossings the delay bench sweeps every code, with the same code on all three sections and the combiner at the strongest code (15, −12, 0, 0). In CI it runs the committed codes of the corner and both ends of the trim (0 and 7) in the same way, and ``make trims`` (``tools/crossed.py --locked``) runs every code at tt, ss and ff, with ``DELAY_CODES=every`` set for the bench. Each code runs 40 bits of PRBS7 with 60 mV long runs at x0 and then a latch probe, which holds x0 at +60 mV, zero, −60 mV and zero for 0.6 ns each. Where the committed code is the same on all three sections, its latch probe follows the strongest code's whole PRBS7 run in one transient, and its delays are read over the same 40 bits, so that code needs no run of its own. A section counts as latched when its output at the two zero holds differs by more than 30 mV, or when its output swing over the probe is less than half or more than twice its input swing. The bench prints the figures of every code and then fails on a latched section. On the slow crossings the long codes leave x2 and x3 with too few zero crossings in 40 bits to be timed, and those codes print no delay.
 
 The rows of the delay bench (gains, compression, noise, delay_short and delay_long) and the equaliser bench's boost are read at the committed codes of the transistor corner. At a crossing that moves the sections far from 62.5 ps those figures describe a line off its target, and the probe gain of the code sweep stands for the section gain at every code.
 
