@@ -120,6 +120,12 @@ def linearity(phases, period, codes=CODES):
     return float(np.abs(residual).max()), float(np.abs(steps - step).max()), steps
 
 
+def time_average(time, values):
+    """Mean of a sampled waveform over its span, each sample weighted by the time around it."""
+    time, values = _checked(time, values)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+
+
 def duty_cycle(rises, falls, period):
     """High time after each rising edge, in percent of period, averaged."""
     rises = np.asarray(rises, dtype=float)
@@ -177,6 +183,22 @@ def clock_edges(count, delay, rng):
     return rises, falls
 
 
+def behavioural_pwl(name, points):
+    """A piecewise-linear voltage on the node {name}_source from a behavioural source.
+
+    A PWL source cuts the step to a tenth at each of a clock's corners and lets it grow back, and
+    a behavioural source sets no breakpoints. Past its last point a behavioural pwl() carries on
+    along its last segment, so the last level is held by one more point a second later. The
+    starting level is a DC source in series, so that the operating point does not rest on the
+    behavioural source.
+    """
+    start = points[0][1]
+    held = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    pairs = ", ".join(f"{time:.6e}, {value:.4f}" for time, value in held)
+    return [f"v{name} {name}_source {name}_ramp dc {start:.4f}",
+            _wrap(f"b{name} {name}_ramp 0 v = {-start:.4f} + pwl(time, {pairs})")]
+
+
 def clock_source(name, plus, minus, rises, falls):
     middle = (CLOCK_LOW + CLOCK_HIGH) / 2
     half = CLOCK_EDGE / 2
@@ -188,8 +210,7 @@ def clock_source(name, plus, minus, rises, falls):
     points_minus = [(time, CLOCK_LOW + CLOCK_HIGH - value) for time, value in points_plus]
     lines = []
     for side, node, points in (("p", plus, points_plus), ("n", minus, points_minus)):
-        pwl = " ".join(f"{time * 1e12:.4f}p {value:.4f}" for time, value in points)
-        lines.append(f"v{name}{side} {name}{side}_source 0 pwl({pwl})")
+        lines += behavioural_pwl(f"{name}{side}", points)
         lines.append(f"r{name}{side} {name}{side}_source {node} 50")
     return lines
 
@@ -356,7 +377,8 @@ def analyse(time, data, vdd, changes, chain, references):
             result["duty"][output].append(duty_cycle(own, falls[output], PERIOD))
     result["phase"] = unwrap(result["phase"], PERIOD)
     result["inl"], result["dnl"], result["steps"] = linearity(result["phase"], PERIOD)
-    result["current"] = float(-data[:, 4][time > changes[0]].mean())
+    after = time > changes[0]
+    result["current"] = -time_average(time[after], data[after, 4])
     return result
 
 

@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -220,6 +221,29 @@ def test_skew_sign_and_size():
         pi.skew([], data, PERIOD / 4, PERIOD)
 
 
+def test_time_average_weights_each_sample_by_its_time():
+    # dense samples at 0 and sparse ones at 1 must still average by time, not by count
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 3e-9, 20)))
+    values = np.where(time <= 1e-9, 0.0, 1.0)
+    assert pi.time_average(time, values) == pytest.approx(2 / 3, abs=0.02)
+    assert pi.time_average(time, 2 * values) == pytest.approx(4 / 3, abs=0.04)
+    assert pi.time_average(time, -values) == pytest.approx(-2 / 3, abs=0.02)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "single"])
+def test_time_average_refuses_garbled_waveforms(garble):
+    time = np.linspace(0, 1e-9, 11)
+    values = np.ones(11)
+    if garble == "nan":
+        values[3] = np.nan
+    elif garble == "backwards":
+        time[4], time[5] = time[5], time[4]
+    else:
+        time, values = time[:1], values[:1]
+    with pytest.raises(pi.MeasurementError):
+        pi.time_average(time, values)
+
+
 def test_worst_in_both_orders():
     assert pi.worst([49.0, 51.7, 50.2], 50.0) == 51.7
     assert pi.worst([51.7, 49.0, 50.2], 50.0) == 51.7
@@ -309,6 +333,27 @@ def test_code_sources_follow_the_schedule():
     assert sources["vpid_therm0"].endswith("pwl(0.0000p 0.7000)")
 
 
+def waveform(lines, name):
+    """The voltage a behavioural source drives on {name}_source, as (time, level) points."""
+    text = "\n".join(lines).replace("\n+ ", " ")
+    dc = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+    behavioural = next(line for line in text.splitlines() if line.startswith(f"b{name} "))
+    assert dc.split()[1:3] == [f"{name}_source", f"{name}_ramp"]
+    offset, pairs = re.match(r".* v = (\S+) \+ pwl\(time, (.*)\)$", behavioural).groups()
+    numbers = [float(value) for value in pairs.split(",")]
+    level = float(dc.split()[-1]) + float(offset)
+    return [(time, level + value) for time, value in zip(numbers[::2], numbers[1::2])]
+
+
+def test_behavioural_source_follows_its_points_and_holds_the_last():
+    points = [(0.0, 0.5), (90e-12, 0.5), (110e-12, 0.65), (152e-12, 0.65), (172e-12, 0.35)]
+    drawn = waveform(pi.behavioural_pwl("ckip", points), "ckip")
+    assert drawn[:5] == [(pytest.approx(time, abs=1e-17), pytest.approx(level)) for time, level in points]
+    # a behavioural pwl() would carry on along its last edge past the last point
+    assert drawn[-1][1] == pytest.approx(0.35)
+    assert drawn[-1][0] > 1e-3
+
+
 def test_clock_source_starts_balanced_and_is_seeded():
     first = pi.clock_edges(6, 0.0, np.random.default_rng(pi.SEED))
     second = pi.clock_edges(6, 0.0, np.random.default_rng(pi.SEED))
@@ -316,9 +361,14 @@ def test_clock_source_starts_balanced_and_is_seeded():
     jitter = first[0] - (pi.START + PERIOD * np.arange(6))
     assert np.abs(jitter).max() < 5 * pi.JITTER
     lines = pi.clock_source("cki", "cki_p", "cki_n", *first)
-    assert "pwl(0.0000p 0.5000" in lines[0]
-    assert lines[1].endswith("cki_p 50")
-    assert "pwl(0.0000p 0.5000" in lines[2]
+    plus, minus = waveform(lines, "ckip"), waveform(lines, "ckin")
+    assert plus[0][1] == pytest.approx(0.5)
+    assert minus[0][1] == pytest.approx(0.5)
+    # cki_p rises and cki_n falls through the crossing level at the first jittered edge
+    assert (plus[1][0] + plus[2][0]) / 2 == pytest.approx(first[0][0], abs=1e-17)
+    assert (plus[2][1], minus[2][1]) == (pytest.approx(pi.CLOCK_HIGH), pytest.approx(pi.CLOCK_LOW))
+    assert "rckip ckip_source cki_p 50" in lines
+    assert "rckin ckin_source cki_n 50" in lines
 
 
 def test_bench_without_its_corner_fails():
