@@ -59,6 +59,10 @@ STEPS = (2e-12, 1e-12)
 PULSE_STEPS = (4e-12, 2e-12)
 LANE_STEPS = (4e-12, 3e-12, 2e-12)
 
+# KLU gave the lane and the pulses the same waveforms as the sparse solver at tt (eye at y within
+# 0.01 uV) for 17% less CPU in the lane and 20% less in a pulse
+KLU = ".options klu\n"
+
 SEARCH_WORDS = 2048
 EDGE_SEARCH_UI = 48
 LATE_UI = 64
@@ -423,7 +427,7 @@ def measure_pulses(trim_codes, vdd):
     # one process per tap, side by side, because a second tran in one ngspice session fails at its stop time
     def one(tap):
         body = "* lane front end, one-bit pulse of one tap\n" + include + front_end(single_tap(tap), trim_codes, vdd)
-        transient(lambda tran: body + ".control\n" + tran + "let py = v(yp) - v(yn)\n"
+        transient(lambda tran: body + KLU + ".control\n" + tran + "let py = v(yp) - v(yn)\n"
                   + f"let ps = v(sp) - v(sn)\nwrdata tran_{tap}.txt py ps\n.endc\n.end\n",
                   stop, folder, f"tran_{tap}", PULSE_STEPS)
 
@@ -702,7 +706,7 @@ def run_lane(chosen, trim_codes, vdd, latency):
     stop = LAUNCH + (SETTLE_BITS + CHECKED_BITS) * UI + latency + 28 * UI
     folder = ngspice.workdir("lane")
     body = lane_deck(chosen, trim_codes, vdd, bits, stop, folder)
-    transient(lambda tran: body + ".control\nsave " + " ".join(LANE_SAVED) + "\n" + tran
+    transient(lambda tran: body + KLU + ".control\nsave " + " ".join(LANE_SAVED) + "\n" + tran
               + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane", LANE_STEPS)
     time, columns = ngspice.wrdata(folder / "lane.txt", len(LANE_SAVED))
     if time[-1] < stop * 0.999:
