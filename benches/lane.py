@@ -186,6 +186,8 @@ def pwl(name, plus, minus, points, extra="", smooth=False):
     if smooth:
         if extra:
             raise BenchError(f"{name}: a behavioural source takes no {extra.strip()!r}")
+        # pwl() in a behavioural source runs on along its last segment, so a last point holds the level
+        points = [*points, (points[-1][0] + 1e-6, points[-1][1])]
         start = points[0][1]
         pairs = [f"{t:.6e}, {v:.6f}" for t, v in points]
         rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]

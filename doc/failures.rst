@@ -187,6 +187,9 @@ Lane operating point with behavioural sources
 Lane step lost at ff
    At ff the lane transient lost its step at a 4 ps limit 3.07 ns into the run, with the channel's far end at padp named, whether the transmitter was a behavioural or a plain PWL source (the plain one failed earlier, at 1.41 ns). The bench then ran again at 2 ps, which took the ff lane to about 50 CPU minutes in the sign-off run of commit b301adb. A 3 ps limit is now tried before 2 ps. At ff it ran through, with the same 256 bits error-free, 115.72 mV of eye at y against 115.77 mV at 2 ps and the same comparator samples (one run outside the benches of the sign-off run's ff deck, 1163 CPU s on a loaded machine).
 
+Transmitter ramp past its last point
+   A behavioural source's pwl() does not hold its last value: past its last point it runs on along its last segment. The transmitter's last point lay at 20.70 ns on a 15 ps edge, and the lane transient runs to about 25.2 ns, so the pads were driven along that edge to hundreds of volts for the last 4.5 ns (y at tt fell from about 70 mV to −2 mV at 24.5 ns, and the supply current from 23.4 to 16.0 mA). The ramp reached the pads about 8 UI after the last checked bit, so the bits and the eye were read before it, but the energy window and the last comparator samples ran into it. Each behavioural source now ends with a point that holds its last level.
+
 Lane
 ----
 
@@ -260,6 +263,9 @@ Modulus comparators decide above R in the lane
 
 Modulus comparator offsets with a resistor under each device
    With the 2 kohm source resistors the input stage's gain falls several times, so the latch's own offset counts for more at the input: over 30 seeds at tt one seed lay past the offset ramp's 60 mV, which failed the bench. The ramp now spans 90 mV in 3 mV steps with the same 61 strobes, and on it the modulus comparator's offsets reach 75.2 mV at 3 sigma (48.7 mV before), the worst seed 67.5 mV (cmp bench at tt, 2026-12-21, read from its offset run because the bench ran past its 30 minutes). A 1 kohm resistor with the latch's pair and loads doubled gave 35 mV at 3 sigma over seeds 1 to 10 (42 mV for the 2 kohm design on the same seeds) and trip points 2.8 to 4.1 mV below R at tt, but it has not been run at ss or ff nor in the lane. It is not mended, and the margin that design review R15 asks of this spread is not rechecked.
+
+Trip search that stalled at code 20
+   The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
 
 Model and power-up
 ------------------

@@ -103,10 +103,17 @@ def test_smooth_source_keeps_every_point_in_order():
     text = lane.pwl("vckip", "cki_sp", "0", points, smooth=True)
     assert text.startswith("vckip cki_sp vckip_smooth dc 0.500000\nbckip vckip_smooth 0 v = -0.500000 + pwl(time,")
     found = source_points(text, "bckip")
-    assert found.shape == (7, 2)
-    assert np.allclose(found[:, 0], [t for t, _ in points], rtol=1e-6)
-    assert np.allclose(found[:, 1], [v for _, v in points])
-    assert np.allclose(source_points(lane.pwl("vckip", "cki_sp", "0", points), "vckip"), found)
+    assert found.shape == (8, 2)
+    assert np.allclose(found[:7, 0], [t for t, _ in points], rtol=1e-6)
+    assert np.allclose(found[:7, 1], [v for _, v in points])
+    assert np.allclose(source_points(lane.pwl("vckip", "cki_sp", "0", points), "vckip"), found[:7])
+
+
+def test_smooth_source_holds_its_last_level():
+    text = lane.pwl("vtxp", "txp", "0", [(0.0, 0.0), (1e-9, 0.0), (1.015e-9, 0.4)], smooth=True)
+    found = source_points(text, "btxp")
+    assert found[-1, 0] > 1e-7 and found[-1, 1] == pytest.approx(0.4)
+    assert found[-2, 1] == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("start", [0.0, 0.5, -0.4])
