@@ -99,7 +99,7 @@ Inputs and where they come from
    * - tap weights
      - DC transconductance of every tap at every code (the ffe bench's tap table)
    * - sampling phase per code
-     - the interpolator sweep of every code, the clock offsets in the lane's load, and the slicer's aperture on the lane's own clock edge. The clock offsets are simulated as the lane is, from behavioural clock sources that set no breakpoints at a 4 ps step limit, and so carry the 0.8 to 0.9 ps by which that method delays every clock against the sweep's piecewise-linear sources at 2 ps (tt)
+     - the interpolator sweep of every code, the clock offsets in the lane's load, and the slicer's aperture on the lane's own clock edge. The clock offsets are simulated as the lane is, from behavioural clock sources that set no breakpoints at the lane's step limit, against the sweep at one code. The sweep runs from behavioural clock sources at a 3 ps limit, so a delay that its step puts on every code cancels in the offsets
    * - noise at s
      - .noise of the front end at the codes, KLU off, integrated from 1 kHz to 100 GHz and split by instance into the line, input buffer, delay line, combiner and gain, and the slicer's own part: its input pair's input-referred density at the start of evaluation seen through a rectangular window as long as its integration time (17.6 ps at tt)
    * - offset at s
@@ -116,7 +116,7 @@ The noise of the Link for the loops is the noise at s with the reset taps, and i
 Power-up
 --------
 
-The power-up run steps the bench's bias current from zero with a 100 ps edge and follows every loop of the front end, delay line, combiner and gain (the data-path offset loop at s, its filter, the sections' delay servos and offset filters) until each stays within 1 mV of its operating point with the bias on. The deck carries the mismatch of the ffe bench's seed 1, because without mismatch the offset loops have nothing to correct. The sequencer does not wait for the analog loops. The model adds the power-up settling time to the logic's worst lock time of the three ppm cases from reset release, and model.lock_us is that sum. The powerup bench runs the same power-up alone, and its row holds the settling to 25 µs, the share of the 40 µs lock time that the logic's worst lock of about 14 µs leaves.
+The power-up run steps the bench's bias current from zero with a 100 ps edge and follows every loop of the front end, delay line, combiner and gain (the data-path offset loop at s, its filter, the sections' delay servos and offset filters) until each stays within 1 mV of its operating point with the bias on. After a 100 ns turn-on the run goes on in 10 µs windows, each started from the last one's node voltages, and stops after the first window in which every loop stays within a quarter of that band, at 150 µs at most. The deck carries the mismatch of the ffe bench's seed 1, because without mismatch the offset loops have nothing to correct. The sequencer does not wait for the analog loops. The model adds the power-up settling time to the logic's worst lock time of the three ppm cases from reset release, and model.lock_us is that sum. The powerup bench runs the same power-up alone, and its row holds the settling to 25 µs, the share of the 40 µs lock time that the logic's worst lock of about 14 µs leaves.
 
 Figures
 -------
