@@ -38,7 +38,9 @@ SWEEP_SETTLE = 8
 WRAP_TARGET = STEPS - 0.5
 RESET_TAPS = (12, 0, 0, 0)
 RESET_MODULUS = 14
-TOP = "lane_logic"
+# lane_logic inside the harness that clocks it and feeds it a word at a time
+TOP = "logic_feed"
+FEED = ROOT / "benches" / "logic_feed.sv"
 LAGS = ("sign_lag", "strobe_lag")
 TRIPS = ("trip_codes", "hi_error", "lo_error")
 
@@ -499,8 +501,8 @@ def build(folder):
 
     runner = get_runner("icarus")
     try:
-        runner.build(sources=logic_rtl.sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
-                     timescale=("1ps", "1ps"), log_file=folder / "build.log")
+        runner.build(sources=[*logic_rtl.sources(), FEED], hdl_toplevel=TOP, build_dir=folder / "build",
+                     always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
     except (Exception, SystemExit) as error:
         raise BenchError(f"the RTL did not build: {error}; see {folder / 'build.log'}") from error
     return runner
@@ -518,12 +520,14 @@ def simulate(case, blocks_path, folder):
     description = {"name": case.name, "blocks": str(blocks_path), "stimulus": case.stimulus,
                    "modulus": case.modulus, "words": case.words}
     (run / "case.json").write_text(json.dumps(description, indent=1))
+    # Assertion rewriting is off. cocotb otherwise hands every module it imports, scipy's
+    # included, to pytest, which compiles each afresh from source for several seconds a case.
     try:
         xml = get_runner("icarus").test(
             test_module="benches.logic_cocotb", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
             build_dir=folder / "build", test_dir=run, results_xml=str(run / "results.xml"), log_file=run / "sim.log",
             extra_env={"LOGIC_CASE": str(run / "case.json"), "OPENBLAS_NUM_THREADS": "1",
-                       "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"})
+                       "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1", "COCOTB_REWRITE_ASSERTION_FILES": ""})
         tests, failures = get_results(pathlib.Path(xml))
     except (Exception, SystemExit) as error:
         raise BenchError(f"{case.name}: the simulation did not finish ({error}); see {run / 'sim.log'}") from error

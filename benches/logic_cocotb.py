@@ -6,50 +6,81 @@ import time
 
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from benches import logic
 from model.link import Link, Stimulus
 
-CLOCK_PS = 500
 RESET_CYCLES = 8
 FIRST_ACCESS = 4
-CODE_OUTPUTS = ("tap0", "tap1", "tap2", "tap3", "pid_therm", "pid_quad", "pie_therm", "pie_quad", "mod",
-                "trim1", "trim2", "trim3", "locked", "failed", "cause", "reg_rdata")
+# fields of logic_feed's outputs, lowest bits first
+FIELDS = (("tap0", 5), ("tap1", 5), ("tap2", 5), ("tap3", 5), ("pid_therm", 16), ("pid_quad", 4),
+          ("pie_therm", 16), ("pie_quad", 4), ("mod", 5), ("trim1", 3), ("trim2", 3), ("trim3", 3),
+          ("locked", 1), ("failed", 1), ("cause", 3), ("reg_rdata", 16), ("phase", 16))
+WIDTH = sum(width for _, width in FIELDS)
 
 
-def read(dut, names):
-    """Integer values of the outputs, or None for one that holds X or Z."""
-    values = {}
-    for name in names:
-        value = getattr(dut, name).value
-        values[name] = int(value) if value.is_resolvable else None
-    return values
+class Outputs:
+    """The outputs of lane_logic and the CDR's phase accumulator, read in one go. A field that
+    holds X or Z reads as None."""
+
+    def __init__(self, handle):
+        if len(handle) != WIDTH:
+            raise RuntimeError(f"logic_feed's outputs are {len(handle)} bits wide, not {WIDTH}")
+        self.handle = handle
+        self.fields = []
+        low = 0
+        for name, width in FIELDS:
+            self.fields.append((name, low, (1 << width) - 1, slice(WIDTH - low - width, WIDTH - low)))
+            low += width
+
+    def read(self):
+        return self.decode(str(self.handle.value))
+
+    def decode(self, bits):
+        try:
+            value = int(bits, 2)
+        except ValueError:
+            return {name: int(bits[span], 2) if set(bits[span]) <= {"0", "1"} else None
+                    for name, _, _, span in self.fields}
+        return {name: value >> low & mask for name, low, mask, _ in self.fields}
 
 
-def accumulator(dut):
-    """The CDR's phase accumulator, None while it holds X or Z."""
-    value = dut.cdr.phase.value
-    return int(value) if value.is_resolvable else None
-
-
-def byte(bits, index):
-    return int(np.packbits(bits[8 * index:8 * index + 8], bitorder="little")[0])
+def pack(word):
+    """logic_feed's feed: the data and edge decisions, bit 0 earliest, then the two comparator
+    samples as cma_d, cma_hi, cma_lo and cma_sx."""
+    decisions = np.packbits(np.concatenate([word.data, word.edges]), bitorder="little")
+    feed = int.from_bytes(decisions.tobytes(), "little")
+    signs = np.packbits(word.sx, axis=1, bitorder="little")[:, 0]
+    for sampled in range(2):
+        sample = (int(word.cma_d[sampled]) << 6 | int(word.hi[sampled]) << 5 | int(word.lo[sampled]) << 4
+                  | int(signs[sampled]))
+        feed |= sample << (64 + 7 * sampled)
+    return feed
 
 
 class Port:
     """Register accesses, one a word: the address and data stay for four clk2g cycles, so
     exactly one clk500 edge takes a write, and a read is taken when its word ends. Between
-    accesses the port reads STATUS."""
+    accesses the port reads STATUS. A line is written only when its value changes."""
 
     IDLE = ("idle", logic.REGISTERS["STATUS"], 0, None)
 
     def __init__(self, dut):
-        self.dut = dut
+        self.lines = (dut.reg_addr, dut.reg_wdata, dut.reg_we)
+        self.driven = (None, None, None)
         self.queue = []
         self.current = self.IDLE
         self.read_back = {}
+        self.drive(self.IDLE)
+
+    def drive(self, access):
+        kind, address, data, _ = access
+        values = (address, data, int(kind == "write"))
+        for line, value, driven in zip(self.lines, values, self.driven):
+            if value != driven:
+                line.value = value
+        self.driven = values
 
     def add(self, kind, address, data=0, key=None):
         self.queue.append((kind, address, data, key))
@@ -62,10 +93,7 @@ class Port:
         if kind == "read":
             self.read_back[key] = rdata
         self.current = self.queue.pop(0) if self.queue else self.IDLE
-        kind, address, data, _ = self.current
-        self.dut.reg_addr.value = address
-        self.dut.reg_wdata.value = data
-        self.dut.reg_we.value = int(kind == "write")
+        self.drive(self.current)
         return status
 
     @property
@@ -84,20 +112,22 @@ async def lane_case(dut):
     for line in lane.describe():
         dut._log.info(line)
 
-    latency = int(dut.LATENCY.value)
+    latency = int(dut.lane.LATENCY.value)
     dut._log.info(f"LATENCY = {latency} words")
 
-    for name in ("d", "e", "cma_valid", "cma_hi", "cma_lo", "cma_sx", "cma_d", "reg_wdata", "reg_we"):
-        getattr(dut, name).value = 0
-    dut.reg_addr.value = logic.REGISTERS["STATUS"]
+    outputs = Outputs(dut.outputs)
+    dut.feed.value = 0
+    port = Port(dut)
     dut.rst_n.value = 0
-    Clock(dut.clk2g, CLOCK_PS, unit="ps").start(start_high=True)
+    # The last reset cycle ends on word_start, which logic_feed raises after the falling edge
+    # has counted. Waiting for it from that edge's own callback would end the first word at once.
+    word_start = RisingEdge(dut.word_start)
     falling = FallingEdge(dut.clk2g)
-    for _ in range(RESET_CYCLES):
+    for _ in range(RESET_CYCLES - 1):
         await falling
+    await word_start
     dut.rst_n.value = 1
 
-    port = Port(dut)
     for _ in range(FIRST_ACCESS):
         port.add(*Port.IDLE)
     for name in ("CDR_TIMEOUT", "CMA_TIMEOUT", "PRBS_CTRL"):
@@ -114,11 +144,12 @@ async def lane_case(dut):
     ending = None
     final_read = False
     for index in range(bound):
-        values = read(dut, CODE_OUTPUTS)
+        values = outputs.read()
+        phase = values.pop("phase")
         status = port.start_word(values["reg_rdata"])
         if trace.trims_from is None and not port.busy:
             trace.trims_from = index + logic.TRIM_SETTLE
-        state = trace.record(index, values, status, accumulator(dut))
+        state = trace.record(index, values, status, phase)
         if state is None:
             break
         if ending is None and trace.terminal(index):
@@ -134,19 +165,8 @@ async def lane_case(dut):
         word = lane.word(state["taps"], state["data_code"], state["mod"])
         model_seconds += time.perf_counter() - clock
         trace.place(index, word.positions)
-        for part in range(4):
-            if part:
-                await falling
-            dut.d.value = byte(word.data, part)
-            dut.e.value = byte(word.edges, part)
-            sampled = part // 2 if part % 2 == 0 else None
-            dut.cma_valid.value = int(sampled is not None)
-            if sampled is not None:
-                dut.cma_hi.value = int(word.hi[sampled])
-                dut.cma_lo.value = int(word.lo[sampled])
-                dut.cma_d.value = int(word.cma_d[sampled])
-                dut.cma_sx.value = int(np.packbits(word.sx[sampled], bitorder="little")[0])
-        await falling
+        dut.feed.value = pack(word)
+        await word_start
 
     elapsed = time.perf_counter() - started
     facts = trace.facts(port.read_back)

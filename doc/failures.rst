@@ -290,3 +290,12 @@ Long power-up transients
 
 Timing margin closed at ff by the taps' dither
    At ff the bathtub at 1e-12 closes in the −100 and +100 ppm cases (0.323 UI at 0 ppm), because the rate is averaged over every set of tap codes that the logic held after lock in proportion to its words, and at ff the sign-sign dither spreads over about eight sets, and in a model run at ff with the earlier delay servo some of those sets summed 85 mV of ISI against a main cursor of 118 mV at s. It is not mended.
+
+Logic bench harness
+-------------------
+
+Case time outside the model and the logic
+   A case of the logic bench spent several seconds starting and most of each word in cocotb. cocotb hands every module it imports to pytest's assertion rewriting unless COCOTB_REWRITE_ASSERTION_FILES is empty, and that compiled scipy and numpy afresh from source in every case. The clock was a Python coroutine, and each word took four falling-edge callbacks, about 30 scheduled writes and 17 reads. The rewriting is now off, and a small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes the clock, serialises a word that is written once, and gathers every output the bench reads into one vector.
+
+First word ending at once
+   The new harness's first word waited for the word strobe from the callback of the falling edge that raises it. The strobe rose later in the same time step, so the first word ended at once and every later word ran one word early against the old harness, which moved the lock word, the phase accumulator and the status by a word. The last reset cycle now ends on the strobe itself, and the nine cases of the logic bench and a case with 0.3 UIpp of sinusoidal jitter give the same results and traces as with the old harness, bit for bit.

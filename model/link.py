@@ -250,6 +250,11 @@ class Link:
         self.weights = weights
         self.stimulus = stimulus
         self.rise, self.offsets = sampling_offsets(phases)
+        odd = np.arange(WORD) % 2 == 1
+        self.half_periods = np.arange(WORD) // 2
+        self.data_shifts = np.where(odd, self.offsets["data_fall"][:, None], 0.0)
+        self.edge_shifts = np.where(odd, self.offsets["edge_fall"][:, None], self.offsets["edge_rise"][:, None])
+        self.sampled = np.array(SAMPLED_UIS)
         self.table = CursorTable(pulses, stimulus.ui_tx)
         self.words = int(words)
 
@@ -295,11 +300,13 @@ class Link:
         return lines
 
     def _gains(self, taps):
+        """The tap weights at the codes and the cursor table they combine to."""
         key = tuple(taps)
         if key not in self._combined:
             if len(self._combined) > 64:
                 self._combined.clear()
-            self._combined[key] = self.table.combined([self.weights(tap, code) for tap, code in enumerate(key)])
+            gains = np.array([self.weights(tap, code) for tap, code in enumerate(key)])
+            self._combined[key] = gains, self.table.combined(gains)
         return self._combined[key]
 
     def _move(self, code):
@@ -311,16 +318,15 @@ class Link:
 
     def instants(self, code):
         """Deck times of the next word's data and edge samples at a data code."""
-        base = PERIOD * (PERIODS_PER_WORD * self.index + np.arange(WORD) // 2) + self.phi
-        odd = np.arange(WORD) % 2 == 1
-        data = base + np.where(odd, self.offsets["data_fall"][code], 0.0)
-        edges = base + np.where(odd, self.offsets["edge_fall"][code], self.offsets["edge_rise"][code])
-        return data, edges
+        base = PERIOD * (PERIODS_PER_WORD * self.index + self.half_periods) + self.phi
+        return base + self.data_shifts[code], base + self.edge_shifts[code]
 
     def _locate(self, instants):
         """Symbol windows and grid phases of the instants."""
         ui_tx = self.stimulus.ui_tx
-        elapsed = instants - self.stimulus.start - self.stimulus.jitter(instants)
+        elapsed = instants - self.stimulus.start
+        if self.stimulus.sj_uipp:
+            elapsed = elapsed - self.stimulus.jitter(instants)
         newest = np.floor(elapsed / ui_tx).astype(np.int64)
         position = (elapsed - newest * ui_tx) / self.table.step
         row = np.minimum(np.floor(position).astype(np.int64), self.table.phases - 2)
@@ -351,7 +357,9 @@ class Link:
 
     def parts(self, instants):
         """Each tap's full-code part of s at the instants, one row per tap."""
-        window, row, fraction = self._locate(np.asarray(instants, dtype=float))
+        return self._parts(*self._locate(np.asarray(instants, dtype=float)))
+
+    def _parts(self, window, row, fraction):
         windows = self.windows[window]
         below = np.einsum("sl,ksl->ks", windows, self.table.rows[:, row])
         above = np.einsum("sl,ksl->ks", windows, self.table.rows[:, row + 1])
@@ -366,25 +374,28 @@ class Link:
             raise LinkError(f"the link was built for {self.words} words")
         self._move(code)
         data_times, edge_times = self.instants(code)
-        times = np.concatenate([data_times, edge_times])
+        sampled = self.sampled
+        # a slow isolation stage hands its comparator the tap as it was sign_lag earlier, and a
+        # late strobe reads s strobe_lag after the data slicer
         if self.silent:
-            signal = np.zeros(times.size)
+            signal = np.zeros(2 * WORD)
         else:
-            located = self._locate(times)
-            gains = np.array([self.weights(tap, code) for tap, code in enumerate(taps)])
-            signal = self._dot(located[0], self._gains(taps), *located[1:]) + gains @ self._tails(*located)
-        s = signal + self.stimulus.offset + self.generator.normal(0.0, self.stimulus.noise, times.size)
+            window, row, fraction = self._locate(np.concatenate([data_times, edge_times,
+                                                                 data_times[sampled] - self.sign_lag]))
+            decided = slice(0, 2 * WORD)
+            gains, combined = self._gains(taps)
+            signal = (self._dot(window[decided], combined, row[decided], fraction[decided])
+                      + gains @ self._tails(window[decided], row[decided], fraction[decided]))
+        s = signal + self.stimulus.offset + self.generator.normal(0.0, self.stimulus.noise, 2 * WORD)
         decisions = (s >= 0).astype(np.uint8)
         data, edges = decisions[:WORD], decisions[WORD:]
 
-        sampled = np.array(SAMPLED_UIS)
-        # a slow isolation stage hands its comparator the tap as it was sign_lag earlier, and a
-        # late strobe reads s strobe_lag after the data slicer
         value = s[sampled]
         if self.silent:
             sx = np.ones((len(SAMPLED_UIS), TAPS), dtype=np.uint8)
         else:
-            sx = (self.parts(data_times[sampled] - self.sign_lag).T >= 0).astype(np.uint8)
+            signs = slice(2 * WORD, None)
+            sx = (self._parts(window[signs], row[signs], fraction[signs]).T >= 0).astype(np.uint8)
             if self.strobe_lag:
                 late = data_times[sampled] + self.strobe_lag
                 value = value - signal[:WORD][sampled] + self.parts(late).T @ gains

@@ -384,6 +384,19 @@ def test_late_isolation_stage_reads_the_previous_tap_sign():
     assert word.sx[:, 0].tolist() == word.data[[0, 16]].tolist()
 
 
+@pytest.mark.parametrize("sj_uipp", [0.0, 0.3])
+def test_tap_signs_are_those_of_the_parts_at_the_lagged_instants(sj_uipp):
+    stimulus = Stimulus(ppm=60.0, start=0.27e-9, sj_uipp=sj_uipp, sj_hz=200e6, **QUIET)
+    model = Link(bumps(), Weights.linear(4), phases(), stimulus, 60, sign_lag=0.3 * UI)
+    flipped = 0
+    for index in range(50):
+        word = model.word((13, -4, 2, -1), (7 + index) % 64, 14)
+        lagged = model.parts(word.data_times[[0, 16]] - 0.3 * UI).T
+        assert np.array_equal(word.sx, (lagged >= 0).astype(np.uint8))
+        flipped += int(np.any((model.parts(word.data_times[[0, 16]]).T >= 0) != (lagged >= 0)))
+    assert flipped > 5
+
+
 def test_late_strobe_reads_s_later():
     stimulus = Stimulus(**QUIET)
     pulses = rectangles([0.2, 0, 0, 0])

@@ -1,11 +1,13 @@
 import json
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
-from benches import logic
+from benches import logic, logic_cocotb
 from model import picode
+from model.link import Word
 from model.pulse import Pulses, Weights
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -332,3 +334,100 @@ def test_blocks_file_round_trip(tmp_path):
     np.savez(tmp_path / "short.npz", step=0.5e-12, ui=62.5e-12, taps=taps)
     with pytest.raises(KeyError):
         logic.load_blocks(tmp_path / "short.npz")
+
+
+# harness
+
+class Line:
+    """A handle of logic_feed: what the harness wrote, and a value to read."""
+
+    def __init__(self, value=None):
+        self.value = value
+        self.written = []
+
+    def __setattr__(self, name, value):
+        if name == "value" and "written" in self.__dict__:
+            self.written.append(value)
+        super().__setattr__(name, value)
+
+    def __len__(self):
+        return len(self.value)
+
+
+def test_outputs_read_each_field_at_its_place():
+    outputs = logic_cocotb.Outputs(Line("0" * 111))
+    assert outputs.decode("1" * 16 + "0" * 95)["phase"] == 0xFFFF
+    assert outputs.decode("0" * 110 + "1") == {**{name: 0 for name, _ in logic_cocotb.FIELDS}, "tap0": 1}
+    # tap0 = 5 and tap1 = 9, then the other way round
+    assert [outputs.decode("0" * 101 + "0100100101")[name] for name in ("tap0", "tap1")] == [5, 9]
+    assert [outputs.decode("0" * 101 + "0010101001")[name] for name in ("tap0", "tap1")] == [9, 5]
+    rdata = outputs.decode("0" * 16 + "1000000000000001" + "0" * 79)
+    assert rdata["reg_rdata"] == 0x8001 and rdata["phase"] == 0 and rdata["cause"] == 0
+
+
+def test_outputs_that_hold_x_or_z_read_as_none_field_by_field():
+    outputs = logic_cocotb.Outputs(Line("0" * 111))
+    values = outputs.decode("0" * 101 + "01X0Z00101")
+    assert values["tap1"] is None and values["tap0"] == 5 and values["phase"] == 0
+    assert [name for name, value in values.items() if value is None] == ["tap1"]
+    assert all(value is None for value in outputs.decode("X" * 111).values())
+
+
+def test_outputs_of_another_width_fail():
+    with pytest.raises(RuntimeError):
+        logic_cocotb.Outputs(Line("0" * 110))
+
+
+def test_fields_follow_the_concatenation_in_logic_feed():
+    text = logic.FEED.read_text()
+    width = re.search(r"logic \[(\d+):0\] outputs;", text)
+    names = re.search(r"assign outputs = \{([^}]*)\};", text)
+    assert width and names
+    assert int(width.group(1)) + 1 == logic_cocotb.WIDTH
+    order = [name.strip().split(".")[-1] for name in names.group(1).split(",")]
+    assert order[::-1] == [name for name, _ in logic_cocotb.FIELDS]
+
+
+def word(data=(), edges=(), hi=(0, 0), lo=(0, 0), cma_d=(0, 0), sx=((0, 0, 0, 0), (0, 0, 0, 0))):
+    """A word with ones at the given data and edge bits."""
+    bits = np.zeros((2, 32), dtype=np.uint8)
+    bits[0, list(data)] = 1
+    bits[1, list(edges)] = 1
+    return Word(data=bits[0], edges=bits[1], hi=np.array(hi, dtype=np.uint8), lo=np.array(lo, dtype=np.uint8),
+                sx=np.array(sx, dtype=np.uint8), cma_d=np.array(cma_d, dtype=np.uint8),
+                data_times=np.zeros(32), edge_times=np.zeros(32), s_data=np.zeros(32))
+
+
+def test_feed_holds_data_then_edges_bit_0_lowest():
+    assert logic_cocotb.pack(word(data=[0])) == 1
+    assert logic_cocotb.pack(word(data=[9])) == 1 << 9
+    assert logic_cocotb.pack(word(edges=[31])) == 1 << 63
+    assert logic_cocotb.pack(word(data=[31], edges=[0])) == 1 << 31 | 1 << 32
+
+
+def test_feed_holds_the_comparator_samples_in_order():
+    first = logic_cocotb.pack(word(cma_d=(1, 0), lo=(1, 0), sx=((1, 0, 0, 0), (0, 0, 0, 0))))
+    assert first == 0b1010001 << 64
+    second = logic_cocotb.pack(word(hi=(0, 1), sx=((0, 0, 0, 0), (0, 0, 0, 1))))
+    assert second == 0b0101000 << 71
+
+
+class Harness:
+    def __init__(self):
+        self.reg_addr, self.reg_wdata, self.reg_we = Line(), Line(), Line()
+
+
+def test_port_writes_a_line_only_when_it_changes():
+    dut = Harness()
+    port = logic_cocotb.Port(dut)
+    assert (dut.reg_addr.written, dut.reg_wdata.written, dut.reg_we.written) == ([0x10], [0], [0])
+    port.add("write", logic.REGISTERS["TRIM"], 0x1DB)
+    port.add("read", logic.REGISTERS["CDR_TIMEOUT"], key="CDR_TIMEOUT")
+    assert port.start_word(0x0220) == 0x0220
+    assert (dut.reg_addr.written, dut.reg_wdata.written, dut.reg_we.written) == ([0x10, 0x01], [0, 0x1DB], [0, 1])
+    assert port.start_word(0x0007) is None
+    assert (dut.reg_addr.written[-1], dut.reg_wdata.written[-1], dut.reg_we.written) == (0x07, 0, [0, 1, 0])
+    port.start_word(0x1234)
+    port.start_word(0x0220)
+    assert port.read_back == {"CDR_TIMEOUT": 0x1234}
+    assert len(dut.reg_addr.written) == 4 and not port.busy
