@@ -17,7 +17,6 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
-from scipy.signal import lfilter
 
 from model import prbs
 from model.cdr import EDGE_OFFSET, STEPS
@@ -42,6 +41,7 @@ PRBS_STATE = 0x2A5A5A5A
 NOISE_SEED = 20261221
 LINE_STREAM = 1
 KINDS = ("prbs31", "zero", "stuck", "noise")
+TAIL_CHUNK = 4096
 
 
 class LinkError(ValueError):
@@ -261,10 +261,12 @@ class Link:
         # the receiver can run ahead of the bits by at most one interpolator step a word
         count = int(words * (WORD * (1 + abs(stimulus.ppm) * 1e-6) + 1)) + self.table.length + 128
         self.lead = self.table.length + int(np.ceil(stimulus.start / stimulus.ui_tx)) + 64
-        history = np.zeros(self.lead + count)
-        history[self.lead:] = stimulus.symbols(count)
-        self.windows = sliding_window_view(history, self.table.length)
-        self.filtered = np.array([lfilter([1.0], [1.0, -pole], history) for pole in self.table.poles])
+        self.history = np.zeros(self.lead + count)
+        self.history[self.lead:] = stimulus.symbols(count)
+        self.windows = sliding_window_view(self.history, self.table.length)
+        self.filtered = np.zeros((TAPS, self.history.size))
+        self.filtered_to = 0
+        self.tail_states = [0.0] * TAPS
         self.silent = stimulus.kind == "zero"
         self._combined = {}
         self.restart()
@@ -336,8 +338,32 @@ class Link:
             raise LinkError("a sample lies outside the transmitted bits; the receiver ran away")
         return window, row, fraction
 
+    def _filter(self, last):
+        """Each tap's tail state through history index last, filtered on in chunks as the samples
+        reach it.
+
+        The recursion is scipy's lfilter for b = [1] and a = [1, -pole] step by step, so the states
+        are the same to the bit. A tap-sign comparator's part on a stuck line sinks into rounding
+        once the tail has nearly cancelled the cursors, and its sign then hangs on the last bit of
+        every sum."""
+        start = self.filtered_to
+        if last < start:
+            return
+        stop = min(max(last + 1, start + TAIL_CHUNK), self.history.size)
+        symbols = self.history[start:stop].tolist()
+        for tap, pole in enumerate(self.table.poles):
+            state = self.tail_states[tap]
+            states = []
+            for symbol in symbols:
+                state = pole * state + symbol
+                states.append(state)
+            self.filtered[tap, start:stop] = states
+            self.tail_states[tap] = state
+        self.filtered_to = stop
+
     def _tails(self, window, row, fraction):
         """Every tap's full-code tail past the cursor table, one row per tap."""
+        self._filter(int(window.max()) - 1)
         tails = self.table.tails
         return ((1 - fraction) * tails[:, row] + fraction * tails[:, row + 1]) * self.filtered[:, window - 1]
 

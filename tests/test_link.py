@@ -147,6 +147,24 @@ def test_coupled_step_follows_the_tail_past_the_pulse():
     assert abs(words[-1].s_data[0]) < 0.05
 
 
+@pytest.mark.parametrize("kind", ["stuck", "prbs31", "noise"])
+def test_tail_states_are_lfilter_to_the_bit(kind):
+    from scipy.signal import lfilter
+
+    grid = STEP * np.arange(int(300 * UI / STEP))
+    decays = (250, 90, 400, 120)
+    pulses = Pulses(STEP, UI, np.array([np.where(grid < UI, 1.0, 0.0) - 0.004 * np.exp(-grid / (decay * UI))
+                                        for decay in decays]))
+    model = make(pulses, Stimulus(kind=kind, **QUIET), words=400)
+    assert np.all(model.table.poles > 0)
+    for _ in range(300):
+        model.word((15, -3, 2, 1), 5, 14)
+    assert model.filtered_to > 300 * 32
+    for tap, pole in enumerate(model.table.poles):
+        expected = lfilter([1.0], [1.0, -pole], model.history[:model.filtered_to])
+        assert np.array_equal(model.filtered[tap, :model.filtered_to], expected)
+
+
 # phase unwrapping
 
 @pytest.mark.parametrize("first, second, moved", [(63, 0, 1), (0, 63, -1), (62, 63, 1), (10, 10, 0)])

@@ -431,3 +431,28 @@ def test_port_writes_a_line_only_when_it_changes():
     port.start_word(0x0220)
     assert port.read_back == {"CDR_TIMEOUT": 0x1234}
     assert len(dut.reg_addr.written) == 4 and not port.busy
+
+
+def test_simulate_runs_the_harness_with_assertion_rewriting_off(tmp_path, monkeypatch):
+    import cocotb_tools.runner
+
+    calls = []
+
+    class Runner:
+        def test(self, **options):
+            calls.append(options)
+            run = pathlib.Path(options["test_dir"])
+            (run / "result.json").write_text((CASES / "logic_result_good.json").read_text())
+            return run / "results.xml"
+
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda name: Runner())
+    monkeypatch.setattr(cocotb_tools.runner, "get_results", lambda path: (1, 0))
+    facts = logic.simulate(logic.zero_ppm_case(), tmp_path / "blocks.npz", tmp_path)
+    assert facts["taps"] == [9, -3, 3, -2]
+    options = calls[0]
+    assert options["hdl_toplevel"] == "logic_feed" and options["test_module"] == "benches.logic_cocotb"
+    assert options["extra_env"]["COCOTB_REWRITE_ASSERTION_FILES"] == ""
+    assert json.loads(pathlib.Path(options["extra_env"]["LOGIC_CASE"]).read_text())["name"] == "prbs_0ppm"
+    monkeypatch.setattr(cocotb_tools.runner, "get_results", lambda path: (1, 1))
+    with pytest.raises(logic.BenchError):
+        logic.simulate(logic.zero_ppm_case(), tmp_path / "blocks.npz", tmp_path)
