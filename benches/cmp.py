@@ -32,29 +32,39 @@ S_COMMON_BELOW_SUPPLY = 0.163
 ISOLATED_COMMON_BELOW_SUPPLY = 0.2
 X_COMMON_MODE = 0.52
 
-# offset ramp: one strobe every 250 ps, the input stepping 3 mV after each, so 61 strobes cover
-# the +-90 mV that the modulus comparator's offsets reach
-RAMP_PERIOD = 250e-12
-RAMP_HIGH = 62.5e-12
-RAMP_STEP = 0.003
-RAMP_SPAN = 0.090
-RAMP_START = 200e-12
+# Offset search: one strobe every 250 ps, after which an integrator in the deck moves each copy's
+# input by the next step against its decision, so nine strobes bracket an offset of up to 127 mV
+# to 0.5 mV. The deck keeps a 1 ps step, because at 2 ps seven of the 30 cmp_mod seeds moved by
+# 0.5 to 3 mV.
+STROBE_PERIOD = 250e-12
+STROBE_HIGH = 62.5e-12
+STROBE_START = 200e-12
+OFFSET_STEPS = (0.064, 0.032, 0.016, 0.008, 0.004, 0.002, 0.001, 0.0005)
+OFFSET_READ = 95e-12
+OFFSET_WINDOW = 100e-12
+OFFSET_LIMITS = (1e-12,)
 CONTROL_OFFSET = 0.050
 
 # tap net driven as a delay section drives it, 600 ohm a side
 TAP_OHMS = 600
 KICK_INPUTS = (0.0005, 0.003, 0.020)
 KICK_PERIOD = 1e-9
-KICK_STROBES = 6
+KICK_STROBES = 3
 
 LATENCY_STEP = 0.020
 LATENCY_EDGE = 15e-12
-LATENCY_RISE = 300e-12
-LATENCY_FALL = 1300e-12
-LATENCY_STOP = 2300e-12
+LATENCY_RISE = 200e-12
+LATENCY_FALL = 600e-12
+LATENCY_STOP = 1000e-12
 
-SKEW_STOP = 9e-9
-SKEW_SETTLE = 1.5e-9
+# The first strobe comes 0.95 ns after the start, and one every 16 UI after it. s takes one level a
+# strobe on both sides of +R and -R, and the taps swap signs at every strobe, so every comparator
+# decides both ways. The last sample leaves on clk2g about 670 ps after its strobe.
+SKEW_LEVELS = (0.2, -0.1, -0.2, 0.1)
+SKEW_TAPS = ((0.04, -0.04, -0.04, 0.04), (-0.04, 0.04, 0.04, -0.04)) * 2
+SKEW_CHANGE = 1.3e-9
+SKEW_STOP = 4.7e-9
+SKEW_SETTLE = 0.8e-9
 SAMPLE_LATENCY_MIN = 300e-12
 SAMPLE_LATENCY_MAX = 900e-12
 
@@ -63,15 +73,26 @@ CMA_NAMES = ("cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cm
 # trip search: a strobe every 16 UI as in the lane, the first one setting the previous decision
 # 80 mV past the threshold, which the gain stage's compression at ss brings down to about 50
 TRIP_CODES = (8, 14, 20)
-TRIP_SPAN = 0.048
-TRIP_STEPS = 5
 TRIP_PERIOD = 16 * UI
 TRIP_START = 200e-12
 TRIP_HISTORY = 0.08
 TRIP_CHANGE = 600e-12
+TRIP_READ = 150e-12
 HISTORIES = ("low", "high")
-# combiner output per volt at s, a first guess that the first run corrects
+# combiner output per volt at s, a first guess that the drive run corrects
 TRIP_DRIVE = 0.4
+# Each comparator is tested first at its centre, then its bracket widens from the first step until
+# it has decided both ways and halves until it is the first step over 2**steps wide, and it leaves
+# the runs once its bracket is that narrow. The modulus comparators' centre lies 4 mV below their
+# DAC's level, where they tripped at tt, so most of them are bracketed by their second run. A
+# tap-sign comparator carries no mismatch here, so at exactly zero it stays balanced through the
+# strobe and the run crawls; its first test sits a quarter step above zero.
+TRIP_FIRST_STEP = 0.002
+TRIP_LEAD = -0.004
+TRIP_SIGN_CENTRE = TRIP_FIRST_STEP / 4
+TRIP_LIMITS = (2e-12, 1e-12)
+TRIP_STEPS = 1
+TRIP_RUNS = 10
 
 
 class BenchError(RuntimeError):
@@ -161,23 +182,15 @@ def trip_errors(found, codes=TRIP_CODES):
     return {kind: np.array(values) for kind, values in errors.items()}
 
 
-def ramp_offset(inputs, decisions, threshold):
-    """Input at which decisions on a rising ramp go from low to high, less the intended threshold.
-
-    The flip is taken midway between the two inputs around it; a ramp that never flips, flips
-    back or starts high fails."""
-    inputs = np.asarray(inputs, dtype=float)
-    decisions = np.asarray(decisions)
-    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
-        raise BenchError("ramp: inputs and decisions must be equal rows")
-    if not np.all(np.isfinite(inputs)) or np.any(np.diff(inputs) <= 0):
-        raise BenchError("ramp: inputs must rise")
-    if not set(np.unique(decisions)) <= {0, 1}:
-        raise BenchError("ramp: decisions must be 0 or 1")
-    changes = np.nonzero(decisions[:-1] != decisions[1:])[0]
-    if changes.size != 1 or decisions[0] != 0:
-        raise BenchError("ramp: the decisions do not go once from low to high")
-    return float((inputs[changes[0]] + inputs[changes[0] + 1]) / 2 - threshold)
+def searched_trip(levels, early, late):
+    """Trip point of one comparator from the levels it saw at its strobes and its decisions read
+    twice after each, early and late. A decision that changed between the reads fails."""
+    early, late = np.asarray(early), np.asarray(late)
+    if early.shape != late.shape:
+        raise BenchError("search: early and late decisions must be equal rows")
+    if np.any(early != late):
+        raise BenchError("search: a decision changed between its two reads")
+    return trip_point(levels, late)
 
 
 def three_sigma(values):
@@ -364,7 +377,7 @@ def mismatched(netlist, name, seeds):
     return "".join(copies)
 
 
-def ramp_clock(count, high=RAMP_HIGH, period=RAMP_PERIOD, start=RAMP_START):
+def strobe_train(count, high=STROBE_HIGH, period=STROBE_PERIOD, start=STROBE_START):
     points = ["0 0"]
     for index in range(count):
         rise = start + index * period
@@ -373,42 +386,42 @@ def ramp_clock(count, high=RAMP_HIGH, period=RAMP_PERIOD, start=RAMP_START):
     return "pwl(" + " ".join(points) + ")"
 
 
-def ramp_inputs():
-    return np.arange(-RAMP_SPAN, RAMP_SPAN + RAMP_STEP / 2, RAMP_STEP)
-
-
-def ramp_source(centre, common, side, inputs):
-    """One side of a staircase that moves just after each strobe falls."""
-    levels = [common + side * (centre + value) / 2 for value in inputs]
-    points = [f"0 {levels[0]:.6f}"]
-    for index in range(1, len(levels)):
-        change = RAMP_START + (index - 1) * RAMP_PERIOD + RAMP_HIGH + 2 * EDGE
-        points += [f"{change:.5e} {levels[index - 1]:.6f}", f"{change + EDGE:.5e} {levels[index]:.6f}"]
+def search_drive(steps=OFFSET_STEPS):
+    """Current into each 1 pF integrator per unit of decision: after each strobe a trapezoid whose
+    charge moves the integrator by that strobe's step."""
+    points = ["0 0"]
+    for index, step in enumerate(steps):
+        at = STROBE_START + index * STROBE_PERIOD + OFFSET_WINDOW
+        height = 1e-12 * step / (3 * EDGE)
+        points += [f"{at:.5e} 0", f"{at + EDGE:.5e} {height:.6e}", f"{at + 3 * EDGE:.5e} {height:.6e}",
+                   f"{at + 4 * EDGE:.5e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
 def offset_deck(netlist, vdd):
-    inputs = ramp_inputs()
+    """Every seed's copy of both comparators with its own search integrator; returns the deck, the
+    strobe count and the vectors (the clock, then each copy's level, outp and outn)."""
+    count = len(OFFSET_STEPS) + 1
     level = modulus_level(MODULUS_CODE)
     s_common = vdd - S_COMMON_BELOW_SUPPLY
     isolated = vdd - ISOLATED_COMMON_BELOW_SUPPLY
-    stop = RAMP_START + inputs.size * RAMP_PERIOD
+    stop = STROBE_START + count * STROBE_PERIOD
     lines = ["comparator offsets over fixed mismatch seeds", ngspice.header().strip(), ngspice.cells().strip(),
              mismatched(netlist, "cmp_mod", SEEDS), mismatched(netlist, "cmp_sign", SEEDS),
-             "vsup vdds 0 {vdd}", f"vclk clks 0 {ramp_clock(inputs.size)}",
-             f"vmp mps 0 {ramp_source(level, s_common, 1, inputs)}",
-             f"vmn mns 0 {ramp_source(level, s_common, -1, inputs)}",
-             f"vrp refps 0 {s_common + level / 2:.6f}", f"vrn refns 0 {s_common - level / 2:.6f}",
-             f"vsp sps 0 {ramp_source(0.0, isolated, 1, inputs)}",
-             f"vsn sns 0 {ramp_source(0.0, isolated, -1, inputs)}"]
+             "vsup vdds 0 {vdd}", f"vclk clks 0 {strobe_train(count)}", f"vdrive drive 0 {search_drive()}",
+             f"vrp refps 0 {s_common + level / 2:.6f}", f"vrn refns 0 {s_common - level / 2:.6f}"]
     vectors = ["v(clks)"]
-    for kind, prefix in (("cmp_mod", "m"), ("cmp_sign", "s")):
+    for kind, prefix, centre, common in (("cmp_mod", "m", level, s_common), ("cmp_sign", "s", 0.0, isolated)):
         for tag in [f"{seed:02d}" for seed in SEEDS] + ["control"]:
             name = f"{kind}_m{tag}" if tag != "control" else f"{kind}_control"
             node = f"{prefix}{tag}"
-            lines += [f"rclk_{node} clks clk_{node} {CLOCK_OHMS}",
-                      f"rinp_{node} {prefix}ps inp_{node} {SOURCE_OHMS}",
-                      f"rinn_{node} {prefix}ns inn_{node} {SOURCE_OHMS}"]
+            lines += [f"bacc_{node} 0 acc_{node} i=-v(drive)*tanh(10*(v(outp_{node})-v(outn_{node}))/{vdd})",
+                      f"cacc_{node} acc_{node} 0 1p", f"racc_{node} acc_{node} 0 1g",
+                      f"bip_{node} ips_{node} 0 v={common:.6f}+({centre:.6f}+v(acc_{node}))/2",
+                      f"bin_{node} ins_{node} 0 v={common:.6f}-({centre:.6f}+v(acc_{node}))/2",
+                      f"rclk_{node} clks clk_{node} {CLOCK_OHMS}",
+                      f"rinp_{node} ips_{node} inp_{node} {SOURCE_OHMS}",
+                      f"rinn_{node} ins_{node} inn_{node} {SOURCE_OHMS}"]
             reference = ""
             if kind == "cmp_mod":
                 # each reference sees its own source like the DAC's, as s does, because kickback
@@ -420,29 +433,33 @@ def offset_deck(netlist, vdd):
             lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in ("inp", "inn", "clk", "outp", "outn")]
             lines.append(f"Nld_{node} ld_{node} outp_{node} 0 0 nmos_lvt l=20n nfin=2")
             lines.append(f"cwld_{node} ld_{node} 0 {{wire_c}}")
-            vectors += [f"v(outp_{node})", f"v(outn_{node})"]
-    lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata offsets.txt " + " ".join(vectors),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", inputs, vectors
+            vectors += [f"v(acc_{node})", f"v(outp_{node})", f"v(outn_{node})"]
+    body = "\n".join(lines) + "\n.options klu\n"
+    return (lambda tran: body + ".control\n" + tran + "wrdata offsets.txt " + " ".join(vectors) + "\n.endc\n.end\n"), \
+        stop, count, vectors
 
 
 def offsets(netlist, vdd):
-    text, inputs, vectors = offset_deck(netlist, vdd)
+    from benches import lane
+    analysis, stop, count, vectors = offset_deck(netlist, vdd)
     folder = ngspice.workdir("offsets")
-    ngspice.run(text, folder, "offsets")
+    lane.transient(analysis, stop, folder, "offsets", OFFSET_LIMITS)
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "offsets.txt", len(vectors)))
-    reads = RAMP_START + np.arange(inputs.size) * RAMP_PERIOD + RAMP_PERIOD - 20e-12
+    rises = STROBE_START + np.arange(count) * STROBE_PERIOD
     found = {"cmp_mod": [], "cmp_sign": []}
-    for index, vector in enumerate(vectors[1::2]):
-        node = vector[7:-1]
-        outp, outn = columns[:, 1 + 2 * index], columns[:, 2 + 2 * index]
-        decisions = (np.interp(reads, time, outp) - np.interp(reads, time, outn) > vdd / 2).astype(int)
+    for index, vector in enumerate(vectors[1::3]):
+        node = vector[6:-1]
+        level, outp, outn = (columns[:, 1 + 3 * index + offset] for offset in range(3))
+        levels = np.interp(rises + EDGE / 2, time, level)
+        early, late = ((np.interp(rises + delay, time, outp) - np.interp(rises + delay, time, outn) > vdd / 2).astype(int)
+                       for delay in (OFFSET_READ, STROBE_PERIOD - 20e-12))
         kind = "cmp_mod" if node.startswith("m") else "cmp_sign"
         if node.endswith("control"):
-            if not np.all(decisions):
+            # the control's pair carries the offset, so it must trip far below its threshold
+            if not np.all(late) and searched_trip(levels, early, late) > -CONTROL_OFFSET:
                 raise BenchError(f"the {kind} control ignored its pair offset, so delvtrand is not applied")
             continue
-        found[kind].append(ramp_offset(inputs, decisions, 0.0))
+        found[kind].append(searched_trip(levels, early, late))
     return found
 
 
@@ -532,7 +549,7 @@ def trip_deck(vdd, levels, commons, drive):
     lane's common mode."""
     lines = ["comparator trip points", ngspice.header().strip(), ngspice.cells().strip(), "vdd vdd 0 {vdd}",
              "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
-             f"vclk clks 0 {ramp_clock(2, period=TRIP_PERIOD, start=TRIP_START)}"]
+             f"vclk clks 0 {strobe_train(2, period=TRIP_PERIOD, start=TRIP_START)}"]
     vectors = []
     dacs = sorted({(code, history) for kind, code, history in levels if kind != "sign"})
     for code, history in dacs:
@@ -571,73 +588,140 @@ def trip_deck(vdd, levels, commons, drive):
             vectors += [f"v(sp_{node})-v(sn_{node})"]
         lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in nets]
         vectors += [f"v(outp_{node})", f"v(outn_{node})"]
-    stop = TRIP_START + TRIP_PERIOD + 250e-12
-    lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata trip.txt " + " ".join(vectors),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors
+    body = "\n".join(lines) + "\n"
+    return (lambda tran: body + ".control\n" + tran + "wrdata waves.txt " + " ".join(vectors) + "\n.endc\n.end\n"), \
+        vectors
 
 
 def trip_run(vdd, levels, commons, drive, folder, name):
     """Each comparator's input level at its test strobe, and its preset and test decisions."""
-    text, vectors = trip_deck(vdd, levels, commons, drive)
-    ngspice.run(text, folder, name)
-    time, columns = slicer.distinct(*ngspice.wrdata(folder / "trip.txt", len(vectors)))
+    from benches import lane
+    analysis, vectors = trip_deck(vdd, levels, commons, drive)
     strobe = TRIP_START + TRIP_PERIOD
+    (folder / "waves.txt").unlink(missing_ok=True)
+    lane.transient(analysis, strobe + TRIP_READ + 10e-12, folder, name, TRIP_LIMITS)
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "waves.txt", len(vectors)))
     found = {}
     for index, instance in enumerate(levels):
         level, outp, outn = (columns[:, 3 * index + offset] for offset in range(3))
         decided = [int(np.interp(at, time, outp) - np.interp(at, time, outn) > vdd / 2)
-                   for at in (TRIP_CHANGE - 20e-12, strobe + 230e-12)]
+                   for at in (TRIP_CHANGE - 20e-12, strobe + TRIP_READ)]
         value = float(np.interp(strobe, time, level))
         found[instance] = (value if instance[0] != "lo" else -value, decided[0], decided[1])
     return found
 
 
+def drive_run(vdd, levels, commons, drive, folder):
+    """s at the test strobe for each modulus comparator's levels, from its gain stage alone, and
+    each code's DAC level; the deck holds no comparator, slicer or clock."""
+    from benches import lane
+    lines = ["gain stages and DACs of the trip search", ngspice.header().strip(), ngspice.cells().strip(),
+             "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias"]
+    vectors = []
+    codes = sorted({code for kind, code, _ in levels})
+    for code in codes:
+        lines += [f"vmod{bit}_{code} mod{bit}_{code} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit in range(MODULUS_BITS)]
+        lines.append(f"xdac_{code} " + " ".join(f"mod{bit}_{code}" for bit in range(MODULUS_BITS))
+                     + f" refp_{code} refn_{code} vbn vdd 0 mod_dac")
+        lines += [f"cw{net}_{code} {net}_{code} 0 {{wire_c}}" for net in ("refp", "refn")]
+        vectors.append(f"v(refp_{code})-v(refn_{code})")
+    for instance, (preset, test) in levels.items():
+        kind = instance[0]
+        node = trip_name(instance)
+        points = [(0.0, 0.0), (50e-12, preset), (TRIP_CHANGE, test)]
+        text = step_source("p", "n", commons["y"], points, (1 if kind == "hi" else -1) * drive[instance])
+        lines += [f"vyp_{node} yp_{node} 0 pwl({text['p']})", f"vyn_{node} yn_{node} 0 pwl({text['n']})",
+                  f"xgain_{node} yp_{node} yn_{node} sp_{node} sn_{node} vbn vdd 0 gain"]
+        lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in ("yp", "yn", "sp", "sn")]
+        vectors.append(f"v(sp_{node})-v(sn_{node})")
+    body = "\n".join(lines) + "\n"
+    strobe = TRIP_START + TRIP_PERIOD
+    lane.transient(lambda tran: body + ".control\n" + tran + "wrdata drive.txt " + " ".join(vectors)
+                   + "\n.endc\n.end\n", strobe + 10e-12, folder, "drive", TRIP_LIMITS)
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "drive.txt", len(vectors)))
+    at = [float(np.interp(strobe, time, column)) for column in columns.T]
+    dacs = dict(zip(codes, at[:len(codes)]))
+    found = {instance: value if instance[0] == "hi" else -value for instance, value in zip(levels, at[len(codes):])}
+    return found, dacs
+
+
+def next_test(records, centre, first):
+    """The next level of one comparator's search: its centre first, then outwards from the side it
+    has decided by the first step doubled at each run, then the middle of its bracket."""
+    if not records:
+        return centre
+    low = [value for value, decision in records if not decision]
+    high = [value for value, decision in records if decision]
+    if low and high:
+        return (max(low) + min(high)) / 2
+    reach = first * 2 ** (len(records) - 1)
+    return max(low) + reach if low else min(high) - reach
+
+
+def bracket(records):
+    """Width between the highest level decided low and the lowest decided high, infinite until
+    both occur."""
+    low = [value for value, decision in records if not decision]
+    high = [value for value, decision in records if decision]
+    return min(high) - max(low) if low and high else math.inf
+
+
 def trip_points(vdd, commons, taps=range(4), steps=TRIP_STEPS):
-    """Each comparator's trip point by bisection over a fixed number of runs, after a low and after
-    a high decision. Levels are s for hi, -s for lo and the tap for sign; the modulus levels are
-    read from the run, since the drive reaches s through the gain stage."""
+    """Each comparator's trip point after a low and after a high decision, searched until its
+    bracket is TRIP_FIRST_STEP / 2**steps wide. Levels are s for hi, -s for lo and the tap for
+    sign; the modulus levels are read from each run, since the drive reaches s through the gain
+    stage, whose gain a run of the gain stages alone measures first."""
     instances = trip_instances(taps=taps)
     targets = {instance: 0.0 if instance[0] == "sign" else modulus_level(instance[1]) for instance in instances}
     drive = {instance: 1.0 if instance[0] == "sign" else TRIP_DRIVE for instance in instances}
+    centres = {instance: TRIP_SIGN_CENTRE if instance[0] == "sign" else targets[instance] for instance in instances}
     folder = ngspice.workdir("trip")
-    records = {instance: [] for instance in instances}
-    bounds = {}
 
-    def run(name, tests, checked=True):
-        levels = {}
+    def levels(tests):
+        found = {}
         for instance, test in tests.items():
             step = TRIP_HISTORY if instance[2] == "high" else -TRIP_HISTORY
-            levels[instance] = (targets[instance] + step, test)
-        found = trip_run(vdd, levels, commons, drive, folder, name)
-        for instance, (value, preset, decision) in found.items():
-            if checked and preset != int(instance[2] == "high"):
-                raise BenchError(f"{trip_name(instance)}: the first strobe did not decide {instance[2]}")
-            records[instance].append((value, decision))
+            found[instance] = (targets[instance] + step, test)
         return found
 
-    # the first run measures the drive's gain to s at the target, and its presets are not judged
-    # because the gain stage compresses differently at each corner
-    found = run("trip_0", {instance: targets[instance] for instance in instances}, checked=False)
-    for instance in instances:
-        if instance[0] != "sign":
-            gain = found[instance][0] / targets[instance]
+    modulus = [instance for instance in instances if instance[0] != "sign"]
+    if modulus:
+        found, dacs = drive_run(vdd, levels({instance: targets[instance] for instance in modulus}), commons, drive,
+                                folder)
+        for instance in modulus:
+            gain = found[instance] / targets[instance]
             if not 0.2 < gain < 5:
                 raise BenchError(f"{trip_name(instance)}: s came out {gain:.2f} times the intended level")
             drive[instance] = TRIP_DRIVE / gain
-        bounds[instance] = [targets[instance] - TRIP_SPAN, targets[instance] + TRIP_SPAN]
-    records = {instance: [] for instance in instances}
+            centres[instance] = dacs[instance[1]] + TRIP_LEAD
 
-    for step in range(steps):
-        tests = {instance: sum(bounds[instance]) / 2 for instance in instances}
-        found = run(f"trip_{step + 1}", tests)
-        for instance, (_, _, decision) in found.items():
-            bounds[instance][1 if decision else 0] = tests[instance]
+    records = {instance: [] for instance in instances}
+    width = TRIP_FIRST_STEP / 2 ** steps
+    for index in range(TRIP_RUNS):
+        pending = [instance for instance in instances if bracket(records[instance]) > width * 1.001]
+        if not pending:
+            break
+        tests = {instance: next_test(records[instance], centres[instance], TRIP_FIRST_STEP) for instance in pending}
+        found = trip_run(vdd, levels(tests), commons, drive, folder, f"trip_{index + 1}")
+        for instance, (value, preset, decision) in found.items():
+            if preset != int(instance[2] == "high"):
+                raise BenchError(f"{trip_name(instance)}: the first strobe did not decide {instance[2]}")
+            records[instance].append((value, decision))
+            # s in the whole deck comes out about 1% off the gain stage's own run, more than a
+            # bracket at code 20, so each run corrects the drive by what it found
+            if instance[0] != "sign" and 0.8 < value / tests[instance] < 1.25:
+                drive[instance] *= tests[instance] / value
+    unsettled = [instance for instance in instances if bracket(records[instance]) > width * 1.001]
+    if unsettled:
+        tried = "; ".join(f"{trip_name(instance)} " + ", ".join(f"{1000 * value:.2f} mV {'high' if decision else 'low'}"
+                                                               for value, decision in records[instance])
+                          for instance in unsettled)
+        raise BenchError(f"no bracket {1000 * width:.2f} mV wide after {TRIP_RUNS} runs: {tried}")
     return {instance: trip_point(*zip(*records[instance])) for instance in instances}
 
 
 def strobe_clock(count, start, period=KICK_PERIOD, high=UI):
-    return ramp_clock(count, high=high, period=period, start=start)
+    return strobe_train(count, high=high, period=period, start=start)
 
 
 def kick_deck(vdd):
@@ -731,14 +815,12 @@ def skew_deck(vdd, folder):
             + lane.clocks_deck(SKEW_STOP, 0.0) + lane.clock_hold("", vdd) + f".ic v(c)={vdd} v(cb)=0\n"
             + lane.bias_deck() + f"vdd vdd 0 {vdd}\n" + lane.drivers(lines, vdd)
             + "xbias ibias vbn vcm_in vdd 0 bias\n"
-            # s steps through levels on both sides of +R and -R, one level per strobe
-            + "vsd sd 0 pwl(0 0.2 2.3n 0.2 2.32n -0.2 3.3n -0.2 3.32n 0.1 4.3n 0.1 4.32n -0.1 5.3n -0.1"
-            + " 5.32n 0.03 6.3n 0.03 6.32n -0.03 7.3n -0.03 7.32n 0.25)\n"
+            + f"vsd sd 0 pwl({skew_steps(SKEW_LEVELS)})\n"
             + f"bsp sp_source 0 v={vdd - S_COMMON_BELOW_SUPPLY}+v(sd)/2\n"
             + f"bsn sn_source 0 v={vdd - S_COMMON_BELOW_SUPPLY}-v(sd)/2\n"
             + "rsp sp_source sp 950\nrsn sn_source sn 950\n"
-            + "".join(f"vx{tap}p x{tap}p 0 {X_COMMON_MODE + sign * 0.02}\nvx{tap}n x{tap}n 0 {X_COMMON_MODE - sign * 0.02}\n"
-                      for tap, sign in enumerate((1, -1, -1, 1)))
+            + "".join(f"vx{tap}{side} x{tap}{side} 0 pwl({skew_steps([X_COMMON_MODE + sign * level / 2 for level in levels])})\n"
+                      for tap, levels in enumerate(zip(*SKEW_TAPS)) for side, sign in (("p", 1), ("n", -1)))
             + "xclocking " + " ".join(ports) + " clocking_strobed\n"
             + "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(lane.OUTPUTS) + " ab c cb vdd 0 deser_phases\n"
             + "xcmp sp sn x0p x0n x1p x1n x2p x2n x3p x3n mod0 mod1 mod2 mod3 mod4 strobe ab c cb d0 enable "
@@ -747,8 +829,18 @@ def skew_deck(vdd, folder):
             + lane.wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n", "strobe", "enable",
                           "ab", "c", "cb"]))
     names = ["dck_p", "strobe", "clk2g", "cma_valid", *CMA_NAMES, "v(sp)-v(sn)", "v(xcmp.refp)-v(xcmp.refn)"]
+    names += [f"v(x{tap}p)-v(x{tap}n)" for tap in range(4)]
     vectors = [name if name.startswith("v(") else f"v({name})" for name in names]
     return body, vectors
+
+
+def skew_steps(levels):
+    """PWL points holding each level for one strobe, with 20 ps steps between strobes."""
+    points = [f"0 {levels[0]:.6g}"]
+    for index in range(1, len(levels)):
+        at = SKEW_CHANGE + (index - 1) * TRIP_PERIOD
+        points += [f"{at:.5e} {levels[index - 1]:.6g}", f"{at + 20e-12:.5e} {levels[index]:.6g}"]
+    return " ".join(points)
 
 
 def skew_and_function(vdd):
@@ -762,8 +854,7 @@ def skew_and_function(vdd):
     time, columns = time[settled], columns[settled]
     skews = strobe_skew(time, columns[:, 1], columns[:, 0], vdd / 2)
     instants, bits = read_samples(time, columns[:, 2], columns[:, 3], columns[:, 4:11], columns[:, 1], vdd / 2)
-    taps = np.tile(np.array([0.04, -0.04, -0.04, 0.04]), (time.size, 1))
-    result = compare_samples(instants, bits, time, columns[:, 11], taps, modulus_level(MODULUS_CODE), 0.0)
+    result = compare_samples(instants, bits, time, columns[:, 11], columns[:, 13:17], modulus_level(MODULUS_CODE), 0.0)
     level = columns[:, 12]
     print(f"DAC level under the strobes {1000 * level.min():.2f} to {1000 * level.max():.2f} mV", file=sys.stderr)
     return skews, result

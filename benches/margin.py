@@ -16,9 +16,9 @@ SJ_START = 0.3
 WORD_NS = logic.WORD * UI * 1e9
 TAP_NAMES = ("tap0", "tap1", "tap2", "tap3")
 BENCH_JITTER = 300e-15
-# bisection runs of the comparators' trip search for the model, which brackets each trip point to
-# 6 mV before the fit over every run's decisions, against 3 mV in the cmp bench's 5
-MODEL_TRIP_STEPS = 4
+# halvings of the trip search's first step for the model, which brackets each trip point to 2 mV
+# against 1 mV in the cmp bench
+MODEL_TRIP_STEPS = 0
 
 
 class MarginError(RuntimeError):

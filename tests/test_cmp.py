@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import subprocess
@@ -135,7 +136,8 @@ def test_trip_deck_gives_every_comparator_its_preset_and_test_level(tmp_path, si
     commons = {"y": 0.54, "x0": 0.60, "x1": 0.53, "x2": 0.53, "x3": 0.53}
     levels = {instance: (0.01, 0.02) for instance in instances}
     drive = {instance: 1.0 for instance in instances}
-    text, vectors = cmp.trip_deck(0.7, levels, commons, drive)
+    analysis, vectors = cmp.trip_deck(0.7, levels, commons, drive)
+    text = analysis("tran 0.5p 1n\n")
     assert len(vectors) == 3 * len(instances)
     assert len(re.findall(r"(?m)^xdac_\w+ ", text)) == 2 * len(cmp.TRIP_CODES)
     assert re.search(r"(?m)^xkick_14h refp_14h refn_14h kick_14h ", text)
@@ -149,29 +151,45 @@ def test_trip_deck_gives_every_comparator_its_preset_and_test_level(tmp_path, si
 
 # offsets
 
-def test_ramp_offset_is_midway_between_the_inputs_around_the_flip():
-    table = load("cmp_ramp.txt")
-    assert cmp.ramp_offset(table[:, 0], table[:, 1].astype(int), 0.0) == pytest.approx(0.005, abs=1e-9)
-    assert cmp.ramp_offset(table[:, 0], table[:, 1].astype(int), 0.002) == pytest.approx(0.003, abs=1e-9)
+def test_searched_trip_is_midway_between_the_closest_levels_of_each_decision():
+    table = load("cmp_search.txt")
+    levels, early, late = table[:, 0], table[:, 1].astype(int), table[:, 2].astype(int)
+    assert cmp.searched_trip(levels, early, late) == pytest.approx(0.01025, abs=1e-9)
+    assert cmp.searched_trip(2 * levels, early, late) == pytest.approx(0.0205, abs=1e-9)
+    assert cmp.searched_trip(levels[::-1], early[::-1], late[::-1]) == pytest.approx(0.01025, abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["cmp_ramp_flips_back.txt", "cmp_ramp_starts_high.txt"])
-def test_ramp_that_flips_back_or_starts_high_fails(name):
-    table = load(name)
+def test_search_with_inverted_decisions_fails():
+    table = load("cmp_search.txt")
+    decisions = 1 - table[:, 2].astype(int)
+    with pytest.raises(cmp.BenchError, match="decided low above"):
+        cmp.searched_trip(table[:, 0], decisions, decisions)
+
+
+def test_search_whose_decision_changed_after_its_first_read_fails():
+    table = load("cmp_search_changed.txt")
+    with pytest.raises(cmp.BenchError, match="changed"):
+        cmp.searched_trip(table[:, 0], table[:, 1].astype(int), table[:, 2].astype(int))
+
+
+def test_search_with_a_missing_decision_fails():
+    table = load("cmp_search.txt")
     with pytest.raises(cmp.BenchError):
-        cmp.ramp_offset(table[:, 0], table[:, 1].astype(int), 0.0)
-
-
-def test_ramp_with_inverted_decisions_fails():
-    table = load("cmp_ramp.txt")
+        cmp.searched_trip(table[:, 0], table[:-1, 1].astype(int), table[:-1, 2].astype(int))
     with pytest.raises(cmp.BenchError):
-        cmp.ramp_offset(table[:, 0], 1 - table[:, 1].astype(int), 0.0)
+        cmp.searched_trip(table[:-1, 0], table[:, 1].astype(int), table[:, 2].astype(int))
 
 
-def test_ramp_with_missing_decisions_fails():
-    table = load("cmp_ramp.txt")
-    with pytest.raises(cmp.BenchError):
-        cmp.ramp_offset(table[:, 0], table[:-1, 1].astype(int), 0.0)
+def test_search_drive_moves_each_integrator_by_its_step():
+    text = cmp.search_drive()[4:-1].split()
+    time, value = np.array(text[0::2], dtype=float), np.array(text[1::2], dtype=float)
+    for index, step in enumerate(cmp.OFFSET_STEPS):
+        start = cmp.STROBE_START + index * cmp.STROBE_PERIOD + cmp.OFFSET_WINDOW
+        window = (time >= start - 1e-15) & (time <= start + 4 * cmp.EDGE + 1e-15)
+        area = np.sum(np.diff(time[window]) * (value[window][1:] + value[window][:-1]) / 2)
+        assert area == pytest.approx(1e-12 * step, rel=1e-6)
+        assert start > cmp.STROBE_START + index * cmp.STROBE_PERIOD + cmp.OFFSET_READ
+        assert start + 4 * cmp.EDGE < cmp.STROBE_START + (index + 1) * cmp.STROBE_PERIOD
 
 
 def test_three_sigma_of_a_known_spread():
@@ -359,15 +377,23 @@ def test_offset_deck_mismatches_every_device_of_every_copy(tmp_path, monkeypatch
     cells.write_text(netlist.read_text() + sign.read_text())
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    text, inputs, vectors = cmp.offset_deck(cells.read_text(), 0.7)
-    assert inputs[0] == pytest.approx(-cmp.RAMP_SPAN) and inputs[-1] == pytest.approx(cmp.RAMP_SPAN)
+    analysis, stop, count, vectors = cmp.offset_deck(cells.read_text(), 0.7)
+    text = analysis("tran 0.5p 1n\n")
+    assert count == len(cmp.OFFSET_STEPS) + 1
+    assert stop == pytest.approx(cmp.STROBE_START + count * cmp.STROBE_PERIOD)
     copies = re.findall(r"(?m)^\.subckt (cmp_(?:mod|sign)_\w+)", text)
     assert len(copies) == 2 * (len(cmp.SEEDS) + 1)
+    assert len(vectors) == 1 + 3 * len(copies)
     devices = [line for line in text.splitlines() if line[:1] == "N" and "nfin=" in line and "l=20n" in line
                and not line.startswith("Nld_")]
     assert devices and all("delvtrand=" in line for line in devices)
     # each reference pair sees its own source resistance, as the input pair does
     assert re.search(rf"(?m)^rrp_m01 refps refp_m01 {cmp.SOURCE_OHMS}$", text)
+    # a decision high moves the copy's level down, centred on R for the modulus comparators
+    assert re.search(r"(?m)^bacc_m01 0 acc_m01 i=-v\(drive\)\*tanh\(10\*\(v\(outp_m01\)-v\(outn_m01\)\)/0\.7\)$", text)
+    level = cmp.modulus_level(cmp.MODULUS_CODE)
+    assert re.search(rf"(?m)^bip_m01 ips_m01 0 v=0\.537000\+\({level:.6f}\+v\(acc_m01\)\)/2$", text)
+    assert re.search(r"(?m)^bin_s01 ins_s01 0 v=0\.500000-\(0\.000000\+v\(acc_s01\)\)/2$", text)
 
 
 def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff_files):
@@ -385,24 +411,86 @@ def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff
     assert instance[1 + ports.index("mod0")] == "mod0" and instance[1 + ports.index("cma_valid")] == "cma_valid"
 
 
-def test_trip_search_brackets_a_known_trip_in_the_runs_asked(monkeypatch, tmp_path):
-    runs = []
-    trips = {}
+def fake_search(monkeypatch, tmp_path, errors, gain=0.8, dac_error=0.002, loaded=0.985):
+    """trip_run and drive_run stand-ins: the gain stage gives gain times the asked level until the
+    drive is corrected and the whole deck a further factor loaded, each DAC sits dac_error above
+    R, and each comparator trips errors[kind] from its centre (from zero for a tap sign)."""
+    runs, sizes = [], []
+
+    def trip_of(instance):
+        if instance[0] == "sign":
+            return errors["sign"]
+        return cmp.modulus_level(instance[1]) + dac_error + cmp.TRIP_LEAD + errors[instance[0]]
+
+    def fake_drive(vdd, levels, commons, drive, folder):
+        found = {instance: gain * test * drive[instance] / cmp.TRIP_DRIVE for instance, (_, test) in levels.items()}
+        return found, {code: cmp.modulus_level(code) + dac_error for code in cmp.TRIP_CODES}
 
     def fake_run(vdd, levels, commons, drive, folder, name):
         runs.append(name)
+        sizes.append(len(levels))
         found = {}
         for instance, (preset, test) in levels.items():
-            trip = trips.setdefault(instance, (cmp.modulus_level(instance[1]) if instance[0] != "sign" else 0.0)
-                                    + (0.0053 if instance[0] == "hi" else -0.0031))
-            found[instance] = (test, int(instance[2] == "high"), int(test > trip))
+            scale = 1.0 if instance[0] == "sign" else loaded * gain * drive[instance] / cmp.TRIP_DRIVE
+            found[instance] = (scale * test, int(scale * preset > trip_of(instance)), int(scale * test > trip_of(instance)))
         return found
 
+    monkeypatch.setattr(cmp, "drive_run", fake_drive)
     monkeypatch.setattr(cmp, "trip_run", fake_run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for steps in (3, cmp.TRIP_STEPS):
+    return runs, sizes, trip_of
+
+
+@pytest.mark.parametrize("errors", [{"hi": -0.0013, "lo": 0.0017, "sign": 0.0004},
+                                    {"hi": 0.0017, "lo": -0.0013, "sign": -0.0004},
+                                    {"hi": 0.0131, "lo": -0.0094, "sign": 0.0043}])
+def test_trip_search_brackets_a_known_trip_to_the_asked_width(monkeypatch, tmp_path, errors):
+    runs, sizes, trip_of = fake_search(monkeypatch, tmp_path, errors)
+    for steps in (cmp.TRIP_STEPS - 1, cmp.TRIP_STEPS):
         runs.clear()
-        found = cmp.trip_points(0.7, {}, taps=(), steps=steps)
-        assert len(runs) == steps + 1
+        found = cmp.trip_points(0.7, {}, steps=steps)
+        assert len(found) == len(cmp.trip_instances())
         for instance, value in found.items():
-            assert abs(value - trips[instance]) <= cmp.TRIP_SPAN / 2 ** steps
+            width = cmp.TRIP_FIRST_STEP / 2 ** steps
+            assert abs(value - trip_of(instance)) <= width / 2 + 1e-9, instance
+        assert len(runs) <= cmp.TRIP_RUNS
+
+
+def test_trip_search_drops_a_comparator_once_it_is_bracketed(monkeypatch, tmp_path):
+    runs, sizes, _ = fake_search(monkeypatch, tmp_path, {"hi": -0.0094, "lo": -0.0031, "sign": 0.0013})
+    cmp.trip_points(0.7, {}, steps=cmp.TRIP_STEPS)
+    assert sizes[0] == len(cmp.trip_instances())
+    assert sizes[-1] < sizes[0] and sizes == sorted(sizes, reverse=True)
+
+
+def test_trip_search_of_a_trip_out_of_reach_fails(monkeypatch, tmp_path):
+    fake_search(monkeypatch, tmp_path, {"hi": 0.07, "lo": 0.0, "sign": 0.0})
+    with pytest.raises(cmp.BenchError, match="no bracket"):
+        cmp.trip_points(0.7, {}, taps=())
+
+
+def test_trip_search_with_a_wrong_preset_fails(monkeypatch, tmp_path):
+    fake_search(monkeypatch, tmp_path, {"hi": 0.0, "lo": 0.0, "sign": 0.1})
+    with pytest.raises(cmp.BenchError, match="first strobe"):
+        cmp.trip_points(0.7, {})
+
+
+def test_trip_search_with_a_dead_gain_stage_fails(monkeypatch, tmp_path):
+    fake_search(monkeypatch, tmp_path, {"hi": 0.0, "lo": 0.0, "sign": 0.0}, gain=0.1)
+    with pytest.raises(cmp.BenchError, match="times the intended level"):
+        cmp.trip_points(0.7, {}, taps=())
+
+
+def test_next_test_widens_then_halves_from_either_side():
+    assert cmp.next_test([], 0.1, 0.004) == pytest.approx(0.1)
+    assert cmp.next_test([(0.1, 0)], 0.1, 0.004) == pytest.approx(0.104)
+    assert cmp.next_test([(0.1, 0), (0.104, 0)], 0.1, 0.004) == pytest.approx(0.112)
+    assert cmp.next_test([(0.1, 1), (0.096, 1)], 0.1, 0.004) == pytest.approx(0.088)
+    assert cmp.next_test([(0.1, 1), (0.096, 0)], 0.1, 0.004) == pytest.approx(0.098)
+    assert cmp.next_test([(0.096, 0), (0.1, 1)], 0.1, 0.004) == pytest.approx(0.098)
+
+
+def test_bracket_is_open_until_both_decisions_occur():
+    assert cmp.bracket([(0.1, 0), (0.104, 0)]) == math.inf
+    assert cmp.bracket([(0.1, 0), (0.104, 1), (0.102, 1)]) == pytest.approx(0.002)
+    assert cmp.bracket([(0.102, 1), (0.104, 1), (0.1, 0)]) == pytest.approx(0.002)

@@ -39,7 +39,7 @@ def write(name, header, columns, formats, rows=None):
     (OUTPUT / name).write_text("\n".join(lines) + "\n")
 
 
-# modulus DAC levels and offset ramps
+# modulus DAC levels and offset searches
 
 def dac_tables():
     ideal = np.arange(32) * 0.300 / 31
@@ -58,16 +58,19 @@ def dac_tables():
           rows={12: "12 0.1161x"})
 
 
-def ramps():
-    inputs = np.arange(-0.010, 0.0101, 0.002)
-    decisions = (inputs > 0.005).astype(int)
-    for name, change, note in (("cmp_ramp.txt", None, "flips between 4 and 6 mV"),
-                               ("cmp_ramp_flips_back.txt", (9, 0), "flips back at 8 mV"),
-                               ("cmp_ramp_starts_high.txt", (0, 1), "starts high")):
-        values = decisions.copy()
-        if change:
-            values[change[0]] = change[1]
-        write(name, f"input_v decision ({note})", [inputs, values], ["%.4f", "%d"])
+def searches():
+    steps = (0.064, 0.032, 0.016, 0.008, 0.004, 0.002, 0.001, 0.0005)
+    level, levels = 0.0, []
+    for step in steps + (0.0,):
+        levels.append(level)
+        level -= step if level > 0.0102 else -step
+    decisions = (np.array(levels) > 0.0102).astype(int)
+    for name, flipped, note in (("cmp_search.txt", None, "trips at 10.2 mV, bracketed by 10.0 and 10.5 mV"),
+                                ("cmp_search_changed.txt", 6, "test 6 read low early and high late")):
+        late = decisions.copy()
+        if flipped is not None:
+            late[flipped] = 1 - late[flipped]
+        write(name, f"level_v early late ({note})", [levels, decisions, late], ["%.5f", "%d", "%d"])
 
 
 # kickback, steps and lags
@@ -167,7 +170,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--into", type=pathlib.Path, default=HERE, help="folder to write into")
     OUTPUT = parser.parse_args().into
-    for make in (dac_tables, ramps, kicks, step_cases, lag_case, clock_cases, sample_cases):
+    for make in (dac_tables, searches, kicks, step_cases, lag_case, clock_cases, sample_cases):
         make()
 
 
