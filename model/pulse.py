@@ -10,7 +10,6 @@ for symbols a_n of +1 and -1 launched at n * ui, and 0 before the first bit."""
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.signal import fftconvolve
 
 CODES = np.arange(-15, 16)
 
@@ -73,6 +72,9 @@ def contributions(pulses, symbols, instants):
         raise ValueError("an instant lies before the first launch")
     index = np.floor(instants / pulses.ui + 1e-9).astype(int)
     delay = instants - index * pulses.ui
+    # imported here, as the logic cases load this module and never convolve, and the import costs each case 1.5 s
+    from scipy.signal import fftconvolve
+
     result = np.zeros((pulses.taps.shape[0], instants.size))
     for phase in np.unique(np.round(delay, 15)):
         chosen = np.abs(delay - phase) < 1e-15
@@ -105,6 +107,8 @@ def waveform(pulses, weights, codes, symbols, duration):
     launches = np.arange(symbols.size) * per_ui
     keep = launches < count
     train[launches[keep]] = symbols[keep]
+    from scipy.signal import fftconvolve
+
     total = np.zeros(count)
     for tap in range(pulses.taps.shape[0]):
         weight = weights(tap, codes[tap])
