@@ -380,7 +380,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims the blocks were measured with into TRIM and restarts the sequencer, and the trim lines are checked against them from then on. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from the whole `signoff run signoff/lane.toml` of 2026-12-21, with the blocks measured at tt on the schematic.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims the blocks were measured with into TRIM and restarts the sequencer, and the trim lines are checked against them from then on. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from the whole `signoff run signoff/lane.toml` of 2026-12-21, with the blocks measured at tt on the schematic.
 
 .. list-table::
    :header-rows: 1
