@@ -84,9 +84,9 @@ TRIP_DRIVE = 0.4
 # Each comparator is tested first at its centre, then its bracket widens from the first step until
 # it has decided both ways and halves until it is the first step over 2**steps wide, and it leaves
 # the runs once its bracket is that narrow. The modulus comparators' centre lies 4 mV below their
-# DAC's level, where they tripped at tt, so most of them are bracketed by their second run. A
-# tap-sign comparator carries no mismatch here, so at exactly zero it stays balanced through the
-# strobe and the run crawls; its first test sits a quarter step above zero.
+# DAC's level, where they tripped at tt, so most of them are bracketed by their second run. At
+# exactly zero a tap-sign path without mismatch is balanced and decides against its previous
+# decision, so its first test sits a quarter step above zero.
 TRIP_FIRST_STEP = 0.002
 TRIP_LEAD = -0.004
 TRIP_SIGN_CENTRE = TRIP_FIRST_STEP / 4
