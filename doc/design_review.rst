@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R8
      - Modulus comparators strobed about 1 UI after the data slicer read y near the crossing, which drives every tap to +15.
      - serious
-     - The modulus comparators are strobed from the data slicers' clock net through an enable retimed on the opposite phase, with a matching dummy gate in the slicer clock path, and each tap-sign comparator sits behind an isolation stage matched to the tap-to-y delay. Two gates drive the strobe, which carries about three times a slicer clock's load, and each of the other three clocks carries two idle gates.
+     - The modulus comparators are strobed from the data slicers' clock net through an enable retimed on the opposite phase, with a matching dummy gate in the slicer clock path, and each tap-sign comparator sits behind an isolation stage matched to the tap-to-y delay.
      - The dummy gate is in both clock paths. The cmp bench prints the skew between the comparator strobe and dck_p in the lane's load at every corner (row strobe_skew) and the isolation stage's latency against the tap-to-s latency, which the model bench measures again and hands to the model's comparators. ``make strobe`` runs the logic on the model at 0 ppm with the strobe and with the tap-sign comparators late by 0 to 80 ps (tools/strobe_lag.py). The lane bench compares every transistor comparator sample with s and the taps at its strobe (row comparator_check).
    * - R9
      - A 10 ns coupling time constant gives PRBS31 baseline wander of 0.34 to 0.45 of the settled level, which PRBS7 hides.

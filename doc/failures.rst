@@ -268,7 +268,7 @@ Trip search that stalled at code 20
    The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
 
 Strobe late on its load at ss
-   The modulus comparators' rework raised their strobed switch from 6 to 24 fins and put a copy of the data slicer on the DAC outputs on the strobe, so one 16-fin gate drove about 120 fins of gate on the strobe (the two modulus comparators 56, the slicer copy 32 and the four tap-sign comparators 32) while dck_p, from an equal gate on the same dclk_p, carries about 41. At ss the strobe's 20 to 80% rise took 11.9 ps against 6.2 ps on dck_p, and it crossed half the supply 3.23 ps after dck_p, past the 3 ps of strobe_skew (2.31 ps at tt and 2.00 ps at ff). Two gates now drive the strobe in parallel, and dclk_n, eclk_p and eclk_n each carry a second idle gate, so all four clocks still see equal loads. The cmp bench's skew deck then reads 0.46 ps at tt, 1.61 ps at ss and 0.33 ps at ff, with no comparator sample wrong, and dck_p comes 0.5 ps later at ss (schematic, 2026-12-21). Two other mends were run at ss and dropped: a 12-fin switch in cmp_mod gave 2.51 ps but changes the comparator, whose offsets and trip points were not rerun, and 32-fin output stages in every ckgate gave 2.10 ps with every slicer clock 1.9 ps later.
+   The modulus comparators' rework raised their strobed switch from 6 to 24 fins and put a copy of the data slicer on the DAC outputs on the strobe, so one 16-fin gate drove about 120 fins of gate on the strobe (the two modulus comparators 56, the slicer copy 32 and the four tap-sign comparators 32) while dck_p, from an equal gate on the same dclk_p, carries about 41. At ss the strobe's 20 to 80% rise took 11.9 ps against 6.2 ps on dck_p, and it crossed half the supply 3.23 ps after dck_p, past the 3 ps of strobe_skew (2.31 ps at tt and 2.00 ps at ff). Two gates driving the strobe in parallel, with a second idle gate on each of dclk_n, eclk_p and eclk_n so that all four clocks still see equal loads, brought the cmp bench's skew deck to 0.46 ps at tt, 1.61 ps at ss and 0.33 ps at ff, with no comparator sample wrong and dck_p 0.5 ps later at ss (schematic, 2026-12-21). In the next whole run the lane bench's clock-load deck then found no operating point at ff (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the output stage of the eck_p gate), and neither KLU nor initial conditions on the strobe and the idle outputs helped, so the second gates were taken out again and strobe_skew stands on the pending list. Two other mends were run at ss and dropped: a 12-fin switch in cmp_mod gave 2.51 ps but changes the comparator, whose offsets and trip points were not rerun, and 32-fin output stages in every ckgate gave 2.10 ps with every slicer clock 1.9 ps later.
 
 Model and power-up
 ------------------

@@ -54,18 +54,11 @@ xgen eclk_n vdd eck_n vdd vss ckgate
 * The enable passes a latch that is open while dck_p is low, so the gate only ever sees it change
 * between strobe pulses and the strobe is a whole dclk_p pulse or none.
 xstrobe_latch enable dck_n dck_p strobe_enable vdd vss dlatch
-
-* Two gates drive the strobe, which carries about three times the load of a slicer clock (two
-* modulus comparators, the slicer copy on their DAC and four tap-sign comparators).
 xgsp dclk_p strobe_enable strobe vdd vss ckgate
-xgsp2 dclk_p strobe_enable strobe vdd vss ckgate
 
 * strobe gate dummies
-* the other three clocks carry two idle gates each, so all four see the strobe gates' input load
+* the other three clocks carry an idle gate each, so all four see the strobe gate's input load
 xgsn dclk_n vss idle_dn vdd vss ckgate
-xgsn2 dclk_n vss idle_dn2 vdd vss ckgate
 xgsep eclk_p vss idle_ep vdd vss ckgate
-xgsep2 eclk_p vss idle_ep2 vdd vss ckgate
 xgsen eclk_n vss idle_en vdd vss ckgate
-xgsen2 eclk_n vss idle_en2 vdd vss ckgate
 .ends clocking_strobed
