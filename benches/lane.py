@@ -822,6 +822,8 @@ def main():
     parser.add_argument("--plot", action="store_true",
                         help="also write the eye plot (lane) or the bathtub and training plots (model)")
     arguments = parser.parse_args()
+    if arguments.mode == "lane":
+        ngspice.NICE = 0
     started = clock.time()
     corner = ngspice.corner()
     vdd = supply()

@@ -62,6 +62,12 @@ def workdir(name):
     return folder
 
 
+# signoff runs eight bench corners side by side on more processes than cores, and the lane
+# transients are the longest single runs, so the lane bench runs at normal priority and every
+# other ngspice run is niced behind it
+NICE = 10
+
+
 def run(deck, folder, name="deck"):
     """Run one deck in batch mode and return its log; any sign of failure raises."""
     folder = pathlib.Path(folder)
@@ -70,7 +76,7 @@ def run(deck, folder, name="deck"):
     log = folder / f"{name}.log"
     started = time.time()
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+        process = subprocess.Popen(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         returncode, usage = wait(process)
     print(usage_line(f"{folder.name}/{name}", usage.ru_utime + usage.ru_stime, time.time() - started),

@@ -35,3 +35,23 @@ def test_usage_line_names_the_run():
 def test_run_fails_on_a_deck_that_ngspice_rejects(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("bad deck\nq1 a b c nomodel\n.tran 1n 10n\n.end\n", tmp_path, "bad")
+
+
+def test_run_puts_ngspice_behind_the_lane(tmp_path, monkeypatch):
+    started = []
+
+    class Child:
+        pid = 0
+        args = None
+
+    def popen(command, **options):
+        started.append(command)
+        return Child()
+
+    monkeypatch.setattr(ngspice.subprocess, "Popen", popen)
+    monkeypatch.setattr(ngspice, "wait", lambda process: (0, type("Usage", (), {"ru_utime": 0.0, "ru_stime": 0.0})()))
+    ngspice.run("* empty\n.end\n", tmp_path, "niced")
+    monkeypatch.setattr(ngspice, "NICE", 0)
+    ngspice.run("* empty\n.end\n", tmp_path, "lane")
+    assert started[0][:4] == ["nice", "-n", "10", "ngspice"]
+    assert started[1][:4] == ["nice", "-n", "0", "ngspice"]
