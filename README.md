@@ -13,28 +13,29 @@ x0..x3 -> cmp_iso -> cmp_sign, s -> cmp_mod against +R and -R from mod_dac, stro
 
 ## Results
 
-Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit b301adb on 2026-12-21, by the bench named in the table. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit 5255509 on 2026-12-21, by the bench named in the table. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
-| eye height at the combiner output (mVppd) | 60 or more at ss | 103.3 | 121.4 | 116.0 | lane |
-| eye width at the combiner output (UI) | 0.40 or more at ss | 0.828 | 0.813 | 0.822 | lane |
-| model eye height against the transistors (%) | 20 or less | 7.91 | 9.20 | 0.66 | lane, model and transistors |
-| receiver energy (pJ/bit) | 1.8 or less at tt | 0.986 | 0.877 | 1.100 | lane |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 114.5 | 114.5 | 115.8 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.867 | 0.809 | 0.821 | lane |
+| model eye height against the transistors (%) | 20 or less | 3.23 | 3.74 | 0.83 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.986 | 0.881 | 1.101 | lane |
 | comparator decisions wrong / compared | 0 | 0 / 25 | 0 / 24 | 0 / 24 | lane |
-| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −37.5 | +40.6 | +32.8 | lane |
-| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 23.2 | 29.1 | 18.5 | model, with the RTL in Icarus and the power-up on transistors |
+| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −14.1 | +12.5 | −6.3 | lane |
+| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.1 | 28.6 | 20.6 | model, with the RTL in Icarus and the power-up on transistors |
 | power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.9 | 19.8 | 9.8 | powerup |
 | logic bench cases failed / run | 0 / 6 or more | 0 / 9 | | | logic, RTL on the model at tt |
 | output bits unknown after reset | 0 | 0 | | | logic, Icarus |
 | boost at 8 GHz, strongest code (dB) | 12 or more | 14.0 | 15.0 | 13.7 | ffe |
 | boost at 8 GHz, flattest code (dB) | 0 or less | −0.58 | −0.25 | −1.12 | ffe |
-| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.7 to 64.4 | 59.5 to 64.9 | 59.8 to 64.1 | delay |
+| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.8 to 64.5 | 59.6 to 64.9 | 59.9 to 64.2 | delay |
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
-| interpolator INL (ps) | 4 or less, stretch | 1.72 | 2.74 | 2.39 | pi |
+| comparator strobe against dck_p (ps) | 3 or less | 2.31 | 3.23 | 2.00 | cmp |
+| interpolator INL (ps) | 4 or less, stretch | 1.72 | 2.73 | 2.41 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
-| timing margin at an estimated 1e-12, worst ppm case (UI) | 0.15 or more | 0.304 | 0.347 | 0.220 | model, RTL positions and dither |
+| timing margin at an estimated 1e-12, worst ppm case (UI) | 0.15 or more | 0.212 | 0.351 | 0.202 | model, RTL positions and dither |
 | random clock jitter the margin assumes (fs rms) | 300 or more | 434 | 728 | 370 | model, bench clocks and clock path |
 | sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.20 | 0.30 | 0.20 | model |
 
@@ -54,40 +55,44 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives each bench run of the specification phase of the `.ci/run` on a clean clone of commit b301adb (this machine, 8 cores, 2026-12-21), as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane/spec` gathered it. The pytest tests and synthesis took about 3 minutes before it. The specification phase took about 62 minutes on the wall, above the 40-minute bound, for 481 CPU minutes, because the benches ran side by side on more threads than cores. The faults phase reruns the logic bench once (swapped votes) and the powerup bench at three corners (power-up fault), and took 318 s. The whole `.ci/run` took 4192 s on the wall and 509 CPU minutes (user and system time of every process it waited for). The ff lane's transient lost its step at 4 ps once and ran again at 2 ps.
+The table gives every bench run of the `.ci/run` on a clean clone of commit 5255509 (this machine, 8 cores, empty HOME, 2026-12-21), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 2060 s on the wall and 217 CPU minutes (user and system time of every process it waited for). The virtual environment, netlists, synthesis and the 955 pytest tests took about 2 minutes, the specification phase 1677 s and the faults phase 206 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients, the longest single runs at 9 to 15 CPU minutes, keep a core each while the other benches share the rest. The ff lane's transient lost its step at 4 ps 3.07 ns into the run (226 CPU s) and ran again at 3 ps. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The largest were the lane transients (2887 s over five runs, the failed 4 ps attempt at ff included), the interpolator sweeps (1345 s over 13), the comparator trip searches (1269 s over 74) and the pulse transients (1162 s over 40).
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
-| channel/tt | channel | 0 | 0 |
-| cmp/ff | cmp | 1162 | 1950 |
-| cmp/ss | cmp | 1111 | 1855 |
-| cmp/tt | cmp | 1149 | 1937 |
-| delay/ff | delay | 1481 | 895 |
-| delay/ss | delay | 1384 | 831 |
-| delay/tt | delay | 1670 | 970 |
-| ffe/ff | ffe | 332 | 151 |
-| ffe/ss | ffe | 312 | 136 |
-| ffe/tt | ffe | 317 | 142 |
-| frontend/ff | frontend | 104 | 88 |
-| frontend/ss | frontend | 109 | 89 |
-| frontend/tt | frontend | 204 | 117 |
-| lane/ff | lane | 3746 | 3107 |
-| lane/ss | lane | 2417 | 1870 |
-| lane/ss_wire_c_3e-16 | lane | 1895 | 1922 |
-| lane/tt | lane | 2674 | 2081 |
-| logic/tt | logic | 814 | 1355 |
-| model/ff | model | 1123 | 2063 |
-| model/ss | model | 1241 | 1943 |
-| model/ss_wire_c_3e-16 | model | 1095 | 2003 |
-| model/tt | model | 1118 | 1981 |
-| pi/ff | pi | 319 | 233 |
-| pi/ss | pi | 225 | 224 |
-| pi/tt | pi | 266 | 229 |
-| powerup/ff | powerup | 221 | 189 |
-| powerup/ss | powerup | 270 | 188 |
-| powerup/tt | powerup | 278 | 198 |
-| slicer/ss | slicer | 182 | 137 |
-| all | | 3746 (longest) | 28884 |
+| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 70 | 70 |
+| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 83 | 84 |
+| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 66 | 67 |
+| faults/swapped_votes/run/spec/logic/tt | logic | 202 | 762 |
+| spec/channel/tt | channel | 0 | 0 |
+| spec/cmp/ff | cmp | 400 | 495 |
+| spec/cmp/ss | cmp | 423 | 498 |
+| spec/cmp/tt | cmp | 353 | 439 |
+| spec/delay/ff | delay | 340 | 228 |
+| spec/delay/ss | delay | 374 | 222 |
+| spec/delay/tt | delay | 424 | 246 |
+| spec/ffe/ff | ffe | 212 | 63 |
+| spec/ffe/ss | ffe | 201 | 50 |
+| spec/ffe/tt | ffe | 208 | 57 |
+| spec/frontend/ff | frontend | 125 | 68 |
+| spec/frontend/ss | frontend | 122 | 68 |
+| spec/frontend/tt | frontend | 219 | 78 |
+| spec/lane/ff | lane | 1361 | 1574 |
+| spec/lane/ss | lane | 832 | 1078 |
+| spec/lane/ss_wire_c_3e-16 | lane | 746 | 1019 |
+| spec/lane/tt | lane | 905 | 1100 |
+| spec/logic/tt | logic | 393 | 555 |
+| spec/model/ff | model | 835 | 885 |
+| spec/model/ss | model | 851 | 878 |
+| spec/model/ss_wire_c_3e-16 | model | 776 | 875 |
+| spec/model/tt | model | 820 | 813 |
+| spec/pi/ff | pi | 245 | 121 |
+| spec/pi/ss | pi | 157 | 103 |
+| spec/pi/tt | pi | 95 | 95 |
+| spec/powerup/ff | powerup | 63 | 52 |
+| spec/powerup/ss | powerup | 65 | 50 |
+| spec/powerup/tt | powerup | 61 | 48 |
+| spec/slicer/ss | slicer | 102 | 102 |
+| all | | 1361 (longest) | 12843 |
 
 ## Layout of the repository
 
