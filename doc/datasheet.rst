@@ -90,13 +90,13 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - ss
      - ff
    * - cmp_mod offset, 3 sigma over 30 seeds (mV)
-     - 75.2
-     - 71.8
-     - 80.1
+     - 75.54
+     - 71.41
+     - 79.92
    * - cmp_sign offset, 3 sigma over 30 seeds (mV)
-     - 28.3
-     - 28.6
-     - 28.3
+     - 27.89
+     - 27.92
+     - 27.91
    * - kickback on a tap through the isolation stage (mV)
      - 0.024
      - 0.011
@@ -106,19 +106,19 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - 3.23
      - 2.00
    * - modulus comparator's trip point against R, worst of codes 8, 14 and 20 (mV)
-     - −4.5
-     - −13.8
-     - +9.7
+     - −4.35
+     - −12.12
+     - +8.86
    * - worst modulus level against code × 300 mV / 31 (mV)
-     - +1.2
-     - −21.7
-     - +23.4
+     - +1.24
+     - −21.71
+     - +23.35
    * - isolation stage's latency less the tap-to-s latency (ps)
-     - +3.5
-     - +5.3
-     - −14.5
+     - −3.50
+     - +5.17
+     - −14.94
 
-The figures come from the cmp bench in the sign-off run of commit b301adb on 2026-12-21. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.8 ps rising and 28.0 ps falling delays at once.
+The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21, on the schematic netlists. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.86 ps rising and 28.38 ps falling delays at once.
 
 Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt, and a servo holds the section's DC gain at one through the degeneration at every code. The committed codes are 3 at tt, 0 at ss and 7 at ff for all three sections. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 
@@ -158,13 +158,13 @@ The logic (module lane_logic) runs on the recovered clk2g and on clk500, its qua
      - out
      - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail
 
-After reset the sequencer loads the trims and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5372 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected: PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 7.19 to 13.85 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps (`signoff run signoff/lane.toml`, 2026-12-21).
+After reset the sequencer loads the trims and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5372 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected: PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 4.63 to 12.82 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps (whole sign-off run of commit 5255509, 2026-12-21).
 
 
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed in ``signoff run signoff/lane.toml`` on 2026-12-21. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed in the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21, on the schematic netlists. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +174,11 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - ss
      - ff
    * - tap codes (0 to 3), logic on the model
-     - 9, −4, 4, −2
-     - 13, −6, 6, −4
-     - 9, −5, 4, −2
+     - 9, −3, 3, −2
+     - 13, −6, 6, −3
+     - 9, −5, 4, −3
    * - data interpolator code, logic on the model
-     - 9
+     - 8
      - 59
      - 49
    * - PRBS7 bit errors / bits compared, transistors
@@ -186,36 +186,36 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - 0 / 256
      - 0 / 256
    * - eye height at the combiner output (mVppd), transistors
-     - 104.2
-     - 119.2
-     - 113.6
+     - 114.45
+     - 114.48
+     - 115.82
    * - eye width (UI), transistors
-     - 0.832
-     - 0.803
-     - 0.831
+     - 0.8668
+     - 0.8088
+     - 0.8212
    * - model eye height against the transistors (%)
-     - 7.91
-     - 6.66
-     - 7.56
+     - 3.23
+     - 3.74
+     - 0.83
    * - receiver energy (pJ/bit), transistors
-     - 0.985
-     - 0.885
-     - 1.099
-   * - comparator decisions compared / near a threshold / wrong, transistors
-     - 112 / 63 / 4
-     - 117 / 51 / 7
-     - 110 / 58 / 0
+     - 0.9857
+     - 0.8811
+     - 1.1005
+   * - comparator samples / decisions near a threshold / decisions wrong, transistors
+     - 25 / 63 / 0
+     - 24 / 51 / 0
+     - 24 / 60 / 0
    * - edge vote balance in the lane (%), transistors
-     - −59.4
-     - 29.7
-     - 3.1
+     - −14.06
+     - +12.50
+     - −6.25
 
-Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the sign-off run of commit b301adb every compared decision agreed at tt and ss, where the modulus comparators had stayed low with s 21 to 32 mV above R before their input stage and the DAC's kick were mended (the design failures). The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of that sign-off.
+Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the sign-off run of commit 5255509 no compared decision was wrong at any corner. Before their input stage and the DAC's kick were mended, the modulus comparators had stayed low with s 21 to 32 mV above R (the design failures). The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509.
 
 Timing margin and jitter (model)
 --------------------------------
 
-The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of ``signoff run signoff/lane.toml`` on 2026-12-21.
+The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -225,45 +225,45 @@ The model bench forms the statistical eye at the slicer input from the pulses, n
      - ss
      - ff
    * - timing margin at an estimated 1e-12, worst ppm case (UI)
-     - 0.374
-     - 0.338
-     - 0.000
+     - 0.2116
+     - 0.3508
+     - 0.2024
    * - timing margin, 0 ppm case (UI)
-     - 0.374
-     - 0.370
-     - 0.323
+     - 0.2116
+     - 0.3552
+     - 0.2524
    * - statistical eye height at s at 1e-12, worst case (mVppd)
-     - 100.3
-     - 110.7
-     - 26.7
+     - 60.93
+     - 97.52
+     - 56.11
    * - noise at s, rms (mV)
-     - 4.45
-     - 5.08
-     - 5.47
+     - 4.65
+     - 4.35
+     - 6.23
    * - static offset assumed at s, 3 sigma (mV)
-     - 18.6
-     - 19.3
-     - 18.7
+     - 18.61
+     - 19.32
+     - 18.76
    * - clock jitter assumed, rms (fs)
      - 434
      - 728
      - 370
    * - power-up of the data path's loops, mismatch seed 1 (µs)
-     - 11.9
-     - 19.8
-     - 9.8
+     - 11.87
+     - 19.82
+     - 9.80
    * - lock time with the power-up, worst ppm case (µs)
-     - 21.1
-     - 30.6
-     - 20.6
+     - 21.11
+     - 28.55
+     - 20.58
    * - sinusoidal jitter tolerated at 10 MHz (UIpp)
-     - 0.30
+     - 0.20
      - 0.30
      - 0.20
 
-The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 664 and 216 fs) in root-sum-square. The offset is the data path's (2.8, 3.3 and 2.8 mV sigma over 10 seeds) and the slicer's (5.5 to 5.6 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.006 UI at tt and 0.003 UI at ss. At ff the ±100 ppm cases close because the tap codes that the logic dithers through after lock include sets whose eye at s is nearly shut, and the rate is averaged over every set in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on 2026-12-21 with the same cells.
+The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.80, 3.28 and 2.77 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.013 UI at tt and 0.003 UI at ss and ff. No ppm case closes at any corner. The least margin is that of the +100 ppm case at ff, and at tt the 0 ppm case is the worst. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on 2026-12-21 with the same cells.
 
 Not yet available
 -----------------
 
-The jitter tolerance reaches 0.3 UIpp at ss only (0.20 UIpp at tt and ff). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code. The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 75 mV (modulus, 30 seeds at tt). The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.
+The jitter tolerance reaches 0.3 UIpp at ss only (0.20 UIpp at tt and ff). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at tt (−14.06 %) and ss (+12.50 %), beyond the ±10 % of their row, and are within it at ff only (−6.25 %). The comparator strobe is 3.23 ps from dck_p at ss against its 3 ps, and the settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 76 mV (modulus, 30 seeds at tt). The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.
