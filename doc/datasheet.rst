@@ -261,7 +261,7 @@ The model bench forms the statistical eye at the slicer input from the pulses, n
      - 0.30
      - 0.20
 
-The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.80, 3.28 and 2.77 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.013 UI at tt and 0.003 UI at ss and ff. No ppm case closes at any corner. The least margin is that of the +100 ppm case at ff, and at tt the 0 ppm case is the worst. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on 2026-12-21 with the same cells.
+The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.80, 3.28 and 2.77 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.013 UI at tt and 0.003 UI at ss and ff. No ppm case closes at any corner. The least margin is that of the +100 ppm case at ff, and at tt the 0 ppm case is the worst. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, which printed the same figures as that run's model bench (0.2116 UI, 60.93 mVppd).
 
 Not yet available
 -----------------
