@@ -830,17 +830,6 @@ def loudest(columns, finals):
     return float(np.max(np.abs(columns - finals)))
 
 
-def stepped_run(deck, limits, folder, name):
-    """Run deck(limit) at the first step limit whose step does not vanish."""
-    for index, limit in enumerate(limits):
-        try:
-            return ngspice.run(deck(limit), folder, name)
-        except ngspice.SimulationError as error:
-            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
-                raise
-    raise BudgetError(f"{name}: no step limit given")
-
-
 def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, step=POWERUP_STEP):
     """Time from the bias current's step to every loop of the data path settling within 1 mV.
 
@@ -869,7 +858,7 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
     nodes = deck_nodes(body)
     last = ("".join(f"let {state_label(node)} = v({node})[length(time) - 1]\n" for node in nodes)
             + "print " + " ".join(state_label(node) for node in nodes) + "\n")
-    log = stepped_run(lambda limit: (
+    log = ngspice.run_stepped(lambda limit: (
         "* front end turn-on from the bias step\n" + ngspice.header() + body
         + ".options method=gear interp\n.control\n"
         + f"tran {TURN_ON_SAMPLE * 1e9:.3f}n {TURN_ON * 1e9:.3f}n 0 {limit * 1e12:.3f}p\n"
@@ -887,7 +876,7 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
     for count in range(1, windows + 1):
         length = min(POWERUP_WINDOW, stop - start)
         initial = "".join(f".ic v({node})={value:.9e}\n" for node, value in state.items())
-        log = stepped_run(lambda limit: (
+        log = ngspice.run_stepped(lambda limit: (
             f"* front end after the turn-on, window {count}\n" + ngspice.header() + on + initial
             + ".options method=gear\n.control\nsave " + " ".join(f"v({node})" for node in nodes) + "\n"
             + f"tran 10p {length * 1e9:.3f}n 0 {limit * 1e9:.3f}n\n" + lets

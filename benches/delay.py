@@ -308,20 +308,12 @@ def _vectors():
 def transient(corner_trims, taps, points, stop, name, limits=EDGE_STEPS):
     """Time, x0 to x3 and the log of the line driven by the PWL points up to stop."""
     folder = ngspice.workdir(name)
-    for index, limit in enumerate(limits):
-        (folder / "wave.txt").unlink(missing_ok=True)
-        analysis = "\n".join([
-            ".options method=gear klu",
-            f".tran {limit:g} {stop:g} 0 {limit:g}",
-            ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])
-        try:
-            log = ngspice.run(deck(corner_trims, taps, pwl_source(points), analysis), folder, name)
-            break
-        except ngspice.SimulationError as error:
-            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
-                raise
-            print(f"{name}: the step vanished at a {limit * 1e12:g} ps limit, run again at "
-                  f"{limits[index + 1] * 1e12:g} ps", file=sys.stderr, flush=True)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    source = pwl_source(points)
+    log = ngspice.run_stepped(lambda limit: deck(corner_trims, taps, source, "\n".join([
+        ".options method=gear klu",
+        f".tran {limit:g} {stop:g} 0 {limit:g}",
+        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])), limits, folder, name)
     time, waves = _differential(folder / "wave.txt", 4)
     if time[-1] < stop - 10e-12:
         raise MeasureError(f"{name}: the transient ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")

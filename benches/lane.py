@@ -116,15 +116,9 @@ def transient(analysis, stop, folder, name, limits=STEPS):
     then stalls a step. ngspice can also fail with a vanishing step right at a stop time on its
     step grid, so the stop is set off the picosecond grid."""
     stop = (np.floor(stop * 1e12) + 0.3217) * 1e-12
-    for index, limit in enumerate(limits):
-        try:
-            ngspice.run(analysis(f"tran 0.5p {stop * 1e12:.4f}p 0 {limit * 1e12:g}p\n"), folder, name)
-            return stop
-        except ngspice.SimulationError as error:
-            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
-                raise
-            note(f"{name}: the step vanished at a {limit * 1e12:g} ps limit, run again at {limits[index + 1] * 1e12:g} ps")
-    raise BenchError(f"{name}: no run finished")
+    ngspice.run_stepped(lambda limit: analysis(f"tran 0.5p {stop * 1e12:.4f}p 0 {limit * 1e12:g}p\n"),
+                        limits, folder, name)
+    return stop
 
 
 # deck sources

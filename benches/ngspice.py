@@ -88,6 +88,23 @@ def run(deck, folder, name="deck"):
     return text
 
 
+def run_stepped(deck, limits, folder, name):
+    """Run deck(limit) at each step limit in turn until one keeps its step, and return its log.
+
+    BSIM-CMG now and then loses the step of a transient, so only a vanished step moves on to the
+    next limit; any other failure, or one at the last limit, raises."""
+    if not limits:
+        raise SimulationError(f"{name}: no step limit given")
+    for index, limit in enumerate(limits):
+        try:
+            return run(deck(limit), folder, name)
+        except SimulationError as error:
+            if index == len(limits) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: the step vanished at a {limit * 1e12:g} ps limit, run again at "
+                  f"{limits[index + 1] * 1e12:g} ps", file=sys.stderr, flush=True)
+
+
 def failures(text):
     """Lines of a log that report a failure; a warning that names a failure word is not one."""
     return [match.group(0).strip() for match in FAILURES.finditer(text) if "warning" not in match.group(0).lower()]

@@ -438,25 +438,3 @@ def test_loudest_takes_the_largest_deviation_of_either_sign():
 def test_loudest_fails_on_bad_input(columns, finals):
     with pytest.raises(budget.BudgetError):
         budget.loudest(columns, finals)
-
-
-def test_stepped_run_falls_back_only_on_a_vanished_step(monkeypatch, tmp_path):
-    tried = []
-
-    def run(deck, folder, name):
-        tried.append(deck)
-        if deck == "limit 2":
-            raise budget.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5e-06")
-        if deck == "limit 3":
-            raise budget.ngspice.SimulationError("singular matrix")
-        return f"ran {deck}"
-
-    monkeypatch.setattr(budget.ngspice, "run", run)
-    assert budget.stepped_run(lambda limit: f"limit {limit}", (2, 1), tmp_path, "part") == "ran limit 1"
-    assert tried == ["limit 2", "limit 1"]
-    with pytest.raises(budget.ngspice.SimulationError):
-        budget.stepped_run(lambda limit: f"limit {limit}", (3, 1), tmp_path, "part")
-    with pytest.raises(budget.ngspice.SimulationError):
-        budget.stepped_run(lambda limit: f"limit {limit}", (2,), tmp_path, "part")
-    with pytest.raises(budget.BudgetError):
-        budget.stepped_run(lambda limit: f"limit {limit}", (), tmp_path, "part")

@@ -55,3 +55,26 @@ def test_run_puts_ngspice_behind_the_lane(tmp_path, monkeypatch):
     ngspice.run("* empty\n.end\n", tmp_path, "lane")
     assert started[0][:4] == ["nice", "-n", "10", "ngspice"]
     assert started[1][:4] == ["nice", "-n", "0", "ngspice"]
+
+
+def test_run_stepped_falls_back_only_on_a_vanished_step(monkeypatch, tmp_path, capsys):
+    tried = []
+
+    def run(deck, folder, name):
+        tried.append(deck)
+        if deck == "limit 2e-12":
+            raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5e-06")
+        if deck == "limit 3e-12":
+            raise ngspice.SimulationError("singular matrix")
+        return f"ran {deck}"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    assert ngspice.run_stepped(lambda limit: f"limit {limit:g}", (2e-12, 1e-12), tmp_path, "part") == "ran limit 1e-12"
+    assert tried == ["limit 2e-12", "limit 1e-12"]
+    assert "part: the step vanished at a 2 ps limit, run again at 1 ps" in capsys.readouterr().err
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_stepped(lambda limit: f"limit {limit:g}", (3e-12, 1e-12), tmp_path, "part")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_stepped(lambda limit: f"limit {limit:g}", (2e-12,), tmp_path, "part")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_stepped(lambda limit: f"limit {limit:g}", (), tmp_path, "part")
