@@ -45,20 +45,24 @@ LAGS = ("sign_lag", "strobe_lag")
 TRIPS = ("trip_codes", "hi_error", "lo_error")
 
 REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
-             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "STATUS": 0x10, "CODE": 0x11, "FREQUENCY": 0x14}
+             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "GAIN": 0x0B, "STATUS": 0x10, "CODE": 0x11,
+             "FREQUENCY": 0x14}
 RESTART = 0x0001
-# words from the last register write to the trim lines it sets
+# words from the last register write to the trim and gain lines it sets
 TRIM_SETTLE = 2
+SECTIONS = 3
+TRIM_BITS = 3
+GAIN_BITS = 5
 PRBS31_CHECKING = 0x0003
 CAUSES = {0: "none", 1: "no signal", 2: "CDR time-out", 3: "CMA time-out", 4: "tap at a rail"}
 FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked": bool, "failed": bool,
          "cause": int, "lock_word": (int, type(None)), "fail_word": (int, type(None)), "lock_lost": bool,
          "checker_errors": (int, type(None)), "taps": list, "data_code": int, "edge_code": int,
          "code_pp": int, "taps_frozen": bool, "wrap_crossings": int, "edge_mismatches": int,
-         "unknown_outputs": list, "bad_lines": int, "wrong_trims": int, "cdr_timeout": (int, type(None)),
-         "cma_timeout": (int, type(None)), "prbs_ctrl": (int, type(None)), "code_dither": float,
-         "mean_phase": (float, type(None)), "phase_code": (int, type(None)), "phase_words": int,
-         "model_word_ms": float, "seconds": float, "assumptions": list}
+         "unknown_outputs": list, "bad_lines": int, "wrong_trims": int, "wrong_gains": int,
+         "cdr_timeout": (int, type(None)), "cma_timeout": (int, type(None)), "prbs_ctrl": (int, type(None)),
+         "code_dither": float, "mean_phase": (float, type(None)), "phase_code": (int, type(None)),
+         "phase_words": int, "model_word_ms": float, "seconds": float, "assumptions": list}
 
 
 class BenchError(RuntimeError):
@@ -180,11 +184,26 @@ def interpolator_code(therm, quad):
     return LINES.get((therm, quad))
 
 
+def section_register(codes, bits, kind):
+    """A register value with one field of the given width a section, section 1 in the lowest."""
+    top = (1 << bits) - 1
+    try:
+        fields = list(codes)
+    except TypeError:
+        fields = []
+    if len(fields) != SECTIONS or not all(type(code) is int and 0 <= code <= top for code in fields):
+        raise BenchError(f"{kind} codes {codes!r} are not {SECTIONS} codes of 0 to {top}")
+    return sum(code << bits * section for section, code in enumerate(fields))
+
+
 def trim_register(trims):
     """The TRIM register's value for three section codes."""
-    if len(trims) != 3 or not all(isinstance(code, int) and 0 <= code <= 7 for code in trims):
-        raise BenchError(f"trim codes {trims!r} are not three codes of 0 to 7")
-    return trims[0] | trims[1] << 3 | trims[2] << 6
+    return section_register(trims, TRIM_BITS, "trim")
+
+
+def gain_register(gains):
+    """The GAIN register's value for three section codes."""
+    return section_register(gains, GAIN_BITS, "gain")
 
 
 def tap_code(lines):
@@ -249,8 +268,9 @@ def mean_phase_code(phases):
 class Trace:
     """What the logic drove, word by word, and the facts a case is judged on."""
 
-    def __init__(self, words, trims):
+    def __init__(self, words, trims, gains):
         self.trims = list(trims)
+        self.gains = list(gains)
         self.columns = {name: np.zeros(words, dtype=np.int16) for name in
                         ("tap0", "tap1", "tap2", "tap3", "data_code", "edge_code", "locked", "failed", "cause",
                          "mod", "state", "cdr_locked")}
@@ -267,6 +287,7 @@ class Trace:
         self.unknown = []
         self.bad_lines = 0
         self.wrong_trims = 0
+        self.wrong_gains = 0
         self.trims_from = 0
         self.status = (0, 0)
 
@@ -289,6 +310,8 @@ class Trace:
         checked = self.trims_from is not None and index >= self.trims_from
         if checked and [values["trim1"], values["trim2"], values["trim3"]] != self.trims:
             self.wrong_trims += 1
+        if checked and [values["gain1"], values["gain2"], values["gain3"]] != self.gains:
+            self.wrong_gains += 1
         if status is not None:
             self.status = ((status >> 8) & 7, (status >> 5) & 1)
         locked, failed = bool(values["locked"]), bool(values["failed"])
@@ -358,6 +381,7 @@ class Trace:
                 "edge_mismatches": self.edge_mismatches, "unknown_outputs": self.unknown,
                 "bad_lines": self.bad_lines,
                 "wrong_trims": self.wrong_trims if self.trims_from is not None else self.count,
+                "wrong_gains": self.wrong_gains if self.trims_from is not None else self.count,
                 "cdr_timeout": read_back.get("CDR_TIMEOUT"), "cma_timeout": read_back.get("CMA_TIMEOUT"),
                 "prbs_ctrl": read_back.get("PRBS_CTRL")}
 
@@ -427,6 +451,8 @@ def judge(case, facts):
         return False, f"the edge code was not the data code + 16 in {facts['edge_mismatches']} words"
     if facts["wrong_trims"]:
         return False, "the trim outputs differ from the trims the blocks were measured with"
+    if facts["wrong_gains"]:
+        return False, "the gain outputs differ from the gain codes the blocks were measured with"
 
     if case.expected == "locked":
         if facts["failed"]:
@@ -472,6 +498,7 @@ def save_blocks(blocks, path):
     pulses, weights, phases = blocks["pulses"]["s"], blocks["weights"], blocks["phases"]
     np.savez(path, step=pulses.step, ui=pulses.ui, taps=pulses.taps, weights=weights.table,
              trims=np.asarray(blocks["trims"], dtype=int),
+             **({"gains": np.asarray(blocks["gains"], dtype=int)} if "gains" in blocks else {}),
              **{name: float(blocks.get("lags", {}).get(name, 0.0)) for name in LAGS},
              **{name: np.asarray(blocks["lags"][name], dtype=float) for name in TRIPS if name in blocks.get("lags", {})},
              **{name: np.asarray(phases[name]) for name in
@@ -484,7 +511,8 @@ def load_blocks(path):
         weights = Weights(stored["weights"])
         phases = {name: stored[name] for name in ("data_rise", "data_fall", "edge_rise", "edge_fall")}
         trims = [int(value) for value in stored["trims"]]
-    return pulses, weights, phases, trims
+        gains = [int(value) for value in stored["gains"]]
+    return pulses, weights, phases, trims, gains
 
 
 def load_lags(path):
@@ -546,6 +574,9 @@ def run_cases(blocks, cases, folder):
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_path = folder / "blocks.npz"
+    # codes packed here first, so a missing or garbled one fails before any case starts
+    trim_register(blocks.get("trims"))
+    gain_register(blocks.get("gains"))
     save_blocks(blocks, blocks_path)
     build(folder)
 

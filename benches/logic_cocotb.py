@@ -16,7 +16,8 @@ FIRST_ACCESS = 4
 # fields of logic_feed's outputs, lowest bits first
 FIELDS = (("tap0", 5), ("tap1", 5), ("tap2", 5), ("tap3", 5), ("pid_therm", 16), ("pid_quad", 4),
           ("pie_therm", 16), ("pie_quad", 4), ("mod", 5), ("trim1", 3), ("trim2", 3), ("trim3", 3),
-          ("locked", 1), ("failed", 1), ("cause", 3), ("reg_rdata", 16), ("phase", 16))
+          ("gain1", 5), ("gain2", 5), ("gain3", 5), ("locked", 1), ("failed", 1), ("cause", 3),
+          ("reg_rdata", 16), ("phase", 16))
 WIDTH = sum(width for _, width in FIELDS)
 
 
@@ -105,7 +106,7 @@ class Port:
 async def lane_case(dut):
     case = json.loads(pathlib.Path(os.environ["LOGIC_CASE"]).read_text())
     folder = pathlib.Path(os.environ["LOGIC_CASE"]).parent
-    pulses, weights, phases, trims = logic.load_blocks(case["blocks"])
+    pulses, weights, phases, trims, gains = logic.load_blocks(case["blocks"])
     stimulus = Stimulus(**case["stimulus"])
     bound = int(case["words"])
     lane = Link(pulses, weights, phases, stimulus, bound + 1, **logic.load_lags(case["blocks"]))
@@ -133,11 +134,12 @@ async def lane_case(dut):
     for name in ("CDR_TIMEOUT", "CMA_TIMEOUT", "PRBS_CTRL"):
         port.add("read", logic.REGISTERS[name], key=name)
     port.add("write", logic.REGISTERS["TRIM"], logic.trim_register(trims))
+    port.add("write", logic.REGISTERS["GAIN"], logic.gain_register(gains))
     if case["modulus"] is not None:
         port.add("write", logic.REGISTERS["MOD"], case["modulus"])
     port.add("write", logic.REGISTERS["CTRL"], logic.RESTART)
 
-    trace = logic.Trace(bound, trims)
+    trace = logic.Trace(bound, trims, gains)
     trace.trims_from = None
     model_seconds = 0.0
     started = time.perf_counter()
@@ -172,7 +174,8 @@ async def lane_case(dut):
     facts = trace.facts(port.read_back)
     facts.update({"name": case["name"], "latency": latency, "word_bound": bound,
                   "model_word_ms": 1e3 * model_seconds / max(trace.count, 1),
-                  "seconds": elapsed, "measured_trims": trims, "assumptions": lane.describe()})
+                  "seconds": elapsed, "measured_trims": trims,
+                  "measured_gains": gains, "assumptions": lane.describe()})
     np.savez_compressed(folder / "trace.npz", **trace.arrays())
     (folder / "result.json").write_text(json.dumps(facts, indent=1))
     dut._log.info(f"{case['name']}: {trace.count} words in {elapsed:.1f} s, "

@@ -24,12 +24,13 @@ module logic_feed;
     logic [31:0] rx_data;
     logic [4:0]  tap0, tap1, tap2, tap3;
     logic [2:0]  trim1, trim2, trim3;
+    logic [4:0]  gain1, gain2, gain3;
     logic [15:0] pid_therm, pie_therm;
     logic [3:0]  pid_quad, pie_quad;
     logic [4:0]  mod;
     logic        locked, failed;
     logic [2:0]  cause;
-    logic [110:0] outputs;
+    logic [125:0] outputs;
 
     lane_logic lane (.*);
 
@@ -49,7 +50,7 @@ module logic_feed;
     assign cma_valid                       = rst_n && !part[0];
 
     // every output the harness reads, one read a word
-    assign outputs = {lane.cdr.phase, reg_rdata, cause, failed, locked, trim3, trim2, trim1, mod,
-                      pie_quad, pie_therm, pid_quad, pid_therm, tap3, tap2, tap1, tap0};
+    assign outputs = {lane.cdr.phase, reg_rdata, cause, failed, locked, gain3, gain2, gain1, trim3,
+                      trim2, trim1, mod, pie_quad, pie_therm, pid_quad, pid_therm, tap3, tap2, tap1, tap0};
 
 endmodule

@@ -20,19 +20,21 @@ module logic_reset;
     logic [31:0] rx_data;
     logic [4:0]  tap0, tap1, tap2, tap3;
     logic [2:0]  trim1, trim2, trim3;
+    logic [4:0]  gain1, gain2, gain3;
     logic [15:0] pid_therm, pie_therm;
     logic [3:0]  pid_quad, pie_quad;
     logic [4:0]  mod;
     logic        locked, failed;
     logic [2:0]  cause;
 
-    logic [127:0] outputs;
+    logic [142:0] outputs;
     int           unknown;
 
     lane_logic dut (.*);
 
     assign outputs = {clk500, reg_rdata, rx_data, tap0, tap1, tap2, tap3, trim1, trim2, trim3,
-                      pid_therm, pid_quad, pie_therm, pie_quad, mod, locked, failed, cause};
+                      gain1, gain2, gain3, pid_therm, pid_quad, pie_therm, pie_quad, mod, locked,
+                      failed, cause};
 
     always #250 clk2g = ~clk2g;
 

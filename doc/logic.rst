@@ -37,7 +37,7 @@ Clocks and reset
 
 clk500 is bit 1 of a two-bit counter on clk2g, so it is a flop output, reset low, high for two clk2g cycles and low for two. rst_n asserts every flop asynchronously. Its release is synchronised by two flops on clk2g, and the release of the clk500 domain by two flops on clk500 that the clk2g reset clears. The clk500 domain leaves reset on the second rising edge of clk500, so the first register write that is taken is one held across the third edge. Every flop that drives an output has a reset, and with every input driven no output bit is X or Z on the first rising edge of clk2g after rst_n is released.
 
-The tap, trim, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, a modulus of 14, and the lines of data code 0 and edge code 16. locked, failed and cause leave the same flop bank, so the tap update made on the edge that decides a failure reaches the tap lines together with failed. reg_rdata is combinational on reg_addr.
+The tap, trim, gain, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, section gain codes of 15, a modulus of 14, and the lines of data code 0 and edge code 16. The gain codes' reset value is a single constant in lane_logic, which regs takes as a parameter, so GAIN and the gain lines always reset to the same codes. locked, failed and cause leave the same flop bank, so the tap update made on the edge that decides a failure reaches the tap lines together with failed. reg_rdata is combinational on reg_addr.
 
 Gearbox
 -------
@@ -72,7 +72,7 @@ The detector compares each edge bit with the data bits on both sides. The first 
    * - LATENCY
      - a parameter of lane_logic, 4 words by default, at least 3
 
-At ±100 ppm the code ramps by 0.1024 step a word, which the integrator carries at 6711 LSB, a fifth of its range, so the proportional path is left for the phase. With the reset gains the integrator needs at least 420 words of votes of one sign to reach that ramp.
+At ±100 ppm the code ramps by 0.1024 step a word, which the integrator carries at 6711 LSB, a fifth of its range, so the proportional path is left for the phase. With the reset loop gains the integrator needs at least 420 words of votes of one sign to reach that ramp.
 
 The code register holds the integer part of the phase. Its target is that integer, or the CODE_SET register while the interpolator override is set, and the register moves one step a word towards the target by the shorter way round 64 codes. During an override the phase is loaded with the code and a zero fraction and the integrator is held, so the loop resumes from the override code when it is released. The encoders follow the code register. In even quadrants the thermometer holds step ones from bit 0 up and in odd quadrants 16 − step, the quadrant is one-hot, and the edge encoder works on the code plus 16, modulo 64.
 
@@ -298,6 +298,12 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
      - 0
      - R
      - checker error count, saturating
+   * - 0x0B
+     - GAIN
+     - 14:0
+     - 0x3DEF
+     - RW
+     - gain1 in 4:0, gain2 in 9:5, gain3 in 14:10, the degeneration code of each delay section, 15 each at reset
    * - 0x10
      - STATUS
      - 0
@@ -356,7 +362,7 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
 Verification
 ------------
 
-``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots, both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, and tap 0's sign against the decision on 64 and 65 samples), the cause when either last window is short of transitions with a tap at a rail, and the reset test.
+``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots, both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM and GAIN with a different code in each section and the lines that follow them, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, and tap 0's sign against the decision on 64 and 65 samples), the cause when either last window is short of transitions with a tap at a rail, and the reset test, whose output vector is checked against the output ports of lane_logic.
 
 The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. The lane locked with no code jump, no tap move before ADAPT and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3) and with one they never reach (cause 4).
 
@@ -380,7 +386,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims the blocks were measured with into TRIM and restarts the sequencer, and the trim lines are checked against them from then on. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from the whole `signoff run signoff/lane.toml` of 2026-12-21, with the blocks measured at tt on the schematic.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from the whole `signoff run signoff/lane.toml` of 2026-12-21, with the blocks measured at tt on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -429,4 +435,4 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
 
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
 
-``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5372 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5462 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.

@@ -24,6 +24,9 @@ module lane_logic #(
     output logic [2:0]  trim1,
     output logic [2:0]  trim2,
     output logic [2:0]  trim3,
+    output logic [4:0]  gain1,
+    output logic [4:0]  gain2,
+    output logic [4:0]  gain3,
     output logic [15:0] pid_therm,
     output logic [3:0]  pid_quad,
     output logic [15:0] pie_therm,
@@ -33,6 +36,9 @@ module lane_logic #(
     output logic        failed,
     output logic [2:0]  cause
 );
+
+    // section gain codes at reset, for the GAIN register and the gain lines alike
+    localparam logic [14:0] GAIN_RESET = {5'd15, 5'd15, 5'd15};
 
     logic               rst500_n;
     logic [31:0]        word_edge;
@@ -44,6 +50,7 @@ module lane_logic #(
     logic               tap_override;
     logic               pi_override;
     logic [8:0]         trims;
+    logic [14:0]        gains;
     logic [4:0]         modulus;
     logic [19:0]        override_taps;
     logic [5:0]         override_code;
@@ -85,12 +92,12 @@ module lane_logic #(
         .clk500, .rst500_n, .word_data(rx_data), .word_edge, .sample0, .sample1
     );
 
-    regs regs (
+    regs #(.GAIN_RESET(GAIN_RESET)) regs (
         .clk(clk500), .rst_n(rst500_n),
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
         .locked, .failed, .cause, .cdr_locked, .state, .code(line_code),
         .taps({tap3, tap2, tap1, tap0}), .frequency(frequency), .prbs_errors,
-        .restart, .tap_freeze, .tap_override, .pi_override, .trims, .modulus,
+        .restart, .tap_freeze, .tap_override, .pi_override, .trims, .gains, .modulus,
         .override_taps, .override_code, .proportional_shift, .integral_shift,
         .cdr_timeout, .cma_timeout, .prbs_enable, .prbs31, .prbs_clear,
         .prbs_loopback, .prbs_inject
@@ -139,6 +146,7 @@ module lane_logic #(
         if (!rst500_n) begin
             {tap3, tap2, tap1, tap0} <= {5'd0, 5'd0, 5'd0, 5'd12};
             {trim3, trim2, trim1}    <= {3'd3, 3'd3, 3'd3};
+            {gain3, gain2, gain1}    <= GAIN_RESET;
             mod                      <= 5'd14;
             pid_therm                <= 16'h0000;
             pid_quad                 <= 4'b0001;
@@ -149,6 +157,7 @@ module lane_logic #(
         end else begin
             {tap3, tap2, tap1, tap0} <= taps;
             {trim3, trim2, trim1}    <= trims;
+            {gain3, gain2, gain1}    <= gains;
             mod                      <= modulus;
             pid_therm                <= data_therm;
             pid_quad                 <= data_quad;

@@ -1,4 +1,6 @@
-module regs (
+module regs #(
+    parameter logic [14:0] GAIN_RESET
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [5:0]  addr,
@@ -19,6 +21,7 @@ module regs (
     output logic        tap_override,
     output logic        pi_override,
     output logic [8:0]  trims,
+    output logic [14:0] gains,
     output logic [4:0]  modulus,
     output logic [19:0] override_taps,
     output logic [5:0]  override_code,
@@ -44,6 +47,7 @@ module regs (
     localparam logic [5:0] CMA_TIMEOUT = 6'h08;
     localparam logic [5:0] PRBS_CTRL   = 6'h09;
     localparam logic [5:0] PRBS_ERRORS = 6'h0a;
+    localparam logic [5:0] GAIN        = 6'h0b;
     localparam logic [5:0] STATUS      = 6'h10;
     localparam logic [5:0] CODE        = 6'h11;
     localparam logic [5:0] TAPS01      = 6'h12;
@@ -63,6 +67,7 @@ module regs (
             tap_override       <= 1'b0;
             pi_override        <= 1'b0;
             trims              <= {3'd3, 3'd3, 3'd3};
+            gains              <= GAIN_RESET;
             modulus            <= 5'd14;
             override_taps      <= {5'd0, 5'd0, 5'd0, 5'd12};
             override_code      <= '0;
@@ -91,6 +96,7 @@ module regs (
                     CDR_TIMEOUT: cdr_timeout <= wdata;
                     CMA_TIMEOUT: cma_timeout <= wdata;
                     PRBS_CTRL:   {prbs_loopback, prbs31, prbs_enable} <= {wdata[3], wdata[1:0]};
+                    GAIN:        gains <= wdata[14:0];
                     default: ;
                 endcase
         end
@@ -114,6 +120,7 @@ module regs (
             CMA_TIMEOUT: rdata = cma_timeout;
             PRBS_CTRL:   rdata = {12'd0, prbs_loopback, 1'b0, prbs31, prbs_enable};
             PRBS_ERRORS: rdata = prbs_errors;
+            GAIN:        rdata = {1'b0, gains};
             STATUS:      rdata = {5'd0, state, 2'd0, cdr_locked, cause, failed, locked};
             CODE:        rdata = {10'd0, code};
             TAPS01:      rdata = taps01;

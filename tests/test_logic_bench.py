@@ -12,6 +12,7 @@ from model.pulse import Pulses, Weights
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TRIMS = [3, 3, 3]
+GAINS = [21, 6, 30]
 
 
 def good():
@@ -40,6 +41,16 @@ def test_garbled_or_missing_result_fails(name):
         logic.read_result(CASES / name)
 
 
+@pytest.mark.parametrize("name", ["wrong_trims", "wrong_gains"])
+def test_result_without_a_line_check_fails(tmp_path, name):
+    facts = good()
+    del facts[name]
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(facts))
+    with pytest.raises(logic.BenchError, match=name):
+        logic.read_result(path)
+
+
 def test_result_that_is_not_an_object_fails(tmp_path):
     path = tmp_path / "result.json"
     path.write_text(json.dumps([1, 2, 3]))
@@ -62,7 +73,8 @@ def test_locked_case_passes_with_a_clean_checker():
                                             ({"lock_word": None, "locked": False}, "not locked"),
                                             ({"edge_mismatches": 2}, "edge code"),
                                             ({"unknown_outputs": ["tap1"]}, "tap1"),
-                                            ({"wrong_trims": 1}, "trim"),
+                                            ({"wrong_trims": 1}, "trim outputs"),
+                                            ({"wrong_gains": 1}, "gain outputs"),
                                             ({"prbs_ctrl": 1}, "PRBS31"),
                                             ({"prbs_ctrl": None}, "PRBS31")])
 def test_locked_case_fails_on_each_fault(changes, words):
@@ -173,18 +185,19 @@ def test_mean_phase_code_is_the_code_whose_span_holds_the_mean(mean, code):
 
 # trace
 
-def outputs(taps=(12, 0, 0, 0), code=10, locked=0, failed=0, cause=0, edge=None, trims=TRIMS):
+def outputs(taps=(12, 0, 0, 0), code=10, locked=0, failed=0, cause=0, edge=None, trims=TRIMS, gains=GAINS):
     lines = {f"tap{tap}": (0x10 | -value) if value < 0 else value for tap, value in enumerate(taps)}
     data = picode.lines(code)
     edges = picode.lines((code + 16) % 64 if edge is None else edge)
     pack = lambda bits: sum(bit << index for index, bit in enumerate(bits))  # noqa: E731
     return {**lines, "pid_therm": pack(data[0]), "pid_quad": pack(data[1]), "pie_therm": pack(edges[0]),
             "pie_quad": pack(edges[1]), "mod": 14, "trim1": trims[0], "trim2": trims[1], "trim3": trims[2],
-            "locked": locked, "failed": failed, "cause": cause, "reg_rdata": 0}
+            "gain1": gains[0], "gain2": gains[1], "gain3": gains[2], "locked": locked, "failed": failed,
+            "cause": cause, "reg_rdata": 0}
 
 
 def test_trace_finds_the_lock_and_the_codes():
-    trace = logic.Trace(300, TRIMS)
+    trace = logic.Trace(300, TRIMS, GAINS)
     for index in range(300):
         state = trace.record(index, outputs(taps=(9, -3, 2, -1), code=(62 + index % 3) % 64,
                                             locked=int(index >= 40)), status=0x0220)
@@ -197,7 +210,7 @@ def test_trace_finds_the_lock_and_the_codes():
 
 
 def test_trace_takes_the_mean_phase_over_its_last_words():
-    trace = logic.Trace(3000, TRIMS)
+    trace = logic.Trace(3000, TRIMS, GAINS)
     for index in range(3000):
         # a far phase ahead of the window, which must not move the mean
         phase = 40 * 1024 if index < 3000 - logic.MEAN_WORDS else (63 * 1024 + 900 + 400 * (-1) ** index) % 65536
@@ -209,8 +222,8 @@ def test_trace_takes_the_mean_phase_over_its_last_words():
 
 
 def test_trace_without_lock_or_with_an_unread_phase_has_no_mean():
-    unlocked = logic.Trace(100, TRIMS)
-    missing = logic.Trace(100, TRIMS)
+    unlocked = logic.Trace(100, TRIMS, GAINS)
+    missing = logic.Trace(100, TRIMS, GAINS)
     for index in range(100):
         unlocked.record(index, outputs(), phase=5000)
         missing.record(index, outputs(locked=1), phase=None if index == 90 else 5000)
@@ -219,7 +232,7 @@ def test_trace_without_lock_or_with_an_unread_phase_has_no_mean():
 
 
 def test_trace_sees_taps_move_after_a_failure():
-    trace = logic.Trace(20, TRIMS)
+    trace = logic.Trace(20, TRIMS, GAINS)
     for index in range(20):
         trace.record(index, outputs(taps=(12 - (index > 15), 0, 0, 0), failed=int(index >= 10), cause=1))
     facts = trace.facts({})
@@ -228,43 +241,67 @@ def test_trace_sees_taps_move_after_a_failure():
 
 
 def test_trace_counts_a_stray_edge_code_and_wrong_trims():
-    trace = logic.Trace(4, TRIMS)
+    trace = logic.Trace(4, TRIMS, GAINS)
     trace.record(0, outputs(edge=30))
     trace.record(1, outputs(trims=[3, 4, 3]))
     facts = trace.facts({})
-    assert facts["edge_mismatches"] == 1 and facts["wrong_trims"] == 1
+    assert facts["edge_mismatches"] == 1 and facts["wrong_trims"] == 1 and facts["wrong_gains"] == 0
 
 
-def test_trace_checks_the_trims_only_once_they_are_written():
-    trace = logic.Trace(6, [0, 0, 0])
+@pytest.mark.parametrize("gains", [[30, 6, 21], [6, 21, 30], [21, 6, 31], [15, 15, 15]])
+def test_trace_counts_wrong_gains_apart_from_the_trims(gains):
+    trace = logic.Trace(4, TRIMS, GAINS)
+    trace.record(0, outputs())
+    trace.record(1, outputs(gains=gains))
+    facts = trace.facts({})
+    assert facts["wrong_gains"] == 1 and facts["wrong_trims"] == 0
+
+
+def test_trace_checks_the_trims_and_gains_only_once_they_are_written():
+    trace = logic.Trace(6, [0, 0, 0], [30, 6, 21])
     trace.trims_from = 3
     for index in range(6):
-        trace.record(index, outputs(trims=[3, 3, 3] if index < 3 or index == 5 else [0, 0, 0]))
-    assert trace.facts({})["wrong_trims"] == 1
+        written = index >= 3 and index != 5
+        trace.record(index, outputs(trims=[0, 0, 0] if written else [3, 3, 3],
+                                    gains=[30, 6, 21] if written else [15, 15, 15]))
+    facts = trace.facts({})
+    assert facts["wrong_trims"] == 1 and facts["wrong_gains"] == 1
 
 
 def test_trims_never_written_count_every_word():
-    trace = logic.Trace(4, TRIMS)
+    trace = logic.Trace(4, TRIMS, GAINS)
     trace.trims_from = None
     for index in range(4):
         trace.record(index, outputs())
-    assert trace.facts({})["wrong_trims"] == 4
+    facts = trace.facts({})
+    assert facts["wrong_trims"] == 4 and facts["wrong_gains"] == 4
 
 
 def test_trim_register_packs_section_one_lowest():
     assert logic.trim_register([3, 0, 7]) == 3 | 7 << 6
     assert logic.trim_register([7, 0, 3]) == 7 | 3 << 6
     assert logic.trim_register([0, 5, 0]) == 5 << 3
-    for garbled in ([3, 3], [3, 3, 8], [3, -1, 3], [3, 3.0, 3]):
+    for garbled in ([3, 3], [3, 3, 8], [3, -1, 3], [3, 3.0, 3], None):
         with pytest.raises(logic.BenchError):
             logic.trim_register(garbled)
 
 
+def test_gain_register_packs_section_one_lowest():
+    assert logic.gain_register([21, 6, 30]) == 21 | 6 << 5 | 30 << 10 == 0x78D5
+    assert logic.gain_register([30, 6, 21]) == 30 | 6 << 5 | 21 << 10
+    assert logic.gain_register([0, 31, 0]) == 31 << 5
+    assert logic.gain_register((15, 15, 15)) == 0x3DEF
+    for garbled in ([15, 15], [15, 15, 15, 15], [15, 15, 32], [15, -1, 15], [15, 15.0, 15], [15, True, 15],
+                    [np.int64(15)] * 3, None, "abc"):
+        with pytest.raises(logic.BenchError):
+            logic.gain_register(garbled)
+
+
 def test_trace_stops_on_unknown_or_impossible_outputs():
-    trace = logic.Trace(4, TRIMS)
+    trace = logic.Trace(4, TRIMS, GAINS)
     assert trace.record(0, {**outputs(), "tap2": None}) is None
     assert trace.facts({})["unknown_outputs"] == ["tap2"]
-    trace = logic.Trace(4, TRIMS)
+    trace = logic.Trace(4, TRIMS, GAINS)
     assert trace.record(0, {**outputs(), "pid_therm": 0b101}) is None
     assert trace.facts({})["bad_lines"] == 1
 
@@ -321,19 +358,34 @@ def test_blocks_file_round_trip(tmp_path):
     phases = {name: np.linspace(0, 120e-12, 64) + shift * 1e-12
               for shift, name in enumerate(("data_rise", "data_fall", "edge_rise", "edge_fall"))}
     blocks = {"pulses": {"s": Pulses(0.5e-12, 62.5e-12, taps)},
-              "weights": Weights(np.tile(np.arange(-15, 16) / 15.0, (4, 1))), "phases": phases, "trims": [3, 0, 7]}
+              "weights": Weights(np.tile(np.arange(-15, 16) / 15.0, (4, 1))), "phases": phases, "trims": [3, 0, 7],
+              "gains": [21, 6, 30]}
     logic.save_blocks(blocks, tmp_path / "blocks.npz")
-    pulses, weights, read_phases, trims = logic.load_blocks(tmp_path / "blocks.npz")
+    pulses, weights, read_phases, trims, gains = logic.load_blocks(tmp_path / "blocks.npz")
     assert pulses.step == 0.5e-12 and np.array_equal(pulses.taps, taps)
     assert np.array_equal(weights.table, blocks["weights"].table)
     assert all(np.array_equal(read_phases[name], phases[name]) for name in phases)
-    assert trims == [3, 0, 7]
+    assert trims == [3, 0, 7] and gains == [21, 6, 30]
     assert logic.load_lags(tmp_path / "blocks.npz") == {"sign_lag": 0.0, "strobe_lag": 0.0}
     logic.save_blocks({**blocks, "lags": {"sign_lag": 61e-12, "strobe_lag": -2e-12}}, tmp_path / "lagged.npz")
     assert logic.load_lags(tmp_path / "lagged.npz") == {"sign_lag": 61e-12, "strobe_lag": -2e-12}
     np.savez(tmp_path / "short.npz", step=0.5e-12, ui=62.5e-12, taps=taps)
     with pytest.raises(KeyError):
         logic.load_blocks(tmp_path / "short.npz")
+    without = {name: value for name, value in blocks.items() if name != "gains"}
+    logic.save_blocks(without, tmp_path / "no_gains.npz")
+    with pytest.raises(KeyError):
+        logic.load_blocks(tmp_path / "no_gains.npz")
+
+
+@pytest.mark.parametrize("changes", [{"gains": None}, {"gains": [15, 15]}, {"gains": [15, 32, 15]},
+                                     {"trims": [3, 8, 3]}])
+def test_cases_need_every_section_code_before_they_start(tmp_path, monkeypatch, changes):
+    blocks = {"trims": [3, 3, 3], "gains": [15, 15, 15], **changes}
+    blocks = {name: value for name, value in blocks.items() if value is not None}
+    monkeypatch.setattr(logic, "build", lambda folder: pytest.fail("built with a garbled code"))
+    with pytest.raises(logic.BenchError):
+        logic.run_cases(blocks, [logic.zero_ppm_case()], tmp_path)
 
 
 # harness
@@ -354,28 +406,54 @@ class Line:
         return len(self.value)
 
 
+WIDTH = logic_cocotb.WIDTH
+
+
+def bits_of(fields):
+    """logic_feed's output vector, most significant bit first, with the given fields set."""
+    value, low = 0, 0
+    for name, width in logic_cocotb.FIELDS:
+        value |= fields.get(name, 0) << low
+        low += width
+    return format(value, f"0{WIDTH}b")
+
+
 def test_outputs_read_each_field_at_its_place():
-    outputs = logic_cocotb.Outputs(Line("0" * 111))
-    assert outputs.decode("1" * 16 + "0" * 95)["phase"] == 0xFFFF
-    assert outputs.decode("0" * 110 + "1") == {**{name: 0 for name, _ in logic_cocotb.FIELDS}, "tap0": 1}
+    assert WIDTH == 126
+    outputs = logic_cocotb.Outputs(Line("0" * WIDTH))
+    assert outputs.decode("1" * 16 + "0" * (WIDTH - 16))["phase"] == 0xFFFF
+    assert outputs.decode("0" * (WIDTH - 1) + "1") == {**{name: 0 for name, _ in logic_cocotb.FIELDS}, "tap0": 1}
     # tap0 = 5 and tap1 = 9, then the other way round
-    assert [outputs.decode("0" * 101 + "0100100101")[name] for name in ("tap0", "tap1")] == [5, 9]
-    assert [outputs.decode("0" * 101 + "0010101001")[name] for name in ("tap0", "tap1")] == [9, 5]
-    rdata = outputs.decode("0" * 16 + "1000000000000001" + "0" * 79)
+    assert [outputs.decode("0" * (WIDTH - 10) + "0100100101")[name] for name in ("tap0", "tap1")] == [5, 9]
+    assert [outputs.decode("0" * (WIDTH - 10) + "0010101001")[name] for name in ("tap0", "tap1")] == [9, 5]
+    rdata = outputs.decode("0" * 16 + "1000000000000001" + "0" * (WIDTH - 32))
     assert rdata["reg_rdata"] == 0x8001 and rdata["phase"] == 0 and rdata["cause"] == 0
 
 
+@pytest.mark.parametrize("gains", [(21, 6, 30), (30, 6, 21)])
+def test_outputs_read_the_gain_fields_above_the_trims(gains):
+    outputs = logic_cocotb.Outputs(Line("0" * WIDTH))
+    # trims 2, 1, 7 in bits 73:65 and the gains in 88:74
+    text = "0" * (WIDTH - 89) + "".join(format(code, "05b") for code in reversed(gains)) + "111001010" + "0" * 65
+    values = outputs.decode(text)
+    assert [values[f"gain{section}"] for section in (1, 2, 3)] == list(gains)
+    assert [values[f"trim{section}"] for section in (1, 2, 3)] == [2, 1, 7]
+    assert values["mod"] == 0 and values["locked"] == 0
+    assert text == bits_of({"gain1": gains[0], "gain2": gains[1], "gain3": gains[2], "trim1": 2, "trim2": 1,
+                            "trim3": 7})
+
+
 def test_outputs_that_hold_x_or_z_read_as_none_field_by_field():
-    outputs = logic_cocotb.Outputs(Line("0" * 111))
-    values = outputs.decode("0" * 101 + "01X0Z00101")
+    outputs = logic_cocotb.Outputs(Line("0" * WIDTH))
+    values = outputs.decode("0" * (WIDTH - 10) + "01X0Z00101")
     assert values["tap1"] is None and values["tap0"] == 5 and values["phase"] == 0
     assert [name for name, value in values.items() if value is None] == ["tap1"]
-    assert all(value is None for value in outputs.decode("X" * 111).values())
+    assert all(value is None for value in outputs.decode("X" * WIDTH).values())
 
 
 def test_outputs_of_another_width_fail():
     with pytest.raises(RuntimeError):
-        logic_cocotb.Outputs(Line("0" * 110))
+        logic_cocotb.Outputs(Line("0" * (WIDTH - 1)))
 
 
 def test_fields_follow_the_concatenation_in_logic_feed():

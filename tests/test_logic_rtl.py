@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -492,8 +493,8 @@ def test_restart_leaves_a_locked_lane(tmp_path):
 # registers and the reset test
 
 RESET_VALUES = {0x00: 0x0000, 0x01: 0x00DB, 0x02: 0x000E, 0x03: 0x000C, 0x04: 0x0000, 0x05: 0x0000,
-                0x06: 0x0043, 0x07: 0x1000, 0x08: 0x4000, 0x09: 0x0003, 0x0A: 0x0000, 0x11: 0x0000,
-                0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
+                0x06: 0x0043, 0x07: 0x1000, 0x08: 0x4000, 0x09: 0x0003, 0x0A: 0x0000, 0x0B: 0x3DEF,
+                0x11: 0x0000, 0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
 
 
 def test_registers_reset_values_and_writes(tmp_path):
@@ -506,12 +507,26 @@ def test_registers_reset_values_and_writes(tmp_path):
         else:
             assert value == RESET_VALUES.get(address, 0), f"address {address:#04x}"
     lines = {row[0]: row[1:] for row in rows(text, "reset") + rows(text, "written") if row[1] == "taps"}
-    assert lines["reset"] == ["taps", "0c", "00", "00", "00", "trims", "3", "3", "3", "mod", "14"]
-    assert lines["written"] == ["taps", "0f", "1a", "00", "03", "trims", "2", "1", "7", "mod", "5"]
+    assert lines["reset"] == ["taps", "0c", "00", "00", "00", "trims", "3", "3", "3", "gains", "15", "15", "15",
+                              "mod", "14"]
+    # GAIN was written with bit 15 set, which it must drop
+    assert lines["written"] == ["taps", "0f", "1a", "00", "03", "trims", "2", "1", "7", "gains", "21", "6", "30",
+                                "mod", "5"]
     assert ["written", "12", "1a0f"] in rows(text, "written")
     assert ["written", "13", "0300"] in rows(text, "written")
+    assert ["written", "01", "01ca"] in rows(text, "written")
+    assert ["written", "0b", "78d5"] in rows(text, "written")
     assert rows(text, "clean") == [["clean", "0a", "0000"]]
     assert rows(text, "injected") == [["injected", "0a", f"{2 * CHECKER_ERRORS_PER_FLIP:04x}"]]
+
+
+def test_registers_catch_gain_lines_in_the_wrong_order(tmp_path):
+    top = planted(tmp_path, logic_rtl.RTL / "lane_logic.sv", "            {gain3, gain2, gain1}    <= gains;\n",
+                  "            {gain1, gain2, gain3}    <= gains;\n", "the gain lines leave in reverse order")
+    rtl = [path for path in logic_rtl.sources() if path.name != "lane_logic.sv"] + [top]
+    text = logic_rtl.simulate([*rtl, CASES / "registers.sv"], tmp_path / "run", "registers")
+    written = next(row for row in rows(text, "written") if row[1] == "taps")
+    assert written[written.index("gains") + 1:written.index("mod")] == ["30", "6", "21"]
 
 
 def test_sources_are_listed_in_order():
@@ -532,11 +547,23 @@ def planted(tmp_path, source, old, new, reason):
     return copy
 
 
-def test_reset_counts_an_output_left_without_reset(tmp_path):
-    top = planted(tmp_path, logic_rtl.RTL / "lane_logic.sv", "            mod                      <= 5'd14;\n", "",
-                  "the modulus lines lose their reset value")
+@pytest.mark.parametrize("line, bits", [("            mod                      <= 5'd14;\n", 5),
+                                        ("            {gain3, gain2, gain1}    <= GAIN_RESET;\n", 15)])
+def test_reset_counts_an_output_left_without_reset(tmp_path, line, bits):
+    top = planted(tmp_path, logic_rtl.RTL / "lane_logic.sv", line, "", "an output bank field loses its reset value")
     rtl = [path for path in logic_rtl.sources() if path.name != "lane_logic.sv"] + [top]
-    assert logic_rtl.reset_unknown_outputs(tmp_path / "run", rtl=rtl) == 5
+    assert logic_rtl.reset_unknown_outputs(tmp_path / "run", rtl=rtl) == bits
+
+
+def test_reset_test_reads_every_output_of_lane_logic():
+    source = (logic_rtl.RTL / "lane_logic.sv").read_text()
+    ports = re.findall(r"^\s*output logic\s+(?:\[(\d+):0\]\s+)?(\w+),?$", source, re.M)
+    bench = logic_rtl.RESET_BENCH.read_text()
+    width = re.search(r"logic \[(\d+):0\] outputs;", bench)
+    names = re.search(r"assign outputs = \{([^}]*)\};", bench)
+    assert ports and width and names
+    assert sorted(name.strip() for name in names.group(1).split(",")) == sorted(name for _, name in ports)
+    assert int(width.group(1)) + 1 == sum(int(high or 0) + 1 for high, _ in ports)
 
 
 @pytest.mark.parametrize("old, new", [

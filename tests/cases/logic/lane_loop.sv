@@ -20,6 +20,7 @@ module lane_loop;
     logic [31:0] rx_data;
     logic [4:0]  tap0, tap1, tap2, tap3;
     logic [2:0]  trim1, trim2, trim3;
+    logic [4:0]  gain1, gain2, gain3;
     logic [15:0] pid_therm, pie_therm;
     logic [3:0]  pid_quad, pie_quad;
     logic [4:0]  mod;

@@ -20,6 +20,7 @@ module registers;
     logic [31:0] rx_data;
     logic [4:0]  tap0, tap1, tap2, tap3;
     logic [2:0]  trim1, trim2, trim3;
+    logic [4:0]  gain1, gain2, gain3;
     logic [15:0] pid_therm, pie_therm;
     logic [3:0]  pid_quad, pie_quad;
     logic [4:0]  mod;
@@ -48,8 +49,8 @@ module registers;
 
     task automatic outputs(input string label);
         @(negedge clk500);
-        $display("%s taps %h %h %h %h trims %0d %0d %0d mod %0d", label, tap0, tap1, tap2, tap3,
-                 trim1, trim2, trim3, mod);
+        $display("%s taps %h %h %h %h trims %0d %0d %0d gains %0d %0d %0d mod %0d", label, tap0, tap1,
+                 tap2, tap3, trim1, trim2, trim3, gain1, gain2, gain3, mod);
     endtask
 
     initial begin
@@ -63,6 +64,7 @@ module registers;
 
         // control lines follow their registers
         write(6'h01, 16'h01ca);
+        write(6'h0b, 16'hf8d5);
         write(6'h02, 16'h0005);
         write(6'h03, 16'h1a0f);
         write(6'h04, 16'h0310);
@@ -71,6 +73,8 @@ module registers;
         outputs("written");
         read(6'h12, "written");
         read(6'h13, "written");
+        read(6'h01, "written");
+        read(6'h0b, "written");
         write(6'h00, 16'h0000);
 
         // prbs loopback, two single-bit errors injected
