@@ -87,6 +87,18 @@ Gain sensitive to the replica load
 Floating select nodes in the combiner tap
    Each tap bit selects its pass switches through two static NAND gates, and the middle node of each gate's series stack (stm, crm) had no DC path when both of its devices were off, which is so on one stack of every idle bit. Leakage alone set those nodes. At ss, −10 °C with the passives at +15%, the closed-loop offset deck of the ffe bench found no operating point on 5 of 30 mismatch seeds, reported as a vanishing step at node ibias. A start-up device in the bias cell did not help, and neither did 1 TΩ on the nodes. A 1 GΩ resistor (scaled by rfac) from every such node to vss, the level its lower device gives it when on, lets seeds 1 to 90 converge at that crossing, and the ffe and delay figures at tt, ss and ff moved by less than 1.3e-4 of their value.
 
+Offset loop with a gain near one
+   The offset loop sensed x_k with a 4-fin pair and had a loop gain near 1, so each section settled at its own sense offset plus half the stages'. On the schematic with every transistor of the line mismatched, the operating points of seeds 1 to 10 at tt put x1 to x3 at 25 to 30 mV (3 × rms), and at ss the auxiliary pair's tail was in triode and the closed-loop corner fell to 30 kHz. The loop now senses through 500 kΩ with a 512-fin pair and has two resistor-loaded stages, for a loop gain of 6.7 to 9.8.
+
+Sense stage in triode at ss
+   A 256-fin rvt sense pair with 60 kΩ loads left its drains 34 mV above its sources at ss, against 85 mV of saturation voltage. The pair is of the sram flavor, whose higher threshold lowers the tail node, and its loads are 40 kΩ.
+
+Corner spread of the two-stage loop
+   With plain one-fin tails the loop gain fell by a third at ss, because the pairs run in weak inversion and their transconductance falls with the heat, while the filter's RC rose by 32%. The closed-loop corner ran from 34 to 97 kHz (ratio 2.8), too wide for 50 to 150 kHz. The second stage's tail is four fins over 10 kΩ, whose current rises with temperature, and its loads keep the auxiliary pair's tail in saturation at ss. The ratio is 2.6 and the filter centres it.
+
+Gate capacitance for the loop filter
+   MOS capacitors would have dropped the filter's capacitance spread, but at 0.47 V they leak about 0.15 nA per thousand fins, tens of nA for a few picofarads, whose drop on the 2 MΩ filter resistors would take the auxiliary pair's tail out of saturation at ss. The filter capacitor is a plain capacitor.
+
 Clocking
 --------
 

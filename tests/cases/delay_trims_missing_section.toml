@@ -1,3 +1,0 @@
-[tt]
-trim1 = 3
-trim3 = 1

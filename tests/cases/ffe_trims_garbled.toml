@@ -1,2 +1,0 @@
-[tt
-trim1 = 3

@@ -1,3 +1,0 @@
-[tt]
-trim1 = 3
-trim2 = "4"

@@ -1,4 +1,0 @@
-[tt]
-trim1 = 3
-trim2 = 9
-trim3 = 2
