@@ -83,9 +83,6 @@ POWERUP_SEED = ffe.SEEDS[0]
 LOOPS = {
     "data-path offset loop at s": "v(sp) - v(sn)",
     "data-path loop filter": "v(xgain_fp) - v(xgain_fn)",
-    "section 1 servo control": "v(xdelay_vctl1)",
-    "section 2 servo control": "v(xdelay_vctl2)",
-    "section 3 servo control": "v(xdelay_vctl3)",
     "section 1 offset loop at x1": "v(x1p) - v(x1n)",
     "section 2 offset loop at x2": "v(x2p) - v(x2n)",
     "section 3 offset loop at x3": "v(x3p) - v(x3n)",
@@ -683,7 +680,7 @@ def offsets(vdd):
     shrinking steps and averages the last SERVO_AVERAGED sampled inputs."""
     folder = ngspice.workdir("budget_offsets")
     data_path = ffe.offset_spread(loop=True, folder=ngspice.workdir("budget_offset_loop"))
-    common_mode = s_common_mode(lane.trims(ngspice.corner()), ffe.OFFSET_CODES, vdd, folder)
+    common_mode = s_common_mode(lane.section_codes(ngspice.corner()), ffe.OFFSET_CODES, vdd, folder)
     points, control = slicer_offsets(common_mode, vdd, folder)
     return {"data_path": seed_sigma(data_path), "data_path_seeds": len(data_path),
             "slicer": seed_sigma(points), "slicer_seeds": len(points), "slicer_control": control}
@@ -745,9 +742,10 @@ def idle_front_end(trim_codes, tap_codes, vdd, bias):
     return text
 
 
-def with_seed(text, seed):
+def with_seed(text, seed, matched=()):
     """The deck with every subcircuit instance flattened and mismatch drawn on its transistors
-    as ffe.with_mismatch draws it for the seed (none for seed None)."""
+    as ffe.with_mismatch draws it for the seed (none for seed None), except on the instances
+    named in matched, which stay ideal."""
     library_text = cell_text()
     for name in ("delay_line", "combiner"):
         path = ngspice.ROOT / "build" / "lane" / f"{name}.sp"
@@ -755,16 +753,17 @@ def with_seed(text, seed):
             raise BudgetError(f"{path} is missing; run make netlist")
         library_text += "\n" + path.read_text()
     library = ffe.subckts(library_text)
-    out, flat = [], []
+    out, flat, ideal = [], [], []
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0].lower() == "x":
-            flat += ffe.flatten(library, words[-1].lower(), words[1:-1], words[0].lower())
+            lines = ffe.flatten(library, words[-1].lower(), words[1:-1], words[0].lower())
+            (ideal if words[0].lower() in matched else flat).extend(lines)
         else:
             out.append(line)
     if not flat:
         raise BudgetError("the deck has no instance to draw mismatch on")
-    return "\n".join(out + (flat if seed is None else ffe.with_mismatch(flat, seed))) + "\n"
+    return "\n".join(out + ideal + (flat if seed is None else ffe.with_mismatch(flat, seed))) + "\n"
 
 
 def without_modulus(text):
@@ -907,7 +906,7 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
 def powerup_bench():
     """The power-up run alone, as the powerup bench, at the reset tap codes."""
     corner = ngspice.corner()
-    result = powerup(lane.trims(corner), list(logic.RESET_TAPS), lane.supply())
+    result = powerup(lane.section_codes(corner), list(logic.RESET_TAPS), lane.supply())
     for name, value in result["loops"].items():
         print(f"{name} settles in {value * 1e6:.3f} us", file=sys.stderr)
     print(f"settling_us = {result['settling'] * 1e6:.4f}")
@@ -921,7 +920,7 @@ def main():
         return powerup_bench()
     corner = ngspice.corner()
     vdd = lane.supply()
-    trim_codes = lane.trims(corner)
+    trim_codes = lane.section_codes(corner)
     tap_codes = [int(code) for code in sys.argv[1:5]] if len(sys.argv) >= 5 else list(logic.RESET_TAPS)
     print(f"corner = {corner}")
     print(f"tap codes {tap_codes}, trims {trim_codes}", file=sys.stderr)

@@ -502,7 +502,7 @@ def lane_commons(vdd):
     names.update({f"i{tap}": (f"i{tap}p", f"i{tap}n") for tap in range(4)})
     deck = ("* common modes of the comparators' inputs\n"
             + lane.library({"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"})
-            + lane.front_end(logic.RESET_TAPS, lane.trims(ngspice.corner()), vdd)
+            + lane.front_end(logic.RESET_TAPS, lane.section_codes(ngspice.corner()), vdd)
             + ".control\nop\n"
             + "".join(f"let common_{name} = (v({plus}) + v({minus})) / 2\nprint common_{name}\n"
                       for name, (plus, minus) in names.items())

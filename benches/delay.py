@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""Delay bench: the three trimmed sections with their servos, driven from a stand-in for the input buffer."""
+"""Delay bench: the three trimmed sections with their offset loops, driven from a stand-in for the input buffer."""
 import os
 import pathlib
 import sys
-import tomllib
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import ffe, ngspice  # noqa: E402
+from benches import trims as trims_table  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -21,7 +21,6 @@ LEVELS_MV = (0, 5, -5, 10, -10, 20, -20, 40, -40, 60, -60, 80, -80, 100, -100,
              130, -130, 160, -160, 200, -200, 250, -250, 400, -400)
 SMALL_MV = 10
 LARGE_MV = 60
-TRIMS = ngspice.ROOT / "lane" / "trims.toml"
 NODES = ("x0", "x1", "x2", "x3")
 
 # step limits of the transients, each retried at the next where BSIM-CMG loses its step; at 4 ps
@@ -72,17 +71,17 @@ def _time(values):
 
 # trim table
 
-def trims(corner, path=TRIMS):
-    """The three section trim codes of a corner, as committed."""
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    if corner not in table:
-        raise MeasureError(f"{path}: no trims for corner {corner}")
-    codes = [table[corner].get(f"trim{k}") for k in (1, 2, 3)]
-    for code in codes:
-        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
-            raise MeasureError(f"{path}: corner {corner} needs trim1..trim3, each an integer 0 to 7")
-    return tuple(codes)
+def line_codes(corner, path=None):
+    """The corner's committed trims and gain codes, as trims.load gives them."""
+    try:
+        return trims_table.load(corner, path)
+    except trims_table.TrimError as error:
+        raise MeasureError(str(error)) from error
+
+
+def with_trim(codes, code):
+    """The codes with every section at one trim code."""
+    return {"trim": [code] * 3, "gain": list(codes["gain"])}
 
 
 def tap_bits(code):
@@ -245,16 +244,17 @@ def _pwl(points, sign):
     return " ".join(f"{t:.6e} {CM + sign * v / 2:.6f}" for t, v in points)
 
 
-def deck(corner_trims, taps, source, analysis, title="delay line bench"):
-    """The delay line driven at x0 and loaded by the combiner at the tap codes taps."""
-    codes = []
-    for k, code in enumerate(corner_trims, start=1):
-        codes += [f"Vtrim{k}_{bit} trim{k}_{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3)]
+def deck(line, taps, source, analysis, title="delay line bench"):
+    """The delay line at its trims and gain codes (line), driven at x0 and loaded by the combiner
+    at the tap codes taps."""
+    try:
+        codes = trims_table.sources(line["trim"], line["gain"]).splitlines()
+    except (trims_table.TrimError, KeyError, TypeError) as error:
+        raise MeasureError(f"line codes {line!r}: {error}") from error
     if len(taps) != 4:
         raise MeasureError(f"four tap codes are needed, not {len(taps)}")
     for k, code in enumerate(taps):
         codes += [f"Vtap{k}_{bit} tap{k}_{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(tap_bits(code))]
-    trim_ports = " ".join(f"trim{k}_{bit}" for k in (1, 2, 3) for bit in range(3))
     tap_ports = " ".join(f"tap{k}_{bit}" for k in range(4) for bit in range(5))
     wires = [f"Cwire_{node}{side} {node}{side} 0 {{wire_c}}" for node in (*NODES, "y", "s") for side in "pn"]
     return "\n".join([
@@ -272,7 +272,7 @@ def deck(corner_trims, taps, source, analysis, title="delay line bench"):
         source,
         f"Rsrc_p src_p x0p {SOURCE_OHMS}",
         f"Rsrc_n src_n x0n {SOURCE_OHMS}",
-        f"xline x0p x0n x1p x1n x2p x2n x3p x3n {trim_ports} vbn vline 0 delay_line",
+        f"xline x0p x0n x1p x1n x2p x2n x3p x3n {' '.join(trims_table.LINES)} vbn vline 0 delay_line",
         f"xcomb x0p x0n x1p x1n x2p x2n x3p x3n {tap_ports} yp yn vbn vcomb 0 combiner",
         "xgain yp yn sp sn vbn vcomb 0 gain",
         # a replica with drain and source both at ground gives a singular start, so its drain
@@ -305,12 +305,12 @@ def _vectors():
     return " ".join(f"v({node}p) v({node}n)" for node in NODES)
 
 
-def transient(corner_trims, taps, points, stop, name, limits=EDGE_STEPS):
+def transient(line, taps, points, stop, name, limits=EDGE_STEPS):
     """Time, x0 to x3 and the log of the line driven by the PWL points up to stop."""
     folder = ngspice.workdir(name)
     (folder / "wave.txt").unlink(missing_ok=True)
     source = pwl_source(points)
-    log = ngspice.run_stepped(lambda limit: deck(corner_trims, taps, source, "\n".join([
+    log = ngspice.run_stepped(lambda limit: deck(line, taps, source, "\n".join([
         ".options method=gear klu",
         f".tran {limit:g} {stop:g} 0 {limit:g}",
         ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])), limits, folder, name)
@@ -327,29 +327,26 @@ def prbs_delays(time, waves, count):
     return [crossing_delay(time, a, b, start, end) for a, b in ((x0, x1), (x1, x2), (x2, x3))]
 
 
-def run_prbs(corner_trims, taps, name="prbs"):
+def run_prbs(line, taps, name="prbs"):
     """Section delays for PRBS7 with LONG_RUN long-run levels at x0."""
     bits = prbs7()
     stop = SETTLE + len(bits) * UI + 4 * UI
-    time, waves, log = transient(corner_trims, taps, pwl_bits(bits, LONG_RUN), stop, name)
+    time, waves, log = transient(line, taps, pwl_bits(bits, LONG_RUN), stop, name)
     return prbs_delays(time, waves, len(bits)), log
 
 
-def run_levels(corner_trims, taps, name="levels"):
-    """Quasi-static transfer of each section, sorted by x0 level.
-
-    The levels alternate in sign, because a long one-sided sweep leaves a slow drift on vctl
-    (gate leakage of the triode devices) that skews one side of the curve.
-    """
+def run_levels(line, taps, name="levels"):
+    """Quasi-static transfer of each section, sorted by x0 level. The levels alternate in sign,
+    so that the slow offset loops see no net drive over the sweep."""
     levels = [mv * 1e-3 for mv in LEVELS_MV]
     stop = SETTLE + len(levels) * HOLD
-    time, waves, _ = transient(corner_trims, taps, pwl_levels(levels), stop, name, LEVEL_STEPS)
+    time, waves, _ = transient(line, taps, pwl_levels(levels), stop, name, LEVEL_STEPS)
     settled = [settled_levels(time, wave, len(levels)) for wave in waves]
     order = np.argsort(levels)
     return [values[order] for values in settled]
 
 
-def run_noise(corner_trims, taps, name="noise"):
+def run_noise(line, taps, name="noise"):
     """Integrated noise of the line itself at x1; the source resistors are made noiseless."""
     folder = ngspice.workdir(name)
     source = (f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}")
@@ -360,7 +357,7 @@ def run_noise(corner_trims, taps, name="noise"):
         "setplot noise2",
         "print onoise_total",
         ".endc"])
-    text = deck(corner_trims, taps, source, analysis)
+    text = deck(line, taps, source, analysis)
     text = text.replace(f"x0p {SOURCE_OHMS}", f"x0p {SOURCE_OHMS} noisy=0").replace(
         f"x0n {SOURCE_OHMS}", f"x0n {SOURCE_OHMS} noisy=0")
     log = ngspice.run(text, folder, name)
@@ -372,11 +369,11 @@ def run_noise(corner_trims, taps, name="noise"):
     return found["onoise_total"]
 
 
-def run_supply(corner_trims, taps, name="op"):
+def run_supply(line, taps, name="op"):
     folder = ngspice.workdir(name)
     source = f"Vsrc_p src_p 0 {CM}\nVsrc_n src_n 0 {CM}"
     analysis = ".control\nop\nlet supply = -i(Vline)\nprint supply\n.endc"
-    found = ngspice.measures(ngspice.run(deck(corner_trims, taps, source, analysis), folder, name))
+    found = ngspice.measures(ngspice.run(deck(line, taps, source, analysis), folder, name))
     if "supply" not in found:
         raise MeasureError("no supply current in the operating point log")
     return found["supply"]
@@ -499,16 +496,17 @@ def code_figures(time, waves, first, reads):
     return delays, held, gains
 
 
-def run_code(code, taps=CODE_SETS["strongest"], name=None):
-    """Section delays, latch hysteresis and probe gains with every section at one trim code."""
+def run_code(line, code, taps=CODE_SETS["strongest"], name=None):
+    """Section delays, latch hysteresis and probe gains with every section at one trim code and
+    the gain codes of line."""
     name = name or f"code{code}"
     bits = prbs7()[SWEEP_OFFSET:SWEEP_OFFSET + SWEEP_BITS]
     points, stop, reads = probe_points(bits, LONG_RUN, PROBE_MV * 1e-3)
-    time, waves, _ = transient((code, code, code), taps, points, stop, name)
+    time, waves, _ = transient(with_trim(line, code), taps, points, stop, name)
     return code_figures(time, waves, 0, reads)
 
 
-def run_prbs_code(code, taps=CODE_SETS["strongest"], name=None):
+def run_prbs_code(line, code, taps=CODE_SETS["strongest"], name=None):
     """run_prbs and run_code of one trim code on every section in one transient, the whole PRBS7
     followed by the latch probe. The code's delays are read over the bits that run_code sends,
     which agreed with run_code's own transient within 0.02 ps at tt. A PRBS7 that cannot be timed
@@ -516,7 +514,7 @@ def run_prbs_code(code, taps=CODE_SETS["strongest"], name=None):
     name = name or f"prbs_code{code}"
     bits = prbs7()
     points, stop, reads = probe_points(bits, LONG_RUN, PROBE_MV * 1e-3)
-    time, waves, _ = transient((code, code, code), taps, points, stop, name)
+    time, waves, _ = transient(with_trim(line, code), taps, points, stop, name)
     try:
         delays = prbs_delays(time, waves, len(bits))
     except MeasureError as error:
@@ -535,22 +533,159 @@ def timed_codes(committed):
     return sorted({0, 7, *committed})
 
 
-def sweep(trim_codes=range(8)):
+def sweep(line, trim_codes=range(8)):
     """Delay of each section at every trim code, the same code on all three, at both tap code sets."""
     for code in trim_codes:
         for label, taps in CODE_SETS.items():
-            delays, _ = run_prbs((code, code, code), taps, name=f"sweep{code}_{label}")
+            delays, _ = run_prbs(with_trim(line, code), taps, name=f"sweep{code}_{label}")
             print(f"trim {code} {label}: " + " ".join(f"{d * 1e12:.2f}" for d in delays), flush=True)
+
+
+# mismatch and gain codes: one operating point and one AC sweep a die, the 10 MHz point taken
+# as the section's DC gain, above the offset loops' corners and below the line's own poles
+
+GAIN_FREQUENCY = 10e6
+LOOP_SWEEP = "ac dec 10 1k 10meg"
+SECTION_INPUTS = ("xline_a1", "x1", "x2")
+MISMATCH_SEEDS = ffe.SEEDS
+GAIN_CODES = range(32)
+
+
+def highpass_corner(frequency, magnitude):
+    """Frequency at which magnitude falls to 1/sqrt(2) of its value at the top of the sweep,
+    interpolated on log scales, for a response that rises towards the top."""
+    frequency = _finite("frequency", frequency)
+    magnitude = _finite("magnitude", magnitude, frequency.size)
+    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0) or np.any(magnitude <= 0):
+        raise MeasureError("the sweep needs rising positive frequencies and positive magnitudes")
+    ratio = magnitude / magnitude[-1]
+    below = np.nonzero(ratio < 2 ** -0.5)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response stays within 3 dB down to {frequency[0]:g} Hz")
+    k = below[-1]
+    if k == frequency.size - 1:
+        raise MeasureError("the response is 3 dB down at the top of the sweep")
+    x = np.log(frequency[k:k + 2])
+    y = np.log(ratio[k:k + 2])
+    return float(np.exp(x[0] + (np.log(2 ** -0.5) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def spread_3sigma(values):
+    """Three times the rms of the values about zero."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
+        raise MeasureError("at least two finite values are needed for a spread")
+    return float(3 * np.sqrt(np.mean(array ** 2)))
+
+
+def _differences(node):
+    return f"v({node}p)-v({node}n)"
+
+
+def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",)):
+    """The bench's line and load at small signal, flattened with the mismatch of seed (none for
+    None) on every instance but those in matched."""
+    from benches import budget
+
+    source = f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}"
+    outputs = ("x1", "x2", "x3")
+    analysis = "\n".join([
+        ".control",
+        "op",
+        *[f"let offset{k} = {_differences(node)}" for k, node in enumerate(outputs, start=1)],
+        "print " + " ".join(f"offset{k}" for k in (1, 2, 3)),
+        LOOP_SWEEP,
+        *[f"let loop{k} = mag({_differences(node)})/mag({_differences(first)})"
+          for k, (first, node) in enumerate(zip(SECTION_INPUTS, outputs), start=1)],
+        *[f"let gain{k} = mag({_differences(node)})/mag({_differences(first)})"
+          for k, (first, node) in enumerate(zip(("x0", "x1", "x2"), outputs), start=1)],
+        "wrdata loop.txt " + " ".join(f"loop{k} gain{k}" for k in (1, 2, 3)),
+        ".endc"])
+    return budget.with_seed(deck(line, taps, source, analysis, title="delay line at small signal"), seed, matched)
+
+
+def run_die(line, seed, name, matched=("xbias",)):
+    """Offsets at x1 to x3, each section's gain at GAIN_FREQUENCY and its offset loop's corner."""
+    folder = ngspice.workdir(name)
+    (folder / "loop.txt").unlink(missing_ok=True)
+    log = ngspice.run(die_deck(line, seed, matched=matched), folder, name)
+    found = ngspice.measures(log)
+    missing = [f"offset{k}" for k in (1, 2, 3) if f"offset{k}" not in found]
+    if missing:
+        raise MeasureError(f"{name}: {', '.join(missing)} not printed")
+    frequency, columns = ngspice.wrdata(folder / "loop.txt", 6)
+    if abs(frequency[-1] - GAIN_FREQUENCY) > 1e-6 * GAIN_FREQUENCY:
+        raise MeasureError(f"{name}: the sweep ends at {frequency[-1]:g} Hz, not at {GAIN_FREQUENCY:g} Hz")
+    return {"offset": [found[f"offset{k}"] for k in (1, 2, 3)],
+            "gain": [float(columns[-1, 2 * k + 1]) for k in range(3)],
+            "corner": [highpass_corner(frequency, columns[:, 2 * k]) for k in range(3)]}
+
+
+def _die_line(label, seed, die):
+    return (f"{label} seed {seed}: gain " + " ".join(f"{g:.4f}" for g in die["gain"])
+            + ", offset mV " + " ".join(f"{v * 1e3:+.2f}" for v in die["offset"])
+            + ", loop corner kHz " + " ".join(f"{f * 1e-3:.1f}" for f in die["corner"]))
+
+
+def mismatch(line, seeds=MISMATCH_SEEDS):
+    """Every section's gain, offset and loop corner on each seed with the bias cell ideal, and
+    the figures over the seeds; then the gains again with the bias cell mismatched too, because
+    its reference sets the current of every stage."""
+    dies = {}
+    for seed in seeds:
+        dies[seed] = run_die(line, seed, f"seed{seed}")
+        print(_die_line("line", seed, dies[seed]), file=sys.stderr, flush=True)
+    biased = []
+    for seed in seeds:
+        die = run_die(line, seed, f"bias_seed{seed}", matched=())
+        biased += die["gain"]
+        print(_die_line("line and bias", seed, die), file=sys.stderr, flush=True)
+    gains = [g for die in dies.values() for g in die["gain"]]
+    corners = [f for die in dies.values() for f in die["corner"]]
+    figures = {"seeds": len(dies), "gain_min": worst(gains, "min"), "gain_max": worst(gains, "max"),
+               "loop_corner_min_khz": worst(corners, "min") * 1e-3, "loop_corner_max_khz": worst(corners, "max") * 1e-3}
+    spreads = []
+    for k in (1, 2, 3):
+        spread = spread_3sigma([die["offset"][k - 1] for die in dies.values()]) * 1e3
+        figures[f"offset_x{k}_3sigma_mv"] = spread
+        spreads.append(spread)
+    figures["offset_3sigma_mv"] = worst(spreads, "max")
+    figures["bias_gain_min"] = worst(biased, "min")
+    figures["bias_gain_max"] = worst(biased, "max")
+    return figures
+
+
+def gain_sweep(line, codes=GAIN_CODES):
+    """Each section's gain at every gain code on the die without mismatch, the same code on all
+    three, and the code that puts each section nearest one."""
+    table = []
+    for code in codes:
+        die = run_die({"trim": list(line["trim"]), "gain": [code] * 3}, None, f"gain{code}")
+        table.append(die["gain"])
+        print(f"gain code {code}: " + " ".join(f"{g:.4f}" for g in die["gain"])
+              + ", loop corner kHz " + " ".join(f"{f * 1e-3:.1f}" for f in die["corner"]), flush=True)
+    table = np.asarray(table)
+    nearest = [int(np.asarray(codes)[np.argmin(np.abs(table[:, k] - 1.0))]) for k in range(3)]
+    print("nearest one: " + " ".join(f"gain{k} = {code}" for k, code in enumerate(nearest, start=1)), flush=True)
+    return nearest
 
 
 def main(argv):
     corner = ngspice.corner()
+    line = line_codes(corner)
     if argv[1:] == ["sweep"]:
-        sweep()
+        sweep(line)
+        return 0
+    if argv[1:] == ["gains"]:
+        gain_sweep(line)
+        return 0
+    if argv[1:] == ["mismatch"]:
+        for name, value in mismatch(line).items():
+            print(f"{name} = {value:.6g}")
         return 0
     if argv[1:]:
-        raise SystemExit("usage: delay.py [sweep]")
-    codes = trims(corner)
+        raise SystemExit("usage: delay.py [sweep | gains | mismatch]")
+    codes = tuple(line["trim"])
     chosen = timed_codes(codes)
     figures, failures = {}, []
 
@@ -561,11 +696,11 @@ def main(argv):
     try:
         for label, taps in CODE_SETS.items():
             if label == "strongest" and shared is not None:
-                found, probed[shared] = run_prbs_code(shared, taps, name=f"prbs_{label}")
+                found, probed[shared] = run_prbs_code(line, shared, taps, name=f"prbs_{label}")
                 if isinstance(found, MeasureError):
                     raise found
             else:
-                found = run_prbs(codes, taps, name=f"prbs_{label}")[0]
+                found = run_prbs(line, taps, name=f"prbs_{label}")[0]
             delays[label] = [d * 1e12 for d in found]
             for k, delay in enumerate(delays[label], start=1):
                 figures[f"{label}_section{k}_ps"] = delay
@@ -578,7 +713,7 @@ def main(argv):
 
     # transfer, supply and noise
     strongest = CODE_SETS["strongest"]
-    levels = run_levels(codes, strongest)
+    levels = run_levels(line, strongest)
     ratios = []
     for k in (1, 2, 3):
         vin, vout = levels[k - 1], levels[k]
@@ -589,15 +724,15 @@ def main(argv):
         ratios.append(large / small)
     figures["large_signal_ratio"] = worst(ratios, "min")
     figures["compress_1db_mv"] = compress_1db(levels[0], levels[1]) * 1e3
-    noise = [run_noise(codes, taps, name=f"noise_{label}") for label, taps in CODE_SETS.items()]
+    noise = [run_noise(line, taps, name=f"noise_{label}") for label, taps in CODE_SETS.items()]
     figures["noise_x1_mv"] = worst(noise, "max") * 1e3
-    figures["supply_ma"] = run_supply(codes, strongest) * 1e3
+    figures["supply_ma"] = run_supply(line, strongest) * 1e3
 
     # committed codes and both ends with the latch probe, or every code; a code that every
     # section shares at the corner came with the strongest code's PRBS run
     table, stuck, probe = [], [], []
     for code in chosen:
-        delays, held, gains = probed[code] if code in probed else run_code(code)
+        delays, held, gains = probed[code] if code in probed else run_code(line, code)
         for k, (delay, value, gain) in enumerate(zip(delays, held, gains), start=1):
             if np.isfinite(delay):
                 figures[f"code{code}_section{k}_ps"] = delay * 1e12

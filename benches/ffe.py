@@ -4,15 +4,14 @@ import os
 import pathlib
 import re
 import sys
-import tomllib
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import ngspice  # noqa: E402
+from benches import trims as trims_table  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TRIMS = ROOT / "lane" / "trims.toml"
 
 TAPS = 4
 CODES = tuple(range(-15, 16))
@@ -478,35 +477,6 @@ def offset_spread(codes=OFFSET_CODES, seeds=SEEDS, loop=True, common_mode=X_COMM
 
 # the delay line and combiner
 
-def trim_codes(corner):
-    """The committed trims of the three delay sections at a corner."""
-    if not TRIMS.is_file():
-        raise BenchError(f"{TRIMS} is missing")
-    try:
-        table = tomllib.loads(TRIMS.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{TRIMS}: {error}") from error
-    entry = table.get(corner)
-    if not isinstance(entry, dict):
-        raise BenchError(f"{TRIMS} has no table for corner {corner}")
-    codes = []
-    for section in (1, 2, 3):
-        value = entry.get(f"trim{section}")
-        if not isinstance(value, int) or not 0 <= value <= 7:
-            raise BenchError(f"{TRIMS}: trim{section} at {corner} is not a code from 0 to 7")
-        codes.append(value)
-    return codes
-
-
-def trim_sources(trims):
-    lines = []
-    for section, code in zip((1, 2, 3), trims):
-        for index in range(3):
-            level = "{vdd}" if (code >> index) & 1 else "0"
-            lines.append(f"Vtrim{section}_{index} trim{section}_{index} 0 {level}")
-    return "\n".join(lines) + "\n"
-
-
 def trim_alters(trims, vdd):
     lines = []
     for section, code in zip((1, 2, 3), trims):
@@ -520,7 +490,11 @@ def boost_figures(folder=None):
     strongest code with every trim one step each way."""
     vdd = read_vdd()
     folder = folder or ngspice.workdir("boost")
-    trims = trim_codes(ngspice.corner())
+    try:
+        section = trims_table.load(ngspice.corner())
+    except trims_table.TrimError as error:
+        raise BenchError(str(error)) from error
+    trims = section["trim"]
     runs = [("strongest", STRONGEST, trims), ("flattest", FLATTEST, trims)]
     for name, step in (("down", -1), ("up", 1)):
         moved = [code + step for code in trims]
@@ -529,18 +503,18 @@ def boost_figures(folder=None):
         else:
             print(f"boost_trim_{name}_db is not measured: the trims {trims} have no step {name}",
                   file=sys.stderr)
-    trim_pins = " ".join(f"trim{section}_{index}" for section in (1, 2, 3) for index in range(3))
     deck = ["* delay line, combiner and gain stage\n", ngspice.header(), ngspice.cells(),
             ngspice.levels("delay_line", "combiner"), BIAS, sources([0]), tap_sources(STRONGEST),
-            trim_sources(trims), "Vsupply_delay vdd_delay 0 {vdd}\n",
-            f"xdelay x0p x0n x1p x1n x2p x2n x3p x3n {trim_pins} vbn vdd_delay 0 delay_line\n",
+            trims_table.sources(trims, section["gain"]) + "\n", "Vsupply_delay vdd_delay 0 {vdd}\n",
+            f"xdelay x0p x0n x1p x1n x2p x2n x3p x3n {' '.join(trims_table.LINES)} vbn vdd_delay 0 delay_line\n",
             combiner_instance(), loads(), ".control\n"]
     for label, codes, setting in runs:
         deck.append(trim_alters(setting, vdd) + ac_block(label, codes, vdd, BOOST_SWEEP))
     deck.append(".endc\n.end\n")
     log = simulate("".join(deck), folder, "boost")
     split_ops(log, len(runs))
-    figures = {"trim1": trims[0], "trim2": trims[1], "trim3": trims[2]}
+    figures = {**{f"trim{index}": code for index, code in zip(trims_table.SECTIONS, trims)},
+               **{f"gain{index}": code for index, code in zip(trims_table.SECTIONS, section["gain"])}}
     for label, _, _ in runs:
         frequency, hy, _ = read_ac(folder / f"{label}.txt")
         name = {"strongest": "boost_db", "flattest": "flat_boost_db"}.get(label, f"boost_{label[10:]}_db")

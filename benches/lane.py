@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ffe, logic, margin, measure, ngspice  # noqa: E402
+from benches import trims as trims_table  # noqa: E402
 from benches import cmp as comparators  # noqa: E402
 from benches import pi as interpolator  # noqa: E402
 from model import cdr, picode, prbs  # noqa: E402
@@ -84,7 +85,7 @@ PLOT_LIMIT = 80_000
 
 TAPS = 4
 TAP_LINES = [f"tap{tap}_{bit}" for tap in range(TAPS) for bit in range(5)]
-TRIM_LINES = [f"trim{section}_{bit}" for section in range(1, 4) for bit in range(3)]
+SECTION_LINES = trims_table.LINES
 PI_LINES = [f"{side}_{kind}{index}" for side in ("pid", "pie")
             for kind, count in (("therm", 16), ("quad", 4)) for index in range(count)]
 OUTPUTS = [f"d{index}" for index in range(8)] + [f"e{index}" for index in range(8)] + ["clk2g"]
@@ -302,14 +303,12 @@ def tap_lines(codes):
     return lines
 
 
-def trim_lines(trims):
-    lines = {}
-    for section, code in enumerate(trims, start=1):
-        if not 0 <= code <= 7:
-            raise BenchError(f"trim {section} code {code} is outside 0 to 7")
-        for bit in range(3):
-            lines[f"trim{section}_{bit}"] = (code >> bit) & 1
-    return lines
+def section_lines(codes):
+    """Levels of the delay line's trim and gain lines for codes as trims.load gives them."""
+    try:
+        return trims_table.lines(codes["trim"], codes["gain"])
+    except (trims_table.TrimError, KeyError, TypeError) as error:
+        raise BenchError(f"section codes {codes!r}: {error}") from error
 
 
 def interpolator_lines(data_code, edge_code):
@@ -321,34 +320,27 @@ def interpolator_lines(data_code, edge_code):
     return lines
 
 
-def trims(corner, path=ROOT / "lane" / "trims.toml"):
-    """The corner's three section trim codes."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
+def section_codes(corner, path=None):
+    """The corner's committed delay trims and gain codes."""
     try:
-        entry = tomllib.loads(path.read_text())[corner]
-        codes = [entry[f"trim{section}"] for section in range(1, 4)]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BenchError(f"{path}: no three trim codes for corner {corner} ({error})") from error
-    if not all(isinstance(code, int) and 0 <= code <= 7 for code in codes):
-        raise BenchError(f"{path}: the trim codes of corner {corner} are not all 0 to 7")
-    return codes
+        return trims_table.load(corner, path)
+    except trims_table.TrimError as error:
+        raise BenchError(str(error)) from error
 
 
 # block measurements
 
-def front_end(codes, trim_codes, vdd, ac=False, levels=(1, 0)):
+def front_end(codes, section, vdd, ac=False, levels=(1, 0)):
     """Transmitter, channel and the lane's data path up to four slicers, with the comparators on x0 to
     x3 and s (strobe held low, DAC at the reset modulus)."""
-    lines = {**tap_lines(codes), **trim_lines(trim_codes),
+    lines = {**tap_lines(codes), **section_lines(section),
              **{line: (logic.RESET_MODULUS >> bit) & 1 for bit, line in enumerate(MOD_LINES)}}
     return (transmitter_deck(levels, LAUNCH, ac) + bias_deck()
             + f"vdd vdd 0 {vdd}\n" + controls(lines, vdd)
             + "xterm padp padn inp inn vcm_in 0 rx_term\n"
             + "xbias ibias vbn vcm_in vdd 0 bias\n"
             + "xinbuf inp inn x0p x0n vbn vdd 0 inbuf\n"
-            + "xdelay x0p x0n x1p x1n x2p x2n x3p x3n " + " ".join(TRIM_LINES) + " vbn vdd 0 delay_line\n"
+            + "xdelay x0p x0n x1p x1n x2p x2n x3p x3n " + " ".join(SECTION_LINES) + " vbn vdd 0 delay_line\n"
             + "xcombiner x0p x0n x1p x1n x2p x2n x3p x3n " + " ".join(TAP_LINES) + " yp yn vbn vdd 0 combiner\n"
             + "xgain yp yn sp sn vbn vdd 0 gain\n"
             + "".join(f"xslicer{index} sp sn {'vdd' if index % 2 else '0'} slicer{index}p slicer{index}n vdd 0 slicer\n"
@@ -364,13 +356,13 @@ def single_tap(tap):
     return [15 if index == tap else 0 for index in range(TAPS)]
 
 
-def measure_frequency_responses(trim_codes, vdd):
+def measure_frequency_responses(section, vdd):
     """AC responses from the transmitter's open-circuit differential voltage to y and s, with
     each tap alone at full code."""
     folder = ngspice.workdir("pulse_ac")
     deck = ["* lane front end, frequency responses\n", library(
         {"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"}),
-        front_end(single_tap(0), trim_codes, vdd, ac=True),
+        front_end(single_tap(0), section, vdd, ac=True),
         ".control\nop\nlet s_common = (v(sp) + v(sn)) / 2\nprint s_common\n"]
     for tap in range(TAPS):
         deck.append(set_controls(tap_lines(single_tap(tap)), vdd))
@@ -402,9 +394,9 @@ def measure_weights():
     return Weights(table / full)
 
 
-def measure_pulses(trim_codes, vdd):
+def measure_pulses(section, vdd):
     """Each tap's pulse at y and s: transient up to the splice, the AC response's tail after it."""
-    responses, common_mode = measure_frequency_responses(trim_codes, vdd)
+    responses, common_mode = measure_frequency_responses(section, vdd)
     grid = GRID * np.arange(int(round(PULSE_UI * UI / GRID)))
     coarse = np.arange(0, PULSE_UI * UI, UI / 4)
     tails = {"y": [], "s": []}
@@ -422,7 +414,7 @@ def measure_pulses(trim_codes, vdd):
 
     # one process per tap, side by side, because a second tran in one ngspice session fails at its stop time
     def one(tap):
-        body = "* lane front end, one-bit pulse of one tap\n" + include + front_end(single_tap(tap), trim_codes, vdd)
+        body = "* lane front end, one-bit pulse of one tap\n" + include + front_end(single_tap(tap), section, vdd)
         transient(lambda tran: body + KLU + ".control\n" + tran + "let py = v(yp) - v(yn)\n"
                   + f"let ps = v(sp) - v(sn)\nwrdata tran_{tap}.txt py ps\n.endc\n.end\n",
                   stop, folder, f"tran_{tap}", PULSE_STEPS)
@@ -549,7 +541,7 @@ def shifted(phases, offsets):
 def measure_blocks(corner, vdd):
     """Everything the model takes from the corner: pulses at y and s, tap weights, and the
     sampling instant of every slicer at every interpolator code in the lane's own load."""
-    trim_codes = trims(corner)
+    section = section_codes(corner)
 
     # the pulses, the tap weights, the clock chain and the comparator lags run side by side
     def clock_chain():
@@ -557,7 +549,7 @@ def measure_blocks(corner, vdd):
         return (phases, *clock_offsets(phases, vdd))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        started = {"pulses": pool.submit(measure_pulses, trim_codes, vdd), "weights": pool.submit(measure_weights),
+        started = {"pulses": pool.submit(measure_pulses, section, vdd), "weights": pool.submit(measure_weights),
                    "clocks": pool.submit(clock_chain), "lags": pool.submit(margin.comparator_lags, vdd)}
         done = {name: future.result() for name, future in started.items()}
     pulses, facts = done["pulses"]
@@ -568,7 +560,7 @@ def measure_blocks(corner, vdd):
                          f"around {facts['splice_ui']:.0f} UI")
     aperture = slicer_aperture(vdd, clock_wave, facts["s_common"])
     phases = shifted(phases, {name: offset + aperture for name, offset in offsets.items()})
-    return {"trims": trim_codes, "pulses": pulses, "weights": weights, "phases": phases, "facts": facts,
+    return {"trims": section["trim"], "gains": section["gain"], "pulses": pulses, "weights": weights, "phases": phases, "facts": facts,
             "offsets": offsets, "aperture": aperture, "lags": lags}
 
 
@@ -678,14 +670,14 @@ LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v(
               "v(xlane.eck_p)", "v(xlane.eck_n)"]
 
 
-def lane_deck(chosen, trim_codes, vdd, bits, stop, folder):
+def lane_deck(chosen, section, vdd, bits, stop, folder):
     """The whole lane with its bench, up to the analysis."""
-    lines = {**tap_lines(chosen["taps"]), **trim_lines(trim_codes),
+    lines = {**tap_lines(chosen["taps"]), **section_lines(section),
              **interpolator_lines(chosen["data_code"], chosen["edge_code"]),
              **{line: (logic.RESET_MODULUS >> bit) & 1 for bit, line in enumerate(MOD_LINES)}}
     # ngspice reads a node of an instance line past its hundredth as a parameter when it bears a
     # parameter's name, so the lane's supply must not be called vdd there
-    ports = ["padp", "padn", "ibias", "cki_p", "cki_n", "ckq_p", "ckq_n", *TAP_LINES, *TRIM_LINES, *PI_LINES,
+    ports = ["padp", "padn", "ibias", "cki_p", "cki_n", "ckq_p", "ckq_n", *TAP_LINES, *SECTION_LINES, *PI_LINES,
              *MOD_LINES, *OUTPUTS, *CMA_OUTPUTS, "vdd_lane", "0"]
     # the divider that times the comparator samples hangs on c and cb, and without a level on them
     # ngspice finds no operating point
@@ -697,11 +689,11 @@ def lane_deck(chosen, trim_codes, vdd, bits, stop, folder):
             + "xlane " + " ".join(ports) + " rx_lane\n")
 
 
-def run_lane(chosen, trim_codes, vdd, latency):
+def run_lane(chosen, section, vdd, latency):
     bits = lane_bits()
     stop = LAUNCH + (SETTLE_BITS + CHECKED_BITS) * UI + latency + 28 * UI
     folder = ngspice.workdir("lane")
-    body = lane_deck(chosen, trim_codes, vdd, bits, stop, folder)
+    body = lane_deck(chosen, section, vdd, bits, stop, folder)
     transient(lambda tran: body + KLU + ".control\nsave " + " ".join(LANE_SAVED) + "\n" + tran
               + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane", LANE_STEPS)
     time, columns = ngspice.wrdata(folder / "lane.txt", len(LANE_SAVED))
@@ -823,10 +815,11 @@ def main():
     vdd = supply()
     # the model's noise, offset, power-up and clock runs go on beside the block measurements
     with concurrent.futures.ProcessPoolExecutor(max_workers=BUDGET_WORKERS) as pool:
-        started_budget = margin.start_budget(trims(corner), vdd, pool) if arguments.mode == "model" else None
+        started_budget = margin.start_budget(section_codes(corner), vdd, pool) if arguments.mode == "model" else None
         blocks = measure_blocks(corner, vdd)
         budget = None if started_budget is None else margin.collect_budget(started_budget)
-    trim_codes, pulses, weights, phases = blocks["trims"], blocks["pulses"], blocks["weights"], blocks["phases"]
+    section = {"trim": blocks["trims"], "gain": blocks["gains"]}
+    pulses, weights, phases = blocks["pulses"], blocks["weights"], blocks["phases"]
     facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
     note(f"blocks measured in {clock.time() - started:.0f} s")
 
@@ -889,7 +882,7 @@ def main():
         note(f"model bench done in {clock.time() - started:.0f} s")
         return 0
 
-    bits, time, columns = run_lane(chosen, trim_codes, vdd, latency)
+    bits, time, columns = run_lane(chosen, section, vdd, latency)
     result, votes, energy, sampled = evaluate_lane(bits, time, columns, vdd, aperture)
     wave = columns[:, 0] - columns[:, 1]
     checked = bits[SETTLE_BITS:SETTLE_BITS + CHECKED_BITS]

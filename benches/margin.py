@@ -198,7 +198,7 @@ def report(blocks, results, found, vdd, folder, plots=None, source=""):
     from benches import budget
 
     chosen = results["prbs_0ppm"]
-    found["noise"] = budget.noise(blocks["trims"], chosen["taps"], vdd)
+    found["noise"] = budget.noise({"trim": blocks["trims"], "gain": blocks["gains"]}, chosen["taps"], vdd)
     clock_rj = found["clock_rj"]
     stats = stat.Budget(noise=float(found["noise"]["total"]), offset=found["offset"], clock_rj=clock_rj)
     margins = [case_margin(blocks, result, stats) for result in results.values() if result["passed"]]

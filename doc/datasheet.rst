@@ -61,6 +61,9 @@ Ports
    * - trim1_0 to trim3_2
      - in
      - delay section trims, 3 bits each
+   * - gain1_0 to gain3_4
+     - in
+     - delay section gain codes, 5 bits each, set per corner with the trims
    * - pid_therm0 to pid_therm15, pid_quad0 to pid_quad3
      - in
      - data interpolator thermometer and one-hot quadrant
@@ -151,7 +154,7 @@ The logic (module lane_logic) runs on the recovered clk2g and on clk500, its qua
    * - rx_data[31:0]
      - out
      - recovered word, bit 0 earliest
-   * - tap0 to tap3, trim1 to trim3, pid_*, pie_*, mod
+   * - tap0 to tap3, trim1 to trim3, gain1 to gain3, pid_*, pie_*, mod
      - out
      - the lane's control lines, from one flop bank on clk500
    * - locked, failed, cause[2:0]

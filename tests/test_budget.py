@@ -312,7 +312,7 @@ def test_last_settled_fails_on_bad_input():
 # deck pieces
 
 def test_idle_front_end_replaces_the_line_and_bias():
-    text = budget.idle_front_end([3, 3, 3], [12, -8, 0, 0], 0.7, "pwl(0 0 1n 0 1.1n 50u)")
+    text = budget.idle_front_end({"trim": [3, 3, 3], "gain": [15, 15, 15]}, [12, -8, 0, 0], 0.7, "pwl(0 0 1n 0 1.1n 50u)")
     assert "xchannel" not in text
     assert "vtxp txp 0 dc 0\n" in text and "vtxn txn 0 dc 0\n" in text
     assert "ibias 0 ibias pwl(0 0 1n 0 1.1n 50u)\n" in text
@@ -320,7 +320,7 @@ def test_idle_front_end_replaces_the_line_and_bias():
 
 
 def test_without_modulus_drops_the_comparators_on_s():
-    text = budget.idle_front_end([3, 3, 3], [12, -8, 0, 0], 0.7, "50u")
+    text = budget.idle_front_end({"trim": [3, 3, 3], "gain": [15, 15, 15]}, [12, -8, 0, 0], 0.7, "50u")
     kept = budget.without_modulus(text)
     assert "mod_dac" not in kept and "cmp_mod" not in kept and "refp" not in kept
     assert "xslicer0 " in kept and "cmp_sign" in kept

@@ -397,7 +397,7 @@ def test_offset_deck_mismatches_every_device_of_every_copy(tmp_path, monkeypatch
 
 
 def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff_files):
-    deck = lane.lane_deck({"taps": [12, 0, 0, 0], "data_code": 0, "edge_code": 16}, [3, 3, 3], 0.7,
+    deck = lane.lane_deck({"taps": [12, 0, 0, 0], "data_code": 0, "edge_code": 16}, {"trim": [3, 3, 3], "gain": [15, 15, 15]}, 0.7,
                           lane.lane_bits(), 25e-9, tmp_path)
     assert str(ROOT / "build" / "lane" / "comparators.sp") in deck
     assert re.search(r"(?m)^\.ic v\(xlane\.c\)=0\.7 v\(xlane\.cb\)=0$", deck)

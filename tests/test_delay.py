@@ -179,25 +179,13 @@ def test_settled_levels_read_the_end_of_each_hold():
 
 # files
 
-def test_trims_are_read_per_corner():
-    assert delay.trims("tt", CASES / "delay_trims_good.toml") == (3, 4, 5)
-
-
-@pytest.mark.parametrize("case", ["delay_trims_garbled.toml", "delay_trims_out_of_range.toml",
-                                  "delay_trims_missing_section.toml"])
-def test_bad_trim_tables_fail(case):
-    with pytest.raises((delay.MeasureError, ValueError)):
-        delay.trims("tt", CASES / case)
-
-
-def test_missing_corner_fails():
+def test_line_codes_fail_as_a_measurement_error():
     with pytest.raises(delay.MeasureError):
-        delay.trims("ff", CASES / "delay_trims_good.toml")
+        delay.line_codes("tt", CASES / "trims_gain_missing.toml")
 
 
-def test_committed_trims_cover_typical():
-    codes = delay.trims("tt")
-    assert len(codes) == 3
+def test_with_trim_keeps_the_gain_codes():
+    assert delay.with_trim({"trim": [3, 4, 5], "gain": [1, 2, 3]}, 6) == {"trim": [6, 6, 6], "gain": [1, 2, 3]}
 
 
 @pytest.mark.parametrize("case", ["delay_wave_garbled.txt", "delay_wave_short_row.txt", "delay_wave_missing.txt"])
@@ -361,15 +349,15 @@ def fake_runs(monkeypatch, held, every=True):
         monkeypatch.setenv("DELAY_CODES", "every")
     else:
         monkeypatch.delenv("DELAY_CODES", raising=False)
-    monkeypatch.setattr(delay, "trims", lambda corner: (3, 3, 3))
+    monkeypatch.setattr(delay, "line_codes", lambda corner: {"trim": [3, 3, 3], "gain": [15, 15, 15]})
     monkeypatch.setattr(delay, "run_prbs", lambda codes, taps, name="": ([62e-12, 63e-12, 61e-12], ""))
     monkeypatch.setattr(delay, "run_levels", lambda codes, taps, name="": [levels, curve, curve, curve])
     monkeypatch.setattr(delay, "run_noise", lambda codes, taps, name="": 1.5e-3)
     monkeypatch.setattr(delay, "run_supply", lambda codes, taps, name="": 9e-3)
-    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         [(50 + 4 * code) * 1e-12] * 3, held(code), [0.99, 1.0 + code / 100, 0.98]))
-    monkeypatch.setattr(delay, "run_prbs_code", lambda code, taps=None, name=None: (
-        [62e-12, 63e-12, 61e-12], delay.run_code(code)))
+    monkeypatch.setattr(delay, "run_prbs_code", lambda line, code, taps=None, name=None: (
+        [62e-12, 63e-12, 61e-12], delay.run_code(line, code)))
 
 
 def test_bench_passes_without_a_latch(monkeypatch, capsys):
@@ -384,9 +372,9 @@ def test_bench_passes_without_a_latch(monkeypatch, capsys):
 def test_ci_runs_the_committed_codes_and_both_ends(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.001, -0.001], every=False)
     run, together = [], []
-    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         run.append(code) or [(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
-    monkeypatch.setattr(delay, "run_prbs_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_prbs_code", lambda line, code, taps=None, name=None: (
         together.append((code, taps)) or [62e-12, 63e-12, 61e-12],
         ([(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0])))
     assert delay.main(["delay.py"]) == 0
@@ -398,16 +386,16 @@ def test_ci_runs_the_committed_codes_and_both_ends(monkeypatch, capsys):
 
 def test_unequal_committed_codes_each_get_their_own_run(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0], every=False)
-    monkeypatch.setattr(delay, "trims", lambda corner: (5, 2, 7))
+    monkeypatch.setattr(delay, "line_codes", lambda corner: {"trim": [5, 2, 7], "gain": [15, 15, 15]})
     run, prbs = [], []
-    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         run.append(code) or [(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
     monkeypatch.setattr(delay, "run_prbs", lambda codes, taps, name="": (
         prbs.append((codes, taps)) or [62e-12, 63e-12, 61e-12], ""))
     monkeypatch.setattr(delay, "run_prbs_code", None)
     assert delay.main(["delay.py"]) == 0
     assert run == [0, 2, 5, 7]
-    assert prbs == [((5, 2, 7), taps) for taps in delay.CODE_SETS.values()]
+    assert prbs == [({"trim": [5, 2, 7], "gain": [15, 15, 15]}, taps) for taps in delay.CODE_SETS.values()]
 
 
 def test_ci_codes_catch_a_latch_at_an_end(monkeypatch, capsys):
@@ -440,7 +428,7 @@ def test_bench_fails_on_a_latched_stage(monkeypatch, capsys):
 
 def test_bench_fails_on_a_stage_that_stops_following(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
-    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         [62e-12, float("nan") if code == 6 else 62e-12, 62e-12], [0.0, 0.0, 0.0],
         [1.0, 0.02 if code == 6 else 1.0, float("nan") if code == 6 else 1.0]))
     assert delay.main(["delay.py"]) == 1
@@ -449,7 +437,7 @@ def test_bench_fails_on_a_stage_that_stops_following(monkeypatch, capsys):
 
 def test_long_codes_without_a_delay_are_not_a_latch(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
-    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         [(50 + 4 * code) * 1e-12, (50 + 4 * code) * 1e-12, float("nan") if code >= 5 else (50 + 4 * code) * 1e-12],
         [0.0, 0.0, 0.0], [0.99, 0.99, 0.99]))
     assert delay.main(["delay.py"]) == 0
@@ -502,7 +490,7 @@ def test_crossed_summary_without_code_delays_is_missing(tmp_path, monkeypatch):
 
 def test_bench_fails_when_no_code_reaches_the_window(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
-    monkeypatch.setattr(delay, "run_code", lambda code, taps=None, name=None: (
+    monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         [(30 + code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))
     assert delay.main(["delay.py"]) == 1
     captured = capsys.readouterr()
@@ -513,8 +501,8 @@ def test_bench_fails_when_no_code_reaches_the_window(monkeypatch, capsys):
 def test_untimed_committed_codes_fail_after_the_sweep(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
 
-    def slow(code, taps=None, name=None):
-        return delay.MeasureError("only 3 of 40 input crossings found an output crossing"), delay.run_code(code)
+    def slow(line, code, taps=None, name=None):
+        return delay.MeasureError("only 3 of 40 input crossings found an output crossing"), delay.run_code(line, code)
 
     monkeypatch.setattr(delay, "run_prbs_code", slow)
     assert delay.main(["delay.py"]) == 1
@@ -604,3 +592,77 @@ def test_levels_take_their_own_step_limits(monkeypatch, tmp_path):
     calls = fake_transient(monkeypatch, tmp_path, ["timestep too small", 2e-9])
     delay.transient((3, 3, 3), (15, -12, 0, 0), [(0, 0)], 2e-9, "levels", delay.LEVEL_STEPS)
     assert ".tran 5e-12 2e-09 0 5e-12" in calls[0] and ".tran 2e-12 2e-09 0 2e-12" in calls[1]
+
+
+# mismatch bench
+
+def test_highpass_corner_of_a_first_order_response():
+    frequency = np.logspace(3, 7, 41)
+    for corner in (60e3, 120e3):
+        magnitude = 1.02 * frequency / np.sqrt(frequency ** 2 + corner ** 2)
+        assert delay.highpass_corner(frequency, magnitude) == pytest.approx(corner, rel=0.02)
+
+
+def test_highpass_corner_fails_outside_the_sweep_and_on_garbled_input():
+    frequency = np.logspace(3, 7, 41)
+    with pytest.raises(delay.MeasureError):
+        delay.highpass_corner(frequency, frequency / np.sqrt(frequency ** 2 + 100.0 ** 2))
+    with pytest.raises(delay.MeasureError):
+        delay.highpass_corner(frequency, np.ones(40))
+    with pytest.raises(delay.MeasureError):
+        delay.highpass_corner(frequency[::-1], np.ones(41))
+    with pytest.raises(delay.MeasureError):
+        delay.highpass_corner(frequency, np.full(41, np.nan))
+
+
+def test_spread_is_three_times_the_rms_about_zero():
+    assert delay.spread_3sigma([0.004, -0.004]) == pytest.approx(0.012)
+    assert delay.spread_3sigma([0.002, 0.002, 0.002, 0.002]) == pytest.approx(0.006)
+    with pytest.raises(delay.MeasureError):
+        delay.spread_3sigma([0.001])
+    with pytest.raises(delay.MeasureError):
+        delay.spread_3sigma([0.001, float("nan")])
+
+
+def fake_dies(monkeypatch, table):
+    def run_die(line, seed, name, matched=("xbias",)):
+        gain, offset, corner = table[(seed, bool(matched))]
+        return {"gain": gain, "offset": offset, "corner": corner}
+    monkeypatch.setattr(delay, "run_die", run_die)
+
+
+def test_mismatch_picks_the_worst_section_and_seed_in_both_orders(monkeypatch):
+    for first, second in (((0.93, 1.0, 1.02), (1.0, 1.08, 0.99)), ((1.0, 1.08, 0.99), (0.93, 1.0, 1.02))):
+        fake_dies(monkeypatch, {
+            (1, True): (list(first), [0.002, -0.001, 0.004], [60e3, 70e3, 80e3]),
+            (2, True): (list(second), [-0.002, 0.001, -0.004], [55e3, 90e3, 65e3]),
+            (1, False): ([0.8, 1.0, 1.0], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3]),
+            (2, False): ([1.0, 1.0, 1.2], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3])})
+        figures = delay.mismatch({"trim": [3, 3, 3], "gain": [15, 15, 15]}, seeds=(1, 2))
+        assert figures["gain_min"] == pytest.approx(0.93) and figures["gain_max"] == pytest.approx(1.08)
+        assert figures["loop_corner_min_khz"] == pytest.approx(55) and figures["loop_corner_max_khz"] == pytest.approx(90)
+        assert figures["offset_x1_3sigma_mv"] == pytest.approx(6) and figures["offset_x3_3sigma_mv"] == pytest.approx(12)
+        assert figures["offset_3sigma_mv"] == pytest.approx(12)
+        assert figures["bias_gain_min"] == pytest.approx(0.8) and figures["bias_gain_max"] == pytest.approx(1.2)
+        assert figures["seeds"] == 2
+
+
+def test_die_deck_draws_no_mismatch_on_the_bias_cell(monkeypatch, tmp_path):
+    monkeypatch.setattr(delay, "deck", lambda line, taps, source, analysis, title="": "\n".join([
+        "* die", "xbias ibias vbn vcm_in vdd 0 bias", "xgain yp yn sp sn vbn vcomb 0 gain", analysis]))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text(
+        ".subckt bias ibias vbn vcm_in vdd vss\nNref ibias ibias vss vss nmos_lvt nfin=5\n.ends\n"
+        ".subckt gain inp inn outp outn vbn vdd vss\nN1 outp inp vss vss nmos_lvt nfin=8\n.ends\n")
+    from benches import budget
+    monkeypatch.setattr(budget.ngspice, "ROOT", tmp_path)
+    (tmp_path / "build" / "lane").mkdir(parents=True)
+    for name in ("delay_line", "combiner"):
+        (tmp_path / "build" / "lane" / f"{name}.sp").write_text("")
+    text = delay.die_deck({"trim": [3, 3, 3], "gain": [15, 15, 15]}, 4)
+    bias = [line for line in text.splitlines() if line.startswith("Nxbias")]
+    gain = [line for line in text.splitlines() if line.startswith("Nxgain")]
+    assert bias and "delvtrand" not in bias[0]
+    assert gain and "delvtrand" in gain[0]
+    text = delay.die_deck({"trim": [3, 3, 3], "gain": [15, 15, 15]}, 4, matched=())
+    assert "delvtrand" in [line for line in text.splitlines() if line.startswith("Nxbias")][0]

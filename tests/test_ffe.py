@@ -226,21 +226,6 @@ def test_tap_sources_follow_the_bits():
     assert len(lines) == 20
 
 
-def test_trim_codes(monkeypatch):
-    monkeypatch.setattr(ffe, "TRIMS", CASES / "ffe_trims.toml")
-    assert ffe.trim_codes("tt") == [3, 4, 2]
-    with pytest.raises(ffe.BenchError):
-        ffe.trim_codes("ss")
-
-
-@pytest.mark.parametrize("name", ["ffe_trims_out_of_range.toml", "ffe_trims_missing.toml",
-                                  "ffe_trims_garbled.toml", "ffe_trims_not_there.toml"])
-def test_trim_codes_reject_bad_tables(monkeypatch, name):
-    monkeypatch.setattr(ffe, "TRIMS", CASES / name)
-    with pytest.raises(ffe.BenchError):
-        ffe.trim_codes("tt")
-
-
 # flattening and mismatch
 
 LIBRARY = """.subckt pair inp inn outp outn tail vss

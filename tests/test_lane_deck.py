@@ -16,7 +16,7 @@ CHOSEN = {"taps": [12, -5, 2, 0], "data_code": 40, "edge_code": 56}
 @pytest.fixture
 def deck(tmp_path, signoff_files):
     bits = lane.lane_bits()
-    return lane.lane_deck(CHOSEN, [3, 3, 3], 0.7, bits, 25e-9, tmp_path)
+    return lane.lane_deck(CHOSEN, {"trim": [3, 3, 3], "gain": [15, 15, 15]}, 0.7, bits, 25e-9, tmp_path)
 
 
 def included(text):
@@ -69,7 +69,7 @@ def test_every_leaf_of_the_lane_is_a_cell_of_the_configuration(deck):
 
 
 def test_lane_deck_drives_every_control_line_through_an_inverter(deck):
-    for name in lane.TAP_LINES + lane.TRIM_LINES + lane.PI_LINES + lane.MOD_LINES:
+    for name in lane.TAP_LINES + lane.SECTION_LINES + lane.PI_LINES + lane.MOD_LINES:
         assert re.search(rf"(?m)^xdrv_{name} 0 vddc in_{name} {name} {lane.INVERTER}$", deck)
     for name in lane.OUTPUTS + lane.CMA_OUTPUTS:
         assert re.search(rf"(?m)^xload_{name} 0 vddc {name} ", deck)
@@ -181,18 +181,19 @@ def test_samples_alternate_data_and_edge_half_a_ui_apart():
     assert np.diff(data) == pytest.approx(np.full(data.size - 1, lane.UI), abs=1e-18)
 
 
-# trims
+# section codes
 
-def test_trims_of_a_corner_in_order():
-    assert lane.trims("tt", CASES / "lane_trims_short.toml") == [3, 4, 2]
-
-
-@pytest.mark.parametrize("name, corner", [("lane_trims_short.toml", "ss"), ("lane_trims_short.toml", "ff"),
-                                          ("lane_trims_out_of_range.toml", "tt"), ("lane_trims_garbled.toml", "tt"),
-                                          ("lane_trims_absent.toml", "tt")])
-def test_trims_that_are_short_out_of_range_garbled_or_missing_fail(name, corner):
+def test_section_codes_fail_as_a_bench_error():
+    assert lane.section_codes("tt", CASES / "trims_good.toml") == {"trim": [3, 4, 5], "gain": [0, 17, 31]}
     with pytest.raises(lane.BenchError):
-        lane.trims(corner, CASES / name)
+        lane.section_codes("tt", CASES / "trims_gain_out_of_range.toml")
+
+
+def test_section_lines_refuse_a_short_set():
+    with pytest.raises(lane.BenchError):
+        lane.section_lines({"trim": [3, 3], "gain": [15, 15, 15]})
+    with pytest.raises(lane.BenchError):
+        lane.section_lines([3, 3, 3])
 
 
 # codes and edge timing

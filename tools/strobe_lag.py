@@ -21,12 +21,12 @@ def main():
     if not arguments.blocks.is_file():
         print(f"{arguments.blocks} is missing; run the model bench at tt first", file=sys.stderr)
         return 1
-    pulses, weights, phases, trims = logic.load_blocks(arguments.blocks)
+    pulses, weights, phases, trims, gains = logic.load_blocks(arguments.blocks)
     failed = 0
     print("comparators lag (ps) | ended | taps | lock (us)")
     for lagged in ("strobe_lag", "sign_lag"):
         for lag in LAGS_PS:
-            blocks = {"pulses": {"s": pulses}, "weights": weights, "phases": phases, "trims": trims,
+            blocks = {"pulses": {"s": pulses}, "weights": weights, "phases": phases, "trims": trims, "gains": gains,
                       "lags": {lagged: lag * 1e-12}}
             folder = arguments.out / f"{lagged}_{lag:g}ps"
             result = logic.run_cases(blocks, [logic.zero_ppm_case()], folder)[0]

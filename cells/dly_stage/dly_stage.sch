@@ -9,8 +9,8 @@ C {ipin.sym} -600 -400 0 0 {name=p2 lab=inn}
 C {opin.sym} -600 -360 0 0 {name=p3 lab=outp}
 C {opin.sym} -600 -320 0 0 {name=p4 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=trim[0..2]}
-C {ipin.sym} -600 -240 0 0 {name=p6 lab=bleed}
-C {ipin.sym} -600 -200 0 0 {name=p7 lab=vctl}
+C {ipin.sym} -600 -240 0 0 {name=p11 lab=gain[0..4]}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=bleed}
 C {ipin.sym} -600 -160 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -600 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p10 lab=vss}
@@ -26,15 +26,10 @@ C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=s1,s2}
 C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
-C {res.sym} 1100 -100 0 0 {name=Rdeg m=1 value="\{1.6k*rfac\}"}
+T {fixed part of the degeneration, the gain at code 0} 1160 -160 0 0 0.2 0.2 {}
+C {res.sym} 1100 -100 0 0 {name=Rdeg m=1 value="\{784*rfac\}"}
 C {lab_pin.sym} 1100 -130 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 1100 -70 0 0 {name=l10 lab=s2}
-T {servo knob. 64 fins leave the gain some headroom at ss with the passives at -15%} -240 60 0 0 0.2 0.2 {}
-C {nfet.sym} -300 120 0 0 {name=Ndeg model=nmos_slvt nfin=64}
-C {lab_pin.sym} -280 90 0 1 {name=l11 lab=s1}
-C {lab_pin.sym} -320 120 0 0 {name=l12 lab=vctl}
-C {lab_pin.sym} -280 150 0 1 {name=l13 lab=s2}
-C {lab_pin.sym} -280 120 0 1 {name=l14 lab=vss}
 T {about 0.19 v of drop with the bleed puts the output common mode near 0.52 v} 460 60 0 0 0.2 0.2 {}
 C {res.sym} 400 120 0 0 {name=Rlp,Rln m=1 value="\{600*rfac\}"}
 C {lab_pin.sym} 400 90 0 0 {name=l15 lab=vdd}
@@ -82,3 +77,45 @@ C {lab_pin.sym} 420 750 0 1 {name=l41 lab=t2p,t2n}
 C {lab_pin.sym} 380 780 0 0 {name=l42 lab=trim2}
 C {lab_pin.sym} 420 810 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 780 0 1 {name=l44 lab=vss}
+T {gain code: binary units of 69 kohm, each split around its switch, where the signal is nil, so the switch carries no swing. a step is about 2.4% of section gain at tt} -240 1000 0 0 0.2 0.2 {}
+T {2 fins a unit keep the switch near a tenth of the unit, so its mismatch is diluted} -240 1020 0 0 0.2 0.2 {}
+C {res.sym} -300 1100 0 0 {name=Rgp0,Rgn0 m=1 value="\{34.5k*rfac\}"}
+C {lab_pin.sym} -300 1070 0 0 {name=l45 lab=s1,gn0}
+C {lab_pin.sym} -300 1130 0 0 {name=l46 lab=gp0,s2}
+C {nfet.sym} -100 1100 0 0 {name=Ngs0 model=nmos_lvt nfin=2}
+C {lab_pin.sym} -80 1070 0 1 {name=l47 lab=gp0}
+C {lab_pin.sym} -120 1100 0 0 {name=l48 lab=gain0}
+C {lab_pin.sym} -80 1130 0 1 {name=l49 lab=gn0}
+C {lab_pin.sym} -80 1100 0 1 {name=l50 lab=vss}
+C {res.sym} 400 1100 0 0 {name=Rgp1,Rgn1 m=2 value="\{34.5k*rfac\}"}
+C {lab_pin.sym} 400 1070 0 0 {name=l51 lab=s1,gn1}
+C {lab_pin.sym} 400 1130 0 0 {name=l52 lab=gp1,s2}
+C {nfet.sym} 600 1100 0 0 {name=Ngs1 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 620 1070 0 1 {name=l53 lab=gp1}
+C {lab_pin.sym} 580 1100 0 0 {name=l54 lab=gain1}
+C {lab_pin.sym} 620 1130 0 1 {name=l55 lab=gn1}
+C {lab_pin.sym} 620 1100 0 1 {name=l56 lab=vss}
+C {res.sym} 1100 1100 0 0 {name=Rgp2,Rgn2 m=4 value="\{34.5k*rfac\}"}
+C {lab_pin.sym} 1100 1070 0 0 {name=l57 lab=s1,gn2}
+C {lab_pin.sym} 1100 1130 0 0 {name=l58 lab=gp2,s2}
+C {nfet.sym} 1300 1100 0 0 {name=Ngs2 model=nmos_lvt nfin=8}
+C {lab_pin.sym} 1320 1070 0 1 {name=l59 lab=gp2}
+C {lab_pin.sym} 1280 1100 0 0 {name=l60 lab=gain2}
+C {lab_pin.sym} 1320 1130 0 1 {name=l61 lab=gn2}
+C {lab_pin.sym} 1320 1100 0 1 {name=l62 lab=vss}
+C {res.sym} -300 1400 0 0 {name=Rgp3,Rgn3 m=8 value="\{34.5k*rfac\}"}
+C {lab_pin.sym} -300 1370 0 0 {name=l63 lab=s1,gn3}
+C {lab_pin.sym} -300 1430 0 0 {name=l64 lab=gp3,s2}
+C {nfet.sym} -100 1400 0 0 {name=Ngs3 model=nmos_lvt nfin=16}
+C {lab_pin.sym} -80 1370 0 1 {name=l65 lab=gp3}
+C {lab_pin.sym} -120 1400 0 0 {name=l66 lab=gain3}
+C {lab_pin.sym} -80 1430 0 1 {name=l67 lab=gn3}
+C {lab_pin.sym} -80 1400 0 1 {name=l68 lab=vss}
+C {res.sym} 400 1400 0 0 {name=Rgp4,Rgn4 m=16 value="\{34.5k*rfac\}"}
+C {lab_pin.sym} 400 1370 0 0 {name=l69 lab=s1,gn4}
+C {lab_pin.sym} 400 1430 0 0 {name=l70 lab=gp4,s2}
+C {nfet.sym} 600 1400 0 0 {name=Ngs4 model=nmos_lvt nfin=32}
+C {lab_pin.sym} 620 1370 0 1 {name=l71 lab=gp4}
+C {lab_pin.sym} 580 1400 0 0 {name=l72 lab=gain4}
+C {lab_pin.sym} 620 1430 0 1 {name=l73 lab=gn4}
+C {lab_pin.sym} 620 1400 0 1 {name=l74 lab=vss}

@@ -1,0 +1,3 @@
+[tt]
+trim1 = 3
+trim2 = = 4
