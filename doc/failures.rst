@@ -82,10 +82,16 @@ Offset pair shifted the common mode
    The offset loop's pair draws its current through the first stage's loads and put the second stage's input about 18 mV low, and with the triode in weak inversion section 1's gain read 1.13 at ff, −10 °C with the passives at +15%. Every stage now carries a matched cascoded bleed, and the replica a quarter-scale one. A shared-tail pair in every stage loaded the outputs through its drain conductance (gain 0.93 at tt over five stages) and was split.
 
 Gain sensitive to the replica load
-   A 2.5% change of the replica load moves the section gain by 13%, because the replica's sources sit about 6 mV above the stages' and the triode is in weak inversion. This is open, and it worsens case C1 of the design review under mismatch.
+   A 2.5% change of the replica load moved the section gain by 13%, because the replica's sources sat about 6 mV above the stages' and the triode was in weak inversion. The replica went with the gain servo (Gain code in place of the replica servo).
 
 Floating select nodes in the combiner tap
    Each tap bit selects its pass switches through two static NAND gates, and the middle node of each gate's series stack (stm, crm) had no DC path when both of its devices were off, which is so on one stack of every idle bit. Leakage alone set those nodes. At ss, −10 °C with the passives at +15%, the closed-loop offset deck of the ffe bench found no operating point on 5 of 30 mismatch seeds, reported as a vanishing step at node ibias. A start-up device in the bias cell did not help, and neither did 1 TΩ on the nodes. A 1 GΩ resistor (scaled by rfac) from every such node to vss, the level its lower device gives it when on, lets seeds 1 to 90 converge at that crossing, and the ffe and delay figures at tt, ss and ff moved by less than 1.3e-4 of their value.
+
+Gain code in place of the replica servo
+   Even with its own offsets cancelled, a replica servo holds the replica and not the section, so the section's error is the section-to-replica mismatch, and the servo's error amplifier turned about 10 mV of offset into gains of 0.065 to 19 (Model and power-up, Delay sections' gain servos at a rail under mismatch). Each stage's degeneration is now 784 Ω in parallel with five binary units of 69 kΩ, each split around its switch, set by a 5-bit code per section from the per-corner table (15 at tt, 23 at ss, 16 at ff, the codes whose 10 MHz section gain on the die without mismatch lies nearest one in a sweep of every code, ``delay.py gains``). With every transistor of the line and its load mismatched, the sections' 10 MHz gains over seeds 1 to 10 lie within 0.980 to 1.043 at tt, 0.976 to 1.032 at ss and 0.984 to 1.040 at ff (delay_mismatch bench, schematic, 2026-12-22).
+
+Section gain following the bias reference
+   Every stage's tail current follows vbn, and a section's gain moves about 1.6 times any relative change of that current (a 45 µA reference gave 0.866 and 55 µA gave 1.185 at tt). The bias cell's reference is one 5-fin device, whose 8.9 mV of threshold sigma moves every current of the lane together, so with the bias cell mismatched as well the section gains over seeds 1 to 10 spread from 0.778 to 1.324 at tt (0.783 to 1.232 at ss, 0.778 to 1.254 at ff), against 0.90 to 1.10. A per-corner code cannot follow a die's own reference. Not mended: a reference device of far more area at the same current density, or a bias for the line whose transconductance is set by a resistor, would be needed, and rows section_gain_bias_low and section_gain_bias_high stand on the pending list.
 
 Offset loop with a gain near one
    The offset loop sensed x_k with a 4-fin pair and had a loop gain near 1, so each section settled at its own sense offset plus half the stages'. On the schematic with every transistor of the line mismatched, the operating points of seeds 1 to 10 at tt put x1 to x3 at 25 to 30 mV (3 × rms), and at ss the auxiliary pair's tail was in triode and the closed-loop corner fell to 30 kHz. The loop now senses through 500 kΩ with a 512-fin pair and has two resistor-loaded stages, for a loop gain of 6.7 to 9.8.
@@ -292,7 +298,7 @@ Offset-loop preamplifier noise at the slicer
    The same loop's preamplifier (192 fins, 20 kΩ loads) sat after its filter, so its own noise reached y unfiltered up to about 660 MHz and made 5.8 mV of the 7.3 mV rms at s at tt. With the filter moved after the preamplifier the gain stage's part is 1.6 mV and the total at the reset taps 3.7 mV.
 
 Delay sections' gain servos at a rail under mismatch
-   Each section's replica gain servo compared a 22 mV step through an error amplifier with 4-fin inputs, whose offset is comparable to the step. With the mismatch of ffe seed 1, vctl1 sat at 0.04 V and section 1's stages at a gain of 0.62 each, and across seeds 1 to 10 most seeds had a section at a rail (x3 reached −308 mV at seed 2). The section offset loops, whose amplifiers' mirror outputs went into triode, were left with loop gains of 0.17 to 9 and settled in 7 to 45 µs. The step is now 54 mV, the error amplifier's inputs 32 fins, the offset amplifier's mirror is replaced by 60 kΩ loads and the offset filter resistors are 500 kΩ, so the power-up settles in 11.9 µs at tt and 19.8 µs at ss (seed 1) and 14.4 µs at tt (seed 2), and the delay bench's rows still hold at tt and ss. The servo is still far from holding the section gain under mismatch: with a 54 mV step and about 10 mV of combined offset the error is roughly 35% a stage, the section gains over seeds 1 to 5 at tt span 0.065 to 19, and section 2's control sits at the rail with seed 1. Holding ±5% at 3 sigma needs about 0.1 mV of servo offset, which calls for an offset-cancelled error amplifier and replica, a replica of a whole section, or an open-loop control. The delay bench runs without mismatch, so its rows do not see it. It is not mended.
+   Each section's replica gain servo compared a 22 mV step through an error amplifier with 4-fin inputs, whose offset is comparable to the step. With the mismatch of ffe seed 1, vctl1 sat at 0.04 V and section 1's stages at a gain of 0.62 each, and across seeds 1 to 10 most seeds had a section at a rail (x3 reached −308 mV at seed 2). The section offset loops, whose amplifiers' mirror outputs went into triode, were left with loop gains of 0.17 to 9 and settled in 7 to 45 µs. The step is now 54 mV, the error amplifier's inputs 32 fins, the offset amplifier's mirror is replaced by 60 kΩ loads and the offset filter resistors are 500 kΩ, so the power-up settles in 11.9 µs at tt and 19.8 µs at ss (seed 1) and 14.4 µs at tt (seed 2), and the delay bench's rows still hold at tt and ss. The servo is still far from holding the section gain under mismatch: with a 54 mV step and about 10 mV of combined offset the error is roughly 35% a stage, the section gains over seeds 1 to 5 at tt span 0.065 to 19, and section 2's control sits at the rail with seed 1. Holding ±5% at 3 sigma needs about 0.1 mV of servo offset, which calls for an offset-cancelled error amplifier and replica, a replica of a whole section, or an open-loop control. The delay bench ran without mismatch, so its rows did not see it. The servo was removed and each section's gain is set by a code (Delay line, Gain code in place of the replica servo).
 
 Power-up against the lock time
    Before the two fixes above, the data path's loops settled within 1 mV of their operating points 88 µs after the bias current's step at tt, which added to the worst lock time from reset release would have missed the 40 µs of the lock-time row. After them the power-up settles in 11.9 µs at tt, 19.8 µs at ss and 9.8 µs at ff (seed 1), and model.lock_us carries the sum.

@@ -44,8 +44,9 @@ def run(name, bench):
     corner, vdd, temp, passives = CROSSINGS[name]
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={vdd}", "--at", f"temp={temp}",
                "--at", f"rfac={passives}", "--at", f"cfac={passives}", "--out", str(folder(name, bench))]
-    # every trim code, where CI times only the committed ones and both ends
-    environment = {**os.environ, "DELAY_CODES": "every"}
+    # every trim code, where CI times only the committed ones and both ends, and the gain code
+    # that the conditions of the crossing call for, as a per-corner table would hold it
+    environment = {**os.environ, "DELAY_CODES": "every", "DELAY_GAINS": "search"}
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     return name, bench, result.returncode, result.stdout + result.stderr
 
@@ -88,7 +89,7 @@ def summary_lines(name, results, missing):
         lines.append(f"latch probe: largest hold {max(abs(v) for row in held for v in row) * 1e3:.2f} mV, "
                      f"gain at 60 mV {min(min(row) for row in gains):.4f} to {max(max(row) for row in gains):.4f}, "
                      + ("latched: " + ", ".join(stuck) if stuck else "no latch"))
-        for key in ("section1_gain", "section2_gain", "section3_gain", "large_signal_ratio", "compress_1db_mv",
+        for key in ("gain1", "section1_gain", "section2_gain", "section3_gain", "large_signal_ratio", "compress_1db_mv",
                     "noise_x1_mv", "section_min_ps", "section_max_ps", "supply_ma"):
             lines.append(f"{key} = {figures[key]:.4g}" if key in figures else f"{key} not printed")
         lines += [f"delay: {line}" for line in failures]
