@@ -105,6 +105,9 @@ Corner spread of the two-stage loop
 Gate capacitance for the loop filter
    MOS capacitors would have dropped the filter's capacitance spread, but at 0.47 V they leak about 0.15 nA per thousand fins, tens of nA for a few picofarads, whose drop on the 2 MΩ filter resistors would take the auxiliary pair's tail out of saturation at ss. The filter capacitor is a plain capacitor.
 
+Loop corner following the sense tail's mismatch
+   The sense pair's tail was one bare fin, whose 20 mV of threshold sigma moved its current from 6.2 to 13.3 µA over seeds 1 to 10 at tt, and the pair's gain in weak inversion followed it. With every transistor of the line mismatched, the closed-loop corners spread from 50.8 to 135.7 kHz at tt, 36.3 to 62.7 kHz at ss and 41.2 to 203.1 kHz at ff. The sense tail is now eight fins over 14 kΩ and the second stage's tail eight fins over 14 kΩ, and the corners lie within 57.8 to 107.5 kHz at tt, 44.6 to 59.5 kHz at ss and 41.4 to 150.0 kHz at ff (delay_mismatch bench, schematic). Not mended: the auxiliary pair must carry up to about 47 µA of its 70 to 80 µA tail to cancel the stages' offset, which cuts its transconductance by up to a third (section 2 of seed 7), and the filter's RC still spreads the nominal corner from 55 kHz at ss to 144 kHz at ff, so rows offset_loop_corner_low and offset_loop_corner_high stay unmet at ss and ff.
+
 Clocking
 --------
 

@@ -52,12 +52,15 @@ C {lab_pin.sym} 1120 970 0 1 {name=l55 lab=first_p}
 C {lab_pin.sym} 1080 1000 0 0 {name=l56 lab=sense_gn}
 C {lab_pin.sym} 1120 1030 0 1 {name=l57 lab=first_s}
 C {lab_pin.sym} 1120 1000 0 1 {name=l58 lab=vss}
-T {one fin, about 10 ua, puts the pair deep in weak inversion} -240 1160 0 0 0.2 0.2 {}
-C {nfet.sym} -300 1220 0 0 {name=Nsense_tail model=nmos_lvt nfin=1}
+T {about 10 ua puts the pair deep in weak inversion, where its gain follows the tail current. eight fins over 14 kohm hold that current within about 4% (1 sigma) of mismatch, where one bare fin let it move by 2 to 1 across the seeds} -240 1160 0 0 0.2 0.2 {}
+C {nfet.sym} -300 1220 0 0 {name=Nsense_tail model=nmos_lvt nfin=8}
 C {lab_pin.sym} -280 1190 0 1 {name=l59 lab=first_s}
 C {lab_pin.sym} -320 1220 0 0 {name=l60 lab=vbn}
-C {lab_pin.sym} -280 1250 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} -280 1250 0 1 {name=l61 lab=sense_r}
 C {lab_pin.sym} -280 1220 0 1 {name=l62 lab=vss}
+C {res.sym} -100 1220 0 0 {name=Rsense_tail m=1 value="\{14k*rfac\}"}
+C {lab_pin.sym} -100 1190 0 0 {name=l199 lab=sense_r}
+C {lab_pin.sym} -100 1250 0 0 {name=l200 lab=vss}
 T {40 kohm gives a gain near 6 with the pair still in saturation at ss} 460 1160 0 0 0.2 0.2 {}
 C {res.sym} 400 1220 0 0 {name=Rfirst_p m=1 value="\{40k*rfac\}"}
 C {lab_pin.sym} 400 1190 0 0 {name=l63 lab=vdd}
@@ -76,13 +79,13 @@ C {lab_pin.sym} 1120 1410 0 1 {name=l71 lab=second_p}
 C {lab_pin.sym} 1080 1440 0 0 {name=l72 lab=first_n}
 C {lab_pin.sym} 1120 1470 0 1 {name=l81 lab=second_s}
 C {lab_pin.sym} 1120 1440 0 1 {name=l82 lab=vss}
-T {four fins over 10 kohm run in weak inversion, so the tail current rises about 5% at ss. That holds this stage's gain against the heat and narrows the spread of the loop's corner} -240 1600 0 0 0.2 0.2 {}
-C {nfet.sym} -300 1660 0 0 {name=Nsecond_tail model=nmos_lvt nfin=4}
+T {eight fins over 14 kohm run in weak inversion, so the tail current rises at ss and holds this stage's gain against the heat. the fins and the drop keep its mismatch near 3% (1 sigma)} -240 1600 0 0 0.2 0.2 {}
+C {nfet.sym} -300 1660 0 0 {name=Nsecond_tail model=nmos_lvt nfin=8}
 C {lab_pin.sym} -280 1630 0 1 {name=l83 lab=second_s}
 C {lab_pin.sym} -320 1660 0 0 {name=l84 lab=vbn}
 C {lab_pin.sym} -280 1690 0 1 {name=l85 lab=second_r}
 C {lab_pin.sym} -280 1660 0 1 {name=l86 lab=vss}
-C {res.sym} 400 1660 0 0 {name=Rsecond_tail m=1 value="\{10k*rfac\}"}
+C {res.sym} 400 1660 0 0 {name=Rsecond_tail m=1 value="\{14k*rfac\}"}
 C {lab_pin.sym} 400 1630 0 0 {name=l87 lab=second_r}
 C {lab_pin.sym} 400 1690 0 0 {name=l88 lab=vss}
 T {30 kohm, a gain near 5, keeps the offset pair's gates high enough for its tail to stay in saturation at ss} 1160 1600 0 0 0.2 0.2 {}
