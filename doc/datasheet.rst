@@ -123,7 +123,7 @@ The interpolator code counts up in its thermometer in even quadrants and down in
 
 The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21, on the schematic netlists. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.86 ps rising and 28.38 ps falling delays at once.
 
-Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt, and a servo holds the section's DC gain at one through the degeneration at every code. The committed codes are 3 at tt, 0 at ss and 7 at ff for all three sections. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
+Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 
 Logic
 -----
@@ -269,4 +269,4 @@ The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663
 Not yet available
 -----------------
 
-The jitter tolerance reaches 0.3 UIpp at ss only (0.20 UIpp at tt and ff). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at tt (−14.06 %) and ss (+12.50 %), beyond the ±10 % of their row, and are within it at ff only (−6.25 %). The comparator strobe is 3.23 ps from dck_p at ss against its 3 ps, and the settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 76 mV (modulus, 30 seeds at tt). The delay sections' gain servos do not hold the section gain under mismatch (the design failures). The open items are listed in signoff/pending.
+The jitter tolerance reaches 0.3 UIpp at ss only (0.20 UIpp at tt and ff). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at tt (−14.06 %) and ss (+12.50 %), beyond the ±10 % of their row, and are within it at ff only (−6.25 %). The comparator strobe is 3.23 ps from dck_p at ss against its 3 ps, and the settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 76 mV (modulus, 30 seeds at tt). The section gains hold 0.976 to 1.043 over mismatch seeds 1 to 10 of the line and its load, but with the bias cell's reference mismatched as well they spread 0.78 to 1.32, because every tail current follows that one 5-fin device (the design failures). The open items are listed in signoff/pending.

@@ -25,13 +25,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R3
      - The trim sets gain as well as delay, and with fixed tails ten stages turn a 5% gain error into 0.60 per section at 110 °C.
      - serious
-     - A servo per section holds its DC gain at one through a replica at the same trim code. The servo moves each stage's degeneration (see S3).
+     - First a servo per section held its DC gain at one through a replica. It was removed (R13), and each section's degeneration is set per corner by a gain code of its own, so the trim changes the load capacitors alone.
      - The delay bench prints each section's DC gain and delay at every corner (rows section_gain_1 to section_gain_3 of the project's configuration).
    * - R4
      - Long runs of ±0.19 V at x0 compress ten unity-gain stages, so the long-run level with codes (15, −10) is 50% high and the superposed-pulse model misses it.
      - serious
      - The input buffer's DC gain is −16 dB, so long runs at x0 stay within ±60 mV, and each section compresses by 1 dB only above ±90 mV.
-     - The frontend bench prints the long-run level at x0 through the channel (row long_run, open at ss), and the delay bench a section's 1 dB compression input (row section_compression, open at ss).
+     - The frontend bench prints the long-run level at x0 through the channel (row long_run, open at ss), and the delay bench a section's 1 dB compression input (row section_compression, 145.7, 128.4 and 139.7 mV at tt, ss and ff in the delay bench runs of 2026-12-22 with the gain codes).
    * - R5
      - Stepping the interpolator from 15 to 16 flips the quadrant and 15 units at once, a half period shrinks to about 33 ps and the dividers can slip a word.
      - serious
@@ -70,8 +70,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R12
      - Found by running the landed delay and ffe benches at crossed corners. With the passives at −15% (ss or ff transistors, 0.665 V, 110 °C) every trim code left the sections at 41 to 56 ps, and with the passives at +15% on ff transistors (0.735 V, −10 °C) code 1 jumped to 73 to 77 ps and from code 3 the cross-coupled trim pair latched the stages.
      - serious
-     - The trim switches binary load capacitors, which draw no current and cannot latch a stage, and the servo holds the gain at one at every code. Loads of 600 Ω and 64-fin triode devices keep the servo in range at ss, 110 °C with the passives at −15%.
+     - The trim switches binary load capacitors, which draw no current and cannot latch a stage, and leave the DC gain alone. Loads of 600 Ω keep the gain in range at ss, 110 °C with the passives at −15%, where the gain code is found at the crossing (R13).
      - The delay bench sweeps every code at the corner it runs and fails on a latched section. ``make crossed`` runs the delay and ffe benches at eight crossings, recorded in the crossed corners document (every crossing reaches 62.5 ps ±10% on some code, none latches, and ff with the passives at +15% reads a 60 mV section gain of 1.043 to 1.066, above 1.05).
+   * - R13
+     - Found at the third review from a mismatch run of the project's own. The section's replica gain servo sensed about 10 mV of step per unit of stage gain, so its error amplifier's offset became gain error (section gains of 0.065 to 19 over seeds 1 to 5 at tt), and even an offset-free replica loop holds the replica and not the section, whose error is then the section-to-replica mismatch.
+     - serious
+     - No gain loop. Each stage's degeneration is 784 Ω in parallel with five binary units of 69 kΩ, each split around its switch, and each section has a 5-bit gain code of its own on lane ports gain1_0 to gain3_4, loaded with the trims from the per-corner table through the logic's GAIN register (15 at tt, 23 at ss, 16 at ff). A code step is about 2.4% of section gain at tt. The section gain's sigma over the line's own mismatch is about 1.8%.
+     - The delay_mismatch bench over seeds 1 to 10 at every corner (rows section_gain_mismatch_low and section_gain_mismatch_high, 0.976 to 1.043 over the three corners), the delay bench on the die without mismatch (rows section_gain_1 to section_gain_3), ``delay.py gains`` for the table, and the RTL tests and logic bench for the register and lines. With the bias cell mismatched as well the gains spread 0.78 to 1.32, because every tail follows the bias cell's 5-fin reference (rows section_gain_bias_low and section_gain_bias_high, pending, see the design failures). Pending: the transistor lane on two mismatched dies.
+   * - R16
+     - Found by the reviewer of the third review (case C5 again). Each section's offset loop settled its output at its own 4-fin sense pair's offset, with a loop gain near one, which put 25 to 30 mV (3σ) on x1 to x3 and takes x3's 80 mV long run past the 90 mV compression point.
+     - moderate
+     - The loop senses x_k through 500 kΩ into a 512-fin pair, with a second resistor-loaded stage, a 2 MΩ and 4.1 pF filter and the auxiliary pair (loop gain 6.7 to 9.8), and the closed-loop corner is 101 kHz at tt, 54 kHz at ss and 141 kHz at ff on the die without mismatch. The power-up run carries its settling (3.1 to 6.5 µs at tt, seed 1) into the lock time.
+     - The delay_mismatch bench over seeds 1 to 10 at every corner (row section_offset_mismatch, 6.6, 6.6 and 7.3 mV at tt, ss and ff, and rows offset_loop_corner_low and offset_loop_corner_high), and the powerup bench (row powerup_time).
    * - R17
      - Found at the third review. The lane deck took the interpolator code that the logic ended on, a snapshot of a loop that dithers by about 2.9 steps peak to peak, while a noiseless vote balance is a staircase in phase (one step of 1.95 ps moves it by about 40 points at tt). The lane read −59.4% at tt, about 1.3 steps off, and the model −45.5% at that code on PRBS31.
      - moderate
@@ -90,8 +100,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S3
      - Ten unity-gain CML stages compress long runs to about half, so tap 1 cannot cancel them.
      - serious
-     - Degenerated delay pairs, with the servo moving the degeneration through a triode device in place of the tail current.
-     - The delay bench prints the section gain at ±60 mV against small signal (row section_large_signal, met at tt and ff and open at ss).
+     - Degenerated delay pairs whose degeneration, not the tail current, sets the gain, first through a servo-driven triode device and now through switched resistors (R13).
+     - The delay bench prints the section gain at ±60 mV against small signal (row section_large_signal, 0.981, 0.974 and 0.979 at tt, ss and ff in the delay bench runs of 2026-12-22 with the gain codes).
    * - S4
      - No bench reads the transistor comparators that blind adaptation depends on, so a wrong retiming or a swapped tap sign would pass every row.
      - serious
@@ -100,8 +110,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C1
      - The delay-line gain servo senses about 10 mV per unit of stage-gain error, so an offset of 1 mV in its error amplifier sets a section's gain to 1.60 or 0.64, and one of 10 mV runs the control to a rail (gain 24 or 0.20).
      - serious
-     - None yet. The gain sensing must cancel its own offsets (a reversed replica step, demodulated), with a full-scale replica and a fixed-seed mismatch run of the delay line.
-     - Pending: a delay-line mismatch run.
+     - The servo was removed (R13), and each section's gain is set per corner by a code.
+     - The delay_mismatch bench over seeds 1 to 10 at every corner (see R13).
    * - C2
      - The delay bench loaded x0 to x3 with light gate replicas. Loaded by the combiner's taps, whose input capacitance depends on the code, the sections measured 73 to 79 ps at tt and 72 to 75 ps at ss on the fastest trim, against 68.75 ps.
      - serious
@@ -120,8 +130,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C5
      - The section offset loop drives x1 to its own 4-fin amplifier's offset, about 15 mV σ, where the stage pairs alone would leave 8.5 mV, and at ss 3σ of it plus the 62 mV long run exceeds the section's 85 mV compression point.
      - moderate
-     - None yet. A sense pair of 64 fins or more with resistor loads.
-     - Pending: a delay-line mismatch run.
+     - A 512-fin sense pair behind 500 kΩ with two resistor-loaded stages (R16).
+     - The delay_mismatch bench over seeds 1 to 10 at every corner (row section_offset_mismatch, see R16).
    * - C6
      - The gain stage's offset loop has a 9.9 µs time constant at ss and section 1's coupling 5.3 µs, which take about 17 µs to settle where the lock-time budget allows 1 µs for bias and loops, so the budget becomes about 47 µs against 40.
      - moderate
