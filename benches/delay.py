@@ -550,6 +550,12 @@ SECTION_INPUTS = ("xline_a1", "x1", "x2")
 MISMATCH_SEEDS = ffe.SEEDS
 GAIN_CODES = range(32)
 
+# the specification's ranges, one at a time from the corner's own conditions, with the corner's
+# committed codes
+CONDITIONS = {"cold": {"temp": -10}, "hot": {"temp": 110}, "low_supply": {"vdd": 0.665},
+              "high_supply": {"vdd": 0.735}, "passives_low": {"rfac": 0.85, "cfac": 0.85},
+              "passives_high": {"rfac": 1.15, "cfac": 1.15}}
+
 
 def highpass_corner(frequency, magnitude):
     """Frequency at which magnitude falls to 1/sqrt(2) of its value at the top of the sweep,
@@ -582,9 +588,28 @@ def _differences(node):
     return f"v({node}p)-v({node}n)"
 
 
-def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",)):
+def with_conditions(text, conditions):
+    """The deck with the temperature, supply or passive factors of conditions in place of the
+    corner's, set after the corner's header, where the last setting counts."""
+    if not conditions:
+        return text
+    lines = []
+    for name, value in conditions.items():
+        if name == "temp":
+            lines.append(f".temp {value:g}")
+        elif name in ("vdd", "rfac", "cfac"):
+            lines.append(f".param {name}={value:g}")
+        else:
+            raise MeasureError(f"unknown condition {name}")
+    head = ngspice.header().rstrip()
+    if text.count(head) != 1:
+        raise MeasureError("the deck does not include the corner's header once")
+    return text.replace(head, head + "\n" + "\n".join(lines), 1)
+
+
+def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",), conditions=None):
     """The bench's line and load at small signal, flattened with the mismatch of seed (none for
-    None) on every instance but those in matched."""
+    None) on every instance but those in matched, at the corner or at conditions."""
     from benches import budget
 
     source = f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}"
@@ -601,14 +626,15 @@ def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",)):
           for k, (first, node) in enumerate(zip(("x0", "x1", "x2"), outputs), start=1)],
         "wrdata loop.txt " + " ".join(f"loop{k} gain{k}" for k in (1, 2, 3)),
         ".endc"])
-    return budget.with_seed(deck(line, taps, source, analysis, title="delay line at small signal"), seed, matched)
+    text = with_conditions(deck(line, taps, source, analysis, title="delay line at small signal"), conditions)
+    return budget.with_seed(text, seed, matched)
 
 
-def run_die(line, seed, name, matched=("xbias",)):
+def run_die(line, seed, name, matched=("xbias",), conditions=None):
     """Offsets at x1 to x3, each section's gain at GAIN_FREQUENCY and its offset loop's corner."""
     folder = ngspice.workdir(name)
     (folder / "loop.txt").unlink(missing_ok=True)
-    log = ngspice.run(die_deck(line, seed, matched=matched), folder, name)
+    log = ngspice.run(die_deck(line, seed, matched=matched, conditions=conditions), folder, name)
     found = ngspice.measures(log)
     missing = [f"offset{k}" for k in (1, 2, 3) if f"offset{k}" not in found]
     if missing:
@@ -630,7 +656,8 @@ def _die_line(label, seed, die):
 def mismatch(line, seeds=MISMATCH_SEEDS):
     """Every section's gain, offset and loop corner on each seed with the bias cell ideal, and
     the figures over the seeds; then the gains again with the bias cell mismatched too, because
-    its reference sets the current of every stage."""
+    its reference sets the current of every stage; then the gains without mismatch at each of
+    CONDITIONS."""
     dies = {}
     for seed in seeds:
         dies[seed] = run_die(line, seed, f"seed{seed}")
@@ -652,6 +679,14 @@ def mismatch(line, seeds=MISMATCH_SEEDS):
     figures["offset_3sigma_mv"] = worst(spreads, "max")
     figures["bias_gain_min"] = worst(biased, "min")
     figures["bias_gain_max"] = worst(biased, "max")
+    spread = []
+    for label, conditions in CONDITIONS.items():
+        die = run_die(line, None, label, conditions=conditions)
+        spread += die["gain"]
+        figures[f"{label}_gain_min"] = worst(die["gain"], "min")
+        figures[f"{label}_gain_max"] = worst(die["gain"], "max")
+    figures["conditions_gain_min"] = worst(spread, "min")
+    figures["conditions_gain_max"] = worst(spread, "max")
     return figures
 
 

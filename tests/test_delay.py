@@ -624,8 +624,10 @@ def test_spread_is_three_times_the_rms_about_zero():
         delay.spread_3sigma([0.001, float("nan")])
 
 
-def fake_dies(monkeypatch, table):
-    def run_die(line, seed, name, matched=("xbias",)):
+def fake_dies(monkeypatch, table, conditions=None):
+    def run_die(line, seed, name, matched=("xbias",), conditions=None):
+        if conditions is not None:
+            return {"gain": table.get(name, [1.0, 1.0, 1.0]), "offset": [0.0] * 3, "corner": [1e5] * 3}
         gain, offset, corner = table[(seed, bool(matched))]
         return {"gain": gain, "offset": offset, "corner": corner}
     monkeypatch.setattr(delay, "run_die", run_die)
@@ -645,6 +647,32 @@ def test_mismatch_picks_the_worst_section_and_seed_in_both_orders(monkeypatch):
         assert figures["offset_3sigma_mv"] == pytest.approx(12)
         assert figures["bias_gain_min"] == pytest.approx(0.8) and figures["bias_gain_max"] == pytest.approx(1.2)
         assert figures["seeds"] == 2
+        assert figures["conditions_gain_min"] == pytest.approx(1.0)
+
+
+def test_mismatch_picks_the_worst_condition_in_both_orders(monkeypatch):
+    base = {(seed, kind): ([1.0] * 3, [0.0] * 3, [1e5] * 3) for seed in (1, 2) for kind in (True, False)}
+    for cold, hot in (([1.18, 1.0, 1.0], [0.69, 1.0, 1.0]), ([1.0, 0.69, 1.0], [1.0, 1.0, 1.18])):
+        fake_dies(monkeypatch, {**base, "cold": cold, "hot": hot})
+        figures = delay.mismatch({"trim": [3, 3, 3], "gain": [15, 15, 15]}, seeds=(1, 2))
+        assert figures["conditions_gain_min"] == pytest.approx(0.69)
+        assert figures["conditions_gain_max"] == pytest.approx(1.18)
+        assert figures["cold_gain_max"] == pytest.approx(max(cold)) and figures["hot_gain_min"] == pytest.approx(min(hot))
+        assert figures["low_supply_gain_min"] == pytest.approx(1.0)
+
+
+def test_conditions_follow_the_corner_header(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = f"* deck\n.include {header}\nR1 a 0 1k\n"
+    changed = delay.with_conditions(text, {"temp": 110, "rfac": 0.85})
+    assert changed.index(".temp 110") > changed.index(f".include {header}")
+    assert ".param rfac=0.85" in changed and delay.with_conditions(text, None) == text
+    with pytest.raises(delay.MeasureError):
+        delay.with_conditions(text, {"pressure": 1})
+    with pytest.raises(delay.MeasureError):
+        delay.with_conditions("* no header\n", {"temp": 110})
 
 
 def test_die_deck_draws_no_mismatch_on_the_bias_cell(monkeypatch, tmp_path):
