@@ -82,36 +82,6 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The loop senses x_k through 500 kΩ into a 512-fin pair, with a second resistor-loaded stage, a 2 MΩ and 4.1 pF filter and the auxiliary pair (loop gain 6.7 to 9.8), and the closed-loop corner is 101 kHz at tt, 54 kHz at ss and 141 kHz at ff on the die without mismatch. The power-up run carries its settling (3.1 to 6.5 µs at tt, seed 1) into the lock time.
      - The delay_mismatch bench over seeds 1 to 10 at every corner (row section_offset_mismatch, 6.6, 6.6 and 7.3 mV at tt, ss and ff, and rows offset_loop_corner_low and offset_loop_corner_high), and the powerup bench (row powerup_time).
-   * - D1
-     - With the committed gain code a section's gain follows the temperature and the supply within a corner: 1.185 at tt and −10 °C, 0.687 at tt and 110 °C, 1.865 on an ss die at −10 °C and 0.573 on an ff die at 110 °C, and 1.063 and 0.976 at tt at 0.665 and 0.735 V. Even the best end code leaves ss at −10 °C at 1.181 and ff at 110 °C at 0.772, and at tt and −10 °C a 60 mV run at x0 gives 89.7 mV at x3.
-     - serious
-     - Open. A stage's gain is about gm·RL/(1 + gm·Rdeg/2), so a bias for the line whose transconductance follows 1/R of the same kind of resistor would hold gm·R, with the code left for the remainder.
-     - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.687 and 1.184 at tt at 110 and −10 °C, 2026-12-22).
-   * - D2
-     - With the passives at ±15% against the transistors the committed codes give 0.659 and 1.482 at tt, 0.389 on an ss die with the passives at 0.85 and 1.968 on an ff die at 1.15, because the gain moves about 2.5 times any relative change of gm·R a section. No code brings ss at 0.85 (0.439 at code 31) or ff at 1.15 (1.229 at code 0) back into 0.90 to 1.10. The search for the code at a crossing in ``make crossed`` assumes a calibration that the chip does not have.
-     - serious
-     - Open, with D1.
-     - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.659 and 1.482 at tt). The crossed corners also run with the committed codes (the crossed corners document).
-   * - D3
-     - Under mismatch the offset loops' corner falls below 50 kHz at ss and ff (36.3 kHz at ss and 41.2 kHz at ff, section 2 on seed 7), because the auxiliary pair sits up to 84 mV off balance to cancel the section's offset and its own, and its transconductance falls.
-     - moderate
-     - Sense and second-stage tails of eight fins over 14 kΩ, whose current no longer follows a one-fin tail's mismatch (44.6 to 59.5 kHz at ss, 41.4 to 150.0 kHz at ff). The filter's RC still spreads the nominal corner 2.4 to 1 over the corners. Open.
-     - The delay_mismatch bench (rows offset_loop_corner_low and offset_loop_corner_high, pending at ss and ff).
-   * - D4
-     - The offset loops at the ends of the ranges: at tt and 110 °C x1 to x3 carry 8.5, 6.6 and 8.4 mV (3σ) with corners of 24.1 to 56.7 kHz, at ss with the passives at 0.85 x3 carries 10.1 mV with corners of 15.8 to 37.1 kHz (a loop gain near 1.7), and ff at 1.15 reads 228 kHz. A 16 kHz corner would take about 34 µs to settle from 30 mV. Most of it follows D1 and D2, because the loop gain scales with the section gain.
-     - moderate
-     - Open, with D1 and D2.
-     - Pending with D1 and D2. The powerup bench carries the loops' settling at the corners (row powerup_time).
-   * - D5
-     - The bias cell's one 5-fin reference moves all three sections together, so x3 moves as the cube of the section gain, and the worst seed's 1.324 makes a 60 mV run 139 mV at x3, far past the 90 mV compression point. About 1% of current sigma would take a reference of 100 fins or more.
-     - moderate
-     - Open, with D1.
-     - The delay_mismatch bench (rows section_gain_bias_low and section_gain_bias_high, pending).
-   * - D6
-     - Every gain and offset-loop row ran only at the three corners with their own temperature, supply and passives, which is how D1 and D2 passed.
-     - minor
-     - The delay_mismatch bench also runs the die without mismatch at −10 and 110 °C, 0.665 and 0.735 V and passives of 0.85 and 1.15, one at a time, with the corner's committed codes.
-     - Rows section_gain_range_low and section_gain_range_high at every corner.
    * - R17
      - Found at the third review. The lane deck took the interpolator code that the logic ended on, a snapshot of a loop that dithers by about 2.9 steps peak to peak, while a noiseless vote balance is a staircase in phase (one step of 1.95 ps moves it by about 40 points at tt). The lane read −59.4% at tt, about 1.3 steps off, and the model −45.5% at that code on PRBS31.
      - moderate
@@ -172,3 +142,33 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The lane transient's sources are behavioural PWL sources, which set no breakpoints, each holding its last level, on KLU at a 4 ps step limit (3 ps, then 2 ps, only after an abort), and the clock offsets of the model are simulated the same way. The block measurements, the Icarus cases and the power-up run side by side, and every ngspice run outside the lane bench is niced behind the lane transients. The delay bench's every-code sweep moved to ``make trims``, the jitter-tolerance search starts at the stretch amplitude, and the power-up fault aims at the powerup bench instead of the model bench. The interpolator sweep, the comparator searches, the delay decks, the tap transconductance run, the budget runs and the logic cases' harness were made cheaper with their figures checked old against new (design failures and commit messages). In the ``.ci/run`` of commit 5255509 the lane transient took 11 CPU minutes at tt for 403 UI (1.6 CPU s a UI), and the whole run 34 minutes on the wall and 217 CPU minutes.
      - Every bench writes its wall and CPU time to its log, .ci/run prints its own at its end, and the README gives the table of a whole run.
+   * - D1
+     - With the committed gain code a section's gain follows the temperature and the supply within a corner: 1.185 at tt and −10 °C, 0.687 at tt and 110 °C, 1.865 on an ss die at −10 °C and 0.573 on an ff die at 110 °C, and 1.063 and 0.976 at tt at 0.665 and 0.735 V. Even the best end code leaves ss at −10 °C at 1.181 and ff at 110 °C at 0.772, and at tt and −10 °C a 60 mV run at x0 gives 89.7 mV at x3.
+     - serious
+     - Open. A stage's gain is about gm·RL/(1 + gm·Rdeg/2), so a bias for the line whose transconductance follows 1/R of the same kind of resistor would hold gm·R, with the code left for the remainder.
+     - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.687 and 1.184 at tt at 110 and −10 °C, 2026-12-22).
+   * - D2
+     - With the passives at ±15% against the transistors the committed codes give 0.659 and 1.482 at tt, 0.389 on an ss die with the passives at 0.85 and 1.968 on an ff die at 1.15, because the gain moves about 2.5 times any relative change of gm·R a section. No code brings ss at 0.85 (0.439 at code 31) or ff at 1.15 (1.229 at code 0) back into 0.90 to 1.10. The search for the code at a crossing in ``make crossed`` assumes a calibration that the chip does not have.
+     - serious
+     - Open, with D1.
+     - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.659 and 1.482 at tt). The crossed corners also run with the committed codes (the crossed corners document).
+   * - D3
+     - Under mismatch the offset loops' corner falls below 50 kHz at ss and ff (36.3 kHz at ss and 41.2 kHz at ff, section 2 on seed 7), because the auxiliary pair sits up to 84 mV off balance to cancel the section's offset and its own, and its transconductance falls.
+     - moderate
+     - Sense and second-stage tails of eight fins over 14 kΩ, whose current no longer follows a one-fin tail's mismatch (44.6 to 59.5 kHz at ss, 41.4 to 150.0 kHz at ff). The filter's RC still spreads the nominal corner 2.4 to 1 over the corners. Open.
+     - The delay_mismatch bench (rows offset_loop_corner_low and offset_loop_corner_high, pending at ss and ff).
+   * - D4
+     - The offset loops at the ends of the ranges: at tt and 110 °C x1 to x3 carry 8.5, 6.6 and 8.4 mV (3σ) with corners of 24.1 to 56.7 kHz, at ss with the passives at 0.85 x3 carries 10.1 mV with corners of 15.8 to 37.1 kHz (a loop gain near 1.7), and ff at 1.15 reads 228 kHz. A 16 kHz corner would take about 34 µs to settle from 30 mV. Most of it follows D1 and D2, because the loop gain scales with the section gain.
+     - moderate
+     - Open, with D1 and D2.
+     - Pending with D1 and D2. The powerup bench carries the loops' settling at the corners (row powerup_time).
+   * - D5
+     - The bias cell's one 5-fin reference moves all three sections together, so x3 moves as the cube of the section gain, and the worst seed's 1.324 makes a 60 mV run 139 mV at x3, far past the 90 mV compression point. About 1% of current sigma would take a reference of 100 fins or more.
+     - moderate
+     - Open, with D1.
+     - The delay_mismatch bench (rows section_gain_bias_low and section_gain_bias_high, pending).
+   * - D6
+     - Every gain and offset-loop row ran only at the three corners with their own temperature, supply and passives, which is how D1 and D2 passed.
+     - minor
+     - The delay_mismatch bench also runs the die without mismatch at −10 and 110 °C, 0.665 and 0.735 V and passives of 0.85 and 1.15, one at a time, with the corner's committed codes.
+     - Rows section_gain_range_low and section_gain_range_high at every corner.
