@@ -148,7 +148,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Open. A stage's gain is about gm·RL/(1 + gm·Rdeg/2), so a bias for the line whose transconductance follows 1/R of the same kind of resistor would hold gm·R, with the code left for the remainder.
      - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.687 and 1.184 at tt at 110 and −10 °C, 2026-12-22).
    * - D2
-     - With the passives at ±15% against the transistors the committed codes give 0.659 and 1.482 at tt, 0.389 on an ss die with the passives at 0.85 and 1.968 on an ff die at 1.15, because the gain moves about 2.5 times any relative change of gm·R a section. No code brings ss at 0.85 (0.439 at code 31) or ff at 1.15 (1.229 at code 0) back into 0.90 to 1.10. The search for the code at a crossing in ``make crossed`` assumes a calibration that the chip does not have.
+     - With the passives at ±15% against the transistors the committed codes give 0.659 and 1.482 at tt, 0.389 on an ss die with the passives at 0.85 and 1.968 on an ff die at 1.15, because the gain moves about 2.5 times any relative change of gm·R a section. No code brings ss at 0.85 (0.439 at code 31) or ff at 1.15 (1.229 at code 0) back into 0.90 to 1.10.
      - serious
      - Open, with D1.
      - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.659 and 1.482 at tt). The crossed corners also run with the committed codes (the crossed corners document).

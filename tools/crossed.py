@@ -44,9 +44,8 @@ def run(name, bench):
     corner, vdd, temp, passives = CROSSINGS[name]
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={vdd}", "--at", f"temp={temp}",
                "--at", f"rfac={passives}", "--at", f"cfac={passives}", "--out", str(folder(name, bench))]
-    # every trim code, where CI times only the committed ones and both ends, and the gain code
-    # that the conditions of the crossing call for, as a per-corner table would hold it
-    environment = {**os.environ, "DELAY_CODES": "every", "DELAY_GAINS": "search"}
+    # every trim code, where CI times only the committed ones and both ends
+    environment = {**os.environ, "DELAY_CODES": "every"}
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     return name, bench, result.returncode, result.stdout + result.stderr
 
