@@ -100,7 +100,7 @@ Constant-gm bias with degenerated mirrors
    A core at the input pair's 5 µA a fin (30 fins, ratio 8, 650 Ω) with 600 Ω under each 40-fin PMOS, copied four times into a 60-fin diode for the tails (about 0.9 mA), cut the PMOS share of the mismatch to about a third. The core's own pair still moves its current by about 1.2% per mV, and the seeds spread the gains from 0.77 to 1.19 of the nominal die at tt. Relative to each corner's own conditions the passives gave 0.88 and 1.11 at tt, 0.58 at ss with 0.85 and 1.24 at ff with 1.15. It was not put into the line.
 
 Constant-gm bias at 1.5 mA
-   A core of 120 fins at about 2.5 µA a fin (ratio 16, 320 Ω, 120-fin PMOS over 400 Ω) copied three times into a 90-fin diode brought the seeds to 0.91 to 1.09 of the nominal die at tt, still outside 0.93 to 1.07, for about 1.5 mA. The lower density moves the core towards weak inversion, where its current follows 1/R but not the pair's transconductance, and the passives then gave 0.85 and 1.14 at tt, 0.55 at ss and 1.30 at ff. The diode that sets the tails' gate carries the whole common error at about 0.9% per mV of its threshold, so holding the seeds to about 1.5% of tail current needs some 150 fins at 10 µA a fin in it alone. With the present bias the same ss die reads 0.39 with the passives at 0.85 (1.00 at its own conditions), None of the three cores recovered much of that, because a constant gm at 110 °C and 0.665 V with every resistor 26% low asks for more current than the core's devices and the stages' loads leave headroom for. The line stays on the shared vbn.
+   A core of 120 fins at about 2.5 µA a fin (ratio 16, 320 Ω, 120-fin PMOS over 400 Ω) copied three times into a 90-fin diode brought the seeds to 0.91 to 1.09 of the nominal die at tt, still outside 0.93 to 1.07, for about 1.5 mA. The lower density moves the core towards weak inversion, where its current follows 1/R but not the pair's transconductance, and the passives then gave 0.85 and 1.14 at tt, 0.55 at ss and 1.30 at ff. The diode that sets the tails' gate carries the whole common error at about 0.9% per mV of its threshold, so holding the seeds to about 1.5% of tail current needs some 150 fins at 10 µA a fin in it alone. With the present bias the same ss die reads 0.39 with the passives at 0.85 (1.00 at its own conditions). None of the three cores recovered much of that, because a constant gm at 110 °C and 0.665 V with every resistor 26% low asks for more current than the core's devices and the stages' loads leave headroom for. The line stays on the shared vbn.
 
 Offset loop with a gain near one
    The offset loop sensed x_k with a 4-fin pair and had a loop gain near 1, so each section settled at its own sense offset plus half the stages'. On the schematic with every transistor of the line mismatched, the operating points of seeds 1 to 10 at tt put x1 to x3 at 25 to 30 mV (3 × rms), and at ss the auxiliary pair's tail was in triode and the closed-loop corner fell to 30 kHz. The loop now senses through 500 kΩ with a 512-fin pair and has two resistor-loaded stages, for a loop gain of 6.7 to 9.8.
