@@ -6,7 +6,6 @@ import pathlib
 import re
 import sys
 import time as clock
-import tomllib
 
 # one core a worker, numpy's matrix products included
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
