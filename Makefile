@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed trims strobe
+.PHONY: all netlist lane test pytest signoff plots clean crossed trims gains strobe
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -57,6 +57,14 @@ crossed: netlist
 # every trim code of the delay bench at the locked corners, which CI leaves out
 trims: netlist
 	$(PYTHON) tools/crossed.py --locked
+
+# every gain code of the delay line at the locked corners, whose nearest code to a section gain
+# of one is the table's entry
+gains: netlist
+	for corner in tt ss ff; do \
+		DELAY_SWEEP=gains signoff sim signoff/lane.toml delay_mismatch --corner $$corner \
+			--out build/signoff/gains_$$corner; \
+	done
 
 # the model's sweep of comparator lags on the blocks of a model bench run at tt
 strobe: netlist

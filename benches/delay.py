@@ -753,6 +753,10 @@ def main(argv):
         gain_sweep(line)
         return 0
     if argv[1:] == ["mismatch"]:
+        # make gains runs the code sweep through this bench's entry, as signoff runs it
+        if os.environ.get("DELAY_SWEEP") == "gains":
+            gain_sweep(line)
+            return 0
         for name, value in mismatch(line).items():
             print(f"{name} = {value:.6g}")
         return 0

@@ -6,9 +6,9 @@ Resistors and capacitors spread ±15% independently of the transistors, so the d
 Delay trim
 ----------
 
-Each of the five stages of a section carries three binary load capacitors on each output (1.8, 3.6 and 7.2 fF, scaled by cfac), each switched to vss by an NMOS of 2, 4 or 8 fins at its trim bit. A 4.8 fF floating capacitor is the fixed part of the load, and the 600 Ω loads (scaled by rfac) set the stage pole. One code step adds about 4 ps to a section at tt. The trim draws no current, cannot make a stage latch and leaves the stage's DC gain alone. The servo's replica therefore has no trim input, and it holds the section gain at one at every code through the degeneration.
+Each of the five stages of a section carries three binary load capacitors on each output (1.8, 3.6 and 7.2 fF, scaled by cfac), each switched to vss by an NMOS of 2, 4 or 8 fins at its trim bit. A 4.8 fF floating capacitor is the fixed part of the load, and the 600 Ω loads (scaled by rfac) set the stage pole. One code step adds about 4 ps to a section at tt. The trim draws no current, cannot make a stage latch and leaves the stage's DC gain alone. The gain is set apart from it by each section's 5-bit gain code, which switches binary units of 69 kΩ across the stages' 784 Ω degeneration, from the same per-corner table.
 
-The first stage of each section carries the offset loop's pair (80 µA) on its outputs. Every other stage carries a cascoded bleed of the same current, with its bleed gate at vcm (at vss on the first stage), so every stage output sits at the common mode of the replica's input. This matters because the triode degeneration follows its source voltage. The replica and its dummy half stage carry the same bleed at a quarter scale. x2 and x3 each carry 14 fF a side (scaled by cfac), about what tap 1 adds to x1 at the strongest code, so the three sections use one range of codes.
+The first stage of each section carries the offset loop's pair (80 µA) on its outputs. Every other stage carries a cascoded bleed of the same current, with its bleed gate at vcm (at vss on the first stage), so every stage output sits at the level of the dummy half stage that sets vcm, which carries the same bleed at a quarter scale. x2 and x3 each carry 14 fF a side (scaled by cfac), about what tap 1 adds to x1 at the strongest code, so the three sections use one range of codes.
 
 The committed codes are 3 at tt, 0 at ss and 7 at ff, the same for all three sections.
 
