@@ -24,149 +24,69 @@ The rows of the delay bench (gains, compression, noise, delay_short and delay_lo
 Results
 -------
 
-The crossings were run on 2026-12-21 with ``CROSSED_WORKERS=3 make crossed`` (three runs at a time, because the fourth core carried the tt run of the delay bench), on the schematics with estimated wire loads. ff_passives_115's delay run was repeated on the same day with the same ``signoff sim`` command after the fix described under the failures below, and the summary was then rewritten with ``python3 tools/crossed.py --summary``. The other delay runs predate the last two changes to the bench's latch verdict, so their own verdicts (exit 1 at five crossings) count untimed long codes as stopped sections. The summary judges latching from the printed probe figures in the same way as the bench does now. Each delay is the section's delay at the code nearest 62.5 ps, and the step is the largest step between adjacent codes of which one lies within 56.25 to 68.75 ps.
+The crossings were run on 2026-12-22 with ``CROSSED_WORKERS=4 make crossed``, on the schematics with estimated wire loads, with each section's gain code at the committed code of the transistor corner (15 at tt, 23 at ss, 16 at ff). The summary is build/signoff/crossed_summary.txt. Five of the eight delay runs and four of the eight equaliser runs ended with a failure, and three delay runs printed no figure at all, so the crossings are not met.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Devices, supply, temperature, passives
-     - Codes (sections 1, 2, 3)
-     - Delays (ps)
-     - Step by the window (ps)
-     - Probe gain at 60 mV
-     - Largest hold (mV)
-     - Boost at the corner's code (dB)
+     - Trim nearest 62.5 ps (delays, ps)
+     - Section gains at the committed codes
+     - Probe gain at 60 mV over the trim codes
+     - Boost at the strongest code (dB)
    * - tt_passives_085
      - tt, 0.70 V, 25 °C, −15%
-     - 7, 7, 7
-     - 62.30, 59.26, 59.80
-     - 4.01
-     - 0.967 to 0.976
-     - 0.13
-     - 14.57
+     - 7 (61.25, 59.35, 59.96)
+     - 0.656, 0.657, 0.657
+     - 0.646 to 0.655
+     - 6.30
    * - tt_passives_115
      - tt, 0.70 V, 25 °C, +15%
-     - 0, 1, 0
-     - 60.71, 64.72, 64.15
-     - 6.03
-     - 0.989 to 1.005
-     - 4.55
-     - 13.16
+     - 0 (63.87, 61.83, 66.23), codes 3 to 7 not timed
+     - 1.484, 1.478, 1.307
+     - 1.308 to 1.437
+     - 17.50
    * - ss_passives_085
      - ss, 0.665 V, 110 °C, −15%
-     - 7, 7, 7
-     - 62.60, 59.52, 64.31
-     - 5.88
-     - 0.951 to 0.961
-     - 0.07
-     - 14.89
+     - none printed: the bench stopped because x2 and x3 did not reach ±60 mV
+     - none printed
+     - none printed
+     - 2.87
    * - ss_passives_115
-     - ss, 0.665 V, 110 °C, +15%
-     - 0, 0, 0
-     - 62.99, 61.64, 65.21
-     - 6.26
-     - 0.980 to 0.995
-     - 5.13
-     - 14.89
+     - ss, 0.665 V, 110 °C, +15% (the locked ss corner)
+     - 0 (64.25, 62.66, 66.33)
+     - 0.998, 1.001, 0.987
+     - 0.960 to 0.978
+     - 13.48
    * - ss_cold_passives_115
      - ss, 0.665 V, −10 °C, +15%
-     - 0, 1, 0
-     - 60.76, 64.45, 63.74
-     - 6.23
-     - 0.963 to 0.977
-     - 4.37
-     - 12.62
+     - none printed: the sections' levels left too few points within ±12 mV for a small-signal gain
+     - none printed
+     - none printed
+     - 10.41
    * - ff_passives_085
-     - ff, 0.735 V, −10 °C, −15%
-     - 7, 7, 7
-     - 62.15, 59.21, 59.39
-     - 2.85
-     - 0.991 to 0.997
-     - 0.22
-     - 13.74
+     - ff, 0.735 V, −10 °C, −15% (the locked ff corner)
+     - 7 (62.77, 59.65, 59.59)
+     - 1.006, 1.011, 0.992
+     - 0.983 to 0.987
+     - 13.45
    * - ff_passives_115
      - ff, 0.735 V, −10 °C, +15%
-     - 1, 1, 0
-     - 64.17, 64.64, 60.11
-     - 6.06
-     - 1.043 to 1.066
-     - 4.55
-     - 11.92
+     - none printed, for the reason of ss_cold_passives_115
+     - none printed
+     - none printed
+     - 5.07
    * - ff_hot_passives_085
      - ff, 0.665 V, 110 °C, −15%
-     - 6, 7, 6
-     - 61.50, 59.89, 61.19
-     - 6.54
-     - 0.983 to 0.991
-     - 0.12
-     - 16.43
+     - 7 (62.10, 59.42, 60.14)
+     - 0.574, 0.575, 0.565
+     - 0.564 to 0.574
+     - 5.41
 
-Some code puts every section within 56.25 to 68.75 ps at every crossing, and no code latches a stage. On the fast crossings the longest codes are needed and leave sections 2 and 3 about 3 ps inside the lower limit. On the slow crossings the shortest codes are needed, and the steps next to the window reach 6.0 to 6.3 ps, at the edge of a tenth of a section, and 6.5 ps at ff_hot_passives_085.
+The trims still reach the window wherever the sections could be timed, and no code latches a stage. The gains do not hold. Each section's gain is now set by a code from the per-corner table, and a stage's gain of about gm·RL/(1 + gm·Rdeg/2) moves about half as much as gm·R, so five stages move about 2.5 times as much. With the passives 15% off the corner's own, or 120 °C away from it, the sections run at 0.57 to 1.48 of their gain and the equaliser's boost at the strongest code falls to 2.9 to 6.3 dB or rises to 17.5 dB. The delay_mismatch bench in CI runs the same conditions one at a time on the committed codes (rows section_gain_range_low and section_gain_range_high), and three biases for the line whose transconductance would follow a resistor were tried and not put in (design failures, design review D1 and D2).
 
-The probe gain is a secant gain at 60 mV. At ff_passives_115 it reads 1.043 to 1.066, above the 0.95 to 1.05 of the section gain rows. There the triode runs in weak inversion, and its conductance grows with the swing, so the gain expands with amplitude (a secant at 60 mV of 1.03 to 1.07 times the small-signal gain was seen at this crossing during the design). The small-signal gain at this crossing's own codes was not read, so the servo's accuracy there is not shown by this run. The boost falls below 12 dB only at ff_passives_115 (11.92 dB), where the committed ff code 7 runs the sections far beyond 62.5 ps, and code 6 already gives 12.07 dB.
-
-The figures of the delay bench at the committed codes of each transistor corner are listed below. They come from the same runs, and at ss_passives_115 and ff_passives_085 the crossing is the locked ss and ff corner itself.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Section gains
-     - Secant over small-signal gain at 60 mV
-     - 1 dB compression (mV)
-     - Noise at x1 (mV rms)
-     - Line current (mA)
-   * - tt_passives_085
-     - 1.003, 1.006, 1.007
-     - 0.967
-     - 107.4
-     - 1.35
-     - 9.67
-   * - tt_passives_115
-     - 1.005, 0.996, 0.877
-     - 0.992
-     - 220.1
-     - 1.35
-     - 9.27
-   * - ss_passives_085
-     - 0.992, 0.994, 0.994
-     - 0.956
-     - 98.1
-     - 1.58
-     - 9.10
-   * - ss_passives_115
-     - 1.022, 1.025, 1.010
-     - 0.969
-     - 111.9
-     - 1.59
-     - 8.55
-   * - ss_cold_passives_115
-     - 0.981, 0.983, 0.970
-     - 0.990
-     - 165.8
-     - 1.37
-     - 8.45
-   * - ff_passives_085
-     - 1.005, 1.010, 0.989
-     - 0.993
-     - 172.5
-     - 1.21
-     - 10.02
-   * - ff_passives_115
-     - 1.005, 0.900, 0.519
-     - 0.933
-     - 336.4
-     - 1.21
-     - 9.74
-   * - ff_hot_passives_085
-     - 1.029, 1.033, 1.014
-     - 0.955
-     - 96.7
-     - 1.40
-     - 9.76
-
-At tt_passives_115 the committed tt code 3 runs the sections near 80 ps, and section 3's gain reads 0.877 because its output has not settled within the 0.45 ns holds of the gain sweep. The probe gain of the same section at every code, which holds each level for 0.6 ns, reads 0.989 to 1.005. ff_passives_115 at the committed ff code 7 is further off still (section 3 reads 0.519), and there the main PRBS run could not time the sections, so that crossing prints no delay_short or delay_long.
+An earlier run on 2026-12-21, with a replica servo holding each section's gain, reached the window with some code at every crossing, with section gains of 0.97 to 1.03 at every section that settled within the gain sweep's holds.
 
 Failures met and mended
 -----------------------
