@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - D1
      - With the committed gain code a section's gain follows the temperature and the supply within a corner: 1.185 at tt and −10 °C, 0.687 at tt and 110 °C, 1.865 on an ss die at −10 °C and 0.573 on an ff die at 110 °C, and 1.063 and 0.976 at tt at 0.665 and 0.735 V. Even the best end code leaves ss at −10 °C at 1.181 and ff at 110 °C at 0.772, and at tt and −10 °C a 60 mV run at x0 gives 89.7 mV at x3.
      - serious
-     - Open. A stage's gain is about gm·RL/(1 + gm·Rdeg/2), so a bias for the line whose transconductance follows 1/R of the same kind of resistor should hold gm·R, with the code left for the remainder. Three constant-gm biases were tried on a copy of the line and none was put in (design failures): the best held tt within 0.97 to 1.03 over temperature and supply, but its transconductance followed R only as about R^−0.76 across weak and moderate inversion, and ss with the passives at 0.85 read 0.52 to 0.58.
+     - Open. A stage's gain is about gm·RL/(1 + gm·Rdeg/2), so a bias for the line whose transconductance follows 1/R of the same kind of resistor should hold gm·R, with the code left for the remainder. Three constant-gm biases were tried on a copy of the line and none was put in (design failures): the best held tt within 0.97 to 1.03 over temperature and supply, but its transconductance followed R only as about R^−0.76 across weak and moderate inversion, and ss with the passives at 0.85 read 0.52 to 0.58. A fix that holds the ranges needs the gain sensed on the section itself with an offset-free sense (chopped, or a large step in a calibration window at start-up), which changes the architecture again, so the rows stand on the pending list until that change.
      - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.687 and 1.184 at tt at 110 and −10 °C, 2026-12-22).
    * - D2
      - With the passives at ±15% against the transistors the committed codes give 0.659 and 1.482 at tt, 0.389 on an ss die with the passives at 0.85 and 1.968 on an ff die at 1.15, because the gain moves about 2.5 times any relative change of gm·R a section. No code brings ss at 0.85 (0.439 at code 31) or ff at 1.15 (1.229 at code 0) back into 0.90 to 1.10.
