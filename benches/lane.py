@@ -54,10 +54,18 @@ TAIL_WINDOW = 2e9
 # step limits of the transients, each tried after the one before stalls. At tt a 4 ps limit moved
 # the tap-0 pulse at y by 0.74% of its peak against 2 ps, in about half the time, and the lane,
 # whose sources set no breakpoints, took half the Newton iterations of 2 ps with breakpoints.
-# At ff the lane stalls at 4 ps and runs at 3 ps
 STEPS = (2e-12, 1e-12)
 PULSE_STEPS = (4e-12, 2e-12)
 LANE_STEPS = (4e-12, 3e-12, 2e-12)
+# the whole lane at ff lost its step at 4 ps about 3.07 ns into every whole run recorded
+# (2026-12-21 and 22) and then ran at 3 ps, so it starts there at 3 ps
+FIRST_LANE_STEP = {"ff": 3e-12}
+
+
+def lane_steps(corner):
+    """The step limits of the whole lane's transient at a corner, in the order they are tried."""
+    first = FIRST_LANE_STEP.get(corner, LANE_STEPS[0])
+    return tuple(limit for limit in LANE_STEPS if limit <= first)
 
 # KLU gave the lane and the pulses the same waveforms as the sparse solver at tt (eye at y within
 # 0.01 uV) for 17% less CPU in the lane and 20% less in a pulse
@@ -694,7 +702,8 @@ def run_lane(chosen, section, vdd, latency):
     folder = ngspice.workdir("lane")
     body = lane_deck(chosen, section, vdd, bits, stop, folder)
     transient(lambda tran: body + KLU + ".control\nsave " + " ".join(LANE_SAVED) + "\n" + tran
-              + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane", LANE_STEPS)
+              + "wrdata lane.txt " + " ".join(LANE_SAVED) + "\n.endc\n.end\n", stop, folder, "lane",
+              lane_steps(ngspice.corner()))
     time, columns = ngspice.wrdata(folder / "lane.txt", len(LANE_SAVED))
     if time[-1] < stop * 0.999:
         raise BenchError(f"the lane transient stopped at {time[-1]:.3e} s")

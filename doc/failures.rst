@@ -306,6 +306,9 @@ Model and power-up
 Gain-stage offset loop open at power-up
    The 16 pF filter capacitors of the gain stage's offset loop went from the filter nodes to ground, so the filter's common mode fell from the supply to about 0.54 V with an 80 µs time constant, and until it got there the loop's preamplifier sat in triode with the loop open. With the mismatch of seed 1 the loop at s settled within 1 mV in 88 µs at tt. The data now passes a 0.4 MHz filter ahead of the preamplifier, the main filter (4 MΩ, 8 pF) sits across the injection pair's gates with no capacitor to ground, and the loads were resized for loop gain at ss. The loop at s settles in 6.3 µs at tt and 18 µs at ss, with a closed-loop corner of 63 kHz at tt, 16 to 20 kHz at ss and 100 to 126 kHz at ff.
 
+Power-up past 25 µs on another die
+   The delay line's new devices moved the order in which the mismatch of seed 1 is drawn, so the power-up bench's die changed, and on it the gain stage's offset loop, whose corner is near 16 to 20 kHz at ss, took 29.45 µs at ss to come within 1 mV (27.1 µs at s), against 25 µs (whole run of 2026-12-22, schematic). The loop filter's resistors are 3 MΩ in place of 4 MΩ, which raises the corner by a third at every corner, and the same die settles in 21.9 µs at ss and 8.2 µs at ff (powerup bench, schematic).
+
 Offset-loop preamplifier noise at the slicer
    The same loop's preamplifier (192 fins, 20 kΩ loads) sat after its filter, so its own noise reached y unfiltered up to about 660 MHz and made 5.8 mV of the 7.3 mV rms at s at tt. With the filter moved after the preamplifier the gain stage's part is 1.6 mV and the total at the reset taps 3.7 mV.
 

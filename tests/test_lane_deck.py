@@ -319,3 +319,9 @@ def test_neighbour_balances_fall_as_the_edge_clock_moves_later():
     assert balances[63] == pytest.approx(lane.measure.votes(bits, edges)["balance"])
     assert balances[61] == 1.0 and balances[1] == -1.0
     assert all(np.diff(list(balances.values())) <= 0) and balances[62] > 0 > balances[0]
+
+
+def test_lane_steps_start_at_three_picoseconds_at_ff_only():
+    assert lane.lane_steps("ff") == (3e-12, 2e-12)
+    assert lane.lane_steps("tt") == (4e-12, 3e-12, 2e-12)
+    assert lane.lane_steps("ss") == lane.LANE_STEPS

@@ -22,7 +22,7 @@ T {second stage, 16 kohm at 10 uA for a gain near 4.5, aux gates near 0.54 V} 58
 T {16 fins at 0.6 uA a fin, weak inversion} 540 -555 0 0 0.2 0.2 {}
 T {matches N2p} 780 -555 0 0 0.2 0.2 {}
 T {20 uA tail} 660 -415 0 0 0.2 0.2 {}
-T {4 Mohm a side into 8 pF across, a 2.5 kHz pole before a loop gain near 25 (9 at ss), so the corner is near 65 kHz at tt and the cap holds the aux gates still at the data rate} 1000 -760 0 0 0.2 0.2 {}
+T {3 Mohm a side into 8 pF across, a 3.3 kHz pole before a loop gain near 25 (9 at ss), so the corner is near 85 kHz at tt and the power-up die settles in 22 us at ss. the cap holds the aux gates still at the data rate} 1000 -760 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -700 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} -700 -320 0 0 {name=p3 lab=outp}
@@ -117,10 +117,10 @@ C {lab_pin.sym} 700 -490 0 1 {name=l65 lab=sec}
 C {lab_pin.sym} 660 -460 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 700 -430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 700 -460 0 1 {name=l68 lab=vss}
-C {res.sym} 1040 -700 0 0 {name=Rfp m=1 value="\{4meg*rfac\}"}
+C {res.sym} 1040 -700 0 0 {name=Rfp m=1 value="\{3meg*rfac\}"}
 C {lab_pin.sym} 1040 -730 0 0 {name=l69 lab=bp}
 C {lab_pin.sym} 1040 -670 0 0 {name=l70 lab=fp}
-C {res.sym} 1280 -700 0 0 {name=Rfn m=1 value="\{4meg*rfac\}"}
+C {res.sym} 1280 -700 0 0 {name=Rfn m=1 value="\{3meg*rfac\}"}
 C {lab_pin.sym} 1280 -730 0 0 {name=l71 lab=bn}
 C {lab_pin.sym} 1280 -670 0 0 {name=l72 lab=fn}
 C {capa.sym} 1160 -600 0 0 {name=Cf m=1 value="\{8p*cfac\}"}
