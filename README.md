@@ -13,31 +13,35 @@ x0..x3 -> cmp_iso -> cmp_sign, s -> cmp_mod against +R and -R from mod_dac, stro
 
 ## Results
 
-Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit 5255509 on 2026-12-21, by the bench named in the table. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit b57e054 on 2026-12-22, by the bench named in the table. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
-| eye height at the combiner output (mVppd) | 60 or more at ss | 114.5 | 114.5 | 115.8 | lane |
-| eye width at the combiner output (UI) | 0.40 or more at ss | 0.867 | 0.809 | 0.821 | lane |
-| model eye height against the transistors (%) | 20 or less | 3.23 | 3.74 | 0.83 | lane, model and transistors |
-| receiver energy (pJ/bit) | 1.8 or less at tt | 0.986 | 0.881 | 1.101 | lane |
-| comparator decisions wrong / compared | 0 | 0 / 25 | 0 / 24 | 0 / 24 | lane |
-| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −14.1 | +12.5 | −6.3 | lane |
-| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.1 | 28.6 | 20.6 | model, with the RTL in Icarus and the power-up on transistors |
-| power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.9 | 19.8 | 9.8 | powerup |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 114.6 | 120.6 | 116.2 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.863 | 0.806 | 0.821 | lane |
+| model eye height against the transistors (%) | 20 or less | 3.15 | 7.44 | 1.04 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.965 | 0.869 | 1.077 | lane |
+| comparator decisions wrong / compared | 0 | 0 / 25 | 0 / 24 | 1 / 24 | lane |
+| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −71.9 | +26.6 | +23.4 | lane |
+| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 18.3 | 30.6 | 17.0 | model, with the RTL in Icarus and the power-up on transistors |
+| power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.1 | 21.9 | 8.2 | powerup |
 | logic bench cases failed / run | 0 / 6 or more | 0 / 9 | | | logic, RTL on the model at tt |
 | output bits unknown after reset | 0 | 0 | | | logic, Icarus |
-| boost at 8 GHz, strongest code (dB) | 12 or more | 14.0 | 15.0 | 13.7 | ffe |
+| boost at 8 GHz, strongest code (dB) | 12 or more | 13.5 | 13.5 | 13.5 | ffe |
 | boost at 8 GHz, flattest code (dB) | 0 or less | −0.58 | −0.25 | −1.12 | ffe |
-| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 59.8 to 64.5 | 59.6 to 64.9 | 59.9 to 64.2 | delay |
+| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 60.6 to 65.4 | 60.6 to 65.8 | 60.2 to 64.8 | delay |
+| delay section gains at the committed codes | 0.95 to 1.05 | 0.987 to 1.008 | 0.987 to 1.001 | 0.992 to 1.011 | delay |
+| section gains over mismatch seeds 1 to 10 | 0.90 to 1.10 | 0.979 to 1.042 | 0.976 to 1.031 | 0.982 to 1.038 | delay_mismatch |
+| offset at x1 to x3 after the offset loops, 3 sigma over seeds 1 to 10 (mV) | 10 or less | 6.4 | 6.3 | 7.1 | delay_mismatch |
+| section gains at the committed codes over the temperature, supply and passive ranges | 0.90 to 1.10 | 0.66 to 1.48 | 0.39 to 1.86 | 0.57 to 1.96 | delay_mismatch |
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
 | comparator strobe against dck_p (ps) | 3 or less | 2.31 | 3.23 | 2.00 | cmp |
 | interpolator INL (ps) | 4 or less, stretch | 1.72 | 2.73 | 2.41 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
-| timing margin at an estimated 1e-12, worst ppm case (UI) | 0.15 or more | 0.212 | 0.351 | 0.202 | model, RTL positions and dither |
+| timing margin at an estimated 1e-12, worst ppm case (UI) | 0.15 or more | 0.379 | 0.320 | 0.259 | model, RTL positions and dither |
 | random clock jitter the margin assumes (fs rms) | 300 or more | 434 | 728 | 370 | model, bench clocks and clock path |
-| sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.20 | 0.30 | 0.20 | model |
+| sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.30 | 0.20 | 0.30 | model |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
 
@@ -55,44 +59,47 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives every bench run of the `.ci/run` on a clean clone of commit 5255509 (this machine, 8 cores, empty HOME, 2026-12-21), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 2060 s on the wall and 217 CPU minutes (user and system time of every process it waited for). The virtual environment, netlists, synthesis and the 955 pytest tests took about 2 minutes, the specification phase 1677 s and the faults phase 206 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients, the longest single runs at 9 to 15 CPU minutes, keep a core each while the other benches share the rest. The ff lane's transient lost its step at 4 ps 3.07 ns into the run (226 CPU s) and ran again at 3 ps. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The largest were the lane transients (2887 s over five runs, the failed 4 ps attempt at ff included), the interpolator sweeps (1345 s over 13), the comparator trip searches (1269 s over 74) and the pulse transients (1162 s over 40).
+The table gives every bench run of the `.ci/run` on a clean clone of commit b57e054 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 2545 s on the wall, past the 40 minutes it must stay within, and 288 CPU minutes. The virtual environment, netlists, synthesis and the 992 pytest tests took about 2.5 minutes, the specification phase 2205 s and the faults phase 197 s. The machine ran slower that day than in the runs of 2026-12-21: the slicer bench, whose cells and deck did not change, took 144 CPU s against 102 s, and run alone on the idle machine 142 s, so the same work costs about 40% more CPU there, and the run of 2026-12-21 (commit 5255509) took 2060 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit, where every earlier whole run lost its 4 ps step about 3.07 ns in. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The largest were the lane transients (3575 s over four runs), the interpolator sweeps (1690 s over 13), the comparator trip searches (1595 s over 74) and the pulse transients (1468 s over 40). A sweep of one period a code in place of two halves the interpolator sweeps but moved the phases by up to 1.1 ps and the INL from 1.72 to 2.81 ps at tt, so it was not taken.
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
-| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 70 | 70 |
-| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 83 | 84 |
-| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 66 | 67 |
-| faults/swapped_votes/run/spec/logic/tt | logic | 202 | 762 |
+| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 102 | 102 |
+| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 82 | 82 |
+| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 62 | 63 |
+| faults/swapped_votes/run/spec/logic/tt | logic | 194 | 713 |
 | spec/channel/tt | channel | 0 | 0 |
-| spec/cmp/ff | cmp | 400 | 495 |
-| spec/cmp/ss | cmp | 423 | 498 |
-| spec/cmp/tt | cmp | 353 | 439 |
-| spec/delay/ff | delay | 340 | 228 |
-| spec/delay/ss | delay | 374 | 222 |
-| spec/delay/tt | delay | 424 | 246 |
-| spec/ffe/ff | ffe | 212 | 63 |
-| spec/ffe/ss | ffe | 201 | 50 |
-| spec/ffe/tt | ffe | 208 | 57 |
-| spec/frontend/ff | frontend | 125 | 68 |
-| spec/frontend/ss | frontend | 122 | 68 |
-| spec/frontend/tt | frontend | 219 | 78 |
-| spec/lane/ff | lane | 1361 | 1574 |
-| spec/lane/ss | lane | 832 | 1078 |
-| spec/lane/ss_wire_c_3e-16 | lane | 746 | 1019 |
-| spec/lane/tt | lane | 905 | 1100 |
-| spec/logic/tt | logic | 393 | 555 |
-| spec/model/ff | model | 835 | 885 |
-| spec/model/ss | model | 851 | 878 |
-| spec/model/ss_wire_c_3e-16 | model | 776 | 875 |
-| spec/model/tt | model | 820 | 813 |
-| spec/pi/ff | pi | 245 | 121 |
-| spec/pi/ss | pi | 157 | 103 |
-| spec/pi/tt | pi | 95 | 95 |
-| spec/powerup/ff | powerup | 63 | 52 |
-| spec/powerup/ss | powerup | 65 | 50 |
-| spec/powerup/tt | powerup | 61 | 48 |
-| spec/slicer/ss | slicer | 102 | 102 |
-| all | | 1361 (longest) | 12843 |
+| spec/cmp/ff | cmp | 647 | 710 |
+| spec/cmp/ss | cmp | 656 | 708 |
+| spec/cmp/tt | cmp | 842 | 668 |
+| spec/delay/ff | delay | 407 | 290 |
+| spec/delay/ss | delay | 443 | 273 |
+| spec/delay/tt | delay | 525 | 311 |
+| spec/delay_mismatch/ff | delay | 246 | 223 |
+| spec/delay_mismatch/ss | delay | 167 | 141 |
+| spec/delay_mismatch/tt | delay | 237 | 181 |
+| spec/ffe/ff | ffe | 251 | 82 |
+| spec/ffe/ss | ffe | 225 | 56 |
+| spec/ffe/tt | ffe | 245 | 76 |
+| spec/frontend/ff | frontend | 106 | 106 |
+| spec/frontend/ss | frontend | 93 | 93 |
+| spec/frontend/tt | frontend | 124 | 110 |
+| spec/lane/ff | lane | 1540 | 1754 |
+| spec/lane/ss | lane | 1071 | 1303 |
+| spec/lane/ss_wire_c_3e-16 | lane | 1065 | 1400 |
+| spec/lane/tt | lane | 1167 | 1355 |
+| spec/logic/tt | logic | 583 | 767 |
+| spec/model/ff | model | 1136 | 1225 |
+| spec/model/ss | model | 1195 | 1210 |
+| spec/model/ss_wire_c_3e-16 | model | 1140 | 1208 |
+| spec/model/tt | model | 1113 | 1073 |
+| spec/pi/ff | pi | 336 | 138 |
+| spec/pi/ss | pi | 297 | 137 |
+| spec/pi/tt | pi | 141 | 140 |
+| spec/powerup/ff | powerup | 126 | 127 |
+| spec/powerup/ss | powerup | 71 | 72 |
+| spec/powerup/tt | powerup | 71 | 71 |
+| spec/slicer/ss | slicer | 145 | 144 |
+| all | | 1540 (longest) | 17112 |
 
 ## Layout of the repository
 
