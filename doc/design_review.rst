@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Found at the third review from a mismatch run of the project's own. The section's replica gain servo sensed about 10 mV of step per unit of stage gain, so its error amplifier's offset became gain error (section gains of 0.065 to 19 over seeds 1 to 5 at tt), and even an offset-free replica loop holds the replica and not the section, whose error is then the section-to-replica mismatch.
      - serious
      - No gain loop. Each stage's degeneration is 784 Ω in parallel with five binary units of 69 kΩ, each split around its switch, and each section has a 5-bit gain code of its own on lane ports gain1_0 to gain3_4, loaded with the trims from the per-corner table through the logic's GAIN register (15 at tt, 23 at ss, 16 at ff). A code step is about 2.4% of section gain at tt. The section gain's sigma over the line's own mismatch is about 1.8%.
-     - The delay_mismatch bench over seeds 1 to 10 at every corner (rows section_gain_mismatch_low and section_gain_mismatch_high, 0.976 to 1.043 over the three corners), the delay bench on the die without mismatch (rows section_gain_1 to section_gain_3), ``delay.py gains`` for the table, and the RTL tests and logic bench for the register and lines. With the bias cell mismatched as well the gains spread 0.78 to 1.32, because every tail follows the bias cell's 5-fin reference (rows section_gain_bias_low and section_gain_bias_high, pending, see the design failures). Pending: the transistor lane on two mismatched dies.
+     - The delay_mismatch bench over seeds 1 to 10 at every corner (rows section_gain_mismatch_low and section_gain_mismatch_high, 0.976 to 1.042 over the three corners in the ``.ci/run`` of commit b57e054), the delay bench on the die without mismatch (rows section_gain_1 to section_gain_3), ``delay.py gains`` for the table, and the RTL tests and logic bench for the register and lines. With the bias cell mismatched as well the gains spread 0.78 to 1.32, because every tail follows the bias cell's 5-fin reference (rows section_gain_bias_low and section_gain_bias_high, pending, see the design failures). Pending: the transistor lane on two mismatched dies.
    * - R16
      - Found by the reviewer of the third review (case C5 again). Each section's offset loop settled its output at its own 4-fin sense pair's offset, with a loop gain near one, which put 25 to 30 mV (3σ) on x1 to x3 and takes x3's 80 mV long run past the 90 mV compression point.
      - moderate
-     - The loop senses x_k through 500 kΩ into a 512-fin pair, with a second resistor-loaded stage, a 2 MΩ and 4.1 pF filter and the auxiliary pair (loop gain 6.7 to 9.8), and the closed-loop corner is 101 kHz at tt, 54 kHz at ss and 141 kHz at ff on the die without mismatch. The power-up run carries its settling (3.1 to 6.5 µs at tt, seed 1) into the lock time.
-     - The delay_mismatch bench over seeds 1 to 10 at every corner (row section_offset_mismatch, 6.6, 6.6 and 7.3 mV at tt, ss and ff, and rows offset_loop_corner_low and offset_loop_corner_high), and the powerup bench (row powerup_time).
+     - The loop senses x_k through 500 kΩ into a 512-fin pair, with a second resistor-loaded stage, a 2 MΩ and 4.1 pF filter and the auxiliary pair (loop gain 6.7 to 9.8), and the closed-loop corner is 101 kHz at tt, 54 kHz at ss and 141 kHz at ff on the die without mismatch. The power-up run carries its settling (3.1 to 6.5 µs at tt and 4.2 to 7.7 µs at ss, seed 1) into the lock time.
+     - The delay_mismatch bench over seeds 1 to 10 at every corner (row section_offset_mismatch, 6.4, 6.3 and 7.1 mV at tt, ss and ff in the ``.ci/run`` of commit b57e054, and rows offset_loop_corner_low and offset_loop_corner_high, pending at ss and ff), and the powerup bench (row powerup_time).
    * - R17
      - Found at the third review. The lane deck took the interpolator code that the logic ended on, a snapshot of a loop that dithers by about 2.9 steps peak to peak, while a noiseless vote balance is a staircase in phase (one step of 1.95 ps moves it by about 40 points at tt). The lane read −59.4% at tt, about 1.3 steps off, and the model −45.5% at that code on PRBS31.
      - moderate

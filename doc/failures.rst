@@ -143,6 +143,8 @@ Interpolator sweep time
 
    Past its last point a behavioural pwl() carries on along its last segment. With the code lines on behavioural sources as well, a line that ended on an edge ran on to tens of volts, the clocking block drew 0.8 A and its outputs stopped toggling. Each behavioural source holds its last level with one more point a second later. The code lines stay PWL sources, because on behavioural ones the phases moved by another 0.03 ps on average, and one code at ff by 0.204 ps in all, for 8% fewer points. At a 3 ps limit the sweep takes about 31% less CPU again (100 against 146 s at tt). Every code's phase then moves later by about the same amount (0.31 ps at tt, 0.28 ps at ss, 0.43 ps at ff, with 0.03 to 0.06 ps rms and at most 0.16 ps left once that is taken out), and the other figures stay within 0.13 ps (edge minus data), 0.22 points (duty) and 0.08% (current). The model takes its sampling instants from the lane-load clock run, which measures each clock against the sweep at one code, so a shift of every code cancels there, and the sweep runs at 3 ps with a retry at 1 ps.
 
+   One period a code in place of two halved the sweep (76 against 141 CPU s at tt) but moved the phases by up to 1.12 ps and read an INL of 2.81 ps against 1.72 ps and a DNL of 2.39 ps against 1.46 ps, because each code then rests on one jittered edge (pi bench at tt, 2026-12-22, schematic). It was not taken.
+
    Other sweeps were run at tt and dropped. At a 4 ps limit every code's phase moved later by 0.35 ps on average with PWL clocks and by 0.65 ps with behavioural ones. One period a code reads only the first edge after a change, and a sweep that held each code for six periods without clock jitter put that edge 0.17 to 0.22 ps past the settled phase within a quadrant and up to 0.42 ps off it next to a quadrant change, with the third edge within 0.1 ps. The bench clocks' 0.3 ps jitter also scatters a single edge by about 0.3 ps rms, and the sweep rerun with another jitter seed moved single codes by up to 0.78 ps in phase and 0.94 ps in edge minus data, so each code's figure carries about 0.2 ps rms of that scatter. KLU gave the same figures for 3% less CPU in one paired run but reported a singular matrix at the operating point again, and looser Newton tolerances (reltol 2e-3, or abstol 1 nA with vntol 10 µV) saved 2% of the iterations. All of these ran on the schematic on 2026-12-21.
 
 Combiner bandwidth with junction areas
