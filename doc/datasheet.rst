@@ -121,9 +121,57 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - +5.17
      - −14.94
 
-The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21, on the schematic netlists. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.86 ps rising and 28.38 ps falling delays at once.
+The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.86 ps rising and 28.38 ps falling delays at once.
 
 Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
+
+The delay and delay_mismatch benches measure the line at each corner on its committed codes. The table gives their figures from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, with each row's limit in its label. The first four rows come from the delay bench and the others from the delay_mismatch bench. The mismatch rows take seeds 1 to 10 of the line and its load, and the bias rows mismatch the bias cell's reference as well. The range rows set the temperature to −10 or 110 °C, the supply to 0.665 or 0.735 V, or the passives to 0.85 or 1.15 of nominal, one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (delay and delay_mismatch benches, schematic)
+     - tt
+     - ss
+     - ff
+   * - section 1, 2 and 3 small-signal gains (0.95 to 1.05)
+     - 1.004, 1.008, 0.987
+     - 0.998, 1.001, 0.987
+     - 1.006, 1.011, 0.992
+   * - worst section's gain at 60 mV over its small-signal gain (at least 0.95)
+     - 0.981
+     - 0.974
+     - 0.979
+   * - section 1 input at 1 dB compression (mV, at least 90)
+     - 145.6
+     - 128.4
+     - 139.7
+   * - integrated noise of the line at x1 (mV, at most 1.85)
+     - 1.354
+     - 1.577
+     - 1.206
+   * - section gains over mismatch seeds 1 to 10, lowest to highest (0.90 to 1.10)
+     - 0.979 to 1.042
+     - 0.976 to 1.031
+     - 0.982 to 1.038
+   * - offset at x1 to x3 over the seeds, 3 sigma, worst section (mV, at most 10)
+     - 6.44
+     - 6.34
+     - 7.14
+   * - offset-loop corner over the seeds, lowest to highest (kHz, 50 to 150)
+     - 57.8 to 107.5
+     - 44.6 to 59.5
+     - 41.4 to 150.005
+   * - section gains with the bias cell mismatched too, lowest to highest (0.90 to 1.10)
+     - 0.779 to 1.322
+     - 0.783 to 1.231
+     - 0.777 to 1.251
+   * - section gains at the committed codes over the temperature, supply and passive ranges, lowest to highest (0.90 to 1.10)
+     - 0.658 to 1.482
+     - 0.389 to 1.865
+     - 0.573 to 1.964
+
+The offset-loop corner is unmet at ss and ff. The section gains with the bias cell mismatched and the section gains over the ranges are unmet at every corner. Over the ranges the gain is lowest with the passives at 0.85 at tt and ss and at 110 °C at ff, and highest with the passives at 1.15 at tt and ff and at −10 °C at ss. These rows stand on the pending list (signoff/pending). The other rows of the table are met at every corner.
 
 Logic
 -----
@@ -161,13 +209,13 @@ The logic (module lane_logic) runs on the recovered clk2g and on clk500, its qua
      - out
      - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail
 
-After reset the sequencer loads the trims and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5372 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected: PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 4.63 to 12.82 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps (whole sign-off run of commit 5255509, 2026-12-21).
+After reset the sequencer loads the trims and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5462 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 6.68 to 10.78 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps. The cell count and the nine cases come from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22.
 
 
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed in the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21, on the schematic netlists. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -178,47 +226,47 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - ff
    * - tap codes (0 to 3), logic on the model
      - 9, −3, 3, −2
-     - 13, −6, 6, −3
+     - 13, −6, 6, −4
      - 9, −5, 4, −3
    * - data interpolator code, logic on the model
-     - 8
+     - 9
      - 59
-     - 49
+     - 48
    * - PRBS7 bit errors / bits compared, transistors
      - 0 / 256
      - 0 / 256
      - 0 / 256
    * - eye height at the combiner output (mVppd), transistors
-     - 114.45
-     - 114.48
-     - 115.82
+     - 114.64
+     - 120.55
+     - 116.22
    * - eye width (UI), transistors
-     - 0.8668
-     - 0.8088
-     - 0.8212
+     - 0.8634
+     - 0.8055
+     - 0.8209
    * - model eye height against the transistors (%)
-     - 3.23
-     - 3.74
-     - 0.83
+     - 3.15
+     - 7.44
+     - 1.04
    * - receiver energy (pJ/bit), transistors
-     - 0.9857
-     - 0.8811
-     - 1.1005
+     - 0.9652
+     - 0.8693
+     - 1.0769
    * - comparator samples / decisions near a threshold / decisions wrong, transistors
-     - 25 / 63 / 0
-     - 24 / 51 / 0
-     - 24 / 60 / 0
+     - 25 / 64 / 0
+     - 24 / 53 / 0
+     - 24 / 60 / 1
    * - edge vote balance in the lane (%), transistors
-     - −14.06
-     - +12.50
-     - −6.25
+     - −71.88
+     - +26.56
+     - +23.44
 
-Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the sign-off run of commit 5255509 no compared decision was wrong at any corner. Before their input stage and the DAC's kick were mended, the modulus comparators had stayed low with s 21 to 32 mV above R (the design failures). The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509.
+Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the sign-off run of commit b57e054 one compared decision was wrong, in 1 of the 24 samples at ff, and none at tt and ss. The low modulus comparator fired with s at −115.2 mV, 20.3 mV inside R = 135.5 mV and just outside the 20 mV band, while s rose about 5 mV/ps through the strobe. The comparators' timing stands on the pending list with the strobe skew. The edge vote balance misses the ±10 % of its row at every corner. The lane bench also estimates, with the model's phase steps, the balance that the lane's own s would give at the neighbouring codes, and it reads +0.0 % at code 8 at tt and −12.5 % at code 60 at ss and at code 49 at ff. Before their input stage and the DAC's kick were mended, the modulus comparators had stayed low with s 21 to 32 mV above R (the design failures). The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509.
 
 Timing margin and jitter (model)
 --------------------------------
 
-The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of the whole sign-off run (``.ci/run``) of commit 5255509 on 2026-12-21.
+The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -228,21 +276,21 @@ The model bench forms the statistical eye at the slicer input from the pulses, n
      - ss
      - ff
    * - timing margin at an estimated 1e-12, worst ppm case (UI)
-     - 0.2116
-     - 0.3508
-     - 0.2024
+     - 0.3794
+     - 0.3196
+     - 0.2586
    * - timing margin, 0 ppm case (UI)
-     - 0.2116
-     - 0.3552
-     - 0.2524
+     - 0.3951
+     - 0.3384
+     - 0.3387
    * - statistical eye height at s at 1e-12, worst case (mVppd)
-     - 60.93
-     - 97.52
-     - 56.11
+     - 94.38
+     - 90.57
+     - 71.25
    * - noise at s, rms (mV)
-     - 4.65
-     - 4.35
-     - 6.23
+     - 4.44
+     - 5.04
+     - 5.46
    * - static offset assumed at s, 3 sigma (mV)
      - 18.61
      - 19.32
@@ -252,21 +300,21 @@ The model bench forms the statistical eye at the slicer input from the pulses, n
      - 728
      - 370
    * - power-up of the data path's loops, mismatch seed 1 (µs)
-     - 11.87
-     - 19.82
-     - 9.80
+     - 11.13
+     - 21.90
+     - 8.22
    * - lock time with the power-up, worst ppm case (µs)
-     - 21.11
-     - 28.55
-     - 20.58
+     - 18.33
+     - 30.63
+     - 16.95
    * - sinusoidal jitter tolerated at 10 MHz (UIpp)
-     - 0.20
      - 0.30
      - 0.20
+     - 0.30
 
-The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.80, 3.28 and 2.77 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.013 UI at tt and 0.003 UI at ss and ff. No ppm case closes at any corner. The least margin is that of the +100 ppm case at ff, and at tt the 0 ppm case is the worst. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, which printed the same figures as that run's model bench (0.2116 UI, 60.93 mVppd).
+The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.80, 3.28 and 2.77 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.0040 UI at tt, 0.0030 UI at ss and 0.0028 UI at ff. No ppm case closes at any corner. The least margin is that of the −100 ppm case at ff. The −100 ppm case is also the worst at tt, and the +100 ppm case is the worst at ss. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, which printed the same figures as the model bench of the whole sign-off run of commit 5255509 on 2026-12-21 (0.2116 UI, 60.93 mVppd).
 
 Not yet available
 -----------------
 
-The jitter tolerance reaches 0.3 UIpp at ss only (0.20 UIpp at tt and ff). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at tt (−14.06 %) and ss (+12.50 %), beyond the ±10 % of their row, and are within it at ff only (−6.25 %). The comparator strobe is 3.23 ps from dck_p at ss against its 3 ps, and the settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 76 mV (modulus, 30 seeds at tt). The section gains hold 0.976 to 1.043 over mismatch seeds 1 to 10 of the line and its load, but with the bias cell's reference mismatched as well they spread 0.78 to 1.32, because every tail current follows that one 5-fin device (the design failures). The open items are listed in signoff/pending.
+The jitter tolerance reaches 0.3 UIpp at tt and ff only (0.20 UIpp at ss). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at every corner, −71.88 % at tt, +26.56 % at ss and +23.44 % at ff, beyond the ±10 % of their row. One comparator decision was wrong at ff (1 of 24 samples), and none at tt and ss. The comparator strobe is 3.23 ps from dck_p at ss against its 3 ps, and the settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 76 mV (modulus, 30 seeds at tt). The section gains hold 0.976 to 1.042 over mismatch seeds 1 to 10 of the line and its load, but with the bias cell's reference mismatched as well they spread 0.777 to 1.322, because every tail current follows that one 5-fin device (the design failures). On the committed codes they spread 0.389 to 1.964 over the temperature, supply and passive ranges, and the offset loops' corner leaves its 50 to 150 kHz at ss and ff. The figures in this section come from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22. The open items are listed in signoff/pending.
