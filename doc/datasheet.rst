@@ -209,7 +209,7 @@ The logic (module lane_logic) runs on the recovered clk2g and on clk500, its qua
      - out
      - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail
 
-After reset the sequencer loads the trims and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5462 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 6.68 to 10.78 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps. The cell count and the nine cases come from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22.
+After reset the sequencer loads the trims, the gain codes and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5462 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 6.68 to 10.78 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps. The cell count and the nine cases come from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22.
 
 
 Lane at each corner
