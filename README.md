@@ -59,7 +59,7 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives every bench run of the `.ci/run` on a clean clone of commit b57e054 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 2545 s on the wall, past the 40 minutes it must stay within, and 288 CPU minutes. The virtual environment, netlists, synthesis and the 992 pytest tests took about 2.5 minutes, the specification phase 2205 s and the faults phase 197 s. The machine ran slower that day than in the runs of 2026-12-21: the slicer bench, whose cells and deck did not change, took 144 CPU s against 102 s, and run alone on the idle machine 142 s, so the same work costs about 40% more CPU there, and the run of 2026-12-21 (commit 5255509) took 2060 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit, where every earlier whole run lost its 4 ps step about 3.07 ns in. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The largest were the lane transients (3575 s over four runs), the interpolator sweeps (1690 s over 13), the comparator trip searches (1595 s over 74) and the pulse transients (1468 s over 40). A sweep of one period a code in place of two halves the interpolator sweeps but moved the phases by up to 1.1 ps and the INL from 1.72 to 2.81 ps at tt, so it was not taken.
+The table gives every bench run of the `.ci/run` on a clean clone of commit b57e054 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 2545 s on the wall, past the 40 minutes it must stay within, and 288 CPU minutes. A second whole run on a clean clone of commit 0500f81, whose changes after b57e054 are documents and the reasons of the pending list, printed the same 52 figures and took 2325 s and 265 CPU minutes (specification phase 1963 s, faults 210 s). The virtual environment, netlists, synthesis and the 992 pytest tests took about 2.5 minutes, the specification phase 2205 s and the faults phase 197 s. The machine ran slower that day than in the runs of 2026-12-21: the slicer bench, whose cells and deck did not change, took 144 CPU s against 102 s, and run alone on the idle machine 142 s, so the same work costs about 40% more CPU there, and the run of 2026-12-21 (commit 5255509) took 2060 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit, where every earlier whole run lost its 4 ps step about 3.07 ns in. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The largest were the lane transients (3575 s over four runs), the interpolator sweeps (1690 s over 13), the comparator trip searches (1595 s over 74) and the pulse transients (1468 s over 40). A sweep of one period a code in place of two halves the interpolator sweeps but moved the phases by up to 1.1 ps and the INL from 1.72 to 2.81 ps at tt, so it was not taken.
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
