@@ -310,10 +310,10 @@ def rail_clock(first, cycles, vdd):
     return points
 
 
-def chain_noise(trim_codes, tap_codes, vdd, folder):
+def chain_noise(section, tap_codes, vdd, folder):
     """Output noise spectra of the front end at s, per part, and the common mode of s."""
     deck = ("* front end noise at s\n" + lane.library(CHAIN_BLOCKS)
-            + lane.front_end(tap_codes, trim_codes, vdd, ac=True)
+            + lane.front_end(tap_codes, section, vdd, ac=True)
             + ".options klu=0\n.control\nop\nlet s_common = (v(sp) + v(sn)) / 2\nprint s_common\n"
             + f"noise v(sp,sn) vtxp {NOISE_SWEEP} 1\nsetplot noise1\nset filetype=ascii\n"
             + "write chain_noise.raw\nsetplot noise2\nprint onoise_total\n.endc\n.end\n")
@@ -384,8 +384,8 @@ def slicer_window(common_mode, vdd, folder):
     return integration_time(time, columns[:, 0], columns[:, 1], columns[:, 2], vdd)
 
 
-def s_common_mode(trim_codes, tap_codes, vdd, folder):
-    deck = ("* common mode of s\n" + lane.library(CHAIN_BLOCKS) + lane.front_end(tap_codes, trim_codes, vdd)
+def s_common_mode(section, tap_codes, vdd, folder):
+    deck = ("* common mode of s\n" + lane.library(CHAIN_BLOCKS) + lane.front_end(tap_codes, section, vdd)
             + ".control\nop\nlet s_common = (v(sp) + v(sn)) / 2\nprint s_common\n.endc\n.end\n")
     found = ngspice.measures(ngspice.run(deck, folder, "s_common"))
     if "s_common" not in found:
@@ -395,7 +395,7 @@ def s_common_mode(trim_codes, tap_codes, vdd, folder):
 
 # figures
 
-def noise(trim_codes, tap_codes, vdd):
+def noise(section, tap_codes, vdd):
     """rms noise at s (differential), in volts, per part and in total.
 
     The linear parts come from one .noise run of the front end, transmitter and channel included,
@@ -414,7 +414,7 @@ def noise(trim_codes, tap_codes, vdd):
     a 20 mV input, the shortest over four decisions. A window of length T passes a white density
     over a bandwidth of 1 / (2 T)."""
     folder = ngspice.workdir("budget_noise")
-    frequency, parts, spectrum, found = chain_noise(trim_codes, tap_codes, vdd, folder)
+    frequency, parts, spectrum, found = chain_noise(section, tap_codes, vdd, folder)
     figures = {part: integrated_rms(frequency, density, NOISE_LOW, NOISE_HIGH) for part, density in parts.items()}
     pair_frequency, pair_density = pair_noise(found["s_common"], vdd, folder)
     window = slicer_window(found["s_common"], vdd, folder)
@@ -724,12 +724,12 @@ def last_settled(times):
     return name, times[name]
 
 
-def idle_front_end(trim_codes, tap_codes, vdd, bias):
+def idle_front_end(section, tap_codes, vdd, bias):
     """The front end with the transmitter at rest and the bench's bias current set by bias.
 
     Over microseconds the channel's lines would hold the step to their delay, so the idle line is
     taken as 1 ohm a side."""
-    text = lane.front_end(tap_codes, trim_codes, vdd, levels=(0,))
+    text = lane.front_end(tap_codes, section, vdd, levels=(0,))
     replacements = [
         (r"(?m)^(vtx[pn] \S+ 0) pwl\(\n\+ [^)]*\)\n", r"\1 dc 0\n"),
         (r"(?m)^xchannel padtp padtn padp padn channel\n", "rlinep padtp padp 1\nrlinen padtn padn 1\n"),
@@ -829,7 +829,7 @@ def loudest(columns, finals):
     return float(np.max(np.abs(columns - finals)))
 
 
-def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, step=POWERUP_STEP):
+def powerup(section, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, step=POWERUP_STEP):
     """Time from the bias current's step to every loop of the data path settling within 1 mV.
 
     The deck is flattened with the mismatch of one seed, or none for seed None. The final value
@@ -841,7 +841,7 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
     folder = ngspice.workdir("budget_powerup")
     labels = {f"loop{index}": name for index, name in enumerate(LOOPS)}
     lets = "".join(f"let {label} = {LOOPS[name]}\n" for label, name in labels.items())
-    on = with_seed(without_modulus(idle_front_end(trim_codes, tap_codes, vdd, "50u")), seed)
+    on = with_seed(without_modulus(idle_front_end(section, tap_codes, vdd, "50u")), seed)
 
     deck = ("* front end, bias on\n" + ngspice.header() + on
             + ".control\nop\n" + lets + "print " + " ".join(labels) + "\n.endc\n.end\n")
@@ -853,7 +853,7 @@ def powerup(trim_codes, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, st
 
     # turn-on
     bias = f"pwl(0 0 {BIAS_START:.4e} 0 {BIAS_START + BIAS_EDGE:.4e} 50u)"
-    body = with_seed(without_modulus(idle_front_end(trim_codes, tap_codes, vdd, bias)), seed)
+    body = with_seed(without_modulus(idle_front_end(section, tap_codes, vdd, bias)), seed)
     nodes = deck_nodes(body)
     last = ("".join(f"let {state_label(node)} = v({node})[length(time) - 1]\n" for node in nodes)
             + "print " + " ".join(state_label(node) for node in nodes) + "\n")
@@ -920,13 +920,13 @@ def main():
         return powerup_bench()
     corner = ngspice.corner()
     vdd = lane.supply()
-    trim_codes = lane.section_codes(corner)
+    section = lane.section_codes(corner)
     tap_codes = [int(code) for code in sys.argv[1:5]] if len(sys.argv) >= 5 else list(logic.RESET_TAPS)
     print(f"corner = {corner}")
-    print(f"tap codes {tap_codes}, trims {trim_codes}", file=sys.stderr)
+    print(f"tap codes {tap_codes}, section codes {section}", file=sys.stderr)
 
     started = clock.time()
-    figures = noise(trim_codes, tap_codes, vdd)
+    figures = noise(section, tap_codes, vdd)
     for name, value in figures.items():
         print(f"noise_{name} = {value:.6g}")
     print(f"noise_seconds = {clock.time() - started:.1f}")
@@ -937,7 +937,7 @@ def main():
     print(f"offset_seconds = {clock.time() - started:.1f}")
 
     started = clock.time()
-    result = powerup(trim_codes, tap_codes, vdd)
+    result = powerup(section, tap_codes, vdd)
     print(f"powerup_settling = {result['settling']:.6g}")
     print(f"powerup_last = {result['last']}")
     for name, value in result["loops"].items():

@@ -705,44 +705,6 @@ def gain_sweep(line, codes=GAIN_CODES):
     return nearest
 
 
-def search_gain(line, codes=GAIN_CODES):
-    """The gain code, shared by the three sections, whose mean 10 MHz section gain on the die
-    without mismatch lies nearest one, found by bisection; an end code where one is out of reach."""
-    codes = list(codes)
-    found = {}
-
-    def mean_gain(index):
-        if index not in found:
-            die = run_die({"trim": list(line["trim"]), "gain": [codes[index]] * 3}, None, f"search{codes[index]}")
-            found[index] = float(np.mean(die["gain"]))
-            print(f"gain code {codes[index]}: mean section gain {found[index]:.4f}", file=sys.stderr, flush=True)
-        return found[index]
-
-    low, high = 0, len(codes) - 1
-    if mean_gain(low) >= 1.0:
-        return codes[low]
-    if mean_gain(high) <= 1.0:
-        return codes[high]
-    while high - low > 1:
-        middle = (low + high) // 2
-        if mean_gain(middle) < 1.0:
-            low = middle
-        else:
-            high = middle
-    return codes[low] if 1.0 - mean_gain(low) <= mean_gain(high) - 1.0 else codes[high]
-
-
-def chosen_gains(line):
-    """The committed gain codes, or where DELAY_GAINS is search (the crossed corners) the code
-    that puts the sections nearest one at the conditions of the run."""
-    choice = os.environ.get("DELAY_GAINS", "")
-    if choice == "search":
-        return {"trim": list(line["trim"]), "gain": [search_gain(line)] * 3}
-    if choice:
-        raise ValueError(f"DELAY_GAINS is {choice!r}, where only 'search' or nothing is known")
-    return line
-
-
 def main(argv):
     corner = ngspice.corner()
     line = line_codes(corner)
@@ -762,7 +724,6 @@ def main(argv):
         return 0
     if argv[1:]:
         raise SystemExit("usage: delay.py [sweep | gains | mismatch]")
-    line = chosen_gains(line)
     codes = tuple(line["trim"])
     chosen = timed_codes(codes)
     figures, failures = {f"gain{k}": code for k, code in enumerate(line["gain"], start=1)}, []

@@ -694,34 +694,3 @@ def test_die_deck_draws_no_mismatch_on_the_bias_cell(monkeypatch, tmp_path):
     assert gain and "delvtrand" in gain[0]
     text = delay.die_deck({"trim": [3, 3, 3], "gain": [15, 15, 15]}, 4, matched=())
     assert "delvtrand" in [line for line in text.splitlines() if line.startswith("Nxbias")][0]
-
-
-def fake_gain(monkeypatch, slope, offset, calls):
-    def run_die(line, seed, name, matched=("xbias",)):
-        code = line["gain"][0]
-        calls.append(code)
-        gain = offset + slope * code
-        return {"gain": [gain - 0.001, gain, gain + 0.001], "offset": [0.0] * 3, "corner": [1e5] * 3}
-    monkeypatch.setattr(delay, "run_die", run_die)
-
-
-@pytest.mark.parametrize("slope, offset, expected", [(0.024, 0.64, 15), (0.016, 0.635, 23), (0.02, 0.97, 1),
-                                                      (0.02, 1.05, 0), (0.01, 0.5, 31)])
-def test_search_gain_finds_the_code_nearest_one(monkeypatch, slope, offset, expected):
-    calls = []
-    fake_gain(monkeypatch, slope, offset, calls)
-    assert delay.search_gain({"trim": [3, 3, 3], "gain": [0, 0, 0]}) == expected
-    assert len(set(calls)) <= 7
-
-
-def test_chosen_gains_searches_only_when_asked(monkeypatch):
-    calls = []
-    fake_gain(monkeypatch, 0.024, 0.64, calls)
-    line = {"trim": [3, 4, 5], "gain": [9, 9, 9]}
-    monkeypatch.delenv("DELAY_GAINS", raising=False)
-    assert delay.chosen_gains(line) == line and calls == []
-    monkeypatch.setenv("DELAY_GAINS", "search")
-    assert delay.chosen_gains(line) == {"trim": [3, 4, 5], "gain": [15, 15, 15]}
-    monkeypatch.setenv("DELAY_GAINS", "every")
-    with pytest.raises(ValueError):
-        delay.chosen_gains(line)
