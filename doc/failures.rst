@@ -293,6 +293,9 @@ Modulus comparators decide above R in the lane
 
    Each of the four slvt input devices now has its own 2 kohm to one strobed switch, so both pairs stay linear out to R at code 20 and a common-mode shift of either input moves its two devices alike. A copy of the data slicer on the DAC outputs is strobed with the comparators, and the 300 fF are gone, so the level takes the kick that s takes. The cmp bench's trip search, run on its own for the hi comparators at codes 8, 14 and 20 (schematic, worse of the two previous decisions), then gave −1.1 to −0.6 mV from R at tt, −8.4 to −4.4 mV at ss and +4.1 to +12.6 mV at ff, where most of the error is the DAC's level, which follows vdd. The previous decision moves the trip point by 0.7 mV at most. In the lane (``signoff sim`` lane at wire_c = 0.15 fF, 2026-12-21, schematic) comparator_check reads 0 of 25 samples at tt, with 64 decisions near a threshold, and 0 of 24 at ss, with 52, and the energy reads 0.986 pJ/bit at tt. At tt the comparators fired from 2.8 mV below R and stayed low from 9.3 mV below it. The lane was not run at ff with this design.
 
+Modulus comparator early at ff
+   In the whole run of 2026-12-22 (commit b57e054, and again on 0500f81) the lane bench at ff found one of 24 comparator samples wrong: the low modulus comparator fired with s at −115.2 mV at its reading instant (the strobe plus the slicer's 4.5 ps aperture), 20.3 mV inside R = 135.5 mV and so just outside the 20 mV band that is counted apart. s rose about 5 mV/ps through the strobe and read −134 mV 4 ps earlier, so the comparator decided on s about 4 ps before the data slicer's instant. The run before the delay line's gain codes put no sample there. Not mended: the comparators' timing against the slicer is open with strobe_skew, and comparator_check stands on the pending list.
+
 Modulus comparator offsets with a resistor under each device
    With the 2 kohm source resistors the input stage's gain falls several times, so the latch's own offset counts for more at the input: over 30 seeds at tt one seed lay past the offset ramp's 60 mV, which failed the bench. The ramp now spans 90 mV in 3 mV steps with the same 61 strobes, and on it the modulus comparator's offsets reach 75.2 mV at 3 sigma (48.7 mV before), the worst seed 67.5 mV (cmp bench at tt, 2026-12-21, read from its offset run because the bench ran past its 30 minutes). A 1 kohm resistor with the latch's pair and loads doubled gave 35 mV at 3 sigma over seeds 1 to 10 (42 mV for the 2 kohm design on the same seeds) and trip points 2.8 to 4.1 mV below R at tt, but it has not been run at ss or ff nor in the lane. It is not mended, and the margin that design review R15 asks of this spread is not rechecked.
 
