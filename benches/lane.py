@@ -43,6 +43,10 @@ JITTER = 300e-15
 JITTER_SEED = 20261220
 
 SETTLE_BITS = 64
+DIE_CORNERS = ("ss",)
+NOMINAL_WIRE_C = 0.15e-15
+# where a tap's path to s is flat, above the offset loops and below the combiner's peaking
+TAP_GAIN_BAND = (150e6, 1e9)
 CHECKED_BITS = 256
 SPARE_BITS = 8
 PULSE_UI = 1152
@@ -374,8 +378,9 @@ def measure_frequency_responses(section, vdd):
     for tap in range(TAPS):
         deck.append(set_controls(tap_lines(single_tap(tap)), vdd))
         for name, sweep in (("low", "dec 40 100 100e6"), ("high", "lin 395 120e6 8e9")):
-            deck.append(f"ac {sweep}\nlet hy = v(yp) - v(yn)\nlet hs = v(sp) - v(sn)\n")
-            deck.append(f"wrdata ac_{tap}_{name}.txt real(hy) imag(hy) real(hs) imag(hs)\n")
+            deck.append(f"ac {sweep}\nlet hy = v(yp) - v(yn)\nlet hs = v(sp) - v(sn)\n"
+                        f"let hx = v(x{tap}p) - v(x{tap}n)\n")
+            deck.append(f"wrdata ac_{tap}_{name}.txt real(hy) imag(hy) real(hs) imag(hs) real(hx) imag(hx)\n")
     deck.append(".endc\n.end\n")
     found = ngspice.measures(ngspice.run("".join(deck), folder, "ac"))
     if "s_common" not in found:
@@ -384,10 +389,25 @@ def measure_frequency_responses(section, vdd):
     for tap in range(TAPS):
         parts = []
         for name in ("low", "high"):
-            frequency, columns = ngspice.wrdata(folder / f"ac_{tap}_{name}.txt", 4)
-            parts.append((frequency, columns[:, 0] + 1j * columns[:, 1], columns[:, 2] + 1j * columns[:, 3]))
-        responses.append(tuple(np.concatenate([part[index] for part in parts]) for index in range(3)))
+            frequency, columns = ngspice.wrdata(folder / f"ac_{tap}_{name}.txt", 6)
+            parts.append((frequency, *(columns[:, pair] + 1j * columns[:, pair + 1] for pair in (0, 2, 4))))
+        responses.append(tuple(np.concatenate([part[index] for part in parts]) for index in range(4)))
     return responses, found["s_common"]
+
+
+def tap_gain(frequency, to_s, to_x, band=TAP_GAIN_BAND):
+    """A tap's gain from its node x_k to s at full code, the median over a band where both are
+    flat: what a tap-sign comparator's offset at x_k is worth in the tap's part of s."""
+    frequency, to_s, to_x = (np.asarray(values) for values in (frequency, to_s, to_x))
+    if not frequency.shape == to_s.shape == to_x.shape or frequency.ndim != 1:
+        raise BenchError("the tap's responses do not share one frequency axis")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 5:
+        raise BenchError(f"fewer than five points of the tap's responses lie in {band[0]:.3g} to {band[1]:.3g} Hz")
+    ratio = np.abs(to_s[inside]) / np.abs(to_x[inside])
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise BenchError("the tap's gain to s is not finite and positive")
+    return float(np.median(ratio))
 
 
 def measure_weights():
@@ -408,7 +428,8 @@ def measure_pulses(section, vdd):
     coarse = np.arange(0, PULSE_UI * UI, UI / 4)
     tails = {"y": [], "s": []}
     peaks = []
-    for frequency, to_y, to_s in responses:
+    gains = [tap_gain(frequency, to_s, to_x) for frequency, _, to_s, to_x in responses]
+    for frequency, to_y, to_s, _ in responses:
         pulses = measure.pulses_from_ac(frequency, [to_y, to_s], coarse, 2 * TX_SWING, UI, TX_EDGE, TAIL_WINDOW)
         for node, pulse in zip(("y", "s"), pulses):
             tails[node].append(np.interp(grid, coarse, pulse))
@@ -445,7 +466,7 @@ def measure_pulses(section, vdd):
             joined = np.where(grid < splice, moved, tail)
             pulses[node].append(joined)
     return ({node: Pulses(GRID, UI, np.array(pulses[node])) for node in pulses},
-            {"splice_ui": splice / UI, "splice_error": worst, "s_common": common_mode})
+            {"splice_ui": splice / UI, "splice_error": worst, "s_common": common_mode, "tap_gains": gains})
 
 
 def sampling_phases(sweep):
@@ -810,6 +831,13 @@ def plot_eye(path, time, wave, start, delay, count, title, source="python3 bench
         raise BenchError(f"the eye plot came out larger than {PLOT_LIMIT} bytes")
 
 
+def die_run(corner):
+    """Whether the model bench runs the comparator-offset dies: at the corner whose eye is least,
+    and at the nominal wire load only."""
+    wire = os.environ.get("SIGNOFF_WIRE_C")
+    return corner in DIE_CORNERS and (wire is None or float(wire) <= NOMINAL_WIRE_C * 1.01)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("model", "lane"))
@@ -835,9 +863,14 @@ def main():
     if arguments.mode == "model":
         note(f"noise, offsets, power-up and clock path measured by {clock.time() - started:.0f} s")
         cases = logic.ppm_cases()
+        if die_run(corner):
+            cases += logic.die_cases(blocks)
         for case in cases:
             case.stimulus.update(budget["stimulus"])
-    results = {result["name"]: result for result in logic.run_cases(blocks, cases, ngspice.workdir("logic"))}
+    everything = {result["name"]: result for result in logic.run_cases(blocks, cases, ngspice.workdir("logic"))}
+    # the ppm cases set the lock time; the comparator-offset dies join the margin unless listed
+    results = {name: result for name, result in everything.items() if not name.startswith("die_")}
+    dies = {name: result for name, result in everything.items() if name.startswith("die_")}
     note(f"logic run on the model in {clock.time() - started:.0f} s")
     for name, result in results.items():
         note(f"{name}: {result['assumptions'][0]}; expected {result['expected']}, ended {result['actual']}: "
@@ -884,6 +917,16 @@ def main():
     print(f"model_eye_height_mv = {1000 * model_result['height']:.2f}")
     print(f"model_eye_width_ui = {model_result['width']:.4f}")
     if arguments.mode == "model":
+        if dies:
+            least_eye = logic.die_report(blocks, list(dies.values()))
+            listed = {name for name, result in dies.items() if not result["passed"] and name in logic.LISTED_MISSES}
+            for name in sorted(listed):
+                note(f"{name}: a listed miss, {logic.LISTED_MISSES[name]}; left out of the timing margin")
+            print(f"die_failures = {sum(not result['passed'] for result in dies.values()) - len(listed)}")
+            print(f"die_listed_failures = {len(listed)}")
+            if least_eye is not None:
+                print(f"die_eye_min_mv = {1e3 * least_eye:.2f}")
+            results.update({name: result for name, result in dies.items() if name not in listed})
         plots = {"corner": corner, "bathtub": BATHTUB_PLOT, "training": TRAINING_PLOT} if arguments.plot else None
         margin.report(blocks, results, budget, vdd, ngspice.workdir("margin"), plots,
                       f"python3 benches/lane.py model --plot, model at {corner}")

@@ -9,7 +9,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from benches import logic
-from model.link import Link, Stimulus
+from model.link import UI, Comparators, Link, Stimulus
 
 RESET_CYCLES = 8
 FIRST_ACCESS = 4
@@ -52,7 +52,7 @@ def pack(word):
     samples as cma_d, cma_hi, cma_lo and cma_sx."""
     decisions = np.packbits(np.concatenate([word.data, word.edges]), bitorder="little")
     feed = int.from_bytes(decisions.tobytes(), "little")
-    signs = np.packbits(word.sx, axis=1, bitorder="little")[:, 0]
+    signs = np.packbits(word.signs, axis=1, bitorder="little")[:, 0]
     for sampled in range(2):
         sample = (int(word.cma_d[sampled]) << 6 | int(word.hi[sampled]) << 5 | int(word.lo[sampled]) << 4
                   | int(signs[sampled]))
@@ -107,9 +107,15 @@ async def lane_case(dut):
     case = json.loads(pathlib.Path(os.environ["LOGIC_CASE"]).read_text())
     folder = pathlib.Path(os.environ["LOGIC_CASE"]).parent
     pulses, weights, phases, trims, gains = logic.load_blocks(case["blocks"])
+    if case.get("echo") is not None:
+        delay, ratio = case["echo"]
+        pulses = pulses.with_echo(delay, ratio)
+        dut._log.info(f"an echo {delay / UI:.0f} UI after each pulse at {ratio:g} of it")
     stimulus = Stimulus(**case["stimulus"])
     bound = int(case["words"])
-    lane = Link(pulses, weights, phases, stimulus, bound + 1, **logic.load_lags(case["blocks"]))
+    offsets = case.get("comparators")
+    lane = Link(pulses, weights, phases, stimulus, bound + 1, **logic.load_lags(case["blocks"]),
+                comparators=None if offsets is None else Comparators(**offsets))
     for line in lane.describe():
         dut._log.info(line)
 

@@ -113,9 +113,53 @@ class Stimulus:
 
 
 @dataclass
+class Comparators:
+    """Input-referred offsets of the adaptation comparators, in volts.
+
+    hi fires for s above R + hi and lo for s below -R + lo. sign[k] is tap k's sign comparator
+    with its isolation stage, and fixed[k] the tap's own DC leftover, both referred to the tap's
+    full-code part of s. The sign comparators' inputs swap on alternate strobes, so sign[k]
+    changes sign with the chop while fixed[k] does not. chop is the state of the word's first
+    sample, and the second sample always has the other state."""
+    hi: float = 0.0
+    lo: float = 0.0
+    sign: tuple = (0.0,) * TAPS
+    fixed: tuple = (0.0,) * TAPS
+    chop: int = 0
+
+    def __post_init__(self):
+        for name in ("hi", "lo"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not abs(value) < 0.1:
+                raise LinkError(f"comparator offset {name} must be a number of volts under 100 mV, not {value!r}")
+        for name in ("sign", "fixed"):
+            values = getattr(self, name)
+            try:
+                values = tuple(float(value) for value in values)
+            except (TypeError, ValueError) as error:
+                raise LinkError(f"comparator offsets {name} must be {TAPS} numbers") from error
+            # referred to a tap's part of s, which is several times its tap, so the bound is wide
+            if len(values) != TAPS or not all(abs(value) < 1.0 for value in values):
+                raise LinkError(f"comparator offsets {name} must be {TAPS} finite values under 1 V")
+            setattr(self, name, values)
+        if self.chop not in (0, 1) or isinstance(self.chop, bool):
+            raise LinkError(f"the first sample's chop state must be 0 or 1, not {self.chop!r}")
+
+    @property
+    def states(self):
+        return np.array([self.chop, 1 - self.chop], dtype=np.uint8)
+
+    def describe(self):
+        return ("comparator offsets at s: hi {:+.1f} mV, lo {:+.1f} mV; tap signs ".format(1e3 * self.hi, 1e3 * self.lo)
+                + ", ".join(f"{1e3 * value:+.1f}" for value in self.sign) + " mV swapped with the chop, taps' own "
+                + ", ".join(f"{1e3 * value:+.1f}" for value in self.fixed) + f" mV; first sample's chop {self.chop}")
+
+
+@dataclass
 class Word:
     """One word's decisions, bit 0 earliest, and the comparator samples at UIs 0 and 16.
 
+    sx holds the tap-sign comparators' raw decisions, inverted on a sample whose chop is 1.
     positions holds where in its bit data samples 0 and 1 fell, from the bit's launch."""
     data: np.ndarray
     edges: np.ndarray
@@ -123,10 +167,16 @@ class Word:
     lo: np.ndarray
     sx: np.ndarray
     cma_d: np.ndarray
+    chop: np.ndarray
     data_times: np.ndarray = field(repr=False)
     edge_times: np.ndarray = field(repr=False)
     s_data: np.ndarray = field(repr=False)
     positions: np.ndarray = field(default=None, repr=False)
+
+    @property
+    def signs(self):
+        """The tap signs with the swap undone, as the logic reads them."""
+        return self.sx ^ self.chop[:, None]
 
 
 def wrapped(value, span=PERIOD):
@@ -233,7 +283,7 @@ class Link:
     """The lane from the transmitter to the slicers, stepped one word at a time."""
 
     def __init__(self, pulses, weights, phases, stimulus, words, sign_lag=0.0, strobe_lag=0.0,
-                 trip_codes=TRIP_CODES, hi_error=(0.0, 0.0, 0.0), lo_error=(0.0, 0.0, 0.0)):
+                 trip_codes=TRIP_CODES, hi_error=(0.0, 0.0, 0.0), lo_error=(0.0, 0.0, 0.0), comparators=None):
         for name, value in (("sign_lag", sign_lag), ("strobe_lag", strobe_lag)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not abs(value) <= PERIOD:
                 raise LinkError(f"{name} must be a number of seconds within a clock period, not {value!r}")
@@ -241,6 +291,9 @@ class Link:
         self.strobe_lag = float(strobe_lag)
         self.trips = (tuple(trip_codes), tuple(hi_error), tuple(lo_error))
         self.hi_levels, self.lo_levels = comparator_levels(trip_codes, hi_error, lo_error)
+        self.comparators = Comparators() if comparators is None else comparators
+        if not isinstance(self.comparators, Comparators):
+            raise LinkError("the comparators must be a model.link.Comparators")
         if not isinstance(weights, Weights) or weights.table.shape[0] != TAPS:
             raise LinkError(f"the weights must be a model.pulse.Weights of {TAPS} taps")
         if not isinstance(stimulus, Stimulus):
@@ -292,6 +345,8 @@ class Link:
                          + ", ".join(f"{1e3 * value:+.1f}" for value in hi_error) + " mV and lo "
                          + ", ".join(f"{1e3 * value:+.1f}" for value in lo_error) + " mV at codes "
                          + ", ".join(f"{code:.0f}" for code in codes) + ", interpolated between them")
+        if self.comparators != Comparators(chop=self.comparators.chop):
+            lines.append(self.comparators.describe())
         if self.sign_lag or self.strobe_lag:
             lines.append(f"the tap-sign comparators read their taps {self.sign_lag * 1e12:+.2f} ps late and the "
                          f"modulus comparators read s {self.strobe_lag * 1e12:+.2f} ps after the data slicer")
@@ -417,19 +472,25 @@ class Link:
         data, edges = decisions[:WORD], decisions[WORD:]
 
         value = s[sampled]
+        comparators = self.comparators
         if self.silent:
-            sx = np.ones((len(SAMPLED_UIS), TAPS), dtype=np.uint8)
+            parts = np.zeros((len(SAMPLED_UIS), TAPS))
         else:
             signs = slice(2 * WORD, None)
-            sx = (self._parts(window[signs], row[signs], fraction[signs]).T >= 0).astype(np.uint8)
+            parts = self._parts(window[signs], row[signs], fraction[signs]).T
             if self.strobe_lag:
                 late = data_times[sampled] + self.strobe_lag
                 value = value - signal[:WORD][sampled] + self.parts(late).T @ gains
+
+        # swapped inputs invert the tap's part and its own offset, never the comparator's
+        chop = comparators.states
+        swap = np.where(chop[:, None] == 1, -1.0, 1.0)
+        sx = (swap * (parts + np.asarray(comparators.fixed)) + np.asarray(comparators.sign) >= 0).astype(np.uint8)
         self.index += 1
-        return Word(data=data, edges=edges, hi=(value > self.hi_levels[modulus]).astype(np.uint8),
-                    lo=(value < -self.lo_levels[modulus]).astype(np.uint8), sx=sx, cma_d=data[sampled].copy(),
-                    data_times=data_times, edge_times=edge_times, s_data=s[:WORD],
-                    positions=self.positions(data_times[:2]))
+        return Word(data=data, edges=edges, hi=(value > self.hi_levels[modulus] + comparators.hi).astype(np.uint8),
+                    lo=(value < -self.lo_levels[modulus] + comparators.lo).astype(np.uint8), sx=sx,
+                    cma_d=data[sampled].copy(), chop=chop, data_times=data_times, edge_times=edge_times,
+                    s_data=s[:WORD], positions=self.positions(data_times[:2]))
 
 
 def check_taps(taps):

@@ -32,6 +32,18 @@ class Pulses:
     def length(self):
         return self.taps.shape[1] * self.step
 
+    def with_echo(self, delay, ratio):
+        """The pulses with a copy of themselves delay later and ratio as large, as a reflection
+        on the line gives."""
+        if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 < delay < self.length:
+            raise ValueError(f"an echo's delay must lie within the pulse, not {delay!r}")
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not abs(ratio) < 1:
+            raise ValueError(f"an echo must be smaller than its pulse, not {ratio!r} of it")
+        shift = int(round(delay / self.step))
+        echoed = self.taps.copy()
+        echoed[:, shift:] += ratio * self.taps[:, :-shift]
+        return Pulses(self.step, self.ui, echoed)
+
     def cursors(self, tap, delay):
         """Samples p_k(i * ui + delay) for i = 0, 1, ... up to the end of the pulse."""
         count = int(np.floor((self.length - self.step - delay) / self.ui)) + 1

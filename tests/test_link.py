@@ -216,8 +216,8 @@ def test_comparator_signs_of_opposed_taps():
         word = model.word((15, 15, 0, 0), 5, 31)
     sent = 2 * word.cma_d.astype(int) - 1
     assert word.cma_d.tolist() == word.data[[0, 16]].tolist()
-    assert word.sx[:, 0].tolist() == word.cma_d.tolist()
-    assert word.sx[:, 1].tolist() == (1 - word.cma_d).tolist()
+    assert word.signs[:, 0].tolist() == word.cma_d.tolist()
+    assert word.signs[:, 1].tolist() == (1 - word.cma_d).tolist()
     assert word.sx[:, 2].tolist() == [1, 1]
     assert word.hi.tolist() == (sent > 0).astype(int).tolist()
     assert word.lo.tolist() == (sent < 0).astype(int).tolist()
@@ -227,7 +227,7 @@ def test_tap_sign_ignores_the_tap_code():
     model = make(rectangles([1.0, -0.5, 0, 0]), words=30)
     for _ in range(20):
         word = model.word((15, -15, 0, 0), 5, 31)
-    assert word.sx[:, 1].tolist() == (1 - word.cma_d).tolist()
+    assert word.signs[:, 1].tolist() == (1 - word.cma_d).tolist()
     assert word.hi.sum() + word.lo.sum() == 2
 
 
@@ -266,10 +266,11 @@ def test_tap_signs_follow_line_noise():
     model = make(rectangles([1.0, -0.5, 0, 0]), Stimulus(kind="noise", **QUIET), words=60)
     words = [model.word((15, 15, 0, 0), 5, 31) for _ in range(60)][4:]
     sx = np.concatenate([word.sx for word in words])
+    signs = np.concatenate([word.signs for word in words])
     decisions = np.concatenate([word.cma_d for word in words])
     assert 0.3 < decisions.mean() < 0.7
-    assert sx[:, 0].tolist() == decisions.tolist()
-    assert sx[:, 1].tolist() == (1 - decisions).tolist()
+    assert signs[:, 0].tolist() == decisions.tolist()
+    assert signs[:, 1].tolist() == (1 - decisions).tolist()
     assert sx[:, 2].all() and sx[:, 3].all()
 
 
@@ -398,8 +399,8 @@ def test_late_isolation_stage_reads_the_previous_tap_sign():
     for _ in range(20):
         word, lagged = plain.word((15, 0, 0, 0), 5, 14), late.word((15, 0, 0, 0), 5, 14)
     earlier = plain.parts(word.data_times[[0, 16]] - UI)[0] >= 0
-    assert lagged.sx[:, 0].tolist() == earlier.astype(int).tolist()
-    assert word.sx[:, 0].tolist() == word.data[[0, 16]].tolist()
+    assert lagged.signs[:, 0].tolist() == earlier.astype(int).tolist()
+    assert word.signs[:, 0].tolist() == word.data[[0, 16]].tolist()
 
 
 @pytest.mark.parametrize("sj_uipp", [0.0, 0.3])
@@ -410,7 +411,7 @@ def test_tap_signs_are_those_of_the_parts_at_the_lagged_instants(sj_uipp):
     for index in range(50):
         word = model.word((13, -4, 2, -1), (7 + index) % 64, 14)
         lagged = model.parts(word.data_times[[0, 16]] - 0.3 * UI).T
-        assert np.array_equal(word.sx, (lagged >= 0).astype(np.uint8))
+        assert np.array_equal(word.signs, (lagged >= 0).astype(np.uint8))
         flipped += int(np.any((model.parts(word.data_times[[0, 16]]).T >= 0) != (lagged >= 0)))
     assert flipped > 5
 
@@ -466,3 +467,69 @@ def test_a_raised_trip_point_stops_only_its_own_comparator(side):
 def test_garbled_trip_errors_fail(arguments):
     with pytest.raises(LinkError):
         Link(rectangles([1.0, 0, 0, 0]), Weights.linear(4), phases(), Stimulus(**QUIET), 4, **arguments)
+
+
+# comparator offsets
+
+def offset_link(pulses, words=30, **offsets):
+    return Link(pulses, Weights.linear(4), phases(), Stimulus(**QUIET), words, comparators=link.Comparators(**offsets))
+
+
+def settled_words(model, taps, modulus, count=20):
+    return [model.word(taps, 5, modulus) for _ in range(count)][4:]
+
+
+@pytest.mark.parametrize("hi, lo, hits, lows", [(0.07, 0.0, 0, 1), (0.0, -0.07, 1, 0), (-0.07, 0.07, 1, 1),
+                                                (0.08, -0.08, 0, 0)])
+def test_modulus_offsets_move_each_threshold_on_its_own(hi, lo, hits, lows):
+    # s is +-0.2 V and R = 135.5 mV at code 14, so an outward shift of 70 mV silences a comparator
+    model = offset_link(rectangles([0.2, 0, 0, 0]), hi=hi, lo=lo)
+    words = settled_words(model, (15, 0, 0, 0), 14)
+    sent = np.concatenate([2 * word.cma_d.astype(int) - 1 for word in words])
+    fired_hi = np.concatenate([word.hi for word in words])
+    fired_lo = np.concatenate([word.lo for word in words])
+    assert 0 < np.mean(sent > 0) < 1
+    assert fired_hi.tolist() == (hits * (sent > 0)).astype(int).tolist()
+    assert fired_lo.tolist() == (lows * (sent < 0)).astype(int).tolist()
+
+
+def test_chopped_sign_offset_alternates_with_the_chop():
+    # tap 1's part is +-10 mV, so a 20 mV comparator offset decides every sample alone
+    for chop, offset in ((0, 0.02), (1, 0.02), (0, -0.02)):
+        model = offset_link(rectangles([1.0, 0.01, 0, 0]), sign=(0.0, offset, 0.0, 0.0), chop=chop)
+        words = settled_words(model, (15, 0, 0, 0), 14)
+        signs = np.array([word.signs[:, 1] for word in words])
+        chops = np.array([word.chop for word in words])
+        assert chops.tolist() == [[chop, 1 - chop]] * len(words)
+        favoured = int(offset > 0)
+        assert signs[:, chop].tolist() == [favoured] * len(words)
+        assert signs[:, 1 - chop].tolist() == [1 - favoured] * len(words)
+        assert np.array_equal(np.array([word.sx for word in words])[:, :, 1], np.full((len(words), 2), favoured))
+
+
+def test_fixed_tap_offset_is_not_chopped():
+    for offset in (0.02, -0.02):
+        model = offset_link(rectangles([1.0, 0.01, 0, 0]), fixed=(0.0, offset, 0.0, 0.0), chop=1)
+        signs = np.array([word.signs[:, 1] for word in settled_words(model, (15, 0, 0, 0), 14)])
+        assert np.all(signs == int(offset > 0))
+
+
+def test_small_sign_offsets_leave_the_signs_alone():
+    model = offset_link(rectangles([1.0, -0.5, 0, 0]), sign=(0.01, -0.01, 0.0, 0.0), fixed=(-0.01, 0.01, 0.0, 0.0))
+    for word in settled_words(model, (15, 15, 0, 0), 31):
+        assert word.signs[:, 0].tolist() == word.cma_d.tolist()
+        assert word.signs[:, 1].tolist() == (1 - word.cma_d).tolist()
+
+
+@pytest.mark.parametrize("offsets", [{"hi": 0.2}, {"lo": float("nan")}, {"hi": True}, {"sign": (0.0, 0.0, 0.0)},
+                                     {"fixed": (0.0, 0.0, 0.0, 1.5)}, {"sign": "garbled"}, {"chop": 2},
+                                     {"chop": True}])
+def test_garbled_comparator_offsets_are_refused(offsets):
+    with pytest.raises(LinkError):
+        link.Comparators(**offsets)
+
+
+def test_comparators_must_be_comparators():
+    with pytest.raises(LinkError):
+        Link(rectangles([1.0, 0, 0, 0]), Weights.linear(4), phases(), Stimulus(**QUIET), 4,
+             comparators={"hi": 0.01})

@@ -473,7 +473,8 @@ def word(data=(), edges=(), hi=(0, 0), lo=(0, 0), cma_d=(0, 0), sx=((0, 0, 0, 0)
     bits[1, list(edges)] = 1
     return Word(data=bits[0], edges=bits[1], hi=np.array(hi, dtype=np.uint8), lo=np.array(lo, dtype=np.uint8),
                 sx=np.array(sx, dtype=np.uint8), cma_d=np.array(cma_d, dtype=np.uint8),
-                data_times=np.zeros(32), edge_times=np.zeros(32), s_data=np.zeros(32))
+                chop=np.zeros(2, dtype=np.uint8), data_times=np.zeros(32), edge_times=np.zeros(32),
+                s_data=np.zeros(32))
 
 
 def test_feed_holds_data_then_edges_bit_0_lowest():
