@@ -949,8 +949,10 @@ def main():
     print(f"vote_balance_pct = {100 * votes['balance']:.2f}")
     timing, model_timing = votes["timing"], model_edge_timing(pulses["s"], weights, phases, chosen, bits)
     print(f"model_bits_vote_balance_pct = {100 * model_timing['balance']:.2f}")
-    print(f"edge_phase_error_ps = {1e12 * np.median(timing['errors']):.2f}")
-    print(f"model_edge_phase_error_ps = {1e12 * np.median(model_timing['phase_errors']):.2f}")
+    edge_error, model_edge_error = np.median(timing["errors"]), np.median(model_timing["phase_errors"])
+    print(f"edge_phase_error_ps = {1e12 * edge_error:.2f}")
+    print(f"model_edge_phase_error_ps = {1e12 * model_edge_error:.2f}")
+    print(f"edge_phase_difference_ps = {1e12 * (edge_error - model_edge_error):.2f}")
     print(f"edge_decision_delay_ps = {1e12 * timing['delay']:.2f}")
     later = measure.phase_errors(time, columns[:, 2] - columns[:, 3], model_timing["crossings"],
                                  model_timing["directions"], UI / 2)
