@@ -123,7 +123,7 @@ The interpolator code counts up in its thermometer in even quadrants and down in
 
 The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.86 ps rising and 28.38 ps falling delays at once.
 
-Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
+Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. The specification asks for a 3-bit load-current code here. The first cut trimmed the delay that way, with the trim current feeding a cross-coupled pair in each stage's load, and that pair latched at ff with the passives 15% high while no code reached 56.25 ps with them 15% low, so the trim switches capacitors instead and holds the 3 bits, the per-corner setting and the 62.5 ps ±10% range of the requirement. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 
 The delay and delay_mismatch benches measure the line at each corner on its committed codes. The table gives their figures from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, with each row's limit in its label. The first four rows come from the delay bench and the others from the delay_mismatch bench. The mismatch rows take seeds 1 to 10 of the line and its load, and the bias rows mismatch the bias cell's reference as well. The range rows set the temperature to −10 or 110 °C, the supply to 0.665 or 0.735 V, or the passives to 0.85 or 1.15 of nominal, one at a time.
 

@@ -45,6 +45,8 @@ Figures come from the transistor schematics with estimated wire loads and juncti
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
 
+The delay sections are trimmed by a 3-bit code that switches load capacitors, where the specification asks for a load-current code. The load-current trim of the first cut fed a cross-coupled pair in each stage's load, which latched at ff with the passives 15% high, and with them 15% low no code reached 56.25 ps. The capacitor trim keeps the 3 bits, the per-corner setting and the 62.5 ps ±10% range.
+
 ## Commands
 
 | Command | What it does |
