@@ -45,8 +45,8 @@ LAGS = ("sign_lag", "strobe_lag")
 TRIPS = ("trip_codes", "hi_error", "lo_error")
 
 REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
-             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "GAIN": 0x0B, "STATUS": 0x10, "CODE": 0x11,
-             "FREQUENCY": 0x14}
+             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "GAIN": 0x0B, "INNER_EYE": 0x0C, "STATUS": 0x10,
+             "CODE": 0x11, "FREQUENCY": 0x14}
 RESTART = 0x0001
 # words from the last register write to the trim and gain lines it sets
 TRIM_SETTLE = 2
@@ -54,7 +54,7 @@ SECTIONS = 3
 TRIM_BITS = 3
 GAIN_BITS = 5
 PRBS31_CHECKING = 0x0003
-CAUSES = {0: "none", 1: "no signal", 2: "CDR time-out", 3: "CMA time-out", 4: "tap at a rail"}
+CAUSES = {0: "none", 1: "no signal", 2: "CDR time-out", 3: "CMA time-out", 4: "tap at a rail", 5: "closed eye"}
 FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked": bool, "failed": bool,
          "cause": int, "lock_word": (int, type(None)), "fail_word": (int, type(None)), "lock_lost": bool,
          "checker_errors": (int, type(None)), "taps": list, "data_code": int, "edge_code": int,

@@ -49,14 +49,19 @@ class Outputs:
 
 def pack(word):
     """logic_feed's feed: the data and edge decisions, bit 0 earliest, then the two comparator
-    samples as cma_d, cma_hi, cma_lo and cma_sx."""
+    samples a byte each as cma_chop, cma_d, cma_hi, cma_lo and cma_sx. The sign bits go in as
+    the comparators gave them, and a word without chop bits is taken as unswapped."""
     decisions = np.packbits(np.concatenate([word.data, word.edges]), bitorder="little")
     feed = int.from_bytes(decisions.tobytes(), "little")
     signs = np.packbits(word.sx, axis=1, bitorder="little")[:, 0]
+    chop = getattr(word, "chop", None)
+    chop = np.zeros(2, dtype=np.uint8) if chop is None else np.asarray(chop)
+    if chop.shape != (2,) or not np.isin(chop, (0, 1)).all():
+        raise ValueError(f"chop bits {chop!r} are not two bits, one a sample")
     for sampled in range(2):
-        sample = (int(word.cma_d[sampled]) << 6 | int(word.hi[sampled]) << 5 | int(word.lo[sampled]) << 4
-                  | int(signs[sampled]))
-        feed |= sample << (64 + 7 * sampled)
+        sample = (int(chop[sampled]) << 7 | int(word.cma_d[sampled]) << 6 | int(word.hi[sampled]) << 5
+                  | int(word.lo[sampled]) << 4 | int(signs[sampled]))
+        feed |= sample << (64 + 8 * sampled)
     return feed
 
 

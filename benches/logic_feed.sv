@@ -4,7 +4,7 @@ module logic_feed;
 
     logic        clk2g = 1'b1;
     logic        rst_n;
-    logic [77:0] feed;
+    logic [79:0] feed;
     logic [5:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic        reg_we;
@@ -17,6 +17,7 @@ module logic_feed;
     logic        cma_hi;
     logic        cma_lo;
     logic [3:0]  cma_sx;
+    logic        cma_chop;
     logic        cma_d;
 
     logic        clk500;
@@ -44,10 +45,10 @@ module logic_feed;
     // The word is written once, on the falling edge that starts it, and its bytes follow on
     // the next three. The comparator samples of UIs 0 and 16 are offered in the first and
     // third byte and held through the byte after.
-    assign d                               = feed[8 * part +: 8];
-    assign e                               = feed[32 + 8 * part +: 8];
-    assign {cma_d, cma_hi, cma_lo, cma_sx} = part[1] ? feed[77:71] : feed[70:64];
-    assign cma_valid                       = rst_n && !part[0];
+    assign d                                         = feed[8 * part +: 8];
+    assign e                                         = feed[32 + 8 * part +: 8];
+    assign {cma_chop, cma_d, cma_hi, cma_lo, cma_sx} = part[1] ? feed[79:72] : feed[71:64];
+    assign cma_valid                                 = rst_n && !part[0];
 
     // every output the harness reads, one read a word
     assign outputs = {lane.cdr.phase, reg_rdata, cause, failed, locked, gain3, gain2, gain1, trim3,

@@ -10,6 +10,7 @@ module logic_reset;
     logic        cma_hi = 1'b0;
     logic        cma_lo = 1'b0;
     logic [3:0]  cma_sx = 4'b0101;
+    logic        cma_chop = 1'b1;
     logic        cma_d = 1'b1;
     logic [5:0]  reg_addr = 6'h10;
     logic [15:0] reg_wdata = 16'h0000;

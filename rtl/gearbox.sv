@@ -7,6 +7,7 @@ module gearbox (
     input  logic        cma_hi,
     input  logic        cma_lo,
     input  logic [3:0]  cma_sx,
+    input  logic        cma_chop,
     input  logic        cma_d,
     output logic        clk500,
     output logic        rst500_n,
@@ -49,8 +50,9 @@ module gearbox (
 
     assign clk500 = phase[1];
 
-    // comparator sample slots, first two of a word
-    assign sample = {1'b1, cma_d, cma_hi, cma_lo, cma_sx};
+    // comparator sample slots, first two of a word. cma_chop marks a strobe on which the
+    // tap-sign comparators had their inputs swapped, so cma_sx is inverted back before any use
+    assign sample = {1'b1, cma_d, cma_hi, cma_lo, cma_sx ^ {4{cma_chop}}};
 
     assign word_start = phase == 2'd0;
     assign take0      = cma_valid && (word_start || !slot0[7]);

@@ -1,6 +1,7 @@
 module lane_logic #(
     parameter int LATENCY  = 4,
-    parameter int FRACTION = 6
+    parameter int FRACTION = 6,
+    parameter int INNER_EYE_ALLOWED = 64
 ) (
     input  logic        clk2g,
     input  logic        rst_n,
@@ -10,6 +11,7 @@ module lane_logic #(
     input  logic        cma_hi,
     input  logic        cma_lo,
     input  logic [3:0]  cma_sx,
+    input  logic        cma_chop,
     input  logic        cma_d,
     output logic        clk500,
     input  logic [5:0]  reg_addr,
@@ -40,6 +42,10 @@ module lane_logic #(
     // section gain codes at reset, for the GAIN register and the gain lines alike
     localparam logic [14:0] GAIN_RESET = {5'd15, 5'd15, 5'd15};
 
+    if (INNER_EYE_ALLOWED < 0 || INNER_EYE_ALLOWED > 1023) begin : allowed_check
+        $error("lane_logic: INNER_EYE_ALLOWED must lie within 0 to 1023");
+    end
+
     logic               rst500_n;
     logic [31:0]        word_edge;
     logic [7:0]         sample0;
@@ -58,6 +64,8 @@ module lane_logic #(
     logic [2:0]         integral_shift;
     logic [15:0]        cdr_timeout;
     logic [15:0]        cma_timeout;
+    logic               eye_check;
+    logic [9:0]         eye_allowed;
     logic               prbs_enable;
     logic               prbs31;
     logic               prbs_clear;
@@ -80,6 +88,7 @@ module lane_logic #(
     logic               cdr_locked;
     logic               hold;
     logic               load;
+    logic               halve;
     logic               locked_last;
     logic               seq_locked;
     logic               seq_failed;
@@ -88,18 +97,18 @@ module lane_logic #(
     logic [15:0]        prbs_errors;
 
     gearbox gearbox (
-        .clk2g, .rst_n, .d, .e, .cma_valid, .cma_hi, .cma_lo, .cma_sx, .cma_d,
+        .clk2g, .rst_n, .d, .e, .cma_valid, .cma_hi, .cma_lo, .cma_sx, .cma_chop, .cma_d,
         .clk500, .rst500_n, .word_data(rx_data), .word_edge, .sample0, .sample1
     );
 
-    regs #(.GAIN_RESET(GAIN_RESET)) regs (
+    regs #(.GAIN_RESET(GAIN_RESET), .INNER_EYE_ALLOWED(10'(INNER_EYE_ALLOWED))) regs (
         .clk(clk500), .rst_n(rst500_n),
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
         .locked, .failed, .cause, .cdr_locked, .state, .code(line_code),
         .taps({tap3, tap2, tap1, tap0}), .frequency(frequency), .prbs_errors,
         .restart, .tap_freeze, .tap_override, .pi_override, .trims, .gains, .modulus,
         .override_taps, .override_code, .proportional_shift, .integral_shift,
-        .cdr_timeout, .cma_timeout, .prbs_enable, .prbs31, .prbs_clear,
+        .cdr_timeout, .cma_timeout, .eye_check, .eye_allowed, .prbs_enable, .prbs31, .prbs_clear,
         .prbs_loopback, .prbs_inject
     );
 
@@ -122,8 +131,9 @@ module lane_logic #(
     seq seq (
         .clk(clk500), .rst_n(rst500_n),
         .restart, .votes, .transitions, .frequency, .codes, .sample0, .sample1,
-        .cdr_timeout, .cma_timeout,
-        .state, .cdr_locked, .locked(seq_locked), .failed(seq_failed), .cause(seq_cause), .hold, .load
+        .cdr_timeout, .cma_timeout, .eye_check, .eye_allowed,
+        .state, .cdr_locked, .locked(seq_locked), .failed(seq_failed), .cause(seq_cause), .hold, .load,
+        .halve
     );
 
     // the count restarts when the lane locks
@@ -158,7 +168,7 @@ module lane_logic #(
             {tap3, tap2, tap1, tap0} <= taps;
             {trim3, trim2, trim1}    <= trims;
             {gain3, gain2, gain1}    <= gains;
-            mod                      <= modulus;
+            mod                      <= halve ? modulus >> 1 : modulus;
             pid_therm                <= data_therm;
             pid_quad                 <= data_quad;
             pie_therm                <= edge_therm;

@@ -1,5 +1,6 @@
 module regs #(
-    parameter logic [14:0] GAIN_RESET
+    parameter logic [14:0] GAIN_RESET,
+    parameter logic [9:0]  INNER_EYE_ALLOWED
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,6 +30,8 @@ module regs #(
     output logic [2:0]  integral_shift,
     output logic [15:0] cdr_timeout,
     output logic [15:0] cma_timeout,
+    output logic        eye_check,
+    output logic [9:0]  eye_allowed,
     output logic        prbs_enable,
     output logic        prbs31,
     output logic        prbs_clear,
@@ -48,6 +51,7 @@ module regs #(
     localparam logic [5:0] PRBS_CTRL   = 6'h09;
     localparam logic [5:0] PRBS_ERRORS = 6'h0a;
     localparam logic [5:0] GAIN        = 6'h0b;
+    localparam logic [5:0] INNER_EYE   = 6'h0c;
     localparam logic [5:0] STATUS      = 6'h10;
     localparam logic [5:0] CODE        = 6'h11;
     localparam logic [5:0] TAPS01      = 6'h12;
@@ -75,6 +79,8 @@ module regs #(
             integral_shift     <= 3'd4;
             cdr_timeout        <= 16'd4096;
             cma_timeout        <= 16'd16384;
+            eye_check          <= 1'b1;
+            eye_allowed        <= INNER_EYE_ALLOWED;
             prbs_enable        <= 1'b1;
             prbs31             <= 1'b1;
             prbs_clear         <= 1'b0;
@@ -97,6 +103,7 @@ module regs #(
                     CMA_TIMEOUT: cma_timeout <= wdata;
                     PRBS_CTRL:   {prbs_loopback, prbs31, prbs_enable} <= {wdata[3], wdata[1:0]};
                     GAIN:        gains <= wdata[14:0];
+                    INNER_EYE:   {eye_check, eye_allowed} <= {wdata[15], wdata[9:0]};
                     default: ;
                 endcase
         end
@@ -121,6 +128,7 @@ module regs #(
             PRBS_CTRL:   rdata = {12'd0, prbs_loopback, 1'b0, prbs31, prbs_enable};
             PRBS_ERRORS: rdata = prbs_errors;
             GAIN:        rdata = {1'b0, gains};
+            INNER_EYE:   rdata = {eye_check, 5'd0, eye_allowed};
             STATUS:      rdata = {5'd0, state, 2'd0, cdr_locked, cause, failed, locked};
             CODE:        rdata = {10'd0, code};
             TAPS01:      rdata = taps01;

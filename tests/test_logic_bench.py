@@ -86,6 +86,15 @@ def test_locked_case_fails_on_each_fault(changes, words):
 def test_locked_case_that_failed_names_its_cause():
     passed, reason = logic.judge(logic.zero_ppm_case(), failed(2))
     assert not passed and "CDR time-out" in reason
+    passed, reason = logic.judge(logic.zero_ppm_case(), failed(5))
+    assert not passed and "cause 5 (closed eye)" in reason
+
+
+def test_closed_eye_case_that_moved_its_taps_or_locked_fails():
+    case = logic.Case("probe", "failed", 5)
+    assert case.expectation == "failed, cause 5 (closed eye)"
+    assert not logic.judge(case, failed(5, taps_frozen=False))[0]
+    assert not logic.judge(case, {**good(), "cause": 5})[0]
 
 
 def test_wrap_case_needs_a_crossing():
@@ -94,14 +103,14 @@ def test_wrap_case_needs_a_crossing():
     assert logic.judge(case, {**good(), "wrap_crossings": 5})[0]
 
 
-@pytest.mark.parametrize("expected, actual", [(1, 1), (3, 3), (4, 4)])
+@pytest.mark.parametrize("expected, actual", [(1, 1), (3, 3), (4, 4), (5, 5)])
 def test_failing_case_with_the_right_cause_passes(expected, actual):
     case = logic.Case("probe", "failed", expected)
     passed, reason = logic.judge(case, failed(actual))
     assert passed, reason
 
 
-@pytest.mark.parametrize("expected, actual", [(1, 4), (4, 1), (3, 2)])
+@pytest.mark.parametrize("expected, actual", [(1, 4), (4, 1), (3, 2), (5, 3), (3, 5)])
 def test_failing_case_with_a_wrong_cause_fails(expected, actual):
     case = logic.Case("probe", "failed", expected)
     passed, reason = logic.judge(case, failed(actual))
@@ -229,6 +238,13 @@ def test_trace_without_lock_or_with_an_unread_phase_has_no_mean():
         missing.record(index, outputs(locked=1), phase=None if index == 90 else 5000)
     assert unlocked.facts({})["phase_code"] is None
     assert missing.facts({})["mean_phase"] is None and missing.facts({})["phase_words"] == 100
+
+
+@pytest.mark.parametrize("status, state", [(0x0520, 5), (0x0320, 3), (0x0420, 4)])
+def test_trace_reads_the_state_from_status(status, state):
+    trace = logic.Trace(4, TRIMS, GAINS)
+    trace.record(0, outputs(), status=status)
+    assert trace.arrays()["state"][0] == state and trace.arrays()["cdr_locked"][0] == 1
 
 
 def test_trace_sees_taps_move_after_a_failure():
@@ -485,9 +501,32 @@ def test_feed_holds_data_then_edges_bit_0_lowest():
 
 def test_feed_holds_the_comparator_samples_in_order():
     first = logic_cocotb.pack(word(cma_d=(1, 0), lo=(1, 0), sx=((1, 0, 0, 0), (0, 0, 0, 0))))
-    assert first == 0b1010001 << 64
+    assert first == 0b01010001 << 64
     second = logic_cocotb.pack(word(hi=(0, 1), sx=((0, 0, 0, 0), (0, 0, 0, 1))))
-    assert second == 0b0101000 << 71
+    assert second == 0b00101000 << 72
+
+
+def test_feed_holds_the_chop_bit_above_each_sample():
+    chopped = word(sx=((1, 0, 0, 0), (0, 0, 0, 0)))
+    chopped.chop = np.array([0, 1], dtype=np.uint8)
+    assert logic_cocotb.pack(chopped) == 0b00000001 << 64 | 0b10000000 << 72
+    chopped.chop = np.array([1, 0], dtype=np.uint8)
+    assert logic_cocotb.pack(chopped) == 0b10000001 << 64
+
+
+@pytest.mark.parametrize("chop", [np.array([1], dtype=np.uint8), np.array([0, 2], dtype=np.uint8),
+                                  np.zeros((2, 4), dtype=np.uint8)])
+def test_feed_refuses_garbled_chop_bits(chop):
+    garbled = word()
+    garbled.chop = chop
+    with pytest.raises(ValueError):
+        logic_cocotb.pack(garbled)
+
+
+def test_feed_width_matches_logic_feed():
+    text = logic.FEED.read_text()
+    assert "logic [79:0] feed;" in text
+    assert "{cma_chop, cma_d, cma_hi, cma_lo, cma_sx} = part[1] ? feed[79:72] : feed[71:64];" in text
 
 
 class Harness:

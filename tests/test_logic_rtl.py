@@ -79,7 +79,9 @@ def test_gearbox_words_and_comparator_samples(tmp_path, pattern):
         counts = [(data >> (8 * k)) & 0xFF for k in range(4)]
         assert counts == [(counts[0] + k) % 256 for k in range(4)]
         assert edge == data ^ 0xFFFFFFFF
-        samples = [0x80 | (count & 0x7F) for count in counts if (pattern >> (count % 8)) & 1][:2]
+        # cma_chop follows bit 1 of the count, and the sign bits leave turned back
+        samples = [0x80 | (count & 0x7F) ^ (0x0F if count & 2 else 0)
+                   for count in counts if (pattern >> (count % 8)) & 1][:2]
         assert [first, second] == samples + [0] * (2 - len(samples))
 
 
@@ -323,9 +325,62 @@ def test_taps_saturate_at_plus_and_minus_15_and_freeze(tmp_path):
     assert codes[651] == [15, -7, 0, 0]
 
 
+# chop undo
+
+def comparator_lines(chop, d, hi, lo, signs):
+    """The raw comparator lines of one strobe as chop_words.sv reads them."""
+    return chop << 7 | d << 6 | hi << 5 | lo << 4 | signs
+
+
+def recovered(lines):
+    return 0x80 | (lines & 0x70) | (lines & 0x0F) ^ (0x0F if lines & 0x80 else 0)
+
+
+def run_chop(tmp_path, stream):
+    path = write_words(tmp_path / "samples.hex", stream, 2)
+    text = run("chop_words.sv", tmp_path, rtl=["gearbox.sv", "cma.sv"],
+               plusargs=[f"+samples={path}", f"+count={len(stream)}"])
+    table = rows(text, "word")
+    pairs = [[int(value, 16) for value in row[1:3]] for row in table]
+    codes = [[int(value) for value in row[4:8]] for row in table]
+    seen = [sample for pair in pairs for sample in pair if sample & 0x80]
+    return pairs, codes, seen
+
+
+@pytest.mark.parametrize("kind", ["swapped", "straight", "alternate"])
+def test_chop_turns_the_sign_bits_back_before_the_update(tmp_path, kind):
+    # d low and neither comparator: e = +1, so with every x_k positive each tap moves down
+    stream = {"swapped": [comparator_lines(1, 0, 0, 0, 0b0000)] * 200,
+              "straight": [comparator_lines(0, 0, 0, 0, 0b1111)] * 200,
+              "alternate": [comparator_lines(index % 2, 0, 0, 0, 0b0000 if index % 2 else 0b1111)
+                            for index in range(200)]}[kind]
+    _, codes, seen = run_chop(tmp_path, stream)
+    assert seen == [0x8F] * 200
+    # 768 - 200 and 0 - 200 LSB, 64 to a code
+    assert codes[-1] == [8, -4, -4, -4]
+
+
+def test_chop_undo_matches_the_model_on_random_samples(tmp_path):
+    generator = np.random.default_rng(11)
+    stream = []
+    for index in range(1200):
+        d, side, signs = (int(value) for value in (generator.integers(0, 2), generator.integers(0, 3),
+                                                   generator.integers(0, 16)))
+        stream.append(comparator_lines(index % 2, d, int(side == 1), int(side == 2), signs))
+    pairs, codes, seen = run_chop(tmp_path, stream)
+    assert seen == [recovered(lines) for lines in stream]
+    assert codes[0] == [12, 0, 0, 0]
+    assert codes[1:] == expected_codes([record(pair) for pair in pairs])[:-1]
+    # the same samples with the swap left in would have steered the taps elsewhere
+    lines = iter(stream)
+    raw = [record([0x80 | next(lines) & 0x7F for sample in pair if sample & 0x80]) for pair in pairs]
+    assert codes[1:] != expected_codes(raw)[:-1]
+
+
 # sequencer
 
 HIT = 0x80 | 0x20
+LOW = 0x80 | 0x10
 MISS = 0x80
 
 
@@ -407,18 +462,21 @@ def test_cdr_time_out_reads_no_signal_below_one_transition_a_word(tmp_path, tran
     assert table[256]["hold"] == 1
 
 
-def adapting(hits=1024, codes=None, transitions=16, votes=0, mismatches=0, signs=0, extra=()):
+def adapting(high=512, low=512, codes=None, transitions=16, votes=0, mismatches=0, signs=0, extra=()):
     """A CDR lock on word 256, then 1024 words of two comparator samples each.
 
-    The last `mismatches` samples have tap 0's sign against the decision, alternately
-    with the decision set and with the sign set, and every sample carries `signs` in sx."""
+    The first `high` samples fire the high comparator and the next `low` the low one. The last
+    `mismatches` samples have tap 0's sign against the decision, alternately with the decision
+    set and with the sign set, and every sample carries `signs` in sx."""
     lines = acquired(codes=codes(0) if codes else (12, 0, 0, 0))
     for index in range(1024):
-        samples = [(HIT if 2 * index + slot < hits else MISS) | signs for slot in range(2)]
+        samples = []
         for slot in range(2):
             place = 2 * index + slot
+            sample = (HIT if place < high else LOW if place < high + low else MISS) | signs
             if place >= 2048 - mismatches:
-                samples[slot] ^= 0x40 if place % 2 else 0x01
+                sample ^= 0x40 if place % 2 else 0x01
+            samples.append(sample)
         lines.append(seq_line(votes=votes if 512 <= index < 768 else 0, transitions=transitions,
                               codes=codes(index) if codes else (12, 0, 0, 0), samples=samples))
     return lines + list(extra)
@@ -426,7 +484,11 @@ def adapting(hits=1024, codes=None, transitions=16, votes=0, mismatches=0, signs
 
 @pytest.mark.parametrize("settings, locks", [
     ({}, True),
-    ({"hits": 205}, True), ({"hits": 204}, False), ({"hits": 1843}, True), ({"hits": 1844}, False),
+    ({"high": 205, "low": 819}, True), ({"high": 819, "low": 205}, True),
+    ({"high": 204, "low": 512}, False), ({"high": 512, "low": 204}, False),
+    ({"high": 820, "low": 512}, False), ({"high": 512, "low": 820}, False),
+    # one comparator on half the samples and the other on none, as a tap-sign offset leaves it
+    ({"high": 1024, "low": 0}, False), ({"high": 0, "low": 1024}, False),
     ({"codes": lambda index: (12, -6, 3 + index % 2, 0)}, True),
     ({"codes": lambda index: (12, -6, 3 + index % 2 + (index == 701), 0)}, False),
     ({"codes": lambda index: (12, -15, 0, 0)}, False),
@@ -437,16 +499,25 @@ def adapting(hits=1024, codes=None, transitions=16, votes=0, mismatches=0, signs
     ({"signs": 0x0E}, True), ({"signs": 0x0E, "mismatches": 65}, False),
 ])
 def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
+    """A window whose rules hold leads to the inner-eye check, state 5."""
     table = run_seq(tmp_path, adapting(**settings))
     assert table[256]["state"] == 2 and table[257]["hold"] == 0
-    assert table[1279]["locked"] == 0
-    assert (table[1280]["state"], table[1280]["locked"]) == ((3, 1) if locks else (2, 0))
+    assert table[1279]["state"] == 2
+    assert [table[1280][name] for name in ("state", "locked", "hold", "halve")] == ([5, 0, 1, 1] if locks
+                                                                                   else [2, 0, 0, 0])
+
+
+@pytest.mark.parametrize("settings", [{"high": 205, "low": 819}, {"high": 512, "low": 820}])
+def test_lane_locks_at_once_with_the_check_off(tmp_path, settings):
+    table = run_seq(tmp_path, adapting(**settings), eye_check=0)
+    locks = settings["low"] <= 819
+    assert (table[1280]["state"], table[1280]["locked"], table[1280]["halve"]) == ((3, 1, 0) if locks else (2, 0, 0))
 
 
 def test_lane_lock_needs_a_transition_a_word(tmp_path):
     lines = adapting(transitions=1)
-    lines[257 + 100] = seq_line(transitions=0, samples=[HIT, MISS])
-    assert run_seq(tmp_path, lines)[1280]["locked"] == 0
+    lines[257 + 100] = seq_line(transitions=0, samples=[HIT, LOW])
+    assert run_seq(tmp_path, lines)[1280]["state"] == 2
 
 
 @pytest.mark.parametrize("codes, transitions, sample, cause", [
@@ -455,6 +526,7 @@ def test_lane_lock_needs_a_transition_a_word(tmp_path):
     ((12, 0, 0, 0), 0, MISS, 1),
     ((-15, -15, -15, -15), 0, MISS, 1),
     ((12, 0, 0, 0), 0, HIT, 3),
+    ((12, 0, 0, 0), 0, LOW, 3),
     ((-15, -15, -15, -15), 0, HIT, 4),
     ((12, 0, -15, 0), 16, MISS, 4),
 ])
@@ -482,19 +554,65 @@ def test_no_signal_in_either_last_window_outranks_a_tap_at_a_rail(tmp_path, earl
     assert (table[1280]["state"], table[1280]["failed"], table[1280]["cause"]) == (4, 1, cause)
 
 
-def test_restart_leaves_a_locked_lane(tmp_path):
-    lines = adapting(extra=[seq_line()] * 4 + [seq_line(restart=1)] + [seq_line()] * 3)
+def checking(inside=0, last=False, words=520, votes=()):
+    """Words of the inner-eye check from its first word on. Its first 16 samples, which it skips,
+    have neither comparator firing, and so do `inside` of the next 1024, the first or the last
+    of them. The words listed in votes cast 8 early votes each."""
+    lines = []
+    for index in range(words):
+        samples = []
+        for slot in range(2):
+            place = 2 * index + slot - 16
+            counted = 1024 - inside <= place < 1024 if last else 0 <= place < inside
+            samples.append(MISS if place < 0 or counted else HIT if place % 2 else LOW)
+        lines.append(seq_line(votes=8 if index in votes else 0, samples=samples))
+    return lines
+
+
+@pytest.mark.parametrize("allowed", [64, 0, 1023, 300])
+@pytest.mark.parametrize("extra", [0, 1])
+@pytest.mark.parametrize("last", [False, True])
+def test_inner_eye_check_allows_exactly_its_count(tmp_path, allowed, extra, last):
+    lines = adapting(extra=checking(allowed + extra, last) + [seq_line()] * 40)
+    table = run_seq(tmp_path, lines, eye_allowed=allowed)
+    check = table[1280:1800]
+    assert all(row["state"] == 5 and row["hold"] == 1 and row["halve"] == 1 for row in check)
+    assert not any(row["locked"] or row["failed"] for row in check)
+    end = [table[1800][name] for name in ("state", "locked", "failed", "cause", "hold", "halve")]
+    after = [table[1839][name] for name in ("state", "locked", "failed", "cause", "hold", "halve")]
+    expected = [3, 1, 0, 0, 0, 0] if extra == 0 else [4, 0, 1, 5, 1, 0]
+    assert end == expected and after == expected
+
+
+def test_inner_eye_check_returns_to_adapt_when_the_cdr_lost_lock(tmp_path):
+    """The CDR window that ends on word 1792 is unbalanced, with the eye itself open."""
+    lines = adapting(extra=checking(votes=range(256, 512)) + [seq_line()] * 8)
     table = run_seq(tmp_path, lines)
-    assert table[1284]["locked"] == 1
-    assert (table[1285]["state"], table[1285]["locked"], table[1285]["load"]) == (0, 0, 1)
-    assert table[1286]["state"] == 1
+    assert table[1791]["cdr_locked"] == 1 and table[1792]["cdr_locked"] == 0
+    assert table[1799]["state"] == 5
+    assert [table[1800][name] for name in ("state", "locked", "failed", "hold", "halve")] == [2, 0, 0, 0, 0]
+
+
+def test_cma_time_out_runs_on_through_the_inner_eye_check(tmp_path):
+    table = run_seq(tmp_path, adapting(extra=checking()), cma_timeout=1300)
+    assert table[1555]["state"] == 5
+    assert [table[1556][name] for name in ("state", "failed", "cause", "hold", "halve")] == [4, 1, 3, 1, 0]
+
+
+def test_restart_leaves_a_locked_lane(tmp_path):
+    lines = adapting(extra=checking() + [seq_line()] * 4 + [seq_line(restart=1)] + [seq_line()] * 3)
+    table = run_seq(tmp_path, lines)
+    assert table[1800]["state"] == 3
+    assert table[1804]["locked"] == 1
+    assert (table[1805]["state"], table[1805]["locked"], table[1805]["load"]) == (0, 0, 1)
+    assert table[1806]["state"] == 1
 
 
 # registers and the reset test
 
 RESET_VALUES = {0x00: 0x0000, 0x01: 0x00DB, 0x02: 0x000E, 0x03: 0x000C, 0x04: 0x0000, 0x05: 0x0000,
                 0x06: 0x0043, 0x07: 0x1000, 0x08: 0x4000, 0x09: 0x0003, 0x0A: 0x0000, 0x0B: 0x3DEF,
-                0x11: 0x0000, 0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
+                0x0C: 0x8040, 0x11: 0x0000, 0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
 
 
 def test_registers_reset_values_and_writes(tmp_path):
@@ -518,6 +636,9 @@ def test_registers_reset_values_and_writes(tmp_path):
     assert ["written", "0b", "78d5"] in rows(text, "written")
     assert rows(text, "clean") == [["clean", "0a", "0000"]]
     assert rows(text, "injected") == [["injected", "0a", f"{2 * CHECKER_ERRORS_PER_FLIP:04x}"]]
+    # the check enable in bit 15 and the allowed count in 9:0, back at 1 and 64 after a reset
+    assert rows(text, "eye") == [["eye", "0c", "83ff"], ["eye", "0c", "0155"]]
+    assert rows(text, "again") == [["again", "0c", "8040"]]
 
 
 def test_registers_catch_gain_lines_in_the_wrong_order(tmp_path):
@@ -625,6 +746,24 @@ def test_lane_locks_on_prbs31_with_a_clean_count(tmp_path, ppm, start):
     assert result["errors"] == "0"
     taps = [from_sign_magnitude(int(result[f"tap{k}"], 16)) for k in range(4)]
     assert abs(taps[0] - 12) <= 1 and abs(taps[1] + 6) <= 1 and abs(taps[2] - 3) <= 1
+    # the check holds the modulus lines at half the reset code of 14 and the taps still
+    assert result["check_words"] == "520" and result["check_moves"] == "0"
+    assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
+
+
+def test_lane_with_a_closed_inner_eye_fails_with_frozen_taps(tmp_path):
+    """Line noise of 0.4 leaves about a sixth of the samples below half the level."""
+    result = run_loop(tmp_path, words=9000, noise=0.4)
+    assert (result["locked"], result["failed"], result["cause"], result["lock_word"]) == ("0", "1", "5", "-1")
+    assert result["check_words"] == "520" and result["check_moves"] == "0" and result["failed_moves"] == "0"
+    assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
+
+
+@pytest.mark.parametrize("settings, check_words", [({"eye_check": 0}, "0"), ({"eye_allowed": 1023}, "520")])
+def test_lane_with_a_closed_inner_eye_locks_where_the_register_lets_it(tmp_path, settings, check_words):
+    result = run_loop(tmp_path, words=9000, noise=0.4, **settings)
+    assert (result["locked"], result["failed"], result["cause"]) == ("1", "0", "0")
+    assert result["check_words"] == check_words
 
 
 @pytest.mark.parametrize("settings, cause", [

@@ -10,6 +10,7 @@ module codes;
     logic        cma_hi = 1'b0;
     logic        cma_lo = 1'b0;
     logic [3:0]  cma_sx = 4'b0000;
+    logic        cma_chop = 1'b0;
     logic        cma_d = 1'b0;
     logic [5:0]  reg_addr = 6'h11;
     logic [15:0] reg_wdata = 16'h0000;

@@ -10,6 +10,7 @@ module gearbox_bytes;
     logic        cma_hi = 1'b0;
     logic        cma_lo = 1'b0;
     logic [3:0]  cma_sx = 4'b0000;
+    logic        cma_chop = 1'b0;
     logic        cma_d = 1'b0;
     logic        clk500;
     logic        rst500_n;
@@ -31,6 +32,7 @@ module gearbox_bytes;
         d         <= 8'(count);
         e         <= ~8'(count);
         cma_valid <= (pattern >> (count % 8)) & 1;
+        cma_chop  <= count[1];
         {cma_d, cma_hi, cma_lo, cma_sx} <= 7'(count);
     end
 

@@ -10,6 +10,7 @@ module lane_loop;
     logic        cma_hi = 1'b0;
     logic        cma_lo = 1'b0;
     logic [3:0]  cma_sx = 4'b0000;
+    logic        cma_chop = 1'b0;
     logic        cma_d = 1'b0;
     logic [5:0]  reg_addr = 6'h10;
     logic [15:0] reg_wdata = 16'h0000;
@@ -39,6 +40,9 @@ module lane_loop;
     int          words = 8000;
     int          cdr_timeout = 4096;
     int          cma_timeout = 16384;
+    int          eye_check = 1;
+    int          eye_allowed = 64;
+    int          chop = 1;
     int          quiet = 0;
     int          edges_early = 0;
     int          flipped_words = 0;
@@ -53,6 +57,17 @@ module lane_loop;
     int          lock_word = -1;
     int          code_low = 64;
     int          code_high = -1;
+    logic        strobe_chop = 1'b0;
+    logic [2:0]  state_last = '0;
+    logic [19:0] taps_checked;
+    logic [19:0] taps_failed;
+    int          check_words = 0;
+    int          check_seen = 0;
+    int          check_mod_low = 32;
+    int          check_mod_high = -1;
+    int          check_moves = 0;
+    int          fail_word = -1;
+    int          failed_moves = 0;
     logic [15:0] prbs_errors;
 
     lane_logic dut (.*);
@@ -94,6 +109,7 @@ module lane_loop;
         real  sample_time;
         real  x [0:3];
         real  y;
+        real  level;
         logic [4:0] taps [0:3];
 
         code = decode(pid_therm, pid_quad);
@@ -122,10 +138,16 @@ module lane_loop;
             y += weight(taps[k]) * x[k];
         end
         y += noise * $dist_normal(seed, 0, 1000) / 1000.0;
-        cma_d  = quiet ? 1'b0 : y > 0.0;
-        cma_hi = quiet ? 1'b0 : y > modulus;
-        cma_lo = quiet ? 1'b0 : y < -modulus;
-        for (int k = 0; k < 4; k++) cma_sx[k] = quiet ? 1'b0 : x[k] > 0.0;
+
+        // modulus is the comparators' level at the reset code of 14, and the sign comparators
+        // swap their inputs on every other strobe
+        level    = modulus * mod / 14.0;
+        cma_d    = quiet ? 1'b0 : y > 0.0;
+        cma_hi   = quiet ? 1'b0 : y > level;
+        cma_lo   = quiet ? 1'b0 : y < -level;
+        if (cma_valid && chop) strobe_chop = ~strobe_chop;
+        cma_chop = strobe_chop;
+        for (int k = 0; k < 4; k++) cma_sx[k] = (quiet ? 1'b0 : x[k] > 0.0) ^ cma_chop;
         bytes++;
     end
 
@@ -150,6 +172,9 @@ module lane_loop;
         void'($value$plusargs("words=%d", words));
         void'($value$plusargs("cdr_timeout=%d", cdr_timeout));
         void'($value$plusargs("cma_timeout=%d", cma_timeout));
+        void'($value$plusargs("eye_check=%d", eye_check));
+        void'($value$plusargs("eye_allowed=%d", eye_allowed));
+        void'($value$plusargs("chop=%d", chop));
         void'($value$plusargs("quiet=%d", quiet));
         void'($value$plusargs("edges_early=%d", edges_early));
         void'($value$plusargs("flipped_words=%d", flipped_words));
@@ -168,6 +193,7 @@ module lane_loop;
         repeat (4) @(negedge clk500);
         write(6'h07, 16'(cdr_timeout));
         write(6'h08, 16'(cma_timeout));
+        write(6'h0c, {eye_check[0], 5'd0, 10'(eye_allowed)});
         for (int word = 0; word < words; word++) begin
             @(posedge clk500);
             #1;
@@ -177,11 +203,28 @@ module lane_loop;
                 code_low  = code_last < code_low ? code_last : code_low;
                 code_high = code_last > code_high ? code_last : code_high;
             end
+
+            // modulus lines and taps during the inner-eye check, a word behind the state
+            if (dut.seq.state == 3'd5) check_words++;
+            if (state_last == 3'd5) begin
+                if (check_seen++ == 0) taps_checked = {tap3, tap2, tap1, tap0};
+                check_mod_low  = int'(mod) < check_mod_low ? int'(mod) : check_mod_low;
+                check_mod_high = int'(mod) > check_mod_high ? int'(mod) : check_mod_high;
+                if ({tap3, tap2, tap1, tap0} != taps_checked) check_moves++;
+            end
+            state_last = dut.seq.state;
+
+            if (failed && fail_word < 0) begin
+                fail_word = word;
+                taps_failed = {tap3, tap2, tap1, tap0};
+            end
+            if (fail_word >= 0 && {tap3, tap2, tap1, tap0} != taps_failed) failed_moves++;
+
             if (trace && word % 256 == 0)
                 $display("word %0d state %0d cdr_locked %0d frequency %0d code %0d taps %h %h %h %h",
                          word, dut.seq.state, dut.seq.cdr_locked, dut.frequency, code_last,
                          tap0, tap1, tap2, tap3);
-            if (failed || (lock_word >= 0 && word >= lock_word + 512)) break;
+            if ((fail_word >= 0 && word >= fail_word + 64) || (lock_word >= 0 && word >= lock_word + 512)) break;
         end
         @(negedge clk500);
         reg_addr = 6'h0a;
@@ -189,7 +232,10 @@ module lane_loop;
         prbs_errors = reg_rdata;
         $display("result locked %0d failed %0d cause %0d lock_word %0d jumps %0d held_moves %0d errors %0d",
                  locked, failed, cause, lock_word, jumps, held_moves, prbs_errors,
-                 " code %0d tap0 %h tap1 %h tap2 %h tap3 %h", code_last, tap0, tap1, tap2, tap3);
+                 " code %0d tap0 %h tap1 %h tap2 %h tap3 %h", code_last, tap0, tap1, tap2, tap3,
+                 " mod %0d check_words %0d check_mod_low %0d check_mod_high %0d check_moves %0d",
+                 mod, check_words, check_mod_low, check_mod_high, check_moves,
+                 " failed_moves %0d", failed_moves);
         $finish;
     end
 

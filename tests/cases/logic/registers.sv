@@ -10,6 +10,7 @@ module registers;
     logic        cma_hi = 1'b0;
     logic        cma_lo = 1'b0;
     logic [3:0]  cma_sx = 4'b0000;
+    logic        cma_chop = 1'b0;
     logic        cma_d = 1'b0;
     logic [5:0]  reg_addr = 6'h00;
     logic [15:0] reg_wdata = 16'h0000;
@@ -88,6 +89,17 @@ module registers;
         write(6'h09, 16'h001b);
         repeat (60) @(negedge clk500);
         read(6'h0a, "injected");
+
+        // inner-eye check fields, then a second reset
+        write(6'h0c, 16'hffff);
+        read(6'h0c, "eye");
+        write(6'h0c, 16'h0155);
+        read(6'h0c, "eye");
+        rst_n = 1'b0;
+        repeat (4) @(negedge clk2g);
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk500);
+        read(6'h0c, "again");
         $finish;
     end
 

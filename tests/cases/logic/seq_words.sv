@@ -13,6 +13,8 @@ module seq_words;
     logic [7:0]         sample1 = '0;
     logic [15:0]        cdr_timeout = 16'd4096;
     logic [15:0]        cma_timeout = 16'd16384;
+    logic               eye_check = 1'b1;
+    logic [9:0]         eye_allowed = 10'd64;
     logic [2:0]         state;
     logic               cdr_locked;
     logic               locked;
@@ -20,6 +22,7 @@ module seq_words;
     logic [2:0]         cause;
     logic               hold;
     logic               load;
+    logic               halve;
 
     int                 file;
     int                 index = 0;
@@ -40,6 +43,8 @@ module seq_words;
         end
         void'($value$plusargs("cdr_timeout=%d", cdr_timeout));
         void'($value$plusargs("cma_timeout=%d", cma_timeout));
+        void'($value$plusargs("eye_check=%d", eye_check));
+        void'($value$plusargs("eye_allowed=%d", eye_allowed));
         file = $fopen(path, "r");
         if (file == 0) begin
             $display("cannot open %s", path);
@@ -61,7 +66,7 @@ module seq_words;
             @(posedge clk);
             #1;
             $display("word %0d state %0d cdr_locked %0d locked %0d failed %0d cause %0d hold %0d load %0d",
-                     index, state, cdr_locked, locked, failed, cause, hold, load);
+                     index, state, cdr_locked, locked, failed, cause, hold, load, " halve %0d", halve);
             index++;
             @(negedge clk);
         end
