@@ -12,7 +12,7 @@ The logic of laurel-blind takes 8 data bits and 8 edge bits from the deserialise
      - Function
    * - gearbox
      - clk2g
-     - byte assembly into words, clk500, comparator sample slots, reset release for both clocks
+     - byte assembly into words, clk500, comparator sample slots, chop undo, reset release for both clocks
    * - cdr
      - clk500
      - Alexander votes, loop filter, code register, both boundary-switched encoders
@@ -27,7 +27,7 @@ The logic of laurel-blind takes 8 data bits and 8 edge bits from the deserialise
      - register block
    * - seq
      - clk500
-     - bring-up sequence, lock detection, time-outs and cause codes
+     - bring-up sequence, lock detection, inner-eye check, time-outs and cause codes
    * - lane_logic
      - both
      - top, with the output flop bank
@@ -37,7 +37,7 @@ Clocks and reset
 
 clk500 is bit 1 of a two-bit counter on clk2g, so it is a flop output, reset low, high for two clk2g cycles and low for two. rst_n asserts every flop asynchronously. Its release is synchronised by two flops on clk2g, and the release of the clk500 domain by two flops on clk500 that the clk2g reset clears. The clk500 domain leaves reset on the second rising edge of clk500, so the first register write that is taken is one held across the third edge. Every flop that drives an output has a reset, and with every input driven no output bit is X or Z on the first rising edge of clk2g after rst_n is released.
 
-The tap, trim, gain, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, section gain codes of 15, a modulus of 14, and the lines of data code 0 and edge code 16. The gain codes' reset value is a single constant in lane_logic, which regs takes as a parameter, so GAIN and the gain lines always reset to the same codes. locked, failed and cause leave the same flop bank, so the tap update made on the edge that decides a failure reaches the tap lines together with failed. reg_rdata is combinational on reg_addr.
+The tap, trim, gain, modulus and interpolator lines leave one flop bank on clk500. Their reset values are tap 0 at +12 with the other taps at 0, trims of 3, section gain codes of 15, a modulus of 14, and the lines of data code 0 and edge code 16. The mod lines carry the MOD code, and half of it while the sequencer is in CHECK. The gain codes' reset value is a single constant in lane_logic, which regs takes as a parameter, so GAIN and the gain lines always reset to the same codes. locked, failed and cause leave the same flop bank, so the tap update made on the edge that decides a failure reaches the tap lines together with failed. reg_rdata is combinational on reg_addr.
 
 Gearbox
 -------
@@ -45,6 +45,8 @@ Gearbox
 The byte sampled on the clk2g edge at counter value 0 becomes bits 7:0 of the word, so bit 0 of rx_data is the earliest bit. The edge word is built the same way, with e[i] between d[i] and d[i+1]. The word is held in clk2g flops on the edge that ends counter value 3, which lies two clk2g cycles before and two after the clk500 rising edge that takes it, so the crossing needs no synchroniser. A word therefore reaches rx_data two clk2g cycles after its last byte is sampled.
 
 Each word carries up to two comparator samples, the first two that arrive with cma_valid during its four bytes, in the order they came. A third sample in one word is dropped. With one sample every other clk2g cycle, as the lane makes them, every word carries exactly two.
+
+The tap-sign comparators swap their inputs on alternate strobes, so that each one's offset enters the tap update with alternating sign instead of as a steady drift. cma_chop is retimed with cma_sx and is 1 for a strobe whose inputs were swapped. The gearbox inverts all four cma_sx bits of such a sample as it takes it, so every sample leaving the gearbox carries the true tap signs and the rest of the logic never sees the swap. cma_d, cma_hi and cma_lo are not swapped and pass unchanged.
 
 CDR
 ---
@@ -81,7 +83,7 @@ The loop latency counts words on clk500. A word appears on rx_data after clk500 
 Constant modulus
 ----------------
 
-For each valid comparator sample the error sign is e = sgn(y)·sgn(\|y\| − R), where sgn(y) is cma_d and \|y\| > R when cma_hi or cma_lo is set. Each tap accumulator then moves one LSB by −e·sgn(x\ :sub:`k`), with sgn(x\ :sub:`k`) from cma_sx[k]. The two samples of a word are applied in order, each with its own saturation. An accumulator has FRACTION + 6 bits (FRACTION is a parameter of lane_logic, 6 by default), stays within −15·2\ :sup:`FRACTION` and 16·2\ :sup:`FRACTION` − 1, and its code is the accumulator shifted right by FRACTION (arithmetic), so codes run from −15 to +15. The tap lines carry the code in sign and magnitude, bit 4 set for a negative code, and a zero code is always 00000.
+For each valid comparator sample the error sign is e = sgn(y)·sgn(\|y\| − R), where sgn(y) is cma_d and \|y\| > R when cma_hi or cma_lo is set. Each tap accumulator then moves one LSB by −e·sgn(x\ :sub:`k`), with sgn(x\ :sub:`k`) from cma_sx[k] XOR cma_chop. The two samples of a word are applied in order, each with its own saturation. An accumulator has FRACTION + 6 bits (FRACTION is a parameter of lane_logic, 6 by default), stays within −15·2\ :sup:`FRACTION` and 16·2\ :sup:`FRACTION` − 1, and its code is the accumulator shifted right by FRACTION (arithmetic), so codes run from −15 to +15. The tap lines carry the code in sign and magnitude, bit 4 set for a negative code, and a zero code is always 00000.
 
 The accumulators start at +12, 0, 0, 0 on reset and whenever the sequencer starts. They are frozen by the sequencer outside adaptation and by the tap freeze bit of CTRL. The tap override bit loads them every word with the values of TAP_SET01 and TAP_SET23, in the same sign and magnitude format, so adaptation resumes from those values when the bit is cleared.
 
@@ -114,7 +116,7 @@ Sequencer
    * - 2
      - ADAPT
      - adapting
-     - to LOCK at the end of a CMA window whose rules hold, to FAIL at the CMA time-out
+     - to CHECK at the end of a CMA window whose rules hold (to LOCK with the check disabled), to FAIL at the CMA time-out
    * - 3
      - LOCK
      - adapting
@@ -123,6 +125,10 @@ Sequencer
      - FAIL
      - frozen
      - only on reset or restart
+   * - 5
+     - CHECK
+     - held
+     - at the end of the check to LOCK, to FAIL with cause 5 or back to ADAPT, to FAIL at the CMA time-out
 
 The sequencer leaves reset in START and starts by itself with the register reset values. The restart bit of CTRL sends it back to START from any state and clears locked, failed and cause. The CDR runs in every state.
 
@@ -141,10 +147,25 @@ CMA windows are 2048 comparator samples long and follow one another from the sta
 - over the window, including the code at its start, each tap code stayed within a range of one step (largest minus smallest at most 1);
 - no tap code reached +15 or −15 in the window;
 - the transitions in the window's words add up to at least the number of words;
-- the modulus comparators fired (cma_hi or cma_lo) on 205 to 1843 of the 2048 samples;
+- the high modulus comparator (cma_hi) fired on 205 to 819 of the 2048 samples, and so did the low one (cma_lo), each counted on its own;
 - tap 0's sign comparator (cma_sx[0]) differed from the data decision (cma_d) on at most 64 of the 2048 samples.
 
-Each phase has a time-out in words from its own first word, CDR_TIMEOUT for ACQUIRE and CMA_TIMEOUT for ADAPT, and the phase fails on the word at which the count reaches the register value. A lock found on that same word wins.
+Taps that settle on data leave each modulus comparator firing on about a quarter of the samples. An offset in a tap-sign comparator turns into a steady tap drift that the constant-modulus update does not oppose, and it can leave one modulus comparator firing on about half the samples and the other on none while the taps stay steady. A limit on the two comparators' sum would pass that state, so each comparator is held to 10% to 40% of the window on its own.
+
+Each phase has a time-out in words. CDR_TIMEOUT counts from the first word of ACQUIRE. CMA_TIMEOUT counts from the first word of ADAPT and goes on through CHECK and any return to ADAPT, so a lane cannot pass between them for ever. The phase fails on the word at which the count reaches the register value, and a lock or a closed eye found on that same word wins.
+
+Inner-eye check
+~~~~~~~~~~~~~~~
+
+The lock rules above hold on a half-closed eye, and the host takes lock as valid data. With the check enabled (INNER_EYE bit 15, set at reset), a CMA window whose rules hold therefore leads to CHECK and not to LOCK. In CHECK the taps are held and the mod lines carry the MOD code shifted right by one (7 at the reset code of 14, odd codes rounded down), from the word after the state changes. The first 16 samples of CHECK are not counted, because the halved level must pass the output bank and settle in the DAC, and the samples taken with it return through the gearbox. Of the next 1024 samples, those on which neither cma_hi nor cma_lo is set lie inside the inner eye. At two samples a word the check lasts 520 words (1.04 µs), and that time is part of every lock time.
+
+At the end of the check the sequencer goes
+
+- to LOCK when the CDR lock flag is set and at most the allowed count (INNER_EYE bits 9:0) of samples lay inside the inner eye;
+- to FAIL with cause 5 when the CDR lock flag is set and more samples lay inside;
+- back to ADAPT when the CDR lock flag is clear, because samples taken by an unlocked CDR say nothing of the eye, and a fresh CMA window starts there.
+
+The CMA time-out during CHECK fails the lane with cause 1, 3 or 4 by the same rules as in ADAPT. The mod lines return to the full code on the word after CHECK ends, so the first few samples of LOCK still saw the halved level. They move each tap accumulator by a few LSB, well below one code step. With the check disabled, a window whose rules hold leads straight to LOCK.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +189,11 @@ Each phase has a time-out in words from its own first word, CDR_TIMEOUT for ACQU
    * - 4
      - tap at a rail
      - the CMA time-out falls with a tap code at +15 or −15 and no cause 1
+   * - 5
+     - closed eye
+     - the inner-eye check ends with the CDR lock flag set and more samples inside the inner eye than INNER_EYE allows
 
-A window that ends on the word of the time-out counts as the last window. No signal outranks a tap at a rail, because on a dead line the constant error sign drives every tap to a rail. No signal also needs the modulus comparators quiet, because with a modulus of zero the taps adapt towards zero and starve the transitions while the signal is still there, and the comparators then fire on every sample (cause 3).
+A window that ends on the word of the time-out counts as the last window. The CMA window counts restart on every entry to ADAPT, so in CHECK, and in ADAPT until its first window ends, no CMA window has ended. No signal outranks a tap at a rail, because on a dead line the constant error sign drives every tap to a rail. No signal also needs the modulus comparators quiet, because with a modulus of zero the taps adapt towards zero and starve the transitions while the signal is still there, and the comparators then fire on every sample (cause 3).
 
 A lane without signal casts no votes and never has the transitions for CDR lock. A stuck line can still pass one CDR window while its decaying step crosses the slicer offset and noise toggles the slicers. Adaptation then runs on a dead line, and the CMA time-out finds the last windows without transitions (cause 1).
 
@@ -261,7 +285,7 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
      - 15:0
      - 16384
      - RW
-     - ADAPT time-out in words
+     - ADAPT and CHECK time-out in words
    * - 0x09
      - PRBS_CTRL
      - 0
@@ -304,6 +328,18 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
      - 0x3DEF
      - RW
      - gain1 in 4:0, gain2 in 9:5, gain3 in 14:10, the degeneration code of each delay section, 15 each at reset
+   * - 0x0C
+     - INNER_EYE
+     - 9:0
+     - 64
+     - RW
+     - most samples of the 1024 that may lie inside the inner eye, reset to the lane_logic parameter INNER_EYE_ALLOWED
+   * -
+     -
+     - 15
+     - 1
+     - RW
+     - inner-eye check enable
    * - 0x10
      - STATUS
      - 0
@@ -362,9 +398,9 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
 Verification
 ------------
 
-``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots, both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM and GAIN with a different code in each section and the lines that follow them, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, and tap 0's sign against the decision on 64 and 65 samples), the cause when either last window is short of transitions with a tap at a rail, and the reset test, whose output vector is checked against the output ports of lane_logic.
+``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots with the sign bits inverted back on chopped strobes, the chop undo through the gearbox into the accumulators (swapped, straight and alternating strobes giving the same taps, and random samples against the model's update on the recovered signs and not on the raw ones), both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM, GAIN and INNER_EYE with a different code in each field and the lines that follow them, INNER_EYE back at its reset value after a second reset, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, tap 0's sign against the decision on 64 and 65 samples, each modulus comparator on 204, 205, 819 and 820 samples with the other one in range, and one comparator on half the samples with the other on none), the cause when either last window is short of transitions with a tap at a rail, the inner-eye check at its boundary (allowed counts of 0, 64, 300 and 1023, with the inside samples first or last in the window, so that the skipped samples and both ends of the window are tested), the taps held and the level halved through CHECK, the return to ADAPT on a CDR that lost lock during the check, the CMA time-out inside CHECK, the direct lock with the check disabled, and the reset test, whose output vector is checked against the output ports of lane_logic.
 
-The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. The lane locked with no code jump, no tap move before ADAPT and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3) and with one they never reach (cause 4).
+The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. Its sign comparators swap their inputs on alternate strobes, and its modulus level follows the mod lines in proportion to the code. The lane locked with no code jump, no tap move before ADAPT, mod at 7 and the taps still through the 520 words of CHECK, mod back at 14 after it, and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3), with one they never reach (cause 4) and with Gaussian noise of 0.4 on y (cause 5, with the taps frozen for the 64 words after the failure). The same noisy lane locked with the check disabled and with an allowed count of 1023.
 
 .. list-table::
    :header-rows: 1
@@ -374,19 +410,19 @@ The same tests close both loops around a behavioural lane written in the testben
      - Lane lock at word
      - Time at 2 ns a word
    * - −100 ppm, 20 steps from the data phase
-     - 6138
-     - 12.3 µs
+     - 6657
+     - 13.3 µs
    * - 0 ppm, locking across code 63 and 0
-     - 2298
-     - 4.6 µs
+     - 2817
+     - 5.6 µs
    * - +100 ppm
-     - 3322
-     - 6.6 µs
+     - 3841
+     - 7.7 µs
 
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from the whole `signoff run signoff/lane.toml` of the ``.ci/run`` of commit b57e054 on 2026-12-22, with the blocks measured at tt on the schematic.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word, and a chop bit of 0 where the model's word has none. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -399,19 +435,19 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
    * - prbs_m100ppm
      - PRBS31 at −100 ppm
      - locked
-     - locked at 8.22 µs
+     - locked at 13.35 µs
    * - prbs_0ppm
      - PRBS31 at 0 ppm
      - locked
-     - locked at 7.19 µs
+     - locked at 12.33 µs
    * - prbs_p100ppm
      - PRBS31 at +100 ppm
      - locked
-     - locked at 10.78 µs
+     - locked at 13.87 µs
    * - prbs_wrap
      - PRBS31 at 0 ppm, launched so that the balanced code lies between 63 and 0
      - locked across the wrap
-     - locked at 6.68 µs
+     - locked at 11.82 µs
    * - zero_input
      - no transmitter
      - cause 1
@@ -433,6 +469,8 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
      - cause 4
      - cause 4
 
+Every locking case spent five CMA windows (5120 words) in ADAPT before its check. The lock times are 3.1 to 5.1 µs longer than in the whole run of commit b57e054 (6.68 to 10.78 µs), and the check accounts for 1.04 µs of that. The per-comparator rule held the rest. In a copy of the RTL that printed the counts at each window end, prbs_0ppm and prbs_m100ppm had the CDR locked, no tap-sign mismatch and the taps steady from the third window on, but the high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%). Each locked on a window that happened to fall inside the limits (818 and 206, and 798 and 224). The model's data-path offset of +15 mV (its 3σ budget) moves every sample towards the high comparator's level and away from the low one's, while the two comparators' trip errors are equal in these blocks. The windows that locked passed by 1 and 19 samples, so the rule has almost no margin on these blocks. Both cases then counted no sample inside the inner eye.
+
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
 
-``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5462 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5855 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
