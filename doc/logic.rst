@@ -469,7 +469,7 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
      - cause 4
      - cause 4
 
-Every locking case spent five CMA windows (5120 words) in ADAPT before its check. The lock times are 3.1 to 5.1 µs longer than in the whole run of commit b57e054 (6.68 to 10.78 µs), and the check accounts for 1.04 µs of that. The per-comparator rule held the rest. In a copy of the RTL that printed the counts at each window end, prbs_0ppm and prbs_m100ppm had the CDR locked, no tap-sign mismatch and the taps steady from the third window on, but the high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%). Each locked on a window that happened to fall inside the limits (818 and 206, and 798 and 224). The model's data-path offset of +15 mV (its 3σ budget) moves every sample towards the high comparator's level and away from the low one's, while the two comparators' trip errors are equal in these blocks. The windows that locked passed by 1 and 19 samples, so the rule has almost no margin on these blocks. Both cases then counted no sample inside the inner eye.
+Every locking case spent five CMA windows (5120 words) in ADAPT before its check. The lock times are 3.1 to 5.1 µs longer than in the whole run of commit b57e054 (6.68 to 10.78 µs), and the check accounts for 1.04 µs of that. The per-comparator rule held the rest. In a copy of the RTL that printed the counts at each window end, run on the same blocks, every locking case had the CDR locked and no tap-sign mismatch in every window. From the third or fourth window on the taps were steady, but the high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%). Each case locked on a window that happened to fall inside the limits (high 770 to 818, low 206 to 255), prbs_0ppm by one sample. The model's data-path offset of +15 mV (its 3σ budget) moves every sample towards the high comparator's level and away from the low one's, while the two comparators' trip errors are equal in these blocks. The rule therefore has almost no margin here. The checks then counted 0, 0, 2 and 0 samples inside the inner eye (−100, 0 and +100 ppm and the wrap case).
 
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
 
