@@ -400,7 +400,7 @@ Verification
 
 ``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots with the sign bits inverted back on chopped strobes, the chop undo through the gearbox into the accumulators (swapped, straight and alternating strobes giving the same taps, and random samples against the model's update on the recovered signs and not on the raw ones), both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM, GAIN and INNER_EYE with a different code in each field and the lines that follow them, INNER_EYE back at its reset value after a second reset, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, tap 0's sign against the decision on 64 and 65 samples, each modulus comparator on 204, 205, 819 and 820 samples with the other one in range, and one comparator on half the samples with the other on none), the cause when either last window is short of transitions with a tap at a rail, the inner-eye check at its boundary (allowed counts of 0, 64, 300 and 1023, with the inside samples first or last in the window, so that the skipped samples and both ends of the window are tested), the taps held and the level halved through CHECK, the return to ADAPT on a CDR that lost lock during the check, the CMA time-out inside CHECK, the direct lock with the check disabled, and the reset test, whose output vector is checked against the output ports of lane_logic.
 
-The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. Its sign comparators swap their inputs on alternate strobes, and its modulus level follows the mod lines in proportion to the code. The lane locked with no code jump, no tap move before ADAPT, mod at 7 and the taps still through the 520 words of CHECK, mod back at 14 after it, and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3), with one they never reach (cause 4) and with Gaussian noise of 0.4 on y (cause 5, with the taps frozen for the 64 words after the failure). The same noisy lane locked with the check disabled and with an allowed count of 1023.
+The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. Its sign comparators swap their inputs on alternate strobes, and its modulus level follows the mod lines in proportion to the code. The lane locked with no code jump, no tap move before ADAPT, mod at 7 and the taps still through the 520 words of CHECK, no sample inside the inner eye, mod back at 14 after it, and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3), with one they never reach (cause 4) and with Gaussian noise of 0.4 on y (cause 5, with 224 of the 1024 samples inside the inner eye and the taps frozen for the 64 words after the failure). The same noisy lane locked with the check disabled and with an allowed count of 1023.
 
 .. list-table::
    :header-rows: 1

@@ -747,14 +747,15 @@ def test_lane_locks_on_prbs31_with_a_clean_count(tmp_path, ppm, start):
     taps = [from_sign_magnitude(int(result[f"tap{k}"], 16)) for k in range(4)]
     assert abs(taps[0] - 12) <= 1 and abs(taps[1] + 6) <= 1 and abs(taps[2] - 3) <= 1
     # the check holds the modulus lines at half the reset code of 14 and the taps still
-    assert result["check_words"] == "520" and result["check_moves"] == "0"
+    assert result["check_words"] == "520" and result["check_moves"] == "0" and result["check_inside"] == "0"
     assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
 
 
 def test_lane_with_a_closed_inner_eye_fails_with_frozen_taps(tmp_path):
-    """Line noise of 0.4 leaves about a sixth of the samples below half the level."""
+    """Noise of 0.4 on y puts well over 64 of the 1024 samples below half the level."""
     result = run_loop(tmp_path, words=9000, noise=0.4)
     assert (result["locked"], result["failed"], result["cause"], result["lock_word"]) == ("0", "1", "5", "-1")
+    assert int(result["check_inside"]) > 100
     assert result["check_words"] == "520" and result["check_moves"] == "0" and result["failed_moves"] == "0"
     assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
 

@@ -66,6 +66,7 @@ module lane_loop;
     int          check_mod_low = 32;
     int          check_mod_high = -1;
     int          check_moves = 0;
+    int          check_inside = -1;
     int          fail_word = -1;
     int          failed_moves = 0;
     logic [15:0] prbs_errors;
@@ -206,6 +207,7 @@ module lane_loop;
 
             // modulus lines and taps during the inner-eye check, a word behind the state
             if (dut.seq.state == 3'd5) check_words++;
+            if (dut.seq.state == 3'd5 && dut.seq.check_end) check_inside = dut.seq.inside_sum;
             if (state_last == 3'd5) begin
                 if (check_seen++ == 0) taps_checked = {tap3, tap2, tap1, tap0};
                 check_mod_low  = int'(mod) < check_mod_low ? int'(mod) : check_mod_low;
@@ -235,7 +237,7 @@ module lane_loop;
                  " code %0d tap0 %h tap1 %h tap2 %h tap3 %h", code_last, tap0, tap1, tap2, tap3,
                  " mod %0d check_words %0d check_mod_low %0d check_mod_high %0d check_moves %0d",
                  mod, check_words, check_mod_low, check_mod_high, check_moves,
-                 " failed_moves %0d", failed_moves);
+                 " check_inside %0d failed_moves %0d", check_inside, failed_moves);
         $finish;
     end
 
