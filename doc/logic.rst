@@ -154,19 +154,6 @@ Taps that settle on data leave each modulus comparator firing on about a quarter
 
 Each phase has a time-out in words. CDR_TIMEOUT counts from the first word of ACQUIRE. CMA_TIMEOUT counts from the first word of ADAPT and goes on through CHECK and any return to ADAPT, so a lane cannot pass between them for ever. The phase fails on the word at which the count reaches the register value, and a lock or a closed eye found on that same word wins.
 
-Inner-eye check
-~~~~~~~~~~~~~~~
-
-The lock rules above hold on a half-closed eye, and the host takes lock as valid data. With the check enabled (INNER_EYE bit 15, set at reset), a CMA window whose rules hold therefore leads to CHECK and not to LOCK. In CHECK the taps are held and the mod lines carry the MOD code shifted right by one (7 at the reset code of 14, odd codes rounded down), from the word after the state changes. The first 16 samples of CHECK are not counted, because the halved level must pass the output bank and settle in the DAC, and the samples taken with it return through the gearbox. Of the next 1024 samples, those on which neither cma_hi nor cma_lo is set lie inside the inner eye. At two samples a word the check lasts 520 words (1.04 µs), and that time is part of every lock time.
-
-At the end of the check the sequencer goes
-
-- to LOCK when the CDR lock flag is set and at most the allowed count (INNER_EYE bits 9:0) of samples lay inside the inner eye;
-- to FAIL with cause 5 when the CDR lock flag is set and more samples lay inside;
-- back to ADAPT when the CDR lock flag is clear, because samples taken by an unlocked CDR say nothing of the eye, and a fresh CMA window starts there.
-
-The CMA time-out during CHECK fails the lane with cause 1, 3 or 4 by the same rules as in ADAPT. The mod lines return to the full code on the word after CHECK ends, so the first few samples of LOCK still saw the halved level. They move each tap accumulator by a few LSB, well below one code step. With the check disabled, a window whose rules hold leads straight to LOCK.
-
 .. list-table::
    :header-rows: 1
    :widths: 8 20 72
@@ -198,6 +185,19 @@ A window that ends on the word of the time-out counts as the last window. The CM
 A lane without signal casts no votes and never has the transitions for CDR lock. A stuck line can still pass one CDR window while its decaying step crosses the slicer offset and noise toggles the slicers. Adaptation then runs on a dead line, and the CMA time-out finds the last windows without transitions (cause 1).
 
 Noise alone has the transitions and balanced votes of data, so the CDR locks, and the taps settle much as they do on data, with the modulus comparators firing on about half the samples. What tells data from noise is the distribution of the samples. Binary data keeps tap 0's own signal well clear of zero at the sampling instant, so its sign is the decision. A Gaussian signal has no such gap, and the decision follows the other taps whenever tap 0's part is small. This was measured in the model lane with the pulses and phases that the logic bench measured at tt on the schematic, the taps held at +9, −3, +3, −2 and the data code held at every fourth code for 350 words. On PRBS31, tap 0's sign never differed from the decision at data codes 0 to 20 and 32 to 48, which span the eye, and differed on 12% to 13% of samples near the crossing. With line noise the two differed on 7% of samples at every code. The limit of 64 in 2048 (3%) lies between the two.
+
+Inner-eye check
+~~~~~~~~~~~~~~~
+
+The lock rules above hold on a half-closed eye, and the host takes lock as valid data. With the check enabled (INNER_EYE bit 15, set at reset), a CMA window whose rules hold therefore leads to CHECK and not to LOCK. In CHECK the taps are held and the mod lines carry the MOD code shifted right by one (7 at the reset code of 14, odd codes rounded down), from the word after the state changes. The first 16 samples of CHECK are not counted, because the halved level must pass the output bank and settle in the DAC, and the samples taken with it return through the gearbox. Of the next 1024 samples, those on which neither cma_hi nor cma_lo is set lie inside the inner eye. At two samples a word the check lasts 520 words (1.04 µs), and that time is part of every lock time.
+
+At the end of the check the sequencer goes:
+
+- to LOCK when the CDR lock flag is set and at most the allowed count (INNER_EYE bits 9:0) of samples lay inside the inner eye;
+- to FAIL with cause 5 when the CDR lock flag is set and more samples lay inside;
+- back to ADAPT when the CDR lock flag is clear, because samples taken by an unlocked CDR say nothing of the eye, and a fresh CMA window starts there.
+
+The CMA time-out during CHECK fails the lane with cause 1, 3 or 4 by the same rules as in ADAPT. The mod lines return to the full code on the word after CHECK ends, so the first few samples of LOCK still saw the halved level. They move each tap accumulator by a few LSB, well below one code step. With the check disabled, a window whose rules hold leads straight to LOCK.
 
 Registers
 ---------
