@@ -147,10 +147,10 @@ CMA windows are 2048 comparator samples long and follow one another from the sta
 - over the window, including the code at its start, each tap code stayed within a range of one step (largest minus smallest at most 1);
 - no tap code reached +15 or −15 in the window;
 - the transitions in the window's words add up to at least the number of words;
-- the high modulus comparator (cma_hi) fired on 205 to 819 of the 2048 samples, and so did the low one (cma_lo), each counted on its own;
+- the modulus comparators fired on 205 to 1843 of the 2048 samples (cma_hi or cma_lo set), and each of them on at least 8 samples on its own;
 - tap 0's sign comparator (cma_sx[0]) differed from the data decision (cma_d) on at most 64 of the 2048 samples.
 
-Taps that settle on data leave each modulus comparator firing on about a quarter of the samples. An offset in a tap-sign comparator turns into a steady tap drift that the constant-modulus update does not oppose, and it can leave one modulus comparator firing on about half the samples and the other on none while the taps stay steady. A limit on the two comparators' sum would pass that state, so each comparator is held to 10% to 40% of the window on its own.
+Taps that settle on data leave the modulus comparators firing on about half the samples together. An offset in a tap-sign comparator turns into a steady tap drift that the constant-modulus update does not oppose, and it can leave one modulus comparator firing on about half the samples and the other on none while the taps stay steady. The chop removes that drift, and the rule on each comparator refuses the state if it arises. Tap 0 balances only the two comparators' sum, so a data-path offset at s, or the comparators' own offsets, split the hits unevenly between them. With the model's +15 mV data-path offset the high comparator fired on 40% to 48% of the samples and the low one on 1% to 10% on lanes whose eyes were open and which carried no PRBS31 error after lock. A floor of 10% on each comparator held such lanes in ADAPT until a CMA time-out, so each comparator is held only to having fired at all (8 samples in 2048).
 
 Each phase has a time-out in words. CDR_TIMEOUT counts from the first word of ACQUIRE. CMA_TIMEOUT counts from the first word of ADAPT and goes on through CHECK and any return to ADAPT, so a lane cannot pass between them for ever. The phase fails on the word at which the count reaches the register value, and a lock or a closed eye found on that same word wins.
 
@@ -398,7 +398,7 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
 Verification
 ------------
 
-``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots with the sign bits inverted back on chopped strobes, the chop undo through the gearbox into the accumulators (swapped, straight and alternating strobes giving the same taps, and random samples against the model's update on the recovered signs and not on the raw ones), both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM, GAIN and INNER_EYE with a different code in each field and the lines that follow them, INNER_EYE back at its reset value after a second reset, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, tap 0's sign against the decision on 64 and 65 samples, each modulus comparator on 204, 205, 819 and 820 samples with the other one in range, and one comparator on half the samples with the other on none), the cause when either last window is short of transitions with a tap at a rail, the inner-eye check at its boundary (allowed counts of 0, 64, 300 and 1023, with the inside samples first or last in the window, so that the skipped samples and both ends of the window are tested), the taps held and the level halved through CHECK, the return to ADAPT on a CDR that lost lock during the check, the CMA time-out inside CHECK, the direct lock with the check disabled, and the reset test, whose output vector is checked against the output ports of lane_logic.
+``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots with the sign bits inverted back on chopped strobes, the chop undo through the gearbox into the accumulators (swapped, straight and alternating strobes giving the same taps, and random samples against the model's update on the recovered signs and not on the raw ones), both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM, GAIN and INNER_EYE with a different code in each field and the lines that follow them, INNER_EYE back at its reset value after a second reset, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, tap 0's sign against the decision on 64 and 65 samples, each modulus comparator on 7 and 8 samples with the other one in range, the sum at 1843 and 1844, an uneven split of 980 and 20 samples either way, and one comparator on half the samples with the other on none), the cause when either last window is short of transitions with a tap at a rail, the inner-eye check at its boundary (allowed counts of 0, 64, 300 and 1023, with the inside samples first or last in the window, so that the skipped samples and both ends of the window are tested), the taps held and the level halved through CHECK, the return to ADAPT on a CDR that lost lock during the check, the CMA time-out inside CHECK, the direct lock with the check disabled, and the reset test, whose output vector is checked against the output ports of lane_logic.
 
 The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. Its sign comparators swap their inputs on alternate strobes, and its modulus level follows the mod lines in proportion to the code. The lane locked with no code jump, no tap move before ADAPT, mod at 7 and the taps still through the 520 words of CHECK, no sample inside the inner eye, mod back at 14 after it, and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3), with one they never reach (cause 4) and with Gaussian noise of 0.4 on y (cause 5, with 224 of the 1024 samples inside the inner eye and the taps frozen for the 64 words after the failure). The same noisy lane locked with the check disabled and with an allowed count of 1023.
 
@@ -469,7 +469,7 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
      - cause 4
      - cause 4
 
-Every locking case spent five CMA windows (5120 words) in ADAPT before its check. The lock times are 3.1 to 5.1 µs longer than in the whole run of commit b57e054 (6.68 to 10.78 µs), and the check accounts for 1.04 µs of that. The per-comparator rule held the rest. In a copy of the RTL that printed the counts at each window end, run on the same blocks, every locking case had the CDR locked and no tap-sign mismatch in every window. From the third or fourth window on the taps were steady, but the high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%). Each case locked on a window that happened to fall inside the limits (high 770 to 818, low 206 to 255), prbs_0ppm by one sample. The model's data-path offset of +15 mV (its 3σ budget) moves every sample towards the high comparator's level and away from the low one's, while the two comparators' trip errors are equal in these blocks. The rule therefore has almost no margin here. The checks then counted 0, 0, 2 and 0 samples inside the inner eye (−100, 0 and +100 ppm and the wrap case).
+With a floor of 205 samples on each modulus comparator, every locking case spent five CMA windows in ADAPT before its check. The high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%) while the CDR was locked and the taps steady, because the model's data-path offset of +15 mV moves every sample towards the high comparator's level and away from the low one's. Each case locked on a window that happened to fall inside the limits. That run led to the floor of 8 samples above.
 
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
 

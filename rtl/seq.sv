@@ -43,8 +43,10 @@ module seq (
     localparam int CDR_WINDOW       = 256;
     localparam int SAMPLE_WINDOW    = 2048;
     localparam int HITS_LOW         = 205;
-    localparam int FIRING_LOW       = 205;
-    localparam int FIRING_HIGH      = 819;
+    localparam int HITS_HIGH        = 1843;
+    // A data-path offset at s splits the hits between the two comparators unevenly, so each is
+    // only held to having fired at all: one comparator silent is the drift of a tap-sign offset.
+    localparam int FIRING_LOW       = 8;
     // Binary data keeps tap 0's signal well clear of zero, so its sign follows the decision.
     // Noise has no such gap, and the two disagree whenever tap 0's part is small.
     localparam int MISMATCHES_HIGH  = 64;
@@ -196,8 +198,8 @@ module seq (
     end
 
     assign lane_ok = cdr_locked && &steady && &clear_of_rail && excess_sum >= 0
-                  && high_sum >= 12'(FIRING_LOW) && high_sum <= 12'(FIRING_HIGH)
-                  && low_sum >= 12'(FIRING_LOW) && low_sum <= 12'(FIRING_HIGH)
+                  && hit_sum >= 12'(HITS_LOW) && hit_sum <= 12'(HITS_HIGH)
+                  && high_sum >= 12'(FIRING_LOW) && low_sum >= 12'(FIRING_LOW)
                   && mismatch_sum <= 12'(MISMATCHES_HIGH);
 
     always_ff @(posedge clk or negedge rst_n)

@@ -484,9 +484,12 @@ def adapting(high=512, low=512, codes=None, transitions=16, votes=0, mismatches=
 
 @pytest.mark.parametrize("settings, locks", [
     ({}, True),
-    ({"high": 205, "low": 819}, True), ({"high": 819, "low": 205}, True),
-    ({"high": 204, "low": 512}, False), ({"high": 512, "low": 204}, False),
-    ({"high": 820, "low": 512}, False), ({"high": 512, "low": 820}, False),
+    ({"high": 8, "low": 197}, True), ({"high": 197, "low": 8}, True),
+    ({"high": 7, "low": 198}, False), ({"high": 198, "low": 7}, False),
+    ({"high": 1835, "low": 8}, True), ({"high": 8, "low": 1835}, True),
+    ({"high": 1836, "low": 8}, False), ({"high": 8, "low": 1836}, False),
+    # a data-path offset splits the hits unevenly, which must still lock
+    ({"high": 980, "low": 20}, True), ({"high": 20, "low": 980}, True),
     # one comparator on half the samples and the other on none, as a tap-sign offset leaves it
     ({"high": 1024, "low": 0}, False), ({"high": 0, "low": 1024}, False),
     ({"codes": lambda index: (12, -6, 3 + index % 2, 0)}, True),
@@ -507,10 +510,10 @@ def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
                                                                                    else [2, 0, 0, 0])
 
 
-@pytest.mark.parametrize("settings", [{"high": 205, "low": 819}, {"high": 512, "low": 820}])
+@pytest.mark.parametrize("settings", [{"high": 980, "low": 20}, {"high": 512, "low": 7}])
 def test_lane_locks_at_once_with_the_check_off(tmp_path, settings):
     table = run_seq(tmp_path, adapting(**settings), eye_check=0)
-    locks = settings["low"] <= 819
+    locks = settings["low"] >= 8
     assert (table[1280]["state"], table[1280]["locked"], table[1280]["halve"]) == ((3, 1, 0) if locks else (2, 0, 0))
 
 
