@@ -45,6 +45,8 @@ RESET_MODULUS = 14
 MODULUS_3SIGMA = 0.0225
 TAP_SIGN_3SIGMA = 0.030
 TAP_DC_3SIGMA = 0.010
+ECHO_UI = 8
+ECHO_RATIO = 0.5
 DIE_SEED = 20261222
 DIES = tuple(range(1, 9))
 # cases that fail today and stay in, counted apart from the bench's failures
@@ -180,7 +182,10 @@ def failure_cases():
             # holds the lane off lock, and the CMA phase times out with no tap at a rail.
             Case("noise_alone", "failed", 3, {"kind": "noise"}),
             Case("modulus_zero", "failed", 3, {"kind": "prbs31"}, modulus=0),
-            Case("modulus_full", "failed", 4, {"kind": "prbs31"}, modulus=link.MODULUS_STEPS)]
+            Case("modulus_full", "failed", 4, {"kind": "prbs31"}, modulus=link.MODULUS_STEPS),
+            # A reflection past the last tap at half the pulse's size: the taps settle off their
+            # rails and every other lock rule holds, while the bits fail.
+            Case("closed_eye", "failed", 5, {"kind": "prbs31"}, echo=(ECHO_UI * UI, ECHO_RATIO))]
 
 
 # comparator offsets
