@@ -204,6 +204,12 @@ Taps moved a word after the failure
 False lock far outside the integrator's range
    At 1000 ppm, in a behavioural testbench, the loop slipped cycles with its frequency integrator off its limits and still passed every CDR lock rule, with bit errors after lock. A rule that the integrator be off its limits catches an integrator held at a rail but not this case, which lies ten times beyond the ±100 ppm the lane is specified for. It is not mended.
 
+Lock on a half-closed eye
+   On an ff die with the passives 15% high the model bench declared lock in every ppm case and then counted 267 to 504 PRBS31 errors, because every lock rule (vote balance, steady taps off their rails, transitions, modulus hits) holds on a half-closed eye. The sequencer now checks the inner eye before lock (state CHECK). In the logic bench at tt (model, 2026-12-22) a reflection 8 UI after each pulse at half its size locked with 1402 to 3328 PRBS31 errors under the old rules and now fails with cause 5, as does one at 6 UI and 0.4 of the pulse, which carried 1208 errors. The locking cases counted 0 to 2 samples inside the inner eye against the 64 allowed.
+
+Ten per cent floor on each modulus comparator
+   Each modulus comparator was first held to 10% to 40% of a window on its own, against the state in which one fires on half the samples and the other on none. Tap 0 balances only the sum of the two, so the model's +15 mV data-path offset at s left the high comparator on 40% to 48% of the samples and the low one on 1% to 10% on lanes with open eyes. In the logic bench at tt (model, 2026-12-22) the four ppm and wrap cases spent five windows in ADAPT, and comparator-offset dies 2, 5, 6 and 8 and the modulus cases with a comparator 3 sigma low ended in a CMA time-out with no error on the data. The sum keeps its 10% to 90% and each comparator must fire on at least 8 samples of 2048, and those dies and cases then locked with no PRBS31 error.
+
 Benches
 -------
 
