@@ -260,7 +260,7 @@ def die_report(blocks, results):
     where a die that is not a listed miss did not end as expected."""
     eyes, missed = [], False
     for result in results:
-        if not result["name"].startswith(("die_", "modulus_")):
+        if result.get("comparators") is None:
             continue
         eye = combiner_eye(blocks, result["taps"]) if result["passed"] else None
         offsets = result["comparators"]

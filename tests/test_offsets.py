@@ -113,3 +113,22 @@ def test_echo_refuses_bad_settings(delay, ratio):
     from model.pulse import Pulses
     with pytest.raises(ValueError):
         Pulses(1e-12, 62.5e-12, np.ones(600)).with_echo(delay, ratio)
+
+
+def test_die_report_takes_the_least_eye_of_the_dies_that_locked(monkeypatch):
+    eyes = {(9, -3, 3, -2): 0.080, (8, -2, 2, -1): 0.095}
+    monkeypatch.setattr(logic, "combiner_eye", lambda blocks, taps: eyes[tuple(taps)])
+    offsets = logic.comparators([1.0] * 4)
+
+    def result(name, passed, taps=(9, -3, 3, -2), comparators=offsets):
+        return {"name": name, "passed": passed, "taps": list(taps), "comparators": comparators, "lock_us": 10.0,
+                "reason": "why"}
+
+    plain = [result("modulus_zero", False, comparators=None), result("die_1", True, (8, -2, 2, -1)),
+             result("die_2", True), result("modulus_hi_plus", True, (8, -2, 2, -1))]
+    assert logic.die_report({}, plain) == pytest.approx(0.080)
+    assert logic.die_report({}, plain[::-1]) == pytest.approx(0.080)
+    listed = plain + [result("die_worst_plus", False)]
+    assert logic.die_report({}, listed) == pytest.approx(0.080)
+    assert logic.die_report({}, plain + [result("die_3", False)]) is None
+    assert logic.die_report({}, [plain[0]]) is None
