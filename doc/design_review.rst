@@ -77,6 +77,16 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - No gain loop. Each stage's degeneration is 784 Ω in parallel with five binary units of 69 kΩ, each split around its switch, and each section has a 5-bit gain code of its own on lane ports gain1_0 to gain3_4, loaded with the trims from the per-corner table through the logic's GAIN register (15 at tt, 23 at ss, 16 at ff). A code step is about 2.4% of section gain at tt. The section gain's sigma over the line's own mismatch is about 1.8%.
      - The delay_mismatch bench over seeds 1 to 10 at every corner (rows section_gain_mismatch_low and section_gain_mismatch_high, 0.976 to 1.042 over the three corners in the ``.ci/run`` of commit b57e054), the delay bench on the die without mismatch (rows section_gain_1 to section_gain_3), ``delay.py gains`` for the table, and the RTL tests and logic bench for the register and lines. With the bias cell mismatched as well the gains spread 0.78 to 1.32, because every tail follows the bias cell's 5-fin reference (rows section_gain_bias_low and section_gain_bias_high, pending, see the design failures). Pending: the transistor lane on two mismatched dies.
+   * - R14
+     - Found at the third review by running the logic on the model with comparator offsets. With the high comparator at R + vh and the low one at −R + vl, every sample with \|s\| between R − vl and R + vh gives the same error sign, so a tap-sign offset turns into a steady tap drift that nothing opposes. About half of ten drawn dies ended on tap sets far from the offset-free one, and with every offset at 3σ in one direction a tap ran to its rail or the lane locked with hundreds of PRBS31 errors. The lock rule on the modulus hits passes in that state, because one comparator fires on half the samples and the other on none.
+     - serious
+     - The model's comparators carry offsets of their own (hi and lo at s, each tap sign with its isolation stage and the tap's own DC offset, referred to the tap's part of s through the gain from x_k to s that the pulse run measures). The tap-sign comparators' inputs swap on alternate strobes ahead of the isolation stages, and the gearbox undoes the swap with cma_chop. Lane lock needs the modulus comparators on 10% to 90% of a window together and each of them on at least 8 samples, because a data-path offset at s splits the hits unevenly (the design failures).
+     - Logic bench cases die_1 to die_8 (offsets drawn from fixed seeds at the 3σ bounds of 22.5 mV for a modulus comparator, 30 mV for a tap sign at its tap and 10 mV for a tap's own DC) and die_worst_plus and die_worst_minus (hi and lo 3σ inwards with every tap sign and DC offset 3σ the same way), each expected to lock with no PRBS31 error after lock; the same dies in the model bench at ss, whose timing margin takes in every die that locked. The eight drawn dies lock with no error at tt. The two worst directions end in a CMA time-out and stand as listed misses on the pending list. RTL tests of the chop undo and of the hit rule at its boundaries.
+   * - R15
+     - Found at the third review. Tap 0 settles where the two modulus comparators fire equally often, so the median of \|s\| moves with (vh − vl)/2, and at 3σ in the worst direction with the modulus comparators' offsets of the first cut (71 to 80 mV at 3σ) the combiner eye at ss falls below 60 mVppd.
+     - serious
+     - cmp_mod is sized for a 3σ offset of its own below 22.5 mV, a third of R/2 at the reset code (row modulus_offset of the cmp bench), and the model draws at that bound.
+     - Row offset_die_eye, the least eye height at y over the comparator-offset dies that locked in the model bench at ss (at least 60 mVppd), and the dies' eyes at tt printed by the logic bench (96.6 mVppd least, logic bench at tt on 2026-12-22, model).
    * - R16
      - Found by the reviewer of the third review (case C5 again). Each section's offset loop settled its output at its own 4-fin sense pair's offset, with a loop gain near one, which put 25 to 30 mV (3σ) on x1 to x3 and takes x3's 80 mV long run past the 90 mV compression point.
      - moderate
@@ -86,7 +96,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Found at the third review. The lane deck took the interpolator code that the logic ended on, a snapshot of a loop that dithers by about 2.9 steps peak to peak, while a noiseless vote balance is a staircase in phase (one step of 1.95 ps moves it by about 40 points at tt). The lane read −59.4% at tt, about 1.3 steps off, and the model −45.5% at that code on PRBS31.
      - moderate
      - The logic bench records the CDR's phase accumulator every word. The deck takes the two codes either side of the code the loop applied on average over the last 2048 words at 0 ppm (the accumulator's circular mean less half a step), and of those the one whose noiseless edge votes on the model lie nearer balance. The lane bench finds the edge slicers' decision delay after eck's crossings from its own waveforms and prints the median zero crossing of s less that instant over the checked transitions, beside the model's figure on the same bits, with the delay against the model's aperture, eck's crossings against the model's phase table and the crossings of s against the model's.
-     - The lane bench at every corner (row vote_balance, open with −14.06% at tt, +28.12% at ss and +37.50% at ff in schematic runs of one corner each, where the lane's own s leaves no code within 10% at tt and ff, see the design failures), with lane.edge_phase_error_ps, lane.model_edge_phase_error_ps, lane.model_bits_vote_balance_pct, lane.edge_decision_delay_ps, lane.s_crossing_offset_ps and lane.eck_p_table_error_ps beside it. The circular mean and the edge timing have known-answer tests.
+     - The lane bench at every corner (row vote_balance, open with −14.06% at tt, +28.12% at ss and +37.50% at ff in schematic runs of one corner each, where the lane's own s leaves no code within 10% at tt and ff, see the design failures), and row edge_phase_agreement (the lane's median edge phase error less the model's, within one interpolator step of 1.95 ps at every corner), with lane.edge_phase_error_ps, lane.model_edge_phase_error_ps, lane.model_bits_vote_balance_pct, lane.edge_decision_delay_ps, lane.s_crossing_offset_ps and lane.eck_p_table_error_ps beside it. The circular mean and the edge timing have known-answer tests.
+   * - R19
+     - Found with R18. On an ff die with the passives 15% high the sequencer declared lock while the data carried hundreds of PRBS31 errors, because every lock rule holds on a half-closed eye, and the host takes lock as valid data.
+     - serious
+     - Before lock the sequencer freezes the taps, sets the modulus level to half its code, skips 16 samples and counts the samples of the next 1024 on which neither modulus comparator fires. More than the allowed count (register INNER_EYE, 64 at reset) fails the lane with cause 5 (closed eye). Each modulus comparator's own 3σ offset stays below a third of R/2 (R15).
+     - Logic bench case closed_eye (a reflection 8 UI after each pulse at half its size, which the taps cannot reach and which locked with PRBS31 errors under the old rules), which must fail with cause 5 and frozen taps; cases modulus_common_plus, modulus_common_minus, modulus_hi_plus, modulus_hi_minus, modulus_lo_plus and modulus_lo_minus, each locking with no PRBS31 error; RTL tests of the check at its boundary. The ff die with the passives 15% high is run with the crossed corners.
    * - S1
      - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
      - serious
