@@ -816,6 +816,8 @@ def main():
     parser.add_argument("--plot", action="store_true",
                         help="also write the eye plot (lane) or the bathtub and training plots (model)")
     arguments = parser.parse_args()
+    from benches import store
+
     if arguments.mode == "lane":
         ngspice.NICE = 0
     started = clock.time()
@@ -824,12 +826,12 @@ def main():
     # the model's noise, offset, power-up and clock runs go on beside the block measurements
     with concurrent.futures.ProcessPoolExecutor(max_workers=BUDGET_WORKERS) as pool:
         started_budget = margin.start_budget(section_codes(corner), vdd, pool) if arguments.mode == "model" else None
-        blocks = measure_blocks(corner, vdd)
+        blocks = store.blocks(lambda: measure_blocks(corner, vdd))
         budget = None if started_budget is None else margin.collect_budget(started_budget)
     section = {"trim": blocks["trims"], "gain": blocks["gains"]}
     pulses, weights, phases = blocks["pulses"], blocks["weights"], blocks["phases"]
     facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
-    note(f"blocks measured in {clock.time() - started:.0f} s")
+    note(f"blocks ready in {clock.time() - started:.0f} s")
 
     cases = [logic.zero_ppm_case()]
     if arguments.mode == "model":

@@ -596,14 +596,14 @@ def run_cases(blocks, cases, folder):
 
 
 def main():
-    from benches import lane, ngspice
+    from benches import lane, ngspice, store
 
     started = clock.time()
     corner = ngspice.corner()
     vdd = lane.supply()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "logic"
-    blocks = lane.measure_blocks(corner, vdd)
-    note(f"blocks measured at {corner} in {clock.time() - started:.0f} s")
+    blocks = store.blocks(lambda: lane.measure_blocks(corner, vdd))
+    note(f"blocks at {corner} ready in {clock.time() - started:.0f} s")
 
     cases = all_cases(blocks)
     results = run_cases(blocks, cases, folder)
