@@ -12,7 +12,7 @@ import time as clock
 
 import numpy as np
 
-from benches import cputime
+from benches import cputime, ngspice
 from model.pulse import Pulses, Weights
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -251,8 +251,14 @@ def blocks(measure, environment=None, base=FOLDER, root=ROOT):
                 path.unlink()
         for stale in folder.glob(".*.npz"):
             stale.unlink()
+        # a lane bench may be waiting for these runs, and its transient is the longest of the run, so
+        # they run at its priority whichever bench measures
+        niced, ngspice.NICE = ngspice.NICE, 0
         started, cpu = clock.time(), cputime.cpu_seconds()
-        value = measure()
+        try:
+            value = measure()
+        finally:
+            ngspice.NICE = niced
         note(f"blocks measured in {clock.time() - started:.0f} s wall, {cputime.cpu_seconds() - cpu:.0f} s cpu, "
              f"stored in {path}")
         write(path, value, name)

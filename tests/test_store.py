@@ -282,3 +282,11 @@ def test_a_store_that_reads_back_otherwise_is_not_kept(tmp_path, monkeypatch):
     with pytest.raises(store.StoreError):
         store.write(tmp_path / "blocks.npz", blocks(), "tt_1")
     assert list(tmp_path.iterdir()) == []
+
+
+def test_the_measurement_runs_unniced_whichever_bench_asks(project, tmp_path, monkeypatch):
+    root, _, environment = project
+    monkeypatch.setattr(store.ngspice, "NICE", 10)
+    seen = []
+    store.blocks(lambda: seen.append(store.ngspice.NICE) or blocks(), environment, tmp_path / "blocks", root)
+    assert seen == [0] and store.ngspice.NICE == 10
