@@ -6,6 +6,7 @@ import json
 import os
 import pathlib
 import re
+import shutil
 import sys
 import tempfile
 import time as clock
@@ -86,7 +87,11 @@ def inputs(environment=None, root=ROOT):
         raise StoreError("PDK_ROOT is not set")
     for name in PDK_FILES:
         files[f"$PDK_ROOT/{name}"] = file_digest(pathlib.Path(kit) / name)
-    return {"settings": settings, "files": files}
+    simulator = shutil.which("ngspice", path=environment.get("PATH"))
+    if not simulator:
+        raise StoreError("ngspice is not on the PATH")
+    tools = {"ngspice": file_digest(simulator), "python": sys.version, "numpy": np.__version__}
+    return {"settings": settings, "files": files, "tools": tools}
 
 
 def key(found):

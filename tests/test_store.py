@@ -38,6 +38,10 @@ def project(tmp_path):
     for name in store.PDK_FILES:
         (kit / name).parent.mkdir(parents=True, exist_ok=True)
         (kit / name).write_text(f"{name}\n")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n")
+    (tools / "ngspice").chmod(0o755)
     run = tmp_path / "run"
     run.mkdir()
     for name in ("header.spice", "models.pm", "cells.spice"):
@@ -45,7 +49,7 @@ def project(tmp_path):
     environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
                    "SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0", "SIGNOFF_WIRE_C": "1.5e-16", "SIGNOFF_SEED": "",
                    "SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
-                   "SIGNOFF_NETLIST": str(run / "cells.spice"), "PDK_ROOT": str(kit)}
+                   "SIGNOFF_NETLIST": str(run / "cells.spice"), "PDK_ROOT": str(kit), "PATH": str(tools)}
     return root, run, environment
 
 
@@ -150,13 +154,16 @@ def test_the_key_names_the_corner_and_ignores_the_run_folder(project):
     ("models.pm", "nfin=1", "nfin=2"),
     ("benches/lane.py", None), ("model/pulse.py", None), ("build/lane/combiner.sp", None),
     ("lane/trims.toml", None), ("channel/channel.sp", None), ("model/cdr.py", None),
-    ("pdk", store.PDK_FILES[0]),
+    ("pdk", store.PDK_FILES[0]), ("simulator",),
 ])
 def test_a_changed_setting_or_file_gives_another_key(project, change):
     root, run, environment = project
     first = key(project)
     if change[0].startswith("SIGNOFF_"):
         environment[change[0]] = change[1]
+    elif change[0] == "simulator":
+        path = pathlib.Path(environment["PATH"]) / "ngspice"
+        path.write_text(path.read_text() + "exit 0\n")
     elif change[0] == "pdk":
         path = pathlib.Path(environment["PDK_ROOT"]) / change[1]
         path.write_text(path.read_text() + "changed\n")
@@ -171,10 +178,12 @@ def test_a_changed_setting_or_file_gives_another_key(project, change):
 
 
 @pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "PDK_ROOT",
-                                     "models.pm", "cells.spice"])
+                                     "models.pm", "cells.spice", "ngspice"])
 def test_a_missing_input_fails(project, missing):
     root, run, environment = project
-    if missing.endswith((".pm", ".spice")):
+    if missing == "ngspice":
+        (pathlib.Path(environment["PATH"]) / "ngspice").unlink()
+    elif missing.endswith((".pm", ".spice")):
         (run / missing).unlink()
     else:
         del environment[missing]
