@@ -191,6 +191,7 @@ def write(path, value, name):
             os.fsync(stream.fileno())
         if not same(read(temporary, name), value):
             raise StoreError(f"{temporary} did not read back equal to what was measured")
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     finally:
         pathlib.Path(temporary).unlink(missing_ok=True)
