@@ -103,7 +103,7 @@ The table gives every bench run of the `.ci/run` on a clean clone of commit b57e
 
 The block measurements that the lane, model and logic benches take from a corner (the pulses at y and s, the tap weights, the interpolator's clock chain in the lane's load, the slicer aperture and the comparator lags) are now made once for each corner and wire load and kept in build/blocks. The key of a store is a digest of the corner's SIGNOFF settings, of the header and netlist that signoff hands the bench with the model files they include (whole-line comments aside, because signoff names the bench and the run in them), of the lane levels, the trim table and the channel, of the kit files and the ngspice binary that the runs use, and of every bench and model source. A changed file or setting is therefore measured afresh. The first bench to need a key measures its blocks while holding the key's lock and stores them, and the other benches block on the lock and then load them. A store that does not read back whole is measured again, and a measurement that fails stores nothing. The shared measurement runs its ngspice un-niced in any bench, because a lane bench may be waiting for it. A whole run makes four measurements (tt, ss, ff, and ss at the doubled wire load) where it made nine.
 
-One measurement at tt cost 257 CPU s and 147 s on the wall in the lane bench (`signoff sim signoff/lane.toml lane --corner tt --at wire_c=1.5e-16`, store emptied, 2026-12-22, with other work on the machine), and 279 CPU s and 353 s in the model bench while the model bench ran beside it at the doubled wire load and the load average stood between 23 and 33. The five measurements saved come to about 1300 to 1400 CPU s per whole run, 8% of the 17112 s in the table. The lane bench at tt run after the model bench loaded the store and printed the same 38 figures as a run that measured its own blocks. No whole run has been made with the store, so the wall time of `.ci/run` with it is not known. build/blocks keeps a folder of about 9 MB for every key, and `make clean` removes them.
+One measurement at tt cost 257 CPU s and 147 s on the wall in the lane bench (`signoff sim signoff/lane.toml lane --corner tt --at wire_c=1.5e-16`, store emptied, 2026-12-22, with other work on the machine), and 279 CPU s and 353 s in the model bench while the model bench ran beside it at the doubled wire load and the load average stood between 23 and 33. The five measurements saved come to about 1300 to 1400 CPU s per whole run, 8% of the 17112 s in the table. The lane bench at tt run after the model bench loaded the store and printed the same 38 figures as a run that measured its own blocks, a second model bench at tt loaded it and printed the same 63 figures as the first, and the logic bench at tt loaded it and took 35 s on the wall and 83 CPU s. No whole run has been made with the store, so the wall time of `.ci/run` with it is not known. build/blocks keeps a folder of about 9 MB for every key, and `make clean` removes them.
 
 ## Layout of the repository
 
