@@ -178,9 +178,8 @@ def failure_cases():
     return [Case("zero_input", "failed", 1, {"kind": "zero"}),
             Case("stuck_line", "failed", 1, {"kind": "stuck", "level": -1}),
             # Noise alone casts balanced votes on plenty of transitions, so the CDR locks and the
-            # taps settle much as they do on data. The rule on tap 0's sign against the decision
-            # holds the lane off lock, and the CMA phase times out with no tap at a rail.
-            Case("noise_alone", "failed", 3, {"kind": "noise"}),
+            # taps settle much as they do on data. Its amplitudes fill the inner eye.
+            Case("noise_alone", "failed", 5, {"kind": "noise"}),
             Case("modulus_zero", "failed", 3, {"kind": "prbs31"}, modulus=0),
             Case("modulus_full", "failed", 4, {"kind": "prbs31"}, modulus=link.MODULUS_STEPS),
             # A reflection past the last tap at half the pulse's size: the taps settle off their

@@ -210,6 +210,9 @@ Lock on a half-closed eye
 Ten per cent floor on each modulus comparator
    Each modulus comparator was first held to 10% to 40% of a window on its own, against the state in which one fires on half the samples and the other on none. Tap 0 balances only the sum of the two, so the model's +15 mV data-path offset at s left the high comparator on 40% to 48% of the samples and the low one on 1% to 10% on lanes with open eyes. In the logic bench at tt (model, 2026-12-22) the four ppm and wrap cases spent five windows in ADAPT, and comparator-offset dies 2, 5, 6 and 8 and the modulus cases with a comparator 3 sigma low ended in a CMA time-out with no error on the data. The sum keeps its 10% to 90% and each comparator must fire on at least 8 samples of 2048, and those dies and cases then locked with no PRBS31 error.
 
+Tap 0's sign against the decision on offset dies
+   The rule that held tap 0's sign to the data decision on all but 64 of 2048 samples kept comparator-offset dies in ADAPT until a CMA time-out. With the tap-sign offsets drawn at 3 sigma (30 to 40 mV at the tap, about a one-bit pulse at x0) the two differed on 5% to 17% of the samples of lanes whose eyes were open (logic bench cases at tt, model, 2026-12-22), while line noise gave 3% to 10%, so no limit separates them. The rule was dropped. Noise alone now fails in the inner-eye check with cause 5, and every drawn die locks with no PRBS31 error.
+
 Benches
 -------
 

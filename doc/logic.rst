@@ -147,8 +147,7 @@ CMA windows are 2048 comparator samples long and follow one another from the sta
 - over the window, including the code at its start, each tap code stayed within a range of one step (largest minus smallest at most 1);
 - no tap code reached +15 or −15 in the window;
 - the transitions in the window's words add up to at least the number of words;
-- the modulus comparators fired on 205 to 1843 of the 2048 samples (cma_hi or cma_lo set), and each of them on at least 8 samples on its own;
-- tap 0's sign comparator (cma_sx[0]) differed from the data decision (cma_d) on at most 64 of the 2048 samples.
+- the modulus comparators fired on 205 to 1843 of the 2048 samples (cma_hi or cma_lo set), and each of them on at least 8 samples on its own.
 
 Taps that settle on data leave the modulus comparators firing on about half the samples together. An offset in a tap-sign comparator turns into a steady tap drift that the constant-modulus update does not oppose, and it can leave one modulus comparator firing on about half the samples and the other on none while the taps stay steady. The chop removes that drift, and the rule on each comparator refuses the state if it arises. Tap 0 balances only the two comparators' sum, so a data-path offset at s, or the comparators' own offsets, split the hits unevenly between them. With the model's +15 mV data-path offset the high comparator fired on 40% to 48% of the samples and the low one on 1% to 10% on lanes whose eyes were open and which carried no PRBS31 error after lock. A floor of 10% on each comparator held such lanes in ADAPT until a CMA time-out, so each comparator is held only to having fired at all (8 samples in 2048).
 
@@ -184,7 +183,7 @@ A window that ends on the word of the time-out counts as the last window. The CM
 
 A lane without signal casts no votes and never has the transitions for CDR lock. A stuck line can still pass one CDR window while its decaying step crosses the slicer offset and noise toggles the slicers. Adaptation then runs on a dead line, and the CMA time-out finds the last windows without transitions (cause 1).
 
-Noise alone has the transitions and balanced votes of data, so the CDR locks, and the taps settle much as they do on data, with the modulus comparators firing on about half the samples. What tells data from noise is the distribution of the samples. Binary data keeps tap 0's own signal well clear of zero at the sampling instant, so its sign is the decision. A Gaussian signal has no such gap, and the decision follows the other taps whenever tap 0's part is small. This was measured in the model lane with the pulses and phases that the logic bench measured at tt on the schematic, the taps held at +9, −3, +3, −2 and the data code held at every fourth code for 350 words. On PRBS31, tap 0's sign never differed from the decision at data codes 0 to 20 and 32 to 48, which span the eye, and differed on 12% to 13% of samples near the crossing. With line noise the two differed on 7% of samples at every code. The limit of 64 in 2048 (3%) lies between the two.
+Noise alone has the transitions and balanced votes of data, so the CDR locks, and the taps settle much as they do on data, with the modulus comparators firing on about half the samples. What tells data from noise is the distribution of the samples, which the inner-eye check reads: Gaussian amplitudes fill the inner eye, and noise alone fails with cause 5. An earlier rule held tap 0's sign to the data decision on all but 64 of 2048 samples, because binary data keeps tap 0's own signal clear of zero at the sampling instant. With the tap-sign comparators' offsets in the model (about 36 to 39 mV at the tap at 3σ, against a one-bit pulse of 33 mV at x0) the two differed on up to 17% of the samples of dies whose eyes were open and which carried no PRBS31 error, while line noise gave 3% to 10%, so the rule was dropped.
 
 Inner-eye check
 ~~~~~~~~~~~~~~~
@@ -471,6 +470,6 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
 
 With a floor of 205 samples on each modulus comparator, every locking case spent five CMA windows in ADAPT before its check. The high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%) while the CDR was locked and the taps steady, because the model's data-path offset of +15 mV moves every sample towards the high comparator's level and away from the low one's. Each case locked on a window that happened to fall inside the limits. That run led to the floor of 8 samples above.
 
-In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, so it is the rule on tap 0's sign that keeps it from lock. With that rule's limit raised to 4095 in a copy of the RTL, the same blocks gave the same lock times for the four locking cases, and noise alone locked at 17.41 µs.
+In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, and before the inner-eye check it was the rule on tap 0's sign that kept it from lock.
 
 ``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5855 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.

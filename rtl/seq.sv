@@ -47,9 +47,6 @@ module seq (
     // A data-path offset at s splits the hits between the two comparators unevenly, so each is
     // only held to having fired at all: one comparator silent is the drift of a tap-sign offset.
     localparam int FIRING_LOW       = 8;
-    // Binary data keeps tap 0's signal well clear of zero, so its sign follows the decision.
-    // Noise has no such gap, and the two disagree whenever tap 0's part is small.
-    localparam int MISMATCHES_HIGH  = 64;
     // samples show the halved level only after the output bank, the DAC and the gearbox
     localparam int CHECK_SKIP       = 16;
     localparam int CHECK_WINDOW     = 1024;
@@ -71,19 +68,16 @@ module seq (
     logic [11:0]        hit_count;
     logic [11:0]        high_count;
     logic [11:0]        low_count;
-    logic [11:0]        mismatch_count;
     logic signed [21:0] excess;
     logic [11:0]        sample_sum;
     logic [11:0]        hit_sum;
     logic [11:0]        high_sum;
     logic [11:0]        low_sum;
-    logic [11:0]        mismatch_sum;
     logic signed [21:0] excess_sum;
     logic [1:0]         samples_now;
     logic [1:0]         hits_now;
     logic [1:0]         highs_now;
     logic [1:0]         lows_now;
-    logic [1:0]         mismatches_now;
     logic               cma_window_end;
     logic               sparse;
     logic               sparse_now;
@@ -157,13 +151,10 @@ module seq (
                           + 2'(sample1[7] && (sample1[5] || sample1[4]));
     assign highs_now      = 2'(sample0[7] && sample0[5]) + 2'(sample1[7] && sample1[5]);
     assign lows_now       = 2'(sample0[7] && sample0[4]) + 2'(sample1[7] && sample1[4]);
-    assign mismatches_now = 2'(sample0[7] && sample0[6] != sample0[0])
-                          + 2'(sample1[7] && sample1[6] != sample1[0]);
     assign sample_sum     = sample_count + 12'(samples_now);
     assign hit_sum        = hit_count + 12'(hits_now);
     assign high_sum       = high_count + 12'(highs_now);
     assign low_sum        = low_count + 12'(lows_now);
-    assign mismatch_sum   = mismatch_count + 12'(mismatches_now);
     assign excess_sum     = excess + 22'(transitions) - 22'sd1;
     assign cma_window_end = sample_sum >= 12'(SAMPLE_WINDOW);
     assign sparse_now     = cma_window_end ? excess_sum < 0 : sparse;
@@ -199,8 +190,7 @@ module seq (
 
     assign lane_ok = cdr_locked && &steady && &clear_of_rail && excess_sum >= 0
                   && hit_sum >= 12'(HITS_LOW) && hit_sum <= 12'(HITS_HIGH)
-                  && high_sum >= 12'(FIRING_LOW) && low_sum >= 12'(FIRING_LOW)
-                  && mismatch_sum <= 12'(MISMATCHES_HIGH);
+                  && high_sum >= 12'(FIRING_LOW) && low_sum >= 12'(FIRING_LOW);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -208,7 +198,6 @@ module seq (
             hit_count      <= '0;
             high_count     <= '0;
             low_count      <= '0;
-            mismatch_count <= '0;
             excess         <= '0;
             sparse         <= 1'b0;
             few_hits       <= 1'b1;
@@ -217,7 +206,6 @@ module seq (
             hit_count      <= '0;
             high_count     <= '0;
             low_count      <= '0;
-            mismatch_count <= '0;
             excess         <= '0;
             sparse         <= state == ADAPT && sparse_now;
             few_hits       <= state != ADAPT || few_hits_now;
@@ -226,7 +214,6 @@ module seq (
             hit_count      <= hit_sum;
             high_count     <= high_sum;
             low_count      <= low_sum;
-            mismatch_count <= mismatch_sum;
             excess         <= excess_sum;
         end
 

@@ -341,7 +341,7 @@ def test_cases_are_named_once_and_expect_their_causes():
     names = [case.name for case in cases]
     assert len(set(names)) == len(names) >= 6
     causes = {case.name: case.cause for case in cases if case.expected == "failed"}
-    assert causes == {"zero_input": 1, "stuck_line": 1, "noise_alone": 3, "modulus_zero": 3, "modulus_full": 4,
+    assert causes == {"zero_input": 1, "stuck_line": 1, "noise_alone": 5, "modulus_zero": 3, "modulus_full": 4,
                       "closed_eye": 5}
     closed = [case for case in cases if case.name == "closed_eye"][0]
     assert closed.echo == (8 * logic.UI, 0.5) and closed.stimulus["kind"] == "prbs31"

@@ -498,8 +498,9 @@ def adapting(high=512, low=512, codes=None, transitions=16, votes=0, mismatches=
     ({"codes": lambda index: (15, 0, 0, 0)}, False),
     ({"transitions": 1}, True),
     ({"votes": 8}, False),
-    ({"mismatches": 64}, True), ({"mismatches": 65}, False),
-    ({"signs": 0x0E}, True), ({"signs": 0x0E, "mismatches": 65}, False),
+    # tap 0's sign against the decision, as a tap-sign offset leaves it, holds nothing up
+    ({"mismatches": 65}, True), ({"mismatches": 1024}, True),
+    ({"signs": 0x0E}, True), ({"signs": 0x0E, "mismatches": 1024}, True),
 ])
 def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
     """A window whose rules hold leads to the inner-eye check, state 5."""
