@@ -118,6 +118,7 @@ def test_echo_refuses_bad_settings(delay, ratio):
 def test_die_report_takes_the_least_eye_of_the_dies_that_locked(monkeypatch):
     eyes = {(9, -3, 3, -2): 0.080, (8, -2, 2, -1): 0.095}
     monkeypatch.setattr(logic, "combiner_eye", lambda blocks, taps: eyes[tuple(taps)])
+    monkeypatch.setattr(logic, "LISTED_MISSES", {"die_worst_plus": "a listed reason"})
     offsets = logic.comparators([1.0] * 4)
 
     def result(name, passed, taps=(9, -3, 3, -2), comparators=offsets):
