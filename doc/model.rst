@@ -21,6 +21,19 @@ model/link.py steps the lane one 32-UI word at a time for the codes the logic dr
 
 Once every 16 UI the comparator samples are formed as the lane forms them: hi and lo compare s with plus and minus R = code * 300 mV / 31, and each tap-sign bit is the sign of that tap's full-code part of s. The comparators' lags, where the bench measures them, enter here: a late isolation stage hands its comparator the tap as it was earlier, and a late strobe reads s later.
 
+Comparator offsets
+~~~~~~~~~~~~~~~~~~
+
+Each comparator can carry an input-referred offset of its own. hi fires for s above R + v_hi and lo for s below −R + v_lo. Tap k's sign bit is
+
+.. math::
+
+   b_k = \operatorname{sgn}\big((-1)^{c} (p_k + u_k) + v_k\big)
+
+where p_k is the tap's full-code part of s, u_k the tap's own DC offset after its offset loop, v_k the offset of the swap, isolation stage and sign comparator, and c the chop state of the sample (0 and 1 on the two samples of a word, in an order set per die). The logic receives b_k and c and takes b_k XOR c, so v_k changes sign from one sample to the next while u_k does not. Offsets at x_k are referred to p_k through the tap's gain from x_k to s at code +15, the median of the AC responses' ratio from 150 MHz to 1 GHz in the pulse run (7.5 at tt and 3.8 at ss).
+
+The logic bench and the model bench at ss run dies whose offsets are drawn from fixed seeds as standard normals times a 3σ bound over 3: 22.5 mV for a modulus comparator (a third of R/2 at the reset code, the bound of the cmp bench's row), 20 mV for a tap-sign path at its tap (the bound of its row) and 10 mV for a tap's DC offset (the bound of the delay_mismatch bench's offset row). Two more dies put hi 3σ below R and lo 3σ above −R, which pulls the settled \|s\| down, with every tap-sign and tap offset at +3σ or at −3σ. Further cases put the modulus comparators' common offset at ±3σ and each comparator alone at ±3σ.
+
 The logic runs unchanged in Icarus with LATENCY = 4 words, and every word's tap and interpolator lines are decoded and fed back to the model. The lock time is the first word at which the logic asserts locked, from reset release.
 
 Statistical eye
@@ -126,4 +139,4 @@ The timing margin, eye height, noise, offset, jitter, power-up and lock time at 
 What the model leaves out
 -------------------------
 
-The clock path's jitter is the root-sum-square of its stages, as if each passed its edge on unchanged, and its flicker part is counted as random although the CDR tracks it. Noise in the decisions of the edge slicers and the comparators is the same Gaussian noise at s as in the data slicers. The comparators of the Link read s and the taps without offset or hysteresis, although the cmp bench measures 3-sigma offsets of tens of millivolts on the untrimmed comparators, and the lane bench compares the transistor comparators' samples with the same rule. The power-up run uses one mismatch seed. Duty-cycle and quadrature errors enter only through the measured phase per code. The channel's crosstalk, supply noise and the transmitter's own jitter are not modelled.
+The clock path's jitter is the root-sum-square of its stages, as if each passed its edge on unchanged, and its flicker part is counted as random although the CDR tracks it. Noise in the decisions of the edge slicers and the comparators is the same Gaussian noise at s as in the data slicers. The comparators of the Link have no hysteresis, and their offsets are drawn at the rows' bounds rather than from the measured spread at each corner. The offsets are static, and the swap's own charge injection is not modelled. The power-up run uses one mismatch seed. Duty-cycle and quadrature errors enter only through the measured phase per code. The channel's crosstalk, supply noise and the transmitter's own jitter are not modelled.
