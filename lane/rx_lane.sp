@@ -7,7 +7,7 @@
 + pie_therm0 pie_therm1 pie_therm2 pie_therm3 pie_therm4 pie_therm5 pie_therm6 pie_therm7 pie_therm8 pie_therm9 pie_therm10 pie_therm11 pie_therm12 pie_therm13 pie_therm14 pie_therm15
 + pie_quad0 pie_quad1 pie_quad2 pie_quad3 mod0 mod1 mod2 mod3 mod4
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 clk2g
-+ cma_hi cma_lo cma_sx0 cma_sx1 cma_sx2 cma_sx3 cma_d cma_valid vdd vss
++ cma_hi cma_lo cma_sx0 cma_sx1 cma_sx2 cma_sx3 cma_chop cma_d cma_valid vdd vss
 
 xbias ibias vbn vcm_in vdd vss bias
 xterm padp padn inp inn vcm_in vss rx_term
@@ -35,6 +35,6 @@ xdeser sp sn dck_p dck_n eck_p eck_n
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 clk2g ab c cb vdd vss deser_phases
 
 xcomparators sp sn x0p x0n x1p x1n x2p x2n x3p x3n mod0 mod1 mod2 mod3 mod4
-+ strobe ab c cb d0 enable cma_hi cma_lo cma_sx0 cma_sx1 cma_sx2 cma_sx3 cma_d cma_valid
++ strobe ab c cb d0 enable cma_hi cma_lo cma_sx0 cma_sx1 cma_sx2 cma_sx3 cma_chop cma_d cma_valid
 + vbn vdd vss comparators
 .ends
