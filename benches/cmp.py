@@ -68,7 +68,10 @@ SKEW_SETTLE = 0.8e-9
 SAMPLE_LATENCY_MIN = 300e-12
 SAMPLE_LATENCY_MAX = 900e-12
 
-CMA_NAMES = ("cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_d")
+CMA_NAMES = ("cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_chop", "cma_d")
+CHOP_SETTLE = 0.001
+# the lane bench leaves this much out after each swap when it lines the isolated taps up
+CHOP_BLANK = 400e-12
 
 # trip search: a strobe every 16 UI as in the lane, the first one setting the previous decision
 # 80 mV past the threshold, which the gain stage's compression at ss brings down to about 50
@@ -261,7 +264,7 @@ def strobe_skew(time, strobe, clock, level, period=PERIOD, every=8):
 
 def read_samples(time, clk2g, valid, outputs, strobe, level):
     """Comparator samples that the logic takes: at every rising clk2g edge with cma_valid high,
-    the seven cma bits, and the strobe edge they belong to (the last one before the clk2g edge,
+    the eight cma bits, and the strobe edge they belong to (the last one before the clk2g edge,
     which must lie 300 to 900 ps before it).
 
     outputs holds one column per name in CMA_NAMES."""
@@ -295,9 +298,10 @@ def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0,
     """Each sample's seven decisions against s and the taps at its strobe.
 
     s is read at strobe + aperture and each tap at strobe + aperture - latency. The expected bits
-    are s > +level, s < -level, tap_k >= 0 and s >= 0. A decision whose input lies within
-    resolution of its threshold is counted apart and not compared. Returns (samples, near,
-    mismatches)."""
+    are s > +level, s < -level, tap_k >= 0 and s >= 0, where a tap's bit is cma_sx_k XOR cma_chop.
+    A decision whose input lies within resolution of its threshold is counted apart and not
+    compared. cma_chop must alternate from one sample to the next, and a repeat counts as a
+    mismatch. Returns (samples, near, mismatches)."""
     time = _time(time)
     s = _wave("s", s, time.size)
     taps = np.asarray(taps, dtype=float)
@@ -306,7 +310,7 @@ def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0,
     instants = np.asarray(instants, dtype=float)
     bits = np.asarray(bits)
     if instants.ndim != 1 or bits.shape != (instants.size, len(CMA_NAMES)) or instants.size == 0:
-        raise BenchError("samples: expected one row of seven bits per strobe")
+        raise BenchError(f"samples: expected one row of {len(CMA_NAMES)} bits per strobe")
     if not set(np.unique(bits)) <= {0, 1}:
         raise BenchError("samples: bits must be 0 or 1")
     if not 0 <= level <= MODULUS_FULL or not math.isfinite(latency) or latency < 0:
@@ -314,13 +318,14 @@ def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0,
     if np.any(instants + aperture - latency < time[0]) or np.any(instants + aperture > time[-1]):
         raise BenchError("a strobe lies outside the waveform")
 
-    near, mismatches = 0, 0
+    chop = bits[:, CMA_NAMES.index("cma_chop")]
+    near, mismatches = 0, int(np.count_nonzero(chop[1:] == chop[:-1]))
     for instant, row in zip(instants, bits):
         value = float(np.interp(instant + aperture, time, s))
         tap_values = [float(np.interp(instant + aperture - latency, time, column)) for column in taps.T]
         checks = [(value - level, row[0]), (-value - level, row[1])]
-        checks += [(tap, bit) for tap, bit in zip(tap_values, row[2:6])]
-        checks.append((value, row[6]))
+        checks += [(tap, bit ^ row[6]) for tap, bit in zip(tap_values, row[2:6])]
+        checks.append((value, row[7]))
         for margin, bit in checks:
             if abs(margin) < resolution:
                 near += 1
@@ -329,16 +334,24 @@ def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0,
     return int(instants.size), near, mismatches
 
 
-def lag(time, source, delayed, shortest, longest, step=0.1e-12, spacing=1e-12):
+def lag(time, source, delayed, shortest, longest, step=0.1e-12, spacing=1e-12, valid=None):
     """Delay of delayed behind source that best lines the two up (correlation after removing each
     one's mean and scale), searched from shortest to longest in steps, on a grid of the given
-    spacing. A best delay on either end of the search fails."""
+    spacing, over the grid points where valid (one flag a time point) holds throughout. A best
+    delay on either end of the search fails."""
     time = _time(time)
     source = _wave("source", source, time.size)
     delayed = _wave("delayed", delayed, time.size)
     if longest <= shortest or time[-1] - time[0] <= 2 * longest:
         raise BenchError("lag: the search span does not fit the waveform")
     grid = np.arange(time[0] + longest, time[-1], spacing)
+    if valid is not None:
+        valid = np.asarray(valid)
+        if valid.shape != time.shape or valid.dtype != bool:
+            raise BenchError("lag: expected one flag a time point")
+        grid = grid[np.interp(grid, time, valid.astype(float)) == 1.0]
+        if grid.size < 100:
+            raise BenchError("lag: too little of the waveform is valid")
     target = np.interp(grid, time, delayed)
     target = target - target.mean()
     delays = np.arange(shortest, longest + step / 2, step)
@@ -354,6 +367,62 @@ def lag(time, source, delayed, shortest, longest, step=0.1e-12, spacing=1e-12):
     if best in (0, len(delays) - 1):
         raise BenchError("lag: the best delay lies on the edge of the search span")
     return float(delays[best])
+
+
+def chop_changes(time, chop, level):
+    """Instants at which the chop state crosses the level either way, in order."""
+    time = _time(time)
+    chop = _wave("chop", chop, time.size)
+    return np.sort(np.concatenate([rising(time, chop, level), rising(time, -chop, -level)]))
+
+
+def unchopped(time, wave, chop, level, blank):
+    """The wave with its sign restored where the chop state is high, and a flag a time point that
+    is false from the start and for blank after each chop change."""
+    time = _time(time)
+    wave = _wave("wave", wave, time.size)
+    chop = _wave("chop", chop, time.size)
+    changes = chop_changes(time, chop, level)
+    if changes.size == 0:
+        raise BenchError("the chop state never changes")
+    valid = time >= time[0] + blank
+    for at in changes:
+        valid &= ~((time >= at) & (time < at + blank))
+    return np.where(chop > level, -wave, wave), valid
+
+
+def chop_timing(time, chop, strobe, isolated, level, settle=CHOP_SETTLE):
+    """For every pair of strobes, the one chop change between them: its time after the first
+    strobe, its time before the second, and how long after it every isolated tap stays within
+    settle of its value at the second strobe. Any other count of changes between two strobes
+    fails."""
+    time = _time(time)
+    strobe = _wave("strobe", strobe, time.size)
+    isolated = np.asarray(isolated, dtype=float)
+    if isolated.ndim != 2 or isolated.shape[0] != time.size or not np.all(np.isfinite(isolated)):
+        raise BenchError("isolated taps: expected finite columns, one row per time point")
+    changes = chop_changes(time, chop, level)
+    strobes = rising(time, strobe, level)
+    if strobes.size < 2:
+        raise BenchError("chop: fewer than two strobes")
+    after, before, settled = [], [], []
+    for first, second in zip(strobes[:-1], strobes[1:]):
+        inside = changes[(changes > first) & (changes < second)]
+        if inside.size != 1:
+            raise BenchError(f"chop: {inside.size} changes between the strobes at {first * 1e12:.0f} and "
+                             f"{second * 1e12:.0f} ps")
+        change = float(inside[0])
+        window = (time > change) & (time < second)
+        worst = 0.0
+        for column in isolated.T:
+            final = float(np.interp(second, time, column))
+            away = np.nonzero(np.abs(column[window] - final) > settle)[0]
+            if away.size:
+                worst = max(worst, float(time[window][away[-1]]) - change)
+        after.append(change - first)
+        before.append(second - change)
+        settled.append(worst)
+    return np.array(after), np.array(before), np.array(settled)
 
 
 # decks
@@ -463,6 +532,104 @@ def offsets(netlist, vdd):
     return found
 
 
+CHAIN_CELLS = ("cmp_sign", "cmp_iso", "cmp_chop")
+
+
+def mismatched_chains(netlist, seeds):
+    """Each seed's copy of the sign comparator, the isolation stage and the swap, drawn in that
+    order from one generator, so the sign comparator's offsets are those of its own copy in the
+    offset deck; and a control whose sign comparator alone carries a pair offset."""
+    lines = {name: slicer.subckt_lines(netlist, name) for name in CHAIN_CELLS}
+    found = {name: slicer.devices(lines[name]) for name in CHAIN_CELLS}
+    every = [(f"{name}:{device}", fins) for name in CHAIN_CELLS for device, fins in found[name]]
+    copies = []
+    for seed in seeds:
+        drawn = slicer.draw_offsets(every, SIGMA_ONE_FIN, seed)
+        for name in CHAIN_CELLS:
+            offsets = {device: drawn[f"{name}:{device}"] for device, _ in found[name]}
+            copies.append(slicer.with_offsets(lines[name], f"{name}_c{seed:02d}", offsets))
+    for name in CHAIN_CELLS:
+        control = {device: 0.0 for device, _ in found[name]}
+        if name == "cmp_sign":
+            control["Ninp"], control["Ninn"] = CONTROL_OFFSET, -CONTROL_OFFSET
+        copies.append(slicer.with_offsets(lines[name], f"{name}_ccontrol", control))
+    return "".join(copies)
+
+
+def chain_offset_deck(netlist, vdd):
+    """Every seed's swap, isolation stage and sign comparator in each chop state, with the search
+    integrator on the tap ahead of them; returns the deck, the strobe count and the vectors (the
+    clock, then each copy's level, outp and outn)."""
+    count = len(OFFSET_STEPS) + 1
+    stop = STROBE_START + count * STROBE_PERIOD
+    lines = ["tap-sign offsets through the swap and isolation stage", ngspice.header().strip(), ngspice.cells().strip(),
+             mismatched_chains(netlist, SEEDS), "vsup vdds 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg",
+             "xbias ibias vbn vcm_in vdds 0 bias", f"vclk clks 0 {strobe_train(count)}",
+             f"vdrive drive 0 {search_drive()}"]
+    vectors = ["v(clks)"]
+    for state in (0, 1):
+        for tag in [f"{seed:02d}" for seed in SEEDS] + ["control"]:
+            node = f"c{state}{tag}"
+            # with the inputs swapped a decision high means a tap below the trip point, so the
+            # integrator turns the other way
+            sign = "-" if state == 0 else ""
+            lines += [f"bacc_{node} 0 acc_{node} i={sign}v(drive)*tanh(10*(v(outp_{node})-v(outn_{node}))/{vdd})",
+                      f"cacc_{node} acc_{node} 0 1p", f"racc_{node} acc_{node} 0 1g",
+                      f"bxp_{node} sxp_{node} 0 v={X_COMMON_MODE:.6f}+v(acc_{node})/2",
+                      f"bxn_{node} sxn_{node} 0 v={X_COMMON_MODE:.6f}-v(acc_{node})/2",
+                      f"rxp_{node} sxp_{node} xp_{node} {TAP_OHMS}", f"rxn_{node} sxn_{node} xn_{node} {TAP_OHMS}",
+                      f"rclk_{node} clks clk_{node} {CLOCK_OHMS}",
+                      f"xchop_{node} xp_{node} xn_{node} {'vdds' if state else '0'} cp_{node} cn_{node} vdds 0 "
+                      f"cmp_chop_c{tag}",
+                      f"xiso_{node} cp_{node} cn_{node} ip_{node} in_{node} vbn vdds 0 cmp_iso_c{tag}",
+                      f"x_{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdds 0 cmp_sign_c{tag}",
+                      f"Nld_{node} ld_{node} outp_{node} 0 0 nmos_lvt l=20n nfin=2"]
+            lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}"
+                      for net in ("xp", "xn", "cp", "cn", "ip", "in", "clk", "outp", "outn", "ld")]
+            vectors += [f"v(acc_{node})", f"v(outp_{node})", f"v(outn_{node})"]
+    body = "\n".join(lines) + "\n.options klu\n"
+    return (lambda tran: body + ".control\n" + tran + "wrdata chains.txt " + " ".join(vectors) + "\n.endc\n.end\n"), \
+        stop, count, vectors
+
+
+def chain_offsets(netlist, vdd):
+    """Each seed's tap-sign offset referred to the tap, in chop state 0 and in state 1."""
+    from benches import lane
+    analysis, stop, count, vectors = chain_offset_deck(netlist, vdd)
+    folder = ngspice.workdir("chains")
+    lane.transient(analysis, stop, folder, "chains", OFFSET_LIMITS)
+    time, columns = slicer.distinct(*ngspice.wrdata(folder / "chains.txt", len(vectors)))
+    rises = STROBE_START + np.arange(count) * STROBE_PERIOD
+    found = {0: [], 1: []}
+    controls = {}
+    for index, vector in enumerate(vectors[1::3]):
+        node = vector[6:-1]
+        state = int(node[1])
+        level, outp, outn = (columns[:, 1 + 3 * index + offset] for offset in range(3))
+        levels = np.interp(rises + EDGE / 2, time, level)
+        early, late = ((np.interp(rises + delay, time, outp) - np.interp(rises + delay, time, outn) > vdd / 2).astype(int)
+                       for delay in (OFFSET_READ, STROBE_PERIOD - 20e-12))
+        if state:
+            early, late = 1 - early, 1 - late
+        if node.endswith("control"):
+            controls[state] = searched_trip(levels, early, late) if 0 < late.sum() < late.size else math.nan
+            continue
+        found[state].append(searched_trip(levels, early, late))
+    check_chain_controls(controls)
+    return np.array(found[0]), np.array(found[1])
+
+
+def check_chain_controls(controls):
+    """The control's sign comparator carries a pair offset, which referred to the tap must show
+    with opposite signs in the two chop states."""
+    for state in (0, 1):
+        if not math.isfinite(controls.get(state, math.nan)):
+            raise BenchError(f"the tap-sign control in chop state {state} found no trip point")
+    if not controls[0] < -CONTROL_OFFSET / 4 < CONTROL_OFFSET / 4 < controls[1]:
+        raise BenchError(f"the tap-sign control tripped at {1000 * controls[0]:+.1f} mV and {1000 * controls[1]:+.1f} mV "
+                         "in the two chop states, so the swap or delvtrand is not applied")
+
+
 def dac_deck(vdd):
     lines = ["modulus DAC at every code", ngspice.header().strip(), ngspice.cells().strip(),
              "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
@@ -570,9 +737,10 @@ def trip_deck(vdd, levels, commons, drive):
             text = step_source("p", "n", common, points)
             lines += [f"vxp_{node} sxp_{node} 0 pwl({text['p']})", f"vxn_{node} sxn_{node} 0 pwl({text['n']})",
                       f"rxp_{node} sxp_{node} xp_{node} {TAP_OHMS}", f"rxn_{node} sxn_{node} xn_{node} {TAP_OHMS}",
-                      f"xiso_{node} xp_{node} xn_{node} ip_{node} in_{node} vbn vdd 0 cmp_iso",
+                      f"xchop_{node} xp_{node} xn_{node} 0 cp_{node} cn_{node} vdd 0 cmp_chop",
+                      f"xiso_{node} cp_{node} cn_{node} ip_{node} in_{node} vbn vdd 0 cmp_iso",
                       f"x_{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdd 0 cmp_sign"]
-            nets = ("xp", "xn", "ip", "in", "clk", "outp", "outn")
+            nets = ("xp", "xn", "cp", "cn", "ip", "in", "clk", "outp", "outn")
             vectors += [f"v(xp_{node})-v(xn_{node})"]
         else:
             tag = f"{index}{history[0]}"
@@ -724,12 +892,24 @@ def strobe_clock(count, start, period=KICK_PERIOD, high=UI):
     return strobe_train(count, high=high, period=period, start=start)
 
 
+def chop_clock(count, start, period=KICK_PERIOD):
+    """A chop state that starts low and changes half a period after each of count strobes."""
+    points = ["0 0"]
+    level = 0
+    for index in range(count):
+        at = start + index * period + period / 2
+        points += [f"{at:.5e} {{{level * 1.0}*vdd}}", f"{at + EDGE:.5e} {{{(1 - level) * 1.0}*vdd}}"]
+        level = 1 - level
+    return "pwl(" + " ".join(points) + ")"
+
+
 def kick_deck(vdd):
     start = 300e-12
     stop = start + KICK_STROBES * KICK_PERIOD
-    lines = ["kickback onto a tap through its isolation stage", ngspice.header().strip(), ngspice.cells().strip(),
-             "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
-             f"vclk clks 0 {strobe_clock(KICK_STROBES, start)}"]
+    lines = ["kickback onto a tap through its swap and isolation stage", ngspice.header().strip(),
+             ngspice.cells().strip(), "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg",
+             "xbias ibias vbn vcm_in vdd 0 bias", f"vclk clks 0 {strobe_clock(KICK_STROBES, start)}",
+             f"vchop chop 0 {chop_clock(KICK_STROBES - 1, start)}"]
     vectors = []
     for index, value in enumerate(KICK_INPUTS):
         tag = f"k{index}"
@@ -737,9 +917,11 @@ def kick_deck(vdd):
                   f"vxn_{tag} sxn_{tag} 0 {X_COMMON_MODE - value / 2:.6f}",
                   f"rxp_{tag} sxp_{tag} xp_{tag} {TAP_OHMS}", f"rxn_{tag} sxn_{tag} xn_{tag} {TAP_OHMS}",
                   f"rclk_{tag} clks clk_{tag} {CLOCK_OHMS}",
-                  f"xiso_{tag} xp_{tag} xn_{tag} ip_{tag} in_{tag} vbn vdd 0 cmp_iso",
+                  f"xchop_{tag} xp_{tag} xn_{tag} chop cp_{tag} cn_{tag} vdd 0 cmp_chop",
+                  f"xiso_{tag} cp_{tag} cn_{tag} ip_{tag} in_{tag} vbn vdd 0 cmp_iso",
                   f"xcmp_{tag} ip_{tag} in_{tag} clk_{tag} outp_{tag} outn_{tag} vdd 0 cmp_sign"]
-        lines += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}" for net in ("xp", "xn", "ip", "in", "clk", "outp", "outn")]
+        lines += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}"
+                  for net in ("xp", "xn", "cp", "cn", "ip", "in", "clk", "outp", "outn")]
         vectors += [f"v(xp_{tag})", f"v(xn_{tag})", f"v(outp_{tag})", f"v(outn_{tag})"]
     lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata kick.txt " + " ".join(vectors),
               ".endc", ".end"]
@@ -753,11 +935,14 @@ def kicks(vdd):
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "kick.txt", len(vectors)))
     differential, common = [], []
     reads = start + np.arange(KICK_STROBES) * KICK_PERIOD + KICK_PERIOD / 2
+    # every input is positive and the swap alternates, so the comparators decide high, low, high
+    expected = 1 - 2 * (np.arange(KICK_STROBES) % 2)
     for index in range(len(KICK_INPUTS)):
         plus, minus, outp, outn = (columns[:, 4 * index + offset] for offset in range(4))
-        # every input is positive, so a comparator that fired decides high after each strobe
-        if np.any(np.interp(reads, time, outp) - np.interp(reads, time, outn) < vdd / 2):
-            raise BenchError(f"the comparator at {1000 * KICK_INPUTS[index]:.1f} mV did not decide high at every strobe")
+        decided = np.interp(reads, time, outp) - np.interp(reads, time, outn)
+        if np.any(expected * decided < vdd / 2):
+            raise BenchError(f"the comparator at {1000 * KICK_INPUTS[index]:.1f} mV did not decide high and low "
+                             "with the swap")
         differential.append(kickback(time, plus - minus, start - 50e-12))
         common.append(kickback(time, (plus + minus) / 2, start - 50e-12))
     return differential, common
@@ -781,8 +966,9 @@ def latency_deck(vdd):
               "xgain yp yn sp sn vbn vdd 0 gain", "vref refp 0 {vdd - 0.163}", "vrefn refn 0 {vdd - 0.163}"]
     lines += [f"xslicer{index} sp sn 0 slicer{index}p slicer{index}n vdd 0 slicer" for index in range(4)]
     lines += ["xhi sp sn refp refn 0 hi hib vdd 0 cmp_mod", "xlo sn sp refp refn 0 lo lob vdd 0 cmp_mod",
-              "xiso x0p x0n ip in vbn vdd 0 cmp_iso", "xsign ip in 0 sx sxb vdd 0 cmp_sign"]
-    lines += [f"cw_{net} {net} 0 {{wire_c}}" for net in ("x0p", "x0n", "yp", "yn", "sp", "sn", "ip", "in")]
+              "xchop x0p x0n 0 cp cn vdd 0 cmp_chop", "xiso cp cn ip in vbn vdd 0 cmp_iso",
+              "xsign ip in 0 sx sxb vdd 0 cmp_sign"]
+    lines += [f"cw_{net} {net} 0 {{wire_c}}" for net in ("x0p", "x0n", "yp", "yn", "sp", "sn", "cp", "cn", "ip", "in")]
     vectors = ["v(x0p)-v(x0n)", "v(sp)-v(sn)", "v(ip)-v(in)"]
     lines += [f".tran 0.5p {LATENCY_STOP:.5e} 0 1p", ".control", "run", "wrdata latency.txt " + " ".join(vectors),
               ".endc", ".end"]
@@ -830,6 +1016,7 @@ def skew_deck(vdd, folder):
                           "ab", "c", "cb"]))
     names = ["dck_p", "strobe", "clk2g", "cma_valid", *CMA_NAMES, "v(sp)-v(sn)", "v(xcmp.refp)-v(xcmp.refn)"]
     names += [f"v(x{tap}p)-v(x{tap}n)" for tap in range(4)]
+    names += ["v(xcmp.chop)"] + [f"v(xcmp.i{tap}p)-v(xcmp.i{tap}n)" for tap in range(4)]
     vectors = [name if name.startswith("v(") else f"v({name})" for name in names]
     return body, vectors
 
@@ -852,12 +1039,17 @@ def skew_and_function(vdd):
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "skew.txt", len(vectors)))
     settled = time >= SKEW_SETTLE
     time, columns = time[settled], columns[settled]
+    count = len(CMA_NAMES)
     skews = strobe_skew(time, columns[:, 1], columns[:, 0], vdd / 2)
-    instants, bits = read_samples(time, columns[:, 2], columns[:, 3], columns[:, 4:11], columns[:, 1], vdd / 2)
-    result = compare_samples(instants, bits, time, columns[:, 11], columns[:, 13:17], modulus_level(MODULUS_CODE), 0.0)
-    level = columns[:, 12]
+    instants, bits = read_samples(time, columns[:, 2], columns[:, 3], columns[:, 4:4 + count], columns[:, 1], vdd / 2)
+    result = compare_samples(instants, bits, time, columns[:, 4 + count], columns[:, 6 + count:10 + count],
+                             modulus_level(MODULUS_CODE), 0.0)
+    level = columns[:, 5 + count]
     print(f"DAC level under the strobes {1000 * level.min():.2f} to {1000 * level.max():.2f} mV", file=sys.stderr)
-    return skews, result
+    print("cma_chop at the samples: " + " ".join(str(bit) for bit in bits[:, CMA_NAMES.index("cma_chop")]),
+          file=sys.stderr)
+    timing = chop_timing(time, columns[:, 10 + count], columns[:, 1], columns[:, 11 + count:15 + count], vdd / 2)
+    return skews, result, timing
 
 
 def other_runs(vdd):
@@ -878,8 +1070,11 @@ def other_runs(vdd):
               file=sys.stderr)
     worst_latency = max((isolated - to_s for to_s, isolated in steps), key=abs)
 
-    skews, (samples, near, mismatches) = skew_and_function(vdd)
+    skews, (samples, near, mismatches), chop = skew_and_function(vdd)
     print(f"strobe minus dck_p: {', '.join(f'{1e12 * value:.2f}' for value in skews)} ps", file=sys.stderr)
+    for after, before, settled in zip(*chop):
+        print(f"chop change {1e12 * after:.1f} ps after a strobe and {1e12 * before:.1f} ps before the next, "
+              f"isolated taps within {1000 * CHOP_SETTLE:.0f} mV {1e12 * settled:.1f} ps after it", file=sys.stderr)
 
     commons = lane_commons(vdd)
     print("common modes at the front end's operating point: "
@@ -892,24 +1087,34 @@ def other_runs(vdd):
               f"{1000 * (value - target):+.2f} mV from its threshold", file=sys.stderr)
     errors = trip_errors(trips)
     sign_errors = [value for (kind, _, _), value in trips.items() if kind == "sign"]
-    return error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors
+    return error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors, chop
+
+
+def ramps(netlist, vdd):
+    return offsets(netlist, vdd), chain_offsets(netlist, vdd)
 
 
 def main():
     vdd = supply()
     netlist = netlist_text()
 
-    # the offset ramp over every seed is the longest run, so it goes on beside the others
+    # the offset ramps over every seed are the longest runs, so they go on beside the others
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        ramp = pool.submit(offsets, netlist, vdd)
+        ramp = pool.submit(ramps, netlist, vdd)
         figures = other_runs(vdd)
-        found = ramp.result()
+        found, (straight, crossed) = ramp.result()
     for kind, values in found.items():
         print(f"{kind}: mean offset {1000 * np.mean(values):+.2f} mV over {len(values)} seeds", file=sys.stderr)
-    error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors = figures
+    for seed, first, second in zip(SEEDS, straight, crossed):
+        print(f"seed {seed:2d}: tap-sign offset at the tap {1000 * first:+.2f} mV straight, {1000 * second:+.2f} mV "
+              "swapped", file=sys.stderr)
+    (error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors,
+     (after, before, settled)) = figures
 
     print(f"mod_offset_3sigma_mv = {1000 * three_sigma(found['cmp_mod']):.2f}")
     print(f"sign_offset_3sigma_mv = {1000 * three_sigma(found['cmp_sign']):.2f}")
+    print(f"tap_sign_offset_3sigma_mv = {1000 * max(three_sigma(straight), three_sigma(crossed)):.2f}")
+    print(f"tap_sign_residual_3sigma_mv = {1000 * three_sigma((straight + crossed) / 2):.2f}")
     print(f"seeds = {len(found['cmp_mod'])}")
     print(f"kickback_mv = {1000 * max(differential):.3f}")
     print(f"strobe_skew_ps = {1e12 * float(np.max(np.abs(skews))):.2f}")
@@ -920,6 +1125,9 @@ def main():
     print(f"function_samples = {samples}")
     print(f"function_near_threshold = {near}")
     print(f"function_mismatches = {mismatches}")
+    print(f"chop_after_strobe_ps = {1e12 * float(np.min(after)):.1f}")
+    print(f"chop_before_strobe_ps = {1e12 * float(np.min(before)):.1f}")
+    print(f"chop_settle_ps = {1e12 * float(np.max(settled)):.1f}")
     print(f"modulus_trip_error_mv = {1000 * signed_worst([errors['hi'], errors['lo']]):.2f}")
     print(f"sign_trip_error_mv = {1000 * signed_worst(sign_errors):.2f}")
     return 0

@@ -97,7 +97,7 @@ PI_LINES = [f"{side}_{kind}{index}" for side in ("pid", "pie")
             for kind, count in (("therm", 16), ("quad", 4)) for index in range(count)]
 OUTPUTS = [f"d{index}" for index in range(8)] + [f"e{index}" for index in range(8)] + ["clk2g"]
 MOD_LINES = [f"mod{bit}" for bit in range(5)]
-CMA_OUTPUTS = ["cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_d", "cma_valid"]
+CMA_OUTPUTS = ["cma_hi", "cma_lo", "cma_sx0", "cma_sx1", "cma_sx2", "cma_sx3", "cma_chop", "cma_d", "cma_valid"]
 WIRED = ["inp", "inn", "x0p", "x0n", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n",
          "yp", "yn", "sp", "sn", "vbn", "vcm_in"]
 
@@ -339,7 +339,7 @@ def section_codes(corner, path=None):
 
 def front_end(codes, section, vdd, ac=False, levels=(1, 0)):
     """Transmitter, channel and the lane's data path up to four slicers, with the comparators on x0 to
-    x3 and s (strobe held low, DAC at the reset modulus)."""
+    x3 and s (strobe held low, swaps held straight, DAC at the reset modulus)."""
     lines = {**tap_lines(codes), **section_lines(section),
              **{line: (logic.RESET_MODULUS >> bit) & 1 for bit, line in enumerate(MOD_LINES)}}
     return (transmitter_deck(levels, LAUNCH, ac) + bias_deck()
@@ -354,9 +354,11 @@ def front_end(codes, section, vdd, ac=False, levels=(1, 0)):
                       for index in range(4))
             + "xdac " + " ".join(MOD_LINES) + " refp refn vbn vdd 0 mod_dac\n"
             + "xhi sp sn refp refn 0 hi hib vdd 0 cmp_mod\nxlo sn sp refp refn 0 lo lob vdd 0 cmp_mod\n"
-            + "".join(f"xiso{tap} x{tap}p x{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso\n"
+            + "".join(f"xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vdd 0 cmp_chop\n"
+                      f"xiso{tap} c{tap}p c{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso\n"
                       f"xsx{tap} i{tap}p i{tap}n 0 sx{tap} sx{tap}b vdd 0 cmp_sign\n" for tap in range(TAPS))
-            + wires(WIRED + ["refp", "refn"] + [f"i{tap}{side}" for tap in range(TAPS) for side in "pn"]))
+            + wires(WIRED + ["refp", "refn"] + [f"{net}{tap}{side}" for net in "ci" for tap in range(TAPS)
+                                                 for side in "pn"]))
 
 
 def single_tap(tap):
@@ -674,7 +676,7 @@ LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v(
               "i(vlane)", "v(xlane.strobe)", *[f"v({name})" for name in CMA_OUTPUTS],
               *[f"v(xlane.x{tap}{side})" for tap in range(TAPS) for side in "pn"],
               *[f"v(xlane.xcomparators.i{tap}{side})" for tap in range(TAPS) for side in "pn"],
-              "v(xlane.eck_p)", "v(xlane.eck_n)"]
+              "v(xlane.eck_p)", "v(xlane.eck_n)", "v(xlane.xcomparators.chop)"]
 
 
 def lane_deck(chosen, section, vdd, bits, stop, folder):
@@ -714,12 +716,12 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
     """Bit errors, edge votes, energy, and the comparator samples against s and the taps.
 
     The comparator check reads s at each strobe plus the slicer aperture, and each tap earlier by
-    its isolation stage's latency, which is the lag that best lines the isolated tap up with the
-    tap over the run."""
+    its isolation stage's latency, which is the lag that best lines the isolated tap, its swap
+    undone, up with the tap over the run, leaving out the settling after each swap."""
     taps = [f"x{tap}{side}" for tap in range(TAPS) for side in "pn"]
     isolated = [f"i{tap}{side}" for tap in range(TAPS) for side in "pn"]
     named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS, *taps, *isolated,
-                      "eck_p", "eck_n"], columns.T))
+                      "eck_p", "eck_n", "chop"], columns.T))
     words = np.column_stack([named[f"d{index}"] for index in range(8)])
     edges = np.column_stack([named[f"e{index}"] for index in range(8)])
     data, captured = measure.serialise(time, named["clk2g"], words, vdd / 2)
@@ -738,8 +740,11 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
         time[keep], named["clk2g"][keep], named["cma_valid"][keep],
         np.column_stack([named[name][keep] for name in comparators.CMA_NAMES]), named["strobe"][keep], vdd / 2)
     tap_waves = np.column_stack([named[f"x{tap}p"][keep] - named[f"x{tap}n"][keep] for tap in range(TAPS)])
-    latencies = [comparators.lag(time[keep], tap_waves[:, tap], named[f"i{tap}p"][keep] - named[f"i{tap}n"][keep],
-                                 0.0, 60e-12) for tap in range(TAPS)]
+    latencies = []
+    for tap in range(TAPS):
+        isolated, valid = comparators.unchopped(time[keep], named[f"i{tap}p"][keep] - named[f"i{tap}n"][keep],
+                                                named["chop"][keep], vdd / 2, comparators.CHOP_BLANK)
+        latencies.append(comparators.lag(time[keep], tap_waves[:, tap], isolated, 0.0, 60e-12, valid=valid))
     level = comparators.modulus_level(logic.RESET_MODULUS)
     counts = comparators.compare_samples(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
                                          tap_waves, level, float(np.mean(latencies)), aperture)

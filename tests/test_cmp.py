@@ -260,6 +260,82 @@ def test_lag_the_wrong_way_round_finds_no_delay_inside_the_span():
         cmp.lag(table[:, 0], table[:, 2], table[:, 1], 0.0, 60e-12)
 
 
+def test_lag_of_a_chopped_isolated_tap_with_the_swap_undone():
+    table = load("cmp_lag_chopped.txt")
+    isolated, valid = cmp.unchopped(table[:, 0], table[:, 2], table[:, 3], 0.35, 100e-12)
+    assert not valid[:100].any() and not valid[500:600].any() and valid[700:1400].all()
+    assert cmp.lag(table[:, 0], table[:, 1], isolated, 0.0, 60e-12, valid=valid) == pytest.approx(17e-12, abs=0.3e-12)
+
+
+def test_lag_of_a_chopped_isolated_tap_left_swapped_is_not_its_latency():
+    table = load("cmp_lag_chopped.txt")
+    try:
+        found = cmp.lag(table[:, 0], table[:, 1], table[:, 2], 0.0, 60e-12)
+    except cmp.BenchError:
+        return
+    assert abs(found - 17e-12) > 1e-12
+
+
+def test_unchopped_without_a_chop_change_fails():
+    table = load("cmp_lag_chopped.txt")
+    with pytest.raises(cmp.BenchError, match="never changes"):
+        cmp.unchopped(table[:, 0], table[:, 2], np.zeros(table.shape[0]), 0.35, 100e-12)
+
+
+def test_lag_with_a_short_or_empty_validity_fails():
+    table = load("cmp_lag_chopped.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.lag(table[:, 0], table[:, 1], table[:, 2], 0.0, 60e-12, valid=np.ones(10, dtype=bool))
+    with pytest.raises(cmp.BenchError, match="too little"):
+        cmp.lag(table[:, 0], table[:, 1], table[:, 2], 0.0, 60e-12, valid=np.zeros(table.shape[0], dtype=bool))
+
+
+# chop timing
+
+def chop_timing(name="cmp_chop_timing.txt", order=(3, 4)):
+    table = load(name)
+    return cmp.chop_timing(table[:, 0], table[:, 2], table[:, 1], table[:, list(order)], 0.35)
+
+
+def settling(tau):
+    """When a 100 mV swing of time constant tau comes within 1 mV of its value 410 ps on."""
+    return -tau * math.log(0.01 + math.exp(-410e-12 / tau))
+
+
+def test_chop_changes_between_strobes_and_the_slower_tap_sets_the_settling():
+    after, before, settled = chop_timing()
+    assert after == pytest.approx(np.full(3, 590e-12), abs=1e-12)
+    assert before == pytest.approx(np.full(3, 410e-12), abs=1e-12)
+    assert settled == pytest.approx(np.full(3, settling(60e-12)), abs=2e-12)
+
+
+def test_chop_settling_takes_the_slower_tap_in_either_order():
+    assert chop_timing(order=(4, 3))[2] == pytest.approx(chop_timing()[2], abs=1e-15)
+    assert chop_timing(order=(3,))[2] == pytest.approx(np.full(3, settling(40e-12)), abs=2e-12)
+
+
+def test_two_chop_changes_between_strobes_fail():
+    with pytest.raises(cmp.BenchError, match="2 changes"):
+        chop_timing("cmp_chop_timing_twice.txt")
+
+
+def test_chop_timing_without_a_strobe_or_with_a_garbled_tap_fails():
+    table = load("cmp_chop_timing.txt")
+    with pytest.raises(cmp.BenchError):
+        cmp.chop_timing(table[:, 0], table[:, 2], np.zeros(table.shape[0]), table[:, 3:5], 0.35)
+    garbled = table[:, 3:5].copy()
+    garbled[700, 0] = np.nan
+    with pytest.raises(cmp.BenchError):
+        cmp.chop_timing(table[:, 0], table[:, 2], table[:, 1], garbled, 0.35)
+
+
+def test_chop_clock_starts_low_and_changes_midway_between_strobes():
+    text = cmp.chop_clock(2, 300e-12)
+    points = text[4:-1].split()
+    assert points[2::2] == ["8.00000e-10", "8.10000e-10", "1.80000e-09", "1.81000e-09"]
+    assert points[3::2] == ["{0.0*vdd}", "{1.0*vdd}", "{1.0*vdd}", "{0.0*vdd}"]
+
+
 def test_lag_of_an_inverted_copy_fails():
     table = load("cmp_lag.txt")
     with pytest.raises(cmp.BenchError):
@@ -299,15 +375,15 @@ def test_strobe_without_a_clock_fails():
 def samples(name="cmp_samples.txt"):
     table = load(name)
     time = table[:, 0]
-    instants, bits = cmp.read_samples(time, table[:, 1], table[:, 2], table[:, 3:10], table[:, 10], 0.35)
-    return instants, bits, time, table[:, 11], table[:, 12:16]
+    instants, bits = cmp.read_samples(time, table[:, 1], table[:, 2], table[:, 3:11], table[:, 11], 0.35)
+    return instants, bits, time, table[:, 12], table[:, 13:17]
 
 
 def test_samples_are_read_at_the_clk2g_edge_with_their_strobe():
     instants, bits, *_ = samples()
     assert instants == pytest.approx(200e-12 + 1e-9 * np.arange(4), abs=1e-12)
-    assert bits.tolist() == [[1, 0, 1, 0, 1, 1, 1], [0, 1, 1, 0, 1, 0, 0], [1, 0, 1, 0, 1, 1, 1],
-                             [0, 0, 1, 0, 1, 0, 1]]
+    assert bits.tolist() == [[1, 0, 1, 0, 1, 1, 0, 1], [0, 1, 0, 1, 0, 1, 1, 0], [1, 0, 1, 0, 1, 1, 0, 1],
+                             [0, 0, 0, 1, 0, 1, 1, 1]]
 
 
 def test_samples_match_s_and_the_taps_taken_with_the_latency():
@@ -317,7 +393,7 @@ def test_samples_match_s_and_the_taps_taken_with_the_latency():
 
 def test_swapped_hi_and_lo_mismatch():
     instants, bits, time, s, taps = samples()
-    swapped = bits[:, [1, 0, 2, 3, 4, 5, 6]]
+    swapped = bits[:, [1, 0, 2, 3, 4, 5, 6, 7]]
     assert cmp.compare_samples(instants, swapped, time, s, taps, LEVEL, 17e-12) == (4, 6, 5)
 
 
@@ -336,6 +412,22 @@ def test_taps_read_without_the_latency_mismatch():
     assert cmp.compare_samples(instants, bits, time, s, taps, LEVEL, 0.0) == (4, 6, 4)
 
 
+def test_tap_signs_with_the_chop_left_in_mismatch():
+    instants, bits, time, s, taps = samples()
+    stuck = bits.copy()
+    stuck[:, cmp.CMA_NAMES.index("cma_chop")] = 0
+    # three repeats of the chop bit and three clear tap signs wrong in each swapped sample
+    assert cmp.compare_samples(instants, stuck, time, s, taps, LEVEL, 17e-12) == (4, 6, 9)
+
+
+def test_an_inverted_chop_bit_turns_every_clear_tap_sign():
+    instants, bits, time, s, taps = samples()
+    inverted = bits.copy()
+    column = cmp.CMA_NAMES.index("cma_chop")
+    inverted[:, column] = 1 - inverted[:, column]
+    assert cmp.compare_samples(instants, inverted, time, s, taps, LEVEL, 17e-12) == (4, 6, 12)
+
+
 def test_garbled_samples_fail():
     with pytest.raises(cmp.BenchError):
         samples("cmp_samples_garbled.txt")
@@ -349,7 +441,7 @@ def test_a_strobe_too_close_to_its_clk2g_edge_fails():
 def test_samples_with_a_missing_output_fail():
     table = load("cmp_samples.txt")
     with pytest.raises(cmp.BenchError):
-        cmp.read_samples(table[:, 0], table[:, 1], table[:, 2], table[:, 3:9], table[:, 10], 0.35)
+        cmp.read_samples(table[:, 0], table[:, 1], table[:, 2], table[:, 3:10], table[:, 11], 0.35)
 
 
 def test_samples_with_a_missing_tap_fail():
@@ -361,7 +453,7 @@ def test_samples_with_a_missing_tap_fail():
 def test_no_valid_sample_fails():
     table = load("cmp_samples.txt")
     with pytest.raises(cmp.BenchError, match="no valid"):
-        cmp.read_samples(table[:, 0], table[:, 1], np.zeros(table.shape[0]), table[:, 3:10], table[:, 10], 0.35)
+        cmp.read_samples(table[:, 0], table[:, 1], np.zeros(table.shape[0]), table[:, 3:11], table[:, 11], 0.35)
 
 
 # decks
@@ -396,6 +488,57 @@ def test_offset_deck_mismatches_every_device_of_every_copy(tmp_path, monkeypatch
     assert re.search(r"(?m)^bin_s01 ins_s01 0 v=0\.500000-\(0\.000000\+v\(acc_s01\)\)/2$", text)
 
 
+def test_chain_deck_swaps_the_tap_of_every_seed_in_both_states(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in cmp.CHAIN_CELLS]
+    if not all(path.is_file() for path in paths):
+        pytest.fail("run make netlist first")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in paths))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    analysis, stop, count, vectors = cmp.chain_offset_deck(cells.read_text(), 0.7)
+    text = analysis("tran 0.5p 1n\n")
+    copies = re.findall(r"(?m)^\.subckt (cmp_(?:sign|iso|chop)_c\w+)", text)
+    assert len(copies) == 3 * (len(cmp.SEEDS) + 1)
+    assert len(vectors) == 1 + 3 * 2 * (len(cmp.SEEDS) + 1)
+    devices = [line for line in text.splitlines() if line[:1] == "N" and "nfin=" in line and "l=20n" in line
+               and not line.startswith("Nld_")]
+    assert devices and all("delvtrand=" in line for line in devices)
+    # state 0 straight, state 1 swapped, and the integrator turns the other way when swapped
+    assert re.search(r"(?m)^xchop_c001 xp_c001 xn_c001 0 cp_c001 cn_c001 vdds 0 cmp_chop_c01$", text)
+    assert re.search(r"(?m)^xchop_c101 xp_c101 xn_c101 vdds cp_c101 cn_c101 vdds 0 cmp_chop_c01$", text)
+    assert re.search(r"(?m)^bacc_c001 0 acc_c001 i=-v\(drive\)\*tanh", text)
+    assert re.search(r"(?m)^bacc_c101 0 acc_c101 i=v\(drive\)\*tanh", text)
+    assert re.search(r"(?m)^xiso_c101 cp_c101 cn_c101 ip_c101 in_c101 vbn vdds 0 cmp_iso_c01$", text)
+    # a seed's sign comparator carries the same offsets as its copy in the offset deck
+    sign = cmp.slicer.subckt_lines(text, "cmp_sign_c07")
+    alone = cmp.slicer.subckt_lines(cmp.mismatched(cells.read_text(), "cmp_sign", [7]), "cmp_sign_m07")
+    assert sign[1:] == alone[1:]
+
+
+@pytest.mark.parametrize("controls", [{0: -0.036, 1: 0.036}, {0: -0.02, 1: 0.03}])
+def test_chain_controls_of_opposite_sign_pass(controls):
+    cmp.check_chain_controls(controls)
+
+
+@pytest.mark.parametrize("controls", [{0: -0.036, 1: -0.036}, {0: 0.036, 1: 0.036}, {0: 0.036, 1: -0.036},
+                                      {0: -0.036, 1: 0.005}, {0: -0.036, 1: math.nan}, {0: -0.036}])
+def test_chain_controls_without_the_swap_or_the_offset_fail(controls):
+    with pytest.raises(cmp.BenchError):
+        cmp.check_chain_controls(controls)
+
+
+def test_kick_deck_swaps_each_tap_ahead_of_its_isolation_stage(signoff_files):
+    text, vectors, start = cmp.kick_deck(0.7)
+    for index in range(len(cmp.KICK_INPUTS)):
+        assert re.search(rf"(?m)^xchop_k{index} xp_k{index} xn_k{index} chop cp_k{index} cn_k{index} vdd 0 cmp_chop$",
+                         text)
+        assert re.search(rf"(?m)^xiso_k{index} cp_k{index} cn_k{index} ", text)
+    assert re.search(r"(?m)^vchop chop 0 pwl\(", text)
+
+
 def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff_files):
     deck = lane.lane_deck({"taps": [12, 0, 0, 0], "data_code": 0, "edge_code": 16}, {"trim": [3, 3, 3], "gain": [15, 15, 15]}, 0.7,
                           lane.lane_bits(), 25e-9, tmp_path)
@@ -409,6 +552,7 @@ def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff
                      for line in level.split("\n\n")[0].splitlines()).split()[2:]
     assert len(instance) - 2 == len(ports)
     assert instance[1 + ports.index("mod0")] == "mod0" and instance[1 + ports.index("cma_valid")] == "cma_valid"
+    assert instance[1 + ports.index("cma_chop")] == "cma_chop"
 
 
 def fake_search(monkeypatch, tmp_path, errors, gain=0.8, dac_error=0.002, loaded=0.985):

@@ -125,6 +125,39 @@ def lag_case():
     write("cmp_lag.txt", "time tap isolated (half the swing, 17 ps later)", [time, tap, isolated], ["%.6e"] * 3)
 
 
+def chopped_lag_case():
+    time = np.arange(6000) * PS
+    symbols = bits(96)
+    tap = filtered(time, symbols, 62.5 * PS, 12 * PS, 0.04)
+    chop = trapezoid(time, 500 * PS + 2000 * PS * np.arange(3), 1500 * PS + 2000 * PS * np.arange(3))
+    sign = np.where(chop > HIGH / 2, -1.0, 1.0)
+    isolated = sign * filtered(time - 17 * PS, symbols, 62.5 * PS, 12 * PS, 0.04) / 2
+    write("cmp_lag_chopped.txt", "time tap isolated chop (half the swing, 17 ps later, swapped from 0.5 ns every "
+          "other ns)", [time, tap, isolated, chop], ["%.6e"] * 4)
+
+
+def chop_timing_cases():
+    time = np.arange(3400) * PS
+    strobe_rises = 200 * PS + 1000 * PS * np.arange(4)
+    strobe = trapezoid(time, strobe_rises, strobe_rises + 62.5 * PS)
+    changes = strobe_rises[:3] + 590 * PS
+    for name, extra, note in (("cmp_chop_timing.txt", [], "chop 590 ps after each strobe"),
+                              ("cmp_chop_timing_twice.txt", [1300 * PS], "a second change at 1.3 ns")):
+        every = np.sort(np.concatenate([changes, extra]))
+        chop = trapezoid(time, every[0::2], every[1::2], 2 * PS)
+        taps = []
+        for tau in (40 * PS, 60 * PS):
+            wave = np.full(time.size, 0.05)
+            level = 0.05
+            for at in every:
+                after = time >= at
+                wave[after] = -level + 2 * level * np.exp(-(time[after] - at) / tau)
+                level = -level
+            taps.append(wave)
+        write(name, f"time strobe chop isolated0 isolated1 ({note}, 50 mV settling with 40 and 60 ps)",
+              [time, strobe, chop, *taps], ["%.6e"] * 5)
+
+
 # strobe against the slicer clock
 
 def clock_cases():
@@ -143,26 +176,29 @@ def sample_cases():
     time = np.arange(900) * 5 * PS
     clk2g = trapezoid(time, 325 * PS + 500 * PS * np.arange(9), 75 * PS + 500 * PS * np.arange(9), start_high=True)
     valid = trapezoid(time, 700 * PS + 1000 * PS * np.arange(4), 1200 * PS + 1000 * PS * np.arange(4))
+    # hi, lo, the four tap signs as the comparators give them, chop (swapped on the second and
+    # fourth samples) and the data bit
     outputs = [[(0, 0), (505, 0.7), (1500, 0), (2500, 0.7), (3505, 0)],
                [(0, 0), (1500, 0.7), (2500, 0)],
-               [(0, 0), (505, 0.7)],
-               [(0, 0)],
-               [(0, 0), (505, 0.7)],
                [(0, 0), (505, 0.7), (1500, 0), (2500, 0.7), (3505, 0)],
+               [(0, 0), (1500, 0.7), (2500, 0), (3505, 0.7)],
+               [(0, 0), (505, 0.7), (1500, 0), (2500, 0.7), (3505, 0)],
+               [(0, 0), (505, 0.7)],
+               [(0, 0), (1500, 0.7), (2500, 0), (3505, 0.7)],
                [(0, 0), (505, 0.7), (1500, 0), (2500, 0.7)]]
     inputs = [[(0, 0.2), (1005, -0.2), (2005, 0.15), (3005, 0.01)],
               [(0, 0.04)], [(0, -0.04)], [(0, 0.01)],
               [(0, 0.03), (195, -0.03), (1190, 0.03), (2195, -0.03), (3195, 0.03)]]
     held = [steps(time, [(at * PS, value) for at, value in changes]) for changes in outputs]
     signals = [steps(time, [(at * PS, value) for at, value in changes]) for changes in inputs]
-    header = "time clk2g cma_valid cma_hi cma_lo cma_sx0 cma_sx1 cma_sx2 cma_sx3 cma_d strobe s x0 x1 x2 x3"
+    header = "time clk2g cma_valid cma_hi cma_lo cma_sx0 cma_sx1 cma_sx2 cma_sx3 cma_chop cma_d strobe s x0 x1 x2 x3"
     for name, first, note, rows in (
             ("cmp_samples.txt", 200, "R at code 14, tap latency 17 ps, 4 samples, 6 decisions near a threshold", None),
-            ("cmp_samples_garbled.txt", 200, "row 399 garbled", {399: " ".join(["nan"] * 16)}),
+            ("cmp_samples_garbled.txt", 200, "row 399 garbled", {399: " ".join(["nan"] * 17)}),
             ("cmp_samples_late_strobe.txt", 600, "strobes 225 ps before their clk2g edge", None)):
         rises = first * PS + 1000 * PS * np.arange(4)
         strobe = trapezoid(time, rises, rises + 62.5 * PS)
-        write(name, f"{header} ({note})", [time, clk2g, valid, *held, strobe, *signals], ["%.5e"] * 16, rows)
+        write(name, f"{header} ({note})", [time, clk2g, valid, *held, strobe, *signals], ["%.5e"] * 17, rows)
 
 
 def main():
@@ -170,7 +206,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--into", type=pathlib.Path, default=HERE, help="folder to write into")
     OUTPUT = parser.parse_args().into
-    for make in (dac_tables, searches, kicks, step_cases, lag_case, clock_cases, sample_cases):
+    for make in (dac_tables, searches, kicks, step_cases, lag_case, chopped_lag_case, chop_timing_cases,
+                 clock_cases, sample_cases):
         make()
 
 
