@@ -909,7 +909,7 @@ def kick_deck(vdd):
     lines = ["kickback onto a tap through its swap and isolation stage", ngspice.header().strip(),
              ngspice.cells().strip(), "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg",
              "xbias ibias vbn vcm_in vdd 0 bias", f"vclk clks 0 {strobe_clock(KICK_STROBES, start)}",
-             f"vchop chop 0 {chop_clock(KICK_STROBES - 1, start)}"]
+             f"vchop chops 0 {chop_clock(KICK_STROBES - 1, start)}", f"rchop chops chop {CLOCK_OHMS}"]
     vectors = []
     for index, value in enumerate(KICK_INPUTS):
         tag = f"k{index}"

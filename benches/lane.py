@@ -677,6 +677,9 @@ LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v(
               *[f"v(xlane.x{tap}{side})" for tap in range(TAPS) for side in "pn"],
               *[f"v(xlane.xcomparators.i{tap}{side})" for tap in range(TAPS) for side in "pn"],
               "v(xlane.eck_p)", "v(xlane.eck_n)", "v(xlane.xcomparators.chop)"]
+LANE_COLUMNS = ["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS,
+                *[f"x{tap}{side}" for tap in range(TAPS) for side in "pn"],
+                *[f"i{tap}{side}" for tap in range(TAPS) for side in "pn"], "eck_p", "eck_n", "chop"]
 
 
 def lane_deck(chosen, section, vdd, bits, stop, folder):
@@ -718,10 +721,9 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
     The comparator check reads s at each strobe plus the slicer aperture, and each tap earlier by
     its isolation stage's latency, which is the lag that best lines the isolated tap, its swap
     undone, up with the tap over the run, leaving out the settling after each swap."""
-    taps = [f"x{tap}{side}" for tap in range(TAPS) for side in "pn"]
-    isolated = [f"i{tap}{side}" for tap in range(TAPS) for side in "pn"]
-    named = dict(zip(["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS, *taps, *isolated,
-                      "eck_p", "eck_n", "chop"], columns.T))
+    if columns.ndim != 2 or columns.shape[1] != len(LANE_COLUMNS):
+        raise BenchError(f"the lane run gave {columns.shape[-1]} vectors where {len(LANE_COLUMNS)} were saved")
+    named = dict(zip(LANE_COLUMNS, columns.T))
     words = np.column_stack([named[f"d{index}"] for index in range(8)])
     edges = np.column_stack([named[f"e{index}"] for index in range(8)])
     data, captured = measure.serialise(time, named["clk2g"], words, vdd / 2)

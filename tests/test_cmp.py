@@ -536,7 +536,8 @@ def test_kick_deck_swaps_each_tap_ahead_of_its_isolation_stage(signoff_files):
         assert re.search(rf"(?m)^xchop_k{index} xp_k{index} xn_k{index} chop cp_k{index} cn_k{index} vdd 0 cmp_chop$",
                          text)
         assert re.search(rf"(?m)^xiso_k{index} cp_k{index} cn_k{index} ", text)
-    assert re.search(r"(?m)^vchop chop 0 pwl\(", text)
+    # an ideal source straight on the switches' nands stopped the ss deck at its last step
+    assert re.search(r"(?m)^vchop chops 0 pwl\(", text) and re.search(rf"(?m)^rchop chops chop {cmp.CLOCK_OHMS}$", text)
 
 
 def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff_files):

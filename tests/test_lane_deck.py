@@ -325,3 +325,72 @@ def test_lane_steps_start_at_three_picoseconds_at_ff_only():
     assert lane.lane_steps("ff") == (3e-12, 2e-12)
     assert lane.lane_steps("tt") == (4e-12, 3e-12, 2e-12)
     assert lane.lane_steps("ss") == lane.LANE_STEPS
+
+
+def ports_of(path, name):
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    pytest.fail(f"no subckt {name} in {path.name}")
+
+
+def instances(path, name):
+    """Each instance line of the subckt as its name and nodes, the subckt it places last."""
+    found, inside = {}, False
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return found
+        elif inside and words and words[0].startswith("x"):
+            found[words[0]] = words[1:]
+    pytest.fail(f"no subckt {name}")
+
+
+def test_cma_chop_sits_after_cma_sx3_on_the_lane_and_its_comparators(deck):
+    lane_ports = ports_of(ROOT / "lane" / "rx_lane.sp", "rx_lane")
+    comparator_ports = ports_of(ROOT / "lane" / "comparators.sp", "comparators")
+    for ports in (lane_ports, comparator_ports, lane.CMA_OUTPUTS):
+        assert ports[ports.index("cma_sx3") + 1:ports.index("cma_sx3") + 4] == ["cma_chop", "cma_d", "cma_valid"]
+    placed = instances(ROOT / "lane" / "rx_lane.sp", "rx_lane")["xcomparators"]
+    assert placed[:-1] == comparator_ports
+    line = [line for line in deck.splitlines() if line.startswith("xlane ")][0].split()
+    assert line[1 + lane_ports.index("cma_chop")] == "cma_chop"
+
+
+def test_chop_state_is_retimed_like_the_tap_signs_and_drives_every_swap():
+    placed = instances(ROOT / "lane" / "comparators.sp", "comparators")
+    divider = [nodes for nodes in placed.values() if nodes[-1] == "div2" and nodes[2] == "chop"]
+    assert len(divider) == 1
+    clock, clockb, state, _, held, _ = divider[0][:6]
+    # toggled as h rises, held for the latch from h's fall
+    assert (clock, clockb) == ("h", "hb")
+    retime = placed["xrchop"]
+    sign = placed["xrsx0"]
+    assert retime[0] == held and retime[3] == "cma_chop"
+    assert retime[1:3] == sign[1:3] and retime[4:] == sign[4:] and retime[-1] == "dlatch"
+    for tap in range(4):
+        swap = placed[f"xchop{tap}"]
+        assert swap[:3] == [f"x{tap}p", f"x{tap}n", state] and swap[-1] == "cmp_chop"
+        assert placed[f"xiso{tap}"][:2] == swap[3:5]
+
+
+def test_lane_columns_name_every_saved_vector_once():
+    assert len(lane.LANE_COLUMNS) == len(lane.LANE_SAVED) == len(set(lane.LANE_COLUMNS))
+    assert lane.LANE_SAVED[lane.LANE_COLUMNS.index("chop")] == "v(xlane.xcomparators.chop)"
+    assert lane.LANE_SAVED[lane.LANE_COLUMNS.index("cma_chop")] == "v(cma_chop)"
+    assert lane.LANE_SAVED[lane.LANE_COLUMNS.index("i3n")] == "v(xlane.xcomparators.i3n)"
+
+
+def test_evaluate_lane_refuses_a_run_short_of_a_vector():
+    with pytest.raises(lane.BenchError, match="vectors"):
+        lane.evaluate_lane(np.zeros(8), np.arange(10.0), np.zeros((10, len(lane.LANE_SAVED) - 1)), 0.7)
+
+
+def test_front_end_holds_each_swap_straight_ahead_of_its_isolation_stage(signoff_files):
+    text = lane.front_end([12, 0, 0, 0], {"trim": [3, 3, 3], "gain": [15, 15, 15]}, 0.7)
+    for tap in range(4):
+        assert re.search(rf"(?m)^xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vdd 0 cmp_chop$", text)
+        assert re.search(rf"(?m)^xiso{tap} c{tap}p c{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso$", text)
