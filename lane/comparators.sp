@@ -40,9 +40,9 @@ xgw h k hk vdd vss ckgate
 xge ab hk enable vdd vss ckgate
 
 * chop state
-* A divider on h toggles chop as h rises, half a strobe period from either strobe, and the swap
-* settles in about 300 ps. Its second output takes chop as h falls at the strobe, so it holds that
-* strobe's state while the retiming latch is open.
+* A divider on h toggles chop as h rises, about 600 ps after a strobe and 400 ps before the next,
+* and the swap settles within 300 ps. Its second output takes chop as h falls at the strobe, so it
+* holds that strobe's state while the retiming latch is open.
 xdivc h hb chop chopb chopheld chopheldb vdd vss div2
 
 * retiming to clk2g
