@@ -579,7 +579,7 @@ def chain_offset_deck(netlist, vdd):
                       f"bxn_{node} sxn_{node} 0 v={X_COMMON_MODE:.6f}-v(acc_{node})/2",
                       f"rxp_{node} sxp_{node} xp_{node} {TAP_OHMS}", f"rxn_{node} sxn_{node} xn_{node} {TAP_OHMS}",
                       f"rclk_{node} clks clk_{node} {CLOCK_OHMS}",
-                      f"xchop_{node} xp_{node} xn_{node} {'vdds' if state else '0'} cp_{node} cn_{node} vdds 0 "
+                      f"xchop_{node} xp_{node} xn_{node} {'vdds' if state else '0'} cp_{node} cn_{node} vbn vdds 0 "
                       f"cmp_chop_c{tag}",
                       f"xiso_{node} cp_{node} cn_{node} ip_{node} in_{node} vbn vdds 0 cmp_iso_c{tag}",
                       f"x_{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdds 0 cmp_sign_c{tag}",
@@ -737,7 +737,7 @@ def trip_deck(vdd, levels, commons, drive):
             text = step_source("p", "n", common, points)
             lines += [f"vxp_{node} sxp_{node} 0 pwl({text['p']})", f"vxn_{node} sxn_{node} 0 pwl({text['n']})",
                       f"rxp_{node} sxp_{node} xp_{node} {TAP_OHMS}", f"rxn_{node} sxn_{node} xn_{node} {TAP_OHMS}",
-                      f"xchop_{node} xp_{node} xn_{node} 0 cp_{node} cn_{node} vdd 0 cmp_chop",
+                      f"xchop_{node} xp_{node} xn_{node} 0 cp_{node} cn_{node} vbn vdd 0 cmp_chop",
                       f"xiso_{node} cp_{node} cn_{node} ip_{node} in_{node} vbn vdd 0 cmp_iso",
                       f"x_{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdd 0 cmp_sign"]
             nets = ("xp", "xn", "cp", "cn", "ip", "in", "clk", "outp", "outn")
@@ -917,7 +917,7 @@ def kick_deck(vdd):
                   f"vxn_{tag} sxn_{tag} 0 {X_COMMON_MODE - value / 2:.6f}",
                   f"rxp_{tag} sxp_{tag} xp_{tag} {TAP_OHMS}", f"rxn_{tag} sxn_{tag} xn_{tag} {TAP_OHMS}",
                   f"rclk_{tag} clks clk_{tag} {CLOCK_OHMS}",
-                  f"xchop_{tag} xp_{tag} xn_{tag} chop cp_{tag} cn_{tag} vdd 0 cmp_chop",
+                  f"xchop_{tag} xp_{tag} xn_{tag} chop cp_{tag} cn_{tag} vbn vdd 0 cmp_chop",
                   f"xiso_{tag} cp_{tag} cn_{tag} ip_{tag} in_{tag} vbn vdd 0 cmp_iso",
                   f"xcmp_{tag} ip_{tag} in_{tag} clk_{tag} outp_{tag} outn_{tag} vdd 0 cmp_sign"]
         lines += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}"
@@ -966,7 +966,7 @@ def latency_deck(vdd):
               "xgain yp yn sp sn vbn vdd 0 gain", "vref refp 0 {vdd - 0.163}", "vrefn refn 0 {vdd - 0.163}"]
     lines += [f"xslicer{index} sp sn 0 slicer{index}p slicer{index}n vdd 0 slicer" for index in range(4)]
     lines += ["xhi sp sn refp refn 0 hi hib vdd 0 cmp_mod", "xlo sn sp refp refn 0 lo lob vdd 0 cmp_mod",
-              "xchop x0p x0n 0 cp cn vdd 0 cmp_chop", "xiso cp cn ip in vbn vdd 0 cmp_iso",
+              "xchop x0p x0n 0 cp cn vbn vdd 0 cmp_chop", "xiso cp cn ip in vbn vdd 0 cmp_iso",
               "xsign ip in 0 sx sxb vdd 0 cmp_sign"]
     lines += [f"cw_{net} {net} 0 {{wire_c}}" for net in ("x0p", "x0n", "yp", "yn", "sp", "sn", "cp", "cn", "ip", "in")]
     vectors = ["v(x0p)-v(x0n)", "v(sp)-v(sn)", "v(ip)-v(in)"]

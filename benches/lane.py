@@ -354,7 +354,7 @@ def front_end(codes, section, vdd, ac=False, levels=(1, 0)):
                       for index in range(4))
             + "xdac " + " ".join(MOD_LINES) + " refp refn vbn vdd 0 mod_dac\n"
             + "xhi sp sn refp refn 0 hi hib vdd 0 cmp_mod\nxlo sn sp refp refn 0 lo lob vdd 0 cmp_mod\n"
-            + "".join(f"xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vdd 0 cmp_chop\n"
+            + "".join(f"xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vbn vdd 0 cmp_chop\n"
                       f"xiso{tap} c{tap}p c{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso\n"
                       f"xsx{tap} i{tap}p i{tap}n 0 sx{tap} sx{tap}b vdd 0 cmp_sign\n" for tap in range(TAPS))
             + wires(WIRED + ["refp", "refn"] + [f"{net}{tap}{side}" for net in "ci" for tap in range(TAPS)

@@ -306,7 +306,7 @@ Strobe late on its load at ss
    The modulus comparators' rework raised their strobed switch from 6 to 24 fins and put a copy of the data slicer on the DAC outputs on the strobe, so one 16-fin gate drove about 120 fins of gate on the strobe (the two modulus comparators 56, the slicer copy 32 and the four tap-sign comparators 32) while dck_p, from an equal gate on the same dclk_p, carries about 41. At ss the strobe's 20 to 80% rise took 11.9 ps against 6.2 ps on dck_p, and it crossed half the supply 3.23 ps after dck_p, past the 3 ps of strobe_skew (2.31 ps at tt and 2.00 ps at ff). Two gates driving the strobe in parallel, with a second idle gate on each of dclk_n, eclk_p and eclk_n so that all four clocks still see equal loads, brought the cmp bench's skew deck to 0.46 ps at tt, 1.61 ps at ss and 0.33 ps at ff, with no comparator sample wrong and dck_p 0.5 ps later at ss (schematic, 2026-12-21). In the next whole run the lane bench's clock-load deck then found no operating point at ff (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the output stage of the eck_p gate), and neither KLU nor initial conditions on the strobe and the idle outputs helped, so the second gates were taken out again and strobe_skew stands on the pending list. Two other mends were run at ss and dropped: a 12-fin switch in cmp_mod gave 2.51 ps but changes the comparator, whose offsets and trip points were not rerun, and 32-fin output stages in every ckgate gave 2.10 ps with every slicer clock 1.9 ps later.
 
 Swap that kicked its tap
-   The first cross switch ahead of the isolation stage had 4-fin slvt switches driven by 2-fin nands. In a deck of its own at tt (a 20 mV tap through 600 ohm a side into cmp_chop, cmp_iso and cmp_sign, the swap changing midway between strobes, schematic, 2026-12-22), each swap moved the tap by 2.68 mV differentially, against 0.024 mV for the same path without the swap, which is past the 2 mV of comparator_kickback. The isolation stage's input charge reached the tap within a few picoseconds as the other pair turned on. The nands' pull-downs are now 1 fin and each pair's gate node carries 5 fF, so a pair turns on over about 100 ps, and the switches have 8 fins, which keeps the added latency near 1.6 ps at tt. The same deck then read 0.99 mV at tt, 0.53 mV at ss and 1.56 mV at ff.
+   The first cross switch ahead of the isolation stage had 4-fin slvt switches driven by 2-fin nands. In a deck of its own at tt (a 20 mV tap through 600 ohm a side into cmp_chop, cmp_iso and cmp_sign, the swap changing midway between strobes, schematic, 2026-12-22), each swap moved the tap by 2.68 mV differentially, against 0.024 mV for the same path without the swap, which is past the 2 mV of comparator_kickback. The isolation stage's input charge reached the tap within a few picoseconds as the other pair turned on. With 1-fin pull-downs in the nands, 5 fF on each pair's gate node and 8-fin switches the same deck read 0.99 mV at tt, 0.53 mV at ss and 1.56 mV at ff, but the rate at which a pair turned on followed the corner, and at ss the cmp bench found the isolated taps within 1 mV only 76 ps before the next strobe. Each nand now pulls down through a 1-fin tail on vbn into 2 fF, so a pair turns on over about 100 ps at a rate that the bias sets, and the deck reads 0.75 mV at tt, 0.52 mV at ss and 1.00 mV at ff, with the taps within 1 mV 217, 241 and 193 ps after the swap.
 
 Equalising the isolation inputs during a swap
    A 4-fin pmos across the isolation stage's inputs, on through its own nand while both pairs were off, was meant to halve the charge that the tap supplies at each swap. In the same deck it raised the kick to 1.61 mV at tt and 1.68 mV at ff (schematic, 2026-12-22), and it was dropped without a closer look at the cause.

@@ -18,10 +18,10 @@ xkick refp refn strobe kickp kickn vdd vss slicer
 * tap signs behind chopped isolation stages
 * The swap sits ahead of the isolation stages, so their offsets alternate in sign with the sign
 * comparators'. Each tap net carries 16 more slvt fins of switch diffusion.
-xchop0 x0p x0n chop c0p c0n vdd vss cmp_chop
-xchop1 x1p x1n chop c1p c1n vdd vss cmp_chop
-xchop2 x2p x2n chop c2p c2n vdd vss cmp_chop
-xchop3 x3p x3n chop c3p c3n vdd vss cmp_chop
+xchop0 x0p x0n chop c0p c0n vbn vdd vss cmp_chop
+xchop1 x1p x1n chop c1p c1n vbn vdd vss cmp_chop
+xchop2 x2p x2n chop c2p c2n vbn vdd vss cmp_chop
+xchop3 x3p x3n chop c3p c3n vbn vdd vss cmp_chop
 xiso0 c0p c0n i0p i0n vbn vdd vss cmp_iso
 xiso1 c1p c1n i1p i1n vbn vdd vss cmp_iso
 xiso2 c2p c2n i2p i2n vbn vdd vss cmp_iso

@@ -507,8 +507,8 @@ def test_chain_deck_swaps_the_tap_of_every_seed_in_both_states(tmp_path, monkeyp
                and not line.startswith("Nld_")]
     assert devices and all("delvtrand=" in line for line in devices)
     # state 0 straight, state 1 swapped, and the integrator turns the other way when swapped
-    assert re.search(r"(?m)^xchop_c001 xp_c001 xn_c001 0 cp_c001 cn_c001 vdds 0 cmp_chop_c01$", text)
-    assert re.search(r"(?m)^xchop_c101 xp_c101 xn_c101 vdds cp_c101 cn_c101 vdds 0 cmp_chop_c01$", text)
+    assert re.search(r"(?m)^xchop_c001 xp_c001 xn_c001 0 cp_c001 cn_c001 vbn vdds 0 cmp_chop_c01$", text)
+    assert re.search(r"(?m)^xchop_c101 xp_c101 xn_c101 vdds cp_c101 cn_c101 vbn vdds 0 cmp_chop_c01$", text)
     assert re.search(r"(?m)^bacc_c001 0 acc_c001 i=-v\(drive\)\*tanh", text)
     assert re.search(r"(?m)^bacc_c101 0 acc_c101 i=v\(drive\)\*tanh", text)
     assert re.search(r"(?m)^xiso_c101 cp_c101 cn_c101 ip_c101 in_c101 vbn vdds 0 cmp_iso_c01$", text)
@@ -533,7 +533,7 @@ def test_chain_controls_without_the_swap_or_the_offset_fail(controls):
 def test_kick_deck_swaps_each_tap_ahead_of_its_isolation_stage(signoff_files):
     text, vectors, start = cmp.kick_deck(0.7)
     for index in range(len(cmp.KICK_INPUTS)):
-        assert re.search(rf"(?m)^xchop_k{index} xp_k{index} xn_k{index} chop cp_k{index} cn_k{index} vdd 0 cmp_chop$",
+        assert re.search(rf"(?m)^xchop_k{index} xp_k{index} xn_k{index} chop cp_k{index} cn_k{index} vbn vdd 0 cmp_chop$",
                          text)
         assert re.search(rf"(?m)^xiso_k{index} cp_k{index} cn_k{index} ", text)
     # an ideal source straight on the switches' nands stopped the ss deck at its last step

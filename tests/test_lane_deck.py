@@ -392,5 +392,5 @@ def test_evaluate_lane_refuses_a_run_short_of_a_vector():
 def test_front_end_holds_each_swap_straight_ahead_of_its_isolation_stage(signoff_files):
     text = lane.front_end([12, 0, 0, 0], {"trim": [3, 3, 3], "gain": [15, 15, 15]}, 0.7)
     for tap in range(4):
-        assert re.search(rf"(?m)^xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vdd 0 cmp_chop$", text)
+        assert re.search(rf"(?m)^xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vbn vdd 0 cmp_chop$", text)
         assert re.search(rf"(?m)^xiso{tap} c{tap}p c{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso$", text)

@@ -8,14 +8,15 @@ T {straight pair, on while chop is low} -200 -260 0 0 0.2 0.2 {}
 T {cross pair, on while chop is high} 200 -260 0 0 0.2 0.2 {}
 T {8 slvt fins pass the tap at its 0.52 V common mode with about 1 ps more delay into the isolation stage, and add little to a tap net that already carries the combiner's sign switches} -200 -300 0 0 0.2 0.2 {}
 T {Cross-coupled nands keep both pairs off for a gate delay at each change, so a swap never shorts the tap's two sides} -200 130 0 0 0.2 0.2 {}
-T {1-fin pull-downs into 5 fF turn a pair on over about 100 ps. The isolation stage's input charge then reaches the tap as a slow trickle, which keeps the swap's kick on a 20 mV tap near 1 mV where a fast edge gave 2.7 mV} -200 160 0 0 0.2 0.2 {}
+T {Each nand pulls down through a 1-fin tail on vbn into 2 fF, so a pair turns on over about 100 ps at a rate the bias sets at every corner. The isolation stage's input charge then reaches the tap slowly, which keeps the swap's kick on a 20 mV tap near 1 mV where a fast edge gave 2.7 mV} -200 160 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=inn}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=chop}
 C {opin.sym} -600 -280 0 0 {name=p4 lab=outp}
 C {opin.sym} -600 -240 0 0 {name=p5 lab=outn}
-C {iopin.sym} -600 -200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -600 -160 0 0 {name=p7 lab=vss}
+C {ipin.sym} -600 -200 0 0 {name=p8 lab=vbn}
+C {iopin.sym} -600 -160 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -600 -120 0 0 {name=p7 lab=vss}
 C {pfet.sym} -160 -180 0 0 {name=Nsp model=pmos_slvt nfin=8}
 C {lab_pin.sym} -140 -210 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -180 -180 0 0 {name=l2 lab=straight}
@@ -64,7 +65,7 @@ C {lab_pin.sym} 60 340 0 1 {name=l36 lab=vss}
 C {nfet.sym} 40 460 0 0 {name=Nsbn model=nmos_lvt nfin=1}
 C {lab_pin.sym} 60 430 0 1 {name=l37 lab=smid}
 C {lab_pin.sym} 20 460 0 0 {name=l38 lab=cross}
-C {lab_pin.sym} 60 490 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 60 490 0 1 {name=l39 lab=sstarve}
 C {lab_pin.sym} 60 460 0 1 {name=l40 lab=vss}
 C {pfet.sym} 340 220 0 0 {name=Ncap model=pmos_lvt nfin=2}
 C {lab_pin.sym} 360 190 0 1 {name=l41 lab=vdd}
@@ -84,11 +85,21 @@ C {lab_pin.sym} 360 340 0 1 {name=l52 lab=vss}
 C {nfet.sym} 340 460 0 0 {name=Ncbn model=nmos_lvt nfin=1}
 C {lab_pin.sym} 360 430 0 1 {name=l53 lab=cmid}
 C {lab_pin.sym} 320 460 0 0 {name=l54 lab=straight}
-C {lab_pin.sym} 360 490 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 360 490 0 1 {name=l55 lab=cstarve}
 C {lab_pin.sym} 360 460 0 1 {name=l56 lab=vss}
-C {capa.sym} 600 260 0 0 {name=Cs m=1 value="\{5f*cfac\}"}
+C {capa.sym} 600 260 0 0 {name=Cs m=1 value="\{2f*cfac\}"}
 C {lab_pin.sym} 600 230 0 0 {name=l57 lab=straight}
 C {lab_pin.sym} 600 290 0 0 {name=l58 lab=vss}
-C {capa.sym} 720 260 0 0 {name=Cc m=1 value="\{5f*cfac\}"}
+C {capa.sym} 720 260 0 0 {name=Cc m=1 value="\{2f*cfac\}"}
 C {lab_pin.sym} 720 230 0 0 {name=l59 lab=cross}
 C {lab_pin.sym} 720 290 0 0 {name=l60 lab=vss}
+C {nfet.sym} 40 580 0 0 {name=Nsst model=nmos_lvt nfin=1}
+C {lab_pin.sym} 60 550 0 1 {name=l61 lab=sstarve}
+C {lab_pin.sym} 20 580 0 0 {name=l62 lab=vbn}
+C {lab_pin.sym} 60 610 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 60 580 0 1 {name=l64 lab=vss}
+C {nfet.sym} 340 580 0 0 {name=Ncst model=nmos_lvt nfin=1}
+C {lab_pin.sym} 360 550 0 1 {name=l65 lab=cstarve}
+C {lab_pin.sym} 320 580 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 360 610 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 360 580 0 1 {name=l68 lab=vss}
