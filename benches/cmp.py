@@ -50,6 +50,9 @@ TAP_OHMS = 600
 KICK_INPUTS = (0.0005, 0.003, 0.020)
 KICK_PERIOD = 1e-9
 KICK_STROBES = 3
+# a copy beside the kick copies, whose isolated tap times the swap's settling at the skew deck's
+# tap level
+SETTLE_TAP = 0.04
 
 LATENCY_STEP = 0.020
 LATENCY_EDGE = 15e-12
@@ -391,27 +394,41 @@ def unchopped(time, wave, chop, level, blank):
     return np.where(chop > level, -wave, wave), valid
 
 
-def chop_timing(time, chop, strobe, isolated, level, settle=CHOP_SETTLE):
-    """For every pair of strobes, the one chop change between them: its time after the first
-    strobe, its time before the second, and how long after it every isolated tap stays within
-    settle of its value at the second strobe. Any other count of changes between two strobes
-    fails."""
+def chop_periods(time, chop, strobe, level):
+    """Each pair of strobes with the one chop change between them, as (first, change, second).
+    Any other count of changes between two strobes fails."""
     time = _time(time)
     strobe = _wave("strobe", strobe, time.size)
-    isolated = np.asarray(isolated, dtype=float)
-    if isolated.ndim != 2 or isolated.shape[0] != time.size or not np.all(np.isfinite(isolated)):
-        raise BenchError("isolated taps: expected finite columns, one row per time point")
     changes = chop_changes(time, chop, level)
     strobes = rising(time, strobe, level)
     if strobes.size < 2:
         raise BenchError("chop: fewer than two strobes")
-    after, before, settled = [], [], []
+    found = []
     for first, second in zip(strobes[:-1], strobes[1:]):
         inside = changes[(changes > first) & (changes < second)]
         if inside.size != 1:
             raise BenchError(f"chop: {inside.size} changes between the strobes at {first * 1e12:.0f} and "
                              f"{second * 1e12:.0f} ps")
-        change = float(inside[0])
+        found.append((float(first), float(inside[0]), float(second)))
+    return found
+
+
+def chop_timing(time, chop, strobe, level):
+    """Each chop change's time after the strobe before it and before the strobe after it."""
+    periods = chop_periods(time, chop, strobe, level)
+    return (np.array([change - first for first, change, _ in periods]),
+            np.array([second - change for _, change, second in periods]))
+
+
+def chop_settling(time, chop, strobe, isolated, level, settle=CHOP_SETTLE):
+    """How long after each chop change every isolated tap stays within settle of its value at the
+    next strobe. The taps must hold still between the two."""
+    time = _time(time)
+    isolated = np.asarray(isolated, dtype=float)
+    if isolated.ndim != 2 or isolated.shape[0] != time.size or not np.all(np.isfinite(isolated)):
+        raise BenchError("isolated taps: expected finite columns, one row per time point")
+    settled = []
+    for _, change, second in chop_periods(time, chop, strobe, level):
         window = (time > change) & (time < second)
         worst = 0.0
         for column in isolated.T:
@@ -419,10 +436,8 @@ def chop_timing(time, chop, strobe, isolated, level, settle=CHOP_SETTLE):
             away = np.nonzero(np.abs(column[window] - final) > settle)[0]
             if away.size:
                 worst = max(worst, float(time[window][away[-1]]) - change)
-        after.append(change - first)
-        before.append(second - change)
         settled.append(worst)
-    return np.array(after), np.array(before), np.array(settled)
+    return np.array(settled)
 
 
 # decks
@@ -910,8 +925,8 @@ def kick_deck(vdd):
              ngspice.cells().strip(), "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg",
              "xbias ibias vbn vcm_in vdd 0 bias", f"vclk clks 0 {strobe_clock(KICK_STROBES, start)}",
              f"vchop chops 0 {chop_clock(KICK_STROBES - 1, start)}", f"rchop chops chop {CLOCK_OHMS}"]
-    vectors = []
-    for index, value in enumerate(KICK_INPUTS):
+    vectors = ["v(clks)", "v(chop)"]
+    for index, value in enumerate(KICK_INPUTS + (SETTLE_TAP,)):
         tag = f"k{index}"
         lines += [f"vxp_{tag} sxp_{tag} 0 {X_COMMON_MODE + value / 2:.6f}",
                   f"vxn_{tag} sxn_{tag} 0 {X_COMMON_MODE - value / 2:.6f}",
@@ -922,7 +937,7 @@ def kick_deck(vdd):
                   f"xcmp_{tag} ip_{tag} in_{tag} clk_{tag} outp_{tag} outn_{tag} vdd 0 cmp_sign"]
         lines += [f"cw{net}_{tag} {net}_{tag} 0 {{wire_c}}"
                   for net in ("xp", "xn", "cp", "cn", "ip", "in", "clk", "outp", "outn")]
-        vectors += [f"v(xp_{tag})", f"v(xn_{tag})", f"v(outp_{tag})", f"v(outn_{tag})"]
+        vectors += [f"v(xp_{tag})", f"v(xn_{tag})", f"v(outp_{tag})", f"v(outn_{tag})", f"v(ip_{tag})-v(in_{tag})"]
     lines += [f".tran 0.5p {stop:.5e} 0 1p", ".control", "run", "wrdata kick.txt " + " ".join(vectors),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors, start
@@ -937,15 +952,16 @@ def kicks(vdd):
     reads = start + np.arange(KICK_STROBES) * KICK_PERIOD + KICK_PERIOD / 2
     # every input is positive and the swap alternates, so the comparators decide high, low, high
     expected = 1 - 2 * (np.arange(KICK_STROBES) % 2)
-    for index in range(len(KICK_INPUTS)):
-        plus, minus, outp, outn = (columns[:, 4 * index + offset] for offset in range(4))
+    for index, value in enumerate(KICK_INPUTS + (SETTLE_TAP,)):
+        plus, minus, outp, outn = (columns[:, 2 + 5 * index + offset] for offset in range(4))
         decided = np.interp(reads, time, outp) - np.interp(reads, time, outn)
         if np.any(expected * decided < vdd / 2):
-            raise BenchError(f"the comparator at {1000 * KICK_INPUTS[index]:.1f} mV did not decide high and low "
-                             "with the swap")
-        differential.append(kickback(time, plus - minus, start - 50e-12))
-        common.append(kickback(time, (plus + minus) / 2, start - 50e-12))
-    return differential, common
+            raise BenchError(f"the comparator at {1000 * value:.1f} mV did not decide high and low with the swap")
+        if index < len(KICK_INPUTS):
+            differential.append(kickback(time, plus - minus, start - 50e-12))
+            common.append(kickback(time, (plus + minus) / 2, start - 50e-12))
+    settled = chop_settling(time, columns[:, 1], columns[:, 0], columns[:, 6::5], vdd / 2)
+    return differential, common, settled
 
 
 def latency_deck(vdd):
@@ -1016,7 +1032,7 @@ def skew_deck(vdd, folder):
                           "ab", "c", "cb"]))
     names = ["dck_p", "strobe", "clk2g", "cma_valid", *CMA_NAMES, "v(sp)-v(sn)", "v(xcmp.refp)-v(xcmp.refn)"]
     names += [f"v(x{tap}p)-v(x{tap}n)" for tap in range(4)]
-    names += ["v(xcmp.chop)"] + [f"v(xcmp.i{tap}p)-v(xcmp.i{tap}n)" for tap in range(4)]
+    names.append("v(xcmp.chop)")
     vectors = [name if name.startswith("v(") else f"v({name})" for name in names]
     return body, vectors
 
@@ -1048,8 +1064,7 @@ def skew_and_function(vdd):
     print(f"DAC level under the strobes {1000 * level.min():.2f} to {1000 * level.max():.2f} mV", file=sys.stderr)
     print("cma_chop at the samples: " + " ".join(str(bit) for bit in bits[:, CMA_NAMES.index("cma_chop")]),
           file=sys.stderr)
-    timing = chop_timing(time, columns[:, 10 + count], columns[:, 1], columns[:, 11 + count:15 + count], vdd / 2)
-    return skews, result, timing
+    return skews, result, chop_timing(time, columns[:, 10 + count], columns[:, 1], vdd / 2)
 
 
 def other_runs(vdd):
@@ -1059,10 +1074,12 @@ def other_runs(vdd):
     for index, (value, common) in enumerate(zip(levels, commons)):
         print(f"code {index:2d}: {1000 * value:7.2f} mV, common mode {1000 * common:.1f} mV", file=sys.stderr)
 
-    differential, common = kicks(vdd)
+    differential, common, settled = kicks(vdd)
     for value, kick, shared in zip(KICK_INPUTS, differential, common):
         print(f"kickback at {1000 * value:.1f} mV: {1000 * kick:.3f} mV differential, {1000 * shared:.3f} mV common",
               file=sys.stderr)
+    print("isolated taps within 1 mV after each swap of the kick deck: "
+          + ", ".join(f"{1e12 * value:.1f}" for value in settled) + " ps", file=sys.stderr)
 
     steps = latencies(vdd)
     for (to_s, to_isolated), name in zip(steps, ("rising", "falling")):
@@ -1070,11 +1087,11 @@ def other_runs(vdd):
               file=sys.stderr)
     worst_latency = max((isolated - to_s for to_s, isolated in steps), key=abs)
 
-    skews, (samples, near, mismatches), chop = skew_and_function(vdd)
+    skews, (samples, near, mismatches), (after, before) = skew_and_function(vdd)
     print(f"strobe minus dck_p: {', '.join(f'{1e12 * value:.2f}' for value in skews)} ps", file=sys.stderr)
-    for after, before, settled in zip(*chop):
-        print(f"chop change {1e12 * after:.1f} ps after a strobe and {1e12 * before:.1f} ps before the next, "
-              f"isolated taps within {1000 * CHOP_SETTLE:.0f} mV {1e12 * settled:.1f} ps after it", file=sys.stderr)
+    for later, earlier in zip(after, before):
+        print(f"chop change {1e12 * later:.1f} ps after a strobe and {1e12 * earlier:.1f} ps before the next",
+              file=sys.stderr)
 
     commons = lane_commons(vdd)
     print("common modes at the front end's operating point: "
@@ -1087,7 +1104,8 @@ def other_runs(vdd):
               f"{1000 * (value - target):+.2f} mV from its threshold", file=sys.stderr)
     errors = trip_errors(trips)
     sign_errors = [value for (kind, _, _), value in trips.items() if kind == "sign"]
-    return error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors, chop
+    return (error, code, differential, steps, worst_latency, skews, samples, near, mismatches, errors, sign_errors,
+            (after, before, settled))
 
 
 def ramps(netlist, vdd):
@@ -1128,6 +1146,7 @@ def main():
     print(f"chop_after_strobe_ps = {1e12 * float(np.min(after)):.1f}")
     print(f"chop_before_strobe_ps = {1e12 * float(np.min(before)):.1f}")
     print(f"chop_settle_ps = {1e12 * float(np.max(settled)):.1f}")
+    print(f"chop_margin_ps = {1e12 * float(np.min(before) - np.max(settled)):.1f}")
     print(f"modulus_trip_error_mv = {1000 * signed_worst([errors['hi'], errors['lo']]):.2f}")
     print(f"sign_trip_error_mv = {1000 * signed_worst(sign_errors):.2f}")
     return 0

@@ -292,9 +292,9 @@ def test_lag_with_a_short_or_empty_validity_fails():
 
 # chop timing
 
-def chop_timing(name="cmp_chop_timing.txt", order=(3, 4)):
+def chop_settling(name="cmp_chop_timing.txt", order=(3, 4)):
     table = load(name)
-    return cmp.chop_timing(table[:, 0], table[:, 2], table[:, 1], table[:, list(order)], 0.35)
+    return cmp.chop_settling(table[:, 0], table[:, 2], table[:, 1], table[:, list(order)], 0.35)
 
 
 def settling(tau):
@@ -302,31 +302,35 @@ def settling(tau):
     return -tau * math.log(0.01 + math.exp(-410e-12 / tau))
 
 
-def test_chop_changes_between_strobes_and_the_slower_tap_sets_the_settling():
-    after, before, settled = chop_timing()
+def test_chop_changes_between_strobes():
+    table = load("cmp_chop_timing.txt")
+    after, before = cmp.chop_timing(table[:, 0], table[:, 2], table[:, 1], 0.35)
     assert after == pytest.approx(np.full(3, 590e-12), abs=1e-12)
     assert before == pytest.approx(np.full(3, 410e-12), abs=1e-12)
-    assert settled == pytest.approx(np.full(3, settling(60e-12)), abs=2e-12)
 
 
-def test_chop_settling_takes_the_slower_tap_in_either_order():
-    assert chop_timing(order=(4, 3))[2] == pytest.approx(chop_timing()[2], abs=1e-15)
-    assert chop_timing(order=(3,))[2] == pytest.approx(np.full(3, settling(40e-12)), abs=2e-12)
+def test_chop_settling_is_set_by_the_slower_tap_in_either_order():
+    assert chop_settling() == pytest.approx(np.full(3, settling(60e-12)), abs=2e-12)
+    assert chop_settling(order=(4, 3)) == pytest.approx(chop_settling(), abs=1e-15)
+    assert chop_settling(order=(3,)) == pytest.approx(np.full(3, settling(40e-12)), abs=2e-12)
 
 
 def test_two_chop_changes_between_strobes_fail():
+    table = load("cmp_chop_timing_twice.txt")
     with pytest.raises(cmp.BenchError, match="2 changes"):
-        chop_timing("cmp_chop_timing_twice.txt")
+        cmp.chop_timing(table[:, 0], table[:, 2], table[:, 1], 0.35)
+    with pytest.raises(cmp.BenchError, match="2 changes"):
+        chop_settling("cmp_chop_timing_twice.txt")
 
 
 def test_chop_timing_without_a_strobe_or_with_a_garbled_tap_fails():
     table = load("cmp_chop_timing.txt")
     with pytest.raises(cmp.BenchError):
-        cmp.chop_timing(table[:, 0], table[:, 2], np.zeros(table.shape[0]), table[:, 3:5], 0.35)
+        cmp.chop_timing(table[:, 0], table[:, 2], np.zeros(table.shape[0]), 0.35)
     garbled = table[:, 3:5].copy()
     garbled[700, 0] = np.nan
     with pytest.raises(cmp.BenchError):
-        cmp.chop_timing(table[:, 0], table[:, 2], table[:, 1], garbled, 0.35)
+        cmp.chop_settling(table[:, 0], table[:, 2], table[:, 1], garbled, 0.35)
 
 
 def test_chop_clock_starts_low_and_changes_midway_between_strobes():
@@ -532,7 +536,10 @@ def test_chain_controls_without_the_swap_or_the_offset_fail(controls):
 
 def test_kick_deck_swaps_each_tap_ahead_of_its_isolation_stage(signoff_files):
     text, vectors, start = cmp.kick_deck(0.7)
-    for index in range(len(cmp.KICK_INPUTS)):
+    assert vectors[:2] == ["v(clks)", "v(chop)"] and len(vectors) == 2 + 5 * (len(cmp.KICK_INPUTS) + 1)
+    assert vectors[6::5] == [f"v(ip_k{index})-v(in_k{index})" for index in range(len(cmp.KICK_INPUTS) + 1)]
+    assert re.search(rf"(?m)^vxp_k3 sxp_k3 0 {cmp.X_COMMON_MODE + cmp.SETTLE_TAP / 2:.6f}$", text)
+    for index in range(len(cmp.KICK_INPUTS) + 1):
         assert re.search(rf"(?m)^xchop_k{index} xp_k{index} xn_k{index} chop cp_k{index} cn_k{index} vbn vdd 0 cmp_chop$",
                          text)
         assert re.search(rf"(?m)^xiso_k{index} cp_k{index} cn_k{index} ", text)
