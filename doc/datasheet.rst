@@ -88,7 +88,7 @@ Ports
 
 The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four input devices has its own 2 kΩ source resistor into one strobed switch, so both pairs stay linear out to R at the highest codes, and a copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
 
-The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each switch pair turns on over about 100 ps, so the charge of the isolation stage's input reaches the tap slowly and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
+The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each nand of the swap pulls its pair's gate down through a tail on vbn, so the pair turns on over about 100 ps at a rate the bias sets. The charge of the isolation stage's input then reaches the tap slowly, and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
 
 .. list-table::
    :header-rows: 1
@@ -114,9 +114,9 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - 0.00
      - 0.00
    * - kickback on a tap through the swap and the isolation stage, swap changing between strobes (mV)
-     - 0.987
-     - 0.527
-     - 1.562
+     - 0.754
+     - 0.519
+     - 0.999
    * - strobe against dck_p in the lane's load (ps)
      - 2.31
      - 3.23
@@ -135,20 +135,24 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - −14.00
    * - chop change after the strobe before it, least of three (ps)
      - 589.6
-     - 618.5
+     - 617.8
      - 571.7
    * - chop change before the next strobe, least of three (ps)
-     - 404.5
-     - 372.4
+     - 404.6
+     - 372.5
      - 424.4
-   * - chop change until every isolated tap is within 1 mV of its value at the next strobe, most of three (ps)
-     - 223.2
-     - 295.9
-     - 162.9
+   * - swap until a 40 mV tap's isolated copy is within 1 mV of its value at the next strobe, most of two (ps)
+     - 225.5
+     - 252.5
+     - 198.4
+   * - chop change before the next strobe less the swap's settling (ps)
+     - 179.1
+     - 120.0
+     - 226.0
 
-The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509, except the rows of the tap-sign path (the chopped offsets, the kickback, the latency and the chop timing). Those come from the cmp bench run on its own at each corner with the swap in place (``signoff sim``, commit 9c8bcd9, 2026-12-22, schematic), which gave every other row the same figure. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.58 ps rising and 28.76 ps falling delays at once.
+The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509, except the rows of the tap-sign path (the chopped offsets, the kickback, the latency and the chop timing). Those come from the cmp bench run on its own at each corner with the swap in place (``signoff sim``, commit 713237c, 2026-12-22, schematic), which gave every other row the same figure, the strobe at ss aside (3.22 ps). The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.58 ps rising and 28.76 ps falling delays at once.
 
-The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop timing is read in the lane's clocking and load, in the deck that measures the strobe.
+The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop change's place between the strobes is read in the lane's clocking and load, in the deck that measures the strobe. The swap's settling is timed in the kick deck, on a 40 mV tap driven through 600 Ω a side and held still, with the chop state changing midway between strobes.
 
 Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 

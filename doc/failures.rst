@@ -314,6 +314,9 @@ Equalising the isolation inputs during a swap
 Kick deck stopped at ss by the chop source
    With the swap's control driven straight from an ideal source, the cmp bench's kick deck stopped at ss on its last time point with the time step too small at that source's branch (cmp bench at ss, 2026-12-22, schematic), while tt ran through. The control now comes through 50 ohm, as the strobe does, and the deck runs at ss.
 
+Swap settling read from a tap step
+   The cmp bench first timed the swap's settling in its skew deck, from each chop change until the isolated taps stayed within 1 mV of their value at the next strobe. At ss the strobe divider started a phase later than at tt, so the deck's taps stepped 53 ps before each strobe, and the figure read 378 ps against 372 ps between the chop change and the strobe (cmp bench at ss, 2026-12-22, schematic), which was the tap step and not the swap. The settling is now timed in the kick deck, on a copy with a 40 mV tap held still, and reads 252.5 ps at ss. The skew deck gives only the chop change's place between the strobes.
+
 Model and power-up
 ------------------
 
