@@ -1,5 +1,5 @@
-"""Adaptation comparators: offsets over seeds, kickback onto a tap, strobe skew, modulus DAC and
-isolation latency."""
+"""Adaptation comparators: offsets over seeds, the tap-sign path's offsets in both chop states,
+kickback onto a tap, strobe skew, the swap's timing, modulus DAC and isolation latency."""
 import concurrent.futures
 import math
 import pathlib
