@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed trims gains strobe
+.PHONY: all netlist lane test pytest signoff plots clean crossed trims gains strobe mismatch
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -70,6 +70,16 @@ gains: netlist
 strobe: netlist
 	signoff sim signoff/lane.toml model --corner tt --out build/signoff/strobe
 	$(PYTHON) tools/strobe_lag.py
+
+# the lane bench at tt on the dies of two fixed mismatch seeds, which CI leaves out; both seeds
+# run even when the first fails
+MISMATCH_SEEDS := 1 2
+
+mismatch: netlist
+	@status=0; for seed in $(MISMATCH_SEEDS); do \
+		LANE_DIE_SEED=$$seed signoff sim signoff/lane.toml lane --corner tt --at wire_c=1.5e-16 \
+			--out build/mismatch/seed$$seed || status=1; \
+	done; exit $$status
 
 plots: netlist
 	$(PYTHON) benches/channel.py --plot

@@ -72,7 +72,7 @@ def run(deck, folder, name="deck"):
     """Run one deck in batch mode and return its log; any sign of failure raises."""
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(on_die(deck, folder))
     log = folder / f"{name}.log"
     started = time.time()
     with open(log, "w") as handle:
@@ -86,6 +86,16 @@ def run(deck, folder, name="deck"):
     if returncode != 0 or bad:
         raise SimulationError(f"{path}: exit {returncode}; " + "; ".join(bad[:5]))
     return text
+
+
+def on_die(deck, folder):
+    """The deck as given, or placed on a mismatched die when make mismatch sets LANE_DIE_SEED."""
+    if not os.environ.get("LANE_DIE_SEED"):
+        return deck
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from tools import mismatch
+    return mismatch.on_die(deck, folder)
 
 
 def run_stepped(deck, limits, folder, name):

@@ -1,0 +1,275 @@
+"""The lane on a mismatched die: a netlist library per seed, and the decks of the lane bench placed on it."""
+import math
+import os
+import pathlib
+import re
+import sys
+import threading
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import ngspice  # noqa: E402
+from benches.slicer import SIGMA_ONE_FIN  # noqa: E402
+
+SEEDS = (1, 2)
+SEED_VARIABLE = "LANE_DIE_SEED"
+TOP = "rx_lane"
+LEVELS = ("rx_lane", "clocking", "combiner", "comparators", "delay_line", "deser")
+
+# bench instances that are not named as in the lane, and the die instance each one stands for
+ALIASES = {("xslicer0", "slicer"): "xdeser.xsde", ("xslicer1", "slicer"): "xdeser.xsdo",
+           ("xslicer2", "slicer"): "xdeser.xsee", ("xslicer3", "slicer"): "xdeser.xseo",
+           ("xslicer", "slicer"): "xdeser.xsde", ("xcomb", "combiner"): "xcombiner"}
+
+# wrappers that the block decks instantiate around a level of the lane
+WRAPPERS = {"clocking": ("xstrobed", "xclocking"), "deser": ("xphases", "xdeser")}
+
+# The comparator lag and trip decks keep nominal devices. The die's comparator offsets reach the
+# model on their own, and a trip error measured on the die would count them a second time.
+NOMINAL_FOLDERS = frozenset({"commons", "latency", "trip"})
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+# netlist reading
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def subckts(text):
+    """Every subcircuit: name -> (ports, element lines)."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise MismatchError(f"subckt {current[0]} has no .ends")
+            if len(words) < 2 or any("=" in word for word in words[2:]):
+                raise MismatchError(f"subckt header not understood: {line}")
+            current = (words[1].lower(), [word.lower() for word in words[2:]], [])
+        elif head == ".ends":
+            if current is None:
+                raise MismatchError(".ends without .subckt")
+            if current[0] in found:
+                raise MismatchError(f"subckt {current[0]} is defined twice")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            if head.startswith("."):
+                raise MismatchError(f"{current[0]}: control line inside a subckt: {line}")
+            current[2].append(line)
+    if current is not None:
+        raise MismatchError(f"subckt {current[0]} has no .ends")
+    return found
+
+
+def instance_cell(line):
+    """The subckt an instance line calls: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if len(words) < 2:
+        raise MismatchError(f"instance without nodes: {line}")
+    return words[-1].lower()
+
+
+def fins(line):
+    match = re.search(r"(?i)\bnfin=(\d+)(?:\s|$)", line)
+    if not match or int(match.group(1)) < 1:
+        raise MismatchError(f"transistor without a fin count: {line}")
+    if re.search(r"(?i)\b(?:m|mult)=", line):
+        raise MismatchError(f"transistor with a multiplier, which one draw can't stand for: {line}")
+    if "delvtrand" in line.lower():
+        raise MismatchError(f"transistor already carries a mismatch: {line}")
+    return int(match.group(1))
+
+
+# the die
+
+def copy_name(cell, path):
+    return f"{cell}_die" + "".join(f"_{name}" for name in path)
+
+
+def build(text, seed, sigma_one_fin=SIGMA_ONE_FIN, top=TOP, wrappers=WRAPPERS):
+    """A library with a copy of every subckt instance under top, each transistor with its own
+    threshold offset, and the draws as (path, fins, volts).
+
+    The draws come from one generator seeded with seed, in netlist order from the top: a copy's
+    transistors and instances in the order of their lines, each instance's whole subtree drawn
+    where its line stands."""
+    library = subckts(text)
+    if top not in library:
+        raise MismatchError(f"subckt {top} is not in the netlist")
+    generator = np.random.default_rng(seed)
+    copies, draws, paths = [], [], {}
+
+    def walk(cell, path):
+        if cell not in library:
+            raise MismatchError(f"subckt {cell} under {'.'.join(path) or top} is not in the netlist")
+        ports, body = library[cell]
+        name = copy_name(cell, path)
+        paths[".".join(path)] = (cell, name)
+        lines = []
+        for line in body:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "x":
+                child = instance_cell(line)
+                inner = walk(child, path + (words[0].lower(),))
+                words = line.split()
+                position = max(index for index, word in enumerate(words) if word.lower() == child)
+                words[position] = inner
+                lines.append(" ".join(words))
+            elif kind == "n":
+                count = fins(line)
+                offset = float(generator.normal(0.0, sigma_one_fin / math.sqrt(count)))
+                draws.append((".".join(path + (words[0],)), count, offset))
+                lines.append(f"{line} delvtrand={offset:.6e}")
+            else:
+                lines.append(line)
+        copies.append("\n".join([f".subckt {name} " + " ".join(ports), *lines, f".ends {name}"]))
+        return name
+
+    walk(top, ())
+    if not draws:
+        raise MismatchError(f"no transistor under {top}")
+
+    for wrapper, (inner, path) in wrappers.items():
+        if wrapper not in library or path not in paths:
+            raise MismatchError(f"wrapper {wrapper} or die instance {path} is not in the netlist")
+        ports, body = library[wrapper]
+        lines = []
+        for line in body:
+            words = line.split()
+            if words[0].lower() == inner:
+                if instance_cell(line) != paths[path][0]:
+                    raise MismatchError(f"{wrapper}.{inner} does not call {paths[path][0]}")
+                words[-1] = paths[path][1]
+            elif words[0][0].lower() in "xn":
+                raise MismatchError(f"wrapper {wrapper} holds more than its inner instance: {line}")
+            lines.append(" ".join(words))
+        name = copy_name(wrapper, ())
+        copies.append("\n".join([f".subckt {name} " + " ".join(ports), *lines, f".ends {name}"]))
+        paths[f"<{wrapper}>"] = (wrapper, name)
+
+    return "\n\n".join(copies) + "\n", draws, paths
+
+
+def die_name(instance, cell, paths):
+    """The die copy that a deck's top-level instance stands for, or None when the cell is not part
+    of the die."""
+    instance, cell = instance.lower(), cell.lower()
+    if cell in WRAPPERS and f"<{cell}>" in paths:
+        return paths[f"<{cell}>"][1]
+    if (instance, cell) in ALIASES:
+        return paths[ALIASES[(instance, cell)]][1]
+    if cell == paths[""][0]:
+        return paths[""][1]
+    matches = [name for path, (kind, name) in paths.items()
+               if kind == cell and path.rsplit(".", 1)[-1] == instance]
+    if len(matches) == 1:
+        return matches[0]
+    if any(kind == cell for kind, _ in paths.values()):
+        raise MismatchError(f"instance {instance} of {cell} stands for no single instance of the die")
+    return None
+
+
+def place(deck, library_path, paths):
+    """The deck with every top-level instance of a lane cell on its die copy, and the die's
+    library included after the title line."""
+    lines = deck.splitlines()
+    if not lines:
+        raise MismatchError("empty deck")
+    out, inside, index = [lines[0], f".include {library_path}"], False, 1
+    while index < len(lines):
+        line = lines[index]
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = True
+        elif head.startswith(".ends"):
+            inside = False
+        if head[:1] == "x" and not inside:
+            group = [line]
+            while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                index += 1
+                group.append(lines[index])
+            cell = instance_cell(" ".join(part.lstrip("+") for part in group))
+            name = die_name(words[0], cell, paths)
+            if name is not None:
+                last = group[-1].split()
+                position = max(spot for spot, word in enumerate(last) if word.lower() == cell)
+                last[position] = name
+                group[-1] = " ".join(last)
+            out += group
+        else:
+            out.append(line)
+        index += 1
+    return "\n".join(out) + "\n"
+
+
+# the bench's hook
+
+_lock = threading.Lock()
+_built = {}
+
+
+def seed():
+    """The die's seed from the environment, or None for the nominal die."""
+    value = os.environ.get(SEED_VARIABLE)
+    if not value:
+        return None
+    if not value.isdigit() or int(value) < 1:
+        raise MismatchError(f"{SEED_VARIABLE}={value!r} is not a seed")
+    return int(value)
+
+
+def netlist_text():
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not cells or not os.path.isfile(cells):
+        raise MismatchError("SIGNOFF_NETLIST is not set or missing")
+    text = pathlib.Path(cells).read_text()
+    for name in LEVELS:
+        path = ROOT / "build" / "lane" / f"{name}.sp"
+        if not path.is_file():
+            raise MismatchError(f"{path} is missing; run make netlist")
+        text += "\n" + path.read_text()
+    return text
+
+
+def die(number):
+    """The library of seed number, written once a process into the bench's folder."""
+    with _lock:
+        if number not in _built:
+            library, draws, paths = build(netlist_text(), number, wrappers=WRAPPERS)
+            folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            path = folder / f"die_seed{number}.sp"
+            spare = folder / f".die_seed{number}.{os.getpid()}"
+            spare.write_text(f"* die of seed {number}\n" + library)
+            spare.replace(path)
+            _built[number] = (path, draws, paths)
+        return _built[number]
+
+
+def on_die(deck, folder):
+    """The deck placed on the die of the environment's seed; decks of the nominal folders and
+    every deck without a seed are left alone."""
+    number = seed()
+    if number is None or pathlib.Path(folder).name in NOMINAL_FOLDERS:
+        return deck
+    path, _, paths = die(number)
+    return place(deck, path, paths)
