@@ -830,6 +830,9 @@ def main():
     pulses, weights, phases = blocks["pulses"], blocks["weights"], blocks["phases"]
     facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
     note(f"blocks measured in {clock.time() - started:.0f} s")
+    if os.environ.get("LANE_DIE_SEED"):
+        from tools import mismatch
+        mismatch.report(mismatch.comparator_offsets(vdd, section))
 
     cases = [logic.zero_ppm_case()]
     if arguments.mode == "model":

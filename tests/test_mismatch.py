@@ -186,3 +186,73 @@ def test_a_bad_seed_fails(monkeypatch, value):
     monkeypatch.setenv(mismatch.SEED_VARIABLE, value)
     with pytest.raises(mismatch.MismatchError, match="not a seed"):
         mismatch.seed()
+
+
+# the die's comparators
+
+LEVEL = 14 * 0.3 / 31
+PAIRS = {"s": (), "ref": (), "x0": (), "x1": (), "x2": (), "x3": ()}
+
+
+def test_referral_reads_offsets_commons_and_ratios():
+    offsets, commons, ratios = mismatch.referral((CASES / "mismatch_referral.log").read_text(), PAIRS)
+    assert offsets["ref"] - LEVEL == pytest.approx(0.002, abs=1e-6)
+    assert [offsets[f"x{tap}"] for tap in range(4)] == [0.010, -0.020, 0.004, 0.0]
+    assert commons["x3"] == 0.523
+    assert ratios == [2.0, 1.5, 1.0, 0.5]
+
+
+@pytest.mark.parametrize("case, message", [("mismatch_referral_missing.log", "ratio2_imag"),
+                                           ("mismatch_referral_inverted.log", "tap 1")])
+def test_referral_fails_on_a_missing_or_inverted_value(case, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.referral((CASES / case).read_text(), PAIRS)
+
+
+def test_referred_offsets_carry_the_dac_and_each_tap_ratio():
+    offsets = {"ref": LEVEL + 0.002, "s": 0.0, "x0": 0.010, "x1": -0.020, "x2": 0.004, "x3": 0.0}
+    trip = {"hi": 0.005, "lo": -0.003, "sx0": 0.001, "sx1": -0.002, "sx2": 0.003, "sx3": -0.004}
+    found = mismatch.referred(offsets, trip, [2.0, 1.5, 1.0, 0.5], LEVEL)
+    assert found["hi"] == pytest.approx(0.007)
+    assert found["lo"] == pytest.approx(0.001)
+    assert found["sign"] == pytest.approx([0.002, -0.003, 0.003, -0.002])
+    assert found["fixed"] == pytest.approx([0.020, -0.030, 0.004, 0.0])
+    assert found["chop"] == 0
+
+
+def search_columns(trip_points, count=9):
+    """The search deck's columns for comparators that trip at the given levels, the integrator
+    stepping against each decision as the deck's drive moves it."""
+    from benches import cmp
+
+    time = np.arange(0, cmp.STROBE_START + count * cmp.STROBE_PERIOD, 1e-12)
+    columns = [np.zeros_like(time)]
+    for trip in trip_points:
+        level, outp = np.zeros_like(time), np.zeros_like(time)
+        value = 0.0
+        for index in range(count):
+            rise = cmp.STROBE_START + index * cmp.STROBE_PERIOD
+            after = time >= rise
+            level[after] = value
+            high = value > trip
+            outp[time >= rise + 30e-12] = 0.7 if high else 0.0
+            if index < len(cmp.OFFSET_STEPS):
+                value -= cmp.OFFSET_STEPS[index] if high else -cmp.OFFSET_STEPS[index]
+        columns += [level, outp, 0.7 - outp]
+    return time, np.column_stack(columns)
+
+
+def test_trips_find_each_comparator_within_the_last_step():
+    time, columns = search_columns([0.0137, -0.0421])
+    found = mismatch.trips(time, columns, ["hi", "sx0"], 9, 0.7)
+    assert found["hi"] == pytest.approx(0.0137, abs=0.0005)
+    assert found["sx0"] == pytest.approx(-0.0421, abs=0.0005)
+
+
+def test_trips_fail_on_swapped_outputs_or_a_missing_column():
+    time, columns = search_columns([0.0137])
+    swapped = columns[:, [0, 1, 3, 2]]
+    with pytest.raises(mismatch.MismatchError, match="hi"):
+        mismatch.trips(time, swapped, ["hi"], 9, 0.7)
+    with pytest.raises(mismatch.MismatchError, match="columns"):
+        mismatch.trips(time, columns[:, :3], ["hi"], 9, 0.7)

@@ -273,3 +273,155 @@ def on_die(deck, folder):
         return deck
     path, _, paths = die(number)
     return place(deck, path, paths)
+
+
+# the die's comparators
+
+REFERRAL_FREQUENCY = 100e6
+COMPARATOR_FOLDER = "die_comparators"
+MODULUS = ("hi", "lo")
+
+
+def referral_deck(vdd, section):
+    """The die's front end at the reset codes: offsets and common modes at the operating point,
+    then each tap alone at +15 at REFERRAL_FREQUENCY, s over x_k."""
+    from benches import lane, logic
+
+    pairs = {"s": ("sp", "sn"), "ref": ("refp", "refn"), **{f"x{tap}": (f"x{tap}p", f"x{tap}n") for tap in range(4)}}
+    deck = ["* die front end, offsets and referral of each tap to s\n",
+            lane.library({"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"}),
+            lane.front_end(logic.RESET_TAPS, section, vdd, ac=True), ".control\nop\n"]
+    for name, (plus, minus) in pairs.items():
+        deck.append(f"let offset_{name} = v({plus}) - v({minus})\nlet common_{name} = (v({plus}) + v({minus})) / 2\n"
+                    f"print offset_{name} common_{name}\n")
+    for tap in range(4):
+        deck.append(lane.set_controls(lane.tap_lines(lane.single_tap(tap)), vdd))
+        deck.append(f"ac lin 1 {REFERRAL_FREQUENCY:g} {REFERRAL_FREQUENCY:g}\n"
+                    f"let ratio = (v(sp) - v(sn)) / (v(x{tap}p) - v(x{tap}n))\n"
+                    f"let ratio{tap}_real = real(ratio)\nlet ratio{tap}_imag = imag(ratio)\n"
+                    f"print ratio{tap}_real ratio{tap}_imag\n")
+    deck.append(".endc\n.end\n")
+    return "".join(deck), pairs
+
+
+def referral(log, pairs):
+    """Offsets, common modes and the complex ratio of s to each x_k from the referral deck's log."""
+    found = ngspice.measures(log)
+    names = [f"{kind}_{name}" for name in pairs for kind in ("offset", "common")]
+    names += [f"ratio{tap}_{part}" for tap in range(4) for part in ("real", "imag")]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MismatchError("the referral deck printed no " + ", ".join(missing))
+    ratios = [complex(found[f"ratio{tap}_real"], found[f"ratio{tap}_imag"]) for tap in range(4)]
+    for tap, ratio in enumerate(ratios):
+        if ratio.real <= 0 or abs(ratio.imag) > 0.2 * ratio.real:
+            raise MismatchError(f"tap {tap} at +15 reaches s as {ratio:.3f} times x{tap}, not in phase")
+    return ({name: found[f"offset_{name}"] for name in pairs}, {name: found[f"common_{name}"] for name in pairs},
+            [ratio.real for ratio in ratios])
+
+
+def search_deck(vdd, commons, level):
+    """The die's modulus comparators against ideal references at level, and each tap-sign comparator
+    behind its isolation stage from an ideal tap, each with its own search integrator."""
+    from benches import cmp
+
+    count = len(cmp.OFFSET_STEPS) + 1
+    stop = cmp.STROBE_START + count * cmp.STROBE_PERIOD
+    lines = ["* die comparators, offset search", ngspice.header().strip(), ngspice.cells().strip(),
+             "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "cbias ibias 0 1p",
+             "xbias ibias vbn vcm_in vdd 0 bias", f"vclk clks 0 {cmp.strobe_train(count)}",
+             f"vdrive drive 0 {cmp.search_drive()}",
+             f"vrp refps 0 {commons['s'] + level / 2:.6f}", f"vrn refns 0 {commons['s'] - level / 2:.6f}"]
+    nodes = [(name, level, commons["s"], cmp.SOURCE_OHMS) for name in MODULUS]
+    nodes += [(f"sx{tap}", 0.0, commons[f"x{tap}"], cmp.TAP_OHMS) for tap in range(4)]
+    vectors = ["v(clks)"]
+    for node, centre, common, ohms in nodes:
+        lines += [f"bacc_{node} 0 acc_{node} i=-v(drive)*tanh(10*(v(outp_{node})-v(outn_{node}))/{vdd})",
+                  f"cacc_{node} acc_{node} 0 1p", f"racc_{node} acc_{node} 0 1g",
+                  f"bip_{node} ips_{node} 0 v={common:.6f}+({centre:.6f}+v(acc_{node}))/2",
+                  f"bin_{node} ins_{node} 0 v={common:.6f}-({centre:.6f}+v(acc_{node}))/2",
+                  f"rclk_{node} clks clk_{node} {cmp.CLOCK_OHMS}",
+                  f"rinp_{node} ips_{node} inp_{node} {ohms}", f"rinn_{node} ins_{node} inn_{node} {ohms}"]
+        if node in MODULUS:
+            lines += [f"rrp_{node} refps refp_{node} {cmp.SOURCE_OHMS}", f"rrn_{node} refns refn_{node} {cmp.SOURCE_OHMS}",
+                      f"x{node} inp_{node} inn_{node} refp_{node} refn_{node} clk_{node} outp_{node} outn_{node} "
+                      "vdd 0 cmp_mod"]
+            wired = ("inp", "inn", "refp", "refn", "clk", "outp", "outn")
+        else:
+            tap = node[-1]
+            lines += [f"xiso{tap} inp_{node} inn_{node} ip_{node} in_{node} vbn vdd 0 cmp_iso",
+                      f"x{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdd 0 cmp_sign"]
+            wired = ("inp", "inn", "ip", "in", "clk", "outp", "outn")
+        lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in wired]
+        lines += [f"Nld_{node} ld_{node} outp_{node} 0 0 nmos_lvt l=20n nfin=2", f"cwld_{node} ld_{node} 0 {{wire_c}}"]
+        vectors += [f"v(acc_{node})", f"v(outp_{node})", f"v(outn_{node})"]
+    body = "\n".join(lines) + "\n.options klu\n"
+    return (lambda tran: body + ".control\n" + tran + "wrdata search.txt " + " ".join(vectors) + "\n.endc\n.end\n"), \
+        stop, count, [node for node, *_ in nodes]
+
+
+def trips(time, columns, names, count, vdd):
+    """Each searched comparator's trip, relative to its centre, from the search's columns."""
+    from benches import cmp
+
+    if columns.shape[1] != 1 + 3 * len(names):
+        raise MismatchError(f"{columns.shape[1]} search columns where {1 + 3 * len(names)} were expected")
+    rises = cmp.STROBE_START + np.arange(count) * cmp.STROBE_PERIOD
+    found = {}
+    for index, name in enumerate(names):
+        level, outp, outn = (columns[:, 1 + 3 * index + offset] for offset in range(3))
+        levels = np.interp(rises + cmp.EDGE / 2, time, level)
+        early, late = ((np.interp(rises + delay, time, outp) - np.interp(rises + delay, time, outn) > vdd / 2).astype(int)
+                       for delay in (cmp.OFFSET_READ, cmp.STROBE_PERIOD - 20e-12))
+        try:
+            found[name] = cmp.searched_trip(levels, early, late)
+        except cmp.BenchError as error:
+            raise MismatchError(f"{name}: {error}") from error
+    return found
+
+
+def referred(offsets, trip, ratios, level):
+    """The comparators' offsets at s as the model takes them. hi fires when s > R + hi and lo when
+    s < -R + lo; a tap-sign offset and a tap's own DC offset are referred to s by that tap's ratio."""
+    dac = offsets["ref"] - level
+    return {"hi": dac + trip["hi"], "lo": -(dac + trip["lo"]),
+            "sign": [trip[f"sx{tap}"] * ratios[tap] for tap in range(4)],
+            "fixed": [offsets[f"x{tap}"] * ratios[tap] for tap in range(4)], "chop": 0}
+
+
+def comparator_offsets(vdd, section):
+    """The die's comparator offsets referred to s, with what they were found from."""
+    from benches import cmp, lane, logic
+
+    folder = ngspice.workdir(COMPARATOR_FOLDER)
+    deck, pairs = referral_deck(vdd, section)
+    offsets, commons, ratios = referral(ngspice.run(deck, folder, "referral"), pairs)
+    level = cmp.modulus_level(logic.RESET_MODULUS)
+    analysis, stop, count, names = search_deck(vdd, commons, level)
+    lane.transient(analysis, stop, folder, "search", cmp.OFFSET_LIMITS)
+    placed = (folder / "search.sp").read_text()
+    for name in ("cmp_mod_die_xcomparators_xhi", "cmp_mod_die_xcomparators_xlo", "cmp_sign_die_xcomparators_xsx3",
+                 "cmp_iso_die_xcomparators_xiso3"):
+        if name not in placed:
+            raise MismatchError(f"the offset search did not reach the die's {name}")
+    time, columns = cmp.slicer.distinct(*ngspice.wrdata(folder / "search.txt", 1 + 3 * len(names)))
+    trip = trips(time, columns, names, count, vdd)
+    return {"model": referred(offsets, trip, ratios, level), "offsets": offsets, "trips": trip, "ratios": ratios,
+            "level": level}
+
+
+def report(found):
+    """The die's comparator figures, on the bench's standard error."""
+    model = found["model"]
+    lines = [f"die comparators: hi {1e3 * model['hi']:+.2f} mV, lo {1e3 * model['lo']:+.2f} mV at s "
+             f"(DAC {1e3 * (found['offsets']['ref'] - found['level']):+.2f} mV from R = {1e3 * found['level']:.2f} mV, "
+             f"trips {1e3 * found['trips']['hi']:+.2f} and {1e3 * found['trips']['lo']:+.2f} mV from it)",
+             "die tap-sign offsets at s: " + ", ".join(f"{1e3 * value:+.2f}" for value in model["sign"])
+             + " mV (at x: " + ", ".join(f"{1e3 * found['trips'][f'sx{tap}']:+.2f}" for tap in range(4)) + " mV)",
+             "die tap DC offsets at s: " + ", ".join(f"{1e3 * value:+.2f}" for value in model["fixed"])
+             + " mV (at x: " + ", ".join(f"{1e3 * found['offsets'][f'x{tap}']:+.2f}" for tap in range(4)) + " mV)",
+             "die s over x at +15: " + ", ".join(f"{ratio:.3f}" for ratio in found["ratios"])
+             + f"; data-path offset at s with the reset taps {1e3 * found['offsets']['s']:+.2f} mV"]
+    for line in lines:
+        print(line, file=sys.stderr, flush=True)
+    return lines
