@@ -858,11 +858,13 @@ def main():
     pulses, weights, phases = blocks["pulses"], blocks["weights"], blocks["phases"]
     facts, offsets, aperture = blocks["facts"], blocks["offsets"], blocks["aperture"]
     note(f"blocks measured in {clock.time() - started:.0f} s")
-    if os.environ.get("LANE_DIE_SEED"):
-        from tools import mismatch
-        mismatch.report(mismatch.comparator_offsets(vdd, section))
 
     cases = [logic.zero_ppm_case()]
+    if os.environ.get("LANE_DIE_SEED"):
+        from tools import mismatch
+        die = mismatch.comparator_offsets(vdd, section, logic.tap_gains(blocks))
+        mismatch.report(die)
+        cases[0].comparators = die["model"]
     if arguments.mode == "model":
         note(f"noise, offsets, power-up and clock path measured by {clock.time() - started:.0f} s")
         cases = logic.ppm_cases()

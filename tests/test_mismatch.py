@@ -194,30 +194,44 @@ LEVEL = 14 * 0.3 / 31
 PAIRS = {"s": (), "ref": (), "x0": (), "x1": (), "x2": (), "x3": ()}
 
 
-def test_referral_reads_offsets_commons_and_ratios():
-    offsets, commons, ratios = mismatch.referral((CASES / "mismatch_referral.log").read_text(), PAIRS)
+def test_operating_point_reads_offsets_and_commons():
+    offsets, commons = mismatch.operating_point((CASES / "mismatch_operating.log").read_text(), PAIRS)
     assert offsets["ref"] - LEVEL == pytest.approx(0.002, abs=1e-6)
     assert [offsets[f"x{tap}"] for tap in range(4)] == [0.010, -0.020, 0.004, 0.0]
-    assert commons["x3"] == 0.523
-    assert ratios == [2.0, 1.5, 1.0, 0.5]
+    assert [commons[f"x{tap}"] for tap in range(4)] == [0.520, 0.521, 0.522, 0.523]
+    assert commons["s"] == 0.537
 
 
-@pytest.mark.parametrize("case, message", [("mismatch_referral_missing.log", "ratio2_imag"),
-                                           ("mismatch_referral_inverted.log", "tap 1")])
-def test_referral_fails_on_a_missing_or_inverted_value(case, message):
-    with pytest.raises(mismatch.MismatchError, match=message):
-        mismatch.referral((CASES / case).read_text(), PAIRS)
+def test_operating_point_fails_on_a_missing_value():
+    with pytest.raises(mismatch.MismatchError, match="common_x2"):
+        mismatch.operating_point((CASES / "mismatch_operating_missing.log").read_text(), PAIRS)
 
 
-def test_referred_offsets_carry_the_dac_and_each_tap_ratio():
+def test_referred_offsets_carry_the_dac_and_each_tap_gain():
     offsets = {"ref": LEVEL + 0.002, "s": 0.0, "x0": 0.010, "x1": -0.020, "x2": 0.004, "x3": 0.0}
     trip = {"hi": 0.005, "lo": -0.003, "sx0": 0.001, "sx1": -0.002, "sx2": 0.003, "sx3": -0.004}
     found = mismatch.referred(offsets, trip, [2.0, 1.5, 1.0, 0.5], LEVEL)
     assert found["hi"] == pytest.approx(0.007)
     assert found["lo"] == pytest.approx(0.001)
-    assert found["sign"] == pytest.approx([0.002, -0.003, 0.003, -0.002])
+    assert found["sign"] == pytest.approx([-0.002, 0.003, -0.003, 0.002])
     assert found["fixed"] == pytest.approx([0.020, -0.030, 0.004, 0.0])
     assert found["chop"] == 0
+
+
+def test_a_referred_die_fires_where_its_comparators_trip():
+    from model.link import Comparators
+
+    offsets = {"ref": LEVEL + 0.002, "s": 0.0, "x0": 0.010, "x1": -0.020, "x2": 0.004, "x3": 0.0}
+    trip = {"hi": 0.005, "lo": -0.003, "sx0": 0.001, "sx1": -0.002, "sx2": 0.003, "sx3": -0.004}
+    gains = [2.0, 1.5, 1.0, 0.5]
+    die = Comparators(**mismatch.referred(offsets, trip, gains, LEVEL))
+    for tap in range(4):
+        # the tap's signal at x_k just above and below the trip, less the tap's own DC offset
+        for step, fires in ((1e-4, True), (-1e-4, False)):
+            part = (trip[f"sx{tap}"] + step - offsets[f"x{tap}"]) * gains[tap]
+            assert (part + die.fixed[tap] + die.sign[tap] >= 0) == fires
+    assert LEVEL + 0.0071 > LEVEL + die.hi > LEVEL + 0.0069
+    assert -(LEVEL + 0.002 - 0.003) == pytest.approx(-LEVEL + die.lo)
 
 
 def search_columns(trip_points, count=9):

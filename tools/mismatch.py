@@ -277,47 +277,33 @@ def on_die(deck, folder):
 
 # the die's comparators
 
-REFERRAL_FREQUENCY = 100e6
 COMPARATOR_FOLDER = "die_comparators"
 MODULUS = ("hi", "lo")
 
 
-def referral_deck(vdd, section):
-    """The die's front end at the reset codes: offsets and common modes at the operating point,
-    then each tap alone at +15 at REFERRAL_FREQUENCY, s over x_k."""
+def operating_deck(vdd, section):
+    """The die's front end at the reset codes, with the offsets and common modes of s, the
+    modulus DAC and x0 to x3 at its operating point."""
     from benches import lane, logic
 
     pairs = {"s": ("sp", "sn"), "ref": ("refp", "refn"), **{f"x{tap}": (f"x{tap}p", f"x{tap}n") for tap in range(4)}}
-    deck = ["* die front end, offsets and referral of each tap to s\n",
+    deck = ["* die front end, offsets at the operating point\n",
             lane.library({"channel", "inbuf", "delay_line", "combiner", "gain", "slicer"}),
-            lane.front_end(logic.RESET_TAPS, section, vdd, ac=True), ".control\nop\n"]
+            lane.front_end(logic.RESET_TAPS, section, vdd), ".control\nop\n"]
     for name, (plus, minus) in pairs.items():
         deck.append(f"let offset_{name} = v({plus}) - v({minus})\nlet common_{name} = (v({plus}) + v({minus})) / 2\n"
                     f"print offset_{name} common_{name}\n")
-    for tap in range(4):
-        deck.append(lane.set_controls(lane.tap_lines(lane.single_tap(tap)), vdd))
-        deck.append(f"ac lin 1 {REFERRAL_FREQUENCY:g} {REFERRAL_FREQUENCY:g}\n"
-                    f"let ratio = (v(sp) - v(sn)) / (v(x{tap}p) - v(x{tap}n))\n"
-                    f"let ratio{tap}_real = real(ratio)\nlet ratio{tap}_imag = imag(ratio)\n"
-                    f"print ratio{tap}_real ratio{tap}_imag\n")
     deck.append(".endc\n.end\n")
     return "".join(deck), pairs
 
 
-def referral(log, pairs):
-    """Offsets, common modes and the complex ratio of s to each x_k from the referral deck's log."""
+def operating_point(log, pairs):
+    """Offsets and common modes from the operating deck's log."""
     found = ngspice.measures(log)
-    names = [f"{kind}_{name}" for name in pairs for kind in ("offset", "common")]
-    names += [f"ratio{tap}_{part}" for tap in range(4) for part in ("real", "imag")]
-    missing = [name for name in names if name not in found]
+    missing = [f"{kind}_{name}" for name in pairs for kind in ("offset", "common") if f"{kind}_{name}" not in found]
     if missing:
-        raise MismatchError("the referral deck printed no " + ", ".join(missing))
-    ratios = [complex(found[f"ratio{tap}_real"], found[f"ratio{tap}_imag"]) for tap in range(4)]
-    for tap, ratio in enumerate(ratios):
-        if ratio.real <= 0 or abs(ratio.imag) > 0.2 * ratio.real:
-            raise MismatchError(f"tap {tap} at +15 reaches s as {ratio:.3f} times x{tap}, not in phase")
-    return ({name: found[f"offset_{name}"] for name in pairs}, {name: found[f"common_{name}"] for name in pairs},
-            [ratio.real for ratio in ratios])
+        raise MismatchError("the operating point printed no " + ", ".join(missing))
+    return {name: found[f"offset_{name}"] for name in pairs}, {name: found[f"common_{name}"] for name in pairs}
 
 
 def search_deck(vdd, commons, level):
@@ -380,22 +366,25 @@ def trips(time, columns, names, count, vdd):
     return found
 
 
-def referred(offsets, trip, ratios, level):
+def referred(offsets, trip, gains, level):
     """The comparators' offsets at s as the model takes them. hi fires when s > R + hi and lo when
-    s < -R + lo; a tap-sign offset and a tap's own DC offset are referred to s by that tap's ratio."""
+    s < -R + lo. A tap-sign comparator fires when its tap's part of s plus fixed plus sign is above
+    zero, so its sign is its trip at x_k with the sign turned, and fixed is the tap's DC offset,
+    both times the tap's gain to s."""
     dac = offsets["ref"] - level
     return {"hi": dac + trip["hi"], "lo": -(dac + trip["lo"]),
-            "sign": [trip[f"sx{tap}"] * ratios[tap] for tap in range(4)],
-            "fixed": [offsets[f"x{tap}"] * ratios[tap] for tap in range(4)], "chop": 0}
+            "sign": [-trip[f"sx{tap}"] * gains[tap] for tap in range(4)],
+            "fixed": [offsets[f"x{tap}"] * gains[tap] for tap in range(4)], "chop": 0}
 
 
-def comparator_offsets(vdd, section):
-    """The die's comparator offsets referred to s, with what they were found from."""
+def comparator_offsets(vdd, section, gains):
+    """The die's comparator offsets referred to s through the taps' gains, with what they were
+    found from."""
     from benches import cmp, lane, logic
 
     folder = ngspice.workdir(COMPARATOR_FOLDER)
-    deck, pairs = referral_deck(vdd, section)
-    offsets, commons, ratios = referral(ngspice.run(deck, folder, "referral"), pairs)
+    deck, pairs = operating_deck(vdd, section)
+    offsets, commons = operating_point(ngspice.run(deck, folder, "operating"), pairs)
     level = cmp.modulus_level(logic.RESET_MODULUS)
     analysis, stop, count, names = search_deck(vdd, commons, level)
     lane.transient(analysis, stop, folder, "search", cmp.OFFSET_LIMITS)
@@ -406,8 +395,8 @@ def comparator_offsets(vdd, section):
             raise MismatchError(f"the offset search did not reach the die's {name}")
     time, columns = cmp.slicer.distinct(*ngspice.wrdata(folder / "search.txt", 1 + 3 * len(names)))
     trip = trips(time, columns, names, count, vdd)
-    return {"model": referred(offsets, trip, ratios, level), "offsets": offsets, "trips": trip, "ratios": ratios,
-            "level": level}
+    return {"model": referred(offsets, trip, gains, level), "offsets": offsets, "trips": trip,
+            "gains": list(gains), "level": level}
 
 
 def report(found):
@@ -417,10 +406,11 @@ def report(found):
              f"(DAC {1e3 * (found['offsets']['ref'] - found['level']):+.2f} mV from R = {1e3 * found['level']:.2f} mV, "
              f"trips {1e3 * found['trips']['hi']:+.2f} and {1e3 * found['trips']['lo']:+.2f} mV from it)",
              "die tap-sign offsets at s: " + ", ".join(f"{1e3 * value:+.2f}" for value in model["sign"])
-             + " mV (at x: " + ", ".join(f"{1e3 * found['trips'][f'sx{tap}']:+.2f}" for tap in range(4)) + " mV)",
+             + " mV (trips at x: " + ", ".join(f"{1e3 * found['trips'][f'sx{tap}']:+.2f}" for tap in range(4))
+             + " mV)",
              "die tap DC offsets at s: " + ", ".join(f"{1e3 * value:+.2f}" for value in model["fixed"])
              + " mV (at x: " + ", ".join(f"{1e3 * found['offsets'][f'x{tap}']:+.2f}" for tap in range(4)) + " mV)",
-             "die s over x at +15: " + ", ".join(f"{ratio:.3f}" for ratio in found["ratios"])
+             "die tap gains to s at +15: " + ", ".join(f"{gain:.3f}" for gain in found["gains"])
              + f"; data-path offset at s with the reset taps {1e3 * found['offsets']['s']:+.2f} mV"]
     for line in lines:
         print(line, file=sys.stderr, flush=True)
