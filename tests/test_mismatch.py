@@ -207,31 +207,37 @@ def test_operating_point_fails_on_a_missing_value():
         mismatch.operating_point((CASES / "mismatch_operating_missing.log").read_text(), PAIRS)
 
 
-def test_referred_offsets_carry_the_dac_and_each_tap_gain():
-    offsets = {"ref": LEVEL + 0.002, "s": 0.0, "x0": 0.010, "x1": -0.020, "x2": 0.004, "x3": 0.0}
-    trip = {"hi": 0.005, "lo": -0.003, "sx0": 0.001, "sx1": -0.002, "sx2": 0.003, "sx3": -0.004}
-    found = mismatch.referred(offsets, trip, [2.0, 1.5, 1.0, 0.5], LEVEL)
-    assert found["hi"] == pytest.approx(0.007)
-    assert found["lo"] == pytest.approx(0.001)
-    assert found["sign"] == pytest.approx([-0.002, 0.003, -0.003, 0.002])
-    assert found["fixed"] == pytest.approx([0.020, -0.030, 0.004, 0.0])
+OFFSETS = {"ref": LEVEL + 0.002, "s": 0.0, "x0": 0.010, "x1": -0.020, "x2": 0.004, "x3": 0.0}
+TRIPS = {"hi": 0.005, "lo": -0.003, "sx0": 0.001, "sx1": -0.002, "sx2": 0.003, "sx3": -0.004}
+NOMINAL_OFFSETS = {"ref": LEVEL - 0.001, "s": 0.0, "x0": 0.0005, "x1": 0.0, "x2": -0.0005, "x3": 0.0}
+NOMINAL_TRIPS = {"hi": 0.0015, "lo": 0.0025, "sx0": 0.0, "sx1": 0.0005, "sx2": 0.0, "sx3": -0.0005}
+GAINS = [2.0, 1.5, 1.0, 0.5]
+
+
+def test_referred_offsets_are_the_die_less_nominal_through_each_tap_gain():
+    found = mismatch.referred((OFFSETS, TRIPS), (NOMINAL_OFFSETS, NOMINAL_TRIPS), GAINS)
+    assert found["hi"] == pytest.approx(0.003 + 0.0035)
+    assert found["lo"] == pytest.approx(-(0.003 - 0.0055))
+    assert found["sign"] == pytest.approx([-0.002, 0.00375, -0.003, 0.00175])
+    assert found["fixed"] == pytest.approx([0.019, -0.030, 0.0045, 0.0])
     assert found["chop"] == 0
+    swapped = mismatch.referred((NOMINAL_OFFSETS, NOMINAL_TRIPS), (OFFSETS, TRIPS), GAINS)
+    assert swapped["hi"] == pytest.approx(-found["hi"])
 
 
 def test_a_referred_die_fires_where_its_comparators_trip():
     from model.link import Comparators
 
-    offsets = {"ref": LEVEL + 0.002, "s": 0.0, "x0": 0.010, "x1": -0.020, "x2": 0.004, "x3": 0.0}
-    trip = {"hi": 0.005, "lo": -0.003, "sx0": 0.001, "sx1": -0.002, "sx2": 0.003, "sx3": -0.004}
-    gains = [2.0, 1.5, 1.0, 0.5]
-    die = Comparators(**mismatch.referred(offsets, trip, gains, LEVEL))
+    zero = ({name: LEVEL if name == "ref" else 0.0 for name in OFFSETS}, {name: 0.0 for name in TRIPS})
+    die = Comparators(**mismatch.referred((OFFSETS, TRIPS), zero, GAINS))
     for tap in range(4):
         # the tap's signal at x_k just above and below the trip, less the tap's own DC offset
         for step, fires in ((1e-4, True), (-1e-4, False)):
-            part = (trip[f"sx{tap}"] + step - offsets[f"x{tap}"]) * gains[tap]
+            part = (TRIPS[f"sx{tap}"] + step - OFFSETS[f"x{tap}"]) * GAINS[tap]
             assert (part + die.fixed[tap] + die.sign[tap] >= 0) == fires
-    assert LEVEL + 0.0071 > LEVEL + die.hi > LEVEL + 0.0069
-    assert -(LEVEL + 0.002 - 0.003) == pytest.approx(-LEVEL + die.lo)
+    # hi sees s against the die's DAC level plus its trip, lo sees -s the same way
+    assert LEVEL + die.hi == pytest.approx(OFFSETS["ref"] + TRIPS["hi"])
+    assert -LEVEL + die.lo == pytest.approx(-(OFFSETS["ref"] + TRIPS["lo"]))
 
 
 def search_columns(trip_points, count=9):

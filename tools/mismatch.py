@@ -1,4 +1,5 @@
 """The lane on a mismatched die: a netlist library per seed, and the decks of the lane bench placed on it."""
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -29,7 +30,8 @@ WRAPPERS = {"clocking": ("xstrobed", "xclocking"), "deser": ("xphases", "xdeser"
 
 # The comparator lag and trip decks keep nominal devices. The die's comparator offsets reach the
 # model on their own, and a trip error measured on the die would count them a second time.
-NOMINAL_FOLDERS = frozenset({"commons", "latency", "trip"})
+# The die's offsets are taken against the same decks on nominal devices for the same reason.
+NOMINAL_FOLDERS = frozenset({"commons", "latency", "trip", "comparators_nominal"})
 
 
 class MismatchError(RuntimeError):
@@ -277,7 +279,7 @@ def on_die(deck, folder):
 
 # the die's comparators
 
-COMPARATOR_FOLDER = "die_comparators"
+COMPARATOR_FOLDERS = ("comparators_die", "comparators_nominal")
 MODULUS = ("hi", "lo")
 
 
@@ -366,52 +368,71 @@ def trips(time, columns, names, count, vdd):
     return found
 
 
-def referred(offsets, trip, gains, level):
-    """The comparators' offsets at s as the model takes them. hi fires when s > R + hi and lo when
-    s < -R + lo. A tap-sign comparator fires when its tap's part of s plus fixed plus sign is above
-    zero, so its sign is its trip at x_k with the sign turned, and fixed is the tap's DC offset,
-    both times the tap's gain to s."""
-    dac = offsets["ref"] - level
-    return {"hi": dac + trip["hi"], "lo": -(dac + trip["lo"]),
-            "sign": [-trip[f"sx{tap}"] * gains[tap] for tap in range(4)],
-            "fixed": [offsets[f"x{tap}"] * gains[tap] for tap in range(4)], "chop": 0}
+def referred(die, nominal, gains):
+    """The die's comparator offsets at s as the model takes them, each the die's figure less the
+    nominal one, whose part the model's trip errors already hold. die and nominal are (offsets,
+    trips) pairs.
+
+    hi fires when s > R + hi and lo when s < -R + lo. A tap-sign comparator fires when its tap's
+    part of s plus fixed plus sign is above zero, so sign is its trip at x_k with the sign turned
+    and fixed the tap's DC offset, both times the tap's gain to s."""
+    (offsets, trip), (nominal_offsets, nominal_trip) = die, nominal
+    moved = {name: offsets[name] - nominal_offsets[name] for name in offsets}
+    shifted = {name: trip[name] - nominal_trip[name] for name in trip}
+    return {"hi": moved["ref"] + shifted["hi"], "lo": -(moved["ref"] + shifted["lo"]),
+            "sign": [-shifted[f"sx{tap}"] * gains[tap] for tap in range(4)],
+            "fixed": [moved[f"x{tap}"] * gains[tap] for tap in range(4)], "chop": 0}
 
 
-def comparator_offsets(vdd, section, gains):
-    """The die's comparator offsets referred to s through the taps' gains, with what they were
-    found from."""
+def comparator_search(vdd, section, folder_name):
+    """Offsets at the operating point and comparator trips of the front end in one folder."""
     from benches import cmp, lane, logic
 
-    folder = ngspice.workdir(COMPARATOR_FOLDER)
+    folder = ngspice.workdir(folder_name)
     deck, pairs = operating_deck(vdd, section)
     offsets, commons = operating_point(ngspice.run(deck, folder, "operating"), pairs)
     level = cmp.modulus_level(logic.RESET_MODULUS)
     analysis, stop, count, names = search_deck(vdd, commons, level)
     lane.transient(analysis, stop, folder, "search", cmp.OFFSET_LIMITS)
-    placed = (folder / "search.sp").read_text()
+    time, columns = cmp.slicer.distinct(*ngspice.wrdata(folder / "search.txt", 1 + 3 * len(names)))
+    return offsets, trips(time, columns, names, count, vdd), (folder / "search.sp").read_text()
+
+
+def comparator_offsets(vdd, section, gains):
+    """The die's comparator offsets referred to s through the taps' gains, with what they were
+    found from; the die and the nominal devices run side by side."""
+    from benches import cmp, logic
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        die, nominal = pool.map(lambda name: comparator_search(vdd, section, name), COMPARATOR_FOLDERS)
     for name in ("cmp_mod_die_xcomparators_xhi", "cmp_mod_die_xcomparators_xlo", "cmp_sign_die_xcomparators_xsx3",
                  "cmp_iso_die_xcomparators_xiso3"):
-        if name not in placed:
+        if name not in die[2]:
             raise MismatchError(f"the offset search did not reach the die's {name}")
-    time, columns = cmp.slicer.distinct(*ngspice.wrdata(folder / "search.txt", 1 + 3 * len(names)))
-    trip = trips(time, columns, names, count, vdd)
-    return {"model": referred(offsets, trip, gains, level), "offsets": offsets, "trips": trip,
-            "gains": list(gains), "level": level}
+        if name in nominal[2]:
+            raise MismatchError(f"the nominal offset search ran on the die's {name}")
+    return {"model": referred(die[:2], nominal[:2], gains), "die": die[:2], "nominal": nominal[:2],
+            "gains": list(gains), "level": cmp.modulus_level(logic.RESET_MODULUS)}
 
 
 def report(found):
     """The die's comparator figures, on the bench's standard error."""
     model = found["model"]
-    lines = [f"die comparators: hi {1e3 * model['hi']:+.2f} mV, lo {1e3 * model['lo']:+.2f} mV at s "
-             f"(DAC {1e3 * (found['offsets']['ref'] - found['level']):+.2f} mV from R = {1e3 * found['level']:.2f} mV, "
-             f"trips {1e3 * found['trips']['hi']:+.2f} and {1e3 * found['trips']['lo']:+.2f} mV from it)",
+    (offsets, trip), (nominal_offsets, nominal_trip) = found["die"], found["nominal"]
+    lines = [f"die comparators at s: hi {1e3 * model['hi']:+.2f} mV, lo {1e3 * model['lo']:+.2f} mV "
+             f"(DAC {1e3 * (offsets['ref'] - found['level']):+.2f} mV from R = {1e3 * found['level']:.2f} mV, "
+             f"nominal {1e3 * (nominal_offsets['ref'] - found['level']):+.2f} mV; trips hi {1e3 * trip['hi']:+.2f} "
+             f"and lo {1e3 * trip['lo']:+.2f} mV, nominal {1e3 * nominal_trip['hi']:+.2f} and "
+             f"{1e3 * nominal_trip['lo']:+.2f} mV)",
              "die tap-sign offsets at s: " + ", ".join(f"{1e3 * value:+.2f}" for value in model["sign"])
-             + " mV (trips at x: " + ", ".join(f"{1e3 * found['trips'][f'sx{tap}']:+.2f}" for tap in range(4))
-             + " mV)",
+             + " mV (trips at x: " + ", ".join(f"{1e3 * trip[f'sx{tap}']:+.2f}" for tap in range(4))
+             + " mV, nominal " + ", ".join(f"{1e3 * nominal_trip[f'sx{tap}']:+.2f}" for tap in range(4)) + " mV)",
              "die tap DC offsets at s: " + ", ".join(f"{1e3 * value:+.2f}" for value in model["fixed"])
-             + " mV (at x: " + ", ".join(f"{1e3 * found['offsets'][f'x{tap}']:+.2f}" for tap in range(4)) + " mV)",
+             + " mV (at x: " + ", ".join(f"{1e3 * offsets[f'x{tap}']:+.2f}" for tap in range(4))
+             + " mV, nominal " + ", ".join(f"{1e3 * nominal_offsets[f'x{tap}']:+.2f}" for tap in range(4)) + " mV)",
              "die tap gains to s at +15: " + ", ".join(f"{gain:.3f}" for gain in found["gains"])
-             + f"; data-path offset at s with the reset taps {1e3 * found['offsets']['s']:+.2f} mV"]
+             + f"; data-path offset at s with the reset taps {1e3 * offsets['s']:+.2f} mV "
+             f"(nominal {1e3 * nominal_offsets['s']:+.2f} mV)"]
     for line in lines:
         print(line, file=sys.stderr, flush=True)
     return lines
