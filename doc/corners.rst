@@ -107,3 +107,134 @@ Not done
 --------
 
 The equaliser bench reads its trim codes by corner name, so at a crossing its boost is measured at the transistor corner's committed code and not at the crossing's own code. The crossings were not run with the adapted tap codes in the code sweep, and no crossing was run with mismatch.
+
+Lane on mismatched dies
+-----------------------
+
+``make mismatch`` runs the lane bench at tt, at the nominal wire load, on the die of mismatch seed 1 and then on that of seed 2. Each run goes through ``signoff sim`` with LANE_DIE_SEED set and writes into build/mismatch/seedN. CI does not run it. Every deck of the bench then sees the same mismatched devices: the pulses at y and s, the tap weights, the interpolator sweep, the clock load, the slicer aperture, the die's comparator offsets and the transistor lane. The logic finds its codes on the model built from those blocks, with the die's comparator offsets, and the lane carries PRBS7 at those codes.
+
+tools/mismatch.py builds the die from the cell netlist that signoff hands the bench and from the levels in build/lane. It writes die_seedN.sp into the bench's folder, with one copy of a subcircuit for every instance under rx_lane, named by its path (cmp_mod_die_xcomparators_xlo, for example). Every instance of a cell therefore has devices of its own, and the two modulus comparators, the four tap-sign comparators and their isolation stages, the four slicers and every delay stage all differ. Each transistor carries a threshold offset (delvtrand) drawn from a normal distribution of 20 mV sigma at one fin, scaled by 1/√nfin, as in the slicer and cmp benches. The draws come from one numpy generator seeded with the seed and are taken in netlist order from rx_lane down: each copy's lines in order, with an instance's whole subtree drawn where its line stands. A die holds 1975 transistors. A transistor with a multiplier or with an offset of its own stops the build, because one draw could not stand for it.
+
+With LANE_DIE_SEED set, every ngspice run of the bench includes the die and puts each top-level instance of a lane cell on the copy it stands for. An instance takes the die instance of the same name and cell, except for these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck instance
+     - Die instance
+   * - xslicer0 to xslicer3 of the front-end decks
+     - xdeser.xsde, xsdo, xsee and xseo
+   * - xslicer of the slicer aperture deck
+     - xdeser.xsde
+   * - xcomb of the combiner decks
+     - xcombiner
+   * - xclocking of cell clocking, xdeser of cell deser
+     - xclocking and xdeser, inside a copy of the wrapper
+   * - xlane
+     - the whole die
+
+An instance of a lane cell that stands for no single die instance stops the run. The decks of the comparator lag and trip search (folders commons, latency and trip) keep nominal devices, because the die's comparator offsets reach the model on their own and a trip error measured on the die would count them a second time.
+
+Comparator offsets of a die
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the blocks, the bench runs two decks on the die and the same two on nominal devices, side by side, and the model takes the die's figures less the nominal ones, whose part the model's trip errors already hold. The operating point of the front end at the reset codes gives the DC offsets of x0 to x3 and s, and the modulus DAC's level at the reset code 14 (R = 135.48 mV). The cmp bench's offset search, nine strobes with an integrator for each comparator, then finds the trip of each modulus comparator against ideal references at R, and that of each tap-sign comparator behind its own isolation stage, driven at its tap's common mode through 600 Ω. The search resolves 0.5 mV, and on nominal devices it finds every trip at −0.25 mV.
+
+The offsets are referred to s as the model takes them. A tap's gain is the median over 150 MHz to 1 GHz of the magnitude of s over that of x_k with the tap alone at +15, as the pulse measurement finds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - The comparator fires when
+     - Formed from
+   * - hi
+     - s > R + hi
+     - the shift of the DAC's level plus the shift of the hi comparator's trip
+   * - lo
+     - s < −R + lo
+     - minus the same sum for the lo comparator
+   * - sign k
+     - the tap's part of s plus fixed k plus sign k is at least zero
+     - minus the shift of the tap-sign comparator's trip at x_k, times the tap's gain
+   * - fixed k
+     - as for sign k
+     - the shift of x_k's DC offset, times the tap's gain
+   * - chop
+     -
+     - 0
+
+Note that the transistor lane at this commit has no chop switch ahead of its tap-sign comparators, so the model's adaptation undoes a chop that the transistors do not have yet. The lane deck holds the found codes fixed, so its transient is not affected.
+
+Results on seeds 1 and 2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` was run on 2026-12-22 on commit a2cdcfd, on the schematics with estimated wire loads. The lane figures come from the transistor lane, the lock time and the model's eye from the model of the die. Seed 2 met every row of the lane bench. Seed 1 missed comparator_check by one sample, and the make target therefore ended with an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Seed 1
+     - Seed 2
+   * - hi and lo at s (mV)
+     - +5.42, +11.08
+     - +2.75, −2.75
+   * - DAC level less R (mV, nominal +1.09)
+     - +0.51
+     - +9.35
+   * - tap-sign trips at x0 to x3 (mV, nominal −0.25)
+     - −0.75, −1.25, +2.75, −9.75
+     - −11.75, −19.75, −7.25, −7.75
+   * - sign at s (mV)
+     - +4.17, +8.56, −25.59, +80.84
+     - +105.78, +180.91, +64.52, +69.94
+   * - DC offsets of x0 to x3 (mV)
+     - −3.25, −0.45, −0.40, +4.79
+     - −6.52, +0.17, +0.24, −1.11
+   * - fixed at s (mV)
+     - −27.10, −3.84, −3.42, +40.74
+     - −59.97, +1.56, +2.26, −10.37
+   * - taps' gains to s
+     - 8.342, 8.557, 8.529, 8.510
+     - 9.198, 9.278, 9.218, 9.325
+   * - data-path offset at s, reset taps (mV)
+     - −2.41
+     - −5.52
+   * - tap codes found by the logic
+     - 8, −4, 4, −3
+     - 8, −3, 3, −2
+   * - data and edge interpolator codes
+     - 8, 24
+     - 8, 24
+   * - lock time on the model at 0 ppm (µs)
+     - 6.19
+     - 6.19
+   * - bits checked, errors
+     - 256, 0
+     - 256, 0
+   * - eye at y, height (mV) and width (UI)
+     - 113.75, 0.7981
+     - 120.32, 0.8501
+   * - model's eye at y, height (mV) and width (UI)
+     - 105.09, 0.8017
+     - 120.45, 0.8546
+   * - edge vote balance (%)
+     - 0.00
+     - +6.25
+   * - edge phase, lane less model (ps)
+     - +0.59
+     - −0.56
+   * - comparator samples, near threshold, wrong
+     - 24, 46, 1
+     - 24, 57, 0
+   * - energy (pJ/bit)
+     - 0.9296
+     - 0.9432
+
+The lock time runs from reset release with the bias, offset loops and trims already settled. On seed 1 the high modulus comparator fired with s 21.6 mV below R at its reading instant, where s fell about 5 mV/ps (Design failures, Adaptation comparators). Two earlier runs of seed 1 on the same die missed other rows. With the die's offsets not yet in the model the logic chose data code 7, and the edge votes read +37.5%. With the die's offsets in the model but the nominal figures not yet taken off, the logic chose taps 8, −3, 4, −3, and the lane's transient found no operating point (Design failures, Lane).
+
+Not run
+~~~~~~~
+
+Only tt and two seeds were run. The model's data-path offset at s stays at its 15 mV budget and is not the die's own. The comparator lag and trip decks keep nominal devices, as described above. The tap-sign comparators have no chop switch on the transistors yet.

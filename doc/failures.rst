@@ -267,6 +267,12 @@ Edge votes a staircase in phase at a fixed code
 
    The crossings of s were compared offline from the runs' own waveforms with the bench's function, which was added after those runs. Read at its own edge decisions moved by the model's phase step to each neighbouring code, the lane's s gives +54.7% at code 7 and −12.5% at code 8 at tt, and +37.5% at code 49 and −29.7% at code 50 at ff, so no code meets the row at tt or ff. At ss it gives +32.8% at code 59 and +4.7% at code 60, so there the model's timing put the choice one code early. The model decides 1.9 to 2.6 ps earlier than the lane after the clock crossing, which is about the 2.5 ps that the aperture run leaves out by timing its 5 ps input step from the step's start and not from its zero crossing, and its s crosses 0.8 ps (tt and ff) and 3.1 ps (ss) earlier than the lane's. At ff the lane's eck also crosses 1.2 ps ahead of the model's phase table, which elsewhere holds within 0.3 ps. Of the 3.1 ps at ss, 2.1 ps remain when the deck of the pulse runs, with its slicers on static clocks, carries the lane's bits at the lane's codes (one transient run outside the benches), so they lie in the model's single-tap pulses and their sum (case C4 of the design review), and about 1 ps comes from the lane around the front end. These errors partly cancel. The row stays open: the code grid puts it out of reach at tt and ff, and at ss a choice that follows the lane needs the model's pulses and aperture to agree with the transistors within about 0.5 ps.
 
+Edge votes on the die of seed 1 before its comparator offsets reached the model
+   In the first ``make mismatch`` run of seed 1 at tt (schematic, 2026-12-22), with the die's comparator offsets not yet in the model, the logic chose data code 7 on the die's model and the lane read +37.5% of edge vote balance against the row's 10%. The lane's own s gave −4.7% at code 8, so this is the staircase of Edge votes a staircase in phase at a fixed code. With the die's offsets in the model the mean applied code was 8.08, the deck took code 8 and the lane read 0.00%.
+
+No operating point on the die of seed 1
+   In the second ``make mismatch`` run of seed 1 at tt (schematic, 2026-12-22), the die's comparator offsets reached the model without the nominal decks' figures taken off, and the logic chose taps 8, −3, 4, −3 with data code 8. The lane transient found no operating point at 4, 3 or 2 ps: dynamic and true gmin stepping and source stepping failed, and then the transient's own operating point lost its step, with every node of the lane diverging. The same deck with nominal devices found its operating point by dynamic gmin stepping (a 5 ps transient run outside the benches). With the nominal figures taken off, the logic chose taps 8, −4, 4, −3 at the same data code and the die's lane ran. Not mended: whether the lane deck finds its operating point depends on the die and the codes, so a die whose codes land where it does not is left without lane figures.
+
 Adaptation comparators
 ----------------------
 
@@ -304,6 +310,9 @@ Trip search that stalled at code 20
 
 Strobe late on its load at ss
    The modulus comparators' rework raised their strobed switch from 6 to 24 fins and put a copy of the data slicer on the DAC outputs on the strobe, so one 16-fin gate drove about 120 fins of gate on the strobe (the two modulus comparators 56, the slicer copy 32 and the four tap-sign comparators 32) while dck_p, from an equal gate on the same dclk_p, carries about 41. At ss the strobe's 20 to 80% rise took 11.9 ps against 6.2 ps on dck_p, and it crossed half the supply 3.23 ps after dck_p, past the 3 ps of strobe_skew (2.31 ps at tt and 2.00 ps at ff). Two gates driving the strobe in parallel, with a second idle gate on each of dclk_n, eclk_p and eclk_n so that all four clocks still see equal loads, brought the cmp bench's skew deck to 0.46 ps at tt, 1.61 ps at ss and 0.33 ps at ff, with no comparator sample wrong and dck_p 0.5 ps later at ss (schematic, 2026-12-21). In the next whole run the lane bench's clock-load deck then found no operating point at ff (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the output stage of the eck_p gate), and neither KLU nor initial conditions on the strobe and the idle outputs helped, so the second gates were taken out again and strobe_skew stands on the pending list. Two other mends were run at ss and dropped: a 12-fin switch in cmp_mod gave 2.51 ps but changes the comparator, whose offsets and trip points were not rerun, and 32-fin output stages in every ckgate gave 2.10 ps with every slicer clock 1.9 ps later.
+
+High modulus comparator early on the die of seed 1
+   In ``make mismatch`` at tt (schematic, 2026-12-22) the lane on the die of seed 1 found one of 24 comparator samples wrong. The high modulus comparator fired with s at 113.9 mV at its reading instant (the strobe plus the slicer's 7.5 ps aperture), 21.6 mV below R = 135.5 mV, while s fell about 5 mV/ps and read 135.1 mV 4 ps earlier. The comparator therefore decided on s about 4 ps before the data slicer's instant, as the low one did at ff in the whole runs (Modulus comparator early at ff). The die's own hi offset of +5.42 mV would make it fire later, not earlier. Not mended, with comparator_check and strobe_skew on the pending list.
 
 Model and power-up
 ------------------
