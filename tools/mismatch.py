@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from benches import ngspice  # noqa: E402
 from benches.slicer import SIGMA_ONE_FIN  # noqa: E402
 
-SEEDS = (1, 2)
 SEED_VARIABLE = "LANE_DIE_SEED"
 TOP = "rx_lane"
 LEVELS = ("rx_lane", "clocking", "combiner", "comparators", "delay_line", "deser")
