@@ -484,9 +484,12 @@ def adapting(high=512, low=512, codes=None, transitions=16, votes=0, mismatches=
 
 @pytest.mark.parametrize("settings, locks", [
     ({}, True),
-    ({"high": 205, "low": 819}, True), ({"high": 819, "low": 205}, True),
-    ({"high": 204, "low": 512}, False), ({"high": 512, "low": 204}, False),
-    ({"high": 820, "low": 512}, False), ({"high": 512, "low": 820}, False),
+    ({"high": 8, "low": 197}, True), ({"high": 197, "low": 8}, True),
+    ({"high": 7, "low": 198}, False), ({"high": 198, "low": 7}, False),
+    ({"high": 1835, "low": 8}, True), ({"high": 8, "low": 1835}, True),
+    ({"high": 1836, "low": 8}, False), ({"high": 8, "low": 1836}, False),
+    # a data-path offset splits the hits unevenly, which must still lock
+    ({"high": 980, "low": 20}, True), ({"high": 20, "low": 980}, True),
     # one comparator on half the samples and the other on none, as a tap-sign offset leaves it
     ({"high": 1024, "low": 0}, False), ({"high": 0, "low": 1024}, False),
     ({"codes": lambda index: (12, -6, 3 + index % 2, 0)}, True),
@@ -495,8 +498,9 @@ def adapting(high=512, low=512, codes=None, transitions=16, votes=0, mismatches=
     ({"codes": lambda index: (15, 0, 0, 0)}, False),
     ({"transitions": 1}, True),
     ({"votes": 8}, False),
-    ({"mismatches": 64}, True), ({"mismatches": 65}, False),
-    ({"signs": 0x0E}, True), ({"signs": 0x0E, "mismatches": 65}, False),
+    # tap 0's sign against the decision, as a tap-sign offset leaves it, holds nothing up
+    ({"mismatches": 65}, True), ({"mismatches": 1024}, True),
+    ({"signs": 0x0E}, True), ({"signs": 0x0E, "mismatches": 1024}, True),
 ])
 def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
     """A window whose rules hold leads to the inner-eye check, state 5."""
@@ -507,10 +511,10 @@ def test_lane_lock_rules_over_2048_samples(tmp_path, settings, locks):
                                                                                    else [2, 0, 0, 0])
 
 
-@pytest.mark.parametrize("settings", [{"high": 205, "low": 819}, {"high": 512, "low": 820}])
+@pytest.mark.parametrize("settings", [{"high": 980, "low": 20}, {"high": 512, "low": 7}])
 def test_lane_locks_at_once_with_the_check_off(tmp_path, settings):
     table = run_seq(tmp_path, adapting(**settings), eye_check=0)
-    locks = settings["low"] <= 819
+    locks = settings["low"] >= 8
     assert (table[1280]["state"], table[1280]["locked"], table[1280]["halve"]) == ((3, 1, 0) if locks else (2, 0, 0))
 
 
@@ -747,14 +751,15 @@ def test_lane_locks_on_prbs31_with_a_clean_count(tmp_path, ppm, start):
     taps = [from_sign_magnitude(int(result[f"tap{k}"], 16)) for k in range(4)]
     assert abs(taps[0] - 12) <= 1 and abs(taps[1] + 6) <= 1 and abs(taps[2] - 3) <= 1
     # the check holds the modulus lines at half the reset code of 14 and the taps still
-    assert result["check_words"] == "520" and result["check_moves"] == "0"
+    assert result["check_words"] == "520" and result["check_moves"] == "0" and result["check_inside"] == "0"
     assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
 
 
 def test_lane_with_a_closed_inner_eye_fails_with_frozen_taps(tmp_path):
-    """Line noise of 0.4 leaves about a sixth of the samples below half the level."""
+    """Noise of 0.4 on y puts well over 64 of the 1024 samples below half the level."""
     result = run_loop(tmp_path, words=9000, noise=0.4)
     assert (result["locked"], result["failed"], result["cause"], result["lock_word"]) == ("0", "1", "5", "-1")
+    assert int(result["check_inside"]) > 100
     assert result["check_words"] == "520" and result["check_moves"] == "0" and result["failed_moves"] == "0"
     assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
 
