@@ -276,3 +276,31 @@ def test_trips_fail_on_swapped_outputs_or_a_missing_column():
         mismatch.trips(time, swapped, ["hi"], 9, 0.7)
     with pytest.raises(mismatch.MismatchError, match="columns"):
         mismatch.trips(time, columns[:, :3], ["hi"], 9, 0.7)
+
+
+DIE_DECK = " ".join(["cmp_mod_die_xcomparators_xhi", "cmp_mod_die_xcomparators_xlo", "cmp_sign_die_xcomparators_xsx3",
+                     "cmp_iso_die_xcomparators_xiso3"])
+
+
+def fake_searches(monkeypatch, die, nominal):
+    found = {"comparators_die": (*die, DIE_DECK), "comparators_nominal": (*nominal, "nominal deck")}
+    monkeypatch.setattr(mismatch, "comparator_search", lambda vdd, section, name: found[name])
+
+
+def test_comparator_offsets_take_the_nominal_decks_off(monkeypatch):
+    fake_searches(monkeypatch, (OFFSETS, TRIPS), (NOMINAL_OFFSETS, NOMINAL_TRIPS))
+    found = mismatch.comparator_offsets(0.7, {}, GAINS)
+    assert found["model"]["hi"] == pytest.approx(0.0065)
+    assert found["die"] == (OFFSETS, TRIPS) and found["nominal"] == (NOMINAL_OFFSETS, NOMINAL_TRIPS)
+
+
+def test_comparator_offsets_fail_when_the_die_is_nominal(monkeypatch):
+    fake_searches(monkeypatch, (NOMINAL_OFFSETS, NOMINAL_TRIPS), (NOMINAL_OFFSETS, NOMINAL_TRIPS))
+    with pytest.raises(mismatch.MismatchError, match="not applied"):
+        mismatch.comparator_offsets(0.7, {}, GAINS)
+
+
+def test_comparator_offsets_fail_when_a_search_missed_the_die(monkeypatch):
+    monkeypatch.setattr(mismatch, "comparator_search", lambda vdd, section, name: (OFFSETS, TRIPS, "plain deck"))
+    with pytest.raises(mismatch.MismatchError, match="did not reach"):
+        mismatch.comparator_offsets(0.7, {}, GAINS)

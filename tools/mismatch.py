@@ -410,6 +410,8 @@ def comparator_offsets(vdd, section, gains):
             raise MismatchError(f"the offset search did not reach the die's {name}")
         if name in nominal[2]:
             raise MismatchError(f"the nominal offset search ran on the die's {name}")
+    if die[:2] == nominal[:2]:
+        raise MismatchError("the die's offsets and trips are exactly the nominal ones, so its mismatch was not applied")
     return {"model": referred(die[:2], nominal[:2], gains), "die": die[:2], "nominal": nominal[:2],
             "gains": list(gains), "level": cmp.modulus_level(logic.RESET_MODULUS)}
 
