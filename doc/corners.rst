@@ -111,7 +111,7 @@ The equaliser bench reads its trim codes by corner name, so at a crossing its bo
 Lane on mismatched dies
 -----------------------
 
-``make mismatch`` runs the lane bench at tt, at the nominal wire load, on the die of mismatch seed 1 and then on that of seed 2. Each run goes through ``signoff sim`` with LANE_DIE_SEED set and writes into build/mismatch/seedN. CI does not run it. Every deck of the bench then sees the same mismatched devices: the pulses at y and s, the tap weights, the interpolator sweep, the clock load, the slicer aperture, the die's comparator offsets and the transistor lane. The logic finds its codes on the model built from those blocks, with the die's comparator offsets, and the lane carries PRBS7 at those codes.
+``make mismatch`` runs the lane bench at tt, at the nominal wire load, on the die of mismatch seed 1 and then on that of seed 2. Each run goes through ``signoff sim`` with LANE_DIE_SEED set and writes into build/mismatch/seedN. CI does not run it. Like the other targets it runs in the project's virtual environment, where the logic finds cocotb. Every deck of the bench then sees the same mismatched devices: the pulses at y and s, the tap weights, the interpolator sweep, the clock load, the slicer aperture, the die's comparator offsets and the transistor lane. The logic finds its codes on the model built from those blocks, with the die's comparator offsets, and the lane carries PRBS7 at those codes.
 
 tools/mismatch.py builds the die from the cell netlist that signoff hands the bench and from the levels in build/lane. It writes die_seedN.sp into the bench's folder, with one copy of a subcircuit for every instance under rx_lane, named by its path (cmp_mod_die_xcomparators_xlo, for example). Every instance of a cell therefore has devices of its own, and the two modulus comparators, the four tap-sign comparators and their isolation stages, the four slicers and every delay stage all differ. Each transistor carries a threshold offset (delvtrand) drawn from a normal distribution of 20 mV sigma at one fin, scaled by 1/√nfin, as in the slicer and cmp benches. The draws come from one numpy generator seeded with the seed and are taken in netlist order from rx_lane down: each copy's lines in order, with an instance's whole subtree drawn where its line stands. A die holds 1975 transistors. A transistor with a multiplier or with an offset of its own stops the build, because one draw could not stand for it.
 
@@ -164,7 +164,7 @@ The offsets are referred to s as the model takes them. A tap's gain is the media
      -
      - 0
 
-Note that the transistor lane at this commit has no chop switch ahead of its tap-sign comparators, so the model's adaptation undoes a chop that the transistors do not have yet. The lane deck holds the found codes fixed, so its transient is not affected.
+Note that the transistor lane at this commit has no chop switch ahead of its tap-sign comparators, so on the model the die's tap-sign offsets are chopped during adaptation as the transistors do not chop them yet. The lane deck holds the found codes fixed, so its transient is not affected.
 
 Results on seeds 1 and 2
 ~~~~~~~~~~~~~~~~~~~~~~~~
