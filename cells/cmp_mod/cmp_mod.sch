@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {one 128-fin switch under all four devices, so the input stage's current is set by the source resistors and not by the switch} -200 330 0 0 0.2 0.2 {}
-T {96 lvt fins a device, about 2 mV of threshold sigma each. lvt gives the pair more gain per current than slvt, so the latch's offset counts for less at the input, while the lower device still conducts at code 20. rvt devices with 167 ohm put the trip point at code 20 12 mV above R at tt} -200 210 0 0 0.2 0.2 {}
+T {64 lvt fins a device, 2.5 mV of threshold sigma each. lvt gives the pair more gain per current than slvt, so the latch's offset counts for less at the input, while the lower device still conducts at code 20. 96 fins kicked the DAC level down by 40 mV while the other comparator decided, and two samples of the skew deck at tt came out wrong} -200 210 0 0 0.2 0.2 {}
 T {reference pair crossed onto the opposite drains, so the decision is the sign of (inp - inn) - (refp - refn)} 240 210 0 0 0.2 0.2 {}
 T {matches Ninp and Ninn} 240 230 0 0 0.2 0.2 {}
 T {64-fin slvt cross pair, about 2.5 mV of threshold sigma a device, which reaches the input at about 1.5 times. slvt is used because lvt and rvt pairs of this size counted for more} -200 90 0 0 0.2 0.2 {}
@@ -13,7 +13,7 @@ T {16-fin loads, which with the cross pair decide 1 mV in about 61 ps after the 
 T {6-fin resets, because with 2 or 4 fins setb and rstb did not recover in the 190 ps between the offset deck's strobes at ss and the comparator repeated its last decision within 1 mV} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
 T {1-fin keepers hold the decision for the 16 UI between strobes} 960 330 0 0 0.2 0.2 {}
-T {250 ohm under each device instead of a shared tail, so both pairs keep their gain out to R at code 20 and a common-mode kick on s moves both of its devices alike. Less resistance raised the kick from the higher device over that of the lower one, which moves s and the DAC level apart, and more raised the latch's share of the offset} 0 380 0 0 0.2 0.2 {}
+T {375 ohm under each device instead of a shared tail, so both pairs keep their gain out to R at code 20 and a common-mode kick on s moves both of its devices alike. Less resistance raised the kick from the higher device over that of the lower one, which moves s and the DAC level apart, and more raised the latch's share of the offset} 0 380 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=refp}
@@ -23,12 +23,12 @@ C {opin.sym} -400 0 0 0 {name=p4 lab=outp}
 C {opin.sym} -400 40 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 80 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p7 lab=vss}
-C {nfet.sym} 280 160 0 0 {name=Nrefp model=nmos_lvt nfin=96}
+C {nfet.sym} 280 160 0 0 {name=Nrefp model=nmos_lvt nfin=64}
 C {lab_pin.sym} 300 130 0 1 {name=l113 lab=dn}
 C {lab_pin.sym} 260 160 0 0 {name=l114 lab=refp}
 C {lab_pin.sym} 300 190 0 1 {name=l115 lab=sr1}
 C {lab_pin.sym} 300 160 0 1 {name=l116 lab=vss}
-C {nfet.sym} 480 160 0 0 {name=Nrefn model=nmos_lvt nfin=96}
+C {nfet.sym} 480 160 0 0 {name=Nrefn model=nmos_lvt nfin=64}
 C {lab_pin.sym} 500 130 0 1 {name=l117 lab=dp}
 C {lab_pin.sym} 460 160 0 0 {name=l118 lab=refn}
 C {lab_pin.sym} 500 190 0 1 {name=l119 lab=sr2}
@@ -38,12 +38,12 @@ C {lab_pin.sym} -140 250 0 1 {name=l1 lab=ts}
 C {lab_pin.sym} -180 280 0 0 {name=l2 lab=clkd}
 C {lab_pin.sym} -140 310 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -140 280 0 1 {name=l4 lab=vss}
-C {nfet.sym} -160 160 0 0 {name=Ninp model=nmos_lvt nfin=96}
+C {nfet.sym} -160 160 0 0 {name=Ninp model=nmos_lvt nfin=64}
 C {lab_pin.sym} -140 130 0 1 {name=l9 lab=dp}
 C {lab_pin.sym} -180 160 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} -140 190 0 1 {name=l11 lab=ss1}
 C {lab_pin.sym} -140 160 0 1 {name=l12 lab=vss}
-C {nfet.sym} 40 160 0 0 {name=Ninn model=nmos_lvt nfin=96}
+C {nfet.sym} 40 160 0 0 {name=Ninn model=nmos_lvt nfin=64}
 C {lab_pin.sym} 60 130 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} 20 160 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 60 190 0 1 {name=l15 lab=ss2}
@@ -148,16 +148,16 @@ C {lab_pin.sym} 1180 250 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 1140 280 0 0 {name=l110 lab=outp}
 C {lab_pin.sym} 1180 310 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1180 280 0 1 {name=l112 lab=vss}
-C {res.sym} 40 440 0 0 {name=Rsp m=1 value="\{250*rfac\}"}
+C {res.sym} 40 440 0 0 {name=Rsp m=1 value="\{375*rfac\}"}
 C {lab_pin.sym} 40 410 0 0 {name=l121 lab=ss1}
 C {lab_pin.sym} 40 470 0 0 {name=l122 lab=ts}
-C {res.sym} 160 440 0 0 {name=Rsn m=1 value="\{250*rfac\}"}
+C {res.sym} 160 440 0 0 {name=Rsn m=1 value="\{375*rfac\}"}
 C {lab_pin.sym} 160 410 0 0 {name=l123 lab=ss2}
 C {lab_pin.sym} 160 470 0 0 {name=l124 lab=ts}
-C {res.sym} 280 440 0 0 {name=Rrp m=1 value="\{250*rfac\}"}
+C {res.sym} 280 440 0 0 {name=Rrp m=1 value="\{375*rfac\}"}
 C {lab_pin.sym} 280 410 0 0 {name=l125 lab=sr1}
 C {lab_pin.sym} 280 470 0 0 {name=l126 lab=ts}
-C {res.sym} 400 440 0 0 {name=Rrn m=1 value="\{250*rfac\}"}
+C {res.sym} 400 440 0 0 {name=Rrn m=1 value="\{375*rfac\}"}
 C {lab_pin.sym} 400 410 0 0 {name=l127 lab=sr2}
 C {lab_pin.sym} 400 470 0 0 {name=l128 lab=ts}
 T {local strobe buffer. The strobe net sees 10 fins of gate a comparator in place of 28, and the switch and resets get a sharp edge} -820 -200 0 0 0.2 0.2 {}
@@ -181,3 +181,7 @@ C {lab_pin.sym} -630 -10 0 1 {name=l141 lab=clkd}
 C {lab_pin.sym} -670 20 0 0 {name=l142 lab=clkb}
 C {lab_pin.sym} -630 50 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} -630 20 0 1 {name=l144 lab=vss}
+T {1 Mohm keeps ts from floating while the switch is off, because without it the skew deck found no operating point. It draws about 0.3 uA} -200 520 0 0 0.2 0.2 {}
+C {res.sym} 520 440 0 0 {name=Rbleed m=1 value=1meg}
+C {lab_pin.sym} 520 410 0 0 {name=l145 lab=ts}
+C {lab_pin.sym} 520 470 0 0 {name=l146 lab=vss}
