@@ -544,16 +544,17 @@ def trip_deck(vdd, levels, commons, drive):
 
     s comes from the gain stage, whose inputs sit at the combiner's output common mode, so its
     common mode and impedance are the lane's, and a data slicer on the same strobe loads and
-    kicks it. Each code's DAC carries a hi and a lo comparator and the slicer copy, as in the
-    lane. A tap reaches its isolation stage through the delay section's 600 ohm a side at the
-    lane's common mode."""
+    kicks it. Each modulus comparator has a DAC of its own with the slicer copy, and its s and
+    DAC also carry the other modulus comparator, as s and the DAC do in the lane. A tap reaches
+    its isolation stage through the delay section's 600 ohm a side at the lane's common mode."""
     lines = ["comparator trip points", ngspice.header().strip(), ngspice.cells().strip(), "vdd vdd 0 {vdd}",
              "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias",
              f"vclk clks 0 {strobe_train(2, period=TRIP_PERIOD, start=TRIP_START)}"]
     vectors = []
-    dacs = sorted({(code, history) for kind, code, history in levels if kind != "sign"})
-    for code, history in dacs:
-        tag = f"{code}{history[0]}"
+    for instance in levels:
+        if instance[0] == "sign":
+            continue
+        code, tag = instance[1], trip_name(instance)
         lines += [f"vmod{bit}_{tag} mod{bit}_{tag} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit in range(MODULUS_BITS)]
         lines.append(f"xdac_{tag} " + " ".join(f"mod{bit}_{tag}" for bit in range(MODULUS_BITS))
                      + f" refp_{tag} refn_{tag} vbn vdd 0 mod_dac")
@@ -575,16 +576,18 @@ def trip_deck(vdd, levels, commons, drive):
             nets = ("xp", "xn", "ip", "in", "clk", "outp", "outn")
             vectors += [f"v(xp_{node})-v(xn_{node})"]
         else:
-            tag = f"{index}{history[0]}"
             sign = 1 if kind == "hi" else -1
             text = step_source("p", "n", commons["y"], points, sign * drive[instance])
-            inputs = f"sp_{node} sn_{node}" if kind == "hi" else f"sn_{node} sp_{node}"
+            inputs, partner = f"sp_{node} sn_{node}", f"sn_{node} sp_{node}"
+            if kind == "lo":
+                inputs, partner = partner, inputs
             lines += [f"vyp_{node} yp_{node} 0 pwl({text['p']})", f"vyn_{node} yn_{node} 0 pwl({text['n']})",
                       f"xgain_{node} yp_{node} yn_{node} sp_{node} sn_{node} vbn vdd 0 gain",
                       f"rslice_{node} clks slice_{node} {CLOCK_OHMS}",
                       f"xslice_{node} sp_{node} sn_{node} slice_{node} so_{node} sob_{node} vdd 0 slicer",
-                      f"x_{node} {inputs} refp_{tag} refn_{tag} clk_{node} outp_{node} outn_{node} vdd 0 cmp_mod"]
-            nets = ("yp", "yn", "sp", "sn", "slice", "so", "sob", "clk", "outp", "outn")
+                      f"x_{node} {inputs} refp_{node} refn_{node} clk_{node} outp_{node} outn_{node} vdd 0 cmp_mod",
+                      f"xpartner_{node} {partner} refp_{node} refn_{node} clk_{node} pp_{node} pn_{node} vdd 0 cmp_mod"]
+            nets = ("yp", "yn", "sp", "sn", "slice", "so", "sob", "clk", "outp", "outn", "pp", "pn")
             vectors += [f"v(sp_{node})-v(sn_{node})"]
         lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}" for net in nets]
         vectors += [f"v(outp_{node})", f"v(outn_{node})"]

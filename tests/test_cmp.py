@@ -139,11 +139,14 @@ def test_trip_deck_gives_every_comparator_its_preset_and_test_level(tmp_path, si
     analysis, vectors = cmp.trip_deck(0.7, levels, commons, drive)
     text = analysis("tran 0.5p 1n\n")
     assert len(vectors) == 3 * len(instances)
-    assert len(re.findall(r"(?m)^xdac_\w+ ", text)) == 2 * len(cmp.TRIP_CODES)
-    assert re.search(r"(?m)^xkick_14h refp_14h refn_14h kick_14h ", text)
-    # hi sees s and lo sees -s against the same DAC
-    assert re.search(r"(?m)^x_hi14l sp_hi14l sn_hi14l refp_14l refn_14l ", text)
-    assert re.search(r"(?m)^x_lo14l sn_lo14l sp_lo14l refp_14l refn_14l ", text)
+    assert len(re.findall(r"(?m)^xdac_\w+ ", text)) == 2 * 2 * len(cmp.TRIP_CODES)
+    assert re.search(r"(?m)^xkick_hi14h refp_hi14h refn_hi14h kick_hi14h ", text)
+    # hi sees s and lo sees -s, each on a DAC of its own that also carries the other kind on the same s
+    assert re.search(r"(?m)^x_hi14l sp_hi14l sn_hi14l refp_hi14l refn_hi14l clk_hi14l ", text)
+    assert re.search(r"(?m)^xpartner_hi14l sn_hi14l sp_hi14l refp_hi14l refn_hi14l clk_hi14l ", text)
+    assert re.search(r"(?m)^x_lo14l sn_lo14l sp_lo14l refp_lo14l refn_lo14l clk_lo14l ", text)
+    assert re.search(r"(?m)^xpartner_lo14l sp_lo14l sn_lo14l refp_lo14l refn_lo14l clk_lo14l ", text)
+    assert len(re.findall(r"(?m)^x(?:_|partner_)\w+ .* cmp_mod$", text)) == 2 * 2 * 2 * len(cmp.TRIP_CODES)
     # tap 0 at its own common mode, 5 mV up at the preset and 10 mV at the test
     source = re.search(r"(?m)^vxp_sign0l sxp_sign0l 0 pwl\((.*)\)$", text).group(1).split()
     assert [float(value) for value in source[1::2]] == pytest.approx([0.60, 0.60, 0.605, 0.605, 0.61])
