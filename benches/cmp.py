@@ -86,13 +86,15 @@ TRIP_DRIVE = 0.4
 # the runs once its bracket is that narrow. The modulus comparators' centre lies 4 mV below their
 # DAC's level, where they tripped at tt, so most of them are bracketed by their second run. At
 # exactly zero a tap-sign path without mismatch is balanced and decides against its previous
-# decision, so its first test sits a quarter step above zero.
+# decision, so its first test sits a quarter step above zero. Twelve runs bracket a trip point up to
+# 62 mV from its centre to 1 mV; at ss a modulus comparator trips about 33 mV above its DAC's level
+# at code 20, which ten runs did not bracket.
 TRIP_FIRST_STEP = 0.002
 TRIP_LEAD = -0.004
 TRIP_SIGN_CENTRE = TRIP_FIRST_STEP / 4
 TRIP_LIMITS = (2e-12, 1e-12)
 TRIP_STEPS = 1
-TRIP_RUNS = 10
+TRIP_RUNS = 12
 
 
 class BenchError(RuntimeError):
