@@ -83,7 +83,7 @@ Ports
      - out
      - recovered 2 GHz clock
 
-The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four input devices has its own 2 kΩ source resistor into one strobed switch, so both pairs stay linear out to R at the highest codes, and a copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
+The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four 64-fin lvt input devices has its own 375 Ω source resistor into one strobed switch, so both pairs keep their gain out to R at the highest codes, and a 64-fin slvt cross pair keeps the latch's share of the offset near that of the inputs. A two-inverter buffer inside each modulus comparator drives its switch and resets, so the strobe carries 10 fins of gate for each of them. A copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,9 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - ss
      - ff
    * - cmp_mod offset, 3 sigma over 30 seeds (mV)
-     - 75.54
-     - 71.41
-     - 79.92
+     - 21.83
+     - 21.88
+     - 21.96
    * - cmp_sign offset, 3 sigma over 30 seeds (mV)
      - 27.89
      - 27.92
@@ -105,23 +105,23 @@ The interpolator code counts up in its thermometer in even quadrants and down in
      - 0.011
      - 0.050
    * - strobe against dck_p in the lane's load (ps)
-     - 2.31
-     - 3.23
-     - 2.00
+     - 1.63
+     - 2.26
+     - 1.42
    * - modulus comparator's trip point against R, worst of codes 8, 14 and 20 (mV)
-     - −4.35
-     - −12.12
-     - +8.86
+     - −4.73
+     - +16.13
+     - −13.97
    * - worst modulus level against code × 300 mV / 31 (mV)
      - +1.24
      - −21.71
      - +23.35
    * - isolation stage's latency less the tap-to-s latency (ps)
-     - −3.50
-     - +5.17
-     - −14.94
+     - −5.39
+     - +3.22
+     - −16.74
 
-The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.86 ps rising and 28.38 ps falling delays at once.
+The figures come from the cmp bench run alone at each corner (``signoff sim``) on 2026-12-22, on the schematic netlists of commit eb6dad0, except that the run at tt allowed ten trip-search runs, which it did not need. The cmp_sign, kickback and DAC rows are the same as in the whole sign-off run of commit b57e054. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.1 mV above R at ss and 13.8 mV below it at ff. The isolation stage has one pole and cannot follow the ff path's 11.55 ps rising and 30.18 ps falling delays at once.
 
 Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
 

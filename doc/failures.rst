@@ -216,6 +216,9 @@ Tap linearity without mismatch
 Lane operating point with behavioural sources
    The lane transient was moved to behavioural PWL sources, which set no breakpoints, so that the clock corners every few picoseconds stop cutting its step (at tt the lane took 31,072 Newton iterations in place of about twice that, with the same 256 bits error-free and the eye at y 0.8% lower). With the logic's codes of a later run (data code 8, taps 9, −3, 3, −2) the transient's operating point was not found: dynamic and true gmin stepping and source stepping all failed, with nan on the pads. The same deck with PWL voltage sources converged, and so did the behavioural one with each source's starting level carried by a DC voltage source in series, which is what the lane deck now uses.
 
+Trip deck with one modulus comparator on s
+   The cmp bench's trip search gave each code's DAC a hi and a lo comparator but each s only the comparator under test, so the DAC level took the kick of a second comparator that s never saw. With the 2 kohm comparator this hardly mattered, but with 64-fin inputs it put the trip points 11.6 to 22.8 mV below R at tt (trip search run outside the bench on the schematic, 2026-12-22), and with 96-fin inputs the search found no bracket at code 20. Each modulus comparator under test now has a DAC and a slicer copy of its own, and its s and DAC also carry a comparator of the other kind, as s and the DAC do in the lane. The same comparator then trips −4.73 to −0.39 mV from R at tt (cmp bench, schematic).
+
 Lane step lost at ff
    At ff the lane transient lost its step at a 4 ps limit 3.07 ns into the run, with the channel's far end at padp named, whether the transmitter was a behavioural or a plain PWL source (the plain one failed earlier, at 1.41 ns). The bench then ran again at 2 ps, which took the ff lane to about 50 CPU minutes in the sign-off run of commit b301adb. A 3 ps limit is now tried before 2 ps. At ff it ran through, with the same 256 bits error-free, 115.72 mV of eye at y against 115.77 mV at 2 ps and the same comparator samples (one run outside the benches of the sign-off run's ff deck, 1163 CPU s on a loaded machine).
 
@@ -297,13 +300,28 @@ Modulus comparator early at ff
    In the whole run of 2026-12-22 (commit b57e054, and again on 0500f81) the lane bench at ff found one of 24 comparator samples wrong: the low modulus comparator fired with s at −115.2 mV at its reading instant (the strobe plus the slicer's 4.5 ps aperture), 20.3 mV inside R = 135.5 mV and so just outside the 20 mV band that is counted apart. s rose about 5 mV/ps through the strobe and read −134 mV 4 ps earlier, so the comparator decided on s about 4 ps before the data slicer's instant. The run before the delay line's gain codes put no sample there. Not mended: the comparators' timing against the slicer is open with strobe_skew, and comparator_check stands on the pending list.
 
 Modulus comparator offsets with a resistor under each device
-   With the 2 kohm source resistors the input stage's gain falls several times, so the latch's own offset counts for more at the input: over 30 seeds at tt one seed lay past the offset ramp's 60 mV, which failed the bench. The ramp now spans 90 mV in 3 mV steps with the same 61 strobes, and on it the modulus comparator's offsets reach 75.2 mV at 3 sigma (48.7 mV before), the worst seed 67.5 mV (cmp bench at tt, 2026-12-21, read from its offset run because the bench ran past its 30 minutes). A 1 kohm resistor with the latch's pair and loads doubled gave 35 mV at 3 sigma over seeds 1 to 10 (42 mV for the 2 kohm design on the same seeds) and trip points 2.8 to 4.1 mV below R at tt, but it has not been run at ss or ff nor in the lane. It is not mended, and the margin that design review R15 asks of this spread is not rechecked.
+   With the 2 kohm source resistors the input stage's gain falls several times, so the latch's own offset counts for more at the input: over 30 seeds at tt one seed lay past the offset ramp's 60 mV, which failed the bench. The ramp now spans 90 mV in 3 mV steps with the same 61 strobes, and on it the modulus comparator's offsets reach 75.2 mV at 3 sigma (48.7 mV before), the worst seed 67.5 mV (cmp bench at tt, 2026-12-21, read from its offset run because the bench ran past its 30 minutes). A 1 kohm resistor with the latch's pair and loads doubled gave 35 mV at 3 sigma over seeds 1 to 10 (42 mV for the 2 kohm design on the same seeds) and trip points 2.8 to 4.1 mV below R at tt, but it has not been run at ss or ff nor in the lane. The comparator was then redrawn with larger devices (next entries).
+
+Modulus comparator offsets from the cross pair
+   A sensitivity run of the 2 kohm design (each device's threshold moved by 10 mV in turn, the bench's offset search at tt) put 23.0 mV of the 25.4 mV offset sigma in the 8-fin cross pair, which reached the input at 2.3 times its own threshold offset, and about 10 mV in the four 16-fin inputs. Larger inputs alone did not help: with 64-fin inputs, 500 ohm and the 24-fin switch the cross pair still gave 11.4 mV of sigma, and with the cross pair and loads doubled as well the comparator no longer decided within the strobe. The cross pair's share falls with more gain per current in the inputs (rvt or lvt in place of slvt, less source resistance) and with a larger slvt cross pair, while rvt or lvt cross pairs of the same size counted for more. A double-tail comparator (an integrating input stage and a separate latch on its own pmos tail) was also tried, and its latch's pmos pair reached the input at 4.5 times, about 100 mV at 3 sigma. These were netlist variants of the cell, run with the bench's offset search outside the bench at tt on 2026-12-22.
+
+Modulus comparator resets too weak at ss
+   With 48 to 64-fin cross pairs and 16-fin loads, 2-fin resets left setb or rstb up to 52 mV low at the next strobe at ss in the 190 ps between the offset deck's strobes, and the comparator repeated its previous decision for inputs up to 20 mV past its threshold. With 4-fin resets it still repeated its decision at 1 mV. The resets have 6 fins (netlist variants at ss, 2026-12-22).
+
+Modulus comparator with rvt inputs
+   96-fin rvt inputs on 167 ohm with a 48-fin cross pair gave 17.6, 18.7 and 17.8 mV at 3 sigma at tt, ss and ff (offset search over seeds 1 to 30 outside the bench), but the cmp bench at tt (2026-12-22, schematic) found no 1 mV bracket at code 20 after 10 runs, the trip point lying near 152 mV against R = 193.5 mV. Most of that was the trip deck (Benches, Trip deck with one modulus comparator on s). In a deck with both comparators on s, the trip point still lay 12.4 mV above R at code 20, because the lower rvt device nearly turns off at R/2 below the common mode and the DAC's common mode sits 11 mV above that of s. lvt inputs with 250 ohm gave −4.7 to +5.1 mV in the same deck.
+
+Modulus comparators kicking the DAC level
+   With 96-fin lvt inputs on 250 ohm (18.8, 18.9 and 18.7 mV at 3 sigma at tt, ss and ff, seeds 1 to 30 outside the bench) the cmp bench's skew deck, run on its own at tt on the schematic's netlist with the resistor named at the end of this entry, found two of its four samples wrong (2026-12-22): the hi comparator fired with s at +102 mV and the lo comparator with s at −102 mV, 34 mV inside R. The DAC level fell from 136.7 to about 97 mV within 20 ps of the strobe while s moved by less than 10 mV. The likely cause is that both comparators carry the reference pair the same way round, so when both decide low their falling dn nodes pull refp down together, while on s, where they are wired in opposite senses, their kicks cancel. Dummy devices of 48 and 96 fins from each gate to the opposite drain did not help (two samples wrong in both). The inputs are 64 lvt fins on 375 ohm, which gave no wrong sample, and 21.1 mV at 3 sigma at tt and 21.2 mV at ss outside the bench. In the cmp bench at tt the same deck first found no operating point with this comparator, because ts floats while the switch is off, and 1 Mohm from ts to ground mended it.
+
+Modulus comparator trip point far from its DAC's level at ss
+   With the 64-fin lvt inputs on 375 ohm the cmp bench at ss (2026-12-22, schematic) stopped because its trip search found no 1 mV bracket at code 20 in ten runs: the comparators decided low at 207.98 mV and high at 210.12 mV, against R = 193.5 mV and a DAC level about 176 mV at ss. At ss s sits at 483.7 mV and the DAC's outputs at 524.4 mV, and these inputs follow a common-mode difference more than the 2 kohm design did (a reference 41 mV above s moved the trip point at code 20 by +24.8 mV, against +13.3 mV for the 2 kohm design, in an ideal-source deck outside the bench). The search now runs up to twelve times, which brackets a trip point up to 62 mV from its centre. The common-mode difference itself is not mended.
 
 Trip search that stalled at code 20
    The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
 
 Strobe late on its load at ss
-   The modulus comparators' rework raised their strobed switch from 6 to 24 fins and put a copy of the data slicer on the DAC outputs on the strobe, so one 16-fin gate drove about 120 fins of gate on the strobe (the two modulus comparators 56, the slicer copy 32 and the four tap-sign comparators 32) while dck_p, from an equal gate on the same dclk_p, carries about 41. At ss the strobe's 20 to 80% rise took 11.9 ps against 6.2 ps on dck_p, and it crossed half the supply 3.23 ps after dck_p, past the 3 ps of strobe_skew (2.31 ps at tt and 2.00 ps at ff). Two gates driving the strobe in parallel, with a second idle gate on each of dclk_n, eclk_p and eclk_n so that all four clocks still see equal loads, brought the cmp bench's skew deck to 0.46 ps at tt, 1.61 ps at ss and 0.33 ps at ff, with no comparator sample wrong and dck_p 0.5 ps later at ss (schematic, 2026-12-21). In the next whole run the lane bench's clock-load deck then found no operating point at ff (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the output stage of the eck_p gate), and neither KLU nor initial conditions on the strobe and the idle outputs helped, so the second gates were taken out again and strobe_skew stands on the pending list. Two other mends were run at ss and dropped: a 12-fin switch in cmp_mod gave 2.51 ps but changes the comparator, whose offsets and trip points were not rerun, and 32-fin output stages in every ckgate gave 2.10 ps with every slicer clock 1.9 ps later.
+   The modulus comparators' rework raised their strobed switch from 6 to 24 fins and put a copy of the data slicer on the DAC outputs on the strobe, so one 16-fin gate drove about 120 fins of gate on the strobe (the two modulus comparators 56, the slicer copy 32 and the four tap-sign comparators 32) while dck_p, from an equal gate on the same dclk_p, carries about 41. At ss the strobe's 20 to 80% rise took 11.9 ps against 6.2 ps on dck_p, and it crossed half the supply 3.23 ps after dck_p, past the 3 ps of strobe_skew (2.31 ps at tt and 2.00 ps at ff). Two gates driving the strobe in parallel, with a second idle gate on each of dclk_n, eclk_p and eclk_n so that all four clocks still see equal loads, brought the cmp bench's skew deck to 0.46 ps at tt, 1.61 ps at ss and 0.33 ps at ff, with no comparator sample wrong and dck_p 0.5 ps later at ss (schematic, 2026-12-21). In the next whole run the lane bench's clock-load deck then found no operating point at ff (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the output stage of the eck_p gate), and neither KLU nor initial conditions on the strobe and the idle outputs helped, so the second gates were taken out again and strobe_skew stands on the pending list. Two other mends were run at ss and dropped: a 12-fin switch in cmp_mod gave 2.51 ps but changes the comparator, whose offsets and trip points were not rerun, and 32-fin output stages in every ckgate gave 2.10 ps with every slicer clock 1.9 ps later. Each modulus comparator now drives its switch and resets from a two-inverter buffer of its own, whose input is 10 fins of gate where the comparator put 28 on the strobe, so the strobe carries about 84 fins, and the cmp bench reads 1.63 ps at tt, 2.26 ps at ss and 1.42 ps at ff with no comparator sample wrong (2026-12-22, schematic). The lane bench has not been run with this comparator.
 
 Model and power-up
 ------------------
