@@ -318,7 +318,7 @@ Modulus comparator trip point far from its DAC's level at ss
    With the 64-fin lvt inputs on 375 ohm the cmp bench at ss (2026-12-22, schematic) stopped because its trip search found no 1 mV bracket at code 20 in ten runs: the comparators decided low at 207.98 mV and high at 210.12 mV, against R = 193.5 mV and a DAC level about 176 mV at ss. At ss s sits at 483.7 mV and the DAC's outputs at 524.4 mV, and these inputs follow a common-mode difference more than the 2 kohm design did (a reference 41 mV above s moved the trip point at code 20 by +24.8 mV, against +13.3 mV for the 2 kohm design, in an ideal-source deck outside the bench). The search now runs up to twelve times, which brackets a trip point up to 62 mV from its centre. The common-mode difference itself is not mended.
 
 Modulus comparators sampling late behind their strobe buffer
-   A step of s through the threshold, moved in 1 ps steps against one strobe, shows the instant at which each comparator samples (ideal sources through 1 kohm, outside the benches, 2026-12-22, schematic). The redrawn modulus comparator samples 18.5, 23.5 and 14.5 ps after the strobe's mid-edge at tt, ss and ff, and a data slicer on the same strobe 10.5, 13.5 and 7.5 ps after it, so the modulus comparators now decide on s 7 to 10 ps after the data slicer. The 2 kohm design sampled 3.5 ps after the strobe at ff, 4 ps before the slicer, as the lane bench found. Most of the delay is the local buffer, and a buffer of twice the size (20 fins on the strobe) moved the instant at ff by only 2 ps. It is not mended, and the lane bench has not been run with this comparator.
+   A step of s through the threshold, moved in 1 ps steps against one strobe, shows the instant at which each comparator samples (ideal sources through 1 kohm, outside the benches, 2026-12-22, schematic). The redrawn modulus comparator samples 18.5, 23.5 and 14.5 ps after the strobe's mid-edge at tt, ss and ff, and a data slicer on the same strobe 10.5, 13.5 and 7.5 ps after it, so the modulus comparators now decide on s 7 to 10 ps after the data slicer. The 2 kohm design sampled 3.5 ps after the strobe at ff, about 5 ps before the slicer in the same run, close to the 4 ps that the lane bench found. Most of the delay is the local buffer, and a buffer of twice the size (20 fins on the strobe) moved the instant at ff by only 2 ps. It is not mended, and the lane bench has not been run with this comparator.
 
 Trip search that stalled at code 20
    The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
