@@ -8,8 +8,8 @@ T {one 128-fin switch under all four devices, so the input stage's current is se
 T {64 lvt fins a device, 2.5 mV of threshold sigma each. lvt gives the pair more gain per current than slvt, so the latch's offset counts for less at the input, while the lower device still conducts at code 20. 96 fins kicked the DAC level down by 40 mV while the other comparator decided, and two samples of the skew deck at tt came out wrong} -200 210 0 0 0.2 0.2 {}
 T {reference pair crossed onto the opposite drains, so the decision is the sign of (inp - inn) - (refp - refn)} 240 210 0 0 0.2 0.2 {}
 T {matches Ninp and Ninn} 240 230 0 0 0.2 0.2 {}
-T {64-fin slvt cross pair, about 2.5 mV of threshold sigma a device, which reaches the input at about 1.5 times. slvt is used because lvt and rvt pairs of this size counted for more} -200 90 0 0 0.2 0.2 {}
-T {16-fin loads, which with the cross pair decide 1 mV in about 61 ps after the strobe at ss} -200 -150 0 0 0.2 0.2 {}
+T {64-fin slvt cross pair, about 2.5 mV of threshold sigma a device, which reaches the input at about 1.4 times. slvt is used because lvt and rvt pairs of this size counted for more} -200 90 0 0 0.2 0.2 {}
+T {16-fin loads, which with the cross pair decide 1 mV in about 62 ps after the strobe at ss} -200 -150 0 0 0.2 0.2 {}
 T {6-fin resets, because with 2 or 4 fins setb and rstb did not recover in the 190 ps between the offset deck's strobes at ss and the comparator repeated its last decision within 1 mV} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
 T {1-fin keepers hold the decision for the 16 UI between strobes} 960 330 0 0 0.2 0.2 {}
