@@ -44,7 +44,7 @@ CODE_SETS = {"strongest": (15, -12, 0, 0), "adapted": (7, -3, 3, -2)}
 # gate replicas beyond the combiner, as in the equaliser bench: comparators and isolation
 # stages on y, slicers and modulus comparators on s
 Y_REPLICA_FINS = 64
-S_REPLICA_FINS = 192
+S_REPLICA_FINS = 288
 
 
 class MeasureError(ValueError):

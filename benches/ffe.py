@@ -32,7 +32,7 @@ BOOST_SWEEP = "lin 80 100e6 8e9"
 # gate replicas: two modulus comparators and four isolation stages on y, four slicers and two
 # modulus comparators on s
 Y_REPLICA_FINS = 64
-S_REPLICA_FINS = 192
+S_REPLICA_FINS = 288
 
 # small-signal transconductance is taken at 1 Hz, far below every pole and above no zero
 DC_FREQUENCY = 1.0

@@ -86,7 +86,7 @@ Ports
      - out
      - recovered 2 GHz clock
 
-The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four input devices has its own 2 kΩ source resistor into one strobed switch, so both pairs stay linear out to R at the highest codes, and a copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
+The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four 64-fin lvt input devices has its own 375 Ω source resistor into one strobed switch, so both pairs keep their gain out to R at the highest codes, and a 64-fin slvt cross pair keeps the latch's share of the offset near that of the inputs. A two-inverter buffer inside each modulus comparator drives its switch and resets, so the strobe carries 10 fins of gate for each of them. A copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
 
 The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each nand of the swap pulls its pair's gate down through a tail on vbn, so the pair turns on over about 100 ps at a rate the bias sets. The charge of the isolation stage's input then reaches the tap slowly, and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
 
@@ -98,9 +98,9 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - ss
      - ff
    * - cmp_mod offset, 3 sigma over 30 seeds (mV)
-     - 75.54
-     - 71.41
-     - 79.92
+     - 21.83
+     - 21.88
+     - 21.96
    * - cmp_sign offset, 3 sigma over 30 seeds (mV)
      - 27.89
      - 27.92
@@ -118,13 +118,13 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - 0.519
      - 0.999
    * - strobe against dck_p in the lane's load (ps)
-     - 2.31
-     - 3.23
-     - 2.00
+     - 1.63
+     - 2.26
+     - 1.42
    * - modulus comparator's trip point against R, worst of codes 8, 14 and 20 (mV)
-     - −4.35
-     - −12.12
-     - +8.86
+     - −4.73
+     - +16.13
+     - −13.97
    * - worst modulus level against code × 300 mV / 31 (mV)
      - +1.24
      - −21.71
@@ -150,7 +150,7 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - 120.0
      - 226.0
 
-The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509, except the rows of the tap-sign path (the chopped offsets, the kickback, the latency and the chop timing). Those come from the cmp bench run on its own at each corner with the swap in place (``signoff sim``, commit 713237c, 2026-12-22, schematic), which gave every other row the same figure, the strobe at ss aside (3.22 ps). The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.58 ps rising and 28.76 ps falling delays at once.
+The figures come from the cmp bench run alone at each corner (``signoff sim``, 2026-12-22, schematic) on two designs that have not yet been run together in the cmp bench. The cmp_mod offsets, the strobe and the modulus trip errors come from the redrawn modulus comparators without the swap (commit eb6dad0), and the tap-sign rows, the kickback, the isolation latency and the chop timing from the swap with the former modulus comparators (commit 713237c). The DAC rows are the same as in the whole sign-off run of commit b57e054. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.1 mV above R at ss and 13.8 mV below it at ff. The isolation stage has one pole and cannot follow the ff path's rising and falling delays (about 10 and 29 ps) at once.
 
 The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop change's place between the strobes is read in the lane's clocking and load, in the deck that measures the strobe. The swap's settling is timed in the kick deck, on a 40 mV tap driven through 600 Ω a side and held still, with the chop state changing midway between strobes.
 
