@@ -111,6 +111,13 @@ def bandwidth_hz(frequency, response, reference=REFERENCE_FREQUENCY):
     raise BenchError("the response never falls 3 dB within the sweep")
 
 
+def path_gain(frequency, hy, hs):
+    """|s/x0| at the reference frequency, the combiner's response times the gain stage's."""
+    frequency, hy = _response(frequency, hy)
+    _, hs = _response(frequency, hs)
+    return magnitude_at(frequency, hy * hs, REFERENCE_FREQUENCY)
+
+
 def three_sigma(values):
     """Three times the rms about zero: an offset's mean is zero by symmetry, so with few seeds the
     rms is the better estimate, and a systematic offset counts against it."""
@@ -283,6 +290,7 @@ def combiner_figures(folder=None):
     figures["comb_bw_ghz"] = bandwidth_hz(frequency, hy) / 1e9
     figures["gain_gain"] = magnitude_at(frequency, hs, REFERENCE_FREQUENCY)
     figures["gain_bw_ghz"] = bandwidth_hz(frequency, hs) / 1e9
+    figures["path_gain"] = path_gain(frequency, hy, hs)
     strong_frequency, strong_hy, _ = read_ac(folder / "strong.txt")
     figures["comb_gain_strongest"] = magnitude_at(strong_frequency, strong_hy, REFERENCE_FREQUENCY)
     figures["comb_ma"] = -1e3 * ops["flat"]["i(vsupply_comb)"]

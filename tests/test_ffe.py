@@ -106,6 +106,25 @@ def test_bandwidth_rejects_a_garbled_response():
         ffe.bandwidth_hz(FREQUENCY, np.where(FREQUENCY > 1e10, np.inf, 1.0))
 
 
+# gain from x0 to s
+
+def test_path_gain_is_the_product_at_the_reference():
+    frequency, hy, hs = ffe.read_ac(CASES / "ffe_ac_four_points.txt")
+    assert ffe.path_gain(frequency, hy, hs) == pytest.approx(7.5)
+
+
+def test_path_gain_of_two_poles_and_a_factor_of_two():
+    hy, hs = single_pole(3, 15e9), single_pole(2.5, 13e9)
+    assert ffe.path_gain(FREQUENCY, hy, hs) == pytest.approx(7.5, rel=1e-3)
+    assert ffe.path_gain(FREQUENCY, hy, 2 * hs) == pytest.approx(15, rel=1e-3)
+
+
+@pytest.mark.parametrize("hs", [np.ones(FREQUENCY.size - 1), np.where(FREQUENCY > 1e9, np.nan, 1.0), np.array([])])
+def test_path_gain_rejects_a_missing_or_garbled_stage(hs):
+    with pytest.raises(ffe.BenchError):
+        ffe.path_gain(FREQUENCY, single_pole(3, 15e9), hs)
+
+
 # offset spread
 
 def test_three_sigma_known_answer():
@@ -301,11 +320,11 @@ def test_comb_tap_netlist_is_binary_weighted():
             fins = [int(word[5:]) for word in words if word.startswith("nfin=")]
             assert len(fins) == 1 and "m=" not in line, line
             devices.append((words[1:5], words[5], fins[0]))
-    assert len(devices) == 2 + 19 * 4
+    assert len(devices) == 2 + 19 * 4 + 1
 
     for bit in range(4):
         unit = 2 ** bit
-        tails = [(model, fins) for nodes, model, fins in devices if nodes[:2] == [f"s{bit}", "vbn"]]
+        tails = [(model, fins) for nodes, model, fins in devices if nodes[:2] == [f"s{bit}", "vbc"]]
         pairs = sorted((nodes[0], model, fins) for nodes, model, fins in devices if nodes[2] == f"s{bit}")
         switches = sorted((*nodes[:3], model, fins) for nodes, model, fins in devices
                           if nodes[0] in (f"gp{bit}", f"gn{bit}") and nodes[2] in ("inp", "inn"))
@@ -315,3 +334,10 @@ def test_comb_tap_netlist_is_binary_weighted():
             (f"gp{bit}", f"st{bit}", "inp"), (f"gn{bit}", f"st{bit}", "inn"),
             (f"gp{bit}", f"cr{bit}", "inn"), (f"gn{bit}", f"cr{bit}", "inp")))
     assert sum(fins == 1 for _, _, fins in devices) == 2 + 12 * 4
+
+    # the tails' own reference, one unit tail as a diode behind a filter to vbc
+    assert [(model, fins) for nodes, model, fins in devices if nodes == ["vbd", "vbd", "vss", "vss"]] == \
+        [("nmos_lvt", 16)]
+    assert not any("vbn" in nodes for nodes, _, _ in devices)
+    passives = {tuple(line.split()[1:3]) for line in lines if line[0] in "rRcC" and "wire_c" not in line}
+    assert {("vdd", "vbd"), ("vbd", "vbc"), ("vbc", "vss")} <= passives

@@ -6,11 +6,11 @@ S {}
 E {}
 T {the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
 T {above about 20 code units in all (sum of |code|) the sink is empty and the booster holds y up to about 40 mV lower} -460 -590 0 0 0.25 0.25 {}
-T {5 kohm a side sets the gain to 3 together with the sources' output conductance} -360 -480 0 0 0.2 0.2 {}
-T {28.6 times the reference gives 1.8 mA, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
+T {5 kohm a side. the sources sit in triode and give most of the load conductance, 3.3 mS a side at tt} -360 -480 0 0 0.2 0.2 {}
+T {28.6 times the reference gives 1.65 mA at tt, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
 T {matches Nlp} 120 -425 0 0 0.2 0.2 {}
-T {reference diode, 6 uA a fin} 360 -425 0 0 0.2 0.2 {}
-T {80 uA reference, standard tail density} 360 -285 0 0 0.2 0.2 {}
+T {reference diode, 5.4 uA a fin at tt} 360 -425 0 0 0.2 0.2 {}
+T {70 uA reference at tt} 360 -285 0 0 0.2 0.2 {}
 T {ratios of vdd set y near 0.54 V and the booster 15 mV below it, so y holds 0.50 V at the strongest code} 660 -510 0 0 0.2 0.2 {}
 T {sink servo, a mirror-loaded pair and a pmos second stage with a gain near 100} -440 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} -400 -105 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {same density as Ns3, so the first stage sits at zero systematic offset} 80 -2
 T {20 uA load} 80 -105 0 0 0.2 0.2 {}
 T {miller compensation, with Rz a 3-step code change settles in about 1.5 ns without ringing} 360 -230 0 0 0.2 0.2 {}
 T {above 1/gm of Ns5, so the miller zero moves into the left half plane} 480 -230 0 0 0.2 0.2 {}
-T {sink, about 0.35 mA a side at the flattest code and 1.5 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
+T {sink, about 0.39 mA a side at the flattest code at tt and 1.4 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
 T {matches Nsp} 320 35 0 0 0.2 0.2 {}
 T {the booster servo engages only when y falls 15 mV below its target} 600 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} 620 -105 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ T {negative capacitance: a cross-coupled pair with a capacitor between its sourc
 T {slvt, 24 fins at 5 uA a fin put gm/(2 Cnc) near 16 GHz} 1420 -425 0 0 0.2 0.2 {}
 T {matches Nxp} 1660 -425 0 0 0.2 0.2 {}
 T {sized with Nxp so the flattest code stays below 0 dB at 8 GHz, and larger values peak} 1540 -285 0 0 0.2 0.2 {}
-T {120 uA tail, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
+T {100 uA tail at tt, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
 T {matches Nxtp} 1660 -145 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=yp}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=yn}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 400 -500 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 -470 0 1 {name=l16 lab=vdd}
 C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=8}
 C {lab_pin.sym} 400 -360 0 1 {name=l17 lab=vpb}
-C {lab_pin.sym} 360 -330 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 360 -330 0 0 {name=l18 lab=vbc}
 C {lab_pin.sym} 400 -300 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 400 -330 0 1 {name=l20 lab=vss}
 C {res.sym} 640 -500 0 0 {name=Rt m=1 value="\{34k*rfac\}"}
@@ -101,7 +101,7 @@ C {lab_pin.sym} -120 -320 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} -120 -290 0 1 {name=l42 lab=vdd}
 C {nfet.sym} -380 -10 0 0 {name=Nst model=nmos_lvt nfin=2}
 C {lab_pin.sym} -360 -40 0 1 {name=l43 lab=st}
-C {lab_pin.sym} -400 -10 0 0 {name=l44 lab=vbn}
+C {lab_pin.sym} -400 -10 0 0 {name=l44 lab=vbc}
 C {lab_pin.sym} -360 20 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} -360 -10 0 1 {name=l46 lab=vss}
 C {pfet.sym} 100 -290 0 0 {name=Ns5 model=pmos_lvt nfin=16}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 120 -320 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 120 -290 0 1 {name=l50 lab=vdd}
 C {nfet.sym} 100 -150 0 0 {name=Ns6 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 120 -180 0 1 {name=l51 lab=vs}
-C {lab_pin.sym} 80 -150 0 0 {name=l52 lab=vbn}
+C {lab_pin.sym} 80 -150 0 0 {name=l52 lab=vbc}
 C {lab_pin.sym} 120 -120 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 120 -150 0 1 {name=l54 lab=vss}
 C {capa.sym} 340 -220 0 0 {name=Cs m=1 value="\{100f*cfac\}"}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 900 -320 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 900 -290 0 1 {name=l82 lab=vdd}
 C {nfet.sym} 640 -10 0 0 {name=Nbt model=nmos_lvt nfin=2}
 C {lab_pin.sym} 660 -40 0 1 {name=l83 lab=bt}
-C {lab_pin.sym} 620 -10 0 0 {name=l84 lab=vbn}
+C {lab_pin.sym} 620 -10 0 0 {name=l84 lab=vbc}
 C {lab_pin.sym} 660 20 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 660 -10 0 1 {name=l86 lab=vss}
 C {capa.sym} 1120 -220 0 0 {name=Cb m=1 value="\{100f*cfac\}"}
@@ -183,11 +183,28 @@ C {lab_pin.sym} 1560 -360 0 0 {name=l105 lab=xsp}
 C {lab_pin.sym} 1560 -300 0 0 {name=l106 lab=xsn}
 C {nfet.sym} 1440 -190 0 0 {name=Nxtp model=nmos_lvt nfin=12}
 C {lab_pin.sym} 1460 -220 0 1 {name=l107 lab=xsp}
-C {lab_pin.sym} 1420 -190 0 0 {name=l108 lab=vbn}
+C {lab_pin.sym} 1420 -190 0 0 {name=l108 lab=vbc}
 C {lab_pin.sym} 1460 -160 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1460 -190 0 1 {name=l110 lab=vss}
 C {nfet.sym} 1680 -190 0 0 {name=Nxtn model=nmos_lvt nfin=12}
 C {lab_pin.sym} 1700 -220 0 1 {name=l111 lab=xsn}
-C {lab_pin.sym} 1660 -190 0 0 {name=l112 lab=vbn}
+C {lab_pin.sym} 1660 -190 0 0 {name=l112 lab=vbc}
 C {lab_pin.sym} 1700 -160 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1700 -190 0 1 {name=l114 lab=vss}
+T {load reference} -440 120 0 0 0.25 0.25 {}
+T {every tail here takes vbc from the same law as the taps' own references, so the sources track the taps' current and the sink keeps its share at every corner} -440 150 0 0 0.2 0.2 {}
+C {res.sym} -380 290 0 0 {name=Rref m=1 value="\{2.2k*rfac\}"}
+C {lab_pin.sym} -380 260 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} -380 320 0 0 {name=l116 lab=vbd}
+T {as a tap's unit tail} -200 245 0 0 0.2 0.2 {}
+C {nfet.sym} -180 290 0 0 {name=Nref model=nmos_lvt nfin=16}
+C {lab_pin.sym} -160 260 0 1 {name=l117 lab=vbd}
+C {lab_pin.sym} -200 290 0 0 {name=l118 lab=vbd}
+C {lab_pin.sym} -160 320 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} -160 290 0 1 {name=l120 lab=vss}
+C {res.sym} 20 290 0 0 {name=Rfilter m=1 value="\{2k*rfac\}"}
+C {lab_pin.sym} 20 260 0 0 {name=l121 lab=vbd}
+C {lab_pin.sym} 20 320 0 0 {name=l122 lab=vbc}
+C {capa.sym} 160 290 0 0 {name=Cfilter m=1 value="\{2p*cfac\}"}
+C {lab_pin.sym} 160 260 0 0 {name=l123 lab=vbc}
+C {lab_pin.sym} 160 320 0 0 {name=l124 lab=vss}

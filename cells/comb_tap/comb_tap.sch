@@ -29,17 +29,17 @@ C {lab_pin.sym} -400 -90 0 1 {name=l5 lab=signb}
 C {lab_pin.sym} -440 -60 0 0 {name=l6 lab=sign}
 C {lab_pin.sym} -400 -30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -400 -60 0 1 {name=l8 lab=vss}
-T {bit 0, one unit of 160 uA} -160 -700 0 0 0.25 0.25 {}
-T {12 fins a unit at 6.7 uA a fin (gm/id near 11), lvt to leave the pair 0.2 V of drain voltage with x at 0.67 V} -160 -535 0 0 0.2 0.2 {}
+T {bit 0, one unit, 136 uA at tt} -160 -700 0 0 0.25 0.25 {}
+T {12 fins a unit at 5.7 uA a fin at tt, lvt to leave the pair 0.2 V of drain voltage with x at 0.67 V} -160 -535 0 0 0.2 0.2 {}
 C {nfet.sym} -140 -580 0 0 {name=Nap0,Nan0 model=nmos_lvt nfin=12}
 C {lab_pin.sym} -120 -610 0 1 {name=l9 lab=outn,outp}
 C {lab_pin.sym} -160 -580 0 0 {name=l10 lab=gp0,gn0}
 C {lab_pin.sym} -120 -550 0 1 {name=l11 lab=s0}
 C {lab_pin.sym} -120 -580 0 1 {name=l12 lab=vss}
-T {standard tail, 16 fins a unit at 10 uA a fin} 160 -615 0 0 0.2 0.2 {}
+T {16 fins a unit, as the reference diode} 160 -615 0 0 0.2 0.2 {}
 C {nfet.sym} 180 -580 0 0 {name=Ntail0 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 200 -610 0 1 {name=l13 lab=s0}
-C {lab_pin.sym} 160 -580 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 160 -580 0 0 {name=l14 lab=vbc}
 C {lab_pin.sym} 200 -550 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 200 -580 0 1 {name=l16 lab=vss}
 T {slvt pass, 6 fins a unit put the gate pole near 80 GHz with x at 0.5 V, the weakest drive} -160 -395 0 0 0.2 0.2 {}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 520 -580 0 1 {name=l52 lab=vss}
 T {32 fins, bit 0 per unit} 800 -615 0 0 0.2 0.2 {}
 C {nfet.sym} 820 -580 0 0 {name=Ntail1 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 840 -610 0 1 {name=l53 lab=s1}
-C {lab_pin.sym} 800 -580 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 800 -580 0 0 {name=l54 lab=vbc}
 C {lab_pin.sym} 840 -550 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 840 -580 0 1 {name=l56 lab=vss}
 T {12 fins, bit 0 per unit} 480 -395 0 0 0.2 0.2 {}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1160 -580 0 1 {name=l92 lab=vss}
 T {64 fins, bit 0 per unit} 1440 -615 0 0 0.2 0.2 {}
 C {nfet.sym} 1460 -580 0 0 {name=Ntail2 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 1480 -610 0 1 {name=l93 lab=s2}
-C {lab_pin.sym} 1440 -580 0 0 {name=l94 lab=vbn}
+C {lab_pin.sym} 1440 -580 0 0 {name=l94 lab=vbc}
 C {lab_pin.sym} 1480 -550 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1480 -580 0 1 {name=l96 lab=vss}
 T {24 fins, bit 0 per unit} 1120 -395 0 0 0.2 0.2 {}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1800 -580 0 1 {name=l132 lab=vss}
 T {128 fins, bit 0 per unit} 2080 -615 0 0 0.2 0.2 {}
 C {nfet.sym} 2100 -580 0 0 {name=Ntail3 model=nmos_lvt nfin=128}
 C {lab_pin.sym} 2120 -610 0 1 {name=l133 lab=s3}
-C {lab_pin.sym} 2080 -580 0 0 {name=l134 lab=vbn}
+C {lab_pin.sym} 2080 -580 0 0 {name=l134 lab=vbc}
 C {lab_pin.sym} 2120 -550 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2120 -580 0 1 {name=l136 lab=vss}
 T {48 fins, bit 0 per unit} 1760 -395 0 0 0.2 0.2 {}
@@ -254,3 +254,21 @@ T {1 G to vss holds stm and crm when both devices of their stack are off. on lea
 C {res.sym} -140 200 0 0 {name=Rstm0,Rstm1,Rstm2,Rstm3,Rcrm0,Rcrm1,Rcrm2,Rcrm3 m=1 value="\{1g*rfac\}"}
 C {lab_pin.sym} -140 170 0 0 {name=l169 lab=stm0,stm1,stm2,stm3,crm0,crm1,crm2,crm3}
 C {lab_pin.sym} -140 230 0 0 {name=l170 lab=vss}
+T {tail reference} 480 80 0 0 0.25 0.25 {}
+T {the tails take vbc from this cell's own reference, a resistor from vdd into one unit tail, and vbn stays a pin only for the lane's wiring. the load is a pmos in triode whose conductance rises faster with current than the pairs' gm, so the tail current must fall where the devices are slow, the supply low and the resistors high} 480 110 0 0 0.2 0.2 {}
+C {res.sym} 500 250 0 0 {name=Rref m=1 value="\{2.2k*rfac\}"}
+C {lab_pin.sym} 500 220 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 500 280 0 0 {name=l172 lab=vbd}
+T {one unit tail, 9 uA a fin at tt} 660 205 0 0 0.2 0.2 {}
+C {nfet.sym} 700 250 0 0 {name=Nref model=nmos_lvt nfin=16}
+C {lab_pin.sym} 720 220 0 1 {name=l173 lab=vbd}
+C {lab_pin.sym} 680 250 0 0 {name=l174 lab=vbd}
+C {lab_pin.sym} 720 280 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 720 250 0 1 {name=l176 lab=vss}
+T {40 MHz filter against tail kickback} 880 205 0 0 0.2 0.2 {}
+C {res.sym} 900 250 0 0 {name=Rfilter m=1 value="\{2k*rfac\}"}
+C {lab_pin.sym} 900 220 0 0 {name=l177 lab=vbd}
+C {lab_pin.sym} 900 280 0 0 {name=l178 lab=vbc}
+C {capa.sym} 1040 250 0 0 {name=Cfilter m=1 value="\{2p*cfac\}"}
+C {lab_pin.sym} 1040 220 0 0 {name=l179 lab=vbc}
+C {lab_pin.sym} 1040 280 0 0 {name=l180 lab=vss}
