@@ -297,6 +297,7 @@ def combiner_figures(folder=None):
     figures["comb_ma_strongest"] = -1e3 * ops["strong"]["i(vsupply_comb)"]
     figures["gain_ma"] = -1e3 * ops["flat"]["i(vsupply_gain)"]
     figures["y_cm_v"] = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
+    figures["y_cm_strongest_v"] = (ops["strong"]["v(yp)"] + ops["strong"]["v(yn)"]) / 2
     figures["s_cm_v"] = (ops["flat"]["v(sp)"] + ops["flat"]["v(sn)"]) / 2
     return figures
 

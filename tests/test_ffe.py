@@ -341,3 +341,17 @@ def test_comb_tap_netlist_is_binary_weighted():
     assert not any("vbn" in nodes for nodes, _, _ in devices)
     passives = {tuple(line.split()[1:3]) for line in lines if line[0] in "rRcC" and "wire_c" not in line}
     assert {("vdd", "vbd"), ("vbd", "vbc"), ("vbc", "vss")} <= passives
+
+
+def test_comb_load_tails_take_the_cells_own_reference():
+    path = ROOT / "build" / "netlist" / "comb_load.spice"
+    assert path.is_file(), f"{path} is missing; run make netlist"
+    ports, lines = ffe.subckts(path.read_text())["comb_load"]
+    assert ports == ["yp", "yn", "vbn", "vdd", "vss"]
+    devices = {line.split()[0].lower(): line.split()[1:6] for line in lines if line[0] in "nN"}
+    assert not any("vbn" in nodes for nodes in devices.values())
+    for name in ("npt", "nst", "ns6", "nbt", "nxtp", "nxtn"):
+        assert devices[name][1] == "vbc", name
+    assert devices["nref"] == ["vbd", "vbd", "vss", "vss", "nmos_lvt"]
+    passives = {tuple(line.split()[1:3]) for line in lines if line[0] in "rRcC" and "wire_c" not in line}
+    assert {("vdd", "vbd"), ("vbd", "vbc"), ("vbc", "vss")} <= passives

@@ -6,11 +6,11 @@ S {}
 E {}
 T {the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
 T {above about 20 code units in all (sum of |code|) the sink is empty and the booster holds y up to about 40 mV lower} -460 -590 0 0 0.25 0.25 {}
-T {5 kohm a side. the sources sit in triode and give most of the load conductance, 3.3 mS a side at tt} -360 -480 0 0 0.2 0.2 {}
-T {28.6 times the reference gives 1.65 mA at tt, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
+T {5 kohm a side. the sources sit in triode and give most of the load conductance, 3.8 mS a side at tt} -360 -480 0 0 0.2 0.2 {}
+T {7.15 times the reference gives 1.8 mA at tt, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
 T {matches Nlp} 120 -425 0 0 0.2 0.2 {}
-T {reference diode, 5.4 uA a fin at tt} 360 -425 0 0 0.2 0.2 {}
-T {70 uA reference at tt} 360 -285 0 0 0.2 0.2 {}
+T {reference diode, 52 fins, whose mismatch and that of Npt move the source current and so the gain more than any other device} 360 -425 0 0 0.2 0.2 {}
+T {310 uA reference at tt} 360 -285 0 0 0.2 0.2 {}
 T {ratios of vdd set y near 0.54 V and the booster 15 mV below it, so y holds 0.50 V at the strongest code} 660 -510 0 0 0.2 0.2 {}
 T {sink servo, a mirror-loaded pair and a pmos second stage with a gain near 100} -440 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} -400 -105 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {same density as Ns3, so the first stage sits at zero systematic offset} 80 -2
 T {20 uA load} 80 -105 0 0 0.2 0.2 {}
 T {miller compensation, with Rz a 3-step code change settles in about 1.5 ns without ringing} 360 -230 0 0 0.2 0.2 {}
 T {above 1/gm of Ns5, so the miller zero moves into the left half plane} 480 -230 0 0 0.2 0.2 {}
-T {sink, about 0.39 mA a side at the flattest code at tt and 1.4 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
+T {sink, about 0.42 mA a side at the flattest code at tt and 1.5 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
 T {matches Nsp} 320 35 0 0 0.2 0.2 {}
 T {the booster servo engages only when y falls 15 mV below its target} 600 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} 620 -105 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ T {negative capacitance: a cross-coupled pair with a capacitor between its sourc
 T {slvt, 24 fins at 5 uA a fin put gm/(2 Cnc) near 16 GHz} 1420 -425 0 0 0.2 0.2 {}
 T {matches Nxp} 1660 -425 0 0 0.2 0.2 {}
 T {sized with Nxp so the flattest code stays below 0 dB at 8 GHz, and larger values peak} 1540 -285 0 0 0.2 0.2 {}
-T {100 uA tail at tt, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
+T {115 uA tail at tt, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
 T {matches Nxtp} 1660 -145 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=yp}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=yn}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 160 -440 0 1 {name=l9 lab=yn}
 C {lab_pin.sym} 120 -470 0 0 {name=l10 lab=vpb}
 C {lab_pin.sym} 160 -500 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 160 -470 0 1 {name=l12 lab=vdd}
-C {pfet.sym} 380 -470 0 0 {name=Npd model=pmos_lvt nfin=13}
+C {pfet.sym} 380 -470 0 0 {name=Npd model=pmos_lvt nfin=52}
 C {lab_pin.sym} 400 -440 0 1 {name=l13 lab=vpb}
 C {lab_pin.sym} 360 -470 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 400 -500 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 -470 0 1 {name=l16 lab=vdd}
-C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=8}
+C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=32}
 C {lab_pin.sym} 400 -360 0 1 {name=l17 lab=vpb}
 C {lab_pin.sym} 360 -330 0 0 {name=l18 lab=vbc}
 C {lab_pin.sym} 400 -300 0 1 {name=l19 lab=vss}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1700 -160 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1700 -190 0 1 {name=l114 lab=vss}
 T {load reference} -440 120 0 0 0.25 0.25 {}
 T {every tail here takes vbc from the same law as the taps' own references, so the sources track the taps' current and the sink keeps its share at every corner} -440 150 0 0 0.2 0.2 {}
-C {res.sym} -380 290 0 0 {name=Rref m=1 value="\{2.2k*rfac\}"}
+C {res.sym} -380 290 0 0 {name=Rref m=1 value="\{1.9k*rfac\}"}
 C {lab_pin.sym} -380 260 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} -380 320 0 0 {name=l116 lab=vbd}
 T {as a tap's unit tail} -200 245 0 0 0.2 0.2 {}

@@ -29,8 +29,8 @@ C {lab_pin.sym} -400 -90 0 1 {name=l5 lab=signb}
 C {lab_pin.sym} -440 -60 0 0 {name=l6 lab=sign}
 C {lab_pin.sym} -400 -30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -400 -60 0 1 {name=l8 lab=vss}
-T {bit 0, one unit, 136 uA at tt} -160 -700 0 0 0.25 0.25 {}
-T {12 fins a unit at 5.7 uA a fin at tt, lvt to leave the pair 0.2 V of drain voltage with x at 0.67 V} -160 -535 0 0 0.2 0.2 {}
+T {bit 0, one unit, 150 uA at tt} -160 -700 0 0 0.25 0.25 {}
+T {12 fins a unit at 6.3 uA a fin at tt, lvt to leave the pair 0.2 V of drain voltage with x at 0.67 V} -160 -535 0 0 0.2 0.2 {}
 C {nfet.sym} -140 -580 0 0 {name=Nap0,Nan0 model=nmos_lvt nfin=12}
 C {lab_pin.sym} -120 -610 0 1 {name=l9 lab=outn,outp}
 C {lab_pin.sym} -160 -580 0 0 {name=l10 lab=gp0,gn0}
@@ -256,10 +256,10 @@ C {lab_pin.sym} -140 170 0 0 {name=l169 lab=stm0,stm1,stm2,stm3,crm0,crm1,crm2,c
 C {lab_pin.sym} -140 230 0 0 {name=l170 lab=vss}
 T {tail reference} 480 80 0 0 0.25 0.25 {}
 T {the tails take vbc from this cell's own reference, a resistor from vdd into one unit tail, and vbn stays a pin only for the lane's wiring. the load is a pmos in triode whose conductance rises faster with current than the pairs' gm, so the tail current must fall where the devices are slow, the supply low and the resistors high} 480 110 0 0 0.2 0.2 {}
-C {res.sym} 500 250 0 0 {name=Rref m=1 value="\{2.2k*rfac\}"}
+C {res.sym} 500 250 0 0 {name=Rref m=1 value="\{1.9k*rfac\}"}
 C {lab_pin.sym} 500 220 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 500 280 0 0 {name=l172 lab=vbd}
-T {one unit tail, 9 uA a fin at tt} 660 205 0 0 0.2 0.2 {}
+T {one unit tail, 10 uA a fin at tt} 660 205 0 0 0.2 0.2 {}
 C {nfet.sym} 700 250 0 0 {name=Nref model=nmos_lvt nfin=16}
 C {lab_pin.sym} 720 220 0 1 {name=l173 lab=vbd}
 C {lab_pin.sym} 680 250 0 0 {name=l174 lab=vbd}
