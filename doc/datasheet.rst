@@ -173,6 +173,58 @@ The delay and delay_mismatch benches measure the line at each corner on its comm
 
 The offset-loop corner is unmet at ss and ff. The section gains with the bias cell mismatched and the section gains over the ranges are unmet at every corner. Over the ranges the gain is lowest with the passives at 0.85 at tt and ss and at 110 °C at ff, and highest with the passives at 1.15 at tt and ff and at −10 °C at ss. These rows stand on the pending list (signoff/pending). The other rows of the table are met at every corner.
 
+The combiner adds the four taps into one shared load. Each tap has one differential pair per magnitude bit, binary weighted from a unit of 12 fins, and its sign bit crosses the pair's inputs. The load is 5 kΩ a side from y to a common-mode node, with PMOS sources at a fixed multiple of a reference and a sink servo that holds y at 0.767 of vdd while it takes what the taps leave. The PMOS sources sit in triode and give most of the load conductance, so the combiner's gain falls as its current rises. Every tap and the load therefore draw their tails from a reference of their own (1.9 kΩ from vdd into a 16-fin diode) rather than from vbn, and that current falls with slow devices, a low supply and high resistors. Each reference carries 160, 125 and 209 µA at tt, ss and ff in the operating point of the ffe bench's combiner deck. The gain stage stays on vbn. Its gain is bounded by its own headroom at ss, where no tail current gives more than 2.18.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ffe bench, schematic)
+     - tt
+     - ss
+     - ff
+   * - gain from x0 to y, tap 0 at 15 (comb_gain)
+     - 2.983
+     - 2.092
+     - 3.519
+   * - gain from y to s (gain_gain)
+     - 2.505
+     - 2.130
+     - 2.595
+   * - gain from x0 to s, tap 0 at 15 (path_gain)
+     - 7.47
+     - 4.46
+     - 9.13
+   * - combiner bandwidth (GHz)
+     - 16.50
+     - 15.60
+     - 18.31
+   * - gain stage bandwidth (GHz)
+     - 13.00
+     - 13.87
+     - 12.24
+   * - y common mode, tap 0 at 15 and at the strongest code (V)
+     - 0.537, 0.500
+     - 0.510, 0.453
+     - 0.564, 0.537
+   * - combiner supply current, tap 0 at 15 and at the strongest code (mA)
+     - 4.79, 5.72
+     - 3.63, 4.52
+     - 6.36, 7.39
+   * - boost at 8 GHz, strongest code (dB, at least 12)
+     - 13.56
+     - 13.56
+     - 13.96
+   * - boost at 8 GHz, flattest code (dB, at most 0)
+     - −0.57
+     - −0.47
+     - −0.62
+   * - data-path offset at the slicer input, 3 sigma over 10 seeds (mV, at most 15)
+     - 5.62
+     - 6.51
+     - 5.68
+
+The figures come from the ffe bench run alone at each corner with ``signoff sim`` on 2026-12-22, on the schematic netlists of commit 538a093. With the tails on vbn the same bench gave a gain from x0 to s of 7.52, 3.82 and 11.26 and a combiner bandwidth of 16.37, 18.89 and 13.78 GHz. The model bench on the same netlists ends with tap 0 at 9, 11 and 10 at tt, ss and ff, against 13 at ss with the tails on vbn in the same bench on the same day, and its worst timing margins are 0.325, 0.284 and 0.328 UI (0.320 UI at ss on vbn). The remaining spread of the gain comes mostly from the junction temperature, which the reference does not follow. On a tt die the gain from x0 to s is 9.34 at −10 °C and 4.58 at 110 °C. Over mismatch seeds 1 to 10 at tt the gain from x0 to s spreads by 10.0% (one sigma), of which the sources' reference pair (Npt and Npd) gives 7.4%.
+
 Logic
 -----
 

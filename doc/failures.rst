@@ -42,6 +42,15 @@ Switch drops starved the tails
 Common-mode servo too weak, then ringing
    A single-stage servo let y move 9 mV with the codes, which moved tap gain by 4%. Its two-stage replacement rang, and a 3-step code change dipped y by 145 mV, until a 10 kΩ nulling resistor brought the dip to 15 mV with no ringing at every corner.
 
+Combiner gain falling at ss
+   With every tail of the combiner on vbn, the gain from x0 to s at tap 0 code 15 was 7.52 at tt, 3.82 at ss and 11.26 at ff (comb_gain 3.00, 1.79 and 4.34 times gain_gain 2.51, 2.13 and 2.59), and the model bench ended with tap 0 at 13 at ss. The load's PMOS sources sit in triode (saturation voltage 175 mV against a 163 mV drop at tt, 238 mV against 155 mV at ss) and give about four fifths of the load conductance, which grows faster with current than the pairs' gm. The gain therefore falls as the current rises, from 4.33 with a 30 µA reference to 3.00 at 50 µA and 1.73 at 100 µA at tt. A constant-gm bias raises the current where the devices are slow and hot and would have lowered the gain at ss further, so none was built. Each tap and the load now take their tails from a reference of their own, a resistor from vdd into a 16-fin diode, whose current falls with slow devices, a low supply and high resistors. With 1.9 kΩ the gain from x0 to s is 7.47, 4.46 and 9.13 and the model bench ends with tap 0 at 9, 11 and 10 at tt, ss and ff (ffe and model benches, schematic, 2026-12-22). The reference barely follows the temperature (159 µA at −10 °C and 163 µA at 110 °C on a tt die), and that die's gain from x0 to s is 9.34 at −10 °C and 4.58 at 110 °C, so most of what remains at ss is the junction temperature (the ffe bench's combiner deck at tt with only the temperature changed, schematic, 2026-12-22).
+
+Combiner bandwidth lost to a higher gain
+   With the references at 2.2 kΩ the gain from x0 to s was 8.14, 4.77 and 10.00 at tt, ss and ff, but the combiner's bandwidth fell to 14.80 GHz at tt and 14.25 GHz at ss (16.37 and 18.89 GHz on vbn). The model bench ended with tap 0 at 9, 11 and 9, and its worst timing margin fell to 0.239 UI at tt and 0.238 UI at ss, against 0.320 UI at ss on vbn in the same bench, because the slower pulses leave more ISI at the best tap set (a peak-distortion opening of 0.667 of the main cursor at ss against 0.709 on vbn). At 1.9 kΩ the bandwidth is 16.50 and 15.60 GHz and the margin 0.325 UI at tt and 0.284 UI at ss, with tap 0 still at 11 at ss (ffe and model benches, schematic, 2026-12-22).
+
+Combiner gain spread by the source mirror
+   With the tails on their own references at 2.2 kΩ, the gain from x0 to s spread by 16.5% (one sigma) over mismatch seeds 1 to 10 at tt, against 11.8% with the tails on vbn, because the taps' and the load's currents no longer share one reference. Drawing the mismatch on one group of devices at a time gave 15.8% for the sources' reference pair alone (Npt of 8 fins and the 13-fin PMOS diode Npd), 5.7% for the servos and the negative capacitance pair, 5.4% for the references and 3.1% for the bias cell. Npt and Npd are now four times larger at the same current densities, which brings the whole spread to 10.0% at 1.9 kΩ, of which the pair gives 7.4% (the ffe bench's offset decks drawn the same way with the gain measured at 100 MHz, schematic, 2026-12-22).
+
 Delay line
 ----------
 
