@@ -223,7 +223,7 @@ The combiner adds the four taps into one shared load. Each tap has one different
      - 6.51
      - 5.68
 
-The figures come from the ffe bench run alone at each corner with ``signoff sim`` on 2026-12-22, on the schematic netlists of commit 538a093. With the tails on vbn the same bench gave a gain from x0 to s of 7.52, 3.82 and 11.26 and a combiner bandwidth of 16.37, 18.89 and 13.78 GHz. The model bench on the same netlists ends with tap 0 at 9, 11 and 10 at tt, ss and ff, against 13 at ss with the tails on vbn in the same bench on the same day, and its worst timing margins are 0.325, 0.284 and 0.328 UI (0.320 UI at ss on vbn). The remaining spread of the gain comes mostly from the junction temperature, which the reference does not follow. On a tt die the gain from x0 to s is 9.34 at −10 °C and 4.58 at 110 °C. Over mismatch seeds 1 to 10 at tt the gain from x0 to s spreads by 10.0% (one sigma), of which the sources' reference pair (Npt and Npd) gives 7.4%.
+The figures come from the ffe bench run alone at each corner with ``signoff sim`` on 2026-12-22, on the schematic netlists of commit 538a093. With the tails on vbn the same bench gave a gain from x0 to s of 7.52, 3.82 and 11.26 and a combiner bandwidth of 16.37, 18.89 and 13.78 GHz. The model bench on the same netlists ends with tap 0 at 9, 11 and 10 at tt, ss and ff, against 13 at ss with the tails on vbn in the same bench on the same day, and its worst timing margins are 0.325, 0.284 and 0.328 UI, against 0.379 and 0.320 UI at tt and ss on vbn. With every wire load doubled the margins are 0.388, 0.257 and 0.410 UI, against 0.284 and 0.305 UI on vbn, so the change at tt lies within the spread between the two wire loads, while ss loses about 0.04 UI to the combiner's lower bandwidth. The remaining spread of the gain comes mostly from the junction temperature, which the reference does not follow. On a tt die the gain from x0 to s is 9.34 at −10 °C and 4.58 at 110 °C. Over mismatch seeds 1 to 10 at tt the gain from x0 to s spreads by 10.0% (one sigma), of which the sources' reference pair (Npt and Npd) gives 7.4%.
 
 Logic
 -----
