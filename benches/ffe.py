@@ -111,6 +111,13 @@ def bandwidth_hz(frequency, response, reference=REFERENCE_FREQUENCY):
     raise BenchError("the response never falls 3 dB within the sweep")
 
 
+def path_gain(frequency, hy, hs):
+    """|s/x0| at the reference frequency, the combiner's response times the gain stage's."""
+    frequency, hy = _response(frequency, hy)
+    _, hs = _response(frequency, hs)
+    return magnitude_at(frequency, hy * hs, REFERENCE_FREQUENCY)
+
+
 def three_sigma(values):
     """Three times the rms about zero: an offset's mean is zero by symmetry, so with few seeds the
     rms is the better estimate, and a systematic offset counts against it."""
@@ -283,12 +290,14 @@ def combiner_figures(folder=None):
     figures["comb_bw_ghz"] = bandwidth_hz(frequency, hy) / 1e9
     figures["gain_gain"] = magnitude_at(frequency, hs, REFERENCE_FREQUENCY)
     figures["gain_bw_ghz"] = bandwidth_hz(frequency, hs) / 1e9
+    figures["path_gain"] = path_gain(frequency, hy, hs)
     strong_frequency, strong_hy, _ = read_ac(folder / "strong.txt")
     figures["comb_gain_strongest"] = magnitude_at(strong_frequency, strong_hy, REFERENCE_FREQUENCY)
     figures["comb_ma"] = -1e3 * ops["flat"]["i(vsupply_comb)"]
     figures["comb_ma_strongest"] = -1e3 * ops["strong"]["i(vsupply_comb)"]
     figures["gain_ma"] = -1e3 * ops["flat"]["i(vsupply_gain)"]
     figures["y_cm_v"] = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
+    figures["y_cm_strongest_v"] = (ops["strong"]["v(yp)"] + ops["strong"]["v(yn)"]) / 2
     figures["s_cm_v"] = (ops["flat"]["v(sp)"] + ops["flat"]["v(sn)"]) / 2
     return figures
 
