@@ -421,7 +421,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It measures the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word, and a chop bit of 0 where the model's word has none. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word, and a chop bit of 0 where the model's word has none. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
 
 .. list-table::
    :header-rows: 1
