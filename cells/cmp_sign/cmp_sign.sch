@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {4-fin tail and 1-fin resets keep six comparators on one strobe gate near the load of a data slicer clock, so the strobe keeps its skew to dck_p small} -200 330 0 0 0.2 0.2 {}
-T {16 rvt fins a side, 7 mV of pair offset sigma, on an isolated tap of about unity gain} -200 210 0 0 0.2 0.2 {}
-T {8-fin cross pair, half the input pair, which the 4-fin tail resolves within the 62 ps strobe} -200 90 0 0 0.2 0.2 {}
+T {32 lvt fins a side, 5 mV of pair offset sigma, divided at the tap by the isolation stage's gain of about 3. The pair is lvt because the isolated tap sits at 0.46 V at ss, where an rvt pair missed the read 95 ps after the strobe.} -200 210 0 0 0.2 0.2 {}
+T {8-fin cross pair on the 4-fin tail, which settles a decision near balance within 80 ps at ss} -200 90 0 0 0.2 0.2 {}
 T {4-fin loads} -200 -150 0 0 0.2 0.2 {}
 T {1-fin resets, since the comparator has 940 ps of reset between strobes} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
@@ -23,12 +23,12 @@ C {lab_pin.sym} -140 250 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -180 280 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -140 310 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -140 280 0 1 {name=l4 lab=vss}
-C {nfet.sym} -160 160 0 0 {name=Ninp model=nmos_rvt nfin=16}
+C {nfet.sym} -160 160 0 0 {name=Ninp model=nmos_lvt nfin=32}
 C {lab_pin.sym} -140 130 0 1 {name=l9 lab=dp}
 C {lab_pin.sym} -180 160 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} -140 190 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -140 160 0 1 {name=l12 lab=vss}
-C {nfet.sym} 40 160 0 0 {name=Ninn model=nmos_rvt nfin=16}
+C {nfet.sym} 40 160 0 0 {name=Ninn model=nmos_lvt nfin=32}
 C {lab_pin.sym} 60 130 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} 20 160 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 60 190 0 1 {name=l15 lab=tail}
