@@ -6,7 +6,7 @@ S {}
 E {}
 T {4-fin tail and 1-fin resets keep six comparators on one strobe gate near the load of a data slicer clock, so the strobe keeps its skew to dck_p small} -200 330 0 0 0.2 0.2 {}
 T {32 lvt fins a side, 5 mV of pair offset sigma, divided at the tap by the isolation stage's gain of about 3. The pair is lvt because the isolated tap sits at 0.46 V at ss, where an rvt pair missed the read 95 ps after the strobe.} -200 210 0 0 0.2 0.2 {}
-T {8-fin cross pair on the 4-fin tail, which settles a decision near balance within 80 ps at ss} -200 90 0 0 0.2 0.2 {}
+T {8-fin slvt cross pair, which starts regenerating as soon as dp and dn fall, so every decision of the 30 seeds' offset searches at ss is settled 80 ps after the strobe. With lvt devices some settled only after the 95 ps read.} -200 90 0 0 0.2 0.2 {}
 T {4-fin loads} -200 -150 0 0 0.2 0.2 {}
 T {1-fin resets, since the comparator has 940 ps of reset between strobes} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 60 130 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} 20 160 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 60 190 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 60 160 0 1 {name=l16 lab=vss}
-C {nfet.sym} -160 40 0 0 {name=Nlatp model=nmos_lvt nfin=8}
+C {nfet.sym} -160 40 0 0 {name=Nlatp model=nmos_slvt nfin=8}
 C {lab_pin.sym} -140 10 0 1 {name=l17 lab=setb}
 C {lab_pin.sym} -180 40 0 0 {name=l18 lab=rstb}
 C {lab_pin.sym} -140 70 0 1 {name=l19 lab=dp}
 C {lab_pin.sym} -140 40 0 1 {name=l20 lab=vss}
-C {nfet.sym} 40 40 0 0 {name=Nlatn model=nmos_lvt nfin=8}
+C {nfet.sym} 40 40 0 0 {name=Nlatn model=nmos_slvt nfin=8}
 C {lab_pin.sym} 60 10 0 1 {name=l21 lab=rstb}
 C {lab_pin.sym} 20 40 0 0 {name=l22 lab=setb}
 C {lab_pin.sym} 60 70 0 1 {name=l23 lab=dn}
