@@ -90,6 +90,12 @@ The interpolator code counts up in its thermometer in even quadrants and down in
 
 The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each switch pair turns on over about 100 ps, so the charge of the isolation stage's input reaches the tap slowly and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
 
+Each isolation stage is a 48-fin lvt pair under 48-fin lvt cascodes whose gates sit on vdd, with 2 kΩ loads, 3 fF on each output and a 20-fin tail that draws 0.19 mA from vbn. Its gain is 3.7 at tt, 2.9 at ss and 3.9 at ff for a tap at 0.52 V, and its pair's own offset is about 12 mV at 3σ, so the sign comparator's offset counts for about a third at the tap. The cascodes keep the pair's Miller capacitance and the comparator's kickback off the tap, and each input adds about 2.4 fF to its tap net through the swap. The sign comparator has a 32-fin lvt input pair, because the isolated taps sit at 0.46 V at ss, and an 8-fin slvt cross pair, which settles its decisions near balance within 80 ps of the strobe at ss.
+
+The stage's gain falls as its input common mode rises, because the pair then shares less of the voltage between tail and cascode. At x0's common mode it is 3.1 at tt (0.60 V) and 2.3 at ss (0.56 V), against 3.7 and 2.9 at the 0.52 V of the cmp bench, from an AC run of the cell on its own. The tap-sign offset search run at x0's common mode gave 14.3 mV at 3σ at tt, and at ss it stopped because one seed's decision near balance changed after the 95 ps read (both on the cmp bench's deck with the common mode changed, 2026-12-22, schematic). Tap 0's figures at ss are therefore not covered by the rows below.
+
+The delay bench leaves the swaps and isolation stages off x0 to x3. In a deck of the delay bench with the swaps, isolation stages and sign comparators added on the taps (2026-12-22, schematic, strongest codes, PRBS7), the three sections took 66.01, 66.64 and 67.83 ps at ss, against 65.57, 65.71 and 66.66 ps with the 8-fin isolation stage and 64.95, 64.69 and 65.47 ps with none. The committed ss trim is already the fastest code, so this load is not trimmed away.
+
 .. list-table::
    :header-rows: 1
 
@@ -102,21 +108,21 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - 71.41
      - 79.92
    * - cmp_sign offset, 3 sigma over 30 seeds (mV)
-     - 27.89
-     - 27.92
-     - 27.91
+     - 20.36
+     - 20.80
+     - 20.57
    * - tap-sign offset at the tap through swap, isolation stage and cmp_sign, 3 sigma over 30 seeds, worse chop state (mV)
-     - 36.24
-     - 39.17
-     - 34.99
+     - 12.99
+     - 14.33
+     - 12.80
    * - tap-sign offset left after chopping, 3 sigma of each seed's mean over the two states (mV)
      - 0.00
      - 0.00
      - 0.00
    * - kickback on a tap through the swap and the isolation stage, swap changing between strobes (mV)
-     - 0.987
-     - 0.527
-     - 1.562
+     - 1.468
+     - 1.037
+     - 1.780
    * - strobe against dck_p in the lane's load (ps)
      - 2.31
      - 3.23
@@ -130,23 +136,23 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - −21.71
      - +23.35
    * - isolation stage's latency less the tap-to-s latency, swap included (ps)
-     - +5.16
-     - +7.43
-     - −14.00
+     - +5.39
+     - +7.44
+     - −13.90
    * - chop change after the strobe before it, least of three (ps)
      - 589.6
-     - 618.5
+     - 617.9
      - 571.7
    * - chop change before the next strobe, least of three (ps)
-     - 404.5
-     - 372.4
+     - 404.6
+     - 372.5
      - 424.4
    * - chop change until every isolated tap is within 1 mV of its value at the next strobe, most of three (ps)
-     - 223.2
-     - 295.9
-     - 162.9
+     - 246.4
+     - 378.1
+     - 214.7
 
-The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509, except the rows of the tap-sign path (the chopped offsets, the kickback, the latency and the chop timing). Those come from the cmp bench run on its own at each corner with the swap in place (``signoff sim``, commit 9c8bcd9, 2026-12-22, schematic), which gave every other row the same figure. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage has one pole and cannot follow the ff path's 9.58 ps rising and 28.76 ps falling delays at once.
+The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, and none of them changed from the run of commit 5255509, except the rows of the tap-sign path (cmp_sign's offset, the chopped offsets, the kickback, the latency and the chop timing). Those come from the cmp bench run on its own at each corner with the 48-fin isolation stage (``signoff sim``, commit 13ccc90, 2026-12-22, schematic), which gave every other row the same figure except the strobe at ss (3.22 ps). The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV. The strobe misses its 3 ps at ss and stands on the pending list. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The isolation stage cannot follow the ff path's 9.26 ps rising and 29.22 ps falling delays at once. At ss the deck's strobes come about 50 ps after the taps step, and the isolated taps are still moving at the strobe, so the ss figure of the last chop row is set by that step and not by the swap.
 
 The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop timing is read in the lane's clocking and load, in the deck that measures the strobe.
 

@@ -314,6 +314,15 @@ Equalising the isolation inputs during a swap
 Kick deck stopped at ss by the chop source
    With the swap's control driven straight from an ideal source, the cmp bench's kick deck stopped at ss on its last time point with the time step too small at that source's branch (cmp bench at ss, 2026-12-22, schematic), while tt ran through. The control now comes through 50 ohm, as the strobe does, and the deck runs at ss.
 
+Tap-sign offset larger than a tap's pulse
+   The isolation stage had an 8-fin lvt pair on 2 kohm loads, with a gain of 1.2 to 1.5, and the sign comparator a 16-fin rvt pair. The pair alone carried about 30 mV at 3 sigma at the tap, and the comparator's 28 mV was divided only by the stage's gain, so the cmp bench put the path's offset at the tap at 36.2, 39.2 and 35.0 mV at tt, ss and ff (commit 9c8bcd9, schematic). A tap's one-bit pulse at x0 is about 33 mV at tt, and in the model a die whose tap-sign offsets sit at 3 sigma in one direction fails to adapt at 30 to 40 mV. The swap removes the offset's mean from the update but not the sign information that the offset hides. The isolation pair now has 48 lvt fins a side under cascodes, for a gain of 2.9 to 3.9, and the sign comparator a 32-fin lvt pair, which with the slvt cross pair below brought the path to 12.99, 14.33 and 12.80 mV at tt, ss and ff (cmp bench, commit 13ccc90, 2026-12-22, schematic).
+
+Larger isolation pair without cascodes
+   A plain 48-fin pair on the 7.8 fF loads moved the tap by 1.62 mV at tt and 2.03 mV at ff for a 20 mV tap (the cmp bench's kick deck run on its own, 2026-12-22, schematic), past the 2 mV of comparator_kickback. At a swap the tap supplies the charge of the stage's inputs, and the gain of 3.7 multiplied the gate-drain capacitance, so each gate loaded its tap with 3.6 fF. Cascodes with their gates on vdd bring that to 2.4 fF and the kick to 1.47 mV at tt and 1.78 mV at ff. With the cascodes' drains on the outputs the 7.8 fF loads made the isolated tap 27 ps late at tt, and 3 fF brings its latency error back to that of the previous stage.
+
+Sign comparator slow at the isolated tap's common mode
+   The 48-fin pair takes the isolation stage's tail out of triode, so its outputs sit at 0.46 V at ss against 0.51 V before. Behind it, the 16-fin rvt sign comparator of seed 22 was still changing its decision at the 95 ps read after a strobe with 1 mV at the tap, and the tap-sign offset search stopped at ss (the cmp bench's tap-sign offset deck run on its own, 2026-12-22, schematic). A 32-fin lvt pair resolved there, but in the comparator's own offset search at ss seed 29 still changed its decision after 95 ps at its last 0.5 mV step, and the cmp bench failed (cmp bench at ss, commit 06ee38e). The original comparator has the same hazard. In that search alone at ss, without the modulus comparators, it left 16 decisions unsettled 80 ps after the strobe and 2 after 95 ps, and with the 32-fin lvt pair 7 and 2. An 8-fin slvt cross pair starts to regenerate as soon as dp and dn fall, and it left none unsettled at 80 ps, so the sign comparator's cross pair is slvt.
+
 Model and power-up
 ------------------
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {4-fin tail and 1-fin resets keep six comparators on one strobe gate near the load of a data slicer clock, so the strobe keeps its skew to dck_p small} -200 330 0 0 0.2 0.2 {}
 T {32 lvt fins a side, 5 mV of pair offset sigma, divided at the tap by the isolation stage's gain of about 3. The pair is lvt because the isolated tap sits at 0.46 V at ss, where an rvt pair missed the read 95 ps after the strobe.} -200 210 0 0 0.2 0.2 {}
-T {8-fin slvt cross pair, which starts regenerating as soon as dp and dn fall, so every decision of the 30 seeds' offset searches at ss is settled 80 ps after the strobe. With lvt devices some settled only after the 95 ps read.} -200 90 0 0 0.2 0.2 {}
+T {8-fin slvt cross pair, which starts regenerating as soon as dp and dn fall, so in the offset searches at ss the decisions near balance settle about 80 ps after the strobe. With lvt devices some settled only after the 95 ps read.} -200 90 0 0 0.2 0.2 {}
 T {4-fin loads} -200 -150 0 0 0.2 0.2 {}
 T {1-fin resets, since the comparator has 940 ps of reset between strobes} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
