@@ -94,7 +94,7 @@ Each isolation stage is a 48-fin lvt pair under 48-fin lvt cascodes whose gates 
 
 The stage's gain falls as its input common mode rises, because the pair then shares less of the voltage between tail and cascode. At x0's common mode it is 3.1 at tt (0.60 V) and 2.3 at ss (0.56 V), against 3.7 and 2.9 at the 0.52 V of the cmp bench, from an AC run of the cell on its own. The tap-sign offset search run at x0's common mode gave 14.3 mV at 3σ at tt, and at ss it stopped because one seed's decision near balance changed after the 95 ps read (both on the cmp bench's deck with the common mode changed, 2026-12-22, schematic). Tap 0's figures at ss are therefore not covered by the rows below.
 
-The delay bench leaves the swaps and isolation stages off x0 to x3. In a deck of the delay bench with the swaps, isolation stages and sign comparators added on the taps (2026-12-22, schematic, strongest codes, PRBS7), the three sections took 66.01, 66.64 and 67.83 ps at ss, against 65.57, 65.71 and 66.66 ps with the 8-fin isolation stage and 64.95, 64.69 and 65.47 ps with none. The committed ss trim is already the fastest code, so this load is not trimmed away.
+The delay bench leaves the swaps and isolation stages off x0 to x3. In a deck of the delay bench with the swaps, isolation stages and sign comparators added on the taps (2026-12-22, schematic, strongest codes, PRBS7), the three sections took 66.01, 66.64 and 67.83 ps at ss, against 65.57, 65.71 and 66.66 ps with the 8-fin isolation stage and 64.95, 64.69 and 65.47 ps with none. At the adapted codes they took 62.38, 67.38 and 67.44 ps, against 61.58, 66.65 and 65.87 ps with the 8-fin stage and the delay bench's 60.61, 65.85 and 64.76 ps (delay bench at ss, 2026-12-22, schematic), so the longest section keeps 1.3 ps of the 68.75 ps row. The committed ss trim is already the fastest code, so this load is not trimmed away.
 
 .. list-table::
    :header-rows: 1
