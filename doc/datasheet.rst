@@ -90,6 +90,12 @@ The interpolator code counts up in its thermometer in even quadrants and down in
 
 The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each nand of the swap pulls its pair's gate down through a tail on vbn, so the pair turns on over about 100 ps at a rate the bias sets. The charge of the isolation stage's input then reaches the tap slowly, and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
 
+Each isolation stage is a 48-fin lvt pair under 48-fin lvt cascodes whose gates sit on vdd, with 2 kΩ loads, 3 fF on each output and a 20-fin tail that draws 0.19 mA from vbn. Its gain is 3.7 at tt, 2.9 at ss and 3.9 at ff for a tap at 0.52 V, and its pair's own offset is about 12 mV at 3σ, so the sign comparator's offset counts for about a third at the tap. The cascodes keep the pair's Miller capacitance and the comparator's kickback off the tap, and each input adds about 2.4 fF to its tap net through the swap. The sign comparator has a 32-fin lvt input pair, because the isolated taps sit at 0.46 V at ss, and an 8-fin slvt cross pair, which settles its decisions near balance within 80 ps of the strobe at ss.
+
+The stage's gain falls as its input common mode rises, because the pair then shares less of the voltage between tail and cascode. At x0's common mode it is 3.1 at tt (0.60 V) and 2.3 at ss (0.56 V), against 3.7 and 2.9 at the 0.52 V of the cmp bench, from an AC run of the cell on its own. The tap-sign offset search run at x0's common mode gave 14.3 mV at 3σ at tt, and at ss it stopped because one seed's decision near balance changed after the 95 ps read (both on the cmp bench's deck with the common mode changed, 2026-12-22, schematic). Tap 0's figures at ss are therefore not covered by the rows below.
+
+The delay bench leaves the swaps and isolation stages off x0 to x3. In a deck of the delay bench with the swaps, isolation stages and sign comparators added on the taps (2026-12-22, schematic, strongest codes, PRBS7), the three sections took 66.01, 66.64 and 67.83 ps at ss, against 65.57, 65.71 and 66.66 ps with the 8-fin isolation stage and 64.95, 64.69 and 65.47 ps with none. At the adapted codes they took 62.38, 67.38 and 67.44 ps, against 61.58, 66.65 and 65.87 ps with the 8-fin stage and the delay bench's 60.61, 65.85 and 64.76 ps (delay bench at ss, 2026-12-22, schematic), so the longest section keeps 1.3 ps of the 68.75 ps row. The committed ss trim is already the fastest code, so this load is not trimmed away.
+
 .. list-table::
    :header-rows: 1
 
@@ -102,21 +108,21 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - 21.88
      - 21.96
    * - cmp_sign offset, 3 sigma over 30 seeds (mV)
-     - 27.89
-     - 27.92
-     - 27.91
+     - 20.36
+     - 20.80
+     - 20.57
    * - tap-sign offset at the tap through swap, isolation stage and cmp_sign, 3 sigma over 30 seeds, worse chop state (mV)
-     - 36.24
-     - 39.17
-     - 34.99
+     - 12.99
+     - 14.33
+     - 12.80
    * - tap-sign offset left after chopping, 3 sigma of each seed's mean over the two states (mV)
      - 0.00
      - 0.00
      - 0.00
    * - kickback on a tap through the swap and the isolation stage, swap changing between strobes (mV)
-     - 0.754
-     - 0.519
-     - 0.999
+     - 1.468
+     - 1.037
+     - 1.780
    * - strobe against dck_p in the lane's load (ps)
      - 1.63
      - 2.26
@@ -130,9 +136,9 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - −21.71
      - +23.35
    * - isolation stage's latency less the tap-to-s latency, swap included (ps)
-     - +5.16
-     - +7.43
-     - −14.00
+     - +5.39
+     - +7.44
+     - −13.90
    * - chop change after the strobe before it, least of three (ps)
      - 589.6
      - 617.8
@@ -150,7 +156,7 @@ The tap-sign comparators are chopped, and the modulus comparators are not. A cro
      - 120.0
      - 226.0
 
-The figures come from the cmp bench run alone at each corner (``signoff sim``, 2026-12-22, schematic) on two designs that have not yet been run together in the cmp bench. The cmp_mod offsets, the strobe and the modulus trip errors come from the redrawn modulus comparators without the swap (commit eb6dad0), and the tap-sign rows, the kickback, the isolation latency and the chop timing from the swap with the former modulus comparators (commit 713237c). The DAC rows are the same as in the whole sign-off run of commit b57e054. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.1 mV above R at ss and 13.8 mV below it at ff. The isolation stage has one pole and cannot follow the ff path's rising and falling delays (about 10 and 29 ps) at once.
+The figures come from the cmp bench run alone at each corner (``signoff sim``, 2026-12-22, schematic) on designs that have not yet been run together in the cmp bench. The cmp_mod offsets, the strobe and the modulus trip errors come from the redrawn modulus comparators (commit eb6dad0), the cmp_sign and tap-sign offsets, the kickback and the isolation latency from the 48-fin isolation stage with the swap (commit 13ccc90), and the chop timing from the swap's final timing decks (commit 713237c). The DAC rows are the same as in the whole sign-off run of commit b57e054. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.1 mV above R at ss and 13.8 mV below it at ff. The isolation stage has one pole and cannot follow the ff path's rising and falling delays (about 10 and 29 ps) at once.
 
 The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop change's place between the strobes is read in the lane's clocking and load, in the deck that measures the strobe. The swap's settling is timed in the kick deck, on a 40 mV tap driven through 600 Ω a side and held still, with the chop state changing midway between strobes.
 
