@@ -374,6 +374,9 @@ Larger isolation pair without cascodes
 Sign comparator slow at the isolated tap's common mode
    The 48-fin pair takes the isolation stage's tail out of triode, so its outputs sit at 0.46 V at ss against 0.51 V before. Behind it, the 16-fin rvt sign comparator of seed 22 was still changing its decision at the 95 ps read after a strobe with 1 mV at the tap, and the tap-sign offset search stopped at ss (the cmp bench's tap-sign offset deck run on its own, 2026-12-22, schematic). A 32-fin lvt pair resolved there, but in the comparator's own offset search at ss seed 29 still changed its decision after 95 ps at its last 0.5 mV step, and the cmp bench failed (cmp bench at ss, commit 06ee38e). The original comparator has the same hazard. In that search alone at ss, without the modulus comparators, it left 16 decisions unsettled 80 ps after the strobe and 2 after 95 ps, and with the 32-fin lvt pair 7 and 2. An 8-fin slvt cross pair starts to regenerate as soon as dp and dn fall, and it left none unsettled at 80 ps, so the sign comparator's cross pair is slvt.
 
+Swap settling slowed by the larger isolation stage
+   In the whole run of commit 0323c33 the swap settled its tap's isolated copy within 1 mV 96 ps before the next strobe at ss (153.4 ps at tt, 201.4 ps at ff), short of the 100 ps of its row, against 120 ps at ss with the 8-fin isolation stage. The 48-fin cascoded stage loads the swap's outputs more, and the swap's pairs still turn on over about 100 ps at a rate the bias sets. Not mended: the turn-on rate is not retuned, and chop_settling stands on the pending list.
+
 Model and power-up
 ------------------
 
