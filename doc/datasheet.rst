@@ -298,7 +298,7 @@ The logic (module lane_logic) runs on the recovered clk2g and on clk500, its qua
      - out
      - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail
 
-After reset the sequencer loads the trims, the gain codes and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR, and the lane is locked when both loops have settled and the samples show binary data. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5462 generic cells with no latch (``make rtl``). The logic bench runs nine cases with the RTL in Icarus as the controller of the model at tt, and all nine ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 6.68 to 10.78 µs with no PRBS31 error in the 1026 words after lock, and zero input, a stuck transmitter, noise alone and the modulus register at zero and at full scale failed with their cause codes and frozen taps. The cell count and the nine cases come from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22.
+After reset the sequencer loads the trims, the gain codes and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR. When both loops have settled and the modulus comparators fire together on 10% to 90% of the samples, each of them on at least 8, the sequencer freezes the taps, halves the modulus level and counts the samples of 1024 that fall inside the inner eye. The lane locks if no more than the allowed count (register INNER_EYE, 64 at reset) did, and otherwise fails with cause 5 (closed eye). The tap-sign bits arrive swapped on alternate strobes, and the gearbox undoes the swap with cma_chop. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5754 generic cells with no latch (``make rtl``). The logic bench runs 26 cases with the RTL in Icarus as the controller of the model at tt, and all 26 ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 7.72 to 10.28 µs with no PRBS31 error in the 1026 words after lock. Zero input, a stuck transmitter, noise alone, the modulus register at zero and at full scale, and a reflection that the taps cannot reach failed with their cause codes and frozen taps. Ten comparator-offset dies and six cases of the modulus comparators' offsets at 3σ locked with no PRBS31 error. The cell count and the cases come from the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22.
 
 
 Lane at each corner
@@ -406,4 +406,4 @@ The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663
 Not yet available
 -----------------
 
-The jitter tolerance reaches 0.3 UIpp at tt and ff only (0.20 UIpp at ss). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at every corner, −71.88 % at tt, +26.56 % at ss and +23.44 % at ff, beyond the ±10 % of their row. One comparator decision was wrong at ff (1 of 24 samples), and none at tt and ss. The comparator strobe is 3.23 ps from dck_p at ss against its 3 ps, and the settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators fire at the trip points measured on transistors but carry no mismatch offset, while the untrimmed comparators have 3-sigma offsets of about 28 mV (tap sign) and, with the source resistors of the modulus comparators, about 76 mV (modulus, 30 seeds at tt). The section gains hold 0.976 to 1.042 over mismatch seeds 1 to 10 of the line and its load, but with the bias cell's reference mismatched as well they spread 0.777 to 1.322, because every tail current follows that one 5-fin device (the design failures). On the committed codes they spread 0.389 to 1.964 over the temperature, supply and passive ranges, and the offset loops' corner leaves its 50 to 150 kHz at ss and ff. The figures in this section come from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22. The open items are listed in signoff/pending.
+The jitter tolerance reaches 0.3 UIpp at tt and ff only (0.20 UIpp at ss). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at tt and ss, −29.69 % at tt and +18.75 % at ss (−3.12 % at ff), beyond the ±10 % of their row. One comparator decision was wrong at ss (1 of 24 samples), and none at tt and ff; the redrawn modulus comparators sample 7 to 10 ps after the data slicer. Tap 0 ends at 13 at ss against the 12 of its row, and the swap settles 96 ps before the next strobe at ss against the 100 ps of its row. The settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators carry offsets drawn at the bounds of their rows (22.5 mV for a modulus comparator, 20 mV for a tap-sign path at its tap), above the 21.83 to 21.96 mV and 12.80 to 14.33 mV measured at 3σ over 30 seeds. The section gains hold 0.976 to 1.042 over mismatch seeds 1 to 10 of the line and its load, but with the bias cell's reference mismatched as well they spread 0.777 to 1.322, because every tail current follows that one 5-fin device (the design failures). On the committed codes they spread 0.389 to 1.964 over the temperature, supply and passive ranges, and the offset loops' corner leaves its 50 to 150 kHz at ss and ff. The figures in this section come from the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22. The open items are listed in signoff/pending.
