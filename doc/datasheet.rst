@@ -128,35 +128,35 @@ The delay bench leaves the swaps and isolation stages off x0 to x3. In a deck of
      - 2.26
      - 1.42
    * - modulus comparator's trip point against R, worst of codes 8, 14 and 20 (mV)
-     - −4.73
-     - +16.13
+     - −4.72
+     - +16.16
      - −13.97
    * - worst modulus level against code × 300 mV / 31 (mV)
      - +1.24
      - −21.71
      - +23.35
    * - isolation stage's latency less the tap-to-s latency, swap included (ps)
-     - +5.39
-     - +7.44
-     - −13.90
+     - −3.73
+     - +3.91
+     - −7.99
    * - chop change after the strobe before it, least of three (ps)
-     - 589.6
-     - 617.8
-     - 571.7
+     - 590.2
+     - 619.4
+     - 572.2
    * - chop change before the next strobe, least of three (ps)
-     - 404.6
-     - 372.5
-     - 424.4
+     - 403.9
+     - 371.5
+     - 423.8
    * - swap until a 40 mV tap's isolated copy is within 1 mV of its value at the next strobe, most of two (ps)
-     - 225.5
-     - 252.5
-     - 198.4
+     - 250.5
+     - 275.5
+     - 222.4
    * - chop change before the next strobe less the swap's settling (ps)
-     - 179.1
-     - 120.0
-     - 226.0
+     - 153.4
+     - 96.0
+     - 201.4
 
-The figures come from the cmp bench run alone at each corner (``signoff sim``, 2026-12-22, schematic) on designs that have not yet been run together in the cmp bench. The cmp_mod offsets, the strobe and the modulus trip errors come from the redrawn modulus comparators (commit eb6dad0), the cmp_sign and tap-sign offsets, the kickback and the isolation latency from the 48-fin isolation stage with the swap (commit 13ccc90), and the chop timing from the swap's final timing decks (commit 713237c). The DAC rows are the same as in the whole sign-off run of commit b57e054. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.1 mV above R at ss and 13.8 mV below it at ff. The isolation stage has one pole and cannot follow the ff path's rising and falling delays (about 10 and 29 ps) at once.
+The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22, on the schematic netlists. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.2 mV above R at ss and 14.0 mV below it at ff. The swap's settling at ss misses the 100 ps of its row and stands on the pending list.
 
 The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop change's place between the strobes is read in the lane's clocking and load, in the deck that measures the strobe. The swap's settling is timed in the kick deck, on a 40 mV tap driven through 600 Ω a side and held still, with the chop state changing midway between strobes.
 
