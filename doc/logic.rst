@@ -421,7 +421,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word, and a chop bit of 0 where the model's word has none. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -434,19 +434,19 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
    * - prbs_m100ppm
      - PRBS31 at −100 ppm
      - locked
-     - locked at 13.35 µs
+     - locked at 9.26 µs
    * - prbs_0ppm
      - PRBS31 at 0 ppm
      - locked
-     - locked at 12.33 µs
+     - locked at 8.23 µs
    * - prbs_p100ppm
      - PRBS31 at +100 ppm
      - locked
-     - locked at 13.87 µs
+     - locked at 10.28 µs
    * - prbs_wrap
      - PRBS31 at 0 ppm, launched so that the balanced code lies between 63 and 0
      - locked across the wrap
-     - locked at 11.82 µs
+     - locked at 7.72 µs
    * - zero_input
      - no transmitter
      - cause 1
@@ -457,8 +457,8 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
      - cause 1 at the CMA time-out
    * - noise_alone
      - line noise
-     - cause 3
-     - cause 3 at the CMA time-out
+     - cause 5
+     - cause 5 at the inner-eye check
    * - modulus_zero
      - PRBS31, modulus code 0
      - cause 3
@@ -467,9 +467,27 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
      - PRBS31, modulus code 31
      - cause 4
      - cause 4
+   * - closed_eye
+     - PRBS31 through pulses with a copy of themselves 8 UI later at half their size
+     - cause 5
+     - cause 5 at the inner-eye check
+   * - die_1 to die_8
+     - PRBS31, comparator offsets drawn from fixed seeds (model reference, section Comparator offsets)
+     - locked
+     - locked at 6.19 to 14.38 µs, combiner eyes 83.1 to 112.9 mVppd
+   * - die_worst_plus, die_worst_minus
+     - PRBS31, hi and lo 3σ inwards, every tap-sign and tap offset at +3σ or −3σ
+     - locked
+     - locked at 8.23 µs, combiner eyes 76.3 and 91.1 mVppd
+   * - modulus_common_plus to modulus_lo_minus
+     - PRBS31, the modulus comparators' common offset at ±3σ and each alone at ±3σ
+     - locked
+     - locked at 6.19 to 10.28 µs
+
+The results are those of the logic bench in the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22, on the model of the schematic at tt.
 
 With a floor of 205 samples on each modulus comparator, every locking case spent five CMA windows in ADAPT before its check. The high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%) while the CDR was locked and the taps steady, because the model's data-path offset of +15 mV moves every sample towards the high comparator's level and away from the low one's. Each case locked on a window that happened to fall inside the limits. That run led to the floor of 8 samples above.
 
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, and before the inner-eye check it was the rule on tap 0's sign that kept it from lock.
 
-``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5855 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5754 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
