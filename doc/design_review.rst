@@ -81,12 +81,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Found at the third review by running the logic on the model with comparator offsets. With the high comparator at R + vh and the low one at −R + vl, every sample with \|s\| between R − vl and R + vh gives the same error sign, so a tap-sign offset turns into a steady tap drift that nothing opposes. About half of ten drawn dies ended on tap sets far from the offset-free one, and with every offset at 3σ in one direction a tap ran to its rail or the lane locked with hundreds of PRBS31 errors. The lock rule on the modulus hits passes in that state, because one comparator fires on half the samples and the other on none.
      - serious
      - The model's comparators carry offsets of their own (hi and lo at s, each tap sign with its isolation stage and the tap's own DC offset, referred to the tap's part of s through the gain from x_k to s that the pulse run measures). The tap-sign comparators' inputs swap on alternate strobes ahead of the isolation stages, and the gearbox undoes the swap with cma_chop. Lane lock needs the modulus comparators on 10% to 90% of a window together and each of them on at least 8 samples, because a data-path offset at s splits the hits unevenly (the design failures).
-     - Logic bench cases die_1 to die_8 (offsets drawn from fixed seeds at the 3σ bounds of 22.5 mV for a modulus comparator, 30 mV for a tap sign at its tap and 10 mV for a tap's own DC) and die_worst_plus and die_worst_minus (hi and lo 3σ inwards with every tap sign and DC offset 3σ the same way), each expected to lock with no PRBS31 error after lock; the same dies in the model bench at ss, whose timing margin takes in every die that locked. The eight drawn dies lock with no error at tt. The two worst directions end in a CMA time-out and stand as listed misses on the pending list. RTL tests of the chop undo and of the hit rule at its boundaries.
+     - Logic bench cases die_1 to die_8 (offsets drawn from fixed seeds at the 3σ bounds of 22.5 mV for a modulus comparator, 30 mV for a tap sign at its tap and 10 mV for a tap's own DC) and die_worst_plus and die_worst_minus (hi and lo 3σ inwards with every tap sign and DC offset 3σ the same way), each expected to lock with no PRBS31 error after lock; the same dies in the model bench at ss, whose timing margin takes in every die that locked (rows offset_die_failures and timing_margin). In the ``.ci/run`` of commit 0323c33 all ten dies locked with no error at tt and at ss, and the margin at ss, dies included, was 0.187 UI. The cmp bench's rows tap_sign_offset (12.80 to 14.33 mV at 3σ at the tap), chop_residual, chop_after_strobe and chop_settling (pending at ss, 96 ps). RTL tests of the chop undo and of the hit rule at its boundaries.
    * - R15
      - Found at the third review. Tap 0 settles where the two modulus comparators fire equally often, so the median of \|s\| moves with (vh − vl)/2, and at 3σ in the worst direction with the modulus comparators' offsets of the first cut (71 to 80 mV at 3σ) the combiner eye at ss falls below 60 mVppd.
      - serious
      - cmp_mod is sized for a 3σ offset of its own below 22.5 mV, a third of R/2 at the reset code (row modulus_offset of the cmp bench), and the model draws at that bound.
-     - Row offset_die_eye, the least eye height at y over the comparator-offset dies that locked in the model bench at ss (at least 60 mVppd), and the dies' eyes at tt printed by the logic bench (96.6 mVppd least, logic bench at tt on 2026-12-22, model).
+     - Row modulus_offset (21.83 to 21.96 mV at 3σ over 30 seeds), row offset_die_eye, the least eye height at y over the comparator-offset dies that locked in the model bench at ss (102.1 mVppd), and the dies' eyes at tt printed by the logic bench (76.3 mVppd least), all in the ``.ci/run`` of commit 0323c33. Row tap0_headroom (tap 0 at 12 or less) is pending at ss with 13.
    * - R16
      - Found by the reviewer of the third review (case C5 again). Each section's offset loop settled its output at its own 4-fin sense pair's offset, with a loop gain near one, which put 25 to 30 mV (3σ) on x1 to x3 and takes x3's 80 mV long run past the 90 mV compression point.
      - moderate
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Found with R18. On an ff die with the passives 15% high the sequencer declared lock while the data carried hundreds of PRBS31 errors, because every lock rule holds on a half-closed eye, and the host takes lock as valid data.
      - serious
      - Before lock the sequencer freezes the taps, sets the modulus level to half its code, skips 16 samples and counts the samples of the next 1024 on which neither modulus comparator fires. More than the allowed count (register INNER_EYE, 64 at reset) fails the lane with cause 5 (closed eye). Each modulus comparator's own 3σ offset stays below a third of R/2 (R15).
-     - Logic bench case closed_eye (a reflection 8 UI after each pulse at half its size, which the taps cannot reach and which locked with PRBS31 errors under the old rules), which must fail with cause 5 and frozen taps; cases modulus_common_plus, modulus_common_minus, modulus_hi_plus, modulus_hi_minus, modulus_lo_plus and modulus_lo_minus, each locking with no PRBS31 error; RTL tests of the check at its boundary. The ff die with the passives 15% high is run with the crossed corners.
+     - Logic bench case closed_eye (a reflection 8 UI after each pulse at half its size, which the taps cannot reach and which locked with PRBS31 errors under the old rules), which must fail with cause 5 and frozen taps; cases modulus_common_plus, modulus_common_minus, modulus_hi_plus, modulus_hi_minus, modulus_lo_plus and modulus_lo_minus, each locking with no PRBS31 error (all passed in the ``.ci/run`` of commit 0323c33, and noise alone now fails in the same check with cause 5); RTL tests of the check at its boundary. The ff die with the passives 15% high is not run yet; it belongs with the crossed corners.
    * - S1
      - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
      - serious
