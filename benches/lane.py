@@ -861,9 +861,7 @@ def main():
     # the model's noise, offset, power-up and clock runs go on beside the block measurements
     with concurrent.futures.ProcessPoolExecutor(max_workers=BUDGET_WORKERS) as pool:
         started_budget = margin.start_budget(section_codes(corner), vdd, pool) if arguments.mode == "model" else None
-        # a die's blocks never pass through the store, whose key does not carry the die
-        blocks = (measure_blocks(corner, vdd) if os.environ.get("LANE_DIE_SEED")
-                  else store.blocks(lambda: measure_blocks(corner, vdd)))
+        blocks = store.blocks(lambda: measure_blocks(corner, vdd))
         budget = None if started_budget is None else margin.collect_budget(started_budget)
     section = {"trim": blocks["trims"], "gain": blocks["gains"]}
     pulses, weights, phases = blocks["pulses"], blocks["weights"], blocks["phases"]

@@ -23,8 +23,10 @@ NAME = "blocks.npz"
 
 # signoff names the bench and the run in these, so they are read for their content alone
 PATHS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-SOURCES = ("benches/*.py", "model/*.py", "build/lane/*.sp", "lane/behavioural/*.sp", "lane/trims.toml",
-           "channel/channel.sp")
+SOURCES = ("benches/*.py", "model/*.py", "tools/*.py", "build/lane/*.sp", "lane/behavioural/*.sp",
+           "lane/trims.toml", "channel/channel.sp")
+# make mismatch places every deck on the die of this seed
+DIE = "LANE_DIE_SEED"
 PDK_FILES = ("asap7/netlist/asap7sc7p5t_28_R.sp", "asap7/models/osdi/bsimcmg.osdi")
 INCLUDE = re.compile(r"(?i)^\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)")
 
@@ -70,7 +72,7 @@ def inputs(environment=None, root=ROOT):
     """Everything a corner's block measurement depends on: its settings and the content of what it reads."""
     environment = os.environ if environment is None else environment
     settings = {name: value for name, value in sorted(environment.items())
-                if name.startswith("SIGNOFF_") and name not in PATHS}
+                if name.startswith("SIGNOFF_") and name not in PATHS or name == DIE}
     if not settings.get("SIGNOFF_CORNER"):
         raise StoreError("SIGNOFF_CORNER is not set; run the bench through signoff")
     files = {}

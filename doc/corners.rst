@@ -169,7 +169,7 @@ Note that the transistor lane at this commit has no chop switch ahead of its tap
 Results on seeds 1 and 2
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` was run on 2026-12-22 on commit a2cdcfd, on the schematics with estimated wire loads, and again on commit 5b0cf46 with the later logic and the blocks store, which printed the same figures for both seeds. A die's blocks are always measured on the die and never taken from the store, whose key does not hold the die. The lane figures come from the transistor lane, the lock time and the model's eye from the model of the die. Seed 2 met every row of the lane bench. Seed 1 missed comparator_check by one sample, and the make target therefore ended with an error.
+``make mismatch`` was run on 2026-12-22 on commit a2cdcfd, on the schematics with estimated wire loads, and again on commit 5b0cf46 with the later logic and the blocks store, which printed the same figures for both seeds. In those runs a die's blocks were measured on the die and never taken from the store. The store's key now holds the die's seed, so a die's blocks are stored under a key of their own, and no seed has been run since that change. The lane figures come from the transistor lane, the lock time and the model's eye from the model of the die. Seed 2 met every row of the lane bench. Seed 1 missed comparator_check by one sample, and the make target therefore ended with an error.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ def blocks(scale=1.0):
 def project(tmp_path):
     """A project root, a kit and the environment signoff gives a bench at tt."""
     root = tmp_path / "project"
-    for name in ("benches/lane.py", "model/pulse.py", "build/lane/combiner.sp", "lane/trims.toml",
+    for name in ("benches/lane.py", "model/pulse.py", "tools/mismatch.py", "build/lane/combiner.sp", "lane/trims.toml",
                  "channel/channel.sp"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(f"{name}\n")
@@ -149,17 +149,17 @@ def test_the_key_names_the_corner_and_ignores_the_run_folder(project):
 
 @pytest.mark.parametrize("change", [
     ("SIGNOFF_WIRE_C", "3e-16"), ("SIGNOFF_CFAC", "0.85"), ("SIGNOFF_TEMP", "-10"), ("SIGNOFF_VDD", "0.65"),
-    ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_PROCESS", "ss"), ("SIGNOFF_NEW", "1"),
+    ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_PROCESS", "ss"), ("SIGNOFF_NEW", "1"), ("LANE_DIE_SEED", "1"),
     ("cells.spice", "nfin=2", "nfin=4"), ("header.spice", "vdd=0.7", "vdd=0.8"),
     ("models.pm", "nfin=1", "nfin=2"),
-    ("benches/lane.py", None), ("model/pulse.py", None), ("build/lane/combiner.sp", None),
+    ("benches/lane.py", None), ("model/pulse.py", None), ("tools/mismatch.py", None), ("build/lane/combiner.sp", None),
     ("lane/trims.toml", None), ("channel/channel.sp", None), ("model/cdr.py", None),
     ("pdk", store.PDK_FILES[0]), ("simulator",),
 ])
 def test_a_changed_setting_or_file_gives_another_key(project, change):
     root, run, environment = project
     first = key(project)
-    if change[0].startswith("SIGNOFF_"):
+    if change[0].startswith(("SIGNOFF_", "LANE_")):
         environment[change[0]] = change[1]
     elif change[0] == "simulator":
         path = pathlib.Path(environment["PATH"]) / "ngspice"

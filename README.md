@@ -68,7 +68,7 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 The table gives every bench run of the `.ci/run` on a clean clone of commit 0323c33 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 1322 s on the wall and 140 CPU minutes, with the specification phase at 1160 s and the faults phase at 72 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The whole run of commit b57e054 earlier the same day took 2545 s and 288 CPU minutes. Part of the difference is the blocks store below, and part the machine's speed: the slicer bench, whose cells and deck did not change, took 65 CPU s in this run against 102 and 144 CPU s in earlier runs.
 
-The lane, model and logic benches need the same block measurements at a corner (pulses at y and s, tap weights, the interpolator's phases in the lane's load, the comparators' lags). The first bench of a run to need them at a corner and wire load measures them and keeps them under build/blocks, keyed by a digest of the corner's settings, the netlists and levels with everything they include, the measuring Python, the kit files, the ngspice binary and the Python and numpy versions. A bench that needs the same key waits on its lock and loads them, and a store that is missing, garbled or written under another key is measured again. Four measurements serve the nine runs that need them, and one measurement costs about 230 to 280 CPU seconds at tt.
+The lane, model and logic benches need the same block measurements at a corner (pulses at y and s, tap weights, the interpolator's phases in the lane's load, the comparators' lags). The first bench of a run to need them at a corner and wire load measures them and keeps them under build/blocks, keyed by a digest of the corner's settings (with the die's seed under `make mismatch`), the netlists and levels with everything they include, the measuring Python and tools, the kit files, the ngspice binary and the Python and numpy versions. A bench that needs the same key waits on its lock and loads them, and a store that is missing, garbled or written under another key is measured again. Four measurements serve the nine runs that need them, and one measurement costs about 230 to 280 CPU seconds at tt.
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
