@@ -1,7 +1,6 @@
 """Logic bench: lane_logic in Icarus through cocotb as the controller of the model lane."""
 import concurrent.futures
 import json
-import math
 import os
 import pathlib
 import subprocess
