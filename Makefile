@@ -54,17 +54,22 @@ test: rtl pytest signoff
 crossed: netlist
 	$(PYTHON) tools/crossed.py
 
-# every trim code of the delay bench at the locked corners, which CI leaves out
-trims: netlist
-	$(PYTHON) tools/crossed.py --locked
+# entries of the trim table that make trims and make gains run, each a die at its corner's
+# temperature and supply; a subset can be given, as in make gains DIES=ss_passives_085
+DIES := tt ss ff tt_passives_085 tt_passives_115 ss_passives_085 ff_passives_115
 
-# every gain code of the delay line at the locked corners, whose nearest code to a section gain
-# of one is the table's entry
+# every trim code of the delay bench on each die, which CI leaves out, with the code nearest 62.5 ps
+trims: netlist
+	$(PYTHON) tools/crossed.py --locked $(DIES)
+
+# every gain code of the delay line on each die, with the code whose section gain lies nearest one;
+# every die runs even when one fails
 gains: netlist
-	for corner in tt ss ff; do \
-		DELAY_SWEEP=gains signoff sim signoff/lane.toml delay_mismatch --corner $$corner \
-			--out build/signoff/gains_$$corner; \
-	done
+	@status=0; for die in $(DIES); do \
+		options=$$($(PYTHON) benches/trims.py options $$die) || { status=1; continue; }; \
+		DELAY_SWEEP=gains signoff sim signoff/lane.toml delay_mismatch $$options \
+			--out build/signoff/gains_$$die || status=1; \
+	done; exit $$status
 
 # the model's sweep of comparator lags on the blocks of a model bench run at tt
 strobe: netlist

@@ -71,10 +71,18 @@ def _time(values):
 
 # trim table
 
-def line_codes(corner, path=None):
-    """The corner's committed trims and gain codes, as trims.load gives them."""
+def line_codes(corner, rfac, cfac, path=None):
+    """The committed trims and gain codes of a named die, as trims.load gives them."""
     try:
-        return trims_table.load(corner, path)
+        return trims_table.load(corner, rfac, cfac, path)
+    except trims_table.TrimError as error:
+        raise MeasureError(str(error)) from error
+
+
+def die_codes(path=None):
+    """The committed codes of the die the bench simulates, from signoff's corner and passives."""
+    try:
+        return trims_table.die(path)
     except trims_table.TrimError as error:
         raise MeasureError(str(error)) from error
 
@@ -706,8 +714,7 @@ def gain_sweep(line, codes=GAIN_CODES):
 
 
 def main(argv):
-    corner = ngspice.corner()
-    line = line_codes(corner)
+    line = die_codes()
     if argv[1:] == ["sweep"]:
         sweep(line)
         return 0

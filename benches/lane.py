@@ -332,9 +332,9 @@ def interpolator_lines(data_code, edge_code):
 
 
 def section_codes(corner, path=None):
-    """The corner's committed delay trims and gain codes."""
+    """The committed delay trims and gain codes of the die the bench simulates at corner."""
     try:
-        return trims_table.load(corner, path)
+        return trims_table.load(corner, path=path)
     except trims_table.TrimError as error:
         raise BenchError(str(error)) from error
 

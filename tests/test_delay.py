@@ -181,7 +181,7 @@ def test_settled_levels_read_the_end_of_each_hold():
 
 def test_line_codes_fail_as_a_measurement_error():
     with pytest.raises(delay.MeasureError):
-        delay.line_codes("tt", CASES / "trims_gain_missing.toml")
+        delay.line_codes("tt", 1.0, 1.0, CASES / "trims_gain_missing.toml")
 
 
 def test_with_trim_keeps_the_gain_codes():
@@ -349,7 +349,7 @@ def fake_runs(monkeypatch, held, every=True):
         monkeypatch.setenv("DELAY_CODES", "every")
     else:
         monkeypatch.delenv("DELAY_CODES", raising=False)
-    monkeypatch.setattr(delay, "line_codes", lambda corner: {"trim": [3, 3, 3], "gain": [15, 15, 15]})
+    monkeypatch.setattr(delay, "die_codes", lambda: {"trim": [3, 3, 3], "gain": [15, 15, 15]})
     monkeypatch.setattr(delay, "run_prbs", lambda codes, taps, name="": ([62e-12, 63e-12, 61e-12], ""))
     monkeypatch.setattr(delay, "run_levels", lambda codes, taps, name="": [levels, curve, curve, curve])
     monkeypatch.setattr(delay, "run_noise", lambda codes, taps, name="": 1.5e-3)
@@ -386,7 +386,7 @@ def test_ci_runs_the_committed_codes_and_both_ends(monkeypatch, capsys):
 
 def test_unequal_committed_codes_each_get_their_own_run(monkeypatch, capsys):
     fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0], every=False)
-    monkeypatch.setattr(delay, "line_codes", lambda corner: {"trim": [5, 2, 7], "gain": [15, 15, 15]})
+    monkeypatch.setattr(delay, "die_codes", lambda: {"trim": [5, 2, 7], "gain": [15, 15, 15]})
     run, prbs = [], []
     monkeypatch.setattr(delay, "run_code", lambda line, code, taps=None, name=None: (
         run.append(code) or [(50 + 4 * code) * 1e-12] * 3, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0]))

@@ -183,10 +183,16 @@ def test_samples_alternate_data_and_edge_half_a_ui_apart():
 
 # section codes
 
-def test_section_codes_fail_as_a_bench_error():
-    assert lane.section_codes("tt", CASES / "trims_good.toml") == {"trim": [3, 4, 5], "gain": [0, 17, 31]}
+def test_section_codes_fail_as_a_bench_error(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_RFAC", "0.85")
+    monkeypatch.setenv("SIGNOFF_CFAC", "0.85")
+    assert lane.section_codes("tt", CASES / "trims_good.toml") == {"trim": [2, 6, 0], "gain": [8, 9, 10]}
     with pytest.raises(lane.BenchError):
         lane.section_codes("tt", CASES / "trims_gain_out_of_range.toml")
+    monkeypatch.delenv("SIGNOFF_RFAC")
+    with pytest.raises(lane.BenchError):
+        lane.section_codes("tt", CASES / "trims_good.toml")
 
 
 def test_section_lines_refuse_a_short_set():

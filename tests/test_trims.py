@@ -9,28 +9,69 @@ from benches import trims  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
-def test_codes_are_read_per_corner_in_section_order():
-    assert trims.load("tt", CASES / "trims_good.toml") == {"trim": [3, 4, 5], "gain": [0, 17, 31]}
-    assert trims.load("ss", CASES / "trims_good.toml") == {"trim": [7, 0, 1], "gain": [30, 2, 9]}
-    assert trims.delay("ss", CASES / "trims_good.toml") == [7, 0, 1]
-    assert trims.gain("tt", CASES / "trims_good.toml") == [0, 17, 31]
+GOOD = {"tt": {"trim": [3, 4, 5], "gain": [0, 17, 31]}, "ss": {"trim": [7, 0, 1], "gain": [30, 2, 9]},
+        "tt_passives_085": {"trim": [2, 6, 0], "gain": [8, 9, 10]}}
+
+
+@pytest.mark.parametrize("case", ["trims_good.toml", "trims_good_reversed.toml"])
+def test_each_die_gets_its_own_entry_in_either_order(case):
+    assert trims.load("tt", 1.0, 1.0, CASES / case) == GOOD["tt"]
+    assert trims.load("tt", 0.85, 0.85, CASES / case) == GOOD["tt_passives_085"]
+    assert trims.load("ss", 1.15, 1.15, CASES / case) == GOOD["ss"]
+
+
+@pytest.mark.parametrize("case", ["trims_good.toml", "trims_good_reversed.toml"])
+@pytest.mark.parametrize("factor, name", [("1.0", "tt"), ("0.85", "tt_passives_085"), ("0.8500000", "tt_passives_085")])
+def test_the_simulated_die_is_read_from_signoff_settings(case, factor, name):
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": factor, "SIGNOFF_CFAC": factor}
+    assert trims.die(CASES / case, environment) == GOOD[name]
+    assert trims.load("tt", path=CASES / case, environment=environment) == GOOD[name]
+
+
+@pytest.mark.parametrize("corner, rfac, cfac", [("tt", 1.15, 1.15), ("ss", 0.85, 0.85), ("ff", 0.85, 0.85),
+                                                ("tt", 0.85, 1.0), ("tt", 0.9, 0.9)])
+def test_a_die_without_an_entry_fails(corner, rfac, cfac):
+    with pytest.raises(trims.TrimError, match="no entry"):
+        trims.load(corner, rfac, cfac, CASES / "trims_good.toml")
+
+
+@pytest.mark.parametrize("environment", [
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_CFAC": "1.0"},
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "1.0"},
+    {"SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0"},
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "low", "SIGNOFF_CFAC": "1.0"},
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "-1.0"},
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "nan", "SIGNOFF_CFAC": "1.0"}])
+def test_unknown_or_garbled_passives_of_the_run_fail(environment):
+    with pytest.raises(trims.TrimError):
+        trims.die(CASES / "trims_good.toml", environment)
+
+
+def test_codes_of_another_corner_than_the_run_fail():
+    environment = {"SIGNOFF_CORNER": "ss", "SIGNOFF_RFAC": "1.15", "SIGNOFF_CFAC": "1.15"}
+    with pytest.raises(trims.TrimError, match="simulates ss"):
+        trims.load("tt", path=CASES / "trims_good.toml", environment=environment)
+
+
+@pytest.mark.parametrize("rfac", ["0.85", True, float("nan"), 0.0])
+def test_a_garbled_factor_asked_for_fails(rfac):
+    with pytest.raises(trims.TrimError):
+        trims.load("tt", rfac, 1.0, CASES / "trims_good.toml")
 
 
 @pytest.mark.parametrize("case", ["trims_garbled.toml", "trims_trim_out_of_range.toml", "trims_gain_out_of_range.toml",
-                                  "trims_gain_missing.toml", "trims_gain_not_integer.toml", "not_there.toml"])
+                                  "trims_gain_missing.toml", "trims_gain_not_integer.toml", "not_there.toml",
+                                  "trims_factor_garbled.toml", "trims_factor_missing.toml", "trims_corner_missing.toml",
+                                  "trims_duplicate_die.toml"])
 def test_bad_tables_fail(case):
     with pytest.raises(trims.TrimError):
-        trims.load("tt", CASES / case)
+        trims.load("tt", 1.0, 1.0, CASES / case)
 
 
-def test_missing_corner_fails():
-    with pytest.raises(trims.TrimError, match="ff"):
-        trims.load("ff", CASES / "trims_good.toml")
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_committed_table_covers_every_corner(corner):
-    codes = trims.load(corner)
+@pytest.mark.parametrize("corner, rfac", [("tt", 1.0), ("ss", 1.15), ("ff", 0.85), ("tt", 0.85), ("tt", 1.15),
+                                          ("ss", 0.85), ("ff", 1.15)])
+def test_committed_table_covers_every_die(corner, rfac):
+    codes = trims.load(corner, rfac, rfac)
     assert len(codes["trim"]) == 3 and len(codes["gain"]) == 3
 
 

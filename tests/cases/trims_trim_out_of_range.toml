@@ -1,4 +1,7 @@
 [tt]
+corner = "tt"
+rfac = 1.0
+cfac = 1.0
 trim1 = 3
 trim2 = 8
 trim3 = 5
