@@ -2,6 +2,7 @@
 """Delay bench: the three trimmed sections with their offset loops, driven from a stand-in for the input buffer."""
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -655,6 +656,121 @@ def run_die(line, seed, name, matched=("xbias",), conditions=None):
             "corner": [highpass_corner(frequency, columns[:, 2 * k]) for k in range(3)]}
 
 
+# each seed's gain codes with the bias mismatched too, found inside one ngspice run: the three
+# sections by bisection together from the top bit, one operating point and one AC point a step,
+# then the code above the bisection's, which is kept where its gain lies nearer one
+GAIN_TOP = (1 << trims_table.GAIN_BITS) - 1
+SEARCH_STEP = re.compile(r"(?m)^search (\w+) codes (\d+) (\d+) (\d+) gains (\S+) (\S+) (\S+)[ \t]*$")
+
+
+def _gains(values):
+    values = [float(value) for value in values]
+    if len(values) != 3 or not all(np.isfinite(values)) or min(values) <= 0:
+        raise MeasureError(f"section gains {values!r}: three positive finite values are needed")
+    return values
+
+
+def code_search(measure, bits=trims_table.GAIN_BITS):
+    """Gain codes of the three sections, and their gains, searched together: a bit is kept where
+    the section's gain at the trial code is at most one, then the code above is taken where its
+    gain lies nearer one. measure gives the three gains at three codes."""
+    top = (1 << bits) - 1
+    codes = [0, 0, 0]
+    for bit in reversed(range(bits)):
+        trial = [code | 1 << bit for code in codes]
+        gains = _gains(measure(trial))
+        codes = [next_code if gain <= 1 else code for code, next_code, gain in zip(codes, trial, gains)]
+    found = _gains(measure(codes))
+    above = [min(code + 1, top) for code in codes]
+    higher = _gains(measure(above))
+    chosen = [(upper, high) if abs(high - 1) < abs(low - 1) else (code, low)
+              for code, upper, low, high in zip(codes, above, found, higher)]
+    return [code for code, _ in chosen], [gain for _, gain in chosen]
+
+
+def at_rail(codes, top=GAIN_TOP):
+    """How many of the codes sit at either end of the gain code's range."""
+    return sum(1 for code in codes if code in (0, top))
+
+
+def _set_codes(prefix, vdd):
+    lines = []
+    for section in trims_table.SECTIONS:
+        lines.append(f"let rest = ${prefix}{section}")
+        for bit in reversed(range(trims_table.GAIN_BITS)):
+            lines += [f"if rest >= {1 << bit}", f"alter vgain{section}_{bit} dc = {vdd:g}",
+                      f"let rest = rest - {1 << bit}", "else", f"alter vgain{section}_{bit} dc = 0", "end"]
+    return lines
+
+
+def _search_step(label, prefix, vdd):
+    names = " ".join(f"${prefix}{section}" for section in trims_table.SECTIONS)
+    lines = _set_codes(prefix, vdd) + [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}"]
+    for section, (first, node) in zip(trims_table.SECTIONS, (("x0", "x1"), ("x1", "x2"), ("x2", "x3"))):
+        lines += [f"let section{section} = real(mag({_differences(node)})/mag({_differences(first)}))",
+                  f'set gain{section} = "$&section{section}"']
+    lines.append(f"echo search {label} codes {names} gains $gain1 $gain2 $gain3")
+    return lines
+
+
+def search_analysis(vdd, bits=trims_table.GAIN_BITS):
+    """The control block of the per-seed search, with the code lines driven at 0 or vdd."""
+    lines = [".control"] + [f"set code{section} = 0" for section in trims_table.SECTIONS]
+    for bit in reversed(range(bits)):
+        for section in trims_table.SECTIONS:
+            lines += [f"let next = $code{section} + {1 << bit}", f'set trial{section} = "$&next"']
+        lines += _search_step(f"bit{bit}", "trial", vdd)
+        for section in trims_table.SECTIONS:
+            lines += [f"if $gain{section} <= 1", f"set code{section} = $trial{section}", "end"]
+    lines += _search_step("found", "code", vdd)
+    for section in trims_table.SECTIONS:
+        lines += [f"let next = $code{section} + 1", f"if next > {(1 << bits) - 1}", f"let next = {(1 << bits) - 1}",
+                  "end", f'set above{section} = "$&next"']
+    lines += _search_step("above", "above", vdd) + [".endc"]
+    return "\n".join(lines)
+
+
+def replay_search(log, bits=trims_table.GAIN_BITS):
+    """The codes and gains a search found, from the steps its log printed, which must be exactly
+    the steps that code_search asks for in its order."""
+    steps = [([int(code) for code in match.groups()[1:4]], match.groups()[4:7]) for match in SEARCH_STEP.finditer(log)]
+    expected = bits + 2
+    if len(steps) != expected:
+        raise MeasureError(f"the search printed {len(steps)} steps where {expected} were expected")
+    remaining = list(steps)
+
+    def measure(codes):
+        printed, gains = remaining.pop(0)
+        if printed != list(codes):
+            raise MeasureError(f"the search ran codes {printed} where the bisection asks for {list(codes)}")
+        try:
+            return [float(gain) for gain in gains]
+        except ValueError as error:
+            raise MeasureError(f"the search printed gains {gains!r}") from error
+
+    return code_search(measure, bits)
+
+
+def supply_volts():
+    value = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"SIGNOFF_VDD is {value!r}; run the bench through signoff") from error
+
+
+def run_search(line, seed, name, matched=()):
+    """Gain codes found on the seed's die, with everything but matched mismatched, and their gains."""
+    from benches import budget
+
+    folder = ngspice.workdir(name)
+    source = f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}"
+    text = deck(line, CODE_SETS["strongest"], source, search_analysis(supply_volts()), title="gain code search")
+    log = ngspice.run(budget.with_seed(text, seed, matched), folder, name)
+    codes, gains = replay_search(log)
+    return {"codes": codes, "gain": gains}
+
+
 def _die_line(label, seed, die):
     return (f"{label} seed {seed}: gain " + " ".join(f"{g:.4f}" for g in die["gain"])
             + ", offset mV " + " ".join(f"{v * 1e3:+.2f}" for v in die["offset"])
@@ -670,11 +786,13 @@ def mismatch(line, seeds=MISMATCH_SEEDS):
     for seed in seeds:
         dies[seed] = run_die(line, seed, f"seed{seed}")
         print(_die_line("line", seed, dies[seed]), file=sys.stderr, flush=True)
-    biased = []
+    biased, found = [], []
     for seed in seeds:
-        die = run_die(line, seed, f"bias_seed{seed}", matched=())
+        die = run_search(line, seed, f"bias_seed{seed}")
         biased += die["gain"]
-        print(_die_line("line and bias", seed, die), file=sys.stderr, flush=True)
+        found += die["codes"]
+        print(f"line and bias seed {seed}: found codes " + " ".join(str(code) for code in die["codes"])
+              + ", gain " + " ".join(f"{g:.4f}" for g in die["gain"]), file=sys.stderr, flush=True)
     gains = [g for die in dies.values() for g in die["gain"]]
     corners = [f for die in dies.values() for f in die["corner"]]
     figures = {"seeds": len(dies), "gain_min": worst(gains, "min"), "gain_max": worst(gains, "max"),
@@ -687,6 +805,7 @@ def mismatch(line, seeds=MISMATCH_SEEDS):
     figures["offset_3sigma_mv"] = worst(spreads, "max")
     figures["bias_gain_min"] = worst(biased, "min")
     figures["bias_gain_max"] = worst(biased, "max")
+    figures["bias_codes_at_rail"] = at_rail(found)
     spread = []
     for label, conditions in CONDITIONS.items():
         die = run_die(line, None, label, conditions=conditions)

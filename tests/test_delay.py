@@ -624,13 +624,87 @@ def test_spread_is_three_times_the_rms_about_zero():
         delay.spread_3sigma([0.001, float("nan")])
 
 
+# per-seed gain code search
+
+def linear_sections(slopes, offsets):
+    """A measure whose section k has gain offsets[k] + slopes[k] * code, and the codes it was asked."""
+    asked = []
+
+    def measure(codes):
+        asked.append(list(codes))
+        return [offset + slope * code for code, slope, offset in zip(codes, slopes, offsets)]
+    return measure, asked
+
+
+def test_search_finds_the_code_nearest_one_above_and_below():
+    # 0.6 + 0.03 c crosses one at 13.3 (13 nearer), 0.3 + 0.051 c at 13.7 (14 nearer)
+    measure, asked = linear_sections([0.03, 0.051, 0.02], [0.6, 0.3, 0.9])
+    codes, gains = delay.code_search(measure)
+    assert codes == [13, 14, 5]
+    assert gains == pytest.approx([0.99, 1.014, 1.0])
+    assert asked[:2] == [[16, 16, 16], [8, 8, 8]] and len(asked) == 7
+
+
+def test_search_takes_either_neighbour_in_both_orders():
+    # with a slope of 0.1 an offset of 0.26 leaves 7 nearer one and 0.24 leaves 8 nearer
+    for offsets, expected, gains in (([0.26, 0.24, 0.33], [7, 8, 7], [0.96, 1.04, 1.03]),
+                                     ([0.24, 0.26, 0.33], [8, 7, 7], [1.04, 0.96, 1.03])):
+        codes, found = delay.code_search(linear_sections([0.1, 0.1, 0.1], offsets)[0])
+        assert codes == expected
+        assert found == pytest.approx(gains)
+
+
+def test_search_ends_at_the_rails():
+    codes, gains = delay.code_search(linear_sections([0.01, 0.01, 0.03], [1.2, 0.2, 0.5])[0])
+    assert codes == [0, 31, 17]
+    assert gains == pytest.approx([1.2, 0.51, 1.01])
+    assert delay.at_rail(codes) == 2 and delay.at_rail([1, 30, 15]) == 0 and delay.at_rail([31, 31, 0]) == 3
+
+
+@pytest.mark.parametrize("gains", [[1.0, 1.0], [1.0, float("nan"), 1.0], [1.0, -0.5, 1.0]])
+def test_search_fails_on_a_garbled_measure(gains):
+    with pytest.raises(delay.MeasureError):
+        delay.code_search(lambda codes: gains)
+
+
+def test_replay_reads_the_codes_a_deck_found():
+    codes, gains = delay.replay_search((CASES / "delay_search_seed1.log").read_text())
+    assert codes == [16, 17, 17]
+    assert gains == pytest.approx([0.998946, 0.997993, 1.00513])
+
+
+@pytest.mark.parametrize("case", ["delay_search_wrong_step.log", "delay_search_short.log", "delay_search_nan.log"])
+def test_replay_fails_where_the_deck_strayed_or_stopped(case):
+    with pytest.raises(delay.MeasureError):
+        delay.replay_search((CASES / case).read_text())
+
+
+def test_replay_fails_on_an_empty_log():
+    with pytest.raises(delay.MeasureError):
+        delay.replay_search("")
+
+
+def test_search_deck_alters_every_gain_line_at_the_supply():
+    text = delay.search_analysis(0.665)
+    for section in (1, 2, 3):
+        for bit in range(5):
+            assert f"alter vgain{section}_{bit} dc = 0.665" in text and f"alter vgain{section}_{bit} dc = 0\n" in text
+    assert text.count("ac lin 1 1e+07 1e+07") == 7
+    assert text.startswith(".control") and text.endswith(".endc")
+
+
 def fake_dies(monkeypatch, table, conditions=None):
     def run_die(line, seed, name, matched=("xbias",), conditions=None):
         if conditions is not None:
             return {"gain": table.get(name, [1.0, 1.0, 1.0]), "offset": [0.0] * 3, "corner": [1e5] * 3}
         gain, offset, corner = table[(seed, bool(matched))]
         return {"gain": gain, "offset": offset, "corner": corner}
+
+    def run_search(line, seed, name, matched=()):
+        gain, _, _ = table[(seed, False)]
+        return {"gain": gain, "codes": table.get((seed, "codes"), [15, 15, 15])}
     monkeypatch.setattr(delay, "run_die", run_die)
+    monkeypatch.setattr(delay, "run_search", run_search)
 
 
 def test_mismatch_picks_the_worst_section_and_seed_in_both_orders(monkeypatch):
@@ -639,8 +713,10 @@ def test_mismatch_picks_the_worst_section_and_seed_in_both_orders(monkeypatch):
             (1, True): (list(first), [0.002, -0.001, 0.004], [60e3, 70e3, 80e3]),
             (2, True): (list(second), [-0.002, 0.001, -0.004], [55e3, 90e3, 65e3]),
             (1, False): ([0.8, 1.0, 1.0], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3]),
-            (2, False): ([1.0, 1.0, 1.2], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3])})
+            (2, False): ([1.0, 1.0, 1.2], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3]),
+            (1, "codes"): [0, 12, 31], (2, "codes"): [30, 31, 1]})
         figures = delay.mismatch({"trim": [3, 3, 3], "gain": [15, 15, 15]}, seeds=(1, 2))
+        assert figures["bias_codes_at_rail"] == 3
         assert figures["gain_min"] == pytest.approx(0.93) and figures["gain_max"] == pytest.approx(1.08)
         assert figures["loop_corner_min_khz"] == pytest.approx(55) and figures["loop_corner_max_khz"] == pytest.approx(90)
         assert figures["offset_x1_3sigma_mv"] == pytest.approx(6) and figures["offset_x3_3sigma_mv"] == pytest.approx(12)
