@@ -314,15 +314,16 @@ def _vectors():
     return " ".join(f"v({node}p) v({node}n)" for node in NODES)
 
 
-def transient(line, taps, points, stop, name, limits=EDGE_STEPS):
-    """Time, x0 to x3 and the log of the line driven by the PWL points up to stop."""
+def transient(line, taps, points, stop, name, limits=EDGE_STEPS, conditions=None):
+    """Time, x0 to x3 and the log of the line driven by the PWL points up to stop, at the corner
+    or at conditions."""
     folder = ngspice.workdir(name)
     (folder / "wave.txt").unlink(missing_ok=True)
     source = pwl_source(points)
-    log = ngspice.run_stepped(lambda limit: deck(line, taps, source, "\n".join([
+    log = ngspice.run_stepped(lambda limit: with_conditions(deck(line, taps, source, "\n".join([
         ".options method=gear klu",
         f".tran {limit:g} {stop:g} 0 {limit:g}",
-        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])), limits, folder, name)
+        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"])), conditions), limits, folder, name)
     time, waves = _differential(folder / "wave.txt", 4)
     if time[-1] < stop - 10e-12:
         raise MeasureError(f"{name}: the transient ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
@@ -336,11 +337,11 @@ def prbs_delays(time, waves, count):
     return [crossing_delay(time, a, b, start, end) for a, b in ((x0, x1), (x1, x2), (x2, x3))]
 
 
-def run_prbs(line, taps, name="prbs"):
-    """Section delays for PRBS7 with LONG_RUN long-run levels at x0."""
+def run_prbs(line, taps, name="prbs", conditions=None):
+    """Section delays for PRBS7 with LONG_RUN long-run levels at x0, at the corner or at conditions."""
     bits = prbs7()
     stop = SETTLE + len(bits) * UI + 4 * UI
-    time, waves, log = transient(line, taps, pwl_bits(bits, LONG_RUN), stop, name)
+    time, waves, log = transient(line, taps, pwl_bits(bits, LONG_RUN), stop, name, conditions=conditions)
     return prbs_delays(time, waves, len(bits)), log
 
 
@@ -561,9 +562,38 @@ GAIN_CODES = range(32)
 
 # the specification's ranges, one at a time from the corner's own conditions, with the corner's
 # committed codes
-CONDITIONS = {"cold": {"temp": -10}, "hot": {"temp": 110}, "low_supply": {"vdd": 0.665},
-              "high_supply": {"vdd": 0.735}, "passives_low": {"rfac": 0.85, "cfac": 0.85},
-              "passives_high": {"rfac": 1.15, "cfac": 1.15}}
+DRIFT = {"cold": {"temp": -10}, "hot": {"temp": 110}, "low_supply": {"vdd": 0.665}, "high_supply": {"vdd": 0.735}}
+PASSIVES = {"passives_low": 0.85, "passives_high": 1.15}
+
+
+def range_runs(corner, rfac, cfac, path=None):
+    """Label, conditions and codes of each range run: the drift conditions on the simulated die's
+    own codes, and each passive die of the corner other than the simulated one on that die's own
+    codes, which the trim table must hold."""
+    own = line_codes(corner, rfac, cfac, path)
+    runs = [(label, conditions, own) for label, conditions in DRIFT.items()]
+    for label, factor in PASSIVES.items():
+        if abs(factor - rfac) > trims_table.FACTOR_TOLERANCE or abs(factor - cfac) > trims_table.FACTOR_TOLERANCE:
+            runs.append((label, {"rfac": factor, "cfac": factor}, line_codes(corner, factor, factor, path)))
+    return runs
+
+
+def own_conditions(environment=None):
+    """Temperature and supply of the run, as signoff sets them."""
+    environment = os.environ if environment is None else environment
+    found = {}
+    for name in ("temp", "vdd"):
+        value = environment.get(f"SIGNOFF_{name.upper()}")
+        try:
+            found[name] = float(value)
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is {value!r}; run the bench through signoff") from error
+    return found
+
+
+def changes(conditions, own):
+    """Whether conditions move the temperature or supply off the run's own, or set the passives."""
+    return any(name not in own or abs(value - own[name]) > 1e-9 for name, value in conditions.items())
 
 
 def highpass_corner(frequency, magnitude):
@@ -777,11 +807,11 @@ def _die_line(label, seed, die):
             + ", loop corner kHz " + " ".join(f"{f * 1e-3:.1f}" for f in die["corner"]))
 
 
-def mismatch(line, seeds=MISMATCH_SEEDS):
+def mismatch(line, runs, own, seeds=MISMATCH_SEEDS):
     """Every section's gain, offset and loop corner on each seed with the bias cell ideal, and
-    the figures over the seeds; then the gains again with the bias cell mismatched too, because
-    its reference sets the current of every stage; then the gains without mismatch at each of
-    CONDITIONS."""
+    the figures over the seeds; then each seed's own gain codes with the bias cell mismatched too,
+    because its reference sets the current of every stage; then the gain and delay of each
+    section without mismatch at each of the range runs."""
     dies = {}
     for seed in seeds:
         dies[seed] = run_die(line, seed, f"seed{seed}")
@@ -806,15 +836,34 @@ def mismatch(line, seeds=MISMATCH_SEEDS):
     figures["bias_gain_min"] = worst(biased, "min")
     figures["bias_gain_max"] = worst(biased, "max")
     figures["bias_codes_at_rail"] = at_rail(found)
-    spread = []
-    for label, conditions in CONDITIONS.items():
-        die = run_die(line, None, label, conditions=conditions)
+    spread, timed, failures = [], [], []
+    for label, conditions, codes in runs:
+        die = run_die(codes, None, label, conditions=conditions)
         spread += die["gain"]
         figures[f"{label}_gain_min"] = worst(die["gain"], "min")
         figures[f"{label}_gain_max"] = worst(die["gain"], "max")
+        print(f"{label}: codes trim {codes['trim']} gain {codes['gain']}, gain "
+              + " ".join(f"{g:.4f}" for g in die["gain"]), file=sys.stderr, flush=True)
+
+        # the delay bench already times the run's own conditions
+        if not changes(conditions, own):
+            continue
+        try:
+            delays = [d * 1e12 for d in run_prbs(codes, CODE_SETS["strongest"], f"{label}_prbs", conditions)[0]]
+        except MeasureError as error:
+            failures.append(f"{label} gives no delay: {error}")
+            continue
+        print(f"{label}: delay ps " + " ".join(f"{d:.2f}" for d in delays), file=sys.stderr, flush=True)
+        timed += delays
+        for k, value in enumerate(delays, start=1):
+            figures[f"{label}_section{k}_ps"] = value
     figures["conditions_gain_min"] = worst(spread, "min")
     figures["conditions_gain_max"] = worst(spread, "max")
-    return figures
+    # a condition left untimed would flatter the worst, so neither is printed then
+    if not failures:
+        figures["conditions_delay_min_ps"] = worst(timed, "min")
+        figures["conditions_delay_max_ps"] = worst(timed, "max")
+    return figures, failures
 
 
 def gain_sweep(line, codes=GAIN_CODES):
@@ -845,9 +894,13 @@ def main(argv):
         if os.environ.get("DELAY_SWEEP") == "gains":
             gain_sweep(line)
             return 0
-        for name, value in mismatch(line).items():
+        runs = range_runs(*trims_table.simulated())
+        figures, failures = mismatch(line, runs, own_conditions())
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        return 0
+        for failure in failures:
+            print(f"delay_mismatch bench failed: {failure}", file=sys.stderr)
+        return 1 if failures else 0
     if argv[1:]:
         raise SystemExit("usage: delay.py [sweep | gains | mismatch]")
     codes = tuple(line["trim"])
@@ -879,16 +932,21 @@ def main(argv):
     # transfer, supply and noise
     strongest = CODE_SETS["strongest"]
     levels = run_levels(line, strongest)
-    ratios = []
-    for k in (1, 2, 3):
-        vin, vout = levels[k - 1], levels[k]
-        small = small_signal_gain(vin, vout)
-        large = secant_gain(vin, vout, LARGE_MV * 1e-3)
-        figures[f"section{k}_gain"] = small
-        figures[f"section{k}_gain_60mv"] = large
-        ratios.append(large / small)
-    figures["large_signal_ratio"] = worst(ratios, "min")
-    figures["compress_1db_mv"] = compress_1db(levels[0], levels[1]) * 1e3
+
+    # a die whose sections lose gain leaves x2 and x3 short of 60 mV; the trim sweep still runs
+    try:
+        ratios = []
+        for k in (1, 2, 3):
+            vin, vout = levels[k - 1], levels[k]
+            small = small_signal_gain(vin, vout)
+            large = secant_gain(vin, vout, LARGE_MV * 1e-3)
+            figures[f"section{k}_gain"] = small
+            figures[f"section{k}_gain_60mv"] = large
+            ratios.append(large / small)
+        figures["large_signal_ratio"] = worst(ratios, "min")
+        figures["compress_1db_mv"] = compress_1db(levels[0], levels[1]) * 1e3
+    except MeasureError as error:
+        failures.append(f"the sections' transfer cannot be read: {error}")
     noise = [run_noise(line, taps, name=f"noise_{label}") for label, taps in CODE_SETS.items()]
     figures["noise_x1_mv"] = worst(noise, "max") * 1e3
     figures["supply_ma"] = run_supply(line, strongest) * 1e3

@@ -700,11 +700,22 @@ def fake_dies(monkeypatch, table, conditions=None):
         gain, offset, corner = table[(seed, bool(matched))]
         return {"gain": gain, "offset": offset, "corner": corner}
 
+    def run_prbs(line, taps, name="", conditions=None):
+        if name in table and table[name] is None:
+            raise delay.MeasureError("only 3 of 40 input crossings found an output crossing")
+        return [d * 1e-12 for d in table.get(name, [62.5, 62.5, 62.5])], ""
+
     def run_search(line, seed, name, matched=()):
         gain, _, _ = table[(seed, False)]
         return {"gain": gain, "codes": table.get((seed, "codes"), [15, 15, 15])}
     monkeypatch.setattr(delay, "run_die", run_die)
     monkeypatch.setattr(delay, "run_search", run_search)
+    monkeypatch.setattr(delay, "run_prbs", run_prbs)
+
+
+LINE = {"trim": [3, 3, 3], "gain": [15, 15, 15]}
+RUNS = [(label, conditions, LINE) for label, conditions in delay.DRIFT.items()]
+OWN = {"temp": 25.0, "vdd": 0.7}
 
 
 def test_mismatch_picks_the_worst_section_and_seed_in_both_orders(monkeypatch):
@@ -715,7 +726,7 @@ def test_mismatch_picks_the_worst_section_and_seed_in_both_orders(monkeypatch):
             (1, False): ([0.8, 1.0, 1.0], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3]),
             (2, False): ([1.0, 1.0, 1.2], [0.0, 0.0, 0.0], [60e3, 60e3, 60e3]),
             (1, "codes"): [0, 12, 31], (2, "codes"): [30, 31, 1]})
-        figures = delay.mismatch({"trim": [3, 3, 3], "gain": [15, 15, 15]}, seeds=(1, 2))
+        figures, failures = delay.mismatch(LINE, RUNS, OWN, seeds=(1, 2))
         assert figures["bias_codes_at_rail"] == 3
         assert figures["gain_min"] == pytest.approx(0.93) and figures["gain_max"] == pytest.approx(1.08)
         assert figures["loop_corner_min_khz"] == pytest.approx(55) and figures["loop_corner_max_khz"] == pytest.approx(90)
@@ -730,11 +741,68 @@ def test_mismatch_picks_the_worst_condition_in_both_orders(monkeypatch):
     base = {(seed, kind): ([1.0] * 3, [0.0] * 3, [1e5] * 3) for seed in (1, 2) for kind in (True, False)}
     for cold, hot in (([1.18, 1.0, 1.0], [0.69, 1.0, 1.0]), ([1.0, 0.69, 1.0], [1.0, 1.0, 1.18])):
         fake_dies(monkeypatch, {**base, "cold": cold, "hot": hot})
-        figures = delay.mismatch({"trim": [3, 3, 3], "gain": [15, 15, 15]}, seeds=(1, 2))
+        figures, failures = delay.mismatch(LINE, RUNS, OWN, seeds=(1, 2))
         assert figures["conditions_gain_min"] == pytest.approx(0.69)
         assert figures["conditions_gain_max"] == pytest.approx(1.18)
         assert figures["cold_gain_max"] == pytest.approx(max(cold)) and figures["hot_gain_min"] == pytest.approx(min(hot))
         assert figures["low_supply_gain_min"] == pytest.approx(1.0)
+
+
+def test_mismatch_picks_the_worst_delay_in_both_orders(monkeypatch):
+    base = {(seed, kind): ([1.0] * 3, [0.0] * 3, [1e5] * 3) for seed in (1, 2) for kind in (True, False)}
+    for cold, hot in (([70.0, 62.0, 62.0], [62.0, 55.5, 62.0]), ([62.0, 62.0, 55.5], [62.0, 70.0, 62.0])):
+        fake_dies(monkeypatch, {**base, "cold_prbs": cold, "hot_prbs": hot})
+        figures, failures = delay.mismatch(LINE, RUNS, OWN, seeds=(1, 2))
+        assert figures["conditions_delay_min_ps"] == pytest.approx(55.5)
+        assert figures["conditions_delay_max_ps"] == pytest.approx(70.0)
+        assert figures["cold_section1_ps"] == pytest.approx(cold[0]) and figures["hot_section2_ps"] == pytest.approx(hot[1])
+        assert failures == []
+
+
+def test_conditions_of_the_run_itself_are_not_timed_again(monkeypatch):
+    base = {(seed, kind): ([1.0] * 3, [0.0] * 3, [1e5] * 3) for seed in (1, 2) for kind in (True, False)}
+    fake_dies(monkeypatch, {**base, "hot_prbs": [50.0, 50.0, 50.0], "low_supply_prbs": [75.0, 62.0, 62.0]})
+    figures, _ = delay.mismatch(LINE, RUNS, {"temp": 110.0, "vdd": 0.665}, seeds=(1, 2))
+    assert "hot_section1_ps" not in figures and "low_supply_section1_ps" not in figures
+    assert figures["conditions_delay_min_ps"] == pytest.approx(62.5) and "hot_gain_min" in figures
+
+
+def test_an_untimed_condition_fails_and_prints_no_delay_range(monkeypatch):
+    base = {(seed, kind): ([1.0] * 3, [0.0] * 3, [1e5] * 3) for seed in (1, 2) for kind in (True, False)}
+    fake_dies(monkeypatch, {**base, "cold_prbs": None, "hot_prbs": [50.0, 50.0, 50.0]})
+    figures, failures = delay.mismatch(LINE, RUNS, OWN, seeds=(1, 2))
+    assert "conditions_delay_min_ps" not in figures and "conditions_delay_max_ps" not in figures
+    assert len(failures) == 1 and failures[0].startswith("cold gives no delay")
+    assert figures["hot_section1_ps"] == pytest.approx(50.0) and figures["conditions_gain_min"] == pytest.approx(1.0)
+
+
+def test_own_conditions_come_from_signoff():
+    assert delay.own_conditions({"SIGNOFF_TEMP": "110", "SIGNOFF_VDD": "0.665"}) == {"temp": 110.0, "vdd": 0.665}
+    with pytest.raises(delay.MeasureError):
+        delay.own_conditions({"SIGNOFF_TEMP": "110"})
+    with pytest.raises(delay.MeasureError):
+        delay.own_conditions({"SIGNOFF_TEMP": "hot", "SIGNOFF_VDD": "0.665"})
+
+
+@pytest.mark.parametrize("corner, rfac, passives", [
+    ("tt", 1.0, {"passives_low": [31, 31, 31], "passives_high": [0, 0, 0]}),
+    ("ss", 1.15, {"passives_low": [30, 29, 28]}),
+    ("ff", 0.85, {"passives_high": [1, 2, 3]}),
+    ("tt", 0.85, {"passives_high": [0, 0, 0]})])
+def test_range_runs_take_each_passive_die_on_its_own_codes(corner, rfac, passives):
+    runs = delay.range_runs(corner, rfac, rfac, CASES / "trims_dies.toml")
+    own = delay.line_codes(corner, rfac, rfac, CASES / "trims_dies.toml")
+    assert [label for label, _, _ in runs] == list(delay.DRIFT) + list(passives)
+    assert all(codes == own for label, _, codes in runs if label in delay.DRIFT)
+    for label, conditions, codes in runs:
+        if label in passives:
+            assert codes["gain"] == passives[label]
+            assert conditions == {"rfac": delay.PASSIVES[label], "cfac": delay.PASSIVES[label]}
+
+
+def test_range_runs_fail_without_the_passive_die():
+    with pytest.raises(delay.MeasureError, match="no entry"):
+        delay.range_runs("tt", 1.0, 1.0, CASES / "trims_good.toml")
 
 
 def test_conditions_follow_the_corner_header(monkeypatch, tmp_path):
@@ -770,3 +838,14 @@ def test_die_deck_draws_no_mismatch_on_the_bias_cell(monkeypatch, tmp_path):
     assert gain and "delvtrand" in gain[0]
     text = delay.die_deck({"trim": [3, 3, 3], "gain": [15, 15, 15]}, 4, matched=())
     assert "delvtrand" in [line for line in text.splitlines() if line.startswith("Nxbias")][0]
+
+
+def test_a_transfer_short_of_60_mv_fails_but_the_trim_sweep_runs(monkeypatch, capsys):
+    fake_runs(monkeypatch, lambda code: [0.0, 0.0, 0.0])
+    levels = np.array(sorted(delay.LEVELS_MV)) * 1e-3
+    monkeypatch.setattr(delay, "run_levels", lambda codes, taps, name="": [levels, 0.1 * levels, 0.01 * levels,
+                                                                            0.001 * levels])
+    assert delay.main(["delay.py"]) == 1
+    captured = capsys.readouterr()
+    assert "code_step_max_ps = 4" in captured.out and "compress_1db_mv" not in captured.out
+    assert "the sections' transfer cannot be read" in captured.err
