@@ -51,6 +51,8 @@ signoff: netlist
 
 test: rtl pytest signoff
 
+# the delay, ffe and model benches off the locked corners on each die's codes, then the lane
+# bench at tt 110 C and at the largest code sum; CROSSED_WORKERS runs at a time, 4 at most
 crossed: netlist
 	$(PYTHON) tools/crossed.py
 
