@@ -126,6 +126,9 @@ Gate capacitance for the loop filter
 Loop corner following the sense tail's mismatch
    The sense pair's tail was one bare fin, whose 20 mV of threshold sigma moved its current from 6.2 to 13.3 µA over seeds 1 to 10 at tt, and the pair's gain in weak inversion followed it. With every transistor of the line mismatched, the closed-loop corners spread from 50.8 to 135.7 kHz at tt, 36.3 to 62.7 kHz at ss and 41.2 to 203.1 kHz at ff. The sense tail is now eight fins over 14 kΩ and the second stage's tail eight fins over 14 kΩ, and the corners lie within 57.8 to 107.5 kHz at tt, 44.6 to 59.5 kHz at ss and 41.4 to 150.0 kHz at ff (delay_mismatch bench, schematic). Not mended: the auxiliary pair must carry up to about 47 µA of its 70 to 80 µA tail to cancel the stages' offset, which cuts its transconductance by up to a third (section 2 of seed 7), and the filter's RC still spreads the nominal corner from 55 kHz at ss to 144 kHz at ff, so rows offset_loop_corner_low and offset_loop_corner_high stay unmet at ss and ff.
 
+Passive dies' codes on the shared vbn
+   With the stage tails on the bias cell's vbn and the bench's ideal 50 µA reference, a section's 10 MHz gain follows the resistors further than the gain code's range reaches. ``make gains`` at the four passive dies (delay_mismatch bench with DELAY_SWEEP=gains, schematic, 2026-12-22) put every die's code at a rail: the tt die with the passives at 0.85 reads 0.904 at code 31 and the ss die at 0.85 reads 0.439 at code 31, while the tt die at 1.15 reads 1.017 at code 0 and the ff die at 1.15 reads 1.226 at code 0. ``make trims`` on the same dies (delay bench with DELAY_CODES=every) gave the trims nearest 62.5 ps as 7, 7, 7 at tt with 0.85, 1, 1, 0 at tt with 1.15, 7, 7, 7 at ss with 0.85 and 1, 1, 1 at ff with 1.15. On the ss die even trim 7 leaves the sections at 59.7 to 60.9 ps, and on the ff die trims 2 to 7 leave too few output crossings to time. The trim table holds these codes for the four dies. Not mended: the line's tails must follow the loads' resistors (design review, R18).
+
 Clocking
 --------
 
@@ -242,6 +245,9 @@ Lane step lost at ff
 
 Transmitter ramp past its last point
    A behavioural source's pwl() does not hold its last value: past its last point it runs on along its last segment. The transmitter's last point lay at 20.70 ns on a 15 ps edge, and the lane transient runs to about 25.2 ns, so the pads were driven along that edge to hundreds of volts for the last 4.5 ns (y at tt fell from about 70 mV to −2 mV at 24.5 ns, and the supply current from 23.4 to 16.0 mA). The ramp reached the pads about 8 UI after the last checked bit, so the bits and the eye were read before it, but the energy window and the last comparator samples ran into it. Each behavioural source now ends with a point that holds its last level.
+
+Delay bench stopped before its trim sweep
+   On the ss die with the passives at 0.85 a section gain of 0.44 left x2 short of ±60 mV in the level sweep, and the delay bench ended at that measurement without sweeping the trims (``make trims``, schematic, 2026-12-22). A transfer that cannot be read is now one of the bench's failures and the trim sweep still runs, so a die's trim nearest 62.5 ps is found even where its gain is out of range.
 
 Lane
 ----
