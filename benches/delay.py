@@ -560,8 +560,8 @@ SECTION_INPUTS = ("xline_a1", "x1", "x2")
 MISMATCH_SEEDS = ffe.SEEDS
 GAIN_CODES = range(32)
 
-# the specification's ranges, one at a time from the corner's own conditions, with the corner's
-# committed codes
+# the specification's ranges, one at a time from the run's own conditions on the die's own codes,
+# and the corner's other passive dies on theirs
 DRIFT = {"cold": {"temp": -10}, "hot": {"temp": 110}, "low_supply": {"vdd": 0.665}, "high_supply": {"vdd": 0.735}}
 PASSIVES = {"passives_low": 0.85, "passives_high": 1.15}
 
@@ -694,7 +694,10 @@ SEARCH_STEP = re.compile(r"(?m)^search (\w+) codes (\d+) (\d+) (\d+) gains (\S+)
 
 
 def _gains(values):
-    values = [float(value) for value in values]
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"section gains {values!r} are not numbers") from error
     if len(values) != 3 or not all(np.isfinite(values)) or min(values) <= 0:
         raise MeasureError(f"section gains {values!r}: three positive finite values are needed")
     return values

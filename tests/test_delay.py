@@ -661,7 +661,7 @@ def test_search_ends_at_the_rails():
     assert delay.at_rail(codes) == 2 and delay.at_rail([1, 30, 15]) == 0 and delay.at_rail([31, 31, 0]) == 3
 
 
-@pytest.mark.parametrize("gains", [[1.0, 1.0], [1.0, float("nan"), 1.0], [1.0, -0.5, 1.0]])
+@pytest.mark.parametrize("gains", [[1.0, 1.0], [1.0, float("nan"), 1.0], [1.0, -0.5, 1.0], [1.0, "x", 1.0], None])
 def test_search_fails_on_a_garbled_measure(gains):
     with pytest.raises(delay.MeasureError):
         delay.code_search(lambda codes: gains)
