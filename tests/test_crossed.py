@@ -88,8 +88,15 @@ def test_lane_summary_gives_bits_errors_and_agreement(tree):
     assert read and "Every ppm case locked: yes." in lines
     assert "| bits | 256 |" in lines and "| errors | 0 |" in lines
     assert "| model agreement, eye_height_error_pct | 69.6 |" in lines
-    assert "| y_common_mode_mv | not printed |" in lines and "| timing_margin_ui | not printed |" in lines
+    assert "| y's common mode | not printed |" in lines and "| timing_margin_ui | not printed |" in lines
     assert "Failure: lane bench failed: the eye at y is closed" in lines
+
+
+def test_lane_summary_lists_a_common_mode_printed(tree):
+    place(tree, "tt_hot", "lane", "crossed_lane_common_mode.log", "crossed_results_all_locked.json")
+    lines, read = crossed.model_lines("tt_hot", "lane", crossed.MODEL_CROSSINGS["tt_hot"], 0)
+    assert read and "| y_common_mode_mv | 537 |" in lines and "| model_agreement_pct | 12.5 |" in lines
+    assert "| y's common mode | not printed |" not in lines
 
 
 @pytest.mark.parametrize("results", [None, "crossed_results_garbled.json", "crossed_results_no_ppm.json"])

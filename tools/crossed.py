@@ -195,8 +195,12 @@ def model_lines(name, bench, crossing, status):
         lines += [f"| bits | {figure(figures, 'bits', '{:.0f}')} |",
                   f"| errors | {figure(figures, 'errors', '{:.0f}')} |",
                   f"| eye_height_mv | {figure(figures, 'eye_height_mv')} |",
-                  f"| y_common_mode_mv | {figure(figures, 'y_common_mode_mv')} |",
                   f"| model agreement, eye_height_error_pct | {figure(figures, 'eye_height_error_pct')} |"]
+        # y's common mode and any agreement figure under whatever name the bench prints them
+        extra = sorted(key for key in figures if "common_mode" in key or "agreement" in key)
+        lines += [f"| {key} | {figure(figures, key)} |" for key in extra]
+        if not any("common_mode" in key for key in extra):
+            lines.append("| y's common mode | not printed |")
     lines += ["", *table, ""]
     lines += [f"Failure: {line}" for line in failures] + ([""] if failures else [])
     return lines, True
