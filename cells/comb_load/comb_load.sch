@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
-T {above about 20 code units in all (sum of |code|) the sink is empty and the booster holds y up to about 40 mV lower} -460 -590 0 0 0.25 0.25 {}
+T {up to about 20 code units in all (sum of |code|) the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
+T {above that the sink is empty and the booster lowers vpb, so the sources follow the taps up to 60 units with y held about 50 mV lower. the sources' conductance grows with their current, so the gain falls with the code sum there} -460 -590 0 0 0.25 0.25 {}
 T {5 kohm a side. the sources sit in triode and give most of the load conductance, 3.8 mS a side at tt} -360 -480 0 0 0.2 0.2 {}
 T {7.15 times the reference gives 1.8 mA at tt, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
 T {matches Nlp} 120 -425 0 0 0.2 0.2 {}
 T {reference diode, 52 fins, whose mismatch and that of Npt move the source current and so the gain more than any other device} 360 -425 0 0 0.2 0.2 {}
 T {310 uA reference at tt} 360 -285 0 0 0.2 0.2 {}
-T {ratios of vdd set y near 0.54 V and the booster 15 mV below it, so y holds 0.50 V at the strongest code} 660 -510 0 0 0.2 0.2 {}
+T {ratios of vdd set y near 0.54 V and the booster 48 mV below it, because the sources then give their extra current at a lower conductance than they would at 0.54 V} 660 -510 0 0 0.2 0.2 {}
 T {sink servo, a mirror-loaded pair and a pmos second stage with a gain near 100} -440 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} -400 -105 0 0 0.2 0.2 {}
 T {matches Ns1} -160 -105 0 0 0.2 0.2 {}
@@ -24,15 +24,16 @@ T {miller compensation, with Rz a 3-step code change settles in about 1.5 ns wit
 T {above 1/gm of Ns5, so the miller zero moves into the left half plane} 480 -230 0 0 0.2 0.2 {}
 T {sink, about 0.42 mA a side at the flattest code at tt and 1.5 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
 T {matches Nsp} 320 35 0 0 0.2 0.2 {}
-T {the booster servo engages only when y falls 15 mV below its target} 600 -230 0 0 0.25 0.25 {}
+T {the booster servo engages only when y falls 48 mV below its target} 600 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} 620 -105 0 0 0.2 0.2 {}
 T {matches Nb1} 860 -105 0 0 0.2 0.2 {}
 T {mirror load} 620 -245 0 0 0.2 0.2 {}
 T {matches Nb3} 860 -245 0 0 0.2 0.2 {}
 T {20 uA tail} 620 35 0 0 0.2 0.2 {}
 T {dominant pole of the booster loop} 1140 -230 0 0 0.2 0.2 {}
-T {booster, about 0.8 mA a side at full drive} 860 35 0 0 0.2 0.2 {}
-T {matches Nbp} 1100 35 0 0 0.2 0.2 {}
+T {booster current} 860 35 0 0 0.2 0.2 {}
+T {8 fins, so Nbv carries 8 times the booster current} 1100 35 0 0 0.2 0.2 {}
+T {pulls the sources' reference diode down, so each source moves 7.15 times as much and the booster adds no device on y} 1340 35 0 0 0.2 0.2 {}
 T {negative capacitance: a cross-coupled pair with a capacitor between its sources cancels part of the capacitance on y up to about gm/(2 Cnc) and adds negative conductance above it} 1400 -620 0 0 0.25 0.25 {}
 T {slvt, 24 fins at 5 uA a fin put gm/(2 Cnc) near 16 GHz} 1420 -425 0 0 0.2 0.2 {}
 T {matches Nxp} 1660 -425 0 0 0.2 0.2 {}
@@ -73,10 +74,10 @@ C {lab_pin.sym} 400 -330 0 1 {name=l20 lab=vss}
 C {res.sym} 640 -500 0 0 {name=Rt m=1 value="\{34k*rfac\}"}
 C {lab_pin.sym} 640 -530 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 640 -470 0 0 {name=l22 lab=vref}
-C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{3k*rfac\}"}
+C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{10k*rfac\}"}
 C {lab_pin.sym} 640 -450 0 0 {name=l23 lab=vref}
 C {lab_pin.sym} 640 -390 0 0 {name=l24 lab=vrefb}
-C {res.sym} 640 -340 0 0 {name=Rb m=1 value="\{109k*rfac\}"}
+C {res.sym} 640 -340 0 0 {name=Rb m=1 value="\{102k*rfac\}"}
 C {lab_pin.sym} 640 -370 0 0 {name=l25 lab=vrefb}
 C {lab_pin.sym} 640 -310 0 0 {name=l26 lab=vss}
 C {nfet.sym} -380 -150 0 0 {name=Ns1 model=nmos_lvt nfin=32}
@@ -158,16 +159,21 @@ C {lab_pin.sym} 660 -10 0 1 {name=l86 lab=vss}
 C {capa.sym} 1120 -220 0 0 {name=Cb m=1 value="\{100f*cfac\}"}
 C {lab_pin.sym} 1120 -250 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1120 -190 0 0 {name=l88 lab=vb}
-C {pfet.sym} 880 -10 0 0 {name=Nbp model=pmos_lvt nfin=60}
-C {lab_pin.sym} 900 20 0 1 {name=l89 lab=yp}
+C {pfet.sym} 880 -10 0 0 {name=Nbx model=pmos_lvt nfin=32}
+C {lab_pin.sym} 900 20 0 1 {name=l89 lab=bm}
 C {lab_pin.sym} 860 -10 0 0 {name=l90 lab=vb}
 C {lab_pin.sym} 900 -40 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 900 -10 0 1 {name=l92 lab=vdd}
-C {pfet.sym} 1120 -10 0 0 {name=Nbn model=pmos_lvt nfin=60}
-C {lab_pin.sym} 1140 20 0 1 {name=l93 lab=yn}
-C {lab_pin.sym} 1100 -10 0 0 {name=l94 lab=vb}
-C {lab_pin.sym} 1140 -40 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1140 -10 0 1 {name=l96 lab=vdd}
+C {nfet.sym} 1120 -10 0 0 {name=Nbd model=nmos_lvt nfin=8}
+C {lab_pin.sym} 1140 -40 0 1 {name=l93 lab=bm}
+C {lab_pin.sym} 1100 -10 0 0 {name=l94 lab=bm}
+C {lab_pin.sym} 1140 20 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1140 -10 0 1 {name=l96 lab=vss}
+C {nfet.sym} 1360 -10 0 0 {name=Nbv model=nmos_lvt nfin=64}
+C {lab_pin.sym} 1380 -40 0 1 {name=l125 lab=vpb}
+C {lab_pin.sym} 1340 -10 0 0 {name=l126 lab=bm}
+C {lab_pin.sym} 1380 20 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1380 -10 0 1 {name=l128 lab=vss}
 C {nfet.sym} 1440 -470 0 0 {name=Nxp model=nmos_slvt nfin=24}
 C {lab_pin.sym} 1460 -500 0 1 {name=l97 lab=yp}
 C {lab_pin.sym} 1420 -470 0 0 {name=l98 lab=yn}
