@@ -17,6 +17,10 @@ TAPS = 4
 CODES = tuple(range(-15, 16))
 FLATTEST = (15, 0, 0, 0)
 STRONGEST = (15, -12, 0, 0)
+# the largest code sum the logic can reach, in two sign patterns, since the taps' tails load y the
+# same way in either and a difference between them would be a fault of its own
+LARGEST = (15, -15, 15, -15)
+LARGEST_SAME_SIGN = (15, 15, 15, 15)
 OFFSET_CODES = (12, -8, 0, 0)
 
 # x0 stands in for the input buffer's output, near 0.6 V common mode
@@ -24,6 +28,7 @@ X_COMMON_MODE = 0.60
 SOURCE_OHMS = 1000
 
 BOOST_FREQUENCY = 8e9
+UI = 62.5e-12
 REFERENCE_FREQUENCY = 100e6
 AC_SWEEP = "dec 40 1e7 1e11"
 # 100 MHz steps from 100 MHz put both boost frequencies on the sweep itself
@@ -116,6 +121,45 @@ def path_gain(frequency, hy, hs):
     frequency, hy = _response(frequency, hy)
     _, hs = _response(frequency, hs)
     return magnitude_at(frequency, hy * hs, REFERENCE_FREQUENCY)
+
+
+def lowest_common_mode(ops):
+    """The lowest y common mode over the operating points of several code sets."""
+    levels = [(op["v(yp)"] + op["v(yn)"]) / 2 for op in ops]
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise BenchError("the y common mode needs one finite operating point or more")
+    return min(levels)
+
+
+def _tap_rows(frequency, rows):
+    rows = np.atleast_2d(np.asarray(rows, dtype=complex))
+    if rows.shape != (TAPS, frequency.size):
+        raise BenchError(f"tap responses need {TAPS} rows of {frequency.size} points")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError("a tap response holds a value that is not finite")
+    return rows
+
+
+def superposition_error_pct(frequency, together, alone, delay=UI, low=REFERENCE_FREQUENCY, high=BOOST_FREQUENCY):
+    """How far the sum of each tap's response alone lies from the combiner's response with every tap
+    at its code, as the largest difference over the band in percent of the largest summed response.
+
+    Row k of together is the response at y to x_k with the whole code set applied, row k of alone
+    the response to x_k with tap k alone at its code (zero for a tap at code 0, as the model weights
+    it). Tap k's input is taken k unit intervals late, as the delay line gives it."""
+    frequency, _ = _response(frequency, np.ones(len(frequency)))
+    together = _tap_rows(frequency, together)
+    alone = _tap_rows(frequency, alone)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"the sweep holds fewer than two points from {low:.3g} to {high:.3g} Hz")
+    late = np.exp(-2j * math.pi * np.outer(np.arange(TAPS), frequency[inside]) * delay)
+    combined = np.sum(together[:, inside] * late, axis=0)
+    summed = np.sum(alone[:, inside] * late, axis=0)
+    scale = float(np.max(np.abs(summed)))
+    if scale <= 0:
+        raise BenchError("the taps alone give no response in the band")
+    return 100 * float(np.max(np.abs(combined - summed))) / scale
 
 
 def three_sigma(values):
@@ -273,7 +317,7 @@ def split_ops(log, count):
 def combiner_figures(folder=None):
     vdd = read_vdd()
     folder = folder or ngspice.workdir("combiner_ac")
-    runs = (("flat", FLATTEST), ("strong", STRONGEST))
+    runs = (("flat", FLATTEST), ("strong", STRONGEST), ("largest", LARGEST), ("same_sign", LARGEST_SAME_SIGN))
     deck = ["* combiner and gain stage, ideal sources on x0 to x3\n", ngspice.header(), ngspice.cells(),
             ngspice.levels("combiner"), BIAS, sources(range(TAPS)), tap_sources(FLATTEST),
             combiner_instance(), loads(), ".control\n"]
@@ -293,12 +337,86 @@ def combiner_figures(folder=None):
     figures["path_gain"] = path_gain(frequency, hy, hs)
     strong_frequency, strong_hy, _ = read_ac(folder / "strong.txt")
     figures["comb_gain_strongest"] = magnitude_at(strong_frequency, strong_hy, REFERENCE_FREQUENCY)
+    largest_frequency, largest_hy, _ = read_ac(folder / "largest.txt")
+    figures["comb_gain_largest"] = magnitude_at(largest_frequency, largest_hy, REFERENCE_FREQUENCY)
+    figures["tap0_gain_ratio_largest"] = figures["comb_gain_largest"] / figures["comb_gain"]
     figures["comb_ma"] = -1e3 * ops["flat"]["i(vsupply_comb)"]
     figures["comb_ma_strongest"] = -1e3 * ops["strong"]["i(vsupply_comb)"]
     figures["gain_ma"] = -1e3 * ops["flat"]["i(vsupply_gain)"]
     figures["y_cm_v"] = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
     figures["y_cm_strongest_v"] = (ops["strong"]["v(yp)"] + ops["strong"]["v(yn)"]) / 2
+    figures["y_cm_largest_v"] = lowest_common_mode([ops["largest"], ops["same_sign"]])
+    figures["comb_ma_largest"] = -1e3 * ops["largest"]["i(vsupply_comb)"]
     figures["s_cm_v"] = (ops["flat"]["v(sp)"] + ops["flat"]["v(sn)"]) / 2
+    return figures
+
+
+# superposition of the taps
+
+def drive_alters(tap):
+    """AC on tap's own input and on no other."""
+    lines = []
+    for other in range(TAPS):
+        level = 0.5 if other == tap else 0
+        lines += [f"alter vx{other}p ac = {level}", f"alter vx{other}n ac = {-level}"]
+    return "\n".join(lines) + "\n"
+
+
+def superposition_runs(codes):
+    """(label, codes applied, driven tap): each input with the whole set, then each tap alone."""
+    runs = [(f"together{tap}", tuple(codes), tap) for tap in range(TAPS)]
+    for tap, code in enumerate(codes):
+        if code:
+            runs.append((f"alone{tap}", tuple(code if other == tap else 0 for other in range(TAPS)), tap))
+    return runs
+
+
+def superposition_deck(codes, vdd):
+    deck = ["* combiner superposition, ideal sources on x0 to x3\n", ngspice.header(), ngspice.cells(),
+            ngspice.levels("combiner"), BIAS, sources(range(TAPS)), tap_sources(codes), combiner_instance(),
+            loads(), ".control\n"]
+    for label, applied, tap in superposition_runs(codes):
+        deck.append(tap_alters(applied, vdd) + drive_alters(tap) + f"ac {BOOST_SWEEP}\n"
+                    f"let h = (v(yp) - v(yn)) / (v(x{tap}p) - v(x{tap}n))\n"
+                    f"wrdata {label}.txt real(h) imag(h)\n")
+    deck.append(".endc\n.end\n")
+    return "".join(deck)
+
+
+def read_tap_response(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        frequency, columns = ngspice.wrdata(path, 2)
+    except (ValueError, ngspice.SimulationError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    return _response(frequency, columns[:, 0] + 1j * columns[:, 1])
+
+
+def superposition(codes, folder):
+    """The superposition error at one code set, in percent."""
+    vdd = read_vdd()
+    simulate(superposition_deck(codes, vdd), folder, "superposition")
+    frequency = None
+    together, alone = [], []
+    for tap in range(TAPS):
+        frequency, response = read_tap_response(folder / f"together{tap}.txt")
+        together.append(response)
+        if codes[tap]:
+            other, response = read_tap_response(folder / f"alone{tap}.txt")
+            if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-9, atol=0):
+                raise BenchError(f"alone{tap}.txt is not on the sweep of together{tap}.txt")
+            alone.append(response)
+        else:
+            alone.append(np.zeros(frequency.size, dtype=complex))
+    return superposition_error_pct(frequency, together, alone)
+
+
+def superposition_figures():
+    figures = {}
+    for name, codes in (("strongest", STRONGEST), ("largest", LARGEST)):
+        figures[f"superposition_{name}_pct"] = superposition(codes, ngspice.workdir(f"superposition_{name}"))
     return figures
 
 
@@ -504,7 +622,7 @@ def boost_figures(folder=None):
     except trims_table.TrimError as error:
         raise BenchError(str(error)) from error
     trims = section["trim"]
-    runs = [("strongest", STRONGEST, trims), ("flattest", FLATTEST, trims)]
+    runs = [("strongest", STRONGEST, trims), ("flattest", FLATTEST, trims), ("largest", LARGEST, trims)]
     for name, step in (("down", -1), ("up", 1)):
         moved = [code + step for code in trims]
         if all(0 <= code <= 7 for code in moved):
@@ -526,14 +644,15 @@ def boost_figures(folder=None):
                **{f"gain{index}": code for index, code in zip(trims_table.SECTIONS, section["gain"])}}
     for label, _, _ in runs:
         frequency, hy, _ = read_ac(folder / f"{label}.txt")
-        name = {"strongest": "boost_db", "flattest": "flat_boost_db"}.get(label, f"boost_{label[10:]}_db")
+        name = {"strongest": "boost_db", "flattest": "flat_boost_db",
+                "largest": "boost_largest_db"}.get(label, f"boost_{label[10:]}_db")
         figures[name] = boost_db(frequency, hy)
     return figures
 
 
 def main():
     figures, errors = {}, []
-    steps = [("combiner", combiner_figures), ("boost", boost_figures)]
+    steps = [("combiner", combiner_figures), ("boost", boost_figures), ("superposition", superposition_figures)]
     for name, step in steps:
         try:
             figures.update(step())

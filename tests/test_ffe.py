@@ -355,3 +355,150 @@ def test_comb_load_tails_take_the_cells_own_reference():
     assert devices["nref"] == ["vbd", "vbd", "vss", "vss", "nmos_lvt"]
     passives = {tuple(line.split()[1:3]) for line in lines if line[0] in "rRcC" and "wire_c" not in line}
     assert {("vdd", "vbd"), ("vbd", "vbc"), ("vbc", "vss")} <= passives
+
+
+# y common mode over several code sets
+
+def test_lowest_common_mode_in_either_order():
+    high = {"v(yp)": 0.54, "v(yn)": 0.52}
+    low = {"v(yp)": 0.49, "v(yn)": 0.47}
+    assert ffe.lowest_common_mode([high, low]) == pytest.approx(0.48)
+    assert ffe.lowest_common_mode([low, high]) == pytest.approx(0.48)
+
+
+def test_lowest_common_mode_rejects_missing_or_garbled_points():
+    with pytest.raises(ffe.BenchError):
+        ffe.lowest_common_mode([])
+    with pytest.raises(ffe.BenchError):
+        ffe.lowest_common_mode([{"v(yp)": 0.5, "v(yn)": math.nan}])
+    with pytest.raises(KeyError):
+        ffe.lowest_common_mode([{"v(yp)": 0.5}])
+
+
+# superposition of the taps
+
+def tap_rows(*weights):
+    """Flat tap responses with the given weights, zero for the taps left out."""
+    rows = np.zeros((ffe.TAPS, FREQUENCY.size), dtype=complex)
+    for tap, weight in enumerate(weights):
+        rows[tap] = weight
+    return rows
+
+
+def test_superposition_of_equal_responses_is_zero():
+    rows = tap_rows(15, -12)
+    assert ffe.superposition_error_pct(FREQUENCY, rows, rows) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_superposition_of_a_scaled_response():
+    rows = tap_rows(15, -12, 3, -1)
+    assert ffe.superposition_error_pct(FREQUENCY, 1.1 * rows, rows) == pytest.approx(10.0, rel=1e-9)
+    assert ffe.superposition_error_pct(FREQUENCY, 0.5 * rows, rows) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_superposition_known_answer_with_the_delay():
+    # 1 - z^-1 alone against 1 - 0.5 z^-1 together: 0.5 apart everywhere, and the sum peaks at 2 at 8 GHz
+    assert ffe.superposition_error_pct(FREQUENCY, tap_rows(1, -0.5), tap_rows(1, -1)) == pytest.approx(25.0, rel=1e-6)
+
+
+def test_superposition_catches_swapped_taps():
+    # 1 - 0.5 z^-1 against -0.5 + z^-1 either way round: 1.5 (1 - z^-1) apart, 3 at 8 GHz, where each sum is 1.5
+    assert ffe.superposition_error_pct(FREQUENCY, tap_rows(-0.5, 1), tap_rows(1, -0.5)) == pytest.approx(200.0, rel=1e-6)
+    assert ffe.superposition_error_pct(FREQUENCY, tap_rows(1, -0.5), tap_rows(-0.5, 1)) == pytest.approx(200.0, rel=1e-6)
+    # with the taps' delays left out the swap would go unseen
+    assert ffe.superposition_error_pct(FREQUENCY, tap_rows(-0.5, 1), tap_rows(1, -0.5), delay=0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_superposition_counts_a_tap_the_model_leaves_out():
+    # a tap at code 0 that still passes 0.3 adds 0.3 to a flat sum of 3
+    assert ffe.superposition_error_pct(FREQUENCY, tap_rows(3, 0, 0, 0.3), tap_rows(3)) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_superposition_only_reads_the_band():
+    alone = tap_rows(1)
+    together = alone.copy()
+    together[0, FREQUENCY > 9e9] = 5
+    assert ffe.superposition_error_pct(FREQUENCY, together, alone) == pytest.approx(0.0, abs=1e-9)
+    together[0, FREQUENCY == 8e9] = 1.2
+    assert ffe.superposition_error_pct(FREQUENCY, together, alone) == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, together, alone", [
+    (FREQUENCY, tap_rows(1)[:3], tap_rows(1)),
+    (FREQUENCY, tap_rows(1), tap_rows(1)[:, :-1]),
+    (FREQUENCY, np.where(FREQUENCY > 1e9, np.nan, 1.0) * tap_rows(1), tap_rows(1)),
+    (FREQUENCY, tap_rows(1), tap_rows()),
+    (FREQUENCY[::-1], tap_rows(1), tap_rows(1)),
+    (FREQUENCY[FREQUENCY > 9e9], tap_rows(1)[:, FREQUENCY > 9e9], tap_rows(1)[:, FREQUENCY > 9e9]),
+])
+def test_superposition_rejects_missing_or_garbled_input(frequency, together, alone):
+    with pytest.raises(ffe.BenchError):
+        ffe.superposition_error_pct(frequency, together, alone)
+
+
+def test_superposition_runs_drive_each_input_then_each_tap_alone():
+    runs = ffe.superposition_runs((15, -12, 0, 0))
+    assert runs == [("together0", (15, -12, 0, 0), 0), ("together1", (15, -12, 0, 0), 1),
+                    ("together2", (15, -12, 0, 0), 2), ("together3", (15, -12, 0, 0), 3),
+                    ("alone0", (15, 0, 0, 0), 0), ("alone1", (0, -12, 0, 0), 1)]
+    assert len(ffe.superposition_runs(ffe.LARGEST)) == 2 * ffe.TAPS
+
+
+def test_superposition_deck_drives_one_input_a_run(signoff_files):
+    deck = ffe.superposition_deck((15, -12, 0, 0), 0.7)
+    blocks = deck.split(f"ac {ffe.BOOST_SWEEP}")[:-1]
+    assert len(blocks) == 6
+    # alone1: tap 1 at -12 (bits 2, 3 and the sign), tap 0 off, and only x1 driven
+    last = blocks[5]
+    assert all(f"alter vtap0_{index} dc = 0" in last for index in range(5))
+    assert all(f"alter vtap1_{index} dc = {level}" in last for index, level in enumerate((0, 0, 0.7, 0.7, 0.7)))
+    assert "alter vx1p ac = 0.5" in last and "alter vx1n ac = -0.5" in last
+    assert all(f"alter vx{tap}p ac = 0" in last for tap in (0, 2, 3))
+    assert "let h = (v(yp) - v(yn)) / (v(x1p) - v(x1n))\nwrdata alone1.txt" in deck
+
+
+def test_read_tap_response_three_points():
+    frequency, response = ffe.read_tap_response(CASES / "ffe_tap_three_points.txt")
+    assert list(frequency) == [1e8, 1e9, 8e9]
+    assert response[2] == pytest.approx(1.0 - 1.0j)
+
+
+@pytest.mark.parametrize("name", ["ffe_tap_nan.txt", "ffe_tap_three_columns.txt", "ffe_tap_short_row.txt",
+                                  "ffe_tap_reversed.txt", "ffe_tap_not_there.txt"])
+def test_read_tap_response_rejects_garbled_files(name):
+    with pytest.raises(ffe.BenchError):
+        ffe.read_tap_response(CASES / name)
+
+
+def write_tap(path, frequency, response):
+    columns = np.column_stack([frequency, response.real, frequency, response.imag])
+    np.savetxt(path, columns)
+
+
+def test_superposition_reads_what_the_deck_wrote(signoff_files, monkeypatch):
+    frequency = np.array([1e8, 1e9, 4e9, 8e9])
+    monkeypatch.setattr(ffe, "simulate", lambda deck, folder, name: "")
+    folder = signoff_files
+    for tap, (together, alone) in enumerate(((1, 1), (-0.5, -1), (0, None), (0, None))):
+        write_tap(folder / f"together{tap}.txt", frequency, np.full(4, together, dtype=complex))
+        if alone is not None:
+            write_tap(folder / f"alone{tap}.txt", frequency, np.full(4, alone, dtype=complex))
+    assert ffe.superposition((15, -12, 0, 0), folder) == pytest.approx(25.0, rel=1e-6)
+
+    (folder / "alone1.txt").unlink()
+    with pytest.raises(ffe.BenchError):
+        ffe.superposition((15, -12, 0, 0), folder)
+    write_tap(folder / "alone1.txt", frequency * 2, np.full(4, -1, dtype=complex))
+    with pytest.raises(ffe.BenchError):
+        ffe.superposition((15, -12, 0, 0), folder)
+
+
+def test_comb_load_booster_moves_the_sources():
+    path = ROOT / "build" / "netlist" / "comb_load.spice"
+    assert path.is_file(), f"{path} is missing; run make netlist"
+    _, lines = ffe.subckts(path.read_text())["comb_load"]
+    devices = {line.split()[0].lower(): line.split()[1:6] for line in lines if line[0] in "nN"}
+    # the booster's output reaches y only through the sources' reference
+    assert not any(nodes[1] == "vb" and nodes[0] in ("yp", "yn") for nodes in devices.values())
+    assert devices["nbv"][:3] == ["vpb", "bm", "vss"]
+    assert devices["nlp"][:2] == ["yp", "vpb"] and devices["nln"][:2] == ["yn", "vpb"]
