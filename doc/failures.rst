@@ -51,6 +51,12 @@ Combiner bandwidth lost to a higher gain
 Combiner gain spread by the source mirror
    With the tails on their own references at 2.2 kΩ, the gain from x0 to s spread by 16.5% (one sigma) over mismatch seeds 1 to 10 at tt, against 11.8% with the tails on vbn, because the taps' and the load's currents no longer share one reference. Drawing the mismatch on one group of devices at a time gave 15.8% for the sources' reference pair alone (Npt of 8 fins and the 13-fin PMOS diode Npd), 5.7% for the servos and the negative capacitance pair, 5.4% for the references and 3.1% for the bias cell. Npt and Npd are now four times larger at the same current densities, which brings the whole spread to 10.0% at 1.9 kΩ, of which the pair gives 7.4% (the ffe bench's offset decks drawn the same way with the gain measured at 100 MHz, schematic, 2026-12-22).
 
+Load out of current above 20 code units
+   The load's PMOS sources carried a fixed 1.8 mA a side at tt, enough for about 20 code units in all (the sum of \|code\| over the four taps), and above that the sink was empty and a 60-fin booster on y could not make up the rest. With every tap at 15 y fell to 210 mV at tt and tap 0's gain from x0 to y to 0.058, and at (15, −15, 15, 0) to 326 mV and 0.55 (the ffe bench's combiner deck run on its own over these code sets, schematic, 2026-12-22). The booster now lowers vpb through a mirror (Nbx, Nbd, Nbv), so the sources themselves follow the taps, and it engages 48 mV below the target. The ffe bench reads y at 0.537, 0.492 and 0.487 V at tt for the flattest code, the strongest code and every tap at 15, 0.510, 0.469 and 0.457 V at ss and 0.564, 0.517 and 0.512 V at ff. On a tt die at 110 °C at (13, −7, 9, −9) y sits at 490 mV (the same deck with only the temperature changed). The booster no longer loads y, so the flattest code's bandwidth rose from 16.6 to 17.3 GHz at tt.
+
+Load gain at the largest code sum
+   Holding y does not hold the gain. At 160 mV across, a source's conductance grows faster than its current: one 400-fin lvt PMOS carrying 5 mA has 20 mS, and even 3200 fins have 6.7 mS, at about 0.038 fF of drain capacitance a fin (device decks at tt, 2026-12-22). With every tap at 15 the taps draw 4.5 mA a side at tt and their own pairs add 1.5 mS a side, so tap 0's gain from x0 to y falls to 0.348, 0.340 and 0.357 of its gain alone at tt, ss and ff (ffe bench, schematic). The ffe bench puts the taps' superposition error at 69.9%, 69.7% and 69.8% with every tap at 15 and at 14.5%, 17.7% and 14.3% at the strongest code, where the previous load gave 13.4% at tt, because each active bit's pair adds capacitance on y and the bandwidth at the strongest code is 13.8 GHz against 17.3 GHz at the flattest. Other loads were run at tt with the same deck and dropped. A 240-fin booster on y let y fall to 443 mV at the largest sum, with a gain of 1.44, and cost the flattest code 1.9 GHz of bandwidth. A booster on vpb that engaged 15 mV below the target held y within 20 mV but cut the strongest code's gain from 3.03 to 2.31, because the sources then ran deeper into triode. A cross-coupled slvt pair on y whose tail followed the booster current (32 or 48 fins, tails of 64 to 192 fins) gave 0.94 to 1.25 at the largest sum, but overshot to 3.34 to 4.02 at the strongest code with 8.9 to 11.2 GHz of bandwidth, since the pair's transconductance rises with its current more slowly than the sources' conductance. Not mended. A full range of code sums at a held gain needs more headroom above y than 160 mV, or a bound on the code sum in the logic.
+
 Delay line
 ----------
 
