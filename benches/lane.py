@@ -931,6 +931,9 @@ def main():
     print(f"model_eye_height_mv = {1000 * model_result['height']:.2f}")
     print(f"model_eye_width_ui = {model_result['width']:.4f}")
     if arguments.mode == "model":
+        # the model sums each tap's pulse taken alone, so check that sum on the combiner at the codes found
+        superposition = ffe.superposition(tuple(chosen["taps"]), ngspice.workdir("superposition"))
+        print(f"superposition_pct = {superposition:.2f}")
         if dies:
             least_eye = logic.die_report(blocks, list(dies.values()))
             listed = {name for name, result in dies.items() if not result["passed"] and name in logic.LISTED_MISSES}
