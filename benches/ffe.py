@@ -346,6 +346,7 @@ def combiner_figures(folder=None):
     figures["y_cm_v"] = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
     figures["y_cm_strongest_v"] = (ops["strong"]["v(yp)"] + ops["strong"]["v(yn)"]) / 2
     figures["y_cm_largest_v"] = lowest_common_mode([ops["largest"], ops["same_sign"]])
+    figures["y_cm_drop_largest_mv"] = 1e3 * (figures["y_cm_v"] - figures["y_cm_largest_v"])
     figures["comb_ma_largest"] = -1e3 * ops["largest"]["i(vsupply_comb)"]
     figures["s_cm_v"] = (ops["flat"]["v(sp)"] + ops["flat"]["v(sn)"]) / 2
     return figures
