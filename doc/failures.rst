@@ -410,6 +410,9 @@ Long power-up transients
 Timing margin closed at ff by the taps' dither
    At ff the bathtub at 1e-12 closes in the −100 and +100 ppm cases (0.323 UI at 0 ppm), because the rate is averaged over every set of tap codes that the logic held after lock in proportion to its words, and at ff the sign-sign dither spreads over about eight sets, and in a model run at ff with the earlier delay servo some of those sets summed 85 mV of ISI against a main cursor of 118 mV at s. It is not mended.
 
+No lock on a tt die at 110 °C
+   The lane bench at tt with the temperature at 110 °C stopped before its transient, because the logic on the model ended with a CMA time-out at 0 ppm, its taps at (14, −8, 12, −12), 46 code units in all (lane bench at tt, temp=110, wire_c=1.5e-16, schematic, 2026-12-22). The load before the booster was moved gave the same codes and the same time-out, since the model takes each tap's pulse alone, at 15 units or fewer, where both loads are the same. Not mended, and the lane at that die has not been run on transistors since.
+
 Logic bench harness
 -------------------
 
