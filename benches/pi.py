@@ -235,6 +235,19 @@ def code_sources(prefix, schedule, vdd):
     return lines
 
 
+def converter_start(vdd):
+    """Initial levels of the cross-coupled pair in both CML-to-CMOS converters.
+
+    While the clock rests, each converter's pair holds either state, and without a start the
+    operating point lands on its unstable middle, which ngspice could not solve at ss and -10 C.
+    Both start with cp low and cn high (dck_p and eck_p low), and the first clock edges set the pair.
+    """
+    levels = []
+    for converter in ("xcmd", "xcme"):
+        levels += [f"v(xclocking.xstrobed.{converter}.cp)=0", f"v(xclocking.xstrobed.{converter}.cn)={vdd:.4f}"]
+    return ".ic " + " ".join(levels)
+
+
 def deck(title, data_schedule, edge_schedule, stop, periods, probes=()):
     vdd = supply()
     rng = np.random.default_rng(SEED)
@@ -253,6 +266,7 @@ def deck(title, data_schedule, edge_schedule, stop, periods, probes=()):
     lines += code_sources("pid", data_schedule, vdd)
     lines += code_sources("pie", edge_schedule, vdd)
     lines.append(_wrap("xclocking " + " ".join(ports) + " clocking"))
+    lines.append(converter_start(vdd))
     # every output drives the clock inputs of two slicers
     for output in OUTPUTS:
         lines.append(f"Nload_{output} 0 {output} 0 0 nmos_lvt l=20n nfin={2 * SLICER_CLOCK_NMOS_FINS}")
@@ -288,10 +302,18 @@ def _simulate(name, text, columns):
             raise
         text = text.replace(f" 0 {MAX_STEP}\n", " 0 1p\n")
         log = ngspice.run(text, folder)
+    check_start(log)
     time, data = read_waves(folder / "waves.dat", columns)
     if time[-1] < 0.99 * float(_stop_of(text)):
         raise ngspice.SimulationError(f"{folder}: transient ended at {time[-1] * 1e12:.1f} ps")
     return time, data, log
+
+
+def check_start(log):
+    """ngspice only warns when an initial level names a node it can't find, so that fails here."""
+    missing = [line.strip() for line in log.splitlines() if "non-existent node" in line.lower()]
+    if missing:
+        raise ngspice.SimulationError("; ".join(missing))
 
 
 def read_waves(path, columns):

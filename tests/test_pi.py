@@ -406,3 +406,39 @@ def test_supply_comes_from_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(pi.ngspice.SimulationError):
         pi.supply()
+
+
+# converter start
+
+def test_converters_start_with_cp_low_and_cn_high():
+    line = pi.converter_start(0.7)
+    assert line.startswith(".ic ")
+    levels = dict(item.split("=") for item in line.split()[1:])
+    assert len(levels) == 4
+    for converter in ("xcmd", "xcme"):
+        assert float(levels[f"v(xclocking.xstrobed.{converter}.cp)"]) == 0.0
+        assert float(levels[f"v(xclocking.xstrobed.{converter}.cn)"]) == pytest.approx(0.7)
+
+
+def test_converter_start_names_real_nodes():
+    clocking = (ROOT / "lane" / "clocking.sp").read_text()
+    assert re.search(r"(?m)^xstrobed .*(\n\+.*)*clocking_strobed$", clocking)
+    for converter in ("xcmd", "xcme"):
+        assert re.search(rf"(?m)^{converter} \S+ \S+ \S+ \S+ vdd vss cml2cmos$", clocking)
+    schematic = (ROOT / "cells" / "cml2cmos" / "cml2cmos.sch").read_text()
+    for node in ("cp", "cn"):
+        assert re.search(rf"lab={node}}}", schematic)
+
+
+def test_deck_starts_the_converters(signoff_files, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    if not (ROOT / "build" / "lane" / "clocking.sp").is_file():
+        pytest.fail("build/lane/clocking.sp is missing; run make netlist")
+    text, _ = pi.deck("pi test", [(0.0, 0)], [(0.0, picode.edge_code(0))], 1e-9, 8)
+    assert text.splitlines().count(pi.converter_start(0.665)) == 1
+
+
+def test_a_dropped_start_fails():
+    pi.check_start("Circuit: pi probe\nInitial Transient Solution\n")
+    with pytest.raises(pi.ngspice.SimulationError):
+        pi.check_start("Warning : IC on non-existent node - xclocking.xstrobed.xcmd.cp, ignored\n")
