@@ -156,6 +156,11 @@ Interpolator sweep time
 
    Other sweeps were run at tt and dropped. At a 4 ps limit every code's phase moved later by 0.35 ps on average with PWL clocks and by 0.65 ps with behavioural ones. One period a code reads only the first edge after a change, and a sweep that held each code for six periods without clock jitter put that edge 0.17 to 0.22 ps past the settled phase within a quadrant and up to 0.42 ps off it next to a quadrant change, with the third edge within 0.1 ps. The bench clocks' 0.3 ps jitter also scatters a single edge by about 0.3 ps rms, and the sweep rerun with another jitter seed moved single codes by up to 0.78 ps in phase and 0.94 ps in edge minus data, so each code's figure carries about 0.2 ps rms of that scatter. KLU gave the same figures for 3% less CPU in one paired run but reported a singular matrix at the operating point again, and looser Newton tolerances (reltol 2e-3, or abstol 1 nA with vntol 10 µV) saved 2% of the iterations. All of these ran on the schematic on 2026-12-21.
 
+Operating point on the converter's unstable middle
+   With the clock at rest, the cross-coupled pair of each CML-to-CMOS converter holds either state. A DC sweep of bp against bn flips it only at ±73 mV at ss and −10 °C (±61 mV at tt), and the symmetric point between the two states is unstable. The bench clocks start balanced and the coupling passes no DC, so the operating point ngspice looked for was that middle point, with every converter stage at its trip point. At ss and −10 °C with the passives at +15%, the pi bench found no operating point for its probe deck, reported as trouble with node ibias (pi bench, schematic, 2026-12-22). The deck converged with a 1 GΩ resistor added at any one of six places tried, even on vbn or on an idle gate output, so no single node was the cause. A power-up from zero with the clocks held at rest settled each converter in one of its two states, and the edge converter came up in the opposite state at ff from the one at tt and at ss and −10 °C.
+
+   The converter keeps its pair. With the cross gates coupled through 20 fF and self-biased through 200 kΩ, the DC solution was unique, but the converter then ran free at about 136 MHz with no clock. A 30 kΩ resistor between cp and cn, or one-fin cross devices, still left ±32 mV of hysteresis at ss. The bench instead starts both converters in one of their states (an initial condition of 0 on cp and the supply on cn), and it fails when ngspice drops an initial condition for a missing node. The first clock edges set the pair. The pi bench then runs at ss and −10 °C with the passives at +15% (INL 2.05 ps, DNL 1.91 ps). Without the start, the probe deck's operating point also failed at ss at −40 and −25 °C and at tt at −40 °C. With it, the operating point was found at ss at −40, −25, −10 and 0 °C and at tt and ff at −40 °C. Only the operating point of the probe deck was run at those temperatures. At tt, ss and ff every phase and skew figure moved by 0.001 ps or less, and the duty and current figures did not move at the printed resolution (pi bench, schematic, 2026-12-22). The hysteresis, the trial converters and the power-ups were run in separate decks of the schematic netlist.
+
 Combiner bandwidth with junction areas
    Once the netlisting put junction areas on every fin device, the combiner's bandwidth at tt fell from 21.3 to 8.5 GHz and the boost from 15.5 to 13.6 dB. AC runs with the junctions of one group of devices removed at a time showed 83% of the 42 fF of junction capacitance on y in the drains of the tap pairs, because every bit had its own cross-quad and most of them sat idle. Each bit is now one pair with the sign switched at its gates by PMOS pass switches, and a negative-capacitance pair in the load cancels 8 fF, which brings the bandwidth to 16.3 GHz at tt. 20 GHz stays out of reach on this load: a pole at gain 3 and 20 GHz needs 377 µS/fF, and one tap alone on this load and its next stage reaches 18.1 GHz.
 
