@@ -918,6 +918,9 @@ def main():
         if result["lock_us"] is not None:
             print(f"{name}_lock_us = {result['lock_us']:.2f}")
     if arguments.mode == "model":
+        largest, held = logic.code_sum_figures(list(everything.values()))
+        print(f"code_sum_max = {largest}")
+        print(f"code_sum_held = {held}")
         locks = [result["lock_us"] for result in results.values()]
         if all(result["passed"] for result in results.values()):
             print(f"lock_us = {max(locks) + 1e6 * budget['powerup']['settling']:.2f}")

@@ -38,6 +38,8 @@ SWEEP_SETTLE = 8
 WRAP_TARGET = STEPS - 0.5
 RESET_TAPS = (12, 0, 0, 0)
 RESET_MODULUS = 14
+# SUM_LIMIT at reset, the largest sum of |code| over the taps that adaptation may reach
+SUM_LIMIT = 27
 # 3-sigma offsets of the comparators, each the bound that a cmp bench row holds: a modulus
 # comparator at s, a tap-sign comparator with its isolation stage at its tap, and a tap's DC
 # leftover after the offset loops at x_k
@@ -57,7 +59,7 @@ LAGS = ("sign_lag", "strobe_lag")
 TRIPS = ("trip_codes", "hi_error", "lo_error")
 
 REGISTERS = {"CTRL": 0x00, "TRIM": 0x01, "MOD": 0x02, "CDR_TIMEOUT": 0x07, "CMA_TIMEOUT": 0x08,
-             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "GAIN": 0x0B, "INNER_EYE": 0x0C, "STATUS": 0x10,
+             "PRBS_CTRL": 0x09, "PRBS_ERRORS": 0x0A, "GAIN": 0x0B, "INNER_EYE": 0x0C, "SUM_LIMIT": 0x0D, "STATUS": 0x10,
              "CODE": 0x11, "FREQUENCY": 0x14}
 RESTART = 0x0001
 # words from the last register write to the trim and gain lines it sets
@@ -66,6 +68,7 @@ SECTIONS = 3
 TRIM_BITS = 3
 GAIN_BITS = 5
 PRBS31_CHECKING = 0x0003
+SUM_HELD = 1 << 6
 CAUSES = {0: "none", 1: "no signal", 2: "CDR time-out", 3: "CMA time-out", 4: "tap at a rail", 5: "closed eye"}
 FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked": bool, "failed": bool,
          "cause": int, "lock_word": (int, type(None)), "fail_word": (int, type(None)), "lock_lost": bool,
@@ -74,7 +77,8 @@ FACTS = {"name": str, "latency": int, "word_bound": int, "words": int, "locked":
          "unknown_outputs": list, "bad_lines": int, "wrong_trims": int, "wrong_gains": int,
          "cdr_timeout": (int, type(None)), "cma_timeout": (int, type(None)), "prbs_ctrl": (int, type(None)),
          "code_dither": float, "mean_phase": (float, type(None)), "phase_code": (int, type(None)),
-         "phase_words": int, "model_word_ms": float, "seconds": float, "assumptions": list}
+         "phase_words": int, "code_sum_max": int, "sum_held": bool, "model_word_ms": float, "seconds": float,
+         "assumptions": list}
 
 
 class BenchError(RuntimeError):
@@ -394,6 +398,8 @@ class Trace:
         self.wrong_gains = 0
         self.trims_from = 0
         self.status = (0, 0)
+        self.code_sum_max = 0
+        self.sum_held = False
 
     def record(self, index, values, status=None, phase=None):
         """Decode one word's outputs; returns the codes for the model, or None where none can be had.
@@ -418,6 +424,8 @@ class Trace:
             self.wrong_gains += 1
         if status is not None:
             self.status = ((status >> 8) & 7, (status >> 5) & 1)
+            self.sum_held |= bool(status & SUM_HELD)
+        self.code_sum_max = max(self.code_sum_max, sum(abs(tap) for tap in taps))
         locked, failed = bool(values["locked"]), bool(values["failed"])
 
         if locked and self.lock_word is None:
@@ -487,7 +495,8 @@ class Trace:
                 "wrong_trims": self.wrong_trims if self.trims_from is not None else self.count,
                 "wrong_gains": self.wrong_gains if self.trims_from is not None else self.count,
                 "cdr_timeout": read_back.get("CDR_TIMEOUT"), "cma_timeout": read_back.get("CMA_TIMEOUT"),
-                "prbs_ctrl": read_back.get("PRBS_CTRL")}
+                "prbs_ctrl": read_back.get("PRBS_CTRL"),
+                "code_sum_max": self.code_sum_max, "sum_held": self.sum_held}
 
 
 # results
@@ -515,6 +524,8 @@ def read_result(path):
         raise BenchError(f"{path}: an interpolator code is out of range")
     if facts["cause"] not in CAUSES:
         raise BenchError(f"{path}: cause {facts['cause']} is not a cause code")
+    if not 0 <= facts["code_sum_max"] <= 4 * 15:
+        raise BenchError(f"{path}: a code sum of {facts['code_sum_max']} is out of range")
     return facts
 
 
@@ -557,6 +568,8 @@ def judge(case, facts):
         return False, "the trim outputs differ from the trims the blocks were measured with"
     if facts["wrong_gains"]:
         return False, "the gain outputs differ from the gain codes the blocks were measured with"
+    if facts["code_sum_max"] > SUM_LIMIT:
+        return False, f"the tap code sum reached {facts['code_sum_max']}, above its limit of {SUM_LIMIT}"
 
     if case.expected == "locked":
         if facts["failed"]:
@@ -586,6 +599,18 @@ def judge(case, facts):
     if not facts["taps_frozen"]:
         return False, "the taps moved after the failure"
     return True, f"failed with cause {case.cause} ({CAUSES[case.cause]}) and frozen taps"
+
+
+def code_sum_figures(results):
+    """The largest code sum of any case and the count of cases in which the bound held a move."""
+    if not results:
+        raise BenchError("no case to take the code sums from")
+    try:
+        largest = max(int(result["code_sum_max"]) for result in results)
+        held = sum(bool(result["sum_held"]) for result in results)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"a case carries no code sum ({error})") from error
+    return largest, held
 
 
 def summary(case, facts):
@@ -738,6 +763,9 @@ def main():
             print(f"{result['name']}_lock_us = {result['lock_us']:.2f}")
         else:
             print(f"{result['name']}_cause = {result['cause']}")
+    largest, held = code_sum_figures(results)
+    print(f"code_sum_max = {largest}")
+    print(f"code_sum_held = {held}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"latency_words = {results[0]['latency']}")
     note(f"logic bench done in {clock.time() - started:.0f} s")

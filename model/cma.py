@@ -6,7 +6,9 @@ tap accumulator moves by one LSB against the product of the error sign and the t
     e   = sgn(s) * sgn(|s| - R)
     A_k = A_k - sgn(e) * sgn(x_k)
 
-The code is the accumulator's top bits, A_k >> fraction, held within -15 to +15."""
+The code is the accumulator's top bits, A_k >> fraction, held within -15 to +15. A move
+that would raise the sum of |code| over the taps above the limit is held; moves that keep or
+lower a tap's |code| are taken first, then the raising ones in tap order, tap 0 first."""
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -23,7 +25,9 @@ def sign(value):
 class Accumulators:
     codes: list
     fraction: int = 6
+    limit: int | None = None
     values: list = field(init=False)
+    held: int = field(init=False, default=0)
 
     def __post_init__(self):
         if self.fraction < 0:
@@ -40,12 +44,33 @@ class Accumulators:
     def current(self):
         return [value >> self.fraction for value in self.values]
 
+    def _magnitude(self, value):
+        return abs(value >> self.fraction)
+
     def step(self, moves):
+        """One sample's moves; returns True when the code-sum bound held one of them."""
+        before = list(self.values)
         self.values = [value + int(move) for value, move in zip(self.values, moves)]
         self._limit()
+        if self.limit is None:
+            return False
+        raises = [self._magnitude(after) > self._magnitude(value) for value, after in zip(before, self.values)]
+        total = sum(self._magnitude(value if up else after) for value, after, up in zip(before, self.values, raises))
+        stopped = False
+        for tap, up in enumerate(raises):
+            if not up:
+                continue
+            raised = total - self._magnitude(before[tap]) + self._magnitude(self.values[tap])
+            if raised > self.limit:
+                self.values[tap] = before[tap]
+                stopped = True
+            else:
+                total = raised
+        self.held += stopped
+        return stopped
 
 
-def adapt(parts, signs, weights, reset, modulus, fraction=6):
+def adapt(parts, signs, weights, reset, modulus, fraction=6, limit=None):
     """Run the loop over the adaptation samples and return the code history.
 
     parts holds each tap's full-code part of s at every sample (one row per tap), and
@@ -57,7 +82,7 @@ def adapt(parts, signs, weights, reset, modulus, fraction=6):
         raise ValueError("parts and tap signs must have the same shape")
     if modulus <= 0:
         raise ValueError("the modulus level must be positive")
-    accumulators = Accumulators(list(reset), fraction)
+    accumulators = Accumulators(list(reset), fraction, limit)
     history = np.zeros((parts.shape[1], parts.shape[0]), dtype=int)
     for index in range(parts.shape[1]):
         codes = accumulators.current

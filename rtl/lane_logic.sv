@@ -71,6 +71,8 @@ module lane_logic #(
     logic               prbs_clear;
     logic               prbs_loopback;
     logic               prbs_inject;
+    logic [5:0]         sum_limit;
+    logic               sum_held;
 
     logic signed [6:0]  votes;
     logic [5:0]         transitions;
@@ -105,11 +107,11 @@ module lane_logic #(
         .clk(clk500), .rst_n(rst500_n),
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
         .locked, .failed, .cause, .cdr_locked, .state, .code(line_code),
-        .taps({tap3, tap2, tap1, tap0}), .frequency(frequency), .prbs_errors,
+        .taps({tap3, tap2, tap1, tap0}), .frequency(frequency), .prbs_errors, .sum_held,
         .restart, .tap_freeze, .tap_override, .pi_override, .trims, .gains, .modulus,
         .override_taps, .override_code, .proportional_shift, .integral_shift,
         .cdr_timeout, .cma_timeout, .eye_check, .eye_allowed, .prbs_enable, .prbs31, .prbs_clear,
-        .prbs_loopback, .prbs_inject
+        .prbs_loopback, .prbs_inject, .sum_limit
     );
 
     cdr #(.LATENCY(LATENCY)) cdr (
@@ -125,7 +127,7 @@ module lane_logic #(
         .clk(clk500), .rst_n(rst500_n),
         .sample0, .sample1,
         .freeze(hold || tap_freeze), .load, .override(tap_override), .override_taps,
-        .codes, .taps
+        .limit(sum_limit), .codes, .taps, .held(sum_held)
     );
 
     seq seq (

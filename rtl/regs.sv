@@ -17,6 +17,7 @@ module regs #(
     input  logic [19:0] taps,
     input  logic [15:0] frequency,
     input  logic [15:0] prbs_errors,
+    input  logic        sum_held,
     output logic        restart,
     output logic        tap_freeze,
     output logic        tap_override,
@@ -36,7 +37,8 @@ module regs #(
     output logic        prbs31,
     output logic        prbs_clear,
     output logic        prbs_loopback,
-    output logic        prbs_inject
+    output logic        prbs_inject,
+    output logic [5:0]  sum_limit
 );
 
     localparam logic [5:0] CTRL        = 6'h00;
@@ -52,12 +54,18 @@ module regs #(
     localparam logic [5:0] PRBS_ERRORS = 6'h0a;
     localparam logic [5:0] GAIN        = 6'h0b;
     localparam logic [5:0] INNER_EYE   = 6'h0c;
+    localparam logic [5:0] SUM_LIMIT   = 6'h0d;
     localparam logic [5:0] STATUS      = 6'h10;
     localparam logic [5:0] CODE        = 6'h11;
     localparam logic [5:0] TAPS01      = 6'h12;
     localparam logic [5:0] TAPS23      = 6'h13;
     localparam logic [5:0] FREQUENCY   = 6'h14;
 
+    // largest sum of |code| over the four taps that adaptation may reach, which keeps the
+    // strongest code (15, -12, 0, 0) reachable
+    localparam logic [5:0] SUM_LIMIT_RESET = 6'd27;
+
+    logic        sum_bound;
     logic [15:0] tap_set01;
     logic [15:0] tap_set23;
     logic [15:0] taps01;
@@ -86,6 +94,7 @@ module regs #(
             prbs_clear         <= 1'b0;
             prbs_loopback      <= 1'b0;
             prbs_inject        <= 1'b0;
+            sum_limit          <= SUM_LIMIT_RESET;
         end else begin
             restart     <= we && addr == CTRL && wdata[0];
             prbs_clear  <= we && addr == PRBS_CTRL && wdata[2];
@@ -104,9 +113,16 @@ module regs #(
                     PRBS_CTRL:   {prbs_loopback, prbs31, prbs_enable} <= {wdata[3], wdata[1:0]};
                     GAIN:        gains <= wdata[14:0];
                     INNER_EYE:   {eye_check, eye_allowed} <= {wdata[15], wdata[9:0]};
+                    SUM_LIMIT:   sum_limit <= wdata[5:0];
                     default: ;
                 endcase
         end
+
+    // sticky until restart
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)        sum_bound <= 1'b0;
+        else if (restart)  sum_bound <= 1'b0;
+        else if (sum_held) sum_bound <= 1'b1;
 
     // reads
     assign tap_set01 = {3'd0, override_taps[9:5], 3'd0, override_taps[4:0]};
@@ -129,7 +145,8 @@ module regs #(
             PRBS_ERRORS: rdata = prbs_errors;
             GAIN:        rdata = {1'b0, gains};
             INNER_EYE:   rdata = {eye_check, 5'd0, eye_allowed};
-            STATUS:      rdata = {5'd0, state, 2'd0, cdr_locked, cause, failed, locked};
+            SUM_LIMIT:   rdata = {10'd0, sum_limit};
+            STATUS:      rdata = {5'd0, state, 1'b0, sum_bound, cdr_locked, cause, failed, locked};
             CODE:        rdata = {10'd0, code};
             TAPS01:      rdata = taps01;
             TAPS23:      rdata = taps23;

@@ -577,3 +577,48 @@ def test_simulate_runs_the_harness_with_assertion_rewriting_off(tmp_path, monkey
     monkeypatch.setattr(cocotb_tools.runner, "get_results", lambda path: (1, 1))
     with pytest.raises(logic.BenchError):
         logic.simulate(logic.zero_ppm_case(), tmp_path / "blocks.npz", tmp_path)
+
+
+# code sum
+
+def test_trace_takes_the_largest_code_sum_and_the_held_bit():
+    trace = logic.Trace(6, TRIMS, GAINS)
+    taps = [(12, 0, 0, 0), (15, -12, 0, 0), (9, -3, 3, -2), (15, -11, 1, 0), (9, -3, 3, -2), (9, -3, 3, -2)]
+    statuses = [0x0120, 0x0220, None, 0x0260, 0x0220, None]
+    for index, (codes, status) in enumerate(zip(taps, statuses)):
+        trace.record(index, outputs(taps=codes), status=status)
+    facts = trace.facts({})
+    assert facts["code_sum_max"] == 27 and facts["sum_held"] is True
+    quiet = logic.Trace(2, TRIMS, GAINS)
+    quiet.record(0, outputs(taps=(-15, 0, 0, 2)), status=0x0220)
+    quiet.record(1, outputs(taps=(12, 0, 0, 0)), status=0x02a0)
+    assert quiet.facts({})["code_sum_max"] == 17 and quiet.facts({})["sum_held"] is False
+
+
+def test_code_sum_figures_take_the_largest_and_count_the_held_cases():
+    results = [{"code_sum_max": 18, "sum_held": False}, {"code_sum_max": 27, "sum_held": True},
+               {"code_sum_max": 21, "sum_held": False}]
+    assert logic.code_sum_figures(results) == (27, 1)
+    assert logic.code_sum_figures(results[::-1]) == (27, 1)
+    assert logic.code_sum_figures([{"code_sum_max": 0, "sum_held": True}] * 2) == (0, 2)
+
+
+@pytest.mark.parametrize("results", [[], [{"sum_held": False}], [{"code_sum_max": None, "sum_held": False}]])
+def test_code_sum_figures_fail_without_a_sum(results):
+    with pytest.raises(logic.BenchError):
+        logic.code_sum_figures(results)
+
+
+def test_case_above_the_code_sum_limit_fails():
+    assert logic.judge(logic.zero_ppm_case(), {**good(), "code_sum_max": logic.SUM_LIMIT})[0]
+    passed, reason = logic.judge(logic.zero_ppm_case(), {**good(), "code_sum_max": logic.SUM_LIMIT + 1})
+    assert not passed and "code sum reached 28" in reason
+
+
+@pytest.mark.parametrize("changes", [{"code_sum_max": 61}, {"code_sum_max": -1}, {"code_sum_max": "18"},
+                                     {"sum_held": 0}])
+def test_result_with_a_garbled_code_sum_fails(tmp_path, changes):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps({**json.loads((CASES / "logic_result_good.json").read_text()), **changes}))
+    with pytest.raises(logic.BenchError):
+        logic.read_result(path)

@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import logic_rtl  # noqa: E402
+from benches import logic, logic_rtl  # noqa: E402
 from benches.ngspice import SimulationError  # noqa: E402
 from model import cdr as cdr_model  # noqa: E402
 from model import cma as cma_model  # noqa: E402
@@ -260,35 +260,43 @@ def record(samples=(), freeze=0, load=0, override=None):
     return word | (load << 26) | (freeze << 25)
 
 
-def expected_codes(records):
-    accumulators = cma_model.Accumulators([12, 0, 0, 0], FRACTION)
+def expected_codes(records, limit=None, held=None):
+    """The model's codes after each word; held, a list, gets whether the bound held a move in each."""
+    accumulators = cma_model.Accumulators([12, 0, 0, 0], FRACTION, limit)
     history = []
     for word in records:
+        stopped = False
         if (word >> 27) & 1:
             taps = [(word >> (28 + 5 * k)) & 0x1F for k in range(4)]
             accumulators.values = [from_sign_magnitude(tap) << FRACTION for tap in taps]
         elif (word >> 26) & 1:
-            accumulators = cma_model.Accumulators([12, 0, 0, 0], FRACTION)
+            accumulators = cma_model.Accumulators([12, 0, 0, 0], FRACTION, limit)
         elif not (word >> 25) & 1:
             for slot in range(2):
                 sample = (word >> (8 * slot)) & 0xFF
                 if not sample & 0x80:
                     continue
                 error = (1 if sample & 0x40 else -1) * (1 if sample & 0x30 else -1)
-                accumulators.step([-error * (1 if (sample >> k) & 1 else -1) for k in range(4)])
+                stopped |= accumulators.step([-error * (1 if (sample >> k) & 1 else -1) for k in range(4)])
         history.append(accumulators.current)
+        if held is not None:
+            held.append(int(stopped))
     return history
 
 
-def run_cma(tmp_path, records):
+def run_cma(tmp_path, records, limit=None, held=None):
     path = write_words(tmp_path / "words.hex", records, 12)
-    text = run("cma_words.sv", tmp_path, rtl=["cma.sv"], plusargs=[f"+words={path}", f"+count={len(records)}"])
+    plusargs = [f"+words={path}", f"+count={len(records)}"] + ([] if limit is None else [f"+limit={limit}"])
+    text = run("cma_words.sv", tmp_path, rtl=["cma.sv"], plusargs=plusargs)
     table = rows(text, "codes")
     assert len(table) == len(records) + 1
     codes = [[int(value) for value in row[1:5]] for row in table]
     for row, code in zip(table, codes):
         assert [int(value, 16) for value in row[6:10]] == [sign_magnitude(value) for value in code]
+        assert row[10] == "held" and row[11] in ("0", "1")
     assert codes[0] == [12, 0, 0, 0]
+    if held is not None:
+        held.extend(int(row[11]) for row in table[1:])
     return codes[1:]
 
 
@@ -323,6 +331,108 @@ def test_taps_saturate_at_plus_and_minus_15_and_freeze(tmp_path):
     assert len({tuple(code) for code in codes[600:650]}) == 1
     assert codes[650] == [12, 0, 0, 0]
     assert codes[651] == [15, -7, 0, 0]
+
+
+# code-sum bound
+
+def code_sum(codes):
+    return sum(abs(code) for code in codes)
+
+
+def test_code_sum_stays_at_the_limit_with_every_tap_driven_outwards(tmp_path):
+    outward = [sample_byte(0, 0, 0, 0b1010)] * 2
+    records = [record(outward)] * 600
+    held = []
+    codes = run_cma(tmp_path, records, limit=27, held=held)
+    expected_held = []
+    assert codes == expected_codes(records, 27, expected_held)
+    assert held == expected_held
+    sums = [code_sum(code) for code in codes]
+    assert max(sums) == 27 and sums[-1] == 27
+    # tap 0 reaches its rail first, and taps 1 and 3 lead tap 2 by a code because a zero code
+    # crosses to -1 on its first LSB down
+    assert codes[-1] == [15, -4, 4, -4]
+    first = sums.index(27)
+    assert held[:first + 1] == [0] * (first + 1) and all(held[first + 1:])
+
+
+def test_code_sum_is_unbounded_at_60(tmp_path):
+    outward = [sample_byte(0, 0, 0, 0b1010)] * 2
+    held = []
+    codes = run_cma(tmp_path, [record(outward)] * 520, limit=60, held=held)
+    assert codes[-1] == [15, -15, 15, -15] and not any(held)
+
+
+# samples that move taps 1 to 3 down (taps 2 and 3 with SPLIT) and the others up. A negative
+# override code sits on its outer edge, so its first LSB down raises it.
+DOWN = sample_byte(0, 0, 0, 0b1110)
+SPLIT = sample_byte(0, 0, 0, 0b1100)
+ALL_DOWN = sample_byte(0, 0, 0, 0b1111)
+
+
+@pytest.mark.parametrize("start, limit, samples, end, stopped", [
+    # taps 2 and 3 cross on one sample with room for one, tap 2 first
+    ((15, -11, 0, 0), 27, [SPLIT], [15, -11, -1, 0], 1),
+    # tap 1 crosses too and goes first
+    ((15, -11, 0, 0), 27, [DOWN], [15, -12, 0, 0], 1),
+    # taps 0 and 1 take the two units left on the first sample, the second sample raises none
+    ((-5, -5, -5, -5), 22, [ALL_DOWN, ALL_DOWN], [-6, -6, -5, -5], 1),
+    # the first sample's crossing leaves no room for the second sample's
+    ((-5, -5, -5, -5), 21, [ALL_DOWN, ALL_DOWN], [-6, -5, -5, -5], 1),
+    # tap 0 moves towards zero at the limit and tap 1 takes the unit it frees on the same sample
+    ((5, -5, -5, -5), 20, [ALL_DOWN], [4, -6, -5, -5], 1),
+    # room for all three crossings
+    ((15, -11, 0, 0), 29, [DOWN], [15, -12, -1, -1], 0),
+])
+def test_simultaneous_crossings_never_pass_the_limit(tmp_path, start, limit, samples, end, stopped):
+    records = [record(override=[sign_magnitude(code) for code in start]), record(samples), record()]
+    held = []
+    codes = run_cma(tmp_path, records, limit=limit, held=held)
+    expected_held = []
+    assert codes == expected_codes(records, limit, expected_held)
+    assert codes[0] == list(start) and codes[1] == end and codes[2] == end
+    assert held == expected_held == [0, stopped, 0]
+
+
+def test_moves_towards_zero_pass_at_the_limit(tmp_path):
+    inward = [sample_byte(0, 0, 0, 0b0101)] * 2
+    records = [record(override=[0x0F, 0x1C, 0x00, 0x00])] + [record(inward)] * 300
+    held = []
+    codes = run_cma(tmp_path, records, limit=27, held=held)
+    assert codes == expected_codes(records, 27)
+    assert codes[0] == [15, -12, 0, 0]
+    assert codes[-1][:2] == [5, -3]
+    assert not any(held)
+
+
+def test_limit_below_the_sum_holds_every_raise(tmp_path):
+    records = [record(override=[0x0F, 0x1C, 0x00, 0x00])] + [record([DOWN] * 2)] * 100
+    held = []
+    codes = run_cma(tmp_path, records, limit=10, held=held)
+    assert codes == expected_codes(records, 10)
+    assert codes[-1] == [15, -12, 0, 0]
+    assert held == [0] + [1] * 100
+
+
+def test_held_is_low_while_frozen_loaded_or_overridden(tmp_path):
+    outward = [DOWN] * 2
+    start = record(override=[0x0F, 0x1C, 0x00, 0x00])
+    records = [start, record(outward), record(outward, freeze=1), record(outward, load=1),
+               start | (outward[0] | outward[1] << 8)]
+    held = []
+    codes = run_cma(tmp_path, records, limit=27, held=held)
+    assert codes == expected_codes(records, 27)
+    assert held == [0, 1, 0, 0, 0]
+
+
+def test_model_bound_takes_the_taps_in_order():
+    accumulators = cma_model.Accumulators([0, 0, 0, 0], fraction=2, limit=1)
+    assert accumulators.step([-1, -1, -1, -1]) is True
+    assert accumulators.current == [-1, 0, 0, 0] and accumulators.held == 1
+    assert accumulators.step([1, -1, 0, 0]) is False
+    assert accumulators.current == [0, -1, 0, 0]
+    free = cma_model.Accumulators([0, 0, 0, 0], fraction=2)
+    assert free.step([-1, -1, -1, -1]) is False and free.current == [-1, -1, -1, -1]
 
 
 # chop undo
@@ -616,7 +726,7 @@ def test_restart_leaves_a_locked_lane(tmp_path):
 
 RESET_VALUES = {0x00: 0x0000, 0x01: 0x00DB, 0x02: 0x000E, 0x03: 0x000C, 0x04: 0x0000, 0x05: 0x0000,
                 0x06: 0x0043, 0x07: 0x1000, 0x08: 0x4000, 0x09: 0x0003, 0x0A: 0x0000, 0x0B: 0x3DEF,
-                0x0C: 0x8040, 0x11: 0x0000, 0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
+                0x0C: 0x8040, 0x0D: logic.SUM_LIMIT, 0x11: 0x0000, 0x12: 0x000C, 0x13: 0x0000, 0x14: 0x0000}
 
 
 def test_registers_reset_values_and_writes(tmp_path):
@@ -642,7 +752,22 @@ def test_registers_reset_values_and_writes(tmp_path):
     assert rows(text, "injected") == [["injected", "0a", f"{2 * CHECKER_ERRORS_PER_FLIP:04x}"]]
     # the check enable in bit 15 and the allowed count in 9:0, back at 1 and 64 after a reset
     assert rows(text, "eye") == [["eye", "0c", "83ff"], ["eye", "0c", "0155"]]
-    assert rows(text, "again") == [["again", "0c", "8040"]]
+    assert rows(text, "again") == [["again", "0c", "8040"], ["again", "0d", f"{logic.SUM_LIMIT:04x}"]]
+    # six bits of SUM_LIMIT, and the field reaches the accumulators
+    assert rows(text, "limit") == [["limit", "0d", "003f"], ["limit", "0d", "0014"]]
+    assert rows(text, "cma_limit") == [["cma_limit", "20"]]
+    # STATUS bit 6 set by one held move, kept over later words and writes, cleared by restart
+    assert rows(text, "unbound") == [["unbound", "10", "0100"]]
+    assert rows(text, "bound") == [["bound", "10", "0140"]] * 2
+    assert rows(text, "restarted") == [["restarted", "10", "0000"]]
+
+
+def test_sum_limit_reset_is_the_benches_constant():
+    found = re.findall(r"localparam logic \[5:0\] SUM_LIMIT_RESET = 6'd(\d+);", (logic_rtl.RTL / "regs.sv").read_text())
+    assert found == [str(logic.SUM_LIMIT)]
+    assert logic.REGISTERS["SUM_LIMIT"] == 0x0D
+    # the strongest code must stay reachable
+    assert logic.SUM_LIMIT >= 15 + 12
 
 
 def test_registers_catch_gain_lines_in_the_wrong_order(tmp_path):
@@ -753,6 +878,13 @@ def test_lane_locks_on_prbs31_with_a_clean_count(tmp_path, ppm, start):
     # the check holds the modulus lines at half the reset code of 14 and the taps still
     assert result["check_words"] == "520" and result["check_moves"] == "0" and result["check_inside"] == "0"
     assert (result["check_mod_low"], result["check_mod_high"], result["mod"]) == ("7", "7", "14")
+    assert int(result["code_sum_max"]) <= logic.SUM_LIMIT and result["sum_bound"] == "0"
+
+
+def test_lane_bounds_its_code_sum_where_the_register_says(tmp_path):
+    result = run_loop(tmp_path, words=6000, sum_limit=14)
+    assert result["code_sum_max"] == "14"
+    assert result["sum_bound"] == "1"
 
 
 def test_lane_with_a_closed_inner_eye_fails_with_frozen_taps(tmp_path):

@@ -69,6 +69,10 @@ module lane_loop;
     int          check_inside = -1;
     int          fail_word = -1;
     int          failed_moves = 0;
+    int          sum_limit = -1;
+    int          code_sum = 0;
+    int          code_sum_max = 0;
+    logic [15:0] status;
     logic [15:0] prbs_errors;
 
     lane_logic dut (.*);
@@ -181,6 +185,7 @@ module lane_loop;
         void'($value$plusargs("flipped_words=%d", flipped_words));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("trace=%d", trace));
+        void'($value$plusargs("sum_limit=%d", sum_limit));
 
         // PRBS31 traffic
         state = '1;
@@ -195,11 +200,14 @@ module lane_loop;
         write(6'h07, 16'(cdr_timeout));
         write(6'h08, 16'(cma_timeout));
         write(6'h0c, {eye_check[0], 5'd0, 10'(eye_allowed)});
+        if (sum_limit >= 0) write(6'h0d, 16'(sum_limit));
         for (int word = 0; word < words; word++) begin
             @(posedge clk500);
             #1;
             if (locked && lock_word < 0) lock_word = word;
             if (dut.seq.state == 3'd1 && {tap0, tap1, tap2, tap3} != {5'd12, 5'd0, 5'd0, 5'd0}) held_moves++;
+            code_sum = int'(tap0[3:0]) + int'(tap1[3:0]) + int'(tap2[3:0]) + int'(tap3[3:0]);
+            code_sum_max = code_sum > code_sum_max ? code_sum : code_sum_max;
             if (dut.seq.state == 3'd2 || locked) begin
                 code_low  = code_last < code_low ? code_last : code_low;
                 code_high = code_last > code_high ? code_last : code_high;
@@ -232,12 +240,16 @@ module lane_loop;
         reg_addr = 6'h0a;
         #1;
         prbs_errors = reg_rdata;
+        reg_addr = 6'h10;
+        #1;
+        status = reg_rdata;
         $display("result locked %0d failed %0d cause %0d lock_word %0d jumps %0d held_moves %0d errors %0d",
                  locked, failed, cause, lock_word, jumps, held_moves, prbs_errors,
                  " code %0d tap0 %h tap1 %h tap2 %h tap3 %h", code_last, tap0, tap1, tap2, tap3,
                  " mod %0d check_words %0d check_mod_low %0d check_mod_high %0d check_moves %0d",
                  mod, check_words, check_mod_low, check_mod_high, check_moves,
-                 " check_inside %0d failed_moves %0d", check_inside, failed_moves);
+                 " check_inside %0d failed_moves %0d", check_inside, failed_moves,
+                 " code_sum_max %0d sum_bound %0d", code_sum_max, status[6]);
         $finish;
     end
 

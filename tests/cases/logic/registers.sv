@@ -95,11 +95,31 @@ module registers;
         read(6'h0c, "eye");
         write(6'h0c, 16'h0155);
         read(6'h0c, "eye");
+
+        // code-sum limit and its status bit, set from a forced hold and cleared by restart
+        write(6'h0d, 16'hffff);
+        read(6'h0d, "limit");
+        write(6'h0d, 16'h0014);
+        read(6'h0d, "limit");
+        @(negedge clk500);
+        $display("cma_limit %0d", dut.cma.limit);
+        read(6'h10, "unbound");
+        @(negedge clk500);
+        force dut.sum_held = 1'b1;
+        @(negedge clk500);
+        release dut.sum_held;
+        read(6'h10, "bound");
+        repeat (20) @(negedge clk500);
+        write(6'h02, 16'h000e);
+        read(6'h10, "bound");
+        write(6'h00, 16'h0001);
+        read(6'h10, "restarted");
         rst_n = 1'b0;
         repeat (4) @(negedge clk2g);
         rst_n = 1'b1;
         repeat (3) @(negedge clk500);
         read(6'h0c, "again");
+        read(6'h0d, "again");
         $finish;
     end
 
