@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import ngspice  # noqa: E402
+from benches.logic import SUM_LIMIT  # noqa: E402
 from benches import trims as trims_table  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,10 +18,13 @@ TAPS = 4
 CODES = tuple(range(-15, 16))
 FLATTEST = (15, 0, 0, 0)
 STRONGEST = (15, -12, 0, 0)
-# the largest code sum the logic can reach, in two sign patterns, since the taps' tails load y the
-# same way in either and a difference between them would be a fault of its own
-LARGEST = (15, -15, 15, -15)
-LARGEST_SAME_SIGN = (15, 15, 15, 15)
+# The logic's code-sum limit spread over all four taps, in two sign patterns, since the taps'
+# tails load y the same way in either and a difference between them would be a fault of its own.
+# The strongest code is the third set at the limit.
+SPREAD = tuple(SUM_LIMIT // TAPS + (tap < SUM_LIMIT % TAPS) for tap in range(TAPS))
+LARGEST = tuple(code if tap % 2 == 0 else -code for tap, code in enumerate(SPREAD))
+LARGEST_SAME_SIGN = SPREAD
+LARGEST_ALONE = (LARGEST[0], 0, 0, 0)
 OFFSET_CODES = (12, -8, 0, 0)
 
 # x0 stands in for the input buffer's output, near 0.6 V common mode
@@ -129,6 +133,14 @@ def lowest_common_mode(ops):
     if not levels or not all(math.isfinite(level) for level in levels):
         raise BenchError("the y common mode needs one finite operating point or more")
     return min(levels)
+
+
+def worst_ratio(ratios):
+    """The gain ratio farthest from one."""
+    ratios = list(ratios)
+    if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise BenchError("the gain ratios need one positive finite value or more")
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
 
 
 def _tap_rows(frequency, rows):
@@ -317,7 +329,8 @@ def split_ops(log, count):
 def combiner_figures(folder=None):
     vdd = read_vdd()
     folder = folder or ngspice.workdir("combiner_ac")
-    runs = (("flat", FLATTEST), ("strong", STRONGEST), ("largest", LARGEST), ("same_sign", LARGEST_SAME_SIGN))
+    runs = (("flat", FLATTEST), ("strong", STRONGEST), ("largest", LARGEST), ("same_sign", LARGEST_SAME_SIGN),
+            ("alone", LARGEST_ALONE))
     deck = ["* combiner and gain stage, ideal sources on x0 to x3\n", ngspice.header(), ngspice.cells(),
             ngspice.levels("combiner"), BIAS, sources(range(TAPS)), tap_sources(FLATTEST),
             combiner_instance(), loads(), ".control\n"]
@@ -337,15 +350,22 @@ def combiner_figures(folder=None):
     figures["path_gain"] = path_gain(frequency, hy, hs)
     strong_frequency, strong_hy, _ = read_ac(folder / "strong.txt")
     figures["comb_gain_strongest"] = magnitude_at(strong_frequency, strong_hy, REFERENCE_FREQUENCY)
-    largest_frequency, largest_hy, _ = read_ac(folder / "largest.txt")
-    figures["comb_gain_largest"] = magnitude_at(largest_frequency, largest_hy, REFERENCE_FREQUENCY)
-    figures["tap0_gain_ratio_largest"] = figures["comb_gain_largest"] / figures["comb_gain"]
+    gains = {}
+    for label in ("largest", "same_sign", "alone"):
+        label_frequency, label_hy, _ = read_ac(folder / f"{label}.txt")
+        gains[label] = magnitude_at(label_frequency, label_hy, REFERENCE_FREQUENCY)
+    figures["comb_gain_largest"] = gains["largest"]
+    # tap 0 against itself alone at its own code, so the ratio shows only what the other taps do to y
+    figures["tap0_gain_ratio_strongest"] = figures["comb_gain_strongest"] / figures["comb_gain"]
+    figures["tap0_gain_ratio_largest"] = worst_ratio([gains["largest"] / gains["alone"],
+                                                      gains["same_sign"] / gains["alone"],
+                                                      figures["tap0_gain_ratio_strongest"]])
     figures["comb_ma"] = -1e3 * ops["flat"]["i(vsupply_comb)"]
     figures["comb_ma_strongest"] = -1e3 * ops["strong"]["i(vsupply_comb)"]
     figures["gain_ma"] = -1e3 * ops["flat"]["i(vsupply_gain)"]
     figures["y_cm_v"] = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
     figures["y_cm_strongest_v"] = (ops["strong"]["v(yp)"] + ops["strong"]["v(yn)"]) / 2
-    figures["y_cm_largest_v"] = lowest_common_mode([ops["largest"], ops["same_sign"]])
+    figures["y_cm_largest_v"] = lowest_common_mode([ops["largest"], ops["same_sign"], ops["strong"]])
     figures["y_cm_drop_largest_mv"] = 1e3 * (figures["y_cm_v"] - figures["y_cm_largest_v"])
     figures["comb_ma_largest"] = -1e3 * ops["largest"]["i(vsupply_comb)"]
     figures["s_cm_v"] = (ops["flat"]["v(sp)"] + ops["flat"]["v(sn)"]) / 2

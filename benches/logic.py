@@ -766,6 +766,10 @@ def main():
     largest, held = code_sum_figures(results)
     print(f"code_sum_max = {largest}")
     print(f"code_sum_held = {held}")
+    # the cases on traffic that must lock, apart from those built to fail
+    largest, held = code_sum_figures([result for result in results if result["expected"] == "locked"])
+    print(f"code_sum_max_locking = {largest}")
+    print(f"code_sum_held_locking = {held}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"latency_words = {results[0]['latency']}")
     note(f"logic bench done in {clock.time() - started:.0f} s")

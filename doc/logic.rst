@@ -18,7 +18,7 @@ The logic of laurel-blind takes 8 data bits and 8 edge bits from the deserialise
      - Alexander votes, loop filter, code register, both boundary-switched encoders
    * - cma
      - clk500
-     - four tap accumulators, saturation, freeze, load and override
+     - four tap accumulators, saturation, code-sum bound, freeze, load and override
    * - prbs
      - clk500
      - PRBS7 and PRBS31 generator, self-synchronising checker, error count
@@ -84,6 +84,10 @@ Constant modulus
 ----------------
 
 For each valid comparator sample the error sign is e = sgn(y)·sgn(\|y\| − R), where sgn(y) is cma_d and \|y\| > R when cma_hi or cma_lo is set. Each tap accumulator then moves one LSB by −e·sgn(x\ :sub:`k`), with sgn(x\ :sub:`k`) from cma_sx[k] XOR cma_chop. The two samples of a word are applied in order, each with its own saturation. An accumulator has FRACTION + 6 bits (FRACTION is a parameter of lane_logic, 6 by default), stays within −15·2\ :sup:`FRACTION` and 16·2\ :sup:`FRACTION` − 1, and its code is the accumulator shifted right by FRACTION (arithmetic), so codes run from −15 to +15. The tap lines carry the code in sign and magnitude, bit 4 set for a negative code, and a zero code is always 00000.
+
+The sum of \|code\| over the four taps is bounded by the SUM_LIMIT register, 27 at reset, which is the code sum of the strongest code (15, −12, 0, 0). The combiner holds y's common mode over every code sum, but tap 0's gain falls to about 0.6 of its gain alone at a sum of 40 (ffe bench at tt, schematic), so adaptation is kept where the combiner is linear. On the specified channel the adapted codes lie well inside the limit (about 18 units at tt) and the bound never holds a move.
+
+A move that would raise a tap's \|code\| and take the sum above the limit is held, and the accumulator keeps its value. Moves that keep or lower a tap's \|code\| always pass and are applied first. The raising moves of a sample are then taken in tap order, tap 0 first, each while the sum stays within the limit. The two samples of a word are bounded one after the other, so taps that cross a code boundary on the same sample or in the same word never take the sum past the limit. A limit written below the present sum holds every raise until the sum has come down to it. The override and the start values are loaded without regard to the limit. STATUS bit 6 is set in the word after the bound first holds a move and stays set until restart or reset, so a run shows whether the bound was ever reached.
 
 The accumulators start at +12, 0, 0, 0 on reset and whenever the sequencer starts. They are frozen by the sequencer outside adaptation and by the tap freeze bit of CTRL. The tap override bit loads them every word with the values of TAP_SET01 and TAP_SET23, in the same sign and magnitude format, so adaptation resumes from those values when the bit is cleared.
 
@@ -339,6 +343,12 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
      - 1
      - RW
      - inner-eye check enable
+   * - 0x0D
+     - SUM_LIMIT
+     - 5:0
+     - 27
+     - RW
+     - largest sum of \|code\| over the four taps that adaptation may reach
    * - 0x10
      - STATUS
      - 0
@@ -363,6 +373,12 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
      - 0
      - R
      - CDR lock flag
+   * -
+     -
+     - 6
+     - 0
+     - R
+     - the code-sum bound held a move since the last restart or reset
    * -
      -
      - 10:8
@@ -397,9 +413,9 @@ Registers are 16 bits wide, written on the rising edge of clk500 when reg_we is 
 Verification
 ------------
 
-``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots with the sign bits inverted back on chopped strobes, the chop undo through the gearbox into the accumulators (swapped, straight and alternating strobes giving the same taps, and random samples against the model's update on the recovered signs and not on the raw ones), both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the register reset values, writes and read-back of TRIM, GAIN and INNER_EYE with a different code in each field and the lines that follow them, INNER_EYE back at its reset value after a second reset, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, tap 0's sign against the decision on 64 and 65 samples, each modulus comparator on 7 and 8 samples with the other one in range, the sum at 1843 and 1844, an uneven split of 980 and 20 samples either way, and one comparator on half the samples with the other on none), the cause when either last window is short of transitions with a tap at a rail, the inner-eye check at its boundary (allowed counts of 0, 64, 300 and 1023, with the inside samples first or last in the window, so that the skipped samples and both ends of the window are tested), the taps held and the level halved through CHECK, the return to ADAPT on a CDR that lost lock during the check, the CMA time-out inside CHECK, the direct lock with the check disabled, and the reset test, whose output vector is checked against the output ports of lane_logic.
+``python -m pytest -q tests/test_logic_rtl.py`` runs the RTL in Icarus on small testbenches in tests/cases/logic. They check the interpolator lines against the model's encoding at all 64 codes with the edge code at data plus 16, the one-step walk across the wrap from 63 to 0, the votes of hand-made words against counts made by hand and of random words against the model's Alexander detector, the filter's code, integrator and phase word by word against the numbers above, the latency at 3, 4 and 6 words, the gearbox's byte order and sample slots with the sign bits inverted back on chopped strobes, the chop undo through the gearbox into the accumulators (swapped, straight and alternating strobes giving the same taps, and random samples against the model's update on the recovered signs and not on the raw ones), both generators against the model's first 200 bits, the checker (zero on clean data from four phases, three errors for each flipped bit, saturation), the accumulators against the model's constant-modulus update including saturation at ±15, freeze, load and override, the code-sum bound against the model's (every tap driven outwards from reset to a sum of exactly 27 and no further, taps crossing on the same sample with room for one, two samples of a word whose second crossing finds no room, a move towards zero at the limit freeing a unit for a later tap on the same sample, every raise held under a limit below the sum, moves towards zero passing at the limit, no hold while frozen, loaded or overridden, and the taps reaching (15, −15, 15, −15) at a limit of 60), the register reset values, writes and read-back of TRIM, GAIN, INNER_EYE and SUM_LIMIT with a different code in each field and the lines that follow them, STATUS bit 6 set by one held move and cleared by restart, INNER_EYE and SUM_LIMIT back at their reset values after a second reset, each lock and time-out rule at its boundary (among them a CDR window of two transitions whose votes cancel, tap 0's sign against the decision on 64 and 65 samples, each modulus comparator on 7 and 8 samples with the other one in range, the sum at 1843 and 1844, an uneven split of 980 and 20 samples either way, and one comparator on half the samples with the other on none), the cause when either last window is short of transitions with a tap at a rail, the inner-eye check at its boundary (allowed counts of 0, 64, 300 and 1023, with the inside samples first or last in the window, so that the skipped samples and both ends of the window are tested), the taps held and the level halved through CHECK, the return to ADAPT on a CDR that lost lock during the check, the CMA time-out inside CHECK, the direct lock with the check disabled, and the reset test, whose output vector is checked against the output ports of lane_logic.
 
-The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. Its sign comparators swap their inputs on alternate strobes, and its modulus level follows the mod lines in proportion to the code. The lane locked with no code jump, no tap move before ADAPT, mod at 7 and the taps still through the 520 words of CHECK, no sample inside the inner eye, mod back at 14 after it, and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3), with one they never reach (cause 4) and with Gaussian noise of 0.4 on y (cause 5, with 224 of the 1024 samples inside the inner eye and the taps frozen for the 64 words after the failure). The same noisy lane locked with the check disabled and with an allowed count of 1023.
+The same tests close both loops around a behavioural lane written in the testbench, not the project's model: PRBS31 traffic, one postcursor of half the cursor, Gaussian noise of 0.05 on y, 1 code step rms of edge jitter and 300 words of bit errors at the start. Its sign comparators swap their inputs on alternate strobes, and its modulus level follows the mod lines in proportion to the code. The lane locked with no code jump, a largest code sum within the limit and STATUS bit 6 clear, no tap move before ADAPT, mod at 7 and the taps still through the 520 words of CHECK, no sample inside the inner eye, mod back at 14 after it, and a clean PRBS count over the 512 words after lock. It failed with the right cause with no input (cause 1), with edge samples stuck early (cause 2), with a modulus level the comparators always exceed (cause 3), with one they never reach (cause 4) and with Gaussian noise of 0.4 on y (cause 5, with 224 of the 1024 samples inside the inner eye and the taps frozen for the 64 words after the failure). The same noisy lane locked with the check disabled and with an allowed count of 1023. With SUM_LIMIT written to 14 the code sum rose to exactly 14 and STATUS bit 6 was set.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +437,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench) and logic.reset_unknown_outputs (row logic_reset). The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. A case whose tap lines carry a code sum above SUM_LIMIT fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench), logic.reset_unknown_outputs (row logic_reset), logic.code_sum_max (the largest code sum on the tap lines of any case after reset) and logic.code_sum_held (the count of cases in which STATUS bit 6 was read set). The lane bench prints the same two figures in model mode over its own cases. The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -490,4 +506,4 @@ With a floor of 205 samples on each modulus comparator, every locking case spent
 
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, and before the inner-eye check it was the rule on tap 0's sign that kept it from lock.
 
-``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 5754 generic Yosys cells with no latch. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.
+``make rtl`` synthesises lane_logic with Yosys (read_slang, ``synth -top lane_logic``), fails on any latch or on ``check -assert``, and prints the cell count. It gave 7216 generic Yosys cells with no latch, against 5754 before the code-sum bound. The mapping to the ASAP7 cells and its timing belong to the flow script, which is not built yet.

@@ -80,6 +80,14 @@ def test_model_summary_reads_figures_and_cases(tree):
     assert "Every ppm case locked: no." in lines
     assert "| taps | +13 -7 +9 -9 (code sum 38) |" in lines
     assert "| timing_margin_ui | 0.44 |" in lines and "| lock_us | 36.1 |" in lines
+    assert not any(line.startswith("| code_sum") for line in lines)
+
+
+def test_model_summary_lists_the_code_sum_figures_printed(tree):
+    place(tree, "tt_hot", "model", "crossed_model_code_sum.log", "crossed_results_all_locked.json")
+    lines, read = crossed.model_lines("tt_hot", "model", crossed.MODEL_CROSSINGS["tt_hot"], 0)
+    assert read and "| code_sum_max | 27 |" in lines and "| code_sum_held | 2 |" in lines
+    assert "| taps | +15 -7 +3 -2 (code sum 27) |" in lines
 
 
 def test_lane_summary_gives_bits_errors_and_agreement(tree):

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import ffe  # noqa: E402
+from benches import ffe, logic  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREQUENCY = np.union1d(np.logspace(7, 11, 161), [100e6, 8e9])
@@ -502,3 +502,26 @@ def test_comb_load_booster_moves_the_sources():
     assert not any(nodes[1] == "vb" and nodes[0] in ("yp", "yn") for nodes in devices.values())
     assert devices["nbv"][:3] == ["vpb", "bm", "vss"]
     assert devices["nlp"][:2] == ["yp", "vpb"] and devices["nln"][:2] == ["yn", "vpb"]
+
+
+def test_largest_sets_sit_at_the_logic_code_sum_limit():
+    for codes in (ffe.LARGEST, ffe.LARGEST_SAME_SIGN):
+        assert sum(abs(code) for code in codes) == logic.SUM_LIMIT
+        assert all(codes) and max(map(abs, codes)) - min(map(abs, codes)) <= 1
+    assert [abs(code) for code in ffe.LARGEST] == list(ffe.LARGEST_SAME_SIGN)
+    assert ffe.LARGEST[1] < 0 < ffe.LARGEST[2] and ffe.LARGEST[3] < 0
+    assert ffe.LARGEST_ALONE == (ffe.LARGEST[0], 0, 0, 0)
+    assert sum(abs(code) for code in ffe.STRONGEST) <= logic.SUM_LIMIT
+
+
+def test_worst_ratio_is_the_one_farthest_from_one_in_either_order():
+    assert ffe.worst_ratio([0.9, 1.15]) == 1.15
+    assert ffe.worst_ratio([1.15, 0.9]) == 1.15
+    assert ffe.worst_ratio([1.05, 0.8]) == 0.8
+    assert ffe.worst_ratio([0.8, 1.05]) == 0.8
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0, math.nan], [0.0], [-1.0]])
+def test_worst_ratio_rejects_missing_or_garbled_ratios(ratios):
+    with pytest.raises(ffe.BenchError):
+        ffe.worst_ratio(ratios)

@@ -191,6 +191,8 @@ def model_lines(name, bench, crossing, status):
               f"| timing_margin_ui | {figure(figures, 'timing_margin_ui')} |",
               f"| lock_us | {figure(figures, 'lock_us')} |",
               f"| model_eye_height_mv | {figure(figures, 'model_eye_height_mv')} |"]
+    # the code-sum bound, where the bench prints it
+    lines += [f"| {key} | {figure(figures, key, '{:.0f}')} |" for key in sorted(figures) if key.startswith("code_sum_")]
     if bench == "lane":
         lines += [f"| bits | {figure(figures, 'bits', '{:.0f}')} |",
                   f"| errors | {figure(figures, 'errors', '{:.0f}')} |",
