@@ -57,6 +57,9 @@ Load out of current above 20 code units
 Load gain at the largest code sum
    Holding y does not hold the gain. At 160 mV across, a source's conductance grows faster than its current: one 400-fin lvt PMOS carrying 5 mA has 20 mS, and even 3200 fins have 6.7 mS, at about 0.038 fF of drain capacitance a fin (device decks at tt, 2026-12-22). With every tap at 15 the taps draw 4.5 mA a side at tt and their own pairs add 1.5 mS a side, so tap 0's gain from x0 to y falls to 0.348, 0.340 and 0.357 of its gain alone at tt, ss and ff (ffe bench, schematic). The ffe bench puts the taps' superposition error at 69.9%, 69.7% and 69.8% with every tap at 15 and at 14.5%, 17.7% and 14.3% at the strongest code, where the previous load gave 13.4% at tt, because each active bit's pair adds capacitance on y and the bandwidth at the strongest code is 13.8 GHz against 17.3 GHz at the flattest. Other loads were run at tt with the same deck and dropped. A 240-fin booster on y let y fall to 443 mV at the largest sum, with a gain of 1.44, and cost the flattest code 1.9 GHz of bandwidth. A booster on vpb that engaged 15 mV below the target held y within 20 mV but cut the strongest code's gain from 3.03 to 2.31, because the sources then ran deeper into triode. A cross-coupled slvt pair on y whose tail followed the booster current (32 or 48 fins, tails of 64 to 192 fins) gave 0.94 to 1.25 at the largest sum, but overshot to 3.34 to 4.02 at the strongest code with 8.9 to 11.2 GHz of bandwidth, since the pair's transconductance rises with its current more slowly than the sources' conductance. Not mended. A full range of code sums at a held gain needs more headroom above y than 160 mV, or a bound on the code sum in the logic.
 
+Code sum bounded in the logic
+   The logic now holds every tap move that would take the sum of \|code\| above SUM_LIMIT (27 at reset, the strongest code's own sum), so the largest code sets that reach the combiner are (7, −7, 7, −6), (7, 7, 7, 6) and the strongest code. At these sets the ffe bench (schematic, tt, ss and ff, 2026-12-22) puts y's common mode 44.5, 40.4 and 46.9 mV below the flattest code's, lowest at the strongest code, and the worst of tap 0's gains against its gain alone at its own code at 0.970, 0.878 and 1.033. The superposition error is 16.4%, 19.3% and 16.7% at (7, −7, 7, −6) and 14.5%, 17.7% and 14.3% at the strongest code. At ss the strongest code itself leaves tap 0 at 0.904 of its gain alone, and the bound cannot mend that because the code must stay reachable. Not mended at ss. The logic bench at tt (model of the schematic, 2026-12-22) reached a code sum of 27 on die_4 and 26 on die_3, two of the dies with comparator offsets, with no move held, so the limit leaves no margin on those dies. The bound held moves only in stuck_line, which adapts on a dead line until its CMA time-out.
+
 Delay line
 ----------
 

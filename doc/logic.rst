@@ -502,6 +502,8 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
 
 The results are those of the logic bench in the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22, on the model of the schematic at tt.
 
+A run of ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the code-sum bound (2026-12-22, blocks measured at tt on the schematic) gave 26 cases and no failure, with code_sum_max 27 and code_sum_held 1. The one case with a held move was stuck_line, which adapts on a dead line until the CMA time-out. No locking case had a move held, but die_4 reached a code sum of 27 and die_3 one of 26 while adapting, so on these dies the limit is reached with no margin. The PRBS31 cases reached 20 and settled at (9, −3, 4, −2) at 0 ppm and (9, −3, 3, −2) at ±100 ppm and across the wrap.
+
 With a floor of 205 samples on each modulus comparator, every locking case spent five CMA windows in ADAPT before its check. The high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%) while the CDR was locked and the taps steady, because the model's data-path offset of +15 mV moves every sample towards the high comparator's level and away from the low one's. Each case locked on a window that happened to fall inside the limits. That run led to the floor of 8 samples above.
 
 In an earlier run on the blocks of the delay line before its trim rework, the stuck line entered ADAPT at word 771. In the CDR window before it, its decaying step crossed the offset and noise toggled the slicers (1383 transitions in the model at fixed codes), and it then adapted on a dead line until the CMA time-out. Noise alone entered ADAPT at word 515 and its taps settled, and before the inner-eye check it was the rule on tap 0's sign that kept it from lock.
