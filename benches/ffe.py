@@ -18,9 +18,9 @@ TAPS = 4
 CODES = tuple(range(-15, 16))
 FLATTEST = (15, 0, 0, 0)
 STRONGEST = (15, -12, 0, 0)
-# The logic's code-sum limit spread over all four taps, in two sign patterns, since the taps'
+# the logic's code-sum limit spread over all four taps in two sign patterns, since the taps'
 # tails load y the same way in either and a difference between them would be a fault of its own.
-# The strongest code is the third set at the limit.
+# the strongest code is the third set at the limit
 SPREAD = tuple(SUM_LIMIT // TAPS + (tap < SUM_LIMIT % TAPS) for tap in range(TAPS))
 LARGEST = tuple(code if tap % 2 == 0 else -code for tap, code in enumerate(SPREAD))
 LARGEST_SAME_SIGN = SPREAD

@@ -39,9 +39,9 @@ module cma #(
         return 7'(code < 0 ? -code : code);
     endfunction
 
-    // One sample on all four taps. Moves that keep or lower |code| go first, then each move
-    // that raises it is taken in tap order while the sum stays within the limit, so two taps
-    // crossing a code boundary on the same sample can never pass the limit together.
+    // one sample on all four taps. moves that keep or lower |code| go first, then the raising
+    // moves in tap order while the sum stays within the limit, so that taps crossing a code
+    // boundary together can never pass it
     function automatic logic [4*WIDTH:0] bounded(input logic [4*WIDTH-1:0] values, input logic [7:0] sample,
                                                  input logic [5:0] limit);
         value_t     value [4];

@@ -61,8 +61,7 @@ module regs #(
     localparam logic [5:0] TAPS23      = 6'h13;
     localparam logic [5:0] FREQUENCY   = 6'h14;
 
-    // largest sum of |code| over the four taps that adaptation may reach, which keeps the
-    // strongest code (15, -12, 0, 0) reachable
+    // the strongest code (15, -12, 0, 0) must stay reachable
     localparam logic [5:0] SUM_LIMIT_RESET = 6'd27;
 
     logic        sum_bound;
