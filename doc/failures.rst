@@ -61,7 +61,7 @@ Code sum bounded in the logic
    The logic now holds every tap move that would take the sum of \|code\| above SUM_LIMIT (27 at reset, the strongest code's own sum), so the largest code sets that reach the combiner are (7, −7, 7, −6), (7, 7, 7, 6) and the strongest code. At these sets the ffe bench (schematic, tt, ss and ff, 2026-12-22) puts y's common mode 44.5, 40.4 and 46.9 mV below the flattest code's, lowest at the strongest code, and the worst of tap 0's gains against its gain alone at its own code at 0.970, 0.878 and 1.033. The superposition error is 16.4%, 19.3% and 16.7% at (7, −7, 7, −6) and 14.5%, 17.7% and 14.3% at the strongest code. At ss the strongest code itself leaves tap 0 at 0.904 of its gain alone, and the bound cannot mend that because the code must stay reachable. Not mended at ss. The logic bench at tt (model of the schematic, 2026-12-22) reached a code sum of 27 on die_4 and 26 on die_3, two of the dies with comparator offsets, with no move held, so the limit leaves no margin on those dies. The bound held moves only in stuck_line, which adapts on a dead line until its CMA time-out.
 
 Code-sum bound reached on a tt die at 110 °C
-   On a tt die at 110 °C and 0.70 V on the tt codes, where the adaptation had found (13, −7, 9, −9) before the bound, every ppm case of the model bench reached the limit of 27 and had moves held (code_sum_max 27, code_sum_held 3, model of the schematic, ``signoff sim signoff/lane.toml model --corner tt`` at 110 °C, 2026-12-22). The taps settled at (14, −6, 5, −2) at 0 ppm and (14, −5, 4, −4) at ±100 ppm, every case locked with no PRBS31 error, and the timing margin was 0.433 UI with a model eye of 118.9 mV. Tap 0 at 14 misses the tap 0 headroom row (at most 12), because the bound leaves tap 0 to make up the gain that the delay line loses with heat. The cause is that gain loss, not the combiner, so the bound is not raised. Not mended in the logic.
+   On a tt die at 110 °C and 0.70 V on the tt codes, where the adaptation had found (13, −7, 9, −9) before the bound, every ppm case of the model bench reached the limit of 27 and had moves held (code_sum_max 27, code_sum_held 3, model of the schematic, ``signoff sim signoff/lane.toml model --corner tt`` at 110 °C, 2026-12-22). The taps settled at (14, −6, 5, −2) at 0 ppm and (14, −5, 4, −4) at ±100 ppm, every case locked with no PRBS31 error, and the timing margin was 0.433 UI with a model eye of 118.9 mV. Tap 0 at 14 misses the tap 0 headroom row (at most 12), because the bound leaves tap 0 to make up the gain that the delay line loses with heat. The cause is the delay line's gain loss with heat, and a higher limit would bring back the combiner's own gain loss, so the limit stays at 27. Not mended.
 
 Delay line
 ----------
