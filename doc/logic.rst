@@ -85,7 +85,7 @@ Constant modulus
 
 For each valid comparator sample the error sign is e = sgn(y)·sgn(\|y\| − R), where sgn(y) is cma_d and \|y\| > R when cma_hi or cma_lo is set. Each tap accumulator then moves one LSB by −e·sgn(x\ :sub:`k`), with sgn(x\ :sub:`k`) from cma_sx[k] XOR cma_chop. The two samples of a word are applied in order, each with its own saturation. An accumulator has FRACTION + 6 bits (FRACTION is a parameter of lane_logic, 6 by default), stays within −15·2\ :sup:`FRACTION` and 16·2\ :sup:`FRACTION` − 1, and its code is the accumulator shifted right by FRACTION (arithmetic), so codes run from −15 to +15. The tap lines carry the code in sign and magnitude, bit 4 set for a negative code, and a zero code is always 00000.
 
-The sum of \|code\| over the four taps is bounded by the SUM_LIMIT register, 27 at reset, which is the code sum of the strongest code (15, −12, 0, 0). The combiner holds y's common mode over every code sum, but tap 0's gain falls to about 0.6 of its gain alone at a sum of 40 (ffe bench at tt, schematic), so adaptation is kept where the combiner is linear. On the specified channel the adapted codes lie well inside the limit (about 18 units at tt) and the bound never holds a move.
+The sum of \|code\| over the four taps is bounded by the SUM_LIMIT register, 27 at reset, which is the code sum of the strongest code (15, −12, 0, 0). The combiner holds y's common mode over every code sum, but tap 0's gain falls to about 0.6 of its gain alone at a sum of 40 (ffe bench at tt, schematic), so adaptation is kept where the combiner is linear. In normal operation the bound is not reached: at tt the PRBS31 cases settle at a code sum of 17 or 18, for example (9, −3, 4, −2). Dies with comparator offsets come up to the limit, and on a tt die at 110 °C the bound holds moves (Design failures, section Combiner and gain stage).
 
 A move that would raise a tap's \|code\| and take the sum above the limit is held, and the accumulator keeps its value. Moves that keep or lower a tap's \|code\| always pass and are applied first. The raising moves of a sample are then taken in tap order, tap 0 first, each while the sum stays within the limit. The two samples of a word are bounded one after the other, so taps that cross a code boundary on the same sample or in the same word never take the sum past the limit. A limit written below the present sum holds every raise until the sum has come down to it. The override and the start values are loaded without regard to the limit. STATUS bit 6 is set in the word after the bound first holds a move and stays set until restart or reset, so a run shows whether the bound was ever reached.
 
