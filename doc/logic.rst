@@ -437,7 +437,7 @@ The same tests close both loops around a behavioural lane written in the testben
 Logic bench
 ~~~~~~~~~~~
 
-benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. A case whose tap lines carry a code sum above SUM_LIMIT fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench), logic.reset_unknown_outputs (row logic_reset), logic.code_sum_max (the largest code sum on the tap lines of any case after reset) and logic.code_sum_held (the count of cases in which STATUS bit 6 was read set). The lane bench prints the same two figures in model mode over its own cases. The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
+benches/logic.py runs lane_logic in Icarus through cocotb as the controller of the model lane (model/link.py). It takes the pulse responses of the four taps at s, the tap weights and the interpolator phases at tt on the schematic from the blocks store (build/blocks), where the first bench of a run to need them at that corner measures them, and then steps the model one word at a time with the codes on the logic's outputs. A small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes clk2g, hands each word's data, edge and comparator bytes to the logic one a cycle from a single write, and gathers the outputs into one vector that the bench reads once a word. Each comparator sample carries the raw tap-sign bits and the chop bit of the model's word. The model adds a data-path offset of +15 mV and 3 mV rms of Gaussian noise at s. A stuck transmitter sends −1 from its first bit through the coupling capacitors, and noise alone sends Gaussian amplitudes of unit variance, one a UI, through the same pulses and taps as data, so the tap-sign comparators see it. A locking case passes when the lane locks and the PRBS31 checker counts no error in the 1026 words after lock. A failing case passes when it fails with the expected cause and the taps stay frozen. In every case the bench first writes the trims and section gain codes that the blocks were measured with into TRIM and GAIN and restarts the sequencer. From the third word after the word that writes the restart, the trim and gain lines are checked against those codes in every word, and a case whose trim or gain lines differ fails. A case whose tap lines carry a code sum above SUM_LIMIT fails. The bench prints logic.cases and logic.failures (rows logic_cases and logic_bench), logic.reset_unknown_outputs (row logic_reset), logic.code_sum_max (the largest code sum on the tap lines of any case after reset) and logic.code_sum_held (the count of cases in which STATUS bit 6 was read set), and the same two figures with the suffix _locking over the cases that must lock. The lane bench prints the same two figures in model mode over its own cases. The results below come from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the inner-eye check and the per-comparator rule (commit 720d100, 2026-12-22), with the blocks measured at tt on the schematic and the model supplying no chop bits. It is one bench at one corner, not a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +502,7 @@ benches/logic.py runs lane_logic in Icarus through cocotb as the controller of t
 
 The results are those of the logic bench in the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22, on the model of the schematic at tt.
 
-A run of ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the code-sum bound (2026-12-22, blocks measured at tt on the schematic) gave 26 cases and no failure, with code_sum_max 27 and code_sum_held 1. The one case with a held move was stuck_line, which adapts on a dead line until the CMA time-out. No locking case had a move held, but die_4 reached a code sum of 27 and die_3 one of 26 while adapting, so on these dies the limit is reached with no margin. The PRBS31 cases reached 20 and settled at (9, −3, 4, −2) at 0 ppm and (9, −3, 3, −2) at ±100 ppm and across the wrap.
+A run of ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL with the code-sum bound (2026-12-22, blocks measured at tt on the schematic) gave 26 cases and no failure, with code_sum_max 27 and code_sum_held 1 over every case and code_sum_max_locking 27 and code_sum_held_locking 0 over the cases that must lock. The one case with a held move was stuck_line, which adapts on a dead line until the CMA time-out. No locking case had a move held, but die_4 reached a code sum of 27 and die_3 one of 26 while adapting, so on these dies the limit is reached with no margin. The PRBS31 cases reached 20 and settled at (9, −3, 4, −2) at 0 ppm and (9, −3, 3, −2) at ±100 ppm and across the wrap.
 
 With a floor of 205 samples on each modulus comparator, every locking case spent five CMA windows in ADAPT before its check. The high comparator fired on 823 to 877 samples of 2048 (40% to 43%) and the low one on 152 to 197 (7% to 10%) while the CDR was locked and the taps steady, because the model's data-path offset of +15 mV moves every sample towards the high comparator's level and away from the low one's. Each case locked on a window that happened to fall inside the limits. That run led to the floor of 8 samples above.
 
