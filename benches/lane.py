@@ -273,6 +273,126 @@ def clock_hold(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}{name})={level}" for name, level in levels.items()) + "\n"
 
 
+# slicer inputs of the clock load deck
+SLICER_INPUT = {"sp": 0.57, "sn": 0.53}
+
+# rest levels of the clocks with both converters started as pi.converter_start leaves them
+CLOCK_REST = {"dck_p": False, "dck_n": True, "eck_p": False, "eck_n": True}
+
+
+def subcircuits(path):
+    """Ports and instances of every subcircuit in a hand-written level, as {name: (ports, instances)}."""
+    lines = []
+    for raw in pathlib.Path(path).read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"{path}: continuation before any line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    circuits, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            circuits[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x"):
+            circuits[current][1].append((words[0], words[1:-1], words[-1]))
+    return circuits
+
+
+def latch_start(line, vdd, levels, circuits):
+    """Initial levels that put every latch, divider and slicer below one instance line in a defined state.
+
+    levels gives the top-level nets the start needs: logic levels as booleans and the slicer
+    inputs as voltages. Every latch starts holding its own input, every slicer the decision its
+    input gives, and the closed latch of each divider starts with its output low, as after a
+    settled power-up. A latch whose input or clock has no level fails."""
+    name, *nodes = line.lower().split()
+    start = {}
+    _start_instance(name, nodes[:-1], nodes[-1], dict(levels), circuits, start)
+    return ".ic " + " ".join(f"v({node})={vdd if level else 0.0:.4f}" for node, level in start.items()) + "\n"
+
+
+def _start_instance(path, nodes, cell, levels, circuits, start):
+    ports, instances = circuits[cell]
+    if len(ports) != len(nodes):
+        raise BenchError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+    names = dict(zip(ports, nodes))
+
+    def net(node):
+        return names.get(node, f"{path}.{node}")
+
+    waiting = list(instances)
+    while waiting:
+        left = []
+        for instance, inner, kind in waiting:
+            where = f"{path}.{instance}"
+            if kind in circuits:
+                _start_instance(where, [net(node) for node in inner], kind, levels, circuits, start)
+            elif not _start_cell(where, [net(node) for node in inner], kind, levels, start):
+                left.append((instance, inner, kind))
+        if len(left) == len(waiting):
+            raise BenchError(f"{path}: no start for " + ", ".join(instance for instance, _, _ in left))
+        waiting = left
+
+
+def _start_cell(path, nodes, kind, levels, start):
+    """Levels for one leaf cell, or False while an input it needs has none yet."""
+    def level(node):
+        value = levels.get(node)
+        return value if isinstance(value, bool) else None
+
+    def put(pairs):
+        for node, value in pairs:
+            levels[node] = value
+            start[node] = value
+
+    if kind == "dlatch":
+        data, clock, _, out = nodes[:4]
+        if level(data) is None or level(clock) is None:
+            return False
+        put([(f"{path}.x", not level(data)), (out, level(data))])
+    elif kind == "div2":
+        clock, _, first, first_b, second, second_b = nodes[:6]
+        if level(clock) is None:
+            return False
+        # with the clock high the second latch is closed, with it low the first
+        first_level = level(clock)
+        put([(f"{path}.x1", not first_level), (first, first_level), (first_b, not first_level),
+             (f"{path}.x2", True), (second, False), (second_b, True)])
+    elif kind == "slicer":
+        plus, minus, clock, out_p, out_n = nodes[:5]
+        if plus not in levels or minus not in levels or level(clock) is None:
+            return False
+        decision = levels[plus] > levels[minus]
+        pairs = [(out_p, decision), (out_n, not decision)]
+        if level(clock):
+            pairs += [(f"{path}.setb", not decision), (f"{path}.rstb", decision)]
+        put(pairs)
+    return True
+
+
+def clock_load_start(lines, vdd):
+    """Start of every bistable element in the clock load deck, for the given instance lines.
+
+    Without it the operating point at ss and -10 C lands between the two states of the
+    deserialiser's latches and fails. The converters start as in the interpolator bench, and the
+    clock nets are held at the levels they then give."""
+    circuits = {}
+    for name in ("clocking", "deser"):
+        circuits.update(subcircuits(ROOT / "build" / "lane" / f"{name}.sp"))
+    levels = {"0": False, "vdd": True, **CLOCK_REST, **SLICER_INPUT}
+    text = interpolator.converter_start(vdd) + "\n"
+    text += ".ic " + " ".join(f"v({name})={vdd if high else 0.0:.4f}" for name, high in CLOCK_REST.items()) + "\n"
+    return text + "".join(latch_start(line, vdd, levels, circuits) for line in lines)
+
+
 def bias_deck():
     return "ibias 0 ibias 50u\nrbias ibias 0 1meg\ncbias ibias 0 1p\n"
 
@@ -500,17 +620,20 @@ def clock_offsets(phases, vdd, code=0):
     stop = 10 * PERIOD
     lines = interpolator_lines(code, cdr.edge_code(code))
     ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *PI_LINES, "dck_p", "dck_n", "eck_p", "eck_n", "vbn", "vdd", "0"]
+    clocking = "xclocking " + " ".join(ports) + " clocking"
+    deser = "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(OUTPUTS) + " vdd 0 deser"
     body = ("* clocking in the lane's load\n" + library({"clocking", "deser"}) + inverter(folder)
-            + clocks_deck(stop, 0.0, smooth=True) + clock_hold("", vdd) + bias_deck() + f"vdd vdd 0 {vdd}\n"
-            + drivers(lines, vdd)
+            + clocks_deck(stop, 0.0, smooth=True) + clock_load_start([clocking, deser], vdd)
+            + bias_deck() + f"vdd vdd 0 {vdd}\n" + drivers(lines, vdd)
             + "xbias ibias vbn vcm_in vdd 0 bias\n"
-            + "vsp sp_source 0 dc 0.57\nvsn sn_source 0 dc 0.53\nrsp sp_source sp 300\nrsn sn_source sn 300\n"
-            + "xclocking " + " ".join(ports) + " clocking\n"
-            + "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(OUTPUTS) + " vdd 0 deser\n"
+            + f"vsp sp_source 0 dc {SLICER_INPUT['sp']}\nvsn sn_source 0 dc {SLICER_INPUT['sn']}\n"
+            + "rsp sp_source sp 300\nrsn sn_source sn 300\n"
+            + clocking + "\n" + deser + "\n"
             + loads(OUTPUTS) + wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n"]))
     names = ["dck_p", "dck_n", "eck_p", "eck_n"]
     transient(lambda tran: body + ".control\n" + tran + "wrdata clocks.txt " + " ".join(f"v({name})" for name in names)
               + "\n.endc\n.end\n", stop, folder, "clocks", LANE_STEPS)
+    interpolator.check_start((folder / "clocks.log").read_text(errors="replace"))
     time, columns = ngspice.wrdata(folder / "clocks.txt", len(names))
     expected = {"dck_p": phases["data_rise"][code], "dck_n": phases["data_fall"][code],
                 "eck_p": phases["edge_rise"][cdr.edge_code(code)], "eck_n": phases["edge_fall"][cdr.edge_code(code)]}
