@@ -12,18 +12,19 @@ C {ipin.sym} -600 -280 0 0 {name=p5 lab=trim[0..2]}
 C {ipin.sym} -600 -240 0 0 {name=p11 lab=gain[0..4]}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=bleed}
 C {ipin.sym} -600 -160 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -600 -140 0 0 {name=p12 lab=vtail}
 C {iopin.sym} -600 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p10 lab=vss}
 T {56 fins near 5 ua a fin for gm/id near 13, so the degeneration can be deep} -240 -160 0 0 0.2 0.2 {}
-C {nfet.sym} -300 -100 0 0 {name=N1,N2 model=nmos_lvt nfin=56}
+C {nfet.sym} -300 -100 0 0 {name=N1,N2 model=nmos_lvt nfin=112}
 C {lab_pin.sym} -280 -130 0 1 {name=l1 lab=outn,outp}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=inp,inn}
 C {lab_pin.sym} -280 -70 0 1 {name=l3 lab=s1,s2}
 C {lab_pin.sym} -280 -100 0 1 {name=l4 lab=vss}
-T {split tails, 28 fins a side} 460 -160 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -100 0 0 {name=Ntp,Ntn model=nmos_lvt nfin=28}
+T {split tails, 28 fins a side, on the constant-gm reference} 460 -160 0 0 0.2 0.2 {}
+C {nfet.sym} 400 -100 0 0 {name=Ntp,Ntn model=nmos_lvt nfin=112}
 C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=s1,s2}
-C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vtail}
 C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
 T {fixed part of the degeneration, the gain at code 0} 1160 -160 0 0 0.2 0.2 {}
