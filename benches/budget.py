@@ -745,7 +745,8 @@ def idle_front_end(section, tap_codes, vdd, bias):
 def with_seed(text, seed, matched=()):
     """The deck with every subcircuit instance flattened and mismatch drawn on its transistors
     as ffe.with_mismatch draws it for the seed (none for seed None), except on the instances
-    named in matched, which stay ideal."""
+    named in matched, which stay ideal. A name with dots (xline.xcore) is an instance inside
+    another, named by its path."""
     library_text = cell_text()
     for name in ("delay_line", "combiner"):
         path = ngspice.ROOT / "build" / "lane" / f"{name}.sp"
@@ -753,14 +754,26 @@ def with_seed(text, seed, matched=()):
             raise BudgetError(f"{path} is missing; run make netlist")
         library_text += "\n" + path.read_text()
     library = ffe.subckts(library_text)
+    inner = tuple(name.lower().replace(".", "_") + "_" for name in matched if "." in name)
+    found = set()
     out, flat, ideal = [], [], []
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0].lower() == "x":
             lines = ffe.flatten(library, words[-1].lower(), words[1:-1], words[0].lower())
-            (ideal if words[0].lower() in matched else flat).extend(lines)
+            if words[0].lower() in matched:
+                ideal.extend(lines)
+                continue
+            for element in lines:
+                path = next((prefix for prefix in inner if element.split()[0][1:].lower().startswith(prefix)), None)
+                if path:
+                    found.add(path)
+                (ideal if path else flat).append(element)
         else:
             out.append(line)
+    missing = [name for name in matched if "." in name and name.lower().replace(".", "_") + "_" not in found]
+    if missing:
+        raise BudgetError(f"no element of {', '.join(missing)} in the deck")
     if not flat:
         raise BudgetError("the deck has no instance to draw mismatch on")
     return "\n".join(out + ideal + (flat if seed is None else ffe.with_mismatch(flat, seed))) + "\n"

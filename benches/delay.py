@@ -552,6 +552,8 @@ GAIN_CODES = range(32)
 
 # the specification's ranges, one at a time from the corner's own conditions, with the corner's
 # committed codes
+BIAS = ("xbias", "xline.xcore")
+
 CONDITIONS = {"cold": {"temp": -10}, "hot": {"temp": 110}, "low_supply": {"vdd": 0.665},
               "high_supply": {"vdd": 0.735}, "passives_low": {"rfac": 0.85, "cfac": 0.85},
               "passives_high": {"rfac": 1.15, "cfac": 1.15}}
@@ -607,7 +609,7 @@ def with_conditions(text, conditions):
     return text.replace(head, head + "\n" + "\n".join(lines), 1)
 
 
-def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",), conditions=None):
+def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=BIAS, conditions=None):
     """The bench's line and load at small signal, flattened with the mismatch of seed (none for
     None) on every instance but those in matched, at the corner or at conditions."""
     from benches import budget
@@ -630,7 +632,7 @@ def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",), condit
     return budget.with_seed(text, seed, matched)
 
 
-def run_die(line, seed, name, matched=("xbias",), conditions=None):
+def run_die(line, seed, name, matched=BIAS, conditions=None):
     """Offsets at x1 to x3, each section's gain at GAIN_FREQUENCY and its offset loop's corner."""
     folder = ngspice.workdir(name)
     (folder / "loop.txt").unlink(missing_ok=True)

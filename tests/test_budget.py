@@ -438,3 +438,39 @@ def test_loudest_takes_the_largest_deviation_of_either_sign():
 def test_loudest_fails_on_bad_input(columns, finals):
     with pytest.raises(budget.BudgetError):
         budget.loudest(columns, finals)
+
+
+# mismatch on a die with an ideal instance inside the line
+
+SEED_DECK = "* die\nxline a b c d vdd 0 delay_line\nVdd vdd 0 0.7\n.end\n"
+
+
+@pytest.fixture
+def seed_paths(tmp_path, monkeypatch):
+    lane = tmp_path / "build" / "lane"
+    lane.mkdir(parents=True)
+    (lane / "delay_line.sp").write_text((CASES / "seed_paths_line.sp").read_text())
+    (lane / "combiner.sp").write_text((CASES / "seed_paths_combiner.sp").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "seed_paths_cells.sp"))
+    monkeypatch.setattr(budget.ngspice, "ROOT", tmp_path)
+
+
+def drawn(text):
+    return {line.split()[0]: "delvtrand=" in line for line in text.splitlines() if line[:1] == "N"}
+
+
+def test_seed_path_keeps_the_inner_instance_ideal(seed_paths):
+    found = drawn(budget.with_seed(SEED_DECK, 3, ("xline.xcore",)))
+    assert found == {"Nxline_xcore_1": False, "Nxline_xstage_1": True, "Nxline_xstage_2": True,
+                     "Nxline_xstage_t": True}
+
+
+def test_seed_without_paths_draws_every_device(seed_paths):
+    assert all(drawn(budget.with_seed(SEED_DECK, 3, ())).values())
+    assert len(drawn(budget.with_seed(SEED_DECK, None, ("xline.xcore",)))) == 4
+
+
+@pytest.mark.parametrize("path", ["xline.xservo", "xcomb.xcore"])
+def test_seed_path_that_names_nothing_fails(seed_paths, path):
+    with pytest.raises(budget.BudgetError):
+        budget.with_seed(SEED_DECK, 3, (path,))

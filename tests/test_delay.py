@@ -675,22 +675,30 @@ def test_conditions_follow_the_corner_header(monkeypatch, tmp_path):
         delay.with_conditions("* no header\n", {"temp": 110})
 
 
-def test_die_deck_draws_no_mismatch_on_the_bias_cell(monkeypatch, tmp_path):
+def test_die_deck_draws_no_mismatch_on_the_bias_cell_or_the_line_core(monkeypatch, tmp_path):
     monkeypatch.setattr(delay, "deck", lambda line, taps, source, analysis, title="": "\n".join([
-        "* die", "xbias ibias vbn vcm_in vdd 0 bias", "xgain yp yn sp sn vbn vcomb 0 gain", analysis]))
+        "* die", "xbias ibias vbn vcm_in vdd 0 bias", "xline x0p x0n vdd 0 delay_line",
+        "xgain yp yn sp sn vbn vcomb 0 gain", analysis]))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     (tmp_path / "cells.spice").write_text(
         ".subckt bias ibias vbn vcm_in vdd vss\nNref ibias ibias vss vss nmos_lvt nfin=5\n.ends\n"
+        ".subckt dly_bias vtail vdd vss\nN1 vtail vtail vss vss nmos_lvt nfin=8\n.ends\n"
         ".subckt gain inp inn outp outn vbn vdd vss\nN1 outp inp vss vss nmos_lvt nfin=8\n.ends\n")
     from benches import budget
     monkeypatch.setattr(budget.ngspice, "ROOT", tmp_path)
     (tmp_path / "build" / "lane").mkdir(parents=True)
-    for name in ("delay_line", "combiner"):
-        (tmp_path / "build" / "lane" / f"{name}.sp").write_text("")
+    (tmp_path / "build" / "lane" / "delay_line.sp").write_text(
+        ".subckt delay_line inp inn vdd vss\nxcore vtail vdd vss dly_bias\nNtail inp vtail vss vss nmos_lvt nfin=28\n.ends\n")
+    (tmp_path / "build" / "lane" / "combiner.sp").write_text("")
+
+    def devices(text, prefix):
+        return [line for line in text.splitlines() if line.startswith(prefix)]
+
     text = delay.die_deck({"trim": [3, 3, 3], "gain": [15, 15, 15]}, 4)
-    bias = [line for line in text.splitlines() if line.startswith("Nxbias")]
-    gain = [line for line in text.splitlines() if line.startswith("Nxgain")]
-    assert bias and "delvtrand" not in bias[0]
-    assert gain and "delvtrand" in gain[0]
+    assert devices(text, "Nxbias") and "delvtrand" not in devices(text, "Nxbias")[0]
+    assert devices(text, "Nxline_xcore") and "delvtrand" not in devices(text, "Nxline_xcore")[0]
+    assert devices(text, "Nxline_tail") and "delvtrand" in devices(text, "Nxline_tail")[0]
+    assert devices(text, "Nxgain") and "delvtrand" in devices(text, "Nxgain")[0]
     text = delay.die_deck({"trim": [3, 3, 3], "gain": [15, 15, 15]}, 4, matched=())
-    assert "delvtrand" in [line for line in text.splitlines() if line.startswith("Nxbias")][0]
+    assert "delvtrand" in devices(text, "Nxbias")[0]
+    assert "delvtrand" in devices(text, "Nxline_xcore")[0]

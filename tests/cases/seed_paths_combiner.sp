@@ -1,0 +1,3 @@
+.subckt combiner inp inn vdd vss
+Rload inp inn 1k
+.ends
