@@ -7,18 +7,18 @@ E {}
 C {opin.sym} -600 -200 0 0 {name=p1 lab=vtail}
 C {iopin.sym} -600 -160 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -600 -120 0 0 {name=p3 lab=vss}
-T {core: n1 is a unit of the stage pair at its current a fin, so the pair's gm follows 1/rb} -240 -160 0 0 0.2 0.2 {}
-C {nfet.sym} -300 -100 0 0 {name=N1 model=nmos_lvt nfin=8}
+T {beta multiplier referenced to the loads' resistor type, so the pair's gm follows 1/r} -240 -160 0 0 0.2 0.2 {}
+C {nfet.sym} -300 -100 0 0 {name=N1 model=nmos_lvt nfin=6}
 C {lab_pin.sym} -280 -130 0 1 {name=l1 lab=a}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=a}
 C {lab_pin.sym} -280 -70 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -280 -100 0 1 {name=l4 lab=vss}
-C {nfet.sym} 100 -100 0 0 {name=N2 model=nmos_lvt nfin=64}
+C {nfet.sym} 100 -100 0 0 {name=N2 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=b}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=r}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=vss}
-C {res.sym} 400 -100 0 0 {name=Rb m=1 value="\{5.5k*rfac\}"}
+C {res.sym} 400 -100 0 0 {name=Rb m=1 value="\{6k*rfac\}"}
 C {lab_pin.sym} 400 -130 0 0 {name=l9 lab=r}
 C {lab_pin.sym} 400 -70 0 0 {name=l10 lab=vss}
 C {pfet.sym} -300 -400 0 0 {name=Np1 model=pmos_lvt nfin=8}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1020 -400 0 1 {name=l36 lab=vdd}
 C {capa.sym} 1300 -400 0 0 {name=Cc m=1 value="\{1p*cfac\}"}
 C {lab_pin.sym} 1300 -430 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1300 -370 0 0 {name=l38 lab=pg}
-T {tail reference: seven times the core current into the tails' own density} -240 140 0 0 0.2 0.2 {}
+T {tail reference: np3 is 14 times np1, so the pairs run at 3/4 of n1's current a fin. at n1's own density the sections lost 5% of gain at 110 c to the pair's output conductance, and a denser core starves the tails at ss with low resistors} -240 140 0 0 0.2 0.2 {}
 T {nrep holds nd's drain where a stage holds its tail's drain, a pair's vgs below the output common mode, so nd and the tails see the same channel-length modulation} -240 160 0 0 0.2 0.2 {}
 C {pfet.sym} -300 200 0 0 {name=Np3 model=pmos_lvt nfin=112}
 C {lab_pin.sym} -280 170 0 1 {name=l39 lab=vdd}
@@ -75,11 +75,11 @@ C {lab_pin.sym} 120 470 0 1 {name=l43 lab=x}
 C {lab_pin.sym} 80 500 0 0 {name=l44 lab=vtail}
 C {lab_pin.sym} 120 530 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 120 500 0 1 {name=l46 lab=vss}
-T {output common mode of a stage: ncm copies the core current, a seventh of a tail, into eight times a load, which stands in for the bleed too. it mirrors from a and not from vtail, because a copy of vtail would close a positive loop around nrep} -240 740 0 0 0.2 0.2 {}
+T {output common mode of a stage: ncm copies a fourteenth of a tail into 10 kohm, which stands in for a load and its bleed. it mirrors from a and not from vtail, because a copy of vtail closes a positive loop around nrep} -240 740 0 0 0.2 0.2 {}
 C {res.sym} -300 800 0 0 {name=Rcm m=1 value="\{10k*rfac\}"}
 C {lab_pin.sym} -300 770 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -300 830 0 0 {name=l62 lab=cm}
-C {nfet.sym} 100 800 0 0 {name=Ncm model=nmos_lvt nfin=8}
+C {nfet.sym} 100 800 0 0 {name=Ncm model=nmos_lvt nfin=6}
 C {lab_pin.sym} 120 770 0 1 {name=l63 lab=cm}
 C {lab_pin.sym} 80 800 0 0 {name=l64 lab=a}
 C {lab_pin.sym} 120 830 0 1 {name=l65 lab=vss}

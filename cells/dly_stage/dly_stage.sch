@@ -15,13 +15,13 @@ C {ipin.sym} -600 -160 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -600 -140 0 0 {name=p12 lab=vtail}
 C {iopin.sym} -600 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p10 lab=vss}
-T {56 fins near 5 ua a fin for gm/id near 13, so the degeneration can be deep} -240 -160 0 0 0.2 0.2 {}
+T {112 fins near 2 ua a fin keep the load drop near 0.22 v at ss, 0.665 v, 110 c with low resistors} -240 -160 0 0 0.2 0.2 {}
 C {nfet.sym} -300 -100 0 0 {name=N1,N2 model=nmos_lvt nfin=112}
 C {lab_pin.sym} -280 -130 0 1 {name=l1 lab=outn,outp}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=inp,inn}
 C {lab_pin.sym} -280 -70 0 1 {name=l3 lab=s1,s2}
 C {lab_pin.sym} -280 -100 0 1 {name=l4 lab=vss}
-T {split tails, 28 fins a side, on the constant-gm reference} 460 -160 0 0 0.2 0.2 {}
+T {split tails on the constant-gm reference, 112 fins a side so they stay saturated where the load drop is largest} 460 -160 0 0 0.2 0.2 {}
 C {nfet.sym} 400 -100 0 0 {name=Ntp,Ntn model=nmos_lvt nfin=112}
 C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=s1,s2}
 C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vtail}
@@ -48,7 +48,7 @@ C {lab_pin.sym} -320 340 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} -280 370 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -280 340 0 1 {name=l24 lab=vss}
 T {fixed part of the load, floating so it counts twice in the differential pole} 460 280 0 0 0.2 0.2 {}
-C {capa.sym} 400 340 0 0 {name=Cload m=1 value="\{4.8f*cfac\}"}
+C {capa.sym} 400 340 0 0 {name=Cload m=1 value="\{3.6f*cfac\}"}
 C {lab_pin.sym} 400 310 0 0 {name=l25 lab=outp}
 C {lab_pin.sym} 400 370 0 0 {name=l26 lab=outn}
 T {delay trim: binary load capacitors of 1.8 ff a unit and a side, each unit about 4 ps a section at tt.} 1160 260 0 0 0.2 0.2 {}
