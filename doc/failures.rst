@@ -126,6 +126,24 @@ Gate capacitance for the loop filter
 Loop corner following the sense tail's mismatch
    The sense pair's tail was one bare fin, whose 20 mV of threshold sigma moved its current from 6.2 to 13.3 µA over seeds 1 to 10 at tt, and the pair's gain in weak inversion followed it. With every transistor of the line mismatched, the closed-loop corners spread from 50.8 to 135.7 kHz at tt, 36.3 to 62.7 kHz at ss and 41.2 to 203.1 kHz at ff. The sense tail is now eight fins over 14 kΩ and the second stage's tail eight fins over 14 kΩ, and the corners lie within 57.8 to 107.5 kHz at tt, 44.6 to 59.5 kHz at ss and 41.4 to 150.0 kHz at ff (delay_mismatch bench, schematic). Not mended: the auxiliary pair must carry up to about 47 µA of its 70 to 80 µA tail to cancel the stages' offset, which cuts its transconductance by up to a third (section 2 of seed 7), and the filter's RC still spreads the nominal corner from 55 kHz at ss to 144 kHz at ff, so rows offset_loop_corner_low and offset_loop_corner_high stay unmet at ss and ff.
 
+Constant-gm core with the tails' diode at its own drain voltage
+   The first core for the line, a beta multiplier whose error amplifier holds its two drains equal, fed a 28-fin diode whose gate drove the stages' 28-fin tails. The diode sat at 0.42 V and the tails at 0.16 V, so channel-length modulation put the tails at 0.83 of the diode's current and moved them with the supply. At tt on code 15 the sections read 1.54 at 0.700 V, 1.66 at 0.665 V and 1.43 at 0.735 V (delay.py run_die, schematic, 2026-12-22). The diode's drain is now held by a replica pair device (nrep) one pair's gate-source voltage below a replica of the stages' output common mode, and the same sections moved by less than 1.5% over the supply.
+
+Tail output conductance in parallel with the degeneration
+   With the replica in place the sections at tt rose by 35% to 40% at 110 °C with 28-fin tails and by 21% to 26% with 84-fin tails, although the pairs' transconductance moved by less than 2.5%. The constant-gm current rises with the heat, the load drop grows with it, and the tails fell to 0.14 V of drain voltage, where their output conductance (0.6 mS at 110 °C against 0.18 mS at 25 °C) shunts the half degeneration of each side (delay.py run_die, schematic, 2026-12-22). Pairs of 112 fins at about 2 µA a fin lower the load drop, and tails of 112 fins stay saturated.
+
+Start-up device leaking into the core
+   The start-up sense device was one fin into 200 kΩ, which left its output 0.1 to 0.2 V below the supply at tt, so the start-up device kept feeding the core. The core current then moved by ±11% over 0.665 to 0.735 V and the section gains by ±8.5% (delay.py run_die, schematic, 2026-12-22). Two fins into 1 MΩ hold the start-up device off.
+
+Pair of 56 fins at the hard die
+   With 56-fin pairs and 84-fin tails, the die at ss, 0.665 V, 110 °C with the passives at 0.85 read 0.41, 0.68 and 0.38 on code 15 and 0.43 on code 31. Its replica common mode had fallen to 0.37 V, the replica diode sat at 52 mV of drain voltage in triode, and the tails, driven from its gate, carried 692 µA against the core's 404 µA with 0.10 V across them (delay.py run_die, schematic, 2026-12-22). Pairs and tails of 112 fins bring the same die to a section gain of one at code 17 with that core.
+
+Core density for temperature
+   With the core's reference at the pairs' own current a fin, the sections lost 5.3% of gain at tt and 8.9% at ff from their trim temperature to 110 °C, because the pairs' output conductance rises with heat. A reference at 2, 2.7 and 4 times the pairs' density cut the ff loss to 6.9%, 6.1% and 4.2%, but asked the hard die (ss, 0.665 V, 110 °C, passives at 0.85) for so much current that its tails went into triode and its sections read 1.15 to 2.9 at code 0 (delay.py run_die, schematic, 2026-12-22). The reference runs at 4/3 of the pairs' density.
+
+Core mismatch with small mirrors
+   A core of a 6-fin reference, 8-fin PMOS mirrors and a 14 to 1 tail mirror held tt within 0.954 to 1.019 over temperature and supply, but with the bias mismatched seeds 1, 2 and 3 at tt read 0.39, 0.24 and 2.0 on the corner's codes, and seeds 1 and 2 stayed at 0.55 and 0.33 on code 31. The reference's threshold against the 6 kΩ drop and the 8-fin mirrors (about 7 mV of sigma each at 15 µA) set the tail current (delay.py run_die with the bias cell and the core mismatched, schematic, 2026-12-22). The reference is now 21 fins at ratio 32 over 2.7 kΩ, the mirrors are 32-fin PMOS devices over 1.6 kΩ each, and the tail mirror is 4 to 1. Seeds 1 to 10 at tt then find codes 5 to 27 for section gains of 0.989 to 1.013.
+
 Clocking
 --------
 
