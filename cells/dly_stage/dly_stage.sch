@@ -15,7 +15,7 @@ C {ipin.sym} -600 -160 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -600 -140 0 0 {name=p12 lab=vtail}
 C {iopin.sym} -600 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p10 lab=vss}
-T {112 fins near 2 ua a fin keep the load drop near 0.22 v at ss, 0.665 v, 110 c with low resistors} -240 -160 0 0 0.2 0.2 {}
+T {112 fins at about 1.5 ua a fin (tt) keep the load drop small where the constant-gm current is largest (ss, 0.665 v, 110 c, low resistors)} -240 -160 0 0 0.2 0.2 {}
 C {nfet.sym} -300 -100 0 0 {name=N1,N2 model=nmos_lvt nfin=112}
 C {lab_pin.sym} -280 -130 0 1 {name=l1 lab=outn,outp}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=inp,inn}
@@ -31,7 +31,7 @@ T {fixed part of the degeneration, the gain at code 0} 1160 -160 0 0 0.2 0.2 {}
 C {res.sym} 1100 -100 0 0 {name=Rdeg m=1 value="\{784*rfac\}"}
 C {lab_pin.sym} 1100 -130 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 1100 -70 0 0 {name=l10 lab=s2}
-T {about 0.19 v of drop with the bleed puts the output common mode near 0.52 v} 460 60 0 0 0.2 0.2 {}
+T {about 0.12 v of drop with the bleed puts the output common mode near 0.58 v at tt} 460 60 0 0 0.2 0.2 {}
 C {res.sym} 400 120 0 0 {name=Rlp,Rln m=1 value="\{600*rfac\}"}
 C {lab_pin.sym} 400 90 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 150 0 0 {name=l16 lab=outp,outn}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 420 750 0 1 {name=l41 lab=t2p,t2n}
 C {lab_pin.sym} 380 780 0 0 {name=l42 lab=trim2}
 C {lab_pin.sym} 420 810 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 780 0 1 {name=l44 lab=vss}
-T {gain code: binary units of 69 kohm, each split around its switch, where the signal is nil, so the switch carries no swing. a step is about 2.4% of section gain at tt} -240 1000 0 0 0.2 0.2 {}
+T {gain code: binary units of 69 kohm, each split around its switch, where the signal is nil, so the switch carries no swing. a step is about 2.5% of section gain at tt} -240 1000 0 0 0.2 0.2 {}
 T {2 fins a unit keep the switch near a tenth of the unit, so its mismatch is diluted} -240 1020 0 0 0.2 0.2 {}
 C {res.sym} -300 1100 0 0 {name=Rgp0,Rgn0 m=1 value="\{34.5k*rfac\}"}
 C {lab_pin.sym} -300 1070 0 0 {name=l45 lab=s1,gn0}
