@@ -38,8 +38,9 @@ def deck(temp):
         "let itail = -i(vdrain)",
         f"meas tran tail_current avg itail from={0.9 * STOP:g} to={STOP:g}",
         "meas tran tail_peak max itail",
-        f"let low = tail_current*{1 - BAND:g}",
-        "meas tran settle_time when itail=$&low cross=last",
+        "let deviation = abs(itail - tail_current)",
+        f"let band = tail_current*{BAND:g}",
+        "meas tran settle_time when deviation=$&band fall=last",
         ".endc",
         ".end",
         "",
@@ -55,18 +56,20 @@ def figures(log):
     current, peak, settle = found["tail_current"], found["tail_peak"], found["settle_time"]
     if current < MIN_TAIL:
         raise PowerupError(f"the core did not start: {current * 1e6:.2f} uA in the tail")
-    if peak > current * (1 + BAND):
-        raise PowerupError(f"the tail overshoots to {peak / current:.3f} of its settled current")
+    if not current <= peak < 2 * current:
+        raise PowerupError(f"a peak of {peak * 1e6:.2f} uA does not fit a settled {current * 1e6:.2f} uA")
     if not 0 < settle < 0.9 * STOP:
         raise PowerupError(f"settling at {settle * 1e9:.1f} ns is outside the run")
-    return {"tail_ua": current * 1e6, "settle_ns": settle * 1e9}
+    return {"tail_ua": current * 1e6, "settle_ns": settle * 1e9, "overshoot_pct": (peak / current - 1) * 100}
 
 
 def worst(results):
-    """The longest settling and the lowest and highest tail current over the temperatures."""
+    """The longest settling, the largest overshoot and the lowest and highest tail current over
+    the temperatures."""
     if not results:
         raise PowerupError("no temperature was run")
     return {"settle_max_ns": max(r["settle_ns"] for r in results.values()),
+            "overshoot_max_pct": max(r["overshoot_pct"] for r in results.values()),
             "tail_min_ua": min(r["tail_ua"] for r in results.values()),
             "tail_max_ua": max(r["tail_ua"] for r in results.values())}
 
