@@ -144,6 +144,12 @@ Core density for temperature
 Core mismatch with small mirrors
    A core of a 6-fin reference, 8-fin PMOS mirrors and a 14 to 1 tail mirror held tt within 0.954 to 1.019 over temperature and supply, but with the bias mismatched seeds 1, 2 and 3 at tt read 0.39, 0.24 and 2.0 on the corner's codes, and seeds 1 and 2 stayed at 0.55 and 0.33 on code 31. The reference's threshold against the 6 kΩ drop and the 8-fin mirrors (about 7 mV of sigma each at 15 µA) set the tail current (delay.py run_die with the bias cell and the core mismatched, schematic, 2026-12-22). The reference is now 21 fins at ratio 32 over 2.7 kΩ, the mirrors are 32-fin PMOS devices over 1.6 kΩ each, and the tail mirror is 4 to 1. Seeds 1 to 10 at tt then find codes 5 to 27 for section gains of 0.989 to 1.013.
 
+Section gain at ff and 110 °C on the corner's codes
+   With the matched core the ff die's codes (13 for every section, found at −10 °C and 0.735 V) give 0.991, 0.995 and 0.995, and at 110 °C on the same codes the sections read 0.8997, 0.9008 and 0.9009, so section 1 misses 0.90 by 0.0003 (delay.py run_die, schematic, 2026-12-22). The pairs' output conductance rises with heat and the core's transconductance does not follow it. A denser reference recovered about 1% at ff and 110 °C at 1.75 and 2.3 times the pairs' density, but moved the hard die's code up. Not mended.
+
+Hard die's gain code above the middle
+   The matched core (ratio 32) follows the resistors less closely than the 8-fin core at ratio 8 did. The tt die's codes move from 15 to 19 and 13 with the passives at 0.85 and 1.15, and the die at ss, 0.665 V, 110 °C with the passives at 0.85 needs code 25 against 16 to 17 before (delay.py run_die, schematic, 2026-12-22). A section gain of one is reached there, but not in the middle of the code range. Not mended.
+
 Clocking
 --------
 
