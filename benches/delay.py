@@ -594,6 +594,9 @@ def own_conditions(environment=None):
 def changes(conditions, own):
     """Whether conditions move the temperature or supply off the run's own, or set the passives."""
     return any(name not in own or abs(value - own[name]) > 1e-9 for name, value in conditions.items())
+# the line's own core is bias, ideal with the bias cell in the line-only seeds
+BIAS = ("xbias", "xline.xcore")
+
 
 
 def highpass_corner(frequency, magnitude):
@@ -646,7 +649,7 @@ def with_conditions(text, conditions):
     return text.replace(head, head + "\n" + "\n".join(lines), 1)
 
 
-def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",), conditions=None):
+def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=BIAS, conditions=None):
     """The bench's line and load at small signal, flattened with the mismatch of seed (none for
     None) on every instance but those in matched, at the corner or at conditions."""
     from benches import budget
@@ -669,7 +672,7 @@ def die_deck(line, seed, taps=CODE_SETS["strongest"], matched=("xbias",), condit
     return budget.with_seed(text, seed, matched)
 
 
-def run_die(line, seed, name, matched=("xbias",), conditions=None):
+def run_die(line, seed, name, matched=BIAS, conditions=None):
     """Offsets at x1 to x3, each section's gain at GAIN_FREQUENCY and its offset loop's corner."""
     folder = ngspice.workdir(name)
     (folder / "loop.txt").unlink(missing_ok=True)

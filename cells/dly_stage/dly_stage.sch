@@ -12,25 +12,26 @@ C {ipin.sym} -600 -280 0 0 {name=p5 lab=trim[0..2]}
 C {ipin.sym} -600 -240 0 0 {name=p11 lab=gain[0..4]}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=bleed}
 C {ipin.sym} -600 -160 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -600 -140 0 0 {name=p12 lab=vtail}
 C {iopin.sym} -600 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p10 lab=vss}
-T {56 fins near 5 ua a fin for gm/id near 13, so the degeneration can be deep} -240 -160 0 0 0.2 0.2 {}
-C {nfet.sym} -300 -100 0 0 {name=N1,N2 model=nmos_lvt nfin=56}
+T {112 fins at about 1.5 ua a fin (tt) keep the load drop small where the constant-gm current is largest (ss, 0.665 v, 110 c, low resistors)} -240 -160 0 0 0.2 0.2 {}
+C {nfet.sym} -300 -100 0 0 {name=N1,N2 model=nmos_lvt nfin=112}
 C {lab_pin.sym} -280 -130 0 1 {name=l1 lab=outn,outp}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=inp,inn}
 C {lab_pin.sym} -280 -70 0 1 {name=l3 lab=s1,s2}
 C {lab_pin.sym} -280 -100 0 1 {name=l4 lab=vss}
-T {split tails, 28 fins a side} 460 -160 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -100 0 0 {name=Ntp,Ntn model=nmos_lvt nfin=28}
+T {split tails on the constant-gm reference, 112 fins a side so they stay saturated where the load drop is largest} 460 -160 0 0 0.2 0.2 {}
+C {nfet.sym} 400 -100 0 0 {name=Ntp,Ntn model=nmos_lvt nfin=112}
 C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=s1,s2}
-C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vtail}
 C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
 T {fixed part of the degeneration, the gain at code 0} 1160 -160 0 0 0.2 0.2 {}
 C {res.sym} 1100 -100 0 0 {name=Rdeg m=1 value="\{784*rfac\}"}
 C {lab_pin.sym} 1100 -130 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 1100 -70 0 0 {name=l10 lab=s2}
-T {about 0.19 v of drop with the bleed puts the output common mode near 0.52 v} 460 60 0 0 0.2 0.2 {}
+T {about 0.12 v of drop with the bleed puts the output common mode near 0.58 v at tt} 460 60 0 0 0.2 0.2 {}
 C {res.sym} 400 120 0 0 {name=Rlp,Rln m=1 value="\{600*rfac\}"}
 C {lab_pin.sym} 400 90 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 150 0 0 {name=l16 lab=outp,outn}
@@ -47,7 +48,7 @@ C {lab_pin.sym} -320 340 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} -280 370 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -280 340 0 1 {name=l24 lab=vss}
 T {fixed part of the load, floating so it counts twice in the differential pole} 460 280 0 0 0.2 0.2 {}
-C {capa.sym} 400 340 0 0 {name=Cload m=1 value="\{4.8f*cfac\}"}
+C {capa.sym} 400 340 0 0 {name=Cload m=1 value="\{3.6f*cfac\}"}
 C {lab_pin.sym} 400 310 0 0 {name=l25 lab=outp}
 C {lab_pin.sym} 400 370 0 0 {name=l26 lab=outn}
 T {delay trim: binary load capacitors of 1.8 ff a unit and a side, each unit about 4 ps a section at tt.} 1160 260 0 0 0.2 0.2 {}
@@ -77,7 +78,7 @@ C {lab_pin.sym} 420 750 0 1 {name=l41 lab=t2p,t2n}
 C {lab_pin.sym} 380 780 0 0 {name=l42 lab=trim2}
 C {lab_pin.sym} 420 810 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 780 0 1 {name=l44 lab=vss}
-T {gain code: binary units of 69 kohm, each split around its switch, where the signal is nil, so the switch carries no swing. a step is about 2.4% of section gain at tt} -240 1000 0 0 0.2 0.2 {}
+T {gain code: binary units of 69 kohm, each split around its switch, where the signal is nil, so the switch carries no swing. a step is about 2.5% of section gain at tt} -240 1000 0 0 0.2 0.2 {}
 T {2 fins a unit keep the switch near a tenth of the unit, so its mismatch is diluted} -240 1020 0 0 0.2 0.2 {}
 C {res.sym} -300 1100 0 0 {name=Rgp0,Rgn0 m=1 value="\{34.5k*rfac\}"}
 C {lab_pin.sym} -300 1070 0 0 {name=l45 lab=s1,gn0}
