@@ -381,9 +381,9 @@ def _start_cell(path, nodes, kind, levels, start):
 def clock_load_start(lines, vdd):
     """Start of every bistable element in the clock load deck, for the given instance lines.
 
-    Without it the operating point at ss and -10 C lands between the two states of the
-    deserialiser's latches and fails. The converters start as in the interpolator bench, and the
-    clock nets are held at the levels they then give."""
+    Without it the deck finds no operating point at ss and -10 C, and starting only the
+    converters or only the latches was not enough. The converters start as in the interpolator
+    bench, and the clock nets are held at the levels they then give."""
     circuits = {}
     for name in ("clocking", "deser"):
         circuits.update(subcircuits(ROOT / "build" / "lane" / f"{name}.sp"))

@@ -106,7 +106,8 @@ def test_every_latch_divider_and_slicer_of_the_deck_starts():
             for node in inner.get(kind, []):
                 assert f"{path}.{instance}.{node}" in levels
                 counted += 1
-    assert counted == 2 * 2 + 4 + 1 + 32 + 1
+    # divider nodes, phase latches, clk2g, word latches and the strobe latch
+    assert counted == 4 + 4 + 1 + 32 + 1
     assert levels["dck_p"] == 0.0 and levels["dck_n"] == 0.7
     assert levels["xdeser.xphases.de"] == 0.7 and levels["xdeser.xphases.deb"] == 0.0
 
