@@ -206,7 +206,7 @@ Edge hold in the deserialiser
 Operating point of the clock load deck when cold
    The model bench measures the clock offsets in a deck that holds the clocking level loaded by the deserialiser. At ss and −10 °C with the passives at +15%, that deck found no operating point at the 4, 3 and 2 ps step limits, the last reported as trouble with node ibias (clock load deck alone, schematic, 2026-12-22). Every latch of the deserialiser and its dividers holds either state while it is closed, the keeper of each slicer does so while its clock is low, and the pair of each CML-to-CMOS converter does so while the clock rests. The deck held dck_p and eck_p high while nothing set the converters, and the pi bench's converter start drives them low. Starting only the converters, with the clocks held at the levels that start gives, failed in the same way, and so did starting only the latches and slicers, so neither group alone was the cause.
 
-   The deck now starts every bistable element in one state, as a settled power-up would. The converters start as in the pi bench (cp low, cn high), the clocks are held at the levels that follow (dck_p and eck_p low), every latch holds its own input, every slicer holds the decision its input gives, and the closed latch of each divider starts with its output low. The levels are derived from the netlisted clocking and deserialiser levels, so a latch added there gets a start, and the run fails when ngspice drops an initial condition. With the start the deck ran at ss and −10 °C with the passives at +15% and at −15%, and at tt and −10 °C. At tt, ss and ff the four clock offsets moved by 0.001 ps or less against the interpolator sweep of the same corner. Note that the operating point is still reached through ngspice's dynamic gmin stepping, as it was before the change at tt, ss and ff. The first Newton pass now warns of a singular matrix at the hold stack node (fu) of one open latch, which sits between two devices that are both off.
+   The deck now starts every bistable element in one state, as a settled power-up would. The converters start as in the pi bench (cp low, cn high), the clocks are held at the levels that follow (dck_p and eck_p low), every latch holds its own input, every slicer holds the decision its input gives, and the closed latch of each divider starts with its output low. The levels are derived from the netlisted clocking and deserialiser levels, so a latch added there gets a start, and the run fails when ngspice drops an initial condition. With the start the deck ran at ss and −10 °C with the passives at +15% and at −15%, and at tt and −10 °C. At tt, ss and ff the four clock offsets moved by 0.001 ps or less against the interpolator sweep of the same corner. Against the interpolator sweep at the same temperature and passives, the offsets at ss and −10 °C lay between −1.9 and −3.1 ps with either spread, against −2.5 to −3.6 ps at ss. Note that the operating point is still reached through ngspice's dynamic gmin stepping, as it was before the change at tt, ss and ff. The first Newton pass now warns of a singular matrix at the hold stack node (fu) of one open latch, which sits between two devices that are both off.
 
 Logic
 -----
