@@ -97,11 +97,21 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The logic bench records the CDR's phase accumulator every word. The deck takes the two codes either side of the code the loop applied on average over the last 2048 words at 0 ppm (the accumulator's circular mean less half a step), and of those the one whose noiseless edge votes on the model lie nearer balance. The lane bench finds the edge slicers' decision delay after eck's crossings from its own waveforms and prints the median zero crossing of s less that instant over the checked transitions, beside the model's figure on the same bits, with the delay against the model's aperture, eck's crossings against the model's phase table and the crossings of s against the model's.
      - The lane bench at every corner (row vote_balance, open with −14.06% at tt, +28.12% at ss and +37.50% at ff in schematic runs of one corner each, where the lane's own s leaves no code within 10% at tt and ff, see the design failures), and row edge_phase_agreement (the lane's median edge phase error less the model's, within one interpolator step of 1.95 ps at every corner), with lane.edge_phase_error_ps, lane.model_edge_phase_error_ps, lane.model_bits_vote_balance_pct, lane.edge_decision_delay_ps, lane.s_crossing_offset_ps and lane.eck_p_table_error_ps beside it. The circular mean and the edge timing have known-answer tests.
+   * - R18
+     - Found at the fourth review. With per-corner codes and tails from a fixed current, a section's gain followed the temperature, the supply and the passives of a die (0.39 to 1.96 on the corners' codes). A tt die at 110 °C and with the passives 15% low still trained, but an ss die with the passives 15% low and an ff die at 110 °C and 0.665 V failed every ppm case with a tap at its rail, and an ff die with the passives 15% high locked with 267 to 504 PRBS31 errors after lock.
+     - serious
+     - Both codes are a die's trims, found at the corner's temperature and supply. The trim table holds the three locked corners and the four dies whose passives differ from their corner's, and every bench takes the entry of the die it simulates. The delay_mismatch bench finds each mismatch seed's gain codes by a bisection inside one ngspice run. The line's tails come from a constant-gm core (dly_bias: a beta multiplier of the loads' resistor type with an error amplifier on its drains, a start-up device and a replica that holds the tails' diode at a stage's tail voltage), and the stages' pairs and tails grew to 112 fins. The codes found on the schematic are 16/15/15, 19 and 13 at tt, ss and ff, and 19, 13, 25 and 9 on the passive dies. The interpolator and the lane-load clock decks now start their latches, dividers and converters in a defined state, because their operating point at −10 °C fell on the unstable middle of a latch.
+     - The delay_mismatch bench at every corner: rows section_gain_range_low and section_gain_range_high (each section on the die's codes at −10 °C, 110 °C, 0.665 V and 0.735 V, and the other passive dies on their own codes), section_delay_range_low and section_delay_range_high, section_gain_bias_low, section_gain_bias_high and section_gain_bias_codes (seeds 1 to 10 with the bias mismatched on their found codes). The dly_bias bench (rows line_bias_settling and line_bias_started) starts the core from zero at −10 and 110 °C. Row pi_inl_cold runs the interpolator on an ss die at −10 °C. ``make crossed`` runs the model bench at ten crossings on each die's codes (the crossed corners document).
    * - R19
      - Found with R18. On an ff die with the passives 15% high the sequencer declared lock while the data carried hundreds of PRBS31 errors, because every lock rule holds on a half-closed eye, and the host takes lock as valid data.
      - serious
      - Before lock the sequencer freezes the taps, sets the modulus level to half its code, skips 16 samples and counts the samples of the next 1024 on which neither modulus comparator fires. More than the allowed count (register INNER_EYE, 64 at reset) fails the lane with cause 5 (closed eye). Each modulus comparator's own 3σ offset stays below a third of R/2 (R15).
      - Logic bench case closed_eye (a reflection 8 UI after each pulse at half its size, which the taps cannot reach and which locked with PRBS31 errors under the old rules), which must fail with cause 5 and frozen taps; cases modulus_common_plus, modulus_common_minus, modulus_hi_plus, modulus_hi_minus, modulus_lo_plus and modulus_lo_minus, each locking with no PRBS31 error (all passed in the ``.ci/run`` of commit 0323c33, and noise alone now fails in the same check with cause 5); RTL tests of the check at its boundary. The ff die with the passives 15% high is not run yet; it belongs with the crossed corners.
+   * - R20
+     - Found at the fourth review. comb_load's fixed sources covered about 20 code units, above which y fell (384 mV against 537 mV on a tt die at 110 °C, taps (13, −7, 9, −9)), and the lane's eye at y read 71.0 mVppd against the model's 120.3, because the model sums each tap's pulse measured alone.
+     - serious
+     - The load's booster moves the sources' reference instead of driving y, so y's common mode holds within about 50 mV up to a code sum of 60. Its gain does not hold (tap 0 at 0.35 of its gain alone at 60 units), so the logic bounds the sum of the taps' code magnitudes at 27, the strongest code's sum (register SUM_LIMIT), holds any move that would pass it and flags it in STATUS. The model bench checks its sum of single-tap pulses against the combiner at the codes the logic found.
+     - The ffe bench at every corner: rows comb_cm_hold, comb_gain_hold, superposition_strongest and superposition_largest at the code sets at the limit; the model bench: rows model_superposition and code_sum_bound (no ppm case in which the limit held a move), and the logic bench row code_sum_bound_logic. ``make crossed`` runs the lane bench on transistors at a tt die at 110 °C and at the crossing with the largest code sum (the crossed corners document).
    * - S1
      - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
      - serious

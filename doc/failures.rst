@@ -165,6 +165,9 @@ Section gain at ff and 110 °C on the corner's codes
 Hard die's gain code above the middle
    The matched core (ratio 32) follows the resistors less closely than the 8-fin core at ratio 8 did. The tt die's codes move from 15 to 19 and 13 with the passives at 0.85 and 1.15, and the die at ss, 0.665 V, 110 °C with the passives at 0.85 needs code 25 against 16 to 17 before (delay.py run_die, schematic, 2026-12-22). A section gain of one is reached there, but not in the middle of the code range. Not mended.
 
+Rival line with a wider pair and a stacked core
+   A second line was designed beside the merged one: a stacked lvt beta multiplier (128-fin reference, 1024-fin ratio device over 0.55 kΩ, about 0.3 mA) feeding stacked 200-fin tails under a 120-fin pair with 873 Ω of fixed degeneration and 100 kΩ code units. It held its drift better (0.914 to 0.934 on an ff die at 110 °C, 0.972 to 1.022 over the ranges at tt and ss) and compressed at 139 to 146 mV, but single-UI bits faded along it, so section 3 could be timed at trim 0 alone at ss, and trim 7 still left 58.8 ps at ff with no code above it. Wider pairs of 240 and 280 fins at gm·Rs near 2.5, which held the drift best of all, slowed the sections further (delay.py run_die and the delay bench's code, schematic, 2026-12-22). It was not merged.
+
 Clocking
 --------
 
