@@ -145,13 +145,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C3
      - The combiner's common-mode and booster servos run out of range above about 20 code units, so y falls 38 mV at the adapted ss codes and to 0.18 V with every tap at 15, where raising the codes lowers the output and reverses the constant-modulus amplitude control.
      - moderate
-     - None yet. Size the load for the largest code sum, or clamp the code sum in the adaptation logic.
-     - Pending: a combiner check at the largest code sum at ss.
+     - The load's booster moves the sources' reference, so y's common mode holds within about 50 mV up to a code sum of 60, and the logic bounds the code sum at 27 (R20).
+     - The ffe bench at every corner (row comb_cm_hold, 44.5, 40.4 and 46.9 mV at tt, ss and ff in the ``.ci/run`` of commit 9095f17).
    * - C4
      - Kickback through the tap gates and the code-dependent input load make the combined response differ from the sum of single-tap pulses by −16% to +16% across corners at (15, −12, 0, 0).
      - moderate
-     - None yet. Buffer x0 to x3 towards the taps, or measure each tap's pulse around the operating codes.
-     - The lane bench's model agreement (row model_agreement) at every corner.
+     - The ffe bench compares the combiner at a code set with the sum of its taps alone, and the model bench does the same at the codes the logic found (R20).
+     - Rows superposition_strongest and superposition_largest (14.3 to 19.3% over the corners) and model_superposition (9.9 to 18.4%) in the ``.ci/run`` of commit 9095f17, and the lane bench's model agreement (row model_agreement, 0.26 to 2.87%).
    * - C5
      - The section offset loop drives x1 to its own 4-fin amplifier's offset, about 15 mV σ, where the stage pairs alone would leave 8.5 mV, and at ss 3σ of it plus the 62 mV long run exceeds the section's 85 mV compression point.
      - moderate
@@ -170,13 +170,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - D1
      - With the committed gain code a section's gain follows the temperature and the supply within a corner: 1.185 at tt and −10 °C, 0.687 at tt and 110 °C, 1.865 on an ss die at −10 °C and 0.573 on an ff die at 110 °C, and 1.063 and 0.976 at tt at 0.665 and 0.735 V. Even the best end code leaves ss at −10 °C at 1.181 and ff at 110 °C at 0.772, and at tt and −10 °C a 60 mV run at x0 gives 89.7 mV at x3.
      - serious
-     - Open. A stage's gain is about gm·RL/(1 + gm·Rdeg/2), so a bias for the line whose transconductance follows 1/R of the same kind of resistor should hold gm·R, with the code left for the remainder. Three constant-gm biases were tried on a copy of the line and none was put in (design failures): the best held tt within 0.97 to 1.03 over temperature and supply, but its transconductance followed R only as about R^−0.76 across weak and moderate inversion, and ss with the passives at 0.85 read 0.52 to 0.58. A fix that holds the ranges needs the gain sensed on the section itself with an offset-free sense (chopped, or a large step in a calibration window at start-up), which changes the architecture again, so the rows stand on the pending list until that change.
-     - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.687 and 1.184 at tt at 110 and −10 °C, 2026-12-22).
+     - A constant-gm core for the line's tails (R18), with the codes as a die's trims. On each corner's codes the sections hold 0.928 to 1.026 at tt, 0.997 to 1.063 at ss and 0.8996 to 1.009 at ff over −10 °C, 110 °C, 0.665 V, 0.735 V and the other passive dies on their own codes; only ff at 110 °C misses, by 0.0004, because the pairs' output conductance rises with heat and the core does not follow it.
+     - The delay_mismatch bench at every corner (rows section_gain_range_low, pending with 0.8996 at ff, and section_gain_range_high, met, in the ``.ci/run`` of commit 9095f17).
    * - D2
      - With the passives at ±15% against the transistors the committed codes give 0.659 and 1.482 at tt, 0.389 on an ss die with the passives at 0.85 and 1.968 on an ff die at 1.15, because the gain moves about 2.5 times any relative change of gm·R a section. No code brings ss at 0.85 (0.439 at code 31) or ff at 1.15 (1.229 at code 0) back into 0.90 to 1.10.
      - serious
-     - Open, with D1.
-     - The delay_mismatch bench at every corner (rows section_gain_range_low and section_gain_range_high, pending, 0.659 and 1.482 at tt). The crossed corners also run with the committed codes (the crossed corners document).
+     - Closed by R18: each passive die has codes of its own (19 and 13 at tt with the passives at 0.85 and 1.15, 25 at ss with 0.85, 9 at ff with 1.15), and the sections read 0.993 to 1.009 on them.
+     - The delay_mismatch bench at every corner, which runs the corner's other passive dies on their own codes (rows section_gain_range_low and section_gain_range_high, ``.ci/run`` of commit 9095f17), and ``make trims`` and ``make gains`` on the four dies.
    * - D3
      - Under mismatch the offset loops' corner falls below 50 kHz at ss and ff (36.3 kHz at ss and 41.2 kHz at ff, section 2 on seed 7), because the auxiliary pair sits up to 84 mV off balance to cancel the section's offset and its own, and its transconductance falls.
      - moderate
@@ -185,13 +185,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - D4
      - The offset loops at the ends of the ranges: at tt and 110 °C x1 to x3 carry 8.5, 6.6 and 8.4 mV (3σ) with corners of 24.1 to 56.7 kHz, at ss with the passives at 0.85 x3 carries 10.1 mV with corners of 15.8 to 37.1 kHz (a loop gain near 1.7), and ff at 1.15 reads 228 kHz. A 16 kHz corner would take about 34 µs to settle from 30 mV. Most of it follows D1 and D2, because the loop gain scales with the section gain.
      - moderate
-     - Open, with D1 and D2.
-     - Pending with D1 and D2. The powerup bench carries the loops' settling at the corners (row powerup_time).
+     - The line's gain now holds within 0.90 to 1.063 over the ranges (R18), which holds the loops' gain with it. The loops still take their bias from vbn, and the corners read 45.2 to 151.8 kHz over seeds 1 to 10 at the corners.
+     - The delay_mismatch bench (rows offset_loop_corner_low and offset_loop_corner_high, pending at ss and ff in the ``.ci/run`` of commit 9095f17). The powerup bench carries the loops' settling at the corners (row powerup_time).
    * - D5
      - The bias cell's one 5-fin reference moves all three sections together, so x3 moves as the cube of the section gain, and the worst seed's 1.324 makes a 60 mV run 139 mV at x3, far past the 90 mV compression point. About 1% of current sigma would take a reference of 100 fins or more.
      - moderate
-     - Open. The best of the three constant-gm biases of D1 held the seeds to 0.91 to 1.09 of the nominal die for 1.5 mA more, because the diode that sets the tails carries the common error at about 0.9% per mV.
-     - The delay_mismatch bench (rows section_gain_bias_low and section_gain_bias_high, pending).
+     - Closed by R18: each seed's codes come from its own search with the bias cell and the line's core mismatched, and the seeds read 0.985 to 1.014 on them with no code at a rail at every corner.
+     - The delay_mismatch bench (rows section_gain_bias_low, section_gain_bias_high and section_gain_bias_codes, met at every corner in the ``.ci/run`` of commit 9095f17).
    * - D6
      - Every gain and offset-loop row ran only at the three corners with their own temperature, supply and passives, which is how D1 and D2 passed.
      - minor
