@@ -13,40 +13,45 @@ x0..x3 -> cmp_iso -> cmp_sign, s -> cmp_mod against +R and -R from mod_dac, stro
 
 ## Results
 
-Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit 0323c33 on 2026-12-22, by the bench named in the table. The comparator-offset dies at ss run in the model bench, and their timing margins are part of the ss figure. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit 9095f17 on 2026-12-22, by the bench named in the table. The comparator-offset dies at ss run in the model bench, and their timing margins are part of the ss figure. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
-| eye height at the combiner output (mVppd) | 60 or more at ss | 114.2 | 124.6 | 91.9 | lane |
-| eye width at the combiner output (UI) | 0.40 or more at ss | 0.858 | 0.798 | 0.886 | lane |
-| model eye height against the transistors (%) | 20 or less | 2.75 | 2.21 | 1.60 | lane, model and transistors |
-| receiver energy (pJ/bit) | 1.8 or less at tt | 1.019 | 0.890 | 1.193 | lane |
-| comparator decisions wrong / compared | 0 | 0 / 25 | 1 / 24 | 0 / 24 | lane |
-| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −29.7 | +18.8 | −3.1 | lane |
-| lane's median edge phase error less the model's (ps) | −1.95 to +1.95 | −1.86 | +1.79 | −0.36 | lane, model and transistors |
-| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.4 | 26.4 | 18.0 | model, with the RTL in Icarus and the power-up on transistors |
-| power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.1 | 14.5 | 8.2 | powerup |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 106.1 | 125.1 | 91.2 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.820 | 0.823 | 0.886 | lane |
+| model eye height against the transistors (%) | 20 or less | 2.87 | 0.26 | 2.25 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.925 | 0.851 | 1.088 | lane |
+| comparator decisions wrong | 0 | 0 | 0 | 0 | lane |
+| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −46.9 | −9.4 | −10.9 | lane |
+| lane's median edge phase error less the model's (ps) | −1.95 to +1.95 | −1.14 | −0.18 | +0.08 | lane, model and transistors |
+| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.6 | 27.2 | 18.8 | model, with the RTL in Icarus and the power-up on transistors |
+| power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.3 | 17.5 | 9.0 | powerup |
 | tap 0's code at the end of the 0 ppm case | 12 or less | 9 | 13 | 9 | model |
 | logic bench cases failed / run | 0 / 6 or more | 0 / 26 | | | logic, RTL on the model at tt |
-| least combiner eye of the comparator-offset dies (mVppd) | 60 or more at ss | 76.3 | 102.1 | | logic at tt, model at ss |
+| least combiner eye of the comparator-offset dies (mVppd) | 60 or more at ss | 76.3 | 100.0 | | logic at tt, model at ss |
 | output bits unknown after reset | 0 | 0 | | | logic, Icarus |
-| boost at 8 GHz, strongest code (dB) | 12 or more | 13.56 | 13.56 | 13.96 | ffe |
-| boost at 8 GHz, flattest code (dB) | 0 or less | −0.56 | −0.47 | −0.62 | ffe |
-| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 60.6 to 65.4 | 60.6 to 65.8 | 60.3 to 65.0 | delay |
-| delay section gains at the committed codes | 0.95 to 1.05 | 0.987 to 1.008 | 0.988 to 1.002 | 0.991 to 1.010 | delay |
-| section gains over mismatch seeds 1 to 10 | 0.90 to 1.10 | 0.979 to 1.042 | 0.976 to 1.031 | 0.982 to 1.038 | delay_mismatch |
-| offset at x1 to x3 after the offset loops, 3 sigma over seeds 1 to 10 (mV) | 10 or less | 6.4 | 6.3 | 7.1 | delay_mismatch |
-| section gains at the committed codes over the temperature, supply and passive ranges | 0.90 to 1.10 | 0.66 to 1.48 | 0.39 to 1.86 | 0.57 to 1.96 | delay_mismatch |
+| boost at 8 GHz, strongest code (dB) | 12 or more | 14.71 | 15.12 | 13.78 | ffe |
+| boost at 8 GHz, flattest code (dB) | 0 or less | −0.47 | −0.36 | −0.54 | ffe |
+| delay sections, shortest to longest (ps) | 56.25 to 68.75 | 61.0 to 66.0 | 59.2 to 64.6 | 59.4 to 64.3 | delay |
+| delay section gains at the committed codes | 0.95 to 1.05 | 0.962 to 1.007 | 0.985 to 1.001 | 0.965 to 0.992 | delay |
+| section gains over mismatch seeds 1 to 10 | 0.90 to 1.10 | 0.966 to 1.040 | 0.976 to 1.030 | 0.949 to 1.036 | delay_mismatch |
+| offset at x1 to x3 after the offset loops, 3 sigma over seeds 1 to 10 (mV) | 10 or less | 6.3 | 6.8 | 6.6 | delay_mismatch |
+| section gains over temperature and supply on the die's codes, and on the other passive dies at theirs | 0.90 to 1.10 | 0.928 to 1.026 | 0.997 to 1.063 | 0.900 to 1.009 | delay_mismatch |
+| section delays over the same conditions (ps) | 56.25 to 68.75 | 61.3 to 66.0 | 62.7 to 64.2 | 63.0 to 64.4 | delay_mismatch |
+| section gains over seeds 1 to 10 with the bias mismatched, each on its own found codes | 0.95 to 1.05 | 0.989 to 1.013 | 0.990 to 1.010 | 0.985 to 1.014 | delay_mismatch |
+| fall of y's common mode at the code-sum limit (mV) | 60 or less | 44.5 | 40.4 | 46.9 | ffe |
+| tap 0's gain at the code-sum limit over its gain alone | 0.90 to 1.10 | 0.970 | 0.878 | 1.033 | ffe |
+| model's sum of single-tap pulses against the combiner at the found codes (%) | 20 or less | 11.5 | 18.4 | 9.9 | model and transistors |
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
 | modulus comparator offset, 3 sigma over 30 seeds (mV) | 22.5 or less | 21.83 | 21.88 | 21.96 | cmp |
 | tap-sign offset at the tap, 3 sigma over 30 seeds (mV) | 20 or less | 12.99 | 14.33 | 12.80 | cmp |
 | comparator strobe against dck_p (ps) | 3 or less | 1.63 | 2.26 | 1.42 | cmp |
 | interpolator INL (ps) | 4 or less, stretch | 1.72 | 2.73 | 2.41 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
-| timing margin at an estimated 1e-12, worst ppm case or offset die (UI) | 0.15 or more | 0.302 | 0.187 | 0.299 | model, RTL positions and dither |
+| timing margin at an estimated 1e-12, worst ppm case or offset die (UI) | 0.15 or more | 0.285 | 0.308 | 0.276 | model, RTL positions and dither |
 | random clock jitter the margin assumes (fs rms) | 300 or more | 434 | 728 | 370 | model, bench clocks and clock path |
-| sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.30 | 0.20 | 0.30 | model |
+| sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.20 | 0.30 | 0.30 | model |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
 
@@ -58,7 +63,7 @@ The delay sections are trimmed by a 3-bit code that switches load capacitors, wh
 |---|---|
 | `make lane` | runs the lane at the typical corner with the nominal wire load alone: block measurements, the logic in Icarus adapting the taps and locking the CDR on the model at 0 ppm, then PRBS7 through the transmitter, channel and pads into the transistor lane on the codes the logic found |
 | `make test` | synthesis of the logic (`make rtl`), the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
-| `make crossed`, `make trims`, `make gains`, `make strobe`, `make mismatch` | longer sweeps outside CI: the delay and equaliser benches at the crossed corners, the delay bench at every trim code of the locked corners (CI runs the committed codes and both ends), every gain code of the delay line at the locked corners, and the model's adaptation with the comparators late by 0 to 80 ps, and the lane bench at tt on the dies of mismatch seeds 1 and 2, every transistor of the lane with its own threshold offset and the die's comparator offsets in the model |
+| `make crossed`, `make trims`, `make gains`, `make strobe`, `make mismatch` | longer sweeps outside CI: the delay and equaliser benches at the crossed corners, the model bench at ten crossings of the ranges on each die's codes and the lane bench at a tt die at 110 °C and at the crossing with the largest code sum (summary in build/signoff/crossed.md); the delay bench at every trim code and every gain code of the delay line on each die of the trim table (`DIES=` picks some); the model's adaptation with the comparators late by 0 to 80 ps; and the lane bench at tt on the dies of mismatch seeds 1 and 2, every transistor of the lane with its own threshold offset and the die's comparator offsets in the model |
 
 `.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. It prints its wall time and the CPU time of every process it waited for at its end, and every bench writes its own wall and CPU time as the last line of its log, which `python3 tools/ci_times.py` gathers from build/signoff/lane. The machine needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
 
