@@ -6,107 +6,121 @@ Resistors and capacitors spread ±15% independently of the transistors, so the d
 Delay trim
 ----------
 
-Each of the five stages of a section carries three binary load capacitors on each output (1.8, 3.6 and 7.2 fF, scaled by cfac), each switched to vss by an NMOS of 2, 4 or 8 fins at its trim bit. A 4.8 fF floating capacitor is the fixed part of the load, and the 600 Ω loads (scaled by rfac) set the stage pole. One code step adds about 4 ps to a section at tt. The trim draws no current, cannot make a stage latch and leaves the stage's DC gain alone. The gain is set apart from it by each section's 5-bit gain code, which switches binary units of 69 kΩ across the stages' 784 Ω degeneration, from the same per-corner table.
+Each of the five stages of a section carries three binary load capacitors on each output (1.8, 3.6 and 7.2 fF, scaled by cfac), each switched to vss by an NMOS of 2, 4 or 8 fins at its trim bit. A 3.6 fF floating capacitor is the fixed part of the load, and the 600 Ω loads (scaled by rfac) set the stage pole. The pairs and their tails have 112 fins, and the tails take their gate from the line's constant-gm core (cell dly_bias), whose current follows 1/R of the loads' own resistor type, so a section's gain of about (gm·RL/(1 + gm·Rdeg/2))^5 holds over temperature and supply once the codes are set. The gain is set apart from the delay by each section's 5-bit gain code, which switches binary units of 69 kΩ across the stages' 784 Ω degeneration.
 
-The first stage of each section carries the offset loop's pair (80 µA) on its outputs. Every other stage carries a cascoded bleed of the same current, with its bleed gate at vcm (at vss on the first stage), so every stage output sits at the level of the dummy half stage that sets vcm, which carries the same bleed at a quarter scale. x2 and x3 each carry 14 fF a side (scaled by cfac), about what tap 1 adds to x1 at the strongest code, so the three sections use one range of codes.
+The first stage of each section carries the offset loop's pair on its outputs. Every other stage carries a cascoded bleed of the same current, with its bleed gate at vcm (at vss on the first stage), so every stage output sits at the level of the dummy half stage that sets vcm. x2 and x3 each carry 14 fF a side (scaled by cfac), about what tap 1 adds to x1 at the strongest code, so the three sections use one range of codes.
 
-The committed codes are 3 at tt, 0 at ss and 7 at ff, the same for all three sections.
-
-Running the crossings
----------------------
-
-``make crossed`` runs tools/crossed.py. It runs the delay and equaliser benches once at each crossing through ``signoff sim`` with ``--at`` setting vdd, temp, rfac and cfac, at most four runs at a time, each in its own folder (build/signoff/crossed_NAME_BENCH), and writes build/signoff/crossed_summary.txt. ``python3 tools/crossed.py --summary`` rewrites the summary from the folders without running anything.
-
-For the crossings the delay bench sweeps every code, with the same code on all three sections and the combiner at the strongest code (15, −12, 0, 0). In CI it runs the committed codes of the corner and both ends of the trim (0 and 7) in the same way, and ``make trims`` (``tools/crossed.py --locked``) runs every code at tt, ss and ff, with ``DELAY_CODES=every`` set for the bench. Each code runs 40 bits of PRBS7 with 60 mV long runs at x0 and then a latch probe, which holds x0 at +60 mV, zero, −60 mV and zero for 0.6 ns each. Where the committed code is the same on all three sections, its latch probe follows the strongest code's whole PRBS7 run in one transient, and its delays are read over the same 40 bits, so that code needs no run of its own. A section counts as latched when its output at the two zero holds differs by more than 30 mV, or when its output swing over the probe is less than half or more than twice its input swing. The bench prints the figures of every code and then fails on a latched section. On the slow crossings the long codes leave x2 and x3 with too few zero crossings in 40 bits to be timed, and those codes print no delay.
-
-The rows of the delay bench (gains, compression, noise, delay_short and delay_long) and the equaliser bench's boost are read at the committed codes of the transistor corner. At a crossing that moves the sections far from 62.5 ps those figures describe a line off its target, and the probe gain of the code sweep stands for the section gain at every code.
-
-Results
--------
-
-The crossings were run on 2026-12-22 with ``CROSSED_WORKERS=4 make crossed``, on the schematics with estimated wire loads, with each section's gain code at the committed code of the transistor corner (15 at tt, 23 at ss, 16 at ff). The summary is build/signoff/crossed_summary.txt. Five of the eight delay runs and four of the eight equaliser runs ended with a failure, and three delay runs printed no figure at all, so the crossings are not met.
+Both codes are a die's trims, found at its corner's temperature and supply, and the trim table holds the three locked corners and the four dies whose passives differ from their corner's:
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Devices, supply, temperature, passives
-     - Trim nearest 62.5 ps (delays, ps)
-     - Section gains at the committed codes
-     - Probe gain at 60 mV over the trim codes
-     - Boost at the strongest code (dB)
-   * - tt_passives_085
-     - tt, 0.70 V, 25 °C, −15%
-     - 7 (61.25, 59.35, 59.96)
-     - 0.656, 0.657, 0.657
-     - 0.646 to 0.655
-     - 6.30
-   * - tt_passives_115
-     - tt, 0.70 V, 25 °C, +15%
-     - 0 (63.87, 61.83, 66.23), codes 3 to 7 not timed
-     - 1.484, 1.478, 1.307
-     - 1.308 to 1.437
-     - 17.50
-   * - ss_passives_085
-     - ss, 0.665 V, 110 °C, −15%
-     - none printed: the bench stopped because x2 and x3 did not reach ±60 mV
-     - none printed
-     - none printed
-     - 2.87
-   * - ss_passives_115
-     - ss, 0.665 V, 110 °C, +15% (the locked ss corner)
-     - 0 (64.25, 62.66, 66.33)
-     - 0.998, 1.001, 0.987
-     - 0.960 to 0.978
-     - 13.48
-   * - ss_cold_passives_115
-     - ss, 0.665 V, −10 °C, +15%
-     - none printed: the sections' levels left too few points within ±12 mV for a small-signal gain
-     - none printed
-     - none printed
-     - 10.41
-   * - ff_passives_085
-     - ff, 0.735 V, −10 °C, −15% (the locked ff corner)
-     - 7 (62.77, 59.65, 59.59)
-     - 1.006, 1.011, 0.992
-     - 0.983 to 0.987
-     - 13.45
-   * - ff_passives_115
-     - ff, 0.735 V, −10 °C, +15%
-     - none printed, for the reason of ss_cold_passives_115
-     - none printed
-     - none printed
-     - 5.07
-   * - ff_hot_passives_085
-     - ff, 0.665 V, 110 °C, −15%
-     - 7 (62.10, 59.42, 60.14)
-     - 0.574, 0.575, 0.565
-     - 0.564 to 0.574
-     - 5.41
+   * - Die
+     - Delay trims
+     - Gain codes
+   * - tt
+     - 3, 3, 2
+     - 16, 15, 15
+   * - ss (passives at 1.15)
+     - 0, 0, 0
+     - 19
+   * - ff (passives at 0.85)
+     - 6, 7, 7
+     - 13
+   * - tt, passives at 0.85
+     - 6, 7, 7
+     - 19
+   * - tt, passives at 1.15
+     - 0, 0, 0
+     - 13
+   * - ss, passives at 0.85
+     - 7, 7, 7
+     - 25
+   * - ff, passives at 1.15
+     - 0, 0, 0
+     - 9
 
-The trims still reach the window wherever the sections could be timed, and no code latches a stage. The gains do not hold. Each section's gain is now set by a code from the per-corner table, and a stage's gain of about gm·RL/(1 + gm·Rdeg/2) moves about half as much as gm·R, so five stages move about 2.5 times as much. With the passives 15% off the corner's own, or 120 °C away from it, the sections run at 0.57 to 1.48 of their gain and the equaliser's boost at the strongest code falls to 2.9 to 6.3 dB or rises to 17.5 dB. The delay_mismatch bench in CI runs the same conditions one at a time on the committed codes (rows section_gain_range_low and section_gain_range_high), and three biases for the line whose transconductance would follow a resistor were tried and not put in (design failures, design review D1 and D2).
+The locked corners' codes come from the delay bench and ``delay.py run_die`` on the schematic, and the passive dies' from ``make trims`` and the same search (2026-12-22). A bench takes the entry that matches its corner and its rfac and cfac, and fails where none does.
 
-An earlier run on 2026-12-21, with a replica servo holding each section's gain, reached the window with some code at every crossing, with section gains of 0.97 to 1.03 at every section that settled within the gain sweep's holds.
+Running the crossings
+---------------------
+
+``make crossed`` runs tools/crossed.py, at most four runs at a time (``CROSSED_WORKERS``), each through ``signoff sim`` with ``--at`` setting vdd, temp, rfac and cfac and in its own folder (build/signoff/crossed_NAME_BENCH). It runs the model bench at ten crossings on each die's codes, the delay and equaliser benches at eight crossings, and then the lane bench on transistors at a tt die at 110 °C and at the model crossing with the largest code sum, and writes build/signoff/crossed.md. ``python3 tools/crossed.py --summary`` rewrites the summary from the folders without running anything.
+
+The model crossings are a die at the other temperature end and supply on the codes it was trimmed with: the ss die at −10 °C, the ss die with the passives at 0.85 at its own conditions and at −10 °C, the ff die at 110 °C and 0.665 V, the ff die with the passives at 1.15 at its own conditions and at 110 °C and 0.665 V, the tt dies with the passives at 0.85 and 1.15, and the tt die at −10 and 110 °C.
+
+For the delay crossings the delay bench sweeps every trim code, with the same code on all three sections and the combiner at the strongest code (15, −12, 0, 0). Each code runs 40 bits of PRBS7 with 60 mV long runs at x0 and then a latch probe, which holds x0 at +60 mV, zero, −60 mV and zero for 0.6 ns each. A section counts as latched when its output at the two zero holds differs by more than 30 mV, or when its output swing over the probe is less than half or more than twice its input swing. On the slow crossings the long codes leave x2 and x3 with too few zero crossings in 40 bits to be timed, and those codes print no delay. In CI the delay bench runs the committed codes and both ends of the trim, and ``make trims`` runs every code on each die of the table.
+
+Results
+-------
+
+``CROSSED_WORKERS=3 make crossed`` ran on commit 9095f17 on 2026-12-22, on the schematics with estimated wire loads and the nominal wire load, beside the ``.ci/run`` of the same commit. The model bench trained at two of the ten crossings and at a third with too little timing margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (die and conditions)
+     - Result of the three ppm cases
+     - Taps at 0 ppm
+     - Lock time (µs) and timing margin (UI)
+   * - tt, passives at 0.85
+     - locked, no PRBS31 error after lock
+     - +11 −3 +2 −2
+     - 20.15, 0.431
+   * - tt, passives at 1.15
+     - locked, no PRBS31 error after lock
+     - +8 −5 +6 −4
+     - 26.25, 0 (the estimated bathtub closes at 1e-12)
+   * - tt at 110 °C
+     - locked, no PRBS31 error after lock, the code-sum limit held moves in all three
+     - +14 −5 +5 −3
+     - 49.99, 0.462
+   * - tt at −10 °C
+     - not run: the bench stopped at the clock-jitter deck's operating point
+     -
+     -
+   * - ss at −10 °C
+     - not run, as at tt and −10 °C
+     -
+     -
+   * - ss, passives at 0.85
+     - failed with tap 0 at its rail (cause 4), as did every comparator-offset die
+     - +15 −4 +1 −2
+     -
+   * - ss, passives at 0.85, at −10 °C
+     - not run, as at tt and −10 °C
+     -
+     -
+   * - ff at 110 °C and 0.665 V
+     - failed with a tap at its rail (cause 4)
+     -
+     -
+   * - ff, passives at 1.15
+     - −100 ppm failed with cause 5 (closed eye), 0 and +100 ppm locked with 3 and 12 PRBS31 errors after lock
+     -
+     -
+   * - ff, passives at 1.15, at 110 °C and 0.665 V
+     - not run: the comparator trip search found the first strobe of hi20h undecided
+     -
+     -
+
+The delay line itself holds at these dies: on each die's codes the delay_mismatch bench of the same commit reads section gains of 0.90 to 1.063 and delays of 61.3 to 66.0 ps over the temperature and supply ends and the passive dies, and the delay sweeps of ``make crossed`` put a trim code at 60.4 to 65.6 ps on every section at every crossing timed, with no code latching a stage. What fails at the crossings is the path from x0 to s. The combiner's taps and load take their tails from references of their own, a resistor into a diode, whose current rises as the resistors fall, while the load's PMOS sources, which give most of y's conductance, grow in conductance faster than the pairs in transconductance. The gain from x0 to s is therefore lowest with the resistors 15% low, hot and at 0.665 V, and tap 0 runs to its rail there. On a tt die the same gain falls from 9.34 at −10 °C to 4.58 at 110 °C, which puts tap 0 at 14 at 110 °C, lets the code-sum limit bind and stretches the lock to 49.99 µs. Every one of these crossings stands on the list of open items with its figures.
+
+The lane bench on transistors ran at the tt die at 110 °C, which is also the crossing with the largest code sum of those that trained (27), so the two runs are one (figures below, when the run completes).
 
 Failures met and mended
 -----------------------
 
-The first-cut trim added a cross-coupled pair on each stage output, fed from the section tail that the trim code set. With the passives at −15% (ss or ff devices, 0.665 V, 110 °C) every code left the sections at 41 to 56 ps. With the passives at +15% on ff devices (0.735 V, −10 °C) code 0 gave 64 to 67 ps, code 1 jumped to 73 to 77 ps, and from code 3 the sections stopped toggling because the pair out-gained its load. At ss with −10 °C and the passives at +15% section 1 compressed by 1 dB at 70 mV. The switched load capacitors replace the pair, and the delay bench now sweeps every code with the latch probe.
+The first-cut trim added a cross-coupled pair on each stage output, fed from the section tail that the trim code set. With the passives at −15% (ss or ff devices, 0.665 V, 110 °C) every code left the sections at 41 to 56 ps. With the passives at +15% on ff devices (0.735 V, −10 °C) code 0 gave a latched stage. The trim now switches capacitors.
 
-Without the pair, a stage at ss, 110 °C with the passives at −15% reached a section gain of only 0.61 with the servo at its rail, because the 520 Ω loads and the 32-fin triode left too little gain. The loads are 600 Ω and the triode has 64 fins, which brings that crossing to 0.95 to 0.96 at 60 mV.
+The crossings run before the line's constant-gm core, on per-corner codes with the tails on the bias cell's fixed reference, put the sections at 0.39 to 1.96 of their gain and the equaliser's boost at the strongest code at 2.9 to 17.5 dB (design review D1 and D2). The core and the per-die codes closed that part (design review R18).
 
-The offset pair drew its 60 µA through the first stage's loads only, which put the second stage's input about 18 mV below the replica's. At ff, −10 °C with the passives at +15% the triode runs in weak inversion, and section 1's gain read 1.13. Putting the offset pair into every stage, with a shared tail, loaded each output through the pair's drain conductance (five stages gave 0.93 at tt). The bleed is a cascoded sink with a tail of its own in every stage but the first, and the replica load is 2.39 kΩ, a little under four stage loads, to cover the offset pair's drain conductance on the first stage. Note that the section gain moves about five times as much as the replica load (2.5% moved it by 13%), because the replica's sources sit about 6 mV above the stages' and the triode runs in weak inversion.
-
-The gain sweep's holds of 0.45 ns do not settle x3 at codes far from 62.5 ps, so a gain read there is low (0.76 at ff, −10 °C, passives +15%, code 7). The gains are read at the committed codes, and the code sweep reads each section's gain from the latch probe's 0.6 ns holds.
-
-With every code swept in the delay bench, the bench ran past signoff's 30-minute limit on the shared machine, and the first run of the crossings lost tt_passives_085 and ss_passives_115 to the limit. The sweep runs 40 bits from bit 20 of PRBS7, past the opening run of seven ones, in place of 64 bits, and its probe holds are 0.6 ns. A bench of the 40-bit sweep then read codes whose x2 or x3 had too few crossings to time as a stopped section. The latch verdict is now taken from the probe alone, and an untimed code prints no delay. ff_passives_115's first delay run stopped at the committed code 7, which the main PRBS run could not time. The bench now records that failure and still runs the sweep.
-
-In the 40-bit sweep section 3's delay grows faster than that of sections 1 and 2 at long codes (at tt, 61.4 to 70.7 ps from code 3 to 4 against 3.9 and 4.3 ps for sections 1 and 2), because its input x2 has already lost part of its short bits. The full PRBS runs at the committed codes do not show it.
+The interpolator and clock-load decks found no operating point at −10 °C, because each CML-to-CMOS converter, and each latch and divider of the deserialiser, can hold either state while its clock rests, and the solver looked for the unstable middle. Both decks now start every such element in a defined state, as a power-up from zero does (design failures). The clock-jitter deck of the model bench, which sits at the crossing of cki on purpose, is not mended yet.
 
 Not done
 --------
 
-The equaliser bench reads its trim codes by corner name, so at a crossing its boost is measured at the transistor corner's committed code and not at the crossing's own code. The crossings were not run with the adapted tap codes in the code sweep, and no crossing was run with mismatch.
+No crossing was run with mismatch. The model crossings at −10 °C and the ff die with the passives at 1.15 at 110 °C and 0.665 V stopped in bench decks before the model ran.
 
 Lane on mismatched dies
 -----------------------
