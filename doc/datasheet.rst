@@ -160,57 +160,69 @@ The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of c
 
 The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop change's place between the strobes is read in the lane's clocking and load, in the deck that measures the strobe. The swap's settling is timed in the kick deck, on a 40 mV tap driven through 600 Ω a side and held still, with the chop state changing midway between strobes.
 
-Each delay section is five resistively loaded, source-degenerated stages. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 ps of section delay a step at tt. The specification asks for a 3-bit load-current code here. The first cut trimmed the delay that way, with the trim current feeding a cross-coupled pair in each stage's load, and that pair latched at ff with the passives 15% high while no code reached 56.25 ps with them 15% low, so the trim switches capacitors instead and holds the 3 bits, the per-corner setting and the 62.5 ps ±10% range of the requirement. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration, about 2.4% of section gain a step at tt. Both codes are set per corner from one table and loaded by the logic (registers TRIM and GAIN). The committed trims are 3 at tt, 0 at ss and 7 at ff, and the gain codes 15, 23 and 16, for all three sections. Each section's offset loop senses its output through 500 kΩ and injects at its first stage. At the eight crossings of the transistor corners with the passives at ±15% some code puts every section within 62.5 ps ±10%, and no code latches a stage (the crossed corners document).
+Each delay section is five resistively loaded, source-degenerated stages with 112-fin pairs. Its 3-bit trim switches binary load capacitors (1.8, 3.6 and 7.2 fF a side in every stage), about 4 to 6 ps of section delay a step at tt. The specification asks for a 3-bit load-current code here. The first cut trimmed the delay that way, with the trim current feeding a cross-coupled pair in each stage's load, and that pair latched at ff with the passives 15% high while no code reached 56.25 ps with them 15% low, so the trim switches capacitors instead and holds the 3 bits and the 62.5 ps ±10% range of the requirement. Its 5-bit gain code switches binary units of 69 kΩ across the stages' 784 Ω degeneration. The stages' tails come from the line's own constant-gm core (dly_bias: a beta multiplier over a resistor of the loads' type, an error amplifier that holds its two drains equal, a start-up device, and a replica that holds the tails' diode at a stage's tail voltage, about 0.3 mA), so a section's gain holds over temperature and supply on a die's codes. Both codes are a die's trims, found at its corner's temperature and supply, held for each locked corner and each die whose passives differ from its corner's in one table, and loaded by the logic (registers TRIM and GAIN). The locked corners' trims are 3, 3, 2 at tt, 0 at ss and 6, 7, 7 at ff, and their gain codes 16, 15, 15 at tt, 19 at ss and 13 at ff (the crossed corners document gives the passive dies). Each section's offset loop senses its output through 500 kΩ and injects at its first stage.
 
-The delay and delay_mismatch benches measure the line at each corner on its committed codes. The table gives their figures from the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists, with each row's limit in its label. The first four rows come from the delay bench and the others from the delay_mismatch bench. The mismatch rows take seeds 1 to 10 of the line and its load, and the bias rows mismatch the bias cell's reference as well. The range rows set the temperature to −10 or 110 °C, the supply to 0.665 or 0.735 V, or the passives to 0.85 or 1.15 of nominal, one at a time.
+The delay, delay_mismatch and dly_bias benches measure the line at each corner. The table gives their figures from the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, on the schematic netlists, with each row's limit in its label. The mismatch rows take seeds 1 to 10 of the line and its load on the corner's codes. The bias rows mismatch the bias cell and the line's core as well, and each seed runs on the gain codes that its own search found, as a test program would trim it. The range rows run the die's codes at −10 °C, 110 °C, 0.665 V and 0.735 V, one at a time, and the corner's other passive dies on their own codes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (delay and delay_mismatch benches, schematic)
+   * - Figure (delay, delay_mismatch and dly_bias benches, schematic)
      - tt
      - ss
      - ff
    * - section 1, 2 and 3 small-signal gains (0.95 to 1.05)
-     - 1.004, 1.008, 0.987
-     - 0.998, 1.001, 0.987
-     - 1.006, 1.011, 0.992
+     - 1.007, 0.986, 0.962
+     - 1.001, 1.001, 0.985
+     - 0.986, 0.992, 0.965
    * - worst section's gain at 60 mV over its small-signal gain (at least 0.95)
-     - 0.981
-     - 0.974
-     - 0.979
+     - 0.958
+     - 0.968
+     - 0.950
    * - section 1 input at 1 dB compression (mV, at least 90)
-     - 145.6
-     - 128.4
-     - 139.7
+     - 98.4
+     - 112.6
+     - 90.5
    * - integrated noise of the line at x1 (mV, at most 1.85)
-     - 1.354
-     - 1.577
-     - 1.206
+     - 1.324
+     - 1.613
+     - 1.184
    * - section gains over mismatch seeds 1 to 10, lowest to highest (0.90 to 1.10)
-     - 0.979 to 1.042
-     - 0.976 to 1.031
-     - 0.982 to 1.038
+     - 0.966 to 1.040
+     - 0.976 to 1.030
+     - 0.949 to 1.036
    * - offset at x1 to x3 over the seeds, 3 sigma, worst section (mV, at most 10)
-     - 6.44
-     - 6.34
-     - 7.14
+     - 6.28
+     - 6.77
+     - 6.64
    * - offset-loop corner over the seeds, lowest to highest (kHz, 50 to 150)
-     - 57.8 to 107.5
-     - 44.6 to 59.5
-     - 41.4 to 150.005
-   * - section gains with the bias cell mismatched too, lowest to highest (0.90 to 1.10)
-     - 0.779 to 1.322
-     - 0.783 to 1.231
-     - 0.777 to 1.251
-   * - section gains at the committed codes over the temperature, supply and passive ranges, lowest to highest (0.90 to 1.10)
-     - 0.658 to 1.482
-     - 0.389 to 1.865
-     - 0.573 to 1.964
+     - 66.7 to 109.5
+     - 45.2 to 59.2
+     - 69.7 to 151.8
+   * - section gains with the bias mismatched too, each seed on its found codes (0.95 to 1.05, no code at 0 or 31)
+     - 0.989 to 1.013
+     - 0.990 to 1.010
+     - 0.985 to 1.014
+   * - section gains over the temperature and supply ends and the passive dies (0.90 to 1.10)
+     - 0.928 to 1.026
+     - 0.997 to 1.063
+     - 0.900 to 1.009
+   * - section delays over the same conditions (ps, 56.25 to 68.75)
+     - 61.3 to 66.0
+     - 62.7 to 64.2
+     - 63.0 to 64.4
+   * - line core's tail current after a power-up from zero, −10 and 110 °C (µA, at least 100)
+     - 144.6
+     - 128.8
+     - 168.4
+   * - line core's settling after that power-up (ns, at most 1000)
+     - 129.8
+     - 160.5
+     - 107.3
 
-The offset-loop corner is unmet at ss and ff. The section gains with the bias cell mismatched and the section gains over the ranges are unmet at every corner. Over the ranges the gain is lowest with the passives at 0.85 at tt and ss and at 110 °C at ff, and highest with the passives at 1.15 at tt and ff and at −10 °C at ss. These rows stand on the pending list (signoff/pending). The other rows of the table are met at every corner.
+The offset-loop corner is unmet at ss and ff, and the lowest section gain over the ranges at ff (0.8996 at 110 °C) misses 0.90 by 0.0004. These rows stand on the pending list (signoff/pending). The other rows of the table are met at every corner.
 
-The combiner adds the four taps into one shared load. Each tap has one differential pair per magnitude bit, binary weighted from a unit of 12 fins, and its sign bit crosses the pair's inputs. The load is 5 kΩ a side from y to a common-mode node, with PMOS sources at a fixed multiple of a reference and a sink servo that holds y at 0.767 of vdd while it takes what the taps leave. The PMOS sources sit in triode and give most of the load conductance, so the combiner's gain falls as its current rises. Every tap and the load therefore draw their tails from a reference of their own (1.9 kΩ from vdd into a 16-fin diode) rather than from vbn, and that current falls with slow devices, a low supply and high resistors. Each reference carries 160, 125 and 209 µA at tt, ss and ff in the operating point of the ffe bench's combiner deck. The gain stage stays on vbn. Its gain is bounded by its own headroom at ss, where no tail current gives more than 2.18.
+The combiner adds the four taps into one shared load. Each tap has one differential pair per magnitude bit, binary weighted from a unit of 12 fins, and its sign bit crosses the pair's inputs. The load is 5 kΩ a side from y to a common-mode node, with PMOS sources on a common gate and a common-mode servo that holds y at 0.767 of vdd by a sink while the taps draw little, and by a booster that pulls the sources' gate down, engaging 48 mV below the target, once they draw more than the sources give. y's common mode then falls by 40 to 47 mV at the logic's code-sum limit (ffe bench, row comb_cm_hold), and about 50 mV up to a code sum of 60. The load's gain does not follow so far (tap 0 at 0.35 of its gain alone at 60 units), so the logic bounds the sum of the four taps' code magnitudes at 27, the strongest code's sum (register SUM_LIMIT), and holds a move that would pass it. At the limit tap 0 keeps 0.970, 0.878 and 1.033 of its gain alone at tt, ss and ff (row comb_gain_hold, pending at ss), and the combiner's response differs from the sum of its taps alone by 16.4 to 19.3% (.ci/run of commit 9095f17). The PMOS sources sit in triode and give most of the load conductance, so the combiner's gain falls as its current rises. Every tap and the load therefore draw their tails from a reference of their own (1.9 kΩ from vdd into a 16-fin diode) rather than from vbn, and that current falls with slow devices, a low supply and high resistors. Each reference carries 160, 125 and 209 µA at tt, ss and ff in the operating point of the ffe bench's combiner deck. The gain stage stays on vbn. Its gain is bounded by its own headroom at ss, where no tail current gives more than 2.18.
 
 .. list-table::
    :header-rows: 1
