@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Found with R18. On an ff die with the passives 15% high the sequencer declared lock while the data carried hundreds of PRBS31 errors, because every lock rule holds on a half-closed eye, and the host takes lock as valid data.
      - serious
      - Before lock the sequencer freezes the taps, sets the modulus level to half its code, skips 16 samples and counts the samples of the next 1024 on which neither modulus comparator fires. More than the allowed count (register INNER_EYE, 64 at reset) fails the lane with cause 5 (closed eye). Each modulus comparator's own 3σ offset stays below a third of R/2 (R15).
-     - Logic bench case closed_eye (a reflection 8 UI after each pulse at half its size, which the taps cannot reach and which locked with PRBS31 errors under the old rules), which must fail with cause 5 and frozen taps; cases modulus_common_plus, modulus_common_minus, modulus_hi_plus, modulus_hi_minus, modulus_lo_plus and modulus_lo_minus, each locking with no PRBS31 error (all passed in the ``.ci/run`` of commit 0323c33, and noise alone now fails in the same check with cause 5); RTL tests of the check at its boundary. The ff die with the passives 15% high is not run yet; it belongs with the crossed corners.
+     - Logic bench case closed_eye (a reflection 8 UI after each pulse at half its size, which the taps cannot reach and which locked with PRBS31 errors under the old rules), which must fail with cause 5 and frozen taps; cases modulus_common_plus, modulus_common_minus, modulus_hi_plus, modulus_hi_minus, modulus_lo_plus and modulus_lo_minus, each locking with no PRBS31 error (all passed in the ``.ci/run`` of commit 0323c33, and noise alone now fails in the same check with cause 5); RTL tests of the check at its boundary. The ff die with the passives 15% high ran in ``make crossed`` of commit 9095f17: the −100 ppm case failed with cause 5, but the 0 and +100 ppm cases locked with 3 and 12 PRBS31 errors after lock, so the check does not yet keep that die from a lock with errors (the crossed corners document, open items).
    * - R20
      - Found at the fourth review. comb_load's fixed sources covered about 20 code units, above which y fell (384 mV against 537 mV on a tt die at 110 °C, taps (13, −7, 9, −9)), and the lane's eye at y read 71.0 mVppd against the model's 120.3, because the model sums each tap's pulse measured alone.
      - serious

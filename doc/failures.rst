@@ -462,6 +462,9 @@ Timing margin closed at ff by the taps' dither
 No lock on a tt die at 110 °C
    The lane bench at tt with the temperature at 110 °C stopped before its transient, because the logic on the model ended with a CMA time-out at 0 ppm, its taps at (14, −8, 12, −12), 46 code units in all (lane bench at tt, temp=110, wire_c=1.5e-16, schematic, 2026-12-22). The load before the booster was moved gave the same codes and the same time-out, since the model takes each tap's pulse alone, at 15 units or fewer, where both loads are the same. Not mended, and the lane at that die has not been run on transistors since.
 
+Crossings that the path from x0 to s does not reach
+   With the line's constant-gm core the delay sections hold their gain at every crossing, but the model bench on each die's codes trained at only two of ten crossings (``make crossed`` of commit 9095f17, schematic, 2026-12-22). The ss die with the passives at 0.85 and the ff die at 110 °C and 0.665 V failed every ppm case with tap 0 at its rail, because the combiner's tail references (a resistor into a diode) raise the current as the resistors fall while the load's PMOS sources grow in conductance faster than the pairs in transconductance, so the gain from x0 to s is lowest there. On the tt die at 110 °C tap 0 settled at 14, the code-sum limit held moves and the lock took 49.99 µs. The ff die with the passives at 1.15 locked at 0 and +100 ppm with 3 and 12 PRBS31 errors after lock, past the inner-eye check. Not mended: the combiner's gain must follow a resistor over the ranges, as the line's now does.
+
 Logic bench harness
 -------------------
 
