@@ -165,7 +165,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C7
      - The whole-lane transient costs about 5.4 CPU s a UI, so about 400 UI take about 37 minutes at one corner, twice the CI aim.
      - moderate
-     - The lane transient's sources are behavioural PWL sources, which set no breakpoints, each holding its last level, on KLU at a 4 ps step limit (3 ps, then 2 ps, only after an abort), and the clock offsets of the model are simulated the same way. The block measurements, the Icarus cases and the power-up run side by side, and every ngspice run outside the lane bench is niced behind the lane transients. The delay bench's every-code sweep moved to ``make trims``, the jitter-tolerance search starts at the stretch amplitude, and the power-up fault aims at the powerup bench instead of the model bench. The interpolator sweep, the comparator searches, the delay decks, the tap transconductance run, the budget runs and the logic cases' harness were made cheaper with their figures checked old against new (design failures and commit messages). In the ``.ci/run`` of commit 5255509 the lane transient took 11 CPU minutes at tt for 403 UI (1.6 CPU s a UI), and the whole run 34 minutes on the wall and 217 CPU minutes.
+     - The lane transient's sources are behavioural PWL sources, which set no breakpoints, each holding its last level, on KLU at a 4 ps step limit (3 ps, then 2 ps, only after an abort), and the clock offsets of the model are simulated the same way. The block measurements, the Icarus cases and the power-up run side by side, and every ngspice run outside the lane bench is niced behind the lane transients. The delay bench's every-code sweep moved to ``make trims``, the jitter-tolerance search starts at the stretch amplitude, and the power-up fault aims at the powerup bench instead of the model bench, while the fault on the model's lock time reruns the model bench alone at the three corners. The interpolator sweep, the comparator searches, the delay decks, the tap transconductance run, the budget runs and the logic cases' harness were made cheaper with their figures checked old against new (design failures and commit messages). In the ``.ci/run`` of commit 5255509 the lane transient took 11 CPU minutes at tt for 403 UI (1.6 CPU s a UI), and the whole run 34 minutes on the wall and 217 CPU minutes.
      - Every bench writes its wall and CPU time to its log, .ci/run prints its own at its end, and the README gives the table of a whole run.
    * - D1
      - With the committed gain code a section's gain follows the temperature and the supply within a corner: 1.185 at tt and −10 °C, 0.687 at tt and 110 °C, 1.865 on an ss die at −10 °C and 0.573 on an ff die at 110 °C, and 1.063 and 0.976 at tt at 0.665 and 0.735 V. Even the best end code leaves ss at −10 °C at 1.181 and ff at 110 °C at 0.772, and at tt and −10 °C a 60 mV run at x0 gives 89.7 mV at x3.
