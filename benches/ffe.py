@@ -285,15 +285,20 @@ def ac_block(label, codes, vdd, sweep=AC_SWEEP):
             f"wrdata {label}.txt real(hy) imag(hy) real(hs) imag(hs)\n")
 
 
-def read_ac(path):
-    """The y and s responses that an ac_block wrote."""
+def read_columns(path, count):
+    """The frequency and count columns of a wrdata file; a missing or garbled file fails."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     try:
-        frequency, columns = ngspice.wrdata(path, 4)
+        return ngspice.wrdata(path, count)
     except (ValueError, ngspice.SimulationError) as error:
         raise BenchError(f"{path}: {error}") from error
+
+
+def read_ac(path):
+    """The y and s responses that an ac_block wrote."""
+    frequency, columns = read_columns(path, 4)
     frequency, hy = _response(frequency, columns[:, 0] + 1j * columns[:, 1])
     _, hs = _response(frequency, columns[:, 2] + 1j * columns[:, 3])
     return frequency, hy, hs
@@ -405,13 +410,7 @@ def superposition_deck(codes, vdd):
 
 
 def read_tap_response(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    try:
-        frequency, columns = ngspice.wrdata(path, 2)
-    except (ValueError, ngspice.SimulationError) as error:
-        raise BenchError(f"{path}: {error}") from error
+    frequency, columns = read_columns(path, 2)
     return _response(frequency, columns[:, 0] + 1j * columns[:, 1])
 
 
