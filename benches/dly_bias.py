@@ -87,6 +87,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cputime
+    cputime.report("dly_bias")
     try:
         sys.exit(main())
     except (ngspice.SimulationError, PowerupError, OSError) as error:

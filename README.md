@@ -71,51 +71,58 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives every bench run of the `.ci/run` on a clean clone of commit 0323c33 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log and `python3 tools/ci_times.py build/signoff/lane` gathered it. The whole `.ci/run` took 1322 s on the wall and 140 CPU minutes, with the specification phase at 1160 s and the faults phase at 72 s. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The whole run of commit b57e054 earlier the same day took 2545 s and 288 CPU minutes. Part of the difference is the blocks store below, and part the machine's speed: the slicer bench, whose cells and deck did not change, took 65 CPU s in this run against 102 and 144 CPU s in earlier runs.
+The table gives every bench run of the `.ci/run` on a clean clone of commit c850bd3 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log. The whole `.ci/run` took 1844 s on the wall and 197 CPU minutes, with the specification phase at 1236 s and the faults phase at 505 s, most of it the model bench rerun at the three corners for the fault on the lock time. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. The dly_bias bench of that run wrote no time line (it does from the next commit on), and ran for about 10 s a corner. `python3 tools/ci_times.py build/signoff/lane` gathers the table, and `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The run of commit 0323c33 earlier the same day took 1322 s and 140 CPU minutes, before the delay_mismatch bench searched each seed's codes and timed the ranges and before the model bench ran for a fault.
 
 The lane, model and logic benches need the same block measurements at a corner (pulses at y and s, tap weights, the interpolator's phases in the lane's load, the comparators' lags). The first bench of a run to need them at a corner and wire load measures them and keeps them under build/blocks, keyed by a digest of the corner's settings (with the die's seed under `make mismatch`), the netlists and levels with everything they include, the measuring Python and tools, the kit files, the ngspice binary and the Python and numpy versions. A bench that needs the same key waits on its lock and loads them, and a store that is missing, garbled or written under another key is measured again. Four measurements serve the nine runs that need them, and one measurement costs about 230 to 280 CPU seconds at tt.
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
-| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 70 | 54 |
-| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 56 | 40 |
-| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 46 | 30 |
-| faults/swapped_votes/run/spec/logic/tt | logic | 23 | 151 |
+| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 33 | 33 |
+| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 156 | 49 |
+| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 157 | 50 |
+| faults/offset_filter_multiplied/run/spec/model/ff | model | 259 | 645 |
+| faults/offset_filter_multiplied/run/spec/model/ss | model | 369 | 779 |
+| faults/offset_filter_multiplied/run/spec/model/tt | model | 241 | 566 |
+| faults/swapped_votes/run/spec/logic/tt | logic | 60 | 213 |
 | spec/channel/tt | channel | 0 | 0 |
-| spec/cmp/ff | cmp | 551 | 609 |
-| spec/cmp/ss | cmp | 544 | 616 |
-| spec/cmp/tt | cmp | 449 | 528 |
-| spec/delay/ff | delay | 148 | 122 |
-| spec/delay/ss | delay | 214 | 114 |
-| spec/delay/tt | delay | 243 | 137 |
-| spec/delay_mismatch/ff | delay | 116 | 78 |
-| spec/delay_mismatch/ss | delay | 81 | 53 |
-| spec/delay_mismatch/tt | delay | 114 | 74 |
-| spec/ffe/ff | ffe | 134 | 32 |
-| spec/ffe/ss | ffe | 127 | 28 |
-| spec/ffe/tt | ffe | 136 | 36 |
-| spec/frontend/ff | frontend | 63 | 39 |
-| spec/frontend/ss | frontend | 57 | 38 |
-| spec/frontend/tt | frontend | 59 | 39 |
-| spec/lane/ff | lane | 866 | 999 |
-| spec/lane/ss | lane | 667 | 783 |
-| spec/lane/ss_wire_c_3e-16 | lane | 633 | 787 |
-| spec/lane/tt | lane | 609 | 761 |
-| spec/logic/ff | logic | 36 | 163 |
-| spec/logic/ss | logic | 54 | 208 |
-| spec/logic/tt | logic | 41 | 168 |
-| spec/model/ff | model | 328 | 289 |
-| spec/model/ss | model | 384 | 393 |
-| spec/model/ss_wire_c_3e-16 | model | 273 | 253 |
-| spec/model/tt | model | 303 | 273 |
-| spec/pi/ff | pi | 159 | 69 |
-| spec/pi/ss | pi | 80 | 60 |
-| spec/pi/tt | pi | 52 | 52 |
-| spec/powerup/ff | powerup | 116 | 60 |
-| spec/powerup/ss | powerup | 99 | 35 |
-| spec/powerup/tt | powerup | 48 | 31 |
-| spec/slicer/ss | slicer | 65 | 65 |
-| all | | 866 (longest) | 8267 |
+| spec/cmp/ff | cmp | 589 | 639 |
+| spec/cmp/ss | cmp | 573 | 643 |
+| spec/cmp/tt | cmp | 479 | 581 |
+| spec/delay/ff | delay | 310 | 174 |
+| spec/delay/ss | delay | 226 | 121 |
+| spec/delay/tt | delay | 306 | 182 |
+| spec/delay_mismatch/ff | delay | 452 | 323 |
+| spec/delay_mismatch/ss | delay | 368 | 272 |
+| spec/delay_mismatch/tt | delay | 558 | 407 |
+| spec/dly_bias/ff | dly_bias | not written | not written |
+| spec/dly_bias/ss | dly_bias | not written | not written |
+| spec/dly_bias/tt | dly_bias | not written | not written |
+| spec/ffe/ff | ffe | 167 | 61 |
+| spec/ffe/ss | ffe | 173 | 68 |
+| spec/ffe/tt | ffe | 167 | 61 |
+| spec/frontend/ff | frontend | 39 | 39 |
+| spec/frontend/ss | frontend | 39 | 39 |
+| spec/frontend/tt | frontend | 49 | 39 |
+| spec/lane/ff | lane | 938 | 1109 |
+| spec/lane/ss | lane | 699 | 821 |
+| spec/lane/ss_wire_c_3e-16 | lane | 699 | 895 |
+| spec/lane/tt | lane | 646 | 779 |
+| spec/logic/ff | logic | 48 | 171 |
+| spec/logic/ss | logic | 50 | 182 |
+| spec/logic/tt | logic | 52 | 196 |
+| spec/model/ff | model | 339 | 280 |
+| spec/model/ss | model | 365 | 369 |
+| spec/model/ss_wire_c_3e-16 | model | 244 | 233 |
+| spec/model/tt | model | 271 | 285 |
+| spec/pi/ff | pi | 99 | 68 |
+| spec/pi/ss | pi | 79 | 58 |
+| spec/pi/ss_temp_-10 | pi | 93 | 50 |
+| spec/pi/tt | pi | 56 | 56 |
+| spec/powerup/ff | powerup | 75 | 32 |
+| spec/powerup/ss | powerup | 33 | 33 |
+| spec/powerup/tt | powerup | 40 | 40 |
+| spec/slicer/ss | slicer | 63 | 63 |
+| all | | 938 (longest) | 11704 |
 
 ## Layout of the repository
 
