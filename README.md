@@ -71,7 +71,7 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives every bench run of the `.ci/run` on a clean clone of commit c850bd3 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log. The whole `.ci/run` took 1844 s on the wall and 197 CPU minutes, with the specification phase at 1236 s and the faults phase at 505 s, most of it the model bench rerun at the three corners for the fault on the lock time. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. The dly_bias bench of that run wrote no time line (it does from the next commit on), and ran for about 10 s a corner. `python3 tools/ci_times.py build/signoff/lane` gathers the table, and `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The run of commit 0323c33 earlier the same day took 1322 s and 140 CPU minutes, before the delay_mismatch bench searched each seed's codes and timed the ranges and before the model bench ran for a fault.
+The table gives every bench run of the `.ci/run` on a clean clone of commit c850bd3 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log. The whole `.ci/run` took 1844 s on the wall and 197 CPU minutes, with the specification phase at 1236 s and the faults phase at 505 s, most of it the model bench rerun at the three corners for the fault on the lock time. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. The dly_bias bench of that run wrote no time line (it does from the next commit on), and its two ngspice runs took 1.3 to 1.4 CPU s each at every corner. `python3 tools/ci_times.py build/signoff/lane` gathers the table, and `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The run of commit 0323c33 earlier the same day took 1322 s and 140 CPU minutes, before the delay_mismatch bench searched each seed's codes and timed the ranges and before the model bench ran for a fault.
 
 The lane, model and logic benches need the same block measurements at a corner (pulses at y and s, tap weights, the interpolator's phases in the lane's load, the comparators' lags). The first bench of a run to need them at a corner and wire load measures them and keeps them under build/blocks, keyed by a digest of the corner's settings (with the die's seed under `make mismatch`), the netlists and levels with everything they include, the measuring Python and tools, the kit files, the ngspice binary and the Python and numpy versions. A bench that needs the same key waits on its lock and loads them, and a store that is missing, garbled or written under another key is measured again. Four measurements serve the nine runs that need them, and one measurement costs about 230 to 280 CPU seconds at tt.
 
