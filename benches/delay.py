@@ -594,9 +594,10 @@ def own_conditions(environment=None):
 def changes(conditions, own):
     """Whether conditions move the temperature or supply off the run's own, or set the passives."""
     return any(name not in own or abs(value - own[name]) > 1e-9 for name, value in conditions.items())
+
+
 # the line's own core is bias, ideal with the bias cell in the line-only seeds
 BIAS = ("xbias", "xline.xcore")
-
 
 
 def highpass_corner(frequency, magnitude):
@@ -787,21 +788,13 @@ def replay_search(log, bits=trims_table.GAIN_BITS):
     return code_search(measure, bits)
 
 
-def supply_volts():
-    value = os.environ.get("SIGNOFF_VDD")
-    try:
-        return float(value)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"SIGNOFF_VDD is {value!r}; run the bench through signoff") from error
-
-
 def run_search(line, seed, name, matched=()):
     """Gain codes found on the seed's die, with everything but matched mismatched, and their gains."""
     from benches import budget
 
     folder = ngspice.workdir(name)
     source = f"Vsrc_p src_p cm dc 0 ac 0.5\nVsrc_n cm src_n dc 0 ac 0.5\nVcm cm 0 {CM}"
-    text = deck(line, CODE_SETS["strongest"], source, search_analysis(supply_volts()), title="gain code search")
+    text = deck(line, CODE_SETS["strongest"], source, search_analysis(own_conditions()["vdd"]), title="gain code search")
     log = ngspice.run(budget.with_seed(text, seed, matched), folder, name)
     codes, gains = replay_search(log)
     return {"codes": codes, "gain": gains}
