@@ -509,7 +509,9 @@ def subckts(text):
     found, current = {}, None
     lines = []
     for raw in text.splitlines():
-        if raw.startswith("+") and lines:
+        if raw.startswith("+"):
+            if not lines:
+                raise BenchError("a continuation line before any line")
             lines[-1] += " " + raw[1:].strip()
         else:
             lines.append(raw.strip())

@@ -282,27 +282,14 @@ CLOCK_REST = {"dck_p": False, "dck_n": True, "eck_p": False, "eck_n": True}
 
 def subcircuits(path):
     """Ports and instances of every subcircuit in a hand-written level, as {name: (ports, instances)}."""
-    lines = []
-    for raw in pathlib.Path(path).read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"{path}: continuation before any line")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    circuits, current = {}, None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = words[1]
-            circuits[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current and words[0].startswith("x"):
-            circuits[current][1].append((words[0], words[1:-1], words[-1]))
+    try:
+        library = ffe.subckts(pathlib.Path(path).read_text())
+    except ffe.BenchError as error:
+        raise BenchError(f"{path}: {error}") from error
+    circuits = {}
+    for name, (ports, elements) in library.items():
+        words = [element.lower().split() for element in elements]
+        circuits[name] = (ports, [(line[0], line[1:-1], line[-1]) for line in words if line[0].startswith("x")])
     return circuits
 
 
