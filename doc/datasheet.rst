@@ -308,15 +308,15 @@ The logic (module lane_logic) runs on the recovered clk2g and on clk500, its qua
      - the lane's control lines, from one flop bank on clk500
    * - locked, failed, cause[2:0]
      - out
-     - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail
+     - lane status, cause 1 no signal, 2 CDR time-out, 3 CMA time-out, 4 tap at a rail, 5 closed eye. A dead line gives cause 1 only where the data slicer's offset holds the slicers still against the noise at s, and cause 3 on a die whose slicer offset is small against that noise
 
-After reset the sequencer loads the trims, the gain codes and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR. When both loops have settled and the modulus comparators fire together on 10% to 90% of the samples, each of them on at least 8, the sequencer freezes the taps, halves the modulus level and counts the samples of 1024 that fall inside the inner eye. The lane locks if no more than the allowed count (register INNER_EYE, 64 at reset) did, and otherwise fails with cause 5 (closed eye). The tap-sign bits arrive swapped on alternate strobes, and the gearbox undoes the swap with cma_chop. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5754 generic cells with no latch (``make rtl``). The logic bench runs 26 cases with the RTL in Icarus as the controller of the model at tt, and all 26 ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 7.72 to 10.28 µs with no PRBS31 error in the 1026 words after lock. Zero input, a stuck transmitter, noise alone, the modulus register at zero and at full scale, and a reflection that the taps cannot reach failed with their cause codes and frozen taps. Ten comparator-offset dies and six cases of the modulus comparators' offsets at 3σ locked with no PRBS31 error. The cell count and the cases come from the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22.
+After reset the sequencer loads the trims, the gain codes and the modulus level from the registers and holds the taps at +12, 0, 0, 0 while the CDR acquires. Adaptation then runs with the CDR. When both loops have settled and the modulus comparators fire together on 10% to 90% of the samples, each of them on at least 8, the sequencer freezes the taps, halves the modulus level and counts the samples of 1024 that fall inside the inner eye. The lane locks if no more than the allowed count (register INNER_EYE, 64 at reset) did, and otherwise fails with cause 5 (closed eye). The tap-sign bits arrive swapped on alternate strobes, and the gearbox undoes the swap with cma_chop. The loop latency from a word on rx_data to the interpolator step its votes cause is four words (parameter LATENCY), and the proportional step is an eighth of an interpolator step. Yosys maps the logic to 5754 generic cells with no latch (``make rtl``). The logic bench runs 26 cases with the RTL in Icarus as the controller of the model at tt, and all 26 ended as expected. PRBS31 at −100, 0 and +100 ppm and a start across the interpolator's wrap locked in 7.72 to 10.28 µs with no PRBS31 error in the 1026 words after lock. Zero input and a stuck transmitter failed with cause 1 on the bench's +15 mV offset at s. On a die whose slicer offset is small against the noise at s they fail with cause 3, because noise toggles the slicers and the CDR locks on it (logic reference, section Sequencer), so a host cannot rely on cause 1 to report a dead line. Noise alone, the modulus register at zero and at full scale, and a reflection that the taps cannot reach failed with their cause codes. Every failing case kept its taps frozen. Ten comparator-offset dies and six cases of the modulus comparators' offsets at 3σ locked with no PRBS31 error. The cell count and the cases come from the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22.
 
 
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed in the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22, on the schematic netlists. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The figures below are those the lane bench printed in the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, on the schematic netlists, the run that the README's results table gives. The tap and interpolator codes that the logic found in that run are not kept in the documents, so this section gives none. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -325,49 +325,41 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - tt
      - ss
      - ff
-   * - tap codes (0 to 3), logic on the model
-     - 9, −3, 3, −2
-     - 13, −6, 6, −4
-     - 9, −5, 4, −3
-   * - data interpolator code, logic on the model
-     - 9
-     - 59
-     - 48
    * - PRBS7 bit errors / bits compared, transistors
      - 0 / 256
      - 0 / 256
      - 0 / 256
    * - eye height at the combiner output (mVppd), transistors
-     - 114.64
-     - 120.55
-     - 116.22
-   * - eye width (UI), transistors
-     - 0.8634
-     - 0.8055
-     - 0.8209
+     - 106.1
+     - 125.1
+     - 91.2
+   * - eye width at the combiner output (UI), transistors
+     - 0.820
+     - 0.823
+     - 0.886
    * - model eye height against the transistors (%)
-     - 3.15
-     - 7.44
-     - 1.04
+     - 2.87
+     - 0.26
+     - 2.25
    * - receiver energy (pJ/bit), transistors
-     - 0.9652
-     - 0.8693
-     - 1.0769
-   * - comparator samples / decisions near a threshold / decisions wrong, transistors
-     - 25 / 64 / 0
-     - 24 / 53 / 0
-     - 24 / 60 / 1
-   * - edge vote balance in the lane (%), transistors
-     - −71.88
-     - +26.56
-     - +23.44
+     - 0.925
+     - 0.851
+     - 1.088
+   * - comparator decisions wrong, transistors
+     - 0
+     - 0
+     - 0
+   * - edge vote balance on the lane's interpolator code (%), transistors
+     - −46.9
+     - −9.4
+     - −10.9
 
-Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the sign-off run of commit b57e054 one compared decision was wrong, in 1 of the 24 samples at ff, and none at tt and ss. The low modulus comparator fired with s at −115.2 mV, 20.3 mV inside R = 135.5 mV and just outside the 20 mV band, while s rose about 5 mV/ps through the strobe. The comparators' timing stands on the pending list with the strobe skew. The edge vote balance misses the ±10 % of its row at every corner. The lane bench also estimates, with the model's phase steps, the balance that the lane's own s would give at the neighbouring codes, and it reads +0.0 % at code 8 at tt and −12.5 % at code 60 at ss and at code 49 at ff. Before their input stage and the DAC's kick were mended, the modulus comparators had stayed low with s 21 to 32 mV above R (the design failures). The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509.
+Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the run of commit 9095f17 no compared decision was wrong at any corner. The edge vote balance misses the ±10 % of its row at tt and ff and meets it at ss. The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509, an earlier design than the table's, and it is not redrawn for the run of commit 9095f17.
 
 Timing margin and jitter (model)
 --------------------------------
 
-The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of the whole sign-off run (``.ci/run``) of commit b57e054 on 2026-12-22.
+The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). At ss it also runs the comparator-offset dies, and their margins are part of the ss figure. Every rate below is an estimate that holds for the noise, offset and jitter that the model bench assumes at the corner, and no low error rate has been simulated. The figures are those of the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, the run that the README's results table gives.
 
 .. list-table::
    :header-rows: 1
@@ -376,46 +368,26 @@ The model bench forms the statistical eye at the slicer input from the pulses, n
      - tt
      - ss
      - ff
-   * - timing margin at an estimated 1e-12, worst ppm case (UI)
-     - 0.3794
-     - 0.3196
-     - 0.2586
-   * - timing margin, 0 ppm case (UI)
-     - 0.3951
-     - 0.3384
-     - 0.3387
-   * - statistical eye height at s at 1e-12, worst case (mVppd)
-     - 94.38
-     - 90.57
-     - 71.25
-   * - noise at s, rms (mV)
-     - 4.44
-     - 5.04
-     - 5.46
-   * - static offset assumed at s, 3 sigma (mV)
-     - 18.61
-     - 19.32
-     - 18.76
-   * - clock jitter assumed, rms (fs)
+   * - timing margin at an estimated 1e-12, worst ppm case or comparator-offset die (UI)
+     - 0.285
+     - 0.308
+     - 0.276
+   * - random clock jitter assumed, rms (fs)
      - 434
      - 728
      - 370
-   * - power-up of the data path's loops, mismatch seed 1 (µs)
-     - 11.13
-     - 21.90
-     - 8.22
-   * - lock time with the power-up, worst ppm case (µs)
-     - 18.33
-     - 30.63
-     - 16.95
+   * - lock time from the bias step, worst of −100, 0 and +100 ppm (µs), with the RTL in Icarus and the power-up on transistors
+     - 21.6
+     - 27.2
+     - 18.8
    * - sinusoidal jitter tolerated at 10 MHz (UIpp)
-     - 0.30
      - 0.20
      - 0.30
+     - 0.30
 
-The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.80, 3.28 and 2.77 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. With the pulse cut 64 UI after the sampled bit the margin moves by 0.0040 UI at tt, 0.0030 UI at ss and 0.0028 UI at ff. No ppm case closes at any corner. The least margin is that of the −100 ppm case at ff. The −100 ppm case is also the worst at tt, and the +100 ppm case is the worst at ss. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt is in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png, both from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, which printed the same figures as the model bench of the whole sign-off run of commit 5255509 on 2026-12-21 (0.2116 UI, 60.93 mVppd).
+The clock jitter is the bench clocks' 300 fs rms with the clock path's own in root-sum-square. The static offset assumed at s is the data path's and the slicer's in root-sum-square at 3 sigma. The model bench also prints the margin of the 0 ppm case, the statistical eye height at s, the noise at s and that offset; their figures of the run of commit 9095f17 are not kept in the documents, so this section gives none. No case closes its eye at any corner. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png come from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, an earlier design than the table's, and are not redrawn for the run of commit 9095f17.
 
 Not yet available
 -----------------
 
-The jitter tolerance reaches 0.3 UIpp at tt and ff only (0.20 UIpp at ss). The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the logic's interpolator code at tt and ss, −29.69 % at tt and +18.75 % at ss (−3.12 % at ff), beyond the ±10 % of their row. One comparator decision was wrong at ss (1 of 24 samples), and none at tt and ff; the redrawn modulus comparators sample 7 to 10 ps after the data slicer. Tap 0 ends at 13 at ss against the 12 of its row, and the swap settles 96 ps before the next strobe at ss against the 100 ps of its row. The settled long-run level at x0 reads 62.08 mV at ss against its 60 mV (front-end bench). The model's comparators carry offsets drawn at the bounds of their rows (22.5 mV for a modulus comparator, 20 mV for a tap-sign path at its tap), above the 21.83 to 21.96 mV and 12.80 to 14.33 mV measured at 3σ over 30 seeds. The section gains hold 0.976 to 1.042 over mismatch seeds 1 to 10 of the line and its load, but with the bias cell's reference mismatched as well they spread 0.777 to 1.322, because every tail current follows that one 5-fin device (the design failures). On the committed codes they spread 0.389 to 1.964 over the temperature, supply and passive ranges, and the offset loops' corner leaves its 50 to 150 kHz at ss and ff. The figures in this section come from the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22. The open items are listed in signoff/pending.
+The figures in this section come from the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, on the schematic netlists, as the list of open items gives them. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the lane's interpolator code, −46.9 % at tt and −10.9 % at ff (−9.4 % at ss), beyond the ±10 % of their row. Tap 0 ends at 13 at ss against the 12 of its row. The logic's code-sum limit held tap moves in 9 of the model bench's cases at ss, and in 15 of the logic bench's locking cases at ss and 1 each at tt and ff, although those cases locked. Tap 0's gain at the code-sum limit reads 0.878 of its gain alone at ss against the 0.90 of its row. The swap of the tap-sign comparators settles 96 ps before the next strobe at ss against the 100 ps of its row. The settled long-run level at x0 misses its 60 mV at ss (front-end bench, 62.1 mV on the list of open items). The offset loops' corner over mismatch seeds 1 to 10 reads 45.2 kHz at ss and 151.8 kHz at ff, outside its 50 to 150 kHz. The section gains over the temperature, supply and passive ranges fall to 0.8996 at ff at 110 °C against the 0.90 of their row. The jitter tolerance, a stretch row, reaches 0.3 UIpp at ss and ff only (0.20 UIpp at tt). The model's comparators carry offsets drawn at the bounds of their rows (22.5 mV for a modulus comparator, 20 mV for a tap-sign path at its tap), above the 21.83 to 21.96 mV and 12.80 to 14.33 mV measured at 3σ over 30 seeds. At several crossings of the specification's ranges the lane does not train on the model or the benches stop (``make crossed`` of commit 9095f17; document Crossed corners). No circuit fault outside the gain stage's offset loop and no layout fault is planted yet. The open items are listed in signoff/pending.
