@@ -316,7 +316,7 @@ After reset the sequencer loads the trims, the gain codes and the modulus level 
 Lane at each corner
 -------------------
 
-The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The figures below are those the lane bench printed in the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, on the schematic netlists, the run that the README's results table gives. The tap and interpolator codes that the logic found in that run are not kept in the documents, so this section gives none. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
+The lane bench measures each tap's pulse response and the interpolator's phase per code at the corner, runs the logic in Icarus on the model at 0 ppm with the deck's own launch time, and then runs the whole transistor lane, comparators included, on 64 settling bits and 256 checked PRBS7 bits with the tap codes the logic ended on and the interpolator code next to the CDR's mean applied code whose model edge votes balance better. The codes below are those the logic found, and the figures those the lane bench printed, in the whole sign-off run (``.ci/run``) on a clean clone of commit dad5bc4 on 2026-12-23, on the schematic netlists. Every figure of this table that the README's results table also gives was printed the same, to the README's digits, in its run of commit 9095f17. The netlists and the logic did not change between the two commits. A run of 256 bits shows that the eye is open and says nothing about an error rate of 1e-12.
 
 .. list-table::
    :header-rows: 1
@@ -325,41 +325,49 @@ The lane bench measures each tap's pulse response and the interpolator's phase p
      - tt
      - ss
      - ff
+   * - tap codes (0 to 3), logic on the model
+     - 9, −4, 4, −3
+     - 13, −6, 5, −3
+     - 8, −3, 3, −2
+   * - data interpolator code, logic on the model
+     - 9
+     - 61
+     - 50
    * - PRBS7 bit errors / bits compared, transistors
      - 0 / 256
      - 0 / 256
      - 0 / 256
    * - eye height at the combiner output (mVppd), transistors
-     - 106.1
-     - 125.1
-     - 91.2
+     - 106.12
+     - 125.05
+     - 91.22
    * - eye width at the combiner output (UI), transistors
-     - 0.820
-     - 0.823
-     - 0.886
+     - 0.8199
+     - 0.8232
+     - 0.8864
    * - model eye height against the transistors (%)
      - 2.87
      - 0.26
      - 2.25
    * - receiver energy (pJ/bit), transistors
-     - 0.925
-     - 0.851
-     - 1.088
-   * - comparator decisions wrong, transistors
-     - 0
-     - 0
-     - 0
+     - 0.9248
+     - 0.8507
+     - 1.0884
+   * - comparator samples / decisions near a threshold / decisions wrong, transistors
+     - 25 / 67 / 0
+     - 24 / 56 / 0
+     - 24 / 64 / 0
    * - edge vote balance on the lane's interpolator code (%), transistors
-     - −46.9
-     - −9.4
-     - −10.9
+     - −46.88
+     - −9.38
+     - −10.94
 
-Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. In the run of commit 9095f17 no compared decision was wrong at any corner. The edge vote balance misses the ±10 % of its row at tt and ff and meets it at ss. The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509, an earlier design than the table's, and it is not redrawn for the run of commit 9095f17.
+Each comparator sample holds seven decisions (hi, lo, four tap signs and the data bit), and a decision whose input lies within 20 mV of its threshold is counted apart. No compared decision was wrong at any corner. The edge vote balance misses the ±10 % of its row at tt and ff and meets it at ss. The ss codes sum to 27, the code-sum limit at reset. The eye at tt in doc/plots/eye_tt.png is drawn by tools/eye_plot.py from the lane bench run at tt of the sign-off run of commit 5255509, an earlier design than the table's, and it is not redrawn for it.
 
 Timing margin and jitter (model)
 --------------------------------
 
-The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). At ss it also runs the comparator-offset dies, and their margins are part of the ss figure. Every rate below is an estimate that holds for the noise, offset and jitter that the model bench assumes at the corner, and no low error rate has been simulated. The figures are those of the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, the run that the README's results table gives.
+The model bench forms the statistical eye at the slicer input from the pulses, noise, offsets and jitter it measures at the corner, with the positions and tap codes of every word that the RTL drove after lock at −100, 0 and +100 ppm (the model reference). At ss it also runs the ten comparator-offset dies. Every rate below is an estimate that holds for the noise, offset and jitter in the table, and no low error rate has been simulated. The figures are those of the same whole sign-off run of commit dad5bc4 on 2026-12-23. The worst-case margin, the clock jitter, the lock time and the jitter tolerance were printed the same, to the README's digits, in the run of commit 9095f17 that the README's results table gives.
 
 .. list-table::
    :header-rows: 1
@@ -369,23 +377,43 @@ The model bench forms the statistical eye at the slicer input from the pulses, n
      - ss
      - ff
    * - timing margin at an estimated 1e-12, worst ppm case or comparator-offset die (UI)
-     - 0.285
-     - 0.308
-     - 0.276
-   * - random clock jitter assumed, rms (fs)
+     - 0.2847
+     - 0.3078
+     - 0.2759
+   * - timing margin, 0 ppm case (UI)
+     - 0.2847
+     - 0.3984
+     - 0.3938
+   * - statistical eye height at s at 1e-12, worst case (mVppd)
+     - 60.12
+     - 80.47
+     - 69.49
+   * - noise at s, rms (mV)
+     - 4.727
+     - 4.656
+     - 4.364
+   * - static offset assumed at s, 3 sigma (mV)
+     - 18.28
+     - 18.41
+     - 18.52
+   * - clock jitter assumed, rms (fs)
      - 434
      - 728
      - 370
-   * - lock time from the bias step, worst of −100, 0 and +100 ppm (µs), with the RTL in Icarus and the power-up on transistors
-     - 21.6
-     - 27.2
-     - 18.8
+   * - power-up of the data path's loops, mismatch seed 1 (µs)
+     - 11.27
+     - 17.46
+     - 9.04
+   * - lock time with the power-up, worst ppm case (µs)
+     - 21.55
+     - 27.23
+     - 18.81
    * - sinusoidal jitter tolerated at 10 MHz (UIpp)
      - 0.20
      - 0.30
      - 0.30
 
-The clock jitter is the bench clocks' 300 fs rms with the clock path's own in root-sum-square. The static offset assumed at s is the data path's and the slicer's in root-sum-square at 3 sigma. The model bench also prints the margin of the 0 ppm case, the statistical eye height at s, the noise at s and that offset; their figures of the run of commit 9095f17 are not kept in the documents, so this section gives none. No case closes its eye at any corner. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png come from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, an earlier design than the table's, and are not redrawn for the run of commit 9095f17.
+The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663 and 216 fs) in root-sum-square. The offset is the data path's (2.54, 2.63 and 2.59 mV sigma over 10 seeds) and the slicer's (5.54 to 5.60 mV sigma over 30 seeds) in root-sum-square at 3 sigma. No case closes its eye at any corner. The least margin is that of the 0 ppm case at tt, of comparator-offset die 8 at ss (the worst ppm case there, +100 ppm, reads 0.3565 UI) and of the −100 ppm case at ff. The rate is averaged over every set of tap codes that the logic dithers through after lock, in proportion to its words. The bathtub at tt in doc/plots/bathtub_tt.png and the training from reset in doc/plots/training_tt.png come from a run of ``python3 benches/lane.py model --plot`` at tt on commit 5255509's netlists, an earlier design than the table's, and are not redrawn for it.
 
 Not yet available
 -----------------

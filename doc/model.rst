@@ -134,7 +134,7 @@ The power-up run steps the bench's bias current from zero with a 100 ps edge and
 Figures
 -------
 
-The timing margin, clock jitter, lock time and jitter tolerance at each corner are in the datasheet (section Timing margin and jitter (model)). The model bench also prints the statistical eye height, noise and offset at s and the power-up time of its own run, whose figures the documents do not keep; the powerup bench's settling time is in the README's results table.
+The timing margin, eye height, noise, offset, jitter, power-up and lock time at each corner are in the datasheet (section Timing margin and jitter (model)).
 
 What the model leaves out
 -------------------------
