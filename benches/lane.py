@@ -1048,10 +1048,11 @@ def main():
         superposition = ffe.superposition(tuple(chosen["taps"]), ngspice.workdir("superposition"))
         print(f"superposition_pct = {superposition:.2f}")
         if dies:
-            least_eye = logic.die_report(blocks, list(dies.values()))
-            listed = {name for name, result in dies.items() if not result["passed"] and name in logic.LISTED_MISSES}
+            least_eye = logic.die_report(blocks, list(dies.values()), corner)
+            listed = {name for name, result in dies.items()
+                      if not result["passed"] and logic.listed_miss(name, corner)}
             for name in sorted(listed):
-                note(f"{name}: a listed miss, {logic.LISTED_MISSES[name]}; left out of the timing margin")
+                note(f"{name}: a listed miss, {logic.listed_miss(name, corner)}; left out of the timing margin")
             print(f"die_failures = {sum(not result['passed'] for result in dies.values()) - len(listed)}")
             print(f"die_listed_failures = {len(listed)}")
             if least_eye is not None:

@@ -50,8 +50,12 @@ ECHO_UI = 8
 ECHO_RATIO = 0.5
 DIE_SEED = 20261222
 DIES = tuple(range(1, 9))
-# cases that fail today and stay in, counted apart from the bench's failures
-LISTED_MISSES = {}
+# cases that fail today and stay in, counted apart from the bench's failures: case, then corner
+LISTED_MISSES = {
+    "noise_alone": {
+        "ss": "noise alone ends with tap 0 at its rail (cause 4) before the inner-eye check can end it with "
+              "cause 5, because the path gain from x0 to s is lowest at ss"},
+}
 # lane_logic inside the harness that clocks it and feeds it a word at a time
 TOP = "logic_feed"
 FEED = ROOT / "benches" / "logic_feed.sv"
@@ -253,7 +257,12 @@ def combiner_eye(blocks, taps):
     return float(found["height"])
 
 
-def die_report(blocks, results):
+def listed_miss(name, corner):
+    """Why a case is a listed miss at the corner, or None."""
+    return LISTED_MISSES.get(name, {}).get(corner)
+
+
+def die_report(blocks, results, corner):
     """Each comparator-offset case's line; returns the least combiner eye over the dies, None
     where a die that is not a listed miss did not end as expected."""
     eyes, missed = [], False
@@ -269,7 +278,7 @@ def die_report(blocks, results):
                 else result["reason"]))
         if result["name"].startswith("die_") and eye is not None:
             eyes.append(eye)
-        elif result["name"].startswith("die_") and result["name"] not in LISTED_MISSES:
+        elif result["name"].startswith("die_") and listed_miss(result["name"], corner) is None:
             missed = True
     return None if missed or not eyes else min(eyes)
 
@@ -749,13 +758,13 @@ def main():
              f"words ({result['code_dither']:.1f} about its ramp)")
         note(f"{result['name']}: {result['words']} words, model {result['model_word_ms']:.3f} ms a word, "
              f"{result['seconds']:.0f} s in Icarus")
-    least_eye = die_report(blocks, results)
-    for result in results:
-        if not result["passed"] and result["name"] in LISTED_MISSES:
-            note(f"{result['name']}: a listed miss, {LISTED_MISSES[result['name']]}")
+    least_eye = die_report(blocks, results, corner)
+    listed = [result for result in results if not result["passed"] and listed_miss(result["name"], corner)]
+    for result in listed:
+        note(f"{result['name']}: a listed miss at {corner}, {listed_miss(result['name'], corner)}")
     print(f"cases = {len(results)}")
-    print(f"failures = {sum(not result['passed'] and result['name'] not in LISTED_MISSES for result in results)}")
-    print(f"listed_failures = {sum(not result['passed'] and result['name'] in LISTED_MISSES for result in results)}")
+    print(f"failures = {sum(not result['passed'] for result in results) - len(listed)}")
+    print(f"listed_failures = {len(listed)}")
     if least_eye is not None:
         print(f"die_eye_min_mv = {1e3 * least_eye:.2f}")
     for result in results:

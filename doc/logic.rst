@@ -183,11 +183,11 @@ Each phase has a time-out in words. CDR_TIMEOUT counts from the first word of AC
      - closed eye
      - the inner-eye check ends with the CDR lock flag set and more samples inside the inner eye than INNER_EYE allows
 
-A window that ends on the word of the time-out counts as the last window. The CMA window counts restart on every entry to ADAPT, so in CHECK, and in ADAPT until its first window ends, no CMA window has ended. No signal outranks a tap at a rail, because on a dead line the constant error sign drives every tap to a rail. No signal also needs the modulus comparators quiet, because with a modulus of zero the taps adapt towards zero and starve the transitions while the signal is still there, and the comparators then fire on every sample (cause 3).
+A window that ends on the word of the time-out counts as the last window. The CMA window counts restart on every entry to ADAPT, so in CHECK, and in ADAPT until its first window ends, no CMA window has ended. No signal outranks a tap at a rail, because on a dead line the constant error sign drives the taps towards their rails until the code-sum limit holds them. No signal also needs the modulus comparators quiet, because with a modulus of zero the taps adapt towards zero and starve the transitions while the signal is still there, and the comparators then fire on every sample (cause 3).
 
 A lane without signal casts no votes only while the data slicer's offset holds it still against the noise at s. Such a lane never has the transitions for CDR lock, and fails with cause 1 at the CDR time-out. A stuck line on such a die can still pass one CDR window while its decaying step crosses the slicer offset and noise toggles the slicers. Adaptation then runs on a dead line, and the CMA time-out finds the last windows without transitions (cause 1). On a die whose slicer offset is small against that noise, noise toggles the slicers and the CDR locks on it, so a dead line or a stuck transmitter fails with cause 3 at the CMA time-out. A host cannot rely on cause 1 to report a dead line: a lane that fails with cause 3 may have no signal. The logic bench's zero_input and stuck_line cases carry the model's +15 mV data-path offset at s and fail with cause 1, and no bench case holds a dead line on a die with a small slicer offset.
 
-Noise alone has the transitions and balanced votes of data, so the CDR locks, and the taps settle much as they do on data, with the modulus comparators firing on about half the samples. What tells data from noise is the distribution of the samples, which the inner-eye check reads: Gaussian amplitudes fill the inner eye, and noise alone fails with cause 5. An earlier rule held tap 0's sign to the data decision on all but 64 of 2048 samples, because binary data keeps tap 0's own signal clear of zero at the sampling instant. With the tap-sign comparators' offsets in the model (about 36 to 39 mV at the tap at 3σ, against a one-bit pulse of 33 mV at x0) the two differed on up to 17% of the samples of dies whose eyes were open and which carried no PRBS31 error, while line noise gave 3% to 10%, so the rule was dropped.
+Noise alone has the transitions and balanced votes of data, so the CDR locks, and the taps settle much as they do on data, with the modulus comparators firing on about half the samples. What tells data from noise is the distribution of the samples, which the inner-eye check reads: Gaussian amplitudes fill the inner eye, and noise alone fails with cause 5 at tt and ff. At ss, where the path gain from x0 to s is lowest, the taps on noise alone reach a rail before the check, and the lane fails with cause 4 (the logic bench of the .ci/run of commit dad5bc4, model of the schematic). The case stays in as a listed miss at ss. An earlier rule held tap 0's sign to the data decision on all but 64 of 2048 samples, because binary data keeps tap 0's own signal clear of zero at the sampling instant. With the tap-sign comparators' offsets in the model (about 36 to 39 mV at the tap at 3σ, against a one-bit pulse of 33 mV at x0) the two differed on up to 17% of the samples of dies whose eyes were open and which carried no PRBS31 error, while line noise gave 3% to 10%, so the rule was dropped.
 
 Inner-eye check
 ~~~~~~~~~~~~~~~

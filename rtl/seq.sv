@@ -242,10 +242,10 @@ module seq (
             inside_count <= inside_sum;
         end
 
-    // no signal outranks a tap at a rail, because a dead line drives every tap to a rail. it
-    // needs the modulus comparators quiet too, because taps that adapt towards zero (a modulus
-    // of zero) also starve the transitions while the signal is there. until a window ends, no
-    // hit has been seen
+    // no signal outranks a tap at a rail, because on a dead line the constant error sign drives
+    // the taps towards their rails until the code-sum limit holds them. it needs the modulus
+    // comparators quiet too, because taps that adapt towards zero (a modulus of zero) also
+    // starve the transitions while the signal is there. until a window ends, no hit has been seen
     assign short_of_transitions = (quiet_now || sparse_now) && few_hits_now;
     assign expired_cause        = short_of_transitions ? NO_SIGNAL : |at_rail ? TAP_RAIL : CMA_EXPIRED;
 

@@ -118,7 +118,7 @@ def test_echo_refuses_bad_settings(delay, ratio):
 def test_die_report_takes_the_least_eye_of_the_dies_that_locked(monkeypatch):
     eyes = {(9, -3, 3, -2): 0.080, (8, -2, 2, -1): 0.095}
     monkeypatch.setattr(logic, "combiner_eye", lambda blocks, taps: eyes[tuple(taps)])
-    monkeypatch.setattr(logic, "LISTED_MISSES", {"die_worst_plus": "a listed reason"})
+    monkeypatch.setattr(logic, "LISTED_MISSES", {"die_worst_plus": {"ss": "a listed reason"}})
     offsets = logic.comparators([1.0] * 4)
 
     def result(name, passed, taps=(9, -3, 3, -2), comparators=offsets):
@@ -127,9 +127,16 @@ def test_die_report_takes_the_least_eye_of_the_dies_that_locked(monkeypatch):
 
     plain = [result("modulus_zero", False, comparators=None), result("die_1", True, (8, -2, 2, -1)),
              result("die_2", True), result("modulus_hi_plus", True, (8, -2, 2, -1))]
-    assert logic.die_report({}, plain) == pytest.approx(0.080)
-    assert logic.die_report({}, plain[::-1]) == pytest.approx(0.080)
+    assert logic.die_report({}, plain, "ss") == pytest.approx(0.080)
+    assert logic.die_report({}, plain[::-1], "ss") == pytest.approx(0.080)
     listed = plain + [result("die_worst_plus", False)]
-    assert logic.die_report({}, listed) == pytest.approx(0.080)
-    assert logic.die_report({}, plain + [result("die_3", False)]) is None
-    assert logic.die_report({}, [plain[0]]) is None
+    assert logic.die_report({}, listed, "ss") == pytest.approx(0.080)
+    assert logic.die_report({}, listed, "tt") is None
+    assert logic.die_report({}, plain + [result("die_3", False)], "ss") is None
+    assert logic.die_report({}, [plain[0]], "ss") is None
+
+
+def test_a_listed_miss_holds_only_at_its_own_corner():
+    assert logic.listed_miss("noise_alone", "ss")
+    assert logic.listed_miss("noise_alone", "tt") is None
+    assert logic.listed_miss("die_1", "ss") is None
