@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed trims gains strobe mismatch
+.PHONY: all netlist lane test pytest signoff plots clean crossed crossed-blocks trims gains strobe mismatch
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -55,6 +55,10 @@ test: rtl pytest signoff
 # bench at tt 110 C and at the largest code sum; CROSSED_WORKERS runs at a time, 4 at most
 crossed: netlist
 	$(PYTHON) tools/crossed.py
+
+# the shortest bench of every other block at the crossings of tools/crossed.py BLOCK_CROSSINGS
+crossed-blocks: netlist
+	$(PYTHON) tools/crossed.py --blocks
 
 # entries of the trim table that make trims and make gains run, each a die at its corner's
 # temperature and supply; a subset can be given, as in make gains DIES=ss_passives_085

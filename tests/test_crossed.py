@@ -122,3 +122,57 @@ def test_model_summary_without_a_run_is_not_read(tree):
 def test_summary_of_missing_runs_fails(tree, capsys):
     assert crossed.main(["crossed.py", "--summary", "--bench", "model,lane", "tt_hot"]) == 1
     assert "tt_hot model" in capsys.readouterr().err
+
+
+def place_block(tmp_path, name, bench, log, sim=None):
+    folder = tmp_path / f"crossed_{name}_{bench}" / "spec" / bench / "ss_temp_-10"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / log, folder / "command.log")
+    if sim:
+        shutil.copy(CASES / sim, tmp_path / f"crossed_{name}_{bench}.log")
+
+
+def test_block_crossings_span_both_temperature_ends_and_both_passive_ends():
+    values = list(crossed.BLOCK_CROSSINGS.values())
+    assert {temp for _, _, temp, _ in values} >= {-10, 110}
+    assert {passives for *_, passives in values} >= {0.85, 1.15}
+    assert crossed.BLOCK_CROSSINGS["ss_cold"] == ("ss", 0.665, -10, 1.15)
+    assert crossed.BLOCK_CROSSINGS["ff_hot_low_supply"] == ("ff", 0.665, 110, 0.85)
+    assert "wire_c" not in " ".join(crossed.command("ss_cold", "slicer", crossed.BLOCK_CROSSINGS["ss_cold"]))
+
+
+def test_block_summary_gives_rows_and_figures(tree, monkeypatch):
+    monkeypatch.setattr(crossed, "BLOCK_BENCHES", ("slicer",))
+    place_block(tree, "ss_cold", "slicer", "crossed_slicer_command.log", "crossed_slicer_sim.log")
+    missing = []
+    lines = crossed.block_lines("ss_cold", crossed.BLOCK_CROSSINGS["ss_cold"], {("ss_cold", "slicer"): 1}, missing)
+    text = "\n".join(lines)
+    assert missing == []
+    assert "### slicer, exit 1" in text
+    assert "- row slicer_wrong, missed on the schematic: 3 (at most 0) at ss" in text
+    assert "- resolve_ps = 41.2" in text and "- wrong_decisions = 3" in text
+    assert "Not a sign-off" not in text
+
+
+def test_block_summary_without_its_log_is_not_read(tree, monkeypatch):
+    monkeypatch.setattr(crossed, "BLOCK_BENCHES", ("slicer",))
+    place_block(tree, "ss_cold", "slicer", "crossed_slicer_command.log")
+    missing = []
+    lines = crossed.block_lines("ss_cold", crossed.BLOCK_CROSSINGS["ss_cold"], {}, missing)
+    assert missing == ["ss_cold slicer"]
+    assert any(line.startswith("Not read:") for line in lines)
+
+
+def test_block_summary_of_a_run_that_printed_nothing_fails(tree, monkeypatch, capsys):
+    monkeypatch.setattr(crossed, "BLOCK_BENCHES", ("slicer",))
+    place_block(tree, "ss_cold", "slicer", "crossed_block_no_figures.log", "crossed_slicer_sim.log")
+    status = crossed.main(["crossed.py", "--blocks", "--summary", "ss_cold"])
+    assert status == 1
+    assert "block runs without figures: ss_cold slicer" in capsys.readouterr().err
+
+
+def test_unknown_block_crossing_or_bench_stops():
+    with pytest.raises(SystemExit):
+        crossed.main(["crossed.py", "--blocks", "--summary", "tt_hot"])
+    with pytest.raises(SystemExit):
+        crossed.main(["crossed.py", "--blocks", "--summary", "--bench", "model"])

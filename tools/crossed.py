@@ -49,6 +49,20 @@ MODEL_CROSSINGS = {
     "tt_hot": ("tt", 0.70, 110, 1.0),
 }
 
+# the shortest bench of every other block, at the corners' dies off their own conditions and at
+# the passives against the transistors
+BLOCK_BENCHES = ("slicer", "cmp", "pi", "frontend", "dly_bias", "powerup")
+BLOCK_CROSSINGS = {
+    "ss_cold": ("ss", 0.665, -10, 1.15),
+    "ss_cold_passives_085": ("ss", 0.665, -10, 0.85),
+    "ss_passives_085": ("ss", 0.665, 110, 0.85),
+    "ff_hot_low_supply": ("ff", 0.665, 110, 0.85),
+    "ff_hot_low_supply_passives_115": ("ff", 0.665, 110, 1.15),
+    "ff_passives_115": ("ff", 0.735, -10, 1.15),
+    "tt_passives_085": ("tt", 0.70, 25, 0.85),
+    "tt_passives_115": ("tt", 0.70, 25, 1.15),
+}
+
 # the lane bench on transistors at this crossing, and at the model crossing with the largest code sum
 LANE_CROSSING = "tt_hot"
 PPM_CASE = re.compile(r"^prbs_[mp]?\d+ppm$")
@@ -87,10 +101,16 @@ def command(name, bench, crossing):
     return words + ["--out", str(folder(name, bench))]
 
 
+def sim_log(name, bench):
+    return OUT / f"crossed_{name}_{bench}.log"
+
+
 def run(name, bench, crossing):
     # every trim code, where CI times only the committed ones and both ends
     environment = {**os.environ, "DELAY_CODES": "every"}
     result = subprocess.run(command(name, bench, crossing), cwd=ROOT, capture_output=True, text=True, env=environment)
+    # signoff empties the run folder first, so its own lines go beside it
+    sim_log(name, bench).write_text(result.stdout + result.stderr)
     return name, bench, result.returncode
 
 
@@ -258,16 +278,66 @@ def ffe_lines(name, lines, missing):
     return lines
 
 
+def row_lines(name, bench):
+    """The row lines that signoff printed for a run."""
+    path = sim_log(name, bench)
+    if not path.is_file():
+        raise SummaryError(f"{path} is missing")
+    return [line for line in path.read_text(errors="replace").splitlines() if line.startswith("row ")]
+
+
+def block_lines(name, crossing, results, missing):
+    corner, vdd, temp, passives = crossing
+    lines = [f"## {name}: {corner} transistors, {vdd} V, {temp} C, passives x{passives}", ""]
+    for bench in BLOCK_BENCHES:
+        lines.append(f"### {bench}, exit {results.get((name, bench))}")
+        try:
+            figures, failures = printed(name, bench)
+            rows = row_lines(name, bench)
+        except (SummaryError, OSError) as error:
+            lines += [f"Not read: {error}.", ""]
+            missing.append(f"{name} {bench}")
+            continue
+        if not figures:
+            missing.append(f"{name} {bench}")
+        lines += [f"- {line}" for line in rows] or ["- no row of this bench is judged at this corner"]
+        lines += [f"- {key} = {value:.6g}" for key, value in figures.items()]
+        lines += [f"- failure: {line}" for line in failures] + [""]
+    return lines
+
+
+def blocks(options):
+    """The block benches at the block crossings, for make crossed-blocks."""
+    only = options["only"]
+    if any(name not in BLOCK_CROSSINGS for name in only):
+        raise SystemExit(f"unknown block crossing among {only}")
+    benches = options["benches"] or list(BLOCK_BENCHES)
+    if any(bench not in BLOCK_BENCHES for bench in benches):
+        raise SystemExit(f"unknown block bench among {benches}")
+    crossings = {name: crossing for name, crossing in BLOCK_CROSSINGS.items() if not only or name in only}
+    jobs = [(name, bench, crossing) for bench in benches for name, crossing in crossings.items()]
+    results = {(name, bench): "not run" for name, bench, _ in jobs} if options["summary"] else run_all(jobs)
+    lines, missing = ["# Block benches at the crossings", ""], []
+    for name, crossing in crossings.items():
+        lines += block_lines(name, crossing, results, missing)
+    (OUT / "crossed_blocks.md").write_text("\n".join(lines))
+    print("\n".join(lines))
+    if missing:
+        print("block runs without figures: " + ", ".join(sorted(set(missing))), file=sys.stderr)
+        return 1
+    return 0
+
+
 def summary_lines(name, results, missing):
     return delay_lines(name, CROSSINGS[name], results, missing)
 
 
 def parse(argv):
-    options = {"summary": False, "locked": False, "only": [], "benches": None}
+    options = {"summary": False, "locked": False, "blocks": False, "only": [], "benches": None}
     words = list(argv[1:])
     while words:
         word = words.pop(0)
-        if word in ("--summary", "--locked"):
+        if word in ("--summary", "--locked", "--blocks"):
             options[word[2:]] = True
         elif word == "--bench" and words:
             options["benches"] = words.pop(0).split(",")
@@ -275,7 +345,8 @@ def parse(argv):
             options["only"].append(word)
         else:
             raise SystemExit("usage: crossed.py [--summary] [--bench delay,ffe,model,lane] [NAME ...]\n"
-                             "       crossed.py --locked [--summary] [DIE ...]")
+                             "       crossed.py --locked [--summary] [DIE ...]\n"
+                             "       crossed.py --blocks [--summary] [--bench slicer,cmp,...] [NAME ...]")
     return options
 
 
@@ -302,6 +373,8 @@ def main(argv):
     OUT.mkdir(parents=True, exist_ok=True)
     if options["locked"]:
         return locked(options)
+    if options["blocks"]:
+        return blocks(options)
     benches = options["benches"] or ["delay", "ffe", "model", "lane"]
     if any(bench not in ("delay", "ffe", "model", "lane") for bench in benches):
         raise SystemExit(f"unknown bench among {benches}")
