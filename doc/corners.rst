@@ -108,6 +108,89 @@ The delay line itself holds at these dies: on each die's codes the delay_mismatc
 
 The lane bench on transistors was run at the tt die at 110 °C, which is also the crossing with the largest code sum of those that trained (27), so the two runs are one. It stopped before its transient: the logic on the model, in the lane bench's own run at 0 ppm, ended with a CMA time-out (cause 3) where the model bench had locked at 30.76 µs, so y's common mode and the model agreement on transistors at this crossing are not measured. The same run before the load's booster was changed stopped the same way with taps at (14, −8, 12, −12) (design failures).
 
+Block benches at the crossings
+------------------------------
+
+``make crossed-blocks`` runs the shortest bench of every other block once at eight crossings, through ``signoff sim`` as above, and writes build/signoff/crossed_blocks.md with the row lines that signoff printed and every figure. The benches are slicer, cmp, pi, frontend, dly_bias and powerup. The crossings are the ss die (passives at 1.15) and the ss die with the passives at 0.85, both at −10 °C; the ss die with the passives at 0.85 at its own conditions; the ff die (passives at 0.85) and the ff die with the passives at 1.15, both at 110 °C and 0.665 V; the ff die with the passives at 1.15 at its own conditions; and the tt die with the passives at 0.85 and at 1.15. signoff judges every row of a bench at a crossing, whatever corners the row names.
+
+``CROSSED_WORKERS=3 make crossed-blocks`` ran on commit e06feb0 on 2026-12-23, on the schematics (the circuits of commit dad5bc4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slicer resolve (ps)
+     - Interpolator INL (ps)
+     - Long run at x0 (mV)
+     - Power-up (µs)
+     - Modulus offset, 3σ (mV)
+     - Tap-sign offset at the tap, 3σ (mV)
+   * - ss at −10 °C
+     - 36.85
+     - 2.054
+     - 66.22
+     - 13.49
+     - not run
+     - not run
+   * - ss, passives 0.85, −10 °C
+     - 36.85
+     - 2.796
+     - 49.65
+     - 8.03
+     - not run
+     - not run
+   * - ss, passives 0.85
+     - 39.04
+     - 3.269
+     - 46.98
+     - 25.15
+     - 21.53
+     - 15.58
+   * - ff at 110 °C, 0.665 V
+     - 28.52
+     - 1.833
+     - 44.69
+     - 19.32
+     - 22.84
+     - 14.69
+   * - ff, passives 1.15, 110 °C, 0.665 V
+     - 28.52
+     - 1.437
+     - 55.16
+     - 20.01
+     - not run
+     - not run
+   * - ff, passives 1.15
+     - 24.88
+     - 1.564
+     - 57.51
+     - 14.16
+     - 22.61
+     - 12.19
+   * - tt, passives 0.85
+     - 30.48
+     - 2.018
+     - 46.48
+     - 9.86
+     - 21.69
+     - 13.55
+   * - tt, passives 1.15
+     - 30.48
+     - 1.553
+     - 58.54
+     - 14.43
+     - not run
+     - not run
+
+The slicer (no wrong decision on 20 mV over 30 seeds), the interpolator and the line's constant-gm core (tail 118.8 to 189.5 µA, settled within 161 ns) met every row at every crossing. The misses were:
+
+- the cmp bench's strobe-skew deck found no operating point on the ss die at −10 °C, with either passive end, so no comparator figure was measured there;
+- its trip search stopped on the ff die with the passives at 1.15 at 110 °C and 0.665 V (the first strobe of hi20h did not decide high, as in the model crossing of commit 9095f17) and on the tt die with the passives at 1.15 (no 1 mV bracket of hi20h after 12 runs, the trip lying near 220 mV);
+- the modulus comparators' offset read 22.84 mV at 3σ on the ff die at 110 °C and 0.665 V and 22.61 mV on the ff die with the passives at 1.15, above the 22.5 mV of their row;
+- two comparator samples disagreed with s and R in the function check on the ff die with the passives at 1.15, where the modulus DAC's level at code 31 lay 36.1 mV above its design value (−43.8 mV on the ss die with the passives at 0.85);
+- the long run at x0 read 66.22 mV on the ss die at −10 °C, above its 60 mV (the row is open at ss already);
+- the power-up read 25.15 µs on the ss die with the passives at 0.85, above its 25 µs, the gain stage's offset-loop filter settling last.
+
 Failures met and mended
 -----------------------
 
