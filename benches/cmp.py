@@ -77,7 +77,8 @@ CHOP_SETTLE = 0.001
 CHOP_BLANK = 400e-12
 
 # trip search: a strobe every 16 UI as in the lane, the first one setting the previous decision
-# 80 mV past the threshold, which the gain stage's compression at ss brings down to about 50
+# 80 mV past the threshold. The gain stage compresses a level asked at the combiner, so a modulus
+# comparator's preset is set at s, 80 mV past its DAC's level, by a few runs of the gain stages alone.
 TRIP_CODES = (8, 14, 20)
 TRIP_PERIOD = 16 * UI
 TRIP_START = 200e-12
@@ -101,6 +102,8 @@ TRIP_SIGN_CENTRE = TRIP_FIRST_STEP / 4
 TRIP_LIMITS = (2e-12, 1e-12)
 TRIP_STEPS = 1
 TRIP_RUNS = 12
+PRESET_TOLERANCE = 0.003
+PRESET_RUNS = 6
 
 
 class BenchError(RuntimeError):
@@ -782,7 +785,7 @@ def trip_deck(vdd, levels, commons, drive):
 
 
 def trip_run(vdd, levels, commons, drive, folder, name):
-    """Each comparator's input level at its test strobe, and its preset and test decisions."""
+    """Each comparator's input levels at its test and preset strobes, and its preset and test decisions."""
     from benches import lane
     analysis, vectors = trip_deck(vdd, levels, commons, drive)
     strobe = TRIP_START + TRIP_PERIOD
@@ -794,14 +797,15 @@ def trip_run(vdd, levels, commons, drive, folder, name):
         level, outp, outn = (columns[:, 3 * index + offset] for offset in range(3))
         decided = [int(np.interp(at, time, outp) - np.interp(at, time, outn) > vdd / 2)
                    for at in (TRIP_CHANGE - 20e-12, strobe + TRIP_READ)]
-        value = float(np.interp(strobe, time, level))
-        found[instance] = (value if instance[0] != "lo" else -value, decided[0], decided[1])
+        sign = -1 if instance[0] == "lo" else 1
+        value, preset = (sign * float(np.interp(at, time, level)) for at in (strobe, TRIP_START))
+        found[instance] = (value, preset, decided[0], decided[1])
     return found
 
 
 def drive_run(vdd, levels, commons, drive, folder):
-    """s at the test strobe for each modulus comparator's levels, from its gain stage alone, and
-    each code's DAC level; the deck holds no comparator, slicer or clock."""
+    """s at the test strobe and at the preset strobe for each modulus comparator's levels, from its
+    gain stage alone, and each code's DAC level; the deck holds no comparator, slicer or clock."""
     from benches import lane
     lines = ["gain stages and DACs of the trip search", ngspice.header().strip(), ngspice.cells().strip(),
              "vdd vdd 0 {vdd}", "ibias 0 ibias 50u", "rbias ibias 0 1meg", "xbias ibias vbn vcm_in vdd 0 bias"]
@@ -827,10 +831,12 @@ def drive_run(vdd, levels, commons, drive, folder):
     lane.transient(lambda tran: body + ".control\n" + tran + "wrdata drive.txt " + " ".join(vectors)
                    + "\n.endc\n.end\n", strobe + 10e-12, folder, "drive", TRIP_LIMITS)
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "drive.txt", len(vectors)))
-    at = [float(np.interp(strobe, time, column)) for column in columns.T]
+    first, at = ([float(np.interp(when, time, column)) for column in columns.T] for when in (TRIP_START, strobe))
     dacs = dict(zip(codes, at[:len(codes)]))
-    found = {instance: value if instance[0] == "hi" else -value for instance, value in zip(levels, at[len(codes):])}
-    return found, dacs
+    signs = [1 if instance[0] == "hi" else -1 for instance in levels]
+    found = {instance: sign * value for instance, sign, value in zip(levels, signs, at[len(codes):])}
+    presets = {instance: sign * value for instance, sign, value in zip(levels, signs, first[len(codes):])}
+    return found, presets, dacs
 
 
 def next_test(records, centre, first):
@@ -854,51 +860,95 @@ def bracket(records):
     return min(high) - max(low) if low and high else math.inf
 
 
+def drive_for(pairs, wanted):
+    """The combiner level at which s reaches the wanted level, from (combiner level, s) pairs of
+    earlier runs: linear between the nearest pairs either side of it, from the two nearest where
+    all lie on one side, and through zero while there is one pair."""
+    table = [(float(drive), float(level)) for drive, level in pairs]
+    if not table or not np.all(np.isfinite(table)) or not math.isfinite(wanted):
+        raise BenchError("drive: at least one finite pair and a finite level are needed")
+    below = sorted((pair for pair in table if pair[1] <= wanted), key=lambda pair: pair[1])
+    above = sorted((pair for pair in table if pair[1] > wanted), key=lambda pair: pair[1])
+    if below and above:
+        first, second = below[-1], above[0]
+    elif len(table) == 1:
+        first, second = sorted([(0.0, 0.0), table[0]], key=lambda pair: pair[1])
+    else:
+        first, second = below[-2:] if below else above[:2]
+    if not (second[0] > first[0] and second[1] > first[1]):
+        raise BenchError(f"drive: s fell from {1000 * first[1]:.2f} to {1000 * second[1]:.2f} mV as the combiner level "
+                         f"rose from {1000 * first[0]:.2f} to {1000 * second[0]:.2f} mV")
+    return first[0] + (wanted - first[1]) * (second[0] - first[0]) / (second[1] - first[1])
+
+
 def trip_points(vdd, commons, taps=range(4), steps=TRIP_STEPS):
     """Each comparator's trip point after a low and after a high decision, searched until its
     bracket is TRIP_FIRST_STEP / 2**steps wide. Levels are s for hi, -s for lo and the tap for
     sign; the modulus levels are read from each run, since the drive reaches s through the gain
-    stage, whose gain a run of the gain stages alone measures first."""
+    stage, whose gain a run of the gain stages alone measures first. Further runs of the gain
+    stages alone set each modulus comparator's preset at s, TRIP_HISTORY past its DAC's level."""
     instances = trip_instances(taps=taps)
     targets = {instance: 0.0 if instance[0] == "sign" else modulus_level(instance[1]) for instance in instances}
     drive = {instance: 1.0 if instance[0] == "sign" else TRIP_DRIVE for instance in instances}
     centres = {instance: TRIP_SIGN_CENTRE if instance[0] == "sign" else targets[instance] for instance in instances}
+    history = {instance: TRIP_HISTORY if instance[2] == "high" else -TRIP_HISTORY for instance in instances}
+    # presets as levels at the combiner, so that a change of the test drive leaves them alone
+    presets = {instance: (targets[instance] + history[instance]) * drive[instance] for instance in instances}
+    wanted = {}
     folder = ngspice.workdir("trip")
 
     def levels(tests):
-        found = {}
-        for instance, test in tests.items():
-            step = TRIP_HISTORY if instance[2] == "high" else -TRIP_HISTORY
-            found[instance] = (targets[instance] + step, test)
-        return found
+        return {instance: (presets[instance] / drive[instance], test) for instance, test in tests.items()}
 
     modulus = [instance for instance in instances if instance[0] != "sign"]
     if modulus:
-        found, dacs = drive_run(vdd, levels({instance: targets[instance] for instance in modulus}), commons, drive,
-                                folder)
+        found, reached, dacs = drive_run(vdd, levels({instance: targets[instance] for instance in modulus}), commons,
+                                         drive, folder)
         for instance in modulus:
             gain = found[instance] / targets[instance]
             if not 0.2 < gain < 5:
                 raise BenchError(f"{trip_name(instance)}: s came out {gain:.2f} times the intended level")
             drive[instance] = TRIP_DRIVE / gain
             centres[instance] = dacs[instance[1]] + TRIP_LEAD
+            wanted[instance] = dacs[instance[1]] + history[instance]
+        pairs = {instance: [(presets[instance], reached[instance])] for instance in modulus}
+        for index in range(PRESET_RUNS + 1):
+            off = [instance for instance in modulus if abs(reached[instance] - wanted[instance]) > PRESET_TOLERANCE]
+            if not off or index == PRESET_RUNS:
+                break
+            for instance in off:
+                presets[instance] = drive_for(pairs[instance], wanted[instance])
+            _, reached, _ = drive_run(vdd, levels({instance: targets[instance] for instance in modulus}), commons,
+                                      drive, folder)
+            for instance in off:
+                pairs[instance].append((presets[instance], reached[instance]))
+        if off:
+            missed = ", ".join(f"{trip_name(instance)} {1000 * reached[instance]:.2f} mV against "
+                               f"{1000 * wanted[instance]:.2f}" for instance in off)
+            raise BenchError(f"the presets missed their level at s after {PRESET_RUNS} runs of the gain stages: {missed}")
 
     records = {instance: [] for instance in instances}
+    combiner = {instance: [] for instance in modulus}
     width = TRIP_FIRST_STEP / 2 ** steps
     for index in range(TRIP_RUNS):
         pending = [instance for instance in instances if bracket(records[instance]) > width * 1.001]
         if not pending:
             break
         tests = {instance: next_test(records[instance], centres[instance], TRIP_FIRST_STEP) for instance in pending}
-        found = trip_run(vdd, levels(tests), commons, drive, folder, f"trip_{index + 1}")
-        for instance, (value, preset, decision) in found.items():
-            if preset != int(instance[2] == "high"):
-                raise BenchError(f"{trip_name(instance)}: the first strobe did not decide {instance[2]}")
+        # s in the whole deck comes out about 1% off the gain stage's own run, more than a bracket
+        # at code 20, and the gain stage compresses towards the larger levels, so a modulus
+        # comparator's test is asked at the combiner level that the earlier runs put at that s
+        asked = {instance: drive_for(combiner[instance], test) / drive[instance] if combiner.get(instance) else test
+                 for instance, test in tests.items()}
+        found = trip_run(vdd, levels(asked), commons, drive, folder, f"trip_{index + 1}")
+        for instance, (value, preset, first, decision) in found.items():
+            if first != int(instance[2] == "high"):
+                against = f" against a DAC level of {1000 * dacs[instance[1]]:.2f} mV" if instance in wanted else ""
+                raise BenchError(f"{trip_name(instance)}: the first strobe did not decide {instance[2]} with its level "
+                                 f"at {1000 * preset:.2f} mV{against}")
             records[instance].append((value, decision))
-            # s in the whole deck comes out about 1% off the gain stage's own run, more than a
-            # bracket at code 20, so each run corrects the drive by what it found
-            if instance[0] != "sign" and 0.8 < value / tests[instance] < 1.25:
-                drive[instance] *= tests[instance] / value
+            if instance in combiner:
+                combiner[instance].append((asked[instance] * drive[instance], value))
     unsettled = [instance for instance in instances if bracket(records[instance]) > width * 1.001]
     if unsettled:
         tried = "; ".join(f"{trip_name(instance)} " + ", ".join(f"{1000 * value:.2f} mV {'high' if decision else 'low'}"

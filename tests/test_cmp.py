@@ -566,10 +566,11 @@ def test_lane_deck_holds_the_comparators_and_the_divider_level(tmp_path, signoff
     assert instance[1 + ports.index("cma_chop")] == "cma_chop"
 
 
-def fake_search(monkeypatch, tmp_path, errors, gain=0.8, dac_error=0.002, loaded=0.985):
+def fake_search(monkeypatch, tmp_path, errors, gain=0.8, dac_error=0.002, loaded=0.985, limit=None):
     """trip_run and drive_run stand-ins: the gain stage gives gain times the asked level until the
-    drive is corrected and the whole deck a further factor loaded, each DAC sits dac_error above
-    R, and each comparator trips errors[kind] from its centre (from zero for a tap sign)."""
+    drive is corrected, or limit times the tanh of that over limit, and the whole deck a further
+    factor loaded. Each DAC sits dac_error above R, and each comparator trips errors[kind] from its
+    centre (from zero for a tap sign)."""
     runs, sizes = [], []
 
     def trip_of(instance):
@@ -577,17 +578,25 @@ def fake_search(monkeypatch, tmp_path, errors, gain=0.8, dac_error=0.002, loaded
             return errors["sign"]
         return cmp.modulus_level(instance[1]) + dac_error + cmp.TRIP_LEAD + errors[instance[0]]
 
+    def gain_stage(level, instance, drive):
+        linear = gain * level * drive[instance] / cmp.TRIP_DRIVE
+        return linear if limit is None else limit * math.tanh(linear / limit)
+
     def fake_drive(vdd, levels, commons, drive, folder):
-        found = {instance: gain * test * drive[instance] / cmp.TRIP_DRIVE for instance, (_, test) in levels.items()}
-        return found, {code: cmp.modulus_level(code) + dac_error for code in cmp.TRIP_CODES}
+        found = {instance: gain_stage(test, instance, drive) for instance, (_, test) in levels.items()}
+        presets = {instance: gain_stage(preset, instance, drive) for instance, (preset, _) in levels.items()}
+        return found, presets, {code: cmp.modulus_level(code) + dac_error for code in cmp.TRIP_CODES}
 
     def fake_run(vdd, levels, commons, drive, folder, name):
         runs.append(name)
         sizes.append(len(levels))
         found = {}
         for instance, (preset, test) in levels.items():
-            scale = 1.0 if instance[0] == "sign" else loaded * gain * drive[instance] / cmp.TRIP_DRIVE
-            found[instance] = (scale * test, int(scale * preset > trip_of(instance)), int(scale * test > trip_of(instance)))
+            if instance[0] == "sign":
+                first, value = preset, test
+            else:
+                first, value = (loaded * gain_stage(level, instance, drive) for level in (preset, test))
+            found[instance] = (value, first, int(first > trip_of(instance)), int(value > trip_of(instance)))
         return found
 
     monkeypatch.setattr(cmp, "drive_run", fake_drive)
@@ -630,10 +639,64 @@ def test_trip_search_with_a_wrong_preset_fails(monkeypatch, tmp_path):
         cmp.trip_points(0.7, {})
 
 
+def test_trip_search_sets_its_presets_and_tests_at_s_through_a_compressing_gain_stage(monkeypatch, tmp_path):
+    # s tops out near 290 mV, so a preset asked 80 mV past R at code 20 on the drive that puts s
+    # at R would reach only 221 mV at s, short of a trip 41 mV past the DAC's level
+    errors = {"hi": 0.041 - cmp.TRIP_LEAD, "lo": 0.017 - cmp.TRIP_LEAD, "sign": 0.0004}
+    runs, _, trip_of = fake_search(monkeypatch, tmp_path, errors, limit=0.29)
+    level = cmp.modulus_level(20)
+    calibrated = 0.8 * level / (0.29 * math.tanh(0.8 * level / 0.29))
+    asked = 0.985 * 0.29 * math.tanh(calibrated * (level + cmp.TRIP_HISTORY) / 0.29)
+    assert asked == pytest.approx(0.2212, abs=1e-4) and asked < trip_of(("hi", 20, "high"))
+    found = cmp.trip_points(0.7, {}, steps=0)
+    for instance, value in found.items():
+        assert abs(value - trip_of(instance)) <= cmp.TRIP_FIRST_STEP / 2 + 1e-9, instance
+    assert len(runs) <= cmp.TRIP_RUNS
+
+
+def test_trip_search_whose_preset_s_cannot_reach_fails(monkeypatch, tmp_path):
+    fake_search(monkeypatch, tmp_path, {"hi": 0.0, "lo": 0.0, "sign": 0.0}, limit=0.26)
+    with pytest.raises(cmp.BenchError, match="presets missed their level at s.*hi20h"):
+        cmp.trip_points(0.7, {}, taps=())
+
+
 def test_trip_search_with_a_dead_gain_stage_fails(monkeypatch, tmp_path):
     fake_search(monkeypatch, tmp_path, {"hi": 0.0, "lo": 0.0, "sign": 0.0}, gain=0.1)
     with pytest.raises(cmp.BenchError, match="times the intended level"):
         cmp.trip_points(0.7, {}, taps=())
+
+
+def test_drive_for_interpolates_between_the_nearest_levels_either_side():
+    pairs = [(0.10, 0.20), (0.04, 0.10), (0.06, 0.14), (0.08, 0.17)]
+    assert cmp.drive_for(pairs, 0.155) == pytest.approx(0.07)
+    assert cmp.drive_for(pairs[::-1], 0.155) == pytest.approx(0.07)
+    assert cmp.drive_for(pairs, 0.12) == pytest.approx(0.05)
+
+
+def test_drive_for_extrapolates_from_the_two_nearest_beyond_either_end():
+    pairs = [(0.04, 0.10), (0.06, 0.14), (0.08, 0.17)]
+    assert cmp.drive_for(pairs, 0.20) == pytest.approx(0.10)
+    assert cmp.drive_for(pairs[::-1], 0.20) == pytest.approx(0.10)
+    assert cmp.drive_for(pairs, 0.08) == pytest.approx(0.03)
+
+
+def test_drive_for_one_pair_goes_through_zero():
+    assert cmp.drive_for([(0.05, 0.10)], 0.20) == pytest.approx(0.10)
+    assert cmp.drive_for([(-0.05, -0.10)], 0.02) == pytest.approx(0.01)
+    assert cmp.drive_for([(0.05, 0.20)], 0.20) == pytest.approx(0.05)
+
+
+def test_drive_for_of_no_falling_or_garbled_pairs_fails():
+    with pytest.raises(cmp.BenchError):
+        cmp.drive_for([], 0.1)
+    with pytest.raises(cmp.BenchError, match="fell"):
+        cmp.drive_for([(0.04, 0.14), (0.06, 0.10)], 0.12)
+    with pytest.raises(cmp.BenchError, match="fell"):
+        cmp.drive_for([(0.04, 0.10), (0.04, 0.14)], 0.12)
+    with pytest.raises(cmp.BenchError):
+        cmp.drive_for([(0.04, np.nan), (0.06, 0.14)], 0.12)
+    with pytest.raises(cmp.BenchError):
+        cmp.drive_for([(0.04, 0.10), (0.06, 0.14)], math.inf)
 
 
 def test_next_test_widens_then_halves_from_either_side():
