@@ -432,6 +432,32 @@ Sign comparator slow at the isolated tap's common mode
 Swap settling slowed by the larger isolation stage
    In the whole run of commit 0323c33 the swap settled its tap's isolated copy within 1 mV 96 ps before the next strobe at ss (153.4 ps at tt, 201.4 ps at ff), short of the 100 ps of its row, against 120 ps at ss with the 8-fin isolation stage. The 48-fin cascoded stage loads the swap's outputs more, and the swap's pairs still turn on over about 100 ps at a rate the bias sets. Not mended: the turn-on rate is not retuned, and chop_settling stands on the pending list.
 
+Trip search preset short of the trip point on a hot ff die
+   On the ff die at 110 °C and 0.665 V with the passives at 1.15, the model bench stopped in its trip search because the first strobe of hi20h did not decide high (make crossed of commit 9095f17, 2026-12-22). The comparator did decide, with its outputs at the rails at both reads, but low. The preset was asked 80 mV past R at the combiner, and the gain stage compressed it to 230.9 mV at s, 37.4 mV past R and 31.7 mV past the DAC's level of 199.2 mV, while the comparator trips about 41 mV past R there. Two causes put the trip point that high. The passives lower s through the gain stage's loads and leave the DAC's common mode alone, so s sits at 475 mV and the DAC's outputs at 509 mV. The gain stage's conducting side also sits only 80 mV above its tail (124 mV at tt), so the comparators' own kick takes s from 222 to 139 mV in the 30 ps after the strobe, against 222 to 199 mV from an ideal 1 kΩ source, while the level falls from 199 to 149 mV. With the DAC's outputs moved down to the common mode of s the trip point at code 20 fell by about 20 mV, and with s from ideal sources through 1 kΩ it lay 10 to 20 mV below the DAC's level (decks outside the bench at that crossing, schematic, 2026-12-23).
+
+   The search now sets each modulus comparator's preset at s, 80 mV past its DAC's level, with up to six runs of the gain stages alone, and asks each test at the combiner level that the earlier runs of the whole deck put at that s. The drive correction by the last run's ratio, which overshot in the compression and left hi20l without a 2 mV bracket after twelve runs, is gone. The first-strobe check is unchanged. The model bench's search, run on its own through ``signoff sim`` with its 2 mV bracket (schematic, 2026-12-23), reads these hi and lo trip errors against R, equal for both comparators. The figures before come from commit 6325eab and those after from commit d5ef88f.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Die and conditions
+        - before, codes 8, 14, 20 (mV)
+        - after, codes 8, 14, 20 (mV)
+      * - ff, 110 °C, 0.665 V, passives at 1.15
+        - stopped at hi20h
+        - +19.30, +33.66, +41.01
+      * - tt, 25 °C, 0.70 V
+        - −4.23, −3.97, −0.65
+        - −4.23, −3.97, −0.25
+      * - ss, 110 °C, 0.665 V, passives at 1.15
+        - +3.46, +9.99, +15.91
+        - +3.75, +10.48, +15.68
+      * - ff, −10 °C, 0.735 V, passives at 0.85
+        - −9.71, −14.37, −14.03
+        - −9.52, −14.48, −13.62
+
+   The cmp bench's own search at ss (1 mV bracket, tap-sign comparators included) closed in eleven runs with +4.24, +10.00 and +16.13 mV. At codes 14 and 20 the hot ff die lies outside the 20 mV band of R that the comparators are meant to hold, and neither the common-mode difference nor the gain stage's headroom is mended. The model bench has not been run at that crossing since.
+
 Model and power-up
 ------------------
 
