@@ -14,15 +14,17 @@ T {1 Mohm a side into 0.2 pF across, a 0.4 MHz pole that takes the data out ahea
 T {12 kohm at 10 uA leaves the input pair saturated at ss, gain near 4} 580 -460 0 0 0.2 0.2 {}
 T {192 fins a side, whose 2 mV sigma of offset is what the loop leaves at the output} 540 -255 0 0 0.2 0.2 {}
 T {matches Npp} 780 -255 0 0 0.2 0.2 {}
-T {20 uA tail} 660 -115 0 0 0.2 0.2 {}
+T {8 fins, whose current rpt sets} 660 -115 0 0 0.2 0.2 {}
 T {aux pair, 48 fins at 3.3 uA a fin} 1020 -255 0 0 0.2 0.2 {}
 T {matches Nap} 1260 -255 0 0 0.2 0.2 {}
 T {standard tail, 32 fins, 0.32 mA drawn from y} 1140 -115 0 0 0.2 0.2 {}
 T {second stage, 16 kohm at 10 uA for a gain near 4.5, aux gates near 0.54 V} 580 -760 0 0 0.2 0.2 {}
 T {16 fins at 0.6 uA a fin, weak inversion} 540 -555 0 0 0.2 0.2 {}
 T {matches N2p} 780 -555 0 0 0.2 0.2 {}
-T {20 uA tail} 660 -415 0 0 0.2 0.2 {}
-T {3 Mohm a side into 8 pF across, a 3.3 kHz pole before a loop gain near 25 (9 at ss), so the corner is near 85 kHz at tt and the power-up die settles in 22 us at ss. the cap holds the aux gates still at the data rate} 1000 -760 0 0 0.2 0.2 {}
+T {8 fins, whose current r2t sets} 660 -415 0 0 0.2 0.2 {}
+T {3 Mohm a side into 8 pF across, a 3.3 kHz pole before a loop gain of 16 at tt and 4.7 at ss with the passives at 0.85, so the corner seen by the data is 50 kHz at tt and 24 to 69 kHz over the corners and passives. the cap holds the aux gates still at the data rate} 1000 -760 0 0 0.2 0.2 {}
+T {5.6 kohm under the sense tail. its drop is the vgs step from vbn's 10 uA a fin, which grows with heat, so the current rises where the resistors are low and the die hot (17 uA at tt, 23 uA at ss, 110 C with the passives at 0.85). the two sense stages then lose 21% of their gain from the passives at 1.15 to 0.85 at ss, against 41% on bare tails, whose loop gain fell faster than the filter's rc} 800 -60 0 0 0.2 0.2 {}
+T {as rpt, for the second stage. at ss the aux gates sit near 0.50 V, which leaves the aux tail 11 mV above its saturation voltage} 800 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -700 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} -700 -320 0 0 {name=p3 lab=outp}
@@ -76,11 +78,14 @@ C {lab_pin.sym} 820 -330 0 1 {name=l33 lab=ap}
 C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=mn}
 C {lab_pin.sym} 820 -270 0 1 {name=l35 lab=pre}
 C {lab_pin.sym} 820 -300 0 1 {name=l36 lab=vss}
-C {nfet.sym} 680 -160 0 0 {name=Npt model=nmos_lvt nfin=2}
+C {nfet.sym} 680 -160 0 0 {name=Npt model=nmos_lvt nfin=8}
 C {lab_pin.sym} 700 -190 0 1 {name=l37 lab=pre}
 C {lab_pin.sym} 660 -160 0 0 {name=l38 lab=vbn}
-C {lab_pin.sym} 700 -130 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 700 -130 0 1 {name=l39 lab=pts}
 C {lab_pin.sym} 700 -160 0 1 {name=l40 lab=vss}
+C {res.sym} 780 -100 0 0 {name=Rpt m=1 value="\{5.6k*rfac\}"}
+C {lab_pin.sym} 780 -130 0 0 {name=l75 lab=pts}
+C {lab_pin.sym} 780 -70 0 0 {name=l76 lab=vss}
 C {nfet.sym} 1040 -300 0 0 {name=Nap model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1060 -330 0 1 {name=l41 lab=inp}
 C {lab_pin.sym} 1020 -300 0 0 {name=l42 lab=fp}
@@ -112,11 +117,14 @@ C {lab_pin.sym} 820 -630 0 1 {name=l61 lab=bn}
 C {lab_pin.sym} 780 -600 0 0 {name=l62 lab=ap}
 C {lab_pin.sym} 820 -570 0 1 {name=l63 lab=sec}
 C {lab_pin.sym} 820 -600 0 1 {name=l64 lab=vss}
-C {nfet.sym} 680 -460 0 0 {name=N2t model=nmos_lvt nfin=2}
+C {nfet.sym} 680 -460 0 0 {name=N2t model=nmos_lvt nfin=8}
 C {lab_pin.sym} 700 -490 0 1 {name=l65 lab=sec}
 C {lab_pin.sym} 660 -460 0 0 {name=l66 lab=vbn}
-C {lab_pin.sym} 700 -430 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 700 -430 0 1 {name=l67 lab=sts}
 C {lab_pin.sym} 700 -460 0 1 {name=l68 lab=vss}
+C {res.sym} 780 -400 0 0 {name=R2t m=1 value="\{5.6k*rfac\}"}
+C {lab_pin.sym} 780 -430 0 0 {name=l77 lab=sts}
+C {lab_pin.sym} 780 -370 0 0 {name=l78 lab=vss}
 C {res.sym} 1040 -700 0 0 {name=Rfp m=1 value="\{3meg*rfac\}"}
 C {lab_pin.sym} 1040 -730 0 0 {name=l69 lab=bp}
 C {lab_pin.sym} 1040 -670 0 0 {name=l70 lab=fp}
