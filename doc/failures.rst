@@ -441,6 +441,59 @@ Gain-stage offset loop open at power-up
 Power-up past 25 µs on another die
    The delay line's new devices moved the order in which the mismatch of seed 1 is drawn, so the power-up bench's die changed, and on it the gain stage's offset loop, whose corner is near 16 to 20 kHz at ss, took 29.45 µs at ss to come within 1 mV (27.1 µs at s), against 25 µs (whole run of 2026-12-22, schematic). The loop filter's resistors are 3 MΩ in place of 4 MΩ, which raises the corner by a third at every corner, and the same die settles in 21.9 µs at ss and 8.2 µs at ff (powerup bench, schematic).
 
+Power-up past 25 µs with the passives low
+   On an ss die at 110 °C and 0.665 V with the passives at 0.85 the gain stage's loop filter came within 1 mV in 25.153 µs (19.852 µs at s), against 17.46 µs at ss with the passives at 1.15 (powerup bench, ``make crossed-blocks`` of commit e06feb0 and ``signoff sim`` at ss, schematic). The filter's RC is 28% smaller on that die, but the loop gain fell from 8.4 to 3.2. The preamplifier and the second stage ran on bare 2-fin tails from vbn, whose current does not follow the resistors, so each stage's gain followed its load resistor, as the gains of y's load and of the gain stage do. The loop gain moved about as R^3.2 against the RC's R², and the closed-loop corner fell to 17.4 kHz. Both sense tails now have 8 fins over 5.6 kΩ on vbn. The resistor's drop is the step in gate voltage from vbn's 10 µA a fin, which grows with heat, so the tail current rises on a hot die with low resistors: 17.1 µA at tt, 22.7 µA on that die and 13.6 µA on an ff die at −10 °C with the passives at 1.15. The two sense stages now lose 21% of their gain from the passives at 1.15 to 0.85 at ss, against 41% before, and the resistor also cuts the share of the tails' own mismatch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Die and conditions
+        - Loop gain
+        - Corner seen by the data (kHz)
+        - Power-up (µs)
+      * - tt, 25 °C, 0.70 V, passives 1.00
+        - 15.7 → 16.2
+        - 48.5 → 49.8
+        - 11.266 → 11.266
+      * - ss, 110 °C, 0.665 V, passives 1.15
+        - 8.4 → 9.4
+        - 21.7 → 23.9
+        - 17.462 → 17.228
+      * - ff, −10 °C, 0.735 V, passives 0.85
+        - 15.7 → 16.2
+        - 67.0 → 68.8
+        - 9.043 → 9.043
+      * - ss, 110 °C, 0.665 V, passives 0.85
+        - 3.2 → 4.7
+        - 17.4 → 24.3
+        - 25.153 → 18.580
+      * - ff, −10 °C, 0.735 V, passives 1.15
+        - 45.9 → 34.2
+        - 85.6 → 68.7
+        - not run
+      * - tt, 25 °C, 0.70 V, passives 1.15
+        - 25.4 → 22.7
+        - 54.4 → 49.6
+        - not run
+      * - tt, 25 °C, 0.70 V, passives 0.85
+        - 8.9 → 10.8
+        - 41.5 → 49.1
+        - not run
+      * - ff, 110 °C, 0.665 V, passives 0.85
+        - 3.9 → 4.9
+        - 20.8 → 24.9
+        - not run
+      * - ff, 110 °C, 0.665 V, passives 1.15
+        - 10.3 → 9.5
+        - 25.6 → 24.1
+        - not run
+      * - ss, −10 °C, 0.665 V, passives 1.15
+        - 32.7 → 31.5
+        - 66.3 → 64.3
+        - not run
+
+   No bench measures this loop's corner, so it was taken as the 3 dB point of s for a differential current into y, in an AC run of the powerup bench's deck with the bias on and the mismatch of seed 1, outside the benches (schematic, 2026-12-23). The loop gain is the ratio of s at 10 MHz to s at 100 Hz, less one. The power-up figures come from the powerup bench with ``signoff sim`` on the schematic (2026-12-23), the earlier ones at tt, ss and ff on commit e06feb0. The highest corner fell from 85.6 to 68.8 kHz, the locked corners rose by 2.6% at tt and ff and 10.2% at ss, and the lowest corners rose most. At tt and ff the delay sections' offset filters settle last, and at ss section 3's filter (17.228 µs) now settles after the data path (15.732 µs). With the filter capacitor doubled on a copy the power-up reads 32.556 µs at ss, a miss, and 11.266 µs at tt, where the data path takes 9.36 µs and the sections still settle last. The aux gates sit near 0.50 V at ss with the passives at 1.15, which leaves the aux tail 11 mV above its saturation voltage.
+
 Offset-loop preamplifier noise at the slicer
    The same loop's preamplifier (192 fins, 20 kΩ loads) sat after its filter, so its own noise reached y unfiltered up to about 660 MHz and made 5.8 mV of the 7.3 mV rms at s at tt. With the filter moved after the preamplifier the gain stage's part is 1.6 mV and the total at the reset taps 3.7 mV.
 
