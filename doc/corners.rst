@@ -189,7 +189,7 @@ The slicer (no wrong decision on 20 mV over 30 seeds), the interpolator and the 
 - the modulus comparators' offset read 22.84 mV at 3σ on the ff die at 110 °C and 0.665 V and 22.61 mV on the ff die with the passives at 1.15, above the 22.5 mV of their row;
 - two comparator samples disagreed with s and R in the function check on the ff die with the passives at 1.15, where the modulus DAC's level at code 31 lay 36.1 mV above its design value (−43.8 mV on the ss die with the passives at 0.85);
 - the long run at x0 read 66.22 mV on the ss die at −10 °C, above its 60 mV (the row is open at ss already);
-- the power-up read 25.15 µs on the ss die with the passives at 0.85, above its 25 µs, the gain stage's offset-loop filter settling last.
+- the power-up read 25.15 µs on the ss die with the passives at 0.85, above its 25 µs, the gain stage's offset-loop filter settling last. The loop's sense stages ran on fixed tails while their gain followed their load resistors, so the loop gain fell faster than the filter's RC. Their tails now sit over resistors of the loads' type, and the same bench reads 18.58 µs on that die, and 11.27, 17.23 and 9.04 µs at tt, ss and ff (powerup bench, schematic, 2026-12-23; design failures).
 
 Failures met and mended
 -----------------------
