@@ -84,8 +84,8 @@ C {lab_pin.sym} 660 -160 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 700 -130 0 1 {name=l39 lab=pts}
 C {lab_pin.sym} 700 -160 0 1 {name=l40 lab=vss}
 C {res.sym} 780 -100 0 0 {name=Rpt m=1 value="\{5.6k*rfac\}"}
-C {lab_pin.sym} 780 -130 0 0 {name=l75 lab=pts}
-C {lab_pin.sym} 780 -70 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 780 -130 0 0 {name=l111 lab=pts}
+C {lab_pin.sym} 780 -70 0 0 {name=l112 lab=vss}
 C {nfet.sym} 1040 -300 0 0 {name=Nap model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1060 -330 0 1 {name=l41 lab=inp}
 C {lab_pin.sym} 1020 -300 0 0 {name=l42 lab=fp}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 660 -460 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 700 -430 0 1 {name=l67 lab=sts}
 C {lab_pin.sym} 700 -460 0 1 {name=l68 lab=vss}
 C {res.sym} 780 -400 0 0 {name=R2t m=1 value="\{5.6k*rfac\}"}
-C {lab_pin.sym} 780 -430 0 0 {name=l77 lab=sts}
-C {lab_pin.sym} 780 -370 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 780 -430 0 0 {name=l113 lab=sts}
+C {lab_pin.sym} 780 -370 0 0 {name=l114 lab=vss}
 C {res.sym} 1040 -700 0 0 {name=Rfp m=1 value="\{3meg*rfac\}"}
 C {lab_pin.sym} 1040 -730 0 0 {name=l69 lab=bp}
 C {lab_pin.sym} 1040 -670 0 0 {name=l70 lab=fp}
