@@ -279,6 +279,9 @@ SLICER_INPUT = {"sp": 0.57, "sn": 0.53}
 # rest levels of the clocks with both converters started as pi.converter_start leaves them
 CLOCK_REST = {"dck_p": False, "dck_n": True, "eck_p": False, "eck_n": True}
 
+# leaf cells that hold a state
+START_CELLS = ("dlatch", "div2", "slicer")
+
 
 def subcircuits(path):
     """Ports and instances of every subcircuit in a hand-written level, as {name: (ports, instances)}."""
@@ -293,17 +296,22 @@ def subcircuits(path):
     return circuits
 
 
-def latch_start(line, vdd, levels, circuits):
+def latch_start(line, vdd, levels, circuits, card=".ic"):
     """Initial levels that put every latch, divider and slicer below one instance line in a defined state.
 
     levels gives the top-level nets the start needs: logic levels as booleans and the slicer
     inputs as voltages. Every latch starts holding its own input, every slicer the decision its
     input gives, and the closed latch of each divider starts with its output low, as after a
-    settled power-up. A latch whose input or clock has no level fails."""
+    settled power-up. A latch whose input or clock has no level fails. The line may also be a
+    slicer, latch or divider itself. card is .ic for a transient's start, or .nodeset for an
+    operating point, which ignores .ic."""
     name, *nodes = line.lower().split()
     start = {}
-    _start_instance(name, nodes[:-1], nodes[-1], dict(levels), circuits, start)
-    return ".ic " + " ".join(f"v({node})={vdd if level else 0.0:.4f}" for node, level in start.items()) + "\n"
+    if nodes[-1] in circuits:
+        _start_instance(name, nodes[:-1], nodes[-1], dict(levels), circuits, start)
+    elif nodes[-1] not in START_CELLS or not _start_cell(name, nodes[:-1], nodes[-1], dict(levels), start):
+        raise BenchError(f"{name}: no start for {nodes[-1]}")
+    return f"{card} " + " ".join(f"v({node})={vdd if level else 0.0:.4f}" for node, level in start.items()) + "\n"
 
 
 def _start_instance(path, nodes, cell, levels, circuits, start):

@@ -66,7 +66,19 @@ def test_a_resetting_slicer_keeps_its_precharge():
     assert "xtop.xinner.xsample.setb" not in levels and levels["xtop.xinner.s"] == 0.7
 
 
+def test_a_slicer_line_starts_alone_as_a_nodeset():
+    levels = {"sp": 0.53, "sn": 0.57, "ck": True}
+    text = lane.latch_start("xload sp sn ck outp outn vdd 0 slicer", 0.7, levels, CIRCUITS, ".nodeset")
+    assert text.startswith(".nodeset ")
+    assert levels_of(text) == {"outp": 0.0, "outn": 0.7, "xload.setb": 0.7, "xload.rstb": 0.0}
+
+
 # bad inputs
+
+def test_a_leaf_that_holds_no_state_fails():
+    with pytest.raises(lane.BenchError, match="no start for ckgate"):
+        lane.latch_start("xgate ck vdd out vdd 0 ckgate", 0.7, {"ck": True}, CIRCUITS)
+
 
 def test_a_net_without_a_level_fails():
     with pytest.raises(lane.BenchError, match="no start for"):
