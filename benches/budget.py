@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import ffe, lane, logic, ngspice, slicer  # noqa: E402
+from benches import pi as interpolator  # noqa: E402
 
 # noise band at s
 NOISE_LOW = 1e3
@@ -445,6 +446,11 @@ CLOCK_STAGES = (
 # the slews are taken at dck_p's first rise in the last period; at tt the later stages' slews
 # had settled from its fourth rise on
 CLOCK_PERIODS = 6
+CLOCK_NETS = ("dck_p", "dck_n", "eck_p", "eck_n")
+CONVERTERS = ("xcmd", "xcme")
+TIE_OHMS = 1.0
+HOLD_OHMS = 1.0
+BALANCE_TOLERANCE = 1e-3
 
 
 def clock_expression(nets):
@@ -479,25 +485,34 @@ def jitter_sum(noises, slews):
     return root_sum_square([noises[name] / slews[name] for name in noises])
 
 
-def clock_body(vdd, folder, clocks, held=False):
+def clock_instances(held=False, loaded=True):
+    """Instance lines of the clocking block, the deserialiser and, with held and loaded, the slicers
+    on the clock nets."""
+    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *lane.PI_LINES, *CLOCK_NETS, "vbn", "vdd", "0"]
+    clocks = "held_p held_n held_p held_n" if held else " ".join(CLOCK_NETS)
+    lines = ["xclocking " + " ".join(ports) + " clocking",
+             f"xdeser sp sn {clocks} " + " ".join(lane.OUTPUTS) + " vdd 0 deser"]
+    if held and loaded:
+        lines += [f"xload_{net} sp sn {net} load_{net}p load_{net}n vdd 0 slicer" for net in CLOCK_NETS]
+    return lines
+
+
+def clock_body(vdd, folder, clocks, held=False, loaded=True):
     """The clocking block in the lane's load, data interpolator at code 0, driven by clocks.
 
     With held, the deserialiser runs on clocks held at a complementary state and each clock net
     drives one slicer instead, because with the clocks at mid-rail the deserialiser's latches and
-    dividers leave ngspice no operating point."""
+    dividers leave ngspice no operating point. Without loaded, the clock nets drive no slicer."""
     lines = lane.interpolator_lines(0, lane.cdr.edge_code(0))
-    deser = "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(lane.OUTPUTS) + " vdd 0 deser\n"
+    clocking, deser, *slicers = clock_instances(held, loaded)
+    deser += "\n"
     if held:
-        deser = ("xdeser sp sn held_p held_n held_p held_n " + " ".join(lane.OUTPUTS) + " vdd 0 deser\n"
-                 + f"vheld_p held_p 0 {vdd}\nvheld_n held_n 0 0\n"
-                 + "".join(f"xload_{net} sp sn {net} load_{net}p load_{net}n vdd 0 slicer\n"
-                           for net in ("dck_p", "dck_n", "eck_p", "eck_n")))
-    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *lane.PI_LINES, "dck_p", "dck_n", "eck_p", "eck_n", "vbn", "vdd", "0"]
+        deser += f"vheld_p held_p 0 {vdd}\nvheld_n held_n 0 0\n" + "".join(line + "\n" for line in slicers)
     return (lane.library({"clocking", "deser"}) + lane.inverter(folder) + clocks
             + lane.bias_deck() + f"vdd vdd 0 {vdd}\n" + lane.drivers(lines, vdd)
             + "xbias ibias vbn vcm_in vdd 0 bias\n"
             + "vsp sp_source 0 dc 0.57\nvsn sn_source 0 dc 0.53\nrsp sp_source sp 300\nrsn sn_source sn 300\n"
-            + "xclocking " + " ".join(ports) + " clocking\n"
+            + clocking + "\n"
             + deser
             + lane.loads(lane.OUTPUTS) + lane.wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n"]))
 
@@ -511,18 +526,101 @@ def static_clocks():
                    f"r{name} {name}_s {name} {lane.SOURCE}\n" for name, level in levels.items())
 
 
-def node_sets(path):
-    """.nodeset lines for every circuit node of an operating point written as an ascii raw file.
+def node_voltages(path):
+    """Every circuit node's voltage in an operating point written as an ascii raw file, by node name.
 
     Internal device nodes (those with #) and branch currents are left out."""
     names, data = read_raw(path)
     if data.shape[0] != 1:
         raise BudgetError(f"{path}: {data.shape[0]} points where one operating point was expected")
-    lines = [f".nodeset {name}={value:.9e}\n" for name, value in zip(names, data[0])
-             if re.fullmatch(r"v\([\w.]+\)", name)]
-    if not lines:
+    found = {name[2:-1]: float(value) for name, value in zip(names, data[0]) if re.fullmatch(r"v\([\w.]+\)", name)}
+    if not found:
         raise BudgetError(f"{path}: no node voltages")
-    return "".join(lines)
+    return found
+
+
+def node_sets(path, skip=()):
+    """.nodeset lines for every circuit node of an operating point (see node_voltages), except the
+    nodes in skip."""
+    return "".join(f".nodeset v({node})={value:.9e}\n" for node, value in node_voltages(path).items()
+                   if node not in skip)
+
+
+def clock_levels(path):
+    """Voltage of each clock net in an operating point."""
+    found = node_voltages(path)
+    missing = [net for net in CLOCK_NETS if net not in found]
+    if missing:
+        raise BudgetError(f"{path}: no level for {', '.join(missing)}")
+    return {net: found[net] for net in CLOCK_NETS}
+
+
+def crossing_start(vdd, clocks, loaded=True):
+    """Start of the held deck at the crossing: each converter's pair tied at its balance, and every
+    latch, divider and slicer held at a defined level through HOLD_OHMS, for .op, which ignores .ic.
+
+    clocks gives the voltage of each clock net. With loaded, the clock nets are held there too,
+    and the slicers on them start as their clock's level gives. Each converter must stay
+    balanced, because its noise is measured there, at its crossing, so its cross-coupled outputs
+    are tied rather than started in one state."""
+    missing = [net for net in CLOCK_NETS if not math.isfinite(clocks.get(net, math.nan))]
+    if missing:
+        raise BudgetError(f"no level for {', '.join(missing)}")
+    circuits = {}
+    for name in ("clocking", "deser"):
+        circuits.update(lane.subcircuits(ngspice.ROOT / "build" / "lane" / f"{name}.sp"))
+    levels = {"0": False, "vdd": True, "held_p": True, "held_n": False, **lane.SLICER_INPUT,
+              **{net: bool(level > vdd / 2) for net, level in clocks.items()}}
+    ties = "".join(f"rtie_{name} xclocking.xstrobed.{name}.cp xclocking.xstrobed.{name}.cn {TIE_OHMS:g}\n"
+                   for name in CONVERTERS)
+    starts = "".join(lane.latch_start(line, vdd, levels, circuits) for line in clock_instances(True, loaded))
+    if loaded:
+        starts += ".ic " + " ".join(f"v({net})={clocks[net]:.6f}" for net in CLOCK_NETS) + "\n"
+    return ties + holds(starts)
+
+
+def holds(starts):
+    """A hold on every node of .ic lines at its level: HOLD_OHMS to ground, fed the level's current,
+    so that the holds add no node."""
+    levels = []
+    for line in starts.splitlines():
+        words = line.split()
+        if words[:1] != [".ic"]:
+            raise BudgetError(f"not an .ic line: {line}")
+        for word in words[1:]:
+            match = re.fullmatch(r"v\(([^)\s]+)\)=(\S+)", word)
+            try:
+                levels.append((match.group(1), float(match.group(2))))
+            except (AttributeError, ValueError) as error:
+                raise BudgetError(f"unreadable start level {word}") from error
+    if not levels or len({node for node, _ in levels}) != len(levels):
+        raise BudgetError("the start levels are empty or name a node twice")
+    return "".join(f"ihold{index} 0 {node} {level / HOLD_OHMS:.6g}\nrhold{index} {node} 0 {HOLD_OHMS:g}\n"
+                   for index, (node, level) in enumerate(levels))
+
+
+def held_nodes(start):
+    """The nodes that a start's holds drive."""
+    return {line.split()[1] for line in start.splitlines() if line.startswith("rhold")}
+
+
+def check_held(start, path):
+    """Fail when a hold drives a node that the operating point in path, of the deck without the
+    holds, does not have: ngspice would have made it a new node that holds nothing."""
+    absent = sorted(held_nodes(start) - set(node_voltages(path)))
+    if absent:
+        raise BudgetError(f"the start holds nodes the deck does not have: {', '.join(absent[:5])}")
+
+
+def balance_check(found):
+    """Fail when a converter's pair has left its balance at the crossing."""
+    for name in CONVERTERS:
+        label = f"{name}_balance"
+        if label not in found:
+            raise BudgetError(f"{name}: its pair's balance was not printed at the crossing")
+        if abs(found[label]) > BALANCE_TOLERANCE:
+            raise BudgetError(f"{name}: its pair sits {found[label] * 1e3:.1f} mV off balance at the crossing, "
+                              "so the converter holds a state")
 
 
 def clock_jitter(vdd):
@@ -538,12 +636,40 @@ def clock_jitter(vdd):
     stage's noise comes out high rather than low."""
     folder = ngspice.workdir("budget_clock")
     body = clock_body(vdd, folder, static_clocks(), held=True)
+
+    # Cold, no .op was found, and nodesets on the latches, dividers and slicers were not enough.
+    # The operating point is therefore built up in steps: a held start without the slicers on the
+    # clock nets, because the gates that drive them have a high gain at the crossing and rest
+    # near either rail; then the whole deck held, with those slicers started at the level of
+    # their clock; then .op from that start.
+    store = ".control\nop\nset filetype=ascii\nwrite {}.raw\n.endc\n.end\n"
+    unloaded = dict.fromkeys(CLOCK_NETS, 0.0)  # read only by the strobe latch, which starts on its input
+    chain = crossing_start(vdd, unloaded, loaded=False)
+    deck = ("* clock path at the crossing, held start without the clock nets' slicers\n"
+            + clock_body(vdd, folder, static_clocks(), held=True, loaded=False) + chain + store.format("chain"))
+    interpolator.check_start(ngspice.run(deck, folder, "chain"))
+    start = crossing_start(vdd, clock_levels(folder / "chain.raw"))
+    deck = ("* clock path at the crossing, held start\n" + body
+            + node_sets(folder / "chain.raw", skip=held_nodes(start)) + start + store.format("start"))
+    interpolator.check_start(ngspice.run(deck, folder, "start"))
+
+    # The ties and holds are gone here, and the run fails unless each pair found its balance
+    # again, so the noise is taken with cki at its crossing, ckq low and every stage at its own
+    # crossing level.
     probes = "".join(f"let stage{index} = {clock_expression(nets)}\n"
                      for index, (_, nets, _, _) in enumerate(CLOCK_STAGES))
-    deck = ("* clock path at the crossing\n" + body + ".control\nop\n" + probes
-            + "print " + " ".join(f"stage{index}" for index in range(len(CLOCK_STAGES))) + "\n"
-            + "set filetype=ascii\nwrite crossing.raw\n.endc\n.end\n")
-    found = ngspice.measures(ngspice.run(deck, folder, "crossing"))
+    balances = "".join(f"let {name}_balance = v(xclocking.xstrobed.{name}.cp) - v(xclocking.xstrobed.{name}.cn)\n"
+                       for name in CONVERTERS)
+    # crossing.raw is written before the lets, which it would otherwise carry as nodes
+    deck = ("* clock path at the crossing\n" + body + node_sets(folder / "start.raw")
+            + ".control\nop\nset filetype=ascii\nwrite crossing.raw\n" + probes + balances
+            + "print " + " ".join(f"stage{index}" for index in range(len(CLOCK_STAGES)))
+            + " " + " ".join(f"{name}_balance" for name in CONVERTERS) + "\n.endc\n.end\n")
+    log = ngspice.run(deck, folder, "crossing")
+    interpolator.check_start(log)
+    found = ngspice.measures(log)
+    balance_check(found)
+    check_held(chain + start, folder / "crossing.raw")
     levels = []
     for index, (name, nets, _, _) in enumerate(CLOCK_STAGES):
         if f"stage{index}" not in found:
@@ -558,7 +684,7 @@ def clock_jitter(vdd):
                      f"setplot noise{2 * index + 1}\nwrite noise_{label}.raw\n")
     deck = ("* clock path noise, stage by stage\n" + body + node_sets(folder / "crossing.raw")
             + ".options klu=0\n.control\nset filetype=ascii\n" + analyses + ".endc\n.end\n")
-    ngspice.run(deck, folder, "noise")
+    interpolator.check_start(ngspice.run(deck, folder, "noise"))
     noises = {}
     for name, _, pattern, label in CLOCK_STAGES:
         names, data = read_raw(folder / f"noise_{label}.raw")
@@ -570,10 +696,13 @@ def clock_jitter(vdd):
         noises[name] = integrated_rms(frequency, density, NOISE_LOW, NOISE_HIGH)
 
     stop = CLOCK_PERIODS * lane.PERIOD
-    body = clock_body(vdd, folder, lane.clocks_deck(stop, 0.0)) + lane.clock_hold("", vdd)
+    # the clock load deck's start: with dck_p held high and nothing setting the converters, this
+    # transient found no operating point at ss and -10 C
+    body = clock_body(vdd, folder, lane.clocks_deck(stop, 0.0)) + lane.clock_load_start(clock_instances(), vdd)
     used = lane.transient(lambda tran: body + ".control\n" + tran + probes + "wrdata clock.txt "
                           + " ".join(f"stage{index}" for index in range(len(CLOCK_STAGES))) + "\n.endc\n.end\n",
                           stop, folder, "clock")
+    interpolator.check_start((folder / "clock.log").read_text(errors="replace"))
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "clock.txt", len(CLOCK_STAGES)))
     if time[-1] < used * 0.999:
         raise BudgetError(f"the clock transient stopped at {time[-1]:.3e} s")
