@@ -115,7 +115,7 @@ The first-cut trim added a cross-coupled pair on each stage output, fed from the
 
 The crossings run before the line's constant-gm core, on per-corner codes with the tails on the bias cell's fixed reference, put the sections at 0.39 to 1.96 of their gain and the equaliser's boost at the strongest code at 2.9 to 17.5 dB (design review D1 and D2). The core and the per-die codes closed that part (design review R18).
 
-The interpolator and clock-load decks found no operating point at −10 °C, because each CML-to-CMOS converter, and each latch and divider of the deserialiser, can hold either state while its clock rests, and the solver looked for the unstable middle. Both decks now start every such element in a defined state, as a power-up from zero does (design failures). The clock-jitter deck of the model bench, which sits at the crossing of cki on purpose, is not mended yet.
+The interpolator and clock-load decks found no operating point at −10 °C, because each CML-to-CMOS converter, and each latch and divider of the deserialiser, can hold either state while its clock rests, and the solver looked for the unstable middle. Both decks now start every such element in a defined state, as a power-up from zero does (design failures). The clock-jitter deck of the model bench, which sits at the crossing of cki on purpose, now reaches its operating point at tt and ss at −10 °C from held starts in three steps (design failures). The model bench has not been run at those crossings since.
 
 Not done
 --------

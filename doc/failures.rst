@@ -203,6 +203,37 @@ Operating point on the converter's unstable middle
 
    The converter keeps its pair. With the cross gates coupled through 20 fF and self-biased through 200 kΩ, the DC solution was unique, but the converter then ran free at about 136 MHz with no clock. A 30 kΩ resistor between cp and cn, or one-fin cross devices, still left ±32 mV of hysteresis at ss. The bench instead starts both converters in one of their states (an initial condition of 0 on cp and the supply on cn), and it fails when ngspice drops an initial condition for a missing node. The first clock edges set the pair. The pi bench then runs at ss and −10 °C with the passives at +15% (INL 2.05 ps, DNL 1.91 ps). Without the start, the probe deck's operating point also failed at ss at −40 and −25 °C and at tt at −40 °C. With it, the operating point was found at ss at −40, −25, −10 and 0 °C and at tt and ff at −40 °C. Only the operating point of the probe deck was run at those temperatures. At tt, ss and ff every phase and skew figure moved by 0.001 ps or less, and the duty and current figures did not move at the printed resolution (pi bench, schematic, 2026-12-22). The hysteresis, the trial converters and the power-ups were run in separate decks of the schematic netlist.
 
+Operating point of the clock-jitter deck when cold
+   The model bench takes the clock path's noise at an operating point with cki at its crossing and ckq low, in a deck where each clock net drives one slicer and the deserialiser runs on held clocks. At tt and −10 °C, and at ss and −10 °C with the passives at 1.15 and at 0.85, ngspice found no such point after gmin and source stepping, and its transient operating point failed with trouble at node ibias (budget.clock_jitter run alone at each condition, model bench cells, schematic, 2026-12-23). The converters were not the cause. At tt and −10 °C, tying cp to cn in both converters still failed, while holding every latch, divider and slicer at a defined level found the point, with both converters at their balance. At ss and −10 °C that failed as well, even with 1 pS from every node to ground. There the gate outputs rest at 0.64 V at the crossing, against 0.03 to 0.11 V at tt and ff, so the slicers on the clock nets evaluate, and the deck found its point only without them. The ff corner passed at its own supply and passives alone. ff devices at 0.70 V with the passives at 1.0, and tt devices at 0.735 V with the passives at 0.85, both failed at −10 °C as tt did.
+
+   The deck now reaches the point in three .op runs. The first leaves out the slicers on the clock nets, ties cp to cn in each converter through 1 Ω and holds every latch and divider at the level of a settled power-up through 1 Ω. The second runs the whole deck with the same ties and holds, with the clock nets held at the first run's levels, the slicers on them started as their clock's level gives and every other node set from the first run. The third drops the ties and holds and starts from the second. It fails unless each converter's pair lies within 1 mV of its balance and every held node is a node of the deck, so the noise is still taken with cki at its crossing, ckq low and every stage at its own crossing level. The converters are tied rather than started in one state, because a latched converter would put its stages at a rail. The transient that gives the slews held dck_p high while nothing set the converters, and at ss and −10 °C it found no operating point either. It now starts as the clock load deck does.
+
+   The figures of the same runs, before and after the change:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Conditions
+        - Before (fs rms)
+        - After (fs rms)
+      * - tt, 25 °C, 0.70 V, passives 1.0
+        - 313.849
+        - 313.847
+      * - ff, −10 °C, 0.735 V, passives 0.85
+        - 216.058
+        - 216.058
+      * - tt, −10 °C, 0.70 V, passives 1.0
+        - no operating point
+        - 268.715
+      * - ss, −10 °C, 0.665 V, passives 1.15
+        - no operating point
+        - 373.976
+      * - ss, −10 °C, 0.665 V, passives 0.85
+        - no operating point
+        - 405.852
+
+   At tt and ff no stage moved by more than 0.04%. The slicers' keepers and the deserialiser's latches no longer rest at their middles there, and the transient starts from another state. The model bench itself was not run at −10 °C after the change, and ss at 110 °C was not run.
+
 Combiner bandwidth with junction areas
    Once the netlisting put junction areas on every fin device, the combiner's bandwidth at tt fell from 21.3 to 8.5 GHz and the boost from 15.5 to 13.6 dB. AC runs with the junctions of one group of devices removed at a time showed 83% of the 42 fF of junction capacitance on y in the drains of the tap pairs, because every bit had its own cross-quad and most of them sat idle. Each bit is now one pair with the sign switched at its gates by PMOS pass switches, and a negative-capacitance pair in the load cancels 8 fF, which brings the bandwidth to 16.3 GHz at tt. 20 GHz stays out of reach on this load: a pole at gain 3 and 20 GHz needs 377 µS/fF, and one tap alone on this load and its next stage reaches 18.1 GHz.
 
