@@ -296,22 +296,21 @@ def subcircuits(path):
     return circuits
 
 
-def latch_start(line, vdd, levels, circuits, card=".ic"):
+def latch_start(line, vdd, levels, circuits):
     """Initial levels that put every latch, divider and slicer below one instance line in a defined state.
 
     levels gives the top-level nets the start needs: logic levels as booleans and the slicer
     inputs as voltages. Every latch starts holding its own input, every slicer the decision its
     input gives, and the closed latch of each divider starts with its output low, as after a
     settled power-up. A latch whose input or clock has no level fails. The line may also be a
-    slicer, latch or divider itself. card is .ic for a transient's start, or .nodeset for an
-    operating point, which ignores .ic."""
+    slicer, latch or divider itself."""
     name, *nodes = line.lower().split()
     start = {}
     if nodes[-1] in circuits:
         _start_instance(name, nodes[:-1], nodes[-1], dict(levels), circuits, start)
     elif nodes[-1] not in START_CELLS or not _start_cell(name, nodes[:-1], nodes[-1], dict(levels), start):
         raise BenchError(f"{name}: no start for {nodes[-1]}")
-    return f"{card} " + " ".join(f"v({node})={vdd if level else 0.0:.4f}" for node, level in start.items()) + "\n"
+    return ".ic " + " ".join(f"v({node})={vdd if level else 0.0:.4f}" for node, level in start.items()) + "\n"
 
 
 def _start_instance(path, nodes, cell, levels, circuits, start):

@@ -66,10 +66,9 @@ def test_a_resetting_slicer_keeps_its_precharge():
     assert "xtop.xinner.xsample.setb" not in levels and levels["xtop.xinner.s"] == 0.7
 
 
-def test_a_slicer_line_starts_alone_as_a_nodeset():
+def test_a_slicer_line_starts_alone():
     levels = {"sp": 0.53, "sn": 0.57, "ck": True}
-    text = lane.latch_start("xload sp sn ck outp outn vdd 0 slicer", 0.7, levels, CIRCUITS, ".nodeset")
-    assert text.startswith(".nodeset ")
+    text = lane.latch_start("xload sp sn ck outp outn vdd 0 slicer", 0.7, levels, CIRCUITS)
     assert levels_of(text) == {"outp": 0.0, "outn": 0.7, "xload.setb": 0.7, "xload.rstb": 0.0}
 
 
