@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed crossed-blocks trims gains strobe mismatch
+.PHONY: all netlist lane test pytest signoff plots clean crossed crossed-blocks trims gains strobe mismatch div2-pulse
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -91,6 +91,10 @@ mismatch: netlist
 		LANE_DIE_SEED=$$seed signoff sim signoff/lane.toml lane --corner tt --at wire_c=1.5e-16 \
 			--out build/mismatch/seed$$seed || status=1; \
 	done; exit $$status
+
+# the div2 in the lane's load with narrowing clock pulses at ss, which sets the pi_boundary_pulse bar
+div2-pulse: netlist
+	PI_BOUNDARY_SWEEP=div2 signoff sim signoff/lane.toml pi_boundary --corner ss --out build/signoff/div2_pulse_ss
 
 plots: netlist
 	$(PYTHON) benches/channel.py --plot
