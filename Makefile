@@ -94,7 +94,7 @@ mismatch: netlist
 
 # the div2 in the lane's load with narrowing clock pulses at ss, which sets the pi_boundary_pulse bar
 div2-pulse: netlist
-	PI_BOUNDARY_SWEEP=div2 signoff sim signoff/lane.toml pi_boundary --corner ss --out build/signoff/div2_pulse_ss
+	signoff sim signoff/lane.toml div2_pulse --corner ss --out build/signoff/div2_pulse_ss
 
 plots: netlist
 	$(PYTHON) benches/channel.py --plot

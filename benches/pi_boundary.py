@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import itertools
 import math
-import os
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -510,12 +509,11 @@ def div2_sweep(name="div2_pulse"):
     return toggle_figures(events)
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["div2"]):
+        raise SystemExit("usage: pi_boundary.py [div2]")
     ngspice.corner()
-    sweep = os.environ.get("PI_BOUNDARY_SWEEP")
-    if sweep not in (None, "", "div2"):
-        raise ValueError(f"PI_BOUNDARY_SWEEP={sweep!r}; only div2 is known")
-    figures = div2_sweep() if sweep == "div2" else boundary_run()
+    figures = div2_sweep() if argv[1:] == ["div2"] else boundary_run()
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not a number")
@@ -524,9 +522,9 @@ def main():
 
 if __name__ == "__main__":
     from benches import cputime
-    cputime.report("pi_boundary")
+    cputime.report("div2_pulse" if sys.argv[1:] == ["div2"] else "pi_boundary")
     try:
-        main()
+        main(sys.argv)
     except (MeasurementError, ngspice.SimulationError, OSError, ValueError) as error:
         print(f"pi_boundary bench failed: {error}", file=sys.stderr)
         sys.exit(1)
