@@ -86,7 +86,41 @@ Ports
      - out
      - recovered 2 GHz clock
 
-The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four 64-fin lvt input devices has its own 375 Ω source resistor into one strobed switch, so both pairs keep their gain out to R at the highest codes, and a 64-fin slvt cross pair keeps the latch's share of the offset near that of the inputs. A two-inverter buffer inside each modulus comparator drives its switch and resets, so the strobe carries 10 fins of gate for each of them. A copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
+The interpolator code counts up in its thermometer in even quadrants and down in odd ones, so each code step moves one unit. Each slot's sign comes from a NOR of two quadrant lines (slot a takes −i while quad1 or quad2 is high, slot b takes −q while quad2 or quad3 is high), and a slot's sign changes only where it carries no unit. At a quadrant boundary one thermometer line and two quadrant lines change in the same step. Between codes 31 and 32, and between 47 and 48, both quadrant lines that change feed the sign of the slot that carries 15 or 16 units, so a falling line that arrives before the rising one turns that slot the wrong way until the rising one arrives. All control lines leave one flop bank, and the CDR moves the code by at most one step an update.
+
+The pi_boundary bench drives the lane's clocking level with the pi bench's clock sources and code lines, loads dck_p and dck_n with the deserialiser's data slicers, its first divider and every instance on that divider's outputs, and steps the data interpolator one code at a time across every quadrant boundary in both directions. Each step lasts two clock periods and comes a quarter period after the interpolator's upward crossing, as in the pi bench. The lines that change in a step arrive in an early and a late group, 0, 10, 20 or 30 ps apart. For each step the bench takes the split whose control word in between lies farthest in phase from both codes under the cell's sign decoding, which for 31 to 32 sends therm0 and quad1 ahead of quad2 and holds a word half a turn away. It counts the first divider's output edges against one a data clock period, window by window, so that a missed and an added edge do not cancel, and it reads the narrowest high or low pulse at the data converter's outputs and at the divider's clock inputs. The div2_pulse bench (``make div2-pulse`` at ss) drives the divider in the same load through the clock gates with single narrow high and low pulses in an 8 GHz clock, each width twice so that the divider meets it in both states. At ss the divider toggled on every high pulse of 25.93 ps and wider and on every low pulse of 27.47 ps and wider at its clock input, and it missed a low pulse of 26.47 ps, so row pi_boundary_pulse asks for 27.5 ps. At ff it toggled on every pulse of the sweep. The table gives what both benches printed in ``signoff sim`` at ss and ff on commit d212cf4 (2026-12-23, schematic). The bench took 149 CPU s at ss and 166 CPU s at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - ss
+     - ff
+   * - first divider's edges missed or added over 80 steps, 160 expected (pi_boundary)
+     - 0
+     - 0
+   * - narrowest pulse, every step (ps)
+     - 49.66
+     - 51.22
+   * - narrowest pulse, steps without skew (ps)
+     - 54.34
+     - 58.76
+   * - narrowest pulse, steps at 30 ps of skew (ps)
+     - 49.66
+     - 51.22
+   * - narrowest high pulse on which the divider always toggled (div2_pulse, ps)
+     - 25.93
+     - 13.91, the narrowest of the sweep
+   * - narrowest low pulse on which the divider always toggled (div2_pulse, ps)
+     - 27.47
+     - 15.64, the narrowest of the sweep
+   * - widest pulse with a missed toggle (div2_pulse, ps)
+     - 26.47
+     - none
+
+Every step falls at the same place in the clock period, and that place is not swept in the bench. In a scratch deck built with the bench's functions at ss (2026-12-23, schematic, with the edge slicers also in the load and a 3 ps step limit), steps between 31 and 32 at 30 ps of skew placed at each eighth of the period left between 41.98 ps (three eighths of a period after the crossing, and 42.07 ps at seven eighths) and 55.41 ps at the divider's input, and no edge was missed.
+
+The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four 64-fin lvt input devices has its own 375 Ω source resistor into one strobed switch, so both pairs keep their gain out to R at the highest codes, and a 64-fin slvt cross pair keeps the latch's share of the offset near that of the inputs. A two-inverter buffer inside each modulus comparator drives its switch and resets, so the strobe carries 10 fins of gate for each of them. A copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
 
 The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each nand of the swap pulls its pair's gate down through a tail on vbn, so the pair turns on over about 100 ps at a rate the bias sets. The charge of the isolation stage's input then reaches the tap slowly, and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
 

@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Stepping the interpolator from 15 to 16 flips the quadrant and 15 units at once, a half period shrinks to about 33 ps and the dividers can slip a word.
      - serious
      - Boundary-switched encoding in both interpolators, a separate edge encoder at code + 16, all control lines retimed in one flop bank, one step per update.
-     - The pi bench prints the phase and edge-minus-data delay at every code. The RTL tests compare both encoders with the model's at all 64 codes, with the edge code at data + 16, and check one step per update across the wrap from 63 to 0. Pending: the divider-edge count across quadrant boundaries with skewed control lines.
+     - The pi bench prints the phase and edge-minus-data delay at every code. The RTL tests compare both encoders with the model's at all 64 codes, with the edge code at data + 16, and check one step per update across the wrap from 63 to 0. The pi_boundary bench steps the data interpolator, with its converter and the first divider in the lane's load, across every quadrant boundary both ways with 0, 10, 20 and 30 ps between the changing lines, and rows pi_boundary_edges (no divider edge missed or added) and pi_boundary_pulse (narrowest pulse at the converter and divider inputs at least 27.5 ps, from the div2_pulse sweep at ss) hold it at ss and ff.
    * - R6
      - A proportional step of one interpolator step with four words of latency dithers about 11 steps (0.35 UI) and leaves 0.10 UI of margin before duty-cycle skew.
      - serious
