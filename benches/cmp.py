@@ -60,13 +60,15 @@ LATENCY_RISE = 200e-12
 LATENCY_FALL = 600e-12
 LATENCY_STOP = 1000e-12
 
-# The first strobe comes 0.95 ns after the start, and one every 16 UI after it. s takes one level a
-# strobe on both sides of +R and -R, and the taps swap signs at every strobe, so every comparator
-# decides both ways. The last sample leaves on clk2g about 670 ps after its strobe.
+# With the dividers started as skew_deck starts them, the first strobe comes about 0.58 ns after
+# the start, before the clocks have settled, and one every 16 UI after it. From the
+# second strobe on, s takes one level a strobe on both sides of +R and -R, and the taps swap signs
+# at every strobe, so every comparator decides both ways. The last sample leaves on clk2g about
+# 670 ps after its strobe.
 SKEW_LEVELS = (0.2, -0.1, -0.2, 0.1)
 SKEW_TAPS = ((0.04, -0.04, -0.04, 0.04), (-0.04, 0.04, 0.04, -0.04)) * 2
-SKEW_CHANGE = 1.3e-9
-SKEW_STOP = 4.7e-9
+SKEW_CHANGE = 1.925e-9
+SKEW_STOP = 5.325e-9
 SKEW_SETTLE = 0.8e-9
 SAMPLE_LATENCY_MIN = 300e-12
 SAMPLE_LATENCY_MAX = 900e-12
@@ -1017,9 +1019,23 @@ def skew_deck(vdd, folder):
     ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", *lane.PI_LINES, "dck_p", "dck_n", "eck_p", "eck_n", "enable",
              "strobe", "pid_p", "pid_n", "vbn", "vdd", "0"]
     outputs = list(CMA_NAMES) + ["cma_valid"]
+    clocking = "xclocking " + " ".join(ports) + " clocking_strobed"
+    deser = "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(lane.OUTPUTS) + " ab c cb vdd 0 deser_phases"
+    comparators = ("xcmp sp sn x0p x0n x1p x1n x2p x2n x3p x3n mod0 mod1 mod2 mod3 mod4 strobe ab c cb d0 enable "
+                   + " ".join(outputs) + " vbn vdd 0 comparators")
+
+    # s and the modulus level as the first strobe finds them
+    common = vdd - S_COMMON_BELOW_SUPPLY
+    modulus = modulus_level(MODULUS_CODE)
+    inputs = {"sp": common + SKEW_LEVELS[0] / 2, "sn": common - SKEW_LEVELS[0] / 2,
+              "xcmp.refp": common + modulus / 2, "xcmp.refn": common - modulus / 2}
+    # the clocks rest high, where clock_hold holds them in the lane deck, and SKEW_CHANGE is timed
+    # for the divider phase that this start gives
+    start = lane.clock_load_start([clocking, deser, comparators], vdd, "xclocking", inputs, high=True)
+
     body = ("* strobe and slicer clock in the lane's load\n" + lane.library({"clocking", "deser"})
             + ngspice.levels("comparators") + lane.inverter(folder)
-            + lane.clocks_deck(SKEW_STOP, 0.0) + lane.clock_hold("", vdd) + f".ic v(c)={vdd} v(cb)=0\n"
+            + lane.clocks_deck(SKEW_STOP, 0.0) + start
             + lane.bias_deck() + f"vdd vdd 0 {vdd}\n" + lane.drivers(lines, vdd)
             + "xbias ibias vbn vcm_in vdd 0 bias\n"
             + f"vsd sd 0 pwl({skew_steps(SKEW_LEVELS)})\n"
@@ -1028,10 +1044,7 @@ def skew_deck(vdd, folder):
             + "rsp sp_source sp 950\nrsn sn_source sn 950\n"
             + "".join(f"vx{tap}{side} x{tap}{side} 0 pwl({skew_steps([X_COMMON_MODE + sign * level / 2 for level in levels])})\n"
                       for tap, levels in enumerate(zip(*SKEW_TAPS)) for side, sign in (("p", 1), ("n", -1)))
-            + "xclocking " + " ".join(ports) + " clocking_strobed\n"
-            + "xdeser sp sn dck_p dck_n eck_p eck_n " + " ".join(lane.OUTPUTS) + " ab c cb vdd 0 deser_phases\n"
-            + "xcmp sp sn x0p x0n x1p x1n x2p x2n x3p x3n mod0 mod1 mod2 mod3 mod4 strobe ab c cb d0 enable "
-            + " ".join(outputs) + " vbn vdd 0 comparators\n"
+            + clocking + "\n" + deser + "\n" + comparators + "\n"
             + lane.loads(lane.OUTPUTS + outputs)
             + lane.wires(["vbn", "vcm_in", "sp", "sn", "dck_p", "dck_n", "eck_p", "eck_n", "strobe", "enable",
                           "ab", "c", "cb"]))
@@ -1053,10 +1066,12 @@ def skew_steps(levels):
 
 def skew_and_function(vdd):
     from benches import lane
+    from benches import pi as interpolator
     folder = ngspice.workdir("skew")
     body, vectors = skew_deck(vdd, folder)
     lane.transient(lambda tran: body + ".control\n" + tran + "wrdata skew.txt " + " ".join(vectors)
                    + "\n.endc\n.end\n", SKEW_STOP, folder, "skew")
+    interpolator.check_start((folder / "skew.log").read_text(errors="replace"))
     time, columns = slicer.distinct(*ngspice.wrdata(folder / "skew.txt", len(vectors)))
     settled = time >= SKEW_SETTLE
     time, columns = time[settled], columns[settled]

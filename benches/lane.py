@@ -293,20 +293,32 @@ def subcircuits(path):
     return circuits
 
 
-def latch_start(line, vdd, levels, circuits):
-    """Initial levels that put every latch, divider and slicer below one instance line in a defined state.
+def latch_start(lines, vdd, levels, circuits):
+    """Initial levels that put every latch, divider and comparator below the instance lines in a defined state.
 
-    levels gives the top-level nets the start needs: logic levels as booleans and the slicer
-    inputs as voltages. Every latch starts holding its own input, every slicer the decision its
-    input gives, and the closed latch of each divider starts with its output low, as after a
-    settled power-up. A latch whose input or clock has no level fails."""
-    name, *nodes = line.lower().split()
+    lines is one instance line or a list of them, started together, so a cell can take its input
+    from a cell of another line. levels gives the top-level nets the start needs: logic levels as
+    booleans and the comparator inputs as voltages. Every latch starts holding its own input,
+    every slicer the decision its input gives, the closed latch of each divider with its output
+    low, and each adaptation comparator as if it had decided low while its strobe is low, as
+    after a settled power-up. A cell whose input has no level fails."""
+    if isinstance(lines, str):
+        lines = [lines]
+    cells = []
+    for line in lines:
+        name, *nodes = line.lower().split()
+        _start_instance(name, nodes[:-1], nodes[-1], circuits, cells)
+    levels = dict(levels)
     start = {}
-    _start_instance(name, nodes[:-1], nodes[-1], dict(levels), circuits, start)
+    while cells:
+        left = [cell for cell in cells if not _start_cell(*cell, levels, start)]
+        if len(left) == len(cells):
+            raise BenchError("no start for " + ", ".join(path for path, _, _ in left))
+        cells = left
     return ".ic " + " ".join(f"v({node})={vdd if level else 0.0:.4f}" for node, level in start.items()) + "\n"
 
 
-def _start_instance(path, nodes, cell, levels, circuits, start):
+def _start_instance(path, nodes, cell, circuits, cells):
     ports, instances = circuits[cell]
     if len(ports) != len(nodes):
         raise BenchError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
@@ -315,18 +327,12 @@ def _start_instance(path, nodes, cell, levels, circuits, start):
     def net(node):
         return names.get(node, f"{path}.{node}")
 
-    waiting = list(instances)
-    while waiting:
-        left = []
-        for instance, inner, kind in waiting:
-            where = f"{path}.{instance}"
-            if kind in circuits:
-                _start_instance(where, [net(node) for node in inner], kind, levels, circuits, start)
-            elif not _start_cell(where, [net(node) for node in inner], kind, levels, start):
-                left.append((instance, inner, kind))
-        if len(left) == len(waiting):
-            raise BenchError(f"{path}: no start for " + ", ".join(instance for instance, _, _ in left))
-        waiting = left
+    for instance, inner, kind in instances:
+        where = f"{path}.{instance}"
+        if kind in circuits:
+            _start_instance(where, [net(node) for node in inner], kind, circuits, cells)
+        else:
+            cells.append((where, [net(node) for node in inner], kind))
 
 
 def _start_cell(path, nodes, kind, levels, start):
@@ -334,6 +340,10 @@ def _start_cell(path, nodes, kind, levels, start):
     def level(node):
         value = levels.get(node)
         return value if isinstance(value, bool) else None
+
+    def voltage(node):
+        value = levels.get(node)
+        return None if value is None or isinstance(value, bool) else value
 
     def put(pairs):
         for node, value in pairs:
@@ -362,22 +372,56 @@ def _start_cell(path, nodes, kind, levels, start):
         if level(clock):
             pairs += [(f"{path}.setb", not decision), (f"{path}.rstb", decision)]
         put(pairs)
+    elif kind in ("cmp_mod", "cmp_sign"):
+        # While its strobe is low a comparator only holds its outputs, so it starts low. The isolated
+        # taps ahead of the sign comparators have no level that the start could decide on.
+        inputs, (clock, out_p, out_n) = nodes[:-5], nodes[-5:-2]
+        if level(clock) is None:
+            return False
+        if not level(clock):
+            put([(out_p, False), (out_n, True)])
+            return True
+        values = [voltage(node) for node in inputs]
+        if None in values:
+            return False
+        decision = values[0] - values[1] > (values[2] - values[3] if kind == "cmp_mod" else 0.0)
+        put([(out_p, decision), (out_n, not decision), (f"{path}.setb", not decision), (f"{path}.rstb", decision)])
+    elif kind == "ckgate":
+        clock, enable, out = nodes[:3]
+        inputs = (level(clock), level(enable))
+        if False not in inputs and None in inputs:
+            return False
+        # a gate holds no state, so its output takes a level but no initial condition
+        value = None not in inputs and all(inputs)
+        if level(out) is not None and level(out) != value:
+            raise BenchError(f"{path}: {out} is held {'high' if level(out) else 'low'} against its gate")
+        levels[out] = value
+    elif kind == "cml2cmos":
+        # interpolator.converter_start sets the pair, and levels carries the state it sets
+        out_p, out_n = nodes[2:4]
+        if level(f"{path}.cp") is None:
+            return False
+        levels[out_p], levels[out_n] = level(f"{path}.cp"), not level(f"{path}.cp")
     return True
 
 
-def clock_load_start(lines, vdd):
-    """Start of every bistable element in the clock load deck, for the given instance lines.
+def clock_load_start(lines, vdd, clocking="xclocking.xstrobed", inputs=SLICER_INPUT, high=False):
+    """Start of every bistable element in a deck of the clocking level and its load.
 
-    Without it the deck finds no operating point at ss and -10 C, and starting only the
-    converters or only the latches was not enough. The converters start as in the interpolator
-    bench, and the clock nets are held at the levels they then give."""
+    Without it the lane's clock load deck and the comparator bench's skew deck find no operating
+    point at ss and -10 C, and starting only the converters or only the latches was not enough.
+    The converters start as in the interpolator bench, or the other way round when high is set,
+    and the clock nets are held at the levels they then give. clocking is the path of the
+    clocking_strobed instance, and inputs gives the slicers' and comparators' input levels."""
     circuits = {}
-    for name in ("clocking", "deser"):
+    for name in ("clocking", "deser", "comparators"):
         circuits.update(subcircuits(ROOT / "build" / "lane" / f"{name}.sp"))
-    levels = {"0": False, "vdd": True, **CLOCK_REST, **SLICER_INPUT}
-    text = interpolator.converter_start(vdd) + "\n"
-    text += ".ic " + " ".join(f"v({name})={vdd if high else 0.0:.4f}" for name, high in CLOCK_REST.items()) + "\n"
-    return text + "".join(latch_start(line, vdd, levels, circuits) for line in lines)
+    rest = {name: level != high for name, level in CLOCK_REST.items()}
+    pairs = {f"{clocking}.{converter}.cp": high for converter in ("xcmd", "xcme")}
+    levels = {"0": False, "vdd": True, **rest, **pairs, **inputs}
+    text = interpolator.converter_start(vdd, clocking, high) + "\n"
+    text += ".ic " + " ".join(f"v({name})={vdd if level else 0.0:.4f}" for name, level in rest.items()) + "\n"
+    return text + latch_start(lines, vdd, levels, circuits)
 
 
 def bias_deck():

@@ -235,16 +235,18 @@ def code_sources(prefix, schedule, vdd):
     return lines
 
 
-def converter_start(vdd):
-    """Initial levels of the cross-coupled pair in both CML-to-CMOS converters.
+def converter_start(vdd, clocking="xclocking.xstrobed", high=False):
+    """Initial levels of the cross-coupled pair in both CML-to-CMOS converters below clocking.
 
     While the clock rests, each converter's pair holds either state, and without a start the
     operating point lands on its unstable middle, which ngspice could not solve at ss and -10 C.
-    Both start with cp low and cn high (dck_p and eck_p low), and the first clock edges set the pair.
+    Both start with cp low and cn high (dck_p and eck_p low), or the other way round when high is
+    set, and the first clock edges set the pair.
     """
+    cp, cn = (f"{vdd:.4f}", "0") if high else ("0", f"{vdd:.4f}")
     levels = []
     for converter in ("xcmd", "xcme"):
-        levels += [f"v(xclocking.xstrobed.{converter}.cp)=0", f"v(xclocking.xstrobed.{converter}.cn)={vdd:.4f}"]
+        levels += [f"v({clocking}.{converter}.cp)={cp}", f"v({clocking}.{converter}.cn)={cn}"]
     return ".ic " + " ".join(levels)
 
 
