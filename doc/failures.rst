@@ -358,6 +358,11 @@ Lane supply lost past the hundredth node
 No operating point with the strobe divider
    The divider on c and cb that picks the strobe's byte left the deck with clocking, deserialiser and comparators without an operating point. The lane deck sets an initial condition on c and cb.
 
+Skew deck without an operating point when cold
+   The cmp bench's skew deck holds the clocking level with the comparator strobe, the deserialiser and the comparators, and it was started only by holding the slicer clocks at fixed levels and c high. At ss, −10 °C and 0.665 V with the passives at 1.15 and at 0.85, its operating point failed at the 2 and 1 ps limits, reported as trouble with node ibias (``make crossed-blocks``, 2026-12-23, schematic). The deck now starts like the lane's clock load deck (Clocking, Operating point of the clock load deck when cold), with the clocks resting high and both converters' pairs set to match. Every latch, divider and slicer starts as there, the modulus and tap-sign comparators start low while the strobe is low, and the slicer copy on the modulus level starts on that level's sign. The three blocks are started together, because the strobe latch takes its enable from the comparators' gates, and a gate passes its level on without an initial condition of its own.
+
+   The start fixes the dividers' phase, which put the first strobe 0.58 ns into the run at tt against 0.95 ns before, so the steps of s and the taps and the end of the run are 625 ps later, which keeps the same four checked samples. At tt every figure that the cmp bench printed was the same as before to the printed digit, except the DAC level under the strobes (91.89 to 171.56 mV against 91.91 to 171.58 mV), whose extremes fall on other time points of the longer run (cmp bench at tt, schematic, 2026-12-23). The skew deck run on its own at ss and ff before and after the change gave the same strobe skew, chop timing and samples, with the DAC level's extremes within 0.02 mV (schematic, 2026-12-23). At ss, −10 °C and 0.665 V the skew deck then ran in the cmp bench, with the strobe 1.82 ps after dck_p with the passives at 1.15 and 1.83 ps at 0.85 (schematic, 2026-12-23), and on its own at 1.15 it found four samples without a mismatch. Not mended: in the same cmp bench runs the tap-sign offset deck (chains) found no operating point at either crossing, as it had not in ``make crossed-blocks`` behind the skew deck's failure, so the bench still stops there. Outputs started low on its 62 sign comparators did not help in one run outside the bench.
+
 Systematic offset from an ideal reference
    In the offset bench cmp_mod showed +19 mV on every seed, because s went through 1 kΩ while the reference was ideal, so kickback landed unevenly, and the 31 copies sharing one reference resistor made it worse. Each copy's reference now has its own 1 kΩ source.
 
