@@ -570,7 +570,8 @@ def crossing_start(vdd, clocks, loaded=True):
     for name in ("clocking", "deser"):
         circuits.update(lane.subcircuits(ngspice.ROOT / "build" / "lane" / f"{name}.sp"))
     levels = {"0": False, "vdd": True, "held_p": True, "held_n": False, **lane.SLICER_INPUT,
-              **{net: bool(level > vdd / 2) for net, level in clocks.items()}}
+              **{net: bool(level > vdd / 2) for net, level in clocks.items()},
+              **{f"xclocking.xstrobed.{name}.cp": lane.TIED for name in CONVERTERS}}
     ties = "".join(f"rtie_{name} xclocking.xstrobed.{name}.cp xclocking.xstrobed.{name}.cn {TIE_OHMS:g}\n"
                    for name in CONVERTERS)
     starts = "".join(lane.latch_start(line, vdd, levels, circuits) for line in clock_instances(True, loaded))
