@@ -4,15 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {up to about 22 code units in all (sum of |code|) at tt the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
-T {above that the sink is empty and the booster lowers vpb, so the sources follow the taps with y held about 20 mV lower, where the sources sit further from triode and the gain stays within a few percent} -460 -590 0 0 0.25 0.25 {}
-T {y is held a follower's vsg above vpb, so the sources' drop is their own vsg less the follower's and they stay at a set distance from saturation. that distance grows with heat and with the current, so their output conductance follows the pairs' gm} -460 -560 0 0 0.25 0.25 {}
-T {20 kohm a side, so the common-mode sense adds little to the load conductance} -360 -480 0 0 0.2 0.2 {}
-T {7.15 times the reference gives 2.0 mA at tt, enough for 22 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
+T {up to about 20 code units in all (sum of |code|) the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
+T {above that the sink is empty and the booster lowers vpb, so the sources follow the taps up to 60 units with y held about 50 mV lower. the sources' conductance grows with their current, so the gain falls with the code sum there} -460 -590 0 0 0.25 0.25 {}
+T {5 kohm a side. the sources sit in triode and give most of the load conductance, 3.8 mS a side at tt} -360 -480 0 0 0.2 0.2 {}
+T {7.15 times the reference gives 1.8 mA at tt, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
 T {matches Nlp} 120 -425 0 0 0.2 0.2 {}
 T {reference diode, 52 fins, whose mismatch and that of Npt move the source current and so the gain more than any other device} 360 -425 0 0 0.2 0.2 {}
-T {360 uA at tt, enough source current for the strongest code with the booster's help} 360 -285 0 0 0.2 0.2 {}
-T {the booster's target sits 3.5k/105.5k below the sink's, about 20 mV at tt. a 10k step let y fall 43 to 47 mV at the strongest code and lifted tap 0's gain there by 10 to 16%} 660 -330 0 0 0.2 0.2 {}
+T {310 uA reference at tt} 360 -285 0 0 0.2 0.2 {}
+T {ratios of vdd set y near 0.54 V and the booster 48 mV below it, because the sources then give their extra current at a lower conductance than they would at 0.54 V} 660 -510 0 0 0.2 0.2 {}
 T {sink servo, a mirror-loaded pair and a pmos second stage with a gain near 100} -440 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} -400 -105 0 0 0.2 0.2 {}
 T {matches Ns1} -160 -105 0 0 0.2 0.2 {}
@@ -23,9 +22,9 @@ T {same density as Ns3, so the first stage sits at zero systematic offset} 80 -2
 T {20 uA load} 80 -105 0 0 0.2 0.2 {}
 T {miller compensation, with Rz a 3-step code change settles in about 1.5 ns without ringing} 360 -230 0 0 0.2 0.2 {}
 T {above 1/gm of Ns5, so the miller zero moves into the left half plane} 480 -230 0 0 0.2 0.2 {}
-T {sink, about 0.58 mA a side at the flattest code at tt} 80 35 0 0 0.2 0.2 {}
+T {sink, about 0.42 mA a side at the flattest code at tt and 1.5 mA with every code at 0} 80 35 0 0 0.2 0.2 {}
 T {matches Nsp} 320 35 0 0 0.2 0.2 {}
-T {the booster servo engages only when y falls about 20 mV below its target} 600 -230 0 0 0.25 0.25 {}
+T {the booster servo engages only when y falls 48 mV below its target} 600 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} 620 -105 0 0 0.2 0.2 {}
 T {matches Nb1} 860 -105 0 0 0.2 0.2 {}
 T {mirror load} 620 -245 0 0 0.2 0.2 {}
@@ -39,17 +38,17 @@ T {negative capacitance: a cross-coupled pair with a capacitor between its sourc
 T {slvt, 24 fins at 5 uA a fin put gm/(2 Cnc) near 16 GHz} 1420 -425 0 0 0.2 0.2 {}
 T {matches Nxp} 1660 -425 0 0 0.2 0.2 {}
 T {sized with Nxp so the flattest code stays below 0 dB at 8 GHz, and larger values peak} 1540 -285 0 0 0.2 0.2 {}
-T {130 uA tail at tt, from the load's own reference} 1420 -145 0 0 0.2 0.2 {}
+T {115 uA tail at tt, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
 T {matches Nxtp} 1660 -145 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=yp}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=yn}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=vbn}
 C {iopin.sym} -700 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=vss}
-C {res.sym} -380 -470 0 0 {name=Rp m=1 value="\{20k*rfac\}"}
+C {res.sym} -380 -470 0 0 {name=Rp m=1 value="\{5k*rfac\}"}
 C {lab_pin.sym} -380 -500 0 0 {name=l1 lab=yp}
 C {lab_pin.sym} -380 -440 0 0 {name=l2 lab=ycm}
-C {res.sym} -380 -330 0 0 {name=Rn m=1 value="\{20k*rfac\}"}
+C {res.sym} -380 -330 0 0 {name=Rn m=1 value="\{5k*rfac\}"}
 C {lab_pin.sym} -380 -360 0 0 {name=l3 lab=yn}
 C {lab_pin.sym} -380 -300 0 0 {name=l4 lab=ycm}
 C {pfet.sym} -100 -470 0 0 {name=Nlp model=pmos_lvt nfin=372}
@@ -67,12 +66,15 @@ C {lab_pin.sym} 400 -440 0 1 {name=l13 lab=vpb}
 C {lab_pin.sym} 360 -470 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 400 -500 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 -470 0 1 {name=l16 lab=vdd}
-C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=34}
+C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=32}
 C {lab_pin.sym} 400 -360 0 1 {name=l17 lab=vpb}
 C {lab_pin.sym} 360 -330 0 0 {name=l18 lab=vbc}
 C {lab_pin.sym} 400 -300 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 400 -330 0 1 {name=l20 lab=vss}
-C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{3.5k*rfac\}"}
+C {res.sym} 640 -500 0 0 {name=Rt m=1 value="\{34k*rfac\}"}
+C {lab_pin.sym} 640 -530 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 640 -470 0 0 {name=l22 lab=vref}
+C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{10k*rfac\}"}
 C {lab_pin.sym} 640 -450 0 0 {name=l23 lab=vref}
 C {lab_pin.sym} 640 -390 0 0 {name=l24 lab=vrefb}
 C {res.sym} 640 -340 0 0 {name=Rb m=1 value="\{102k*rfac\}"}
@@ -197,7 +199,7 @@ C {lab_pin.sym} 1700 -160 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1700 -190 0 1 {name=l114 lab=vss}
 T {load reference} -440 120 0 0 0.25 0.25 {}
 T {every tail here takes vbc from the same law as the taps' own references, so the sources track the taps' current and the sink keeps its share at every corner} -440 150 0 0 0.2 0.2 {}
-C {res.sym} -380 290 0 0 {name=Rref m=1 value="\{1.7k*rfac\}"}
+C {res.sym} -380 290 0 0 {name=Rref m=1 value="\{1.9k*rfac\}"}
 C {lab_pin.sym} -380 260 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} -380 320 0 0 {name=l116 lab=vbd}
 T {as a tap's unit tail} -200 245 0 0 0.2 0.2 {}
@@ -212,16 +214,3 @@ C {lab_pin.sym} 20 320 0 0 {name=l122 lab=vbc}
 C {capa.sym} 160 290 0 0 {name=Cfilter m=1 value="\{2p*cfac\}"}
 C {lab_pin.sym} 160 260 0 0 {name=l123 lab=vbc}
 C {lab_pin.sym} 160 320 0 0 {name=l124 lab=vss}
-T {target for y} 840 -640 0 0 0.25 0.25 {}
-T {a copy of a source at 4 fins, 21 uA at tt} 900 -575 0 0 0.2 0.2 {}
-C {pfet.sym} 860 -560 0 0 {name=Nfs model=pmos_lvt nfin=4}
-C {lab_pin.sym} 880 -530 0 1 {name=l129 lab=vref}
-C {lab_pin.sym} 840 -560 0 0 {name=l130 lab=vpb}
-C {lab_pin.sym} 880 -590 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 880 -560 0 1 {name=l132 lab=vdd}
-T {rvt follower of 160 fins near 0.1 uA a fin, deep in weak inversion, so its vsg falls faster with heat than the sources' and y drops 0.14 V below vdd at -10 C and 0.20 V at 110 C on a tt die} 900 -455 0 0 0.2 0.2 {}
-C {pfet.sym} 860 -440 0 0 {name=Nf model=pmos_rvt nfin=160}
-C {lab_pin.sym} 880 -410 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 840 -440 0 0 {name=l134 lab=vpb}
-C {lab_pin.sym} 880 -470 0 1 {name=l135 lab=vref}
-C {lab_pin.sym} 880 -440 0 1 {name=l136 lab=vdd}

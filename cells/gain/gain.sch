@@ -6,10 +6,10 @@ S {}
 E {}
 T {the offset loop senses the output and pulls current from the inputs, which are the combiner's load, so it corrects the combiner and this stage together} -460 -560 0 0 0.25 0.25 {}
 T {the loop filter sits at the aux gates, so the preamp's own noise is filtered as well, and both filter caps are floating, so the common mode follows the bias at power-up} -460 -530 0 0 0.25 0.25 {}
-T {820 ohm, about 8.8 GHz into the slicers, the comparators and the pair's own drains at tt} -360 -460 0 0 0.2 0.2 {}
-T {144 fins at about 1 uA a fin at tt, close to weak inversion, so the pair's gm follows the core's current with heat and the resistor spread. gain near 3 from a 0.12 V drop} -400 -255 0 0 0.2 0.2 {}
+T {950 ohm into about 12 fF of slicer and own load gives 14 GHz} -360 -460 0 0 0.2 0.2 {}
+T {48 fins at 3.7 uA a fin give gm/id near 15, for a gain of 2.5 from a 0.17 V drop} -400 -255 0 0 0.2 0.2 {}
 T {matches Nip} -160 -255 0 0 0.2 0.2 {}
-T {108 fins, 15.4 times ntd, 0.30 mA at tt. wide, so it stays saturated with y at 0.45 V at ss} -280 -115 0 0 0.2 0.2 {}
+T {standard tail, 36 fins, 0.36 mA} -280 -115 0 0 0.2 0.2 {}
 T {1 Mohm a side into 0.2 pF across, a 0.4 MHz pole that takes the data out ahead of the preamp and keeps it linear} 220 -460 0 0 0.2 0.2 {}
 T {12 kohm at 10 uA leaves the input pair saturated at ss, gain near 4} 580 -460 0 0 0.2 0.2 {}
 T {192 fins a side, whose 2 mV sigma of offset is what the loop leaves at the output} 540 -255 0 0 0.2 0.2 {}
@@ -32,25 +32,25 @@ C {opin.sym} -700 -280 0 0 {name=p4 lab=outn}
 C {ipin.sym} -700 -240 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -700 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
-C {res.sym} -380 -450 0 0 {name=Rlp m=1 value="\{820*rfac\}"}
+C {res.sym} -380 -450 0 0 {name=Rlp m=1 value="\{950*rfac\}"}
 C {lab_pin.sym} -380 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -380 -420 0 0 {name=l2 lab=outp}
-C {res.sym} -260 -450 0 0 {name=Rln m=1 value="\{820*rfac\}"}
+C {res.sym} -260 -450 0 0 {name=Rln m=1 value="\{950*rfac\}"}
 C {lab_pin.sym} -260 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -260 -420 0 0 {name=l4 lab=outn}
-C {nfet.sym} -380 -300 0 0 {name=Nip model=nmos_slvt nfin=144}
+C {nfet.sym} -380 -300 0 0 {name=Nip model=nmos_slvt nfin=48}
 C {lab_pin.sym} -360 -330 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} -400 -300 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -360 -270 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -360 -300 0 1 {name=l8 lab=vss}
-C {nfet.sym} -140 -300 0 0 {name=Nin model=nmos_slvt nfin=144}
+C {nfet.sym} -140 -300 0 0 {name=Nin model=nmos_slvt nfin=48}
 C {lab_pin.sym} -120 -330 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -160 -300 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} -120 -270 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -120 -300 0 1 {name=l12 lab=vss}
-C {nfet.sym} -260 -160 0 0 {name=Ntail model=nmos_lvt nfin=108}
+C {nfet.sym} -260 -160 0 0 {name=Ntail model=nmos_lvt nfin=36}
 C {lab_pin.sym} -240 -190 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} -280 -160 0 0 {name=l14 lab=gt}
+C {lab_pin.sym} -280 -160 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} -240 -130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -240 -160 0 1 {name=l16 lab=vss}
 C {res.sym} 200 -450 0 0 {name=Rmp m=1 value="\{1meg*rfac\}"}
@@ -134,59 +134,3 @@ C {lab_pin.sym} 1280 -670 0 0 {name=l72 lab=fn}
 C {capa.sym} 1160 -600 0 0 {name=Cf m=1 value="\{8p*cfac\}"}
 C {lab_pin.sym} 1160 -630 0 0 {name=l73 lab=fp}
 C {lab_pin.sym} 1160 -570 0 0 {name=l74 lab=fn}
-T {tail reference} -460 60 0 0 0.25 0.25 {}
-T {beta multiplier of slvt devices over the load's resistor type, so the pair's gm follows 1/r and the stage's gain holds over heat and the resistor spread. on vbn, a fixed bench current, the gain read 2.70 at -10 c and 1.67 at ss with the resistors 15% low} -460 90 0 0 0.2 0.2 {}
-T {16 fins, 21 uA at tt} -420 145 0 0 0.2 0.2 {}
-C {pfet.sym} -380 200 0 0 {name=Ncp1 model=pmos_lvt nfin=16}
-C {lab_pin.sym} -360 230 0 1 {name=l75 lab=ca}
-C {lab_pin.sym} -400 200 0 0 {name=l76 lab=cb}
-C {lab_pin.sym} -360 170 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} -360 200 0 1 {name=l78 lab=vdd}
-T {matches Ncp1} -180 145 0 0 0.2 0.2 {}
-C {pfet.sym} -140 200 0 0 {name=Ncp2 model=pmos_lvt nfin=16}
-C {lab_pin.sym} -120 230 0 1 {name=l79 lab=cb}
-C {lab_pin.sym} -160 200 0 0 {name=l80 lab=cb}
-C {lab_pin.sym} -120 170 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} -120 200 0 1 {name=l82 lab=vdd}
-T {32 fins at 0.6 uA a fin, weak inversion, where the core holds gm times r best} -420 345 0 0 0.2 0.2 {}
-C {nfet.sym} -380 400 0 0 {name=Nc1 model=nmos_slvt nfin=32}
-C {lab_pin.sym} -360 370 0 1 {name=l83 lab=ca}
-C {lab_pin.sym} -400 400 0 0 {name=l84 lab=ca}
-C {lab_pin.sym} -360 430 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} -360 400 0 1 {name=l86 lab=vss}
-T {8 times Nc1} -180 345 0 0 0.2 0.2 {}
-C {nfet.sym} -140 400 0 0 {name=Nc2 model=nmos_slvt nfin=256}
-C {lab_pin.sym} -120 370 0 1 {name=l87 lab=cb}
-C {lab_pin.sym} -160 400 0 0 {name=l88 lab=ca}
-C {lab_pin.sym} -120 430 0 1 {name=l89 lab=cr}
-C {lab_pin.sym} -120 400 0 1 {name=l90 lab=vss}
-T {sets gm of Nc1 near 0.6 mS at tt} -100 505 0 0 0.2 0.2 {}
-C {res.sym} -120 520 0 0 {name=Rc m=1 value="\{4k*rfac\}"}
-C {lab_pin.sym} -120 490 0 0 {name=l91 lab=cr}
-C {lab_pin.sym} -120 550 0 0 {name=l92 lab=vss}
-T {matches Ncp2} 60 145 0 0 0.2 0.2 {}
-C {pfet.sym} 100 200 0 0 {name=Ncp3 model=pmos_lvt nfin=16}
-C {lab_pin.sym} 120 230 0 1 {name=l93 lab=gt}
-C {lab_pin.sym} 80 200 0 0 {name=l94 lab=cb}
-C {lab_pin.sym} 120 170 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 120 200 0 1 {name=l96 lab=vdd}
-T {7 fins near the tail's density} 60 345 0 0 0.2 0.2 {}
-C {nfet.sym} 100 400 0 0 {name=Ntd model=nmos_lvt nfin=7}
-C {lab_pin.sym} 120 370 0 1 {name=l97 lab=gt}
-C {lab_pin.sym} 80 400 0 0 {name=l98 lab=gt}
-C {lab_pin.sym} 120 430 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 120 400 0 1 {name=l100 lab=vss}
-T {start-up: Npst feeds ca only while Npsense carries no core current} 300 60 0 0 0.25 0.25 {}
-C {pfet.sym} 340 200 0 0 {name=Npsense model=pmos_lvt nfin=2}
-C {lab_pin.sym} 360 230 0 1 {name=l101 lab=sn}
-C {lab_pin.sym} 320 200 0 0 {name=l102 lab=cb}
-C {lab_pin.sym} 360 170 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 360 200 0 1 {name=l104 lab=vdd}
-C {res.sym} 360 320 0 0 {name=Rst m=1 value="\{1meg*rfac\}"}
-C {lab_pin.sym} 360 290 0 0 {name=l105 lab=sn}
-C {lab_pin.sym} 360 350 0 0 {name=l106 lab=vss}
-C {pfet.sym} 580 200 0 0 {name=Npst model=pmos_lvt nfin=1}
-C {lab_pin.sym} 600 230 0 1 {name=l107 lab=ca}
-C {lab_pin.sym} 560 200 0 0 {name=l108 lab=sn}
-C {lab_pin.sym} 600 170 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 600 200 0 1 {name=l110 lab=vdd}
