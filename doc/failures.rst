@@ -63,6 +63,69 @@ Code sum bounded in the logic
 Code-sum bound reached on a tt die at 110 °C
    On a tt die at 110 °C and 0.70 V on the tt codes, where the adaptation had found (13, −7, 9, −9) before the bound, every ppm case of the model bench reached the limit of 27 and had moves held (code_sum_max 27, code_sum_held 3, model of the schematic, ``signoff sim signoff/lane.toml model --corner tt`` at 110 °C, 2026-12-22). The taps settled at (14, −6, 5, −2) at 0 ppm and (14, −5, 4, −4) at ±100 ppm, every case locked with no PRBS31 error, and the timing margin was 0.433 UI with a model eye of 118.9 mV. Tap 0 at 14 misses the tap 0 headroom row (at most 12), because the bound leaves tap 0 to make up the gain that the delay line loses with heat. The cause is the delay line's gain loss with heat, and a higher limit would bring back the combiner's own gain loss, so the limit stays at 27. Not mended.
 
+Path gain spread over the ranges
+   The combiner deck of the ffe bench (flattest code, gain at 100 MHz), run on the committed cells at seven conditions, put the gain from x0 to s between 2.995 and 9.34 against 7.47 at tt and 25 °C. The combiner gave 1.79 to 3.52 and the gain stage 1.67 to 2.70, so both stages carried the spread. The lowest figures came with the devices hot and the resistors 15% low: 2.995 on the ss die (1.79 times 1.67) and 4.20 on the ff die at 110 °C and 0.665 V. At a fixed current and drain voltage the load's sources go deeper into triode with heat (3.44 mS at −10 °C, 4.77 mS at 110 °C on a tt die, both at 1.81 mA), while the taps' gm per ampere falls from 13.2 to 10.5 per volt. The gain stage's tail follows vbn, a fixed bench current, into a resistor load, so its gain falls with heat and with the resistors (ffe combiner deck run on its own at each condition, schematic, 2026-12-23).
+
+Target for y from the sources' own vsg
+   The first attempt held y a follower's vsg below the sources' vsg in place of a ratio of vdd. A copy of the source diode (16 fins at the load's density) fed a 64-fin lvt follower from a 4-fin copy of a source, so the sources kept their distance from saturation as the heat rose. The combiner then read 2.43 to 3.39 against 3.26 at tt and 25 °C, but y sat at 0.456 V on the ss die and fell to 0.421 V at the strongest code, where the lvt pairs kept 0.175 V of drain voltage and their output conductance rose from 0.41 to 0.62 mS a device. Tap 0's gain at the code-sum limit over its gain alone fell to 0.680 at ss, and with the gain stage unchanged the path read 4.05 against 8.20 on the ss die with the resistors low (0.494). Dropped (combiner deck at seven conditions on an edited copy of the schematic netlists, 2026-12-23).
+
+rvt pairs and source current for the code-sum limit
+   The second attempt moved the taps' pairs to rvt, which puts their common source about 0.07 V lower and leaves them 0.25 V of drain voltage with y near 0.44 V at ss. Npt went from 32 to 40 fins, so the sink kept current at the strongest code and y stayed within 1 mV of its target at every condition, and the follower took its gate from vpb itself. The combiner held 2.21 to 2.77 against 2.69 at tt and 25 °C, and tap 0's ratio at the code-sum limit read 0.938 to 0.968. The gain stage, still on vbn, read 1.65 on the ss die with the resistors low against 2.52 at tt, so the path reached only 0.540 of its tt figure there, and the combiner drew 5.82 mA against 4.79 mA at tt. Dropped (combiner deck at seven conditions on edited netlist copies, 2026-12-23).
+
+Gain stage on a beta multiplier at the pair's density
+   The third attempt added the second attempt's combiner to a gain stage whose 36-fin tail copied a slvt beta multiplier (16 and 128 fins over 2 kΩ) running at the 48-fin pair's density. The gain stage then held 2.09 to 2.34 over temperature and the ff dies, but read 1.69 on the ss die with the resistors low, where its tail sat at 0.18 V and carried 321 µA against the 427 µA that its diode asked, and the core's gm times its resistor fell to 0.82 of the tt figure. The path read 0.637 of its tt figure there. Dropped (combiner deck at seven conditions on edited netlist copies, 2026-12-23).
+
+Held path gain, withdrawn after the whole run
+   These cells held the path gain within −21% and +5% of its tt figure at the seven conditions. The target for y is vpb plus the vsg of a 160-fin rvt follower fed at about 0.1 µA a fin from a 4-fin copy of a source. Deep in weak inversion its vsg falls faster with heat than the sources', so y sits 0.14 V below vdd at −10 °C and 0.20 V below at 110 °C on a tt die, and the sources' output conductance follows the pairs' gm. The pairs are rvt, Npt has 34 fins, the references are 1.7 kΩ, the common-mode sense is 20 kΩ a side, and the booster engages 3.5k/105.5k below the target (about 20 mV at tt). A step of 10k/112k let y fall 43 to 47 mV at the strongest code and lifted tap 0's gain there by 10% at tt and 16% at ff. The gain stage has a 144-fin pair near weak inversion on 820 Ω, and its 108-fin tail copies a slvt beta multiplier of 32 and 256 fins over 4 kΩ at 0.6 µA a fin, where the core holds gm times its resistor best. The combiner and gain stage draw 5.69 mA at tt against 5.17 mA before (+10%). Figures from the combiner deck at each condition, on the schematic (2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Combiner before, after
+        - Gain stage before, after
+        - x0 to s before, after
+        - Ratio to tt at 25 °C, after
+      * - tt, 0.70 V, 25 °C
+        - 2.98, 2.46
+        - 2.51, 3.02
+        - 7.47, 7.44
+        - 1.000
+      * - tt, −10 °C
+        - 3.46, 2.39
+        - 2.70, 3.05
+        - 9.34, 7.27
+        - 0.976
+      * - tt, 110 °C
+        - 2.14, 2.41
+        - 2.12, 2.97
+        - 4.53, 7.16
+        - 0.962
+      * - ss, 0.665 V, 110 °C, passives 1.15
+        - 2.07, 2.48
+        - 2.13, 2.80
+        - 4.41, 6.94
+        - 0.933
+      * - ss, 0.665 V, 110 °C, passives 0.85
+        - 1.79, 2.32
+        - 1.67, 2.54
+        - 3.00, 5.89
+        - 0.791
+      * - ff, 0.735 V, −10 °C, passives 0.85
+        - 3.52, 2.37
+        - 2.60, 3.28
+        - 9.13, 7.76
+        - 1.042
+      * - ff, 0.665 V, 110 °C, passives 0.85
+        - 2.10, 2.39
+        - 2.00, 2.93
+        - 4.20, 7.00
+        - 0.941
+
+   The whole ffe bench (``signoff sim signoff/lane.toml ffe``, schematic, 2026-12-23) meets its rows at tt, ss and ff. The boost at the strongest code reads 14.38, 12.18 and 14.53 dB (14.71, 15.12 and 13.78 before) and the flattest code −0.53, −1.07 and −0.41 dB. Tap 0's gain at the code-sum limit over its gain alone reads 0.979, 0.935 and 1.017, y falls 20.7, 10.5 and 22.2 mV there, the superposition error is 12.2, 14.3 and 10.1% at the strongest code, and the path offset is 7.4, 8.3 and 7.5 mV (3σ). The combiner's bandwidth is 18.9, 13.0 and 25.2 GHz (17.3, 16.4 and 19.3 before) and the gain stage's 8.8, 9.1 and 8.7 GHz (9.1, 9.8 and 8.5). The boost at ss has 0.18 dB of margin. It fell because x1 sits at 0.51 V there, where the rvt tails of tap 1 have less drain voltage, so tap 1 at −12 gives 0.771 of tap 0's gain at 15 against 0.826 with lvt pairs, and because the combiner's bandwidth at ss is lower. Tails 1.5 and 2 times wider raised it to 12.44 and 12.66 dB, but let tap 0's ratio at ss fall to 0.90 and 0.89 (boost and combiner decks on edited netlist copies). The delay, cmp, frontend, powerup, model and lane benches were not run on these cells, so the trims, the comparators' trip points with y's new common mode (0.468 V at ss against 0.510 V before) and the gain stage's start-up are not checked.
+
+   The whole sign-off run of commit edaadeb, which carried these cells (``.ci/run`` on a clean clone, 2026-12-23, stopped in its faults phase), missed eye_height at ss (59.65 mVppd against 60), the model bench at ss printed no timing margin, and the trip search's run of the gain stages alone stopped at tt with a time step too small at node sp_lo20h, so the lane, model and logic benches at tt printed no figure. The cells were put back to the design above them (revert commit b5210bd), and the cause of the stop was not looked into. The path gain over the ranges is therefore still open.
+
 Delay line
 ----------
 
