@@ -557,6 +557,62 @@ Trip search preset short of the trip point on a hot ff die
 
    The cmp bench's own search at ss (1 mV bracket, tap-sign comparators included) closed in eleven runs with +4.24, +10.00 and +16.13 mV. At codes 14 and 20 the hot ff die lies outside the 20 mV band of R that the comparators are meant to hold, and neither the common-mode difference nor the gain stage's headroom is mended. The model bench has not been run at that crossing since.
 
+DAC common mode held at that of s by a replica loop
+   The DAC's units put the common mode of its outputs near vdd − 150 mV whatever the passives do, while s sits at vdd less the gain stage's tail current in its 950 Ω × rfac loads, so the DAC sat 40.7 mV above s at ss, 33.7 mV on the hot ff die with the passives at 1.15 and 10.9 mV at tt. A common-mode loop was drawn in mod_dac to close the gap. A quarter-scale copy of one side of the gain stage on vbn (two 950 Ω loads in series, a 24-fin slvt device as a diode and a 9-fin tail) set a node at the common mode of s. A two-stage amplifier compared it with the DAC's common mode, sensed through 1 MΩ × rfac from each output, and drove a 4-fin sink on each output behind a switch held on, so the units alone still set refp − refn. The loop can only sink, and where s sits above the units' own common mode (ff, and tt with the passives at 0.85) the sinks turn off.
+
+   The model bench's trip search, run on its own through ``signoff sim`` with its 2 mV bracket, and the bench's DAC deck in the same run read these figures (schematic, 2026-12-23, before on commit cf78300). The hi and lo comparators gave equal errors, and the common modes come from the front end's operating point.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Die and conditions
+        - DAC less s, before and after (mV)
+        - trip errors before, codes 8, 14, 20 (mV)
+        - trip errors after (mV)
+        - level errors before, codes 14, 31 (mV)
+        - level errors after (mV)
+      * - tt, 25 °C, 0.70 V
+        - +10.9, −0.2
+        - −4.23, −3.97, −0.25
+        - −7.87, −9.72, −7.43
+        - +1.09, +0.17
+        - +0.77, −1.16
+      * - ss, 110 °C, 0.665 V, passives at 1.15
+        - +40.7, +4.0
+        - +3.75, +10.48, +15.68
+        - −6.70, −8.06, −8.30
+        - −8.96, −21.71
+        - −10.02, −25.57
+      * - ff, −10 °C, 0.735 V, passives at 0.85
+        - −22.6, −22.6
+        - −9.52, −14.48, −13.62
+        - −10.62, −15.64, −13.78
+        - +12.08, +23.35
+        - +11.93, +23.03
+      * - ff, 110 °C, 0.665 V, passives at 1.15
+        - +33.7, +2.8
+        - +19.30, +33.66, +41.01
+        - +10.68, +19.29, +25.48
+        - +4.49, +5.83
+        - +2.88, +0.92
+      * - tt, 25 °C, 0.70 V, passives at 1.15
+        - +31.7, +2.1
+        - +3.70, +13.77, +25.67
+        - −4.08, −2.02, +7.23
+        - +4.24, +6.64
+        - +3.42, +3.31
+      * - ss, 110 °C, 0.665 V, passives at 0.85
+        - +5.2, −2.2
+        - −14.22, −22.03, −30.73
+        - −16.29, −24.13, −32.97
+        - −19.28, −43.76
+        - −19.49, −44.43
+
+   The loop held the DAC within 4 mV of s wherever it sinks and drew 136 µA more at tt. With the common modes together the comparators tripped 7 to 10 mV below R at tt, where the 11 mV gap had hidden this, and still 25.5 mV above R at code 20 on the hot ff die, where the gain stage's headroom remains (Trip search preset short of the trip point on a hot ff die). The level kept its spread with the passives. The cmp bench at ff met every row, but at ss comparator_function found 2 of 4 samples wrong (``signoff sim`` of the cmp bench at ss, schematic, 2026-12-23), because both modulus comparators fired with s at ±103.4 mV against a level of 125.4 mV. That deck drives s from ideal sources through 950 Ω at vdd − 163 mV, 18 mV above the front end's s at ss, and with s that stiff the comparators trip well below the DAC's level. Run on its own with s moved down (outside the bench), the deck still found 2 wrong samples with the DAC 4 and 10 mV above s and none with it 16 mV above, while the unchanged DAC passes there 22 mV above s. The loop was not taken and the DAC is unchanged.
+
+Sources for a DAC common mode below that of s
+   On top of the loop above, a pmos follower on the sinks' gate drove an 8-fin pmos source onto each output, so that the sources turn on as the sinks turn off. At ff the DAC came to 3.2 mV below s and the trip errors to −6.25, −6.61 and −4.62 mV at codes 8, 14 and 20, against −10.62, −15.64 and −13.78 mV with the sinks alone (same search, schematic, 2026-12-23). The source on refp, however, runs within about 40 mV of vdd at code 20 with the passives at 0.85, so it loses current and the level falls. At ff the level at code 20 read +5.1, +20.7 and +24.1 mV from its design value with the passives at 0.85, 1.0 and 1.15, against +16.5, +21.4 and +24.1 mV with the sinks alone (operating points outside the bench, schematic, 2026-12-23), and the search's DAC deck read −10.08 mV at code 31 against +23.03 mV. The level then spreads with the passives, which the DAC must not do, so the sources were dropped. The cmp bench was not run on this design.
+
 Model and power-up
 ------------------
 
