@@ -239,7 +239,9 @@ def deck(plan, stop, vdd, limit, folder):
     data = [(step.change, step.before, step.after, step.skew) for step in plan]
     edge = [(step.change + PERIOD / 4, picode.edge_code(step.before), picode.edge_code(step.after), step.skew)
             for step in plan]
-    levels = {"0": False, "vdd": True, **lane.CLOCK_REST, **lane.SLICER_INPUT}
+    # both converters start low, as pi.converter_start sets them below
+    pairs = {f"xclocking.xstrobed.{converter}.cp": False for converter in ("xcmd", "xcme")}
+    levels = {"0": False, "vdd": True, **lane.CLOCK_REST, **pairs, **lane.SLICER_INPUT}
     include, start = load_start(folder, [clocking_line(), load_line()], vdd, levels)
     lines = ["pi boundary steps", ngspice.header().rstrip(), ngspice.cells().rstrip(),
              ngspice.levels("clocking").rstrip(), include]
