@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With 16 fins a side a slicer has a 13% to 59% chance that one of 30 seeds sees more than 20 mV of offset.
      - moderate
      - Slicer input pairs of 32 fins a side.
-     - The slicer bench over 30 seeds at ss (rows slicer_resolve, slicer_wrong, slicer_seeds, slicer_sigma).
+     - The slicer bench over 30 seeds at ss (rows slicer_resolve, slicer_wrong, slicer_seeds, slicer_sigma). ``make crossed-blocks`` ran the same bench at eight crossings of the ranges (commit e06feb0, 2026-12-23, schematic), where every row was met, and a slicer with one input device at half its fins is a planted fault that slicer_wrong catches.
    * - R12
      - Found by running the landed delay and ffe benches at crossed corners. With the passives at −15% (ss or ff transistors, 0.665 V, 110 °C) every trim code left the sections at 41 to 56 ps, and with the passives at +15% on ff transistors (0.735 V, −10 °C) code 1 jumped to 73 to 77 ps and from code 3 the cross-coupled trim pair latched the stages.
      - serious
