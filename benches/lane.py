@@ -401,11 +401,9 @@ def _start_cell(path, nodes, kind, levels, start):
     elif kind == "ckgate":
         clock, enable, out = nodes[:3]
         inputs = (level(clock), level(enable))
-        if False not in inputs and None in inputs and level(out) is not None:
-            # the deck holds the output, so the gate has nothing to pass on
-            return True
         if False not in inputs and None in inputs:
-            return False
+            # a gate whose output the deck holds has nothing to pass on; any other waits for its inputs
+            return level(out) is not None
         # a gate holds no state, so its output takes a level but no initial condition
         value = None not in inputs and all(inputs)
         if level(out) is not None and level(out) != value:
