@@ -49,7 +49,15 @@ pytest: netlist
 signoff: netlist
 	signoff run signoff/lane.toml
 
-test: rtl pytest signoff
+# the tests run beside the sign-off run, which keeps its cores busy for much longer, and their
+# output follows the verdict; either one failing fails the target
+test: rtl netlist
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/lane.toml; verdict=$$?; \
+	wait $$tests; status=$$?; \
+	echo "== pytest (exit $$status)"; cat build/pytest.log; \
+	test $$status -eq 0 && test $$verdict -eq 0
 
 # the delay, ffe and model benches off the locked corners on each die's codes, then the lane
 # bench at tt 110 C and at the largest code sum; CROSSED_WORKERS runs at a time, 4 at most

@@ -62,7 +62,7 @@ The delay sections are trimmed by a 3-bit code that switches load capacitors, wh
 | Command | What it does |
 |---|---|
 | `make lane` | runs the lane at the typical corner with the nominal wire load alone: block measurements, the logic in Icarus adapting the taps and locking the CDR on the model at 0 ppm, then PRBS7 through the transmitter, channel and pads into the transistor lane on the codes the logic found |
-| `make test` | synthesis of the logic (`make rtl`), the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
+| `make test` | synthesis of the logic (`make rtl`), then the project's tests (pytest) beside `signoff run signoff/lane.toml` whole, with the tests' output after the verdict |
 | `make crossed`, `make crossed-blocks`, `make trims`, `make gains`, `make strobe`, `make mismatch`, `make div2-pulse` | longer sweeps outside CI: the delay and equaliser benches at the crossed corners, the model bench at ten crossings of the ranges on each die's codes and the lane bench at a tt die at 110 °C and at the crossing with the largest code sum (summary in build/signoff/crossed.md); the slicer, cmp, pi, frontend, dly_bias and powerup benches at eight crossings (build/signoff/crossed_blocks.md); the delay bench at every trim code and every gain code of the delay line on each die of the trim table (`DIES=` picks some); the model's adaptation with the comparators late by 0 to 80 ps; the lane bench at tt on the dies of mismatch seeds 1 and 2, every transistor of the lane with its own threshold offset and the die's comparator offsets in the model; and the first divider with narrowing clock pulses at ss, which sets the bar of row pi_boundary_pulse |
 
 `.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. It prints its wall time and the CPU time of every process it waited for at its end, and every bench writes its own wall and CPU time as the last line of its log, which `python3 tools/ci_times.py` gathers from build/signoff/lane. The machine needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
