@@ -6,7 +6,8 @@ XSCHEM ?= xschem
 CELLS := $(notdir $(wildcard cells/*))
 LEVELS := $(notdir $(wildcard lane/*.sp))
 
-.PHONY: all netlist lane test pytest signoff plots clean crossed crossed-blocks trims gains strobe mismatch div2-pulse
+.PHONY: all netlist lane test pytest signoff plots clean crossed crossed-blocks trims gains strobe mismatch div2-pulse \
+	booster-mismatch powerup-seeds
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -95,6 +96,21 @@ mismatch: netlist
 # the div2 in the lane's load with narrowing clock pulses at ss, which sets the pi_boundary_pulse bar
 div2-pulse: netlist
 	signoff sim signoff/lane.toml div2_pulse --corner ss --out build/signoff/div2_pulse_ss
+
+# the combiner's load at the code-sum limit over mismatch seeds 1 to 10, at tt and ss
+booster-mismatch: netlist
+	@status=0; for corner in tt ss; do \
+		signoff sim signoff/lane.toml comb_booster_mismatch --corner $$corner \
+			--out build/signoff/booster_mismatch_$$corner || status=1; \
+	done; exit $$status
+
+# the power-up at ss on mismatch seeds other than the bench's own; every seed runs even when one fails
+POWERUP_SEEDS := 2 3 4 5 6
+powerup-seeds: netlist
+	@status=0; for seed in $(POWERUP_SEEDS); do \
+		POWERUP_SEED=$$seed signoff sim signoff/lane.toml powerup --corner ss \
+			--out build/signoff/powerup_ss_seed$$seed || status=1; \
+	done; exit $$status
 
 plots: netlist
 	$(PYTHON) benches/channel.py --plot

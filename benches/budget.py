@@ -1,5 +1,6 @@
 """Noise, offset and power-up figures of the data path that the statistical model takes from the corner."""
 import math
+import os
 import pathlib
 import re
 import sys
@@ -1043,17 +1044,31 @@ def powerup(section, tap_codes, vdd, seed=POWERUP_SEED, stop=POWERUP_STOP, step=
         except BudgetError as error:
             raise BudgetError(f"{name}: {error}") from error
     name, value = last_settled(settled)
-    return {"settling": value, "last": name, "loops": settled, "stop": float(time[-1]), "windows": count}
+    return {"settling": value, "last": name, "loops": settled, "stop": float(time[-1]), "windows": count,
+            "finals": dict(zip(LOOPS, finals))}
+
+
+def powerup_seed(text=None):
+    """The mismatch seed of the powerup bench: POWERUP_SEED, or the one that the variable of the same
+    name gives for runs outside CI."""
+    text = os.environ.get("POWERUP_SEED", "") if text is None else text
+    if not text.strip():
+        return POWERUP_SEED
+    if not re.fullmatch(r"\s*[1-9][0-9]*\s*", text):
+        raise BudgetError(f"POWERUP_SEED is {text!r}, where a seed of 1 or more is needed")
+    return int(text)
 
 
 def powerup_bench():
     """The power-up run alone, as the powerup bench, at the reset tap codes."""
     corner = ngspice.corner()
-    result = powerup(lane.section_codes(corner), list(logic.RESET_TAPS), lane.supply())
+    seed = powerup_seed()
+    result = powerup(lane.section_codes(corner), list(logic.RESET_TAPS), lane.supply(), seed=seed)
     for name, value in result["loops"].items():
-        print(f"{name} settles in {value * 1e6:.3f} us", file=sys.stderr)
+        print(f"{name} settles in {value * 1e6:.3f} us, ends at {result['finals'][name] * 1e3:+.3f} mV",
+              file=sys.stderr)
     print(f"settling_us = {result['settling'] * 1e6:.4f}")
-    print(f"last loop {result['last']}, mismatch seed {POWERUP_SEED}, run to {result['stop'] * 1e6:.1f} us "
+    print(f"last loop {result['last']}, mismatch seed {seed}, run to {result['stop'] * 1e6:.1f} us "
           f"in {result['windows']} windows", file=sys.stderr)
     return 0
 

@@ -593,9 +593,8 @@ def open_loop(text):
     return patched
 
 
-def offset_spread(codes=OFFSET_CODES, seeds=SEEDS, loop=True, common_mode=X_COMMON_MODE, folder=None):
-    """sp - sn at the operating point of bias, combiner and gain with mismatch, one value per seed."""
-    folder = folder or ngspice.workdir("offset_loop" if loop else "offset_open")
+def flat_path(loop=True):
+    """Element lines of bias, combiner and gain stage, flattened so that mismatch can be drawn."""
     cells_path = os.environ.get("SIGNOFF_NETLIST")
     if not cells_path or not os.path.isfile(cells_path):
         raise BenchError("SIGNOFF_NETLIST is not set or missing")
@@ -608,20 +607,104 @@ def offset_spread(codes=OFFSET_CODES, seeds=SEEDS, loop=True, common_mode=X_COMM
     library = subckts(text)
     pins = ["x0p", "x0n", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n"] + tap_pins().split() + \
         ["yp", "yn", "vbn", "vdd_comb", "0"]
-    flat = (flatten(library, "bias", ["ibias", "vbn", "vcm_in", "vdd", "0"], "xbias")
+    return (flatten(library, "bias", ["ibias", "vbn", "vcm_in", "vdd", "0"], "xbias")
             + flatten(library, "combiner", pins, "xcomb")
             + flatten(library, "gain", ["yp", "yn", "sp", "sn", "vbn", "vdd_gain", "0"], "xgain"))
+
+
+FLAT_SUPPLIES = ("Vsupply vdd 0 {vdd}\nIref 0 ibias 50u\nRibias ibias 0 1meg\nCibias ibias 0 1p\n"
+                 "Vsupply_comb vdd_comb 0 {vdd}\nVsupply_gain vdd_gain 0 {vdd}\n")
+
+
+def offset_spread(codes=OFFSET_CODES, seeds=SEEDS, loop=True, common_mode=X_COMMON_MODE, folder=None):
+    """sp - sn at the operating point of bias, combiner and gain with mismatch, one value per seed."""
+    folder = folder or ngspice.workdir("offset_loop" if loop else "offset_open")
+    flat = flat_path(loop)
     offsets = []
     for seed in seeds:
-        deck = [f"* data-path offset, seed {seed}\n", ngspice.header(), "Vsupply vdd 0 {vdd}\n",
-                "Iref 0 ibias 50u\nRibias ibias 0 1meg\nCibias ibias 0 1p\n",
-                "Vsupply_comb vdd_comb 0 {vdd}\nVsupply_gain vdd_gain 0 {vdd}\n",
+        deck = [f"* data-path offset, seed {seed}\n", ngspice.header(), FLAT_SUPPLIES,
                 sources(range(TAPS), common_mode), tap_sources(codes),
                 "\n".join(with_mismatch(flat, seed)) + "\n",
                 ".control\nop\nprint v(sp) v(sn)\n.endc\n.end\n"]
         found = printed(simulate("".join(deck), folder, f"seed{seed}"), ("v(sp)", "v(sn)"))
         offsets.append(found["v(sp)"] - found["v(sn)"])
     return offsets
+
+
+# the load's booster at the code-sum limit over mismatch seeds
+
+BOOSTER_RUNS = (("flat", FLATTEST), ("strong", STRONGEST), ("largest", LARGEST), ("same_sign", LARGEST_SAME_SIGN),
+                ("alone", LARGEST_ALONE))
+# the reference frequency and a few points above it, so that the response reads as a sweep
+# (ngspice wrote one point for lin 2)
+BOOSTER_SWEEP = f"lin 11 {REFERENCE_FREQUENCY:g} {2 * REFERENCE_FREQUENCY:g}"
+
+
+def flat_loads():
+    """loads() for a deck whose gain stage is flattened: its wire and replica loads on y and s."""
+    return loads(with_gain=False) + "".join(
+        [f"Cwire_s{side} s{side} 0 {{wire_c}}\nNrep_s{side} replica s{side} 0 0 nmos_lvt l=20n nfin={S_REPLICA_FINS}\n"
+         for side in "pn"])
+
+
+def booster_deck(flat, seed, vdd):
+    deck = [f"* combiner at the code-sum limit, seed {seed}\n", ngspice.header(), FLAT_SUPPLIES,
+            sources(range(TAPS)), tap_sources(FLATTEST), "\n".join(with_mismatch(flat, seed)) + "\n",
+            flat_loads(), ".control\n"]
+    for tap in range(1, TAPS):
+        deck.append(f"alter vx{tap}p ac = 0\nalter vx{tap}n ac = 0\n")
+    for label, codes in BOOSTER_RUNS:
+        deck.append(ac_block(f"{label}_seed{seed}", codes, vdd, BOOSTER_SWEEP))
+    deck.append(".endc\n.end\n")
+    return "".join(deck)
+
+
+def booster_seed(ops, gains):
+    """One seed's figures from its operating points and tap 0 gains, each keyed by BOOSTER_RUNS label."""
+    for label, _ in BOOSTER_RUNS:
+        if label not in ops or label not in gains:
+            raise BenchError(f"the run {label} is missing")
+    flat_cm = (ops["flat"]["v(yp)"] + ops["flat"]["v(yn)"]) / 2
+    lowest = lowest_common_mode([ops["largest"], ops["same_sign"], ops["strong"]])
+    return {"y_cm_v": flat_cm, "y_cm_largest_v": lowest, "y_cm_drop_largest_mv": 1e3 * (flat_cm - lowest),
+            "tap0_gain_ratio_largest": worst_ratio([gains["largest"] / gains["alone"],
+                                                    gains["same_sign"] / gains["alone"],
+                                                    gains["strong"] / gains["flat"]])}
+
+
+def booster_spread(seeds=SEEDS, folder=None):
+    """booster_seed's figures for every seed, in order."""
+    vdd = read_vdd()
+    folder = folder or ngspice.workdir("booster")
+    flat = flat_path()
+    results = []
+    for seed in seeds:
+        log = simulate(booster_deck(flat, seed, vdd), folder, f"seed{seed}")
+        ops = dict(zip((label for label, _ in BOOSTER_RUNS), split_ops(log, len(BOOSTER_RUNS))))
+        gains = {}
+        for label, _ in BOOSTER_RUNS:
+            frequency, hy, _ = read_ac(folder / f"{label}_seed{seed}.txt")
+            gains[label] = magnitude_at(frequency, hy, REFERENCE_FREQUENCY)
+        results.append(booster_seed(ops, gains))
+    return results
+
+
+def booster_main():
+    try:
+        results = booster_spread()
+    except (BenchError, ngspice.SimulationError, OSError) as error:
+        print(f"booster: {error}", file=sys.stderr)
+        return 1
+    for seed, found in zip(SEEDS, results):
+        print(f"seed {seed}: " + ", ".join(f"{name} {value:.4g}" for name, value in found.items()), file=sys.stderr)
+    ratios = [found["tap0_gain_ratio_largest"] for found in results]
+    print(f"booster_seeds = {len(results)}")
+    print(f"tap0_gain_ratio_min = {min(ratios):.6g}")
+    print(f"tap0_gain_ratio_max = {max(ratios):.6g}")
+    print(f"y_cm_min_v = {min(found['y_cm_v'] for found in results):.6g}")
+    print(f"y_cm_largest_min_v = {min(found['y_cm_largest_v'] for found in results):.6g}")
+    print(f"y_cm_drop_largest_max_mv = {max(found['y_cm_drop_largest_mv'] for found in results):.6g}")
+    return 0
 
 
 # the delay line and combiner
@@ -704,5 +787,6 @@ def main():
 
 if __name__ == "__main__":
     from benches import cputime
-    cputime.report("ffe")
-    sys.exit(main())
+    booster = sys.argv[1:] == ["booster"]
+    cputime.report("comb_booster_mismatch" if booster else "ffe")
+    sys.exit(booster_main() if booster else main())

@@ -474,3 +474,24 @@ def test_seed_without_paths_draws_every_device(seed_paths):
 def test_seed_path_that_names_nothing_fails(seed_paths, path):
     with pytest.raises(budget.BudgetError):
         budget.with_seed(SEED_DECK, 3, (path,))
+
+
+# power-up seed
+
+def test_powerup_seed_defaults_to_the_bench_seed():
+    assert budget.powerup_seed("") == budget.POWERUP_SEED == 1
+    assert budget.powerup_seed("7") == 7
+    assert budget.powerup_seed(" 12 ") == 12
+
+
+@pytest.mark.parametrize("text", ["0", "-3", "two", "1.5", "3 4"])
+def test_powerup_seed_rejects_a_garbled_seed(text):
+    with pytest.raises(budget.BudgetError):
+        budget.powerup_seed(text)
+
+
+def test_powerup_seed_reads_the_variable(monkeypatch):
+    monkeypatch.setenv("POWERUP_SEED", "4")
+    assert budget.powerup_seed() == 4
+    monkeypatch.delenv("POWERUP_SEED")
+    assert budget.powerup_seed() == budget.POWERUP_SEED

@@ -525,3 +525,51 @@ def test_worst_ratio_is_the_one_farthest_from_one_in_either_order():
 def test_worst_ratio_rejects_missing_or_garbled_ratios(ratios):
     with pytest.raises(ffe.BenchError):
         ffe.worst_ratio(ratios)
+
+
+# the load's booster over mismatch seeds
+
+def booster_op(yp, yn):
+    return {"v(yp)": yp, "v(yn)": yn}
+
+
+BOOSTER_OPS = {"flat": booster_op(0.54, 0.54), "strong": booster_op(0.51, 0.50), "largest": booster_op(0.50, 0.49),
+               "same_sign": booster_op(0.49, 0.50), "alone": booster_op(0.55, 0.55)}
+BOOSTER_GAINS = {"flat": 4.0, "strong": 3.8, "largest": 2.0, "same_sign": 2.1, "alone": 2.2}
+
+
+def test_booster_seed_known_answer():
+    found = ffe.booster_seed(BOOSTER_OPS, BOOSTER_GAINS)
+    assert found["y_cm_v"] == pytest.approx(0.54)
+    assert found["y_cm_largest_v"] == pytest.approx(0.495)
+    assert found["y_cm_drop_largest_mv"] == pytest.approx(45.0)
+    # 2.0 / 2.2 lies farther from one than 2.1 / 2.2 and 3.8 / 4.0
+    assert found["tap0_gain_ratio_largest"] == pytest.approx(2.0 / 2.2)
+
+
+def test_booster_seed_ratio_follows_a_factor_of_two_either_way():
+    assert ffe.booster_seed(BOOSTER_OPS, dict(BOOSTER_GAINS, largest=4.4))["tap0_gain_ratio_largest"] == \
+        pytest.approx(2.0)
+    assert ffe.booster_seed(BOOSTER_OPS, dict(BOOSTER_GAINS, same_sign=1.1))["tap0_gain_ratio_largest"] == \
+        pytest.approx(0.5)
+
+
+def test_booster_seed_fails_on_a_missing_run():
+    gains = dict(BOOSTER_GAINS)
+    del gains["alone"]
+    with pytest.raises(ffe.BenchError):
+        ffe.booster_seed(BOOSTER_OPS, gains)
+    with pytest.raises(ffe.BenchError):
+        ffe.booster_seed(dict(BOOSTER_OPS, largest=booster_op(float("nan"), 0.5)), BOOSTER_GAINS)
+
+
+def test_booster_deck_draws_the_seed_and_steps_every_code_set(signoff_files):
+    flat = ["Nxcomb_1 a b c 0 nmos_lvt l=20n nfin=4"]
+    deck = ffe.booster_deck(flat, 3, 0.7)
+    assert "delvtrand=" in deck
+    assert not any(line.lower().startswith("xgain") for line in deck.splitlines())
+    assert "Nrep_sp replica sp 0 0 nmos_lvt" in deck and "Cwire_sn sn 0 {wire_c}" in deck
+    for label, _ in ffe.BOOSTER_RUNS:
+        assert f"wrdata {label}_seed3.txt" in deck
+    assert deck.count("ac lin 11 1e+08 2e+08") == len(ffe.BOOSTER_RUNS)
+    assert ffe.booster_deck(flat, 3, 0.7) == deck and ffe.booster_deck(flat, 4, 0.7) != deck
