@@ -105,7 +105,7 @@ booster-mismatch: netlist
 	done; exit $$status
 
 # the power-up at ss on mismatch seeds other than the bench's own; every seed runs even when one fails
-POWERUP_SEEDS := 2 3 4 5 6
+POWERUP_SEEDS := 2 3 4 5 6 7 8 9 10
 powerup-seeds: netlist
 	@status=0; for seed in $(POWERUP_SEEDS); do \
 		POWERUP_SEED=$$seed signoff sim signoff/lane.toml powerup --corner ss \

@@ -308,6 +308,40 @@ The combiner adds the four taps into one shared load. Each tap has one different
 
 The figures come from the ffe bench run alone at each corner with ``signoff sim`` on 2026-12-22, on the schematic netlists of commit 538a093. With the tails on vbn the same bench gave a gain from x0 to s of 7.52, 3.82 and 11.26 and a combiner bandwidth of 16.37, 18.89 and 13.78 GHz. The model bench on the same netlists ends with tap 0 at 9, 11 and 10 at tt, ss and ff, against 13 at ss with the tails on vbn in the same bench on the same day, and its worst timing margins are 0.325, 0.284 and 0.328 UI, against 0.379 and 0.320 UI at tt and ss on vbn. With every wire load doubled the margins are 0.388, 0.257 and 0.410 UI, against 0.284 and 0.305 UI on vbn, so the change at tt lies within the spread between the two wire loads, while ss loses about 0.04 UI to the combiner's lower bandwidth. The remaining spread of the gain comes mostly from the junction temperature, which the reference does not follow. On a tt die the gain from x0 to s is 9.34 at −10 °C and 4.58 at 110 °C. Over mismatch seeds 1 to 10 at tt the gain from x0 to s spreads by 10.0% (one sigma), of which the sources' reference pair (Npt and Npd) gives 7.4%.
 
+The load's negative-capacitance pair (24-fin slvt devices on 12-fin tails, 8 fF between their sources) cancels part of y's capacitance up to about gm/(2 Cnc) and adds negative conductance above it. The capacitor leaves the pair no transconductance at DC, so it cannot latch y there, and it must not peak y where its negative conductance acts. The comb_stability bench drives x0 alone, as the ffe bench does, with the taps at the strongest code (15, −12, 0, 0) and with tap 0 alone at 15, and the gain stage and its loads on s. It reads the peaking of y over its gain at 100 MHz from 10 MHz to 100 GHz, the step at y for a 60 mV step of x0 driven stiffly, and two DC sweeps of x0 from −120 to +120 mV and back in 1 mV steps. The gain stage's offset loop is opened for the whole deck, because it would hold y's DC difference near zero and hide a latch. Rows comb_hysteresis (at most 1 mV between the two sweeps at the same input, about a sixth of the data slicer's 3σ offset taken back to y through the gain stage, where a latched load reads hundreds of millivolts) and comb_monotonic (no step of a sweep where y moves against x0 by more than 50 µV) hold at ff, whose −10 °C and fast devices give the pair its highest transconductance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - peaking of y, strongest code / tap 0 alone (dB)
+     - 0 / 0
+     - 0 / 0.02
+     - 0 / 0
+   * - overshoot of the step at y, strongest code / tap 0 alone (%)
+     - 0.26 / 0.65
+     - 0.04 / 1.85
+     - 0.45 / 0.46
+   * - 10 to 90% rise of y, strongest code / tap 0 alone (ps)
+     - 30.5 / 19.3
+     - 25.4 / 20.2
+     - 34.8 / 17.5
+   * - largest difference of y between the sweeps up and down (mV, at most 1 at ff)
+     - 0.015
+     - 0.004
+     - 0.020
+   * - steps of the sweeps where y moves against x0 (at most 0 at ff)
+     - 0
+     - 0
+     - 0
+
+The figures come from the comb_stability bench run alone at each corner with ``signoff sim`` on commit 625b874 (2026-12-23, schematic). The bench takes 32 to 38 CPU s at a corner, and ``signoff run`` runs it at ff alone. The hysteresis it reads on the design is the solver's own. A scratch copy of the ff netlist with a plain cross-coupled pair of 96 fins on 192-fin tails and the capacitor shorted read 427 and 627 mV between the sweeps, while the same short with the pair's own 24 fins on 96-fin tails read 0.16 mV, so the load's conductance is far from a latch. At the strongest code the step at y has a slow part after 80% of its swing, which sets its rise time above that of tap 0 alone, and the AC response there falls 1.5% by 1.26 GHz and 5% by 2.5 GHz.
+
+Over mismatch seeds 1 to 10, with every transistor of the bias cell, the combiner and the gain stage drawn as in the ffe bench's offset decks and the offset loop closed, y's common mode and tap 0's gain at the code-sum limit leave the bars that the die without mismatch meets. Tap 0's gain at the limit over its gain alone (the figure of row comb_gain_hold) reads 0.836 to 1.251 at tt and 0.779 to 1.104 at ss, and y's common mode falls by 30.2 to 74.1 mV at the limit (row comb_cm_hold: at most 60 mV). These come from ``make booster-mismatch`` (bench comb_booster_mismatch at tt and ss) on commit 625b874 (2026-12-23, schematic), which CI does not run, and stand on the list of open items. The gain at the limit follows the depth of y's fall there, which the gap between the sink servo's target and the booster's threshold sets, and that gap carries the offsets of both servos. On seed 9 at tt the whole draw gave 74.1 mV and 1.251, the sink servo's devices alone 57.0 mV and 1.107, and the booster's alone 61.7 mV and 1.081 (design failures).
+
 Logic
 -----
 

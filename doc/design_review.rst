@@ -111,12 +111,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Found at the fourth review. comb_load's fixed sources covered about 20 code units, above which y fell (384 mV against 537 mV on a tt die at 110 °C, taps (13, −7, 9, −9)), and the lane's eye at y read 71.0 mVppd against the model's 120.3, because the model sums each tap's pulse measured alone.
      - serious
      - The load's booster moves the sources' reference instead of driving y, so y's common mode holds within about 50 mV up to a code sum of 60. Its gain does not hold (tap 0 at 0.35 of its gain alone at 60 units), so the logic bounds the sum of the taps' code magnitudes at 27, the strongest code's sum (register SUM_LIMIT), holds any move that would pass it and flags it in STATUS. The model bench checks its sum of single-tap pulses against the combiner at the codes the logic found.
-     - The ffe bench at every corner: rows comb_cm_hold, comb_gain_hold, superposition_strongest and superposition_largest at the code sets at the limit; the model bench: rows model_superposition and code_sum_bound (no ppm case in which the limit held a move), and the logic bench row code_sum_bound_logic. ``make crossed`` runs the lane bench on transistors at a tt die at 110 °C and at the crossing with the largest code sum (the crossed corners document).
+     - The ffe bench at every corner: rows comb_cm_hold, comb_gain_hold, superposition_strongest and superposition_largest at the code sets at the limit; the model bench: rows model_superposition and code_sum_bound (no ppm case in which the limit held a move), and the logic bench row code_sum_bound_logic. ``make crossed`` runs the lane bench on transistors at a tt die at 110 °C and at the crossing with the largest code sum (the crossed corners document). ``make booster-mismatch`` runs the load at the limit over mismatch seeds 1 to 10 at tt and ss (bench comb_booster_mismatch, outside CI). On commit 625b874 (2026-12-23, schematic) tap 0's gain at the limit over its gain alone read 0.836 to 1.251 at tt and 0.779 to 1.104 at ss, and y's common mode fell by up to 74.1 mV at tt and 70.1 mV at ss at the limit, outside the bars of comb_gain_hold and comb_cm_hold, because the depth of that fall carries the offsets of the sink servo and the booster (open items, design failures). The comb_stability bench holds the load's negative-capacitance pair to no hysteresis and a monotonic y at ff (rows comb_hysteresis and comb_monotonic).
    * - S1
      - Combiner and gain-stage offsets lie outside every offset loop and add about 104 mV (3σ) at the slicer against a 125 mV half-eye.
      - serious
      - An offset loop from the slicer input back to the combiner output, with two amplifier stages (loop gain about 27) and its corner at 63 kHz at tt, below the coupling corner.
-     - The ffe bench prints the 3σ offset at the slicer input over 10 seeds with and without the loop (row path_offset). Pending: data-path offset in the model and a lane run with mismatch seeds.
+     - The ffe bench prints the 3σ offset at the slicer input over 10 seeds with and without the loop (row path_offset). Pending: data-path offset in the model and a lane run with mismatch seeds. The powerup bench at ss on mismatch seeds 1 to 10 (seed 1 in CI, the others from ``make powerup-seeds``, commit 625b874, 2026-12-23, schematic), with the gain stage's offset-loop tails mismatched with the rest, settled in 11.91 to 21.69 µs against 25 (17.23 on seed 1). The gain stage's loop settled in 5.2 to 18.4 µs and left s within 8.6 mV of balance, with its filter at most 35.8 mV off balance, and a section's offset filter was last on seven of the ten seeds.
    * - S2
      - Delay-line noise is missing from the voltage budget and takes the timing margin below 0.15 UI.
      - serious

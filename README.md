@@ -64,6 +64,7 @@ The delay sections are trimmed by a 3-bit code that switches load capacitors, wh
 | `make lane` | runs the lane at the typical corner with the nominal wire load alone: block measurements, the logic in Icarus adapting the taps and locking the CDR on the model at 0 ppm, then PRBS7 through the transmitter, channel and pads into the transistor lane on the codes the logic found |
 | `make test` | synthesis of the logic (`make rtl`), the project's tests (pytest), then `signoff run signoff/lane.toml` whole |
 | `make crossed`, `make crossed-blocks`, `make trims`, `make gains`, `make strobe`, `make mismatch`, `make div2-pulse` | longer sweeps outside CI: the delay and equaliser benches at the crossed corners, the model bench at ten crossings of the ranges on each die's codes and the lane bench at a tt die at 110 °C and at the crossing with the largest code sum (summary in build/signoff/crossed.md); the slicer, cmp, pi, frontend, dly_bias and powerup benches at eight crossings (build/signoff/crossed_blocks.md); the delay bench at every trim code and every gain code of the delay line on each die of the trim table (`DIES=` picks some); the model's adaptation with the comparators late by 0 to 80 ps; the lane bench at tt on the dies of mismatch seeds 1 and 2, every transistor of the lane with its own threshold offset and the die's comparator offsets in the model; and the first divider with narrowing clock pulses at ss, which sets the bar of row pi_boundary_pulse |
+| `make booster-mismatch`, `make powerup-seeds` | mismatch runs outside CI: the combiner at the code-sum limit over seeds 1 to 10 at tt and ss (bench comb_booster_mismatch, y's common mode and tap 0's gain), and the powerup bench at ss on seeds 2 to 10 (`POWERUP_SEEDS=` picks some; seed 1 is the bench's own) |
 
 `.ci/run` installs the Python packages of requirements.txt into a virtual environment, netlists the schematics and calls `make test`. It prints its wall time and the CPU time of every process it waited for at its end, and every bench writes its own wall and CPU time as the last line of its log, which `python3 tools/ci_times.py` gathers from build/signoff/lane. The machine needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
 
@@ -72,6 +73,8 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 ## CI time
 
 The table gives every bench run of the `.ci/run` on a clean clone of commit c850bd3 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log. The whole `.ci/run` took 1844 s on the wall and 197 CPU minutes, with the specification phase at 1236 s and the faults phase at 505 s, most of it the model bench rerun at the three corners for the fault on the lock time. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. The dly_bias bench of that run wrote no time line (it does from the next commit on), and its two ngspice runs took 1.3 to 1.4 CPU s each at every corner. `python3 tools/ci_times.py build/signoff/lane` gathers the table, and `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The run of commit 0323c33 earlier the same day took 1322 s and 140 CPU minutes, before the delay_mismatch bench searched each seed's codes and timed the ranges and before the model bench ran for a fault.
+
+The comb_stability bench came after that run. It runs at ff alone and took 38 CPU s there (`signoff sim` on commit 625b874).
 
 The lane, model and logic benches need the same block measurements at a corner (pulses at y and s, tap weights, the interpolator's phases in the lane's load, the comparators' lags). The first bench of a run to need them at a corner and wire load measures them and keeps them under build/blocks, keyed by a digest of the corner's settings (with the die's seed under `make mismatch`), the netlists and levels with everything they include, the measuring Python and tools, the kit files, the ngspice binary and the Python and numpy versions. A bench that needs the same key waits on its lock and loads them, and a store that is missing, garbled or written under another key is measured again. Four measurements serve the nine runs that need them, and one measurement costs about 230 to 280 CPU seconds at tt.
 
