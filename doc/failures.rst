@@ -127,7 +127,7 @@ Held path gain, withdrawn after the whole run
    The whole sign-off run of commit edaadeb, which carried these cells (``.ci/run`` on a clean clone, 2026-12-23, stopped in its faults phase), missed eye_height at ss (59.65 mVppd against 60), the model bench at ss printed no timing margin, and the trip search's run of the gain stages alone stopped at tt with a time step too small at node sp_lo20h, so the lane, model and logic benches at tt printed no figure. The cells were put back to the design above them (revert commit b5210bd), and the cause of the stop was not looked into. The path gain over the ranges is therefore still open.
 
 Load gain at the code-sum limit under mismatch
-   Over mismatch seeds 1 to 10 (every transistor of the bias cell, the combiner and the gain stage, the offset loop closed), tap 0's gain at the code-sum limit over its gain alone read 0.836 to 1.251 at tt and 0.779 to 1.104 at ss, and y's common mode fell by 30.2 to 74.1 mV at the limit, against 0.90 to 1.10 and 60 mV for the die without mismatch (``make booster-mismatch``, commit 625b874, 2026-12-23, schematic). The gain at the limit rises as y falls deeper, because the sources then leave triode, and the depth of that fall is the gap between the sink servo's target and the booster's threshold (48 mV by the reference ladder), which carries the offsets of both servos' 32-fin pairs. The sources' reference mirror moves the gain as well, through the sources' current. Drawing the mismatch on one group of the load at a time on seed 9 at tt gave 57.0 mV and 1.107 for the sink servo, 61.7 mV and 1.081 for the booster and 44.3 mV and 1.040 for the sources and their reference, against 74.1 mV and 1.251 for the whole draw. On seed 7 (0.836) the sources, the sink servo and the negative-capacitance pair with the load's reference each took the ratio to 0.90 to 0.93, and the booster alone left it at 1.035. Not mended: the row stands on the list of open items.
+   Over mismatch seeds 1 to 10 (every transistor of the bias cell, the combiner and the gain stage, the offset loop closed), tap 0's gain at the code-sum limit over its gain alone read 0.836 to 1.251 at tt and 0.779 to 1.104 at ss, and y's common mode fell by 30.2 to 74.1 mV at the limit, against 0.90 to 1.10 and 60 mV for the die without mismatch (``make booster-mismatch``, commit 625b874, 2026-12-23, schematic). The gain at the limit rises as y falls deeper, because the sources then leave triode, and the depth of that fall is the gap between the sink servo's target and the booster's threshold (48 mV by the reference ladder), which carries the offsets of both servos' 32-fin pairs. The sources' reference mirror moves the gain as well, through the sources' current. Drawing the mismatch on one group of the load at a time on seed 9 at tt gave 57.0 mV and 1.107 for the sink servo, 61.7 mV and 1.081 for the booster and 44.3 mV and 1.040 for the sources and their reference, against 74.1 mV and 1.251 for the whole draw. On seed 9, one group at a time, the sink servo's pair and its mirror added 6.2 and 5.5 mV to the fall and the booster's pair and mirror 9.9 and 7.5 mV, while the 8-fin PMOS mirrors carry twice the threshold sigma of the 32-fin pairs. On seed 7 (0.836) the sources, the sink servo and the negative-capacitance pair with the load's reference each took the ratio to 0.90 to 0.93, and the booster alone left it at 1.035. In scratch copies of the load at tt, both servos' pairs and mirrors four times wider (128 and 32 fins) moved the die without mismatch to a 51.4 mV fall and 1.048, because the sink servo's second stage no longer matched its mirror's density. With that stage (64 fins) and the booster's output device (128 fins) widened with them, the die without mismatch read 44.8 mV and 0.971 as before, and seeds 1 to 10 read 0.843 to 1.159 with falls of up to 61.3 mV, so quieter servos narrow the upper end and leave the lower end, which follows the sources' current. Not mended: the figure stands on the list of open items.
 
 Delay line
 ----------
