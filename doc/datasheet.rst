@@ -486,4 +486,4 @@ The clock jitter is the bench clocks' 300 fs with the clock path's own (314, 663
 Not yet available
 -----------------
 
-The figures in this section come from the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, on the schematic netlists, as the list of open items gives them. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the lane's interpolator code, −46.9 % at tt and −10.9 % at ff (−9.4 % at ss), beyond the ±10 % of their row. Tap 0 ends at 13 at ss against the 12 of its row. The logic's code-sum limit held tap moves in 9 of the model bench's cases at ss, and in 15 of the logic bench's locking cases at ss and 1 each at tt and ff, although those cases locked. Tap 0's gain at the code-sum limit reads 0.878 of its gain alone at ss against the 0.90 of its row. The swap of the tap-sign comparators settles 96 ps before the next strobe at ss against the 100 ps of its row. The settled long-run level at x0 misses its 60 mV at ss (front-end bench, 62.1 mV on the list of open items). The offset loops' corner over mismatch seeds 1 to 10 reads 45.2 kHz at ss and 151.8 kHz at ff, outside its 50 to 150 kHz. The section gains over the temperature, supply and passive ranges fall to 0.8996 at ff at 110 °C against the 0.90 of their row. The jitter tolerance, a stretch row, reaches 0.3 UIpp at ss and ff only (0.20 UIpp at tt). The model's comparators carry offsets drawn at the bounds of their rows (22.5 mV for a modulus comparator, 20 mV for a tap-sign path at its tap), above the 21.83 to 21.96 mV and 12.80 to 14.33 mV measured at 3σ over 30 seeds. At several crossings of the specification's ranges the lane does not train on the model or the benches stop (``make crossed`` of commit 9095f17; document Crossed corners). No layout fault is planted yet, because no block is drawn. A circuit fault outside the gain stage's offset loop, a data slicer whose negative input device has half the fins of the positive one, was planted after that run. The slicer bench at ss on a copy with it read 171 wrong decisions on 20 mV over 30 seeds (``signoff sim`` of the slicer bench, schematic, 2026-12-23). The open items are listed in signoff/pending.
+The figures in this section come from the whole sign-off run (``.ci/run``) of commit 9095f17 on 2026-12-22, on the schematic netlists, as the list of open items gives them. The logic has not been through the OpenROAD flow. The edge votes of the transistor lane are off balance on the lane's interpolator code, −46.9 % at tt and −10.9 % at ff (−9.4 % at ss), beyond the ±10 % of their row. Tap 0 ends at 13 at ss against the 12 of its row. The logic's code-sum limit held tap moves in 9 of the model bench's cases at ss, and in 15 of the logic bench's locking cases at ss and 1 each at tt and ff, although those cases locked. Tap 0's gain at the code-sum limit reads 0.878 of its gain alone at ss against the 0.90 of its row. The swap of the tap-sign comparators settles 96 ps before the next strobe at ss against the 100 ps of its row. The settled long-run level at x0 misses its 60 mV at ss (front-end bench, 62.1 mV on the list of open items). The offset loops' corner over mismatch seeds 1 to 10 reads 45.2 kHz at ss and 151.8 kHz at ff, outside its 50 to 150 kHz. The section gains over the temperature, supply and passive ranges fall to 0.8996 at ff at 110 °C against the 0.90 of their row. Over mismatch seeds 1 to 10, tap 0's gain at the code-sum limit over its gain alone spreads from 0.779 to 1.251 at tt and ss, and y's common mode falls by up to 74.1 mV at the limit (``make booster-mismatch`` of commit 625b874, outside CI). The jitter tolerance, a stretch row, reaches 0.3 UIpp at ss and ff only (0.20 UIpp at tt). The model's comparators carry offsets drawn at the bounds of their rows (22.5 mV for a modulus comparator, 20 mV for a tap-sign path at its tap), above the 21.83 to 21.96 mV and 12.80 to 14.33 mV measured at 3σ over 30 seeds. At several crossings of the specification's ranges the lane does not train on the model or the benches stop (``make crossed`` of commit 9095f17; document Crossed corners). No layout fault is planted yet, because no block is drawn. A circuit fault outside the gain stage's offset loop, a data slicer whose negative input device has half the fins of the positive one, was planted after that run. The slicer bench at ss on a copy with it read 171 wrong decisions on 20 mV over 30 seeds (``signoff sim`` of the slicer bench, schematic, 2026-12-23). The open items are listed in signoff/pending.
