@@ -308,7 +308,7 @@ The combiner adds the four taps into one shared load. Each tap has one different
 
 The figures come from the ffe bench run alone at each corner with ``signoff sim`` on 2026-12-22, on the schematic netlists of commit 538a093. With the tails on vbn the same bench gave a gain from x0 to s of 7.52, 3.82 and 11.26 and a combiner bandwidth of 16.37, 18.89 and 13.78 GHz. The model bench on the same netlists ends with tap 0 at 9, 11 and 10 at tt, ss and ff, against 13 at ss with the tails on vbn in the same bench on the same day, and its worst timing margins are 0.325, 0.284 and 0.328 UI, against 0.379 and 0.320 UI at tt and ss on vbn. With every wire load doubled the margins are 0.388, 0.257 and 0.410 UI, against 0.284 and 0.305 UI on vbn, so the change at tt lies within the spread between the two wire loads, while ss loses about 0.04 UI to the combiner's lower bandwidth. The remaining spread of the gain comes mostly from the junction temperature, which the reference does not follow. On a tt die the gain from x0 to s is 9.34 at −10 °C and 4.58 at 110 °C. Over mismatch seeds 1 to 10 at tt the gain from x0 to s spreads by 10.0% (one sigma), of which the sources' reference pair (Npt and Npd) gives 7.4%.
 
-The load's negative-capacitance pair (24-fin slvt devices on 12-fin tails, 8 fF between their sources) cancels part of y's capacitance up to about gm/(2 Cnc) and adds negative conductance above it. The capacitor leaves the pair no transconductance at DC, so it cannot latch y there, and it must not peak y where its negative conductance acts. The comb_stability bench drives x0 alone, as the ffe bench does, with the taps at the strongest code (15, −12, 0, 0) and with tap 0 alone at 15, and the gain stage and its loads on s. It reads the peaking of y over its gain at 100 MHz from 10 MHz to 100 GHz, the step at y for a 60 mV step of x0 driven stiffly, and two DC sweeps of x0 from −120 to +120 mV and back in 1 mV steps. The gain stage's offset loop is opened for the whole deck, because it would hold y's DC difference near zero and hide a latch. Rows comb_hysteresis (at most 1 mV between the two sweeps at the same input, about a sixth of the data slicer's 3σ offset taken back to y through the gain stage, where a latched load reads hundreds of millivolts) and comb_monotonic (no step of a sweep where y moves against x0 by more than 50 µV) hold at ff, whose −10 °C and fast devices give the pair its highest transconductance.
+The load's negative-capacitance pair (24-fin slvt devices on 12-fin tails, 8 fF between their sources) cancels part of y's capacitance up to about gm/(2 Cnc) and adds negative conductance above it. The capacitor leaves the pair no transconductance at DC, so it cannot latch y there, and it must not peak y where its negative conductance acts. The comb_stability bench drives x0 alone, as the ffe bench does, with the taps at the strongest code (15, −12, 0, 0) and with tap 0 alone at 15, and the gain stage and its loads on s. It reads the peaking of y, the highest gain from x0 between 100 MHz and 100 GHz over the gain at 100 MHz, the step at y for a 60 mV step of x0 driven stiffly, and two DC sweeps of x0 from −120 to +120 mV and back in 1 mV steps. The gain stage's offset loop is opened for the whole deck, because it would hold y's DC difference near zero and hide a latch. Rows comb_hysteresis (at most 1 mV between the two sweeps at the same input, about a sixth of the data slicer's 3σ offset taken back to y through the gain stage, where a latched load reads hundreds of millivolts) and comb_monotonic (no step of a sweep where y moves against x0 by more than 50 µV) hold at ff, whose −10 °C and fast devices give the pair its highest transconductance.
 
 .. list-table::
    :header-rows: 1
