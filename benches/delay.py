@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from benches import ffe, ngspice  # noqa: E402
+from benches import ffe, frontend, measure, ngspice  # noqa: E402
 from benches import trims as trims_table  # noqa: E402
 
 UI = 62.5e-12
@@ -253,9 +253,9 @@ def _pwl(points, sign):
     return " ".join(f"{t:.6e} {CM + sign * v / 2:.6f}" for t, v in points)
 
 
-def deck(line, taps, source, analysis, title="delay line bench"):
+def deck(line, taps, source, analysis, title="delay line bench", direct=False):
     """The delay line at its trims and gain codes (line), driven at x0 and loaded by the combiner
-    at the tap codes taps."""
+    at the tap codes taps. source drives x0 through SOURCE_OHMS from src, or x0 itself where direct."""
     try:
         codes = trims_table.sources(line["trim"], line["gain"]).splitlines()
     except (trims_table.TrimError, KeyError, TypeError) as error:
@@ -279,8 +279,7 @@ def deck(line, taps, source, analysis, title="delay line bench"):
         "Cref vdd ibias 1p",
         "xbias ibias vbn vcm_in vdd 0 bias",
         source,
-        f"Rsrc_p src_p x0p {SOURCE_OHMS}",
-        f"Rsrc_n src_n x0n {SOURCE_OHMS}",
+        *([] if direct else [f"Rsrc_p src_p x0p {SOURCE_OHMS}", f"Rsrc_n src_n x0n {SOURCE_OHMS}"]),
         f"xline x0p x0n x1p x1n x2p x2n x3p x3n {' '.join(trims_table.LINES)} vbn vline 0 delay_line",
         f"xcomb x0p x0n x1p x1n x2p x2n x3p x3n {tap_ports} yp yn vbn vcomb 0 combiner",
         "xgain yp yn sp sn vbn vcomb 0 gain",
@@ -387,6 +386,87 @@ def run_supply(line, taps, name="op"):
     if "supply" not in found:
         raise MeasureError("no supply current in the operating point log")
     return found["supply"]
+
+
+# the line behind the channel and the input buffer: a whole PRBS7 period after a lead-in from its
+# end, and a tail that carries the last checked bit to x3
+PATH_LEAD = 24
+PATH_TAIL = 8
+PATH_BITS = 127
+PATH_DELAYS = (1.5 * UI, 4.5 * UI)
+
+
+def path_bits():
+    period = frontend.prbs7(PATH_BITS)
+    return period[-PATH_LEAD:] + period + period[:PATH_TAIL]
+
+
+def path_source(bits):
+    """The bench transmitter, the channel, the termination and the input buffer driving x0."""
+    if not frontend.CHANNEL.is_file():
+        raise MeasureError(f"{frontend.CHANNEL} is missing")
+    return "\n".join([
+        f".include {frontend.CHANNEL}",
+        f"Vtxp txp 0 {frontend.pwl(bits, 1)}",
+        f"Vtxn txn 0 {frontend.pwl(bits, -1)}",
+        "Rtxp txp padtp 50",
+        "Rtxn txn padtn 50",
+        "Ctxp padtp 0 150f",
+        "Ctxn padtn 0 150f",
+        "xchannel padtp padtn padp padn channel",
+        "xterm padp padn inp inn vcm_in 0 rx_term",
+        "Vinbuf vinbuf 0 {vdd}",
+        "xinbuf inp inn x0p x0n vbn vinbuf 0 inbuf",
+        "Cwire_inp inp 0 {wire_c}",
+        "Cwire_inn inn 0 {wire_c}"])
+
+
+def run_path(line, taps, name="path"):
+    """Time and x0 to x3 of the line on its codes behind the channel and the input buffer."""
+    bits = path_bits()
+    stop = frontend.START + frontend.FLIGHT + (len(bits) + 1) * UI
+    folder = ngspice.workdir(name)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    source = path_source(bits)
+    ngspice.run_stepped(lambda limit: deck(line, taps, source, "\n".join([
+        ".options method=gear klu",
+        f".tran {limit:g} {stop:g} 0 {limit:g}",
+        ".control", "run", f"wrdata wave.txt {_vectors()}", ".endc"]),
+        title="delay line behind the channel", direct=True), EDGE_STEPS, folder, name)
+    time, waves = _differential(folder / "wave.txt", 4)
+    if time[-1] < stop - 10e-12:
+        raise MeasureError(f"{name}: the transient ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return time, waves
+
+
+def path_figures(time, waves, lead=PATH_LEAD, count=PATH_BITS):
+    """x0's peak over the checked bits, the line's delay from x0 to x3, and x3's largest
+    difference from x0 delayed by it at the centres of the checked bits, in percent of the peak.
+
+    The checked bits start lead bits after x0 first moves, and x3 is taken at unity gain."""
+    x0, x3 = waves[0], waves[3]
+    first = frontend.arrival(time, x0) + lead * UI
+    centres = measure.bit_centres(time, x0, first, UI, count)
+    start, stop = centres[0] - UI / 2, centres[-1] + UI / 2
+    top = measure.peak(time, x0, start, stop)
+    delay = measure.copy_delay(time, x0, x3, start, stop, *PATH_DELAYS)
+    return {"x0_peak_mv": top * 1e3, "line_delay_ps": delay * 1e12,
+            "line_error_pct": measure.copy_error_pct(time, x0, x3, delay, centres, top),
+            "line_error_wave_pct": measure.copy_error_pct(time, x0, x3, delay,
+                                                         np.arange(start, stop, 0.25e-12), top)}
+
+
+def path(line, taps=CODE_SETS["strongest"]):
+    """The path figures, and each section's 1 dB compression input from the level sweep over
+    x0's peak there."""
+    figures = path_figures(*run_path(line, taps))
+    levels = run_levels(line, taps)
+    points = [compress_1db(levels[k - 1], levels[k]) * 1e3 for k in (1, 2, 3)]
+    for k, point in enumerate(points, start=1):
+        figures[f"section{k}_compress_1db_mv"] = point
+    figures["compress_1db_min_mv"] = worst(points, "min")
+    figures["headroom_ratio"] = figures["compress_1db_min_mv"] / figures["x0_peak_mv"]
+    return figures
 
 
 def code_shift(first, second):
@@ -888,6 +968,10 @@ def main(argv):
     if argv[1:] == ["gains"]:
         gain_sweep(line)
         return 0
+    if argv[1:] == ["path"]:
+        for name, value in path(line).items():
+            print(f"{name} = {value:.6g}")
+        return 0
     if argv[1:] == ["mismatch"]:
         # make gains runs the code sweep through this bench's entry, as signoff runs it
         if os.environ.get("DELAY_SWEEP") == "gains":
@@ -901,7 +985,7 @@ def main(argv):
             print(f"delay_mismatch bench failed: {failure}", file=sys.stderr)
         return 1 if failures else 0
     if argv[1:]:
-        raise SystemExit("usage: delay.py [sweep | gains | mismatch]")
+        raise SystemExit("usage: delay.py [sweep | gains | mismatch | path]")
     codes = tuple(line["trim"])
     chosen = timed_codes(codes)
     figures, failures = {f"gain{k}": code for k, code in enumerate(line["gain"], start=1)}, []

@@ -325,3 +325,78 @@ def phase_errors(time, wave, instants, directions, window):
                                f"{window * 1e12:.1f} ps of the instant at {instant * 1e12:.1f} ps")
         errors[index] = near[np.argmin(np.abs(near))]
     return errors
+
+
+def bit_centres(time, wave, start, ui, count):
+    """Centres of count bits of a wave, the first bit starting near start, each half a UI after
+    the common phase of the wave's zero crossings over those bits."""
+    if ui <= 0 or count < 2:
+        raise MeasureError("bit centres: the UI must be positive and at least two bits asked for")
+    found, _ = zero_crossings(time, wave)
+    inside = found[(found >= start) & (found <= start + count * ui)]
+    if inside.size < 2:
+        raise MeasureError("bit centres: fewer than two zero crossings over the bits")
+    centres = start + phase_offset(inside, start, ui) + ui / 2 + ui * np.arange(count)
+    if centres[0] < time[0] or centres[-1] > time[-1]:
+        raise MeasureError("bit centres: the bits run past the waveform")
+    return centres
+
+
+def peak(time, wave, start, stop):
+    """Largest magnitude of a wave from start to stop."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("peak: the window lies outside the waveform")
+    inside = wave[(time >= start) & (time <= stop)]
+    ends = np.interp([start, stop], time, wave)
+    found = float(np.max(np.abs(np.concatenate([inside, ends]))))
+    if found <= 0:
+        raise MeasureError("peak: the wave never moves")
+    return found
+
+
+def copy_delay(time, wave, copy, start, stop, shortest, longest, step=0.5e-12, grid=0.25e-12):
+    """Delay from shortest to longest at which copy, moved back by it, lies nearest the wave in
+    the least-squares sense from start to stop, at unity gain.
+
+    The best step of the search is refined by a parabola through it and its neighbours. A best
+    delay at either end of the search means the copy lies outside it, and a copy that correlates
+    with the wave by less than 0.5 there is inverted or unrelated; both fail."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
+    copy = _series("copy", copy, time.size)
+    if not 0 < step < longest - shortest or not start < stop or grid <= 0:
+        raise MeasureError("copy delay: the search needs a positive step within a non-empty range")
+    if start < time[0] or stop + longest > time[-1]:
+        raise MeasureError("copy delay: the window and the longest delay run past the waveform")
+    instants = np.arange(start, stop, grid)
+    reference = np.interp(instants, time, wave)
+    delays = np.arange(shortest, longest + step / 2, step)
+    squares = np.array([np.mean((np.interp(instants + delay, time, copy) - reference) ** 2) for delay in delays])
+    best = int(np.argmin(squares))
+    if best in (0, delays.size - 1):
+        raise MeasureError(f"copy delay: the best match lies at the end of {shortest * 1e12:g} to {longest * 1e12:g} ps")
+    before, here, after = squares[best - 1:best + 2]
+    bend = before - 2 * here + after
+    shift = 0.5 * (before - after) / bend if bend > 0 else 0.0
+    found = float(delays[best] + shift * step)
+    follow = np.corrcoef(reference, np.interp(instants + found, time, copy))[0, 1]
+    if not follow > 0.5:
+        raise MeasureError(f"copy delay: the copy does not follow the wave (correlation {follow:.2f})")
+    return found
+
+
+def copy_error_pct(time, wave, copy, delay, instants, scale):
+    """Largest difference between copy at each instant plus delay and the wave at the instant, in
+    percent of scale."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
+    copy = _series("copy", copy, time.size)
+    instants = _series("instants", instants)
+    if not np.isfinite(delay) or not np.isfinite(scale) or scale <= 0:
+        raise MeasureError("copy error: the delay must be finite and the scale positive")
+    if instants.min() < time[0] or instants.max() + delay > time[-1] or instants.min() + delay < time[0]:
+        raise MeasureError("copy error: an instant or its delayed copy lies outside the waveform")
+    difference = np.interp(instants + delay, time, copy) - np.interp(instants, time, wave)
+    return float(100 * np.max(np.abs(difference)) / scale)

@@ -857,3 +857,32 @@ def test_a_transfer_short_of_60_mv_fails_but_the_trim_sweep_runs(monkeypatch, ca
     captured = capsys.readouterr()
     assert "code_step_max_ps = 4" in captured.out and "compress_1db_mv" not in captured.out
     assert "the sections' transfer cannot be read" in captured.err
+
+
+# the line behind the channel
+
+def path_waves(scale, shift):
+    time, x0 = nrz(delay.path_bits())
+    x0[time < 1e-9] = 0.0
+    x3 = scale * np.interp(time - shift, time, x0)
+    return time, [x0, x0, x0, x3]
+
+
+@pytest.mark.parametrize("scale, error", [(1.02, 2.0), (0.5, 50.0), (2.0, 100.0)])
+def test_path_figures_of_a_scaled_delayed_copy(scale, error):
+    figures = delay.path_figures(*path_waves(scale, 190e-12))
+    assert figures["x0_peak_mv"] == pytest.approx(60.0)
+    assert figures["line_delay_ps"] == pytest.approx(190.0, abs=0.05)
+    assert figures["line_error_pct"] == pytest.approx(error, abs=0.01)
+
+
+def test_path_figures_refuse_an_early_copy():
+    with pytest.raises(ValueError):
+        delay.path_figures(*path_waves(1.0, -190e-12))
+
+
+def test_path_figures_need_the_whole_period():
+    time, waves = path_waves(1.0, 190e-12)
+    keep = time < 1e-9 + 100 * UI
+    with pytest.raises(ValueError):
+        delay.path_figures(time[keep], [wave[keep] for wave in waves])

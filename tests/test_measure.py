@@ -449,3 +449,130 @@ def test_phase_offset_wraps_round_the_period(expected, offset):
 def test_phase_offset_fails_without_a_common_phase(times):
     with pytest.raises(MeasureError):
         measure.phase_offset(times, 0.0, 125e-12)
+
+
+# x3 against x0 delayed
+
+LEVEL = 0.06
+LINE_DELAY = 190e-12
+
+
+def line_pair(scale=1.0, delay=LINE_DELAY):
+    bits = prbs.prbs7(160)
+    time, wave = nrz(bits, LEVEL, 20e-12, tail=8)
+    return time, wave, scale * np.interp(time - delay, time, wave)
+
+
+def checked(time, wave):
+    return measure.bit_centres(time, wave, 10 * UI - 3e-12, UI, 127)
+
+
+def test_bit_centres_sit_half_a_ui_after_the_crossings():
+    time, wave, _ = line_pair()
+    centres = checked(time, wave)
+    assert centres.size == 127
+    assert centres[0] == pytest.approx(10.5 * UI, abs=0.01e-12)
+    assert np.diff(centres) == pytest.approx(np.full(126, UI))
+
+
+def test_bit_centres_of_a_late_wave_move_with_it():
+    time, wave, _ = line_pair()
+    late = np.interp(time - 7e-12, time, wave)
+    assert checked(time, late)[0] == pytest.approx(10.5 * UI + 7e-12, abs=0.01e-12)
+
+
+def test_copy_delay_of_a_scaled_copy():
+    time, wave, copy = line_pair(1.03)
+    assert measure.copy_delay(time, wave, copy, 10 * UI, 137 * UI, 1.5 * UI, 4.5 * UI) == pytest.approx(
+        LINE_DELAY, abs=0.05e-12)
+
+
+def test_copy_delay_between_search_steps():
+    time, wave, copy = line_pair(delay=LINE_DELAY + 0.2e-12)
+    assert measure.copy_delay(time, wave, copy, 10 * UI, 137 * UI, 1.5 * UI, 4.5 * UI) == pytest.approx(
+        LINE_DELAY + 0.2e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("delay", [-LINE_DELAY, 6 * UI])
+def test_copy_outside_the_search_fails(delay):
+    time, wave, copy = line_pair(delay=delay)
+    with pytest.raises(MeasureError):
+        measure.copy_delay(time, wave, copy, 10 * UI, 137 * UI, 1.5 * UI, 4.5 * UI)
+
+
+def test_inverted_copy_fails():
+    time, wave, copy = line_pair(-1.0)
+    with pytest.raises(MeasureError):
+        measure.copy_delay(time, wave, copy, 10 * UI, 137 * UI, 1.5 * UI, 4.5 * UI)
+
+
+@pytest.mark.parametrize("scale, error", [(1.03, 3.0), (0.97, 3.0), (2.0, 100.0), (0.5, 50.0), (1.0, 0.0)])
+def test_copy_error_of_a_scaled_copy(scale, error):
+    time, wave, copy = line_pair(scale)
+    centres = checked(time, wave)
+    scale_used = measure.peak(time, wave, centres[0] - UI / 2, centres[-1] + UI / 2)
+    assert scale_used == pytest.approx(LEVEL)
+    assert measure.copy_error_pct(time, wave, copy, LINE_DELAY, centres, scale_used) == pytest.approx(error, abs=0.01)
+
+
+def test_copy_error_with_the_delay_of_the_wrong_sign_shows():
+    time, wave, copy = line_pair()
+    centres = checked(time, wave)
+    assert measure.copy_error_pct(time, wave, copy, -LINE_DELAY, centres, LEVEL) > 100
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, -5e-3), (-5e-3, 2e-3), (5e-3, -2e-3)])
+def test_copy_error_is_the_largest_in_either_order(first, second):
+    time, wave, copy = line_pair()
+    centres = checked(time, wave)
+    for index, bump in ((20, first), (90, second)):
+        copy = copy + bump * (np.abs(time - centres[index] - LINE_DELAY) < UI / 4)
+    assert measure.copy_error_pct(time, wave, copy, LINE_DELAY, centres, LEVEL) == pytest.approx(
+        100 * 5e-3 / LEVEL, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_takes_either_sign(sign):
+    time = np.linspace(0, 1e-9, 1001)
+    wave = 0.03 * np.sin(2e10 * time)
+    wave[400] = -sign * 0.05
+    wave[600] = sign * 0.07
+    assert measure.peak(time, wave, 0.1e-9, 0.9e-9) == pytest.approx(0.07)
+    assert measure.peak(time, wave, 0.1e-9, 0.5e-9) == pytest.approx(0.05)
+
+
+def garble(kind, time, wave, copy):
+    if kind == "nan":
+        copy = copy.copy()
+        copy[len(copy) // 2] = np.nan
+    elif kind == "short":
+        copy = copy[:-5]
+    elif kind == "backwards":
+        time = time[::-1]
+    return time, wave, copy
+
+
+@pytest.mark.parametrize("kind", ["nan", "short", "backwards"])
+def test_garbled_copies_fail(kind):
+    time, wave, copy = garble(kind, *line_pair())
+    centres = 10.5 * UI + UI * np.arange(127)
+    with pytest.raises(MeasureError):
+        measure.copy_delay(time, wave, copy, 10 * UI, 137 * UI, 1.5 * UI, 4.5 * UI)
+    with pytest.raises(MeasureError):
+        measure.copy_error_pct(time, wave, copy, LINE_DELAY, centres, LEVEL)
+
+
+def test_instants_past_the_copy_fail():
+    time, wave, copy = line_pair()
+    with pytest.raises(MeasureError):
+        measure.copy_error_pct(time, wave, copy, LINE_DELAY, [time[-1] - 10e-12], LEVEL)
+    with pytest.raises(MeasureError):
+        measure.copy_error_pct(time, wave, copy, LINE_DELAY, [10 * UI], 0.0)
+
+
+def test_flat_wave_has_no_bits_or_peak():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.bit_centres(time, np.zeros(time.size), 1e-9, UI, 50)
+    with pytest.raises(MeasureError):
+        measure.peak(time, np.zeros(time.size), 1e-9, 5e-9)
