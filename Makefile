@@ -56,7 +56,8 @@ test: rtl pytest signoff
 crossed: netlist
 	$(PYTHON) tools/crossed.py
 
-# the shortest bench of every other block at the crossings of tools/crossed.py BLOCK_CROSSINGS
+# the shortest bench of every other block, and the line behind the front end, at the crossings of
+# tools/crossed.py BLOCK_CROSSINGS
 crossed-blocks: netlist
 	$(PYTHON) tools/crossed.py --blocks
 

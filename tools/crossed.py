@@ -49,9 +49,9 @@ MODEL_CROSSINGS = {
     "tt_hot": ("tt", 0.70, 110, 1.0),
 }
 
-# the shortest bench of every other block, at the corners' dies off their own conditions and at
-# the passives against the transistors
-BLOCK_BENCHES = ("slicer", "cmp", "pi", "frontend", "dly_bias", "powerup")
+# the shortest bench of every other block and the line behind the front end, at the corners' dies
+# off their own conditions and at the passives against the transistors
+BLOCK_BENCHES = ("slicer", "cmp", "pi", "frontend", "dly_bias", "powerup", "delay_path")
 BLOCK_CROSSINGS = {
     "ss_cold": ("ss", 0.665, -10, 1.15),
     "ss_cold_passives_085": ("ss", 0.665, -10, 0.85),
