@@ -52,6 +52,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NoCompression(MeasureError):
+    pass
+
+
 def _finite(name, values, length=None):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or array.size < 3:
@@ -203,7 +207,7 @@ def compress_1db(vin, vout):
     ratio = np.array([secant_gain(vin, vout, a) for a in amplitudes]) / gain
     below = np.nonzero(ratio <= 10 ** (-1 / 20))[0]
     if below.size == 0:
-        raise MeasureError(f"no 1 dB compression within +-{limit * 1e3:g} mV")
+        raise NoCompression(f"no 1 dB compression within +-{limit * 1e3:g} mV")
     k = below[0]
     if k == 0:
         raise MeasureError("compressed by 1 dB already at the smallest amplitude")
@@ -456,15 +460,32 @@ def path_figures(time, waves, lead=PATH_LEAD, count=PATH_BITS):
                                                          np.arange(start, stop, 0.25e-12), top)}
 
 
+def section_points(levels):
+    """Each section's 1 dB compression input in mV from the level sweep, and the lowest.
+
+    Sections 2 and 3 see only what the section before them passes, so where a section's input ends
+    before its 1 dB point, the end of its input is printed (compress_above) and taken as its point,
+    which can only lower the lowest."""
+    figures, points = {}, []
+    for k in (1, 2, 3):
+        vin, vout = levels[k - 1], levels[k]
+        try:
+            point = compress_1db(vin, vout) * 1e3
+            figures[f"section{k}_compress_1db_mv"] = point
+        except NoCompression:
+            vin, vout = _transfer(vin, vout)
+            point = min(-vin[0], vin[-1]) * 1e3
+            figures[f"section{k}_compress_above_mv"] = point
+        points.append(point)
+    figures["compress_1db_min_mv"] = worst(points, "min")
+    return figures
+
+
 def path(line, taps=CODE_SETS["strongest"]):
-    """The path figures, and each section's 1 dB compression input from the level sweep over
+    """The path figures, and the sections' lowest 1 dB compression input from the level sweep over
     x0's peak there."""
     figures = path_figures(*run_path(line, taps))
-    levels = run_levels(line, taps)
-    points = [compress_1db(levels[k - 1], levels[k]) * 1e3 for k in (1, 2, 3)]
-    for k, point in enumerate(points, start=1):
-        figures[f"section{k}_compress_1db_mv"] = point
-    figures["compress_1db_min_mv"] = worst(points, "min")
+    figures.update(section_points(run_levels(line, taps)))
     figures["headroom_ratio"] = figures["compress_1db_min_mv"] / figures["x0_peak_mv"]
     return figures
 

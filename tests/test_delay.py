@@ -886,3 +886,49 @@ def test_path_figures_need_the_whole_period():
     keep = time < 1e-9 + 100 * UI
     with pytest.raises(ValueError):
         delay.path_figures(time[keep], [wave[keep] for wave in waves])
+
+
+def chain(first, second, third):
+    x1 = tanh_curve(first)
+    x2 = second * np.tanh(x1 / second)
+    return [LEVELS, x1, x2, third * np.tanh(x2 / third)]
+
+
+def tanh_point(amplitude):
+    """The 1 dB compression input of amplitude * tanh(x / amplitude)."""
+    target, low, high = 10 ** (-1 / 20), 0.01, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if np.tanh(middle) / middle > target else (low, middle)
+    return low * amplitude
+
+
+def test_section_points_read_every_section():
+    figures = delay.section_points(chain(0.3, 0.12, 0.1))
+    assert figures["section1_compress_1db_mv"] == pytest.approx(tanh_point(0.3) * 1e3, rel=0.04)
+    assert figures["section2_compress_1db_mv"] == pytest.approx(tanh_point(0.12) * 1e3, rel=0.05)
+    assert figures["section3_compress_1db_mv"] > 0
+    assert not any("above" in name for name in figures)
+
+
+@pytest.mark.parametrize("first, third", [(0.2, 0.06), (0.06, 0.2)])
+def test_section_points_take_the_lowest_in_either_order(first, third):
+    x1 = tanh_curve(first)
+    figures = delay.section_points([LEVELS, x1, x1, third * np.tanh(x1 / third)])
+    assert figures["compress_1db_min_mv"] == pytest.approx(tanh_point(0.06) * 1e3, rel=0.05)
+
+
+def test_a_section_past_its_input_counts_at_the_end_of_it():
+    levels = chain(0.08, 0.5, 0.5)
+    reach = levels[2][-1] * 1e3
+    figures = delay.section_points(levels)
+    assert figures["section3_compress_above_mv"] == pytest.approx(reach)
+    assert "section3_compress_1db_mv" not in figures
+    assert figures["compress_1db_min_mv"] <= reach
+
+
+def test_section_points_of_a_garbled_sweep_fail():
+    levels = chain(0.1, 0.2, 0.3)
+    levels[2] = levels[2][:-1]
+    with pytest.raises(delay.MeasureError):
+        delay.section_points(levels)
