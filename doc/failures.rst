@@ -232,7 +232,7 @@ Rival line with a wider pair and a stacked core
    A second line was designed beside the merged one: a stacked lvt beta multiplier (128-fin reference, 1024-fin ratio device over 0.55 kΩ, about 0.3 mA) feeding stacked 200-fin tails under a 120-fin pair with 873 Ω of fixed degeneration and 100 kΩ code units. It held its drift better (0.914 to 0.934 on an ff die at 110 °C, 0.972 to 1.022 over the ranges at tt and ss) and compressed at 139 to 146 mV, but single-UI bits faded along it, so section 3 could be timed at trim 0 alone at ss, and trim 7 still left 58.8 ps at ff with no code above it. Wider pairs of 240 and 280 fins at gm·Rs near 2.5, which held the drift best of all, slowed the sections further (delay.py run_die and the delay bench's code, schematic, 2026-12-22). It was not merged.
 
 x3 against x0 delayed
-   The design review's check of R4 compares x3 with x0 delayed by the line's own delay at unity gain, within 5% of x0's peak. Over a PRBS7 period through the channel and input buffer, at the centres of x0's bits, x3 missed by 81.19% at ss, 90.44% at tt and 87.87% at ff (delay_path bench, commit e9464bf, schematic, 2026-12-23). In the waveforms of the ss run the fifteen worst bits are short ones, 34 to 40 mV at x0, which x3 still shows at 5 to 15 mV of the other sign, because each section's five stages keep only about half its gain at 8 GHz, and section 1 alone misses by 51% against x0 delayed by its own 61 ps. The same deck with the transmitter at half its swing, run once at ss from the bench's functions outside signoff, read 81.35% against a 31.8 mV peak, so the error is the line's linear dispersion and not compression. Single-pole stages that give 187.5 ps and lose under 5% at 8 GHz would number about 870, so no trim or gain code reaches the row. The model's pulses come from the lane's own front end with the line in it, so they carry this dispersion. Row line_error stays open.
+   The design review's check of R4 compares x3 with x0 delayed by the line's own delay at unity gain, within 5% of x0's peak. Over a PRBS7 period through the channel and input buffer, at the centres of x0's bits, x3 missed by 81.19% at ss, 90.44% at tt and 87.87% at ff (delay_path bench, commit e9464bf, schematic, 2026-12-23). In the waveforms of the ss run the fifteen worst bits are short ones, 34 to 40 mV at x0, which x3 still shows at 5 to 15 mV of the other sign, because each section's five stages keep only about half its gain at 8 GHz, and section 1 alone misses by 51% against x0 delayed by its own 61 ps. The same deck with the transmitter at half its swing, run once at ss from the bench's functions outside signoff, read 81.35% against a 31.8 mV peak, so the error is the line's linear dispersion, and compression adds almost nothing to it. Single-pole stages that give 187.5 ps and lose under 5% at 8 GHz would number about 870, so no trim or gain code reaches the row. The model's pulses come from the lane's own front end with the line in it, so they carry this dispersion. Row line_error stays open.
 
 Clocking
 --------
