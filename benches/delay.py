@@ -399,20 +399,23 @@ PATH_TAIL = 8
 PATH_BITS = 127
 PATH_DELAYS = (1.5 * UI, 4.5 * UI)
 
+# the linearity run: the same deck with the transmitter at a quarter of its swing
+PATH_SMALL = 0.25
+
 
 def path_bits():
     period = frontend.prbs7(PATH_BITS)
     return period[-PATH_LEAD:] + period + period[:PATH_TAIL]
 
 
-def path_source(bits):
-    """The bench transmitter, the channel, the termination and the input buffer driving x0."""
+def path_source(bits, swing=frontend.SWING):
+    """The bench transmitter at swing, the channel, the termination and the input buffer driving x0."""
     if not frontend.CHANNEL.is_file():
         raise MeasureError(f"{frontend.CHANNEL} is missing")
     return "\n".join([
         f".include {frontend.CHANNEL}",
-        f"Vtxp txp 0 {frontend.pwl(bits, 1)}",
-        f"Vtxn txn 0 {frontend.pwl(bits, -1)}",
+        f"Vtxp txp 0 {frontend.pwl(bits, 1, swing=swing)}",
+        f"Vtxn txn 0 {frontend.pwl(bits, -1, swing=swing)}",
         "Rtxp txp padtp 50",
         "Rtxn txn padtn 50",
         "Ctxp padtp 0 150f",
@@ -425,13 +428,14 @@ def path_source(bits):
         "Cwire_inn inn 0 {wire_c}"])
 
 
-def run_path(line, taps, name="path"):
-    """Time and x0 to x3 of the line on its codes behind the channel and the input buffer."""
+def run_path(line, taps, name="path", swing=frontend.SWING):
+    """Time and x0 to x3 of the line on its codes behind the channel and the input buffer, the
+    transmitter at swing."""
     bits = path_bits()
     stop = frontend.START + frontend.FLIGHT + (len(bits) + 1) * UI
     folder = ngspice.workdir(name)
     (folder / "wave.txt").unlink(missing_ok=True)
-    source = path_source(bits)
+    source = path_source(bits, swing)
     ngspice.run_stepped(lambda limit: deck(line, taps, source, "\n".join([
         ".options method=gear klu",
         f".tran {limit:g} {stop:g} 0 {limit:g}",
@@ -443,21 +447,45 @@ def run_path(line, taps, name="path"):
     return time, waves
 
 
+def checked_bits(time, waves, lead=PATH_LEAD, count=PATH_BITS):
+    """The centres of the checked bits at x0, which start lead bits after x0 first moves, and the
+    line's delay from x0 to x3 over them."""
+    x0, x3 = waves[0], waves[3]
+    first = frontend.arrival(time, x0) + lead * UI
+    centres = measure.bit_centres(time, x0, first, UI, count)
+    delay = measure.copy_delay(time, x0, x3, centres[0] - UI / 2, centres[-1] + UI / 2, *PATH_DELAYS)
+    return centres, delay
+
+
 def path_figures(time, waves, lead=PATH_LEAD, count=PATH_BITS):
     """x0's peak over the checked bits, the line's delay from x0 to x3, and x3's largest
     difference from x0 delayed by it at the centres of the checked bits, in percent of the peak.
 
-    The checked bits start lead bits after x0 first moves, and x3 is taken at unity gain."""
+    x3 is taken at unity gain."""
     x0, x3 = waves[0], waves[3]
-    first = frontend.arrival(time, x0) + lead * UI
-    centres = measure.bit_centres(time, x0, first, UI, count)
+    centres, delay = checked_bits(time, waves, lead, count)
     start, stop = centres[0] - UI / 2, centres[-1] + UI / 2
     top = measure.peak(time, x0, start, stop)
-    delay = measure.copy_delay(time, x0, x3, start, stop, *PATH_DELAYS)
     return {"x0_peak_mv": top * 1e3, "line_delay_ps": delay * 1e12,
             "line_error_pct": measure.copy_error_pct(time, x0, x3, delay, centres, top),
             "line_error_wave_pct": measure.copy_error_pct(time, x0, x3, delay,
                                                          np.arange(start, stop, 0.25e-12), top)}
+
+
+def linearity_figures(time, waves, small_time, small_waves, ratio=1 / PATH_SMALL, lead=PATH_LEAD,
+                      count=PATH_BITS):
+    """x3's largest difference from ratio times x3 of the run at the small swing, at the checked
+    bits delayed by the line, in percent of x3's peak over them, and x0's at the bits' centres in
+    percent of x0's peak. The bits and the delay are read from the run at full swing."""
+    centres, delay = checked_bits(time, waves, lead, count)
+    start, stop = centres[0] - UI / 2, centres[-1] + UI / 2
+    x0_top = measure.peak(time, waves[0], start, stop)
+    x3_top = measure.peak(time, waves[3], start + delay, stop + delay)
+    return {"x3_peak_mv": x3_top * 1e3,
+            "x0_compression_pct": measure.scaled_error_pct(time, waves[0], small_time, small_waves[0], ratio,
+                                                            centres, x0_top),
+            "line_compression_pct": measure.scaled_error_pct(time, waves[3], small_time, small_waves[3], ratio,
+                                                              centres + delay, x3_top)}
 
 
 def section_points(levels):
@@ -482,9 +510,12 @@ def section_points(levels):
 
 
 def path(line, taps=CODE_SETS["strongest"]):
-    """The path figures, and the sections' lowest 1 dB compression input from the level sweep over
-    x0's peak there."""
-    figures = path_figures(*run_path(line, taps))
+    """The path figures, their linearity against the run at the small swing, and the sections'
+    lowest 1 dB compression input from the level sweep over x0's peak there."""
+    full = run_path(line, taps)
+    figures = path_figures(*full)
+    small = run_path(line, taps, "path_small", PATH_SMALL * frontend.SWING)
+    figures.update(linearity_figures(*full, *small))
     figures.update(section_points(run_levels(line, taps)))
     figures["headroom_ratio"] = figures["compress_1db_min_mv"] / figures["x0_peak_mv"]
     return figures

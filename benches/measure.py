@@ -400,3 +400,23 @@ def copy_error_pct(time, wave, copy, delay, instants, scale):
         raise MeasureError("copy error: an instant or its delayed copy lies outside the waveform")
     difference = np.interp(instants + delay, time, copy) - np.interp(instants, time, wave)
     return float(100 * np.max(np.abs(difference)) / scale)
+
+
+def scaled_error_pct(time, wave, small_time, small_wave, ratio, instants, scale):
+    """Largest difference between the wave and ratio times the small wave at the instants, in
+    percent of scale.
+
+    The two waves come from runs of the same deck that differ only in the source's swing, ratio
+    being the larger swing over the smaller, so a linear circuit gives zero. Each run keeps its
+    own time points."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
+    small_time = _time(small_time)
+    small_wave = _series("small wave", small_wave, small_time.size)
+    instants = _series("instants", instants)
+    if not np.isfinite(ratio) or ratio <= 0 or not np.isfinite(scale) or scale <= 0:
+        raise MeasureError("scaled error: the ratio and the scale must be finite and positive")
+    if instants.min() < max(time[0], small_time[0]) or instants.max() > min(time[-1], small_time[-1]):
+        raise MeasureError("scaled error: an instant lies outside a waveform")
+    difference = np.interp(instants, time, wave) - ratio * np.interp(instants, small_time, small_wave)
+    return float(100 * np.max(np.abs(difference)) / scale)
