@@ -888,6 +888,61 @@ def test_path_figures_need_the_whole_period():
         delay.path_figures(time[keep], [wave[keep] for wave in waves])
 
 
+def quarter(time, waves, bend=None):
+    """The run at a quarter of the swing, on its own time points, with x3 bent by
+    bend * tanh(x3 / bend) in the run at full swing where bend is given."""
+    small_time = time[::3] + 0.1e-12
+    small_waves = [np.interp(small_time, time, wave) / 4 for wave in waves]
+    if bend is not None:
+        waves = waves[:3] + [bend * np.tanh(waves[3] / bend)]
+    return time, waves, small_time, small_waves
+
+
+def test_a_linear_path_has_no_compression():
+    figures = delay.linearity_figures(*quarter(*path_waves(0.7, 190e-12)))
+    assert figures["x3_peak_mv"] == pytest.approx(42.0)
+    assert figures["line_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["x0_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_bent_x3_gives_its_own_compression():
+    figures = delay.linearity_figures(*quarter(*path_waves(1.0, 190e-12), bend=0.1))
+    assert figures["x3_peak_mv"] == pytest.approx(100 * np.tanh(0.6))
+    assert figures["line_compression_pct"] == pytest.approx(100 * (0.6 / np.tanh(0.6) - 1), abs=1e-4)
+    assert figures["line_compression_pct"] == pytest.approx(11.72, abs=0.01)
+    assert figures["x0_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_half_swing_run_read_as_a_quarter_shows():
+    time, waves, small_time, small_waves = quarter(*path_waves(1.0, 190e-12))
+    figures = delay.linearity_figures(time, waves, small_time, [2 * wave for wave in small_waves])
+    assert figures["line_compression_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["x0_compression_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_a_small_run_short_of_the_period_fails():
+    time, waves, small_time, small_waves = quarter(*path_waves(1.0, 190e-12))
+    keep = small_time < 1e-9 + 100 * UI
+    with pytest.raises(ValueError):
+        delay.linearity_figures(time, waves, small_time[keep], [wave[keep] for wave in small_waves])
+
+
+def test_path_runs_the_small_swing_at_a_quarter(monkeypatch):
+    swings = []
+
+    def fake_path(line, taps, name="path", swing=delay.frontend.SWING):
+        swings.append(swing)
+        time, waves = path_waves(0.8, 190e-12)
+        return time, [wave * swing / delay.frontend.SWING for wave in waves]
+
+    monkeypatch.setattr(delay, "run_path", fake_path)
+    monkeypatch.setattr(delay, "run_levels", lambda line, taps, name="": chain(0.3, 0.3, 0.3))
+    figures = delay.path({"trim": [3, 3, 3], "gain": [15, 15, 15]})
+    assert swings == [delay.frontend.SWING, delay.frontend.SWING / 4]
+    assert figures["line_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["line_error_pct"] == pytest.approx(20.0, abs=0.01)
+
+
 def chain(first, second, third):
     x1 = tanh_curve(first)
     x2 = second * np.tanh(x1 / second)

@@ -576,3 +576,80 @@ def test_flat_wave_has_no_bits_or_peak():
         measure.bit_centres(time, np.zeros(time.size), 1e-9, UI, 50)
     with pytest.raises(MeasureError):
         measure.peak(time, np.zeros(time.size), 1e-9, 5e-9)
+
+
+# a wave against a run at a smaller swing
+
+SWING_RATIO = 4.0
+
+
+def swing_pair(bend=None):
+    """A wave and a run at a quarter of its swing on its own time points, the first wave bent by
+    bend * tanh(wave / bend) where bend is given."""
+    bits = prbs.prbs7(160)
+    time, wave = nrz(bits, LEVEL, 20e-12, tail=8)
+    small_time, small = nrz(bits, LEVEL / SWING_RATIO, 20e-12, tail=8, step=UI / 170)
+    if bend is not None:
+        wave = bend * np.tanh(wave / bend)
+    return time, wave, small_time, small
+
+
+def test_a_linear_pair_has_no_scaled_error():
+    time, wave, small_time, small = swing_pair()
+    centres = checked(time, wave)
+    assert measure.scaled_error_pct(time, wave, small_time, small, SWING_RATIO, centres, LEVEL) == pytest.approx(
+        0.0, abs=1e-9)
+
+
+def test_a_tanh_bend_gives_its_own_figure():
+    time, wave, small_time, small = swing_pair(0.1)
+    centres = checked(time, wave)
+    top = measure.peak(time, wave, centres[0] - UI / 2, centres[-1] + UI / 2)
+    assert top == pytest.approx(0.1 * np.tanh(0.6))
+    expected = 100 * (LEVEL / (0.1 * np.tanh(0.6)) - 1)
+    assert expected == pytest.approx(11.72, abs=0.01)
+    assert measure.scaled_error_pct(time, wave, small_time, small, SWING_RATIO, centres, top) == pytest.approx(
+        expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio, error", [(SWING_RATIO / 2, 50.0), (2 * SWING_RATIO, 100.0)])
+def test_a_wrong_swing_ratio_shows(ratio, error):
+    time, wave, small_time, small = swing_pair()
+    centres = checked(time, wave)
+    assert measure.scaled_error_pct(time, wave, small_time, small, ratio, centres, LEVEL) == pytest.approx(
+        error, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.5e-3, -1.25e-3), (-1.25e-3, 0.5e-3), (1.25e-3, -0.5e-3)])
+def test_scaled_error_is_the_largest_in_either_order(first, second):
+    time, wave, small_time, small = swing_pair()
+    centres = checked(time, wave)
+    for index, bump in ((20, first), (90, second)):
+        small = small + bump * (np.abs(small_time - centres[index]) < UI / 4)
+    assert measure.scaled_error_pct(time, wave, small_time, small, SWING_RATIO, centres, LEVEL) == pytest.approx(
+        100 * SWING_RATIO * 1.25e-3 / LEVEL, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["nan", "short", "backwards"])
+def test_garbled_runs_have_no_scaled_error(kind):
+    time, wave, small_time, small = swing_pair()
+    centres = 10.5 * UI + UI * np.arange(127)
+    with pytest.raises(MeasureError):
+        measure.scaled_error_pct(*garble(kind, time, wave, wave)[::2], small_time, small, SWING_RATIO, centres, LEVEL)
+    with pytest.raises(MeasureError):
+        measure.scaled_error_pct(time, wave, *garble(kind, small_time, small, small)[::2], SWING_RATIO, centres,
+                                 LEVEL)
+
+
+@pytest.mark.parametrize("ratio, scale", [(0.0, LEVEL), (-SWING_RATIO, LEVEL), (np.nan, LEVEL), (SWING_RATIO, 0.0)])
+def test_scaled_error_needs_a_positive_ratio_and_scale(ratio, scale):
+    time, wave, small_time, small = swing_pair()
+    with pytest.raises(MeasureError):
+        measure.scaled_error_pct(time, wave, small_time, small, ratio, [20 * UI], scale)
+
+
+def test_instants_past_the_small_run_fail():
+    time, wave, small_time, small = swing_pair()
+    keep = small_time < 100 * UI
+    with pytest.raises(MeasureError):
+        measure.scaled_error_pct(time, wave, small_time[keep], small[keep], SWING_RATIO, [120 * UI], LEVEL)
