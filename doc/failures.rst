@@ -234,6 +234,9 @@ Rival line with a wider pair and a stacked core
 x3 against x0 delayed
    The design review's check of R4 compares x3 with x0 delayed by the line's own delay at unity gain, within 5% of x0's peak. Over a PRBS7 period through the channel and input buffer, at the centres of x0's bits, x3 missed by 81.19% at ss, 90.44% at tt and 87.87% at ff (delay_path bench, commit e9464bf, schematic, 2026-12-23). In the waveforms of the ss run the fifteen worst bits are short ones, 34 to 40 mV at x0, which x3 still shows at 5 to 15 mV of the other sign, because each section's five stages keep only about half its gain at 8 GHz, and section 1 alone misses by 51% against x0 delayed by its own 61 ps. The same deck with the transmitter at half its swing, run once at ss from the bench's functions outside signoff, read 81.35% against a 31.8 mV peak, so the error is the line's linear dispersion, and compression adds almost nothing to it. Single-pole stages that give 187.5 ps and lose under 5% at 8 GHz would number about 870, so no trim or gain code reaches the row. The model's pulses come from the lane's own front end with the line in it, so they carry this dispersion. Row line_error stays open.
 
+x3 against its own run at a quarter swing
+   Row line_compression runs the same deck again with the transmitter at a quarter of its swing and compares x3 with four times x3 of that run at the checked bits, within 5% of x3's peak. It read 8.88% at ss, 9.39% at tt and 8.30% at ff (delay_path bench, commit b058433, schematic, 2026-12-23). The worst bits at ss are those where x0 is largest (51 to 61 mV), and there x3 lies up to 4.7 mV below four times the small run. The half-swing comparison above read line_error alone, which the short bits set, so it could not show this. Runs at a half and an eighth of the swing, made once at ss from the bench's functions outside signoff, read 7.03% from full to half swing, 1.74% from half to quarter and 0.43% from quarter to eighth, so the error grows with the square of the swing as a smooth compression does. Against the eighth swing x3 reads 9.34%. At the largest bits x0 lies 2.2% below eight times its small-swing value, and x1, x2 and x3 lie 4.8%, 6.6% and 8.2% below, so the input buffer gives about a quarter of the loss and each section about 2%. Because the error goes with the square of the swing, halving it needs about 1.4 times the linear range of the input buffer and of every section. Not mended, and row line_compression stays open.
+
 Clocking
 --------
 
