@@ -191,7 +191,7 @@ The slicer (no wrong decision on 20 mV over 30 seeds), the interpolator and the 
 - the long run at x0 read 66.22 mV on the ss die at −10 °C, above its 60 mV (the row is open at ss already);
 - the power-up read 25.15 µs on the ss die with the passives at 0.85, above its 25 µs, the gain stage's offset-loop filter settling last. The loop's sense stages ran on fixed tails while their gain followed their load resistors, so the loop gain fell faster than the filter's RC. Their tails now sit over resistors of the loads' type, and the same bench reads 18.58 µs on that die, and 11.27, 17.23 and 9.04 µs at tt, ss and ff (powerup bench, schematic, 2026-12-23; design failures).
 
-The delay_path bench ran alone at the same crossings (``CROSSED_WORKERS=2 python tools/crossed.py --blocks --bench delay_path`` on commit 2934bea, 2026-12-23, schematic). On the two ff crossings at 110 °C and 0.665 V section 3's input ended before its 1 dB point and that bench stopped, so they ran again on commit 7d67ca8, where such a section counts at the end of its input. Its rows are held at ss only, and the crossings read:
+The delay_path bench ran alone at the same crossings (``CROSSED_WORKERS=2 python tools/crossed.py --blocks --bench delay_path`` on commit 2934bea, 2026-12-23, schematic). On the two ff crossings at 110 °C and 0.665 V section 3's input ended before its 1 dB point and that bench stopped, so they ran again on commit 7d67ca8, where such a section counts at the end of its input. The last column, row line_compression's figure, is from the same command on commit dcddfa0 (2026-12-24, schematic), whose runs gave the other columns again to the digits shown. Its rows are held at ss only, and the crossings read:
 
 .. list-table::
    :header-rows: 1
@@ -201,48 +201,57 @@ The delay_path bench ran alone at the same crossings (``CROSSED_WORKERS=2 python
      - Lowest 1 dB input (mV)
      - Headroom
      - x3 against x0 delayed (%)
+     - x3 against four times x3 at a quarter swing (%)
    * - ss at −10 °C
      - 66.75
      - 84.53
      - 1.27
      - 86.93
+     - 15.01
    * - ss, passives 0.85, −10 °C
      - 46.97
      - 92.89
      - 1.98
      - 86.59
+     - 6.32
    * - ss, passives 0.85
      - 44.52
      - 122.49
      - 2.75
      - 80.28
+     - 3.62
    * - ff at 110 °C, 0.665 V
      - 42.63
      - 107.77 (end of section 3's input)
      - 2.53
      - 78.74
+     - 6.12
    * - ff, passives 1.15, 110 °C, 0.665 V
      - 61.97
      - 104.02 (end of section 3's input)
      - 1.68
      - 80.94
+     - 12.79
    * - ff, passives 1.15
      - 68.30
      - 85.93
      - 1.26
      - 88.84
+     - 17.93
    * - tt, passives 0.85
      - 44.25
      - 100.85
      - 2.28
      - 86.61
+     - 6.37
    * - tt, passives 1.15
      - 66.02
      - 95.58
      - 1.45
      - 85.84
+     - 13.26
 
-The headroom falls below 1.5 on the ss die at −10 °C and on the ff and tt dies with the passives at 1.15. x0's peak follows the passives, and the sections' 1 dB point falls with the cold (112.65 mV on the ss die at its own 110 °C). The same bench on the tt die at −10 °C, run once with ``signoff sim --at temp=-10`` on the bench of commit e9464bf, read 1.60 (86.72 over 54.28 mV). x3 misses x0 delayed at every crossing, as at the locked corners (design failures).
+The headroom falls below 1.5 on the ss die at −10 °C and on the ff and tt dies with the passives at 1.15. x0's peak follows the passives, and the sections' 1 dB point falls with the cold (112.65 mV on the ss die at its own 110 °C). The same bench on the tt die at −10 °C, run once with ``signoff sim --at temp=-10`` on the bench of commit e9464bf, read 1.60 (86.72 over 54.28 mV). x3 misses x0 delayed at every crossing, as at the locked corners (design failures). x3 against four times its run at a quarter of the transmitter swing is met only on the ss die with the passives at 0.85 and misses elsewhere, most where x0's peak is largest and the headroom least (17.93% on the ff die with the passives at 1.15), as it misses at the locked corners (open items).
 
 Failures met and mended
 -----------------------
