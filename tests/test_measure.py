@@ -564,10 +564,10 @@ def test_garbled_copies_fail(kind):
 
 def test_instants_past_the_copy_fail():
     time, wave, copy = line_pair()
-    with pytest.raises(MeasureError):
-        measure.copy_error_pct(time, wave, copy, LINE_DELAY, [time[-1] - 10e-12], LEVEL)
-    with pytest.raises(MeasureError):
-        measure.copy_error_pct(time, wave, copy, LINE_DELAY, [10 * UI], 0.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.copy_error_pct(time, wave, copy, LINE_DELAY, [10 * UI, time[-1] - 10e-12], LEVEL)
+    with pytest.raises(MeasureError, match="scale positive"):
+        measure.copy_error_pct(time, wave, copy, LINE_DELAY, [10 * UI, 20 * UI], 0.0)
 
 
 def test_flat_wave_has_no_bits_or_peak():
@@ -644,12 +644,14 @@ def test_garbled_runs_have_no_scaled_error(kind):
 @pytest.mark.parametrize("ratio, scale", [(0.0, LEVEL), (-SWING_RATIO, LEVEL), (np.nan, LEVEL), (SWING_RATIO, 0.0)])
 def test_scaled_error_needs_a_positive_ratio_and_scale(ratio, scale):
     time, wave, small_time, small = swing_pair()
-    with pytest.raises(MeasureError):
-        measure.scaled_error_pct(time, wave, small_time, small, ratio, [20 * UI], scale)
+    with pytest.raises(MeasureError, match="finite and positive"):
+        measure.scaled_error_pct(time, wave, small_time, small, ratio, checked(time, wave), scale)
 
 
 def test_instants_past_the_small_run_fail():
     time, wave, small_time, small = swing_pair()
     keep = small_time < 100 * UI
-    with pytest.raises(MeasureError):
-        measure.scaled_error_pct(time, wave, small_time[keep], small[keep], SWING_RATIO, [120 * UI], LEVEL)
+    instants = [20 * UI, 120 * UI]
+    assert measure.scaled_error_pct(time, wave, small_time, small, SWING_RATIO, instants, LEVEL) == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.scaled_error_pct(time, wave, small_time[keep], small[keep], SWING_RATIO, instants, LEVEL)
