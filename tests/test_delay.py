@@ -857,3 +857,133 @@ def test_a_transfer_short_of_60_mv_fails_but_the_trim_sweep_runs(monkeypatch, ca
     captured = capsys.readouterr()
     assert "code_step_max_ps = 4" in captured.out and "compress_1db_mv" not in captured.out
     assert "the sections' transfer cannot be read" in captured.err
+
+
+# the line behind the channel
+
+def path_waves(scale, shift):
+    time, x0 = nrz(delay.path_bits())
+    x0[time < 1e-9] = 0.0
+    x3 = scale * np.interp(time - shift, time, x0)
+    return time, [x0, x0, x0, x3]
+
+
+@pytest.mark.parametrize("scale, error", [(1.02, 2.0), (0.5, 50.0), (2.0, 100.0)])
+def test_path_figures_of_a_scaled_delayed_copy(scale, error):
+    figures = delay.path_figures(*path_waves(scale, 190e-12))
+    assert figures["x0_peak_mv"] == pytest.approx(60.0)
+    assert figures["line_delay_ps"] == pytest.approx(190.0, abs=0.05)
+    assert figures["line_error_pct"] == pytest.approx(error, abs=0.01)
+
+
+def test_path_figures_refuse_an_early_copy():
+    with pytest.raises(ValueError):
+        delay.path_figures(*path_waves(1.0, -190e-12))
+
+
+def test_path_figures_need_the_whole_period():
+    time, waves = path_waves(1.0, 190e-12)
+    keep = time < 1e-9 + 100 * UI
+    with pytest.raises(ValueError):
+        delay.path_figures(time[keep], [wave[keep] for wave in waves])
+
+
+def quarter(time, waves, bend=None):
+    """The run at a quarter of the swing, on its own time points, with x3 bent by
+    bend * tanh(x3 / bend) in the run at full swing where bend is given."""
+    small_time = time[::3] + 0.1e-12
+    small_waves = [np.interp(small_time, time, wave) / 4 for wave in waves]
+    if bend is not None:
+        waves = waves[:3] + [bend * np.tanh(waves[3] / bend)]
+    return time, waves, small_time, small_waves
+
+
+def test_a_linear_path_has_no_compression():
+    figures = delay.linearity_figures(*quarter(*path_waves(0.7, 190e-12)))
+    assert figures["x3_peak_mv"] == pytest.approx(42.0)
+    assert figures["line_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["x0_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_bent_x3_gives_its_own_compression():
+    figures = delay.linearity_figures(*quarter(*path_waves(1.0, 190e-12), bend=0.1))
+    assert figures["x3_peak_mv"] == pytest.approx(100 * np.tanh(0.6))
+    assert figures["line_compression_pct"] == pytest.approx(100 * (0.6 / np.tanh(0.6) - 1), abs=1e-4)
+    assert figures["line_compression_pct"] == pytest.approx(11.72, abs=0.01)
+    assert figures["x0_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_half_swing_run_read_as_a_quarter_shows():
+    time, waves, small_time, small_waves = quarter(*path_waves(1.0, 190e-12))
+    figures = delay.linearity_figures(time, waves, small_time, [2 * wave for wave in small_waves])
+    assert figures["line_compression_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["x0_compression_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_a_small_run_short_of_the_period_fails():
+    time, waves, small_time, small_waves = quarter(*path_waves(1.0, 190e-12))
+    keep = small_time < 1e-9 + 100 * UI
+    with pytest.raises(ValueError):
+        delay.linearity_figures(time, waves, small_time[keep], [wave[keep] for wave in small_waves])
+
+
+def test_path_runs_the_small_swing_at_a_quarter(monkeypatch):
+    swings = []
+
+    def fake_path(line, taps, name="path", swing=delay.frontend.SWING):
+        swings.append(swing)
+        time, waves = path_waves(0.8, 190e-12)
+        return time, [wave * swing / delay.frontend.SWING for wave in waves]
+
+    monkeypatch.setattr(delay, "run_path", fake_path)
+    monkeypatch.setattr(delay, "run_levels", lambda line, taps, name="": chain(0.3, 0.3, 0.3))
+    figures = delay.path({"trim": [3, 3, 3], "gain": [15, 15, 15]})
+    assert swings == [delay.frontend.SWING, delay.frontend.SWING / 4]
+    assert figures["line_compression_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["line_error_pct"] == pytest.approx(20.0, abs=0.01)
+
+
+def chain(first, second, third):
+    x1 = tanh_curve(first)
+    x2 = second * np.tanh(x1 / second)
+    return [LEVELS, x1, x2, third * np.tanh(x2 / third)]
+
+
+def tanh_point(amplitude):
+    """The 1 dB compression input of amplitude * tanh(x / amplitude)."""
+    target, low, high = 10 ** (-1 / 20), 0.01, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if np.tanh(middle) / middle > target else (low, middle)
+    return low * amplitude
+
+
+def test_section_points_read_every_section():
+    figures = delay.section_points(chain(0.3, 0.12, 0.1))
+    assert figures["section1_compress_1db_mv"] == pytest.approx(tanh_point(0.3) * 1e3, rel=0.04)
+    assert figures["section2_compress_1db_mv"] == pytest.approx(tanh_point(0.12) * 1e3, rel=0.05)
+    assert figures["section3_compress_1db_mv"] > 0
+    assert not any("above" in name for name in figures)
+
+
+@pytest.mark.parametrize("first, third", [(0.2, 0.06), (0.06, 0.2)])
+def test_section_points_take_the_lowest_in_either_order(first, third):
+    x1 = tanh_curve(first)
+    figures = delay.section_points([LEVELS, x1, x1, third * np.tanh(x1 / third)])
+    assert figures["compress_1db_min_mv"] == pytest.approx(tanh_point(0.06) * 1e3, rel=0.05)
+
+
+def test_a_section_past_its_input_counts_at_the_end_of_it():
+    levels = chain(0.08, 0.5, 0.5)
+    reach = levels[2][-1] * 1e3
+    figures = delay.section_points(levels)
+    assert figures["section3_compress_above_mv"] == pytest.approx(reach)
+    assert "section3_compress_1db_mv" not in figures
+    assert figures["compress_1db_min_mv"] <= reach
+
+
+def test_section_points_of_a_garbled_sweep_fail():
+    levels = chain(0.1, 0.2, 0.3)
+    levels[2] = levels[2][:-1]
+    with pytest.raises(delay.MeasureError):
+        delay.section_points(levels)
