@@ -304,14 +304,13 @@ def read_samples(time, clk2g, valid, outputs, strobe, level):
     return np.array(instants), np.array(bits, dtype=int)
 
 
-def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0, resolution=RESOLUTION):
-    """Each sample's seven decisions against s and the taps at its strobe.
+def sample_decisions(instants, bits, time, s, taps, level, latency, aperture=0.0):
+    """Each sample's seven decisions against s and the taps at its strobe, in order, as
+    (strobe, name, input less threshold, bit).
 
-    s is read at strobe + aperture and each tap at strobe + aperture - latency. The expected bits
-    are s > +level, s < -level, tap_k >= 0 and s >= 0, where a tap's bit is cma_sx_k XOR cma_chop.
-    A decision whose input lies within resolution of its threshold is counted apart and not
-    compared. cma_chop must alternate from one sample to the next, and a repeat counts as a
-    mismatch. Returns (samples, near, mismatches)."""
+    s is read at strobe + aperture and each tap at strobe + aperture - latency. The inputs are
+    s - level for cma_hi, -s - level for cma_lo, tap_k for cma_sx_k and s for cma_d, and a tap's
+    bit is cma_sx_k XOR cma_chop."""
     time = _time(time)
     s = _wave("s", s, time.size)
     taps = np.asarray(taps, dtype=float)
@@ -328,20 +327,61 @@ def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0,
     if np.any(instants + aperture - latency < time[0]) or np.any(instants + aperture > time[-1]):
         raise BenchError("a strobe lies outside the waveform")
 
-    chop = bits[:, CMA_NAMES.index("cma_chop")]
-    near, mismatches = 0, int(np.count_nonzero(chop[1:] == chop[:-1]))
+    chop = CMA_NAMES.index("cma_chop")
+    found = []
     for instant, row in zip(instants, bits):
         value = float(np.interp(instant + aperture, time, s))
         tap_values = [float(np.interp(instant + aperture - latency, time, column)) for column in taps.T]
-        checks = [(value - level, row[0]), (-value - level, row[1])]
-        checks += [(tap, bit ^ row[6]) for tap, bit in zip(tap_values, row[2:6])]
-        checks.append((value, row[7]))
-        for margin, bit in checks:
-            if abs(margin) < resolution:
-                near += 1
-            elif int(margin > 0) != bit:
-                mismatches += 1
-    return int(instants.size), near, mismatches
+        inputs = [value - level, -value - level, *tap_values, value]
+        decided = [row[0], row[1], *(bit ^ row[chop] for bit in row[2:6]), row[7]]
+        names = [name for name in CMA_NAMES if name != "cma_chop"]
+        found += [(float(instant), name, margin, int(bit)) for name, margin, bit in zip(names, inputs, decided)]
+    return found
+
+
+def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0, resolution=RESOLUTION):
+    """Each sample's seven decisions against s and the taps at its strobe (sample_decisions).
+
+    The expected bits are s > +level, s < -level, tap_k >= 0 and s >= 0. A decision whose input
+    lies within resolution of its threshold is counted apart and not compared. cma_chop must
+    alternate from one sample to the next, and a repeat counts as a mismatch. Returns (samples,
+    near, mismatches)."""
+    decisions = sample_decisions(instants, bits, time, s, taps, level, latency, aperture)
+    near = sum(abs(margin) < resolution for _, _, margin, _ in decisions)
+    wrong = wrong_decisions(decisions, bits, resolution)
+    return int(np.asarray(instants).size), int(near), len(wrong)
+
+
+def wrong_decisions(decisions, bits, resolution=RESOLUTION):
+    """The decisions of sample_decisions that compare_samples counts as mismatches, in order. A
+    repeated cma_chop is given with its strobe's place and no input."""
+    bits = np.asarray(bits)
+    chop = bits[:, CMA_NAMES.index("cma_chop")]
+    strobes = sorted({instant for instant, *_ in decisions})
+    if len(strobes) != chop.size:
+        raise BenchError("decisions and samples do not hold the same strobes")
+    wrong = [(strobes[index + 1], "cma_chop", None, int(chop[index + 1]))
+             for index in np.nonzero(chop[1:] == chop[:-1])[0]]
+    wrong += [entry for entry in decisions if abs(entry[2]) >= resolution and int(entry[2] > 0) != entry[3]]
+    return sorted(wrong, key=lambda entry: entry[0])
+
+
+def level_kick(time, level, strobes, span=20e-12):
+    """The DAC level at each strobe and the least level within span after it, as two rows."""
+    time = _time(time)
+    level = _wave("DAC level", level, time.size)
+    strobes = np.asarray(strobes, dtype=float)
+    if strobes.ndim != 1 or strobes.size == 0 or not np.all(np.isfinite(strobes)):
+        raise BenchError("level kick: no strobes")
+    if strobes.min() < time[0] or strobes.max() + span > time[-1]:
+        raise BenchError("level kick: a strobe and its span lie outside the waveform")
+    at = np.interp(strobes, time, level)
+    least = []
+    for strobe in strobes:
+        window = (time > strobe) & (time <= strobe + span)
+        inside = np.interp(np.append(strobe + span, time[window]), time, level)
+        least.append(float(inside.min()))
+    return at, np.array(least)
 
 
 def lag(time, source, delayed, shortest, longest, step=0.1e-12, spacing=1e-12, valid=None):

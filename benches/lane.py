@@ -867,10 +867,11 @@ LANE_SAVED = ["v(xlane.yp)", "v(xlane.yn)", "v(xlane.sp)", "v(xlane.sn)", *[f"v(
               "i(vlane)", "v(xlane.strobe)", *[f"v({name})" for name in CMA_OUTPUTS],
               *[f"v(xlane.x{tap}{side})" for tap in range(TAPS) for side in "pn"],
               *[f"v(xlane.xcomparators.i{tap}{side})" for tap in range(TAPS) for side in "pn"],
-              "v(xlane.eck_p)", "v(xlane.eck_n)", "v(xlane.xcomparators.chop)"]
+              "v(xlane.eck_p)", "v(xlane.eck_n)", "v(xlane.xcomparators.chop)",
+              "v(xlane.xcomparators.refp)", "v(xlane.xcomparators.refn)"]
 LANE_COLUMNS = ["yp", "yn", "sp", "sn", *OUTPUTS, "current", "strobe", *CMA_OUTPUTS,
                 *[f"x{tap}{side}" for tap in range(TAPS) for side in "pn"],
-                *[f"i{tap}{side}" for tap in range(TAPS) for side in "pn"], "eck_p", "eck_n", "chop"]
+                *[f"i{tap}{side}" for tap in range(TAPS) for side in "pn"], "eck_p", "eck_n", "chop", "refp", "refn"]
 
 
 def lane_deck(chosen, section, vdd, bits, stop, folder):
@@ -941,7 +942,11 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
     level = comparators.modulus_level(logic.RESET_MODULUS)
     counts = comparators.compare_samples(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
                                          tap_waves, level, float(np.mean(latencies)), aperture)
-    return result, votes, energy, {"counts": counts, "latencies": latencies}
+    decisions = comparators.sample_decisions(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
+                                             tap_waves, level, float(np.mean(latencies)), aperture)
+    kick = comparators.level_kick(time[keep], (named["refp"] - named["refn"])[keep], instants)
+    return result, votes, energy, {"counts": counts, "latencies": latencies, "kick": kick,
+                                   "wrong": comparators.wrong_decisions(decisions, samples)}
 
 
 def edge_timing(time, wave, eck_p, eck_n, data, edges, captured, vdd):
@@ -1159,6 +1164,12 @@ def main():
          f"{timing['errors'].size} transitions in the lane and {model_timing['phase_errors'].size} in the model, "
          f"{model_timing['errors']} model bit errors on the lane's bits")
     note("isolation latencies " + ", ".join(f"{1e12 * value:.1f}" for value in sampled["latencies"]) + " ps")
+    at, least = sampled["kick"]
+    note(f"DAC level at the comparator strobes {1000 * at.min():.1f} to {1000 * at.max():.1f} mV, least within "
+         f"20 ps after them {1000 * least.min():.1f} to {1000 * least.max():.1f} mV")
+    for strobe, name, margin, bit in sampled["wrong"]:
+        told = f"repeats the previous {bit}" if margin is None else f"decided {bit} with {1000 * margin:+.1f} mV at its input"
+        note(f"comparator sample wrong: {name} at the strobe at {1e9 * strobe:.4f} ns {told}")
     samples, near, mismatches = sampled["counts"]
     print(f"cma_samples = {samples}")
     print(f"cma_near_threshold = {near}")

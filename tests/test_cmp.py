@@ -435,6 +435,76 @@ def test_an_inverted_chop_bit_turns_every_clear_tap_sign():
     assert cmp.compare_samples(instants, inverted, time, s, taps, LEVEL, 17e-12) == (4, 6, 12)
 
 
+def test_wrong_decisions_name_the_comparator_and_its_input():
+    instants, bits, time, s, taps = samples()
+    swapped = bits[:, [1, 0, 2, 3, 4, 5, 6, 7]]
+    decisions = cmp.sample_decisions(instants, swapped, time, s, taps, LEVEL, 17e-12)
+    wrong = cmp.wrong_decisions(decisions, swapped)
+    assert [(name, bit) for _, name, _, bit in wrong] == [("cma_hi", 0), ("cma_lo", 1), ("cma_hi", 1), ("cma_lo", 0),
+                                                         ("cma_lo", 1)]
+    assert [margin for *_, margin, _ in wrong] == pytest.approx(
+        [0.2 - LEVEL, -0.2 - LEVEL, -0.2 - LEVEL, 0.2 - LEVEL, -0.15 - LEVEL], abs=1e-4)
+    assert [strobe for strobe, *_ in wrong] == pytest.approx([200e-12] * 2 + [1.2e-9] * 2 + [2.2e-9], abs=1e-12)
+
+
+def test_wrong_decisions_read_s_at_the_aperture():
+    instants, bits, time, s, taps = samples()
+    # 210 ps before the second sample's strobe s still holds the first sample's +200 mV
+    decisions = cmp.sample_decisions(instants[1:], bits[1:], time, s, taps, LEVEL, 0.0, aperture=-210e-12)
+    early = [entry for entry in decisions if entry[0] == pytest.approx(1.2e-9, abs=1e-12)]
+    assert early[0][1:] == ("cma_hi", pytest.approx(0.2 - LEVEL, abs=1e-4), 0)
+
+
+def test_a_repeated_chop_bit_is_a_wrong_decision_without_an_input():
+    instants, bits, time, s, taps = samples()
+    stuck = bits.copy()
+    stuck[:, cmp.CMA_NAMES.index("cma_chop")] = 0
+    wrong = cmp.wrong_decisions(cmp.sample_decisions(instants, stuck, time, s, taps, LEVEL, 17e-12), stuck)
+    repeats = [(strobe, bit) for strobe, name, margin, bit in wrong if name == "cma_chop" and margin is None]
+    assert [strobe for strobe, _ in repeats] == pytest.approx([1.2e-9, 2.2e-9, 3.2e-9], abs=1e-12)
+    assert len(wrong) == 9
+
+
+def test_wrong_decisions_of_other_samples_fail():
+    instants, bits, time, s, taps = samples()
+    decisions = cmp.sample_decisions(instants, bits, time, s, taps, LEVEL, 17e-12)
+    with pytest.raises(cmp.BenchError):
+        cmp.wrong_decisions(decisions, bits[:3])
+
+
+def kicked_level(dips):
+    time = np.arange(0, 3.2e-9, 1e-12)
+    level = np.full(time.size, 0.15)
+    for at, depth in dips:
+        level -= depth * np.exp(-((time - at) / 3e-12) ** 2)
+    return time, level
+
+
+def test_level_kick_finds_each_strobes_least_level():
+    time, level = kicked_level([(1.012e-9, 0.03), (2.008e-9, 0.05)])
+    at, least = cmp.level_kick(time, level, [1e-9, 2e-9])
+    assert at == pytest.approx([0.15, 0.15], abs=1e-4)
+    assert least == pytest.approx([0.12, 0.10], abs=1e-4)
+    time, level = kicked_level([(1.012e-9, 0.05), (2.008e-9, 0.03)])
+    assert cmp.level_kick(time, level, [1e-9, 2e-9])[1] == pytest.approx([0.10, 0.12], abs=1e-4)
+
+
+def test_level_kick_leaves_out_a_dip_past_its_span_and_before_its_strobe():
+    time, level = kicked_level([(0.98e-9, 0.05), (1.04e-9, 0.05)])
+    assert cmp.level_kick(time, level, [1e-9])[1] == pytest.approx([0.15], abs=1e-4)
+
+
+def test_level_kick_without_strobes_or_past_the_run_fails():
+    time, level = kicked_level([])
+    with pytest.raises(cmp.BenchError):
+        cmp.level_kick(time, level, [])
+    with pytest.raises(cmp.BenchError):
+        cmp.level_kick(time, level, [3.19e-9])
+    level[100] = np.nan
+    with pytest.raises(cmp.BenchError):
+        cmp.level_kick(time, level, [1e-9])
+
+
 def test_garbled_samples_fail():
     with pytest.raises(cmp.BenchError):
         samples("cmp_samples_garbled.txt")
