@@ -618,7 +618,7 @@ High modulus comparator on a kicked DAC level at ff
 
    The same deck was run again to 16.3 ns with the DAC's outputs and the high comparator's buffered clock saved (ngspice on the bench's own deck, schematic, 2026-12-23). At every strobe the DAC's level is 147.3 to 147.4 mV, 12 mV above R, with its common mode 19 mV below that of s. The comparator's buffered clock crosses half the supply 12.5 ps after the strobe. By then the level has fallen to 120 to 123 mV at every strobe, whatever s is, and its common mode lies about 52 mV below that of s. Within 20 ps it reaches 101 to 107 mV. On the three samples s was 119.0 to 120.3 mV at the strobe, dipped to 110 to 113 mV in the data slicer's own kick 4 to 8 ps after it, and was back at 115.8 to 119.6 mV 12.5 ps after it. The comparator therefore fired with s 15.9 to 19.7 mV below R against a level kicked down to about 123 mV. The trip search, whose s is held still, puts the high comparator 14.5 mV below R at code 14 at ff (printed by the same lane run).
 
-   Two decks outside the benches (ff, schematic, 2026-12-23) place the cause. In a step deck with ideal sources and one 10 ps clock edge through 50 Ω, the data slicer samples 4.5 ps after the clock's mid crossing and the modulus comparator 12.5 ps after it, so the modulus comparators decide 8 ps after the data slicer, behind their strobe buffer (Modulus comparators sampling late behind their strobe buffer). In a deck of the DAC at code 14 with s held at 115 mV through 950 Ω × rfac and a data slicer on it, the slicer copy alone brought the level from 147.0 to 126.5 mV 4.5 ps after the strobe. With the two comparators added it read 121.0 mV 12.5 ps after the strobe. About 21 of the 26 mV that the level had fallen by then are the copy's, which fires on the strobe itself, while in the lane the data slicer's kick on s has largely passed when the comparators sample.
+   Two decks outside the benches (ff, schematic, 2026-12-23) place the cause. In a step deck with ideal sources and one 10 ps clock edge through 50 Ω, the data slicer samples 4.5 ps after the clock's mid crossing and the modulus comparator 12.5 ps after it, so the modulus comparators decide 8 ps after the data slicer, behind their strobe buffer (Modulus comparators sampling late behind their strobe buffer). In a deck of the DAC at code 14 with s held at 115 mV through 950 Ω × rfac and a data slicer on it, the slicer copy alone brought the level from 147.0 to 126.5 mV 4.5 ps after the strobe. With the two comparators added it read 121.0 mV 12.5 ps after the strobe. About 21 of the 26 mV that the level had fallen by then are the copy's, which fires on the strobe itself, while in the lane the data slicer's kick on s has largely passed when the comparators sample. The same two decks at tt and ss, with the corners' settings and the common mode of s at each, put the copy's fall 12.5 ps after the strobe at 21 mV at tt and 16 mV at ss, and the modulus comparator's sampling instant 10 ps after the data slicer's at tt. At ss the step deck gave no instant, because the comparator decided high at every offset.
 
    The check reads s where the architecture puts the comparators' decision, at the data slicer's instant, and against R, so the count is the circuit's. Its instant does fall inside the data slicer's kick, and read at the strobe these samples lie 15.2 to 16.5 mV below R, inside the band that is counted apart. The instant was not moved, because that would only turn the samples into near ones. Not mended. A later or smaller copy would raise the trip point at every corner, and at ss the trip search already puts it 10.48 mV above R at code 14 (Trip search preset short of the trip point on a hot ff die). The spread over the corners, which follows the common-mode gap between s and the DAC, must shrink before the copy can be retuned. Neither change was run.
 
