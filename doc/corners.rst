@@ -54,7 +54,7 @@ For the delay crossings the delay bench sweeps every trim code, with the same co
 Results
 -------
 
-``CROSSED_WORKERS=3 make crossed`` ran on commit 9095f17 on 2026-12-22, on the schematics with estimated wire loads and the nominal wire load, beside the ``.ci/run`` of the same commit. The model bench trained at two of the ten crossings and at a third with too little timing margin:
+The model crossings last ran on commit 20aa758 on 2026-12-23 (``CROSSED_WORKERS=2 python3 tools/crossed.py --bench model``, schematics with estimated wire loads and the nominal wire load), after the trip search's presets, the clock-jitter deck's start at −10 °C and the gain stage's offset-loop tails had been mended. Six of the ten crossings locked in every ppm case with no PRBS31 error after lock, but only two of them, the tt die with the passives at 0.85 and the ff die with the passives at 1.15 at 110 °C and 0.665 V, printed a timing margin above the specification's 0.15 UI:
 
 .. list-table::
    :header-rows: 1
@@ -63,48 +63,61 @@ Results
      - Result of the three ppm cases
      - Taps at 0 ppm
      - Lock time (µs) and timing margin (UI)
+     - Other rows missed
    * - tt, passives at 0.85
      - locked, no PRBS31 error after lock
      - +11 −3 +2 −2
-     - 20.15, 0.431
+     - 20.15, 0.447
+     - none
    * - tt, passives at 1.15
      - locked, no PRBS31 error after lock
      - +8 −5 +6 −4
-     - 26.25, 0 (the estimated bathtub closes at 1e-12)
+     - 24.20, 0 (the estimated bathtub closes at 1e-12)
+     - sj_tolerance (0 UIpp)
    * - tt at 110 °C
      - locked, no PRBS31 error after lock, the code-sum limit held moves in all three
      - +14 −5 +5 −3
-     - 49.99, 0.462
+     - 48.68, 0.454
+     - lock_time, tap0_headroom (14), code_sum_bound (3)
    * - tt at −10 °C
-     - not run: the bench stopped at the clock-jitter deck's operating point
-     -
-     -
+     - locked, no PRBS31 error after lock
+     - +8 −3 +4 −3
+     - 21.05, 0
+     - sj_tolerance (0.2 UIpp)
    * - ss at −10 °C
-     - not run, as at tt and −10 °C
-     -
-     -
+     - locked, no PRBS31 error after lock; three of the ten comparator-offset dies locked with 6 to 10 PRBS31 errors after lock
+     - +8 −5 +5 −3
+     - 23.26, not printed (a die failed)
+     - offset_die_failures (3), sj_tolerance (0 UIpp), code_sum_bound (1)
    * - ss, passives at 0.85
      - failed with tap 0 at its rail (cause 4), as did every comparator-offset die
-     - +15 −4 +1 −2
      -
+     -
+     - every model row
    * - ss, passives at 0.85, at −10 °C
-     - not run, as at tt and −10 °C
-     -
-     -
+     - locked, no PRBS31 error after lock; die_worst_plus locked with 21 PRBS31 errors after lock
+     - +10 −4 +2 −2
+     - 19.85, not printed (a die failed)
+     - offset_die_failures (1), code_sum_bound (3)
    * - ff at 110 °C and 0.665 V
      - failed with a tap at its rail (cause 4)
      -
      -
+     - every model row
    * - ff, passives at 1.15
-     - −100 ppm failed with cause 5 (closed eye), 0 and +100 ppm locked with 3 and 12 PRBS31 errors after lock
+     - not run: the bench stopped at the clock-jitter deck's operating point (transient op failed)
+     -
      -
      -
    * - ff, passives at 1.15, at 110 °C and 0.665 V
-     - not run: the comparator trip search stopped, because the preset strobe of hi20h decided low (its preset, asked at the combiner, fell short of the trip at s)
-     -
-     -
+     - locked, no PRBS31 error after lock
+     - +12 −6 +6 −3
+     - 28.25, 0.396
+     - model_superposition (23.62%), code_sum_bound (3)
 
-The delay line itself holds at these dies: on each die's codes the delay_mismatch bench of the same commit reads section gains of 0.90 to 1.063 and delays of 61.3 to 66.0 ps over the temperature and supply ends and the passive dies, and the delay sweeps of ``make crossed`` put a trim code at 60.4 to 65.6 ps on every section at every crossing timed, with no code latching a stage. What fails at the crossings is the path from x0 to s. The combiner's taps and load take their tails from references of their own, a resistor into a diode, whose current rises as the resistors fall, while the load's PMOS sources, which give most of y's conductance, grow in conductance faster than the pairs in transconductance. The gain from x0 to s is therefore lowest with the resistors 15% low, hot and at 0.665 V, and tap 0 runs to its rail there. On a tt die the same gain falls from 9.34 at −10 °C to 4.58 at 110 °C, which puts tap 0 at 14 at 110 °C, lets the code-sum limit bind and stretches the lock to 49.99 µs. Every one of these crossings stands on the list of open items with its figures. A redrawn combiner and gain stage (y held a follower's vsg above the sources' gate, rvt tap pairs, and a gain stage on its own beta multiplier) held the gain from x0 to s within −21% and +5% of its tt figure at seven conditions, but in the whole sign-off run of commit edaadeb it missed eye_height at ss (59.65 mVppd) and stopped the trip search at tt, and it was withdrawn (design failures). The model crossings have not been rerun since.
+Rows that only the ss corner holds (the comparator-offset dies) print no figure at the tt and ff crossings, which is not a failure of theirs. On commit 9095f17 (2026-12-22) the same crossings had trained at two of ten, three had stopped at the clock-jitter deck at −10 °C and one in the trip search, and the ff die with the passives at 1.15 had locked with 3 and 12 PRBS31 errors after lock.
+
+The delay line itself holds at these dies: on each die's codes the delay_mismatch bench of the same commit reads section gains of 0.90 to 1.063 and delays of 61.3 to 66.0 ps over the temperature and supply ends and the passive dies, and the delay sweeps of ``make crossed`` put a trim code at 60.4 to 65.6 ps on every section at every crossing timed, with no code latching a stage. What fails at the crossings is the path from x0 to s. The combiner's taps and load take their tails from references of their own, a resistor into a diode, whose current rises as the resistors fall, while the load's PMOS sources, which give most of y's conductance, grow in conductance faster than the pairs in transconductance. The gain from x0 to s is therefore lowest with the resistors 15% low, hot and at 0.665 V, and tap 0 runs to its rail there. On a tt die the same gain falls from 9.34 at −10 °C to 4.58 at 110 °C, which puts tap 0 at 14 at 110 °C, lets the code-sum limit bind and stretches the lock to 48.68 µs. Every one of these crossings stands on the list of open items with its figures. A redrawn combiner and gain stage (y held a follower's vsg above the sources' gate, rvt tap pairs, and a gain stage on its own beta multiplier) held the gain from x0 to s within −21% and +5% of its tt figure at seven conditions, but in the whole sign-off run of commit edaadeb it missed eye_height at ss (59.65 mVppd) and stopped the trip search at tt, and it was withdrawn (design failures).
 
 The lane bench on transistors was run at the tt die at 110 °C, which is also the crossing with the largest code sum of those that trained (27), so the two runs are one. It stopped before its transient: the logic on the model, in the lane bench's own run at 0 ppm, ended with a CMA time-out (cause 3) where the model bench had locked at 30.76 µs, so y's common mode and the model agreement on transistors at this crossing are not measured. The same run before the load's booster was changed stopped the same way with taps at (14, −8, 12, −12) (design failures).
 
