@@ -329,7 +329,7 @@ def test_comb_tap_netlist_is_binary_weighted():
         switches = sorted((*nodes[:3], model, fins) for nodes, model, fins in devices
                           if nodes[0] in (f"gp{bit}", f"gn{bit}") and nodes[2] in ("inp", "inn"))
         assert tails == [("nmos_lvt", 16 * unit)]
-        assert pairs == [("outn", "nmos_rvt", 12 * unit), ("outp", "nmos_rvt", 12 * unit)]
+        assert pairs == [("outn", "nmos_lvt", 12 * unit), ("outp", "nmos_lvt", 12 * unit)]
         assert switches == sorted((drain, select, source, "pmos_slvt", 6 * unit) for drain, select, source in (
             (f"gp{bit}", f"st{bit}", "inp"), (f"gn{bit}", f"st{bit}", "inn"),
             (f"gp{bit}", f"cr{bit}", "inn"), (f"gn{bit}", f"cr{bit}", "inp")))

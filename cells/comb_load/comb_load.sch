@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {up to about 20 code units in all (sum of |code|) the pmos sources carry a fixed current and the sink takes whatever the taps leave, so the load conductance does not move with the codes} -460 -620 0 0 0.25 0.25 {}
-T {above that the sink is empty and the booster lowers vpb, so the sources follow the taps up to 60 units with y held about 20 mV lower. the sources' conductance grows with their current, so the gain falls with the code sum there} -460 -590 0 0 0.25 0.25 {}
+T {above that the sink is empty and the booster lowers vpb, so the sources follow the taps up to 60 units with y held about 50 mV lower. the sources' conductance grows with their current, so the gain falls with the code sum there} -460 -590 0 0 0.25 0.25 {}
 T {5 kohm a side. the sources sit in triode and give most of the load conductance, 3.8 mS a side at tt} -360 -480 0 0 0.2 0.2 {}
-T {7.15 times the reference, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
+T {7.15 times the reference gives 1.8 mA at tt, enough for 20 code units, the aux pair, the negative capacitance pair and some sink current} -120 -425 0 0 0.2 0.2 {}
 T {matches Nlp} 120 -425 0 0 0.2 0.2 {}
 T {reference diode, 52 fins, whose mismatch and that of Npt move the source current and so the gain more than any other device} 360 -425 0 0 0.2 0.2 {}
-T {34 fins at the reference's density} 360 -285 0 0 0.2 0.2 {}
-T {the target for y is vpb plus the vsg of Nfo, so the sources stand a set step of gate voltage off their own diode at every corner. Nfo sits deep in weak inversion, where its vsg falls faster with heat than the sources' vsg, so the sources get more drain voltage on a hot die and their conductance follows the pairs' gm per ampere (y near 0.55 V at tt, 0.47 V at ss)} 660 -510 0 0 0.2 0.2 {}
+T {310 uA reference at tt} 360 -285 0 0 0.2 0.2 {}
+T {ratios of vdd set y near 0.54 V and the booster 48 mV below it, because the sources then give their extra current at a lower conductance than they would at 0.54 V} 660 -510 0 0 0.2 0.2 {}
 T {sink servo, a mirror-loaded pair and a pmos second stage with a gain near 100} -440 -230 0 0 0.25 0.25 {}
 T {32 fins a side, 5 mV sigma of offset} -400 -105 0 0 0.2 0.2 {}
 T {matches Ns1} -160 -105 0 0 0.2 0.2 {}
@@ -40,9 +40,6 @@ T {matches Nxp} 1660 -425 0 0 0.2 0.2 {}
 T {sized with Nxp so the flattest code stays below 0 dB at 8 GHz, and larger values peak} 1540 -285 0 0 0.2 0.2 {}
 T {115 uA tail at tt, what the strongest code leaves of the source current} 1420 -145 0 0 0.2 0.2 {}
 T {matches Nxtp} 1660 -145 0 0 0.2 0.2 {}
-T {a 4-fin copy of a source feeds the follower at the sources' own drain voltage} 560 -660 0 0 0.2 0.2 {}
-T {rvt follower, 160 fins at about 0.1 uA a fin} 800 -580 0 0 0.2 0.2 {}
-T {3.5k over 102k puts the booster about 18 mV below the target at tt. 10k let y fall some 45 mV at the strongest code and raised tap 0's gain there} 660 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=yp}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=yn}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=vbn}
@@ -69,22 +66,15 @@ C {lab_pin.sym} 400 -440 0 1 {name=l13 lab=vpb}
 C {lab_pin.sym} 360 -470 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 400 -500 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 -470 0 1 {name=l16 lab=vdd}
-C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=34}
+C {nfet.sym} 380 -330 0 0 {name=Npt model=nmos_lvt nfin=32}
 C {lab_pin.sym} 400 -360 0 1 {name=l17 lab=vpb}
 C {lab_pin.sym} 360 -330 0 0 {name=l18 lab=vbc}
 C {lab_pin.sym} 400 -300 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 400 -330 0 1 {name=l20 lab=vss}
-C {pfet.sym} 620 -560 0 0 {name=Ncp model=pmos_lvt nfin=4}
-C {lab_pin.sym} 640 -530 0 1 {name=l22 lab=vref}
-C {lab_pin.sym} 600 -560 0 0 {name=l21 lab=vpb}
-C {lab_pin.sym} 640 -590 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 640 -560 0 1 {name=l184 lab=vdd}
-C {pfet.sym} 860 -470 0 0 {name=Nfo model=pmos_rvt nfin=160}
-C {lab_pin.sym} 880 -500 0 1 {name=l185 lab=vref}
-C {lab_pin.sym} 840 -470 0 0 {name=l186 lab=vpb}
-C {lab_pin.sym} 880 -440 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 880 -470 0 1 {name=l188 lab=vdd}
-C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{3.5k*rfac\}"}
+C {res.sym} 640 -500 0 0 {name=Rt m=1 value="\{34k*rfac\}"}
+C {lab_pin.sym} 640 -530 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 640 -470 0 0 {name=l22 lab=vref}
+C {res.sym} 640 -420 0 0 {name=Rm m=1 value="\{10k*rfac\}"}
 C {lab_pin.sym} 640 -450 0 0 {name=l23 lab=vref}
 C {lab_pin.sym} 640 -390 0 0 {name=l24 lab=vrefb}
 C {res.sym} 640 -340 0 0 {name=Rb m=1 value="\{102k*rfac\}"}

@@ -30,8 +30,8 @@ C {lab_pin.sym} -440 -60 0 0 {name=l6 lab=sign}
 C {lab_pin.sym} -400 -30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -400 -60 0 1 {name=l8 lab=vss}
 T {bit 0, one unit, 150 uA at tt} -160 -700 0 0 0.25 0.25 {}
-T {12 fins a unit at 6.3 uA a fin at tt. rvt puts the common source about 70 mV below lvt, which keeps the pair 0.2 V of drain voltage with y near 0.46 V on a hot ss die} -160 -535 0 0 0.2 0.2 {}
-C {nfet.sym} -140 -580 0 0 {name=Nap0,Nan0 model=nmos_rvt nfin=12}
+T {12 fins a unit at 6.3 uA a fin at tt, lvt to leave the pair 0.2 V of drain voltage with x at 0.67 V} -160 -535 0 0 0.2 0.2 {}
+C {nfet.sym} -140 -580 0 0 {name=Nap0,Nan0 model=nmos_lvt nfin=12}
 C {lab_pin.sym} -120 -610 0 1 {name=l9 lab=outn,outp}
 C {lab_pin.sym} -160 -580 0 0 {name=l10 lab=gp0,gn0}
 C {lab_pin.sym} -120 -550 0 1 {name=l11 lab=s0}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 200 10 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 200 -20 0 1 {name=l48 lab=vss}
 T {bit 1, two units} 480 -700 0 0 0.25 0.25 {}
 T {24 fins, bit 0 per unit} 480 -535 0 0 0.2 0.2 {}
-C {nfet.sym} 500 -580 0 0 {name=Nap1,Nan1 model=nmos_rvt nfin=24}
+C {nfet.sym} 500 -580 0 0 {name=Nap1,Nan1 model=nmos_lvt nfin=24}
 C {lab_pin.sym} 520 -610 0 1 {name=l49 lab=outn,outp}
 C {lab_pin.sym} 480 -580 0 0 {name=l50 lab=gp1,gn1}
 C {lab_pin.sym} 520 -550 0 1 {name=l51 lab=s1}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 840 10 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 840 -20 0 1 {name=l88 lab=vss}
 T {bit 2, four units} 1120 -700 0 0 0.25 0.25 {}
 T {48 fins, bit 0 per unit} 1120 -535 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 -580 0 0 {name=Nap2,Nan2 model=nmos_rvt nfin=48}
+C {nfet.sym} 1140 -580 0 0 {name=Nap2,Nan2 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1160 -610 0 1 {name=l89 lab=outn,outp}
 C {lab_pin.sym} 1120 -580 0 0 {name=l90 lab=gp2,gn2}
 C {lab_pin.sym} 1160 -550 0 1 {name=l91 lab=s2}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1480 10 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1480 -20 0 1 {name=l128 lab=vss}
 T {bit 3, eight units} 1760 -700 0 0 0.25 0.25 {}
 T {96 fins, bit 0 per unit} 1760 -535 0 0 0.2 0.2 {}
-C {nfet.sym} 1780 -580 0 0 {name=Nap3,Nan3 model=nmos_rvt nfin=96}
+C {nfet.sym} 1780 -580 0 0 {name=Nap3,Nan3 model=nmos_lvt nfin=96}
 C {lab_pin.sym} 1800 -610 0 1 {name=l129 lab=outn,outp}
 C {lab_pin.sym} 1760 -580 0 0 {name=l130 lab=gp3,gn3}
 C {lab_pin.sym} 1800 -550 0 1 {name=l131 lab=s3}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {the offset loop senses the output and pulls current from the inputs, which are the combiner's load, so it corrects the combiner and this stage together} -460 -560 0 0 0.25 0.25 {}
 T {the loop filter sits at the aux gates, so the preamp's own noise is filtered as well, and both filter caps are floating, so the common mode follows the bias at power-up} -460 -530 0 0 0.25 0.25 {}
-T {640 ohm a side, 12.8 GHz at tt into the slicers' and comparators' gates} -360 -460 0 0 0.2 0.2 {}
-T {96 fins at about 3 uA a fin, near weak inversion, where the gain is close to the load drop over n vt (2.9 at tt)} -400 -255 0 0 0.2 0.2 {}
+T {950 ohm into about 12 fF of slicer and own load gives 14 GHz} -360 -460 0 0 0.2 0.2 {}
+T {48 fins at 3.7 uA a fin give gm/id near 15, for a gain of 2.5 from a 0.17 V drop} -400 -255 0 0 0.2 0.2 {}
 T {matches Nip} -160 -255 0 0 0.2 0.2 {}
-T {about 0.57 mA at tt} -280 -115 0 0 0.2 0.2 {}
+T {standard tail, 36 fins, 0.36 mA} -280 -115 0 0 0.2 0.2 {}
 T {1 Mohm a side into 0.2 pF across, a 0.4 MHz pole that takes the data out ahead of the preamp and keeps it linear} 220 -460 0 0 0.2 0.2 {}
 T {12 kohm at 10 uA leaves the input pair saturated at ss, gain near 4} 580 -460 0 0 0.2 0.2 {}
 T {192 fins a side, whose 2 mV sigma of offset is what the loop leaves at the output} 540 -255 0 0 0.2 0.2 {}
@@ -25,7 +25,6 @@ T {8 fins, whose current r2t sets} 660 -415 0 0 0.2 0.2 {}
 T {3 Mohm a side into 8 pF across, a 3.3 kHz pole before a loop gain of 16 at tt and 4.7 at ss with the passives at 0.85, so the corner seen by the data is 50 kHz at tt and 24 to 69 kHz over the corners and passives. the cap holds the aux gates still at the data rate} 1000 -760 0 0 0.2 0.2 {}
 T {5.6 kohm under the sense tail. its drop is the vgs step from vbn's 10 uA a fin, which grows with heat, so the current rises where the resistors are low and the die hot (17 uA at tt, 23 uA at ss, 110 C with the passives at 0.85). the two sense stages then lose 21% of their gain from the passives at 1.15 to 0.85 at ss, against 41% on bare tails, whose loop gain fell faster than the filter's rc} 800 -60 0 0 0.2 0.2 {}
 T {as rpt, for the second stage. at ss the aux gates sit near 0.50 V, which leaves the aux tail 11 mV above its saturation voltage} 800 -360 0 0 0.2 0.2 {}
-T {384 fins over 220 ohm on vbn. the resistor's drop is the vgs step from vbn's 10 uA a fin, which grows with heat, so the current goes as that step over r. the load drop then holds against the resistors and grows with heat, as the pair's gm per ampere falls, and the tail has a single operating point} -440 0 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -700 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} -700 -320 0 0 {name=p3 lab=outp}
@@ -33,29 +32,26 @@ C {opin.sym} -700 -280 0 0 {name=p4 lab=outn}
 C {ipin.sym} -700 -240 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -700 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
-C {res.sym} -380 -450 0 0 {name=Rlp m=1 value="\{640*rfac\}"}
+C {res.sym} -380 -450 0 0 {name=Rlp m=1 value="\{950*rfac\}"}
 C {lab_pin.sym} -380 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -380 -420 0 0 {name=l2 lab=outp}
-C {res.sym} -260 -450 0 0 {name=Rln m=1 value="\{640*rfac\}"}
+C {res.sym} -260 -450 0 0 {name=Rln m=1 value="\{950*rfac\}"}
 C {lab_pin.sym} -260 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -260 -420 0 0 {name=l4 lab=outn}
-C {nfet.sym} -380 -300 0 0 {name=Nip model=nmos_slvt nfin=96}
+C {nfet.sym} -380 -300 0 0 {name=Nip model=nmos_slvt nfin=48}
 C {lab_pin.sym} -360 -330 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} -400 -300 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -360 -270 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -360 -300 0 1 {name=l8 lab=vss}
-C {nfet.sym} -140 -300 0 0 {name=Nin model=nmos_slvt nfin=96}
+C {nfet.sym} -140 -300 0 0 {name=Nin model=nmos_slvt nfin=48}
 C {lab_pin.sym} -120 -330 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -160 -300 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} -120 -270 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -120 -300 0 1 {name=l12 lab=vss}
-C {nfet.sym} -260 -160 0 0 {name=Ntail model=nmos_lvt nfin=384}
+C {nfet.sym} -260 -160 0 0 {name=Ntail model=nmos_lvt nfin=36}
 C {lab_pin.sym} -240 -190 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -280 -160 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} -240 -130 0 1 {name=l15 lab=ts}
-C {res.sym} -240 -60 0 0 {name=Rts m=1 value="\{220*rfac\}"}
-C {lab_pin.sym} -240 -90 0 0 {name=l115 lab=ts}
-C {lab_pin.sym} -240 -30 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} -240 -130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -240 -160 0 1 {name=l16 lab=vss}
 C {res.sym} 200 -450 0 0 {name=Rmp m=1 value="\{1meg*rfac\}"}
 C {lab_pin.sym} 200 -480 0 0 {name=l17 lab=outp}
