@@ -104,7 +104,7 @@ Results
      -
      -
 
-The delay line itself holds at these dies: on each die's codes the delay_mismatch bench of the same commit reads section gains of 0.90 to 1.063 and delays of 61.3 to 66.0 ps over the temperature and supply ends and the passive dies, and the delay sweeps of ``make crossed`` put a trim code at 60.4 to 65.6 ps on every section at every crossing timed, with no code latching a stage. What fails at the crossings is the path from x0 to s. The combiner's taps and load take their tails from references of their own, a resistor into a diode, whose current rises as the resistors fall, while the load's PMOS sources, which give most of y's conductance, grow in conductance faster than the pairs in transconductance. The gain from x0 to s is therefore lowest with the resistors 15% low, hot and at 0.665 V, and tap 0 runs to its rail there. On a tt die the same gain falls from 9.34 at −10 °C to 4.58 at 110 °C, which puts tap 0 at 14 at 110 °C, lets the code-sum limit bind and stretches the lock to 49.99 µs. Every one of these crossings stands on the list of open items with its figures. A redrawn combiner and gain stage (y held a follower's vsg above the sources' gate, rvt tap pairs, and a gain stage on its own beta multiplier) held the gain from x0 to s within −21% and +5% of its tt figure at seven conditions, but in the whole sign-off run of commit edaadeb it missed eye_height at ss (59.65 mVppd) and stopped the trip search at tt, and it was withdrawn (design failures). The model crossings have not been rerun since.
+The delay line itself holds at these dies: on each die's codes the delay_mismatch bench of the same commit reads section gains of 0.90 to 1.063 and delays of 61.3 to 66.0 ps over the temperature and supply ends and the passive dies, and the delay sweeps of ``make crossed`` put a trim code at 60.4 to 65.6 ps on every section at every crossing timed, with no code latching a stage. What fails at the crossings is the path from x0 to s. The combiner's taps and load take their tails from references of their own, a resistor into a diode, whose current rises as the resistors fall, while the load's PMOS sources, which give most of y's conductance, grow in conductance faster than the pairs in transconductance. The gain from x0 to s is therefore lowest with the resistors 15% low, hot and at 0.665 V, and tap 0 runs to its rail there. On a tt die the same gain falls from 9.34 at −10 °C to 4.58 at 110 °C, which puts tap 0 at 14 at 110 °C, lets the code-sum limit bind and stretches the lock to 49.99 µs. Every one of these crossings stands on the list of open items with its figures. A redrawn combiner and gain stage (y held a follower's vsg above the sources' gate, rvt tap pairs, and a gain stage on its own beta multiplier) held the gain from x0 to s within −21% and +5% of its tt figure at seven conditions, but in the whole sign-off run of commit edaadeb it missed eye_height at ss (59.65 mVppd) and stopped the trip search at tt, and it was withdrawn (design failures). A third design, with the same target for y and a gain-stage tail degenerated on vbn, held the gain from x0 to s within −29% and +2.4% of its tt figure at seven conditions and locked every ppm case on the model at the ss die with the passives at 0.85 and at the ff die at 110 °C and 0.665 V, but the model bench at ss printed a timing margin of 0 UI, so it was put back as well (design failures, model bench of commit eb3f3fb). The model crossings have not been rerun since.
 
 The lane bench on transistors was run at the tt die at 110 °C, which is also the crossing with the largest code sum of those that trained (27), so the two runs are one. It stopped before its transient: the logic on the model, in the lane bench's own run at 0 ppm, ended with a CMA time-out (cause 3) where the model bench had locked at 30.76 µs, so y's common mode and the model agreement on transistors at this crossing are not measured. The same run before the load's booster was changed stopped the same way with taps at (14, −8, 12, −12) (design failures).
 

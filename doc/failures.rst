@@ -126,6 +126,67 @@ Held path gain, withdrawn after the whole run
 
    The whole sign-off run of commit edaadeb, which carried these cells (``.ci/run`` on a clean clone, 2026-12-23, stopped in its faults phase), missed eye_height at ss (59.65 mVppd against 60), the model bench at ss printed no timing margin, and the trip search's run of the gain stages alone stopped at tt with a time step too small at node sp_lo20h, so the lane, model and logic benches at tt printed no figure. The cells were put back to the design above them (revert commit b5210bd), and the cause of the stop was not looked into. The path gain over the ranges is therefore still open.
 
+Follower target with a degenerated gain-stage tail
+   The third attempt started from what sets each stage's gm·R. In the combiner the load's sources sit in triode near saturation, so their conductance is close to their current over their drain voltage and grows with heat at a fixed current, while the pairs' gm per ampere falls with heat, so the combiner's gain goes as the sources' drain voltage times the pairs' gm per ampere. The gain stage's gain is its pair's gm per ampere times its load drop, and its tail current on vbn does not follow the resistors. Each stage therefore needs a drop that holds against the resistors and grows with heat. The combiner takes the withdrawn design's target for y (vpb plus the vsg of a 160-fin rvt follower fed from a 4-fin copy of a source, rvt tap pairs, Npt of 34 fins, the booster 3.5k/105.5k below the target). The gain stage keeps its load and offset loop but its pair has 96 fins on 640 Ω, and its tail is 384 lvt fins over 220 Ω on vbn. The resistor's drop is the step in vgs from vbn's 10 µA a fin, which grows with heat, so the tail current goes as that step over the resistor and has a single operating point, where the withdrawn beta multiplier could rest in more than one. The gain stage then reads 2.92 at tt against 2.51 before, and draws 0.59 mA against 0.38 mA. Figures from the ffe bench's combiner deck at each condition, on the schematic of commit eb3f3fb (2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Combiner
+        - Gain stage
+        - x0 to s
+        - Ratio to tt at 25 °C
+        - y, s (V)
+      * - tt, 0.70 V, 25 °C
+        - 2.475
+        - 2.921
+        - 7.23
+        - 1.000
+        - 0.550, 0.524
+      * - tt, −10 °C
+        - 2.403
+        - 3.080
+        - 7.40
+        - 1.024
+        - 0.567, 0.532
+      * - tt, 110 °C
+        - 2.413
+        - 2.607
+        - 6.29
+        - 0.870
+        - 0.505, 0.506
+      * - ss, 0.665 V, 110 °C, passives 1.15
+        - 2.468
+        - 2.616
+        - 6.46
+        - 0.893
+        - 0.473, 0.456
+      * - ss, 0.665 V, 110 °C, passives 0.85
+        - 2.294
+        - 2.231
+        - 5.12
+        - 0.708
+        - 0.458, 0.480
+      * - ff, 0.735 V, −10 °C, passives 0.85
+        - 2.396
+        - 2.979
+        - 7.14
+        - 0.988
+        - 0.598, 0.585
+      * - ff, 0.665 V, 110 °C, passives 0.85
+        - 2.391
+        - 2.494
+        - 5.96
+        - 0.825
+        - 0.480, 0.491
+
+   The combiner holds within −7% of its tt figure. The gain stage still falls to 0.76 of its tt figure on the ss die with the passives at 0.85, where its supply current rises by 24% over tt but the pair's gm per ampere falls with both the heat and the denser current, so the path reaches 0.708 there against 0.402 before. A tail of 288 fins over 250 Ω with a 72-fin pair on 720 Ω gave the same ratios at a gain of 2.67 at tt, and a 48-fin pair gave 0.72 of its tt gain there (combiner deck on edited netlist copies). The combiner's bandwidth at ss is 13.1 GHz against 16.4 GHz before, and the gain stage's 13.5 GHz against 9.8 GHz.
+
+   The checks that stopped the withdrawn cells were run on commit eb3f3fb with ``signoff sim`` (schematic, 2026-12-23). The ffe bench meets every row at tt, ss and ff: the boost at the strongest code reads 14.50, 12.44 and 14.57 dB, tap 0's gain at the code-sum limit over its gain alone 0.973, 0.930 and 1.012, y falls 21.0, 11.4 and 22.5 mV there, and the path offset is 8.7, 9.1 and 9.1 mV (3σ). The cmp bench completes at tt, ss and ff, its trip search included, with every row met but chop_settling at ss (96 ps, open before). The modulus comparators' worst trip against R moves with s's common mode, to −12.09, +1.10 and −20.23 mV against −4.72, +16.16 and −13.97 mV in the whole run of commit 0323c33. The lane bench at ss, run at the plain wire load only (``--at wire_c=1.5e-16``), locks on taps (10, −6, 7, −4) with no error in 256 bits, an eye of 85.7 mVppd at y, 0.7505 UI of eye width and 0.849 pJ/bit, so tap 0 comes down from 13 to 10 at ss. The model bench at ss, at the same wire load, fails. Every case locks with no PRBS31 error and tap 0 meets its headroom row, but the timing margin reads 0 UI (0.131 to 0.166 UI in the ppm cases and 0 on both comparator-offset dies at the bounds, whose eyes at s are 17.0 and 32.1 mVppd), the jitter tolerance 0.1 UIpp, and moves were held at the code-sum limit in 7 cases. With tap 0 lower the adaptation spends the code sum on the later taps, whose noise from the delay line then reaches 4.66 mV rms at s, and the noise at s totals 6.14 mV against 4.66 mV in the whole run of commit dad5bc4. The boost at ss has also fallen from 15.12 to 12.44 dB, as it did with the withdrawn cells, whose record puts it down to the rvt pairs of tap 1 with x1 near 0.51 V and to the combiner's lower bandwidth. The model bench at tt and ff on the same commit and wire load meets every row it measures there, with taps (8, −3, 4, −2) and (9, −2, 1, −1) and margins of 0.3548 and 0.4032 UI (0.2847 and 0.2759 UI in the run of dad5bc4), with 2.58 and 1.14 mV of the delay line's noise at s. The margin is lost only at ss, where the later taps settle strongest.
+
+   At the two crossings where the lane did not train, the model bench on each die's codes (``tools/crossed.py --bench model``, one run at a time, commit eb3f3fb, 2026-12-23) now locks every ppm case with no PRBS31 error after lock. On the ss die with the passives at 0.85 the taps settle at (13, −6, 3, −2), the lock takes 24.69 µs and the ppm cases' margins read 0.374 to 0.420 UI, but comparator-offset die 2 ends with cause 5 (closed eye), so no timing margin is printed, tap 0 at 13 misses its headroom row and 5 cases had moves held at the code-sum limit. On the ff die at 110 °C and 0.665 V the taps settle at (11, −4, 2, −2), the margin reads 0.426 UI and every row that the run measured is met. The cells were put back to the design above them, because the locked corner ss loses its timing margin. The path gain no longer stops the lane at these two crossings, and what remains is the later taps' noise once tap 0 has room at ss, together with the gain stage's own fall with the resistors low.
+
 Delay line
 ----------
 
