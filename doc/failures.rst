@@ -181,7 +181,7 @@ Follower target with a degenerated gain-stage tail
         - 0.825
         - 0.480, 0.491
 
-   The combiner holds within −7% of its tt figure. The gain stage still falls to 0.76 of its tt figure on the ss die with the passives at 0.85, where its supply current rises by 24% over tt but the pair's gm per ampere falls with both the heat and the denser current, so the path reaches 0.708 there against 0.402 before. A tail of 288 fins over 250 Ω with a 72-fin pair on 720 Ω gave the same ratios at a gain of 2.67 at tt, a 48-fin pair gave 0.72 of its tt gain there, a 768-fin tail over 200 Ω gave 0.75, and a 144-fin pair on 560 Ω gave 0.79 with the combiner's bandwidth at ss down to 12.4 GHz (combiner deck on edited netlist copies). The combiner's bandwidth at ss is 13.1 GHz against 16.4 GHz before, and the gain stage's 13.5 GHz against 9.8 GHz.
+   The combiner holds within −7% of its tt figure. The gain stage still falls to 0.76 of its tt figure on the ss die with the passives at 0.85, where its supply current rises by 24% over tt but the pair's gm per ampere falls with both the heat and the denser current, so the path reaches 0.708 there against 0.402 before. A tail of 288 fins over 250 Ω with a 72-fin pair on 720 Ω gave the same ratios at a gain of 2.67 at tt, a 48-fin pair gave 0.72 of its tt gain there, a 768-fin tail over 200 Ω with the load at 560 Ω gave 0.75, and a 144-fin pair on 560 Ω gave 0.79 with the combiner's bandwidth at ss down to 12.4 GHz (combiner deck on edited netlist copies). The combiner's bandwidth at ss is 13.1 GHz against 16.4 GHz before, and the gain stage's 13.5 GHz against 9.8 GHz.
 
    The checks that stopped the withdrawn cells were run on commit eb3f3fb with ``signoff sim`` (schematic, 2026-12-23). The ffe bench meets every row at tt, ss and ff: the boost at the strongest code reads 14.50, 12.44 and 14.57 dB, tap 0's gain at the code-sum limit over its gain alone 0.973, 0.930 and 1.012, y falls 21.0, 11.4 and 22.5 mV there, and the path offset is 8.7, 9.1 and 9.1 mV (3σ). The cmp bench completes at tt, ss and ff, its trip search included, with every row met but chop_settling at ss (96 ps, open before). The modulus comparators' worst trip against R moves with s's common mode, to −12.09, +1.10 and −20.23 mV against −4.72, +16.16 and −13.97 mV in the whole run of commit 0323c33. The lane bench at ss, run at the plain wire load only (``--at wire_c=1.5e-16``), locks on taps (10, −6, 7, −4) with no error in 256 bits, an eye of 85.7 mVppd at y, 0.7505 UI of eye width and 0.849 pJ/bit, so tap 0 comes down from 13 to 10 at ss. The model bench at ss, at the same wire load, fails. Every case locks with no PRBS31 error and tap 0 meets its headroom row, but the timing margin reads 0 UI (0.131 to 0.166 UI in the ppm cases and 0 on both comparator-offset dies at the bounds, whose eyes at s are 17.0 and 32.1 mVppd), the jitter tolerance 0.1 UIpp, and moves were held at the code-sum limit in 7 cases. With tap 0 lower the adaptation spends the code sum on the later taps, whose noise from the delay line then reaches 4.66 mV rms at s, and the noise at s totals 6.14 mV against 4.66 mV in the whole run of commit dad5bc4. The boost at ss has also fallen from 15.12 to 12.44 dB, as it did with the withdrawn cells, whose record puts it down to the rvt pairs of tap 1 with x1 near 0.51 V and to the combiner's lower bandwidth. The model bench at tt and ff on the same commit and wire load meets every row it measures there, with taps (8, −3, 4, −2) and (9, −2, 1, −1) and margins of 0.3548 and 0.4032 UI (0.2847 and 0.2759 UI in the run of dad5bc4), with 2.58 and 1.14 mV of the delay line's noise at s. The margin is lost only at ss, where the later taps settle strongest.
 
