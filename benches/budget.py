@@ -452,6 +452,9 @@ CONVERTERS = ("xcmd", "xcme")
 TIE_OHMS = 1.0
 HOLD_OHMS = 1.0
 BALANCE_TOLERANCE = 1e-3
+# inner nodes of a slicer that the start guesses, as levels with its clock low (reset)
+SLICER_RESET = {"setb": True, "rstb": True, "dp": True, "dn": True, "clkm": True, "clkd": False,
+                "set": False, "rst": False}
 
 
 def clock_expression(nets):
@@ -576,9 +579,28 @@ def crossing_start(vdd, clocks, loaded=True):
     ties = "".join(f"rtie_{name} xclocking.xstrobed.{name}.cp xclocking.xstrobed.{name}.cn {TIE_OHMS:g}\n"
                    for name in CONVERTERS)
     starts = "".join(lane.latch_start(line, vdd, levels, circuits) for line in clock_instances(True, loaded))
-    if loaded:
-        starts += ".ic " + " ".join(f"v({net})={clocks[net]:.6f}" for net in CLOCK_NETS) + "\n"
-    return ties + holds(starts)
+    if not loaded:
+        return ties + holds(starts)
+    starts += ".ic " + " ".join(f"v({net})={clocks[net]:.6f}" for net in CLOCK_NETS) + "\n"
+    held = holds(starts)
+    return ties + held + slicer_guesses(clocks, vdd, held_nodes(held))
+
+
+def slicer_guesses(clocks, vdd, held):
+    """.nodeset lines for the inner nodes of the slicers on the clock nets, at the phase each
+    clock's level gives, leaving out the nodes in held.
+
+    At ff, -10 C and the passives at 1.15 the held start found no operating point while these
+    nodes began at 0 V (gmin and source stepping failed on values that were not numbers)."""
+    decision = lane.SLICER_INPUT["sp"] > lane.SLICER_INPUT["sn"]
+    decided = {"setb": not decision, "rstb": decision, "dp": False, "dn": False, "clkm": False, "clkd": True,
+               "set": decision, "rst": not decision}
+    lines = []
+    for net in CLOCK_NETS:
+        for node, level in (decided if clocks[net] > vdd / 2 else SLICER_RESET).items():
+            if f"xload_{net}.{node}" not in held:
+                lines.append(f".nodeset v(xload_{net}.{node})={vdd if level else 0.0:.4f}\n")
+    return "".join(lines)
 
 
 def holds(starts):

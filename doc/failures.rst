@@ -306,6 +306,31 @@ Operating point of the clock-jitter deck when cold
 
    At tt and ff no stage moved by more than 0.04%. The slicers' keepers and the deserialiser's latches no longer rest at their middles there, and the transient starts from another state. The model bench itself was not run at −10 °C after the change, and ss at 110 °C was not run.
 
+   On the ff die at −10 °C with the passives at 1.15 the second run failed in the same way (model bench on the die's own codes, crossed.py --bench model of commit 20aa758, 2026-12-23, schematic). Dynamic gmin, true gmin and source stepping failed, the transient operating point ended with every node voltage not a number, and the run took 529 s of CPU. The first run had found its point, with the clock nets at 0.030 V, so the slicers on them were in reset. Their inner nodes were the only nodes of the deck with neither a hold nor a nodeset, and began at 0 V. The same deck, copied with a nodeset on any one pair of those nodes in each slicer (setb and rstb, dp and dn, set and rst, or clkm and clkd), found its point after dynamic gmin stepping. With all eight at their reset levels it found the point at once, in 15 s. The five points agreed within 0.54 mV at every node. The second run now guesses every inner node of those slicers at the phase of its clock, reset when the clock is low and decided when it is high, where the start does not already hold the node.
+
+   The clock-path jitter, from budget.clock_jitter run alone with the model bench's cells, before and after the guesses (2026-12-24):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Conditions
+        - Before (fs rms)
+        - After (fs rms)
+      * - tt, 25 °C, 0.70 V, passives 1.0
+        - 313.847
+        - 313.847
+      * - ss, 110 °C, 0.665 V, passives 1.15
+        - 662.867
+        - 662.867
+      * - ff, −10 °C, 0.735 V, passives 0.85
+        - 216.058
+        - 216.058
+      * - ff, −10 °C, 0.735 V, passives 1.15
+        - no operating point
+        - 225.775
+
+   At the three locked corners no stage moved by more than 0.02%. The second run took 2.6 to 2.8 s of CPU after the change, against 18 to 26 s before.
+
 Combiner bandwidth with junction areas
    Once the netlisting put junction areas on every fin device, the combiner's bandwidth at tt fell from 21.3 to 8.5 GHz and the boost from 15.5 to 13.6 dB. AC runs with the junctions of one group of devices removed at a time showed 83% of the 42 fF of junction capacitance on y in the drains of the tap pairs, because every bit had its own cross-quad and most of them sat idle. Each bit is now one pair with the sign switched at its gates by PMOS pass switches, and a negative-capacitance pair in the load cancels 8 fF, which brings the bandwidth to 16.3 GHz at tt. 20 GHz stays out of reach on this load: a pole at gain 3 and 20 GHz needs 377 µS/fF, and one tap alone on this load and its next stage reaches 18.1 GHz.
 

@@ -117,3 +117,36 @@ def test_a_hold_on_a_node_the_deck_lacks_fails():
 def test_a_missing_balance_fails():
     with pytest.raises(budget.BudgetError, match="xcme"):
         budget.balance_check({"xcmd_balance": 0.0})
+
+
+def guessed_levels(start):
+    return {node: float(level) for node, level in re.findall(r"(?m)^\.nodeset v\((\S+)\)=(\S+)$", start)}
+
+
+def test_slicers_on_low_clocks_are_guessed_in_reset():
+    netlisted()
+    start = budget.crossing_start(0.7, LOW)
+    guesses = guessed_levels(start)
+    assert len(guesses) == 4 * 8
+    for net in budget.CLOCK_NETS:
+        for node in ("setb", "rstb", "dp", "dn", "clkm"):
+            assert guesses[f"xload_{net}.{node}"] == pytest.approx(0.7)
+        for node in ("set", "rst", "clkd"):
+            assert guesses[f"xload_{net}.{node}"] == 0.0
+
+
+def test_slicers_on_high_clocks_are_guessed_decided_and_never_where_held():
+    netlisted()
+    start = budget.crossing_start(0.7, {**HIGH, "eck_p": 0.08, "eck_n": 0.08})
+    guesses, held = guessed_levels(start), held_levels(start)
+    assert not set(guesses) & set(held)
+    # sp above sn, so set rises and setb is held low
+    assert guesses["xload_dck_p.set"] == pytest.approx(0.7) and guesses["xload_dck_p.rst"] == 0.0
+    assert guesses["xload_dck_n.clkd"] == pytest.approx(0.7) and guesses["xload_dck_n.clkm"] == 0.0
+    assert guesses["xload_dck_p.dp"] == 0.0 and "xload_dck_p.setb" not in guesses
+    assert guesses["xload_eck_p.clkd"] == 0.0 and guesses["xload_eck_p.setb"] == pytest.approx(0.7)
+
+
+def test_without_the_slicers_nothing_is_guessed():
+    netlisted()
+    assert not guessed_levels(budget.crossing_start(0.7, HIGH, loaded=False))
