@@ -1167,8 +1167,8 @@ def main():
     at, least = sampled["kick"]
     note(f"DAC level at the comparator strobes {1000 * at.min():.1f} to {1000 * at.max():.1f} mV, least within "
          f"20 ps after them {1000 * least.min():.1f} to {1000 * least.max():.1f} mV")
-    for strobe, name, margin, bit in sampled["wrong"]:
-        told = f"repeats the previous {bit}" if margin is None else f"decided {bit} with {1000 * margin:+.1f} mV at its input"
+    for strobe, name, level, bit in sampled["wrong"]:
+        told = f"repeats the previous {bit}" if level is None else f"decided {bit} with {1000 * level:+.1f} mV at its input"
         note(f"comparator sample wrong: {name} at the strobe at {1e9 * strobe:.4f} ns {told}")
     samples, near, mismatches = sampled["counts"]
     print(f"cma_samples = {samples}")

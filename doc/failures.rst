@@ -745,6 +745,9 @@ Crossings that the path from x0 to s does not reach
 Logic bench harness
 -------------------
 
+Model bench stopped before its first run
+   The lane bench's report of wrong comparator samples named its loop variable margin, which made margin a local name in the whole of main, so the model bench stopped with an unbound local at its first use of the margin module, before any simulation (crossed.py --bench model ff_passives_115 on commit a3f76eb, 2026-12-24). The loop variable is now level, and a test fails when main binds the name of a module that the bench imports.
+
 Case time outside the model and the logic
    A case of the logic bench spent several seconds starting and most of each word in cocotb. cocotb hands every module it imports to pytest's assertion rewriting unless COCOTB_REWRITE_ASSERTION_FILES is empty, and that compiled scipy and numpy afresh from source in every case. The clock was a Python coroutine, and each word took four falling-edge callbacks, about 30 scheduled writes and 17 reads. The rewriting is now off, and a small SystemVerilog harness around lane_logic (benches/logic_feed.sv) makes the clock, serialises a word that is written once, and gathers every output the bench reads into one vector.
 

@@ -1,6 +1,7 @@
 import pathlib
 import re
 import tomllib
+import types
 
 import numpy as np
 import pytest
@@ -400,3 +401,10 @@ def test_front_end_holds_each_swap_straight_ahead_of_its_isolation_stage(signoff
     for tap in range(4):
         assert re.search(rf"(?m)^xchop{tap} x{tap}p x{tap}n 0 c{tap}p c{tap}n vbn vdd 0 cmp_chop$", text)
         assert re.search(rf"(?m)^xiso{tap} c{tap}p c{tap}n i{tap}p i{tap}n vbn vdd 0 cmp_iso$", text)
+
+
+def test_main_binds_no_name_of_an_imported_bench():
+    # a local of that name hides the module in the whole of main, which then stops at its first use
+    modules = {name for name, value in vars(lane).items() if isinstance(value, types.ModuleType)}
+    assert {"margin", "logic", "ngspice"} <= modules
+    assert not modules & set(lane.main.__code__.co_varnames)
