@@ -105,10 +105,10 @@ The model crossings last ran on commit 20aa758 on 2026-12-23 (``CROSSED_WORKERS=
      -
      - every model row
    * - ff, passives at 1.15
-     - not run: the bench stopped at the clock-jitter deck's operating point (transient op failed)
-     -
-     -
-     -
+     - −100 ppm failed with a closed eye (cause 5), 0 ppm locked with no PRBS31 error after lock, +100 ppm locked with 12 PRBS31 errors after lock (rerun on commit 222cd29 on 2026-12-24, after the bench stopped at the clock-jitter deck's operating point on 20aa758)
+     - +8 −7 +8 −4
+     - not printed (a ppm case failed), 0 at 0 ppm
+     - model_superposition (21.00%), code_sum_bound (3), sj_tolerance (0 UIpp)
    * - ff, passives at 1.15, at 110 °C and 0.665 V
      - locked, no PRBS31 error after lock
      - +12 −6 +6 −3

@@ -736,6 +736,35 @@ Long power-up transients
 Timing margin closed at ff by the taps' dither
    At ff the bathtub at 1e-12 closes in the −100 and +100 ppm cases (0.323 UI at 0 ppm), because the rate is averaged over every set of tap codes that the logic held after lock in proportion to its words, and at ff the sign-sign dither spreads over about eight sets, and in a model run at ff with the earlier delay servo some of those sets summed 85 mV of ISI against a main cursor of 118 mV at s. It is not mended.
 
+Timing margin closed at the cold and high-passive dies by the taps' dither
+   In the model bench on each die's codes (crossed.py --bench model of commit 20aa758, 2026-12-23, schematic), the tt die at −10 °C and the tt die with the passives at 1.15 locked in every ppm case with no PRBS31 error after lock, yet read a timing margin of 0 UI, and the ss die at −10 °C read 0 UI in every ppm case. The bathtub was recomputed outside the bench from each run's stored blocks, traces and printed budget, with model/stat.py unchanged and one term taken out at a time. The offset (17.7 to 18.2 mV) and the jitter (403 to 479 fs) are close to those of the sign-off run of commit dad5bc4 at tt (18.28 mV, 434 fs, 0.2847 UI), whose tap sets were not recomputed here. Without the jitter every margin stays at 0 UI. Without the offset the two tt dies read 0.20 to 0.30 UI and the ss die still 0 UI, but the offset is the one every corner carries. What closes the bathtub is the sign-sign dither. After lock the logic held 12 to 17 sets of tap codes a case, and the rate is averaged over the sets in proportion to their words, so a set held for a few words whose own eye is closed sets the rate. With each case's most-held set alone on every word, the margins are 0.35 to 0.39 UI, 0.21 to 0.23 UI and 0.14 to 0.23 UI.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Die
+        - Set that sets the rate (share of the locked words)
+        - Its own eye at s (mVppd)
+        - Other sets' eyes (mVppd)
+        - Noise at s (mV rms)
+      * - tt, −10 °C
+        - +7 −4 +3 −3 (0.6 to 2.2%)
+        - 10.7 to 15.2
+        - 54 and above
+        - 5.04
+      * - tt, passives at 1.15
+        - +8 −6 +6 −4 (0.7 to 5.2%)
+        - 10.4 to 16.4
+        - 25.9 and above
+        - 8.03
+      * - ss, −10 °C
+        - +7 −6 +5 −4 and +7 −4 +6 −2 (0.1 to 0.6%)
+        - 0
+        - three or four more at 0, each held for up to 3.0% of the words
+        - 6.24
+
+   The eye of such a set is closed by the codes and not by the sampling positions. At tt and −10 °C the most-held set at the same words' positions gives 99 to 117 mV, and the set +7 −4 +3 −3 at every word's positions still gives 11 to 15 mV, against 64 to 67 mV for +7 −4 +4 −3. On the tt die with the passives at 1.15 the noise also counts, 6.6 mV of it from the delay line: with the 3.60 mV of the tt die with the passives at 0.85 in its place, every set included, the margins are 0.21 to 0.26 UI. On the ss die at −10 °C three comparator-offset dies also locked with 6 to 10 PRBS31 errors after lock, so the bench printed no margin there. This is the same mechanism as at ff above. It is not mended, because the margin must hold for every set that the dither visits.
+
 No lock on a tt die at 110 °C
    The lane bench at tt with the temperature at 110 °C stopped before its transient, because the logic on the model ended with a CMA time-out at 0 ppm, its taps at (14, −8, 12, −12), 46 code units in all (lane bench at tt, temp=110, wire_c=1.5e-16, schematic, 2026-12-22). The load before the booster was moved gave the same codes and the same time-out, since the model takes each tap's pulse alone, at 15 units or fewer, where both loads are the same. Not mended, and the lane at that die has not been run on transistors since.
 
