@@ -564,9 +564,10 @@ def crossing_start(vdd, clocks, loaded=True):
     latch, divider and slicer held at a defined level through HOLD_OHMS, for .op, which ignores .ic.
 
     clocks gives the voltage of each clock net. With loaded, the clock nets are held there too,
-    and the slicers on them start as their clock's level gives. Each converter must stay
-    balanced, because its noise is measured there, at its crossing, so its cross-coupled outputs
-    are tied rather than started in one state."""
+    and the slicers on them start as their clock's level gives, with nodesets on their inner
+    nodes (slicer_guesses). Each converter must stay balanced, because its noise is measured
+    there, at its crossing, so its cross-coupled outputs are tied rather than started in one
+    state."""
     missing = [net for net in CLOCK_NETS if not math.isfinite(clocks.get(net, math.nan))]
     if missing:
         raise BudgetError(f"no level for {', '.join(missing)}")

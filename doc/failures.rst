@@ -328,8 +328,14 @@ Operating point of the clock-jitter deck when cold
       * - ff, −10 °C, 0.735 V, passives 1.15
         - no operating point
         - 225.775
+      * - tt, −10 °C, 0.70 V, passives 1.0
+        - 268.715
+        - 268.715
+      * - ss, −10 °C, 0.665 V, passives 1.15
+        - 373.976
+        - 373.975
 
-   At the three locked corners no stage moved by more than 0.02%. The second run took 2.6 to 2.8 s of CPU after the change, against 18 to 26 s before.
+   At the three locked corners no stage moved by more than 0.02%, and at the two other crossings by no more than 0.03%. On the ss die at −10 °C the clock nets rest high, so the slicers there start decided. The second run took 0.7 to 3.4 s of CPU after the change, against 18 to 34 s before. In the model bench's rerun on the ff die with the passives at 1.15 (crossed.py --bench model ff_passives_115 on commit 222cd29, 2026-12-24) the deck gave 226 fs.
 
 Combiner bandwidth with junction areas
    Once the netlisting put junction areas on every fin device, the combiner's bandwidth at tt fell from 21.3 to 8.5 GHz and the boost from 15.5 to 13.6 dB. AC runs with the junctions of one group of devices removed at a time showed 83% of the 42 fF of junction capacitance on y in the drains of the tap pairs, because every bit had its own cross-quad and most of them sat idle. Each bit is now one pair with the sign switched at its gates by PMOS pass switches, and a negative-capacitance pair in the load cancels 8 fF, which brings the bandwidth to 16.3 GHz at tt. 20 GHz stays out of reach on this load: a pole at gain 3 and 20 GHz needs 377 µS/fF, and one tap alone on this load and its next stage reaches 18.1 GHz.
