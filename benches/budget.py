@@ -452,7 +452,7 @@ CONVERTERS = ("xcmd", "xcme")
 TIE_OHMS = 1.0
 HOLD_OHMS = 1.0
 BALANCE_TOLERANCE = 1e-3
-# inner nodes of a slicer that the start guesses, as levels with its clock low (reset)
+# inner nodes of a slicer that the start guesses, all but the floating tail, as levels with its clock low (reset)
 SLICER_RESET = {"setb": True, "rstb": True, "dp": True, "dn": True, "clkm": True, "clkd": False,
                 "set": False, "rst": False}
 

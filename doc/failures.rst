@@ -306,7 +306,7 @@ Operating point of the clock-jitter deck when cold
 
    At tt and ff no stage moved by more than 0.04%. The slicers' keepers and the deserialiser's latches no longer rest at their middles there, and the transient starts from another state. The model bench itself was not run at −10 °C after the change, and ss at 110 °C was not run.
 
-   On the ff die at −10 °C with the passives at 1.15 the second run failed in the same way (model bench on the die's own codes, crossed.py --bench model of commit 20aa758, 2026-12-23, schematic). Dynamic gmin, true gmin and source stepping failed, the transient operating point ended with every node voltage not a number, and the run took 529 s of CPU. The first run had found its point, with the clock nets at 0.030 V, so the slicers on them were in reset. Their inner nodes were the only nodes of the deck with neither a hold nor a nodeset, and began at 0 V. The same deck, copied with a nodeset on any one pair of those nodes in each slicer (setb and rstb, dp and dn, set and rst, or clkm and clkd), found its point after dynamic gmin stepping. With all eight at their reset levels it found the point at once, in 15 s. The five points agreed within 0.54 mV at every node. The second run now guesses every inner node of those slicers at the phase of its clock, reset when the clock is low and decided when it is high, where the start does not already hold the node.
+   On the ff die at −10 °C with the passives at 1.15 the second run failed in the same way (model bench on the die's own codes, crossed.py --bench model of commit 20aa758, 2026-12-23, schematic). Dynamic gmin, true gmin and source stepping failed, the transient operating point ended with every node voltage not a number, and the run took 529 s of CPU. The first run had found its point, with the clock nets at 0.030 V, so the slicers on them were in reset. Their inner nodes were the only nodes of the deck with neither a hold nor a nodeset, and began at 0 V. The same deck, copied with a nodeset on any one pair of those nodes in each slicer (setb and rstb, dp and dn, set and rst, or clkm and clkd), found its point after dynamic gmin stepping. With all eight at their reset levels it found the point with no stepping, in 3.5 s of CPU. The five points agreed within 0.54 mV at every node. The second run now guesses eight of the nine inner nodes of those slicers at the phase of their clock, reset when the clock is low and decided when it is high, where the start does not already hold the node. The tail, which floats in reset, is left free.
 
    The clock-path jitter, from budget.clock_jitter run alone with the model bench's cells, before and after the guesses (2026-12-24):
 
