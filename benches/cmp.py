@@ -578,6 +578,31 @@ def mismatched_chains(netlist, seeds):
     return "".join(copies)
 
 
+def chain_start(nodes, vdd):
+    """Initial levels for every copy of the tap-sign deck, each node given with its chop state.
+
+    Without them the deck finds no operating point on the ss die at -10 C, where the copies'
+    nearly floating nodes stall the gmin stepping that one copy alone gets through. Each sign
+    comparator starts low with its reset nodes high, as its strobe is low. Each swap starts in the
+    state that its chop input gives, with the stack of its off side and the load's drain at 0."""
+    from benches import lane
+    bad = [f"{node} {state}" for node, state in nodes if not node.isidentifier() or state not in (0, 1)]
+    if bad:
+        raise BenchError(f"chain start: no copy or chop state in {', '.join(bad)}")
+    lines = [f"x_{node} ip_{node} in_{node} clk_{node} outp_{node} outn_{node} vdds 0 cmp_sign" for node, _ in nodes]
+    levels = {f"clk_{node}": False for node, _ in nodes}
+    start = {}
+    for node, state in nodes:
+        start.update({f"x_{node}.{net}": True for net in ("dp", "dn", "setb", "rstb")})
+        start.update({f"x_{node}.{net}": False for net in ("set", "rst")})
+        start.update({f"xchop_{node}.straight": bool(state), f"xchop_{node}.cross": not state,
+                      f"xchop_{node}.chopb": not state, f"ld_{node}": False})
+        off = "c" if state == 0 else "s"
+        start.update({f"xchop_{node}.{off}mid": False, f"xchop_{node}.{off}starve": False})
+    return lane.latch_start(lines, vdd, levels, {}) + ".ic " + " ".join(
+        f"v({name})={vdd if level else 0.0:.4f}" for name, level in start.items()) + "\n"
+
+
 def chain_offset_deck(netlist, vdd):
     """Every seed's swap, isolation stage and sign comparator in each chop state, with the search
     integrator on the tap ahead of them; returns the deck, the strobe count and the vectors (the
@@ -589,9 +614,11 @@ def chain_offset_deck(netlist, vdd):
              "xbias ibias vbn vcm_in vdds 0 bias", f"vclk clks 0 {strobe_train(count)}",
              f"vdrive drive 0 {search_drive()}"]
     vectors = ["v(clks)"]
+    nodes = []
     for state in (0, 1):
         for tag in [f"{seed:02d}" for seed in SEEDS] + ["control"]:
             node = f"c{state}{tag}"
+            nodes.append((node, state))
             # with the inputs swapped a decision high means a tap below the trip point, so the
             # integrator turns the other way
             sign = "-" if state == 0 else ""
@@ -609,7 +636,7 @@ def chain_offset_deck(netlist, vdd):
             lines += [f"cw{net}_{node} {net}_{node} 0 {{wire_c}}"
                       for net in ("xp", "xn", "cp", "cn", "ip", "in", "clk", "outp", "outn", "ld")]
             vectors += [f"v(acc_{node})", f"v(outp_{node})", f"v(outn_{node})"]
-    body = "\n".join(lines) + "\n.options klu\n"
+    body = "\n".join(lines) + "\n" + chain_start(nodes, vdd) + ".options klu\n"
     return (lambda tran: body + ".control\n" + tran + "wrdata chains.txt " + " ".join(vectors) + "\n.endc\n.end\n"), \
         stop, count, vectors
 
@@ -1182,6 +1209,17 @@ def ramps(netlist, vdd):
     return offsets(netlist, vdd), chain_offsets(netlist, vdd)
 
 
+def chains_alone():
+    """The tap-sign offset deck alone, for the row at the cold end of the range."""
+    straight, crossed = chain_offsets(netlist_text(), supply())
+    for seed, first, second in zip(SEEDS, straight, crossed):
+        print(f"seed {seed:2d}: tap-sign offset at the tap {1000 * first:+.2f} mV straight, {1000 * second:+.2f} mV "
+              "swapped", file=sys.stderr)
+    print(f"tap_sign_offset_3sigma_mv = {1000 * max(three_sigma(straight), three_sigma(crossed)):.2f}")
+    print(f"tap_sign_residual_3sigma_mv = {1000 * three_sigma((straight + crossed) / 2):.2f}")
+    return 0
+
+
 def main():
     vdd = supply()
     netlist = netlist_text()
@@ -1224,9 +1262,13 @@ def main():
 
 if __name__ == "__main__":
     from benches import cputime
-    cputime.report("cmp")
+    part = sys.argv[1:2]
+    if part not in ([], ["chains"]):
+        print(f"cmp bench failed: no part {part[0]}", file=sys.stderr)
+        sys.exit(2)
+    cputime.report("cmp_chains" if part else "cmp")
     try:
-        sys.exit(main())
+        sys.exit(chains_alone() if part else main())
     except (BenchError, slicer.BenchError, ngspice.SimulationError, OSError, ValueError) as error:
         print(f"cmp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

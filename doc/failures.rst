@@ -455,7 +455,12 @@ No operating point with the strobe divider
 Skew deck without an operating point when cold
    The cmp bench's skew deck holds the clocking level with the comparator strobe, the deserialiser and the comparators, and it was started only by holding the slicer clocks at fixed levels and c high. At ss, −10 °C and 0.665 V with the passives at 1.15 and at 0.85, its operating point failed at the 2 and 1 ps limits, reported as trouble with node ibias (``make crossed-blocks``, 2026-12-23, schematic). The deck now starts like the lane's clock load deck (Clocking, Operating point of the clock load deck when cold), with the clocks resting high and both converters' pairs set to match. Every latch, divider and slicer starts as there, the modulus and tap-sign comparators start low while the strobe is low, and the slicer copy on the modulus level starts on that level's sign. The three blocks are started together, because the strobe latch takes its enable from the comparators' gates, and a gate passes its level on without an initial condition of its own.
 
-   The start fixes the dividers' phase, which put the first strobe 0.58 ns into the run at tt against 0.95 ns before, so the steps of s and the taps and the end of the run are 625 ps later, which keeps the same four checked samples. At tt every figure that the cmp bench printed was the same as before to the printed digit, except the DAC level under the strobes (91.89 to 171.56 mV against 91.91 to 171.58 mV), whose extremes fall on other time points of the longer run (cmp bench at tt, schematic, 2026-12-23). The skew deck run on its own at ss and ff before and after the change gave the same strobe skew, chop timing and samples, with the DAC level's extremes within 0.02 mV (schematic, 2026-12-23). At ss, −10 °C and 0.665 V the skew deck then ran in the cmp bench, with the strobe 1.82 ps after dck_p with the passives at 1.15 and 1.83 ps at 0.85 (schematic, 2026-12-23), and on its own at 1.15 it found four samples without a mismatch. Not mended: in the same cmp bench runs the tap-sign offset deck (chains) found no operating point at either crossing, as it had not in ``make crossed-blocks`` behind the skew deck's failure, so the bench still stops there. Outputs started low on its 62 sign comparators did not help in one run outside the bench.
+   The start fixes the dividers' phase, which put the first strobe 0.58 ns into the run at tt against 0.95 ns before, so the steps of s and the taps and the end of the run are 625 ps later, which keeps the same four checked samples. At tt every figure that the cmp bench printed was the same as before to the printed digit, except the DAC level under the strobes (91.89 to 171.56 mV against 91.91 to 171.58 mV), whose extremes fall on other time points of the longer run (cmp bench at tt, schematic, 2026-12-23). The skew deck run on its own at ss and ff before and after the change gave the same strobe skew, chop timing and samples, with the DAC level's extremes within 0.02 mV (schematic, 2026-12-23). At ss, −10 °C and 0.665 V the skew deck then ran in the cmp bench, with the strobe 1.82 ps after dck_p with the passives at 1.15 and 1.83 ps at 0.85 (schematic, 2026-12-23), and on its own at 1.15 it found four samples without a mismatch. Not mended: in the same cmp bench runs the tap-sign offset deck (chains) found no operating point at either crossing, as it had not in ``make crossed-blocks`` behind the skew deck's failure, so the bench still stops there. Outputs started low on its 62 sign comparators did not help in one run outside the bench. That deck has its own start now (next entry).
+
+Tap-sign offset deck without an operating point when cold
+   The tap-sign offset deck holds 62 chains of swap, isolation stage and sign comparator, one for each seed and the control in each chop state. On the ss die at −10 °C with the passives at 1.15 its operating point failed after gmin and source stepping, reported as trouble with node ibias (the deck run on its own, schematic, 2026-12-23). These starts were tried on that deck outside the bench, and each failed the same way: the sign comparators' outputs started low, those outputs with each swap's nand pair started in the state its chop input gives, the same with vbn and ibias started at their level, and a .nodeset of every node of every copy from the operating point of a deck with two copies. On a part of the deck with 16 copies, which failed as the whole did, a 1 TΩ shunt on every node (rshunt) and the deck without KLU failed too. No copy was at fault. Two copies, 8 copies and 15 copies found their point, while 16 copies of state 0 did not, so the gmin stepping that one chain gets through stalls once enough nearly floating nodes share the matrix. Those nodes are the off stack of each swap's idle nand, the drain of the load device on each comparator output, and the comparator's tail and reset nodes while the strobe is low.
+
+   The deck now starts every chain as a settled power-up leaves it with the strobe low. Each sign comparator starts low with dp, dn, setb and rstb at the supply, each swap in the state that its chop input gives with the off stack of its idle nand at 0, and each load's drain at 0. Without the comparator's reset nodes the start still needed source stepping and 4.7 minutes to find the point. With them dynamic gmin stepping finds it. At tt every seed's offset in both chop states is the same as before to the printed digit, and the deck took 167 s of CPU against 208 s (schematic, 2026-12-23).
 
 Systematic offset from an ideal reference
    In the offset bench cmp_mod showed +19 mV on every seed, because s went through 1 kΩ while the reference was ideal, so kickback landed unevenly, and the 31 copies sharing one reference resistor made it worse. Each copy's reference now has its own 1 kΩ source.

@@ -525,6 +525,54 @@ def test_chain_deck_swaps_the_tap_of_every_seed_in_both_states(tmp_path, monkeyp
     assert sign[1:] == alone[1:]
 
 
+def ic_levels(text):
+    return {name: float(value) for line in text.splitlines() if line.startswith(".ic ")
+            for name, value in re.findall(r"v\(([\w.]+)\)=([-0-9.e]+)", line)}
+
+
+def test_chain_start_sets_each_swap_by_its_state_and_every_comparator_low():
+    levels = ic_levels(cmp.chain_start([("c007", 0), ("c107", 1)], 0.7))
+    # a swap passes straight with chop low, and the stack of its idle nand has no path
+    assert levels["xchop_c007.straight"] == 0.0 and levels["xchop_c007.cross"] == 0.7
+    assert levels["xchop_c007.chopb"] == 0.7
+    assert levels["xchop_c007.cmid"] == 0.0 and levels["xchop_c007.cstarve"] == 0.0
+    assert "xchop_c007.smid" not in levels
+    assert levels["xchop_c107.straight"] == 0.7 and levels["xchop_c107.cross"] == 0.0
+    assert levels["xchop_c107.chopb"] == 0.0 and levels["xchop_c107.smid"] == 0.0
+    assert "xchop_c107.cmid" not in levels
+    for node in ("c007", "c107"):
+        assert levels[f"outp_{node}"] == 0.0 and levels[f"outn_{node}"] == 0.7
+        assert all(levels[f"x_{node}.{net}"] == 0.7 for net in ("dp", "dn", "setb", "rstb"))
+        assert levels[f"x_{node}.set"] == 0.0 and levels[f"x_{node}.rst"] == 0.0
+        assert levels[f"ld_{node}"] == 0.0
+
+
+def test_chain_deck_starts_every_copy(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in cmp.CHAIN_CELLS]
+    if not all(path.is_file() for path in paths):
+        pytest.fail("run make netlist first")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in paths))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    analysis, _, _, _ = cmp.chain_offset_deck(cells.read_text(), 0.7)
+    text = analysis("tran 0.5p 1n\n")
+    levels = ic_levels(text)
+    copies = re.findall(r"(?m)^x_(c[01]\w+) ", text)
+    assert len(copies) == 2 * (len(cmp.SEEDS) + 1)
+    assert all(levels[f"outn_{node}"] == 0.7 and f"xchop_{node}.straight" in levels for node in copies)
+    assert levels["xchop_c1control.straight"] == 0.7 and levels["xchop_c0control.straight"] == 0.0
+    assert text.index(".ic ") < text.index(".control")
+
+
+@pytest.mark.parametrize("nodes", [[("c0 07", 0)], [("c007", 2)], [("c007", None)]])
+def test_chain_start_fails_on_a_garbled_copy(nodes):
+    with pytest.raises(cmp.BenchError):
+        cmp.chain_start(nodes, 0.7)
+
+
 @pytest.mark.parametrize("controls", [{0: -0.036, 1: 0.036}, {0: -0.02, 1: 0.03}])
 def test_chain_controls_of_opposite_sign_pass(controls):
     cmp.check_chain_controls(controls)
