@@ -120,7 +120,7 @@ The pi_boundary bench drives the lane's clocking level with the pi bench's clock
 
 Every step falls at the same place in the clock period, and that place is not swept in the bench. In a scratch deck built with the bench's functions at ss (2026-12-23, schematic, with the edge slicers also in the load and a 3 ps step limit), steps between 31 and 32 at 30 ps of skew placed at each eighth of the period left between 41.98 ps (three eighths of a period after the crossing, and 42.07 ps at seven eighths) and 55.41 ps at the divider's input, and no edge was missed.
 
-The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four 64-fin lvt input devices has its own 375 Ω source resistor into one strobed switch, so both pairs keep their gain out to R at the highest codes, and a 64-fin slvt cross pair keeps the latch's share of the offset near that of the inputs. A two-inverter buffer inside each modulus comparator drives its switch and resets, so the strobe carries 10 fins of gate for each of them. A copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
+The adaptation's comparators are StrongARM latches strobed once in 16 UI from the data slicers' own clock net through a gate whose enable is retimed while dck_p is low, and every other clock net carries an idle copy of that gate. Two modulus comparators with a second input pair compare s with +R and −R from a 5-bit current DAC. Each of their four 64-fin lvt input devices has its own 375 Ω source resistor into one strobed switch, so both pairs keep their gain out to R at the highest codes, and a 160-fin slvt cross pair on 40-fin loads keeps the latch's share of the offset below that of the inputs. A two-inverter buffer inside each modulus comparator drives its switch and resets, so the strobe carries 10 fins of gate for each of them. A copy of the data slicer on the DAC outputs, strobed with the comparators, gives the level the same kick that the data slicers give s. Each tap-sign comparator sits behind an isolation stage whose delay matches the path from its tap to s. All of them are untrimmed. The cmp bench measures them at each corner.
 
 The tap-sign comparators are chopped, and the modulus comparators are not. A cross switch (cmp_chop) ahead of each isolation stage swaps the two sides of its tap on alternate strobes, so the offsets of the isolation stage and of the sign comparator alternate in sign at the tap and average out of the sign-sign update (design review R14). The chop state comes from a divider on h and changes as h rises, about 0.6 ns after a strobe. The divider's second output takes the state as h falls at the strobe and passes the same retiming latch as the tap signs, so cma_chop reaches the logic with the timing of cma_sx0 to cma_sx3. Each nand of the swap pulls its pair's gate down through a tail on vbn, so the pair turns on over about 100 ps at a rate the bias sets. The charge of the isolation stage's input then reaches the tap slowly, and the kickback row holds with the swap changing. The switches add 16 slvt fins of diffusion to each side of a tap net, beside the combiner's 180, and delay the isolated tap by 1.4 to 2.3 ps over the corners, measured against the run of commit b57e054 without them.
 

@@ -503,6 +503,45 @@ Modulus comparator trip point far from its DAC's level at ss
 Modulus comparators sampling late behind their strobe buffer
    A step of s through the threshold, moved in 1 ps steps against one strobe, shows the instant at which each comparator samples (ideal sources through 1 kohm, outside the benches, 2026-12-22, schematic). The redrawn modulus comparator samples 18.5, 23.5 and 14.5 ps after the strobe's mid-edge at tt, ss and ff, and a data slicer on the same strobe 10.5, 13.5 and 7.5 ps after it, so the modulus comparators now decide on s 7 to 10 ps after the data slicer. The 2 kohm design sampled 3.5 ps after the strobe at ff, about 5 ps before the slicer in the same run, close to the 4 ps that the lane bench found. Most of the delay is the local buffer, and a buffer of twice the size (20 fins on the strobe) moved the instant at ff by only 2 ps. It is not mended, and the lane bench has not been run with this comparator.
 
+Modulus comparator offset above its bound on the hot ff dies
+   With a 64-fin slvt cross pair, 16-fin loads and 6-fin resets the modulus comparators' offset read 22.84 mV at 3σ on the ff die at 110 °C and 0.665 V and 22.61 mV on the ff die with the passives at 1.15, against 22.5 mV (``make crossed-blocks`` of commit e06feb0, 2026-12-23, schematic). The offset search over seeds 1 to 30 with only one group of devices mismatched at a time put 17.52 mV at 3σ in the four input devices, 15.82 mV in the cross pair, 5.49 mV in the loads and 1.57 mV in the resets, on the ff die at 110 °C and 0.665 V. The same search on whole netlist variants of the cell read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - ff, 110 °C, 0.665 V (mV)
+        - ss (mV)
+      * - as drawn
+        - 22.84
+        - 21.88
+      * - 96-fin cross pair
+        - 21.67
+        - not run
+      * - 96-fin cross pair, 24-fin loads
+        - 21.29
+        - not run
+      * - the same with 8-fin resets
+        - 21.38
+        - not run
+      * - 80-fin inputs
+        - 21.15
+        - not run
+      * - 128-fin cross pair, 32-fin loads, 6-fin resets
+        - 20.55
+        - 17.63
+      * - 128-fin cross pair, 32-fin loads, 8-fin resets
+        - 20.59
+        - 20.25 (29 seeds)
+      * - 160-fin cross pair, 40-fin loads, 10-fin resets
+        - 19.98
+        - 19.33
+      * - 80-fin inputs, 128-fin cross pair, 32-fin loads, 8-fin resets
+        - 18.80
+        - 18.52
+
+   Two of these failed at ss. With the 128-fin pair and 8-fin resets one seed's decision changed after the 95 ps read, which stops the bench's search. With 6-fin resets the same pair read 2.6 mV less than with 8, so the comparator leaned to its last decision, as the 64-fin pair did on 2 and 4-fin resets (Modulus comparator resets too weak at ss). The 80-fin inputs gave the most margin but were not taken, because larger inputs kick the DAC level harder (Modulus comparators kicking the DAC level), and they were not run in the skew deck. The comparator now has a 160-fin cross pair, 40-fin loads and 10-fin resets, and its input stage is unchanged. These variants ran in one deck for each corner outside the bench, on 2026-12-23 and 24 (schematic).
+
 Trip search that stalled at code 20
    The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
 

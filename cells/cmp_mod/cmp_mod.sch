@@ -8,9 +8,9 @@ T {one 128-fin switch under all four devices, so the input stage's current is se
 T {64 lvt fins a device, 2.5 mV of threshold sigma each. lvt gives the pair more gain per current than slvt, so the latch's offset counts for less at the input, while the lower device still conducts at code 20. 96 fins kicked the DAC level down by 40 mV while the other comparator decided, and two samples of the skew deck at tt came out wrong} -200 210 0 0 0.2 0.2 {}
 T {reference pair crossed onto the opposite drains, so the decision is the sign of (inp - inn) - (refp - refn)} 240 210 0 0 0.2 0.2 {}
 T {matches Ninp and Ninn} 240 230 0 0 0.2 0.2 {}
-T {64-fin slvt cross pair, about 2.5 mV of threshold sigma a device, which reaches the input at about 1.4 times. slvt is used because lvt and rvt pairs of this size counted for more} -200 90 0 0 0.2 0.2 {}
-T {16-fin loads, which with the cross pair decide 1 mV in about 62 ps after the strobe at ss} -200 -150 0 0 0.2 0.2 {}
-T {6-fin resets, because with 2 or 4 fins setb and rstb did not recover in the 190 ps between the offset deck's strobes at ss and the comparator repeated its last decision within 1 mV} 220 -150 0 0 0.2 0.2 {}
+T {160-fin slvt cross pair, about 1.6 mV of threshold sigma a device. With 64 fins the pair alone gave 15.8 of the comparator's 22.8 mV at 3 sigma on an ff die at 110 C and 0.665 V. slvt is used because lvt and rvt pairs of this size counted for more} -200 90 0 0 0.2 0.2 {}
+T {40-fin loads, scaled with the cross pair so that its regeneration keeps its speed} -200 -150 0 0 0.2 0.2 {}
+T {10-fin resets. They scale with the latch, because too weak a reset leaves setb and rstb short of the supply at the next strobe at ss, and the comparator then leans to its last decision} 220 -150 0 0 0.2 0.2 {}
 T {2-fin inverters and drivers into one retiming latch} 600 -170 0 0 0.2 0.2 {}
 T {1-fin keepers hold the decision for the 16 UI between strobes} 960 330 0 0 0.2 0.2 {}
 T {375 ohm under each device instead of a shared tail, so both pairs keep their gain out to R at code 20 and a common-mode kick on s moves both of its devices alike. Less resistance raised the kick from the higher device over that of the lower one, which moves s and the DAC level apart, and more raised the latch's share of the offset} 0 380 0 0 0.2 0.2 {}
@@ -48,42 +48,42 @@ C {lab_pin.sym} 60 130 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} 20 160 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 60 190 0 1 {name=l15 lab=ss2}
 C {lab_pin.sym} 60 160 0 1 {name=l16 lab=vss}
-C {nfet.sym} -160 40 0 0 {name=Nlatp model=nmos_slvt nfin=64}
+C {nfet.sym} -160 40 0 0 {name=Nlatp model=nmos_slvt nfin=160}
 C {lab_pin.sym} -140 10 0 1 {name=l17 lab=setb}
 C {lab_pin.sym} -180 40 0 0 {name=l18 lab=rstb}
 C {lab_pin.sym} -140 70 0 1 {name=l19 lab=dp}
 C {lab_pin.sym} -140 40 0 1 {name=l20 lab=vss}
-C {nfet.sym} 40 40 0 0 {name=Nlatn model=nmos_slvt nfin=64}
+C {nfet.sym} 40 40 0 0 {name=Nlatn model=nmos_slvt nfin=160}
 C {lab_pin.sym} 60 10 0 1 {name=l21 lab=rstb}
 C {lab_pin.sym} 20 40 0 0 {name=l22 lab=setb}
 C {lab_pin.sym} 60 70 0 1 {name=l23 lab=dn}
 C {lab_pin.sym} 60 40 0 1 {name=l24 lab=vss}
-C {pfet.sym} -160 -100 0 0 {name=Nldp model=pmos_lvt nfin=16}
+C {pfet.sym} -160 -100 0 0 {name=Nldp model=pmos_lvt nfin=40}
 C {lab_pin.sym} -140 -130 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -180 -100 0 0 {name=l26 lab=rstb}
 C {lab_pin.sym} -140 -70 0 1 {name=l27 lab=setb}
 C {lab_pin.sym} -140 -100 0 1 {name=l28 lab=vdd}
-C {pfet.sym} 40 -100 0 0 {name=Nldn model=pmos_lvt nfin=16}
+C {pfet.sym} 40 -100 0 0 {name=Nldn model=pmos_lvt nfin=40}
 C {lab_pin.sym} 60 -130 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 -100 0 0 {name=l30 lab=setb}
 C {lab_pin.sym} 60 -70 0 1 {name=l31 lab=rstb}
 C {lab_pin.sym} 60 -100 0 1 {name=l32 lab=vdd}
-C {pfet.sym} 240 -100 0 0 {name=Nrsetb model=pmos_lvt nfin=6}
+C {pfet.sym} 240 -100 0 0 {name=Nrsetb model=pmos_lvt nfin=10}
 C {lab_pin.sym} 260 -130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 220 -100 0 0 {name=l34 lab=clkd}
 C {lab_pin.sym} 260 -70 0 1 {name=l35 lab=setb}
 C {lab_pin.sym} 260 -100 0 1 {name=l36 lab=vdd}
-C {pfet.sym} 400 -100 0 0 {name=Nrrstb model=pmos_lvt nfin=6}
+C {pfet.sym} 400 -100 0 0 {name=Nrrstb model=pmos_lvt nfin=10}
 C {lab_pin.sym} 420 -130 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l38 lab=clkd}
 C {lab_pin.sym} 420 -70 0 1 {name=l39 lab=rstb}
 C {lab_pin.sym} 420 -100 0 1 {name=l40 lab=vdd}
-C {pfet.sym} 240 40 0 0 {name=Nrdp model=pmos_lvt nfin=6}
+C {pfet.sym} 240 40 0 0 {name=Nrdp model=pmos_lvt nfin=10}
 C {lab_pin.sym} 260 10 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 220 40 0 0 {name=l42 lab=clkd}
 C {lab_pin.sym} 260 70 0 1 {name=l43 lab=dp}
 C {lab_pin.sym} 260 40 0 1 {name=l44 lab=vdd}
-C {pfet.sym} 400 40 0 0 {name=Nrdn model=pmos_lvt nfin=6}
+C {pfet.sym} 400 40 0 0 {name=Nrdn model=pmos_lvt nfin=10}
 C {lab_pin.sym} 420 10 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 380 40 0 0 {name=l46 lab=clkd}
 C {lab_pin.sym} 420 70 0 1 {name=l47 lab=dn}
