@@ -1220,6 +1220,19 @@ def chains_alone():
     return 0
 
 
+def offsets_alone():
+    """The offset deck of both comparators alone, for the row at the hot, low-supply end of the range."""
+    found = offsets(netlist_text(), supply())
+    for kind, values in found.items():
+        print(f"{kind}: mean offset {1000 * np.mean(values):+.2f} mV over {len(values)} seeds", file=sys.stderr)
+    print(f"mod_offset_3sigma_mv = {1000 * three_sigma(found['cmp_mod']):.2f}")
+    print(f"sign_offset_3sigma_mv = {1000 * three_sigma(found['cmp_sign']):.2f}")
+    return 0
+
+
+PARTS = {"chains": chains_alone, "offsets": offsets_alone}
+
+
 def main():
     vdd = supply()
     netlist = netlist_text()
@@ -1262,13 +1275,13 @@ def main():
 
 if __name__ == "__main__":
     from benches import cputime
-    part = sys.argv[1:2]
-    if part not in ([], ["chains"]):
-        print(f"cmp bench failed: no part {part[0]}", file=sys.stderr)
+    part = sys.argv[1] if len(sys.argv) > 1 else None
+    if part is not None and part not in PARTS:
+        print(f"cmp bench failed: no part {part}", file=sys.stderr)
         sys.exit(2)
-    cputime.report("cmp_chains" if part else "cmp")
+    cputime.report(f"cmp_{part}" if part else "cmp")
     try:
-        sys.exit(chains_alone() if part else main())
+        sys.exit(PARTS[part]() if part else main())
     except (BenchError, slicer.BenchError, ngspice.SimulationError, OSError, ValueError) as error:
         print(f"cmp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -760,3 +760,17 @@ def test_bracket_is_open_until_both_decisions_occur():
     assert cmp.bracket([(0.1, 0), (0.104, 0)]) == math.inf
     assert cmp.bracket([(0.1, 0), (0.104, 1), (0.102, 1)]) == pytest.approx(0.002)
     assert cmp.bracket([(0.102, 1), (0.104, 1), (0.1, 0)]) == pytest.approx(0.002)
+
+
+def test_every_part_a_bench_names_is_a_part_of_the_cmp_bench():
+    import tomllib
+    configuration = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
+    commands = [bench["command"].split() for bench in configuration["bench"]
+                if bench["command"].split()[:2] == ["python3", "benches/cmp.py"]]
+    parts = {words[2] for words in commands if len(words) > 2}
+    assert parts == set(cmp.PARTS) == {"chains", "offsets"}
+
+
+def test_an_unknown_part_of_the_cmp_bench_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cmp.py"), "nopart"], capture_output=True, text=True)
+    assert result.returncode != 0 and "no part nopart" in result.stderr
