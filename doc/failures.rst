@@ -542,6 +542,8 @@ Modulus comparator offset above its bound on the hot ff dies
 
    Two of these failed at ss. With the 128-fin pair and 8-fin resets one seed's decision changed after the 95 ps read, which stops the bench's search. With 6-fin resets the same pair read 2.6 mV less than with 8, so the comparator leaned to its last decision, as the 64-fin pair did on 2 and 4-fin resets (Modulus comparator resets too weak at ss). The 80-fin inputs gave the most margin but were not taken, because larger inputs kick the DAC level harder (Modulus comparators kicking the DAC level), and they were not run in the skew deck. The comparator now has a 160-fin cross pair, 40-fin loads and 10-fin resets, and its input stage is unchanged. These variants ran in one deck for each corner outside the bench, on 2026-12-23 and 24 (schematic).
 
+   The cmp bench on this comparator (commit 706449a, schematic, 2026-12-24) reads 19.47, 19.33 and 19.61 mV at tt, ss and ff, and its offset deck alone reads 19.98 mV on the ff die at 110 °C and 0.665 V and 19.87 mV on the ff die with the passives at 1.15. Kickback, strobe skew, the chop timing and the swap's settling read as in the datasheet's table, and none of the four function samples is wrong at any corner. The trip points moved. The worst trip error reads +4.17, +14.30 and −5.56 mV at tt, ss and ff. At tt the trip search on the former comparator, run on its own in the same tree, read −4.72, −4.43 and −0.74 mV at codes 8, 14 and 20 after a low decision, against −2.76, −0.71 and +2.22 mV now, so the larger latch trips about 2 to 4 mV higher. The previous decision now moves the trip at code 20 by 1.95 mV at tt and 1.57 mV at ff, against 0.98 mV at tt before, because the resets grew less than the latch. The model bench and the lane bench have not been run with this comparator, so the model's trip errors and the lane's comparator_check are not checked on it.
+
 Trip search that stalled at code 20
    The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
 
