@@ -190,7 +190,7 @@ The delay bench leaves the swaps and isolation stages off x0 to x3. In a deck of
      - 96.0
      - 201.4
 
-The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22, on the schematic netlists. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.2 mV above R at ss and 14.0 mV below it at ff. The swap's settling at ss misses the 100 ps of its row and stands on the pending list. The modulus comparators' cross pair, loads and resets were enlarged after that run, and on them the cmp bench of commit 706449a (2026-12-24, schematic) reads an offset of 19.47, 19.33 and 19.61 mV at tt, ss and ff and trip errors of +4.17, +14.30 and −5.56 mV, with the other figures of the table unchanged except the isolation stage's latency error (+3.96, +4.45 and −7.45 ps), which that comparator does not drive (design failures).
+The figures come from the cmp bench in the whole sign-off run (``.ci/run``) of commit 0323c33 on 2026-12-22, on the schematic netlists. The offsets are found by a search in the deck over the 30 seeds, and the trip points by a bracketing search to 1 mV, with each modulus comparator's s and DAC also carrying a comparator of the other kind, as in the lane. The DAC's error at full code follows the supply, and at code 14 (the reset value) it is about −9 mV at ss and +12 mV at ff. The trip points also follow the common-mode difference between s and the DAC's outputs, which is 41 mV at ss (s lower) and 23 mV at ff (s higher), so at code 20 they lie 16.2 mV above R at ss and 14.0 mV below it at ff. The swap's settling at ss misses the 100 ps of its row and stands on the pending list. The modulus comparators' cross pair, loads and resets were enlarged after that run, and on them the cmp bench of commit 706449a (2026-12-24, schematic) reads an offset of 19.47, 19.33 and 19.61 mV at tt, ss and ff and trip errors of +4.17, +14.30 and −5.56 mV, with the other figures of the table unchanged except the isolation stage's latency error (+3.96, +4.45 and −7.45 ps, against −3.73, +3.91 and −7.99 ps), whose cause was not looked into (design failures).
 
 The tap-sign offsets are searched at the tap in each chop state, with the swap's devices mismatched as well. With static offsets the swapped search mirrors the straight one, so the residual stays below the search's 0.5 mV step. The tap's own offset ahead of the swap is not chopped and is not part of these rows. The chop change's place between the strobes is read in the lane's clocking and load, in the deck that measures the strobe. The swap's settling is timed in the kick deck, on a 40 mV tap driven through 600 Ω a side and held still, with the chop state changing midway between strobes.
 
