@@ -187,7 +187,7 @@ The slicer (no wrong decision on 20 mV over 30 seeds), the interpolator and the 
 - the cmp bench's strobe-skew deck found no operating point on the ss die at −10 °C, with either passive end, so no comparator figure was measured there. The deck now starts every converter, latch, divider and comparator as the clock-load deck does, and finds its operating point there (four samples, none wrong, strobe skew 1.82 ps, design failures). The bench then stopped in the tap-sign offset deck, which now starts every chain as a power-up leaves it (design failures). Run on its own at −10 °C on the ss die (the deck of commit b8e59b1, schematic, 2026-12-23), that deck reads 12.77 mV at 3σ with the passives at 1.15 and 13.79 mV at 0.85, against 20 mV. The row tap_sign_offset_cold holds it on the ss die at −10 °C in every sign-off run (2.6 CPU minutes). With the larger modulus cross pair (next item) the whole cmp bench then ran through at both crossings (commit 706449a, schematic, 2026-12-24). With the passives at 1.15 and at 0.85 it reads a modulus offset of 18.59 and 18.55 mV, kickback of 1.364 and 1.508 mV, strobe skew of 1.82 and 1.83 ps and no wrong function sample. The swap settles 94.3 ps before the next strobe with the passives at 1.15, short of the 100 ps of chop_settling, which is open at ss already (153.3 ps at 0.85). The worst trip error reads −2.19 mV at 1.15 and −29.98 mV at 0.85, where the DAC's level at code 31 lies 43.35 mV below its design value;
 - its trip search stopped on the ff die with the passives at 1.15 at 110 °C and 0.665 V (the preset strobe of hi20h decided low, as in the model crossing of commit 9095f17, because the preset was asked at the combiner and the gain stage compressed it to 37.4 mV past R at s while the comparator tripped about 41 mV past R; the search now sets each preset at s, design failures) and on the tt die with the passives at 1.15 (no 1 mV bracket of hi20h after 12 runs, the trip lying near 220 mV);
 - the modulus comparators' offset read 22.84 mV at 3σ on the ff die at 110 °C and 0.665 V and 22.61 mV on the ff die with the passives at 1.15, above the 22.5 mV of their row. Their cross pair now has 160 fins on 40-fin loads with 10-fin resets (design failures). The offset deck of the cmp bench, run on its own, reads 19.98 and 19.87 mV at those two crossings, and the whole cmp bench reads 19.47, 19.33 and 19.61 mV at tt, ss and ff (commit 706449a, schematic, 2026-12-24). Its other rows read as in the datasheet, with no wrong function sample, and its trip points are given with the design failures. The row modulus_offset_hot holds the first crossing in every sign-off run (1.2 CPU minutes);
-- two comparator samples disagreed with s and R in the function check on the ff die with the passives at 1.15, where the modulus DAC's level at code 31 lay 36.1 mV above its design value (−43.8 mV on the ss die with the passives at 0.85). With the larger modulus cross pair the whole cmp bench finds none of its four samples wrong there (commit 706449a, schematic, 2026-12-24), while the skew deck alone on the former comparator, in the same tree and at the same crossing, still found two. The DAC's level under the strobes spans 104.86 to 240.66 mV with the new comparator against 88.14 to 228.85 mV with the former one, so the larger latch kicks the level less. The trip points there still lie +6.78, +21.99 and +43.13 mV above R at codes 8, 14 and 20, because the DAC's common mode does not follow that of s, and that stays on the list of open items;
+- two comparator samples disagreed with s and R in the function check on the ff die with the passives at 1.15, where the modulus DAC's level at code 31 lay 36.1 mV above its design value (−43.8 mV on the ss die with the passives at 0.85). With the larger modulus cross pair the whole cmp bench finds none of its four samples wrong there (commit 706449a, schematic, 2026-12-24), while the skew deck alone on the former comparator, in the same tree and at the same crossing, still found two. The DAC's level under the strobes spans 104.86 to 240.66 mV with the new comparator against 88.14 to 228.85 mV with the former one, and the cause of the change was not traced further. The trip points there still lie +6.78, +21.99 and +43.13 mV above R at codes 8, 14 and 20, because the DAC's common mode does not follow that of s, and that stays on the list of open items;
 - the long run at x0 read 66.22 mV on the ss die at −10 °C, above its 60 mV (the row is open at ss already);
 - the power-up read 25.15 µs on the ss die with the passives at 0.85, above its 25 µs, the gain stage's offset-loop filter settling last. The loop's sense stages ran on fixed tails while their gain followed their load resistors, so the loop gain fell faster than the filter's RC. Their tails now sit over resistors of the loads' type, and the same bench reads 18.58 µs on that die, and 11.27, 17.23 and 9.04 µs at tt, ss and ff (powerup bench, schematic, 2026-12-23; design failures).
 
