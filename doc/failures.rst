@@ -556,7 +556,12 @@ No operating point with the strobe divider
 Skew deck without an operating point when cold
    The cmp bench's skew deck holds the clocking level with the comparator strobe, the deserialiser and the comparators, and it was started only by holding the slicer clocks at fixed levels and c high. At ss, −10 °C and 0.665 V with the passives at 1.15 and at 0.85, its operating point failed at the 2 and 1 ps limits, reported as trouble with node ibias (``make crossed-blocks``, 2026-12-23, schematic). The deck now starts like the lane's clock load deck (Clocking, Operating point of the clock load deck when cold), with the clocks resting high and both converters' pairs set to match. Every latch, divider and slicer starts as there, the modulus and tap-sign comparators start low while the strobe is low, and the slicer copy on the modulus level starts on that level's sign. The three blocks are started together, because the strobe latch takes its enable from the comparators' gates, and a gate passes its level on without an initial condition of its own.
 
-   The start fixes the dividers' phase, which put the first strobe 0.58 ns into the run at tt against 0.95 ns before, so the steps of s and the taps and the end of the run are 625 ps later, which keeps the same four checked samples. At tt every figure that the cmp bench printed was the same as before to the printed digit, except the DAC level under the strobes (91.89 to 171.56 mV against 91.91 to 171.58 mV), whose extremes fall on other time points of the longer run (cmp bench at tt, schematic, 2026-12-23). The skew deck run on its own at ss and ff before and after the change gave the same strobe skew, chop timing and samples, with the DAC level's extremes within 0.02 mV (schematic, 2026-12-23). At ss, −10 °C and 0.665 V the skew deck then ran in the cmp bench, with the strobe 1.82 ps after dck_p with the passives at 1.15 and 1.83 ps at 0.85 (schematic, 2026-12-23), and on its own at 1.15 it found four samples without a mismatch. Not mended: in the same cmp bench runs the tap-sign offset deck (chains) found no operating point at either crossing, as it had not in ``make crossed-blocks`` behind the skew deck's failure, so the bench still stops there. Outputs started low on its 62 sign comparators did not help in one run outside the bench.
+   The start fixes the dividers' phase, which put the first strobe 0.58 ns into the run at tt against 0.95 ns before, so the steps of s and the taps and the end of the run are 625 ps later, which keeps the same four checked samples. At tt every figure that the cmp bench printed was the same as before to the printed digit, except the DAC level under the strobes (91.89 to 171.56 mV against 91.91 to 171.58 mV), whose extremes fall on other time points of the longer run (cmp bench at tt, schematic, 2026-12-23). The skew deck run on its own at ss and ff before and after the change gave the same strobe skew, chop timing and samples, with the DAC level's extremes within 0.02 mV (schematic, 2026-12-23). At ss, −10 °C and 0.665 V the skew deck then ran in the cmp bench, with the strobe 1.82 ps after dck_p with the passives at 1.15 and 1.83 ps at 0.85 (schematic, 2026-12-23), and on its own at 1.15 it found four samples without a mismatch. Not mended: in the same cmp bench runs the tap-sign offset deck (chains) found no operating point at either crossing, as it had not in ``make crossed-blocks`` behind the skew deck's failure, so the bench still stops there. Outputs started low on its 62 sign comparators did not help in one run outside the bench. That deck has its own start now (next entry).
+
+Tap-sign offset deck without an operating point when cold
+   The tap-sign offset deck holds 62 chains of swap, isolation stage and sign comparator, one for each seed and the control in each chop state. On the ss die at −10 °C with the passives at 1.15 its operating point failed after gmin and source stepping, reported as trouble with node ibias (the deck run on its own, schematic, 2026-12-23). These starts were tried on that deck outside the bench, and each failed the same way: the sign comparators' outputs started low, those outputs with each swap's nand pair started in the state its chop input gives, the same with vbn and ibias started at their level, and a .nodeset of every node of every copy from the operating point of a deck with two copies. On a part of the deck with 16 copies, which failed as the whole did, a 1 TΩ shunt on every node (rshunt) and the deck without KLU failed too. No copy was at fault. Two copies, 8 copies and 15 copies found their point, while 16 copies of state 0 did not, so the gmin stepping that one chain gets through stalls once enough nearly floating nodes share the matrix. Those nodes are the off stack of each swap's idle nand, the drain of the load device on each comparator output, and the comparator's tail and reset nodes while the strobe is low.
+
+   The deck now starts every chain as a settled power-up leaves it with the strobe low. Each sign comparator starts low with dp, dn, setb and rstb at the supply, each swap in the state that its chop input gives with the off stack of its idle nand at 0, and each load's drain at 0. Without the comparator's reset nodes the start still needed source stepping and 4.7 minutes to find the point. With them dynamic gmin stepping finds it. At tt every seed's offset in both chop states is the same as before to the printed digit, and the deck took 167 s of CPU against 208 s (schematic, 2026-12-23).
 
 Systematic offset from an ideal reference
    In the offset bench cmp_mod showed +19 mV on every seed, because s went through 1 kΩ while the reference was ideal, so kickback landed unevenly, and the 31 copies sharing one reference resistor made it worse. Each copy's reference now has its own 1 kΩ source.
@@ -598,6 +603,47 @@ Modulus comparator trip point far from its DAC's level at ss
 
 Modulus comparators sampling late behind their strobe buffer
    A step of s through the threshold, moved in 1 ps steps against one strobe, shows the instant at which each comparator samples (ideal sources through 1 kohm, outside the benches, 2026-12-22, schematic). The redrawn modulus comparator samples 18.5, 23.5 and 14.5 ps after the strobe's mid-edge at tt, ss and ff, and a data slicer on the same strobe 10.5, 13.5 and 7.5 ps after it, so the modulus comparators now decide on s 7 to 10 ps after the data slicer. The 2 kohm design sampled 3.5 ps after the strobe at ff, about 5 ps before the slicer in the same run, close to the 4 ps that the lane bench found. Most of the delay is the local buffer, and a buffer of twice the size (20 fins on the strobe) moved the instant at ff by only 2 ps. It is not mended, and the lane bench has not been run with this comparator.
+
+Modulus comparator offset above its bound on the hot ff dies
+   With a 64-fin slvt cross pair, 16-fin loads and 6-fin resets the modulus comparators' offset read 22.84 mV at 3σ on the ff die at 110 °C and 0.665 V and 22.61 mV on the ff die with the passives at 1.15, against 22.5 mV (``make crossed-blocks`` of commit e06feb0, 2026-12-23, schematic). The offset search over seeds 1 to 30 with only one group of devices mismatched at a time put 17.52 mV at 3σ in the four input devices, 15.82 mV in the cross pair, 5.49 mV in the loads and 1.57 mV in the resets, on the ff die at 110 °C and 0.665 V. The same search on whole netlist variants of the cell read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - ff, 110 °C, 0.665 V (mV)
+        - ss (mV)
+      * - as drawn
+        - 22.84
+        - 21.88
+      * - 96-fin cross pair
+        - 21.67
+        - not run
+      * - 96-fin cross pair, 24-fin loads
+        - 21.29
+        - not run
+      * - the same with 8-fin resets
+        - 21.38
+        - not run
+      * - 80-fin inputs
+        - 21.15
+        - not run
+      * - 128-fin cross pair, 32-fin loads, 6-fin resets
+        - 20.55
+        - 17.63
+      * - 128-fin cross pair, 32-fin loads, 8-fin resets
+        - 20.59
+        - 20.25 (29 seeds)
+      * - 160-fin cross pair, 40-fin loads, 10-fin resets
+        - 19.98
+        - 19.33
+      * - 80-fin inputs, 128-fin cross pair, 32-fin loads, 8-fin resets
+        - 18.80
+        - 18.52
+
+   Two of these failed at ss. With the 128-fin pair and 8-fin resets one seed's decision changed after the 95 ps read, which stops the bench's search. With 6-fin resets the same pair read 2.6 mV less than with 8, so the comparator leaned to its last decision, as the 64-fin pair did on 2 and 4-fin resets (Modulus comparator resets too weak at ss). The 80-fin inputs gave the most margin but were not taken, because larger inputs kick the DAC level harder (Modulus comparators kicking the DAC level), and they were not run in the skew deck. The comparator now has a 160-fin cross pair, 40-fin loads and 10-fin resets, and its input stage is unchanged. These variants ran in one deck for each corner outside the bench, on 2026-12-23 and 24 (schematic).
+
+   The cmp bench on this comparator (commit 706449a, schematic, 2026-12-24) reads 19.47, 19.33 and 19.61 mV at tt, ss and ff, and its offset deck alone reads 19.98 mV on the ff die at 110 °C and 0.665 V and 19.87 mV on the ff die with the passives at 1.15. Kickback, strobe skew, the chop timing and the swap's settling read as in the datasheet's table, and none of the four function samples is wrong at any corner. The trip points moved. The worst trip error reads +4.17, +14.30 and −5.56 mV at tt, ss and ff. At tt the trip search on the former comparator, run on its own in the same tree, read −4.72, −4.43 and −0.74 mV at codes 8, 14 and 20 after a low decision, against −2.76, −0.71 and +2.22 mV now, so the larger latch trips about 2 to 4 mV higher. The previous decision now moves the trip at code 20 by 1.95 mV at tt and 1.57 mV at ff, against 0.98 mV at tt before, because the resets grew less than the latch. The model bench and the lane bench have not been run with this comparator, so the model's trip errors and the lane's comparator_check are not checked on it.
 
 Trip search that stalled at code 20
    The cmp bench's trip search sets each modulus comparator's drive from a run of the gain stages alone. In the whole trip deck s then came out about 1% below the asked level, 2 mV at code 20, which is more than the search's 1 mV bracket, so the bisection on the asked levels kept testing the same s and never closed (cmp bench at tt, 2026-12-21, schematic). Each run now corrects each modulus comparator's drive by the level that it found at the strobe.
