@@ -127,7 +127,15 @@ Held path gain, withdrawn after the whole run
    The whole sign-off run of commit edaadeb, which carried these cells (``.ci/run`` on a clean clone, 2026-12-23, stopped in its faults phase), missed eye_height at ss (59.65 mVppd against 60), the model bench at ss printed no timing margin, and the trip search's run of the gain stages alone stopped at tt with a time step too small at node sp_lo20h, so the lane, model and logic benches at tt printed no figure. The cells were put back to the design above them (revert commit b5210bd), and the cause of the stop was not looked into. The path gain over the ranges is therefore still open.
 
 Load gain at the code-sum limit under mismatch
-   Over mismatch seeds 1 to 10 (every transistor of the bias cell, the combiner and the gain stage, the offset loop closed), tap 0's gain at the code-sum limit over its gain alone read 0.836 to 1.251 at tt and 0.779 to 1.104 at ss, and y's common mode fell by 30.2 to 74.1 mV at the limit, against 0.90 to 1.10 and 60 mV for the die without mismatch (``make booster-mismatch``, commit 625b874, 2026-12-23, schematic). The gain at the limit rises as y falls deeper, because the sources then leave triode, and the depth of that fall is the gap between the sink servo's target and the booster's threshold (48 mV by the reference ladder), which carries the offsets of both servos' 32-fin pairs. The sources' reference mirror moves the gain as well, through the sources' current. Drawing the mismatch on one group of the load at a time on seed 9 at tt gave 57.0 mV and 1.107 for the sink servo, 61.7 mV and 1.081 for the booster and 44.3 mV and 1.040 for the sources and their reference, against 74.1 mV and 1.251 for the whole draw. On seed 9, one group at a time, the sink servo's pair and its mirror added 6.2 and 5.5 mV to the fall and the booster's pair and mirror 9.9 and 7.5 mV, while the 8-fin PMOS mirrors carry twice the threshold sigma of the 32-fin pairs. On seed 7 (0.836) the sources, the sink servo and the negative-capacitance pair with the load's reference each took the ratio to 0.90 to 0.93, and the booster alone left it at 1.035. In scratch copies of the load at tt, both servos' pairs and mirrors four times wider (128 and 32 fins) moved the die without mismatch to a 51.4 mV fall and 1.048, because the sink servo's second stage no longer matched its mirror's density. With that stage (64 fins) and the booster's output device (128 fins) widened with them, the die without mismatch read 44.8 mV and 0.971 as before, and seeds 1 to 10 read 0.843 to 1.159 with falls of up to 61.3 mV, so quieter servos narrow the upper end and leave the lower end, which follows the sources' current. Not mended: the figure stands on the list of open items.
+   Over mismatch seeds 1 to 10 (every transistor of the bias cell, the combiner and the gain stage, the offset loop closed), tap 0's gain at the code-sum limit over its gain alone read 0.836 to 1.251 at tt and 0.779 to 1.104 at ss, and y's common mode fell by 30.2 to 74.1 mV at the limit, against 0.90 to 1.10 and 60 mV for the die without mismatch (``make booster-mismatch``, commit 625b874, 2026-12-23, schematic). The gain at the limit rises as y falls deeper, because the sources then leave triode, and the depth of that fall is the gap between the sink servo's target and the booster's threshold (48 mV by the reference ladder), which carries the offsets of both servos' 32-fin pairs. The sources' reference mirror moves the gain as well, through the sources' current. Drawing the mismatch on one group of the load at a time on seed 9 at tt gave 57.0 mV and 1.107 for the sink servo, 61.7 mV and 1.081 for the booster and 44.3 mV and 1.040 for the sources and their reference, against 74.1 mV and 1.251 for the whole draw. On seed 9, one group at a time, the sink servo's pair and its mirror added 6.2 and 5.5 mV to the fall and the booster's pair and mirror 9.9 and 7.5 mV, while the 8-fin PMOS mirrors carry twice the threshold sigma of the 32-fin pairs. On seed 7 (0.836) the sources, the sink servo and the negative-capacitance pair with the load's reference each took the ratio to 0.90 to 0.93, and the booster alone left it at 1.035. In scratch copies of the load at tt, both servos' pairs and mirrors four times wider (128 and 32 fins) moved the die without mismatch to a 51.4 mV fall and 1.048, because the sink servo's second stage no longer matched its mirror's density. With that stage (64 fins) and the booster's output device (128 fins) widened with them, the die without mismatch read 44.8 mV and 0.971 as before, and seeds 1 to 10 read 0.843 to 1.159 with falls of up to 61.3 mV, so quieter servos narrow the upper end and leave the lower end, which follows the sources' current.
+
+   A load on commit 8407d08 of a side branch (schematic, 2026-12-24) has both servos' pairs at 512 fins and their mirrors at 256, with the sink servo's second stage at 512 fins and the booster's output device at 1024 to keep their densities. Its reference is a 64-fin diode on 2.0 kΩ with 500 Ω under it, and every tail on vbc is degenerated to the same 80 mV (Npt 128 fins on 250 Ω, the servo tails 8 fins on 4 kΩ, the negative-capacitance tails 48 fins on 667 Ω), so the sources' current follows the resistors' matching more than the thresholds. The bench comb_booster_mismatch on that commit reads 0.911 to 1.085 at tt and 0.959 to 1.059 at ss, with y falling by up to 52.0 and 34.9 mV at the limit. The bench draws thresholds only, so the mismatch of the degeneration resistors is not in these figures. The ffe bench meets every row at tt, ss and ff, with the ratio at 1.026, 1.019 and 0.983, the fall at 44.1, 25.4 and 46.8 mV, the boost at 14.85, 15.21 and 13.89 dB and the flattest code at −0.31, −0.07 and −0.45 dB. The comb_stability bench at ff reads 0.020 mV of hysteresis and no step against the code, and the powerup bench at ss settles in 19.35 µs (all with ``signoff sim`` on commit 8407d08). The cost is the combiner's gain at ss. The wide degenerated reference loses less current at ss than the taps' own references, so the sources carry more of it there, and the combiner reads 1.659 and the path from x0 to s 3.534 at ss against 2.070 and 4.409 for the previous load, with 4.20 mA against 3.65 mA. At tt they read 2.874 and 7.199 against 2.981 and 7.467. The previous load's figures come from the ffe deck run on a netlist copy of it on the same day. The lane, model and cmp benches were not run on commit 8407d08. It was not taken into the design, because it lowers the path gain at ss by 20%, where that gain is already the lowest of the corners and tap 0 ends at 13 against the 12 of its headroom row, and the ss die with the passives at 0.85 fails with tap 0 at its rail at a path gain of 3.0. Not mended: the figure stands on the list of open items.
+
+Wider servos and a wider load reference
+   The first attempt at the spread above (commit 88f4b98, schematic, 2026-12-24) put both servos' pairs at 128 fins and their mirrors at 64, with the second stages scaled to keep their densities, and made the load's reference four times wider at the same current (Nref 64 fins on 2.5 kΩ, Npt 128 fins, the servo tails 8 fins and the negative-capacitance tails 48), with no degeneration. The ffe bench met every row at tt, ss and ff, with the ratio at 1.048, 0.986 and 1.051 and the fall at 44.4, 36.8 and 46.9 mV. The bench comb_booster_mismatch read 0.864 to 1.202 at tt and 0.880 to 1.123 at ss, with falls of up to 58.9 and 50.3 mV, so the fall came inside its bar and the gain did not. Drawing the mismatch on one group of the load at a time on seeds 9, 7 and 5 at tt (the same draws, the other devices at zero, by a script outside the project) gave 0.896 to 1.113 for Nref with Npt, 1.017 to 1.093 for Npd, 1.030 to 1.111 for the taps, 1.027 to 1.099 for the sink servo, 1.042 to 1.094 for the booster and 1.033 to 1.056 for the sources themselves, against 1.048 without mismatch. The sinks, the negative-capacitance pair and the bias cell with the gain stage each moved it by 0.005 or less. At a quarter of a tap's density the reference pair runs near weak inversion, where the wider device's lower threshold spread is largely given back in a higher gm per ampere, so the sources' current still spread by several percent. A netlist copy with these servos and the degenerated reference of commit 8407d08 read 0.907 to 1.131 at tt with falls of up to 59.4 mV, with seed 9 high on both servos' offsets, which the 512-fin pairs and 256-fin mirrors then brought to 1.085.
+
+Degenerated load reference at the taps' density
+   A reference that keeps exactly the law of the taps' own references would keep the combiner's gain at ss. A netlist copy of the load of commit 8407d08 with Nref at 16 fins on 1.1 kΩ over 800 Ω, Npt at 32 fins on 400 Ω and every other tail on vbc at its old width on the matching resistor read 0.961 at tt without mismatch and 0.877 to 1.053 over seeds 1 to 10, with falls of up to 52.4 mV (booster deck at tt, 2026-12-24). The spread is about that of the load of commit 8407d08, but it is centred 0.065 lower, so its lower end misses the 0.90 bar. The ffe deck at ss on the same copy read a combiner gain of 1.861 and a path gain of 3.966 with the ratio at 0.950, against 1.659 and 3.534 for the load of commit 8407d08 and 2.070 and 4.409 for the load before it, so keeping the taps' law would win back only about half of the path gain lost at ss. It was not drawn in the schematic.
 
 Follower target with a degenerated gain-stage tail
    The third attempt started from what sets each stage's gm·R. In the combiner the load's sources sit in triode near saturation, so their conductance is close to their current over their drain voltage and grows with heat at a fixed current, while the pairs' gm per ampere falls with heat, so the combiner's gain goes as the sources' drain voltage times the pairs' gm per ampere. The gain stage's gain is its pair's gm per ampere times its load drop, and its tail current on vbn does not follow the resistors. Each stage therefore needs a drop that holds against the resistors and grows with heat. The combiner takes the withdrawn design's target for y (vpb plus the vsg of a 160-fin rvt follower fed from a 4-fin copy of a source, rvt tap pairs, Npt of 34 fins, the booster 3.5k/105.5k below the target). The gain stage keeps its load and offset loop but its pair has 96 fins on 640 Ω, and its tail is 384 lvt fins over 220 Ω on vbn. The resistor's drop is the step in vgs from vbn's 10 µA a fin, which grows with heat, so the tail current goes as that step over the resistor and has a single operating point, where the withdrawn beta multiplier could rest in more than one. The gain stage then reads 2.92 at tt against 2.51 before, and draws 0.59 mA against 0.38 mA. Figures from the ffe bench's combiner deck at each condition, on the schematic of commit eb3f3fb (2026-12-23):
