@@ -273,12 +273,12 @@ The first-cut trim added a cross-coupled pair on each stage output, fed from the
 
 The crossings run before the line's constant-gm core, on per-corner codes with the tails on the bias cell's fixed reference, put the sections at 0.39 to 1.96 of their gain and the equaliser's boost at the strongest code at 2.9 to 17.5 dB (design review D1 and D2). The core and the per-die codes closed that part (design review R18).
 
-The interpolator and clock-load decks found no operating point at −10 °C, because each CML-to-CMOS converter, and each latch and divider of the deserialiser, can hold either state while its clock rests, and the solver looked for the unstable middle. Both decks now start every such element in a defined state, as a power-up from zero does (design failures). The clock-jitter deck of the model bench, which sits at the crossing of cki on purpose, now reaches its operating point at tt and ss at −10 °C from held starts in three steps (design failures). The model bench has not been run at those crossings since.
+The interpolator and clock-load decks found no operating point at −10 °C, because each CML-to-CMOS converter, and each latch and divider of the deserialiser, can hold either state while its clock rests, and the solver looked for the unstable middle. Both decks now start every such element in a defined state, as a power-up from zero does (design failures). The clock-jitter deck of the model bench, which sits at the crossing of cki on purpose, now reaches its operating point at tt and ss at −10 °C from held starts in three steps, and on the ff die with the passives at 1.15 once the inner nodes of the clock nets' slicers are guessed at their clock's phase (design failures). The model bench then ran at all ten crossings (Results above).
 
 Not done
 --------
 
-No crossing was run with mismatch. The model crossings at −10 °C and the ff die with the passives at 1.15 at 110 °C and 0.665 V stopped in bench decks before the model ran.
+No crossing was run with mismatch, and the lane bench on transistors has not run at a crossing since commit 9095f17. Every bench now runs through at every crossing, and what still misses there stands on the list of open items with its figure: the path gain from x0 to s on the ss die with the passives at 0.85 and on the ff die at 110 °C and 0.665 V, where tap 0 runs to its rail (three attempts in the design failures); the timing margin on the tt dies at −10 °C and with the passives at 1.15 and on the ss die at −10 °C, closed by rare tap sets that the sign-sign dither visits; the ff die with the passives at 1.15, which fails at −100 ppm with a closed eye and locks with errors at +100 ppm; the lock time and tap 0's headroom on the tt die at 110 °C; the sections' headroom and linearity where x0's peak is largest; the swap's settling on the ss die at −10 °C; and the modulus trip points where the DAC's common mode leaves that of s.
 
 Lane on mismatched dies
 -----------------------
