@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With no signal or a stuck line no votes are cast, the CDR reads as locked, the taps run to a rail on offset alone and lock is declared in about 5 µs.
      - serious
      - Lane lock also needs transitions in every word on average, modulus hits on 10% to 90% of samples and no tap at ±15, with cause codes for no signal and tap at a rail.
-     - Logic bench cases zero_input and stuck_line (cause 1, no signal) and noise_alone (cause 5, closed eye, since the inner-eye check of R19; cause 3 under the earlier rule on tap 0's sign; cause 4 at ss, a listed miss, because the taps reach a rail there first), each passing only if the lane fails with that cause, never locks and keeps its taps frozen after the failure, and modulus_zero (cause 3) and modulus_full (cause 4). The bench found two more faults of this kind, recorded in the design failures: a CDR window of two cancelling votes passed the lock rule, and noise on the line met every lock rule. A CDR window now needs a transition per word, and tap 0's sign must agree with the data decision on all but 64 of 2048 samples.
+     - Logic bench cases zero_input and stuck_line (cause 1, no signal) and noise_alone (cause 5, closed eye, since the inner-eye check of R19; cause 3 under the earlier rule on tap 0's sign; at ss a listed miss, because there it ended with cause 4 in the ``.ci/run`` of commit dad5bc4, the taps reaching a rail first, and with cause 5 in that of commit e6dfc4c), each passing only if the lane fails with that cause, never locks and keeps its taps frozen after the failure, and modulus_zero (cause 3) and modulus_full (cause 4). The bench found two more faults of this kind, recorded in the design failures: a CDR window of two cancelling votes passed the lock rule, and noise on the line met every lock rule. A CDR window now needs a transition per word, and tap 0's sign must agree with the data decision on all but 64 of 2048 samples.
    * - R3
      - The trim sets gain as well as delay, and with fixed tails ten stages turn a 5% gain error into 0.60 per section at 110 °C.
      - serious
