@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The trim sets gain as well as delay, and with fixed tails ten stages turn a 5% gain error into 0.60 per section at 110 °C.
      - serious
      - First a servo per section held its DC gain at one through a replica. It was removed (R13), and each section's degeneration is set per corner by a gain code of its own, so the trim changes the load capacitors alone.
-     - The delay bench prints each section's DC gain and delay at every corner (rows section_gain_1 to section_gain_3 of the project's configuration). In the ``.ci/run`` of commit e6dfc4c (2026-12-24, schematic) sections 1, 2 and 3 read 1.007, 0.986 and 0.962 at tt, 1.001, 1.001 and 0.985 at ss, and 0.986, 0.992 and 0.965 at ff, and the same run's delay_mismatch bench reads 0.900 to 1.063 over the temperature and supply ends and the passive dies (row section_gain_range_low, open at ff with 0.8996).
+     - The delay bench prints each section's DC gain and delay at every corner (rows section_gain_1 to section_gain_3 of the project's configuration). In the ``.ci/run`` of commit e6dfc4c (2026-12-24, schematic) sections 1, 2 and 3 read 1.007, 0.986 and 0.962 at tt, 1.001, 1.001 and 0.985 at ss, and 0.986, 0.992 and 0.965 at ff, and the same run's delay_mismatch bench reads 0.8996 to 1.063 over the temperature and supply ends and the passive dies (row section_gain_range_low, open at ff with 0.8996).
    * - R4
      - Long runs of ±0.19 V at x0 compress ten unity-gain stages, so the long-run level with codes (15, −10) is 50% high and the superposed-pulse model misses it.
      - serious
