@@ -13,43 +13,46 @@ x0..x3 -> cmp_iso -> cmp_sign, s -> cmp_mod against +R and -R from mod_dac, stro
 
 ## Results
 
-Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit 9095f17 on 2026-12-22, by the bench named in the table. The comparator-offset dies at ss run in the model bench, and their timing margins are part of the ss figure. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
+Figures come from the transistor schematics with estimated wire loads and junction areas, unless the last column says model. Each was printed in one whole run of `.ci/run` on a clean clone of commit e6dfc4c on 2026-12-24, by the bench named in the table. The comparator-offset dies at ss run in the model bench, and their timing margins are part of the ss figure. The lane's tap codes are those the logic ended on when it ran in Icarus as the controller of the model at 0 ppm at the same corner, and its interpolator code is the one of the two either side of the CDR's mean applied code over the last 2048 words whose noiseless model edge votes balance better. A PRBS7 run of 256 bits shows that the eye is open. It says nothing about an error rate of 1e-12.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 254 or more | 0 / 256 | 0 / 256 | 0 / 256 | lane |
-| eye height at the combiner output (mVppd) | 60 or more at ss | 106.1 | 125.1 | 91.2 | lane |
-| eye width at the combiner output (UI) | 0.40 or more at ss | 0.820 | 0.823 | 0.886 | lane |
-| model eye height against the transistors (%) | 20 or less | 2.87 | 0.26 | 2.25 | lane, model and transistors |
-| receiver energy (pJ/bit) | 1.8 or less at tt | 0.925 | 0.851 | 1.088 | lane |
+| eye height at the combiner output (mVppd) | 60 or more at ss | 106.1 | 125.1 | 103.8 | lane |
+| eye width at the combiner output (UI) | 0.40 or more at ss | 0.820 | 0.823 | 0.866 | lane |
+| model eye height against the transistors (%) | 20 or less | 2.87 | 0.30 | 5.27 | lane, model and transistors |
+| receiver energy (pJ/bit) | 1.8 or less at tt | 0.926 | 0.852 | 1.090 | lane |
 | comparator decisions wrong | 0 | 0 | 0 | 0 | lane |
-| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −46.9 | −9.4 | −10.9 | lane |
-| lane's median edge phase error less the model's (ps) | −1.95 to +1.95 | −1.14 | −0.18 | +0.08 | lane, model and transistors |
-| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 21.6 | 27.2 | 18.8 | model, with the RTL in Icarus and the power-up on transistors |
-| power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.3 | 17.5 | 9.0 | powerup |
+| edge vote balance on the lane's interpolator code (%) | −10 to +10 | −48.4 | −7.8 | −6.3 | lane |
+| lane's median edge phase error less the model's (ps) | −1.95 to +1.95 | −1.15 | −0.31 | −0.47 | lane, model and transistors |
+| lock time from the bias step, worst of −100, 0 and +100 ppm (µs) | 40 or less | 23.6 | 27.0 | 20.9 | model, with the RTL in Icarus and the power-up on transistors |
+| power-up, bias step to every data-path loop within 1 mV (µs) | 25 or less | 11.3 | 17.2 | 9.0 | powerup |
 | tap 0's code at the end of the 0 ppm case | 12 or less | 9 | 13 | 9 | model |
 | logic bench cases failed / run | 0 / 6 or more | 0 / 26 | | | logic, RTL on the model at tt |
-| least combiner eye of the comparator-offset dies (mVppd) | 60 or more at ss | 76.3 | 100.0 | | logic at tt, model at ss |
+| least combiner eye of the comparator-offset dies (mVppd) | 60 or more at ss | 75.6 | 102.4 | | logic at tt, model at ss |
 | output bits unknown after reset | 0 | 0 | | | logic, Icarus |
 | boost at 8 GHz, strongest code (dB) | 12 or more | 14.71 | 15.12 | 13.78 | ffe |
 | boost at 8 GHz, flattest code (dB) | 0 or less | −0.47 | −0.36 | −0.54 | ffe |
+| hysteresis of y over a DC sweep up and down, negative-capacitance pair (mV) | 1 or less at ff | | | 0.020 | comb_stability |
 | delay sections, shortest to longest (ps) | 56.25 to 68.75 | 61.0 to 66.0 | 59.2 to 64.6 | 59.4 to 64.3 | delay |
 | delay section gains at the committed codes | 0.95 to 1.05 | 0.962 to 1.007 | 0.985 to 1.001 | 0.965 to 0.992 | delay |
 | section gains over mismatch seeds 1 to 10 | 0.90 to 1.10 | 0.966 to 1.040 | 0.976 to 1.030 | 0.949 to 1.036 | delay_mismatch |
 | offset at x1 to x3 after the offset loops, 3 sigma over seeds 1 to 10 (mV) | 10 or less | 6.3 | 6.8 | 6.6 | delay_mismatch |
-| section gains over temperature and supply on the die's codes, and on the other passive dies at theirs | 0.90 to 1.10 | 0.928 to 1.026 | 0.997 to 1.063 | 0.900 to 1.009 | delay_mismatch |
-| section delays over the same conditions (ps) | 56.25 to 68.75 | 61.3 to 66.0 | 62.7 to 64.2 | 63.0 to 64.4 | delay_mismatch |
+| section gains over temperature and supply on the die's codes, and on the other passive dies at theirs | 0.90 to 1.10 | 0.928 to 1.026 | 0.997 to 1.063 | 0.8996 to 1.009 | delay_mismatch |
+| section delays over the same conditions (ps) | 56.25 to 68.75 | 61.3 to 66.0 | 62.8 to 64.2 | 63.0 to 64.4 | delay_mismatch |
 | section gains over seeds 1 to 10 with the bias mismatched, each on its own found codes | 0.95 to 1.05 | 0.989 to 1.013 | 0.990 to 1.010 | 0.985 to 1.014 | delay_mismatch |
+| sections' lowest 1 dB compression input over x0's PRBS7 peak | 1.5 or more at ss | | 1.82 | | delay_path |
+| x3 against four times x3 at a quarter of the transmitter swing, worst bit (%) | 5 or less at ss | | 8.88 | | delay_path |
 | fall of y's common mode at the code-sum limit (mV) | 60 or less | 44.5 | 40.4 | 46.9 | ffe |
-| tap 0's gain at the code-sum limit over its gain alone | 0.90 to 1.10 | 0.970 | 0.878 | 1.033 | ffe |
-| model's sum of single-tap pulses against the combiner at the found codes (%) | 20 or less | 11.5 | 18.4 | 9.9 | model and transistors |
+| tap 0's gain at the code-sum limit over its gain alone | 0.90 to 1.10 | 0.969 | 0.878 | 1.033 | ffe |
+| model's sum of single-tap pulses against the combiner at the found codes (%) | 20 or less | 11.5 | 18.3 | 9.9 | model and transistors |
 | data slicer, 20 mV resolved, worst of 30 seeds (ps) | 50 or less at ss | | 39.0 | | slicer |
-| modulus comparator offset, 3 sigma over 30 seeds (mV) | 22.5 or less | 21.83 | 21.88 | 21.96 | cmp |
+| modulus comparator offset, 3 sigma over 30 seeds (mV) | 22.5 or less | 19.47 | 19.33 | 19.61 | cmp |
 | tap-sign offset at the tap, 3 sigma over 30 seeds (mV) | 20 or less | 12.99 | 14.33 | 12.80 | cmp |
 | comparator strobe against dck_p (ps) | 3 or less | 1.63 | 2.26 | 1.42 | cmp |
 | interpolator INL (ps) | 4 or less, stretch | 1.72 | 2.73 | 2.41 | pi |
 | channel loss at 8 GHz, pads excluded (dB) | 14.0 to 14.3 | 14.15 | | | channel |
-| timing margin at an estimated 1e-12, worst ppm case or offset die (UI) | 0.15 or more | 0.285 | 0.308 | 0.276 | model, RTL positions and dither |
+| timing margin at an estimated 1e-12, worst ppm case or offset die (UI) | 0.15 or more | 0.276 | 0.198 | 0.348 | model, RTL positions and dither |
 | random clock jitter the margin assumes (fs rms) | 300 or more | 434 | 728 | 370 | model, bench clocks and clock path |
 | sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.3 or more, stretch | 0.20 | 0.30 | 0.30 | model |
 
