@@ -75,60 +75,65 @@ cocotb, installed from PyPI, runs the logic in Icarus as the controller of the m
 
 ## CI time
 
-The table gives every bench run of the `.ci/run` on a clean clone of commit c850bd3 (this machine, 8 cores, empty HOME, 2026-12-22), the specification phase and each fault's rerun, as each bench wrote it to its log. The whole `.ci/run` took 1844 s on the wall and 197 CPU minutes, with the specification phase at 1236 s and the faults phase at 505 s, most of it the model bench rerun at the three corners for the fault on the lock time. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. The dly_bias bench of that run wrote no time line (it does from the next commit on), and its two ngspice runs took 1.3 to 1.4 CPU s each at every corner. `python3 tools/ci_times.py build/signoff/lane` gathers the table, and `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder. The run of commit 0323c33 earlier the same day took 1322 s and 140 CPU minutes, before the delay_mismatch bench searched each seed's codes and timed the ranges and before the model bench ran for a fault.
-
-The comb_stability bench came after that run. It runs at ff alone and took 38 CPU s there (`signoff sim` on commit 625b874).
+The table gives every bench run of the `.ci/run` on a clean clone of commit e6dfc4c (this machine, 8 cores, empty HOME, 2026-12-24), the specification phase and each fault's rerun, as each bench wrote it to its log. The whole `.ci/run` took 2323 s on the wall and 263 CPU minutes, with the specification phase at 1721 s and the faults phase at 568 s. The specification phase is bound by CPU: its benches took about 215 CPU minutes on eight cores, the lane bench at ff being the longest single run (1238 s). The project's tests run beside it and took 175 s. A machine with fewer cores takes longer in proportion. signoff runs eight bench corners side by side. Every ngspice run outside the lane bench is niced, so the four lane transients keep a core each while the other benches share the rest. The lane at ff starts its transient at a 3 ps step limit. `python3 tools/ci_times.py build/signoff/lane` gathers the table, and `python3 tools/ci_times.py --decks build/signoff/lane` sums the CPU of the ngspice runs by run folder.
 
 The lane, model and logic benches need the same block measurements at a corner (pulses at y and s, tap weights, the interpolator's phases in the lane's load, the comparators' lags). The first bench of a run to need them at a corner and wire load measures them and keeps them under build/blocks, keyed by a digest of the corner's settings (with the die's seed under `make mismatch`), the netlists and levels with everything they include, the measuring Python and tools, the kit files, the ngspice binary and the Python and numpy versions. A bench that needs the same key waits on its lock and loads them, and a store that is missing, garbled or written under another key is measured again. Four measurements serve the nine runs that need them, and one measurement costs about 230 to 280 CPU seconds at tt.
 
 | Run | Bench | Wall (s) | CPU (s) |
 |---|---|---|---|
-| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 33 | 33 |
-| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 156 | 49 |
-| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 157 | 50 |
-| faults/offset_filter_multiplied/run/spec/model/ff | model | 259 | 645 |
-| faults/offset_filter_multiplied/run/spec/model/ss | model | 369 | 779 |
-| faults/offset_filter_multiplied/run/spec/model/tt | model | 241 | 566 |
-| faults/swapped_votes/run/spec/logic/tt | logic | 60 | 213 |
+| faults/offset_filter_doubled/run/spec/powerup/ff | powerup | 40 | 38 |
+| faults/offset_filter_doubled/run/spec/powerup/ss | powerup | 183 | 58 |
+| faults/offset_filter_doubled/run/spec/powerup/tt | powerup | 198 | 66 |
+| faults/offset_filter_multiplied/run/spec/model/ff | model | 275 | 716 |
+| faults/offset_filter_multiplied/run/spec/model/ss | model | 403 | 848 |
+| faults/offset_filter_multiplied/run/spec/model/tt | model | 288 | 678 |
+| faults/slicer_pair_halved/run/spec/slicer/ss | slicer | 201 | 74 |
+| faults/swapped_votes/run/spec/logic/tt | logic | 57 | 215 |
 | spec/channel/tt | channel | 0 | 0 |
-| spec/cmp/ff | cmp | 589 | 639 |
-| spec/cmp/ss | cmp | 573 | 643 |
-| spec/cmp/tt | cmp | 479 | 581 |
-| spec/delay/ff | delay | 310 | 174 |
-| spec/delay/ss | delay | 226 | 121 |
-| spec/delay/tt | delay | 306 | 182 |
-| spec/delay_mismatch/ff | delay | 452 | 323 |
-| spec/delay_mismatch/ss | delay | 368 | 272 |
-| spec/delay_mismatch/tt | delay | 558 | 407 |
-| spec/dly_bias/ff | dly_bias | not written | not written |
-| spec/dly_bias/ss | dly_bias | not written | not written |
-| spec/dly_bias/tt | dly_bias | not written | not written |
-| spec/ffe/ff | ffe | 167 | 61 |
-| spec/ffe/ss | ffe | 173 | 68 |
-| spec/ffe/tt | ffe | 167 | 61 |
-| spec/frontend/ff | frontend | 39 | 39 |
-| spec/frontend/ss | frontend | 39 | 39 |
-| spec/frontend/tt | frontend | 49 | 39 |
-| spec/lane/ff | lane | 938 | 1109 |
-| spec/lane/ss | lane | 699 | 821 |
-| spec/lane/ss_wire_c_3e-16 | lane | 699 | 895 |
-| spec/lane/tt | lane | 646 | 779 |
-| spec/logic/ff | logic | 48 | 171 |
-| spec/logic/ss | logic | 50 | 182 |
-| spec/logic/tt | logic | 52 | 196 |
-| spec/model/ff | model | 339 | 280 |
-| spec/model/ss | model | 365 | 369 |
-| spec/model/ss_wire_c_3e-16 | model | 244 | 233 |
-| spec/model/tt | model | 271 | 285 |
-| spec/pi/ff | pi | 99 | 68 |
-| spec/pi/ss | pi | 79 | 58 |
-| spec/pi/ss_temp_-10 | pi | 93 | 50 |
-| spec/pi/tt | pi | 56 | 56 |
-| spec/powerup/ff | powerup | 75 | 32 |
-| spec/powerup/ss | powerup | 33 | 33 |
-| spec/powerup/tt | powerup | 40 | 40 |
-| spec/slicer/ss | slicer | 63 | 63 |
-| all | | 938 (longest) | 11704 |
+| spec/cmp/ff | cmp | 835 | 933 |
+| spec/cmp/ss | cmp | 768 | 858 |
+| spec/cmp/tt | cmp | 673 | 781 |
+| spec/cmp_chains/ss_temp_-10 | cmp_chains | 150 | 150 |
+| spec/cmp_offsets/ff_temp_110_vdd_0.665 | cmp_offsets | 83 | 83 |
+| spec/comb_stability/ff | comb_stability | 27 | 27 |
+| spec/delay/ff | delay | 354 | 222 |
+| spec/delay/ss | delay | 340 | 175 |
+| spec/delay/tt | delay | 481 | 267 |
+| spec/delay_mismatch/ff | delay | 576 | 428 |
+| spec/delay_mismatch/ss | delay | 467 | 348 |
+| spec/delay_mismatch/tt | delay | 691 | 527 |
+| spec/delay_path/ss | delay | 171 | 158 |
+| spec/dly_bias/ff | dly_bias | 3 | 3 |
+| spec/dly_bias/ss | dly_bias | 4 | 4 |
+| spec/dly_bias/tt | dly_bias | 3 | 3 |
+| spec/ffe/ff | ffe | 249 | 84 |
+| spec/ffe/ss | ffe | 235 | 72 |
+| spec/ffe/tt | ffe | 255 | 90 |
+| spec/frontend/ff | frontend | 42 | 42 |
+| spec/frontend/ss | frontend | 47 | 47 |
+| spec/frontend/tt | frontend | 46 | 46 |
+| spec/lane/ff | lane | 1238 | 1479 |
+| spec/lane/ss | lane | 928 | 1105 |
+| spec/lane/ss_wire_c_3e-16 | lane | 856 | 1108 |
+| spec/lane/tt | lane | 878 | 1073 |
+| spec/logic/ff | logic | 29 | 179 |
+| spec/logic/ss | logic | 32 | 207 |
+| spec/logic/tt | logic | 60 | 211 |
+| spec/model/ff | model | 483 | 381 |
+| spec/model/ss | model | 446 | 440 |
+| spec/model/ss_wire_c_3e-16 | model | 320 | 295 |
+| spec/model/tt | model | 329 | 364 |
+| spec/pi/ff | pi | 140 | 97 |
+| spec/pi/ss | pi | 108 | 80 |
+| spec/pi/ss_temp_-10 | pi | 63 | 62 |
+| spec/pi/tt | pi | 82 | 82 |
+| spec/pi_boundary/ff | pi_boundary | 105 | 105 |
+| spec/pi_boundary/ss | pi_boundary | 90 | 90 |
+| spec/powerup/ff | powerup | 86 | 40 |
+| spec/powerup/ss | powerup | 92 | 45 |
+| spec/powerup/tt | powerup | 112 | 66 |
+| spec/slicer/ss | slicer | 81 | 81 |
+| all | | 1238 (longest) | 15631 |
 
 ## Layout of the repository
 
