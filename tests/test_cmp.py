@@ -565,7 +565,9 @@ def test_offset_deck_mismatches_every_device_of_every_copy(tmp_path, monkeypatch
     assert re.search(r"(?m)^bin_s01 ins_s01 0 v=0\.500000-\(0\.000000\+v\(acc_s01\)\)/2$", text)
 
 
-def test_chain_deck_swaps_the_tap_of_every_seed_in_both_states(tmp_path, monkeypatch):
+@pytest.fixture
+def chain_cells(tmp_path, monkeypatch):
+    """The chain deck's cells as signoff hands them to the bench, at tt."""
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
     paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in cmp.CHAIN_CELLS]
@@ -575,6 +577,11 @@ def test_chain_deck_swaps_the_tap_of_every_seed_in_both_states(tmp_path, monkeyp
     cells.write_text("".join(path.read_text() for path in paths))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return cells
+
+
+def test_chain_deck_swaps_the_tap_of_every_seed_in_both_states(chain_cells):
+    cells = chain_cells
     analysis, stop, count, vectors = cmp.chain_offset_deck(cells.read_text(), 0.7)
     text = analysis("tran 0.5p 1n\n")
     copies = re.findall(r"(?m)^\.subckt (cmp_(?:sign|iso|chop)_c\w+)", text)
@@ -617,16 +624,8 @@ def test_chain_start_sets_each_swap_by_its_state_and_every_comparator_low():
         assert levels[f"ld_{node}"] == 0.0
 
 
-def test_chain_deck_starts_every_copy(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in cmp.CHAIN_CELLS]
-    if not all(path.is_file() for path in paths):
-        pytest.fail("run make netlist first")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join(path.read_text() for path in paths))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+def test_chain_deck_starts_every_copy(chain_cells):
+    cells = chain_cells
     analysis, _, _, _ = cmp.chain_offset_deck(cells.read_text(), 0.7)
     text = analysis("tran 0.5p 1n\n")
     levels = ic_levels(text)
