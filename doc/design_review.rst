@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Long runs of ±0.19 V at x0 compress ten unity-gain stages, so the long-run level with codes (15, −10) is 50% high and the superposed-pulse model misses it.
      - serious
      - The input buffer's DC gain is −16 dB, so long runs at x0 stay within ±60 mV, and each section compresses by 1 dB only above ±90 mV.
-     - The frontend bench prints the long-run level at x0 through the channel (row long_run: 52.87, 62.08 and 47.02 mV at tt, ss and ff, open at ss), and the delay bench a section's 1 dB compression input (row section_compression: 98.42, 112.65 and 90.48 mV at tt, ss and ff, against 145.7, 128.4 and 139.7 mV in the delay bench runs of 2026-12-22), both in the ``.ci/run`` of commit e6dfc4c (2026-12-24, schematic). The delay_path bench sends a PRBS7 period from the bench transmitter through the channel and input buffer into the line on the die's codes, with the combiner at the strongest code, and sweeps the sections' levels as the delay bench does. Row section_headroom takes the lowest section's 1 dB compression input over x0's peak on those bits: 112.65 mV over 62.03 mV, 1.82, at ss (98.42 over 53.33 mV, 1.85, at tt and 90.48 over 44.89 mV, 2.02, at ff, section 1 lowest everywhere). The same sweep is the delay bench's, so section 1's 1 dB points now lie well below that bench's runs of 2026-12-22, and at ff within 0.5 mV of section_compression's 90 mV. Row line_error is the literal comparison of x3 at the centres of the 127 bits with x0 delayed by the line's own delay (194.0 ps at ss) at unity gain. It misses with 81.19% of x0's peak at ss (90.44% at tt, 87.87% at ff), because the line's dispersion low-passes short bits, and is listed as open (design failures). The figures are from the delay_path runs of commit e9464bf on the schematic, 2026-12-23. Row line_compression holds the path's linearity, which is what the superposed-pulse model assumes. The bench runs the same deck again with the transmitter at a quarter of its swing and compares x3 with four times x3 of that run at the same bits, in percent of x3's peak (52.52 mV at ss). It misses with 8.88% at ss (9.39% at tt, 8.30% at ff, runs of the delay_path bench of commit b058433 on the schematic, 2026-12-23), at the bits where x0 is largest, and is listed as open (design failures). x0 alone reads 6.33% on the same comparison at ss, at short bits. The rows are held at ss only. Off the locked corners the headroom falls below 1.5 on the ss die at −10 °C and on the ff and tt dies with the passives at 1.15 (1.26 at worst), and line_compression misses at seven of the eight block crossings (17.93% at worst on the ff die with the passives at 1.15, Crossed corners, on the pending list).
+     - The frontend bench prints the long-run level at x0 through the channel (row long_run: 52.87, 62.08 and 47.02 mV at tt, ss and ff, open at ss), and the delay bench a section's 1 dB compression input (row section_compression: 98.42, 112.65 and 90.48 mV at tt, ss and ff, against 145.7, 128.4 and 139.7 mV in the delay bench runs of 2026-12-22), both in the ``.ci/run`` of commit e6dfc4c (2026-12-24, schematic). The delay_path bench sends a PRBS7 period from the bench transmitter through the channel and input buffer into the line on the die's codes, with the combiner at the strongest code, and sweeps the sections' levels as the delay bench does. Row section_headroom takes the lowest section's 1 dB compression input over x0's peak on those bits: 112.65 mV over 62.03 mV, 1.82, at ss (98.42 over 53.33 mV, 1.85, at tt and 90.48 over 44.89 mV, 2.02, at ff, section 1 lowest everywhere). The same sweep is the delay bench's, so section 1's 1 dB points now lie well below that bench's runs of 2026-12-22, and at ff within 0.5 mV of section_compression's 90 mV. They fell with the line's constant-gm core and its 112-fin pairs, which lowered the sections' largest output (design failures). Row line_error is the literal comparison of x3 at the centres of the 127 bits with x0 delayed by the line's own delay (194.0 ps at ss) at unity gain. It misses with 81.19% of x0's peak at ss (90.44% at tt, 87.87% at ff), because the line's dispersion low-passes short bits, and is listed as open (design failures). The figures are from the delay_path runs of commit e9464bf on the schematic, 2026-12-23. Row line_compression holds the path's linearity, which is what the superposed-pulse model assumes. The bench runs the same deck again with the transmitter at a quarter of its swing and compares x3 with four times x3 of that run at the same bits, in percent of x3's peak (52.52 mV at ss). It misses with 8.88% at ss (9.39% at tt, 8.30% at ff, runs of the delay_path bench of commit b058433 on the schematic, 2026-12-23), at the bits where x0 is largest, and is listed as open (design failures). x0 alone reads 6.33% on the same comparison at ss, at short bits. The rows are held at ss only. Off the locked corners the headroom falls below 1.5 on the ss die at −10 °C and on the ff and tt dies with the passives at 1.15 (1.26 at worst), and line_compression misses at seven of the eight block crossings (17.93% at worst on the ff die with the passives at 1.15, Crossed corners, on the pending list).
    * - R5
      - Stepping the interpolator from 15 to 16 flips the quadrant and 15 units at once, a half period shrinks to about 33 ps and the dividers can slip a word.
      - serious

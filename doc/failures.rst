@@ -309,6 +309,53 @@ x3 against x0 delayed
 x3 against its own run at a quarter swing
    Row line_compression runs the same deck again with the transmitter at a quarter of its swing and compares x3 with four times x3 of that run at the checked bits, within 5% of x3's peak. It read 8.88% at ss, 9.39% at tt and 8.30% at ff (delay_path bench, commit b058433, schematic, 2026-12-23). The worst bits at ss are those where x0 is largest (51 to 61 mV), and there x3 lies up to 4.7 mV below four times the small run. The half-swing comparison above read line_error alone, which the short bits set, so it could not show this. Runs at a half and an eighth of the swing, made once at ss from the bench's functions outside signoff, read 7.03% from full to half swing, 1.74% from half to quarter and 0.43% from quarter to eighth, so the error grows with the square of the swing as a smooth compression does. Against the eighth swing x3 reads 9.34%. At the largest bits x0 lies 2.2% below eight times its small-swing value, and x1, x2 and x3 lie 4.8%, 6.6% and 8.2% below, so the input buffer gives about a quarter of the loss and each section about 2%. Because the error goes with the square of the swing, halving it needs about 1.4 times the linear range of the input buffer and of every section. Not mended, and row line_compression stays open.
 
+Section headroom on the constant-gm tails
+   Row section_compression read 145.7, 128.4 and 139.7 mV at tt, ss and ff in the delay bench runs of 2026-12-22 on the line before its constant-gm core, and 98.42, 112.65 and 90.48 mV in the ``.ci/run`` of commit e6dfc4c (2026-12-24, schematic), so ff holds the 90 mV bar by 0.48 mV. The level sweep and its reading (the levels, the hold at each, the settled values and the 1 dB point of x1 against x0) are the same code at commit b57e054 and at e6dfc4c, and the offset loops' cell is unchanged between them. The fall came with commit 2c44a47, which drew the stages' tails from the core and made the pairs and tails 112 fins. Its parent 5a45c82 differs from it only in the line's cells and netlist.
+
+   Only the level sweep was run, once a commit, at ff and on the schematic, with its 1 dB reading of each section (the bench's own functions called through ``signoff sim`` with the delay bench's cells). At commit 2c44a47 the delay bench's cell list did not yet name dly_bias, so it was added to a copy of the configuration for that run. Commit f6d38e0 stands for the parent, since it has the same cells and line and the same ff codes (trim 7, gain 16).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Commit
+        - Line
+        - ff codes (trim, gain)
+        - Section 1 gain
+        - Section 1 at 1 dB (mV)
+        - x1 at ±400 mV at x0 (mV)
+      * - b57e054
+        - 56-fin pairs, 28-fin tails on vbn
+        - 7, 16
+        - 1.006
+        - 139.72
+        - 192.0
+      * - f6d38e0
+        - as b57e054
+        - 7, 16
+        - 1.005
+        - 139.77
+        - 191.5
+      * - 2c44a47
+        - first core, 112-fin pairs and tails
+        - 7, 16
+        - 1.176
+        - 87.50
+        - 146.9
+      * - eeb3909
+        - matched core, 3.6 fF fixed load
+        - 7, 13
+        - 0.987
+        - 90.56
+        - 126.9
+      * - 6947109
+        - as e6dfc4c
+        - 6 7 7, 13
+        - 0.986
+        - 90.48
+        - 126.9
+
+   Commit 2c44a47 moved section 1's 1 dB point at ff by −52.3 mV. The commits from c9a462a to eeb3909, which were not run apart, resized the core, cut the fixed load and set the ff code to 13. They lowered x1's largest output from 146.9 to 126.9 mV but brought the section's gain back to one, so the 1 dB point rose by 3.1 mV. The trim table's ff trims of 6, 7, 7 moved it by under 0.1 mV. In every run the 1 dB point lies at 0.70 to 0.73 of the input that would reach the largest output at the small-signal gain, so it follows the section's largest output, which each stage's tail current and loads set. The stage's notes put the pairs at about 1.5 µA a fin on 112 fins at tt, against about 5 µA a fin on 56 fins before. The lower density was chosen to keep the load drop small on the hard die (Tail output conductance in parallel with the degeneration, Pair of 56 fins at the hard die). With the later core it took about a third off x1's largest output at ff (192.0 to 126.9 mV). The gain codes stayed at 16 across the fall, and the sweep and the offset loops are unchanged over these commits. The runs at tt and ss were not repeated. Not mended, and the row is met at every locked corner.
+
 Clocking
 --------
 
