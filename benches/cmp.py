@@ -328,13 +328,13 @@ def sample_decisions(instants, bits, time, s, taps, level, latency, aperture=0.0
         raise BenchError("a strobe lies outside the waveform")
 
     chop = CMA_NAMES.index("cma_chop")
+    names = [name for name in CMA_NAMES if name != "cma_chop"]
     found = []
     for instant, row in zip(instants, bits):
         value = float(np.interp(instant + aperture, time, s))
         tap_values = [float(np.interp(instant + aperture - latency, time, column)) for column in taps.T]
         inputs = [value - level, -value - level, *tap_values, value]
         decided = [row[0], row[1], *(bit ^ row[chop] for bit in row[2:6]), row[7]]
-        names = [name for name in CMA_NAMES if name != "cma_chop"]
         found += [(float(instant), name, margin, int(bit)) for name, margin, bit in zip(names, inputs, decided)]
     return found
 
@@ -346,10 +346,16 @@ def compare_samples(instants, bits, time, s, taps, level, latency, aperture=0.0,
     lies within resolution of its threshold is counted apart and not compared. cma_chop must
     alternate from one sample to the next, and a repeat counts as a mismatch. Returns (samples,
     near, mismatches)."""
-    decisions = sample_decisions(instants, bits, time, s, taps, level, latency, aperture)
+    samples, near, wrong = tally(sample_decisions(instants, bits, time, s, taps, level, latency, aperture), bits,
+                                 resolution)
+    return samples, near, len(wrong)
+
+
+def tally(decisions, bits, resolution=RESOLUTION):
+    """(samples, near, wrong) of compare_samples from the decisions of sample_decisions, with the
+    wrong decisions themselves (wrong_decisions) in place of their count."""
     near = sum(abs(margin) < resolution for _, _, margin, _ in decisions)
-    wrong = wrong_decisions(decisions, bits, resolution)
-    return int(np.asarray(instants).size), int(near), len(wrong)
+    return int(np.asarray(bits).shape[0]), int(near), wrong_decisions(decisions, bits, resolution)
 
 
 def wrong_decisions(decisions, bits, resolution=RESOLUTION):

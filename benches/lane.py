@@ -940,13 +940,12 @@ def evaluate_lane(bits, time, columns, vdd, aperture=0.0):
                                                 named["chop"][keep], vdd / 2, comparators.CHOP_BLANK)
         latencies.append(comparators.lag(time[keep], tap_waves[:, tap], isolated, 0.0, 60e-12, valid=valid))
     level = comparators.modulus_level(logic.RESET_MODULUS)
-    counts = comparators.compare_samples(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
-                                         tap_waves, level, float(np.mean(latencies)), aperture)
     decisions = comparators.sample_decisions(instants, samples, time[keep], (named["sp"] - named["sn"])[keep],
                                              tap_waves, level, float(np.mean(latencies)), aperture)
+    count, near, wrong = comparators.tally(decisions, samples)
     kick = comparators.level_kick(time[keep], (named["refp"] - named["refn"])[keep], instants)
-    return result, votes, energy, {"counts": counts, "latencies": latencies, "kick": kick,
-                                   "wrong": comparators.wrong_decisions(decisions, samples)}
+    return result, votes, energy, {"counts": (count, near, len(wrong)), "latencies": latencies, "kick": kick,
+                                   "wrong": wrong}
 
 
 def edge_timing(time, wave, eck_p, eck_n, data, edges, captured, vdd):
