@@ -414,14 +414,7 @@ def path_source(bits, swing=frontend.SWING):
         raise MeasureError(f"{frontend.CHANNEL} is missing")
     return "\n".join([
         f".include {frontend.CHANNEL}",
-        f"Vtxp txp 0 {frontend.pwl(bits, 1, swing=swing)}",
-        f"Vtxn txn 0 {frontend.pwl(bits, -1, swing=swing)}",
-        "Rtxp txp padtp 50",
-        "Rtxn txn padtn 50",
-        "Ctxp padtp 0 150f",
-        "Ctxn padtn 0 150f",
-        "xchannel padtp padtn padp padn channel",
-        "xterm padp padn inp inn vcm_in 0 rx_term",
+        frontend.transmitter(frontend.pwl(bits, 1, swing=swing), frontend.pwl(bits, -1, swing=swing), True),
         "Vinbuf vinbuf 0 {vdd}",
         "xinbuf inp inn x0p x0n vbn vinbuf 0 inbuf",
         "Cwire_inp inp 0 {wire_c}",

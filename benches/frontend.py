@@ -179,18 +179,14 @@ def pwl(bits, sign, ui=UI, edge=EDGE, swing=SWING, start=START):
 
 # decks
 
-def front_end(source_p, source_n, channel):
+def transmitter(source_p, source_n, channel):
+    """The bench transmitter with its pads, the channel where asked, and the receiver's termination
+    onto inp and inn."""
     if channel:
         line, near_p, near_n = "xchannel padtp padtn padp padn channel", "padtp", "padtn"
     else:
         line, near_p, near_n = "", "padp", "padn"
-    return f"""vsupply vdd 0 {{vdd}}
-iref vdd ibias 50u
-rref vdd ibias 1meg
-cref vdd ibias 1p
-xbias ibias vbn vcm_in vdd 0 bias
-
-vtxp txp 0 {source_p}
+    return f"""vtxp txp 0 {source_p}
 vtxn txn 0 {source_n}
 rtxp txp {near_p} 50
 rtxn txn {near_n} 50
@@ -198,7 +194,17 @@ ctxp {near_p} 0 150f
 ctxn {near_n} 0 150f
 {line}
 xterm padp padn inp inn vcm_in 0 rx_term
+"""
 
+
+def front_end(source_p, source_n, channel):
+    return f"""vsupply vdd 0 {{vdd}}
+iref vdd ibias 50u
+rref vdd ibias 1meg
+cref vdd ibias 1p
+xbias ibias vbn vcm_in vdd 0 bias
+
+{transmitter(source_p, source_n, channel)}
 vinbuf vdd vdd_inbuf 0
 xinbuf inp inn x0p x0n vbn vdd_inbuf 0 inbuf
 
